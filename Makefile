@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+PYTHON := build/venv/bin/python
+CELLS := dco phase_buffer divider sampler bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all venv netlists rtl test check signoff loop dco-bands clean
+
+all: venv netlists rtl
+
+# PYTHON ENVIRONMENT
+venv: build/venv/.done
+build/venv/.done: requirements.txt
+	/usr/bin/python3 -m venv build/venv
+	build/venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# LEAF SCHEMATICS
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+		-o ../build/netlist -N $*.spice $*.sch
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC FOR CO-SIMULATION
+include benches/loop/cosim.mk
+rtl: build/cosim/riedge.vvp
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+	bash tests/rtl/run.sh
+
+# SIGN-OFF
+signoff: all
+	signoff run signoff/riedge.toml; status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# MAIN JOB: closed loop at tt with its lock transient
+loop: all
+	signoff sim signoff/riedge.toml loop --corner tt
+	cp build/signoff/riedge/spec/loop/tt/lock_transient.png doc/lock_transient.png
+
+dco-bands: all
+	signoff sim signoff/riedge.toml dco_bands --corner tt
+
+clean:
+	rm -rf build/netlist build/cosim build/loop build/signoff

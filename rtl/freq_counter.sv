@@ -1,0 +1,100 @@
+// Counts divider edges against the reference in 64- and 1024-cycle windows.
+module freq_counter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div_clk,
+    output logic        window_done,     // last cycle of a 64-cycle window
+    output logic [11:0] window_count,    // both edges, valid with window_done
+    output logic        freq_done,
+    output logic [15:0] freq_count       // rising edges in 1024 cycles
+);
+
+    // GRAY COUNTERS IN THE DIVIDER DOMAIN
+    logic [11:0] rise_bin, fall_bin;
+    logic [11:0] rise_gray, fall_gray;
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rise_bin  <= '0;
+            rise_gray <= '0;
+        end else begin
+            rise_bin  <= rise_bin + 12'd1;
+            rise_gray <= (rise_bin + 12'd1) ^ ((rise_bin + 12'd1) >> 1);
+        end
+    end
+
+    always_ff @(negedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_bin  <= '0;
+            fall_gray <= '0;
+        end else begin
+            fall_bin  <= fall_bin + 12'd1;
+            fall_gray <= (fall_bin + 12'd1) ^ ((fall_bin + 12'd1) >> 1);
+        end
+    end
+
+    // SYNCHRONISERS
+    // Only the Gray registers cross into the reference domain. A sample
+    // taken while a bit changes resolves to one of two adjacent counts.
+    logic [11:0] rise_meta, rise_sync;
+    logic [11:0] fall_meta, fall_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rise_meta <= '0;
+            rise_sync <= '0;
+            fall_meta <= '0;
+            fall_sync <= '0;
+        end else begin
+            rise_meta <= rise_gray;
+            rise_sync <= rise_meta;
+            fall_meta <= fall_gray;
+            fall_sync <= fall_meta;
+        end
+    end
+
+    function automatic logic [11:0] gray_to_bin(input logic [11:0] gray);
+        logic [11:0] bin;
+        bin[11] = gray[11];
+        for (int i = 10; i >= 0; i--)
+            bin[i] = bin[i + 1] ^ gray[i];
+        return bin;
+    endfunction
+
+    logic [11:0] rise_now, fall_now;
+
+    assign rise_now = gray_to_bin(rise_sync);
+    assign fall_now = gray_to_bin(fall_sync);
+
+    // WINDOWS
+    logic [9:0]  cycle;
+    logic [11:0] rise_window_start, fall_window_start;
+    logic [11:0] rise_freq_start;
+
+    assign window_done  = (cycle[5:0] == 6'd63);
+    assign freq_done    = (cycle == 10'd1023);
+    assign window_count = (rise_now - rise_window_start) + (fall_now - fall_window_start);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle             <= '0;
+            rise_window_start <= '0;
+            fall_window_start <= '0;
+            rise_freq_start   <= '0;
+            freq_count        <= '0;
+        end else begin
+            cycle <= cycle + 10'd1;
+
+            if (window_done) begin
+                rise_window_start <= rise_now;
+                fall_window_start <= fall_now;
+            end
+
+            if (freq_done) begin
+                rise_freq_start <= rise_now;
+                freq_count      <= {4'd0, rise_now - rise_freq_start};
+            end
+        end
+    end
+
+endmodule

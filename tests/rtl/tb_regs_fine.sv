@@ -1,0 +1,128 @@
+`timescale 1ns/1ps
+
+module tb_regs_fine;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        reg_sel = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [7:0]  reg_wdata = 8'd0;
+    logic [7:0]  reg_rdata;
+    logic        bias_en, dco_en, div_rstb, lock;
+    logic [4:0]  band;
+    logic [14:0] fine_therm;
+    logic [3:0]  fine_bin;
+    logic [1:0]  ratio;
+    int          failures = 0;
+
+    always #5 clk = ~clk;
+
+    riedge_ctrl dut (
+        .clk (clk), .rst_n (rst_n), .early (1'b0), .div_clk (1'b0),
+        .reg_sel (reg_sel), .reg_write (reg_write), .reg_addr (reg_addr),
+        .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
+        .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
+        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock)
+    );
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            $display("FAIL %s", what);
+            failures++;
+        end
+    endtask
+
+    task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
+        @(negedge clk);
+        reg_sel   = 1'b1;
+        reg_write = 1'b1;
+        reg_addr  = addr;
+        reg_wdata = data;
+        @(negedge clk);
+        reg_sel   = 1'b0;
+        reg_write = 1'b0;
+    endtask
+
+    // Read data is registered and valid one cycle after the select.
+    task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
+        @(negedge clk);
+        reg_sel   = 1'b1;
+        reg_write = 1'b0;
+        reg_addr  = addr;
+        @(negedge clk);
+        reg_sel   = 1'b0;
+        data      = reg_rdata;
+    endtask
+
+    logic [7:0] value;
+
+    initial begin
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+
+        // STAGED FRACTION
+        read_reg(4'd3, value);
+        check(value == 8'd128, $sformatf("FINE resets to 128, read %0d", value));
+        write_reg(4'd10, 8'hA5);
+        repeat (2) @(negedge clk);
+        check(dut.integral == {8'd128, 12'h000}, "staged fraction is not applied alone");
+        write_reg(4'd3, 8'd100);
+        @(negedge clk);
+        check(dut.integral == {8'd100, 8'hA5, 4'h0}, $sformatf("integer and fraction applied together, integral %05h", dut.integral));
+        check(fine_therm == 15'h003F && fine_bin == 4'd4, "code 100 reaches the outputs");
+
+        // READ LATCH
+        // The fraction read at address 10 is the one present when FINE was
+        // read, even after a new preset lands in between.
+        read_reg(4'd3, value);
+        check(value == 8'd100, $sformatf("FINE reads 100, read %0d", value));
+        write_reg(4'd10, 8'h11);
+        write_reg(4'd3, 8'd70);
+        read_reg(4'd10, value);
+        check(value == 8'hA5, $sformatf("latched fraction A5, read %02h", value));
+        read_reg(4'd3, value);
+        check(value == 8'd70, $sformatf("FINE reads 70, read %0d", value));
+        read_reg(4'd10, value);
+        check(value == 8'h11, $sformatf("latched fraction 11, read %02h", value));
+
+        // RESTAGING
+        write_reg(4'd3, 8'd71);
+        @(negedge clk);
+        check(dut.integral == {8'd71, 8'h11, 4'h0}, "staged fraction is kept for the next integer write");
+
+        // OTHER REGISTERS
+        read_reg(4'd5, value);
+        check(value == 8'h70, $sformatf("KP default 70, read %02h", value));
+        read_reg(4'd6, value);
+        check(value == 8'h70, $sformatf("KI default 70, read %02h", value));
+        read_reg(4'd9, value);
+        check(value == 8'h00, "DCM reads 0");
+        write_reg(4'd2, 8'd21);
+        check(band == 5'd21, "BAND drives the band outputs");
+        write_reg(4'd0, 8'b0000_0010);
+        check(ratio == 2'b01, "CTRL ratio code 1 gives divide by 7");
+
+        // START WITHOUT A SEARCH
+        // Without track_presets the sequencer parks in its no-search state
+        // with the ring on the presets and the loop not tracking.
+        write_reg(4'd0, 8'b0000_0011);
+        wait (bias_en);
+        check(!dco_en && !div_rstb, "bias comes up first");
+        wait (dco_en);
+        check(!div_rstb, "ring starts before the divider leaves reset");
+        repeat (40) @(negedge clk);
+        read_reg(4'd1, value);
+        check(value[6:4] == 3'd4 && !dut.track, $sformatf("no-search state, STATUS %02h", value));
+        check(div_rstb && fine_therm == 15'h000F && fine_bin == 4'd7 && band == 5'd21,
+              "presets held on the outputs");
+
+        if (failures == 0) begin
+            $display("PASS tb_regs_fine");
+            $finish;
+        end else begin
+            $fatal(1, "FAIL tb_regs_fine: %0d failures", failures);
+        end
+    end
+
+endmodule

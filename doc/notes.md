@@ -1,0 +1,61 @@
+# Design notes
+
+Short notes on what failed on the way, with its cause and fix. Figures name their run.
+
+## Loop bench
+
+- The first open runs stopped before the divider was released. The sequencer enables the
+  bias at cycle 9, the ring at cycle 25 and releases the divider at cycle 41, so a run of 18
+  reference cycles never saw the loop. The band is now found from runs of the analog top
+  with fixed codes and no logic, and the open runs measure the ring from the moment the
+  sequencer enables it.
+- The reference source was written for the requested cycle count only, so runs given a stop
+  time had a single reference edge and the logic never clocked. The source now covers the
+  whole run.
+- ngspice reads a text value after `=` in the `sim_args` of `d_cosim` as a parameter
+  expression and stops. The logic trace therefore takes a fixed file name (`+trace`).
+- With the maximum step at 25 ps for the whole run, a quarter of the steps fell before the
+  ring was enabled. The bench now limits the step to 100 ps by default and forces 50 and 200
+  steps a ring cycle with breakpoint grids from the ring's enable and over the final window.
+- The first closed run on behavioural blocks never declared lock. Its starting error was
+  counted from the reference pin, but the behavioural sampler decides 100 ps later, so the
+  loop spent 120 reference cycles slewing at 1/8 LSB a cycle. That run of equal decisions
+  spanned two lock windows, longer than the fine gear's limit of 48. The starting error is
+  now counted from the sampler's own offset (90 ps at the pins on transistors, from the
+  sampler's block runs), plus 20 ps.
+- The first probe of the starting phase took the divider's release as one reference cycle
+  before its first edge. The TSPC divider gives its first rising edge three or four clock
+  cycles after the release, about half a reference period, so the bench shifted the release
+  edge itself. The bench now reads the release from `div_rstb`.
+
+## Blocks
+
+- Divider: the first testbench released `rstb` 2.4 clock cycles after start, before the
+  reset had shifted through the four flops, and `div` gave one spurious pulse. `rstb` must
+  stay low for four clock cycles with the clock running. The logic holds it low for far
+  longer.
+- Divider: every TSPC flop inverts, so the fourth flop's output reaches the feedback through
+  a small inverter, sized to ignore the 0.3 V dip on the flop output at each rising edge.
+- Bias: the first start-up device ran from the PMOS gate to `vbn`, clamped the two together
+  and left the bias stuck at 0.7 uA at slow-cold. It now pulls the PMOS gate to ground, and
+  its release transistor is a copy of the NMOS diode.
+- Sampler: comparing `div` against a mid-rail level made late decisions take 300 ps and
+  moved the sampling instant by over 200 ps. `div` is now compared against its own
+  complement.
+- Sampler: the reference buffer's delay gave an offset above 200 ps. A replica chain on `div`
+  cancels most of it. The remaining offset at the pins is 70 to 108 ps over the corners
+  (sampler block runs), set by the slow `ref_in` edge and the latch's integration time. It
+  is a static phase offset of the loop.
+- Sampler: a plain StrongARM stalled half-latched when `div` changed after the decision, and
+  the falling `div` edge flipped it before the retiming flop caught it. The latch is now a
+  double-tail latch followed by a NOR SR latch, with keepers that return through the clocked
+  switch.
+- Sampler: the tail current put 56 mV of ripple on `vbn`. A larger decoupling capacitor and
+  a smaller clocked switch bring it to 15 to 19 mV.
+- Logic: the lock detector counted runs of equal decisions from reset. The sampler gives a
+  steady decision while the divider is held, so in the first closed runs the run at the
+  start of tracking was already 40 cycles long and lock could not be declared in the first
+  judged window. Runs now count only while the loop tracks (`tb_lock_detect` checks it).
+- Loop bench: a 30 ps phase step gave a run of 47 equal decisions in fine gear, one short of
+  the fine gear's limit. The step is now 20 ps, whose response still lasts over 20
+  reference cycles.
