@@ -1,7 +1,7 @@
 riedge oscillator bands: every band at fine 0 and 255 through the whole analog top
 
 .include $ROOT/spice/riedge_analog.spice
-.options method=trap
+.options method=trap klu
 .param band=0 fine=0
 
 * SUPPLIES

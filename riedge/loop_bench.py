@@ -34,12 +34,15 @@ FINE_STEP = REF_PERIOD / RATIO / 200
 SAMPLER_OFFSET = 50e-12
 INITIAL_ERROR = SAMPLER_OFFSET + 20e-12
 PHASE_STEP = 20e-12
-STEP_CYCLE = 100
-FINAL_START_CYCLE = 200
+STEP_CYCLE = 75
+FINAL_START_CYCLE = 160
 FINAL_CYCLES = 40
 
-# Sequencer of the logic: the ring is enabled by this cycle
+# Sequencer of the logic: the ring is enabled by cycle 24 and the divider released at
+# cycle 41. Closed runs keep the long step until cycle 37, so that the probe and the closed
+# run take the same steps up to the release.
 RING_ON_CYCLE = 24
+GRID_START_CYCLE = 37
 
 # Open runs: ring cycles measured after the ring has run for START_TIME
 STATIC_TIME = 30e-9
@@ -157,7 +160,7 @@ def write_deck(path, setup, presets, shift, cycles, waves, fine_from=None, codes
     if tstop is None:
         tstop = REF_PERIOD * (cycles + 0.5)
     if codes is None:
-        ring_on = REF_PERIOD * RING_ON_CYCLE
+        ring_on = REF_PERIOD * (RING_ON_CYCLE if presets.get("gear", 0) & GEAR_HOLD else GRID_START_CYCLE)
         logic = f"""alogic_in [refclk rst_n early div_clk] [d_refclk d_rst_n d_early d_div] logic_adc
 alogic [d_refclk d_rst_n d_early d_div] [{digital_out}] logic
 alogic_out [{digital_out}] [{logic_nodes}] logic_dac
@@ -177,7 +180,7 @@ alogic_out [{digital_out}] [{logic_nodes}] logic_dac
 .include {setup['kit_cells']}
 .include {ROOT}/spice/riedge_analog.spice
 {setup['behavioural']}
-.options method=trap
+.options method=trap klu
 
 * SUPPLIES
 vdd vdd 0 {{vdd}}

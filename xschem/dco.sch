@@ -40,318 +40,312 @@ C {devices/opin.sym} -400 -240 0 0 {name=p33 lab=n5}
 C {devices/opin.sym} -400 -210 0 0 {name=p34 lab=n6}
 C {devices/opin.sym} -400 -180 0 0 {name=p35 lab=n7}
 C {dco_stage.sym} 0 -900 0 0 {name=xs0}
-C {devices/lab_pin.sym} 80 -950 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -930 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -910 0 0 {name=l3 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} -80 -920 0 0 {name=l4 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} -80 -900 0 0 {name=l5 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 80 -890 0 0 {name=l6 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} 80 -870 0 0 {name=l7 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 80 -940 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -920 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -80 -930 0 0 {name=l3 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -80 -910 0 0 {name=l4 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} -80 -890 0 0 {name=l5 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 80 -900 0 0 {name=l6 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 80 -880 0 0 {name=l7 sig_type=std_logic lab=n4}
 C {dco_stage.sym} 300 -900 0 0 {name=xs1}
-C {devices/lab_pin.sym} 380 -950 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -930 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 -910 0 0 {name=l10 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 220 -920 0 0 {name=l11 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 220 -900 0 0 {name=l12 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} 380 -890 0 0 {name=l13 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 380 -870 0 0 {name=l14 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 380 -940 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -920 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -930 0 0 {name=l10 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 220 -910 0 0 {name=l11 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 220 -890 0 0 {name=l12 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 380 -900 0 0 {name=l13 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 380 -880 0 0 {name=l14 sig_type=std_logic lab=n5}
 C {dco_stage.sym} 600 -900 0 0 {name=xs2}
-C {devices/lab_pin.sym} 680 -950 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 -930 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 -910 0 0 {name=l17 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 520 -920 0 0 {name=l18 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 520 -900 0 0 {name=l19 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 680 -890 0 0 {name=l20 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 680 -870 0 0 {name=l21 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 680 -940 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -920 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -930 0 0 {name=l17 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 -910 0 0 {name=l18 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 520 -890 0 0 {name=l19 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 680 -900 0 0 {name=l20 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 680 -880 0 0 {name=l21 sig_type=std_logic lab=n6}
 C {dco_stage.sym} 900 -900 0 0 {name=xs3}
-C {devices/lab_pin.sym} 980 -950 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -930 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 -910 0 0 {name=l24 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 820 -920 0 0 {name=l25 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 820 -900 0 0 {name=l26 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 980 -890 0 0 {name=l27 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 980 -870 0 0 {name=l28 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 980 -940 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -920 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -930 0 0 {name=l24 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 820 -910 0 0 {name=l25 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 820 -890 0 0 {name=l26 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 980 -900 0 0 {name=l27 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 980 -880 0 0 {name=l28 sig_type=std_logic lab=n7}
 T {Stage k drives n_k from n_(k+3) and n_(k+4) from n_(k-1), so n0..n7 lag by 45 degrees in order} -100 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -900 0 0 {name=MF W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -930 0 0 {name=l29 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 1280 -900 0 0 {name=l30 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1320 -870 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1320 -900 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Footer: wide so the ring is hardly starved. Off with en low, leaving only its leakage} 1250 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -1000 0 0 {name=MEP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1570 -1030 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1530 -1000 0 0 {name=l34 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1570 -970 0 0 {name=l35 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1570 -1000 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1570 -1030 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1530 -1000 0 0 {name=l30 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1570 -970 0 0 {name=l31 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1570 -1000 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -900 0 0 {name=MEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1570 -930 0 0 {name=l37 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1530 -900 0 0 {name=l38 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1570 -870 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1570 -900 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1570 -930 0 0 {name=l33 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1530 -900 0 0 {name=l34 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1570 -870 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1570 -900 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -900 0 0 {name=MH0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -930 0 0 {name=l41 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} 1780 -900 0 0 {name=l42 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1820 -870 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 -900 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -930 0 0 {name=l37 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 1780 -900 0 0 {name=l38 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1820 -870 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -900 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -900 0 0 {name=MH1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 -930 0 0 {name=l45 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1900 -900 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 -870 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 -900 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 -930 0 0 {name=l41 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1900 -900 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 -870 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 -900 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 -900 0 0 {name=MH2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2060 -930 0 0 {name=l49 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 2020 -900 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2060 -870 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2060 -900 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 -930 0 0 {name=l45 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 2020 -900 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 -870 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 -900 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 -900 0 0 {name=MH3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 -930 0 0 {name=l53 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 2140 -900 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2180 -870 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2180 -900 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -930 0 0 {name=l49 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 2140 -900 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -870 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -900 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 -900 0 0 {name=MH4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -930 0 0 {name=l57 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 2260 -900 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2300 -870 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2300 -900 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -930 0 0 {name=l53 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 2260 -900 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -870 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -900 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -900 0 0 {name=MH5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -930 0 0 {name=l61 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 2380 -900 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 -870 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 -900 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -930 0 0 {name=l57 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 2380 -900 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -870 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -900 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 -900 0 0 {name=MH6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 -930 0 0 {name=l65 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 2500 -900 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2540 -870 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2540 -900 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 -930 0 0 {name=l61 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 2500 -900 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 -870 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 -900 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 -900 0 0 {name=MH7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2660 -930 0 0 {name=l69 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2620 -900 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2660 -870 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2660 -900 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2660 -930 0 0 {name=l65 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2620 -900 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2660 -870 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2660 -900 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {Hold: en low pulls n0 down so the ring starts from a differential state. MH1 to MH7 are off copies that keep every node's load equal} 1500 -1000 0 0 0.3 0.3 {}
 C {dco_band.sym} 0 -600 0 0 {name=xb0}
-C {devices/lab_pin.sym} 80 -620 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=l74 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} -80 -650 0 0 {name=l75 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} -80 -630 0 0 {name=l76 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} -80 -610 0 0 {name=l77 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} -80 -590 0 0 {name=l78 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} -80 -570 0 0 {name=l79 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 80 -620 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -600 0 0 {name=l70 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} -80 -650 0 0 {name=l71 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} -80 -630 0 0 {name=l72 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} -80 -610 0 0 {name=l73 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} -80 -590 0 0 {name=l74 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} -80 -570 0 0 {name=l75 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 0 -250 0 0 {name=xf0}
-C {devices/lab_pin.sym} 80 -270 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -250 0 0 {name=l81 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} -80 -420 0 0 {name=l82 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} -80 -400 0 0 {name=l83 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} -80 -380 0 0 {name=l84 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} -80 -360 0 0 {name=l85 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} -80 -340 0 0 {name=l86 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} -80 -320 0 0 {name=l87 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} -80 -300 0 0 {name=l88 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} -80 -280 0 0 {name=l89 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} -80 -260 0 0 {name=l90 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} -80 -240 0 0 {name=l91 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} -80 -220 0 0 {name=l92 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} -80 -200 0 0 {name=l93 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} -80 -180 0 0 {name=l94 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} -80 -160 0 0 {name=l95 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} -80 -140 0 0 {name=l96 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} -80 -120 0 0 {name=l97 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} -80 -100 0 0 {name=l98 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 80 -270 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -250 0 0 {name=l77 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} -80 -420 0 0 {name=l78 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} -80 -400 0 0 {name=l79 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} -80 -380 0 0 {name=l80 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} -80 -360 0 0 {name=l81 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} -80 -340 0 0 {name=l82 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} -80 -320 0 0 {name=l83 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} -80 -300 0 0 {name=l84 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} -80 -280 0 0 {name=l85 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} -80 -260 0 0 {name=l86 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} -80 -240 0 0 {name=l87 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} -80 -220 0 0 {name=l88 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} -80 -200 0 0 {name=l89 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} -80 -180 0 0 {name=l90 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} -80 -160 0 0 {name=l91 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} -80 -140 0 0 {name=l92 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l93 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} -80 -100 0 0 {name=l94 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 300 -600 0 0 {name=xb1}
-C {devices/lab_pin.sym} 380 -620 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l100 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 220 -650 0 0 {name=l101 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l102 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 220 -610 0 0 {name=l103 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 220 -590 0 0 {name=l104 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l105 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 380 -620 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l96 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 220 -650 0 0 {name=l97 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 220 -630 0 0 {name=l98 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 220 -610 0 0 {name=l99 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 220 -590 0 0 {name=l100 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 220 -570 0 0 {name=l101 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 300 -250 0 0 {name=xf1}
-C {devices/lab_pin.sym} 380 -270 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -250 0 0 {name=l107 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 220 -420 0 0 {name=l108 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l109 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 220 -380 0 0 {name=l110 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 220 -360 0 0 {name=l111 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 220 -340 0 0 {name=l112 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 220 -320 0 0 {name=l113 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l114 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 220 -280 0 0 {name=l115 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 220 -260 0 0 {name=l116 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 220 -240 0 0 {name=l117 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 220 -220 0 0 {name=l118 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l119 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 220 -180 0 0 {name=l120 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 220 -160 0 0 {name=l121 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 220 -140 0 0 {name=l122 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 220 -120 0 0 {name=l123 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l124 sig_type=std_logic lab=fb1}
+C {devices/lab_pin.sym} 380 -270 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -250 0 0 {name=l103 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 220 -420 0 0 {name=l104 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l105 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 220 -380 0 0 {name=l106 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 220 -360 0 0 {name=l107 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 220 -340 0 0 {name=l108 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 220 -320 0 0 {name=l109 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l110 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 220 -280 0 0 {name=l111 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 220 -260 0 0 {name=l112 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 220 -240 0 0 {name=l113 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 220 -220 0 0 {name=l114 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l115 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l116 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 220 -160 0 0 {name=l117 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 220 -140 0 0 {name=l118 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 220 -120 0 0 {name=l119 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l120 sig_type=std_logic lab=fb1}
 C {dco_band.sym} 600 -600 0 0 {name=xb2}
-C {devices/lab_pin.sym} 680 -620 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=l126 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 520 -650 0 0 {name=l127 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l128 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 520 -610 0 0 {name=l129 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 520 -590 0 0 {name=l130 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l131 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 680 -620 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l122 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 520 -650 0 0 {name=l123 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 520 -630 0 0 {name=l124 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 520 -610 0 0 {name=l125 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 520 -590 0 0 {name=l126 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 520 -570 0 0 {name=l127 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 600 -250 0 0 {name=xf2}
-C {devices/lab_pin.sym} 680 -270 0 0 {name=l132 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 -250 0 0 {name=l133 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 520 -420 0 0 {name=l134 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l135 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 520 -380 0 0 {name=l136 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 520 -360 0 0 {name=l137 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 520 -340 0 0 {name=l138 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 520 -320 0 0 {name=l139 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 520 -300 0 0 {name=l140 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 520 -280 0 0 {name=l141 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 520 -260 0 0 {name=l142 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 520 -240 0 0 {name=l143 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 520 -220 0 0 {name=l144 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 520 -200 0 0 {name=l145 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 520 -180 0 0 {name=l146 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 520 -160 0 0 {name=l147 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 520 -140 0 0 {name=l148 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 520 -120 0 0 {name=l149 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l150 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 680 -270 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -250 0 0 {name=l129 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 520 -420 0 0 {name=l130 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 520 -400 0 0 {name=l131 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 520 -380 0 0 {name=l132 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 520 -360 0 0 {name=l133 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 520 -340 0 0 {name=l134 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 520 -320 0 0 {name=l135 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=l136 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 520 -280 0 0 {name=l137 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 520 -260 0 0 {name=l138 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 520 -240 0 0 {name=l139 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 520 -220 0 0 {name=l140 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l141 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 520 -180 0 0 {name=l142 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 520 -160 0 0 {name=l143 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 520 -140 0 0 {name=l144 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 520 -120 0 0 {name=l145 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 520 -100 0 0 {name=l146 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 900 -600 0 0 {name=xb3}
-C {devices/lab_pin.sym} 980 -620 0 0 {name=l151 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l152 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 820 -650 0 0 {name=l153 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l154 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 820 -610 0 0 {name=l155 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 820 -590 0 0 {name=l156 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l157 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 980 -620 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l148 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 820 -650 0 0 {name=l149 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 820 -630 0 0 {name=l150 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 820 -610 0 0 {name=l151 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 820 -590 0 0 {name=l152 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 820 -570 0 0 {name=l153 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 900 -250 0 0 {name=xf3}
-C {devices/lab_pin.sym} 980 -270 0 0 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -250 0 0 {name=l159 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 820 -420 0 0 {name=l160 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 820 -400 0 0 {name=l161 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 820 -380 0 0 {name=l162 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 820 -360 0 0 {name=l163 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 820 -340 0 0 {name=l164 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 820 -320 0 0 {name=l165 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l166 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 820 -280 0 0 {name=l167 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 820 -260 0 0 {name=l168 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 820 -240 0 0 {name=l169 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 820 -220 0 0 {name=l170 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l171 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 820 -180 0 0 {name=l172 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 820 -160 0 0 {name=l173 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 820 -140 0 0 {name=l174 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 820 -120 0 0 {name=l175 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l176 sig_type=std_logic lab=fb0}
+C {devices/lab_pin.sym} 980 -270 0 0 {name=l154 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -250 0 0 {name=l155 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 820 -420 0 0 {name=l156 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 820 -400 0 0 {name=l157 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 820 -380 0 0 {name=l158 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 820 -360 0 0 {name=l159 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 820 -340 0 0 {name=l160 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 820 -320 0 0 {name=l161 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l162 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 820 -280 0 0 {name=l163 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 820 -260 0 0 {name=l164 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 820 -240 0 0 {name=l165 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 820 -220 0 0 {name=l166 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l167 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 820 -180 0 0 {name=l168 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 820 -160 0 0 {name=l169 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 820 -140 0 0 {name=l170 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 820 -120 0 0 {name=l171 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l172 sig_type=std_logic lab=fb0}
 C {dco_band.sym} 1200 -600 0 0 {name=xb4}
-C {devices/lab_pin.sym} 1280 -620 0 0 {name=l177 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 -600 0 0 {name=l178 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1120 -650 0 0 {name=l179 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l180 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1120 -610 0 0 {name=l181 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1120 -590 0 0 {name=l182 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l183 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1280 -620 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=l174 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1120 -650 0 0 {name=l175 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1120 -630 0 0 {name=l176 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1120 -610 0 0 {name=l177 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1120 -590 0 0 {name=l178 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 1120 -570 0 0 {name=l179 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 1200 -250 0 0 {name=xf4}
-C {devices/lab_pin.sym} 1280 -270 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 -250 0 0 {name=l185 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1120 -420 0 0 {name=l186 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 1120 -400 0 0 {name=l187 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 1120 -380 0 0 {name=l188 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 1120 -360 0 0 {name=l189 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 1120 -340 0 0 {name=l190 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 1120 -320 0 0 {name=l191 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 1120 -300 0 0 {name=l192 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 1120 -280 0 0 {name=l193 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 1120 -260 0 0 {name=l194 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 1120 -240 0 0 {name=l195 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 1120 -220 0 0 {name=l196 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l197 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 1120 -180 0 0 {name=l198 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 1120 -160 0 0 {name=l199 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 1120 -140 0 0 {name=l200 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 1120 -120 0 0 {name=l201 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l202 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 1280 -270 0 0 {name=l180 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 -250 0 0 {name=l181 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1120 -420 0 0 {name=l182 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 1120 -400 0 0 {name=l183 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 1120 -380 0 0 {name=l184 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 1120 -360 0 0 {name=l185 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 1120 -340 0 0 {name=l186 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 1120 -320 0 0 {name=l187 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 1120 -300 0 0 {name=l188 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 1120 -280 0 0 {name=l189 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 1120 -260 0 0 {name=l190 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 1120 -240 0 0 {name=l191 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 1120 -220 0 0 {name=l192 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l193 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 1120 -180 0 0 {name=l194 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 1120 -160 0 0 {name=l195 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 1120 -140 0 0 {name=l196 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 1120 -120 0 0 {name=l197 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 1120 -100 0 0 {name=l198 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 1500 -600 0 0 {name=xb5}
-C {devices/lab_pin.sym} 1580 -620 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 -600 0 0 {name=l204 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1420 -650 0 0 {name=l205 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1420 -630 0 0 {name=l206 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1420 -610 0 0 {name=l207 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1420 -590 0 0 {name=l208 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 1420 -570 0 0 {name=l209 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1580 -620 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l200 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1420 -650 0 0 {name=l201 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1420 -630 0 0 {name=l202 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1420 -610 0 0 {name=l203 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1420 -590 0 0 {name=l204 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 1420 -570 0 0 {name=l205 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 1500 -250 0 0 {name=xf5}
-C {devices/lab_pin.sym} 1580 -270 0 0 {name=l210 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 -250 0 0 {name=l211 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1420 -420 0 0 {name=l212 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 1420 -400 0 0 {name=l213 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 1420 -380 0 0 {name=l214 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 1420 -360 0 0 {name=l215 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 1420 -340 0 0 {name=l216 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 1420 -320 0 0 {name=l217 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=l218 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 1420 -280 0 0 {name=l219 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 1420 -260 0 0 {name=l220 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 1420 -240 0 0 {name=l221 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 1420 -220 0 0 {name=l222 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 1420 -200 0 0 {name=l223 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 1420 -180 0 0 {name=l224 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 1420 -160 0 0 {name=l225 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 1420 -140 0 0 {name=l226 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 1420 -120 0 0 {name=l227 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=l228 sig_type=std_logic lab=fb1}
+C {devices/lab_pin.sym} 1580 -270 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l207 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1420 -420 0 0 {name=l208 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 1420 -400 0 0 {name=l209 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 1420 -380 0 0 {name=l210 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 1420 -360 0 0 {name=l211 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 1420 -340 0 0 {name=l212 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 1420 -320 0 0 {name=l213 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l214 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 1420 -280 0 0 {name=l215 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 1420 -260 0 0 {name=l216 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 1420 -240 0 0 {name=l217 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 1420 -220 0 0 {name=l218 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l219 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 1420 -180 0 0 {name=l220 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 1420 -160 0 0 {name=l221 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 1420 -140 0 0 {name=l222 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=l223 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l224 sig_type=std_logic lab=fb1}
 C {dco_band.sym} 1800 -600 0 0 {name=xb6}
-C {devices/lab_pin.sym} 1880 -620 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1880 -600 0 0 {name=l230 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 1720 -650 0 0 {name=l231 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1720 -630 0 0 {name=l232 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1720 -610 0 0 {name=l233 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1720 -590 0 0 {name=l234 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 1720 -570 0 0 {name=l235 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1880 -620 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 -600 0 0 {name=l226 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1720 -650 0 0 {name=l227 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1720 -630 0 0 {name=l228 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1720 -610 0 0 {name=l229 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1720 -590 0 0 {name=l230 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 1720 -570 0 0 {name=l231 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 1800 -250 0 0 {name=xf6}
-C {devices/lab_pin.sym} 1880 -270 0 0 {name=l236 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 -250 0 0 {name=l237 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 1720 -420 0 0 {name=l238 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 1720 -400 0 0 {name=l239 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 1720 -380 0 0 {name=l240 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 1720 -360 0 0 {name=l241 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 1720 -340 0 0 {name=l242 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 1720 -320 0 0 {name=l243 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 1720 -300 0 0 {name=l244 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 1720 -280 0 0 {name=l245 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 1720 -260 0 0 {name=l246 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 1720 -240 0 0 {name=l247 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 1720 -220 0 0 {name=l248 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 1720 -200 0 0 {name=l249 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 1720 -180 0 0 {name=l250 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 1720 -160 0 0 {name=l251 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 1720 -140 0 0 {name=l252 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 1720 -120 0 0 {name=l253 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l254 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 1880 -270 0 0 {name=l232 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=l233 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1720 -420 0 0 {name=l234 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 1720 -400 0 0 {name=l235 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 1720 -380 0 0 {name=l236 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 1720 -360 0 0 {name=l237 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 1720 -340 0 0 {name=l238 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 1720 -320 0 0 {name=l239 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 1720 -300 0 0 {name=l240 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 1720 -280 0 0 {name=l241 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 1720 -260 0 0 {name=l242 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 1720 -240 0 0 {name=l243 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 1720 -220 0 0 {name=l244 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 1720 -200 0 0 {name=l245 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 1720 -180 0 0 {name=l246 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 1720 -160 0 0 {name=l247 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 1720 -140 0 0 {name=l248 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 1720 -120 0 0 {name=l249 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 1720 -100 0 0 {name=l250 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 2100 -600 0 0 {name=xb7}
-C {devices/lab_pin.sym} 2180 -620 0 0 {name=l255 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2180 -600 0 0 {name=l256 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2020 -650 0 0 {name=l257 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 2020 -630 0 0 {name=l258 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 2020 -610 0 0 {name=l259 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 2020 -590 0 0 {name=l260 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 2020 -570 0 0 {name=l261 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 2180 -620 0 0 {name=l251 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -600 0 0 {name=l252 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2020 -650 0 0 {name=l253 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 2020 -630 0 0 {name=l254 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 2020 -610 0 0 {name=l255 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 2020 -590 0 0 {name=l256 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 2020 -570 0 0 {name=l257 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 2100 -250 0 0 {name=xf7}
-C {devices/lab_pin.sym} 2180 -270 0 0 {name=l262 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 -250 0 0 {name=l263 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2020 -420 0 0 {name=l264 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 2020 -400 0 0 {name=l265 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 2020 -380 0 0 {name=l266 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 2020 -360 0 0 {name=l267 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 2020 -340 0 0 {name=l268 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 2020 -320 0 0 {name=l269 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 2020 -300 0 0 {name=l270 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 2020 -280 0 0 {name=l271 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 2020 -260 0 0 {name=l272 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 2020 -240 0 0 {name=l273 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 2020 -220 0 0 {name=l274 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 2020 -200 0 0 {name=l275 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 2020 -180 0 0 {name=l276 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 2020 -160 0 0 {name=l277 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 2020 -140 0 0 {name=l278 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 2020 -120 0 0 {name=l279 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 2020 -100 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -270 0 0 {name=l258 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 -250 0 0 {name=l259 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2020 -420 0 0 {name=l260 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 2020 -400 0 0 {name=l261 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l262 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 2020 -360 0 0 {name=l263 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 2020 -340 0 0 {name=l264 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 2020 -320 0 0 {name=l265 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 2020 -300 0 0 {name=l266 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 2020 -280 0 0 {name=l267 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 2020 -260 0 0 {name=l268 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 2020 -240 0 0 {name=l269 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 2020 -220 0 0 {name=l270 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=l271 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 2020 -180 0 0 {name=l272 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 2020 -160 0 0 {name=l273 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 2020 -140 0 0 {name=l274 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=l275 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 2020 -100 0 0 {name=l276 sig_type=std_logic lab=vss}
 T {One band bank and one fine trim on every node} -100 -700 0 0 0.3 0.3 {}
 T {fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB} -100 -100 0 0 0.3 0.3 {}

@@ -51,5 +51,5 @@ C {devices/lab_pin.sym} 1000 -930 0 0 {name=l27 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 960 -900 0 0 {name=l28 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1000 -900 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {Bit i is 2^i unit MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes. The 1.43 um unit sets one band step near 0.4 of the fine span} -100 -1100 0 0 0.3 0.3 {}
+T {Bit i is 2^i unit MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes. The 1.43 um unit keeps one band step under half the fine span, 0.49 at worst (ss_hot, band 3 to 4)} -100 -1100 0 0 0.3 0.3 {}
 T {Switches scale with their bit, one finger each. Small switches keep the off-state load, and so the top frequency, in check} -100 -1070 0 0 0.3 0.3 {}

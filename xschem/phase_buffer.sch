@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 -930 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -870 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -900 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {First stage 0.99 um2 of gate to keep its mismatch share of phase spacing under 0.9 ps} -100 -1100 0 0 0.3 0.3 {}
+T {First stage 0.99 um2 of gate, sized for a mismatch share of phase spacing near 0.9 ps} -100 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -1000 0 0 {name=MPout W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -1030 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 230 -1000 0 0 {name=l10 sig_type=std_logic lab=mid}
