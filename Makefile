@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl test check signoff loop dco-bands clean
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands clean
 
 all: venv netlists rtl
 
@@ -15,6 +15,13 @@ build/venv/.done: requirements.txt
 	/usr/bin/python3 -m venv build/venv
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $@
+
+# SCHEMATIC GENERATORS
+# Not part of all: the committed schematics are the build sources, so run this only after editing a generator.
+schematics:
+	/usr/bin/python3 xschem/generators/divider.py
+	/usr/bin/python3 xschem/generators/sampler_bias.py
+	/usr/bin/python3 xschem/generators/oscillator.py
 
 # LEAF SCHEMATICS
 netlists: $(NETLISTS)

@@ -128,11 +128,17 @@ def step_grid(name, start, step, stop):
 
 
 def static_codes(codes, vdd):
-    """DC sources on the logic side of the kit buffers, for runs without the logic."""
+    """DC sources on the logic side of the kit buffers, for runs without the logic.
+
+    The ring is enabled after 0.5 ns, because a running ring has no operating point
+    that ngspice finds at every corner."""
     lines = []
     for name in LOGIC_OUTPUTS:
         level = vdd if codes.get(name, 0) else 0
-        lines.append(f"vs_{name} l_{name} 0 {level:.4g}")
+        if name == "dco_en" and level:
+            lines.append(f"vs_{name} l_{name} 0 PWL(0 0 0.5n 0 0.6n {level:.4g})")
+        else:
+            lines.append(f"vs_{name} l_{name} 0 {level:.4g}")
     return "\n".join(lines)
 
 

@@ -30,6 +30,29 @@ Short notes on what failed on the way, with its cause and fix. Figures name thei
 
 ## Blocks
 
+- Oscillator: the first cut reached only 968 MHz at band 0 (tt) and 770 MHz at ss_hot. The
+  stage drive was too weak for the fixed loads and was doubled.
+- Oscillator: more drive then stopped raising the top of the range, because wide, short
+  fine-trim pieces carried a large unswitched capacitance. Narrow, long pieces raised the
+  top by about 22%.
+- Oscillator: the band-step to fine-span ratio reached 0.518 at ff_cold and fell to 0.17 at
+  ss_hot. The kit's MIM model adds an edge allowance that varies over the capacitor corners,
+  so scaled single capacitors are not binary. Bit i is now 2^i unit MIMs.
+- Oscillator: with the latch at half the main drive, the latched state n0 = n4 held for
+  30 ns at every corner. The latch is now at 2/3 of the main drive, and a ring forced into
+  that state escapes within 2.3 ns at every corner (oscillator block runs).
+- Oscillator: fine code 127 to 128 raised the frequency because the binary pieces were too
+  large. Their length went from 0.335 to 0.31 um.
+- Oscillator: with `en` low the ring drew about 1 mA with its nodes at mid-rail. The held
+  node reached the other pull-downs through a shared footer. Each node now has its own
+  20 um footer.
+- Oscillator: the ring uses L = 0.15 um, not twice the minimum. At 0.3 um the gate load per
+  unit of drive is about four times larger and the top of the range could not be met. The
+  flicker noise this costs has to be counted when the model estimates random jitter.
+- Oscillator: the node capacitance at 800 MHz is about 94 fF, not the 65 fF of the plan.
+  800 MHz falls at band 7 at tt, not mid-band, because frequency goes as 1/C for equal
+  capacitance steps.
+
 - Divider: the first testbench released `rstb` 2.4 clock cycles after start, before the
   reset had shifted through the four flops, and `div` gave one spurious pulse. `rstb` must
   stay low for four clock cycles with the clock running. The logic holds it low for far
@@ -59,3 +82,14 @@ Short notes on what failed on the way, with its cause and fix. Figures name thei
 - Loop bench: a 30 ps phase step gave a run of 47 equal decisions in fine gear, one short of
   the fine gear's limit. The step is now 20 ps, whose response still lasts over 20
   reference cycles.
+
+## Drift after lock
+
+Oscillator block runs at band 7, fine 103, tt (799.9 MHz) give 740.9 MHz at 1.71 V and
+854.3 MHz at 1.89 V, which is 1.42% of frequency for 1% of supply, or about 25 fine LSB. From
+-40 to 125 C the frequency falls from 811.2 to 777.6 MHz, -0.025%/C or 0.44 LSB/C. A lock code
+in the middle 60% of the fine range leaves about 50 LSB on either side, so a supply change of
+2% after lock, or about 110 C of warming, runs the integral path to a range end. The case is
+still open and listed in `signoff/pending`. A fine range that covers the whole supply
+tolerance would need about 250 LSB on either side of the lock code, so the cure is more
+likely a supply for the ring that follows the loop than a wider trim.
