@@ -24,7 +24,7 @@ LANE_LOAD = "50f"
 
 # Time steps: long while the ring is still off, 50 a ring cycle while it runs and
 # 200 a ring cycle over the final window. The shorter limits are forced by breakpoints.
-IDLE_STEP = 100e-12
+IDLE_STEP = 250e-12
 SETTLE_STEP = REF_PERIOD / RATIO / 50
 FINE_STEP = REF_PERIOD / RATIO / 200
 
@@ -34,20 +34,21 @@ FINE_STEP = REF_PERIOD / RATIO / 200
 SAMPLER_OFFSET = 50e-12
 INITIAL_ERROR = SAMPLER_OFFSET + 20e-12
 PHASE_STEP = 20e-12
-STEP_CYCLE = 75
-FINAL_START_CYCLE = 160
+STEP_CYCLE = 70
+FINAL_START_CYCLE = 150
 FINAL_CYCLES = 40
 
 # Sequencer of the logic: the ring is enabled by cycle 24 and the divider released at
-# cycle 41. Closed runs keep the long step until cycle 37, so that the probe and the closed
+# cycle 29. Closed runs keep the long step until cycle 26, so that the probe and the closed
 # run take the same steps up to the release.
 RING_ON_CYCLE = 24
-GRID_START_CYCLE = 37
+GRID_START_CYCLE = 26
+PROBE_CYCLES = 33
 
 # Open runs: ring cycles measured after the ring has run for START_TIME
 STATIC_TIME = 30e-9
 START_TIME = 8e-9
-OPEN_MEASURE_CYCLES = 4
+OPEN_MEASURE_CYCLES = 2
 FINE_LOW = 112
 FINE_HIGH = 144
 
@@ -329,7 +330,7 @@ def closed_run(setup, workdir, band, fine, lsb):
     # short run to find the starting phase
     probe_deck = workdir / "probe.sp"
     probe_waves = workdir / "probe.txt"
-    write_deck(probe_deck, setup, presets, lambda k: 0.0, RING_ON_CYCLE + 24, probe_waves)
+    write_deck(probe_deck, setup, presets, lambda k: 0.0, PROBE_CYCLES, probe_waves)
     cpu = run_ngspice(probe_deck, workdir / "probe.log")
     time, signals = load(probe_waves)
     release, first_div = release_time(time, signals, vdd)

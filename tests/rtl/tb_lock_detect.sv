@@ -212,10 +212,13 @@ module tb_lock_detect;
         write_reg(4'd4, GEAR_FINE);
         write_reg(4'd0, 8'b0000_1101);
         wait (!dut.track);
-        repeat (8) @(negedge clk);
-        check(!dut.track && dut.u_lock_detect.longest_run == 8'd0,
-              $sformatf("no run is counted before tracking, longest %0d", dut.u_lock_detect.longest_run));
-        wait (dut.track);
+        repeat (2) @(negedge clk);
+        while (!dut.track) begin
+            if (dut.u_lock_detect.longest_run != 8'd0)
+                check(1'b0, $sformatf("no run is counted before tracking, longest %0d at %0t",
+                                      dut.u_lock_detect.longest_run, $realtime));
+            @(negedge clk);
+        end
         repeat (3) @(negedge clk);
         check(dut.u_lock_detect.longest_run <= 8'd3,
               $sformatf("runs start with tracking, longest %0d three cycles in", dut.u_lock_detect.longest_run));

@@ -93,3 +93,11 @@ in the middle 60% of the fine range leaves about 50 LSB on either side, so a sup
 still open and listed in `signoff/pending`. A fine range that covers the whole supply
 tolerance would need about 250 LSB on either side of the lock code, so the cure is more
 likely a supply for the ring that follows the loop than a wider trim.
+- Loop bench: the full transistor run at tt cost about 14 ms a time step with KLU, and the
+  first version of the bench needed over 180,000 steps for its open runs, the probe and the
+  closed run, more than 30 minutes at one corner. Most of the excess was the ring running for
+  16 reference cycles before the divider's release in each of four runs. The sequencer now
+  waits 4 cycles for the ring, which starts within 6 ns at every corner (oscillator block
+  runs), and 16 for the bias, which starts within 82 ns (bias block runs). The bench's step
+  is 250 ps before the ring runs, the open runs measure two reference cycles, and the closed
+  run is 10 cycles shorter.
