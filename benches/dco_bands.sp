@@ -39,7 +39,7 @@ vc_f2 c_fb2 0 {vdd*(floor(fine/4) - 2*floor(fine/8))}
 vc_f3 c_fb3 0 {vdd*(floor(fine/8) - 2*floor(fine/16))}
 vc_r0 c_ratio0 0 0
 vc_r1 c_ratio1 0 {vdd}
-vc_rst c_div_rstb 0 PWL(0 0 4n 0 4.1n {vdd})
+vc_rst c_div_rstb 0 PWL(0 0 8n 0 8.1n {vdd})
 
 xl_bias c_bias_en vss vss vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2
 xl_dco c_dco_en vss vss vdd_logic vdd_logic dco_en sky130_fd_sc_hd__buf_2
@@ -86,10 +86,11 @@ cl6 p6 vss 50f
 cl7 p7 vss 50f
 
 * SWEEP
-* The period is taken over 6 lane cycles after 4 cycles of start-up. Each run lasts 12
+* The period is taken over 4 lane cycles after 3 cycles of start-up. Each run lasts 9
 * cycles of the slowest frequency expected, taken from the run before it, since bands fall
 * monotonically. At the top band the divider's output period is compared with eight lane
-* periods.
+* periods. The divider is released at 8 ns, once the ring has run for more than the four
+* clock cycles its reset needs, and its first period is skipped.
 .control
 set num_threads=1
 set slow_text = "1.2e9"
@@ -99,9 +100,9 @@ while band_index < 32
   alterparam band = $band_text
   alterparam fine = 0
   reset
-  let run_time = 2e-9 + 12/$slow_text
+  let run_time = 2e-9 + 9/$slow_text
   if band_index = 0
-    let run_time = 18e-9
+    let run_time = 36e-9
   end
   set time_text = "$&run_time"
   tran 10p $time_text 0 10p
@@ -109,18 +110,18 @@ while band_index < 32
   set half_text = "$&half"
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(p0)=$half_text rise=4
-  meas tran t_last when v(p0)=$half_text rise=10
+  meas tran t_first when v(p0)=$half_text rise=3
+  meas tran t_last when v(p0)=$half_text rise=7
   let f_fine0 = -1
   if t_first > 0 & t_last > t_first
-    let f_fine0 = 6/(t_last - t_first)
+    let f_fine0 = 4/(t_last - t_first)
   end
   set fine0_text = "$&f_fine0"
   if band_index = 0
     let d_first = -1
     let d_second = -1
-    meas tran d_first when v(div_clk)=$half_text rise=1
-    meas tran d_second when v(div_clk)=$half_text rise=2
+    meas tran d_first when v(div_clk)=$half_text rise=2
+    meas tran d_second when v(div_clk)=$half_text rise=3
     let lane_cycles_per_div = -1
     if d_first > 0 & d_second > d_first & f_fine0 > 0
       let lane_cycles_per_div = (d_second - d_first)*f_fine0
@@ -129,16 +130,16 @@ while band_index < 32
   end
   alterparam fine = 255
   reset
-  let run_time = 2e-9 + 12/(0.75*$fine0_text)
+  let run_time = 2e-9 + 9/(0.75*$fine0_text)
   set time_text = "$&run_time"
   tran 20p $time_text 0 20p
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(p0)=$half_text rise=4
-  meas tran t_last when v(p0)=$half_text rise=10
+  meas tran t_first when v(p0)=$half_text rise=3
+  meas tran t_last when v(p0)=$half_text rise=7
   let f_fine255 = -1
   if t_first > 0 & t_last > t_first
-    let f_fine255 = 6/(t_last - t_first)
+    let f_fine255 = 4/(t_last - t_first)
   end
   set slow_text = "$&f_fine255"
   echo "dco_band $band_text $fine0_text $&f_fine255"

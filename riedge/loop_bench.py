@@ -1,4 +1,6 @@
-"""Closed-loop bench: the transistor IP at one corner with the logic under d_cosim."""
+"""Closed-loop bench at one corner, in the two-run form: a settling run with the oscillator
+and divider behavioural, fitted to runs of the transistor IP at the same corner, then ten
+reference cycles of the whole transistor IP started near lock, with the logic under d_cosim."""
 
 import argparse
 import os
@@ -35,7 +37,7 @@ SAMPLER_OFFSET = 50e-12
 INITIAL_ERROR = SAMPLER_OFFSET + 20e-12
 PHASE_STEP = 20e-12
 STEP_CYCLE = 70
-FINAL_START_CYCLE = 150
+FINAL_START_CYCLE = 130
 FINAL_CYCLES = 40
 
 # Sequencer of the logic: the ring is enabled by cycle 24 and the divider released at
@@ -44,6 +46,11 @@ FINAL_CYCLES = 40
 RING_ON_CYCLE = 24
 GRID_START_CYCLE = 26
 PROBE_CYCLES = 33
+
+# Transistor run: ten reference cycles from the release, started this far past the
+# sampler's offset so that every decision has a clear sign
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_ERROR = SAMPLER_OFFSET + 40e-12
 
 # Open runs: ring cycles measured after the ring has run for START_TIME
 STATIC_TIME = 30e-9
@@ -156,6 +163,8 @@ def code_levels(band, fine):
 
 
 def write_deck(path, setup, presets, shift, cycles, waves, fine_from=None, codes=None, tstop=None):
+    """A run of the analog top with the logic, or with fixed codes. A run on the fitted
+    behavioural oscillator takes no step grid, because its edges are exact events."""
     vdd = setup["vdd"]
     logic_nodes = " ".join(f"l_{name}" for name in COSIM_OUTPUTS)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
@@ -178,7 +187,9 @@ alogic_out [{digital_out}] [{logic_nodes}] logic_dac
         ring_on = 0.0
         logic = static_codes(codes, vdd) + "\nvs_lock l_lock 0 0"
     grid_stop = tstop if fine_from is None else fine_from
-    breakpoints = step_grid("settle", ring_on, SETTLE_STEP, grid_stop)
+    breakpoints = ""
+    if not setup.get("exact_edges"):
+        breakpoints = step_grid("settle", ring_on, SETTLE_STEP, grid_stop)
     if fine_from is not None:
         breakpoints += "\n" + step_grid("fine", fine_from, FINE_STEP, tstop)
     deck = f"""riedge closed loop
@@ -316,73 +327,110 @@ def choose_codes(setup, workdir):
     runs += 2
     if not f_low_code > f_high_code:
         raise BenchError("fine code does not lower the frequency")
-    fine = FINE_LOW + (f_low_code - TARGET_HZ) / (f_low_code - f_high_code) * (FINE_HIGH - FINE_LOW)
+    estimate = FINE_LOW + (f_low_code - TARGET_HZ) / (f_low_code - f_high_code) * (FINE_HIGH - FINE_LOW)
     lsb = (f_low_code - f_high_code) / (FINE_HIGH - FINE_LOW) / TARGET_HZ
-    if not 1 <= fine <= 254:
-        raise BenchError(f"preset fine code {fine:.2f} outside the range in band {band}")
-    return band, fine, lsb, cpu, runs
+    if not 1 <= estimate <= 254:
+        raise BenchError(f"preset fine code {estimate:.2f} outside the range in band {band}")
+
+    # The thermometer and binary pieces differ by a fraction of an LSB, so the preset
+    # comes from the two codes either side of the estimate.
+    below = int(np.floor(estimate))
+    f_below, seconds = open_run(setup, workdir, band, below, 2)
+    cpu += seconds
+    f_above, seconds = open_run(setup, workdir, band, below + 1, 3)
+    cpu += seconds
+    runs += 2
+    if not f_below > f_above:
+        raise BenchError(f"fine codes {below} and {below + 1} are not monotonic")
+    fine = below + (f_below - TARGET_HZ) / (f_below - f_above)
+    slope = (f_high_code - f_low_code) / (FINE_HIGH - FINE_LOW)
+    return band, fine, lsb, ((below, f_below), (below + 1, f_below + slope)), cpu, runs
 
 
-def closed_run(setup, workdir, band, fine, lsb):
+def probe_run(setup, workdir, presets, name):
+    """Short run up to the divider's first edges: the starting phase and the divider delay."""
     vdd = setup["vdd"]
-    presets = presets_for(band, fine, hold=False)
-
-    # short run to find the starting phase
-    probe_deck = workdir / "probe.sp"
-    probe_waves = workdir / "probe.txt"
-    write_deck(probe_deck, setup, presets, lambda k: 0.0, PROBE_CYCLES, probe_waves)
-    cpu = run_ngspice(probe_deck, workdir / "probe.log")
-    time, signals = load(probe_waves)
+    deck = workdir / f"{name}.sp"
+    waves = workdir / f"{name}.txt"
+    write_deck(deck, setup, presets, lambda k: 0.0, PROBE_CYCLES, waves)
+    cpu = run_ngspice(deck, workdir / f"{name}.log")
+    time, signals = load(waves)
     release, first_div = release_time(time, signals, vdd)
     ref_edges = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
     nearest = ref_edges[np.argmin(np.abs(ref_edges - first_div))]
-    start_error = first_div - nearest
     release_cycle = int(np.floor(release / REF_PERIOD - 0.5))
     if release_cycle < 0:
         raise BenchError("the divider was released before the first reference edge")
+    lane = measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    divided = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
+    delays = [edge - lane[lane < edge][-1] for edge in divided if np.any(lane < edge)]
+    if not delays:
+        raise BenchError(f"no lane edge before a divider edge in {name}")
+    return {"start_error": first_div - nearest, "release_cycle": release_cycle,
+            "divider_delay": float(np.median(delays)), "cpu": cpu}
 
-    # shift later reference edges so the loop starts from INITIAL_ERROR, then step
+
+def closed_run(setup, workdir, presets, probe, name, initial_error, step_cycle, cycles, fine_from=None):
+    release_cycle = probe["release_cycle"]
+
+    # shift later reference edges so the loop starts from initial_error, then step
     def shift(k):
         value = 0.0
         if k > release_cycle:
-            value += start_error - INITIAL_ERROR
-        if k >= STEP_CYCLE:
+            value += probe["start_error"] - initial_error
+        if step_cycle is not None and k >= step_cycle:
             value += PHASE_STEP
         return value
 
-    deck = workdir / "closed.sp"
-    waves = workdir / "closed.txt"
-    cycles = FINAL_START_CYCLE + FINAL_CYCLES + 1
-    fine_from = REF_PERIOD * (FINAL_START_CYCLE + 0.5) - 2e-9
+    deck = workdir / f"{name}.sp"
+    waves = workdir / f"{name}.txt"
     write_deck(deck, setup, presets, shift, cycles, waves, fine_from=fine_from)
-    cpu += run_ngspice(deck, workdir / "closed.log")
+    cpu = run_ngspice(deck, workdir / f"{name}.log")
     time, signals = load(waves)
-    return time, signals, cpu, start_error, release_cycle
+    return time, signals, cpu
+
+
+def fitted_behavioural(setup, workdir, band, codes, divider_delay):
+    """Behavioural oscillator and divider fitted to the open runs and the transistor probe."""
+    (fine_low, f_low), (fine_high, f_high) = codes
+    slope = (f_high - f_low) / (fine_high - fine_low)
+    models = (ROOT / "benches/loop/behavioural.spice").read_text()
+    fitted = strip_subckts(models, ["sampler"])
+    # the ring's fit is taken at the lane, so the buffers go with it
+    parameters = (f"f_mid_mhz={f_low / 1e6:.6f} band_mid={band} fine_mid={fine_low} band_step=0.06 "
+                  f"fine_lsb={-slope / f_low:.6e}")
+    fitted = re.sub(r"\+ params: f_mid_mhz=\S+ band_mid=\S+ fine_mid=\S+ band_step=\S+ fine_lsb=\S+",
+                    "+ params: " + parameters, fitted)
+    flop_delay = max((divider_delay - 30e-12) / 3, 1e-12)
+    fitted = re.sub(r"d_tff\(clk_delay=\S+", f"d_tff(clk_delay={flop_delay:.4e}", fitted)
+    path = workdir / "behavioural_fitted.spice"
+    path.write_text(fitted)
+    cells = workdir / "cells_behavioural.spice"
+    cells.write_text(strip_subckts(pathlib.Path(setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
+    return dict(setup, netlist=cells, behavioural=f".include {path}", exact_edges=True)
 
 
 # FIGURES
-def figures(time, signals, vdd, lsb):
+def phase_errors(time, signals, vdd):
     ref_edges = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
     div_edges = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
     error = measure.phase_error(ref_edges, div_edges)
-    paired = error["ref_time"]
+    return error["ref_time"], error["error"]
+
+
+def settle_figures(time, signals, vdd, lsb):
+    """Lock and the phase-step response of the settling run."""
+    paired, error = phase_errors(time, signals, vdd)
     final_start = REF_PERIOD * (FINAL_START_CYCLE + 0.5)
     final_stop = final_start + FINAL_CYCLES * REF_PERIOD
     final = (paired >= final_start) & (paired < final_stop)
     if final.sum() < FINAL_CYCLES - 1:
         raise BenchError("the final window has too few divider edges")
-    final_error = error["error"][final]
+    final_error = error[final]
     band = BAND_LSB * lsb * REF_PERIOD
     inside = bool(np.all(np.abs(final_error - np.mean(final_error)) <= band))
-
     lock_level = signals["l_lock"][(time >= final_start) & (time <= final_stop)]
     lock_held = bool(len(lock_level) and np.all(lock_level > vdd / 2))
-
-    lane_edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
-    lane_edges = lane_edges[(lane_edges >= final_start) & (lane_edges < final_stop)]
-    dj = measure.dj_pp(lane_edges, REF_PERIOD / RATIO)
-    spur = measure.spur_dbc(time, signals["p0"], TARGET_HZ, 1 / REF_PERIOD, final_start, final_stop)
-    power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], final_start, final_stop)
 
     # the step takes effect at the first reference edge of STEP_CYCLE
     step_edges = paired[paired > REF_PERIOD * STEP_CYCLE]
@@ -390,20 +438,48 @@ def figures(time, signals, vdd, lsb):
         raise BenchError("no reference edge after the phase step")
     step_time = step_edges[0] - 1e-12
     after = (paired >= step_time - REF_PERIOD) & (paired < final_start)
-    step = measure.step_response(paired[after], error["error"][after], step_time, band)
+    step = measure.step_response(paired[after], error[after], step_time, band)
     return {
-        "locked": int(inside and lock_held),
-        "lock_held": int(lock_held),
-        "phase_band_ok": int(inside),
-        "static_offset_ps": float(np.mean(final_error)) * 1e12,
-        "final_error_pp_ps": float(np.ptp(final_error)) * 1e12,
+        "settle_locked": int(inside and lock_held),
+        "settle_lock_held": int(lock_held),
+        "settle_phase_band_ok": int(inside),
+        "settle_static_offset_ps": float(np.mean(final_error)) * 1e12,
+        "settle_final_error_pp_ps": float(np.ptp(final_error)) * 1e12,
         "band_ps": band * 1e12,
+        "step_zero_ns": step["zero_crossing"] * 1e9,
+        "step_settle_ns": step["settling"] * 1e9,
+    }, (paired, error)
+
+
+def transistor_figures(time, signals, vdd, release_cycle, trace):
+    """Count, sign of the correction, jitter, spur and power over the ten transistor cycles."""
+    start = REF_PERIOD * (release_cycle + 1.5) - 2e-9
+    stop = start + TRANSISTOR_CYCLES * REF_PERIOD
+    divided = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
+    count = int(np.sum((divided >= start) & (divided < stop)))
+
+    cycles, integral, early = trace
+    tracked = (cycles > release_cycle + 1) & (cycles <= release_cycle + 1 + TRANSISTOR_CYCLES)
+    if tracked.sum() < TRANSISTOR_CYCLES - 1:
+        raise BenchError("the logic trace does not cover the transistor cycles")
+    late_share = float(np.mean(early[tracked] == 0))
+    code_change = float(integral[tracked][-1] - integral[tracked][0])
+
+    lane = measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    lane = lane[(lane >= start) & (lane < stop)]
+    dj = measure.dj_pp(lane, 1 / measure.frequency(lane))
+    spur = measure.spur_dbc(time, signals["p0"], TARGET_HZ, 1 / REF_PERIOD, start, stop)
+    power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], start, stop)
+    return {
+        "transistor_div_edges": count,
+        "transistor_count_ok": int(count == TRANSISTOR_CYCLES),
+        "transistor_late_share": late_share,
+        "transistor_code_change_lsb": code_change,
+        "transistor_correction_ok": int(late_share >= 0.8 and code_change < 0),
         "dj_pp_ps": dj * 1e12,
         "spur_dbc": spur,
         "power_mw": power * 1e3,
-        "step_zero_ns": step["zero_crossing"] * 1e9,
-        "step_settle_ns": step["settling"] * 1e9,
-    }, (paired, error["error"])
+    }
 
 
 # DRIVER
@@ -427,7 +503,8 @@ def setup_from(arguments, workdir):
         cells_path = workdir / "cells_mixed.spice"
         cells_path.write_text(strip_subckts(pathlib.Path(netlist).read_text(), behavioural))
         models = (ROOT / "benches/loop/behavioural.spice").read_text()
-        kept = strip_subckts(models, [name for name in ("dco", "divider", "sampler") if name not in behavioural])
+        kept = strip_subckts(models, [name for name in ("dco", "divider", "sampler", "phase_buffer")
+                                      if name not in behavioural])
         (workdir / "behavioural.spice").write_text(kept)
         behavioural_text = f".include {workdir / 'behavioural.spice'}"
 
@@ -447,9 +524,7 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--behavioural", help="comma-separated blocks to replace: dco,divider,sampler")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
-    parser.add_argument("--codes", help="band,fine,lsb from an earlier run, to skip the open runs")
-    parser.add_argument("--figures-only", action="store_true",
-                        help="measure the closed run already in the run folder (needs --codes)")
+    parser.add_argument("--codes", help="band,fine,lsb,f_low,f_high of earlier open runs, to skip them")
     arguments = parser.parse_args(argv)
 
     workdir = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or "")
@@ -459,47 +534,70 @@ def main(argv=None):
     setup = setup_from(arguments, workdir)
 
     if arguments.codes:
-        band, fine, lsb = arguments.codes.split(",")
+        band, fine, lsb, low, high = arguments.codes.split(",")
         band, fine, lsb, cpu, open_runs = int(band), float(fine), float(lsb), 0.0, 0
+        codes = ((FINE_LOW, float(low)), (FINE_HIGH, float(high)))
     else:
-        band, fine, lsb, cpu, open_runs = choose_codes(setup, workdir)
-    if arguments.figures_only:
-        time, signals = load(workdir / "closed.txt")
-        start_error = float("nan")
-    else:
-        time, signals, seconds, start_error, release_cycle = closed_run(setup, workdir, band, fine, lsb)
-        cpu += seconds
-    values, (cycles_time, error) = figures(time, signals, setup["vdd"], lsb)
+        band, fine, lsb, codes, cpu, open_runs = choose_codes(setup, workdir)
+    presets = presets_for(band, fine, hold=False)
+    vdd = setup["vdd"]
 
+    # transistor probe: starting phase and divider delay
+    probe = probe_run(setup, workdir, presets, "probe")
+    cpu += probe["cpu"]
+
+    # settling run on the fitted behavioural oscillator and divider
+    behavioural = fitted_behavioural(setup, workdir, band, codes, probe["divider_delay"])
+    settle_probe = probe_run(behavioural, workdir, presets, "settle_probe")
+    time, signals, seconds = closed_run(behavioural, workdir, presets, settle_probe, "settle",
+                                        INITIAL_ERROR, STEP_CYCLE, FINAL_START_CYCLE + FINAL_CYCLES + 1)
+    cpu += settle_probe["cpu"] + seconds
+    settle, (paired, error) = settle_figures(time, signals, vdd, lsb)
+    settle_steps = len(time)
+    plot_settle(workdir, arguments.plot, setup, paired, error, settle)
+
+    # ten cycles on transistors from near lock
+    release_cycle = probe["release_cycle"]
+    fine_from = REF_PERIOD * (release_cycle + 1.5) - 2e-9
+    time, signals, seconds = closed_run(setup, workdir, presets, probe, "transistor", TRANSISTOR_ERROR, None,
+                                        release_cycle + TRANSISTOR_CYCLES + 2, fine_from=fine_from)
+    cpu += seconds
+    transistor = transistor_figures(time, signals, vdd, release_cycle, measure_trace(workdir / setup["trace"]))
+
+    locked = settle["settle_locked"] and transistor["transistor_count_ok"] and transistor["transistor_correction_ok"]
     print(f"band = {band}")
     print(f"fine_preset = {fine:.4f}")
     print(f"fine_lsb_pct = {lsb * 100:.5f}")
-    print(f"start_error_ps = {start_error * 1e12:.2f}")
-    for name, value in values.items():
+    print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
+    print(f"start_error_ps = {probe['start_error'] * 1e12:.2f}")
+    for name, value in {**settle, **transistor}.items():
         print(f"{name} = {value:.6g}")
-    print(f"closed_steps = {len(time)}")
+    print(f"locked = {int(locked)}")
+    print(f"settle_steps = {settle_steps}")
+    print(f"transistor_steps = {len(time)}")
     print(f"open_runs = {open_runs}")
     print(f"cpu_s = {cpu:.1f}")
-
-    plot = arguments.plot or workdir / "lock_transient.png"
-    if plot:
-        trace_cycles, trace_codes = measure_trace(workdir / setup["trace"])
-        cycles = (cycles_time - REF_PERIOD / 2) / REF_PERIOD
-        tracking = np.argmax(np.abs(error) < REF_PERIOD / 4)
-        cycles, error = cycles[tracking:], error[tracking:]
-        codes = np.interp(np.round(cycles), trace_cycles, trace_codes)
-        offset = values["static_offset_ps"]
-        measure.plot_lock_transient(plot, cycles, error * 1e12 - offset, codes, band_ps=values["band_ps"],
-                                    title=f"800 MHz, fine gear, less {offset:.0f} ps offset")
     return 0
 
 
+def plot_settle(workdir, path, setup, paired, error, settle):
+    trace_cycles, trace_codes, _ = measure_trace(workdir / setup["trace"])
+    cycles = (paired - REF_PERIOD / 2) / REF_PERIOD
+    tracking = np.argmax(np.abs(error) < REF_PERIOD / 4)
+    cycles, error = cycles[tracking:], error[tracking:]
+    codes = np.interp(np.round(cycles), trace_cycles, trace_codes)
+    offset = settle["settle_static_offset_ps"]
+    measure.plot_lock_transient(path or workdir / "lock_transient.png", cycles, error * 1e12 - offset, codes,
+                                band_ps=settle["band_ps"],
+                                title=f"Settling run, 800 MHz, fine gear, less {offset:.0f} ps")
+
+
 def measure_trace(path):
-    """Per-cycle fine code written by the bench's logic wrapper: cycle, integer, fraction."""
+    """Per-cycle trace of the bench's logic wrapper: cycle, fine code, early."""
     rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] < 3:
+    if rows.shape[1] < 6:
         raise BenchError(f"{path} has too few columns")
-    return rows[:, 0], rows[:, 1] + rows[:, 2] / 4096.0
+    return rows[:, 0], rows[:, 1] + rows[:, 2] / 4096.0, rows[:, 3]
 
 
 if __name__ == "__main__":

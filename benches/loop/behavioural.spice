@@ -68,3 +68,10 @@ aout [refclk_d early_d] [refclk early] beh_dac
 .model beh_dff d_dff(clk_delay=50e-12 set_delay=50e-12 reset_delay=50e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model beh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
 .ends sampler
+
+* PHASE BUFFER
+* Lane and auxiliary outputs follow the behavioural ring's node, for the settling run only.
+.subckt phase_buffer vdd vss in out aux
+rout in out 1
+raux in aux 1
+.ends phase_buffer

@@ -1,0 +1,46 @@
+"""Plots for the documentation from the logs of a signoff run."""
+
+import argparse
+import pathlib
+import sys
+
+from riedge import dco_bands
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def tuning_curves(run_folder, path_png):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6, 4), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot(1, 1, 1)
+    for corner in CORNERS:
+        log = pathlib.Path(run_folder) / "spec" / "dco_bands" / corner / "run.log"
+        fine0, fine255, _ = dco_bands.parse(log.read_text(errors="replace"))
+        bands = range(len(fine0))
+        line, = axes.plot(bands, fine0 / 1e6, marker=".", label=f"{corner}, fine 0")
+        axes.plot(bands, fine255 / 1e6, marker=".", linestyle="--", color=line.get_color(),
+                  label=f"{corner}, fine 255")
+    axes.axhspan(600, 800, color="0.9", zorder=0)
+    axes.set_xlabel("band")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Oscillator bands, schematic with wire estimates")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(path_png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_folder", help="build/signoff/riedge of a finished run")
+    parser.add_argument("--tuning", default="doc/tuning_curves.png")
+    arguments = parser.parse_args(argv)
+    tuning_curves(arguments.run_folder, arguments.tuning)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,7 +31,33 @@ ring node, so that the eight phases stay evenly loaded at every code.
 
 ## Results
 
+The table gives every row of the specification with the figure of the last sign-off run
+(SIGNOFF_RUN). All figures come from schematics with estimated wire loads; nothing is drawn
+or extracted yet, and the model is not built yet. A row marked pending is listed with its
+reason in `signoff/pending`.
+
 RESULTS_TABLE
+
+### Loop bench
+
+A closed run of the whole transistor IP costs about 20 CPU seconds a reference cycle, so the
+planned run of about 190 reference cycles would take over 90 CPU minutes at one corner. The
+`loop` bench therefore has the two-run form of the specification:
+
+| Run | Blocks | What it gives |
+|---|---|---|
+| open runs | whole transistor IP, loop open, logic holding its codes | band, the fractional fine preset for no phase drift, the fine LSB |
+| probe | whole transistor IP, loop closed | the divider's release phase and delay |
+| settling run | oscillator and divider behavioural, fitted to the open runs and the probe; sampler, bias, phase buffers, kit buffers and logic real | lock held over the last 40 of 190 reference cycles, and the response to a 20 ps reference phase step |
+| transistor run | whole transistor IP, 10 reference cycles in fine gear from 40 ps past the sampler's offset | the divider count, the sign of the correction, and `dj_pp_ps`, `spur_dbc` and `power_mw` at 200 steps a ring cycle |
+
+`locked` is 1 when the settling run holds lock and keeps its phase error within three fine
+LSB of phase over its last 40 cycles, and the transistor run counts ten divider edges in ten
+reference cycles with at least 80% of its decisions calling the divider late and the fine
+code falling. `dj_pp_ps` is the peak-to-peak time-interval error of lane 0 over the ten
+transistor cycles, with a straight line removed because the loop is still correcting.
+
+LOOP_COST
 
 ## Tools
 

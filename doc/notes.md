@@ -101,3 +101,48 @@ likely a supply for the ring that follows the loop than a wider trim.
   runs), and 16 for the bias, which starts within 82 ns (bias block runs). The bench's step
   is 250 ps before the ring runs, the open runs measure two reference cycles, and the closed
   run is 10 cycles shorter.
+
+## Start from discharged nodes
+
+Block runs on the schematics, with `en` driven through a kit buffer after the supply is up,
+and with the supply and `en` ramped together from all-zero nodes:
+
+| Corner | Bias, `en` rising (ns) | Bias, supply ramp (ns) | Ring band 31, `en` rising (ns) | Ring band 31, supply ramp (ns) |
+|---|---|---|---|---|
+| tt | 28 | 47 | 3.5 | 4.2 |
+| ss_hot | 63 | 82 | 4.9 | 5.6 |
+| ff_cold | 18 | 37 | 2.5 | 3.2 |
+| ss, 1.71 V, -40 C | 34 | 52 | 5.3 (5.7 after the footer change) | 6.1 |
+
+The ring figures before the footer change come from the previous revision of the stage. A
+ring forced into the latched state n0 = n4 escapes within 2.3 ns at tt, ss_hot and slow-cold.
+The sequencer waits 16 reference cycles for the bias and 4 for the ring.
+
+## Closing the loop block by block
+
+The loop was first closed at tt with the oscillator, divider and sampler behavioural (bench
+only, in `benches/loop/behavioural.spice`) and the bias, phase buffers, kit buffers and logic
+real, then each block was swapped for its transistors. These runs used earlier settings of
+the bench (a 30 ps phase step for the first, and the starting error counted from 90 ps or
+from the pins), so their step responses are not comparable with each other. The figures are
+from the final 40 reference cycles of each run.
+
+| Blocks on transistors | Static offset at the pins (ps) | Phase error pk-pk (ps) | DJ pk-pk (ps) | Reference spur (dBc) |
+|---|---|---|---|---|
+| none of the three | 99 | 2.5 | 5.2 | -88 |
+| sampler | 89 | 8.0 | 5.6 | -78 |
+| sampler and divider | 47 | 5.0 | 5.4 | -82 |
+
+- Behavioural blocks: the loop settled, and showed that lock could not be declared (runs
+  were counted from reset, see above). The behavioural ring is an XSPICE `d_osc`, which
+  updates its phase in steps, so its phase error moves in stairs.
+- Sampler on transistors: the offset at the pins fell from the behavioural model's 100 ps to
+  89 ps, and the limit cycle grew from 2.5 to 8 ps pk-pk, because the latch's decision near
+  balance is slower than the ideal flop's.
+- Divider on transistors: the offset fell to 47 ps, because the divider's own output edge
+  is faster than the behavioural bridge's 60 ps ramp. The bench's starting error is now
+  counted from 50 ps.
+- Ring on transistors: a closed run of the whole transistor IP took about 20 CPU seconds a
+  reference cycle, with about 1,000 time steps a cycle, because the edges of the ring and
+  its buffers hold the step near 10 ps. The planned run would have taken over 90 CPU minutes
+  at one corner, so the loop bench now has the two-run form.
