@@ -47,10 +47,12 @@ RING_ON_CYCLE = 24
 GRID_START_CYCLE = 26
 PROBE_CYCLES = 33
 
-# Transistor run: ten reference cycles from the release, started this far past the
-# sampler's offset so that every decision has a clear sign
+# Transistor run: ten reference cycles from the release, started 40 ps past the
+# sampler's offset
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_ERROR = SAMPLER_OFFSET + 40e-12
+DECISION_TOLERANCE = 2e-12
+ONE_SIDED_MARGIN = 30e-12
 
 # Open runs: ring cycles measured after the ring has run for START_TIME
 STATIC_TIME = 30e-9
@@ -452,18 +454,39 @@ def settle_figures(time, signals, vdd, lsb):
 
 
 def transistor_figures(time, signals, vdd, release_cycle, trace):
-    """Count, sign of the correction, jitter, spur and power over the ten transistor cycles."""
+    """Count, sign of the correction, jitter, spur and power over the ten transistor cycles.
+
+    The decision on reference edge k reaches the logic at its next rising edge, so it is the
+    trace's early at cycle k + 1. Decisions have the right sign when every edge called late
+    has a larger phase error than every edge called early, within DECISION_TOLERANCE; the
+    integral must then move by the balance of the decisions."""
     start = REF_PERIOD * (release_cycle + 1.5) - 2e-9
     stop = start + TRANSISTOR_CYCLES * REF_PERIOD
+    ref_edges = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
     divided = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
     count = int(np.sum((divided >= start) & (divided < stop)))
 
+    pairs = measure.phase_error(ref_edges, divided)
+    index = np.searchsorted(ref_edges, pairs["ref_time"])
+    window = (pairs["ref_time"] >= start) & (pairs["ref_time"] < stop)
     cycles, integral, early = trace
-    tracked = (cycles > release_cycle + 1) & (cycles <= release_cycle + 1 + TRANSISTOR_CYCLES)
-    if tracked.sum() < TRANSISTOR_CYCLES - 1:
+    decision = {int(cycle) - 1: int(value) for cycle, value in zip(cycles, early)}
+    edges = [k for k in index[window] if k in decision and k + 1 in decision]
+    if len(edges) < TRANSISTOR_CYCLES - 1:
         raise BenchError("the logic trace does not cover the transistor cycles")
-    late_share = float(np.mean(early[tracked] == 0))
-    code_change = float(integral[tracked][-1] - integral[tracked][0])
+    error = dict(zip(index[window], pairs["error"][window]))
+    called_late = [error[k] for k in edges if decision[k] == 0]
+    called_early = [error[k] for k in edges if decision[k] == 1]
+    if called_late and called_early:
+        ordered = min(called_late) > max(called_early) - DECISION_TOLERANCE
+    elif called_late:
+        ordered = min(called_late) > SAMPLER_OFFSET - ONE_SIDED_MARGIN
+    else:
+        ordered = max(called_early) < SAMPLER_OFFSET + ONE_SIDED_MARGIN
+    code = {int(cycle): value for cycle, value in zip(cycles, integral)}
+    code_change = code[edges[-1] + 2] - code[edges[0] + 1]
+    balance = len(called_early) - len(called_late)
+    follows = np.sign(code_change) == np.sign(balance)
 
     lane = measure.crossings(time, signals["p0"], vdd / 2, "rise")
     lane = lane[(lane >= start) & (lane < stop)]
@@ -473,9 +496,11 @@ def transistor_figures(time, signals, vdd, release_cycle, trace):
     return {
         "transistor_div_edges": count,
         "transistor_count_ok": int(count == TRANSISTOR_CYCLES),
-        "transistor_late_share": late_share,
-        "transistor_code_change_lsb": code_change,
-        "transistor_correction_ok": int(late_share >= 0.8 and code_change < 0),
+        "transistor_called_early": len(called_early),
+        "transistor_called_late": len(called_late),
+        "transistor_decisions_ordered": int(ordered),
+        "transistor_code_change_lsb": float(code_change),
+        "transistor_correction_ok": int(ordered and follows),
         "dj_pp_ps": dj * 1e12,
         "spur_dbc": spur,
         "power_mw": power * 1e3,

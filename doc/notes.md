@@ -146,3 +146,11 @@ from the final 40 reference cycles of each run.
   reference cycle, with about 1,000 time steps a cycle, because the edges of the ring and
   its buffers hold the step near 10 ps. The planned run would have taken over 90 CPU minutes
   at one corner, so the loop bench now has the two-run form.
+- Loop bench: the fractional preset taken from the open runs did not hold the phase on
+  transistors. With the loop closed at the same average code the ring ran about 0.11%
+  (about two fine LSB) faster than in the open runs, so the phase error of the ten-cycle
+  transistor run fell by 12 ps a cycle (tt). The open runs hold an integer code, while the
+  closed run dithers the fine bits every cycle and switches their bit lines, which couple
+  into the ring nodes through the MOS capacitors. This is open: the preset now comes from the
+  two codes either side of the estimate, and the transistor run judges the sign of each
+  decision against the measured phase error rather than expecting one-sided decisions.
