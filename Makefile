@@ -50,7 +50,7 @@ check: test signoff
 # MAIN JOB: closed loop at tt with its lock transient
 loop: all
 	signoff sim signoff/riedge.toml loop --corner tt
-	cp build/signoff/riedge/spec/loop/tt/lock_transient.png doc/lock_transient.png
+	cp build/signoff/riedge.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
 
 dco-bands: all
 	signoff sim signoff/riedge.toml dco_bands --corner tt

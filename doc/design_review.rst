@@ -50,7 +50,9 @@ that will. A row whose part is not built yet is listed in ``signoff/pending``.
      - serious
      - Open runs at two fine codes give an exact fractional preset, then fine gear forced
        through GEAR with a phase step and a 40-cycle final window.
-     - The ``loop`` bench, with its step count and CPU time in the README.
+     - The ``loop`` bench, with its step count and CPU time in the README. A closed run of
+       the whole transistor IP costs about 20 CPU seconds a reference cycle, so the bench
+       has the two-run form: a fitted behavioural settling run and ten transistor cycles.
    * - R6
      - Loss of lock was blind below 1.6% of frequency error.
      - serious

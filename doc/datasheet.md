@@ -48,4 +48,15 @@ window counts 128 divider edges within ±1 and holds no run of equal decisions o
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures at tt, 800 MHz, from `signoff run` in CI on a clean clone of commit ff28a81 (schematic
+with estimated wire loads). The README's results table gives every row at every corner.
+
+| Quantity | Figure | Bench |
+|---|---|---|
+| range at tt, band 31 fine 255 to band 0 fine 0 | 349 to 1240 MHz | `dco_bands` |
+| band and fine code for 800 MHz | band 6, fine 131.30 | `loop` |
+| fine LSB | 0.058% | `loop` |
+| power, eight lanes at 50 fF, logic excluded | 4.94 mW | `loop`, transistor run |
+| deterministic jitter, lane 0, ten cycles | 8.3 ps pk-pk | `loop`, transistor run |
+| reference spur, lane 0, ten cycles | -38.8 dBc | `loop`, transistor run |
+| static phase offset, divider late at the pins | 92 ps | `loop`, settling run |

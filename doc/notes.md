@@ -154,3 +154,18 @@ from the final 40 reference cycles of each run.
   into the ring nodes through the MOS capacitors. This is open: the preset now comes from the
   two codes either side of the estimate, and the transistor run judges the sign of each
   decision against the measured phase error rather than expecting one-sided decisions.
+
+## Range with the wire estimates
+
+The `dco_bands` bench on the schematics with every `cw_*` estimate (CI run of the first loop)
+reaches 977.7 MHz at band 0, fine 0 at ss_hot, 22% above 800 MHz against the plan's 25%
+(1000 MHz), so the top-of-range margin for the loss on extraction is 3 points short. The
+oscillator block runs reached 1015.6 MHz there with 5 fF a node in place of the 6 fF
+estimate and without the auxiliary dummies. The lowest frequency, 508.3 MHz at ff_cold, and
+the worst band-step to fine-span ratio, 0.425 at ss_hot, meet the plan.
+- Loop bench: at ss_hot the 800 MHz code lies in band 1, where the fine LSB is larger, and
+  the limit-cycle band of three LSB of phase is 24 ps, wider than the 20 ps phase step. The
+  step response could not be measured and the bench stopped before its transistor run, so
+  `lock`, `ref_spur` and `det_jitter` have no figure at ss_hot (CI run of the first loop).
+  The step must be sized in fine LSB of phase at each corner, as long as its run of equal
+  decisions stays below the fine gear's limit. This is listed in `signoff/pending`.
