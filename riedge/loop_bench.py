@@ -71,10 +71,7 @@ LOGIC_OUTPUTS = (
     + [f"fb{i}" for i in range(4)]
     + ["ratio0", "ratio1", "div_rstb"]
 )
-LOGIC_STATUS = ["lock"]
-
 # d_cosim takes the first node of a bracket as the vector's MSB
-COSIM_INPUTS = ["refclk", "rst_n", "early", "div"]
 COSIM_OUTPUTS = (
     ["bias_en", "dco_en"]
     + [f"band{i}" for i in reversed(range(5))]
