@@ -4,7 +4,7 @@ module loop_filter (
     input  logic        rst_n,
     input  logic        early,            // 1: divider edge early, ring fast
     input  logic        run,              // track the decisions
-    input  logic        hold,             // open loop
+    input  logic        hold,             // output frozen, dither running
     input  logic [2:0]  kp_shift,         // Kp = 16 >> kp_shift
     input  logic [2:0]  ki_shift,         // Ki = (1/8) >> ki_shift
     input  logic        load,
@@ -84,18 +84,23 @@ module loop_filter (
     assign output_next   = chosen.out;
 
     // STATE
-    // In hold, or when not tracking, the code is the integral's integer part
-    // with no proportional term and no dither, so an open-loop run sees a
-    // steady integer code and a preset shows at once.
+    // In hold the integral and the whole output are frozen and decisions are
+    // ignored, while the dither keeps running on the frozen fraction, so a
+    // dither run sees the same average code as the loop would. When not
+    // tracking, the code is the integral's integer part with no dither, so a
+    // preset shows at once.
     logic [19:0] preset_value;
+    logic [12:0] hold_sum;
     logic [7:0]  code_d;
 
     assign preset_value = ({preset_int, preset_frac, 4'h0} > TOP) ? TOP
                                                                   : {preset_int, preset_frac, 4'h0};
+    assign hold_sum     = {1'b0, dither_acc} + {1'b0, integral[11:0]};
 
     assign code_d = load           ? preset_value[19:12]
-                  : (run && !hold) ? chosen.code
-                  :                  integral[19:12];
+                  : !run           ? integral[19:12]
+                  : hold           ? integral[19:12] + {7'd0, hold_sum[12]}
+                  :                  chosen.code;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -104,7 +109,9 @@ module loop_filter (
         end else if (load) begin
             integral   <= preset_value;
             dither_acc <= 12'd0;
-        end else if (run && !hold) begin
+        end else if (run && hold) begin
+            dither_acc <= hold_sum[11:0];
+        end else if (run) begin
             integral   <= integral_next;
             dither_acc <= chosen.dither;
         end

@@ -118,16 +118,21 @@ module tb_loop_filter;
         end
 
         // HOLD
+        // A frozen output of 77 + 1/2 dithers between 77 and 78 whatever the
+        // decisions, and the integral does not move.
         run = 1'b0;
-        preset(8'd77, 8'd200);
-        run  = 1'b1;
-        hold = 1'b1;
+        preset(8'd77, 8'd128);
+        run   = 1'b1;
+        hold  = 1'b1;
+        total = 0;
         for (int n = 0; n < 64; n++) begin
             early = n[1];
             @(negedge clk);
-            check(fine_code == 8'd77 && integral == {8'd77, 8'd200, 4'd0},
-                  $sformatf("hold keeps code 77, read %0d", fine_code));
+            total += fine_code;
+            check(fine_code >= 8'd77 && fine_code <= 8'd78 && integral == {8'd77, 8'd128, 4'd0},
+                  $sformatf("hold keeps the output at 77.5, read code %0d", fine_code));
         end
+        check(total == 64 * 77 + 32, $sformatf("hold dithers to a mean of 77.5, sum %0d", total));
 
         if (failures == 0) begin
             $display("PASS tb_loop_filter");
