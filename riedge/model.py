@@ -88,14 +88,31 @@ def ring_noise_from_dbc(white_dbc, flicker_dbc, offset_hz, carrier_hz):
             "flicker_h": 2 * flicker * offset_hz ** 3 / carrier_hz ** 2}
 
 
+class NormalStream:
+    """Standard normal samples drawn from the generator in blocks."""
+
+    BLOCK = 4096
+
+    def __init__(self, rng):
+        self.rng = rng
+        self.block = []
+
+    def next(self):
+        if not self.block:
+            self.block = self.rng.standard_normal(self.BLOCK).tolist()
+        return self.block.pop()
+
+
 class FlickerSource:
     """Fractional-frequency noise with a one-sided PSD of h/f, one sample a reference cycle.
 
     A bank of first-order processes with corners spread evenly in log frequency sums to 1/f
     between its lowest and highest corner: with D corners per unit of ln f, each of variance
-    s^2, the PSD is s^2 D / f, so s^2 = h ln(r) for a corner spacing r."""
+    s^2, the PSD is s^2 D / f, so s^2 = h ln(r) for a corner spacing r. Samples are made
+    BLOCK at a time through each process's impulse response."""
 
     PER_DECADE = 3
+    BLOCK = 64
 
     def __init__(self, h, rng, sample_period=REF_PERIOD, f_low=100.0, f_high=10e6):
         self.rng = rng
@@ -106,12 +123,20 @@ class FlickerSource:
         self.sigma = math.sqrt(h * math.log(spacing)) if h > 0 else 0.0
         self.drive = self.sigma * np.sqrt(1 - self.pole ** 2)
         self.state = self.sigma * rng.standard_normal(count)
+        lag = np.arange(self.BLOCK)[:, None] - np.arange(self.BLOCK)[None, :]
+        self.response = np.where(lag >= 0, self.pole[:, None, None] ** np.maximum(lag, 0), 0.0)
+        self.decay = self.pole[:, None] ** np.arange(1, self.BLOCK + 1)[None, :]
+        self.samples = []
 
     def next(self):
         if self.sigma == 0.0:
             return 0.0
-        self.state = self.pole * self.state + self.drive * self.rng.standard_normal(len(self.pole))
-        return float(self.state.sum())
+        if not self.samples:
+            kicks = self.drive[:, None] * self.rng.standard_normal((len(self.pole), self.BLOCK))
+            block = np.einsum("pij,pj->pi", self.response, kicks) + self.decay * self.state[:, None]
+            self.state = block[:, -1].copy()
+            self.samples = block.sum(axis=0)[::-1].tolist()
+        return self.samples.pop()
 
 
 # OSCILLATOR
@@ -181,19 +206,21 @@ class BandTable:
 class EdgeModel:
     """The ring's phase, advanced one reference interval at a time, and what it drives.
 
-    Phase is counted in ring cycles since the divider's release. The divider rises when the
-    phase passes first + m*ratio and falls high_cycles later, each edge delayed by its
-    measured delay. The sampler sees the divider's level at the reference edge plus its
-    offset, and a divider edge inside its aperture gives a random decision."""
+    Phase is counted in ring cycles. The divider counts ring edges from the first one after
+    its release (its origin): it rises when the phase passes origin + first + m*ratio and
+    falls high cycles later, each edge delayed by its measured delay. The sampler sees the
+    divider's level at the reference edge plus its offset, and a divider edge inside its
+    aperture gives a random decision."""
 
     def __init__(self, divider_delay_s, sampler_offset_s, sampler_aperture_s, rng,
-                 ring_noise=None, ref_jitter_s=0.0, divider_first_cycles=None):
+                 ring_noise=None, ref_jitter_s=0.0, divider_cycles=None):
         noise = ring_noise or {}
         unknown = set(noise) - {"white_c_s", "flicker_h"}
         if unknown:
             raise ModelError(f"unknown ring noise terms {sorted(unknown)}")
         self.white_c = float(noise.get("white_c_s", 0.0))
         self.flicker = FlickerSource(float(noise.get("flicker_h", 0.0)), rng)
+        self.normal = NormalStream(rng)
         if self.white_c < 0 or ref_jitter_s < 0 or sampler_aperture_s < 0 or divider_delay_s < 0:
             raise ModelError("noise, aperture and delay must not be negative")
         self.rng = rng
@@ -201,31 +228,35 @@ class EdgeModel:
         self.offset = sampler_offset_s
         self.aperture = sampler_aperture_s
         self.ref_jitter = ref_jitter_s
-        self.first_cycles = divider_first_cycles
-        self.segments = []        # (t_start, t_stop, phase_start, phase_stop)
+        self.divider_cycles = {int(ratio): tuple(cycles) for ratio, cycles in (divider_cycles or {}).items()}
+        self.segments = [(0.0, 0.0, 0.0, 0.0)]     # (t_start, t_stop, phase_start, phase_stop)
         self.phase = 0.0
+        self.origin = 0.0
         self.time = 0.0
         self.ratio = 8
         self.divider_running = False
         self.ring_running = False
 
     def thresholds(self):
-        first = self.ratio // 2 if self.first_cycles is None else self.first_cycles
-        return first, self.ratio // 2
+        """Ring edges from release to the first rising edge, and ring edges spent high."""
+        return self.divider_cycles.get(self.ratio, (self.ratio // 2, self.ratio // 2))
 
     def level_at_phase(self, phase):
-        if not self.divider_running:
-            return 0
+        count = phase - self.origin
         first, high = self.thresholds()
-        if phase < first:
+        if not self.divider_running or count < first:
             return 0
-        return int((phase - first) % self.ratio < high)
+        return int((count - first) % self.ratio < high)
 
-    def release(self, time):
-        """Divider leaves reset: its count restarts from the ring's present phase."""
-        self.phase = 0.0
+    def start(self, time):
+        """Place the model at time with no history, as at a reset."""
+        self.time = time
+        self.segments = [(time, time, self.phase, self.phase)]
+
+    def release(self):
+        """Divider leaves reset at the present time and counts from the next ring edge."""
+        self.origin = float(math.ceil(self.phase))
         self.divider_running = True
-        self.segments = [(time, time, 0.0, 0.0)]
 
     def hold_reset(self):
         self.divider_running = False
@@ -237,13 +268,13 @@ class EdgeModel:
         if span < 0:
             raise ModelError("time ran backwards")
         start = self.phase
-        if self.ring_running and frequency > 0:
+        if self.ring_running and frequency > 0 and span > 0:
             drift = frequency * span * (1 + self.flicker.next())
-            wander = frequency * math.sqrt(self.white_c * span) * self.rng.standard_normal() if self.white_c else 0.0
+            wander = frequency * math.sqrt(self.white_c * span) * self.normal.next() if self.white_c else 0.0
             self.phase = start + max(drift + wander, 0.0)
         self.time = t_stop
         self.segments.append((t_start, t_stop, start, self.phase))
-        if len(self.segments) > 4:
+        if len(self.segments) > 6:
             self.segments.pop(0)
         return self.edges_between(t_start, t_stop, start, self.phase)
 
@@ -253,28 +284,31 @@ class EdgeModel:
         first, high = self.thresholds()
         edges = []
         for offset, level in ((first, 1), (first + high, 0)):
-            m = max(0, math.floor((phase_start - offset) / self.ratio) + 1)
-            while offset + m * self.ratio <= phase_stop:
-                crossing = offset + m * self.ratio
+            base = self.origin + offset
+            m = max(0, math.floor((phase_start - base) / self.ratio))
+            while base + m * self.ratio <= phase_stop:
+                crossing = base + m * self.ratio
                 if crossing > phase_start:
                     fraction = (crossing - phase_start) / (phase_stop - phase_start)
                     edges.append((t_start + fraction * (t_stop - t_start) + self.delay, level))
                 m += 1
         return sorted(edges)
 
-    def phase_at(self, time):
-        for t_start, t_stop, p_start, p_stop in reversed(self.segments):
-            if t_start <= time <= t_stop:
-                if t_stop == t_start:
-                    return p_start
-                return p_start + (p_stop - p_start) * (time - t_start) / (t_stop - t_start)
+    def _segment(self, time):
+        for segment in reversed(self.segments):
+            if segment[0] <= time <= segment[1]:
+                return segment
         raise ModelError(f"no ring segment holds {time:.4e} s")
 
+    def phase_at(self, time):
+        t_start, t_stop, p_start, p_stop = self._segment(time)
+        if t_stop == t_start:
+            return p_start
+        return p_start + (p_stop - p_start) * (time - t_start) / (t_stop - t_start)
+
     def rate_at(self, time):
-        for t_start, t_stop, p_start, p_stop in reversed(self.segments):
-            if t_start <= time <= t_stop and t_stop > t_start:
-                return (p_stop - p_start) / (t_stop - t_start)
-        return 0.0
+        t_start, t_stop, p_start, p_stop = self._segment(time)
+        return (p_stop - p_start) / (t_stop - t_start) if t_stop > t_start else 0.0
 
     def decide(self, ref_time):
         """Sampler decision on the reference edge at ref_time: 1 when the divider is high (early)."""
@@ -284,7 +318,8 @@ class EdgeModel:
         rate = self.rate_at(instant)
         if self.aperture > 0 and self.divider_running and rate > 0:
             first, high = self.thresholds()
-            distance = min(abs(((phase - edge + self.ratio / 2) % self.ratio) - self.ratio / 2)
+            count = phase - self.origin
+            distance = min(abs(((count - edge + self.ratio / 2) % self.ratio) - self.ratio / 2)
                            for edge in (first, first + high))
             if distance / rate < self.aperture / 2:
                 return int(self.rng.integers(2))
@@ -378,10 +413,9 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
     first, _ = model.thresholds()
     t_first_ring = initial_error_s - model.delay
     start = min(0.0, t_first_ring) - t_ref / 4
-    model.release(start)
-    model.time = start
+    model.divider_running = True
     model.phase = first + ratio - frequency * (t_first_ring - start)
-    model.segments = [(start, start, model.phase, model.phase)]
+    model.start(start)
 
     references = [ref_edge(0)]
     rising = [time for time, level in model.advance(references[0], frequency) if level]
@@ -396,3 +430,255 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
     if len(rising) < cycles:
         raise ModelError("the divider stopped before the last cycle")
     return np.array(rising[:cycles]) - np.array(references[:cycles])
+
+
+# THE ANALOG BLOCKS AS THE LOGIC SEES THEM
+FIT_KEYS = {"band_hz", "period_per_lsb_s", "vdd", "temp", "per_volt", "per_degree", "divider_delay_s",
+            "divider_cycles", "sampler_offset_s", "sampler_aperture_s", "bias_start_s", "ring_start_s",
+            "ring_noise", "ref_jitter_s"}
+FIT_TABLES = {"band_hz", "ring_noise", "divider_cycles"}
+
+
+def check_fit(fit):
+    missing = FIT_KEYS - set(fit)
+    if missing:
+        raise ModelError(f"fit is missing {sorted(missing)}")
+    for key in FIT_KEYS - FIT_TABLES:
+        _number(fit, key)
+    return fit
+
+
+class Plant:
+    """Bias, ring, divider and sampler between two reference edges, from the logic's outputs."""
+
+    def __init__(self, fit, seed, ref_period=REF_PERIOD):
+        check_fit(fit)
+        self.rng = np.random.default_rng(seed)
+        self.ref_period = ref_period
+        self.table = BandTable(fit["band_hz"], fit["period_per_lsb_s"], fit["vdd"], fit["temp"],
+                               fit["per_volt"], fit["per_degree"])
+        self.ring = EdgeModel(fit["divider_delay_s"], fit["sampler_offset_s"], fit["sampler_aperture_s"], self.rng,
+                              ring_noise=fit["ring_noise"], ref_jitter_s=fit["ref_jitter_s"],
+                              divider_cycles=fit["divider_cycles"])
+        self.bias_start = fit["bias_start_s"]
+        self.ring_start = fit["ring_start_s"]
+        self.bias_on = None
+        self.ring_on = None
+        self.origin = 0.0
+        self.supply = lambda time: fit["vdd"]
+        self.temperature = lambda time: fit["temp"]
+
+    def start(self, time):
+        self.origin = time
+        self.ring.start(time)
+
+    def reference_edge(self, cycle):
+        jitter = self.ring.ref_jitter * self.ring.normal.next() if self.ring.ref_jitter else 0.0
+        return self.origin + cycle * self.ref_period + jitter
+
+    def interval(self, t_start, t_stop, outputs):
+        """Divider edges (time, level) from t_start to t_stop with the logic's outputs of t_start."""
+        if outputs["bias_en"] and self.bias_on is None:
+            self.bias_on = t_start
+        if not outputs["bias_en"]:
+            self.bias_on = None
+        if outputs["dco_en"] and self.ring_on is None:
+            self.ring_on = t_start
+        if not outputs["dco_en"]:
+            self.ring_on = None
+            self.ring.ring_running = False
+
+        self.ring.ratio = outputs["ratio"]
+        if outputs["div_rstb"] and not self.ring.divider_running:
+            self.ring.release()
+        if not outputs["div_rstb"]:
+            self.ring.hold_reset()
+
+        self.table.vdd = self.supply(t_start)
+        self.table.temp = self.temperature(t_start)
+        frequency = self.table.frequency(outputs["band"], outputs["fine"])
+
+        edges = []
+        if self.ring_on is not None and not self.ring.ring_running:
+            running_from = self.ring_on + self.ring_start
+            if running_from >= t_stop:
+                return self.ring.advance(t_stop, frequency)
+            edges += self.ring.advance(max(running_from, t_start), frequency)
+            self.ring.ring_running = True
+        return edges + self.ring.advance(t_stop, frequency)
+
+    def bias_ready(self, time):
+        return self.bias_on is not None and time >= self.bias_on + self.bias_start
+
+    def decide(self, ref_time):
+        """The retimed decision on the reference edge at ref_time; random while the bias starts."""
+        if not self.bias_ready(ref_time):
+            return int(self.rng.integers(2))
+        return self.ring.decide(ref_time)
+
+
+# DRIFT AFTER LOCK
+WINDOW_CYCLES = 64
+MIDDLE_LOW, MIDDLE_HIGH = 51, 204      # middle 60% of the fine range
+DESIGN_HOP_LSB = 102
+HOP_HOLD_CYCLES = 640
+SHIFT_CYCLES = 32
+SHIFT_STEPS = 7
+SETTLE_CYCLES = 2000
+
+
+class HopMirror:
+    """Fine-gear tracking with the plan's band hop, on the bit-exact filter.
+
+    This mirrors the written rule (a whole 64-cycle window outside the middle 60% of the
+    fine range steps the band toward the centre and moves the integral by the band step,
+    102 LSB at first and then the measured change; coarse gear is held 640 cycles and
+    the gear schedule runs again), not the RTL of the hop."""
+
+    def __init__(self, band, preset):
+        self.loop = LoopFilter()
+        whole = int(math.floor(preset))
+        self.loop.clock(0, load=True, preset_int=whole, preset_frac=int((preset - whole) * 256))
+        self.band = band
+        self.step_lsb = DESIGN_HOP_LSB
+        self.cycle = 0
+        self.window_outside = True
+        self.gear_from = None          # cycle of the last hop
+        self.hops = []                 # (cycle, band after, integral before)
+
+    def gains(self):
+        if self.gear_from is None:
+            return 7, 7
+        elapsed = self.cycle - self.gear_from
+        if elapsed < HOP_HOLD_CYCLES:
+            return 0, 0
+        shift = min(SHIFT_STEPS, (elapsed - HOP_HOLD_CYCLES) // SHIFT_CYCLES + 1)
+        return shift, shift
+
+    def fine_gear(self):
+        return self.gains() == (7, 7)
+
+    def clock(self, early):
+        kp_shift, ki_shift = self.gains()
+        code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
+        whole = self.loop.integral >> FRACTION_BITS
+        self.window_outside &= self.fine_gear() and not MIDDLE_LOW <= whole <= MIDDLE_HIGH
+        self.cycle += 1
+        if self.cycle % WINDOW_CYCLES == 0:
+            if self.window_outside:
+                self._hop(whole)
+            self.window_outside = True
+        if self.hops and self.fine_gear() and len(self.hops[-1]) == 3:
+            before = self.hops[-1][2]
+            self.step_lsb = abs(before - self.loop.value)
+            self.hops[-1] += (self.step_lsb,)
+        return code
+
+    def _hop(self, whole):
+        before = self.loop.value
+        direction = 1 if whole > MIDDLE_HIGH else -1
+        if not 0 <= self.band + direction < BANDS:
+            return
+        self.band += direction
+        target = before - direction * self.step_lsb
+        target = min(max(target, 0.0), 255.0)
+        whole_target = int(math.floor(target))
+        fraction = int((target - whole_target) * 256)
+        self.loop.integral = min((whole_target << FRACTION_BITS) | (fraction << 4), TOP)
+        self.gear_from = self.cycle
+        self.hops.append((self.cycle, self.band, before))
+
+
+def lock_point(table, target_hz):
+    """Band whose lock code for target_hz lies nearest the centre, and that code."""
+    best = None
+    for band in range(BANDS):
+        code = FINE_CENTRE + (1 / target_hz - table.period_centre[band]) / table.period_per_lsb
+        if best is None or abs(code - FINE_CENTRE) < abs(best[1] - FINE_CENTRE):
+            best = (band, code)
+    return best
+
+
+def ramp(points, rate):
+    """Course through points in raised-cosine legs whose peak rate is rate, so that the rate
+    never steps: (function of time, duration)."""
+    legs = [(start, stop, math.pi / 2 * abs(stop - start) / rate) for start, stop in zip(points[:-1], points[1:])]
+
+    def along(time):
+        for start, stop, length in legs:
+            if time <= length:
+                return start + (stop - start) * (1 - math.cos(math.pi * time / length)) / 2
+            time -= length
+        return points[-1]
+    return along, sum(length for _, _, length in legs)
+
+
+def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, ref_period=REF_PERIOD):
+    """Locked loop in fine gear while supply or temperature sweeps its whole range.
+
+    Returns the hops, the worst phase excursion after a hop, the slip count and the cycles run."""
+    plant = Plant(fit, seed, ref_period)
+    table = plant.table
+    target = ratio / ref_period
+    band, code = lock_point(table, target)
+    if not 0 <= code <= 255:
+        raise ModelError(f"no band locks {target / 1e6:.1f} MHz within the fine range")
+    lsb = table.period_per_lsb * target
+    if quantity == "supply":
+        sensitivity = abs(fit["per_volt"])
+        course = [fit["vdd"], 1.89, 1.71]
+    elif quantity == "temperature":
+        sensitivity = abs(fit["per_degree"])
+        course = [fit["temp"], 125.0, -40.0]
+    else:
+        raise ModelError(f"unknown drift quantity {quantity}")
+    if not sensitivity > 0:
+        raise ModelError(f"no {quantity} sensitivity to ramp against")
+    along, duration = ramp(course, rate_lsb_per_s * lsb / sensitivity)
+    settle = 500 * ref_period
+
+    tracker = HopMirror(band, code)
+    plant.start(0.0)
+    ring = plant.ring
+    ring.ratio = ratio
+    ring.ring_running = True
+    plant.bias_on, plant.ring_on = -1.0, -1.0
+    ring.divider_running = True
+    first, _ = ring.thresholds()
+    frequency = table.frequency(band, tracker.loop.fine_code)
+    ring.phase = first + ratio - frequency * (ref_period / 4 + fit["sampler_offset_s"] - fit["divider_delay_s"])
+    ring.start(-ref_period / 4)
+
+    outputs = {"ratio": ratio, "div_rstb": 1, "bias_en": 1, "dco_en": 1}
+    cycles = int((duration + 2 * settle) / ref_period) + SETTLE_CYCLES
+    errors = np.full(cycles, np.nan)
+    integral = np.zeros(cycles)
+    slips = worst_slip = 0
+    t_edge = plant.reference_edge(0)
+    for k in range(cycles):
+        t_ramp = min(max(t_edge - settle, 0.0), duration)
+        if quantity == "supply":
+            plant.supply = lambda time, value=along(t_ramp): value
+        else:
+            plant.temperature = lambda time, value=along(t_ramp): value
+        outputs.update(band=tracker.band, fine=tracker.loop.fine_code)
+        t_next = plant.reference_edge(k + 1)
+        rising = [time for time, level in plant.interval(t_edge, t_next, outputs) if level]
+        early = plant.decide(t_edge)
+        tracker.clock(early)
+        integral[k] = tracker.loop.value
+        if k > 2:
+            slips += len(rising) - 1
+            worst_slip = max(worst_slip, abs(slips))
+        if rising:
+            errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
+        t_edge = t_next
+
+    offset = np.nanmedian(errors[:500])
+    hits = []
+    for hop_cycle, *_ in tracker.hops:
+        after = errors[hop_cycle:hop_cycle + SETTLE_CYCLES] - offset
+        hits.append(float(np.nanmax(np.abs(after))))
+    return {"hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
+            "worst_hop_ps": max(hits) * 1e12 if hits else 0.0, "slips": worst_slip, "cycles": cycles,
+            "errors": errors, "integral": integral, "offset": offset}

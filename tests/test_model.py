@@ -215,6 +215,6 @@ def test_flicker_source_has_one_over_f_psd():
     frequency = np.fft.rfftfreq(len(samples), T_REF)
     # one-sided PSD with the Hann window's power
     psd = 2 * spectrum * T_REF / np.sum(np.hanning(len(samples)) ** 2)
-    for f_centre in (1e4, 1e5, 1e6):
+    for f_centre in (1e5, 1e6, 3e6):
         near = (frequency > f_centre / 1.5) & (frequency < f_centre * 1.5)
-        assert np.mean(psd[near] * frequency[near]) == pytest.approx(h, rel=0.35)
+        assert np.mean(psd[near] * frequency[near]) == pytest.approx(h, rel=0.3)

@@ -1,0 +1,258 @@
+"""The loop logic under cocotb in Icarus, closed around the edge model's plant."""
+
+import json
+import os
+import pathlib
+import resource
+
+import numpy as np
+
+from riedge import model
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+JOB_VARIABLE = "RIEDGE_LOGIC_JOB"
+PS = 1e-12
+
+# REGISTER MAP
+CTRL, STATUS, BAND, FINE, GEAR, KP, KI, FREQ_LOW, FREQ_HIGH, DCM, FINE_FRAC = range(11)
+RATIO_CODES = {6: 0, 7: 1, 8: 2}
+RATIO_OF_CODE = {0: 6, 1: 7, 2: 8}
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def ctrl_byte(enable=True, ratio=8, restart=False, monitor=False):
+    return int(enable) | RATIO_CODES[ratio] << 1 | int(restart) << 3 | int(monitor) << 4
+
+
+class LogicHarness:
+    """Drives riedge_ctrl from the plant one reference cycle at a time.
+
+    clk rises at each reference edge. After the edge settles, the logic's outputs set the
+    plant's codes for the interval to the next edge, the plant gives the divider's edges, and
+    the sampler's decision on this edge is driven on early at the falling edge, as the
+    retiming flop does. Register transfers are driven at the falling edge too."""
+
+    def __init__(self, dut, plant):
+        from cocotb.triggers import ReadOnly, Timer
+        from cocotb.simtime import get_sim_time
+        self.dut = dut
+        self.plant = plant
+        self._read_only, self._timer, self._now = ReadOnly, Timer, get_sim_time
+        self.cycle = 0
+        self.pending = []
+        self.bus = []
+        self.read_back = None
+        self.trace = {name: [] for name in ("time", "band", "fine", "lock", "early", "div_rstb")}
+        self.rising = []
+        self.ref_times = []
+        self.ref_next = None
+
+    # SIGNALS
+    def _get(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            raise HarnessError(f"{name} is unknown ({value}) at cycle {self.cycle}")
+        return int(value)
+
+    def _set(self, name, value):
+        getattr(self.dut, name).value = int(value)
+
+    def internal(self, path):
+        handle = self.dut
+        for part in path.split("."):
+            handle = getattr(handle, part)
+        value = handle.value
+        if not value.is_resolvable:
+            raise HarnessError(f"{path} is unknown at cycle {self.cycle}")
+        return int(value)
+
+    def outputs(self):
+        therm = self._get("fine_therm")
+        ratio_code = self._get("ratio")
+        if ratio_code not in RATIO_OF_CODE:
+            raise HarnessError(f"ratio code {ratio_code} is not 6, 7 or 8")
+        return {
+            "band": self._get("band"),
+            "fine": 16 * bin(therm).count("1") + self._get("fine_bin"),
+            "ratio": RATIO_OF_CODE[ratio_code],
+            "div_rstb": self._get("div_rstb"),
+            "bias_en": self._get("bias_en"),
+            "dco_en": self._get("dco_en"),
+            "lock": self._get("lock"),
+        }
+
+    async def _until(self, time):
+        now = self._now("ps")
+        steps = max(1, int(round(time / PS - now)))
+        await self._timer(steps, unit="ps")
+
+    # STARTING
+    async def reset(self, cycles=3):
+        """Logic in reset while the reference runs, plant restarted from the present time."""
+        for name in ("clk", "early", "div_clk", "reg_sel", "reg_write", "reg_addr", "reg_wdata"):
+            self._set(name, 0)
+        self._set("rst_n", 1)
+        await self._timer(1, unit="ns")
+        self._set("rst_n", 0)
+        await self._timer(1, unit="ns")
+        self.plant.start(self._now("ps") * PS + self.plant.ref_period)
+        self.cycle = 0
+        self.pending = []
+        self.ref_next = self.plant.reference_edge(0)
+        for _ in range(cycles):
+            await self.step(reset=True)
+        self._set("rst_n", 1)
+
+    # ONE REFERENCE CYCLE
+    async def step(self, reset=False):
+        t_edge = self.ref_next
+        await self._until(t_edge)
+        self._set("clk", 1)
+        await self._read_only()
+        if self.read_back is not None:
+            self.read_back.append(self._get("reg_rdata"))
+            self.read_back = None
+        outputs = self.outputs() if not reset else {
+            "band": 16, "fine": 128, "ratio": 8, "div_rstb": 0, "bias_en": 0, "dco_en": 0, "lock": 0}
+
+        self.ref_next = self.plant.reference_edge(self.cycle + 1)
+        edges = self.plant.interval(t_edge, self.ref_next, outputs)
+        early = self.plant.decide(t_edge)
+        self.pending = sorted(self.pending + edges)
+        self.ref_times.append(t_edge)
+        self.rising += [time for time, level in edges if level]
+        for name in ("band", "fine", "lock", "div_rstb"):
+            self.trace[name].append(outputs[name])
+        self.trace["time"].append(t_edge)
+        self.trace["early"].append(early)
+
+        # falling edge, decision and bus; divider edges in time order around it
+        t_fall = t_edge + self.plant.ref_period / 2
+        events = [(time, "div", level) for time, level in self.pending if time < self.ref_next]
+        self.pending = [(time, level) for time, level in self.pending if time >= self.ref_next]
+        events.append((t_fall, "fall", early))
+        for time, kind, value in sorted(events, key=lambda event: event[0]):
+            await self._until(time)
+            if kind == "div":
+                self._set("div_clk", value)
+            else:
+                self._set("clk", 0)
+                self._set("early", value)
+                self._drive_bus()
+        self.cycle += 1
+        return outputs
+
+    def _drive_bus(self):
+        if self.bus:
+            kind, address, data, done = self.bus.pop(0)
+            self._set("reg_sel", 1)
+            self._set("reg_write", int(kind == "write"))
+            self._set("reg_addr", address)
+            self._set("reg_wdata", data)
+            if kind == "read":
+                self.read_back = done
+        else:
+            self._set("reg_sel", 0)
+            self._set("reg_write", 0)
+
+    # REGISTERS
+    async def write(self, address, data):
+        """Write one register; returns the time of the reference edge that latches it."""
+        self.bus.append(("write", address, data, None))
+        while self.bus:
+            await self.step()
+        latched = self.ref_next
+        await self.step()
+        return latched
+
+    async def read(self, address):
+        result = []
+        self.bus.append(("read", address, 0, result))
+        while self.bus or not result:
+            await self.step()
+        return result[0]
+
+    # FIGURES
+    def phase_errors(self):
+        """Each divider rising edge against its nearest reference edge: (reference time, error)."""
+        references = np.array(self.ref_times)
+        rising = np.array(self.rising)
+        if not len(rising):
+            return np.array([]), np.array([])
+        index = np.clip(np.searchsorted(references, rising), 1, len(references) - 1)
+        nearest = np.where(rising - references[index - 1] < references[index] - rising, index - 1, index)
+        return references[nearest], rising - references[nearest]
+
+
+# RUNS
+async def cold_start(harness, ratio, max_cycles):
+    """Enable from reset and wait for lock. Lock time is counted from the edge that sets enable."""
+    await harness.reset()
+    enabled = await harness.write(CTRL, ctrl_byte(enable=True, ratio=ratio))
+    while harness.cycle < max_cycles:
+        outputs = await harness.step()
+        if outputs["lock"]:
+            return {"enable_s": enabled, "lock_s": harness.trace["time"][-1],
+                    "lock_us": (harness.trace["time"][-1] - enabled) / 1e-6, "cycles": harness.cycle,
+                    "band": outputs["band"], "fine": outputs["fine"]}
+    return {"enable_s": enabled, "lock_s": None, "lock_us": None, "cycles": harness.cycle,
+            "band": harness.trace["band"][-1], "fine": harness.trace["fine"][-1]}
+
+
+def write_trace(harness, path):
+    references, errors = harness.phase_errors()
+    np.savez(path, **{name: np.array(values) for name, values in harness.trace.items()},
+             error_ref=references, error=errors)
+
+
+async def run_job(dut):
+    job = json.loads(pathlib.Path(os.environ[JOB_VARIABLE]).read_text())
+    results = []
+    for run in job["runs"]:
+        plant = model.Plant(job["fit"], run["seed"])
+        harness = LogicHarness(dut, plant)
+        if run["kind"] != "cold":
+            raise HarnessError(f"unknown run kind {run['kind']}")
+        result = await cold_start(harness, run["ratio"], run["max_cycles"])
+        result.update(name=run["name"], ratio=run["ratio"], seed=run["seed"])
+        if run.get("trace"):
+            write_trace(harness, run["trace"])
+        results.append(result)
+    pathlib.Path(job["result"]).write_text(json.dumps(results, indent=1))
+
+
+def run_in_icarus(fit, runs, workdir, sources=None):
+    """Compile the logic once and run every run in one Icarus process. Returns results and CPU s."""
+    from cocotb_tools.runner import get_runner
+    from cocotb_tools.check_results import get_results
+
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    job_path = workdir / "logic_job.json"
+    result_path = workdir / "logic_result.json"
+    result_path.unlink(missing_ok=True)
+    job = {"fit": {key: (list(map(float, value)) if key == "band_hz" else value) for key, value in fit.items()},
+           "runs": runs, "result": str(result_path)}
+    job_path.write_text(json.dumps(job))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = get_runner("icarus")
+    runner.build(sources=[str(path) for path in (sources or RTL)], hdl_toplevel="riedge_ctrl",
+                 build_dir=str(workdir / "sim_build"), timescale=("1ps", "1ps"), always=True,
+                 log_file=str(workdir / "build.log"))
+    xml = runner.test(test_module="riedge.logic_runs", hdl_toplevel="riedge_ctrl", build_dir=str(workdir / "sim_build"),
+                      test_dir=str(workdir), results_xml=str(workdir / "results.xml"), seed=1,
+                      extra_env={JOB_VARIABLE: str(job_path), "PYTHONPATH": str(ROOT)},
+                      log_file=str(workdir / "logic.log"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    total, failed = get_results(xml)
+    if total < 1 or failed:
+        raise HarnessError(f"the logic run failed, see {workdir / 'logic.log'}")
+    if not result_path.exists():
+        raise HarnessError("the logic run wrote no results")
+    return json.loads(result_path.read_text()), cpu

@@ -1,0 +1,569 @@
+"""Model bench at one corner: block runs, the edge model fitted to them, cold start through the
+logic under cocotb, drift after lock, and the random-jitter estimate."""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from riedge import measure, model
+from riedge.loop_bench import kit_cell
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+LINES = (["bias_en", "dco_en"] + [f"band{i}" for i in range(5)] + [f"ft{i}" for i in range(15)]
+         + [f"fb{i}" for i in range(4)] + ["ratio0", "ratio1", "div_rstb"])
+LANE_LOAD = "50f"
+LINE_EDGE = 50e-12
+MAX_STEP = 25e-12          # 50 steps a ring cycle at 800 MHz
+SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
+TEMP_LOW, TEMP_HIGH = -40.0, 125.0
+
+# Ring walks: every code is held for STEP and measured over its last MEASURE
+START_BAND = 16
+ENABLE_TIME = 1e-9
+START_HOLD = 12e-9
+STEP = 7e-9
+MEASURE = 4.5e-9
+RELEASE_TIME = 8e-9
+RATIO_HOLD = 26e-9
+TEMP_RUN = 8e-9
+FINE_POINTS = (0, 64, 192, 255)
+
+# Sampler sweeps
+REF_PERIOD = model.REF_PERIOD
+REF_EDGE = 150e-12
+REF_SOURCE_OHMS = 200
+SAMPLER_WAIT = 150e-9
+COARSE_OFFSETS = np.arange(-400e-12, 601e-12, 25e-12)
+FINE_SPAN = 10e-12
+FINE_STEP = 1e-12
+
+WAVES = ["p0", "div_clk", "div_rstb", "dco_en", "bias_en", "xip.vbn"]
+SAMPLER_WAVES = ["ref_in", "div", "early", "vbn"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CODES AND SUPPLIES
+def line_levels(settings):
+    """Logic levels of every control line for band, fine, ratio and the enables."""
+    fine, band = settings["fine"], settings["band"]
+    levels = {"bias_en": settings["bias_en"], "dco_en": settings["dco_en"], "div_rstb": settings["div_rstb"]}
+    for bit in range(5):
+        levels[f"band{bit}"] = (band >> bit) & 1
+    for unit in range(15):
+        levels[f"ft{unit}"] = int(unit < fine // 16)
+    for bit in range(4):
+        levels[f"fb{bit}"] = ((fine % 16) >> bit) & 1
+    code = {6: 0, 7: 1, 8: 2}[settings["ratio"]]
+    levels["ratio0"], levels["ratio1"] = code & 1, code >> 1
+    return levels
+
+
+def pwl(points):
+    text = " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
+    return f"PWL({text})"
+
+
+def walk_sources(segments):
+    """PWL sources and kit buffers for a list of (start time, settings) segments."""
+    supply = []
+    lines = {name: [] for name in LINES}
+    for index, (start, settings) in enumerate(segments):
+        levels = line_levels(settings)
+        vdd = settings["vdd"]
+        if index == 0:
+            supply.append((0.0, vdd))
+            for name in LINES:
+                lines[name].append((0.0, levels[name] * vdd))
+            continue
+        supply += [(start, supply[-1][1]), (start + 1e-9, vdd)]
+        for name in LINES:
+            previous = lines[name][-1][1]
+            level = levels[name] * vdd
+            if (previous > 0) != (level > 0) or level != previous:
+                lines[name] += [(start, previous), (start + LINE_EDGE, level)]
+    text = [f"vdd vdd 0 {pwl(supply)}", f"vdd_logic vdd_logic 0 {pwl(supply)}", "vss vss 0 0"]
+    for name in LINES:
+        text.append(f"vs_{name} l_{name} 0 {pwl(lines[name])}")
+        text.append(f"xlb_{name} l_{name} vss vss vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2")
+    return "\n".join(text)
+
+
+def top_deck(setup, title, segments, analyses):
+    """The analog top with codes walked through the kit buffers. analyses: (stop, uic, temp, waves)."""
+    lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8))
+    control = []
+    for stop, uic, temp, waves in analyses:
+        control.append(f"option temp={temp:g}")
+        control.append(f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if uic else ''}")
+        control.append(f"wrdata {waves} " + " ".join(f"v({name})" for name in WAVES))
+        control.append("destroy all")
+    return f"""riedge model: {title}
+.include {setup['header']}
+.include {setup['netlist']}
+.include {setup['kit_cells']}
+.include {ROOT}/spice/riedge_analog.spice
+.options method=trap klu
+
+* SUPPLIES AND CODES
+{walk_sources(segments)}
+
+* IP WITH A QUIET REFERENCE AND ITS LANE LOADS
+vref ref_source 0 0
+rref ref_source ref_in {REF_SOURCE_OHMS}
+xip vdd vss ref_in {' '.join(LINES)} refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_analog
+{lanes}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(control)}
+quit
+.endc
+.end
+"""
+
+
+def sampler_stop(offsets):
+    return SAMPLER_WAIT + (len(offsets) + 1) * REF_PERIOD
+
+
+def sampler_deck(setup, offsets, waves):
+    """Bias and sampler with the reference through its source resistance and div from a kit
+    buffer. Reference edge k rises at SAMPLER_WAIT + k T, and div rises offsets[k] later."""
+    vdd = setup["vdd"]
+    ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k, offset in enumerate(offsets):
+        rise = SAMPLER_WAIT + k * REF_PERIOD
+        ref += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + REF_PERIOD / 2, vdd),
+                (rise + REF_PERIOD / 2 + REF_EDGE, 0.0)]
+        div += [(rise + offset, 0.0), (rise + offset + LINE_EDGE, vdd), (rise + offset + REF_PERIOD / 2, vdd),
+                (rise + offset + REF_PERIOD / 2 + LINE_EDGE, 0.0)]
+    stop = sampler_stop(offsets)
+    return f"""riedge model: sampler offset and aperture
+.include {setup['header']}
+.include {setup['netlist']}
+.include {setup['kit_cells']}
+.options method=trap klu
+
+* SUPPLIES AND ENABLE
+vdd vdd 0 {vdd:.5g}
+vss vss 0 0
+vs_en l_en 0 PWL(0 0 1n 0 1.05n {vdd:.5g})
+xlb_en l_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+
+* REFERENCE AND DIVIDER OUTPUT
+vref ref_source 0 {pwl(ref)}
+rref ref_source ref_in {REF_SOURCE_OHMS}
+vs_div l_div 0 {pwl(div)}
+xlb_div l_div vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+
+* SAMPLER, BIAS AND THE LOGIC'S INPUT PINS
+xbias vdd vss en vbn bias
+xsamp vdd vss ref_in div vbn refclk early sampler
+xload_clk refclk vss vss vdd vdd refclk_load sky130_fd_sc_hd__buf_2
+xload_early early vss vss vdd vdd early_load sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:.6e} 0 50p
+wrdata {waves} {' '.join(f'v({name})' for name in SAMPLER_WAVES)}
+quit
+.endc
+.end
+"""
+
+
+# RUNS
+def start_runs(jobs):
+    """Run up to two decks at once. jobs: list of (deck path, text). Returns CPU seconds."""
+    cpu = 0.0
+    for index in range(0, len(jobs), 2):
+        pending = []
+        for deck_path, text in jobs[index:index + 2]:
+            deck_path = pathlib.Path(deck_path)
+            deck_path.write_text(text)
+            handle = open(deck_path.with_suffix(".log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=handle, stderr=subprocess.STDOUT,
+                                       cwd=deck_path.parent)
+            pending.append((deck_path, process, handle))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        for deck_path, process, handle in pending:
+            process.wait()
+            handle.close()
+            output = deck_path.with_suffix(".log").read_text(errors="replace")
+            if process.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted|timestep too small", output, re.M | re.I):
+                raise BenchError(f"ngspice failed on {deck_path}, see {deck_path.with_suffix('.log')}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return cpu
+
+
+# WALKS
+def settings(**changes):
+    base = {"band": START_BAND, "fine": model.FINE_CENTRE, "ratio": 8, "bias_en": 0, "dco_en": 0, "div_rstb": 0}
+    base.update(changes)
+    return base
+
+
+def band_walk(vdd):
+    """From discharged nodes: bias and ring enabled at band 16, then every band at fine 128."""
+    segments = [(0.0, settings(vdd=vdd)),
+                (ENABLE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1)),
+                (RELEASE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1, div_rstb=1))]
+    windows = []
+    for band in range(model.BANDS):
+        start = START_HOLD + band * STEP
+        segments.append((start, settings(vdd=vdd, band=band, bias_en=1, dco_en=1, div_rstb=1)))
+        windows.append((start + STEP - MEASURE, start + STEP))
+    return segments, windows, START_HOLD + model.BANDS * STEP
+
+
+def code_walk(vdd, band):
+    """At one band: fine codes, supply ends and the divider released at ratios 7 and 6."""
+    on = {"band": band, "bias_en": 1, "dco_en": 1}
+    segments = [(0.0, settings(vdd=vdd, **dict(on, dco_en=0))), (0.5e-9, settings(vdd=vdd, **on))]
+    windows = {"centre": (TEMP_RUN - MEASURE, TEMP_RUN)}
+    time = TEMP_RUN
+    for fine in FINE_POINTS:
+        segments.append((time, settings(vdd=vdd, fine=fine, **on)))
+        windows[f"fine{fine}"] = (time + STEP - MEASURE, time + STEP)
+        time += STEP
+    for name, supply in (("low", SUPPLY_LOW), ("high", SUPPLY_HIGH)):
+        segments.append((time, settings(vdd=supply, **on)))
+        windows[f"supply_{name}"] = (time + STEP - MEASURE, time + STEP)
+        time += STEP
+    for ratio in (7, 6):
+        segments.append((time, settings(vdd=vdd, ratio=ratio, **on)))
+        segments.append((time + 2e-9, settings(vdd=vdd, ratio=ratio, div_rstb=1, **on)))
+        windows[f"ratio{ratio}"] = (time + 2e-9, time + RATIO_HOLD)
+        time += RATIO_HOLD
+    return segments, windows, time
+
+
+# FITTING
+def ring_frequency(time, signals, vdd, window, label):
+    edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if len(edges) < 2:
+        raise BenchError(f"fewer than two ring edges in {label}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def one_crossing(time, signal, level, edge, label, after=0.0):
+    found = measure.crossings(time, signal, level, edge)
+    found = found[found > after]
+    if not len(found):
+        raise BenchError(f"no {edge} of {label}")
+    return float(found[0])
+
+
+def divider_figures(time, signals, vdd, window, ratio, label):
+    """Ring edges from release to the first divider edge, high cycles and delay, for one ratio."""
+    release = one_crossing(time, signals["div_rstb"], vdd / 2, "rise", f"div_rstb in {label}", window[0] - 1e-9)
+    ring = measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    rises = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
+    falls = measure.crossings(time, signals["div_clk"], vdd / 2, "fall")
+    rises = rises[(rises > release) & (rises < window[1])]
+    if len(rises) < 3:
+        raise BenchError(f"the divider gave fewer than three edges in {label}")
+    counts = [int(np.sum((ring > a) & (ring < b))) for a, b in zip(rises[:-1], rises[1:])]
+    if any(count != ratio for count in counts):
+        raise BenchError(f"the divider counted {counts} ring edges at ratio {ratio} in {label}")
+    delays = [rise - ring[ring < rise][-1] for rise in rises]
+    delay = float(np.median(delays))
+    highs = []
+    for rise in rises[:-1]:
+        fall = falls[falls > rise][0]
+        highs.append(int(np.sum((ring > rise - delay) & (ring <= fall - delay))))
+    return {"first": int(np.sum((ring > release) & (ring < rises[0]))), "high": int(np.median(highs)),
+            "delay": delay}
+
+
+def start_times(time, signals, vdd, stop):
+    """Bias and ring start after their enables, from discharged nodes."""
+    bias_on = one_crossing(time, signals["bias_en"], vdd / 2, "rise", "bias_en")
+    ring_on = one_crossing(time, signals["dco_en"], vdd / 2, "rise", "dco_en")
+    vbn = signals["xip.vbn"]
+    settled = vbn[time > time[-1] - 10e-9]
+    final = float(np.mean(settled))
+    if final <= 0.05 or np.ptp(settled) > 0.05 * final:
+        raise BenchError(f"vbn has not settled by the end of the band walk ({final:.3f} V)")
+    outside = np.flatnonzero(np.abs(vbn - final) > 0.02 * final)
+    bias_start = time[outside[-1]] - bias_on
+
+    edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    edges = edges[(edges > ring_on) & (edges < stop)]
+    if len(edges) < 6:
+        raise BenchError("the ring gave fewer than six edges before the band walk")
+    periods = np.diff(edges)
+    steady = np.median(periods[-3:])
+    wrong = np.flatnonzero(np.abs(periods - steady) > 0.02 * steady)
+    first_steady = edges[wrong[-1] + 1] if len(wrong) else edges[0]
+    return bias_start, max(first_steady - ring_on - steady, 0.0)
+
+
+def sampler_decisions(time, signals, vdd, count):
+    """Offset at the pins (div minus ref_in) and the retimed decision for each reference edge."""
+    refs = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
+    divs = measure.crossings(time, signals["div"], vdd / 2, "rise")
+    refs = refs[refs > SAMPLER_WAIT - 1e-9]
+    if len(refs) < count or len(divs) < count:
+        raise BenchError("the sampler run lacks reference or divider edges")
+    offsets, decisions = [], []
+    for k in range(count):
+        div = divs[np.argmin(np.abs(divs - refs[k]))]
+        sample = SAMPLER_WAIT + (k + 0.9) * REF_PERIOD
+        level = np.interp(sample, time, signals["early"])
+        if vdd * 0.2 < level < vdd * 0.8:
+            raise BenchError(f"early is between levels ({level:.2f} V) at reference edge {k}")
+        offsets.append(div - refs[k])
+        decisions.append(int(level > vdd / 2))
+    return np.array(offsets), np.array(decisions)
+
+
+def sampler_threshold(offsets, decisions):
+    """Offset at which decisions turn from early to late, and the width over which they mix."""
+    if not decisions.any() or decisions.all():
+        raise BenchError("the sampler gave one decision over the whole sweep")
+    order = np.argsort(offsets)
+    offsets, decisions = offsets[order], decisions[order]
+    last_early = offsets[decisions == 1].max()
+    first_late = offsets[decisions == 0].min()
+    if offsets[decisions == 1].min() > first_late:
+        raise BenchError("the sampler calls the divider early only when it is late: decision sign swapped")
+    if last_early < first_late:
+        return 0.5 * (last_early + first_late), first_late - last_early
+    mixed = offsets[(offsets >= first_late) & (offsets <= last_early)]
+    return float(np.median(mixed)), last_early - first_late + np.median(np.diff(offsets))
+
+
+def fit_band_table(band_hz):
+    """Band frequencies at the centre code, with any band that fails to fall listed."""
+    band_hz = np.asarray(band_hz, dtype=float)
+    if band_hz.shape != (model.BANDS,) or np.any(~np.isfinite(band_hz)) or np.any(band_hz <= 0):
+        raise BenchError("band table needs a positive frequency for every band")
+    steps = band_hz[:-1] / band_hz[1:] - 1
+    return {"rising": [band + 1 for band in range(model.BANDS - 1) if steps[band] <= 0],
+            "step_min_pct": float(steps.min() * 100), "step_max_pct": float(steps.max() * 100)}
+
+
+def fit_fine(frequencies):
+    """Period against fine code: the slope in seconds per LSB, which must be positive."""
+    codes = np.array(sorted(frequencies), dtype=float)
+    periods = np.array([1 / frequencies[int(code)] for code in codes])
+    if len(codes) < 3:
+        raise BenchError("fewer than three fine codes")
+    slope, intercept = np.polyfit(codes, periods, 1)
+    if not slope > 0:
+        raise BenchError("the ring period does not grow with the fine code")
+    residual = periods - (intercept + slope * codes)
+    return float(slope), float(np.max(np.abs(residual)) / slope)
+
+
+# BLOCK RUNS AND FIT
+def corner_setup(workdir):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("no corner header or cell netlist: run under signoff")
+    text = pathlib.Path(header).read_text()
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M)
+    temp = re.search(r"^\.temp\s+([0-9.eE+-]+)", text, re.M)
+    if not vdd or not temp:
+        raise BenchError(f"no vdd parameter or temperature in {header}")
+    kit_cells = workdir / "kit_cells.spice"
+    kit_cells.write_text(kit_cell("sky130_fd_sc_hd__buf_2"))
+    return {"header": header, "netlist": netlist, "kit_cells": kit_cells,
+            "vdd": float(vdd.group(1)), "temp": float(temp.group(1))}
+
+
+def load(path, names, stop):
+    try:
+        time, signals = measure.read_wrdata(path, names)
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from None
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{path} stops at {time[-1]:.4e} s, before {stop:.4e} s")
+    return time, signals
+
+
+def block_runs(setup, workdir):
+    """Ring, divider, bias and sampler runs at the corner, and the model's parameters from them."""
+    vdd, temp = setup["vdd"], setup["temp"]
+    segments, band_windows, band_stop = band_walk(vdd)
+    cpu = start_runs([
+        (workdir / "ring_bands.sp", top_deck(setup, "ring at every band", segments,
+                                             [(band_stop, True, temp, "ring_bands.txt")])),
+        (workdir / "sampler_coarse.sp", sampler_deck(setup, COARSE_OFFSETS, "sampler_coarse.txt")),
+    ])
+
+    # bands, starts and divider at ratio 8
+    time, signals = load(workdir / "ring_bands.txt", WAVES, band_stop)
+    band_hz = np.array([ring_frequency(time, signals, vdd, window, f"band {band}")
+                        for band, window in enumerate(band_windows)])
+    bias_start, ring_start = start_times(time, signals, vdd, START_HOLD)
+    divider = {8: divider_figures(time, signals, vdd, (RELEASE_TIME, START_HOLD + 3 * STEP), 8, "the band walk")}
+    band = int(np.argmin(np.abs(band_hz - 800e6)))
+
+    # sampler, coarse then fine
+    time, signals = load(workdir / "sampler_coarse.txt", SAMPLER_WAVES, sampler_stop(COARSE_OFFSETS))
+    offsets, decisions = sampler_decisions(time, signals, vdd, len(COARSE_OFFSETS))
+    coarse, _ = sampler_threshold(offsets, decisions)
+    fine_offsets = COARSE_OFFSETS[np.argmin(np.abs(offsets - coarse))] + np.arange(-FINE_SPAN, FINE_SPAN, FINE_STEP)
+
+    segments, windows, code_stop = code_walk(vdd, band)
+    cpu += start_runs([
+        (workdir / "ring_codes.sp", top_deck(setup, f"ring codes at band {band}", segments, [
+            (TEMP_RUN, False, TEMP_LOW, "ring_cold.txt"), (TEMP_RUN, False, TEMP_HIGH, "ring_hot.txt"),
+            (code_stop, False, temp, "ring_codes.txt")])),
+        (workdir / "sampler_fine.sp", sampler_deck(setup, fine_offsets, "sampler_fine.txt")),
+    ])
+    time, signals = load(workdir / "sampler_fine.txt", SAMPLER_WAVES, sampler_stop(fine_offsets))
+    fine_measured, fine_decisions = sampler_decisions(time, signals, vdd, len(fine_offsets))
+    offset, aperture = sampler_threshold(np.concatenate([offsets, fine_measured]),
+                                         np.concatenate([decisions, fine_decisions]))
+
+    time, signals = load(workdir / "ring_codes.txt", WAVES, code_stop)
+    at = {name: ring_frequency(time, signals, vdd, window, name) for name, window in windows.items()
+          if not name.startswith("ratio")}
+    for ratio in (7, 6):
+        divider[ratio] = divider_figures(time, signals, vdd, windows[f"ratio{ratio}"], ratio, f"ratio {ratio}")
+    centre = at["centre"]
+    temperature = {}
+    for name, value in (("cold", TEMP_LOW), ("hot", TEMP_HIGH)):
+        t_run, s_run = load(workdir / f"ring_{name}.txt", WAVES, TEMP_RUN)
+        temperature[value] = ring_frequency(t_run, s_run, vdd, windows["centre"], f"{name} run")
+    period_per_lsb, fine_residual = fit_fine({model.FINE_CENTRE: centre,
+                                              **{fine: at[f"fine{fine}"] for fine in FINE_POINTS}})
+
+    fit = {
+        "band_hz": band_hz,
+        "period_per_lsb_s": period_per_lsb,
+        "vdd": vdd,
+        "temp": temp,
+        "per_volt": (at["supply_high"] - at["supply_low"]) / (centre * (SUPPLY_HIGH - SUPPLY_LOW)),
+        "per_degree": (temperature[TEMP_HIGH] - temperature[TEMP_LOW]) / (centre * (TEMP_HIGH - TEMP_LOW)),
+        "divider_delay_s": float(np.median([figures["delay"] for figures in divider.values()])),
+        "divider_cycles": {ratio: (figures["first"], figures["high"]) for ratio, figures in divider.items()},
+        "sampler_offset_s": offset,
+        "sampler_aperture_s": aperture,
+        "bias_start_s": bias_start,
+        "ring_start_s": ring_start,
+        "ring_noise": ASSUMED_RING_NOISE,
+        "ref_jitter_s": REF_JITTER,
+    }
+    extra = {"lock_band": band, "centre_hz": centre, "fine_residual_lsb": fine_residual,
+             "band_check": fit_band_table(band_hz), "lsb": period_per_lsb * centre}
+    return fit, extra, cpu
+
+
+# Until the ring's own noise is measured, the cold start carries the plan's ring requirement
+# (-94 dBc/Hz at 1 MHz from 800 MHz), split evenly between white and flicker FM, and the
+# reference floor of -150 dBc/Hz over the reference's Nyquist band.
+ASSUMED_RING_NOISE = model.ring_noise_from_dbc(-97.0, -97.0, 1e6, 800e6)
+REF_JITTER = math.sqrt(2 * 10 ** (-150 / 10) * 50e6) / (2 * math.pi * 100e6)
+
+
+# MODEL RUNS
+RATIO_SEEDS = tuple(range(1, 9))
+COLD_LIMIT_CYCLES = 5000
+
+
+def cold_starts(fit, workdir):
+    """Worst cold-start lock over ratios and seeds; a start that never locks reads as the run's length."""
+    from riedge import logic_harness
+    runs = [{"name": f"ratio{ratio}_seed{seed}", "kind": "cold", "ratio": ratio, "seed": seed,
+             "max_cycles": COLD_LIMIT_CYCLES, "trace": str(workdir / f"cold_ratio{ratio}_seed{seed}.npz")}
+            for ratio in model.RATIOS for seed in RATIO_SEEDS]
+    results, cpu = logic_harness.run_in_icarus(fit, runs, workdir / "logic")
+    if len(results) != len(runs):
+        raise BenchError(f"the logic run returned {len(results)} of {len(runs)} cold starts")
+    limit_us = COLD_LIMIT_CYCLES * REF_PERIOD / 1e-6
+    per_ratio = {}
+    for result in results:
+        lock_us = result["lock_us"] if result["lock_us"] is not None else limit_us
+        per_ratio.setdefault(result["ratio"], []).append(lock_us)
+    never = sum(result["lock_us"] is None for result in results)
+    return per_ratio, never, results, cpu
+
+
+def print_fit(fit, extra):
+    for band, frequency in enumerate(fit["band_hz"]):
+        print(f"band {band:2d}: {frequency / 1e6:8.2f} MHz at fine 128")
+    check = extra["band_check"]
+    print(f"band_rising_count = {len(check['rising'])}")
+    if check["rising"]:
+        print(f"# bands whose frequency rises over the band below: {check['rising']}")
+    print(f"band_step_min_pct = {check['step_min_pct']:.3f}")
+    print(f"band_step_max_pct = {check['step_max_pct']:.3f}")
+    print(f"lock_band = {extra['lock_band']}")
+    print(f"lock_band_centre_mhz = {extra['centre_hz'] / 1e6:.3f}")
+    print(f"fine_lsb_pct = {extra['lsb'] * 100:.5f}")
+    print(f"fine_period_per_lsb_fs = {fit['period_per_lsb_s'] * 1e15:.3f}")
+    print(f"fine_fit_residual_lsb = {extra['fine_residual_lsb']:.2f}")
+    print(f"supply_pct_per_pct = {fit['per_volt'] * fit['vdd']:.3f}")
+    print(f"temp_pct_per_degree = {fit['per_degree'] * 100:.4f}")
+    print(f"divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
+    for ratio, (first, high) in sorted(fit["divider_cycles"].items()):
+        print(f"divider_ratio{ratio}_first_cycles = {first}")
+        print(f"divider_ratio{ratio}_high_cycles = {high}")
+    print(f"sampler_offset_ps = {fit['sampler_offset_s'] * 1e12:.2f}")
+    print(f"sampler_aperture_ps = {fit['sampler_aperture_s'] * 1e12:.2f}")
+    print(f"bias_start_ns = {fit['bias_start_s'] * 1e9:.2f}")
+    print(f"ring_start_ns = {fit['ring_start_s'] * 1e9:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--fit", help="fitted parameters of an earlier run, to skip the block runs")
+    arguments = parser.parse_args(argv)
+    workdir = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or "")
+    if not str(workdir) or str(workdir) == ".":
+        raise BenchError("no run folder")
+    workdir = workdir.resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    cpu = 0.0
+    if arguments.fit:
+        saved = json.loads(pathlib.Path(arguments.fit).read_text())
+        fit, extra = saved["fit"], saved["extra"]
+        fit["divider_cycles"] = {int(ratio): tuple(cycles) for ratio, cycles in fit["divider_cycles"].items()}
+    else:
+        setup = corner_setup(workdir)
+        fit, extra, cpu = block_runs(setup, workdir)
+        fit["band_hz"] = [float(value) for value in fit["band_hz"]]
+        (workdir / "fit.json").write_text(json.dumps({"fit": fit, "extra": extra}, indent=1))
+    print_fit(fit, extra)
+
+    per_ratio, never, results, seconds = cold_starts(fit, workdir)
+    cpu += seconds
+    for ratio, values in sorted(per_ratio.items()):
+        print(f"cold_lock_ratio{ratio}_us = {max(values):.3f}")
+    print(f"cold_lock_never = {never}")
+    print(f"cold_lock_us = {max(max(values) for values in per_ratio.values()):.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
