@@ -1,10 +1,18 @@
-// Counts divider edges against the reference in 64- and 1024-cycle windows.
+// Counts divider edges against the reference for the search, the lock detector and FREQ.
 module freq_counter (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        div_clk,
+
+    input  logic        search_start,    // opens a search window
+    input  logic [7:0]  search_cycles,   // its length in reference cycles
+    output logic        search_done,     // one-cycle pulse at its end
+    output logic [9:0]  search_count,    // both edges, held from search_done
+
     output logic        window_done,     // last cycle of a 64-cycle window
     output logic [11:0] window_count,    // both edges, valid with window_done
+    output logic [11:0] edge_total,      // both edges since reset, modulo 4096
+
     output logic        freq_done,
     output logic [15:0] freq_count       // rising edges in 1024 cycles
 );
@@ -63,36 +71,69 @@ module freq_counter (
 
     logic [11:0] rise_now, fall_now;
 
-    assign rise_now = gray_to_bin(rise_sync);
-    assign fall_now = gray_to_bin(fall_sync);
+    assign rise_now   = gray_to_bin(rise_sync);
+    assign fall_now   = gray_to_bin(fall_sync);
+    assign edge_total = rise_now + fall_now;
 
-    // WINDOWS
+    // LOCK AND MONITOR WINDOWS
     logic [9:0]  cycle;
-    logic [11:0] rise_window_start, fall_window_start;
+    logic [11:0] window_start;
     logic [11:0] rise_freq_start;
 
     assign window_done  = (cycle[5:0] == 6'd63);
     assign freq_done    = (cycle == 10'd1023);
-    assign window_count = (rise_now - rise_window_start) + (fall_now - fall_window_start);
+    assign window_count = edge_total - window_start;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle             <= '0;
-            rise_window_start <= '0;
-            fall_window_start <= '0;
-            rise_freq_start   <= '0;
-            freq_count        <= '0;
+            cycle           <= '0;
+            window_start    <= '0;
+            rise_freq_start <= '0;
+            freq_count      <= '0;
         end else begin
             cycle <= cycle + 10'd1;
 
-            if (window_done) begin
-                rise_window_start <= rise_now;
-                fall_window_start <= fall_now;
-            end
+            if (window_done)
+                window_start <= edge_total;
 
             if (freq_done) begin
                 rise_freq_start <= rise_now;
                 freq_count      <= {4'd0, rise_now - rise_freq_start};
+            end
+        end
+    end
+
+    // SEARCH WINDOW
+    // The count spans exactly search_cycles reference cycles, both ends
+    // seen through the same synchroniser delay.
+    logic [7:0]  search_left;
+    logic [11:0] search_base;
+    logic        search_open;
+    logic [11:0] search_edges;
+
+    assign search_edges = edge_total - search_base;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            search_open  <= 1'b0;
+            search_left  <= '0;
+            search_base  <= '0;
+            search_done  <= 1'b0;
+            search_count <= '0;
+        end else begin
+            search_done <= 1'b0;
+
+            if (search_start) begin
+                search_open <= 1'b1;
+                search_left <= search_cycles;
+                search_base <= edge_total;
+            end else if (search_open) begin
+                search_left <= search_left - 8'd1;
+                if (search_left == 8'd1) begin
+                    search_open  <= 1'b0;
+                    search_done  <= 1'b1;
+                    search_count <= (search_edges > 12'd1023) ? 10'd1023 : search_edges[9:0];
+                end
             end
         end
     end

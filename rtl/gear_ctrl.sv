@@ -5,6 +5,7 @@ module gear_ctrl #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       track,
+    input  logic       hold_coarse,      // schedule held at its first step
     input  logic [1:0] force_gear,       // 0 none, 1 coarse, 2 fine
     input  logic       shift_en,
     input  logic [2:0] kp_coarse,
@@ -14,6 +15,7 @@ module gear_ctrl #(
     output logic [2:0] kp_shift,
     output logic [2:0] ki_shift,
     output logic       fine_gear,
+    output logic       coarse_gear,
     output logic [2:0] step
 );
 
@@ -41,7 +43,7 @@ module gear_ctrl #(
         if (!rst_n) begin
             cycle <= '0;
             step  <= 3'd0;
-        end else if (!track || !shift_en || force_gear != 2'd0) begin
+        end else if (!track || hold_coarse || !shift_en || force_gear != 2'd0) begin
             cycle <= '0;
             step  <= 3'd0;
         end else if (!sched_done) begin
@@ -67,5 +69,7 @@ module gear_ctrl #(
             fine_gear = sched_done && track;
         end
     end
+
+    assign coarse_gear = !fine_gear && (kp_shift == kp_coarse) && (ki_shift == ki_coarse);
 
 endmodule

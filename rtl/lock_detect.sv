@@ -1,113 +1,138 @@
-// Lock and loss-of-lock detection from decision runs and the edge count.
+// Lock and loss of lock from the edge count, slips since lock and coarse-gear decision runs.
 module lock_detect #(
-    parameter int RUN_LIMIT_COARSE = 16,
-    parameter int RUN_LIMIT_FINE   = 48,
-    parameter int EXPECTED_COUNT   = 128     // both edges of div in 64 cycles
+    // A run of 64 in coarse gear moves the integral 8 LSB, which covers the
+    // search's 16 LSB residual against a Kp of 16 with a few hundred ps of
+    // phase left by the divider's realignment.
+    parameter int RUN_LIMIT_COARSE = 64,
+    parameter int EXPECTED_COUNT   = 128      // both edges of div in 64 cycles
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        enable,
+    input  logic        enable,               // loop tracking
     input  logic        fine_gear,
+    input  logic        coarse_gear,
     input  logic        early,
-    input  logic        at_rail,
     input  logic        window_done,
     input  logic [11:0] window_count,
+    input  logic [11:0] edge_total,
+    input  logic        rail_window,          // from band_hop, with window_done
+    input  logic        hop_failed,
     output logic        lock,
-    output logic        loss,                // one-cycle pulse
-    output logic [7:0]  longest_run
+    output logic        loss,                 // one-cycle pulse
+    output logic        run_fail,             // one-cycle pulse
+    output logic [7:0]  run,
+    output logic signed [7:0] slip            // div edges less twice the cycles since lock
 );
 
-    // RUN LENGTH
+    // COARSE RUNS
     // The decision is registered before use, because early arrives half a
-    // cycle late from the sampler's retiming flop. One cycle of lag does not
-    // matter to a 64-cycle window.
-    logic       decision, decision_last;
-    logic [7:0] run;
-    logic [7:0] run_next;
-    logic [7:0] longest_next;
+    // cycle late from the sampler's retiming flop. Runs restart whenever the
+    // loop enters coarse gear, because healthy fine-gear runs can be long.
+    logic decision, decision_last;
 
-    assign run_next     = (decision != decision_last) ? 8'd1
-                        : (run == 8'hFF)              ? run
-                        :                               run + 8'd1;
-    assign longest_next = (run_next > longest_run) ? run_next : longest_run;
-
-    // Runs count only while the loop tracks, because the sampler gives a steady
-    // decision before the divider runs.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             decision      <= 1'b0;
             decision_last <= 1'b0;
             run           <= 8'd0;
-            longest_run   <= 8'd0;
-        end else if (!enable) begin
-            decision      <= early;
-            decision_last <= early;
-            run           <= 8'd0;
-            longest_run   <= 8'd0;
+            run_fail      <= 1'b0;
         end else begin
             decision      <= early;
             decision_last <= decision;
-            run           <= run_next;
-            longest_run   <= window_done ? 8'd0 : longest_next;
+            run_fail      <= 1'b0;
+
+            if (!enable || !coarse_gear) begin
+                decision_last <= early;
+                run           <= 8'd0;
+            end else if (decision != decision_last) begin
+                run <= 8'd1;
+            end else if (run == 8'(RUN_LIMIT_COARSE)) begin
+                run      <= 8'd0;
+                run_fail <= 1'b1;
+            end else begin
+                run <= run + 8'd1;
+            end
+        end
+    end
+
+    // SLIPS SINCE LOCK
+    // In lock two edges arrive every reference cycle. The rising one sits on
+    // the sampling edge and may be counted a cycle early or late, so the
+    // difference wanders by one. A move of two is one slipped divider cycle.
+    logic [11:0]       edge_last;
+    logic [11:0]       edge_step;
+    logic signed [8:0] slip_next;
+    logic              slipped;
+
+    assign edge_step = edge_total - edge_last;
+    assign slip_next = 9'(slip) + $signed({1'b0, edge_step[7:0]}) - 9'sd2;
+    assign slipped   = (slip >= 8'sd2) || (slip <= -8'sd2);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edge_last <= '0;
+            slip      <= '0;
+        end else begin
+            edge_last <= edge_total;
+            if (!lock)
+                slip <= '0;
+            else if (slip_next > 9'sd64)
+                slip <= 8'sd64;
+            else if (slip_next < -9'sd64)
+                slip <= -8'sd64;
+            else
+                slip <= slip_next[7:0];
         end
     end
 
     // WINDOW TESTS
-    // The limit follows the gear in use at the end of the window. Lock is
-    // only judged on a window spent wholly in fine gear while tracking.
-    logic [7:0]  run_limit;
+    // Only windows spent wholly in fine gear are judged. The first window
+    // after entering fine gear is partial and only arms the test.
     logic [11:0] count_error;
     logic        count_good, count_bad;
-    logic        runs_short, runs_long;
-    logic        rail_whole, rail_all;
-    logic        armed;
+    logic        armed, good_last, bad_last;
 
-    assign run_limit   = fine_gear ? 8'(RUN_LIMIT_FINE) : 8'(RUN_LIMIT_COARSE);
     assign count_error = (window_count >= 12'(EXPECTED_COUNT)) ? window_count - 12'(EXPECTED_COUNT)
                                                                : 12'(EXPECTED_COUNT) - window_count;
     assign count_good  = (count_error <= 12'd1);
     assign count_bad   = (count_error >= 12'd2);
-    assign runs_short  = (longest_next < run_limit);
-    assign runs_long   = (longest_next > run_limit);
-    assign rail_whole  = rail_all && at_rail;
 
     // LOCK STATE
-    logic count_bad_last, runs_long_last;
-
+    // Lock holds through a band hop's coarse gear, where only slips and runs
+    // judge it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            armed          <= 1'b0;
-            rail_all       <= 1'b1;
-            count_bad_last <= 1'b0;
-            runs_long_last <= 1'b0;
-            lock           <= 1'b0;
-            loss           <= 1'b0;
+            armed     <= 1'b0;
+            good_last <= 1'b0;
+            bad_last  <= 1'b0;
+            lock      <= 1'b0;
+            loss      <= 1'b0;
         end else begin
             loss <= 1'b0;
 
-            if (window_done)
-                rail_all <= 1'b1;
-            else
-                rail_all <= rail_all && at_rail;
-
-            if (!enable || !fine_gear) begin
-                armed          <= 1'b0;
-                count_bad_last <= 1'b0;
-                runs_long_last <= 1'b0;
-                lock           <= 1'b0;
+            if (!enable) begin
+                armed     <= 1'b0;
+                good_last <= 1'b0;
+                bad_last  <= 1'b0;
+                lock      <= 1'b0;
+            end else if (lock && (slipped || hop_failed || run_fail)) begin
+                lock <= 1'b0;
+                loss <= 1'b1;
+            end else if (!fine_gear) begin
+                armed     <= 1'b0;
+                good_last <= 1'b0;
+                bad_last  <= 1'b0;
             end else if (window_done) begin
                 armed <= 1'b1;
 
                 if (armed) begin
-                    count_bad_last <= count_bad;
-                    runs_long_last <= runs_long;
+                    good_last <= count_good && !rail_window;
+                    bad_last  <= count_bad;
 
-                    if (lock) begin
-                        if ((count_bad && count_bad_last) || (runs_long && runs_long_last) || rail_whole) begin
-                            lock <= 1'b0;
-                            loss <= 1'b1;
-                        end
-                    end else if (count_good && runs_short && !rail_whole) begin
+                    if (lock && count_bad && bad_last) begin
+                        lock <= 1'b0;
+                        loss <= 1'b1;
+                    end else if (!lock && count_good && good_last && !rail_window) begin
                         lock <= 1'b1;
                     end
                 end

@@ -15,7 +15,8 @@ module regs (
     output logic [1:0]  ratio_code,       // 0: 6, 1: 7, 2: 8
     output logic        restart,          // one-cycle pulse
     output logic        monitor_en,
-    output logic [4:0]  band,
+    output logic [4:0]  band_preset,
+    output logic        band_write,       // one-cycle pulse
     output logic [7:0]  fine_int,
     output logic [7:0]  fine_frac,
     output logic        fine_load,        // one-cycle pulse
@@ -32,9 +33,15 @@ module regs (
     input  logic        lock,
     input  logic        loss,
     input  logic        cal_fail,
-    input  logic [2:0]  seq_state,
+    input  logic [3:0]  seq_state,
+    input  logic [4:0]  band,
     input  logic [19:0] integral,
-    input  logic [15:0] freq_count
+    input  logic [15:0] freq_count,
+    input  logic        hop,
+    input  logic [7:0]  hop_count,
+    input  logic [15:0] hop_step,
+    output logic        hop_count_clear,  // one-cycle pulse
+    output logic        loss_sticky
 );
 
     localparam logic [3:0] ADDR_CTRL      = 4'd0;
@@ -48,6 +55,8 @@ module regs (
     localparam logic [3:0] ADDR_FREQ_HIGH = 4'd8;
     localparam logic [3:0] ADDR_DCM       = 4'd9;
     localparam logic [3:0] ADDR_FINE_FRAC = 4'd10;
+    localparam logic [3:0] ADDR_HOPS      = 4'd11;
+    localparam logic [3:0] ADDR_HOP_STEP  = 4'd12;
 
     logic write, read;
 
@@ -58,7 +67,7 @@ module regs (
     // A FINE write applies the integer byte with the fraction staged at
     // address 10, so the filter never sees a half-written preset.
     logic [7:0] frac_staged;
-    logic       loss_sticky;
+    logic       hop_sticky;
     logic [1:0] ratio_new;
 
     assign ratio_new = (reg_wdata[2:1] == 2'd3) ? 2'd2 : reg_wdata[2:1];
@@ -69,7 +78,8 @@ module regs (
             ratio_code    <= 2'd2;
             restart       <= 1'b0;
             monitor_en    <= 1'b0;
-            band          <= 5'd16;
+            band_preset   <= 5'd16;
+            band_write    <= 1'b0;
             fine_int      <= 8'd128;
             fine_frac     <= 8'd0;
             frac_staged   <= 8'd0;
@@ -83,12 +93,18 @@ module regs (
             ki_coarse     <= 3'd0;
             ki_fine       <= 3'd7;
             loss_sticky   <= 1'b0;
+            hop_sticky    <= 1'b0;
+            hop_count_clear <= 1'b0;
         end else begin
-            restart   <= 1'b0;
-            fine_load <= 1'b0;
+            restart         <= 1'b0;
+            fine_load       <= 1'b0;
+            band_write      <= 1'b0;
+            hop_count_clear <= 1'b0;
 
             if (loss)
                 loss_sticky <= 1'b1;
+            if (hop)
+                hop_sticky <= 1'b1;
 
             if (write) begin
                 case (reg_addr)
@@ -101,9 +117,13 @@ module regs (
                     ADDR_STATUS: begin
                         if (reg_wdata[1] && !loss)
                             loss_sticky <= 1'b0;
+                        if (reg_wdata[3] && !hop)
+                            hop_sticky <= 1'b0;
                     end
-                    ADDR_BAND:
-                        band <= reg_wdata[4:0];
+                    ADDR_BAND: begin
+                        band_preset <= reg_wdata[4:0];
+                        band_write  <= 1'b1;
+                    end
                     ADDR_FINE: begin
                         fine_int  <= reg_wdata;
                         fine_frac <= frac_staged;
@@ -125,6 +145,8 @@ module regs (
                         ki_coarse <= reg_wdata[2:0];
                         ki_fine   <= reg_wdata[6:4];
                     end
+                    ADDR_HOPS:
+                        hop_count_clear <= 1'b1;
                     default: ;
                 endcase
             end
@@ -143,7 +165,7 @@ module regs (
         else if (read)
             case (reg_addr)
                 ADDR_CTRL:      reg_rdata <= {3'd0, monitor_en, 1'b0, ratio_code, enable};
-                ADDR_STATUS:    reg_rdata <= {1'b0, seq_state, 1'b0, cal_fail, loss_sticky, lock};
+                ADDR_STATUS:    reg_rdata <= {seq_state, hop_sticky, cal_fail, loss_sticky, lock};
                 ADDR_BAND:      reg_rdata <= {3'd0, band};
                 ADDR_FINE:      reg_rdata <= integral[19:12];
                 ADDR_GEAR:      reg_rdata <= {3'd0, hold, track_presets, shift_en, force_gear};
@@ -151,8 +173,12 @@ module regs (
                 ADDR_KI:        reg_rdata <= {1'b0, ki_fine, 1'b0, ki_coarse};
                 ADDR_FREQ_LOW:  reg_rdata <= freq_count[7:0];
                 ADDR_FREQ_HIGH: reg_rdata <= freq_high_snapshot;
+                // The monitor's control is not built yet, so DCM reads its
+                // reset value.
                 ADDR_DCM:       reg_rdata <= 8'd0;
                 ADDR_FINE_FRAC: reg_rdata <= frac_snapshot;
+                ADDR_HOPS:      reg_rdata <= hop_count;
+                ADDR_HOP_STEP:  reg_rdata <= hop_step[15:8];
                 default:        reg_rdata <= 8'd0;
             endcase
     end

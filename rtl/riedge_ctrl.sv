@@ -1,7 +1,56 @@
 // Riedge loop controller, clocked by the buffered reference.
+//
+// PORTS
+//   clk            in   buffered reference (refclk), 100 MHz
+//   rst_n          in   asynchronous reset, active low
+//   early          in   sampler decision, 1 when div leads (ring fast); valid from the falling edge
+//   div_clk        in   divider output
+//   reg_sel        in   register bus, synchronous to clk
+//   reg_write      in
+//   reg_addr[3:0]  in
+//   reg_wdata[7:0] in
+//   reg_rdata[7:0] out  registered, valid the cycle after a read select
+//   bias_en        out
+//   dco_en         out
+//   band[4:0]      out  higher band lowers the ring's frequency
+//   fine_therm[14:0] out  fine code bits 7:4 as a thermometer
+//   fine_bin[3:0]  out  fine code bits 3:0; a higher fine code lowers the frequency
+//   ratio[1:0]     out  0: divide by 6, 1: by 7, 2: by 8
+//   div_rstb       out  divider reset, active low, released on a rising clk edge
+//   lock           out
+//   cal_fail       out  search failed or target beyond the range; held until restart
+//   seq_state[3:0] out  sequencer state, as in STATUS[7:4]
+//   fine_gear      out
+//   hop_count[7:0] out  band hops since the last write to HOPS, saturating
+//   lock_lost      out  loss of lock, sticky as STATUS[1]
+//
+// SEQUENCER STATES (seq_state, STATUS[7:4])
+//   0 off, 1 bias wait (16 cycles), 2 ring wait (4 cycles, divider held),
+//   3 band search, 4 neighbour comparison, 5 fine search, 6 divider realignment,
+//   7 coarse gear held (640 cycles, also after a band hop), 8 tracking (gear
+//   schedule, then fine gear), 9 calibration failed (stopped until restart)
+//
+// REGISTERS
+//   0  CTRL      [0] enable, [2:1] ratio (3 reads as 2), [3] restart (write 1),
+//                [4] monitor enable; a change of ratio restarts
+//   1  STATUS    [0] lock, [1] loss of lock (sticky, write 1 to clear),
+//                [2] cal_fail, [3] band hop seen (sticky, write 1 to clear),
+//                [7:4] sequencer state
+//   2  BAND      [4:0] band in use; a write sets it at once and is the preset
+//   3  FINE      integral integer part; a write loads it with the staged
+//                fraction; a read latches the fraction for FRAC
+//   4  GEAR      [1:0] forced gear (0 none, 1 coarse, 2 fine), [2] shift
+//                enable, [3] track from presets without a search, [4] hold
+//   5  KP        [2:0] coarse, [6:4] fine shift, Kp = 16 >> shift LSB
+//   6  KI        [2:0] coarse, [6:4] fine shift, Ki = (1/8) >> shift LSB/cycle
+//   7  FREQ low  rising div edges in 1024 cycles, bits 7:0; a read latches the high byte
+//   8  FREQ high bits 15:8 as latched
+//   9  DCM       reads 0 until the monitor's control is built
+//   10 FRAC      write: staged fraction for FINE; read: fraction latched by a FINE read
+//   11 HOPS      band hop count (saturating); a write clears it
+//   12 HOPSTEP   band step in fine LSB that the next hop will use
 module riedge_ctrl #(
-    parameter int RUN_LIMIT_COARSE = 16,
-    parameter int RUN_LIMIT_FINE   = 48
+    parameter int RUN_LIMIT_COARSE = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,91 +70,137 @@ module riedge_ctrl #(
     output logic [3:0]  fine_bin,
     output logic [1:0]  ratio,            // 00: 6, 01: 7, 10: 8
     output logic        div_rstb,
-    output logic        lock
+    output logic        lock,
+
+    output logic        cal_fail,
+    output logic [3:0]  seq_state,
+    output logic        fine_gear,
+    output logic [7:0]  hop_count,
+    output logic        lock_lost
 );
 
     logic        enable, restart, monitor_en;
+    logic [4:0]  band_preset;
+    logic        band_write;
     logic [7:0]  fine_int, fine_frac;
     logic        fine_load;
     logic [1:0]  force_gear;
     logic        shift_en, track_presets, hold;
     logic [2:0]  kp_coarse, kp_fine, ki_coarse, ki_fine;
     logic [2:0]  kp_shift, ki_shift, gear_step;
-    logic        fine_gear;
-    logic        load_presets, track, cal_fail, loss;
-    logic [2:0]  seq_state;
+    logic        coarse_gear;
+    logic        track, hold_coarse, search_begin;
+    logic        seq_load;
+    logic [7:0]  seq_load_int, seq_load_frac;
+    logic        loss, run_fail;
     logic [19:0] integral;
-    logic [7:0]  fine_code, longest_run;
+    logic [7:0]  fine_code, run;
+    logic signed [7:0] slip;
     logic        at_rail;
     logic        window_done, freq_done;
-    logic [11:0] window_count;
+    logic [11:0] window_count, edge_total;
     logic [15:0] freq_count;
+    logic        search_start, search_done;
+    logic [7:0]  search_cycles;
+    logic [9:0]  search_count;
+    logic        hop, hop_up, hop_count_clear;
+    logic [15:0] hop_preset, hop_step;
+    logic        rail_window, hop_failed, out_of_range;
 
     // REGISTERS
     regs u_regs (
-        .clk           (clk),
-        .rst_n         (rst_n),
-        .reg_sel       (reg_sel),
-        .reg_write     (reg_write),
-        .reg_addr      (reg_addr),
-        .reg_wdata     (reg_wdata),
-        .reg_rdata     (reg_rdata),
-        .enable        (enable),
-        .ratio_code    (ratio),
-        .restart       (restart),
-        .monitor_en    (monitor_en),
-        .band          (band),
-        .fine_int      (fine_int),
-        .fine_frac     (fine_frac),
-        .fine_load     (fine_load),
-        .force_gear    (force_gear),
-        .shift_en      (shift_en),
-        .track_presets (track_presets),
-        .hold          (hold),
-        .kp_coarse     (kp_coarse),
-        .kp_fine       (kp_fine),
-        .ki_coarse     (ki_coarse),
-        .ki_fine       (ki_fine),
-        .lock          (lock),
-        .loss          (loss),
-        .cal_fail      (cal_fail),
-        .seq_state     (seq_state),
-        .integral      (integral),
-        .freq_count    (freq_count)
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .reg_sel         (reg_sel),
+        .reg_write       (reg_write),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_rdata       (reg_rdata),
+        .enable          (enable),
+        .ratio_code      (ratio),
+        .restart         (restart),
+        .monitor_en      (monitor_en),
+        .band_preset     (band_preset),
+        .band_write      (band_write),
+        .fine_int        (fine_int),
+        .fine_frac       (fine_frac),
+        .fine_load       (fine_load),
+        .force_gear      (force_gear),
+        .shift_en        (shift_en),
+        .track_presets   (track_presets),
+        .hold            (hold),
+        .kp_coarse       (kp_coarse),
+        .kp_fine         (kp_fine),
+        .ki_coarse       (ki_coarse),
+        .ki_fine         (ki_fine),
+        .lock            (lock),
+        .loss            (loss),
+        .cal_fail        (cal_fail),
+        .seq_state       (seq_state),
+        .band            (band),
+        .integral        (integral),
+        .freq_count      (freq_count),
+        .hop             (hop),
+        .hop_count       (hop_count),
+        .hop_step        (hop_step),
+        .hop_count_clear (hop_count_clear),
+        .loss_sticky     (lock_lost)
     );
 
-    // SEQUENCER
+    // SEQUENCER AND SEARCH
     sequencer u_sequencer (
         .clk           (clk),
         .rst_n         (rst_n),
         .enable        (enable),
         .track_presets (track_presets),
         .restart       (restart),
+        .band_preset   (band_preset),
+        .band_write    (band_write),
+        .fine_preset   (fine_int),
+        .frac_preset   (fine_frac),
+        .window_start  (search_start),
+        .window_cycles (search_cycles),
+        .window_done   (search_done),
+        .window_count  (search_count),
         .loss          (loss),
+        .run_fail      (run_fail),
+        .hop_failed    (hop_failed),
+        .out_of_range  (out_of_range),
+        .hop           (hop),
+        .hop_up        (hop_up),
+        .hop_preset    (hop_preset),
+        .integral      (integral),
         .bias_en       (bias_en),
         .dco_en        (dco_en),
         .div_rstb      (div_rstb),
-        .load_presets  (load_presets),
+        .band          (band),
+        .load          (seq_load),
+        .load_int      (seq_load_int),
+        .load_frac     (seq_load_frac),
         .track         (track),
+        .hold_coarse   (hold_coarse),
+        .search_begin  (search_begin),
         .cal_fail      (cal_fail),
         .state         (seq_state)
     );
 
     // GEARS AND FILTER
     gear_ctrl u_gear_ctrl (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .track      (track),
-        .force_gear (force_gear),
-        .shift_en   (shift_en),
-        .kp_coarse  (kp_coarse),
-        .kp_fine    (kp_fine),
-        .ki_coarse  (ki_coarse),
-        .ki_fine    (ki_fine),
-        .kp_shift   (kp_shift),
-        .ki_shift   (ki_shift),
-        .fine_gear  (fine_gear),
-        .step       (gear_step)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .track       (track),
+        .hold_coarse (hold_coarse),
+        .force_gear  (force_gear),
+        .shift_en    (shift_en),
+        .kp_coarse   (kp_coarse),
+        .kp_fine     (kp_fine),
+        .ki_coarse   (ki_coarse),
+        .ki_fine     (ki_fine),
+        .kp_shift    (kp_shift),
+        .ki_shift    (ki_shift),
+        .fine_gear   (fine_gear),
+        .coarse_gear (coarse_gear),
+        .step        (gear_step)
     );
 
     loop_filter u_loop_filter (
@@ -116,9 +211,9 @@ module riedge_ctrl #(
         .hold        (hold),
         .kp_shift    (kp_shift),
         .ki_shift    (ki_shift),
-        .load        (load_presets || fine_load),
-        .preset_int  (fine_int),
-        .preset_frac (fine_frac),
+        .load        (seq_load || fine_load),
+        .preset_int  (seq_load ? seq_load_int  : fine_int),
+        .preset_frac (seq_load ? seq_load_frac : fine_frac),
         .integral    (integral),
         .fine_code   (fine_code),
         .fine_therm  (fine_therm),
@@ -126,32 +221,61 @@ module riedge_ctrl #(
         .at_rail     (at_rail)
     );
 
-    // COUNTS AND LOCK
+    // COUNTS, LOCK AND HOPS
     freq_counter u_freq_counter (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .div_clk      (div_clk),
-        .window_done  (window_done),
-        .window_count (window_count),
-        .freq_done    (freq_done),
-        .freq_count   (freq_count)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .div_clk       (div_clk),
+        .search_start  (search_start),
+        .search_cycles (search_cycles),
+        .search_done   (search_done),
+        .search_count  (search_count),
+        .window_done   (window_done),
+        .window_count  (window_count),
+        .edge_total    (edge_total),
+        .freq_done     (freq_done),
+        .freq_count    (freq_count)
     );
 
     lock_detect #(
-        .RUN_LIMIT_COARSE (RUN_LIMIT_COARSE),
-        .RUN_LIMIT_FINE   (RUN_LIMIT_FINE)
+        .RUN_LIMIT_COARSE (RUN_LIMIT_COARSE)
     ) u_lock_detect (
         .clk          (clk),
         .rst_n        (rst_n),
         .enable       (track),
         .fine_gear    (fine_gear),
+        .coarse_gear  (coarse_gear),
         .early        (early),
-        .at_rail      (at_rail),
         .window_done  (window_done),
         .window_count (window_count),
+        .edge_total   (edge_total),
+        .rail_window  (rail_window),
+        .hop_failed   (hop_failed || out_of_range),
         .lock         (lock),
         .loss         (loss),
-        .longest_run  (longest_run)
+        .run_fail     (run_fail),
+        .run          (run),
+        .slip         (slip)
+    );
+
+    band_hop u_band_hop (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .enable          (track && !hold),
+        .reset_step      (search_begin),
+        .fine_gear       (fine_gear),
+        .window_done     (window_done),
+        .integral        (integral),
+        .band            (band),
+        .hop             (hop),
+        .hop_up          (hop_up),
+        .hop_preset      (hop_preset),
+        .step            (hop_step),
+        .hop_count       (hop_count),
+        .hop_count_clear (hop_count_clear),
+        .rail_window     (rail_window),
+        .hop_failed      (hop_failed),
+        .out_of_range    (out_of_range)
     );
 
 endmodule

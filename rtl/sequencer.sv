@@ -1,66 +1,142 @@
-// Start-up sequencer from power-down to tracking.
+// Start-up sequencer from power-down through the search to tracking, band hops and restarts.
 module sequencer #(
-    parameter int BIAS_CYCLES = 16,   // bias starts within 82 ns at every corner
-    parameter int RING_CYCLES = 4     // ring starts within 6 ns at every corner
+    parameter int BIAS_CYCLES    = 16,    // bias starts within 82 ns at every corner
+    parameter int RING_CYCLES    = 4,     // ring starts within 6 ns at every corner
+    parameter int REALIGN_CYCLES = 2,     // the divider needs four ring cycles in reset
+    // Five integral time constants of the coarse gear (Kp/Ki = 128 cycles),
+    // so a search residual or a hop's step error is gone before the schedule.
+    parameter int COARSE_CYCLES  = 640
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       enable,
-    input  logic       track_presets,
-    input  logic       restart,
-    input  logic       loss,
-    output logic       bias_en,
-    output logic       dco_en,
-    output logic       div_rstb,
-    output logic       load_presets,
-    output logic       track,
-    output logic       cal_fail,
-    output logic [2:0] state
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        track_presets,
+    input  logic        restart,
+    input  logic [4:0]  band_preset,
+    input  logic        band_write,
+    input  logic [7:0]  fine_preset,
+    input  logic [7:0]  frac_preset,
+
+    // SEARCH WINDOWS
+    output logic        window_start,
+    output logic [7:0]  window_cycles,
+    input  logic        window_done,
+    input  logic [9:0]  window_count,
+
+    // TRACKING EVENTS
+    input  logic        loss,
+    input  logic        run_fail,
+    input  logic        hop_failed,
+    input  logic        out_of_range,
+    input  logic        hop,
+    input  logic        hop_up,
+    input  logic [15:0] hop_preset,
+    input  logic [19:0] integral,
+
+    output logic        bias_en,
+    output logic        dco_en,
+    output logic        div_rstb,
+    output logic [4:0]  band,
+    output logic        load,
+    output logic [7:0]  load_int,
+    output logic [7:0]  load_frac,
+    output logic        track,
+    output logic        hold_coarse,
+    output logic        search_begin,
+    output logic        cal_fail,
+    output logic [3:0]  state
 );
 
-    localparam logic [2:0] OFF       = 3'd0;
-    localparam logic [2:0] BIAS      = 3'd1;
-    localparam logic [2:0] RING      = 3'd2;
-    localparam logic [2:0] TRACK     = 3'd3;
-    localparam logic [2:0] NO_SEARCH = 3'd4;   // band search not built, presets held
+    localparam logic [3:0] OFF       = 4'd0;
+    localparam logic [3:0] BIAS      = 4'd1;
+    localparam logic [3:0] RING      = 4'd2;
+    localparam logic [3:0] SEARCH    = 4'd3;   // shown as 3, 4 or 5 by search phase
+    localparam logic [3:0] REALIGN   = 4'd6;
+    localparam logic [3:0] COARSE    = 4'd7;
+    localparam logic [3:0] TRACK     = 4'd8;
+    localparam logic [3:0] FAIL      = 4'd9;
 
-    localparam int TIMER_BITS = $clog2((BIAS_CYCLES > RING_CYCLES ? BIAS_CYCLES : RING_CYCLES) + 1);
+    logic [3:0] current, current_next;
+    logic [9:0] timer;
+    logic       timer_clear;
 
-    logic [2:0]            state_next;
-    logic [TIMER_BITS-1:0] timer;
-    logic                  timer_clear;
+    // SEARCH
+    logic [4:0] search_band;
+    logic [7:0] search_fine;
+    logic       search_change, search_done, search_fail;
+    logic [1:0] search_phase;
+
+    band_search u_band_search (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .active        (current == SEARCH),
+        .start         (search_begin),
+        .window_start  (window_start),
+        .window_cycles (window_cycles),
+        .window_done   (window_done),
+        .window_count  (window_count),
+        .band          (search_band),
+        .fine          (search_fine),
+        .code_change   (search_change),
+        .phase         (search_phase),
+        .done          (search_done),
+        .fail          (search_fail)
+    );
+
+    // A run beyond the coarse limit with the integral pinned at the end of
+    // the last band means the target lies beyond the range.
+    logic pinned_at_end;
+
+    assign pinned_at_end = (integral == 20'hFF000 && band == 5'd31)
+                        || (integral == 20'd0 && band == 5'd0);
 
     // NEXT STATE
-    // Restart and loss of lock go back to the preset step with the divider
-    // held in reset. Bias and ring stay on, because dropping them would
-    // only lengthen the next acquisition.
+    // Restart and loss of lock go back to the search with the divider held
+    // in reset. Bias and ring stay on, because dropping them would only
+    // lengthen the next acquisition.
     always_comb begin
-        state_next  = state;
-        timer_clear = 1'b0;
+        current_next = current;
+        timer_clear  = 1'b0;
 
         if (!enable) begin
-            state_next = OFF;
+            current_next = OFF;
+        end else if (restart && current != OFF && current != BIAS) begin
+            current_next = RING;
+            timer_clear  = 1'b1;
         end else begin
-            case (state)
+            case (current)
                 OFF:
-                    state_next = BIAS;
+                    current_next = BIAS;
                 BIAS:
-                    if (timer == TIMER_BITS'(BIAS_CYCLES - 1))
-                        state_next = RING;
+                    if (timer == 10'(BIAS_CYCLES - 1))
+                        current_next = RING;
                 RING:
-                    if (restart)
-                        timer_clear = 1'b1;
-                    else if (timer == TIMER_BITS'(RING_CYCLES - 1))
-                        state_next = track_presets ? TRACK : NO_SEARCH;
-                TRACK, NO_SEARCH:
-                    if (restart || loss)
-                        state_next = RING;
+                    if (timer == 10'(RING_CYCLES - 1))
+                        current_next = track_presets ? TRACK : SEARCH;
+                SEARCH:
+                    if (search_fail)
+                        current_next = FAIL;
+                    else if (search_done)
+                        current_next = REALIGN;
+                REALIGN:
+                    if (timer == 10'(REALIGN_CYCLES - 1))
+                        current_next = COARSE;
+                COARSE, TRACK:
+                    if (out_of_range || (run_fail && pinned_at_end))
+                        current_next = FAIL;
+                    else if (loss || run_fail || hop_failed)
+                        current_next = RING;
+                    else if (hop)
+                        current_next = COARSE;
+                    else if (current == COARSE && timer == 10'(COARSE_CYCLES - 1))
+                        current_next = TRACK;
+                FAIL: ;
                 default:
-                    state_next = OFF;
+                    current_next = OFF;
             endcase
         end
 
-        if (state_next != state)
+        if (current_next != current || hop)
             timer_clear = 1'b1;
     end
 
@@ -69,25 +145,65 @@ module sequencer #(
     // rising reference edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state    <= OFF;
+            current  <= OFF;
             timer    <= '0;
             bias_en  <= 1'b0;
             dco_en   <= 1'b0;
             div_rstb <= 1'b0;
+            cal_fail <= 1'b0;
         end else begin
-            state    <= state_next;
+            current <= current_next;
             if (timer_clear)
                 timer <= '0;
-            else if (state == BIAS || state == RING)
-                timer <= timer + 1'b1;
-            bias_en  <= (state_next != OFF);
-            dco_en   <= (state_next == RING) || (state_next == TRACK) || (state_next == NO_SEARCH);
-            div_rstb <= (state_next == TRACK) || (state_next == NO_SEARCH);
+            else if (timer != 10'h3FF)
+                timer <= timer + 10'd1;
+            bias_en  <= (current_next != OFF);
+            dco_en   <= (current_next != OFF) && (current_next != BIAS);
+            div_rstb <= (current_next == SEARCH) || (current_next == COARSE)
+                     || (current_next == TRACK) || (current_next == FAIL);
+            cal_fail <= (current_next == FAIL);
         end
     end
 
-    assign load_presets = (state == RING);
-    assign track        = (state == TRACK);
-    assign cal_fail     = 1'b0;
+    assign search_begin = (current == RING) && (current_next == SEARCH);
+    assign track        = (current == COARSE) || (current == TRACK);
+    assign hold_coarse  = (current == COARSE);
+    assign state        = (current == SEARCH) ? SEARCH + {2'd0, search_phase} : current;
+
+    // BAND AND FILTER PRESETS
+    // In the ring wait the filter holds the search's start (fine 128) or the
+    // presets. A hop moves the band one step and the integral by the step.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            band <= 5'd16;
+        else if (band_write)
+            band <= band_preset;
+        else if (current == RING)
+            band <= track_presets ? band_preset : 5'd16;
+        else if (current == SEARCH && search_change)
+            band <= search_band;
+        else if (track && hop && current_next == COARSE)
+            band <= hop_up ? band + 5'd1 : band - 5'd1;
+    end
+
+    always_comb begin
+        load      = 1'b0;
+        load_int  = 8'd128;
+        load_frac = 8'd0;
+
+        if (current == RING) begin
+            load = 1'b1;
+            if (track_presets) begin
+                load_int  = fine_preset;
+                load_frac = frac_preset;
+            end
+        end else if (current == SEARCH && search_change) begin
+            load     = 1'b1;
+            load_int = search_fine;
+        end else if (track && hop && current_next == COARSE) begin
+            load                 = 1'b1;
+            {load_int, load_frac} = hop_preset;
+        end
+    end
 
 endmodule

@@ -20,9 +20,9 @@ module tb_gear_ctrl;
     always #5 clk = ~clk;
 
     gear_ctrl dut_gear (
-        .clk (clk), .rst_n (rst_n), .track (track), .force_gear (force_gear), .shift_en (1'b1),
+        .clk (clk), .rst_n (rst_n), .track (track), .hold_coarse (1'b0), .force_gear (force_gear), .shift_en (1'b1),
         .kp_coarse (3'd0), .kp_fine (3'd7), .ki_coarse (3'd0), .ki_fine (3'd7),
-        .kp_shift (kp_shift), .ki_shift (ki_shift), .fine_gear (fine_gear), .step (step)
+        .kp_shift (kp_shift), .ki_shift (ki_shift), .fine_gear (fine_gear), .coarse_gear (), .step (step)
     );
 
     loop_filter dut_filter (

@@ -16,23 +16,39 @@ module tb_lock_detect;
     logic [14:0] fine_therm;
     logic [3:0]  fine_bin;
     logic [1:0]  ratio;
+    logic        cal_fail, fine_gear, lock_lost;
+    logic [3:0]  seq_state;
+    logic [7:0]  hop_count;
     int          failures = 0;
-    realtime     div_half = 5.0;
-    bit          div_pause = 1'b0;
 
     localparam logic [7:0] GEAR_SCHEDULE = 8'b0000_1100;   // shift, track presets
     localparam logic [7:0] GEAR_COARSE   = 8'b0000_1101;
     localparam logic [7:0] GEAR_FINE     = 8'b0000_1110;
+    localparam logic [3:0] TRACK         = 4'd8;
+    localparam logic [3:0] FAIL          = 4'd9;
 
     always #5 clk = ~clk;
 
-    // In lock the divider runs at the reference rate, here 3 ns behind it.
+    // DIVIDER SOURCE
+    // The divider runs at the reference rate, 3 ns behind it. Its period can
+    // be stretched, and each edge can be jittered by up to jitter_ns, which
+    // with offset 0 puts every rising edge on the sampling edge.
+    real div_period = 10.0;
+    real div_offset = 3.0;
+    real jitter_ns  = 0.0;
+    int  seed       = 7;
+
     initial begin
-        #3;
+        realtime base, shift;
+        base = 0.0;
         forever begin
-            #(div_half);
-            if (!div_pause)
-                div_clk = ~div_clk;
+            shift = div_offset + jitter_ns * ($dist_uniform(seed, -1000, 1000) / 1000.0);
+            if (base + shift > $realtime)
+                #(base + shift - $realtime);
+            div_clk = 1'b1;
+            #(div_period / 2.0);
+            div_clk = 1'b0;
+            base = base + div_period;
         end
     end
 
@@ -41,7 +57,9 @@ module tb_lock_detect;
         .reg_sel (reg_sel), .reg_write (reg_write), .reg_addr (reg_addr),
         .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
-        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock)
+        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock),
+        .cal_fail (cal_fail), .seq_state (seq_state), .fine_gear (fine_gear),
+        .hop_count (hop_count), .lock_lost (lock_lost)
     );
 
     task automatic check(input bit ok, input string what);
@@ -73,27 +91,23 @@ module tb_lock_detect;
     endtask
 
     // COARSE GEAR MONITOR
-    // Lock may only rise in fine gear, and must be gone one cycle after
-    // the gear leaves fine.
+    // Lock may only rise in fine gear.
     logic lock_last = 1'b0, fine_last = 1'b0;
 
     always @(posedge clk) begin
         if (lock && !lock_last && !fine_last)
-            check(1'b0, $sformatf("lock rose in coarse gear at %0t", $realtime));
+            check(1'b0, $sformatf("lock rose outside fine gear at %0t", $realtime));
         lock_last <= lock;
-        fine_last <= dut.fine_gear;
+        fine_last <= fine_gear;
     end
 
-    always @(negedge clk)
-        if (lock && !dut.fine_gear && !fine_last)
-            check(1'b0, $sformatf("lock held in coarse gear at %0t", $realtime));
-
-    // Alternating decisions keep every run at 1.
+    // Alternating decisions keep every run at 1, otherwise early holds
+    // the steady value.
     bit alternate = 1'b1;
+    bit steady    = 1'b0;
 
     always @(negedge clk)
-        if (alternate)
-            early <= ~early;
+        early <= alternate ? ~early : steady;
 
     task automatic wait_lock(input int cycles, output bit seen);
         seen = 1'b0;
@@ -103,128 +117,169 @@ module tb_lock_detect;
         end
     endtask
 
+    task automatic wait_unlock(input int cycles, output int taken);
+        taken = 0;
+        while (lock && taken < cycles) begin
+            @(negedge clk);
+            taken++;
+        end
+    endtask
+
+    task automatic restart_from_presets(input logic [7:0] gear);
+        write_reg(4'd4, gear);
+        write_reg(4'd0, 8'b0000_1101);
+        wait (seq_state != TRACK && seq_state != FAIL);
+        wait (seq_state == TRACK);
+    endtask
+
     logic [7:0] value;
     bit         seen;
-    int         lock_cycles;
+    int         cycles;
 
     initial begin
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
 
         // SCHEDULE THEN LOCK
+        // Lock needs the 224-cycle schedule, one partial window and two
+        // good windows.
         write_reg(4'd4, GEAR_SCHEDULE);
         write_reg(4'd0, 8'b0000_0101);
-        wait (dut.track);
-        lock_cycles = 0;
-        while (!lock && lock_cycles < 1000) begin
+        wait (seq_state == TRACK);
+        cycles = 0;
+        while (!lock && cycles < 1000) begin
             @(negedge clk);
-            lock_cycles++;
+            cycles++;
         end
         check(lock, "lock after the gear shift");
-        check(lock_cycles >= 224 + 64, $sformatf("lock after %0d cycles of tracking, not before the shift and one window", lock_cycles));
+        check(cycles >= 224 + 128 && cycles <= 224 + 192,
+              $sformatf("lock after %0d cycles of tracking, expected 352 to 416", cycles));
         read_reg(4'd1, value);
-        check(value[0] == 1'b1 && value[6:4] == 3'd3, $sformatf("STATUS shows lock in tracking, read %02h", value));
+        check(value[0] == 1'b1 && value[7:4] == TRACK, $sformatf("STATUS shows lock in tracking, read %02h", value));
 
-        // FORCED COARSE
-        write_reg(4'd4, GEAR_COARSE);
-        repeat (2) @(negedge clk);
-        check(!lock, "lock drops in forced coarse gear");
+        // NO LOCK IN COARSE GEAR
+        restart_from_presets(GEAR_COARSE);
+        check(!lock, "lock drops on restart");
         wait_lock(2000, seen);
-        check(!seen, "no lock over 2000 cycles of forced coarse gear");
+        check(!seen, "no lock over 2000 cycles of forced coarse gear with a good count");
 
         // FORCED FINE
+        // Arming takes up to one window, then two good windows.
         write_reg(4'd4, GEAR_FINE);
-        wait_lock(200, seen);
+        wait_lock(3 * 64 + 2, seen);
         check(seen, "lock within three windows of forced fine gear");
 
-        // ONE WINDOW OF LONG RUNS
-        @(posedge dut.window_done);
-        @(negedge clk);
+        // LONG RUNS IN FINE GEAR
+        // Healthy ring noise gives runs as long as a window in fine gear.
         alternate = 1'b0;
-        early     = 1'b1;
-        repeat (56) @(negedge clk);
-        alternate = 1'b1;
-        repeat (200) begin
+        steady    = 1'b1;
+        repeat (150) begin
             @(negedge clk);
-            check(lock, "one window of long runs keeps lock");
+            check(lock, "runs of 150 in fine gear keep lock");
         end
-
-        // TWO WINDOWS OF LONG RUNS
-        alternate = 1'b0;
-        early     = 1'b1;
-        wait_lock(1, seen);
-        for (int n = 0; n < 200 && lock; n++)
-            @(negedge clk);
-        check(!lock, "two windows of long runs lose lock");
         alternate = 1'b1;
+
+        // RISING EDGES ON THE SAMPLING EDGE
+        // Each count may then be one off, which must never read as a slip.
+        div_offset = 0.0;
+        jitter_ns  = 0.3;
+        repeat (3000) begin
+            @(negedge clk);
+            check(lock, "a jittered divider on the sampling edge keeps lock");
+        end
+        jitter_ns  = 0.0;
+        div_offset = 3.0;
+
+        // SLOW SLIP
+        // A divider 0.2% slow loses one cycle in 500 and every window still
+        // counts 128 within one, so only the slip count can see it. Edges
+        // are half a period apart, so two have crossed the sampling edge
+        // after half to one lost cycle.
+        check(lock, "locked before the slow slip");
+        div_period = 10.02;
+        wait_unlock(1000, cycles);
+        check(!lock, "a slow slip of one divider cycle loses lock");
+        check(cycles >= 240 && cycles <= 520, $sformatf("slip caught after %0d cycles, expected 240 to 520", cycles));
         read_reg(4'd1, value);
-        check(value[1] == 1'b1, $sformatf("loss of lock is sticky, STATUS %02h", value));
+        check(value[1] == 1'b1 && lock_lost, $sformatf("loss of lock is sticky, STATUS %02h", value));
         write_reg(4'd1, 8'b0000_0010);
         read_reg(4'd1, value);
-        check(value[1] == 1'b0, $sformatf("loss of lock clears on write 1, STATUS %02h", value));
+        check(value[1] == 1'b0 && !lock_lost, $sformatf("loss of lock clears on write 1, STATUS %02h", value));
 
-        // RELOCK AFTER RESTART
-        wait_lock(400, seen);
-        check(seen, "relock after the restart from loss of lock");
-
-        // INTEGRAL AT A RANGE END
-        // Hold keeps the integral pinned at 255 while the decisions stay
-        // short, so only the rail test can see it.
-        write_reg(4'd4, GEAR_FINE | 8'b0001_0000);
-        write_reg(4'd3, 8'd255);
-        for (int n = 0; n < 200 && lock; n++)
-            @(negedge clk);
-        check(!lock, "a window at the top of the range loses lock");
-        wait_lock(400, seen);
-        check(!seen, "no lock while the integral sits at the top");
-        write_reg(4'd4, GEAR_FINE);
-        write_reg(4'd3, 8'd128);
-        wait_lock(400, seen);
-        check(seen, "relock once the integral leaves the top");
-
-        // ONE WINDOW WITH A COUNT ERROR
-        // A divider pause of one period drops two edges from one window.
-        @(posedge dut.window_done);
+        // A LOST DIVIDER CYCLE
+        div_period = 10.0;
+        restart_from_presets(GEAR_FINE);
+        wait_lock(3 * 64 + 2, seen);
+        check(seen, "relock after the slip");
+        @(posedge dut.u_freq_counter.window_done);
         #20;
-        div_pause = 1'b1;
-        #10;
-        div_pause = 1'b0;
-        repeat (300) begin
-            @(negedge clk);
-            check(lock, "one window with a count error keeps lock");
-        end
+        div_period = 20.0;
+        #20;
+        div_period = 10.0;
+        wait_unlock(40, cycles);
+        check(!lock, $sformatf("one missing divider cycle loses lock within a few cycles, took %0d", cycles));
 
-        // FREQUENCY ERROR
-        // A divider 2% slow gives 125 or 126 edges a window.
-        div_half = 5.1;
-        for (int n = 0; n < 250 && lock; n++)
-            @(negedge clk);
-        check(!lock, "two windows with a count error of 2 or more lose lock");
+        // NO LOCK WHILE THE COUNT IS WRONG
+        // A divider 2% slow gives about 125 edges a window, 1.6% fast about
+        // 130. Both are two or more off.
+        div_period = 10.2;
+        restart_from_presets(GEAR_FINE);
         wait_lock(1000, seen);
-        check(!seen, "no lock with a 2% frequency error");
+        check(!seen, "no lock with the divider 2% slow");
+        div_period = 10.0 / 1.016;
+        restart_from_presets(GEAR_FINE);
+        wait_lock(1000, seen);
+        check(!seen, "no lock with the divider 1.6% fast");
+        div_period = 10.0 / 1.005;
+        restart_from_presets(GEAR_FINE);
+        wait_lock(3 * 64 + 2, seen);
+        check(seen, "lock with the divider 0.5% fast, within one count a window");
+        div_period = 10.0;
 
-        // STEADY DECISIONS BEFORE TRACKING
-        // The sampler gives a steady decision while the divider is held, which
-        // must not count as a run once tracking starts.
-        div_half  = 5.0;
+        // COARSE RUN LIMIT
+        // Steady decisions before tracking are not a run. In coarse gear a
+        // run of 60 is kept and a run of 70 restarts the search.
         alternate = 1'b0;
-        early     = 1'b0;
-        write_reg(4'd4, GEAR_FINE);
+        steady    = 1'b0;
+        write_reg(4'd4, GEAR_COARSE);
         write_reg(4'd0, 8'b0000_1101);
-        wait (!dut.track);
-        repeat (2) @(negedge clk);
-        while (!dut.track) begin
-            if (dut.u_lock_detect.longest_run != 8'd0)
-                check(1'b0, $sformatf("no run is counted before tracking, longest %0d at %0t",
-                                      dut.u_lock_detect.longest_run, $realtime));
-            @(negedge clk);
-        end
+        wait (seq_state != TRACK);
+        wait (seq_state == TRACK);
         repeat (3) @(negedge clk);
-        check(dut.u_lock_detect.longest_run <= 8'd3,
-              $sformatf("runs start with tracking, longest %0d three cycles in", dut.u_lock_detect.longest_run));
+        check(dut.u_lock_detect.run <= 8'd3,
+              $sformatf("runs start with tracking, run %0d three cycles in", dut.u_lock_detect.run));
         alternate = 1'b1;
-        wait_lock(200, seen);
-        check(seen, "lock within three windows of tracking after steady decisions before it");
+        repeat (10) @(negedge clk);
+        alternate = 1'b0;
+        steady    = 1'b1;
+        cycles = 0;
+        while (seq_state == TRACK && cycles < 100) begin
+            @(negedge clk);
+            cycles++;
+        end
+        check(cycles > 60 && cycles <= 70, $sformatf("a coarse run restarts after %0d cycles, expected 61 to 70", cycles));
+        alternate = 1'b1;
+
+        // INTEGRAL PINNED AT THE LAST BAND
+        // A whole window at the top of the fine range on band 31 means the
+        // target lies beyond the range.
+        wait (seq_state == TRACK);
+        write_reg(4'd2, 8'd31);
+        write_reg(4'd3, 8'd255);
+        alternate = 1'b0;
+        steady    = 1'b1;
+        restart_from_presets(GEAR_FINE);
+        cycles = 0;
+        while (!cal_fail && cycles < 300) begin
+            @(negedge clk);
+            cycles++;
+        end
+        check(cal_fail && seq_state == FAIL, $sformatf("cal_fail after %0d cycles pinned on band 31", cycles));
+        repeat (100) @(negedge clk);
+        check(cal_fail && seq_state == FAIL && !lock, "calibration failure holds");
+        read_reg(4'd1, value);
+        check(value[2] == 1'b1 && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
+        alternate = 1'b1;
 
         if (failures == 0) begin
             $display("PASS tb_lock_detect");

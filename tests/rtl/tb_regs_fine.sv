@@ -98,14 +98,24 @@ module tb_regs_fine;
         check(value == 8'h70, $sformatf("KI default 70, read %02h", value));
         read_reg(4'd9, value);
         check(value == 8'h00, "DCM reads 0");
+        read_reg(4'd11, value);
+        check(value == 8'd0, $sformatf("HOPS resets to 0, read %0d", value));
+        read_reg(4'd12, value);
+        check(value == 8'd102, $sformatf("HOPSTEP starts at the design step 102, read %0d", value));
         write_reg(4'd2, 8'd21);
+        @(negedge clk);
         check(band == 5'd21, "BAND drives the band outputs");
+        read_reg(4'd2, value);
+        check(value == 8'd21, $sformatf("BAND reads the band in use, read %0d", value));
         write_reg(4'd0, 8'b0000_0010);
         check(ratio == 2'b01, "CTRL ratio code 1 gives divide by 7");
 
-        // START WITHOUT A SEARCH
-        // Without track_presets the sequencer parks in its no-search state
-        // with the ring on the presets and the loop not tracking.
+        // START FROM PRESETS
+        // With track_presets, forced fine gear and hold the sequencer skips
+        // the search and the outputs show the presets.
+        write_reg(4'd10, 8'h00);
+        write_reg(4'd3, 8'd100);
+        write_reg(4'd4, 8'b0001_1010);
         write_reg(4'd0, 8'b0000_0011);
         wait (bias_en);
         check(!dco_en && !div_rstb, "bias comes up first");
@@ -113,8 +123,8 @@ module tb_regs_fine;
         check(!div_rstb, "ring starts before the divider leaves reset");
         repeat (40) @(negedge clk);
         read_reg(4'd1, value);
-        check(value[6:4] == 3'd4 && !dut.track, $sformatf("no-search state, STATUS %02h", value));
-        check(div_rstb && fine_therm == 15'h000F && fine_bin == 4'd7 && band == 5'd21,
+        check(value[7:4] == 4'd8 && dut.track, $sformatf("tracking state without a search, STATUS %02h", value));
+        check(div_rstb && fine_therm == 15'h003F && fine_bin == 4'd4 && band == 5'd21,
               "presets held on the outputs");
 
         if (failures == 0) begin
