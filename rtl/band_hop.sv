@@ -22,9 +22,9 @@ module band_hop #(
     output logic [15:0] step,                 // 8.8
     output logic [7:0]  hop_count,            // saturating
     input  logic        hop_count_clear,
-    output logic        rail_window,          // the window ending now sat on a rail
+    output logic        rail_touched,         // the window ending now reached a rail
     output logic        hop_failed,           // rail after a hop did not bring it back
-    output logic        out_of_range          // rail with no band left to hop to
+    output logic        out_of_range          // rail reached with no band left to hop to
 );
 
     // WINDOW SUMMARY
@@ -32,8 +32,10 @@ module band_hop #(
     // counts only when spent wholly in fine gear while tracking.
     logic [7:0] whole;
     logic       all_fine, all_low, all_high, all_inside, all_bottom, all_top;
+    logic       any_bottom, any_top;
     logic       now_low, now_high, now_bottom, now_top;
-    logic       fine_window, low_window, high_window, inside_window;
+    logic       fine_window, low_window, high_window, inside_window, rail_window;
+    logic       top_touched, bottom_touched;
 
     assign whole      = integral[19:12];
     assign now_low    = (whole < LOW);
@@ -47,6 +49,12 @@ module band_hop #(
     assign inside_window = fine_window && all_inside && !now_low && !now_high;
     assign rail_window   = fine_window && ((all_bottom && now_bottom) || (all_top && now_top));
 
+    // In fine gear a locked integral moves far less than an LSB, so reaching
+    // a rail at all means the loop asked for more than the range holds.
+    assign top_touched    = fine_window && (any_top || now_top);
+    assign bottom_touched = fine_window && (any_bottom || now_bottom);
+    assign rail_touched   = top_touched || bottom_touched;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             all_fine   <= 1'b0;
@@ -55,6 +63,8 @@ module band_hop #(
             all_inside <= 1'b0;
             all_bottom <= 1'b0;
             all_top    <= 1'b0;
+            any_bottom <= 1'b0;
+            any_top    <= 1'b0;
         end else if (window_done) begin
             all_fine   <= 1'b1;
             all_low    <= 1'b1;
@@ -62,6 +72,8 @@ module band_hop #(
             all_inside <= 1'b1;
             all_bottom <= 1'b1;
             all_top    <= 1'b1;
+            any_bottom <= 1'b0;
+            any_top    <= 1'b0;
         end else begin
             all_fine   <= all_fine && enable && fine_gear;
             all_low    <= all_low && now_low;
@@ -69,6 +81,8 @@ module band_hop #(
             all_inside <= all_inside && !now_low && !now_high;
             all_bottom <= all_bottom && now_bottom;
             all_top    <= all_top && now_top;
+            any_bottom <= any_bottom || now_bottom;
+            any_top    <= any_top || now_top;
         end
     end
 
@@ -114,6 +128,8 @@ module band_hop #(
                     if (measured > (DESIGN_STEP >> 1) && measured < DESIGN_STEP + (DESIGN_STEP >> 1))
                         step <= measured;
                     unresolved <= 1'b0;
+                end else if ((top_touched && band == 5'd31) || (bottom_touched && band == 5'd0)) begin
+                    out_of_range <= 1'b1;
                 end else if (high_window && band != 5'd31 && !unresolved) begin
                     hop        <= 1'b1;
                     hop_up     <= 1'b1;
@@ -131,10 +147,7 @@ module band_hop #(
                     if (hop_count != 8'hFF)
                         hop_count <= hop_count + 8'd1;
                 end else if (rail_window) begin
-                    if ((now_top && band == 5'd31) || (now_bottom && band == 5'd0))
-                        out_of_range <= 1'b1;
-                    else
-                        hop_failed <= 1'b1;
+                    hop_failed <= 1'b1;
                 end
             end
         end

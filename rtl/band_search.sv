@@ -1,10 +1,16 @@
 // Successive-approximation search of the band and the upper fine bits by counting divider edges.
 module band_search #(
-    // Band decisions: 20 cycles give 40 counts, so one count is 2.5% of
-    // frequency, about one band step at the smallest LSB (102 LSB at 0.02%).
-    // A decision missed near a boundary leaves the band one step off, which
-    // the neighbour comparison corrects. Five of them fill the 100 cycles of
-    // the acquisition budget.
+    // A count above the expected one proves the ring fast and one below
+    // proves it slow, so a decision can only be wrong by never being made: a
+    // window that reads exactly the expected count puts the ring within one
+    // count of the target and ends that part of the search on the code it
+    // measured.
+    //
+    // Band decisions: 20 cycles give 40 counts, one count 2.5% of frequency,
+    // about 1.2 band steps at the smallest LSB (102 LSB at 0.02%) and 0.4 at
+    // the largest. A search ended by an exact count is then at most one band
+    // off, which the neighbour comparison corrects. Five of them fill the 100
+    // cycles of the acquisition budget.
     parameter int BAND_CYCLES  = 20,
     // Neighbour and fine windows: 140 cycles give 280 counts, 0.36% a count,
     // 18 LSB at the smallest LSB (ff_cold, 600 MHz) and 6 LSB at the largest.
@@ -20,7 +26,7 @@ module band_search #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       active,            // low aborts and idles
-    input  logic       start,             // one-cycle pulse
+    input  logic       start,             // one-cycle pulse, before active
 
     output logic       window_start,
     output logic [7:0] window_cycles,
@@ -46,11 +52,12 @@ module band_search #(
     // A count above the expected one means the ring runs fast. Higher band
     // and fine codes lower its frequency.
     logic [9:0] expected, error;
-    logic       fast;
+    logic       fast, exact;
 
     assign expected = (phase == BAND) ? BAND_EXPECTED : WIDE_EXPECTED;
     assign fast     = (window_count > expected);
     assign error    = fast ? window_count - expected : expected - window_count;
+    assign exact    = (window_count == expected);
 
     // SEQUENCE
     logic       running, measuring;
@@ -91,10 +98,7 @@ module band_search #(
             done         <= 1'b0;
             fail         <= 1'b0;
 
-            if (!active) begin
-                running   <= 1'b0;
-                measuring <= 1'b0;
-            end else if (start) begin
+            if (start) begin
                 running     <= 1'b1;
                 measuring   <= 1'b0;
                 settle      <= 4'(SETTLE_CYCLES);
@@ -104,6 +108,9 @@ module band_search #(
                 fine        <= 8'd128;
                 band_kept   <= '0;
                 code_change <= 1'b1;
+            end else if (!active) begin
+                running   <= 1'b0;
+                measuring <= 1'b0;
             end else if (running && !measuring) begin
                 if (settle != 4'd0) begin
                     settle <= settle - 4'd1;
@@ -120,9 +127,9 @@ module band_search #(
                     // A fast ring keeps the trial bit, so the search ends on
                     // the highest band still faster than the target.
                     BAND:
-                        if (bit_index == 3'd0) begin
-                            centre    <= fast ? band : band_kept;
-                            band      <= fast ? band : band_kept;
+                        if (bit_index == 3'd0 || exact) begin
+                            centre    <= exact ? band : fast ? band : band_kept;
+                            band      <= exact ? band : fast ? band : band_kept;
                             neighbour <= 2'd0;
                             phase     <= NEIGHBOUR;
                         end else begin
@@ -149,21 +156,26 @@ module band_search #(
                         end else begin
                             // The chosen band's window at fine 128 is the
                             // first fine decision.
-                            if (neighbour == 2'd0 || error < best_error) begin
-                                band <= band;
-                                fine <= fast ? 8'd192 : 8'd64;
-                            end else begin
+                            logic chosen_exact, chosen_fast;
+                            chosen_exact = (neighbour == 2'd0 || error < best_error) ? exact : (best_error == 10'd0);
+                            chosen_fast  = (neighbour == 2'd0 || error < best_error) ? fast : best_fast;
+                            if (!(neighbour == 2'd0 || error < best_error))
                                 band <= best_band;
-                                fine <= best_fast ? 8'd192 : 8'd64;
+                            if (chosen_exact) begin
+                                running <= 1'b0;
+                                done    <= 1'b1;
+                            end else begin
+                                fine      <= chosen_fast ? 8'd192 : 8'd64;
+                                fine_step <= 8'd32;
+                                phase     <= FINE;
                             end
-                            fine_step <= 8'd32;
-                            phase     <= FINE;
                         end
                     end
 
                     default: begin
-                        fine <= fast ? fine + fine_step : fine - fine_step;
-                        if (fine_step == 8'd8) begin
+                        if (!exact)
+                            fine <= fast ? fine + fine_step : fine - fine_step;
+                        if (fine_step == 8'd8 || exact) begin
                             running <= 1'b0;
                             if (error >= 10'(FAIL_COUNTS))
                                 fail <= 1'b1;

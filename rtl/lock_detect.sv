@@ -1,9 +1,10 @@
 // Lock and loss of lock from the edge count, slips since lock and coarse-gear decision runs.
 module lock_detect #(
-    // A run of 64 in coarse gear moves the integral 8 LSB, which covers the
-    // search's 16 LSB residual against a Kp of 16 with a few hundred ps of
-    // phase left by the divider's realignment.
-    parameter int RUN_LIMIT_COARSE = 64,
+    // The longest healthy run in coarse gear is the pull-in after the
+    // divider's realignment, about 150 cycles for 2 ns of phase against a
+    // search residual of 18 LSB and Kp of 16 at the smallest LSB (0.02%).
+    // A search that missed by 40 LSB or more runs longer than the limit.
+    parameter int RUN_LIMIT_COARSE = 240,
     parameter int EXPECTED_COUNT   = 128      // both edges of div in 64 cycles
 ) (
     input  logic        clk,
@@ -15,7 +16,7 @@ module lock_detect #(
     input  logic        window_done,
     input  logic [11:0] window_count,
     input  logic [11:0] edge_total,
-    input  logic        rail_window,          // from band_hop, with window_done
+    input  logic        rail_touched,         // from band_hop, with window_done
     input  logic        hop_failed,
     output logic        lock,
     output logic        loss,                 // one-cycle pulse
@@ -126,13 +127,13 @@ module lock_detect #(
                 armed <= 1'b1;
 
                 if (armed) begin
-                    good_last <= count_good && !rail_window;
+                    good_last <= count_good && !rail_touched;
                     bad_last  <= count_bad;
 
                     if (lock && count_bad && bad_last) begin
                         lock <= 1'b0;
                         loss <= 1'b1;
-                    end else if (!lock && count_good && good_last && !rail_window) begin
+                    end else if (!lock && count_good && good_last && !rail_touched) begin
                         lock <= 1'b1;
                     end
                 end

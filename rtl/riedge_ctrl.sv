@@ -16,7 +16,8 @@
 //   fine_therm[14:0] out  fine code bits 7:4 as a thermometer
 //   fine_bin[3:0]  out  fine code bits 3:0; a higher fine code lowers the frequency
 //   ratio[1:0]     out  0: divide by 6, 1: by 7, 2: by 8
-//   div_rstb       out  divider reset, active low, released on a rising clk edge
+//   div_rstb       out  divider reset, active low; released on a rising clk edge when
+//                       tracking from presets, on a falling edge before and after a search
 //   lock           out
 //   cal_fail       out  search failed or target beyond the range; held until restart
 //   seq_state[3:0] out  sequencer state, as in STATUS[7:4]
@@ -50,7 +51,7 @@
 //   11 HOPS      band hop count (saturating); a write clears it
 //   12 HOPSTEP   band step in fine LSB that the next hop will use
 module riedge_ctrl #(
-    parameter int RUN_LIMIT_COARSE = 64
+    parameter int RUN_LIMIT_COARSE = 240
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -105,7 +106,7 @@ module riedge_ctrl #(
     logic [9:0]  search_count;
     logic        hop, hop_up, hop_count_clear;
     logic [15:0] hop_preset, hop_step;
-    logic        rail_window, hop_failed, out_of_range;
+    logic        rail_touched, hop_failed, out_of_range;
 
     // REGISTERS
     regs u_regs (
@@ -163,6 +164,7 @@ module riedge_ctrl #(
         .window_done   (search_done),
         .window_count  (search_count),
         .loss          (loss),
+        .lock          (lock),
         .run_fail      (run_fail),
         .hop_failed    (hop_failed),
         .out_of_range  (out_of_range),
@@ -249,7 +251,7 @@ module riedge_ctrl #(
         .window_done  (window_done),
         .window_count (window_count),
         .edge_total   (edge_total),
-        .rail_window  (rail_window),
+        .rail_touched (rail_touched),
         .hop_failed   (hop_failed || out_of_range),
         .lock         (lock),
         .loss         (loss),
@@ -273,7 +275,7 @@ module riedge_ctrl #(
         .step            (hop_step),
         .hop_count       (hop_count),
         .hop_count_clear (hop_count_clear),
-        .rail_window     (rail_window),
+        .rail_touched    (rail_touched),
         .hop_failed      (hop_failed),
         .out_of_range    (out_of_range)
     );

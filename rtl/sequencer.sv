@@ -25,6 +25,7 @@ module sequencer #(
 
     // TRACKING EVENTS
     input  logic        loss,
+    input  logic        lock,
     input  logic        run_fail,
     input  logic        hop_failed,
     input  logic        out_of_range,
@@ -84,11 +85,19 @@ module sequencer #(
     );
 
     // A run beyond the coarse limit with the integral pinned at the end of
-    // the last band means the target lies beyond the range.
-    logic pinned_at_end;
+    // the last band means the target lies beyond the range. A target a few
+    // tens of LSB beyond it at the smallest LSB passes the search's last
+    // window and makes the loop slip with the integral near the rail but not
+    // on it, so lock can rise for a moment. The first loss of lock there
+    // searches again, and a second one in a row stops with cal_fail.
+    logic pinned_at_end, near_end, strike;
+    logic lost;
 
     assign pinned_at_end = (integral == 20'hFF000 && band == 5'd31)
                         || (integral == 20'd0 && band == 5'd0);
+    assign near_end      = (integral[19:12] > 8'd204 && band == 5'd31)
+                        || (integral[19:12] < 8'd51 && band == 5'd0);
+    assign lost          = loss || run_fail || hop_failed;
 
     // NEXT STATE
     // Restart and loss of lock go back to the search with the divider held
@@ -122,9 +131,9 @@ module sequencer #(
                     if (timer == 10'(REALIGN_CYCLES - 1))
                         current_next = COARSE;
                 COARSE, TRACK:
-                    if (out_of_range || (run_fail && pinned_at_end))
+                    if (out_of_range || (run_fail && pinned_at_end) || (lost && near_end && strike))
                         current_next = FAIL;
-                    else if (loss || run_fail || hop_failed)
+                    else if (lost)
                         current_next = RING;
                     else if (hop)
                         current_next = COARSE;
@@ -141,29 +150,54 @@ module sequencer #(
     end
 
     // STATE AND OUTPUTS
-    // Every output is a flop, so the divider leaves reset just after a
-    // rising reference edge.
+    // Every output is a flop. From presets the divider leaves reset just
+    // after a rising reference edge, as the transistor loop bench expects.
+    logic release_rise, release_fall, presets_mode;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            current  <= OFF;
-            timer    <= '0;
-            bias_en  <= 1'b0;
-            dco_en   <= 1'b0;
-            div_rstb <= 1'b0;
-            cal_fail <= 1'b0;
+            current      <= OFF;
+            timer        <= '0;
+            bias_en      <= 1'b0;
+            dco_en       <= 1'b0;
+            release_rise <= 1'b0;
+            presets_mode <= 1'b0;
+            strike       <= 1'b0;
+            cal_fail     <= 1'b0;
         end else begin
             current <= current_next;
             if (timer_clear)
                 timer <= '0;
             else if (timer != 10'h3FF)
                 timer <= timer + 10'd1;
-            bias_en  <= (current_next != OFF);
-            dco_en   <= (current_next != OFF) && (current_next != BIAS);
-            div_rstb <= (current_next == SEARCH) || (current_next == COARSE)
-                     || (current_next == TRACK) || (current_next == FAIL);
-            cal_fail <= (current_next == FAIL);
+            if (current == RING)
+                presets_mode <= track_presets;
+            if (!enable || restart || (current == TRACK && lock && timer == 10'h3FF))
+                strike <= 1'b0;
+            else if (track && lost && near_end)
+                strike <= 1'b1;
+            bias_en      <= (current_next != OFF);
+            dco_en       <= (current_next != OFF) && (current_next != BIAS);
+            release_rise <= (current_next == SEARCH) || (current_next == COARSE)
+                         || (current_next == TRACK) || (current_next == FAIL);
+            cal_fail     <= (current_next == FAIL);
         end
     end
+
+    // The divider gives its first rising edge three or four ring cycles
+    // after its release, about half a reference period. After a search it is
+    // therefore released on the falling reference edge, so that its first
+    // edge lands near the next rising one and coarse tracking starts with
+    // little phase error. The mode only changes while both flops hold the
+    // divider in reset, so the select cannot glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_fall <= 1'b0;
+        else
+            release_fall <= release_rise;
+    end
+
+    assign div_rstb = presets_mode ? release_rise : release_fall;
 
     assign search_begin = (current == RING) && (current_next == SEARCH);
     assign track        = (current == COARSE) || (current == TRACK);

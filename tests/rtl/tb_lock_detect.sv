@@ -238,7 +238,7 @@ module tb_lock_detect;
 
         // COARSE RUN LIMIT
         // Steady decisions before tracking are not a run. In coarse gear a
-        // run of 60 is kept and a run of 70 restarts the search.
+        // run beyond 240 restarts the search.
         alternate = 1'b0;
         steady    = 1'b0;
         write_reg(4'd4, GEAR_COARSE);
@@ -253,11 +253,11 @@ module tb_lock_detect;
         alternate = 1'b0;
         steady    = 1'b1;
         cycles = 0;
-        while (seq_state == TRACK && cycles < 100) begin
+        while (seq_state == TRACK && cycles < 400) begin
             @(negedge clk);
             cycles++;
         end
-        check(cycles > 60 && cycles <= 70, $sformatf("a coarse run restarts after %0d cycles, expected 61 to 70", cycles));
+        check(cycles > 240 && cycles <= 246, $sformatf("a coarse run restarts after %0d cycles, expected 241 to 246", cycles));
         alternate = 1'b1;
 
         // INTEGRAL PINNED AT THE LAST BAND
