@@ -16,6 +16,7 @@ PS = 1e-12
 
 # REGISTER MAP
 CTRL, STATUS, BAND, FINE, GEAR, KP, KI, FREQ_LOW, FREQ_HIGH, DCM, FINE_FRAC = range(11)
+GEAR_COARSE, GEAR_FINE, GEAR_SCHEDULE, GEAR_TRACK, GEAR_HOLD = 1, 2, 4, 8, 16
 RATIO_CODES = {6: 0, 7: 1, 8: 2}
 RATIO_OF_CODE = {0: 6, 1: 7, 2: 8}
 
@@ -190,8 +191,13 @@ class LogicHarness:
 
 # RUNS
 async def cold_start(harness, ratio, max_cycles):
-    """Enable from reset and wait for lock. Lock time is counted from the edge that sets enable."""
+    """Enable from reset and wait for lock."""
     await harness.reset()
+    return await wait_for_lock(harness, ratio, max_cycles)
+
+
+async def wait_for_lock(harness, ratio, max_cycles):
+    """Enable and run until lock or max_cycles. Lock time is counted from the edge that sets enable."""
     enabled = await harness.write(CTRL, ctrl_byte(enable=True, ratio=ratio))
     while harness.cycle < max_cycles:
         outputs = await harness.step()
@@ -201,6 +207,17 @@ async def cold_start(harness, ratio, max_cycles):
                     "band": outputs["band"], "fine": outputs["fine"]}
     return {"enable_s": enabled, "lock_s": None, "lock_us": None, "cycles": harness.cycle,
             "band": harness.trace["band"][-1], "fine": harness.trace["fine"][-1]}
+
+
+async def tracking(harness, ratio, band, fine, max_cycles, gear=GEAR_SCHEDULE | GEAR_TRACK):
+    """Track from presets without a search, through the gear schedule by default."""
+    await harness.reset()
+    whole = int(fine)
+    await harness.write(BAND, band)
+    await harness.write(FINE_FRAC, int(round((fine - whole) * 256)) & 0xFF)
+    await harness.write(FINE, whole)
+    await harness.write(GEAR, gear)
+    return await wait_for_lock(harness, ratio, max_cycles)
 
 
 def write_trace(harness, path):
@@ -215,9 +232,12 @@ async def run_job(dut):
     for run in job["runs"]:
         plant = model.Plant(job["fit"], run["seed"])
         harness = LogicHarness(dut, plant)
-        if run["kind"] != "cold":
+        if run["kind"] == "cold":
+            result = await cold_start(harness, run["ratio"], run["max_cycles"])
+        elif run["kind"] == "track":
+            result = await tracking(harness, run["ratio"], run["band"], run["fine"], run["max_cycles"])
+        else:
             raise HarnessError(f"unknown run kind {run['kind']}")
-        result = await cold_start(harness, run["ratio"], run["max_cycles"])
         result.update(name=run["name"], ratio=run["ratio"], seed=run["seed"])
         if run.get("trace"):
             write_trace(harness, run["trace"])
@@ -241,13 +261,10 @@ def run_in_icarus(fit, runs, workdir, sources=None):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner = get_runner("icarus")
-    runner.build(sources=[str(path) for path in (sources or RTL)], hdl_toplevel="riedge_ctrl",
-                 build_dir=str(workdir / "sim_build"), timescale=("1ps", "1ps"), always=True,
-                 log_file=str(workdir / "build.log"))
-    xml = runner.test(test_module="riedge.logic_runs", hdl_toplevel="riedge_ctrl", build_dir=str(workdir / "sim_build"),
-                      test_dir=str(workdir), results_xml=str(workdir / "results.xml"), seed=1,
-                      extra_env={JOB_VARIABLE: str(job_path), "PYTHONPATH": str(ROOT)},
-                      log_file=str(workdir / "logic.log"))
+    try:
+        xml = _build_and_run(runner, sources, workdir, job_path)
+    except SystemExit:
+        raise HarnessError(f"the logic run failed, see {workdir / 'logic.log'}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     total, failed = get_results(xml)
@@ -256,3 +273,13 @@ def run_in_icarus(fit, runs, workdir, sources=None):
     if not result_path.exists():
         raise HarnessError("the logic run wrote no results")
     return json.loads(result_path.read_text()), cpu
+
+
+def _build_and_run(runner, sources, workdir, job_path):
+    runner.build(sources=[str(path) for path in (sources or RTL)], hdl_toplevel="riedge_ctrl",
+                 build_dir=str(workdir / "sim_build"), timescale=("1ps", "1ps"), always=True,
+                 log_file=str(workdir / "build.log"))
+    return runner.test(test_module="riedge.logic_runs", hdl_toplevel="riedge_ctrl", build_dir=str(workdir / "sim_build"),
+                      test_dir=str(workdir), results_xml=str(workdir / "results.xml"), seed=1,
+                      extra_env={JOB_VARIABLE: str(job_path), "PYTHONPATH": str(ROOT)},
+                      log_file=str(workdir / "logic.log"))

@@ -613,7 +613,7 @@ def ramp(points, rate):
     return along, sum(length for _, _, length in legs)
 
 
-def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, ref_period=REF_PERIOD):
+def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD):
     """Locked loop in fine gear while supply or temperature sweeps its whole range.
 
     Returns the hops, the worst phase excursion after a hop, the slip count and the cycles run."""
@@ -626,14 +626,15 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, ref_period=REF_PERIOD)
     lsb = table.period_per_lsb * target
     if quantity == "supply":
         sensitivity = abs(fit["per_volt"])
-        course = [fit["vdd"], 1.89, 1.71]
+        default_course = [fit["vdd"], 1.89, 1.71]
     elif quantity == "temperature":
         sensitivity = abs(fit["per_degree"])
-        course = [fit["temp"], 125.0, -40.0]
+        default_course = [fit["temp"], 125.0, -40.0]
     else:
         raise ModelError(f"unknown drift quantity {quantity}")
     if not sensitivity > 0:
         raise ModelError(f"no {quantity} sensitivity to ramp against")
+    course = course or default_course
     along, duration = ramp(course, rate_lsb_per_s * lsb / sensitivity)
     settle = 500 * ref_period
 
@@ -653,7 +654,7 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, ref_period=REF_PERIOD)
     cycles = int((duration + 2 * settle) / ref_period) + SETTLE_CYCLES
     errors = np.full(cycles, np.nan)
     integral = np.zeros(cycles)
-    slips = worst_slip = 0
+    counted = counted_at_start = worst_slip = 0
     t_edge = plant.reference_edge(0)
     for k in range(cycles):
         t_ramp = min(max(t_edge - settle, 0.0), duration)
@@ -667,9 +668,14 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, ref_period=REF_PERIOD)
         early = plant.decide(t_edge)
         tracker.clock(early)
         integral[k] = tracker.loop.value
-        if k > 2:
-            slips += len(rising) - 1
-            worst_slip = max(worst_slip, abs(slips))
+
+        # divider edges counted up to half a period past each reference edge
+        counted += len(rising)
+        before_middle = counted - sum(time >= t_edge + ref_period / 2 for time in rising)
+        if k == 0:
+            counted_at_start = before_middle
+        slips = before_middle - counted_at_start - k
+        worst_slip = max(worst_slip, abs(slips))
         if rising:
             errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
         t_edge = t_next

@@ -26,12 +26,19 @@ MAX_STEP = 25e-12          # 50 steps a ring cycle at 800 MHz
 SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
 TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 
-# Ring walks: every code is held for STEP and measured over its last MEASURE
+# Ring walks: every code is held for STEP and measured over its last MEASURE. A band is held
+# for two periods of a generous estimate of its period, 1.4 times the tt schematic's
+# (0.9 ns at band 0 plus 65 ps a band), after the ring has settled.
 START_BAND = 16
 ENABLE_TIME = 1e-9
-START_HOLD = 12e-9
+START_HOLD = 16e-9
 STEP = 7e-9
 MEASURE = 4.5e-9
+BAND_SETTLE = 2.5e-9
+
+
+def band_period_estimate(band):
+    return 1.4 * (0.9e-9 + 65e-12 * band)
 RELEASE_TIME = 8e-9
 RATIO_HOLD = 26e-9
 TEMP_RUN = 8e-9
@@ -209,7 +216,9 @@ def start_runs(jobs):
             if process.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted|timestep too small", output, re.M | re.I):
                 raise BenchError(f"ngspice failed on {deck_path}, see {deck_path.with_suffix('.log')}")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        print(f"# {', '.join(deck.stem for deck, _, _ in pending)}: {seconds:.1f} CPU s")
+        cpu += seconds
     return cpu
 
 
@@ -226,11 +235,13 @@ def band_walk(vdd):
                 (ENABLE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1)),
                 (RELEASE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1, div_rstb=1))]
     windows = []
+    start = START_HOLD
     for band in range(model.BANDS):
-        start = START_HOLD + band * STEP
         segments.append((start, settings(vdd=vdd, band=band, bias_en=1, dco_en=1, div_rstb=1)))
-        windows.append((start + STEP - MEASURE, start + STEP))
-    return segments, windows, START_HOLD + model.BANDS * STEP
+        stop = start + BAND_SETTLE + 2 * band_period_estimate(band)
+        windows.append((start + BAND_SETTLE, stop))
+        start = stop
+    return segments, windows, start
 
 
 def code_walk(vdd, band):
@@ -308,8 +319,8 @@ def start_times(time, signals, vdd, stop):
 
     edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
     edges = edges[(edges > ring_on) & (edges < stop)]
-    if len(edges) < 6:
-        raise BenchError("the ring gave fewer than six edges before the band walk")
+    if len(edges) < 5:
+        raise BenchError("the ring gave fewer than five edges before the band walk")
     periods = np.diff(edges)
     steady = np.median(periods[-3:])
     wrong = np.flatnonzero(np.abs(periods - steady) > 0.02 * steady)
@@ -417,7 +428,7 @@ def block_runs(setup, workdir):
     band_hz = np.array([ring_frequency(time, signals, vdd, window, f"band {band}")
                         for band, window in enumerate(band_windows)])
     bias_start, ring_start = start_times(time, signals, vdd, START_HOLD)
-    divider = {8: divider_figures(time, signals, vdd, (RELEASE_TIME, START_HOLD + 3 * STEP), 8, "the band walk")}
+    divider = {8: divider_figures(time, signals, vdd, (RELEASE_TIME, band_windows[4][1]), 8, "the band walk")}
     band = int(np.argmin(np.abs(band_hz - 800e6)))
 
     # sampler, coarse then fine

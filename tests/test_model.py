@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import subprocess
@@ -218,3 +219,200 @@ def test_flicker_source_has_one_over_f_psd():
     for f_centre in (1e5, 1e6, 3e6):
         near = (frequency > f_centre / 1.5) & (frequency < f_centre * 1.5)
         assert np.mean(psd[near] * frequency[near]) == pytest.approx(h, rel=0.3)
+
+
+# FITTING OF THE BLOCK RUNS
+from riedge import model_bench  # noqa: E402
+from riedge.model_bench import BenchError  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def synthetic_fit():
+    fit = json.loads((CASES / "model_fit_synthetic.json").read_text())
+    fit["divider_cycles"] = {int(ratio): tuple(cycles) for ratio, cycles in fit["divider_cycles"].items()}
+    return fit
+
+
+def square_wave(edges_up, edges_down, t_stop, step=5e-12, vdd=1.8):
+    """A clean logic waveform with 20 ps ramps at the given rising and falling times."""
+    time = np.arange(0.0, t_stop, step)
+    level = np.zeros_like(time)
+    for up in edges_up:
+        level += np.clip((time - up) / 20e-12 + 0.5, 0, 1)
+    for down in edges_down:
+        level -= np.clip((time - down) / 20e-12 + 0.5, 0, 1)
+    return time, vdd * level
+
+
+def swapped_bits(band):
+    bit3, bit4 = (band >> 3) & 1, (band >> 4) & 1
+    return band & 0b00111 | bit3 << 4 | bit4 << 3
+
+
+def test_band_table_in_order_passes():
+    band_hz = np.array(synthetic_fit()["band_hz"])
+    check = model_bench.fit_band_table(band_hz)
+    assert check["rising"] == []
+    # frequency goes as 1/(1 + 0.05 band), so the step shrinks to 0.05/2.5 at the top
+    assert check["step_min_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert check["step_max_pct"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_band_table_with_swapped_bits_is_caught():
+    band_hz = np.array(synthetic_fit()["band_hz"])
+    swapped = band_hz[[swapped_bits(band) for band in range(32)]]
+    check = model_bench.fit_band_table(swapped)
+    assert check["rising"] == [16]
+    assert check["step_min_pct"] < 0
+
+
+@pytest.mark.parametrize("table", [np.full(31, 8e8), np.array([8e8] * 31 + [float("nan")]), np.zeros(32)])
+def test_garbled_band_table_fails(table):
+    with pytest.raises(BenchError):
+        model_bench.fit_band_table(table)
+
+
+def test_fine_slope_known_answer():
+    slope = 0.625e-15
+    frequencies = {code: 1 / (1.25e-9 + slope * (code - 128)) for code in (0, 64, 128, 192, 255)}
+    fitted, residual = model_bench.fit_fine(frequencies)
+    assert fitted == pytest.approx(slope, rel=1e-6)
+    assert residual < 1e-3
+
+
+def test_fine_slope_with_the_wrong_sign_fails():
+    frequencies = {code: 1 / (1.25e-9 - 0.6e-15 * (code - 128)) for code in (0, 64, 128, 192, 255)}
+    with pytest.raises(BenchError, match="does not grow"):
+        model_bench.fit_fine(frequencies)
+
+
+def test_sampler_threshold_known_answer():
+    offsets = np.arange(0, 200e-12, 5e-12)
+    decisions = (offsets < 92e-12).astype(int)
+    threshold, aperture = model_bench.sampler_threshold(offsets[::-1], decisions[::-1])
+    assert threshold == pytest.approx(92.5e-12, abs=0.01e-12)
+    assert aperture == pytest.approx(5e-12)
+
+
+def test_sampler_mixed_decisions_widen_the_aperture():
+    offsets = np.arange(0, 200e-12, 5e-12)
+    decisions = (offsets < 92e-12).astype(int)
+    decisions[np.isclose(offsets, 100e-12, rtol=0, atol=1e-15)] = 1
+    decisions[np.isclose(offsets, 85e-12, rtol=0, atol=1e-15)] = 0
+    threshold, aperture = model_bench.sampler_threshold(offsets, decisions)
+    assert 85e-12 <= threshold <= 100e-12
+    assert aperture == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("decisions", [np.ones(40, int), np.zeros(40, int),
+                                       (np.arange(0, 200e-12, 5e-12) > 92e-12).astype(int)])
+def test_sampler_one_sided_or_swapped_fails(decisions):
+    with pytest.raises(BenchError):
+        model_bench.sampler_threshold(np.arange(0, 200e-12, 5e-12), decisions)
+
+
+def divider_waves(ratio, first, high, delay, period=1.25e-9, release=3.1e-9, t_stop=60e-9):
+    ring_up = np.arange(period, t_stop - period, period)
+    time, p0 = square_wave(ring_up, ring_up + period / 2, t_stop)
+    after = ring_up[ring_up > release]
+    div_up = after[first - 1::ratio] + delay
+    div_down = after[first - 1 + high::ratio] + delay
+    _, div = square_wave(div_up, div_down[:len(div_up)], t_stop)
+    _, rstb = square_wave([release], [], t_stop)
+    return time, {"p0": p0, "div_clk": div, "div_rstb": rstb}
+
+
+@pytest.mark.parametrize("ratio,first,high", [(8, 4, 4), (7, 4, 3), (6, 3, 3)])
+def test_divider_known_answer(ratio, first, high):
+    time, signals = divider_waves(ratio, first, high, 160e-12)
+    figures = model_bench.divider_figures(time, signals, 1.8, (2e-9, 60e-9), ratio, "test")
+    assert figures == {"first": first, "high": high, "delay": pytest.approx(160e-12, abs=1e-12)}
+
+
+def test_divider_miscount_fails():
+    time, signals = divider_waves(7, 4, 3, 160e-12)
+    with pytest.raises(BenchError, match="counted"):
+        model_bench.divider_figures(time, signals, 1.8, (2e-9, 60e-9), 8, "test")
+
+
+def test_ring_frequency_known_answer():
+    period = 1.3e-9
+    up = np.arange(1e-9, 20e-9, period)
+    time, p0 = square_wave(up, up + period / 2, 20e-9)
+    assert model_bench.ring_frequency(time, {"p0": p0}, 1.8, (5e-9, 15e-9), "test") == pytest.approx(1 / period)
+    with pytest.raises(BenchError, match="fewer than two"):
+        model_bench.ring_frequency(time, {"p0": p0}, 1.8, (5e-9, 6e-9), "test")
+
+
+def test_truncated_or_missing_ngspice_output_fails(tmp_path):
+    names = ["p0", "div_clk"]
+    path = tmp_path / "run.txt"
+    rows = "\n".join(f"{t:.6e} 0.0 0.0" for t in np.arange(0, 5e-9, 1e-11))
+    path.write_text("time v(p0) v(div_clk)\n" + rows + "\n")
+    model_bench.load(path, names, 4.9e-9)
+    with pytest.raises(BenchError, match="stops"):
+        model_bench.load(path, names, 10e-9)
+    with pytest.raises(BenchError):
+        model_bench.load(tmp_path / "missing.txt", names, 1e-9)
+    path.write_text("time v(p0) v(div_clk)\n" + rows.replace("0.0 0.0", "0.0 x", 1) + "\n")
+    with pytest.raises(BenchError):
+        model_bench.load(path, names, 4.9e-9)
+
+
+# DRIFT
+def test_lock_point_picks_the_band_nearest_the_centre():
+    fit = synthetic_fit()
+    table = model.BandTable(fit["band_hz"], fit["period_per_lsb_s"], 1.8, 25)
+    band, code = model.lock_point(table, 800e6)
+    assert band == 5 and code == pytest.approx(128, abs=0.01)
+    band, code = model.lock_point(table, 780e6)
+    assert band == 6
+    assert code == pytest.approx(128 + (1 / 780e6 - 1 / 769.23e6) / fit["period_per_lsb_s"], abs=0.1)
+
+
+def test_ramp_peak_rate_and_ends():
+    along, duration = model.ramp([0.0, 10.0, -5.0], 2.0)
+    assert duration == pytest.approx(math.pi / 2 * 25 / 2)
+    times = np.linspace(0, duration, 20001)
+    values = np.array([along(t) for t in times])
+    assert values[0] == 0.0 and values[-1] == pytest.approx(-5.0)
+    assert values.max() == pytest.approx(10.0, abs=1e-6)
+    assert np.max(np.abs(np.diff(values) / np.diff(times))) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_hop_when_a_whole_window_sits_high():
+    tracker = model.HopMirror(band=5, preset=230.0)
+    for _ in range(model.WINDOW_CYCLES):
+        tracker.clock(1)
+    assert tracker.band == 6 and len(tracker.hops) == 1
+    assert tracker.loop.value == pytest.approx(230.0 + 64 / 1024 - model.DESIGN_HOP_LSB, abs=0.01)
+    assert tracker.gains() == (0, 0)
+
+
+def test_no_hop_inside_the_middle_or_outside_fine_gear():
+    tracker = model.HopMirror(band=5, preset=200.0)
+    for _ in range(3 * model.WINDOW_CYCLES):
+        tracker.clock(0)
+    assert tracker.hops == []
+    low = model.HopMirror(band=5, preset=20.0)
+    for _ in range(model.WINDOW_CYCLES):
+        low.clock(0)
+    assert low.band == 4
+    for _ in range(model.WINDOW_CYCLES):
+        low.clock(0)
+    assert low.band == 4, "a second hop must wait for fine gear"
+
+
+def test_drift_run_holds_a_slow_ramp():
+    fit = synthetic_fit()
+    result = model.drift_run(fit, 8, "temperature", 49e3, seed=1, course=[25.0, 45.0])
+    assert result["hops"] == 0 and result["slips"] == 0
+    assert np.nanmax(np.abs(result["errors"] - result["offset"])) < 400e-12
+
+
+def test_drift_run_counts_slips_beyond_the_reach():
+    # five times the fine gear's reach of about 98 LSB a millisecond must slip
+    fit = synthetic_fit()
+    result = model.drift_run(fit, 8, "temperature", 500e3, seed=1, course=[25.0, 45.0])
+    assert result["slips"] > 0
