@@ -8,7 +8,7 @@ mkdir -p "$out"
 failed=0
 for bench in "$root"/tests/rtl/tb_*.sv; do
     name=$(basename "$bench" .sv)
-    if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" "$root"/rtl/*.sv "$root"/tests/rtl/models/*.sv "$bench" > "$out/$name.compile.log" 2>&1; then
+    if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/tests/rtl/include" -o "$out/$name.vvp" "$root"/rtl/*.sv "$root"/tests/rtl/models/*.sv "$bench" > "$out/$name.compile.log" 2>&1; then
         cat "$out/$name.compile.log"
         echo "FAIL $name (compile)"
         failed=1

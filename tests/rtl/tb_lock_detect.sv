@@ -2,32 +2,13 @@
 
 module tb_lock_detect;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        early = 1'b0;
-    logic        div_clk = 1'b0;
-    logic        reg_sel = 1'b0;
-    logic        reg_write = 1'b0;
-    logic [3:0]  reg_addr = 4'd0;
-    logic [7:0]  reg_wdata = 8'd0;
-    logic [7:0]  reg_rdata;
-    logic        bias_en, dco_en, div_rstb, lock;
-    logic [4:0]  band;
-    logic [14:0] fine_therm;
-    logic [3:0]  fine_bin;
-    logic [1:0]  ratio;
-    logic        cal_fail, fine_gear, lock_lost;
-    logic [3:0]  seq_state;
-    logic [7:0]  hop_count;
-    int          failures = 0;
+    `include "ctrl_harness.svh"
+
+    initial {rst_n, early, div_clk} = 3'b000;
 
     localparam logic [7:0] GEAR_SCHEDULE = 8'b0000_1100;   // shift, track presets
     localparam logic [7:0] GEAR_COARSE   = 8'b0000_1101;
     localparam logic [7:0] GEAR_FINE     = 8'b0000_1110;
-    localparam logic [3:0] TRACK         = 4'd8;
-    localparam logic [3:0] FAIL          = 4'd9;
-
-    always #5 clk = ~clk;
 
     // DIVIDER SOURCE
     // The divider runs at the reference rate, 3 ns behind it. Its period can
@@ -51,44 +32,6 @@ module tb_lock_detect;
             base = base + div_period;
         end
     end
-
-    riedge_ctrl dut (
-        .clk (clk), .rst_n (rst_n), .early (early), .div_clk (div_clk),
-        .reg_sel (reg_sel), .reg_write (reg_write), .reg_addr (reg_addr),
-        .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
-        .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
-        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock),
-        .cal_fail (cal_fail), .seq_state (seq_state), .fine_gear (fine_gear),
-        .hop_count (hop_count), .lock_lost (lock_lost)
-    );
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
-
-    task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
-        @(negedge clk);
-        reg_sel   = 1'b1;
-        reg_write = 1'b1;
-        reg_addr  = addr;
-        reg_wdata = data;
-        @(negedge clk);
-        reg_sel   = 1'b0;
-        reg_write = 1'b0;
-    endtask
-
-    task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
-        @(negedge clk);
-        reg_sel   = 1'b1;
-        reg_write = 1'b0;
-        reg_addr  = addr;
-        @(negedge clk);
-        reg_sel   = 1'b0;
-        data      = reg_rdata;
-    endtask
 
     // COARSE GEAR MONITOR
     // Lock may only rise in fine gear.
@@ -281,12 +224,7 @@ module tb_lock_detect;
         check(value[2] == 1'b1 && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
         alternate = 1'b1;
 
-        if (failures == 0) begin
-            $display("PASS tb_lock_detect");
-            $finish;
-        end else begin
-            $fatal(1, "FAIL tb_lock_detect: %0d failures", failures);
-        end
+        finish("tb_lock_detect");
     end
 
 endmodule

@@ -2,58 +2,9 @@
 
 module tb_regs_fine;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        reg_sel = 1'b0;
-    logic        reg_write = 1'b0;
-    logic [3:0]  reg_addr = 4'd0;
-    logic [7:0]  reg_wdata = 8'd0;
-    logic [7:0]  reg_rdata;
-    logic        bias_en, dco_en, div_rstb, lock;
-    logic [4:0]  band;
-    logic [14:0] fine_therm;
-    logic [3:0]  fine_bin;
-    logic [1:0]  ratio;
-    int          failures = 0;
+    `include "ctrl_harness.svh"
 
-    always #5 clk = ~clk;
-
-    riedge_ctrl dut (
-        .clk (clk), .rst_n (rst_n), .early (1'b0), .div_clk (1'b0),
-        .reg_sel (reg_sel), .reg_write (reg_write), .reg_addr (reg_addr),
-        .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
-        .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
-        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock)
-    );
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
-
-    task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
-        @(negedge clk);
-        reg_sel   = 1'b1;
-        reg_write = 1'b1;
-        reg_addr  = addr;
-        reg_wdata = data;
-        @(negedge clk);
-        reg_sel   = 1'b0;
-        reg_write = 1'b0;
-    endtask
-
-    // Read data is registered and valid one cycle after the select.
-    task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
-        @(negedge clk);
-        reg_sel   = 1'b1;
-        reg_write = 1'b0;
-        reg_addr  = addr;
-        @(negedge clk);
-        reg_sel   = 1'b0;
-        data      = reg_rdata;
-    endtask
+    initial {rst_n, early, div_clk} = 3'b000;
 
     logic [7:0] value;
 
@@ -127,12 +78,7 @@ module tb_regs_fine;
         check(div_rstb && fine_therm == 15'h003F && fine_bin == 4'd4 && band == 5'd21,
               "presets held on the outputs");
 
-        if (failures == 0) begin
-            $display("PASS tb_regs_fine");
-            $finish;
-        end else begin
-            $fatal(1, "FAIL tb_regs_fine: %0d failures", failures);
-        end
+        finish("tb_regs_fine");
     end
 
 endmodule

@@ -2,63 +2,15 @@
 
 module tb_search;
 
-    logic        clk = 1'b0;
-    logic        rst_n;                   // unknown until the first search drives it low
-    logic        early, div_clk;
-    logic        reg_sel = 1'b0;
-    logic        reg_write = 1'b0;
-    logic [3:0]  reg_addr = 4'd0;
-    logic [7:0]  reg_wdata = 8'd0;
-    logic [7:0]  reg_rdata;
-    logic        bias_en, dco_en, div_rstb, lock;
-    logic [4:0]  band;
-    logic [14:0] fine_therm;
-    logic [3:0]  fine_bin;
-    logic [1:0]  ratio;
-    logic        cal_fail, fine_gear, lock_lost;
-    logic [3:0]  seq_state;
-    logic [7:0]  hop_count;
-    int          failures = 0;
+    `include "ctrl_harness.svh"
 
-    localparam logic [3:0] REALIGN = 4'd6;
-    localparam logic [3:0] FAIL    = 4'd9;
     localparam real        REF_NS  = 10.0;
-
-    always #5 clk = ~clk;
-
-    riedge_ctrl dut (
-        .clk (clk), .rst_n (rst_n), .early (early), .div_clk (div_clk),
-        .reg_sel (reg_sel), .reg_write (reg_write), .reg_addr (reg_addr),
-        .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
-        .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
-        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock),
-        .cal_fail (cal_fail), .seq_state (seq_state), .fine_gear (fine_gear),
-        .hop_count (hop_count), .lock_lost (lock_lost)
-    );
 
     behavioural_ring ring (
         .clk (clk), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb),
         .div_clk (div_clk), .early (early)
     );
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
-
-    task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
-        @(negedge clk);
-        reg_sel   = 1'b1;
-        reg_write = 1'b1;
-        reg_addr  = addr;
-        reg_wdata = data;
-        @(negedge clk);
-        reg_sel   = 1'b0;
-        reg_write = 1'b0;
-    endtask
 
     // Places the target at a band and fine code, starts from reset and
     // runs the search to its end.
@@ -140,12 +92,7 @@ module tb_search;
             check(cal_fail && seq_state == FAIL, "the failure holds");
         end
 
-        if (failures == 0) begin
-            $display("PASS tb_search");
-            $finish;
-        end else begin
-            $fatal(1, "FAIL tb_search: %0d failures", failures);
-        end
+        finish("tb_search");
     end
 
 endmodule
