@@ -1,0 +1,312 @@
+"""Self-checking logic bench: riedge_ctrl under cocotb in Icarus around the edge model."""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from riedge import logic_checks as checks
+from riedge import model
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+REF_PERIOD = model.REF_PERIOD
+
+LOCK_LIMIT_S = 25e-6
+LOCK_CYCLES = int(round(LOCK_LIMIT_S / REF_PERIOD)) + 100
+COARSE_HOLD = 640                    # as the sequencer holds after a search or a hop
+SCHEDULE = 7 * 32
+FINE_REACH_LSB_PER_CYCLE = 1 / 1024  # fine Ki, the integral's largest slew
+BEYOND_CYCLES = 6000
+SWEEP_POINTS = 5
+HOLD_CYCLES = 6000
+
+# Without noise the fine gear holds its phase within three fine LSB of phase, as the
+# transistor loop bench requires of its settling run.
+FINE_BAND_LSB = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# PARAMETER SETS
+def load_fits(folder=CASES):
+    fits, sources = {}, {}
+    for corner in CORNERS:
+        path = pathlib.Path(folder) / f"logic_fit_{corner}.json"
+        if not path.exists():
+            raise BenchError(f"no parameter set {path}")
+        try:
+            saved = json.loads(path.read_text())
+            fit = saved["fit"]
+            model.check_fit(fit)
+            model.BandTable(fit["band_hz"], fit["period_per_lsb_s"], fit["vdd"], fit["temp"])
+        except (ValueError, KeyError, TypeError, model.ModelError) as problem:
+            raise BenchError(f"{path} is not a usable parameter set: {problem}") from None
+        fits[corner] = fit
+        sources[corner] = saved.get("source", "")
+    return fits, sources
+
+
+def scaled(fit, scale):
+    """The fit with every frequency multiplied by scale, as the cases see it."""
+    result = dict(fit)
+    result["band_hz"] = [value * scale for value in fit["band_hz"]]
+    result["period_per_lsb_s"] = fit["period_per_lsb_s"] / scale
+    return result
+
+
+def frequency(fit, band, code):
+    return 1 / (1 / fit["band_hz"][band] + fit["period_per_lsb_s"] * (code - model.FINE_CENTRE))
+
+
+def lsb_fraction(fit, target_hz):
+    """Fine LSB as a fraction of frequency at the target."""
+    return fit["period_per_lsb_s"] * target_hz
+
+
+def natural_lock(fit, target_hz):
+    table = model.BandTable(fit["band_hz"], fit["period_per_lsb_s"], fit["vdd"], fit["temp"])
+    return model.lock_point(table, target_hz)
+
+
+# CASES
+def case_list(fits, workdir):
+    cases = []
+
+    def add(name, kind, corner, seed, **fields):
+        cases.append(dict(name=name, kind=kind, corner=corner, seed=seed,
+                          trace=str(workdir / f"{name}.npz"), **fields))
+
+    # cold starts at typical
+    for seed, ratio in enumerate(model.RATIOS, start=1):
+        add(f"cold_ratio{ratio}", "cold", "tt", seed, ratio=ratio, max_cycles=LOCK_CYCLES, hold_cycles=256)
+
+    # targets across one band at the smallest and the largest LSB of any corner
+    smallest = min(CORNERS, key=lambda corner: lsb_fraction(fits[corner], 600e6))
+    largest = max(CORNERS, key=lambda corner: lsb_fraction(fits[corner], 800e6))
+    for label, corner, ratio in (("small_lsb", smallest, 6), ("large_lsb", largest, 8)):
+        fit = fits[corner]
+        target = ratio / REF_PERIOD
+        band, _ = natural_lock(fit, target)
+        band = min(band, model.BANDS - 2)
+        upper, lower = frequency(fit, band, 128), frequency(fit, band + 1, 128)
+        for point in range(SWEEP_POINTS):
+            reached = upper * (lower / upper) ** ((point + 0.5) / SWEEP_POINTS)
+            add(f"sweep_{label}_{point}", "cold", corner, 10 + point, ratio=ratio, scale=target / reached,
+                max_cycles=LOCK_CYCLES, hold_cycles=128, target_corner=corner)
+
+    # gear shift after the coarse hold, from a preset off by one count of the search's last
+    # window either way and a random ring phase; the ring is noiseless so that the phase band
+    # is the gear's own
+    for seed, corner in enumerate(CORNERS, start=20):
+        fit = fits[corner]
+        band, code = natural_lock(fit, 800e6)
+        residual = (1 / 280) / lsb_fraction(fit, 800e6)
+        for sign, label in ((1, "slow"), (-1, "fast")):
+            phase = float(np.random.default_rng(seed).uniform())
+            add(f"gear_shift_{corner}_{label}", "gear_shift", corner, seed, ratio=8, band=band,
+                preset=min(max(code + sign * residual, 0.0), 255.0), residual_lsb=sign * residual,
+                phase_cycles=phase, coarse_cycles=COARSE_HOLD, run_cycles=SCHEDULE + 1200, noiseless=True)
+            seed += 10
+
+    # targets beyond either end of the range
+    fit = fits["tt"]
+    add("beyond_top", "beyond", "tt", 30, ratio=8, scale=0.98 * 800e6 / frequency(fit, 0, 0),
+        max_cycles=BEYOND_CYCLES, hold_cycles=64)
+    add("beyond_bottom", "beyond", "tt", 31, ratio=6, scale=1.02 * 600e6 / frequency(fit, 31, 255),
+        max_cycles=BEYOND_CYCLES, hold_cycles=64)
+
+    # drift past the top of the last band, at half the fine gear's reach, and a frozen
+    # filter with the ring 0.5% fast
+    lsb = lsb_fraction(fit, 800e6)
+    preset, needed = 250.0, 265.0
+    ramp_cycles = int((needed - preset) / (0.5 * FINE_REACH_LSB_PER_CYCLE))
+    add("drift_out_of_range", "drift", "tt", 32, ratio=8, cold=True,
+        scale=800e6 / frequency(fit, 31, preset), factor=frequency(fit, 31, preset) / frequency(fit, 31, needed),
+        ramp_cycles=ramp_cycles, lock_cycles=LOCK_CYCLES, run_cycles=ramp_cycles + 2000, stop_on_cal_fail=True,
+        hold_cycles=64)
+    band, code = natural_lock(fit, 800e6)
+    add("slip_half_percent", "drift", "tt", 33, ratio=8, band=band, preset=code, factor=1.005,
+        ramp_cycles=0, coarse_cycles=COARSE_HOLD, lock_cycles=1000, run_cycles=1500, hold_filter=True)
+
+    # long holds at each corner's ring noise
+    for seed, corner in enumerate(CORNERS, start=40):
+        band, code = natural_lock(fits[corner], 800e6)
+        add(f"noisy_hold_{corner}", "long_hold", corner, seed, ratio=8, band=band, preset=code,
+            coarse_cycles=COARSE_HOLD, lock_cycles=1000, hold_cycles=HOLD_CYCLES)
+
+    # tracking from presets through the schedule at once, with no coarse hold
+    band, code = natural_lock(fit, 800e6)
+    add("presets_schedule", "long_hold", "tt", 45, ratio=8, band=band, preset=code, lock_cycles=2000,
+        hold_cycles=3000)
+
+    # ratio change, then restart
+    add("ratio_change_restart", "ratio_change", "tt", 50, ratios=[8, 6, 6], max_cycles=LOCK_CYCLES,
+        hold_cycles=128)
+
+    # ramps at half the fine gear's reach from a lock code just inside the middle of the range
+    for seed, (quantity, sensitivity, value) in enumerate(
+            (("supply", fit["per_volt"], fit["vdd"]), ("temperature", fit["per_degree"], fit["temp"])), start=60):
+        band, _ = natural_lock(fit, 800e6)
+        preset = 202.0
+        rate = 0.5 * FINE_REACH_LSB_PER_CYCLE / REF_PERIOD * lsb / abs(sensitivity)
+        travel = 8 * lsb / sensitivity          # needed code up by 8 LSB: the ring faster
+        add(f"ramp_{quantity}", "ramp", "tt", seed, ratio=8, band=band, preset=preset,
+            scale=800e6 / frequency(fit, band, preset), quantity=quantity, course=[value, value + travel],
+            rate_per_s=rate, coarse_cycles=COARSE_HOLD, lock_cycles=1000,
+            settle_cycles=COARSE_HOLD + SCHEDULE + 1200)
+    return cases
+
+
+# JUDGING
+def load_trace(case, summary):
+    path = pathlib.Path(case["trace"])
+    if not path.exists():
+        raise checks.CheckError(f"no trace {path.name}")
+    with np.load(path) as data:
+        columns = {name: data[name] for name in data.files}
+    return checks.Trace(columns, summary["marks"])
+
+
+def judge(case, summary, fits):
+    if summary.get("error"):
+        return checks.Verdict(False, None, "", f"run stopped: {summary['error']}")
+    trace = load_trace(case, summary)
+    fit = scaled(fits[case["corner"]], case.get("scale", 1.0))
+    kind = case["kind"]
+
+    if kind == "cold":
+        target = case["ratio"] / REF_PERIOD
+        timing = checks.lock_within(trace, "start", LOCK_LIMIT_S)
+        if not timing.passed:
+            return checks.every(timing, checks.never_fails(trace))
+        lock = trace.mark("lock")
+        return checks.every(timing, checks.band_right(trace, fit, target, lock), checks.never_fails(trace),
+                            checks.held_lock(trace, lock, trace.length))
+
+    if kind == "beyond":
+        return checks.fails_within(trace, "start", case["max_cycles"])
+
+    if kind == "gear_shift":
+        first = trace.mark("shift") + SCHEDULE + 64
+        fine = checks.first_cycle(trace["fine_gear"], trace.mark("shift"))
+        reached = checks.Verdict(fine is not None and fine <= first, fine, "cycles",
+                                 "fine gear reached" if fine is not None else "fine gear never reached")
+        band_s = FINE_BAND_LSB * lsb_fraction(fit, case["ratio"] / REF_PERIOD) * REF_PERIOD
+        return checks.every(checks.phase_within(trace, first, trace.length, band_s), reached)
+
+    if kind == "long_hold":
+        return checks.held_lock(trace, trace.mark("lock"), trace.length)
+
+    if kind == "drift":
+        return checks.caught(trace, "drift", sticky=bool(case.get("hold_filter")))
+
+    if kind == "ramp":
+        begin, end = trace.mark("ramp"), trace.mark("end")
+        return checks.every(checks.held_lock(trace, begin, end),
+                            checks.hops_counted(trace, begin, end, summary["marks"]["status"],
+                                                summary["marks"]["hops_read"]))
+
+    if kind == "ratio_change":
+        verdicts = []
+        for index, ratio in enumerate(case["ratios"]):
+            target = ratio / REF_PERIOD
+            timing = checks.lock_within(trace, f"start{index}", LOCK_LIMIT_S)
+            verdicts.append(timing)
+            if index:
+                verdicts.append(checks.search_ran(trace, trace.mark(f"change{index}"), trace.length))
+            if not timing.passed:
+                break
+            verdicts.append(checks.band_right(trace, fit, target, trace.mark(f"lock{index}")))
+        return checks.every(*verdicts)
+
+    raise checks.CheckError(f"unknown case kind {kind}")
+
+
+# RUNNING
+def run_in_icarus(job, workdir, sources):
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    job_path = workdir / "logic_bench_job.json"
+    job_path.write_text(json.dumps(job))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = get_runner("icarus")
+    runner.build(sources=[str(path) for path in sources], hdl_toplevel="riedge_ctrl",
+                 build_dir=str(workdir / "sim_build"), timescale=("1ps", "1ps"), always=True,
+                 log_file=str(workdir / "build.log"))
+    xml = runner.test(test_module="riedge.logic_cases", hdl_toplevel="riedge_ctrl",
+                      build_dir=str(workdir / "sim_build"), test_dir=str(workdir),
+                      results_xml=str(workdir / "results.xml"), seed=1,
+                      extra_env={"RIEDGE_LOGIC_BENCH_JOB": str(job_path)}, log_file=str(workdir / "logic.log"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    total, failed = get_results(xml)
+    if total < 1 or failed:
+        raise BenchError(f"the cocotb run failed, see {workdir / 'logic.log'}")
+    result = pathlib.Path(job["result"])
+    if not result.exists():
+        raise BenchError("the cocotb run wrote no results")
+    return json.loads(result.read_text()), cpu
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--only", nargs="*", help="run only these cases")
+    parser.add_argument("--fits", default=str(CASES), help="folder of the per-corner parameter sets")
+    arguments = parser.parse_args(argv)
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("no run folder")
+    workdir = pathlib.Path(folder).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not RTL:
+        raise BenchError("no RTL under rtl/")
+
+    fits, sources = load_fits(arguments.fits)
+    for corner in CORNERS:
+        print(f"# {corner} parameters: {sources[corner]}")
+    cases = case_list(fits, workdir)
+    if arguments.only:
+        cases = [case for case in cases if case["name"] in arguments.only]
+        if not cases:
+            raise BenchError("no case left to run")
+    result_path = workdir / "logic_bench_result.json"
+    result_path.unlink(missing_ok=True)
+    job = {"fits": {corner: fits[corner] for corner in CORNERS}, "cases": cases, "result": str(result_path)}
+    summaries, cpu = run_in_icarus(job, workdir, RTL)
+    if [summary["name"] for summary in summaries] != [case["name"] for case in cases]:
+        raise BenchError("the cocotb run returned other cases than it was given")
+
+    failures = 0
+    for case, summary in zip(cases, summaries):
+        try:
+            verdict = judge(case, summary, fits)
+        except checks.CheckError as problem:
+            verdict = checks.Verdict(False, None, "", f"cannot judge: {problem}")
+        failures += not verdict.passed
+        figure = "none" if verdict.figure is None else f"{verdict.figure:.4g} {verdict.unit}".strip()
+        print(f"{'PASS' if verdict.passed else 'FAIL'} {case['name']} ({case['corner']}, {summary['cycles']} cycles): "
+              f"{figure}; {verdict.text}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        status = main()
+    except BenchError as error:
+        sys.exit(f"logic bench failed: {error}")
+    sys.exit(status)
