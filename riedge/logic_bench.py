@@ -232,6 +232,33 @@ def judge(case, summary, fits):
     raise checks.CheckError(f"unknown case kind {kind}")
 
 
+# PLOTS
+def plot_case(trace, title, path_png):
+    """Phase error, fine code and the sequencer's state against reference cycles."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(8, 6), dpi=100)
+    FigureCanvasAgg(figure)
+    phase_axes, code_axes, state_axes = figure.subplots(3, 1, sharex=True)
+    phase_axes.plot(trace.cycle_of_time(trace.error_ref), trace.error * 1e12, ",")
+    phase_axes.set_ylabel("div - ref (ps)")
+    phase_axes.set_title(title)
+    code_axes.plot(trace["fine"], linewidth=0.5, label="fine code")
+    code_axes.plot(trace.series("integral") / 4096, linewidth=1, label="integral")
+    code_axes.plot(trace["band"] * 8, linewidth=1, label="band x 8")
+    code_axes.set_ylabel("LSB")
+    code_axes.legend(fontsize=7)
+    for name in ("seq_state", "lock", "fine_gear", "cal_fail", "lock_lost", "hop_count"):
+        state_axes.step(range(trace.length), trace.series(name), where="post", label=name)
+    state_axes.set_xlabel("reference cycle")
+    state_axes.legend(fontsize=7, ncol=3)
+    for axes in (phase_axes, code_axes, state_axes):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path_png)
+
+
 # RUNNING
 def run_in_icarus(job, workdir, sources):
     from cocotb_tools.check_results import get_results
@@ -264,6 +291,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--only", nargs="*", help="run only these cases")
     parser.add_argument("--fits", default=str(CASES), help="folder of the per-corner parameter sets")
+    parser.add_argument("--plots", action="store_true", help="write a PNG of every case into the run folder")
     arguments = parser.parse_args(argv)
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -294,6 +322,8 @@ def main(argv=None):
             verdict = judge(case, summary, fits)
         except checks.CheckError as problem:
             verdict = checks.Verdict(False, None, "", f"cannot judge: {problem}")
+        if arguments.plots:
+            plot_case(load_trace(case, summary), f"{case['name']} ({case['corner']})", workdir / f"{case['name']}.png")
         failures += not verdict.passed
         figure = "none" if verdict.figure is None else f"{verdict.figure:.4g} {verdict.unit}".strip()
         print(f"{'PASS' if verdict.passed else 'FAIL'} {case['name']} ({case['corner']}, {summary['cycles']} cycles): "

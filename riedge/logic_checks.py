@@ -54,6 +54,8 @@ class Trace:
                 raise CheckError(f"mark {name} at cycle {cycle} lies outside the trace")
             self.marks[name] = int(cycle)
         self.values = {name: value for name, value in marks.items() if name not in self.marks}
+        self.extra = {name: np.asarray(values, dtype=float) for name, values in columns.items()
+                      if name not in self.columns and name not in ("error", "error_ref")}
         self.error_ref = np.asarray(columns.get("error_ref", []), dtype=float)
         self.error = np.asarray(columns.get("error", []), dtype=float)
         if self.error.shape != self.error_ref.shape:
@@ -61,6 +63,14 @@ class Trace:
 
     def __getitem__(self, name):
         return self.columns[name]
+
+    def series(self, name):
+        """A judged column or one of the others that the trace carries."""
+        if name in self.columns:
+            return self.columns[name]
+        if name in self.extra and len(self.extra[name]) == self.length:
+            return self.extra[name]
+        raise CheckError(f"trace has no column {name}")
 
     def mark(self, name):
         if name not in self.marks:
