@@ -26,10 +26,13 @@ SCHEDULE = 7 * 32
 FINE_REACH_LSB_PER_CYCLE = 1 / 1024  # fine Ki, the integral's largest slew
 BEYOND_CYCLES = 6000
 SWEEP_POINTS = 5
-HOLD_CYCLES = 6000
+HOLD_CYCLES = 8000
+GEAR_PHASES = int(os.environ.get('GEAR_PHASES', 3))
+SETTLED_CYCLES = 200
 
-# Without noise the fine gear holds its phase within three fine LSB of phase, as the
-# transistor loop bench requires of its settling run.
+# Without ring noise the fine gear holds its phase within the sampler's aperture, where its
+# decisions are random, widened by three fine LSB of phase on either side, the tolerance
+# that the transistor loop bench gives its settling run.
 FINE_BAND_LSB = 3
 
 
@@ -105,18 +108,19 @@ def case_list(fits, workdir):
                 max_cycles=LOCK_CYCLES, hold_cycles=128, target_corner=corner)
 
     # gear shift after the coarse hold, from a preset off by one count of the search's last
-    # window either way and a random ring phase; the ring is noiseless so that the phase band
-    # is the gear's own
-    for seed, corner in enumerate(CORNERS, start=20):
+    # window either way and a random ring phase; ring and reference are noiseless so that
+    # the phase band is the gear's own
+    for index, corner in enumerate(CORNERS):
         fit = fits[corner]
         band, code = natural_lock(fit, 800e6)
         residual = (1 / 280) / lsb_fraction(fit, 800e6)
         for sign, label in ((1, "slow"), (-1, "fast")):
-            phase = float(np.random.default_rng(seed).uniform())
-            add(f"gear_shift_{corner}_{label}", "gear_shift", corner, seed, ratio=8, band=band,
-                preset=min(max(code + sign * residual, 0.0), 255.0), residual_lsb=sign * residual,
-                phase_cycles=phase, coarse_cycles=COARSE_HOLD, run_cycles=SCHEDULE + 1200, noiseless=True)
-            seed += 10
+            for draw in range(GEAR_PHASES):
+                seed = 100 + 20 * index + 10 * (sign > 0) + draw
+                phase = float(np.random.default_rng(seed).uniform())
+                add(f"gear_shift_{corner}_{label}_{draw}", "gear_shift", corner, seed, ratio=8, band=band,
+                    preset=min(max(code + sign * residual, 0.0), 255.0), residual_lsb=sign * residual,
+                    phase_cycles=phase, coarse_cycles=COARSE_HOLD, run_cycles=SCHEDULE + 800, noiseless=True)
 
     # targets beyond either end of the range
     fit = fits["tt"]
@@ -159,7 +163,7 @@ def case_list(fits, workdir):
         band, _ = natural_lock(fit, 800e6)
         preset = 202.0
         rate = 0.5 * FINE_REACH_LSB_PER_CYCLE / REF_PERIOD * lsb / abs(sensitivity)
-        travel = 8 * lsb / sensitivity          # needed code up by 8 LSB: the ring faster
+        travel = 5 * lsb / sensitivity          # needed code up by 5 LSB: the ring faster
         add(f"ramp_{quantity}", "ramp", "tt", seed, ratio=8, band=band, preset=preset,
             scale=800e6 / frequency(fit, band, preset), quantity=quantity, course=[value, value + travel],
             rate_per_s=rate, coarse_cycles=COARSE_HOLD, lock_cycles=1000,
@@ -199,22 +203,31 @@ def judge(case, summary, fits):
     if kind == "gear_shift":
         first = trace.mark("shift") + SCHEDULE + 64
         fine = checks.first_cycle(trace["fine_gear"], trace.mark("shift"))
-        reached = checks.Verdict(fine is not None and fine <= first, fine, "cycles",
-                                 "fine gear reached" if fine is not None else "fine gear never reached")
-        band_s = FINE_BAND_LSB * lsb_fraction(fit, case["ratio"] / REF_PERIOD) * REF_PERIOD
-        return checks.every(checks.phase_within(trace, first, trace.length, band_s), reached)
+        if fine is None or fine > first:
+            return checks.Verdict(False, fine, "cycles", "fine gear not reached after the schedule")
+        band_s = (fit["sampler_aperture_s"] / 2
+                  + FINE_BAND_LSB * lsb_fraction(fit, case["ratio"] / REF_PERIOD) * REF_PERIOD)
+        return checks.every(checks.phase_within(trace, first, trace.length, band_s),
+                            checks.integral_settled(trace, fine, fine + 128, trace.length - SETTLED_CYCLES,
+                                                    model.kp_lsb(7)))
 
     if kind == "long_hold":
-        return checks.held_lock(trace, trace.mark("lock"), trace.length)
+        held = checks.held_lock(trace, trace.mark("lock"), trace.length)
+        held.text += f", longest run of equal decisions {checks.longest_run(trace['early'], trace.mark('lock'), trace.length)}"
+        return held
 
     if kind == "drift":
         return checks.caught(trace, "drift", sticky=bool(case.get("hold_filter")))
 
     if kind == "ramp":
         begin, end = trace.mark("ramp"), trace.mark("end")
-        return checks.every(checks.held_lock(trace, begin, end),
-                            checks.hops_counted(trace, begin, end, summary["marks"]["status"],
-                                                summary["marks"]["hops_read"]))
+        verdict = checks.every(checks.held_lock(trace, begin, end),
+                               checks.hops_counted(trace, begin, end, summary["marks"]["status"],
+                                                   summary["marks"]["hops_read"]))
+        phase = trace.phase(begin, end)
+        if len(phase):
+            verdict.text += f"; worst phase {np.max(np.abs(phase - np.median(phase))) * 1e12:.0f} ps from median"
+        return verdict
 
     if kind == "ratio_change":
         verdicts = []

@@ -11,7 +11,8 @@ MIDDLE_LOW, MIDDLE_HIGH = model.MIDDLE_LOW, model.MIDDLE_HIGH
 FAIL_STATE = 9
 SEARCH_STATES = (3, 4, 5)
 COLUMNS = ("lock", "cal_fail", "seq_state", "fine_gear", "lock_lost", "hop_count", "band", "fine", "early",
-           "rising_per_cycle", "time")
+           "integral", "rising_per_cycle", "time")
+INTEGRAL_ONE = 1 << model.FRACTION_BITS
 
 
 class CheckError(ValueError):
@@ -106,6 +107,16 @@ def slip_cycles(rising_per_cycle, start, stop):
     return float(np.max(np.abs(np.cumsum(counts - 1))))
 
 
+def longest_run(decisions, start, stop):
+    """Longest run of equal decisions from start to stop."""
+    values = np.asarray(decisions[start:stop])
+    if not len(values):
+        return 0
+    changes = np.flatnonzero(np.diff(values) != 0)
+    bounds = np.concatenate(([-1], changes, [len(values) - 1]))
+    return int(np.max(np.diff(bounds)))
+
+
 def lock_code(fit, band, target_hz):
     """Fine code at which band runs at target_hz, from the fit's linear period law."""
     period = 1 / fit["band_hz"][band]
@@ -163,7 +174,23 @@ def phase_within(trace, first, last, limit_s):
     worst = float(np.max(np.abs(phase - np.median(phase))))
     slips = slip_cycles(trace["rising_per_cycle"], first, last)
     passed = worst <= limit_s and slips < 1
-    return Verdict(passed, worst * 1e12, "ps", f"worst phase {worst * 1e12:.1f} ps from median, slip count {slips:.0f}")
+    return Verdict(passed, worst * 1e12, "ps",
+                   f"worst phase {worst * 1e12:.1f} ps from median against {limit_s * 1e12:.1f}, slip count {slips:.0f}")
+
+
+def integral_settled(trace, first, last, settled_from, limit_lsb):
+    """The integral from first to last within limit_lsb of its median from settled_from on.
+
+    Fine gear holds the phase only while the integral's error stays below fine Kp, so this
+    tells a schedule that hands over a converged integral from one that froze its error."""
+    integral = trace["integral"] / INTEGRAL_ONE
+    if not 0 <= first < last <= settled_from < trace.length:
+        return Verdict(False, None, "LSB", "no settled part of the run to compare with")
+    settled = float(np.median(integral[settled_from:]))
+    error = integral[first:last] - settled
+    worst = float(error[np.argmax(np.abs(error))])
+    passed = abs(worst) <= limit_lsb
+    return Verdict(passed, worst, "LSB", f"integral {worst:+.3f} LSB from settled against {limit_lsb:.3f}")
 
 
 def held_lock(trace, first, last):

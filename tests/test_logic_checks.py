@@ -123,6 +123,34 @@ def test_missing_edges_fail_the_phase_band():
     assert not checks.phase_within(base, 100, 1000, 15e-12).passed
 
 
+# INTEGRAL AT THE SHIFT
+ONE = checks.INTEGRAL_ONE
+
+
+def converging(error_lsb, settle=135.5, cycles=1000, tau=64):
+    decay = np.exp(-np.arange(cycles) / tau)
+    return (settle + error_lsb * decay) * ONE
+
+
+def test_integral_converged_at_the_handover_passes_with_its_error():
+    trace = make_trace(1000, integral=converging(0.05))
+    verdict = checks.integral_settled(trace, 0, 128, 800, 0.125)
+    assert verdict.passed and verdict.figure == pytest.approx(0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_integral_left_beyond_fine_kp_fails_either_way(sign):
+    trace = make_trace(1000, integral=converging(sign * 0.2))
+    verdict = checks.integral_settled(trace, 0, 128, 800, 0.125)
+    assert not verdict.passed and verdict.figure == pytest.approx(sign * 0.2, abs=1e-6)
+
+
+def test_integral_without_a_settled_part_fails():
+    trace = make_trace(1000, integral=converging(0.0))
+    assert not checks.integral_settled(trace, 0, 128, 1000, 0.125).passed
+    assert not checks.integral_settled(trace, 900, 1000, 950, 0.125).passed
+
+
 # HELD LOCK
 def test_held_lock_passes_only_without_drop_loss_or_slip():
     assert checks.held_lock(make_trace(500, lock=np.ones(500)), 0, 500).passed
@@ -147,6 +175,15 @@ def test_slip_count_reads_the_largest_excursion_either_way():
     wobble[40], wobble[41] = 0, 2
     assert checks.slip_cycles(wobble, 0, 100) == 1
     assert checks.slip_cycles(wobble, 42, 100) == 0
+
+
+def test_longest_run_counts_equal_decisions_of_either_sign():
+    decisions = np.array([1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 0, 0])
+    assert checks.longest_run(decisions, 0, 12) == 4
+    assert checks.longest_run(1 - decisions, 0, 12) == 4
+    assert checks.longest_run(decisions, 0, 6) == 3
+    assert checks.longest_run(np.ones(50), 0, 50) == 50
+    assert checks.longest_run(decisions, 5, 5) == 0
 
 
 # CAUGHT
