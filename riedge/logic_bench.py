@@ -27,7 +27,7 @@ FINE_REACH_LSB_PER_CYCLE = 1 / 1024  # fine Ki, the integral's largest slew
 BEYOND_CYCLES = 6000
 SWEEP_POINTS = 5
 HOLD_CYCLES = 8000
-GEAR_PHASES = int(os.environ.get('GEAR_PHASES', 3))
+GEAR_PHASES = 3                      # random ring phases for each corner and residual sign
 SETTLED_CYCLES = 200
 
 # Without ring noise the fine gear holds its phase within the sampler's aperture, where its
@@ -105,7 +105,7 @@ def case_list(fits, workdir):
         for point in range(SWEEP_POINTS):
             reached = upper * (lower / upper) ** ((point + 0.5) / SWEEP_POINTS)
             add(f"sweep_{label}_{point}", "cold", corner, 10 + point, ratio=ratio, scale=target / reached,
-                max_cycles=LOCK_CYCLES, hold_cycles=128, target_corner=corner)
+                max_cycles=LOCK_CYCLES, hold_cycles=128)
 
     # gear shift after the coarse hold, from a preset off by one count of the search's last
     # window either way and a random ring phase; ring and reference are noiseless so that
@@ -129,8 +129,8 @@ def case_list(fits, workdir):
     add("beyond_bottom", "beyond", "tt", 31, ratio=6, scale=1.02 * 600e6 / frequency(fit, 31, 255),
         max_cycles=BEYOND_CYCLES, hold_cycles=64)
 
-    # drift past the top of the last band, at half the fine gear's reach, and a frozen
-    # filter with the ring 0.5% fast
+    # drift past the top of the last band at half the fine gear's reach, the same target
+    # held without drift, and a frozen filter with the ring 0.5% fast
     lsb = lsb_fraction(fit, 800e6)
     preset, needed = 250.0, 265.0
     ramp_cycles = int((needed - preset) / (0.5 * FINE_REACH_LSB_PER_CYCLE))
@@ -138,6 +138,8 @@ def case_list(fits, workdir):
         scale=800e6 / frequency(fit, 31, preset), factor=frequency(fit, 31, preset) / frequency(fit, 31, needed),
         ramp_cycles=ramp_cycles, lock_cycles=LOCK_CYCLES, run_cycles=ramp_cycles + 2000, stop_on_cal_fail=True,
         hold_cycles=64)
+    add("top_edge_hold", "cold", "tt", 34, ratio=8, scale=800e6 / frequency(fit, 31, preset), edge=True,
+        max_cycles=LOCK_CYCLES, hold_cycles=4000)
     band, code = natural_lock(fit, 800e6)
     add("slip_half_percent", "drift", "tt", 33, ratio=8, band=band, preset=code, factor=1.005,
         ramp_cycles=0, coarse_cycles=COARSE_HOLD, lock_cycles=1000, run_cycles=1500, hold_filter=True)
@@ -194,8 +196,10 @@ def judge(case, summary, fits):
         if not timing.passed:
             return checks.every(timing, checks.never_fails(trace))
         lock = trace.mark("lock")
-        return checks.every(timing, checks.band_right(trace, fit, target, lock), checks.never_fails(trace),
-                            checks.held_lock(trace, lock, trace.length))
+        held = [checks.never_fails(trace), checks.held_lock(trace, lock, trace.length)]
+        if case.get("edge"):
+            return checks.every(timing, *held)
+        return checks.every(timing, checks.band_right(trace, fit, target, lock), *held)
 
     if kind == "beyond":
         return checks.fails_within(trace, "start", case["max_cycles"])
@@ -217,7 +221,10 @@ def judge(case, summary, fits):
         return held
 
     if kind == "drift":
-        return checks.caught(trace, "drift", sticky=bool(case.get("hold_filter")))
+        if case.get("hold_filter"):
+            return checks.caught(trace, "drift", sticky=True)
+        return checks.every(checks.caught(trace, "drift", sticky=False),
+                            checks.fails_within(trace, "drift", case["run_cycles"]))
 
     if kind == "ramp":
         begin, end = trace.mark("ramp"), trace.mark("end")
@@ -299,7 +306,14 @@ def run_in_icarus(job, workdir, sources):
     return json.loads(result.read_text()), cpu
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
+    started = cpu_seconds()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--only", nargs="*", help="run only these cases")
@@ -343,7 +357,8 @@ def main(argv=None):
               f"{figure}; {verdict.text}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"logic_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
     return 0
 
 
