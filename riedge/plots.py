@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from riedge import dco_bands
+from riedge import dco_bands, noise
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -33,11 +33,24 @@ def tuning_curves(run_folder, path_png):
     figure.savefig(path_png)
 
 
+def phase_noise(run_folder, path_png, corner="tt"):
+    ring_noise = noise.load(pathlib.Path(run_folder) / "spec" / "ring_noise" / corner / "ring_noise.json")
+    choice = noise.choose_fine_gains(ring_noise, noise.plan_loop(ring_noise))["chosen"]
+    loop = noise.plan_loop(ring_noise)
+    if choice:
+        loop.update(kp=choice["kp"], ki=choice["ki"])
+    noise.plot_phase_noise(path_png, ring_noise, noise.random_jitter(ring_noise, loop), corner)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_folder", help="build/signoff/riedge of a finished run")
     parser.add_argument("--tuning", default="doc/tuning_curves.png")
+    parser.add_argument("--phase-noise", help="write the phase noise plot of the ring_noise bench at tt here")
     arguments = parser.parse_args(argv)
+    if arguments.phase_noise:
+        phase_noise(arguments.run_folder, arguments.phase_noise)
+        return 0
     tuning_curves(arguments.run_folder, arguments.tuning)
     return 0
 

@@ -1,0 +1,296 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from riedge import noise
+from riedge.noise import NoiseError
+
+CASES = Path(__file__).parent / "cases"
+F0 = 800e6
+T_REF = 10e-9
+LOOP = {"lsb": 5e-4, "f_out": F0, "t_ref": T_REF, "ratio": 8, "kp": 1 / 8, "ki": 1 / 1024}
+
+
+def quiet_ring(c=1e-17, flicker=1e-30, **extra):
+    """Ring noise with a known thermal level and, by default, negligible flicker."""
+    frequency = np.logspace(3, 9, 13)
+    ring = {"f0": F0, "c": c, "g": flicker / frequency, "frequency": frequency, "lsb": LOOP["lsb"],
+            "sampler_sigma": 0.0}
+    ring.update(extra)
+    return ring
+
+
+# PHASE NOISE AND INTEGRATION
+
+def test_thermal_phase_noise_integrates_to_closed_form():
+    level = 10 ** (-100 / 10)
+    c = level * (1e6) ** 2 / F0 ** 2
+    ring = quiet_ring(c)
+    _, _, total = noise.phase_noise_dbc(ring, np.array([1e6, 1e7]))
+    assert total == pytest.approx([-100, -120], abs=1e-6)
+
+    grid = np.logspace(4, math.log10(50e6), 20000)
+    thermal, _ = noise.ring_timing(ring, grid)
+    jitter = math.sqrt(noise.integrate(grid, thermal, 10e3, 50e6))
+    expected = math.sqrt(2 * level * 1e12 * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * F0)
+    assert jitter == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(28.1e-12, rel=0.01)
+
+
+def test_flicker_level_follows_g():
+    ring = quiet_ring(c=1e-30, flicker=1e-9)
+    _, flicker, _ = noise.phase_noise_dbc(ring, np.array([1e5, 1e6]))
+    expected = 10 * np.log10(F0 ** 2 * 1e-9 / np.array([1e5, 1e6]) ** 3 / 2)
+    assert flicker == pytest.approx(expected, abs=1e-3)
+    assert flicker[0] - flicker[1] == pytest.approx(30, abs=1e-3)
+
+
+def test_reference_assumption():
+    level = 10 * np.log10(noise.reference_l(np.array([10e3, 10e6])))
+    assert level[0] == pytest.approx(-130, abs=0.05)
+    assert level[1] == pytest.approx(-150, abs=0.01)
+
+
+def test_edge_model_terms():
+    ring = quiet_ring(c=4e-18, flicker=3e-10)
+    terms = noise.edge_model_terms(ring, T_REF)
+    assert terms["walk_rms_per_ref_cycle_s"] == pytest.approx(math.sqrt(4e-18 * T_REF))
+    assert terms["flicker_h"] == pytest.approx(3e-10, rel=1e-6)
+    assert terms["flicker_slope"] == pytest.approx(1, abs=1e-6)
+
+
+# RING NOISE FROM ISF AND DEVICE NOISE
+
+def test_thermal_term_from_isf_and_white_noise():
+    phases = np.arange(32) / 32
+    h = np.full(32, 500.0)
+    ring = noise.ring_phase_noise(phases, h, phases, np.full(32, 4e-23), {"m1": np.full((32, 3), 1e-20)})
+    assert ring["c"] == pytest.approx(8 * 500 ** 2 * 4e-23 / 2)
+    assert ring["g"] == pytest.approx(np.full(3, 8 * 500 ** 2 * 1e-20))
+
+
+def test_flicker_cancels_only_within_one_device():
+    phases = np.arange(32) / 32
+    h = np.where(phases < 0.5, 500.0, -500.0)
+    on_first_half = np.where(phases < 0.5, 1e-20, 0.0)[:, None] * np.ones((1, 2))
+    on_both = np.full((32, 2), 1e-20)
+    one_sided = noise.ring_phase_noise(phases, h, phases, np.zeros(32), {"pull_up": on_first_half})
+    balanced = noise.ring_phase_noise(phases, h, phases, np.zeros(32), {"both": on_both})
+    assert one_sided["g"] == pytest.approx(np.full(2, 8 * (250 * 1e-10) ** 2))
+    assert balanced["g"] == pytest.approx(np.zeros(2), abs=1e-40)
+
+
+# IMPULSE SENSITIVITY FUNCTION
+
+def synthetic_ring(isf, charge, kicks_count=24, period=1.25e-9, drift=0.0):
+    """Edges of 16 classes of a ring kicked at known times, with a disturbed edge just after
+    every kick and a slow drift of frequency."""
+    spacing = (3 + 1 / kicks_count) * period
+    kicks = 10e-9 + 0.37 * period + spacing * np.arange(kicks_count)
+    offsets = np.arange(16) / 16 * period
+    cycles = np.arange(int((kicks[-1] + 4 * period - 5e-9) / period))
+    truth_phase, steps = [], []
+    for kick in kicks:
+        elapsed = kick - 5e-9 - sum(steps)
+        elapsed -= drift * elapsed ** 2
+        truth_phase.append(np.mod(elapsed / period, 1.0))
+        steps.append(float(isf(truth_phase[-1])) * charge)
+    truth_phase, steps = np.array(truth_phase), np.array(steps)
+    classes = []
+    for offset in offsets:
+        ideal = 5e-9 + offset + cycles * period + drift * (cycles * period) ** 2
+        shifted = ideal + np.array([steps[kicks < t].sum() for t in ideal])
+        after = np.array([np.any((t > kicks) & (t - kicks < 0.6 * period)) for t in ideal])
+        shifted[after] += 0.3e-12
+        classes.append(shifted)
+    return classes, kicks, truth_phase
+
+
+def test_isf_recovered_from_synthetic_ring():
+    def isf(phase):
+        return 400 * np.sin(2 * np.pi * phase) + 150 * np.cos(4 * np.pi * phase) - 60
+
+    classes, kicks, truth = synthetic_ring(isf, 5e-15, drift=2e4)
+    result = noise.impulse_sensitivity(classes, kicks, 5e-15)
+    assert result["phase"] == pytest.approx(truth, abs=1e-3)
+    assert result["h"] == pytest.approx(isf(truth), abs=0.01 * 600)
+    assert result["residual_rms"] < 100e-15
+    steady, _, steady_truth = synthetic_ring(isf, 5e-15)
+    exact = noise.impulse_sensitivity(steady, kicks, 5e-15)
+    assert exact["h"] == pytest.approx(isf(steady_truth), abs=1e-3 * 600)
+    assert exact["residual_rms"] < 5e-15
+
+    doubled = noise.impulse_sensitivity(classes, kicks, 10e-15)
+    assert doubled["h"] == pytest.approx(result["h"] / 2)
+    flipped, _, flipped_truth = synthetic_ring(lambda phase: -isf(phase), 5e-15, drift=2e4)
+    assert noise.impulse_sensitivity(flipped, kicks, 5e-15)["h"] == pytest.approx(-isf(flipped_truth), abs=6)
+
+
+def test_isf_rejects_missing_or_garbled_edges():
+    classes, kicks, _ = synthetic_ring(lambda phase: 300 * np.sin(2 * np.pi * phase), 5e-15)
+    skipped = [c.copy() for c in classes]
+    skipped[3] = np.delete(skipped[3], 20)
+    with pytest.raises(NoiseError, match="skips"):
+        noise.impulse_sensitivity(skipped, kicks, 5e-15)
+    cut = [c[c < kicks[5]] for c in classes]
+    with pytest.raises(NoiseError, match="clean edges"):
+        noise.impulse_sensitivity(cut, kicks, 5e-15)
+    with pytest.raises(NoiseError):
+        noise.impulse_sensitivity(classes, kicks[::-1], 5e-15)
+    with pytest.raises(NoiseError):
+        noise.impulse_sensitivity([c[:2] for c in classes], kicks, 5e-15)
+
+
+# LINEARISED LOOP
+
+def test_loop_transfer_at_dc_and_far_above():
+    kbb = 2e11
+    low, high = np.array([1e2]), np.array([40e6])
+    gain_low = kbb * noise.forward(low, LOOP)
+    gain_high = kbb * noise.forward(high, LOOP)
+    # two integrators well below the zero at Ki/Kp
+    expected = kbb * LOOP["lsb"] * T_REF * LOOP["ki"] / (2 * math.pi * low[0] * T_REF) ** 2
+    assert abs(gain_low[0]) == pytest.approx(expected, rel=0.01)
+    assert abs(gain_low[0] / (1 + gain_low[0])) == pytest.approx(1, abs=1e-4)
+    assert abs(1 / (1 + gain_low[0])) < 1e-4
+    assert abs(1 / (1 + gain_high[0])) == pytest.approx(1, abs=0.1)
+    assert abs(gain_high[0] / (1 + gain_high[0])) < 0.1
+
+
+def test_bandwidth_of_a_proportional_loop():
+    loop = dict(LOOP, ki=1e-9)
+    a = 0.005
+    kbb = a / (T_REF * loop["lsb"] * loop["kp"])
+    assert noise.bandwidth(loop, kbb) == pytest.approx(a / (2 * math.pi * T_REF), rel=0.03)
+    assert noise.bandwidth(loop, 2 * kbb) == pytest.approx(2 * a / (2 * math.pi * T_REF), rel=0.03)
+
+
+def test_stability_bound():
+    assert noise.stable(LOOP, 1e11)
+    assert not noise.stable(LOOP, 1e14)
+
+
+def test_fixed_points_keep_every_stable_root():
+    trial = np.logspace(-14, -8, 61)
+    two = noise.fixed_points(lambda s: s * (1 + 0.5 * math.sin(math.log(s / 1e-12) * 2)), trial)
+    assert len(two) >= 2
+    assert all(abs(s * (1 + 0.5 * math.sin(math.log(s / 1e-12) * 2)) - s) < 1e-3 * s for s in two)
+    assert noise.fixed_points(lambda s: 2 * s, trial) == []
+    assert noise.fixed_points(lambda s: 3e-12, trial) == pytest.approx([3e-12], rel=1e-6)
+
+
+def test_random_jitter_keeps_the_larger_sigma(monkeypatch):
+    ring = quiet_ring(3e-17)
+    for order in ([2e-12, 5e-12], [5e-12, 2e-12]):
+        monkeypatch.setattr(noise, "fixed_points", lambda model, trial, order=order: list(order))
+        assert noise.random_jitter(ring, LOOP)["sigma_ps"] == pytest.approx(5)
+
+
+def test_random_jitter_of_a_thermal_ring():
+    ring = quiet_ring(3e-17)
+    result = noise.random_jitter(ring, LOOP)
+    kbb = math.sqrt(2 / math.pi) / (result["sigma_ps"] * 1e-12)
+    assert result["kbb_per_s"] == pytest.approx(kbb)
+    by_source = result["rj_by_source_ps"]
+    assert result["rj_rms_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in by_source.values())))
+    free = math.sqrt(2 * 3e-17 / (2 * math.pi) ** 2 * (1 / 10e3 - 1 / 50e6)) * 1e12
+    assert by_source["ring_thermal"] < free
+    assert result["not_estimated"] == ["divider", "buffers"]
+    assert "dither" not in by_source and result["dither_rms_ps"] > 0
+    with pytest.raises(NoiseError, match="lsb"):
+        noise.random_jitter(ring, dict(LOOP, lsb=0))
+
+
+def test_quieter_ring_gives_less_jitter_and_more_bandwidth():
+    quiet = noise.random_jitter(quiet_ring(1e-17), LOOP)
+    loud = noise.random_jitter(quiet_ring(1e-16), LOOP)
+    assert quiet["rj_rms_ps"] < loud["rj_rms_ps"]
+    assert quiet["bandwidth_hz"] > loud["bandwidth_hz"]
+    assert quiet["sigma_ps"] < loud["sigma_ps"]
+
+
+def test_gain_choice_respects_the_bandwidth(monkeypatch):
+    ring = quiet_ring(3e-17)
+    choice = noise.choose_fine_gains(ring, LOOP)
+    for candidate in choice["candidates"]:
+        assert candidate["kp"] / candidate["ki"] == 128
+        assert math.log2(candidate["kp"]) == int(math.log2(candidate["kp"]))
+    allowed = [c for c in choice["candidates"] if 0.7e6 <= c["bandwidth_hz"] <= 1.5e6]
+    if allowed:
+        assert choice["chosen"]["rj_rms_ps"] == min(c["rj_rms_ps"] for c in allowed)
+    monkeypatch.setattr(noise, "BANDWIDTH_LOW", 1e12)
+    monkeypatch.setattr(noise, "BANDWIDTH_HIGH", 2e12)
+    assert noise.choose_fine_gains(ring, LOOP)["chosen"] is None
+
+
+# SAMPLER
+
+def test_sampler_sigma_of_a_flat_density():
+    frequency = np.logspace(3, 11, 41)
+    density = np.full(41, 1e-16)
+    result = noise.sampler_sigma(25e-12, 5e10, frequency, density)
+    sigma_v = math.sqrt(1e-16 * (1 / 50e-12 - 10e3))
+    assert result["sigma_v"] == pytest.approx(sigma_v, rel=1e-3)
+    assert result["sampler_sigma"] == pytest.approx(sigma_v / 5e10, rel=1e-3)
+    assert noise.sampler_sigma(25e-12, -5e10, frequency, density)["sampler_sigma"] == pytest.approx(
+        result["sampler_sigma"])
+    with pytest.raises(NoiseError):
+        noise.sampler_sigma(-1e-12, 5e10, frequency, density)
+    with pytest.raises(NoiseError):
+        noise.sampler_sigma(25e-12, 0.0, frequency, density)
+    with pytest.raises(NoiseError):
+        noise.sampler_sigma(25e-12, 5e10, frequency, -density)
+
+
+# NGSPICE OUTPUT
+
+def test_noise_raw_and_sources():
+    spectrum = noise.read_raw(CASES / "noise_inverter.raw")
+    frequency, flicker, white = noise.split_sources(spectrum)
+    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
+    assert sorted(flicker) == ["m.xmn.msky130_fd_pr__nfet_01v8", "m.xmp.msky130_fd_pr__pfet_01v8"]
+    assert np.all(flicker["m.xmn.msky130_fd_pr__nfet_01v8"][:-1] > flicker["m.xmn.msky130_fd_pr__nfet_01v8"][1:])
+    total = spectrum["onoise_spectrum"]
+    assert total == pytest.approx(white + sum(flicker.values()), rel=1e-6)
+    assert 1e-24 < white[-1] < 1e-21
+
+
+@pytest.mark.parametrize("name", ["noise_inverter_truncated.raw", "noise_garbled.raw", "no_such_file.raw"])
+def test_noise_raw_rejects_bad_files(name):
+    with pytest.raises(NoiseError):
+        noise.read_raw(CASES / name)
+
+
+def test_negative_noise_density_fails():
+    with pytest.raises(NoiseError, match="negative"):
+        noise.split_sources(noise.read_raw(CASES / "noise_inverter_negative.raw"))
+    spectrum = noise.read_raw(CASES / "noise_inverter.raw")
+    without = {k: v for k, v in spectrum.items() if not k.endswith("1overf")}
+    with pytest.raises(NoiseError, match="flicker"):
+        noise.split_sources(without)
+    with pytest.raises(NoiseError):
+        noise.split_sources({"frequency": spectrum["frequency"]})
+
+
+def test_kick_log_parsing():
+    text = "junk\nnoise_code 6 131 7.987e+08 8.2e+08 7.6e+08\nnoise_kicks 1e-08 3.8e-09\n"
+    band, fine, lsb, start, spacing = noise.parse_kick_log(text)
+    assert (band, fine) == (6, 131)
+    assert lsb == pytest.approx((8.2e8 - 7.6e8) / 128 / 800e6)
+    assert (start, spacing) == (1e-08, 3.8e-09)
+    for bad in ("noise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 7.6e+08 8.2e+08\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 8.2e+08 nan\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 8.2e+08 7.6e+08\nnoise_kicks 1e-08\n"):
+        with pytest.raises(NoiseError):
+            noise.parse_kick_log(bad)
+
+
+def test_ring_top_holds_the_ring_and_its_loads():
+    text = noise.ring_top()
+    assert text.count("\nxbuf") == 8
+    assert "xdum0 vdd vss aux0 riedge_aux_dummy" in text
+    assert ".subckt riedge_ring_probe" in text and "n0 n1 n2 n3 n4 n5 n6 n7" in text
+    assert "xdiv" not in text and "xsamp" not in text
