@@ -94,6 +94,7 @@ class LogicHarness:
     # STARTING
     async def reset(self, cycles=3):
         """Logic in reset while the reference runs, plant restarted from the present time."""
+        await self._timer(1, unit="ns")
         for name in ("clk", "early", "div_clk", "reg_sel", "reg_write", "reg_addr", "reg_wdata"):
             self._set(name, 0)
         self._set("rst_n", 1)
@@ -106,46 +107,57 @@ class LogicHarness:
         self.ref_next = self.plant.reference_edge(0)
         for _ in range(cycles):
             await self.step(reset=True)
+        await self._timer(1, unit="ps")
         self._set("rst_n", 1)
 
     # ONE REFERENCE CYCLE
     async def step(self, reset=False):
         t_edge = self.ref_next
+        t_fall = t_edge + self.plant.ref_period / 2
+        await self._play_until(t_edge)
         await self._until(t_edge)
         self._set("clk", 1)
-        await self._read_only()
-        if self.read_back is not None:
-            self.read_back.append(self._get("reg_rdata"))
-            self.read_back = None
-        outputs = self.outputs() if not reset else {
-            "band": 16, "fine": 128, "ratio": 8, "div_rstb": 0, "bias_en": 0, "dco_en": 0, "lock": 0}
-
+        outputs = await self._settled_outputs(reset, rising=True)
         self.ref_next = self.plant.reference_edge(self.cycle + 1)
-        edges = self.plant.interval(t_edge, self.ref_next, outputs)
+        self._schedule(self.plant.interval(t_edge, t_fall, outputs))
         early = self.plant.decide(t_edge)
-        self.pending = sorted(self.pending + edges)
+
         self.ref_times.append(t_edge)
-        self.rising += [time for time, level in edges if level]
         for name in ("band", "fine", "lock", "div_rstb"):
             self.trace[name].append(outputs[name])
         self.trace["time"].append(t_edge)
         self.trace["early"].append(early)
 
-        # falling edge, decision and bus; divider edges in time order around it
-        t_fall = t_edge + self.plant.ref_period / 2
-        events = [(time, "div", level) for time, level in self.pending if time < self.ref_next]
-        self.pending = [(time, level) for time, level in self.pending if time >= self.ref_next]
-        events.append((t_fall, "fall", early))
-        for time, kind, value in sorted(events, key=lambda event: event[0]):
-            await self._until(time)
-            if kind == "div":
-                self._set("div_clk", value)
-            else:
-                self._set("clk", 0)
-                self._set("early", value)
-                self._drive_bus()
+        # falling edge: the retimed decision, the bus, and outputs that change on it
+        await self._play_until(t_fall)
+        await self._until(t_fall)
+        self._set("clk", 0)
+        self._set("early", early)
+        self._drive_bus()
+        falling = await self._settled_outputs(reset, rising=False)
+        self._schedule(self.plant.interval(t_fall, self.ref_next, falling))
         self.cycle += 1
         return outputs
+
+    async def _settled_outputs(self, reset, rising):
+        await self._read_only()
+        if rising and self.read_back is not None and not reset:
+            self.read_back.append(self._get("reg_rdata"))
+            self.read_back = None
+        if reset:
+            return {"band": 16, "fine": 128, "ratio": 8, "div_rstb": 0, "bias_en": 0, "dco_en": 0, "lock": 0}
+        return self.outputs()
+
+    def _schedule(self, edges):
+        self.pending = sorted(self.pending + edges)
+        self.rising += [time for time, level in edges if level]
+
+    async def _play_until(self, t_stop):
+        """Divider edges before t_stop, in time order."""
+        while self.pending and self.pending[0][0] < t_stop:
+            time, level = self.pending.pop(0)
+            await self._until(time)
+            self._set("div_clk", level)
 
     def _drive_bus(self):
         if self.bus:

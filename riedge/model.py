@@ -221,6 +221,8 @@ class EdgeModel:
         self.white_c = float(noise.get("white_c_s", 0.0))
         self.flicker = FlickerSource(float(noise.get("flicker_h", 0.0)), rng)
         self.normal = NormalStream(rng)
+        self.flicker_now = 0.0
+        self.since_flicker = REF_PERIOD
         if self.white_c < 0 or ref_jitter_s < 0 or sampler_aperture_s < 0 or divider_delay_s < 0:
             raise ModelError("noise, aperture and delay must not be negative")
         self.rng = rng
@@ -268,8 +270,13 @@ class EdgeModel:
         if span < 0:
             raise ModelError("time ran backwards")
         start = self.phase
+        # one flicker sample a reference period, however the period is split
+        self.since_flicker += span
+        if self.since_flicker >= 0.9 * REF_PERIOD:
+            self.flicker_now = self.flicker.next()
+            self.since_flicker = 0.0
         if self.ring_running and frequency > 0 and span > 0:
-            drift = frequency * span * (1 + self.flicker.next())
+            drift = frequency * span * (1 + self.flicker_now)
             wander = frequency * math.sqrt(self.white_c * span) * self.normal.next() if self.white_c else 0.0
             self.phase = start + max(drift + wander, 0.0)
         self.time = t_stop

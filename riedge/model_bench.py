@@ -2,6 +2,7 @@
 logic under cocotb, drift after lock, and the random-jitter estimate."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -27,21 +28,21 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
 TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 
 # Ring walks: every code is held for STEP and measured over its last MEASURE. A band is held
-# for two periods of a generous estimate of its period, 1.4 times the tt schematic's
-# (0.9 ns at band 0 plus 65 ps a band), after the ring has settled.
+# for two periods of a generous estimate of its period, 1.3 times the tt schematic's
+# (0.9 ns at band 0 plus 62 ps a band), after the ring has settled. A whole-top run costs
+# about 1.7 CPU s a ring cycle at tt, so every cycle of the walk counts.
 START_BAND = 16
 ENABLE_TIME = 1e-9
 START_HOLD = 16e-9
-STEP = 7e-9
-MEASURE = 4.5e-9
-BAND_SETTLE = 2.5e-9
+STEP = 5.5e-9
+MEASURE = 3.5e-9
+BAND_SETTLE = 2e-9
 
 
 def band_period_estimate(band):
-    return 1.4 * (0.9e-9 + 65e-12 * band)
+    return 1.3 * (0.9e-9 + 62e-12 * band)
 RELEASE_TIME = 8e-9
-RATIO_HOLD = 26e-9
-TEMP_RUN = 8e-9
+TEMP_RUN = 7e-9
 FINE_POINTS = (0, 64, 192, 255)
 
 # Sampler sweeps
@@ -107,6 +108,20 @@ def walk_sources(segments):
     return "\n".join(text)
 
 
+def deck_head(setup, title):
+    return "\n".join([f"riedge model: {title}", f".include {setup['header']}", f".include {setup['netlist']}",
+                      f".include {setup['kit_cells']}", ".options method=trap klu"])
+
+
+def control_block(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines,
+                      "quit", ".endc", ".end"])
+
+
+def wrdata(path, names):
+    return f"wrdata {path} " + " ".join(f"v({name})" for name in names)
+
+
 def top_deck(setup, title, segments, analyses):
     """The analog top with codes walked through the kit buffers. analyses: (stop, uic, temp, waves)."""
     lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8))
@@ -114,14 +129,10 @@ def top_deck(setup, title, segments, analyses):
     for stop, uic, temp, waves in analyses:
         control.append(f"option temp={temp:g}")
         control.append(f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if uic else ''}")
-        control.append(f"wrdata {waves} " + " ".join(f"v({name})" for name in WAVES))
+        control.append(wrdata(waves, WAVES))
         control.append("destroy all")
-    return f"""riedge model: {title}
-.include {setup['header']}
-.include {setup['netlist']}
-.include {setup['kit_cells']}
+    return f"""{deck_head(setup, title)}
 .include {ROOT}/spice/riedge_analog.spice
-.options method=trap klu
 
 * SUPPLIES AND CODES
 {walk_sources(segments)}
@@ -132,14 +143,7 @@ rref ref_source ref_in {REF_SOURCE_OHMS}
 xip vdd vss ref_in {' '.join(LINES)} refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_analog
 {lanes}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(control)}
-quit
-.endc
-.end
+{control_block(control)}
 """
 
 
@@ -159,11 +163,7 @@ def sampler_deck(setup, offsets, waves):
         div += [(rise + offset, 0.0), (rise + offset + LINE_EDGE, vdd), (rise + offset + REF_PERIOD / 2, vdd),
                 (rise + offset + REF_PERIOD / 2 + LINE_EDGE, 0.0)]
     stop = sampler_stop(offsets)
-    return f"""riedge model: sampler offset and aperture
-.include {setup['header']}
-.include {setup['netlist']}
-.include {setup['kit_cells']}
-.options method=trap klu
+    return f"""{deck_head(setup, "sampler offset and aperture")}
 
 * SUPPLIES AND ENABLE
 vdd vdd 0 {vdd:.5g}
@@ -183,43 +183,82 @@ xsamp vdd vss ref_in div vbn refclk early sampler
 xload_clk refclk vss vss vdd vdd refclk_load sky130_fd_sc_hd__buf_2
 xload_early early vss vss vdd vdd early_load sky130_fd_sc_hd__buf_2
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p {stop:.6e} 0 50p
-wrdata {waves} {' '.join(f'v({name})' for name in SAMPLER_WAVES)}
-quit
-.endc
-.end
+{control_block([f"tran 10p {stop:.6e} 0 50p", wrdata(waves, SAMPLER_WAVES)])}
+"""
+
+
+DIVIDER_SEGMENT = 28e-9
+DIVIDER_RELEASE = 3e-9
+DIVIDER_WAVES = ["clk", "div", "rstb"]
+
+
+def divider_deck(setup, waves):
+    """The divider clocked at 800 MHz from a kit buffer and released at ratios 8, 7 and 6 in
+    turn, loaded by the sampler's div input and a logic pin."""
+    vdd = setup["vdd"]
+    period = 1 / 800e6
+    stop = 3 * DIVIDER_SEGMENT
+    clock = [(0.0, 0.0)]
+    time = 1e-9
+    while time < stop:
+        clock += [(time, 0.0), (time + LINE_EDGE, vdd), (time + period / 2, vdd), (time + period / 2 + LINE_EDGE, 0.0)]
+        time += period
+    rstb, ratio0, ratio1 = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd)]
+    for index, ratio in enumerate((8, 7, 6)):
+        start = index * DIVIDER_SEGMENT
+        code = {6: 0, 7: 1, 8: 2}[ratio]
+        if index:
+            rstb += [(start, vdd), (start + LINE_EDGE, 0.0)]
+            ratio0 += [(start, ratio0[-1][1]), (start + LINE_EDGE, vdd * (code & 1))]
+            ratio1 += [(start, ratio1[-1][1]), (start + LINE_EDGE, vdd * (code >> 1))]
+        rstb += [(start + DIVIDER_RELEASE, 0.0), (start + DIVIDER_RELEASE + LINE_EDGE, vdd)]
+    return f"""{deck_head(setup, "divider at each ratio")}
+
+* SUPPLIES
+vdd vdd 0 {vdd:.5g}
+vss vss 0 0
+
+* CLOCK AND CONTROL LINES THROUGH KIT BUFFERS
+vs_clk l_clk 0 {pwl(clock)}
+xlb_clk l_clk vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+vs_rstb l_rstb 0 {pwl(rstb)}
+xlb_rstb l_rstb vss vss vdd vdd rstb sky130_fd_sc_hd__buf_2
+vs_ratio0 l_ratio0 0 {pwl(ratio0)}
+xlb_ratio0 l_ratio0 vss vss vdd vdd ratio0 sky130_fd_sc_hd__buf_2
+vs_ratio1 l_ratio1 0 {pwl(ratio1)}
+xlb_ratio1 l_ratio1 vss vss vdd vdd ratio1 sky130_fd_sc_hd__buf_2
+
+* DIVIDER WITH THE SAMPLER AND A LOGIC PIN AS ITS LOAD
+xdiv vdd vss clk ratio0 ratio1 rstb div divider
+vs_en l_en 0 {vdd:.5g}
+xlb_en l_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd vss en vbn bias
+vref ref_in 0 0
+xsamp vdd vss ref_in div vbn refclk early sampler
+xload_div div vss vss vdd vdd div_load sky130_fd_sc_hd__buf_2
+
+{control_block([f"tran 10p {stop:.6e} 0 20p", wrdata(waves, DIVIDER_WAVES)])}
 """
 
 
 # RUNS
-def start_runs(jobs):
-    """Run up to two decks at once. jobs: list of (deck path, text). Returns CPU seconds."""
-    cpu = 0.0
-    for index in range(0, len(jobs), 2):
-        pending = []
-        for deck_path, text in jobs[index:index + 2]:
-            deck_path = pathlib.Path(deck_path)
-            deck_path.write_text(text)
-            handle = open(deck_path.with_suffix(".log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=handle, stderr=subprocess.STDOUT,
-                                       cwd=deck_path.parent)
-            pending.append((deck_path, process, handle))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        for deck_path, process, handle in pending:
-            process.wait()
-            handle.close()
-            output = deck_path.with_suffix(".log").read_text(errors="replace")
-            if process.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted|timestep too small", output, re.M | re.I):
-                raise BenchError(f"ngspice failed on {deck_path}, see {deck_path.with_suffix('.log')}")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        print(f"# {', '.join(deck.stem for deck, _, _ in pending)}: {seconds:.1f} CPU s")
-        cpu += seconds
-    return cpu
+def run_deck(deck_path, text):
+    """One ngspice run; returns its CPU seconds."""
+    deck_path = pathlib.Path(deck_path)
+    deck_path.write_text(text)
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=handle, stderr=subprocess.STDOUT,
+                                   cwd=deck_path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted|timestep too small",
+                                            output, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_path}, see {log}")
+    seconds = usage.ru_utime + usage.ru_stime
+    print(f"# {deck_path.stem}: {seconds:.1f} CPU s")
+    return seconds
 
 
 # WALKS
@@ -245,7 +284,7 @@ def band_walk(vdd):
 
 
 def code_walk(vdd, band):
-    """At one band: fine codes, supply ends and the divider released at ratios 7 and 6."""
+    """At one band: fine codes and the supply's ends."""
     on = {"band": band, "bias_en": 1, "dco_en": 1}
     segments = [(0.0, settings(vdd=vdd, **dict(on, dco_en=0))), (0.5e-9, settings(vdd=vdd, **on))]
     windows = {"centre": (TEMP_RUN - MEASURE, TEMP_RUN)}
@@ -258,11 +297,6 @@ def code_walk(vdd, band):
         segments.append((time, settings(vdd=supply, **on)))
         windows[f"supply_{name}"] = (time + STEP - MEASURE, time + STEP)
         time += STEP
-    for ratio in (7, 6):
-        segments.append((time, settings(vdd=vdd, ratio=ratio, **on)))
-        segments.append((time + 2e-9, settings(vdd=vdd, ratio=ratio, div_rstb=1, **on)))
-        windows[f"ratio{ratio}"] = (time + 2e-9, time + RATIO_HOLD)
-        time += RATIO_HOLD
     return segments, windows, time
 
 
@@ -284,11 +318,12 @@ def one_crossing(time, signal, level, edge, label, after=0.0):
 
 
 def divider_figures(time, signals, vdd, window, ratio, label):
-    """Ring edges from release to the first divider edge, high cycles and delay, for one ratio."""
-    release = one_crossing(time, signals["div_rstb"], vdd / 2, "rise", f"div_rstb in {label}", window[0] - 1e-9)
-    ring = measure.crossings(time, signals["p0"], vdd / 2, "rise")
-    rises = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
-    falls = measure.crossings(time, signals["div_clk"], vdd / 2, "fall")
+    """Clock edges from release to the first divider edge, high cycles and delay, for one ratio.
+    signals: clk (the ring's phase or the divider's clock), div and rstb."""
+    release = one_crossing(time, signals["rstb"], vdd / 2, "rise", f"rstb in {label}", window[0] - 1e-9)
+    ring = measure.crossings(time, signals["clk"], vdd / 2, "rise")
+    rises = measure.crossings(time, signals["div"], vdd / 2, "rise")
+    falls = measure.crossings(time, signals["div"], vdd / 2, "fall")
     rises = rises[(rises > release) & (rises < window[1])]
     if len(rises) < 3:
         raise BenchError(f"the divider gave fewer than three edges in {label}")
@@ -360,7 +395,7 @@ def sampler_threshold(offsets, decisions):
     if last_early < first_late:
         return 0.5 * (last_early + first_late), first_late - last_early
     mixed = offsets[(offsets >= first_late) & (offsets <= last_early)]
-    return float(np.median(mixed)), last_early - first_late + np.median(np.diff(offsets))
+    return float(np.median(mixed)), last_early - first_late + float(np.median(np.diff(mixed)))
 
 
 def fit_band_table(band_hz):
@@ -413,74 +448,97 @@ def load(path, names, stop):
     return time, signals
 
 
-def block_runs(setup, workdir):
-    """Ring, divider, bias and sampler runs at the corner, and the model's parameters from them."""
+def ring_runs(setup, workdir):
+    """The whole top from discharged nodes through every band, then codes at the lock band."""
     vdd, temp = setup["vdd"], setup["temp"]
     segments, band_windows, band_stop = band_walk(vdd)
-    cpu = start_runs([
-        (workdir / "ring_bands.sp", top_deck(setup, "ring at every band", segments,
-                                             [(band_stop, True, temp, "ring_bands.txt")])),
-        (workdir / "sampler_coarse.sp", sampler_deck(setup, COARSE_OFFSETS, "sampler_coarse.txt")),
-    ])
-
-    # bands, starts and divider at ratio 8
+    run_deck(workdir / "ring_bands.sp", top_deck(setup, "ring at every band", segments,
+                                                  [(band_stop, True, temp, "ring_bands.txt")]))
     time, signals = load(workdir / "ring_bands.txt", WAVES, band_stop)
     band_hz = np.array([ring_frequency(time, signals, vdd, window, f"band {band}")
                         for band, window in enumerate(band_windows)])
     bias_start, ring_start = start_times(time, signals, vdd, START_HOLD)
-    divider = {8: divider_figures(time, signals, vdd, (RELEASE_TIME, band_windows[4][1]), 8, "the band walk")}
+    lanes = {"clk": signals["p0"], "div": signals["div_clk"], "rstb": signals["div_rstb"]}
+    divider = divider_figures(time, lanes, vdd, (RELEASE_TIME, band_windows[4][1]), 8, "the band walk")
     band = int(np.argmin(np.abs(band_hz - 800e6)))
 
-    # sampler, coarse then fine
+    segments, windows, code_stop = code_walk(vdd, band)
+    run_deck(workdir / "ring_codes.sp", top_deck(setup, f"ring codes at band {band}", segments, [
+        (TEMP_RUN, False, TEMP_LOW, "ring_cold.txt"), (TEMP_RUN, False, TEMP_HIGH, "ring_hot.txt"),
+        (code_stop, False, temp, "ring_codes.txt")]))
+    time, signals = load(workdir / "ring_codes.txt", WAVES, code_stop)
+    at = {name: ring_frequency(time, signals, vdd, window, name) for name, window in windows.items()}
+    for name, value in (("cold", TEMP_LOW), ("hot", TEMP_HIGH)):
+        t_run, s_run = load(workdir / f"ring_{name}.txt", WAVES, TEMP_RUN)
+        at[value] = ring_frequency(t_run, s_run, vdd, windows["centre"], f"{name} run")
+    return {"band_hz": band_hz, "bias_start": bias_start, "ring_start": ring_start, "divider8": divider,
+            "band": band, "at": at}
+
+
+def side_runs(setup, workdir, with_noise):
+    """Sampler sweeps, the divider at each ratio, and the ring's and sampler's noise."""
+    vdd = setup["vdd"]
+    run_deck(workdir / "sampler_coarse.sp", sampler_deck(setup, COARSE_OFFSETS, "sampler_coarse.txt"))
     time, signals = load(workdir / "sampler_coarse.txt", SAMPLER_WAVES, sampler_stop(COARSE_OFFSETS))
     offsets, decisions = sampler_decisions(time, signals, vdd, len(COARSE_OFFSETS))
     coarse, _ = sampler_threshold(offsets, decisions)
     fine_offsets = COARSE_OFFSETS[np.argmin(np.abs(offsets - coarse))] + np.arange(-FINE_SPAN, FINE_SPAN, FINE_STEP)
-
-    segments, windows, code_stop = code_walk(vdd, band)
-    cpu += start_runs([
-        (workdir / "ring_codes.sp", top_deck(setup, f"ring codes at band {band}", segments, [
-            (TEMP_RUN, False, TEMP_LOW, "ring_cold.txt"), (TEMP_RUN, False, TEMP_HIGH, "ring_hot.txt"),
-            (code_stop, False, temp, "ring_codes.txt")])),
-        (workdir / "sampler_fine.sp", sampler_deck(setup, fine_offsets, "sampler_fine.txt")),
-    ])
+    run_deck(workdir / "sampler_fine.sp", sampler_deck(setup, fine_offsets, "sampler_fine.txt"))
     time, signals = load(workdir / "sampler_fine.txt", SAMPLER_WAVES, sampler_stop(fine_offsets))
     fine_measured, fine_decisions = sampler_decisions(time, signals, vdd, len(fine_offsets))
     offset, aperture = sampler_threshold(np.concatenate([offsets, fine_measured]),
                                          np.concatenate([decisions, fine_decisions]))
 
-    time, signals = load(workdir / "ring_codes.txt", WAVES, code_stop)
-    at = {name: ring_frequency(time, signals, vdd, window, name) for name, window in windows.items()
-          if not name.startswith("ratio")}
-    for ratio in (7, 6):
-        divider[ratio] = divider_figures(time, signals, vdd, windows[f"ratio{ratio}"], ratio, f"ratio {ratio}")
-    centre = at["centre"]
-    temperature = {}
-    for name, value in (("cold", TEMP_LOW), ("hot", TEMP_HIGH)):
-        t_run, s_run = load(workdir / f"ring_{name}.txt", WAVES, TEMP_RUN)
-        temperature[value] = ring_frequency(t_run, s_run, vdd, windows["centre"], f"{name} run")
+    run_deck(workdir / "divider.sp", divider_deck(setup, "divider.txt"))
+    time, signals = load(workdir / "divider.txt", DIVIDER_WAVES, 3 * DIVIDER_SEGMENT)
+    divider = {ratio: divider_figures(time, signals, vdd, (index * DIVIDER_SEGMENT + DIVIDER_RELEASE,
+                                                           (index + 1) * DIVIDER_SEGMENT), ratio, f"ratio {ratio}")
+               for index, ratio in enumerate((8, 7, 6))}
+
+    ring_noise = measure_noise(workdir / "noise") if with_noise else None
+    return {"offset": offset, "aperture": aperture, "divider": divider, "ring_noise": ring_noise}
+
+
+def measure_noise(workdir):
+    from riedge import loop_bench, noise
+    setup = loop_bench.setup_from(argparse.Namespace(header=None, netlist=None, behavioural=None), workdir)
+    return noise.measure_ring_noise(setup, workdir)
+
+
+def block_runs(setup, workdir, with_noise=True):
+    """Ring, divider, bias and sampler runs at the corner, two at a time, and the model's
+    parameters from them."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ring_future = pool.submit(ring_runs, setup, workdir)
+        side_future = pool.submit(side_runs, setup, workdir, with_noise)
+        ring, side = ring_future.result(), side_future.result()
+
+    at, centre = ring["at"], ring["at"]["centre"]
     period_per_lsb, fine_residual = fit_fine({model.FINE_CENTRE: centre,
                                               **{fine: at[f"fine{fine}"] for fine in FINE_POINTS}})
-
+    block8, walk8 = side["divider"][8], ring["divider8"]
+    if (block8["first"], block8["high"]) != (walk8["first"], walk8["high"]):
+        raise BenchError(f"the divider block run ({block8}) and the band walk ({walk8}) disagree at ratio 8")
     fit = {
-        "band_hz": band_hz,
+        "band_hz": [float(value) for value in ring["band_hz"]],
         "period_per_lsb_s": period_per_lsb,
-        "vdd": vdd,
-        "temp": temp,
+        "vdd": setup["vdd"],
+        "temp": setup["temp"],
         "per_volt": (at["supply_high"] - at["supply_low"]) / (centre * (SUPPLY_HIGH - SUPPLY_LOW)),
-        "per_degree": (temperature[TEMP_HIGH] - temperature[TEMP_LOW]) / (centre * (TEMP_HIGH - TEMP_LOW)),
-        "divider_delay_s": float(np.median([figures["delay"] for figures in divider.values()])),
-        "divider_cycles": {ratio: (figures["first"], figures["high"]) for ratio, figures in divider.items()},
-        "sampler_offset_s": offset,
-        "sampler_aperture_s": aperture,
-        "bias_start_s": bias_start,
-        "ring_start_s": ring_start,
+        "per_degree": (at[TEMP_HIGH] - at[TEMP_LOW]) / (centre * (TEMP_HIGH - TEMP_LOW)),
+        "divider_delay_s": walk8["delay"],
+        "divider_cycles": {ratio: (figures["first"], figures["high"]) for ratio, figures in side["divider"].items()},
+        "sampler_offset_s": side["offset"],
+        "sampler_aperture_s": side["aperture"],
+        "bias_start_s": ring["bias_start"],
+        "ring_start_s": ring["ring_start"],
         "ring_noise": ASSUMED_RING_NOISE,
         "ref_jitter_s": REF_JITTER,
     }
-    extra = {"lock_band": band, "centre_hz": centre, "fine_residual_lsb": fine_residual,
-             "band_check": fit_band_table(band_hz), "lsb": period_per_lsb * centre}
-    return fit, extra, cpu
+    extra = {"lock_band": ring["band"], "centre_hz": centre, "fine_residual_lsb": fine_residual,
+             "band_check": fit_band_table(ring["band_hz"]), "lsb": period_per_lsb * centre,
+             "divider_block_delay_s": block8["delay"]}
+    return fit, extra, side["ring_noise"]
 
 
 # Until the ring's own noise is measured, the cold start carries the plan's ring requirement
@@ -513,6 +571,29 @@ def cold_starts(fit, workdir):
     return per_ratio, never, results, cpu
 
 
+def plot_cold_start(path, trace_path, result, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    trace = np.load(trace_path)
+    start = result["enable_s"]
+    figure, axes = plt.subplots(3, 1, figsize=(10, 7), sharex=True)
+    axes[0].step((trace["time"] - start) * 1e6, trace["band"], where="post")
+    axes[0].set_ylabel("band")
+    axes[1].plot((trace["time"] - start) * 1e6, trace["fine"], lw=0.5)
+    axes[1].set_ylabel("fine code")
+    axes[2].plot((trace["error_ref"] - start) * 1e6, trace["error"] * 1e12, ".", ms=1)
+    axes[2].set_ylabel("divider minus reference (ps)")
+    axes[2].set_xlabel("time from enable (us)")
+    if result["lock_us"] is not None:
+        for axis in axes:
+            axis.axvline(result["lock_us"], color="r", lw=0.8)
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def print_fit(fit, extra):
     for band, frequency in enumerate(fit["band_hz"]):
         print(f"band {band:2d}: {frequency / 1e6:8.2f} MHz at fine 128")
@@ -539,6 +620,38 @@ def print_fit(fit, extra):
     print(f"ring_start_ns = {fit['ring_start_s'] * 1e9:.2f}")
 
 
+def noise_figures(ring_noise, fit):
+    """The ring's measured noise into the fit, and the random-jitter estimate."""
+    from riedge import noise
+    terms = noise.edge_model_terms(ring_noise, REF_PERIOD)
+    fit["ring_noise"] = {"white_c_s": terms["walk_rms_per_ref_cycle_s"] ** 2 / REF_PERIOD,
+                         "flicker_h": terms["flicker_h"]}
+    jitter = noise.random_jitter(ring_noise, noise.plan_loop(ring_noise))
+    print(f"ring_walk_per_cycle_ps = {terms['walk_rms_per_ref_cycle_s'] * 1e12:.3f}")
+    print(f"ring_flicker_h = {terms['flicker_h']:.4g}")
+    print(f"ring_l_1mhz_dbc = {noise.phase_noise_dbc(ring_noise, np.array([1e6]))[0]:.1f}")
+    for name, value in jitter["rj_by_source_ps"].items():
+        print(f"rj_{name}_ps = {value:.3f}")
+    if jitter["not_estimated"]:
+        print(f"# not estimated: {', '.join(jitter['not_estimated'])}")
+    print(f"fine_bandwidth_mhz = {jitter['bandwidth_hz'] / 1e6:.3f}")
+    print(f"sampler_sigma_ps = {jitter['sigma_ps']:.3f}")
+    print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")
+
+
+DRIFT_RATE = 80e3         # LSB a second at the peak of each leg, inside the fine gear's 98 LSB/ms
+
+
+def drift_figures(fit):
+    for quantity in ("supply", "temperature"):
+        result = model.drift_run(fit, 8, quantity, DRIFT_RATE, seed=1)
+        print(f"drift_{quantity}_hops = {result['hops']}")
+        print(f"drift_{quantity}_worst_hop_ps = {result['worst_hop_ps']:.1f}")
+        excursion = np.nanmax(np.abs(result["errors"] - result["offset"]))
+        print(f"drift_{quantity}_worst_phase_ps = {excursion * 1e12:.1f}")
+        print(f"drift_{quantity}_slips = {result['slips']}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
@@ -550,25 +663,40 @@ def main(argv=None):
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    cpu = 0.0
+    ring_noise = None
     if arguments.fit:
         saved = json.loads(pathlib.Path(arguments.fit).read_text())
         fit, extra = saved["fit"], saved["extra"]
         fit["divider_cycles"] = {int(ratio): tuple(cycles) for ratio, cycles in fit["divider_cycles"].items()}
+        if (pathlib.Path(arguments.fit).parent / "noise/ring_noise.json").exists():
+            from riedge import noise
+            ring_noise = noise.load(pathlib.Path(arguments.fit).parent / "noise/ring_noise.json")
     else:
         setup = corner_setup(workdir)
-        fit, extra, cpu = block_runs(setup, workdir)
-        fit["band_hz"] = [float(value) for value in fit["band_hz"]]
+        fit, extra, ring_noise = block_runs(setup, workdir)
         (workdir / "fit.json").write_text(json.dumps({"fit": fit, "extra": extra}, indent=1))
+        if ring_noise is not None:
+            from riedge import noise
+            noise.save(workdir / "noise/ring_noise.json", ring_noise)
     print_fit(fit, extra)
+    if ring_noise is None:
+        print("# ring noise not measured: the cold start carries the assumed ring noise and rj_rms_ps is not printed")
+    else:
+        noise_figures(ring_noise, fit)
 
-    per_ratio, never, results, seconds = cold_starts(fit, workdir)
-    cpu += seconds
+    per_ratio, never, results, _ = cold_starts(fit, workdir)
+    worst = max(results, key=lambda result: math.inf if result["lock_us"] is None else result["lock_us"])
+    plot_cold_start(workdir / "cold_start_worst.png", workdir / f"cold_{worst['name']}.npz", worst,
+                    f"Slowest cold start, {worst['name'].replace('_', ', ')} (model)")
     for ratio, values in sorted(per_ratio.items()):
         print(f"cold_lock_ratio{ratio}_us = {max(values):.3f}")
     print(f"cold_lock_never = {never}")
     print(f"cold_lock_us = {max(max(values) for values in per_ratio.values()):.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    drift_figures(fit)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

@@ -320,7 +320,7 @@ def divider_waves(ratio, first, high, delay, period=1.25e-9, release=3.1e-9, t_s
     div_down = after[first - 1 + high::ratio] + delay
     _, div = square_wave(div_up, div_down[:len(div_up)], t_stop)
     _, rstb = square_wave([release], [], t_stop)
-    return time, {"p0": p0, "div_clk": div, "div_rstb": rstb}
+    return time, {"clk": p0, "div": div, "rstb": rstb}
 
 
 @pytest.mark.parametrize("ratio,first,high", [(8, 4, 4), (7, 4, 3), (6, 3, 3)])
@@ -416,3 +416,14 @@ def test_drift_run_counts_slips_beyond_the_reach():
     fit = synthetic_fit()
     result = model.drift_run(fit, 8, "temperature", 500e3, seed=1, course=[25.0, 45.0])
     assert result["slips"] > 0
+
+
+def test_sampler_aperture_takes_the_fine_step_of_a_mixed_sweep():
+    coarse = np.arange(0, 200e-12, 25e-12)
+    fine = np.arange(80e-12, 100e-12, 1e-12)
+    offsets = np.concatenate([coarse, fine])
+    decisions = (offsets < 89.5e-12).astype(int)
+    decisions[np.isclose(fine, 87e-12, rtol=0, atol=1e-15).nonzero()[0] + len(coarse)] = 0
+    threshold, aperture = model_bench.sampler_threshold(offsets, decisions)
+    assert aperture == pytest.approx(3e-12, abs=0.01e-12)
+    assert 87e-12 <= threshold <= 89e-12
