@@ -501,6 +501,7 @@ def side_runs(setup, workdir, with_noise):
 
 def measure_noise(workdir):
     from riedge import loop_bench, noise
+    workdir.mkdir(parents=True, exist_ok=True)
     setup = loop_bench.setup_from(argparse.Namespace(header=None, netlist=None, behavioural=None), workdir)
     return noise.measure_ring_noise(setup, workdir)
 
