@@ -41,7 +41,7 @@ BAND_SETTLE = 2e-9
 
 def band_period_estimate(band):
     return 1.3 * (0.9e-9 + 62e-12 * band)
-RELEASE_TIME = 8e-9
+RELEASE_TIME = 12e-9       # the divider's reset needs four clock cycles with the ring running
 TEMP_RUN = 7e-9
 FINE_POINTS = (0, 64, 192, 255)
 
@@ -187,8 +187,8 @@ xload_early early vss vss vdd vdd early_load sky130_fd_sc_hd__buf_2
 """
 
 
-DIVIDER_SEGMENT = 28e-9
-DIVIDER_RELEASE = 3e-9
+DIVIDER_SEGMENT = 34e-9
+DIVIDER_RELEASE = 8e-9
 DIVIDER_WAVES = ["clk", "div", "rstb"]
 
 
@@ -199,7 +199,7 @@ def divider_deck(setup, waves):
     period = 1 / 800e6
     stop = 3 * DIVIDER_SEGMENT
     clock = [(0.0, 0.0)]
-    time = 1e-9
+    time = 0.5e-9
     while time < stop:
         clock += [(time, 0.0), (time + LINE_EDGE, vdd), (time + period / 2, vdd), (time + period / 2 + LINE_EDGE, 0.0)]
         time += period
@@ -500,10 +500,16 @@ def side_runs(setup, workdir, with_noise):
 
 
 def measure_noise(workdir):
+    """The ring's and sampler's noise from the noise runs, or None with the reason printed, so
+    that the cold start still runs and rj_rms_ps goes unprinted."""
     from riedge import loop_bench, noise
     workdir.mkdir(parents=True, exist_ok=True)
-    setup = loop_bench.setup_from(argparse.Namespace(header=None, netlist=None, behavioural=None), workdir)
-    return noise.measure_ring_noise(setup, workdir)
+    try:
+        setup = loop_bench.setup_from(argparse.Namespace(header=None, netlist=None, behavioural=None), workdir)
+        return noise.measure_ring_noise(setup, workdir)
+    except (noise.NoiseError, measure.MeasurementError, loop_bench.BenchError) as error:
+        print(f"# ring noise not measured: {error}")
+        return None
 
 
 def block_runs(setup, workdir, with_noise=True):
