@@ -332,10 +332,9 @@ def divider_figures(time, signals, vdd, window, ratio, label):
         raise BenchError(f"the divider counted {counts} ring edges at ratio {ratio} in {label}")
     delays = [rise - ring[ring < rise][-1] for rise in rises]
     delay = float(np.median(delays))
-    highs = []
-    for rise in rises[:-1]:
-        fall = falls[falls > rise][0]
-        highs.append(int(np.sum((ring > rise - delay) & (ring <= fall - delay))))
+    # the high time in clock periods, rounded, because the falling delay differs from the rising one
+    period = (rises[-1] - rises[0]) / (len(rises) - 1) / ratio
+    highs = [round((falls[falls > rise][0] - rise) / period) for rise in rises[:-1]]
     return {"first": int(np.sum((ring > release) & (ring < rises[0]))), "high": int(np.median(highs)),
             "delay": delay}
 
@@ -523,8 +522,10 @@ def block_runs(setup, workdir, with_noise=True):
     at, centre = ring["at"], ring["at"]["centre"]
     period_per_lsb, fine_residual = fit_fine({model.FINE_CENTRE: centre,
                                               **{fine: at[f"fine{fine}"] for fine in FINE_POINTS}})
+    # A clock edge just after the release may or may not count, so the first count can differ by one
+    # between runs. The block run's clean clock sets the model, and the band walk must agree within that.
     block8, walk8 = side["divider"][8], ring["divider8"]
-    if (block8["first"], block8["high"]) != (walk8["first"], walk8["high"]):
+    if abs(block8["first"] - walk8["first"]) > 1 or block8["high"] != walk8["high"]:
         raise BenchError(f"the divider block run ({block8}) and the band walk ({walk8}) disagree at ratio 8")
     fit = {
         "band_hz": [float(value) for value in ring["band_hz"]],
