@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands clean
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands clean synth-check
 
 all: venv netlists rtl
 
@@ -35,6 +35,22 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 include benches/loop/cosim.mk
 rtl: build/cosim/riedge.vvp
 
+# RESET BENCH
+RESET_VVP := build/reset/riedge_reset.vvp
+
+all: $(RESET_VVP)
+
+$(RESET_VVP): $(RTL) benches/reset/tb_reset.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s tb_reset -o $@ $(RTL) benches/reset/tb_reset.sv
+
+# LOGIC SYNTHESIS CHECK
+# Yosys reads and synthesises the logic only to catch what cannot be built.
+synth-check: $(RTL)
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/check.log \
+		-p "read_slang $(RTL) --top riedge_ctrl; synth -top riedge_ctrl; check -assert"
+
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -56,4 +72,4 @@ dco-bands: all
 	signoff sim signoff/riedge.toml dco_bands --corner tt
 
 clean:
-	rm -rf build/netlist build/cosim build/loop build/signoff
+	rm -rf build/netlist build/cosim build/loop build/signoff build/reset build/synth

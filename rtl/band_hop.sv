@@ -10,6 +10,7 @@ module band_hop #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,               // tracking, filter not held
+    input  logic        hops_allowed,         // gear not forced
     input  logic        reset_step,           // back to the design step
     input  logic        fine_gear,
     input  logic        window_done,
@@ -40,8 +41,10 @@ module band_hop #(
     assign whole      = integral[19:12];
     assign now_low    = (whole < LOW);
     assign now_high   = (whole > HIGH);
-    assign now_bottom = (integral == 20'd0);
-    assign now_top    = (integral == 20'hFF000);
+    // A loop pinned at a range end still takes an odd opposite decision, so
+    // a rail is anywhere within one LSB of either end.
+    assign now_bottom = (whole == 8'd0);
+    assign now_top    = (integral > 20'hFE000);
 
     assign fine_window   = all_fine && enable && fine_gear;
     assign low_window    = fine_window && all_low && now_low;
@@ -130,7 +133,7 @@ module band_hop #(
                     unresolved <= 1'b0;
                 end else if ((top_touched && band == 5'd31) || (bottom_touched && band == 5'd0)) begin
                     out_of_range <= 1'b1;
-                end else if (high_window && band != 5'd31 && !unresolved) begin
+                end else if (high_window && hops_allowed && band != 5'd31 && !unresolved) begin
                     hop        <= 1'b1;
                     hop_up     <= 1'b1;
                     hop_preset <= lowered[16] ? 16'd0 : lowered[15:0];
@@ -138,7 +141,7 @@ module band_hop #(
                     unresolved <= 1'b1;
                     if (hop_count != 8'hFF)
                         hop_count <= hop_count + 8'd1;
-                end else if (low_window && band != 5'd0 && !unresolved) begin
+                end else if (low_window && hops_allowed && band != 5'd0 && !unresolved) begin
                     hop        <= 1'b1;
                     hop_up     <= 1'b0;
                     hop_preset <= (raised > 17'h0FF00) ? 16'hFF00 : raised[15:0];

@@ -70,7 +70,12 @@ module band_search #(
     logic [7:0] fine_step;
     logic [4:0] trial_next;
 
-    assign trial_next = (fast ? band : band_kept) | (5'd1 << (bit_index - 3'd1));
+    logic       nearer, chosen_exact, chosen_fast;
+
+    assign trial_next   = (fast ? band : band_kept) | (5'd1 << (bit_index - 3'd1));
+    assign nearer       = (neighbour == 2'd0) || (error < best_error);
+    assign chosen_exact = nearer ? exact : (best_error == 10'd0);
+    assign chosen_fast  = nearer ? fast : best_fast;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -128,8 +133,8 @@ module band_search #(
                     // the highest band still faster than the target.
                     BAND:
                         if (bit_index == 3'd0 || exact) begin
-                            centre    <= exact ? band : fast ? band : band_kept;
-                            band      <= exact ? band : fast ? band : band_kept;
+                            centre    <= (exact || fast) ? band : band_kept;
+                            band      <= (exact || fast) ? band : band_kept;
                             neighbour <= 2'd0;
                             phase     <= NEIGHBOUR;
                         end else begin
@@ -141,7 +146,7 @@ module band_search #(
                     // The centre is measured first and a neighbour replaces
                     // it only when strictly nearer.
                     NEIGHBOUR: begin
-                        if (neighbour == 2'd0 || error < best_error) begin
+                        if (nearer) begin
                             best_band  <= band;
                             best_error <= error;
                             best_fast  <= fast;
@@ -156,10 +161,7 @@ module band_search #(
                         end else begin
                             // The chosen band's window at fine 128 is the
                             // first fine decision.
-                            logic chosen_exact, chosen_fast;
-                            chosen_exact = (neighbour == 2'd0 || error < best_error) ? exact : (best_error == 10'd0);
-                            chosen_fast  = (neighbour == 2'd0 || error < best_error) ? fast : best_fast;
-                            if (!(neighbour == 2'd0 || error < best_error))
+                            if (!nearer)
                                 band <= best_band;
                             if (chosen_exact) begin
                                 running <= 1'b0;

@@ -9,6 +9,7 @@ module freq_counter (
     output logic        search_done,     // one-cycle pulse at its end
     output logic [9:0]  search_count,    // both edges, held from search_done
 
+    input  logic        window_restart,  // lock windows start again here
     output logic        window_done,     // last cycle of a 64-cycle window
     output logic [11:0] window_count,    // both edges, valid with window_done
     output logic [11:0] edge_total,      // both edges since reset, modulo 4096
@@ -76,24 +77,29 @@ module freq_counter (
     assign edge_total = rise_now + fall_now;
 
     // LOCK AND MONITOR WINDOWS
+    // The lock windows restart when fine-gear tracking begins, so that the
+    // first of them is already whole and lock needs no partial window.
     logic [9:0]  cycle;
+    logic [5:0]  window_cycle;
     logic [11:0] window_start;
     logic [11:0] rise_freq_start;
 
-    assign window_done  = (cycle[5:0] == 6'd63);
+    assign window_done  = (window_cycle == 6'd63) && !window_restart;
     assign freq_done    = (cycle == 10'd1023);
     assign window_count = edge_total - window_start;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle           <= '0;
+            window_cycle    <= '0;
             window_start    <= '0;
             rise_freq_start <= '0;
             freq_count      <= '0;
         end else begin
-            cycle <= cycle + 10'd1;
+            cycle        <= cycle + 10'd1;
+            window_cycle <= window_restart ? 6'd0 : window_cycle + 6'd1;
 
-            if (window_done)
+            if (window_done || window_restart)
                 window_start <= edge_total;
 
             if (freq_done) begin

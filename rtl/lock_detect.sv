@@ -87,11 +87,12 @@ module lock_detect #(
     end
 
     // WINDOW TESTS
-    // Only windows spent wholly in fine gear are judged. The first window
-    // after entering fine gear is partial and only arms the test.
+    // Only windows spent wholly in fine gear are judged. The windows restart
+    // when fine-gear tracking begins, so every window that ends in fine gear
+    // was spent in it.
     logic [11:0] count_error;
     logic        count_good, count_bad;
-    logic        armed, good_last, bad_last;
+    logic        good_last, bad_last;
 
     assign count_error = (window_count >= 12'(EXPECTED_COUNT)) ? window_count - 12'(EXPECTED_COUNT)
                                                                : 12'(EXPECTED_COUNT) - window_count;
@@ -103,7 +104,6 @@ module lock_detect #(
     // judge it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            armed     <= 1'b0;
             good_last <= 1'b0;
             bad_last  <= 1'b0;
             lock      <= 1'b0;
@@ -112,7 +112,6 @@ module lock_detect #(
             loss <= 1'b0;
 
             if (!enable) begin
-                armed     <= 1'b0;
                 good_last <= 1'b0;
                 bad_last  <= 1'b0;
                 lock      <= 1'b0;
@@ -120,22 +119,17 @@ module lock_detect #(
                 lock <= 1'b0;
                 loss <= 1'b1;
             end else if (!fine_gear) begin
-                armed     <= 1'b0;
                 good_last <= 1'b0;
                 bad_last  <= 1'b0;
             end else if (window_done) begin
-                armed <= 1'b1;
+                good_last <= count_good && !rail_touched;
+                bad_last  <= count_bad;
 
-                if (armed) begin
-                    good_last <= count_good && !rail_touched;
-                    bad_last  <= count_bad;
-
-                    if (lock && count_bad && bad_last) begin
-                        lock <= 1'b0;
-                        loss <= 1'b1;
-                    end else if (!lock && count_good && good_last && !rail_touched) begin
-                        lock <= 1'b1;
-                    end
+                if (lock && count_bad && bad_last) begin
+                    lock <= 1'b0;
+                    loss <= 1'b1;
+                end else if (!lock && count_good && good_last && !rail_touched) begin
+                    lock <= 1'b1;
                 end
             end
         end

@@ -28,28 +28,33 @@
 // SEQUENCER STATES (seq_state, STATUS[7:4])
 //   0 off, 1 bias wait (16 cycles), 2 ring wait (4 cycles, divider held),
 //   3 band search, 4 neighbour comparison, 5 fine search, 6 divider realignment,
-//   7 coarse gear held (640 cycles, also after a band hop), 8 tracking (gear
-//   schedule, then fine gear), 9 calibration failed (stopped until restart)
+//   7 coarse gear held (640 cycles, after the search or the presets and after
+//   a band hop), 8 tracking (gear schedule, then fine gear), 9 calibration
+//   failed (stopped until restart). Tracking from presets goes from 2 to 7.
 //
-// REGISTERS
+// REGISTERS (reset value in brackets)
 //   0  CTRL      [0] enable, [2:1] ratio (3 reads as 2), [3] restart (write 1),
-//                [4] monitor enable; a change of ratio restarts
+//                [4] monitor enable; a change of ratio restarts          [04]
 //   1  STATUS    [0] lock, [1] loss of lock (sticky, write 1 to clear),
 //                [2] cal_fail, [3] band hop seen (sticky, write 1 to clear),
-//                [7:4] sequencer state
-//   2  BAND      [4:0] band in use; a write sets it at once and is the preset
+//                [7:4] sequencer state                                   [00]
+//   2  BAND      [4:0] band in use; a write sets it at once and is the preset [10]
 //   3  FINE      integral integer part; a write loads it with the staged
-//                fraction; a read latches the fraction for FRAC
-//   4  GEAR      [1:0] forced gear (0 none, 1 coarse, 2 fine), [2] shift
-//                enable, [3] track from presets without a search, [4] hold
-//   5  KP        [2:0] coarse, [6:4] fine shift, Kp = 16 >> shift LSB
-//   6  KI        [2:0] coarse, [6:4] fine shift, Ki = (1/8) >> shift LSB/cycle
-//   7  FREQ low  rising div edges in 1024 cycles, bits 7:0; a read latches the high byte
-//   8  FREQ high bits 15:8 as latched
-//   9  DCM       reads 0 until the monitor's control is built
-//   10 FRAC      write: staged fraction for FINE; read: fraction latched by a FINE read
-//   11 HOPS      band hop count (saturating); a write clears it
-//   12 HOPSTEP   band step in fine LSB that the next hop will use
+//                fraction; a read latches the fraction for FRAC          [80]
+//   4  GEAR      [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear
+//                also stops band hops), [2] shift enable, [3] track from
+//                presets without a search, [4] hold                      [04]
+//   5  KP        [2:0] coarse, [6:4] fine shift, Kp = 16 >> shift LSB     [70]
+//   6  KI        [2:0] coarse, [6:4] fine shift, Ki = (1/8) >> shift LSB/cycle [70]
+//   7  FREQ low  rising div edges in 1024 cycles, bits 7:0; a read latches
+//                the high byte                                           [00]
+//   8  FREQ high bits 15:8 as latched                                    [00]
+//   9  DCM       reads 0 until the monitor's control is built            [00]
+//   10 FRAC      write: staged fraction for FINE; read: fraction latched by
+//                a FINE read                                             [00]
+//   11 HOPS      band hop count (saturating); a write clears it          [00]
+//   12 HOPSTEP   band step in fine LSB that the next hop will use        [66]
+//   13-15        read 0
 module riedge_ctrl #(
     parameter int RUN_LIMIT_COARSE = 240
 ) (
@@ -224,19 +229,32 @@ module riedge_ctrl #(
     );
 
     // COUNTS, LOCK AND HOPS
+    // Lock windows restart when fine-gear tracking begins.
+    logic fine_tracking, fine_tracking_last;
+
+    assign fine_tracking = track && fine_gear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fine_tracking_last <= 1'b0;
+        else
+            fine_tracking_last <= fine_tracking;
+    end
+
     freq_counter u_freq_counter (
-        .clk           (clk),
-        .rst_n         (rst_n),
-        .div_clk       (div_clk),
-        .search_start  (search_start),
-        .search_cycles (search_cycles),
-        .search_done   (search_done),
-        .search_count  (search_count),
-        .window_done   (window_done),
-        .window_count  (window_count),
-        .edge_total    (edge_total),
-        .freq_done     (freq_done),
-        .freq_count    (freq_count)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .div_clk        (div_clk),
+        .search_start   (search_start),
+        .search_cycles  (search_cycles),
+        .search_done    (search_done),
+        .search_count   (search_count),
+        .window_restart (fine_tracking && !fine_tracking_last),
+        .window_done    (window_done),
+        .window_count   (window_count),
+        .edge_total     (edge_total),
+        .freq_done      (freq_done),
+        .freq_count     (freq_count)
     );
 
     lock_detect #(
@@ -264,6 +282,7 @@ module riedge_ctrl #(
         .clk             (clk),
         .rst_n           (rst_n),
         .enable          (track && !hold),
+        .hops_allowed    (force_gear == 2'd0),
         .reset_step      (search_begin),
         .fine_gear       (fine_gear),
         .window_done     (window_done),

@@ -4,7 +4,8 @@ module sequencer #(
     parameter int RING_CYCLES    = 4,     // ring starts within 6 ns at every corner
     parameter int REALIGN_CYCLES = 2,     // the divider needs four ring cycles in reset
     // Five integral time constants of the coarse gear (Kp/Ki = 128 cycles),
-    // so a search residual or a hop's step error is gone before the schedule.
+    // so the search residual, a preset's phase error or a hop's step error
+    // is gone before the schedule.
     parameter int COARSE_CYCLES  = 640
 ) (
     input  logic        clk,
@@ -93,8 +94,8 @@ module sequencer #(
     logic pinned_at_end, near_end, strike;
     logic lost;
 
-    assign pinned_at_end = (integral == 20'hFF000 && band == 5'd31)
-                        || (integral == 20'd0 && band == 5'd0);
+    assign pinned_at_end = (integral > 20'hFE000 && band == 5'd31)
+                        || (integral[19:12] == 8'd0 && band == 5'd0);
     assign near_end      = (integral[19:12] > 8'd204 && band == 5'd31)
                         || (integral[19:12] < 8'd51 && band == 5'd0);
     assign lost          = loss || run_fail || hop_failed;
@@ -121,7 +122,7 @@ module sequencer #(
                         current_next = RING;
                 RING:
                     if (timer == 10'(RING_CYCLES - 1))
-                        current_next = track_presets ? TRACK : SEARCH;
+                        current_next = track_presets ? COARSE : SEARCH;
                 SEARCH:
                     if (search_fail)
                         current_next = FAIL;

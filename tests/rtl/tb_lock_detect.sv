@@ -45,12 +45,20 @@ module tb_lock_detect;
     end
 
     // Alternating decisions keep every run at 1, otherwise early holds
-    // the steady value.
+    // the steady value. A pattern of N ones and a zero drives the integral
+    // up with runs of N.
     bit alternate = 1'b1;
     bit steady    = 1'b0;
+    int pattern   = 0;
+    int position  = 0;
 
-    always @(negedge clk)
-        early <= alternate ? ~early : steady;
+    always @(negedge clk) begin
+        position = (pattern > 0) ? (position + 1) % (pattern + 1) : 0;
+        if (pattern > 0)
+            early <= (position != 0);
+        else
+            early <= alternate ? ~early : steady;
+    end
 
     task automatic wait_lock(input int cycles, output bit seen);
         seen = 1'b0;
@@ -71,8 +79,8 @@ module tb_lock_detect;
     task automatic restart_from_presets(input logic [7:0] gear);
         write_reg(4'd4, gear);
         write_reg(4'd0, 8'b0000_1101);
-        wait (seq_state != TRACK && seq_state != FAIL);
-        wait (seq_state == TRACK);
+        wait (seq_state == RING);
+        wait (seq_state == COARSE);
     endtask
 
     logic [7:0] value;
@@ -84,8 +92,8 @@ module tb_lock_detect;
         rst_n = 1'b1;
 
         // SCHEDULE THEN LOCK
-        // Lock needs the 224-cycle schedule, one partial window and two
-        // good windows.
+        // Lock needs the 224-cycle schedule and two good windows, which
+        // start with fine gear.
         write_reg(4'd4, GEAR_SCHEDULE);
         write_reg(4'd0, 8'b0000_0101);
         wait (seq_state == TRACK);
@@ -95,8 +103,8 @@ module tb_lock_detect;
             cycles++;
         end
         check(lock, "lock after the gear shift");
-        check(cycles >= 224 + 128 && cycles <= 224 + 192,
-              $sformatf("lock after %0d cycles of tracking, expected 352 to 416", cycles));
+        check(cycles >= 224 + 128 && cycles <= 224 + 128 + 4,
+              $sformatf("lock after %0d cycles of the schedule, expected 352 to 356", cycles));
         read_reg(4'd1, value);
         check(value[0] == 1'b1 && value[7:4] == TRACK, $sformatf("STATUS shows lock in tracking, read %02h", value));
 
@@ -107,10 +115,11 @@ module tb_lock_detect;
         check(!seen, "no lock over 2000 cycles of forced coarse gear with a good count");
 
         // FORCED FINE
-        // Arming takes up to one window, then two good windows.
         write_reg(4'd4, GEAR_FINE);
-        wait_lock(3 * 64 + 2, seen);
-        check(seen, "lock within three windows of forced fine gear");
+        wait_lock(2 * 64 - 4, seen);
+        check(!seen, "no lock before two whole windows of forced fine gear");
+        wait_lock(8, seen);
+        check(seen, "lock after two windows of forced fine gear");
 
         // LONG RUNS IN FINE GEAR
         // Healthy ring noise gives runs as long as a window in fine gear.
@@ -152,7 +161,7 @@ module tb_lock_detect;
         // A LOST DIVIDER CYCLE
         div_period = 10.0;
         restart_from_presets(GEAR_FINE);
-        wait_lock(3 * 64 + 2, seen);
+        wait_lock(2 * 64 + 4, seen);
         check(seen, "relock after the slip");
         @(posedge dut.u_freq_counter.window_done);
         #20;
@@ -175,7 +184,7 @@ module tb_lock_detect;
         check(!seen, "no lock with the divider 1.6% fast");
         div_period = 10.0 / 1.005;
         restart_from_presets(GEAR_FINE);
-        wait_lock(3 * 64 + 2, seen);
+        wait_lock(2 * 64 + 4, seen);
         check(seen, "lock with the divider 0.5% fast, within one count a window");
         div_period = 10.0;
 
@@ -186,8 +195,8 @@ module tb_lock_detect;
         steady    = 1'b0;
         write_reg(4'd4, GEAR_COARSE);
         write_reg(4'd0, 8'b0000_1101);
-        wait (seq_state != TRACK);
-        wait (seq_state == TRACK);
+        wait (seq_state == RING);
+        wait (seq_state == COARSE);
         repeat (3) @(negedge clk);
         check(dut.u_lock_detect.run <= 8'd3,
               $sformatf("runs start with tracking, run %0d three cycles in", dut.u_lock_detect.run));
@@ -196,33 +205,67 @@ module tb_lock_detect;
         alternate = 1'b0;
         steady    = 1'b1;
         cycles = 0;
-        while (seq_state == TRACK && cycles < 400) begin
+        while (seq_state == COARSE && cycles < 400) begin
             @(negedge clk);
             cycles++;
         end
         check(cycles > 240 && cycles <= 246, $sformatf("a coarse run restarts after %0d cycles, expected 241 to 246", cycles));
         alternate = 1'b1;
 
-        // INTEGRAL PINNED AT THE LAST BAND
-        // A whole window at the top of the fine range on band 31 means the
-        // target lies beyond the range.
-        wait (seq_state == TRACK);
-        write_reg(4'd2, 8'd31);
-        write_reg(4'd3, 8'd255);
-        alternate = 1'b0;
-        steady    = 1'b1;
-        restart_from_presets(GEAR_FINE);
+        // A HOP THAT DOES NOT BRING THE INTEGRAL BACK
+        // With both Ki at 1/8 and early three times in four at 1 the integral
+        // climbs 1/16 LSB a cycle. It reaches the top by fine gear, hops from
+        // band 20 to 21 down to 153 at the first fine window, climbs back
+        // through the next coarse hold and schedule without a whole fine
+        // window inside the middle, and rests at the top for a whole window.
+        // That must restart the search.
+        wait (seq_state == COARSE);
+        write_reg(4'd6, 8'h00);
+        write_reg(4'd2, 8'd20);
+        write_reg(4'd3, 8'd200);
+        write_reg(4'd11, 8'd0);
+        pattern = 3;
+        restart_from_presets(GEAR_SCHEDULE);
+        wait (hop_count == 8'd1);
+        repeat (2) @(negedge clk);
+        check(band == 5'd21 && dut.integral[19:12] >= 8'd152 && dut.integral[19:12] <= 8'd154,
+              $sformatf("hop from band 20 to %0d, integral %0d, expected 153", band, dut.integral[19:12]));
         cycles = 0;
-        while (!cal_fail && cycles < 300) begin
+        while (seq_state != RING && cycles < 3000) begin
+            @(negedge clk);
+            cycles++;
+        end
+        check(seq_state == RING && hop_count == 8'd1,
+              $sformatf("rail after the hop restarts after %0d cycles, state %0d, hops %0d", cycles, seq_state, hop_count));
+        check(cycles >= 864 + 64,
+              $sformatf("restart %0d cycles after the hop, expected after the hold, the schedule and a window", cycles));
+        $display("lock_detect: failed_hop_restart_cycles = %0d", cycles);
+        write_reg(4'd6, 8'h70);
+        pattern = 0;
+
+        // INTEGRAL PINNED AT THE LAST BAND
+        // Early three times in four at 1 pins the integral at the top of the
+        // fine range in fine gear with short runs. On band 31 a window that
+        // reaches the top means the target lies beyond the range.
+        write_reg(4'd6, 8'h00);
+        write_reg(4'd2, 8'd31);
+        write_reg(4'd3, 8'd240);
+        pattern = 3;
+        restart_from_presets(GEAR_SCHEDULE);
+        cycles = 0;
+        while (!cal_fail && cycles < 2000) begin
             @(negedge clk);
             cycles++;
         end
         check(cal_fail && seq_state == FAIL, $sformatf("cal_fail after %0d cycles pinned on band 31", cycles));
+        check(cycles >= 640 + 224 + 64 && cycles <= 640 + 224 + 2 * 64 + 4,
+              $sformatf("cal_fail %0d cycles after tracking began, expected at the first or second fine window", cycles));
         repeat (100) @(negedge clk);
         check(cal_fail && seq_state == FAIL && !lock, "calibration failure holds");
         read_reg(4'd1, value);
         check(value[2] == 1'b1 && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
-        alternate = 1'b1;
+        write_reg(4'd6, 8'h70);
+        pattern = 0;
 
         finish("tb_lock_detect");
     end

@@ -26,6 +26,14 @@
 
     always #5 clk = ~clk;
 
+    // A bench that stops making progress ends here instead of hanging.
+    int watchdog_cycles = 400000;
+
+    initial begin
+        repeat (watchdog_cycles) @(posedge clk);
+        $fatal(1, "FAIL watchdog: %0d cycles", watchdog_cycles);
+    end
+
     riedge_ctrl dut (
         .clk (clk), .rst_n (rst_n), .early (early), .div_clk (div_clk),
         .reg_sel (reg_sel), .reg_write (reg_write), .reg_addr (reg_addr),

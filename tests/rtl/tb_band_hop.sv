@@ -1,0 +1,145 @@
+`timescale 1ns/1ps
+
+module tb_band_hop;
+
+    `include "ctrl_harness.svh"
+
+    localparam real REF_NS = 10.0;
+    localparam real LSB    = 0.0005;
+
+    behavioural_ring ring (
+        .clk (clk), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
+        .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb),
+        .div_clk (div_clk), .early (early)
+    );
+
+    // DRIFT AND WATCH
+    // The ring speeds up by drift_rate fine LSB a cycle, so the loop needs an
+    // ever higher fine code. Lock falls and the largest slip are recorded.
+    real drift_rate = 0.0;
+    bit  lock_fell  = 1'b0;
+    int  worst_slip = 0;
+
+    always @(posedge clk) begin
+        ring.drift = ring.drift - drift_rate * LSB;
+        if (lock && (dut.slip > worst_slip || -dut.slip > worst_slip))
+            worst_slip = (dut.slip < 0) ? -dut.slip : dut.slip;
+    end
+
+    always @(negedge lock)
+        lock_fell = 1'b1;
+
+    // The integral just before and just after each hop, 8.8 fixed point.
+    int at_hop, after_hop, step_used;
+
+    always @(posedge clk)
+        if (dut.hop) begin
+            at_hop    = dut.integral[19:4];
+            step_used = dut.hop_step;
+            @(posedge clk);
+            #1;
+            after_hop = dut.integral[19:4];
+        end
+
+    // Starts from presets at band 10 with the target at fine 200 and waits
+    // for lock.
+    task automatic start(input real band_step, output bit locked);
+        ring.lsb       = LSB;
+        ring.band_step = band_step;
+        ring.drift     = 0.0;
+        ring.t_zero    = REF_NS / (8.0 * $pow(1.0 + LSB, band_step * 10 + 200.0));
+        drift_rate     = 0.0;
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        write_reg(4'd2, 8'd10);
+        write_reg(4'd3, 8'd200);
+        write_reg(4'd4, 8'b0000_1100);
+        write_reg(4'd0, 8'b0000_0101);
+        locked = 1'b0;
+        for (int n = 0; n < 1500 && !locked; n++) begin
+            @(negedge clk);
+            locked = lock;
+        end
+        lock_fell  = 1'b0;
+        worst_slip = 0;
+    endtask
+
+    // Runs the drift until the next hop, then until fine gear is back and
+    // two whole windows have been judged there.
+    task automatic drift_to_hop(input int limit, output int cycles);
+        logic [7:0] hops;
+        hops       = hop_count;
+        drift_rate = 0.0006;
+        cycles = 0;
+        while (hop_count == hops && cycles < limit) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (hop_count != hops) begin
+            wait (seq_state == COARSE);
+            wait (seq_state == TRACK && fine_gear);
+            repeat (200) @(negedge clk);
+        end
+    endtask
+
+    bit         locked;
+    int         cycles;
+    logic [7:0] value;
+    int         fine_before;
+
+    initial begin
+        // HOP AT THE DESIGN STEP
+        // The ring's band step equals the design ratio (102 LSB). The hop
+        // must move the band up by one, keep lock with no slip, count once
+        // and measure the step again.
+        start(102.0, locked);
+        check(locked, "lock from presets at band 10, fine 200");
+        drift_to_hop(20000, cycles);
+        check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop to band 11 after %0d cycles of drift, band %0d, hops %0d", cycles, band, hop_count));
+        check(!lock_fell && lock, "lock held through the hop");
+        check(worst_slip <= 1, $sformatf("slip count moved by %0d through the hop", worst_slip));
+        read_reg(4'd1, value);
+        check(value[3] == 1'b1, $sformatf("STATUS flags the hop, read %02h", value));
+        read_reg(4'd11, value);
+        check(value == 8'd1, $sformatf("HOPS reads 1, read %0d", value));
+        read_reg(4'd12, value);
+        check(value >= 8'd100 && value <= 8'd104, $sformatf("HOPSTEP measured near 102, read %0d", value));
+        write_reg(4'd11, 8'd0);
+        write_reg(4'd1, 8'b0000_1000);
+        read_reg(4'd1, value);
+        check(value[3] == 1'b0 && hop_count == 8'd0, $sformatf("hop flag and count clear, STATUS %02h, hops %0d", value, hop_count));
+        $display("band_hop: design_step_hop_after_cycles = %0d worst_slip = %0d", cycles, worst_slip);
+
+        // HOP WITH A SMALLER STEP
+        // A ring step of 94 LSB (0.37 of the span) leaves the first hop 8 LSB
+        // off. Lock must hold and HOPSTEP must read the measured 94.
+        start(94.0, locked);
+        check(locked, "lock from presets with a 94 LSB band step");
+        drift_to_hop(20000, cycles);
+        check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop with a 94 LSB step, band %0d, hops %0d", band, hop_count));
+        check(!lock_fell && lock, "lock held through a hop 8 LSB off");
+        check(worst_slip <= 1, $sformatf("slip count moved by %0d through a hop 8 LSB off", worst_slip));
+        read_reg(4'd12, value);
+        check(value >= 8'd92 && value <= 8'd96, $sformatf("HOPSTEP measured near 94, read %0d", value));
+        $display("band_hop: small_step_hop_after_cycles = %0d worst_slip = %0d hop_step = %0d", cycles, worst_slip, value);
+
+        // THE NEXT HOP USES THE MEASURED STEP
+        // The drift goes on across the whole of band 11 to a second hop,
+        // which must move the integral by the measured step.
+        drift_to_hop(250000, cycles);
+        check(hop_count == 8'd2 && band == 5'd12, $sformatf("second hop to band 12 after %0d cycles, band %0d, hops %0d", cycles, band, hop_count));
+        check(!lock_fell && lock, "lock held through the second hop");
+        check(worst_slip <= 1, $sformatf("slip count moved by %0d through the second hop", worst_slip));
+        // The integral moves by a few Ki between the window's end and the
+        // hop, well under 4 units of 1/256 LSB.
+        check(step_used >= 92 * 256 && step_used <= 96 * 256
+              && at_hop - after_hop >= step_used - 4 && at_hop - after_hop <= step_used + 4,
+              $sformatf("second hop moves the integral by the measured step, %.2f to %.2f with step %.2f",
+                        at_hop / 256.0, after_hop / 256.0, step_used / 256.0));
+        $display("band_hop: second_hop_after_cycles = %0d step_lsb = %.2f", cycles, step_used / 256.0);
+
+        finish("tb_band_hop");
+    end
+
+endmodule
