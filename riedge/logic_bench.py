@@ -21,7 +21,8 @@ REF_PERIOD = model.REF_PERIOD
 
 LOCK_LIMIT_S = 25e-6
 LOCK_CYCLES = int(round(LOCK_LIMIT_S / REF_PERIOD)) + 100
-COARSE_HOLD = 640                    # as the sequencer holds after a search or a hop
+COARSE_HOLD = 640                    # the sequencer's hold after a search, presets or a hop
+TRACK_STATE = 8
 SCHEDULE = 7 * 32
 FINE_REACH_LSB_PER_CYCLE = 1 / 1024  # fine Ki, the integral's largest slew
 BEYOND_CYCLES = 6000
@@ -120,7 +121,7 @@ def case_list(fits, workdir):
                 phase = float(np.random.default_rng(seed).uniform())
                 add(f"gear_shift_{corner}_{label}_{draw}", "gear_shift", corner, seed, ratio=8, band=band,
                     preset=min(max(code + sign * residual, 0.0), 255.0), residual_lsb=sign * residual,
-                    phase_cycles=phase, coarse_cycles=COARSE_HOLD, run_cycles=SCHEDULE + 800, noiseless=True)
+                    phase_cycles=phase, run_cycles=COARSE_HOLD + SCHEDULE + 800, noiseless=True)
 
     # targets beyond either end of the range
     fit = fits["tt"]
@@ -142,15 +143,15 @@ def case_list(fits, workdir):
         max_cycles=LOCK_CYCLES, hold_cycles=4000)
     band, code = natural_lock(fit, 800e6)
     add("slip_half_percent", "drift", "tt", 33, ratio=8, band=band, preset=code, factor=1.005,
-        ramp_cycles=0, coarse_cycles=COARSE_HOLD, lock_cycles=1000, run_cycles=1500, hold_filter=True)
+        ramp_cycles=0, lock_cycles=2000, run_cycles=1500, hold_filter=True)
 
     # long holds at each corner's ring noise
     for seed, corner in enumerate(CORNERS, start=40):
         band, code = natural_lock(fits[corner], 800e6)
         add(f"noisy_hold_{corner}", "long_hold", corner, seed, ratio=8, band=band, preset=code,
-            coarse_cycles=COARSE_HOLD, lock_cycles=1000, hold_cycles=HOLD_CYCLES)
+            lock_cycles=2000, hold_cycles=HOLD_CYCLES)
 
-    # tracking from presets through the schedule at once, with no coarse hold
+    # tracking from presets released on a rising edge, about 4 ns of phase off
     band, code = natural_lock(fit, 800e6)
     add("presets_schedule", "long_hold", "tt", 45, ratio=8, band=band, preset=code, lock_cycles=2000,
         hold_cycles=3000)
@@ -168,7 +169,7 @@ def case_list(fits, workdir):
         travel = 5 * lsb / sensitivity          # needed code up by 5 LSB: the ring faster
         add(f"ramp_{quantity}", "ramp", "tt", seed, ratio=8, band=band, preset=preset,
             scale=800e6 / frequency(fit, band, preset), quantity=quantity, course=[value, value + travel],
-            rate_per_s=rate, coarse_cycles=COARSE_HOLD, lock_cycles=1000,
+            rate_per_s=rate, lock_cycles=2000,
             settle_cycles=COARSE_HOLD + SCHEDULE + 1200)
     return cases
 
@@ -205,8 +206,11 @@ def judge(case, summary, fits):
         return checks.fails_within(trace, "start", case["max_cycles"])
 
     if kind == "gear_shift":
-        first = trace.mark("shift") + SCHEDULE + 64
-        fine = checks.first_cycle(trace["fine_gear"], trace.mark("shift"))
+        shift = checks.first_cycle(trace["seq_state"] == TRACK_STATE, trace.mark("enable"))
+        if shift is None:
+            return checks.Verdict(False, None, "cycles", "the schedule never started")
+        first = shift + SCHEDULE + 64
+        fine = checks.first_cycle(trace["fine_gear"], shift)
         if fine is None or fine > first:
             return checks.Verdict(False, fine, "cycles", "fine gear not reached after the schedule")
         band_s = (fit["sampler_aperture_s"] / 2

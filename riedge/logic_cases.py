@@ -16,8 +16,6 @@ JOB_VARIABLE = "RIEDGE_LOGIC_BENCH_JOB"
 HOPS = 11
 
 # GEAR register bits
-FORCE_COARSE = 1
-FORCE_FINE = 2
 SHIFT_ENABLE = 1 << 2
 TRACK_PRESETS = 1 << 3
 HOLD = 1 << 4
@@ -40,62 +38,6 @@ def plant_for(fit, seed):
                            fit["per_volt"], fit["per_degree"])
     plant.table = drifted
     return plant
-
-
-class FallingReleaseHarness(LogicHarness):
-    """The harness with the divider's release seen at the falling reference edge.
-
-    After a search the sequencer releases the divider from a falling-edge flop. The base
-    harness samples div_rstb only at the rising edge, which moves that release half a
-    reference period late and starts coarse tracking about 5 ns off. While the divider is
-    held in reset, the interval is therefore split at the falling edge and div_rstb read
-    again there."""
-
-    async def step(self, reset=False):
-        if reset or not self._split_needed():
-            return await super().step(reset)
-        t_edge = self.ref_next
-        await self._until(t_edge)
-        self._set("clk", 1)
-        await self._read_only()
-        if self.read_back is not None:
-            self.read_back.append(self._get("reg_rdata"))
-            self.read_back = None
-        outputs = self.outputs()
-
-        self.ref_next = self.plant.reference_edge(self.cycle + 1)
-        t_fall = t_edge + self.plant.ref_period / 2
-        edges = self.plant.interval(t_edge, t_fall, outputs)
-        early = self.plant.decide(t_edge)
-        self.ref_times.append(t_edge)
-        for name in ("band", "fine", "lock", "div_rstb"):
-            self.trace[name].append(outputs[name])
-        self.trace["time"].append(t_edge)
-        self.trace["early"].append(early)
-
-        await self._emit(edges, t_fall)
-        await self._until(t_fall)
-        self._set("clk", 0)
-        self._set("early", early)
-        self._drive_bus()
-        await self._timer(1, unit="ps")
-        later = dict(outputs, div_rstb=self._get("div_rstb"))
-        await self._emit(self.plant.interval(t_fall, self.ref_next, later), self.ref_next)
-        self.cycle += 1
-        return outputs
-
-    def _split_needed(self):
-        return self._get("div_rstb") == 0 and self._get("dco_en") == 1
-
-    async def _emit(self, edges, before):
-        """Drive the divider edges due before the given time; keep the rest pending."""
-        self.pending = sorted(self.pending + edges)
-        self.rising += [time for time, level in edges if level]
-        due = [(time, level) for time, level in self.pending if time < before]
-        self.pending = [(time, level) for time, level in self.pending if time >= before]
-        for time, level in due:
-            await self._until(time)
-            self._set("div_clk", level)
 
 
 class Recorder:
@@ -181,21 +123,16 @@ async def enable(recorder, ratio):
 
 
 async def from_presets(recorder, case):
-    """Track from BAND and FINE presets, the schedule held in coarse gear first when asked."""
+    """Track from BAND and FINE presets; the sequencer holds coarse gear before the schedule."""
     await recorder.harness.reset()
     recorder.harness.plant.ring.phase += case.get("phase_cycles", 0.0)
     whole = int(math.floor(case["preset"]))
     await recorder.write(BAND, case["band"])
     await recorder.write(FINE_FRAC, int((case["preset"] - whole) * 256))
     await recorder.write(FINE, whole)
-    gear = TRACK_PRESETS | SHIFT_ENABLE | (FORCE_COARSE if case.get("coarse_cycles") else 0)
-    await recorder.write(GEAR, gear)
+    await recorder.write(GEAR, TRACK_PRESETS | SHIFT_ENABLE)
     recorder.mark("enable")
     await recorder.write(CTRL, ctrl_byte(enable=True, ratio=case["ratio"]))
-    if case.get("coarse_cycles"):
-        await recorder.run(case["coarse_cycles"])
-        recorder.mark("shift")
-        await recorder.write(GEAR, TRACK_PRESETS | SHIFT_ENABLE)
 
 
 # CASES
@@ -311,7 +248,7 @@ async def cases(dut):
         fit["divider_cycles"] = {int(ratio): tuple(cycles) for ratio, cycles in fit["divider_cycles"].items()}
         if case.get("noiseless"):
             fit["ring_noise"], fit["ref_jitter_s"] = {}, 0.0
-        harness = FallingReleaseHarness(dut, plant_for(fit, case["seed"]))
+        harness = LogicHarness(dut, plant_for(fit, case["seed"]))
         recorder = Recorder(harness)
         try:
             await DRIVERS[case["kind"]](recorder, case)
