@@ -637,7 +637,10 @@ def noise_figures(ring_noise, fit):
     jitter = noise.random_jitter(ring_noise, noise.plan_loop(ring_noise))
     print(f"ring_walk_per_cycle_ps = {terms['walk_rms_per_ref_cycle_s'] * 1e12:.3f}")
     print(f"ring_flicker_h = {terms['flicker_h']:.4g}")
-    print(f"ring_l_1mhz_dbc = {noise.phase_noise_dbc(ring_noise, np.array([1e6]))[0]:.1f}")
+    thermal, flicker, total = noise.phase_noise_dbc(ring_noise, np.array([1e6]), f0=800e6)
+    print(f"ring_l_1mhz_thermal_dbc = {thermal[0]:.1f}")
+    print(f"ring_l_1mhz_flicker_dbc = {flicker[0]:.1f}")
+    print(f"ring_l_1mhz_dbc = {total[0]:.1f}")
     for name, value in jitter["rj_by_source_ps"].items():
         print(f"rj_{name}_ps = {value:.3f}")
     if jitter["not_estimated"]:
