@@ -693,5 +693,6 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
         after = errors[hop_cycle:hop_cycle + SETTLE_CYCLES] - offset
         hits.append(float(np.nanmax(np.abs(after))))
     return {"hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
+            "hop_cycles": [hop[0] for hop in tracker.hops],
             "worst_hop_ps": max(hits) * 1e12 if hits else 0.0, "slips": worst_slip, "cycles": cycles,
             "errors": errors, "integral": integral, "offset": offset}

@@ -653,9 +653,31 @@ def noise_figures(ring_noise, fit):
 DRIFT_RATE = 80e3         # LSB a second at the peak of each leg, inside the fine gear's 98 LSB/ms
 
 
-def drift_figures(fit):
+def plot_drift(path, result, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    time = np.arange(len(result["errors"])) * REF_PERIOD * 1e3
+    figure, axes = plt.subplots(2, 1, figsize=(10, 6), sharex=True)
+    axes[0].plot(time, (result["errors"] - result["offset"]) * 1e12, lw=0.3)
+    axes[0].set_ylabel("phase error less offset (ps)")
+    axes[1].plot(time, result["integral"], lw=0.6)
+    axes[1].set_ylabel("integral (fine LSB)")
+    axes[1].set_xlabel("time (ms)")
+    for cycle in result["hop_cycles"]:
+        for axis in axes:
+            axis.axvline(cycle * REF_PERIOD * 1e3, color="r", lw=0.6)
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def drift_figures(fit, workdir):
     for quantity in ("supply", "temperature"):
         result = model.drift_run(fit, 8, quantity, DRIFT_RATE, seed=1)
+        plot_drift(workdir / f"drift_{quantity}.png", result,
+                   f"{quantity.capitalize()} over its whole range after lock, 800 MHz (model, hops in red)")
         print(f"drift_{quantity}_hops = {result['hops']}")
         print(f"drift_{quantity}_worst_hop_ps = {result['worst_hop_ps']:.1f}")
         excursion = np.nanmax(np.abs(result["errors"] - result["offset"]))
@@ -703,7 +725,7 @@ def main(argv=None):
         print(f"cold_lock_ratio{ratio}_us = {max(values):.3f}")
     print(f"cold_lock_never = {never}")
     print(f"cold_lock_us = {max(max(values) for values in per_ratio.values()):.3f}")
-    drift_figures(fit)
+    drift_figures(fit, workdir)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
