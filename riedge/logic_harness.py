@@ -53,7 +53,7 @@ class LogicHarness:
         self.ref_next = None
 
     # SIGNALS
-    def _get(self, name):
+    def get(self, name):
         value = getattr(self.dut, name).value
         if not value.is_resolvable:
             raise HarnessError(f"{name} is unknown ({value}) at cycle {self.cycle}")
@@ -72,18 +72,18 @@ class LogicHarness:
         return int(value)
 
     def outputs(self):
-        therm = self._get("fine_therm")
-        ratio_code = self._get("ratio")
+        therm = self.get("fine_therm")
+        ratio_code = self.get("ratio")
         if ratio_code not in RATIO_OF_CODE:
             raise HarnessError(f"ratio code {ratio_code} is not 6, 7 or 8")
         return {
-            "band": self._get("band"),
-            "fine": 16 * bin(therm).count("1") + self._get("fine_bin"),
+            "band": self.get("band"),
+            "fine": 16 * bin(therm).count("1") + self.get("fine_bin"),
             "ratio": RATIO_OF_CODE[ratio_code],
-            "div_rstb": self._get("div_rstb"),
-            "bias_en": self._get("bias_en"),
-            "dco_en": self._get("dco_en"),
-            "lock": self._get("lock"),
+            "div_rstb": self.get("div_rstb"),
+            "bias_en": self.get("bias_en"),
+            "dco_en": self.get("dco_en"),
+            "lock": self.get("lock"),
         }
 
     async def _until(self, time):
@@ -142,7 +142,7 @@ class LogicHarness:
     async def _settled_outputs(self, reset, rising):
         await self._read_only()
         if rising and self.read_back is not None and not reset:
-            self.read_back.append(self._get("reg_rdata"))
+            self.read_back.append(self.get("reg_rdata"))
             self.read_back = None
         if reset:
             return {"band": 16, "fine": 128, "ratio": 8, "div_rstb": 0, "bias_en": 0, "dco_en": 0, "lock": 0}
