@@ -33,6 +33,24 @@ module tb_cold_start;
         end
     endtask
 
+    // FIRST EDGE AFTER THE REALIGNMENT
+    // The behavioural divider gives its first edge three ring cycles after
+    // release. Released on the falling reference edge, that edge must land
+    // within 2 ns of a rising one (at 5 ns and every 10 ns after) at every
+    // ratio.
+    real worst_realign_ns = 0.0;
+
+    always @(posedge div_rstb)
+        if (seq_state == COARSE) begin
+            realtime error;
+            @(posedge div_clk);
+            error = $realtime - 5.0 - REF_NS * $floor(($realtime - 5.0) / REF_NS + 0.5);
+            if (error < 0.0)
+                error = -error;
+            if (error > worst_realign_ns)
+                worst_realign_ns = error;
+        end
+
     task automatic wait_fail(input int limit, output int cycles);
         cycles = 0;
         while (!cal_fail && cycles < limit) begin
@@ -92,6 +110,9 @@ module tb_cold_start;
                                     100.0 * lsbs[k], divides[d], p, count));
                 end
         $display("cold_start: worst_lock_cycles = %0d", worst_cycles);
+        $display("cold_start: worst_realign_phase_ns = %.2f", worst_realign_ns);
+        check(worst_realign_ns > 0.0 && worst_realign_ns <= 2.0,
+              $sformatf("first divider edge after the realignment %.2f ns from the reference edge, limit 2 ns", worst_realign_ns));
 
         // RATIO CHANGE
         // A new ratio restarts from the search and locks at the new rate.

@@ -2,6 +2,8 @@
 
 module tb_gear_ctrl;
 
+    `include "checks.svh"
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        track = 1'b0;
@@ -15,7 +17,6 @@ module tb_gear_ctrl;
     logic [14:0] fine_therm;
     logic [3:0]  fine_bin;
     logic        at_rail;
-    int          failures = 0;
 
     always #5 clk = ~clk;
 
@@ -32,13 +33,6 @@ module tb_gear_ctrl;
         .integral (integral), .fine_code (fine_code), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .at_rail (at_rail)
     );
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
 
     // Gains in units of 1/4096 LSB for step k of the schedule.
     function automatic int ki_units(input int k);
@@ -103,12 +97,7 @@ module tb_gear_ctrl;
         @(negedge clk);
         check(kp_shift == 3'd7 && ki_shift == 3'd7 && fine_gear, "forced fine gear");
 
-        if (failures == 0) begin
-            $display("PASS tb_gear_ctrl");
-            $finish;
-        end else begin
-            $fatal(1, "FAIL tb_gear_ctrl: %0d failures", failures);
-        end
+        finish("tb_gear_ctrl");
     end
 
 endmodule

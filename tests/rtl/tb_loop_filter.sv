@@ -2,6 +2,8 @@
 
 module tb_loop_filter;
 
+    `include "checks.svh"
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        early = 1'b0;
@@ -17,7 +19,6 @@ module tb_loop_filter;
     logic [14:0] fine_therm;
     logic [3:0]  fine_bin;
     logic        at_rail;
-    int          failures = 0;
 
     always #5 clk = ~clk;
 
@@ -28,13 +29,6 @@ module tb_loop_filter;
         .integral (integral), .fine_code (fine_code), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .at_rail (at_rail)
     );
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
 
     task automatic preset(input logic [7:0] int_part, input logic [7:0] frac_part);
         @(negedge clk);
@@ -134,12 +128,7 @@ module tb_loop_filter;
         end
         check(total == 64 * 77 + 32, $sformatf("hold dithers to a mean of 77.5, sum %0d", total));
 
-        if (failures == 0) begin
-            $display("PASS tb_loop_filter");
-            $finish;
-        end else begin
-            $fatal(1, "FAIL tb_loop_filter: %0d failures", failures);
-        end
+        finish("tb_loop_filter");
     end
 
 endmodule

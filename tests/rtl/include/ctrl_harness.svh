@@ -1,5 +1,7 @@
 // Included inside a testbench module around riedge_ctrl.
 
+    `include "checks.svh"
+
     logic        clk = 1'b0;
     logic        rst_n;
     logic        early, div_clk;
@@ -16,7 +18,6 @@
     logic        cal_fail, fine_gear, lock_lost;
     logic [3:0]  seq_state;
     logic [7:0]  hop_count;
-    int          failures = 0;
 
     localparam logic [3:0] RING    = 4'd2;
     localparam logic [3:0] REALIGN = 4'd6;
@@ -44,13 +45,6 @@
         .hop_count (hop_count), .lock_lost (lock_lost)
     );
 
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
-
     task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
         @(negedge clk);
         reg_sel   = 1'b1;
@@ -71,13 +65,4 @@
         @(negedge clk);
         reg_sel   = 1'b0;
         data      = reg_rdata;
-    endtask
-
-    task automatic finish(input string name);
-        if (failures == 0) begin
-            $display("PASS %s", name);
-            $finish;
-        end else begin
-            $fatal(1, "FAIL %s: %0d failures", name, failures);
-        end
     endtask
