@@ -13,6 +13,7 @@ module band_hop #(
     input  logic        hops_allowed,         // gear not forced
     input  logic        reset_step,           // back to the design step
     input  logic        fine_gear,
+    input  logic        window_restart,
     input  logic        window_done,
     input  logic [19:0] integral,
     input  logic [4:0]  band,
@@ -68,7 +69,7 @@ module band_hop #(
             all_top    <= 1'b0;
             any_bottom <= 1'b0;
             any_top    <= 1'b0;
-        end else if (window_done) begin
+        end else if (window_done || window_restart) begin
             all_fine   <= 1'b1;
             all_low    <= 1'b1;
             all_high   <= 1'b1;

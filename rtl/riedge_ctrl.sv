@@ -230,9 +230,10 @@ module riedge_ctrl #(
 
     // COUNTS, LOCK AND HOPS
     // Lock windows restart when fine-gear tracking begins.
-    logic fine_tracking, fine_tracking_last;
+    logic fine_tracking, fine_tracking_last, window_restart;
 
-    assign fine_tracking = track && fine_gear;
+    assign fine_tracking  = track && fine_gear;
+    assign window_restart = fine_tracking && !fine_tracking_last;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -249,7 +250,7 @@ module riedge_ctrl #(
         .search_cycles  (search_cycles),
         .search_done    (search_done),
         .search_count   (search_count),
-        .window_restart (fine_tracking && !fine_tracking_last),
+        .window_restart (window_restart),
         .window_done    (window_done),
         .window_count   (window_count),
         .edge_total     (edge_total),
@@ -285,6 +286,7 @@ module riedge_ctrl #(
         .hops_allowed    (force_gear == 2'd0),
         .reset_step      (search_begin),
         .fine_gear       (fine_gear),
+        .window_restart  (window_restart),
         .window_done     (window_done),
         .integral        (integral),
         .band            (band),

@@ -49,14 +49,14 @@ module sequencer #(
     output logic [3:0]  state
 );
 
-    localparam logic [3:0] OFF       = 4'd0;
-    localparam logic [3:0] BIAS      = 4'd1;
-    localparam logic [3:0] RING      = 4'd2;
-    localparam logic [3:0] SEARCH    = 4'd3;   // shown as 3, 4 or 5 by search phase
-    localparam logic [3:0] REALIGN   = 4'd6;
-    localparam logic [3:0] COARSE    = 4'd7;
-    localparam logic [3:0] TRACK     = 4'd8;
-    localparam logic [3:0] FAIL      = 4'd9;
+    localparam logic [3:0] OFF     = 4'd0;
+    localparam logic [3:0] BIAS    = 4'd1;
+    localparam logic [3:0] RING    = 4'd2;
+    localparam logic [3:0] SEARCH  = 4'd3;   // shown as 3, 4 or 5 by search phase
+    localparam logic [3:0] REALIGN = 4'd6;
+    localparam logic [3:0] COARSE  = 4'd7;
+    localparam logic [3:0] TRACK   = 4'd8;
+    localparam logic [3:0] FAIL    = 4'd9;
 
     logic [3:0] current, current_next;
     logic [9:0] timer;
@@ -151,8 +151,9 @@ module sequencer #(
     end
 
     // STATE AND OUTPUTS
-    // Every output is a flop. From presets the divider leaves reset just
-    // after a rising reference edge, as the transistor loop bench expects.
+    // Every output to the analog blocks comes from a flop. From presets the
+    // divider leaves reset just after a rising reference edge, as the
+    // transistor loop bench expects.
     logic release_rise, release_fall, presets_mode;
 
     always_ff @(posedge clk or negedge rst_n) begin
