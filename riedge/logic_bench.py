@@ -225,6 +225,8 @@ def judge(case, summary, fits):
         return held
 
     if kind == "drift":
+        if "drift" not in trace.marks:
+            return checks.Verdict(False, None, "", "no lock before the drift")
         if case.get("hold_filter"):
             return checks.caught(trace, "drift", sticky=True)
         return checks.every(checks.caught(trace, "drift", sticky=False),

@@ -117,3 +117,14 @@ def test_a_stopped_run_or_a_missing_trace_fails(tmp_path):
     assert not verdict.passed
     with pytest.raises(checks.CheckError):
         bench.judge(case, {"error": None, "marks": {"start": 0}}, fits)
+
+
+def test_a_drift_that_never_locked_fails(tmp_path):
+    fit = synthetic_fit()
+    fits = {corner: fit for corner in bench.CORNERS}
+    case = next(case for case in bench.case_list(fits, tmp_path) if case["name"] == "drift_out_of_range")
+    columns = {name: np.zeros(50) for name in checks.COLUMNS}
+    columns["time"] = np.arange(50) * checks.REF_PERIOD
+    np.savez(case["trace"], **columns)
+    verdict = bench.judge(case, {"error": None, "marks": {"enable": 3}}, fits)
+    assert not verdict.passed and "no lock" in verdict.text
