@@ -35,11 +35,14 @@ class LoopFilter:
         ki = KI_UNITS >> ki_shift
         kp = KP_UNITS >> kp_shift
 
+        # the integral takes Ki/Kp of the proportional kick that fits the range, rounded away from zero
+        room = TOP - self.integral if early else self.integral
+        move = -(-min(kp, room) * ki // kp)
         if early:
-            integral = min(self.integral + ki, TOP)
+            integral = self.integral + move
             out = min(integral + kp, TOP)
         else:
-            integral = max(self.integral - ki, 0)
+            integral = self.integral - move
             out = max(integral - kp, 0)
         dither_sum = self.dither + (out & FRACTION_MASK)
         code = ((out >> FRACTION_BITS) + (dither_sum >> FRACTION_BITS)) & 0xFF

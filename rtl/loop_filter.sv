@@ -21,12 +21,28 @@ module loop_filter (
 
     // GAINS
     // Both gains are whole powers of two in units of 1/4096 LSB, so every
-    // gear is exact down to Kp 1/8 (512) and Ki 1/1024 (4).
+    // gear is exact down to Kp 1/8 (512) and Ki 1/1024 (4). Ki/Kp is a right
+    // shift by tracking_shift, 7 in every gear of the schedule.
     logic [19:0] ki_units;
     logic [20:0] kp_units;
+    logic [3:0]  tracking_shift;
 
-    assign ki_units = 20'd512 >> ki_shift;
-    assign kp_units = 21'd65536 >> kp_shift;
+    assign ki_units       = 20'd512 >> ki_shift;
+    assign kp_units       = 21'd65536 >> kp_shift;
+    assign tracking_shift = 4'd7 + {1'b0, ki_shift} - {1'b0, kp_shift};
+
+    // RANGE ENDS
+    // Near a range end the output cannot take the whole proportional step,
+    // so the integral moves by Ki/Kp of the part that fits (back-calculation,
+    // tracking time Kp/Ki). Without it the integral winds toward the rail
+    // while the phase holds, and the gear schedule cannot undo that. The move
+    // rounds away from zero, so a rail that the loop asks for is still
+    // reached. Kp is at most 16 LSB, so only the nearer end can cut a step.
+    logic [19:0] to_top, edge_room, edge_move;
+
+    assign to_top    = TOP - integral;
+    assign edge_room = (to_top < integral) ? to_top : integral;
+    assign edge_move = 20'(({1'b0, edge_room} + ((21'd1 << tracking_shift) - 21'd1)) >> tracking_shift);
 
     // FILTER STEP
     // Both outcomes are computed ahead and early only selects between them,
@@ -42,17 +58,15 @@ module loop_filter (
 
     function automatic step_t advance(input logic up, input logic [19:0] integral_now,
                                       input logic [11:0] dither_now,
-                                      input logic [19:0] ki, input logic [20:0] kp);
+                                      input logic [19:0] ki, input logic [20:0] kp,
+                                      input logic [19:0] room, input logic [19:0] cut_move);
         step_t              next;
-        logic [20:0]        raised;
+        logic [19:0]        move;
         logic signed [22:0] sum;
         logic [12:0]        dither_sum;
 
-        raised = {1'b0, integral_now} + {1'b0, ki};
-        if (up)
-            next.integral = (raised > {1'b0, TOP}) ? TOP : raised[19:0];
-        else
-            next.integral = (integral_now < ki) ? 20'd0 : integral_now - ki;
+        move          = ({1'b0, room} < kp) ? cut_move : ki;
+        next.integral = up ? integral_now + move : integral_now - move;
 
         if (up)
             sum = $signed({3'b000, next.integral}) + $signed({2'b00, kp});
@@ -76,8 +90,8 @@ module loop_filter (
     step_t       if_early, if_late, chosen;
     logic [19:0] integral_next, output_next;
 
-    assign if_early = advance(1'b1, integral, dither_acc, ki_units, kp_units);
-    assign if_late  = advance(1'b0, integral, dither_acc, ki_units, kp_units);
+    assign if_early = advance(1'b1, integral, dither_acc, ki_units, kp_units, to_top, edge_move);
+    assign if_late  = advance(1'b0, integral, dither_acc, ki_units, kp_units, integral, edge_move);
     assign chosen   = early ? if_early : if_late;
 
     assign integral_next = chosen.integral;

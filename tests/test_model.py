@@ -51,13 +51,29 @@ def test_proportional_step_and_dither_average():
 def test_filter_saturates_at_the_ends():
     loop = model.LoopFilter()
     loop.clock(0, load=True, preset_int=1, preset_frac=0)
-    for _ in range(20):
+    loop.clock(0, kp_shift=0, ki_shift=0)
+    # 1 LSB of coarse Kp's 16 fits below the code, so the integral takes 1/128 LSB
+    assert loop.integral == 4096 - 32
+    for _ in range(1000):
         loop.clock(0, kp_shift=0, ki_shift=0)
     assert loop.integral == 0 and loop.at_rail and loop.fine_code == 0
     loop.clock(0, load=True, preset_int=255, preset_frac=255)
     assert loop.integral == model.TOP
     loop.clock(1, kp_shift=0, ki_shift=0)
     assert loop.fine_code == 255 and loop.at_rail
+
+
+def test_integral_settles_on_a_lock_code_near_the_top():
+    # Coarse gear around a lock code of 250.3, where the output clips on early decisions.
+    # The phase lead grows by the code's distance below the lock code.
+    loop = model.LoopFilter()
+    loop.clock(0, load=True, preset_int=250, preset_frac=0)
+    lead, code, values = 0.0, 250, []
+    for _ in range(1000):
+        lead += 250.3 - code
+        code = loop.clock(int(lead > 0), kp_shift=0, ki_shift=0)
+        values.append(loop.value)
+    assert np.mean(values[-256:]) == pytest.approx(250.3, abs=0.25)
 
 
 def random_stimulus(rng, cycles):

@@ -19,12 +19,23 @@ module tb_loop_filter;
     logic [14:0] fine_therm;
     logic [3:0]  fine_bin;
     logic        at_rail;
+    logic        scheduled = 1'b0;
+    logic        hold_coarse = 1'b0;
+    logic [2:0]  sched_kp, sched_ki, step;
+    logic        fine_gear;
 
     always #5 clk = ~clk;
 
+    // The closed-loop cases take their gains from the gear schedule.
+    gear_ctrl u_gear (
+        .clk (clk), .rst_n (rst_n), .track (run && scheduled), .hold_coarse (hold_coarse), .force_gear (2'd0),
+        .shift_en (1'b1), .kp_coarse (3'd0), .kp_fine (3'd7), .ki_coarse (3'd0), .ki_fine (3'd7),
+        .kp_shift (sched_kp), .ki_shift (sched_ki), .fine_gear (fine_gear), .coarse_gear (), .step (step)
+    );
+
     loop_filter dut (
         .clk (clk), .rst_n (rst_n), .early (early), .run (run), .hold (hold),
-        .kp_shift (kp_shift), .ki_shift (ki_shift), .load (load),
+        .kp_shift (scheduled ? sched_kp : kp_shift), .ki_shift (scheduled ? sched_ki : ki_shift), .load (load),
         .preset_int (preset_int), .preset_frac (preset_frac),
         .integral (integral), .fine_code (fine_code), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .at_rail (at_rail)
@@ -39,6 +50,70 @@ module tb_loop_filter;
         load        = 1'b0;
     endtask
 
+    localparam int UNITS = 4096;              // integral units a fine LSB
+
+    // One decision at the gains given, returning the integral's move in units.
+    task automatic one_step(input bit decision, input int kp, input int ki, output int moved);
+        int start;
+        kp_shift = 3'(kp);
+        ki_shift = 3'(ki);
+        start    = int'(integral);
+        early    = decision;
+        run      = 1'b1;
+        @(negedge clk);
+        run      = 1'b0;
+        moved    = int'(integral) - start;
+    endtask
+
+    task automatic step_from(input int int_part, input int frac_part, input bit decision,
+                             input int kp, input int ki, input int expected, input string what);
+        int moved;
+        run = 1'b0;
+        preset(8'(int_part), 8'(frac_part));
+        one_step(decision, kp, ki, moved);
+        check(moved == expected, $sformatf("%s: step %0d units, expected %0d", what, moved, expected));
+    endtask
+
+    // The ring's phase lead grows by the code's distance below the lock code
+    // (LSB-cycles), and the decision of each cycle sees the code of the one
+    // before. The loop holds coarse gear for 640 cycles, shifts gears on the
+    // schedule and runs 1600 cycles in fine gear.
+    real lead, coarse_mean, fine_start, worst_fine;
+
+    task automatic close_loop(input real lock_code);
+        real total;
+        run = 1'b0;
+        preset(8'($rtoi(lock_code)), 8'd0);
+        scheduled   = 1'b1;
+        hold_coarse = 1'b1;
+        lead        = 0.0;
+        total       = 0.0;
+        worst_fine  = 0.0;
+        fine_start  = -1.0;
+        early       = 1'b0;
+        run         = 1'b1;
+        for (int n = 0; n < 640 + 224 + 1600; n++) begin
+            if (n == 640)
+                hold_coarse = 1'b0;
+            @(posedge clk);
+            #1;
+            lead  = lead + (lock_code - real'(fine_code));
+            early = (lead > 0.0);
+            if (n >= 640 - 256 && n < 640)
+                total += real'(integral) / UNITS;
+            if (fine_gear && fine_start < 0.0)
+                fine_start = real'(integral) / UNITS;
+            if (fine_gear && n >= 640 + 224 + 200 && (lead > worst_fine || -lead > worst_fine))
+                worst_fine = (lead > 0.0) ? lead : -lead;
+        end
+        run         = 1'b0;
+        scheduled   = 1'b0;
+        hold_coarse = 1'b0;
+        coarse_mean = total / 256.0;
+        $display("lock code %.2f: coarse integral %.3f, at fine gear %.3f, worst fine lead %.2f LSB-cycles",
+                 lock_code, coarse_mean, fine_start, worst_fine);
+    endtask
+
     // Model of the decode: ft[i] = 1 for i < code/16, fb = code % 16.
     function automatic logic [14:0] therm_of(input int code);
         logic [14:0] value;
@@ -50,6 +125,8 @@ module tb_loop_filter;
     real  mean, expected;
     int   total;
     int   fractions [4] = '{1, 90, 128, 255};
+    int   moved;
+    real  targets [3] = '{128.3, 250.3, 4.7};
 
     initial begin
         repeat (3) @(posedge clk);
@@ -76,6 +153,8 @@ module tb_loop_filter;
         check(integral == 20'h80000, "late lowers the integral by Ki");
 
         // SATURATION
+        // The last 16 LSB to a rail close with a time constant of Kp/Ki, 128
+        // cycles, because the output no longer takes the whole of Kp there.
         early = 1'b1;
         repeat (2200) @(negedge clk);
         check(integral == 20'hFF000 && fine_code == 8'd255 && at_rail, "integral and code stop at 255");
@@ -83,7 +162,7 @@ module tb_loop_filter;
         early = 1'b0;
         @(negedge clk);
         check(fine_code >= 8'd238 && fine_code <= 8'd239 && !at_rail, "leaves the top rail by Kp");
-        repeat (2200) @(negedge clk);
+        repeat (3000) @(negedge clk);
         check(integral == 20'd0 && fine_code == 8'd0 && at_rail, "integral and code stop at 0");
         check(fine_therm == 15'h0000 && fine_bin == 4'd0, "decode at 0");
         early = 1'b1;
@@ -127,6 +206,52 @@ module tb_loop_filter;
                   $sformatf("hold keeps the output at 77.5, read code %0d", fine_code));
         end
         check(total == 64 * 77 + 32, $sformatf("hold dithers to a mean of 77.5, sum %0d", total));
+
+        // STEPS AWAY FROM THE ENDS
+        // Exactly Ki, including gains whose ratio is not 128.
+        hold = 1'b0;
+        step_from(128, 0, 1'b1, 0, 0, 512, "coarse early at 128");
+        step_from(128, 0, 1'b0, 7, 7, -4, "fine late at 128");
+        step_from(128, 0, 1'b1, 1, 3, 64, "Kp 8, Ki 1/64, early at 128");
+        step_from(128, 0, 1'b0, 4, 1, -256, "Kp 1, Ki 1/16, late at 128");
+
+        // STEPS NEAR THE ENDS
+        // From 250.0 only 5 of coarse Kp's 16 LSB fit, so the integral takes
+        // 5/128 LSB (160 units) toward the top and the whole Ki away from it.
+        step_from(250, 0, 1'b1, 0, 0, 160, "coarse early at 250");
+        check(fine_code == 8'd255, $sformatf("early code at 250 is %0d", fine_code));
+        step_from(250, 0, 1'b0, 0, 0, -512, "coarse late at 250");
+        check(fine_code == 8'd233 || fine_code == 8'd234, $sformatf("late code at 250 is %0d", fine_code));
+        step_from(250, 0, 1'b1, 1, 3, 40, "Kp 8, Ki 1/64, early at 250");
+        step_from(3, 0, 1'b0, 0, 0, -96, "coarse late at 3");
+        step_from(3, 0, 1'b1, 0, 0, 512, "coarse early at 3");
+
+        // ROUNDING AT THE RAILS
+        // 16 units from either end, fine Kp's 512 do not fit and the step
+        // rounds to one unit, so the rail is still reached.
+        step_from(254, 255, 1'b1, 7, 7, 1, "fine early 16 units below the top");
+        for (int n = 0; n < 15; n++)
+            one_step(1'b1, 7, 7, moved);
+        check(integral == 20'hFF000 && at_rail, $sformatf("top reached, integral %05h", integral));
+        one_step(1'b1, 0, 0, moved);
+        check(moved == 0 && integral == 20'hFF000, "the top holds");
+        step_from(0, 1, 1'b0, 7, 7, -1, "fine late 16 units above the bottom");
+        for (int n = 0; n < 15; n++)
+            one_step(1'b0, 7, 7, moved);
+        check(integral == 20'd0 && at_rail, $sformatf("bottom reached, integral %05h", integral));
+
+        // LOCK CODES AT BOTH ENDS AND IN THE MIDDLE
+        // The integral must settle on the lock code in coarse gear, so that
+        // fine gear starts without a slewing phase.
+        foreach (targets[k]) begin
+            close_loop(targets[k]);
+            check(coarse_mean > targets[k] - 0.25 && coarse_mean < targets[k] + 0.25,
+                  $sformatf("lock code %.2f: coarse gear integral %.3f", targets[k], coarse_mean));
+            check(fine_start > targets[k] - 0.25 && fine_start < targets[k] + 0.25,
+                  $sformatf("lock code %.2f: integral %.3f at fine gear", targets[k], fine_start));
+            check(worst_fine < 4.0,
+                  $sformatf("lock code %.2f: fine gear phase reached %.2f LSB-cycles", targets[k], worst_fine));
+        end
 
         finish("tb_loop_filter");
     end
