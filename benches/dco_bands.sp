@@ -1,8 +1,8 @@
-riedge oscillator bands: every band at fine 0 and 255 through the whole analog top
+riedge oscillator bands: every band at fine 0 and 255, the off band plates and the divider at ratios 6, 7 and 8
 
 .include $ROOT/spice/riedge_analog.spice
 .options method=trap klu
-.param band=0 fine=0
+.param band=0 tswitch=1 divrun=0 t_seven=1 t_six=2 t_hold=5n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -10,36 +10,44 @@ vdd_logic vdd_logic 0 {vdd}
 vss vss 0 0
 
 * CODES FROM THE LOGIC
-* Every control line comes from a kit buffer, as from the synthesised logic.
+* Every control line comes from a kit buffer, as from the synthesised logic. All fine lines
+* step together from fine 0 to fine 255 at tswitch.
 vc_bias c_bias_en 0 {vdd}
-vc_dco c_dco_en 0 PWL(0 0 1n 0 1.1n {vdd})
+vc_dco c_dco_en 0 PWL(0 0 0.2n 0 0.3n {vdd})
 vc_b0 c_band0 0 {vdd*(band - 2*floor(band/2))}
 vc_b1 c_band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 vc_b2 c_band2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 vc_b3 c_band3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
 vc_b4 c_band4 0 {vdd*(floor(band/16) - 2*floor(band/32))}
-vc_t0 c_ft0 0 {vdd*(floor(fine/16) > 0)}
-vc_t1 c_ft1 0 {vdd*(floor(fine/16) > 1)}
-vc_t2 c_ft2 0 {vdd*(floor(fine/16) > 2)}
-vc_t3 c_ft3 0 {vdd*(floor(fine/16) > 3)}
-vc_t4 c_ft4 0 {vdd*(floor(fine/16) > 4)}
-vc_t5 c_ft5 0 {vdd*(floor(fine/16) > 5)}
-vc_t6 c_ft6 0 {vdd*(floor(fine/16) > 6)}
-vc_t7 c_ft7 0 {vdd*(floor(fine/16) > 7)}
-vc_t8 c_ft8 0 {vdd*(floor(fine/16) > 8)}
-vc_t9 c_ft9 0 {vdd*(floor(fine/16) > 9)}
-vc_t10 c_ft10 0 {vdd*(floor(fine/16) > 10)}
-vc_t11 c_ft11 0 {vdd*(floor(fine/16) > 11)}
-vc_t12 c_ft12 0 {vdd*(floor(fine/16) > 12)}
-vc_t13 c_ft13 0 {vdd*(floor(fine/16) > 13)}
-vc_t14 c_ft14 0 {vdd*(floor(fine/16) > 14)}
-vc_f0 c_fb0 0 {vdd*(fine - 2*floor(fine/2))}
-vc_f1 c_fb1 0 {vdd*(floor(fine/2) - 2*floor(fine/4))}
-vc_f2 c_fb2 0 {vdd*(floor(fine/4) - 2*floor(fine/8))}
-vc_f3 c_fb3 0 {vdd*(floor(fine/8) - 2*floor(fine/16))}
-vc_r0 c_ratio0 0 0
-vc_r1 c_ratio1 0 {vdd}
-vc_rst c_div_rstb 0 PWL(0 0 8n 0 8.1n {vdd})
+vc_t0 c_ft0 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t1 c_ft1 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t2 c_ft2 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t3 c_ft3 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t4 c_ft4 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t5 c_ft5 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t6 c_ft6 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t7 c_ft7 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t8 c_ft8 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t9 c_ft9 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t10 c_ft10 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t11 c_ft11 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t12 c_ft12 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t13 c_ft13 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_t14 c_ft14 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_f0 c_fb0 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_f1 c_fb1 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_f2 c_fb2 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_f3 c_fb3 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+
+* DIVIDER RATIO AND RESET
+* Ratio code 10 gives 8, 01 gives 7 and 00 gives 6. The divider runs only when divrun is 1.
+* It is released at 8 ns, after more than the four clock cycles its reset needs, and each
+* ratio change at t_seven and t_six falls inside a reset of t_hold.
+vc_r0 c_ratio0 0 PWL(0 0 {t_seven} 0 {t_seven+50p} {vdd} {t_six} {vdd} {t_six+50p} 0)
+vc_r1 c_ratio1 0 PWL(0 {vdd} {t_seven} {vdd} {t_seven+50p} 0)
+vc_rst c_div_rstb 0 PWL(0 0 8n 0 8.1n {vdd*divrun}
++ {t_seven-0.5n} {vdd*divrun} {t_seven-0.4n} 0 {t_seven+t_hold} 0 {t_seven+t_hold+0.1n} {vdd*divrun}
++ {t_six-0.5n} {vdd*divrun} {t_six-0.4n} 0 {t_six+t_hold} 0 {t_six+t_hold+0.1n} {vdd*divrun})
 
 xl_bias c_bias_en vss vss vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2
 xl_dco c_dco_en vss vss vdd_logic vdd_logic dco_en sky130_fd_sc_hd__buf_2
@@ -85,66 +93,212 @@ cl5 p5 vss 50f
 cl6 p6 vss 50f
 cl7 p7 vss 50f
 
+* OFF PLATES AT THEIR RUNNING CHARGE
+* With en low the hold keeps n0 low and the other nodes sit at vdd, and a plate that starts
+* at mid-rail would then run 0.8 V off it and clamp on its junction for tens of nanoseconds
+* after the ring starts. Each off plate therefore starts where its node's running mean puts
+* it, 0.48 vdd from mid-rail, and an on plate at ground.
+.ic v(xip.xdco.xb0.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 - 0.48)}
+.ic v(xip.xdco.xb0.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 - 0.48)}
+.ic v(xip.xdco.xb0.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 - 0.48)}
+.ic v(xip.xdco.xb0.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 - 0.48)}
+.ic v(xip.xdco.xb0.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 - 0.48)}
+.ic v(xip.xdco.xb1.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb1.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb1.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb1.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb1.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb2.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb2.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb2.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb2.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb2.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb3.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb3.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb3.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb3.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb3.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb4.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb4.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb4.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb4.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb4.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb5.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb5.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb5.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb5.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb5.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb6.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb6.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb6.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb6.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb6.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb7.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb7.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb7.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb7.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
+.ic v(xip.xdco.xb7.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
+
 * SWEEP
-* The period is taken over 4 lane cycles after 3 cycles of start-up. Each run lasts 9
-* cycles of the slowest frequency expected, taken from the run before it, since bands fall
-* monotonically. At the top band the divider's output period is compared with eight lane
-* periods. The divider is released at 8 ns, once the ring has run for more than the four
-* clock cycles its reset needs, and its first period is skipped.
+* Each band runs one transient from its operating point: the ring starts at 0.2 ns, its
+* period at fine 0 is taken over lane cycles 3 to 5, the fine lines step to 255, and the
+* period at fine 255 is taken over two cycles that start more than 1.2 ns after the step.
+* The trim takes about a nanosecond to settle: a window 0.3 ns after the step read the
+* fine span 14% short at ss_hot. Every window is
+* placed from the band before, extrapolated, and a window that misses its edges is rerun
+* with twice the time.
+* After band 0 a run of at least 60 ns at band 0, fine 0 runs the divider at ratios 8, 7
+* and 6 and lets the off plates settle to mid-rail (about 10 ns), so that their levels and
+* junction currents over the last two ring cycles are the steady ones. Its waveforms go to
+* plates.txt for the post script.
 .control
 set num_threads=1
-set slow_text = "1.2e9"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+* loop state is kept in variables, because vectors go with the plots that destroy clears
+set band_text = 0
+set stretch_text = 1
+set prev_text = 0
+set prev2_text = 0
+set drop_text = 0.8
+set top_text = 0
+set divider_done = 0
 let band_index = 0
 while band_index < 32
-  set band_text = "$&band_index"
-  alterparam band = $band_text
-  alterparam fine = 0
-  reset
-  let run_time = 2e-9 + 9/$slow_text
-  if band_index = 0
-    let run_time = 36e-9
+  let f_guess = 0.7e9
+  if $band_text = 1
+    let f_guess = 0.95*$prev_text
   end
-  set time_text = "$&run_time"
-  tran 10p $time_text 0 10p
+  if $band_text > 1
+    let f_guess = 0.95*$prev_text*$prev_text/$prev2_text
+  end
+  let t_switch = 0.3e-9 + $stretch_text*6.6/f_guess
+  let t_late = t_switch + 1.2e-9
+  let t_stop = t_late + $stretch_text*4.6/(0.97*$drop_text*f_guess)
+  set switch_text = "$&t_switch"
+  set late_text = "$&t_late"
+  set stop_text = "$&t_stop"
+  alterparam band = $band_text
+  alterparam tswitch = $switch_text
+  alterparam divrun = 0
+  reset
+  delete all
+  save vdd p0
+  tran 20p $stop_text 0 20p
   let half = v(vdd)[0]/2
   set half_text = "$&half"
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(p0)=$half_text rise=3
-  meas tran t_last when v(p0)=$half_text rise=7
+  let t_a = -1
+  let t_b = -1
+  let t_c = -1
+  let t_d = -1
+  meas tran t_a when v(p0)=$half_text rise=3
+  meas tran t_b when v(p0)=$half_text rise=5
+  meas tran t_c when v(p0)=$half_text rise=2 td=$late_text
+  meas tran t_d when v(p0)=$half_text rise=4 td=$late_text
   let f_fine0 = -1
-  if t_first > 0 & t_last > t_first
-    let f_fine0 = 4/(t_last - t_first)
-  end
-  set fine0_text = "$&f_fine0"
-  if band_index = 0
-    let d_first = -1
-    let d_second = -1
-    meas tran d_first when v(div_clk)=$half_text rise=2
-    meas tran d_second when v(div_clk)=$half_text rise=3
-    let lane_cycles_per_div = -1
-    if d_first > 0 & d_second > d_first & f_fine0 > 0
-      let lane_cycles_per_div = (d_second - d_first)*f_fine0
-    end
-    echo "dco_divider $&lane_cycles_per_div"
-  end
-  alterparam fine = 255
-  reset
-  let run_time = 2e-9 + 9/(0.75*$fine0_text)
-  set time_text = "$&run_time"
-  tran 20p $time_text 0 20p
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(p0)=$half_text rise=3
-  meas tran t_last when v(p0)=$half_text rise=7
   let f_fine255 = -1
-  if t_first > 0 & t_last > t_first
-    let f_fine255 = 4/(t_last - t_first)
+  if t_a > 0 & t_b > t_a & t_b < $switch_text
+    let f_fine0 = 2/(t_b - t_a)
   end
-  set slow_text = "$&f_fine255"
-  echo "dco_band $band_text $fine0_text $&f_fine255"
+  if t_c > $late_text & t_d > t_c
+    let f_fine255 = 2/(t_d - t_c)
+  end
+  set ok_text = 0
+  if f_fine0 > 0 & f_fine255 > 0
+    set ok_text = 1
+  end
+  set f0_text = "$&f_fine0"
+  set f255_text = "$&f_fine255"
+  let ratio = f_fine255/f_fine0
+  set ratio_text = "$&ratio"
+  let retry = 2*$stretch_text
+  set retry_text = "$&retry"
+  let next = $band_text + 1
+  set next_text = "$&next"
   destroy all
-  let band_index = $band_text + 1
+  if $ok_text = 1
+    echo "dco_band $band_text $f0_text $f255_text"
+    set stretch_text = 1
+    set drop_text = "$ratio_text"
+    set prev2_text = "$prev_text"
+    set prev_text = "$f0_text"
+    if $band_text = 0
+      set top_text = "$f0_text"
+    end
+    set band_text = "$next_text"
+  else
+    if $stretch_text > 3
+      echo "dco_band $band_text no edges"
+      set band_text = "$next_text"
+    else
+      set stretch_text = "$retry_text"
+    end
+  end
+  let band_index = $band_text
+  if $band_text = 1 & $divider_done = 0
+    set divider_done = 1
+    if $top_text > 0
+      let t_seven = 8e-9 + 23/$top_text
+      let t_hold = 5/$top_text
+      let t_six = t_seven + t_hold + 21/$top_text
+      let t_end = t_six + t_hold + 19/$top_text
+      if t_end < 60e-9
+        let t_end = 60e-9
+      end
+      set seven_text = "$&t_seven"
+      set six_text = "$&t_six"
+      set hold_text = "$&t_hold"
+      set end_text = "$&t_end"
+      alterparam band = 0
+      alterparam tswitch = 1
+      alterparam divrun = 1
+      alterparam t_seven = $seven_text
+      alterparam t_six = $six_text
+      alterparam t_hold = $hold_text
+      reset
+      delete all
+      save vdd p0 div_clk div_rstb xip.xdco.mid
+      save xip.xdco.xb0.s0 xip.xdco.xb0.s1 xip.xdco.xb0.s2 xip.xdco.xb0.s3 xip.xdco.xb0.s4
+      save xip.xdco.xb1.s0 xip.xdco.xb1.s1 xip.xdco.xb1.s2 xip.xdco.xb1.s3 xip.xdco.xb1.s4
+      save xip.xdco.xb2.s0 xip.xdco.xb2.s1 xip.xdco.xb2.s2 xip.xdco.xb2.s3 xip.xdco.xb2.s4
+      save xip.xdco.xb3.s0 xip.xdco.xb3.s1 xip.xdco.xb3.s2 xip.xdco.xb3.s3 xip.xdco.xb3.s4
+      save xip.xdco.xb4.s0 xip.xdco.xb4.s1 xip.xdco.xb4.s2 xip.xdco.xb4.s3 xip.xdco.xb4.s4
+      save xip.xdco.xb5.s0 xip.xdco.xb5.s1 xip.xdco.xb5.s2 xip.xdco.xb5.s3 xip.xdco.xb5.s4
+      save xip.xdco.xb6.s0 xip.xdco.xb6.s1 xip.xdco.xb6.s2 xip.xdco.xb6.s3 xip.xdco.xb6.s4
+      save xip.xdco.xb7.s0 xip.xdco.xb7.s1 xip.xdco.xb7.s2 xip.xdco.xb7.s3 xip.xdco.xb7.s4
+      save @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      save @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      tran 20p $end_text 0 20p
+      wrdata plates.txt v(p0) v(div_clk) v(div_rstb) v(xip.xdco.mid)
+      + v(xip.xdco.xb0.s0) v(xip.xdco.xb0.s1) v(xip.xdco.xb0.s2) v(xip.xdco.xb0.s3) v(xip.xdco.xb0.s4)
+      + v(xip.xdco.xb1.s0) v(xip.xdco.xb1.s1) v(xip.xdco.xb1.s2) v(xip.xdco.xb1.s3) v(xip.xdco.xb1.s4)
+      + v(xip.xdco.xb2.s0) v(xip.xdco.xb2.s1) v(xip.xdco.xb2.s2) v(xip.xdco.xb2.s3) v(xip.xdco.xb2.s4)
+      + v(xip.xdco.xb3.s0) v(xip.xdco.xb3.s1) v(xip.xdco.xb3.s2) v(xip.xdco.xb3.s3) v(xip.xdco.xb3.s4)
+      + v(xip.xdco.xb4.s0) v(xip.xdco.xb4.s1) v(xip.xdco.xb4.s2) v(xip.xdco.xb4.s3) v(xip.xdco.xb4.s4)
+      + v(xip.xdco.xb5.s0) v(xip.xdco.xb5.s1) v(xip.xdco.xb5.s2) v(xip.xdco.xb5.s3) v(xip.xdco.xb5.s4)
+      + v(xip.xdco.xb6.s0) v(xip.xdco.xb6.s1) v(xip.xdco.xb6.s2) v(xip.xdco.xb6.s3) v(xip.xdco.xb6.s4)
+      + v(xip.xdco.xb7.s0) v(xip.xdco.xb7.s1) v(xip.xdco.xb7.s2) v(xip.xdco.xb7.s3) v(xip.xdco.xb7.s4)
+      + @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      + @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
+      echo "dco_divider_run $seven_text $six_text $hold_text $end_text"
+      destroy all
+      let band_index = $band_text
+    end
+  end
 end
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

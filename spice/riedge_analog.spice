@@ -42,15 +42,15 @@ xdum6 vdd vss aux6 riedge_aux_dummy
 xdum7 vdd vss aux7 riedge_aux_dummy
 
 * RING NODE WIRING
-* stage output to latch, band bank, fine bank and buffer input: 40 um
-cw_n0 n0 vss 6f
-cw_n1 n1 vss 6f
-cw_n2 n2 vss 6f
-cw_n3 n3 vss 6f
-cw_n4 n4 vss 6f
-cw_n5 n5 vss 6f
-cw_n6 n6 vss 6f
-cw_n7 n7 vss 6f
+* stage output to the latch pair, 31 band MIMs, the trim pieces, four drains and the buffer input: 100 um at 0.15 fF/um
+cw_n0 n0 vss 15f
+cw_n1 n1 vss 15f
+cw_n2 n2 vss 15f
+cw_n3 n3 vss 15f
+cw_n4 n4 vss 15f
+cw_n5 n5 vss 15f
+cw_n6 n6 vss 15f
+cw_n7 n7 vss 15f
 
 * BUFFER OUTPUT WIRING
 * lane output to the block edge: 20 um

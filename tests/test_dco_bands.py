@@ -1,14 +1,24 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from riedge import dco_bands
+from riedge.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+SCHEDULE = "dco_divider_run 4e-08 7e-08 4e-09 1e-07"
 
 
-def log_text(fine0, fine255, divider=8.0, skip=None):
-    lines = ["Circuit: riedge oscillator bands", f"dco_divider {divider}"]
+def log_text(fine0, fine255, skip=None, divider=SCHEDULE, cpu="dco_cpu_s 301.5"):
+    lines = ["Circuit: riedge oscillator bands"]
     for band, (high, low) in enumerate(zip(fine0, fine255)):
         if band != skip:
             lines.append(f"dco_band {band} {high:.6E} {low:.6E}")
+        if band == 0 and divider:
+            lines.append(divider)
+    if cpu:
+        lines.append(cpu)
     return "\n".join(lines)
 
 
@@ -17,17 +27,19 @@ def falling_bands():
     return fine0, fine0 * 0.85
 
 
+# RUN LOG
+
 def test_parse_known_bands():
     fine0, fine255 = falling_bands()
-    high, low, divider = dco_bands.parse(log_text(fine0, fine255, divider=7.99))
+    high, low, schedule, cpu_s = dco_bands.parse(log_text(fine0, fine255))
     assert high == pytest.approx(fine0, rel=1e-6)
     assert low == pytest.approx(fine255, rel=1e-6)
-    assert divider == pytest.approx(7.99)
-    assert high[0] > high[31]
+    assert schedule == {"t_seven": 4e-08, "t_six": 7e-08, "t_hold": 4e-09, "t_end": 1e-07}
+    assert cpu_s == 301.5
 
 
 def test_columns_not_swapped():
-    high, low, _ = dco_bands.parse(log_text([2e9] * 32, [1e9] * 32))
+    high, low, _, _ = dco_bands.parse(log_text([2e9] * 32, [1e9] * 32))
     assert np.all(high == 2e9) and np.all(low == 1e9)
 
 
@@ -35,6 +47,13 @@ def test_missing_band_fails():
     fine0, fine255 = falling_bands()
     with pytest.raises(ValueError, match="expected bands"):
         dco_bands.parse(log_text(fine0, fine255, skip=17))
+
+
+def test_band_without_edges_fails():
+    fine0, fine255 = falling_bands()
+    text = log_text(fine0, fine255).replace(f"dco_band 9 {fine0[9]:.6E} {fine255[9]:.6E}", "dco_band 9 no edges")
+    with pytest.raises(ValueError, match="garbled"):
+        dco_bands.parse(text)
 
 
 def test_failed_measure_fails():
@@ -51,13 +70,133 @@ def test_garbled_line_fails():
         dco_bands.parse(text)
 
 
-def test_missing_divider_fails():
+def test_missing_divider_run_fails():
     fine0, fine255 = falling_bands()
-    text = "\n".join(line for line in log_text(fine0, fine255).splitlines() if "divider" not in line)
     with pytest.raises(ValueError, match="divider"):
-        dco_bands.parse(text)
+        dco_bands.parse(log_text(fine0, fine255, divider=None))
+
+
+def test_divider_times_out_of_order_fail():
+    fine0, fine255 = falling_bands()
+    with pytest.raises(ValueError, match="order"):
+        dco_bands.parse(log_text(fine0, fine255, divider="dco_divider_run 7e-08 4e-08 4e-09 1e-07"))
+
+
+@pytest.mark.parametrize("cpu", [None, "dco_cpu_s none", "dco_cpu_s 0"])
+def test_missing_cpu_time_fails(cpu):
+    fine0, fine255 = falling_bands()
+    with pytest.raises(ValueError):
+        dco_bands.parse(log_text(fine0, fine255, cpu=cpu))
 
 
 def test_empty_log_fails():
     with pytest.raises(ValueError):
         dco_bands.parse("")
+
+
+# FINE STEP
+
+def test_lsb_near_known_band():
+    fine0 = np.array([1000e6, 900e6, 840e6, 700e6])
+    fine255 = np.array([850e6, 780e6, 714.5e6, 600e6])
+    lsb_pct, band = dco_bands.lsb_near(fine0, fine255)
+    assert band == 2
+    assert lsb_pct == pytest.approx(100 * 125.5e6 / 255 / 800e6)
+
+
+def test_lsb_near_picks_the_centred_band_in_either_order():
+    fine0 = np.array([880e6, 820e6])
+    fine255 = np.array([790e6, 700e6])
+    assert dco_bands.lsb_near(fine0, fine255)[1] == 0
+    assert dco_bands.lsb_near(fine0[::-1], fine255[::-1])[1] == 1
+
+
+def test_lsb_near_out_of_range_fails():
+    with pytest.raises(MeasurementError, match="no band"):
+        dco_bands.lsb_near([1000e6, 900e6], [850e6, 820e6])
+
+
+# DIVIDER
+
+def divided(ratio, f_lane=1.2e9, cycles=40, delay=90e-12, step=5e-12):
+    t = np.arange(0, cycles / f_lane, step)
+    lane = 0.9 * (1 + np.sin(2 * np.pi * f_lane * t))
+    div = 0.9 * (1 + np.sin(2 * np.pi * f_lane / ratio * (t - delay)))
+    return t, lane, div
+
+
+@pytest.mark.parametrize("ratio", [6, 7, 8])
+def test_divider_count_known(ratio):
+    t, lane, div = divided(ratio)
+    count, period_ratio = dco_bands.divider_count(t, lane, div, 0, t[-1], 0.9)
+    assert count == ratio
+    assert period_ratio == pytest.approx(ratio, rel=1e-3)
+
+
+def test_wrong_divider_count_is_rejected():
+    t, lane, div = divided(7)
+    counts = {8: dco_bands.divider_count(t, lane, div, 0, t[-1], 0.9)}
+    assert counts[8][0] == 7
+    assert dco_bands.wrong_ratios(counts) == [8]
+    counts[7] = (7, 7.0)
+    counts[6] = (6, 6.0)
+    assert dco_bands.wrong_ratios(counts) == [8]
+    assert dco_bands.wrong_ratios({8: (8, 8.0), 7: (7, 7.0), 6: (6, 6.0)}) == []
+
+
+def test_divider_too_few_edges_fails():
+    t, lane, div = divided(8, cycles=12)
+    with pytest.raises(MeasurementError, match="divider edges"):
+        dco_bands.divider_count(t, lane, div, 0, t[-1], 0.9)
+
+
+def test_divider_windows_follow_the_schedule():
+    windows = dco_bands.divider_windows({"t_seven": 40e-9, "t_six": 70e-9, "t_hold": 4e-9, "t_end": 100e-9})
+    assert windows[8] == pytest.approx((8.1e-9, 39.5e-9))
+    assert windows[7] == pytest.approx((44.1e-9, 69.5e-9))
+    assert windows[6] == pytest.approx((74.1e-9, 100e-9))
+
+
+# OFF PLATES
+
+def test_plate_levels_take_the_worst_of_every_plate():
+    t = np.linspace(0, 10e-9, 1001)
+    plates = {"a": 0.9 + 0.5 * np.sin(2e9 * t), "b": 0.9 + 0.7 * np.cos(2e9 * t)}
+    currents = {"a": np.full(t.size, -1e-15), "b": np.where(t > 5e-9, 2e-9, -1e-15)}
+    low, high, forward = dco_bands.plate_levels(t, plates, currents, 0, 10e-9)
+    assert low == pytest.approx(0.2, abs=1e-3)
+    assert high == pytest.approx(1.6, abs=1e-3)
+    assert forward == pytest.approx(2e-9)
+    swapped = dco_bands.plate_levels(t, dict(reversed(list(plates.items()))),
+                                     dict(reversed(list(currents.items()))), 0, 10e-9)
+    assert swapped == pytest.approx((low, high, forward))
+
+
+def test_plate_levels_respect_the_window():
+    t = np.linspace(0, 10e-9, 1001)
+    plates = {"a": np.where(t < 2e-9, -0.6, 0.9)}
+    currents = {"a": np.where(t < 2e-9, 1e-6, -1e-15)}
+    low, high, forward = dco_bands.plate_levels(t, plates, currents, 4e-9, 10e-9)
+    assert (low, high, forward) == pytest.approx((0.9, 0.9, -1e-15))
+    assert dco_bands.plate_levels(t, plates, currents, 0, 10e-9)[2] == pytest.approx(1e-6)
+
+
+def test_plate_levels_empty_window_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasurementError):
+        dco_bands.plate_levels(t, {"a": t}, {"a": t}, 11e-9, 12e-9)
+
+
+def test_short_plate_file_fails():
+    with pytest.raises(MeasurementError):
+        dco_bands.read_waves(CASES / "plates_short.txt")
+
+
+def test_plate_file_with_swapped_names_fails():
+    with pytest.raises(MeasurementError, match="expected"):
+        dco_bands.read_waves(CASES / "plates_swapped_names.txt")
+
+
+def test_missing_plate_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        dco_bands.read_waves(tmp_path / "plates.txt")

@@ -124,229 +124,252 @@ C {devices/lab_pin.sym} 2660 -870 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2660 -900 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {Hold: en low pulls n0 down so the ring starts from a differential state. MH1 to MH7 are off copies that keep every node's load equal} 1500 -1000 0 0 0.3 0.3 {}
 C {dco_band.sym} 0 -600 0 0 {name=xb0}
-C {devices/lab_pin.sym} 80 -620 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=l70 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} -80 -650 0 0 {name=l71 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} -80 -630 0 0 {name=l72 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} -80 -610 0 0 {name=l73 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} -80 -590 0 0 {name=l74 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} -80 -570 0 0 {name=l75 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 80 -630 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -610 0 0 {name=l70 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 80 -590 0 0 {name=l71 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} -80 -650 0 0 {name=l72 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} -80 -630 0 0 {name=l73 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} -80 -610 0 0 {name=l74 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} -80 -590 0 0 {name=l75 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} -80 -570 0 0 {name=l76 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 0 -250 0 0 {name=xf0}
-C {devices/lab_pin.sym} 80 -270 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -250 0 0 {name=l77 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} -80 -420 0 0 {name=l78 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} -80 -400 0 0 {name=l79 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} -80 -380 0 0 {name=l80 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} -80 -360 0 0 {name=l81 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} -80 -340 0 0 {name=l82 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} -80 -320 0 0 {name=l83 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} -80 -300 0 0 {name=l84 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} -80 -280 0 0 {name=l85 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} -80 -260 0 0 {name=l86 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} -80 -240 0 0 {name=l87 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} -80 -220 0 0 {name=l88 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} -80 -200 0 0 {name=l89 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} -80 -180 0 0 {name=l90 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} -80 -160 0 0 {name=l91 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} -80 -140 0 0 {name=l92 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} -80 -120 0 0 {name=l93 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} -80 -100 0 0 {name=l94 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 80 -270 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -250 0 0 {name=l78 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} -80 -420 0 0 {name=l79 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} -80 -400 0 0 {name=l80 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} -80 -380 0 0 {name=l81 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} -80 -360 0 0 {name=l82 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} -80 -340 0 0 {name=l83 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} -80 -320 0 0 {name=l84 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} -80 -300 0 0 {name=l85 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} -80 -280 0 0 {name=l86 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} -80 -260 0 0 {name=l87 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} -80 -240 0 0 {name=l88 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} -80 -220 0 0 {name=l89 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} -80 -200 0 0 {name=l90 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} -80 -180 0 0 {name=l91 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} -80 -160 0 0 {name=l92 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} -80 -140 0 0 {name=l93 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l94 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} -80 -100 0 0 {name=l95 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 300 -600 0 0 {name=xb1}
-C {devices/lab_pin.sym} 380 -620 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l96 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 220 -650 0 0 {name=l97 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l98 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 220 -610 0 0 {name=l99 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 220 -590 0 0 {name=l100 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l101 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 380 -630 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 -610 0 0 {name=l97 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 380 -590 0 0 {name=l98 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 220 -650 0 0 {name=l99 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 220 -630 0 0 {name=l100 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 220 -610 0 0 {name=l101 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 220 -590 0 0 {name=l102 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 220 -570 0 0 {name=l103 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 300 -250 0 0 {name=xf1}
-C {devices/lab_pin.sym} 380 -270 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -250 0 0 {name=l103 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 220 -420 0 0 {name=l104 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l105 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 220 -380 0 0 {name=l106 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 220 -360 0 0 {name=l107 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 220 -340 0 0 {name=l108 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 220 -320 0 0 {name=l109 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l110 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 220 -280 0 0 {name=l111 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 220 -260 0 0 {name=l112 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 220 -240 0 0 {name=l113 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 220 -220 0 0 {name=l114 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l115 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 220 -180 0 0 {name=l116 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 220 -160 0 0 {name=l117 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 220 -140 0 0 {name=l118 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 220 -120 0 0 {name=l119 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l120 sig_type=std_logic lab=fb1}
+C {devices/lab_pin.sym} 380 -270 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -250 0 0 {name=l105 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 220 -420 0 0 {name=l106 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l107 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 220 -380 0 0 {name=l108 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 220 -360 0 0 {name=l109 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 220 -340 0 0 {name=l110 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 220 -320 0 0 {name=l111 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l112 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 220 -280 0 0 {name=l113 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 220 -260 0 0 {name=l114 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 220 -240 0 0 {name=l115 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 220 -220 0 0 {name=l116 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l117 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l118 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 220 -160 0 0 {name=l119 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 220 -140 0 0 {name=l120 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 220 -120 0 0 {name=l121 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l122 sig_type=std_logic lab=fb1}
 C {dco_band.sym} 600 -600 0 0 {name=xb2}
-C {devices/lab_pin.sym} 680 -620 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=l122 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 520 -650 0 0 {name=l123 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l124 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 520 -610 0 0 {name=l125 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 520 -590 0 0 {name=l126 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l127 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 680 -630 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -610 0 0 {name=l124 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 680 -590 0 0 {name=l125 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 520 -650 0 0 {name=l126 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 520 -630 0 0 {name=l127 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 520 -610 0 0 {name=l128 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 520 -590 0 0 {name=l129 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 520 -570 0 0 {name=l130 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 600 -250 0 0 {name=xf2}
-C {devices/lab_pin.sym} 680 -270 0 0 {name=l128 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 -250 0 0 {name=l129 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 520 -420 0 0 {name=l130 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l131 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 520 -380 0 0 {name=l132 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 520 -360 0 0 {name=l133 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 520 -340 0 0 {name=l134 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 520 -320 0 0 {name=l135 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 520 -300 0 0 {name=l136 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 520 -280 0 0 {name=l137 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 520 -260 0 0 {name=l138 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 520 -240 0 0 {name=l139 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 520 -220 0 0 {name=l140 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 520 -200 0 0 {name=l141 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 520 -180 0 0 {name=l142 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 520 -160 0 0 {name=l143 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 520 -140 0 0 {name=l144 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 520 -120 0 0 {name=l145 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l146 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 680 -270 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -250 0 0 {name=l132 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 520 -420 0 0 {name=l133 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 520 -400 0 0 {name=l134 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 520 -380 0 0 {name=l135 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 520 -360 0 0 {name=l136 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 520 -340 0 0 {name=l137 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 520 -320 0 0 {name=l138 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=l139 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 520 -280 0 0 {name=l140 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 520 -260 0 0 {name=l141 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 520 -240 0 0 {name=l142 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 520 -220 0 0 {name=l143 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l144 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 520 -180 0 0 {name=l145 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 520 -160 0 0 {name=l146 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 520 -140 0 0 {name=l147 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 520 -120 0 0 {name=l148 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 520 -100 0 0 {name=l149 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 900 -600 0 0 {name=xb3}
-C {devices/lab_pin.sym} 980 -620 0 0 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l148 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 820 -650 0 0 {name=l149 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l150 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 820 -610 0 0 {name=l151 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 820 -590 0 0 {name=l152 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l153 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 980 -630 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 -610 0 0 {name=l151 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 980 -590 0 0 {name=l152 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 820 -650 0 0 {name=l153 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 820 -630 0 0 {name=l154 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 820 -610 0 0 {name=l155 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 820 -590 0 0 {name=l156 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 820 -570 0 0 {name=l157 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 900 -250 0 0 {name=xf3}
-C {devices/lab_pin.sym} 980 -270 0 0 {name=l154 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -250 0 0 {name=l155 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 820 -420 0 0 {name=l156 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 820 -400 0 0 {name=l157 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 820 -380 0 0 {name=l158 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 820 -360 0 0 {name=l159 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 820 -340 0 0 {name=l160 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 820 -320 0 0 {name=l161 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l162 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 820 -280 0 0 {name=l163 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 820 -260 0 0 {name=l164 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 820 -240 0 0 {name=l165 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 820 -220 0 0 {name=l166 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l167 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 820 -180 0 0 {name=l168 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 820 -160 0 0 {name=l169 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 820 -140 0 0 {name=l170 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 820 -120 0 0 {name=l171 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l172 sig_type=std_logic lab=fb0}
+C {devices/lab_pin.sym} 980 -270 0 0 {name=l158 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -250 0 0 {name=l159 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 820 -420 0 0 {name=l160 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 820 -400 0 0 {name=l161 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 820 -380 0 0 {name=l162 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 820 -360 0 0 {name=l163 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 820 -340 0 0 {name=l164 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 820 -320 0 0 {name=l165 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l166 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 820 -280 0 0 {name=l167 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 820 -260 0 0 {name=l168 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 820 -240 0 0 {name=l169 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 820 -220 0 0 {name=l170 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l171 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 820 -180 0 0 {name=l172 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 820 -160 0 0 {name=l173 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 820 -140 0 0 {name=l174 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 820 -120 0 0 {name=l175 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l176 sig_type=std_logic lab=fb0}
 C {dco_band.sym} 1200 -600 0 0 {name=xb4}
-C {devices/lab_pin.sym} 1280 -620 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 -600 0 0 {name=l174 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1120 -650 0 0 {name=l175 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l176 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1120 -610 0 0 {name=l177 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1120 -590 0 0 {name=l178 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l179 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1280 -630 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 -610 0 0 {name=l178 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1280 -590 0 0 {name=l179 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1120 -650 0 0 {name=l180 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1120 -630 0 0 {name=l181 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1120 -610 0 0 {name=l182 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1120 -590 0 0 {name=l183 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 1120 -570 0 0 {name=l184 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 1200 -250 0 0 {name=xf4}
-C {devices/lab_pin.sym} 1280 -270 0 0 {name=l180 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 -250 0 0 {name=l181 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1120 -420 0 0 {name=l182 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 1120 -400 0 0 {name=l183 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 1120 -380 0 0 {name=l184 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 1120 -360 0 0 {name=l185 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 1120 -340 0 0 {name=l186 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 1120 -320 0 0 {name=l187 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 1120 -300 0 0 {name=l188 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 1120 -280 0 0 {name=l189 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 1120 -260 0 0 {name=l190 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 1120 -240 0 0 {name=l191 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 1120 -220 0 0 {name=l192 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l193 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 1120 -180 0 0 {name=l194 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 1120 -160 0 0 {name=l195 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 1120 -140 0 0 {name=l196 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 1120 -120 0 0 {name=l197 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l198 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 1280 -270 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 -250 0 0 {name=l186 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1120 -420 0 0 {name=l187 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 1120 -400 0 0 {name=l188 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 1120 -380 0 0 {name=l189 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 1120 -360 0 0 {name=l190 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 1120 -340 0 0 {name=l191 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 1120 -320 0 0 {name=l192 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 1120 -300 0 0 {name=l193 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 1120 -280 0 0 {name=l194 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 1120 -260 0 0 {name=l195 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 1120 -240 0 0 {name=l196 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 1120 -220 0 0 {name=l197 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l198 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 1120 -180 0 0 {name=l199 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 1120 -160 0 0 {name=l200 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 1120 -140 0 0 {name=l201 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 1120 -120 0 0 {name=l202 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 1120 -100 0 0 {name=l203 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 1500 -600 0 0 {name=xb5}
-C {devices/lab_pin.sym} 1580 -620 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 -600 0 0 {name=l200 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1420 -650 0 0 {name=l201 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1420 -630 0 0 {name=l202 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1420 -610 0 0 {name=l203 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1420 -590 0 0 {name=l204 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 1420 -570 0 0 {name=l205 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1580 -630 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 -610 0 0 {name=l205 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1580 -590 0 0 {name=l206 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1420 -650 0 0 {name=l207 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1420 -630 0 0 {name=l208 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1420 -610 0 0 {name=l209 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1420 -590 0 0 {name=l210 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 1420 -570 0 0 {name=l211 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 1500 -250 0 0 {name=xf5}
-C {devices/lab_pin.sym} 1580 -270 0 0 {name=l206 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 -250 0 0 {name=l207 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1420 -420 0 0 {name=l208 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 1420 -400 0 0 {name=l209 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 1420 -380 0 0 {name=l210 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 1420 -360 0 0 {name=l211 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 1420 -340 0 0 {name=l212 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 1420 -320 0 0 {name=l213 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=l214 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 1420 -280 0 0 {name=l215 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 1420 -260 0 0 {name=l216 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 1420 -240 0 0 {name=l217 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 1420 -220 0 0 {name=l218 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 1420 -200 0 0 {name=l219 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 1420 -180 0 0 {name=l220 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 1420 -160 0 0 {name=l221 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 1420 -140 0 0 {name=l222 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 1420 -120 0 0 {name=l223 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=l224 sig_type=std_logic lab=fb1}
+C {devices/lab_pin.sym} 1580 -270 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l213 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1420 -420 0 0 {name=l214 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 1420 -400 0 0 {name=l215 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 1420 -380 0 0 {name=l216 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 1420 -360 0 0 {name=l217 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 1420 -340 0 0 {name=l218 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 1420 -320 0 0 {name=l219 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l220 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 1420 -280 0 0 {name=l221 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 1420 -260 0 0 {name=l222 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 1420 -240 0 0 {name=l223 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 1420 -220 0 0 {name=l224 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l225 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 1420 -180 0 0 {name=l226 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 1420 -160 0 0 {name=l227 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 1420 -140 0 0 {name=l228 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=l229 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l230 sig_type=std_logic lab=fb1}
 C {dco_band.sym} 1800 -600 0 0 {name=xb6}
-C {devices/lab_pin.sym} 1880 -620 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1880 -600 0 0 {name=l226 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 1720 -650 0 0 {name=l227 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1720 -630 0 0 {name=l228 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1720 -610 0 0 {name=l229 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1720 -590 0 0 {name=l230 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 1720 -570 0 0 {name=l231 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1880 -630 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 -610 0 0 {name=l232 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1880 -590 0 0 {name=l233 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1720 -650 0 0 {name=l234 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1720 -630 0 0 {name=l235 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1720 -610 0 0 {name=l236 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1720 -590 0 0 {name=l237 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 1720 -570 0 0 {name=l238 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 1800 -250 0 0 {name=xf6}
-C {devices/lab_pin.sym} 1880 -270 0 0 {name=l232 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 -250 0 0 {name=l233 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 1720 -420 0 0 {name=l234 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 1720 -400 0 0 {name=l235 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 1720 -380 0 0 {name=l236 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 1720 -360 0 0 {name=l237 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 1720 -340 0 0 {name=l238 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 1720 -320 0 0 {name=l239 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 1720 -300 0 0 {name=l240 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 1720 -280 0 0 {name=l241 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 1720 -260 0 0 {name=l242 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 1720 -240 0 0 {name=l243 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 1720 -220 0 0 {name=l244 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 1720 -200 0 0 {name=l245 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 1720 -180 0 0 {name=l246 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 1720 -160 0 0 {name=l247 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 1720 -140 0 0 {name=l248 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 1720 -120 0 0 {name=l249 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l250 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 1880 -270 0 0 {name=l239 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=l240 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1720 -420 0 0 {name=l241 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 1720 -400 0 0 {name=l242 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 1720 -380 0 0 {name=l243 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 1720 -360 0 0 {name=l244 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 1720 -340 0 0 {name=l245 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 1720 -320 0 0 {name=l246 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 1720 -300 0 0 {name=l247 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 1720 -280 0 0 {name=l248 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 1720 -260 0 0 {name=l249 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 1720 -240 0 0 {name=l250 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 1720 -220 0 0 {name=l251 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 1720 -200 0 0 {name=l252 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 1720 -180 0 0 {name=l253 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 1720 -160 0 0 {name=l254 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 1720 -140 0 0 {name=l255 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 1720 -120 0 0 {name=l256 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 1720 -100 0 0 {name=l257 sig_type=std_logic lab=fb2}
 C {dco_band.sym} 2100 -600 0 0 {name=xb7}
-C {devices/lab_pin.sym} 2180 -620 0 0 {name=l251 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2180 -600 0 0 {name=l252 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2020 -650 0 0 {name=l253 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 2020 -630 0 0 {name=l254 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 2020 -610 0 0 {name=l255 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 2020 -590 0 0 {name=l256 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 2020 -570 0 0 {name=l257 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 2180 -630 0 0 {name=l258 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -610 0 0 {name=l259 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 2180 -590 0 0 {name=l260 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2020 -650 0 0 {name=l261 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 2020 -630 0 0 {name=l262 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 2020 -610 0 0 {name=l263 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 2020 -590 0 0 {name=l264 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 2020 -570 0 0 {name=l265 sig_type=std_logic lab=band4}
 C {dco_fine.sym} 2100 -250 0 0 {name=xf7}
-C {devices/lab_pin.sym} 2180 -270 0 0 {name=l258 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 -250 0 0 {name=l259 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2020 -420 0 0 {name=l260 sig_type=std_logic lab=ft0}
-C {devices/lab_pin.sym} 2020 -400 0 0 {name=l261 sig_type=std_logic lab=ft1}
-C {devices/lab_pin.sym} 2020 -380 0 0 {name=l262 sig_type=std_logic lab=ft2}
-C {devices/lab_pin.sym} 2020 -360 0 0 {name=l263 sig_type=std_logic lab=ft3}
-C {devices/lab_pin.sym} 2020 -340 0 0 {name=l264 sig_type=std_logic lab=ft4}
-C {devices/lab_pin.sym} 2020 -320 0 0 {name=l265 sig_type=std_logic lab=ft5}
-C {devices/lab_pin.sym} 2020 -300 0 0 {name=l266 sig_type=std_logic lab=ft6}
-C {devices/lab_pin.sym} 2020 -280 0 0 {name=l267 sig_type=std_logic lab=ft7}
-C {devices/lab_pin.sym} 2020 -260 0 0 {name=l268 sig_type=std_logic lab=ft8}
-C {devices/lab_pin.sym} 2020 -240 0 0 {name=l269 sig_type=std_logic lab=ft9}
-C {devices/lab_pin.sym} 2020 -220 0 0 {name=l270 sig_type=std_logic lab=ft10}
-C {devices/lab_pin.sym} 2020 -200 0 0 {name=l271 sig_type=std_logic lab=ft11}
-C {devices/lab_pin.sym} 2020 -180 0 0 {name=l272 sig_type=std_logic lab=ft12}
-C {devices/lab_pin.sym} 2020 -160 0 0 {name=l273 sig_type=std_logic lab=ft13}
-C {devices/lab_pin.sym} 2020 -140 0 0 {name=l274 sig_type=std_logic lab=ft14}
-C {devices/lab_pin.sym} 2020 -120 0 0 {name=l275 sig_type=std_logic lab=fb3}
-C {devices/lab_pin.sym} 2020 -100 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -270 0 0 {name=l266 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 -250 0 0 {name=l267 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2020 -420 0 0 {name=l268 sig_type=std_logic lab=ft0}
+C {devices/lab_pin.sym} 2020 -400 0 0 {name=l269 sig_type=std_logic lab=ft1}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l270 sig_type=std_logic lab=ft2}
+C {devices/lab_pin.sym} 2020 -360 0 0 {name=l271 sig_type=std_logic lab=ft3}
+C {devices/lab_pin.sym} 2020 -340 0 0 {name=l272 sig_type=std_logic lab=ft4}
+C {devices/lab_pin.sym} 2020 -320 0 0 {name=l273 sig_type=std_logic lab=ft5}
+C {devices/lab_pin.sym} 2020 -300 0 0 {name=l274 sig_type=std_logic lab=ft6}
+C {devices/lab_pin.sym} 2020 -280 0 0 {name=l275 sig_type=std_logic lab=ft7}
+C {devices/lab_pin.sym} 2020 -260 0 0 {name=l276 sig_type=std_logic lab=ft8}
+C {devices/lab_pin.sym} 2020 -240 0 0 {name=l277 sig_type=std_logic lab=ft9}
+C {devices/lab_pin.sym} 2020 -220 0 0 {name=l278 sig_type=std_logic lab=ft10}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=l279 sig_type=std_logic lab=ft11}
+C {devices/lab_pin.sym} 2020 -180 0 0 {name=l280 sig_type=std_logic lab=ft12}
+C {devices/lab_pin.sym} 2020 -160 0 0 {name=l281 sig_type=std_logic lab=ft13}
+C {devices/lab_pin.sym} 2020 -140 0 0 {name=l282 sig_type=std_logic lab=ft14}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=l283 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 2020 -100 0 0 {name=l284 sig_type=std_logic lab=vss}
 T {One band bank and one fine trim on every node} -100 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -600 0 0 {name=RM0 L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2900 -630 0 0 {name=l285 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2900 -570 0 0 {name=l286 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 2880 -600 0 0 {name=l287 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -500 0 0 {name=RM1 L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2900 -530 0 0 {name=l288 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 2900 -470 0 0 {name=l289 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2880 -500 0 0 {name=l290 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -550 0 0 {name=MCM W=5 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -580 0 0 {name=l291 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3080 -550 0 0 {name=l292 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 3120 -520 0 0 {name=l293 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 -550 0 0 {name=l294 sig_type=std_logic lab=vss}
+T {Mid-rail for the off band plates: two equal 10 kohm high_po bars set vdd/2 at every corner, and a 25 um2 MOS capacitor takes the eight phases' plate currents} 2800 -760 0 0 0.3 0.3 {}
+T {The bars are this low because all 40 plates reach mid through 4 kohm in parallel: behind 50 kohm the 2 pF of band MIMs still held mid 0.25 V low 90 ns after the ring started (ss_hot)} 2800 -730 0 0 0.3 0.3 {}
 T {fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB} -100 -100 0 0 0.3 0.3 {}
 T {Generated by xschem/generators/oscillator.py; edit the generator, not this file} -400 -1320 0 0 0.4 0.4 {}

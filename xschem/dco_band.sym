@@ -11,12 +11,15 @@ L 4 -60 -70 60 -70 {}
 L 4 -60 70 60 70 {}
 L 4 -60 -70 -60 70 {}
 L 4 60 -70 60 70 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=vss dir=inout}
-L 4 60 -20 80 -20 {}
-T {vss} 55 -26 0 1 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=x dir=inout}
-L 4 60 0 80 0 {}
-T {x} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=vss dir=inout}
+L 4 60 -30 80 -30 {}
+T {vss} 55 -36 0 1 0.2 0.2 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=mid dir=inout}
+L 4 60 -10 80 -10 {}
+T {mid} 55 -16 0 1 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=x dir=inout}
+L 4 60 10 80 10 {}
+T {x} 55 4 0 1 0.2 0.2 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=b0 dir=in}
 L 4 -80 -50 -60 -50 {}
 T {b0} -55 -56 0 0 0.2 0.2 {}

@@ -12,53 +12,54 @@ C {devices/ipin.sym} -400 -1080 0 0 {name=p5 lab=b}
 C {devices/opin.sym} -400 -1050 0 0 {name=p6 lab=y}
 C {devices/opin.sym} -400 -1020 0 0 {name=p7 lab=z}
 T {Pseudo-differential stage: y = not a, z = not b, with the latch holding y and z apart} -400 -1260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MP0 W=5.63 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MP0 W=12.39 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1030 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l2 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 -970 0 0 {name=l3 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 20 -1000 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=MN0 W=2.81 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=MN0 W=6.18 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -930 0 0 {name=l5 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l6 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 -870 0 0 {name=l7 sig_type=std_logic lab=foot_y}
 C {devices/lab_pin.sym} 20 -900 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MF0 W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MF0 W=44 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -930 0 0 {name=l9 sig_type=std_logic lab=foot_y}
 C {devices/lab_pin.sym} 980 -900 0 0 {name=l10 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1020 -870 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -900 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1000 0 0 {name=MP1 W=5.63 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1000 0 0 {name=MP1 W=12.39 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1030 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l14 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 220 -970 0 0 {name=l15 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 220 -1000 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -900 0 0 {name=MN1 W=2.81 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -900 0 0 {name=MN1 W=6.18 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -930 0 0 {name=l17 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 180 -900 0 0 {name=l18 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 220 -870 0 0 {name=l19 sig_type=std_logic lab=foot_z}
 C {devices/lab_pin.sym} 220 -900 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -900 0 0 {name=MF1 W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -900 0 0 {name=MF1 W=44 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -930 0 0 {name=l21 sig_type=std_logic lab=foot_z}
 C {devices/lab_pin.sym} 1180 -900 0 0 {name=l22 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1220 -870 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Main inverters: band 0 must reach 1000 MHz at ss_hot with margin for extraction loss. L = 0.15 because L = 0.3 would quadruple the gate load for the same drive} -100 -1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -1000 0 0 {name=MLP0 W=3.77 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Main inverters at 2.2 times the first cut, so that band 0 reaches 1000 MHz at ss_hot with 15 fF of wiring and the larger buffer. Two fingers share each drain, which keeps the added drain capacitance small} -100 -1110 0 0 0.3 0.3 {}
+T {L = 0.15 because L = 0.3 would quadruple the gate load for the same drive} -100 -1080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1000 0 0 {name=MLP0 W=8.26 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -1030 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -1000 0 0 {name=l26 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 520 -970 0 0 {name=l27 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 520 -1000 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -900 0 0 {name=MLN0 W=1.88 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -900 0 0 {name=MLN0 W=4.12 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -930 0 0 {name=l29 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 480 -900 0 0 {name=l30 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 520 -870 0 0 {name=l31 sig_type=std_logic lab=foot_y}
 C {devices/lab_pin.sym} 520 -900 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -1000 0 0 {name=MLP1 W=3.77 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -1000 0 0 {name=MLP1 W=8.26 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -1030 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -1000 0 0 {name=l34 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 720 -970 0 0 {name=l35 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -900 0 0 {name=MLN1 W=1.88 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -900 0 0 {name=MLN1 W=4.12 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -930 0 0 {name=l37 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 680 -900 0 0 {name=l38 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 720 -870 0 0 {name=l39 sig_type=std_logic lab=foot_z}

@@ -7,16 +7,18 @@ OUT = output_folder()
 # SIZES
 S = dict(
     # ring stage
-    main_n_w=2.81, main_p_w=5.63, main_l=0.15,
-    latch_n_w=1.88, latch_p_w=3.77, latch_l=0.15,
-    foot_w=20.0, foot_nf=2,
+    main_n_w=6.18, main_p_w=12.39, main_l=0.15, main_nf=2,
+    latch_n_w=4.12, latch_p_w=8.26, latch_l=0.15, latch_nf=2,
+    foot_w=44.0, foot_nf=4,
     hold_w=0.42,
-    # band bank, per node and bit 0
-    band_c_w=1.43, band_c_l=1.43, band_sw_w=0.42,
+    # band bank, per node: MIM side of each bit's units, switch width per unit
+    band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=0.5, band0_sw_w=0.6,
+    # plate hold: xhigh_po bars at minimum width, 125 kohm each
+    hold_r_l=21.875, mid_r_l=11.0, mid_cap_w=5.0, mid_cap_l=5.0,
     # fine trim pieces, 2 LSB and 1 LSB
-    therm_w=0.42, therm_l=0.63, unit_w=0.42, unit_l=0.31,
+    therm_w=0.42, therm_l=1.45, unit_w=0.42, unit_l=0.71,
     # phase buffer
-    buf1_n_w=2.2, buf1_p_w=4.4, buf1_l=0.15,
+    buf1_n_w=4.0, buf1_n_l=0.5, buf1_p_w=6.3, buf1_p_l=0.32,
     buf2_n_w=3.0, buf2_p_w=6.0, buf2_l=0.15,
 )
 
@@ -57,6 +59,13 @@ class Sheet:
         self.label(x - 20, y, g)
         self.label(x + 20, y + 30, bottom)
         self.label(x + 20, y, b)
+
+    def res(self, name, x, y, length, a, b, body, model="res_xhigh_po_0p35"):
+        self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s model=%s spiceprefix=X mult=1}"
+                          % (model, x, y, name, fmt(length), model))
+        self.label(x, y - 30, a)
+        self.label(x, y + 30, b)
+        self.label(x - 20, y, body)
 
     def mim(self, name, x, y, w, l, a, b):
         self.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s W=%s L=%s MF=1 model=cap_mim_m3_1 spiceprefix=X}"
@@ -130,30 +139,40 @@ pins(sh, STAGE)
 sh.text(-400, -1260, "Pseudo-differential stage: y = not a, z = not b, with the latch holding y and z apart")
 for i, (inp, outp) in enumerate((("a", "y"), ("b", "z"))):
     x = 200 * i
-    sh.fet("p", "MP%d" % i, x, -1000, S["main_p_w"], S["main_l"], outp, inp, "vdd", "vdd")
-    sh.fet("n", "MN%d" % i, x, -900, S["main_n_w"], S["main_l"], outp, inp, "foot_" + outp, "vss")
+    sh.fet("p", "MP%d" % i, x, -1000, S["main_p_w"], S["main_l"], outp, inp, "vdd", "vdd", nf=S["main_nf"])
+    sh.fet("n", "MN%d" % i, x, -900, S["main_n_w"], S["main_l"], outp, inp, "foot_" + outp, "vss", nf=S["main_nf"])
     sh.fet("n", "MF%d" % i, x + 1000, -900, S["foot_w"], 0.15, "foot_" + outp, "en", "vss", "vss", nf=S["foot_nf"])
-sh.text(-100, -1080, "Main inverters: band 0 must reach 1000 MHz at ss_hot with margin for extraction loss. L = 0.15 because L = 0.3 would quadruple the gate load for the same drive")
+sh.text(-100, -1110, "Main inverters at 2.2 times the first cut, so that band 0 reaches 1000 MHz at ss_hot with 15 fF of wiring and the larger buffer. Two fingers share each drain, which keeps the added drain capacitance small")
+sh.text(-100, -1080, "L = 0.15 because L = 0.3 would quadruple the gate load for the same drive")
 for i, (inp, outp) in enumerate((("z", "y"), ("y", "z"))):
     x = 500 + 200 * i
-    sh.fet("p", "MLP%d" % i, x, -1000, S["latch_p_w"], S["latch_l"], outp, inp, "vdd", "vdd")
-    sh.fet("n", "MLN%d" % i, x, -900, S["latch_n_w"], S["latch_l"], outp, inp, "foot_" + outp, "vss")
+    sh.fet("p", "MLP%d" % i, x, -1000, S["latch_p_w"], S["latch_l"], outp, inp, "vdd", "vdd", nf=S["latch_nf"])
+    sh.fet("n", "MLN%d" % i, x, -900, S["latch_n_w"], S["latch_l"], outp, inp, "foot_" + outp, "vss", nf=S["latch_nf"])
 sh.text(950, -1000, "Footers, one per output node: with en low the held node must not reach the other pull-downs through a shared foot, or the ring runs from the hold device")
 sh.text(400, -1080, "Latch at 2/3 of the main drive. At 1/2 the state n0 = n4 held for good at every corner, so the latch must win over a main device in triode")
 sh.save(os.path.join(OUT, "dco_stage.sch"))
 
 # BAND BANK, ONE NODE
-BAND = [("vss", "inout"), ("x", "inout")] + [("b%d" % i, "in") for i in range(5)]
+BAND = [("vss", "inout"), ("mid", "inout"), ("x", "inout")] + [("b%d" % i, "in") for i in range(5)]
+HOLD_BARS = {0: [1.0] * 8, 1: [1.0] * 4, 2: [1.0] * 2, 3: [1.0], 4: [0.5]}
 symbol("dco_band", BAND)
 sh = Sheet()
 pins(sh, BAND)
 for i in range(5):
     x = 250 * i
-    name = "C%d" % i if i == 0 else "C%d[%d:0]" % (i, 2 ** i - 1)
-    sh.mim(name, x, -1000, S["band_c_w"], S["band_c_l"], "x", "s%d" % i)
-    sh.fet("n", "MS%d" % i, x - 20, -900, S["band_sw_w"] * 2 ** i, 0.15, "s%d" % i, "b%d" % i, "vss", "vss")
-sh.text(-100, -1100, "Bit i is 2^i unit MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes. The 1.43 um unit keeps one band step under half the fine span, 0.49 at worst (ss_hot, band 3 to 4)")
+    side = S["band_side"][i]
+    sh.mim("C0" if i == 0 else "C%d[%d:0]" % (i, 2 ** i - 1), x, -1000, side, side, "x", "s%d" % i)
+    width = S["band0_sw_w"] if i == 0 else S["band_sw_w"] * 2 ** i
+    sh.fet("n", "MS%d" % i, x - 20, -900, width, 0.15, "s%d" % i, "b%d" % i, "vss", "vss")
+    bars = HOLD_BARS[i]
+    for j, share in enumerate(bars):
+        top = "s%d" % i if j == 0 else "s%d_%d" % (i, j)
+        bottom = "mid" if j == len(bars) - 1 else "s%d_%d" % (i, j + 1)
+        sh.res("RH%d_%d" % (i, j), x + 60 * j, -750, S["hold_r_l"] * share, top, bottom, "vss")
+sh.text(-100, -1130, "Bit i is 2^i MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes")
+sh.text(-100, -1100, "Sides fall from bit 0 to bit 2: the hold bars load every plate with about the same 2 fF, which weakens the small bits, and equal sides left the carry into bits 3 and 4 1.3 times a plain step at ss_hot")
 sh.text(-100, -1070, "Switches scale with their bit, one finger each. Small switches keep the off-state load, and so the top frequency, in check")
+sh.text(-100, -680, "Off plates sit at mid through 1 Mohm / 2^i (125 kohm xhigh_po bars), so every bit settles with about the same 10 ns. A plate held at vdd would swing above the rail and forward-bias its switch drain")
 sh.save(os.path.join(OUT, "dco_band.sch"))
 
 # FINE TRIM, ONE NODE
@@ -168,7 +187,8 @@ for i in range(15):
 for i in range(2):
     x = 150 * i
     sh.fet("p", "MU%d" % i, x, -850, S["unit_w"], S["unit_l"], "u%d" % i, "x", "u%d" % i, "vdd")
-sh.text(-100, -1100, "Thermometer pieces, 2 LSB each: gate on the ring node, channel on the bit line, so a high bit inverts the channel and adds capacitance. Long and narrow to keep the unswitched overlap small")
+sh.text(-100, -1130, "Thermometer pieces, 2 LSB each: gate on the ring node, channel on the bit line, so a high bit inverts the channel and adds capacitance. Long and narrow to keep the unswitched overlap small")
+sh.text(-100, -1100, "Lengths scale with the node capacitance of the doubled core, for an LSB near 0.05% at 800 MHz")
 sh.text(-100, -930, "Binary pieces, 1 LSB each, at about half the switched gate length: u0 takes fb3, u1 takes fb2, fb1, fb0 or a tie-off, so every node carries the same devices")
 sh.save(os.path.join(OUT, "dco_fine.sch"))
 
@@ -195,9 +215,14 @@ sh.text(1500, -1000, "Hold: en low pulls n0 down so the ring starts from a diffe
 
 binary = {0: "fb2", 2: "fb2", 4: "fb2", 6: "fb2", 1: "fb1", 5: "fb1", 3: "fb0", 7: "vss"}
 for i in range(8):
-    sh.inst("dco_band", "xb%d" % i, 300 * i, -600, ["vss", "n%d" % i] + ["band%d" % j for j in range(5)])
+    sh.inst("dco_band", "xb%d" % i, 300 * i, -600, ["vss", "mid", "n%d" % i] + ["band%d" % j for j in range(5)])
     sh.inst("dco_fine", "xf%d" % i, 300 * i, -250, ["vdd", "n%d" % i] + FT + ["fb3", binary[i]])
 sh.text(-100, -700, "One band bank and one fine trim on every node")
+sh.res("RM0", 2900, -600, S["mid_r_l"], "vdd", "mid", "vss", model="res_high_po_0p35")
+sh.res("RM1", 2900, -500, S["mid_r_l"], "mid", "vss", "vss", model="res_high_po_0p35")
+sh.fet("n", "MCM", 3100, -550, S["mid_cap_w"], S["mid_cap_l"], "vss", "mid", "vss", "vss")
+sh.text(2800, -760, "Mid-rail for the off band plates: two equal 10 kohm high_po bars set vdd/2 at every corner, and a 25 um2 MOS capacitor takes the eight phases' plate currents")
+sh.text(2800, -730, "The bars are this low because all 40 plates reach mid through 4 kohm in parallel: behind 50 kohm the 2 pF of band MIMs still held mid 0.25 V low 90 ns after the ring started (ss_hot)")
 sh.text(-100, -100, "fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB")
 sh.save(os.path.join(OUT, "dco.sch"))
 
@@ -206,9 +231,9 @@ PB = [("vdd", "inout"), ("vss", "inout"), ("in", "in"), ("out", "out"), ("aux", 
 symbol("phase_buffer", PB)
 sh = Sheet()
 pins(sh, PB)
-sh.fet("p", "MP1", 0, -1000, S["buf1_p_w"], S["buf1_l"], "mid", "in", "vdd", "vdd")
-sh.fet("n", "MN1", 0, -900, S["buf1_n_w"], S["buf1_l"], "mid", "in", "vss", "vss")
-sh.text(-100, -1100, "First stage 0.99 um2 of gate, sized for a mismatch share of phase spacing near 0.9 ps")
+sh.fet("p", "MP1", 0, -1000, S["buf1_p_w"], S["buf1_p_l"], "mid", "in", "vdd", "vdd")
+sh.fet("n", "MN1", 0, -900, S["buf1_n_w"], S["buf1_n_l"], "mid", "in", "vss", "vss")
+sh.text(-100, -1100, "First stage 2 um2 of gate per device for its share of the phase spacing mismatch. Lengths above minimum keep the Miller overlap on the ring node small")
 for i, o in enumerate(("out", "aux")):
     x = 250 + 200 * i
     sh.fet("p", "MP%s" % o, x, -1000, S["buf2_p_w"], S["buf2_l"], o, "mid", "vdd", "vdd")
