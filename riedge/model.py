@@ -609,7 +609,8 @@ def lock_point(table, target_hz):
 def ramp(points, rate):
     """Course through points in raised-cosine legs whose peak rate is rate, so that the rate
     never steps: (function of time, duration)."""
-    legs = [(start, stop, math.pi / 2 * abs(stop - start) / rate) for start, stop in zip(points[:-1], points[1:])]
+    legs = [(start, stop, math.pi / 2 * abs(stop - start) / rate) for start, stop in zip(points[:-1], points[1:])
+            if stop != start]
 
     def along(time):
         for start, stop, length in legs:

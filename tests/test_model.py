@@ -427,3 +427,9 @@ def test_sampler_aperture_takes_the_fine_step_of_a_mixed_sweep():
     threshold, aperture = model_bench.sampler_threshold(offsets, decisions)
     assert aperture == pytest.approx(3e-12, abs=0.01e-12)
     assert 87e-12 <= threshold <= 89e-12
+
+
+def test_ramp_skips_a_leg_of_no_length():
+    along, duration = model.ramp([1.89, 1.89, 1.71], 0.1)
+    assert duration == pytest.approx(math.pi / 2 * 0.18 / 0.1)
+    assert along(0.0) == pytest.approx(1.89) and along(duration) == pytest.approx(1.71)
