@@ -28,7 +28,7 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
 TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 
 # Ring walks: every code is held for STEP and measured over its last MEASURE. A band is held
-# for two periods of a generous estimate of its period, 1.3 times the tt schematic's
+# for two periods of a generous estimate of its period, 1.55 times the tt schematic's
 # (0.9 ns at band 0 plus 62 ps a band), after the ring has settled. A whole-top run costs
 # about 1.7 CPU s a ring cycle at tt, so every cycle of the walk counts.
 START_BAND = 16
@@ -40,7 +40,7 @@ BAND_SETTLE = 2e-9
 
 
 def band_period_estimate(band):
-    return 1.3 * (0.9e-9 + 62e-12 * band)
+    return 1.55 * (0.9e-9 + 62e-12 * band)
 RELEASE_TIME = 12e-9       # the divider's reset needs four clock cycles with the ring running
 TEMP_RUN = 7e-9
 FINE_POINTS = (0, 64, 192, 255)
