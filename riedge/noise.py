@@ -27,8 +27,8 @@ REF_SOURCE_OHMS = 200
 
 # CODE SEARCH
 SEARCH_STEP = 25e-12
-SEARCH_TIME = 13.5e-9
-SEARCH_FROM = 7e-9
+SEARCH_TIME = 7.5e-9
+SEARCH_FROM = 1.5e-9
 FINE_MID = 128
 FINE_LOW = 64
 FINE_HIGH = 192
@@ -37,13 +37,13 @@ FINE_HIGH = 192
 # 5 fC is about 3% of a node's charge swing, still linear, and moves an edge by up to 4 ps
 # against a fit residual near 60 fs. 64 steps a cycle keep the kick run inside the bench's
 # CPU budget; the residual is printed with every run.
-KICKS = 24
+KICKS = 20
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
-KICK_SPACING = 3
+KICK_SPACING = 2.5
 KICK_GUARD = 1.3
-SETTLE_TIME = 10e-9
+SETTLE_TIME = 6e-9
 STEPS_PER_CYCLE = 64
 
 # FROZEN BIAS POINTS
@@ -178,20 +178,20 @@ end"""
 
 
 def frequency_script(result, half):
-    """A short run and its ring frequency over three cycles after SEARCH_FROM; -1 if it failed.
+    """A short run and its ring frequency over two cycles after SEARCH_FROM; -1 if it failed.
     The measures live in the run's own plot, so they are carried out as text before it is
     destroyed."""
     return f"""tran {SEARCH_STEP:.3e} {SEARCH_TIME:.4e} 0 {SEARCH_STEP:.3e}
 let t_first = -1
 let t_last = -1
 meas tran t_first when v(n0)={half:.4g} rise=1 td={SEARCH_FROM:.3e}
-meas tran t_last when v(n0)={half:.4g} rise=4 td={SEARCH_FROM:.3e}
+meas tran t_last when v(n0)={half:.4g} rise=3 td={SEARCH_FROM:.3e}
 set first_text = "$&t_first"
 set last_text = "$&t_last"
 destroy all
 let {result} = -1
 if $first_text > 0 & $last_text > $first_text
-  let {result} = 3/($last_text - $first_text)
+  let {result} = 2/($last_text - $first_text)
 end"""
 
 
@@ -205,8 +205,14 @@ def search_and_kick_deck(setup, waves):
     current = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
     names = " ".join(f"v(n{k})" for k in range(RING_NODES))
     head = deck_head(setup, "riedge ring noise: code nearest 800 MHz and charge kicks into n0")
-    head = head.replace("{codes}", code_sources(vdd, 16, FINE_MID))
+    head = head.replace("{codes}", code_sources(vdd, 16, FINE_MID, enable_at=None))
+    start = " ".join(f"v(n{k})={0 if k < RING_NODES // 2 else vdd:.4g}" for k in range(RING_NODES))
     return head + f"""
+* START
+* Every run starts from a snapshot of the running ring (n0 about to rise), so the ring
+* oscillates at once instead of growing for 4 to 6 ns from its balanced state.
+.ic {start}
+
 * KICKS AND STEP GRID, IDLE UNTIL ALTERED
 ikick 0 n0 PULSE(0 0 1 {KICK_EDGE:.3e} {KICK_EDGE:.3e} {KICK_WIDTH:.3e} 1)
 vgrid grid 0 PULSE(0 1m 1 1p 1p 0 1 1)
@@ -456,28 +462,37 @@ def read_raw(path):
     return {name.lower(): table[:, index].copy() for index, name in enumerate(names)}
 
 
-def split_sources(spectrum):
-    """Flicker density of each device and the summed white density, in A^2/Hz into the node.
+def split_sources(spectrum, tolerance=1e-3):
+    """Flicker density of each device and the summed white density, in A^2/Hz into the node,
+    and the largest negative density found, relative to the total at its frequency.
 
-    A negative or missing density voids the run (the kit's fully-on high-voltage switch
-    gives negative thermal noise)."""
+    The kit gives a fully-on switch (a ring footer at ff_cold, or any nfet_g5v0d10v5) a
+    slightly negative thermal density. Such a term is counted as zero while it stays below
+    `tolerance` of the total; a larger one voids the run."""
     if "frequency" not in spectrum or "onoise_spectrum" not in spectrum:
         raise NoiseError("a noise run holds no frequency or output spectrum")
     frequency = spectrum["frequency"]
-    flicker, white = {}, np.zeros_like(frequency)
+    total = spectrum["onoise_spectrum"]
+    if not np.all(total > 0):
+        raise NoiseError("a noise run has a total density that is not positive")
+    flicker, white, worst = {}, np.zeros_like(frequency), 0.0
     for name, values in spectrum.items():
         match = re.fullmatch(r"onoise\.(.+)\.(1overf|id|rd|rs|rg|rbdb|rbpb|rbpd|rbps|rbsb|igs|igd|igb)", name)
         if not match:
             continue
         if np.any(values < 0):
-            raise NoiseError(f"negative noise density from {match.group(1)}")
+            share = float(np.max(-values / total))
+            if share > tolerance:
+                raise NoiseError(f"negative noise density from {match.group(1)}, {share:.2g} of the total")
+            worst = max(worst, share)
+            values = np.maximum(values, 0.0)
         if match.group(2) == "1overf":
             flicker[match.group(1)] = values
         else:
             white = white + values
     if not flicker:
         raise NoiseError("no device flicker noise in a noise run")
-    return frequency, flicker, white
+    return frequency, flicker, white, worst
 
 
 # PHASE NOISE OF THE RING
@@ -845,9 +860,10 @@ def measure_ring_noise(setup, workdir):
     # device noise at frozen bias points
     phases, voltages = bias_voltages(time, nodes, classes[0], isf["period"], SETTLE_TIME - 3 * isf["period"])
     spectra, cpu_noise = noise_run(setup, workdir, band, fine, voltages)
-    white, flicker = [], {}
+    white, flicker, negative = [], {}, 0.0
     for index, spectrum in enumerate(spectra):
-        noise_frequency, device_flicker, device_white = split_sources(spectrum)
+        noise_frequency, device_flicker, device_white, worst = split_sources(spectrum)
+        negative = max(negative, worst)
         white.append(float(np.median(device_white[noise_frequency >= WHITE_FROM])))
         for name, density in device_flicker.items():
             flicker.setdefault(name, np.zeros((len(spectra), len(noise_frequency))))[index] = density
@@ -857,6 +873,7 @@ def measure_ring_noise(setup, workdir):
     return {"band": band, "fine": fine, "lsb": lsb, "f0": 1 / isf["period"], "c": ring["c"], "g": ring["g"],
             "frequency": noise_frequency, "isf_phase": isf["phase"], "isf_h": isf["h"],
             "isf_residual_s": isf["residual_rms"], "bias_phase": phases, "white": np.array(white),
+            "negative_share": negative,
             "sampler_sigma": sampler["sampler_sigma"], "sampler": sampler,
             "divider_sigma": None, "buffer_sigma": None,
             "cpu_s": {"kicks": cpu_kicks, "noise": cpu_noise, "sampler": cpu_sampler}}
@@ -927,6 +944,7 @@ def report(ring_noise, corner):
         "isf_peak_ps_per_fc": float(np.max(np.abs(ring_noise["isf_h"]))) * 1e-3,
         "l_1mhz_dbc": float(total[0]), "l_1mhz_thermal_dbc": float(thermal[0]),
         "l_1mhz_flicker_dbc": float(flicker[0]), "l_1mhz_meets_target": int(total[0] <= L_TARGET_DBC),
+        "negative_noise_share": ring_noise["negative_share"],
         "sampler_sigma_fs": ring_noise["sampler_sigma"] * 1e15,
         "walk_per_ref_cycle_fs": terms["walk_rms_per_ref_cycle_s"] * 1e15,
         "flicker_h": terms["flicker_h"], "flicker_slope": terms["flicker_slope"],

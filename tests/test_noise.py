@@ -248,7 +248,8 @@ def test_sampler_sigma_of_a_flat_density():
 
 def test_noise_raw_and_sources():
     spectrum = noise.read_raw(CASES / "noise_inverter.raw")
-    frequency, flicker, white = noise.split_sources(spectrum)
+    frequency, flicker, white, negative = noise.split_sources(spectrum)
+    assert negative == 0
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
     assert sorted(flicker) == ["m.xmn.msky130_fd_pr__nfet_01v8", "m.xmp.msky130_fd_pr__pfet_01v8"]
     assert np.all(flicker["m.xmn.msky130_fd_pr__nfet_01v8"][:-1] > flicker["m.xmn.msky130_fd_pr__nfet_01v8"][1:])
@@ -267,6 +268,15 @@ def test_negative_noise_density_fails():
     with pytest.raises(NoiseError, match="negative"):
         noise.split_sources(noise.read_raw(CASES / "noise_inverter_negative.raw"))
     spectrum = noise.read_raw(CASES / "noise_inverter.raw")
+    tiny = dict(spectrum)
+    key = "onoise.m.xmn.msky130_fd_pr__nfet_01v8.rd"
+    tiny[key] = -1e-6 * spectrum["onoise_spectrum"]
+    _, _, white, negative = noise.split_sources(tiny)
+    assert negative == pytest.approx(1e-6)
+    assert white == pytest.approx(noise.split_sources(spectrum)[2] - spectrum[key], rel=1e-9)
+    tiny[key] = -1e-2 * spectrum["onoise_spectrum"]
+    with pytest.raises(NoiseError, match="negative"):
+        noise.split_sources(tiny)
     without = {k: v for k, v in spectrum.items() if not k.endswith("1overf")}
     with pytest.raises(NoiseError, match="flicker"):
         noise.split_sources(without)
