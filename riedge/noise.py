@@ -26,8 +26,10 @@ RING_NODES = 8
 REF_SOURCE_OHMS = 200
 
 # CODE SEARCH
+# Each search run measures two cycles after SEARCH_FROM, so 9.5 ns reaches down to 375 MHz,
+# below band 15 at fine 128 at ss_hot (about 440 MHz).
 SEARCH_STEP = 25e-12
-SEARCH_TIME = 7.5e-9
+SEARCH_TIME = 9.5e-9
 SEARCH_FROM = 1.5e-9
 FINE_MID = 128
 FINE_LOW = 64
@@ -72,9 +74,13 @@ class NoiseError(RuntimeError):
 
 
 # DECKS
-def ring_top():
+BUFFER_NODES = ("m0", "p0", "aux0")
+
+
+def ring_top(netlist):
     """The ring, its phase buffers and their wire estimates from the analog top, with every
-    auxiliary output loaded by the divider's input copy, and the ring nodes brought out."""
+    auxiliary output loaded by the divider's input copy. The ring nodes and buffer 0's inner
+    node (m0) and outputs are brought out."""
     text = (ROOT / "spice/riedge_analog.spice").read_text()
     body = re.search(r"^\.subckt\s+riedge_analog\s.*?^\.ends", text, re.S | re.M | re.I)
     dummy = re.search(r"^\.subckt\s+riedge_aux_dummy\s.*?^\.ends.*?$", text, re.S | re.M | re.I)
@@ -85,12 +91,17 @@ def ring_top():
     if sum(line.lower().startswith("xbuf") for line in kept) != RING_NODES or not any(
             line.lower().startswith("xdco") for line in kept):
         raise NoiseError("the analog top no longer holds the ring and its eight buffers")
+    kept = [re.sub(r"\sphase_buffer\s*$", " m0 phase_buffer_probe", line) if line.lower().startswith("xbuf0 ")
+            else line for line in kept]
+    if not any(line.endswith("m0 phase_buffer_probe") for line in kept):
+        raise NoiseError("buffer 0 is not a phase_buffer instance")
     if not any(line.lower().startswith("xdum0") for line in kept):
         kept.append("xdum0 vdd vss aux0 riedge_aux_dummy")
     ports = ("vdd vss dco_en band0 band1 band2 band3 band4 " + " ".join(f"ft{i}" for i in range(15))
-             + " fb0 fb1 fb2 fb3 p0 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES)))
+             + " fb0 fb1 fb2 fb3 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES))
+             + " " + " ".join(BUFFER_NODES))
     return (f".subckt riedge_ring_probe {ports}\n" + "\n".join(kept) + "\n.ends riedge_ring_probe\n\n"
-            + dummy.group(0) + "\n")
+            + dummy.group(0) + "\n\n" + probe_cell(netlist, "phase_buffer", ["mid"]))
 
 
 CODE_LINES = (["dco_en"] + [f"band{i}" for i in range(5)] + [f"ft{i}" for i in range(15)]
@@ -103,7 +114,8 @@ def deck_head(setup, title, solver="klu"):
     buffers = "\n".join(f"xlb_{name} l_{name} vss vss vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2"
                         for name in CODE_LINES)
     ports = ("dco_en band0 band1 band2 band3 band4 " + " ".join(f"ft{i}" for i in range(15))
-             + " fb0 fb1 fb2 fb3 p0 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES)))
+             + " fb0 fb1 fb2 fb3 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES))
+             + " " + " ".join(BUFFER_NODES))
     lanes = "\n".join(f"cl{k} p{k} vss {loop_bench.LANE_LOAD}" for k in range(8))
     return f"""{title}
 .include {setup['header']}
@@ -203,7 +215,7 @@ def search_and_kick_deck(setup, waves):
     vdd = setup["vdd"]
     half = vdd / 2
     current = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
-    names = " ".join(f"v(n{k})" for k in range(RING_NODES))
+    names = " ".join(f"v({node})" for node in HELD_NODES)
     head = deck_head(setup, "riedge ring noise: code nearest 800 MHz and charge kicks into n0")
     head = head.replace("{codes}", code_sources(vdd, 16, FINE_MID, enable_at=None))
     start = " ".join(f"v(n{k})={0 if k < RING_NODES // 2 else vdd:.4g}" for k in range(RING_NODES))
@@ -309,7 +321,7 @@ def kick_run(setup, workdir):
     deck.write_text(search_and_kick_deck(setup, waves))
     cpu = run_ngspice(deck, workdir / "kicks.log")
     band, fine, lsb, start, spacing = parse_kick_log((workdir / "kicks.log").read_text(errors="replace"))
-    names = [f"v(n{k})" for k in range(RING_NODES)]
+    names = [f"v({node})" for node in HELD_NODES]
     time, signals = measure.read_wrdata(waves, names)
     kicks = start + KICK_EDGE + KICK_WIDTH / 2 + spacing * np.arange(KICKS)
     if kicks[-1] > time[-1]:
@@ -391,37 +403,71 @@ def periodic_interp(phase, x_phase, values):
 
 
 # FROZEN BIAS POINTS
-def bias_voltages(time, nodes, rise_n0, period, start):
-    """Node voltages at BIAS_POINTS phases of one clean cycle after start, phase 0 at n0 rising."""
+def bias_voltages(time, waves, rise_n0, period, start):
+    """Held-node voltages at BIAS_POINTS phases of one clean cycle after start, phase 0 at n0
+    rising."""
     edge = rise_n0[rise_n0 > start][0]
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     instants = edge + phases * period
-    voltages = np.array([[np.interp(t, time, wave) for wave in nodes] for t in instants])
-    return phases, voltages
+    return phases, [{"node": "n0", "voltages": [float(np.interp(t, time, wave)) for wave in waves]}
+                    for t in instants]
 
 
-def noise_run(setup, workdir, band, fine, voltages):
-    """.noise into held n0 at every bias point, the ring frozen by holding all its nodes."""
+def buffer_edges(time, waves, vdd, start, period):
+    """Frozen points at the mid-rail crossings of buffer 0's nodes in one clean cycle after
+    start, with the window before each crossing in which charge moves it: the time from the
+    rail to mid-rail, taken as 1.25 times the 10% to 50% time of the edge."""
+    points = []
+    for node in BUFFER_NODES:
+        wave = waves[HELD_NODES.index(node)]
+        for edge in ("rise", "fall"):
+            crossings = measure.crossings(time, wave, vdd / 2, edge)
+            crossings = crossings[(crossings > start) & (crossings < start + period)]
+            if len(crossings) != 1:
+                raise NoiseError(f"{node} does not cross mid-rail once on its {edge} in the clean cycle")
+            cross = crossings[0]
+            level = 0.1 * vdd if edge == "rise" else 0.9 * vdd
+            before = (time < cross) & (time > cross - period / 2)
+            outside = np.flatnonzero(((wave <= level) if edge == "rise" else (wave >= level)) & before)
+            if not len(outside):
+                raise NoiseError(f"{node} has no rail before its {edge}")
+            t_10 = time[outside[-1]]
+            points.append({"node": node, "edge": edge, "window": 1.25 * (cross - t_10),
+                           "voltages": [float(np.interp(cross, time, w)) for w in waves]})
+    return points
+
+
+HELD_NODES = tuple(f"n{k}" for k in range(RING_NODES)) + BUFFER_NODES
+
+
+def noise_run(setup, workdir, band, fine, points):
+    """.noise at frozen points, every ring node and buffer 0's nodes held at the voltages of
+    the transient. Each point names the node whose holding current is the output; that
+    source takes every device's noise current into the node, and a noiseless CCVS turns it
+    into a voltage. The op before each point gives the holding current itself."""
     vdd = setup["vdd"]
-    holds = "\n".join(f"vh{k} n{k} 0 dc {voltages[0][k]:.5f}" + (" ac 1" if k == 0 else "")
-                      for k in range(RING_NODES))
+    first = points[0]["voltages"]
+    holds = "\n".join(f"vh_{node} {node} 0 dc {first[index]:.5f} ac 1" for index, node in enumerate(HELD_NODES))
+    senses = "\n".join(f"hs_{node} sense_{node} 0 vh_{node} 1\nrs_{node} sense_{node} 0 1e9" for node in HELD_NODES)
     sweeps = []
-    for index, point in enumerate(voltages):
-        alters = "\n".join(f"alter vh{k} = {value:.5f}" for k, value in enumerate(point))
+    for index, point in enumerate(points):
+        node = point["node"]
+        alters = "\n".join(f"alter vh_{held} = {value:.5f}" for held, value in zip(HELD_NODES, point["voltages"]))
         sweeps.append(f"""{alters}
-noise v(sense) vh0 dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1
+op
+let held = i(vh_{node})
+echo "noise_hold {index} $&held"
+destroy all
+noise v(sense_{node}) vh_{node} dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1
 setplot noise1
 write {workdir / f'noise{index}.raw'}
 destroy all""")
     deck = workdir / "noise.sp"
-    head = deck_head(setup, "riedge ring noise: device noise into a held node", solver="sparse")
+    head = deck_head(setup, "riedge ring noise: device noise into held nodes", solver="sparse")
     deck.write_text(head.replace("{codes}", code_sources(vdd, band, fine, enable_at=None)) + f"""
-* HELD RING NODES
-* The holding source takes every device's noise current into n0, and the noiseless CCVS
-* turns it into a voltage for .noise.
+* HELD NODES AND THEIR CURRENT SENSES
 {holds}
-hsense sense 0 vh0 1
-rsense sense 0 1e9
+{senses}
 
 .control
 set num_threads=1
@@ -432,7 +478,12 @@ set filetype=binary
 .end
 """)
     cpu = run_ngspice(deck, workdir / "noise.log")
-    return [read_raw(workdir / f"noise{index}.raw") for index in range(len(voltages))], cpu
+    currents = dict(re.findall(r"^noise_hold\s+(\d+)\s+(\S+)", (workdir / "noise.log").read_text(errors="replace"),
+                               re.M))
+    if len(currents) != len(points):
+        raise NoiseError(f"{len(points) - len(currents)} frozen points gave no holding current")
+    return ([read_raw(workdir / f"noise{index}.raw") for index in range(len(points))],
+            [float(currents[str(index)]) for index in range(len(points))], cpu)
 
 
 def read_raw(path):
@@ -495,6 +546,27 @@ def split_sources(spectrum, tolerance=1e-3):
     return frequency, flicker, white, worst
 
 
+# EDGE JITTER OF THE BUFFER
+def edge_jitter(window, current, white, flicker):
+    """Jitter of one edge from the noise into its node while it moves: charge q moves the
+    crossing by q / I, with I the node's charging current at mid-rail, so a white current of
+    one-sided density S_w over the window t_w gives sigma^2 = S_w t_w / (2 I^2), and a slow
+    one of density S_f(f) a delay wander of density S_f(f) t_w^2 / I^2."""
+    if not (window > 0 and abs(current) > 0):
+        raise NoiseError("an edge has no window or no charging current")
+    return {"variance": white * window / (2 * current ** 2), "flicker": np.asarray(flicker) * window ** 2 / current ** 2}
+
+
+def path_jitter(edges, nodes, frequency):
+    """Edge jitter of a path through the given nodes, each edge's delay the sum of its nodes',
+    averaged over rising and falling edges of the output."""
+    chosen = [edge for edge in edges if edge["node"] in nodes]
+    if len(chosen) != 2 * len(nodes):
+        raise NoiseError(f"path {nodes} lacks a rising or falling edge")
+    return {"sigma": math.sqrt(sum(edge["variance"] for edge in chosen) / 2),
+            "flicker": sum(edge["flicker"] for edge in chosen) / 2, "frequency": np.asarray(frequency)}
+
+
 # PHASE NOISE OF THE RING
 def ring_phase_noise(isf_phase, isf_h, bias_phase, white, flicker, nodes=RING_NODES):
     """Timing noise of the ring from the ISF of one node and the noise into it, all nodes alike.
@@ -549,18 +621,29 @@ def bandwidth(loop, kbb):
                                   [math.log(grid[k]), math.log(grid[k - 1])])))
 
 
+def loglog(frequency, grid, values):
+    """values on grid, interpolated in log-log and extended by the end slopes."""
+    grid, level = np.log10(np.asarray(grid, dtype=float)), np.log10(np.asarray(values, dtype=float))
+    x = np.log10(np.asarray(frequency, dtype=float))
+    out = np.interp(x, grid, level)
+    out = np.where(x < grid[0], level[0] + (level[1] - level[0]) / (grid[1] - grid[0]) * (x - grid[0]), out)
+    out = np.where(x > grid[-1], level[-1] + (level[-1] - level[-2]) / (grid[-1] - grid[-2]) * (x - grid[-1]), out)
+    return 10 ** out
+
+
 def ring_timing(ring_noise, frequency):
     """One-sided timing densities (s^2/Hz) of the free ring: thermal 2c/(2 pi f)^2 and flicker
-    G(f)/(2 pi f)^2, G taken in log-log between the analysed points and extended by its end slopes."""
+    G(f)/(2 pi f)^2."""
     f = np.asarray(frequency, dtype=float)
     thermal = 2 * ring_noise["c"] / (2 * np.pi * f) ** 2
-    grid = np.log10(ring_noise["frequency"])
-    level = np.log10(ring_noise["g"])
-    x = np.log10(f)
-    g = np.interp(x, grid, level)
-    g = np.where(x < grid[0], level[0] + (level[1] - level[0]) / (grid[1] - grid[0]) * (x - grid[0]), g)
-    g = np.where(x > grid[-1], level[-1] + (level[-1] - level[-2]) / (grid[-1] - grid[-2]) * (x - grid[-1]), g)
-    return thermal, 10 ** g / (2 * np.pi * f) ** 2
+    return thermal, loglog(f, ring_noise["frequency"], ring_noise["g"]) / (2 * np.pi * f) ** 2
+
+
+def edge_timing(edge, frequency, rate):
+    """One-sided timing density (s^2/Hz) of edges drawn at `rate` with white jitter sigma and
+    a slow delay wander of density `flicker` on the noise grid."""
+    white = 2 * edge["sigma"] ** 2 / rate
+    return white + loglog(frequency, edge["frequency"], edge["flicker"])
 
 
 def reference_timing(frequency, t_ref):
@@ -589,12 +672,13 @@ def densities(frequency, ring_noise, loop, kbb):
     output = {"ring_thermal": error * thermal, "ring_flicker": error * flicker,
               "reference": tracking * reference, "sampler": tracking * decision,
               "quantisation": shaped * quantisation, "dither": error * dither}
-    # edge jitter of the divider and the phase buffers, white at its own rate, where measured
-    if ring_noise.get("divider_sigma") is not None:
-        output["divider"] = tracking * 2 * ring_noise["divider_sigma"] ** 2 * t_ref
-        decision = decision + 2 * ring_noise["divider_sigma"] ** 2 * t_ref
-    if ring_noise.get("buffer_sigma") is not None:
-        output["buffers"] = 2 * ring_noise["buffer_sigma"] ** 2 / loop["f_out"] + 0 * frequency
+    # buffer 0's auxiliary path clocks the divider, once a reference cycle at the sampler
+    if ring_noise.get("divider_clock") is not None:
+        divider_clock = edge_timing(ring_noise["divider_clock"], frequency, 1 / t_ref)
+        output["divider_clock"] = tracking * divider_clock
+        decision = decision + divider_clock
+    if ring_noise.get("lane_buffer") is not None:
+        output["buffers"] = edge_timing(ring_noise["lane_buffer"], frequency, loop["f_out"])
     at_sampler = error * (thermal + flicker + reference + decision + dither) + shaped * quantisation
     return output, at_sampler
 
@@ -658,7 +742,7 @@ def random_jitter(ring_noise, loop):
     by_source = {name: math.sqrt(integrate(grid, density, BAND_LOW, BAND_HIGH)) * 1e12
                  for name, density in output.items()}
     dither = by_source.pop("dither")
-    missing = [name for name in ("divider", "buffers") if name not in by_source]
+    missing = ["divider_stages"] + [name for name in ("divider_clock", "buffers") if name not in by_source]
     return {"rj_by_source_ps": by_source, "not_estimated": missing, "dither_rms_ps": dither,
             "rj_rms_ps": math.sqrt(sum(value ** 2 for value in by_source.values())),
             "bandwidth_hz": bandwidth(loop, kbb), "sigma_ps": sigma * 1e12, "kbb_per_s": kbb,
@@ -714,18 +798,22 @@ SAMPLER_DIV_AT = 2e-9
 SAMPLER_STOP = 4.5e-9
 
 
-def sampler_probe(netlist):
-    """The netlist's sampler with its latch inputs and first-stage outputs brought out."""
+def probe_cell(netlist, cell, nodes):
+    """A copy of a cell of the netlist, named CELL_probe, with inner nodes brought out as ports."""
     text = pathlib.Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+sampler\s[^\n]*", text, re.M | re.I)
-    body = re.search(r"^\.subckt\s+sampler\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not match or not body:
-        raise NoiseError(f"no sampler subcircuit in {netlist}")
-    probe = body.group(0).replace(match.group(0), match.group(0).replace(
-        "sampler", "sampler_probe", 1) + " " + " ".join(SAMPLER_NODES), 1)
-    for node in SAMPLER_NODES:
-        if not re.search(rf"\s{node}\s", probe):
-            raise NoiseError(f"the sampler has no node {node}")
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise NoiseError(f"no {cell} subcircuit in {netlist}")
+    lines = body.group(0).splitlines()
+    end = 0
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    lines[0] = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_probe", lines[0], flags=re.I)
+    lines.insert(end + 1, "+ " + " ".join(nodes))
+    probe = "\n".join(lines)
+    for node in nodes:
+        if len(re.findall(rf"\s{node}(?=\s|$)", probe, re.M)) < 2:
+            raise NoiseError(f"the {cell} has no node {node}")
     return probe + "\n"
 
 
@@ -802,7 +890,7 @@ wrdata {spectrum} inoise_spectrum
 def sampler_noise(setup, workdir):
     """rms timing error of the sampler's decision from its input-referred noise."""
     probe = workdir / "sampler_probe.spice"
-    probe.write_text(sampler_probe(setup["netlist"]))
+    probe.write_text(probe_cell(setup["netlist"], "sampler", SAMPLER_NODES))
     deck = workdir / "sampler.sp"
     spectrum = workdir / "sampler_noise.txt"
     deck.write_text(sampler_deck(setup, probe, spectrum))
@@ -844,7 +932,7 @@ def measure_ring_noise(setup, workdir):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     probe = workdir / "riedge_ring_probe.spice"
-    probe.write_text(ring_top())
+    probe.write_text(ring_top(setup["netlist"]))
     setup = dict(setup, probe=probe)
     vdd = setup["vdd"]
 
@@ -852,30 +940,40 @@ def measure_ring_noise(setup, workdir):
     band, fine, lsb, time, nodes, kicks, cpu_kicks = kick_run(setup, workdir)
     period = float(np.median(np.diff(kicks))) / (KICK_SPACING + 1 / KICKS)
     clean_from = SETTLE_TIME - 4 * period
-    classes = [edges[edges > clean_from] for edges in edge_classes(time, nodes, vdd / 2)]
+    classes = [edges[edges > clean_from] for edges in edge_classes(time, nodes[:RING_NODES], vdd / 2)]
     isf = impulse_sensitivity(classes, kicks, KICK_CHARGE)
     if isf["residual_rms"] > 0.1 * np.max(np.abs(isf["steps"])):
         raise NoiseError(f"kick fit residual {isf['residual_rms'] * 1e15:.0f} fs is too large")
 
-    # device noise at frozen bias points
-    phases, voltages = bias_voltages(time, nodes, classes[0], isf["period"], SETTLE_TIME - 3 * isf["period"])
-    spectra, cpu_noise = noise_run(setup, workdir, band, fine, voltages)
+    # device noise at frozen points of the ring's cycle and of buffer 0's edges
+    clean = classes[0][classes[0] > SETTLE_TIME - 3 * isf["period"]][0]
+    phases, points = bias_voltages(time, nodes, classes[0], isf["period"], SETTLE_TIME - 3 * isf["period"])
+    edges = buffer_edges(time, nodes, vdd, clean, isf["period"])
+    spectra, currents, cpu_noise = noise_run(setup, workdir, band, fine, points + edges)
     white, flicker, negative = [], {}, 0.0
-    for index, spectrum in enumerate(spectra):
+    for index, spectrum in enumerate(spectra[:len(points)]):
         noise_frequency, device_flicker, device_white, worst = split_sources(spectrum)
         negative = max(negative, worst)
         white.append(float(np.median(device_white[noise_frequency >= WHITE_FROM])))
         for name, density in device_flicker.items():
-            flicker.setdefault(name, np.zeros((len(spectra), len(noise_frequency))))[index] = density
+            flicker.setdefault(name, np.zeros((len(points), len(noise_frequency))))[index] = density
     ring = ring_phase_noise(isf["phase"], isf["h"], phases, np.array(white), flicker)
+    for edge, spectrum, current in zip(edges, spectra[len(points):], currents[len(points):]):
+        frequency, device_flicker, device_white, worst = split_sources(spectrum)
+        negative = max(negative, worst)
+        edge.update(edge_jitter(edge["window"], current, float(np.median(device_white[frequency >= WHITE_FROM])),
+                                sum(device_flicker.values())), current=current)
+    lane = path_jitter(edges, ("m0", "p0"), noise_frequency)
+    divider_clock = path_jitter(edges, ("m0", "aux0"), noise_frequency)
 
     sampler, cpu_sampler = sampler_noise(setup, workdir)
     return {"band": band, "fine": fine, "lsb": lsb, "f0": 1 / isf["period"], "c": ring["c"], "g": ring["g"],
             "frequency": noise_frequency, "isf_phase": isf["phase"], "isf_h": isf["h"],
             "isf_residual_s": isf["residual_rms"], "bias_phase": phases, "white": np.array(white),
-            "negative_share": negative,
+            "negative_share": negative, "edges": [{key: value for key, value in edge.items() if key != "voltages"}
+                                                  for edge in edges],
             "sampler_sigma": sampler["sampler_sigma"], "sampler": sampler,
-            "divider_sigma": None, "buffer_sigma": None,
+            "lane_buffer": lane, "divider_clock": divider_clock,
             "cpu_s": {"kicks": cpu_kicks, "noise": cpu_noise, "sampler": cpu_sampler}}
 
 
@@ -918,8 +1016,7 @@ def plan_loop(ring_noise):
 
 def save(path, ring_noise):
     """The run's own ring noise, for the documentation plot."""
-    plain = {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in ring_noise.items()}
-    pathlib.Path(path).write_text(json.dumps(plain, indent=1))
+    pathlib.Path(path).write_text(json.dumps(ring_noise, indent=1, default=lambda value: value.tolist()))
 
 
 def load(path):
@@ -927,7 +1024,10 @@ def load(path):
         plain = json.loads(pathlib.Path(path).read_text())
     except (OSError, ValueError) as error:
         raise NoiseError(f"cannot read ring noise from {path}: {error}") from None
-    return {key: np.array(value) if isinstance(value, list) else value for key, value in plain.items()}
+    for key, value in plain.items():
+        if isinstance(value, list) and all(isinstance(item, (int, float)) for item in value):
+            plain[key] = np.array(value, dtype=float)
+    return plain
 
 
 def report(ring_noise, corner):
@@ -946,6 +1046,8 @@ def report(ring_noise, corner):
         "l_1mhz_flicker_dbc": float(flicker[0]), "l_1mhz_meets_target": int(total[0] <= L_TARGET_DBC),
         "negative_noise_share": ring_noise["negative_share"],
         "sampler_sigma_fs": ring_noise["sampler_sigma"] * 1e15,
+        "lane_buffer_sigma_fs": ring_noise["lane_buffer"]["sigma"] * 1e15,
+        "divider_clock_sigma_fs": ring_noise["divider_clock"]["sigma"] * 1e15,
         "walk_per_ref_cycle_fs": terms["walk_rms_per_ref_cycle_s"] * 1e15,
         "flicker_h": terms["flicker_h"], "flicker_slope": terms["flicker_slope"],
     }

@@ -197,7 +197,7 @@ def test_random_jitter_of_a_thermal_ring():
     assert result["rj_rms_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in by_source.values())))
     free = math.sqrt(2 * 3e-17 / (2 * math.pi) ** 2 * (1 / 10e3 - 1 / 50e6)) * 1e12
     assert by_source["ring_thermal"] < free
-    assert result["not_estimated"] == ["divider", "buffers"]
+    assert result["not_estimated"] == ["divider_stages", "divider_clock", "buffers"]
     assert "dither" not in by_source and result["dither_rms_ps"] > 0
     with pytest.raises(NoiseError, match="lsb"):
         noise.random_jitter(ring, dict(LOOP, lsb=0))
@@ -223,6 +223,43 @@ def test_gain_choice_respects_the_bandwidth(monkeypatch):
     monkeypatch.setattr(noise, "BANDWIDTH_LOW", 1e12)
     monkeypatch.setattr(noise, "BANDWIDTH_HIGH", 2e12)
     assert noise.choose_fine_gains(ring, LOOP)["chosen"] is None
+
+
+# EDGE JITTER
+
+def test_edge_jitter_of_a_known_edge():
+    edge = noise.edge_jitter(40e-12, 2e-3, 1e-22, np.array([1e-19, 1e-20]))
+    assert edge["variance"] == pytest.approx(1e-22 * 40e-12 / (2 * 4e-6))
+    assert edge["flicker"] == pytest.approx(np.array([1e-19, 1e-20]) * (40e-12) ** 2 / 4e-6)
+    assert noise.edge_jitter(40e-12, -2e-3, 1e-22, 0.0)["variance"] == pytest.approx(edge["variance"])
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(40e-12, 0.0, 1e-22, 0.0)
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(0.0, 2e-3, 1e-22, 0.0)
+
+
+def test_path_jitter_sums_nodes_and_averages_edges():
+    frequency = np.array([1e3, 1e6])
+    edges = [{"node": node, "edge": edge, "variance": variance, "flicker": np.full(2, variance)}
+             for node, edge, variance in (("m0", "rise", 1e-27), ("m0", "fall", 3e-27),
+                                          ("p0", "rise", 2e-27), ("p0", "fall", 6e-27),
+                                          ("aux0", "rise", 5e-27), ("aux0", "fall", 5e-27))]
+    lane = noise.path_jitter(edges, ("m0", "p0"), frequency)
+    assert lane["sigma"] == pytest.approx(math.sqrt(6e-27))
+    assert lane["flicker"] == pytest.approx(np.full(2, 6e-27))
+    aux = noise.path_jitter(edges, ("m0", "aux0"), frequency)
+    assert aux["sigma"] == pytest.approx(math.sqrt(7e-27))
+    with pytest.raises(NoiseError, match="lacks"):
+        noise.path_jitter(edges[:3], ("m0", "p0"), frequency)
+
+
+def test_edge_timing_is_white_at_its_rate():
+    edge = {"sigma": 1e-12, "flicker": np.full(3, 1e-40), "frequency": np.array([1e3, 1e6, 1e9])}
+    density = noise.edge_timing(edge, np.array([1e4, 1e7]), 800e6)
+    assert density == pytest.approx(np.full(2, 2e-24 / 800e6), rel=1e-6)
+    grid = np.linspace(0, 400e6, 100001)
+    assert noise.integrate(grid, noise.edge_timing(dict(edge, flicker=np.full(3, 1e-60)), grid + 1, 800e6),
+                           0, 400e6) == pytest.approx(1e-24, rel=1e-4)
 
 
 # SAMPLER
@@ -299,8 +336,14 @@ def test_kick_log_parsing():
 
 
 def test_ring_top_holds_the_ring_and_its_loads():
-    text = noise.ring_top()
+    text = noise.ring_top(CASES / "cells_phase_buffer.spice")
     assert text.count("\nxbuf") == 8
     assert "xdum0 vdd vss aux0 riedge_aux_dummy" in text
     assert ".subckt riedge_ring_probe" in text and "n0 n1 n2 n3 n4 n5 n6 n7" in text
     assert "xdiv" not in text and "xsamp" not in text
+    assert "xbuf0 vdd vss n0 p0 aux0 m0 phase_buffer_probe" in text
+    assert ".subckt phase_buffer_probe vdd vss in out aux\n+ mid" in text
+    with pytest.raises(NoiseError, match="no sampler"):
+        noise.probe_cell(CASES / "cells_phase_buffer.spice", "sampler", ["di1"])
+    with pytest.raises(NoiseError, match="no node"):
+        noise.probe_cell(CASES / "cells_phase_buffer.spice", "phase_buffer", ["nodeless"])
