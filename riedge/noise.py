@@ -751,7 +751,8 @@ def random_jitter(ring_noise, loop):
 
 def choose_fine_gains(ring_noise, loop):
     """Fine gains, powers of two with Kp/Ki = 128, that give the least random jitter within
-    the allowed bandwidth. Every candidate is returned; chosen is None when none fits."""
+    the allowed bandwidth. Every candidate is returned; chosen is None when none fits, and
+    nearest is the one whose bandwidth lies nearest the window's middle in log."""
     candidates = []
     for shift in KP_SHIFTS:
         kp = 2.0 ** -shift
@@ -764,7 +765,9 @@ def choose_fine_gains(ring_noise, loop):
                            "bandwidth_hz": result["bandwidth_hz"], "sigma_ps": result["sigma_ps"]})
     allowed = [c for c in candidates if BANDWIDTH_LOW <= c["bandwidth_hz"] <= BANDWIDTH_HIGH]
     chosen = min(allowed, key=lambda c: c["rj_rms_ps"]) if allowed else None
-    return {"chosen": chosen, "candidates": candidates}
+    nearest = min(candidates, key=lambda c: abs(math.log(c["bandwidth_hz"] / math.sqrt(BANDWIDTH_LOW * BANDWIDTH_HIGH))),
+                  default=None)
+    return {"chosen": chosen, "nearest": nearest, "candidates": candidates}
 
 
 def edge_model_terms(ring_noise, t_ref):
@@ -978,7 +981,7 @@ def measure_ring_noise(setup, workdir):
 
 
 # PLOT
-def plot_phase_noise(path, ring_noise, result, corner):
+def plot_phase_noise(path, ring_noise, result, corner, loop):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
@@ -1000,8 +1003,9 @@ def plot_phase_noise(path, ring_noise, result, corner):
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, {corner}: estimate from sensitivities\n"
-                   "and device noise, schematic", fontsize=9)
+    axes.set_title(f"Phase noise by source, {corner}, fine Kp 1/{round(1 / loop['kp'])}, "
+                   f"Ki 1/{round(1 / loop['ki'])}, {result['bandwidth_hz'] / 1e6:.1f} MHz:\n"
+                   "estimate from sensitivities and device noise, schematic", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -1031,8 +1035,8 @@ def load(path):
 
 
 def report(ring_noise, corner):
-    """Print the figures of one corner and return the result at the chosen fine gains, or at
-    the plan's where none fits."""
+    """Print the figures of one corner and return the result and loop at the chosen fine gains,
+    or at the plan's where none fits."""
     t_ref = 1 / REF_HZ
     loop = plan_loop(ring_noise)
     thermal, flicker, total = phase_noise_dbc(ring_noise, np.array([1e6]), TARGET_HZ)
@@ -1058,10 +1062,15 @@ def report(ring_noise, corner):
                     "plan_gains_sigma_ps": result["sigma_ps"]})
     choice = choose_fine_gains(ring_noise, loop)
     figures["fine_gains_in_range"] = int(choice["chosen"] is not None)
-    chosen_result = None
+    if choice["nearest"]:
+        figures.update({"nearest_kp_shift": -math.log2(choice["nearest"]["kp"]),
+                        "nearest_bandwidth_mhz": choice["nearest"]["bandwidth_hz"] / 1e6,
+                        "nearest_rj_rms_ps": choice["nearest"]["rj_rms_ps"]})
+    chosen_result, chosen_loop = None, None
     if choice["chosen"]:
         chosen = choice["chosen"]
-        chosen_result = random_jitter(ring_noise, dict(loop, kp=chosen["kp"], ki=chosen["ki"]))
+        chosen_loop = dict(loop, kp=chosen["kp"], ki=chosen["ki"])
+        chosen_result = random_jitter(ring_noise, chosen_loop)
         figures.update({"fine_kp_shift": -math.log2(chosen["kp"]), "fine_ki_shift": -math.log2(chosen["ki"])})
         figures.update({f"rj_{name}_ps": value for name, value in chosen_result["rj_by_source_ps"].items()})
         figures.update({"rj_rms_ps": chosen_result["rj_rms_ps"], "dither_rms_ps": chosen_result["dither_rms_ps"],
@@ -1077,7 +1086,7 @@ def report(ring_noise, corner):
     figures["cpu_s"] = sum(ring_noise["cpu_s"].values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return chosen_result or result
+    return (chosen_result, chosen_loop) if chosen_result else (result, loop)
 
 
 def main(argv=None):
@@ -1096,10 +1105,10 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     ring_noise = measure_ring_noise(setup, workdir)
     save(workdir / "ring_noise.json", ring_noise)
-    result = report(ring_noise, corner)
-    plot_phase_noise(workdir / "phase_noise.png", ring_noise, result, corner)
+    result, loop = report(ring_noise, corner)
+    plot_phase_noise(workdir / "phase_noise.png", ring_noise, result, corner, loop)
     if arguments.plot:
-        plot_phase_noise(arguments.plot, ring_noise, result, corner)
+        plot_phase_noise(arguments.plot, ring_noise, result, corner, loop)
     return 0
 
 

@@ -39,7 +39,7 @@ def phase_noise(run_folder, path_png, corner="tt"):
     loop = noise.plan_loop(ring_noise)
     if choice:
         loop.update(kp=choice["kp"], ki=choice["ki"])
-    noise.plot_phase_noise(path_png, ring_noise, noise.random_jitter(ring_noise, loop), corner)
+    noise.plot_phase_noise(path_png, ring_noise, noise.random_jitter(ring_noise, loop), corner, loop)
 
 
 def main(argv=None):

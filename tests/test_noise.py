@@ -217,12 +217,21 @@ def test_gain_choice_respects_the_bandwidth(monkeypatch):
     for candidate in choice["candidates"]:
         assert candidate["kp"] / candidate["ki"] == 128
         assert math.log2(candidate["kp"]) == int(math.log2(candidate["kp"]))
-    allowed = [c for c in choice["candidates"] if 0.7e6 <= c["bandwidth_hz"] <= 1.5e6]
-    if allowed:
-        assert choice["chosen"]["rj_rms_ps"] == min(c["rj_rms_ps"] for c in allowed)
+    by_kp = {c["kp"]: c for c in choice["candidates"]}
+    pair = [by_kp[1 / 4], by_kp[1 / 16]]
+    assert pair[0]["rj_rms_ps"] != pair[1]["rj_rms_ps"]
+    monkeypatch.setattr(noise, "BANDWIDTH_LOW", min(c["bandwidth_hz"] for c in pair) * 0.999)
+    monkeypatch.setattr(noise, "BANDWIDTH_HIGH", max(c["bandwidth_hz"] for c in pair) * 1.001)
+    inside = [c for c in choice["candidates"]
+              if noise.BANDWIDTH_LOW <= c["bandwidth_hz"] <= noise.BANDWIDTH_HIGH]
+    assert len(inside) >= 2
+    assert noise.choose_fine_gains(ring, LOOP)["chosen"]["kp"] == min(inside, key=lambda c: c["rj_rms_ps"])["kp"]
+    widest = max(choice["candidates"], key=lambda c: c["bandwidth_hz"])
     monkeypatch.setattr(noise, "BANDWIDTH_LOW", 1e12)
     monkeypatch.setattr(noise, "BANDWIDTH_HIGH", 2e12)
-    assert noise.choose_fine_gains(ring, LOOP)["chosen"] is None
+    outside = noise.choose_fine_gains(ring, LOOP)
+    assert outside["chosen"] is None
+    assert outside["nearest"]["kp"] == widest["kp"]
 
 
 # EDGE JITTER
