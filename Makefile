@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands clean
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands phase-noise clean
 
 all: venv netlists rtl
 
@@ -54,6 +54,11 @@ loop: all
 
 dco-bands: all
 	signoff sim signoff/riedge.toml dco_bands --corner tt
+
+# RING NOISE AT tt AND ITS PLOT
+phase-noise: all
+	signoff sim signoff/riedge.toml ring_noise --corner tt
+	$(PYTHON) -m riedge.plots build/signoff/riedge.sim.ring_noise --phase-noise doc/phase_noise.png
 
 clean:
 	rm -rf build/netlist build/cosim build/loop build/signoff

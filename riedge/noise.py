@@ -631,6 +631,18 @@ def loglog(frequency, grid, values):
     return 10 ** out
 
 
+def crossover(loop, kbb):
+    """Frequency at which the open-loop gain falls through one."""
+    grid = np.logspace(2, math.log10(0.5 / loop["t_ref"]), 4000)
+    magnitude = np.abs(kbb * forward(grid, loop))
+    below = np.flatnonzero(magnitude < 1)
+    if not len(below) or below[0] == 0:
+        raise NoiseError("the open-loop gain does not cross one inside the analysed range")
+    k = below[0]
+    return float(np.exp(np.interp(0.0, [math.log(magnitude[k]), math.log(magnitude[k - 1])],
+                                  [math.log(grid[k]), math.log(grid[k - 1])])))
+
+
 def ring_timing(ring_noise, frequency):
     """One-sided timing densities (s^2/Hz) of the free ring: thermal 2c/(2 pi f)^2 and flicker
     G(f)/(2 pi f)^2."""
@@ -745,7 +757,8 @@ def random_jitter(ring_noise, loop):
     missing = ["divider_stages"] + [name for name in ("divider_clock", "buffers") if name not in by_source]
     return {"rj_by_source_ps": by_source, "not_estimated": missing, "dither_rms_ps": dither,
             "rj_rms_ps": math.sqrt(sum(value ** 2 for value in by_source.values())),
-            "bandwidth_hz": bandwidth(loop, kbb), "sigma_ps": sigma * 1e12, "kbb_per_s": kbb,
+            "bandwidth_hz": bandwidth(loop, kbb), "crossover_hz": crossover(loop, kbb),
+            "sigma_ps": sigma * 1e12, "kbb_per_s": kbb,
             "solutions": len(solutions), "densities": output, "frequency": grid}
 
 
@@ -762,7 +775,8 @@ def choose_fine_gains(ring_noise, loop):
         except NoiseError:
             continue
         candidates.append({"kp": kp, "ki": kp / KP_OVER_KI, "rj_rms_ps": result["rj_rms_ps"],
-                           "bandwidth_hz": result["bandwidth_hz"], "sigma_ps": result["sigma_ps"]})
+                           "bandwidth_hz": result["bandwidth_hz"], "crossover_hz": result["crossover_hz"],
+                           "sigma_ps": result["sigma_ps"]})
     allowed = [c for c in candidates if BANDWIDTH_LOW <= c["bandwidth_hz"] <= BANDWIDTH_HIGH]
     chosen = min(allowed, key=lambda c: c["rj_rms_ps"]) if allowed else None
     nearest = min(candidates, key=lambda c: abs(math.log(c["bandwidth_hz"] / math.sqrt(BANDWIDTH_LOW * BANDWIDTH_HIGH))),
@@ -1059,6 +1073,7 @@ def report(ring_noise, corner):
     figures.update({f"plan_gains_rj_{name}_ps": value for name, value in result["rj_by_source_ps"].items()})
     figures.update({"plan_gains_rj_rms_ps": result["rj_rms_ps"], "plan_gains_dither_rms_ps": result["dither_rms_ps"],
                     "plan_gains_bandwidth_mhz": result["bandwidth_hz"] / 1e6,
+                    "plan_gains_crossover_mhz": result["crossover_hz"] / 1e6,
                     "plan_gains_sigma_ps": result["sigma_ps"]})
     choice = choose_fine_gains(ring_noise, loop)
     figures["fine_gains_in_range"] = int(choice["chosen"] is not None)
@@ -1075,10 +1090,12 @@ def report(ring_noise, corner):
         figures.update({f"rj_{name}_ps": value for name, value in chosen_result["rj_by_source_ps"].items()})
         figures.update({"rj_rms_ps": chosen_result["rj_rms_ps"], "dither_rms_ps": chosen_result["dither_rms_ps"],
                         "bandwidth_mhz": chosen_result["bandwidth_hz"] / 1e6,
+                        "crossover_mhz": chosen_result["crossover_hz"] / 1e6,
                         "sigma_ps": chosen_result["sigma_ps"]})
     for candidate in choice["candidates"]:
-        print(f"# candidate Kp 1/{round(1 / candidate['kp'])}: {candidate['bandwidth_hz'] / 1e6:.3f} MHz, "
-              f"{candidate['rj_rms_ps']:.3f} ps, sigma {candidate['sigma_ps']:.3f} ps")
+        print(f"# candidate Kp 1/{round(1 / candidate['kp'])}: {candidate['bandwidth_hz'] / 1e6:.3f} MHz "
+              f"(unity gain {candidate['crossover_hz'] / 1e6:.3f} MHz), {candidate['rj_rms_ps']:.3f} ps, "
+              f"sigma {candidate['sigma_ps']:.3f} ps")
     print(f"# {corner}: estimate from sensitivities and device noise, schematic; "
           f"not estimated: {', '.join(result['not_estimated']) or 'none'}")
     figures["rj_sources_not_estimated"] = len(result["not_estimated"])

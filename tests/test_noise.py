@@ -165,6 +165,12 @@ def test_bandwidth_of_a_proportional_loop():
     kbb = a / (T_REF * loop["lsb"] * loop["kp"])
     assert noise.bandwidth(loop, kbb) == pytest.approx(a / (2 * math.pi * T_REF), rel=0.03)
     assert noise.bandwidth(loop, 2 * kbb) == pytest.approx(2 * a / (2 * math.pi * T_REF), rel=0.03)
+    assert noise.crossover(loop, kbb) == pytest.approx(a / (2 * math.pi * T_REF), rel=0.03)
+    # with a cycle of latency a faster loop peaks, so its -3 dB point passes its unity-gain point
+    fast = 0.3 / (T_REF * loop["lsb"] * loop["kp"])
+    assert noise.bandwidth(loop, fast) > 1.3 * noise.crossover(loop, fast)
+    with pytest.raises(NoiseError):
+        noise.crossover(loop, 1e-3)
 
 
 def test_stability_bound():
