@@ -513,13 +513,13 @@ def read_raw(path):
     return {name.lower(): table[:, index].copy() for index, name in enumerate(names)}
 
 
-def split_sources(spectrum, tolerance=1e-3):
+def split_sources(spectrum, tolerance=1e-2):
     """Flicker density of each device and the summed white density, in A^2/Hz into the node,
     and the largest negative density found, relative to the total at its frequency.
 
-    The kit gives a fully-on switch (a ring footer at ff_cold, or any nfet_g5v0d10v5) a
-    slightly negative thermal density. Such a term is counted as zero while it stays below
-    `tolerance` of the total; a larger one voids the run."""
+    The kit gives a fully-on switch (a ring footer at ff_cold reaches 0.35% of the node's
+    total, and any nfet_g5v0d10v5) a negative thermal density. Such a term is counted as
+    zero while it stays below `tolerance` of the total; a larger one voids the run."""
     if "frequency" not in spectrum or "onoise_spectrum" not in spectrum:
         raise NoiseError("a noise run holds no frequency or output spectrum")
     frequency = spectrum["frequency"]

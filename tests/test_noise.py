@@ -326,7 +326,7 @@ def test_negative_noise_density_fails():
     _, _, white, negative = noise.split_sources(tiny)
     assert negative == pytest.approx(1e-6)
     assert white == pytest.approx(noise.split_sources(spectrum)[2] - spectrum[key], rel=1e-9)
-    tiny[key] = -1e-2 * spectrum["onoise_spectrum"]
+    tiny[key] = -2e-2 * spectrum["onoise_spectrum"]
     with pytest.raises(NoiseError, match="negative"):
         noise.split_sources(tiny)
     without = {k: v for k, v in spectrum.items() if not k.endswith("1overf")}
