@@ -444,7 +444,8 @@ def noise_run(setup, workdir, band, fine, points):
     """.noise at frozen points, every ring node and buffer 0's nodes held at the voltages of
     the transient. Each point names the node whose holding current is the output; that
     source takes every device's noise current into the node, and a noiseless CCVS turns it
-    into a voltage. The op before each point gives the holding current itself."""
+    into a voltage. At a buffer node an op before the point gives the holding current itself,
+    the node's charging current."""
     vdd = setup["vdd"]
     first = points[0]["voltages"]
     holds = "\n".join(f"vh_{node} {node} 0 dc {first[index]:.5f} ac 1" for index, node in enumerate(HELD_NODES))
@@ -453,12 +454,13 @@ def noise_run(setup, workdir, band, fine, points):
     for index, point in enumerate(points):
         node = point["node"]
         alters = "\n".join(f"alter vh_{held} = {value:.5f}" for held, value in zip(HELD_NODES, point["voltages"]))
-        sweeps.append(f"""{alters}
-op
+        current = "" if node.startswith("n") else f"""op
 let held = i(vh_{node})
 echo "noise_hold {index} $&held"
 destroy all
-noise v(sense_{node}) vh_{node} dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1
+"""
+        sweeps.append(f"""{alters}
+{current}noise v(sense_{node}) vh_{node} dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1
 setplot noise1
 write {workdir / f'noise{index}.raw'}
 destroy all""")
@@ -478,12 +480,17 @@ set filetype=binary
 .end
 """)
     cpu = run_ngspice(deck, workdir / "noise.log")
-    currents = dict(re.findall(r"^noise_hold\s+(\d+)\s+(\S+)", (workdir / "noise.log").read_text(errors="replace"),
-                               re.M))
-    if len(currents) != len(points):
-        raise NoiseError(f"{len(points) - len(currents)} frozen points gave no holding current")
-    return ([read_raw(workdir / f"noise{index}.raw") for index in range(len(points))],
-            [float(currents[str(index)]) for index in range(len(points))], cpu)
+    found = dict(re.findall(r"^noise_hold\s+(\d+)\s+(\S+)", (workdir / "noise.log").read_text(errors="replace"),
+                            re.M))
+    currents = []
+    for index, point in enumerate(points):
+        if point["node"].startswith("n"):
+            currents.append(None)
+        elif str(index) in found:
+            currents.append(float(found[str(index)]))
+        else:
+            raise NoiseError(f"frozen point {index} gave no holding current")
+    return [read_raw(workdir / f"noise{index}.raw") for index in range(len(points))], currents, cpu
 
 
 def read_raw(path):
