@@ -192,8 +192,8 @@ end"""
 def frequency_script(result, half):
     """A short run and its ring frequency over two cycles after SEARCH_FROM; -1 if it failed.
     The measures live in the run's own plot, so they are carried out as text before it is
-    destroyed."""
-    return f"""tran {SEARCH_STEP:.3e} {SEARCH_TIME:.4e} 0 {SEARCH_STEP:.3e}
+    destroyed. The run lasts search_stop, set by the caller."""
+    return f"""tran {SEARCH_STEP:.3e} $&search_stop 0 {SEARCH_STEP:.3e}
 let t_first = -1
 let t_last = -1
 meas tran t_first when v(n0)={half:.4g} rise=1 td={SEARCH_FROM:.3e}
@@ -208,7 +208,7 @@ end"""
 
 
 def search_and_kick_deck(setup, waves):
-    """One ngspice run: band by bisection at fine 128, the fine code from fine 64 and 192, then
+    """One ngspice run: band by bisection at fine 128, the fine code from 128 and 64 or 192, then
     KICKS charge kicks into n0 at that code, each KICK_SPACING + 1/KICKS cycles after the one
     before, so that they walk once through the cycle. The kick phases are measured afterwards,
     so the interpolated frequency that spaces them need not be exact."""
@@ -236,6 +236,9 @@ set wr_singlescale
 set wr_vecnames
 
 * BAND AT FINE 128
+* Once a band below the target is measured, every later band is faster than it, so the
+* runs need only last 3.5 of its cycles.
+let search_stop = {SEARCH_TIME:.4e}
 let low = 0
 let high = 31
 let best_band = -1
@@ -251,33 +254,46 @@ while low <= high
   if abs(f_band - {TARGET_HZ:.6e}) < best_error
     let best_error = abs(f_band - {TARGET_HZ:.6e})
     let best_band = band
+    let f_mid = f_band
   end
   if f_band > {TARGET_HZ:.6e}
     let low = band + 1
   else
     let high = band - 1
+    let search_stop = {SEARCH_FROM:.3e} + 3.5/f_band
   end
 end
 
-* FINE CODE
+* FINE CODE FROM FINE 128 AND ONE CODE ON THE TARGET'S SIDE
+* 64 codes move the ring by less than 15%.
+let search_stop = {SEARCH_FROM:.3e} + 3.5/(0.85*f_mid)
+let fine_low = {FINE_MID}
+let f_fine_low = f_mid
+let fine_high = {FINE_HIGH}
+if f_mid < {TARGET_HZ:.6e}
+  let fine_low = {FINE_LOW}
+  let fine_high = {FINE_MID}
+  let f_fine_high = f_mid
 {set_code_script("best_band", FINE_LOW, vdd)}
 {frequency_script("f_fine_low", half)}
+else
 {set_code_script("best_band", FINE_HIGH, vdd)}
 {frequency_script("f_fine_high", half)}
+end
 if f_fine_low < 0 | f_fine_high < 0 | f_fine_high >= f_fine_low
   echo "noise_failed fine"
   quit 1
 end
-let fine = floor({FINE_LOW} + (f_fine_low - {TARGET_HZ:.6e})/(f_fine_low - f_fine_high)*{FINE_HIGH - FINE_LOW} + 0.5)
+let fine = floor(fine_low + (f_fine_low - {TARGET_HZ:.6e})/(f_fine_low - f_fine_high)*(fine_high - fine_low) + 0.5)
 if fine < 0
   let fine = 0
 end
 if fine > 255
   let fine = 255
 end
-let f_code = f_fine_low + (fine - {FINE_LOW})*(f_fine_high - f_fine_low)/{FINE_HIGH - FINE_LOW}
+let f_code = f_fine_low + (fine - fine_low)*(f_fine_high - f_fine_low)/(fine_high - fine_low)
 {set_code_script("best_band", "fine", vdd)}
-echo "noise_code $&best_band $&fine $&f_code $&f_fine_low $&f_fine_high"
+echo "noise_code $&best_band $&fine $&f_code $&fine_low $&f_fine_low $&fine_high $&f_fine_high"
 
 * KICKS
 let period = 1/f_code
@@ -301,18 +317,19 @@ wrdata {waves} {names}
 def parse_kick_log(text):
     """Band, fine code, LSB (fraction of frequency) and kick timing from the kick run's log."""
     number = r"([-+0-9.eE]+)"
-    code = re.search(rf"^noise_code\s+{number}\s+{number}\s+{number}\s+{number}\s+{number}\s*$", text, re.M)
+    code = re.search(rf"^noise_code{7 * (chr(92) + 's+' + number)}\s*$", text, re.M)
     timing = re.search(rf"^noise_kicks\s+{number}\s+{number}\s*$", text, re.M)
     if not code or not timing:
         raise NoiseError("no code or kick timing in the kick run's log")
     try:
-        band, fine, _, f_low, f_high = (float(value) for value in code.groups())
+        band, fine, _, code_low, f_low, code_high, f_high = (float(value) for value in code.groups())
         start, spacing = (float(value) for value in timing.groups())
     except ValueError:
         raise NoiseError("garbled code or kick timing in the kick run's log") from None
-    if not (0 <= band <= 31 and 0 <= fine <= 255 and f_low > f_high > 0 and start > 0 and spacing > 0):
+    if not (0 <= band <= 31 and 0 <= fine <= 255 and code_high > code_low and f_low > f_high > 0
+            and start > 0 and spacing > 0):
         raise NoiseError("code or kick timing out of range in the kick run's log")
-    return int(band), int(fine), (f_low - f_high) / (FINE_HIGH - FINE_LOW) / TARGET_HZ, start, spacing
+    return int(band), int(fine), (f_low - f_high) / (code_high - code_low) / TARGET_HZ, start, spacing
 
 
 def kick_run(setup, workdir):

@@ -337,15 +337,16 @@ def test_negative_noise_density_fails():
 
 
 def test_kick_log_parsing():
-    text = "junk\nnoise_code 6 131 7.987e+08 8.2e+08 7.6e+08\nnoise_kicks 1e-08 3.8e-09\n"
+    text = "junk\nnoise_code 6 131 7.987e+08 128 8.05e+08 192 7.75e+08\nnoise_kicks 1e-08 3.8e-09\n"
     band, fine, lsb, start, spacing = noise.parse_kick_log(text)
     assert (band, fine) == (6, 131)
-    assert lsb == pytest.approx((8.2e8 - 7.6e8) / 128 / 800e6)
+    assert lsb == pytest.approx((8.05e8 - 7.75e8) / 64 / 800e6)
     assert (start, spacing) == (1e-08, 3.8e-09)
     for bad in ("noise_kicks 1e-08 3.8e-09\n",
-                "noise_code 6 131 7.987e+08 7.6e+08 8.2e+08\nnoise_kicks 1e-08 3.8e-09\n",
-                "noise_code 6 131 7.987e+08 8.2e+08 nan\nnoise_kicks 1e-08 3.8e-09\n",
-                "noise_code 6 131 7.987e+08 8.2e+08 7.6e+08\nnoise_kicks 1e-08\n"):
+                "noise_code 6 131 7.987e+08 128 7.75e+08 192 8.05e+08\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 192 8.05e+08 128 7.75e+08\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 128 8.05e+08 192 nan\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 128 8.05e+08 192 7.75e+08\nnoise_kicks 1e-08\n"):
         with pytest.raises(NoiseError):
             noise.parse_kick_log(bad)
 
