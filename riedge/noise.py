@@ -822,6 +822,11 @@ def edge_model_terms(ring_noise, t_ref):
             "flicker_slope": float(-np.polyfit(np.log10(ring_noise["frequency"]), np.log10(ring_noise["g"]), 1)[0])}
 
 
+def meets_target(ring_noise):
+    """Whether the free ring's L(1 MHz) at 800 MHz is at or below the ring's target."""
+    return bool(phase_noise_dbc(ring_noise, np.array([1e6]), TARGET_HZ)[2][0] <= L_TARGET_DBC)
+
+
 def phase_noise_dbc(ring_noise, frequency, f0=None):
     """Ring phase noise L(f) in dBc/Hz at f0 (default, its own frequency): thermal, flicker, total."""
     f0 = f0 or ring_noise["f0"]
@@ -1078,6 +1083,7 @@ def report(ring_noise, corner):
     t_ref = 1 / REF_HZ
     loop = plan_loop(ring_noise)
     thermal, flicker, total = phase_noise_dbc(ring_noise, np.array([1e6]), TARGET_HZ)
+    meets = meets_target(ring_noise)
     terms = edge_model_terms(ring_noise, t_ref)
     figures = {
         "ring_band": ring_noise["band"], "ring_fine": ring_noise["fine"],
@@ -1085,7 +1091,7 @@ def report(ring_noise, corner):
         "isf_fit_residual_fs": ring_noise["isf_residual_s"] * 1e15,
         "isf_peak_ps_per_fc": float(np.max(np.abs(ring_noise["isf_h"]))) * 1e-3,
         "l_1mhz_dbc": float(total[0]), "l_1mhz_thermal_dbc": float(thermal[0]),
-        "l_1mhz_flicker_dbc": float(flicker[0]), "l_1mhz_meets_target": int(total[0] <= L_TARGET_DBC),
+        "l_1mhz_flicker_dbc": float(flicker[0]), "l_1mhz_meets_target": int(meets),
         "negative_noise_share": ring_noise["negative_share"],
         "sampler_sigma_fs": ring_noise["sampler_sigma"] * 1e15,
         "lane_buffer_sigma_fs": ring_noise["lane_buffer"]["sigma"] * 1e15,

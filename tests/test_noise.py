@@ -39,6 +39,13 @@ def test_thermal_phase_noise_integrates_to_closed_form():
     assert expected == pytest.approx(28.1e-12, rel=0.01)
 
 
+def test_ring_target_at_1mhz():
+    at_target = 10 ** (-94 / 10) * (1e6) ** 2 / F0 ** 2
+    assert noise.meets_target(quiet_ring(0.9 * at_target))
+    assert not noise.meets_target(quiet_ring(1.1 * at_target))
+    assert not noise.meets_target(quiet_ring(0.5 * at_target, flicker=0.5 * 2 * at_target * 1e6))
+
+
 def test_flicker_level_follows_g():
     ring = quiet_ring(c=1e-30, flicker=1e-9)
     _, flicker, _ = noise.phase_noise_dbc(ring, np.array([1e5, 1e6]))
