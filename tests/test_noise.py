@@ -43,7 +43,8 @@ def test_ring_target_at_1mhz():
     at_target = 10 ** (-94 / 10) * (1e6) ** 2 / F0 ** 2
     assert noise.meets_target(quiet_ring(0.9 * at_target))
     assert not noise.meets_target(quiet_ring(1.1 * at_target))
-    assert not noise.meets_target(quiet_ring(0.5 * at_target, flicker=0.5 * 2 * at_target * 1e6))
+    assert noise.meets_target(quiet_ring(1e-30, flicker=0.6 * 2 * at_target * 1e6))
+    assert not noise.meets_target(quiet_ring(0.6 * at_target, flicker=0.6 * 2 * at_target * 1e6))
 
 
 def test_flicker_level_follows_g():
