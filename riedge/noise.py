@@ -75,6 +75,7 @@ class NoiseError(RuntimeError):
 
 # DECKS
 BUFFER_NODES = ("m0", "p0", "aux0")
+HELD_NODES = tuple(f"n{k}" for k in range(RING_NODES)) + BUFFER_NODES
 
 
 def ring_top(netlist):
@@ -452,9 +453,6 @@ def buffer_edges(time, waves, vdd, start, period):
             points.append({"node": node, "edge": edge, "window": 1.25 * (cross - t_10),
                            "voltages": [float(np.interp(cross, time, w)) for w in waves]})
     return points
-
-
-HELD_NODES = tuple(f"n{k}" for k in range(RING_NODES)) + BUFFER_NODES
 
 
 def noise_run(setup, workdir, band, fine, points):
