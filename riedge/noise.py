@@ -26,9 +26,11 @@ RING_NODES = 8
 REF_SOURCE_OHMS = 200
 
 # CODE SEARCH
+# Each search run measures two cycles after SEARCH_FROM, so 9.5 ns reaches down to 375 MHz,
+# below band 15 at fine 128 at ss_hot (about 440 MHz).
 SEARCH_STEP = 25e-12
-SEARCH_TIME = 13.5e-9
-SEARCH_FROM = 7e-9
+SEARCH_TIME = 9.5e-9
+SEARCH_FROM = 1.5e-9
 FINE_MID = 128
 FINE_LOW = 64
 FINE_HIGH = 192
@@ -37,13 +39,13 @@ FINE_HIGH = 192
 # 5 fC is about 3% of a node's charge swing, still linear, and moves an edge by up to 4 ps
 # against a fit residual near 60 fs. 64 steps a cycle keep the kick run inside the bench's
 # CPU budget; the residual is printed with every run.
-KICKS = 24
+KICKS = 20
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
-KICK_SPACING = 3
+KICK_SPACING = 2.5
 KICK_GUARD = 1.3
-SETTLE_TIME = 10e-9
+SETTLE_TIME = 6e-9
 STEPS_PER_CYCLE = 64
 
 # FROZEN BIAS POINTS
@@ -72,9 +74,14 @@ class NoiseError(RuntimeError):
 
 
 # DECKS
-def ring_top():
+BUFFER_NODES = ("m0", "p0", "aux0")
+HELD_NODES = tuple(f"n{k}" for k in range(RING_NODES)) + BUFFER_NODES
+
+
+def ring_top(netlist):
     """The ring, its phase buffers and their wire estimates from the analog top, with every
-    auxiliary output loaded by the divider's input copy, and the ring nodes brought out."""
+    auxiliary output loaded by the divider's input copy. The ring nodes and buffer 0's inner
+    node (m0) and outputs are brought out."""
     text = (ROOT / "spice/riedge_analog.spice").read_text()
     body = re.search(r"^\.subckt\s+riedge_analog\s.*?^\.ends", text, re.S | re.M | re.I)
     dummy = re.search(r"^\.subckt\s+riedge_aux_dummy\s.*?^\.ends.*?$", text, re.S | re.M | re.I)
@@ -85,12 +92,17 @@ def ring_top():
     if sum(line.lower().startswith("xbuf") for line in kept) != RING_NODES or not any(
             line.lower().startswith("xdco") for line in kept):
         raise NoiseError("the analog top no longer holds the ring and its eight buffers")
+    kept = [re.sub(r"\sphase_buffer\s*$", " m0 phase_buffer_probe", line) if line.lower().startswith("xbuf0 ")
+            else line for line in kept]
+    if not any(line.endswith("m0 phase_buffer_probe") for line in kept):
+        raise NoiseError("buffer 0 is not a phase_buffer instance")
     if not any(line.lower().startswith("xdum0") for line in kept):
         kept.append("xdum0 vdd vss aux0 riedge_aux_dummy")
     ports = ("vdd vss dco_en band0 band1 band2 band3 band4 " + " ".join(f"ft{i}" for i in range(15))
-             + " fb0 fb1 fb2 fb3 p0 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES)))
+             + " fb0 fb1 fb2 fb3 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES))
+             + " " + " ".join(BUFFER_NODES))
     return (f".subckt riedge_ring_probe {ports}\n" + "\n".join(kept) + "\n.ends riedge_ring_probe\n\n"
-            + dummy.group(0) + "\n")
+            + dummy.group(0) + "\n\n" + probe_cell(netlist, "phase_buffer", ["mid"]))
 
 
 CODE_LINES = (["dco_en"] + [f"band{i}" for i in range(5)] + [f"ft{i}" for i in range(15)]
@@ -103,7 +115,8 @@ def deck_head(setup, title, solver="klu"):
     buffers = "\n".join(f"xlb_{name} l_{name} vss vss vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2"
                         for name in CODE_LINES)
     ports = ("dco_en band0 band1 band2 band3 band4 " + " ".join(f"ft{i}" for i in range(15))
-             + " fb0 fb1 fb2 fb3 p0 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES)))
+             + " fb0 fb1 fb2 fb3 p1 p2 p3 p4 p5 p6 p7 " + " ".join(f"n{k}" for k in range(RING_NODES))
+             + " " + " ".join(BUFFER_NODES))
     lanes = "\n".join(f"cl{k} p{k} vss {loop_bench.LANE_LOAD}" for k in range(8))
     return f"""{title}
 .include {setup['header']}
@@ -178,35 +191,41 @@ end"""
 
 
 def frequency_script(result, half):
-    """A short run and its ring frequency over three cycles after SEARCH_FROM; -1 if it failed.
+    """A short run and its ring frequency over two cycles after SEARCH_FROM; -1 if it failed.
     The measures live in the run's own plot, so they are carried out as text before it is
-    destroyed."""
-    return f"""tran {SEARCH_STEP:.3e} {SEARCH_TIME:.4e} 0 {SEARCH_STEP:.3e}
+    destroyed. The run lasts search_stop, set by the caller."""
+    return f"""tran {SEARCH_STEP:.3e} $&search_stop 0 {SEARCH_STEP:.3e}
 let t_first = -1
 let t_last = -1
 meas tran t_first when v(n0)={half:.4g} rise=1 td={SEARCH_FROM:.3e}
-meas tran t_last when v(n0)={half:.4g} rise=4 td={SEARCH_FROM:.3e}
+meas tran t_last when v(n0)={half:.4g} rise=3 td={SEARCH_FROM:.3e}
 set first_text = "$&t_first"
 set last_text = "$&t_last"
 destroy all
 let {result} = -1
 if $first_text > 0 & $last_text > $first_text
-  let {result} = 3/($last_text - $first_text)
+  let {result} = 2/($last_text - $first_text)
 end"""
 
 
 def search_and_kick_deck(setup, waves):
-    """One ngspice run: band by bisection at fine 128, the fine code from fine 64 and 192, then
+    """One ngspice run: band by bisection at fine 128, the fine code from 128 and 64 or 192, then
     KICKS charge kicks into n0 at that code, each KICK_SPACING + 1/KICKS cycles after the one
     before, so that they walk once through the cycle. The kick phases are measured afterwards,
     so the interpolated frequency that spaces them need not be exact."""
     vdd = setup["vdd"]
     half = vdd / 2
     current = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
-    names = " ".join(f"v(n{k})" for k in range(RING_NODES))
+    names = " ".join(f"v({node})" for node in HELD_NODES)
     head = deck_head(setup, "riedge ring noise: code nearest 800 MHz and charge kicks into n0")
-    head = head.replace("{codes}", code_sources(vdd, 16, FINE_MID))
+    head = head.replace("{codes}", code_sources(vdd, 16, FINE_MID, enable_at=None))
+    start = " ".join(f"v(n{k})={0 if k < RING_NODES // 2 else vdd:.4g}" for k in range(RING_NODES))
     return head + f"""
+* START
+* Every run starts from a snapshot of the running ring (n0 about to rise), so the ring
+* oscillates at once instead of growing for 4 to 6 ns from its balanced state.
+.ic {start}
+
 * KICKS AND STEP GRID, IDLE UNTIL ALTERED
 ikick 0 n0 PULSE(0 0 1 {KICK_EDGE:.3e} {KICK_EDGE:.3e} {KICK_WIDTH:.3e} 1)
 vgrid grid 0 PULSE(0 1m 1 1p 1p 0 1 1)
@@ -218,6 +237,9 @@ set wr_singlescale
 set wr_vecnames
 
 * BAND AT FINE 128
+* Once a band below the target is measured, every later band is faster than it, so the
+* runs need only last 3.5 of its cycles.
+let search_stop = {SEARCH_TIME:.4e}
 let low = 0
 let high = 31
 let best_band = -1
@@ -233,33 +255,46 @@ while low <= high
   if abs(f_band - {TARGET_HZ:.6e}) < best_error
     let best_error = abs(f_band - {TARGET_HZ:.6e})
     let best_band = band
+    let f_mid = f_band
   end
   if f_band > {TARGET_HZ:.6e}
     let low = band + 1
   else
     let high = band - 1
+    let search_stop = {SEARCH_FROM:.3e} + 3.5/f_band
   end
 end
 
-* FINE CODE
+* FINE CODE FROM FINE 128 AND ONE CODE ON THE TARGET'S SIDE
+* 64 codes move the ring by less than 15%.
+let search_stop = {SEARCH_FROM:.3e} + 3.5/(0.85*f_mid)
+let fine_low = {FINE_MID}
+let f_fine_low = f_mid
+let fine_high = {FINE_HIGH}
+if f_mid < {TARGET_HZ:.6e}
+  let fine_low = {FINE_LOW}
+  let fine_high = {FINE_MID}
+  let f_fine_high = f_mid
 {set_code_script("best_band", FINE_LOW, vdd)}
 {frequency_script("f_fine_low", half)}
+else
 {set_code_script("best_band", FINE_HIGH, vdd)}
 {frequency_script("f_fine_high", half)}
+end
 if f_fine_low < 0 | f_fine_high < 0 | f_fine_high >= f_fine_low
   echo "noise_failed fine"
   quit 1
 end
-let fine = floor({FINE_LOW} + (f_fine_low - {TARGET_HZ:.6e})/(f_fine_low - f_fine_high)*{FINE_HIGH - FINE_LOW} + 0.5)
+let fine = floor(fine_low + (f_fine_low - {TARGET_HZ:.6e})/(f_fine_low - f_fine_high)*(fine_high - fine_low) + 0.5)
 if fine < 0
   let fine = 0
 end
 if fine > 255
   let fine = 255
 end
-let f_code = f_fine_low + (fine - {FINE_LOW})*(f_fine_high - f_fine_low)/{FINE_HIGH - FINE_LOW}
+let f_code = f_fine_low + (fine - fine_low)*(f_fine_high - f_fine_low)/(fine_high - fine_low)
 {set_code_script("best_band", "fine", vdd)}
-echo "noise_code $&best_band $&fine $&f_code $&f_fine_low $&f_fine_high"
+echo "noise_code $&best_band $&fine $&f_code $&fine_low $&f_fine_low $&fine_high $&f_fine_high"
 
 * KICKS
 let period = 1/f_code
@@ -283,18 +318,19 @@ wrdata {waves} {names}
 def parse_kick_log(text):
     """Band, fine code, LSB (fraction of frequency) and kick timing from the kick run's log."""
     number = r"([-+0-9.eE]+)"
-    code = re.search(rf"^noise_code\s+{number}\s+{number}\s+{number}\s+{number}\s+{number}\s*$", text, re.M)
+    code = re.search(rf"^noise_code{7 * (chr(92) + 's+' + number)}\s*$", text, re.M)
     timing = re.search(rf"^noise_kicks\s+{number}\s+{number}\s*$", text, re.M)
     if not code or not timing:
         raise NoiseError("no code or kick timing in the kick run's log")
     try:
-        band, fine, _, f_low, f_high = (float(value) for value in code.groups())
+        band, fine, _, code_low, f_low, code_high, f_high = (float(value) for value in code.groups())
         start, spacing = (float(value) for value in timing.groups())
     except ValueError:
         raise NoiseError("garbled code or kick timing in the kick run's log") from None
-    if not (0 <= band <= 31 and 0 <= fine <= 255 and f_low > f_high > 0 and start > 0 and spacing > 0):
+    if not (0 <= band <= 31 and 0 <= fine <= 255 and code_high > code_low and f_low > f_high > 0
+            and start > 0 and spacing > 0):
         raise NoiseError("code or kick timing out of range in the kick run's log")
-    return int(band), int(fine), (f_low - f_high) / (FINE_HIGH - FINE_LOW) / TARGET_HZ, start, spacing
+    return int(band), int(fine), (f_low - f_high) / (code_high - code_low) / TARGET_HZ, start, spacing
 
 
 def kick_run(setup, workdir):
@@ -303,7 +339,7 @@ def kick_run(setup, workdir):
     deck.write_text(search_and_kick_deck(setup, waves))
     cpu = run_ngspice(deck, workdir / "kicks.log")
     band, fine, lsb, start, spacing = parse_kick_log((workdir / "kicks.log").read_text(errors="replace"))
-    names = [f"v(n{k})" for k in range(RING_NODES)]
+    names = [f"v({node})" for node in HELD_NODES]
     time, signals = measure.read_wrdata(waves, names)
     kicks = start + KICK_EDGE + KICK_WIDTH / 2 + spacing * np.arange(KICKS)
     if kicks[-1] > time[-1]:
@@ -385,37 +421,70 @@ def periodic_interp(phase, x_phase, values):
 
 
 # FROZEN BIAS POINTS
-def bias_voltages(time, nodes, rise_n0, period, start):
-    """Node voltages at BIAS_POINTS phases of one clean cycle after start, phase 0 at n0 rising."""
+def bias_voltages(time, waves, rise_n0, period, start):
+    """Held-node voltages at BIAS_POINTS phases of one clean cycle after start, phase 0 at n0
+    rising."""
     edge = rise_n0[rise_n0 > start][0]
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     instants = edge + phases * period
-    voltages = np.array([[np.interp(t, time, wave) for wave in nodes] for t in instants])
-    return phases, voltages
+    return phases, [{"node": "n0", "voltages": [float(np.interp(t, time, wave)) for wave in waves]}
+                    for t in instants]
 
 
-def noise_run(setup, workdir, band, fine, voltages):
-    """.noise into held n0 at every bias point, the ring frozen by holding all its nodes."""
+def buffer_edges(time, waves, vdd, start, period):
+    """Frozen points at the mid-rail crossings of buffer 0's nodes in one clean cycle after
+    start, with the window before each crossing in which charge moves it: the time from the
+    rail to mid-rail, taken as 1.25 times the 10% to 50% time of the edge."""
+    points = []
+    for node in BUFFER_NODES:
+        wave = waves[HELD_NODES.index(node)]
+        for edge in ("rise", "fall"):
+            crossings = measure.crossings(time, wave, vdd / 2, edge)
+            crossings = crossings[(crossings > start) & (crossings < start + period)]
+            if len(crossings) != 1:
+                raise NoiseError(f"{node} does not cross mid-rail once on its {edge} in the clean cycle")
+            cross = crossings[0]
+            level = 0.1 * vdd if edge == "rise" else 0.9 * vdd
+            before = (time < cross) & (time > cross - period / 2)
+            outside = np.flatnonzero(((wave <= level) if edge == "rise" else (wave >= level)) & before)
+            if not len(outside):
+                raise NoiseError(f"{node} has no rail before its {edge}")
+            t_10 = time[outside[-1]]
+            points.append({"node": node, "edge": edge, "window": 1.25 * (cross - t_10),
+                           "voltages": [float(np.interp(cross, time, w)) for w in waves]})
+    return points
+
+
+def noise_run(setup, workdir, band, fine, points):
+    """.noise at frozen points, every ring node and buffer 0's nodes held at the voltages of
+    the transient. Each point names the node whose holding current is the output; that
+    source takes every device's noise current into the node, and a noiseless CCVS turns it
+    into a voltage. At a buffer node an op before the point gives the holding current itself,
+    the node's charging current."""
     vdd = setup["vdd"]
-    holds = "\n".join(f"vh{k} n{k} 0 dc {voltages[0][k]:.5f}" + (" ac 1" if k == 0 else "")
-                      for k in range(RING_NODES))
+    first = points[0]["voltages"]
+    holds = "\n".join(f"vh_{node} {node} 0 dc {first[index]:.5f} ac 1" for index, node in enumerate(HELD_NODES))
+    senses = "\n".join(f"hs_{node} sense_{node} 0 vh_{node} 1\nrs_{node} sense_{node} 0 1e9" for node in HELD_NODES)
     sweeps = []
-    for index, point in enumerate(voltages):
-        alters = "\n".join(f"alter vh{k} = {value:.5f}" for k, value in enumerate(point))
+    for index, point in enumerate(points):
+        node = point["node"]
+        alters = "\n".join(f"alter vh_{held} = {value:.5f}" for held, value in zip(HELD_NODES, point["voltages"]))
+        current = "" if node.startswith("n") else f"""op
+let held = i(vh_{node})
+echo "noise_hold {index} $&held"
+destroy all
+"""
         sweeps.append(f"""{alters}
-noise v(sense) vh0 dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1
+{current}noise v(sense_{node}) vh_{node} dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1
 setplot noise1
 write {workdir / f'noise{index}.raw'}
 destroy all""")
     deck = workdir / "noise.sp"
-    head = deck_head(setup, "riedge ring noise: device noise into a held node", solver="sparse")
+    head = deck_head(setup, "riedge ring noise: device noise into held nodes", solver="sparse")
     deck.write_text(head.replace("{codes}", code_sources(vdd, band, fine, enable_at=None)) + f"""
-* HELD RING NODES
-* The holding source takes every device's noise current into n0, and the noiseless CCVS
-* turns it into a voltage for .noise.
+* HELD NODES AND THEIR CURRENT SENSES
 {holds}
-hsense sense 0 vh0 1
-rsense sense 0 1e9
+{senses}
 
 .control
 set num_threads=1
@@ -426,7 +495,17 @@ set filetype=binary
 .end
 """)
     cpu = run_ngspice(deck, workdir / "noise.log")
-    return [read_raw(workdir / f"noise{index}.raw") for index in range(len(voltages))], cpu
+    found = dict(re.findall(r"^noise_hold\s+(\d+)\s+(\S+)", (workdir / "noise.log").read_text(errors="replace"),
+                            re.M))
+    currents = []
+    for index, point in enumerate(points):
+        if point["node"].startswith("n"):
+            currents.append(None)
+        elif str(index) in found:
+            currents.append(float(found[str(index)]))
+        else:
+            raise NoiseError(f"frozen point {index} gave no holding current")
+    return [read_raw(workdir / f"noise{index}.raw") for index in range(len(points))], currents, cpu
 
 
 def read_raw(path):
@@ -456,28 +535,58 @@ def read_raw(path):
     return {name.lower(): table[:, index].copy() for index, name in enumerate(names)}
 
 
-def split_sources(spectrum):
-    """Flicker density of each device and the summed white density, in A^2/Hz into the node.
+def split_sources(spectrum, tolerance=1e-2):
+    """Flicker density of each device and the summed white density, in A^2/Hz into the node,
+    and the largest negative density found, relative to the total at its frequency.
 
-    A negative or missing density voids the run (the kit's fully-on high-voltage switch
-    gives negative thermal noise)."""
+    The kit gives a fully-on switch (a ring footer at ff_cold reaches 0.35% of the node's
+    total, and any nfet_g5v0d10v5) a negative thermal density. Such a term is counted as
+    zero while it stays below `tolerance` of the total; a larger one voids the run."""
     if "frequency" not in spectrum or "onoise_spectrum" not in spectrum:
         raise NoiseError("a noise run holds no frequency or output spectrum")
     frequency = spectrum["frequency"]
-    flicker, white = {}, np.zeros_like(frequency)
+    total = spectrum["onoise_spectrum"]
+    if not np.all(total > 0):
+        raise NoiseError("a noise run has a total density that is not positive")
+    flicker, white, worst = {}, np.zeros_like(frequency), 0.0
     for name, values in spectrum.items():
         match = re.fullmatch(r"onoise\.(.+)\.(1overf|id|rd|rs|rg|rbdb|rbpb|rbpd|rbps|rbsb|igs|igd|igb)", name)
         if not match:
             continue
         if np.any(values < 0):
-            raise NoiseError(f"negative noise density from {match.group(1)}")
+            share = float(np.max(-values / total))
+            if share > tolerance:
+                raise NoiseError(f"negative noise density from {match.group(1)}, {share:.2g} of the total")
+            worst = max(worst, share)
+            values = np.maximum(values, 0.0)
         if match.group(2) == "1overf":
             flicker[match.group(1)] = values
         else:
             white = white + values
     if not flicker:
         raise NoiseError("no device flicker noise in a noise run")
-    return frequency, flicker, white
+    return frequency, flicker, white, worst
+
+
+# EDGE JITTER OF THE BUFFER
+def edge_jitter(window, current, white, flicker):
+    """Jitter of one edge from the noise into its node while it moves: charge q moves the
+    crossing by q / I, with I the node's charging current at mid-rail, so a white current of
+    one-sided density S_w over the window t_w gives sigma^2 = S_w t_w / (2 I^2), and a slow
+    one of density S_f(f) a delay wander of density S_f(f) t_w^2 / I^2."""
+    if not (window > 0 and abs(current) > 0):
+        raise NoiseError("an edge has no window or no charging current")
+    return {"variance": white * window / (2 * current ** 2), "flicker": np.asarray(flicker) * window ** 2 / current ** 2}
+
+
+def path_jitter(edges, nodes, frequency):
+    """Edge jitter of a path through the given nodes, each edge's delay the sum of its nodes',
+    averaged over rising and falling edges of the output."""
+    chosen = [edge for edge in edges if edge["node"] in nodes]
+    if len(chosen) != 2 * len(nodes):
+        raise NoiseError(f"path {nodes} lacks a rising or falling edge")
+    return {"sigma": math.sqrt(sum(edge["variance"] for edge in chosen) / 2),
+            "flicker": sum(edge["flicker"] for edge in chosen) / 2, "frequency": np.asarray(frequency)}
 
 
 # PHASE NOISE OF THE RING
@@ -534,18 +643,41 @@ def bandwidth(loop, kbb):
                                   [math.log(grid[k]), math.log(grid[k - 1])])))
 
 
+def loglog(frequency, grid, values):
+    """values on grid, interpolated in log-log and extended by the end slopes."""
+    grid, level = np.log10(np.asarray(grid, dtype=float)), np.log10(np.asarray(values, dtype=float))
+    x = np.log10(np.asarray(frequency, dtype=float))
+    out = np.interp(x, grid, level)
+    out = np.where(x < grid[0], level[0] + (level[1] - level[0]) / (grid[1] - grid[0]) * (x - grid[0]), out)
+    out = np.where(x > grid[-1], level[-1] + (level[-1] - level[-2]) / (grid[-1] - grid[-2]) * (x - grid[-1]), out)
+    return 10 ** out
+
+
+def crossover(loop, kbb):
+    """Frequency at which the open-loop gain falls through one."""
+    grid = np.logspace(2, math.log10(0.5 / loop["t_ref"]), 4000)
+    magnitude = np.abs(kbb * forward(grid, loop))
+    below = np.flatnonzero(magnitude < 1)
+    if not len(below) or below[0] == 0:
+        raise NoiseError("the open-loop gain does not cross one inside the analysed range")
+    k = below[0]
+    return float(np.exp(np.interp(0.0, [math.log(magnitude[k]), math.log(magnitude[k - 1])],
+                                  [math.log(grid[k]), math.log(grid[k - 1])])))
+
+
 def ring_timing(ring_noise, frequency):
     """One-sided timing densities (s^2/Hz) of the free ring: thermal 2c/(2 pi f)^2 and flicker
-    G(f)/(2 pi f)^2, G taken in log-log between the analysed points and extended by its end slopes."""
+    G(f)/(2 pi f)^2."""
     f = np.asarray(frequency, dtype=float)
     thermal = 2 * ring_noise["c"] / (2 * np.pi * f) ** 2
-    grid = np.log10(ring_noise["frequency"])
-    level = np.log10(ring_noise["g"])
-    x = np.log10(f)
-    g = np.interp(x, grid, level)
-    g = np.where(x < grid[0], level[0] + (level[1] - level[0]) / (grid[1] - grid[0]) * (x - grid[0]), g)
-    g = np.where(x > grid[-1], level[-1] + (level[-1] - level[-2]) / (grid[-1] - grid[-2]) * (x - grid[-1]), g)
-    return thermal, 10 ** g / (2 * np.pi * f) ** 2
+    return thermal, loglog(f, ring_noise["frequency"], ring_noise["g"]) / (2 * np.pi * f) ** 2
+
+
+def edge_timing(edge, frequency, rate):
+    """One-sided timing density (s^2/Hz) of edges drawn at `rate` with white jitter sigma and
+    a slow delay wander of density `flicker` on the noise grid."""
+    white = 2 * edge["sigma"] ** 2 / rate
+    return white + loglog(frequency, edge["frequency"], edge["flicker"])
 
 
 def reference_timing(frequency, t_ref):
@@ -574,12 +706,13 @@ def densities(frequency, ring_noise, loop, kbb):
     output = {"ring_thermal": error * thermal, "ring_flicker": error * flicker,
               "reference": tracking * reference, "sampler": tracking * decision,
               "quantisation": shaped * quantisation, "dither": error * dither}
-    # edge jitter of the divider and the phase buffers, white at its own rate, where measured
-    if ring_noise.get("divider_sigma") is not None:
-        output["divider"] = tracking * 2 * ring_noise["divider_sigma"] ** 2 * t_ref
-        decision = decision + 2 * ring_noise["divider_sigma"] ** 2 * t_ref
-    if ring_noise.get("buffer_sigma") is not None:
-        output["buffers"] = 2 * ring_noise["buffer_sigma"] ** 2 / loop["f_out"] + 0 * frequency
+    # buffer 0's auxiliary path clocks the divider, once a reference cycle at the sampler
+    if ring_noise.get("divider_clock") is not None:
+        divider_clock = edge_timing(ring_noise["divider_clock"], frequency, 1 / t_ref)
+        output["divider_clock"] = tracking * divider_clock
+        decision = decision + divider_clock
+    if ring_noise.get("lane_buffer") is not None:
+        output["buffers"] = edge_timing(ring_noise["lane_buffer"], frequency, loop["f_out"])
     at_sampler = error * (thermal + flicker + reference + decision + dither) + shaped * quantisation
     return output, at_sampler
 
@@ -643,16 +776,18 @@ def random_jitter(ring_noise, loop):
     by_source = {name: math.sqrt(integrate(grid, density, BAND_LOW, BAND_HIGH)) * 1e12
                  for name, density in output.items()}
     dither = by_source.pop("dither")
-    missing = [name for name in ("divider", "buffers") if name not in by_source]
+    missing = ["divider_stages"] + [name for name in ("divider_clock", "buffers") if name not in by_source]
     return {"rj_by_source_ps": by_source, "not_estimated": missing, "dither_rms_ps": dither,
             "rj_rms_ps": math.sqrt(sum(value ** 2 for value in by_source.values())),
-            "bandwidth_hz": bandwidth(loop, kbb), "sigma_ps": sigma * 1e12, "kbb_per_s": kbb,
+            "bandwidth_hz": bandwidth(loop, kbb), "crossover_hz": crossover(loop, kbb),
+            "sigma_ps": sigma * 1e12, "kbb_per_s": kbb,
             "solutions": len(solutions), "densities": output, "frequency": grid}
 
 
 def choose_fine_gains(ring_noise, loop):
     """Fine gains, powers of two with Kp/Ki = 128, that give the least random jitter within
-    the allowed bandwidth. Every candidate is returned; chosen is None when none fits."""
+    the allowed bandwidth. Every candidate is returned; chosen is None when none fits, and
+    nearest is the one whose bandwidth lies nearest the window's middle in log."""
     candidates = []
     for shift in KP_SHIFTS:
         kp = 2.0 ** -shift
@@ -662,10 +797,13 @@ def choose_fine_gains(ring_noise, loop):
         except NoiseError:
             continue
         candidates.append({"kp": kp, "ki": kp / KP_OVER_KI, "rj_rms_ps": result["rj_rms_ps"],
-                           "bandwidth_hz": result["bandwidth_hz"], "sigma_ps": result["sigma_ps"]})
+                           "bandwidth_hz": result["bandwidth_hz"], "crossover_hz": result["crossover_hz"],
+                           "sigma_ps": result["sigma_ps"]})
     allowed = [c for c in candidates if BANDWIDTH_LOW <= c["bandwidth_hz"] <= BANDWIDTH_HIGH]
     chosen = min(allowed, key=lambda c: c["rj_rms_ps"]) if allowed else None
-    return {"chosen": chosen, "candidates": candidates}
+    nearest = min(candidates, key=lambda c: abs(math.log(c["bandwidth_hz"] / math.sqrt(BANDWIDTH_LOW * BANDWIDTH_HIGH))),
+                  default=None)
+    return {"chosen": chosen, "nearest": nearest, "candidates": candidates}
 
 
 def edge_model_terms(ring_noise, t_ref):
@@ -680,6 +818,11 @@ def edge_model_terms(ring_noise, t_ref):
     return {"walk_rms_per_ref_cycle_s": math.sqrt(ring_noise["c"] * t_ref),
             "flicker_h": float(g_1mhz * 1e6),
             "flicker_slope": float(-np.polyfit(np.log10(ring_noise["frequency"]), np.log10(ring_noise["g"]), 1)[0])}
+
+
+def meets_target(ring_noise):
+    """Whether the free ring's L(1 MHz) at 800 MHz is at or below the ring's target."""
+    return bool(phase_noise_dbc(ring_noise, np.array([1e6]), TARGET_HZ)[2][0] <= L_TARGET_DBC)
 
 
 def phase_noise_dbc(ring_noise, frequency, f0=None):
@@ -699,18 +842,22 @@ SAMPLER_DIV_AT = 2e-9
 SAMPLER_STOP = 4.5e-9
 
 
-def sampler_probe(netlist):
-    """The netlist's sampler with its latch inputs and first-stage outputs brought out."""
+def probe_cell(netlist, cell, nodes):
+    """A copy of a cell of the netlist, named CELL_probe, with inner nodes brought out as ports."""
     text = pathlib.Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+sampler\s[^\n]*", text, re.M | re.I)
-    body = re.search(r"^\.subckt\s+sampler\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not match or not body:
-        raise NoiseError(f"no sampler subcircuit in {netlist}")
-    probe = body.group(0).replace(match.group(0), match.group(0).replace(
-        "sampler", "sampler_probe", 1) + " " + " ".join(SAMPLER_NODES), 1)
-    for node in SAMPLER_NODES:
-        if not re.search(rf"\s{node}\s", probe):
-            raise NoiseError(f"the sampler has no node {node}")
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise NoiseError(f"no {cell} subcircuit in {netlist}")
+    lines = body.group(0).splitlines()
+    end = 0
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    lines[0] = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_probe", lines[0], flags=re.I)
+    lines.insert(end + 1, "+ " + " ".join(nodes))
+    probe = "\n".join(lines)
+    for node in nodes:
+        if len(re.findall(rf"\s{node}(?=\s|$)", probe, re.M)) < 2:
+            raise NoiseError(f"the {cell} has no node {node}")
     return probe + "\n"
 
 
@@ -787,7 +934,7 @@ wrdata {spectrum} inoise_spectrum
 def sampler_noise(setup, workdir):
     """rms timing error of the sampler's decision from its input-referred noise."""
     probe = workdir / "sampler_probe.spice"
-    probe.write_text(sampler_probe(setup["netlist"]))
+    probe.write_text(probe_cell(setup["netlist"], "sampler", SAMPLER_NODES))
     deck = workdir / "sampler.sp"
     spectrum = workdir / "sampler_noise.txt"
     deck.write_text(sampler_deck(setup, probe, spectrum))
@@ -829,7 +976,7 @@ def measure_ring_noise(setup, workdir):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     probe = workdir / "riedge_ring_probe.spice"
-    probe.write_text(ring_top())
+    probe.write_text(ring_top(setup["netlist"]))
     setup = dict(setup, probe=probe)
     vdd = setup["vdd"]
 
@@ -837,33 +984,45 @@ def measure_ring_noise(setup, workdir):
     band, fine, lsb, time, nodes, kicks, cpu_kicks = kick_run(setup, workdir)
     period = float(np.median(np.diff(kicks))) / (KICK_SPACING + 1 / KICKS)
     clean_from = SETTLE_TIME - 4 * period
-    classes = [edges[edges > clean_from] for edges in edge_classes(time, nodes, vdd / 2)]
+    classes = [edges[edges > clean_from] for edges in edge_classes(time, nodes[:RING_NODES], vdd / 2)]
     isf = impulse_sensitivity(classes, kicks, KICK_CHARGE)
     if isf["residual_rms"] > 0.1 * np.max(np.abs(isf["steps"])):
         raise NoiseError(f"kick fit residual {isf['residual_rms'] * 1e15:.0f} fs is too large")
 
-    # device noise at frozen bias points
-    phases, voltages = bias_voltages(time, nodes, classes[0], isf["period"], SETTLE_TIME - 3 * isf["period"])
-    spectra, cpu_noise = noise_run(setup, workdir, band, fine, voltages)
-    white, flicker = [], {}
-    for index, spectrum in enumerate(spectra):
-        noise_frequency, device_flicker, device_white = split_sources(spectrum)
+    # device noise at frozen points of the ring's cycle and of buffer 0's edges
+    clean = classes[0][classes[0] > SETTLE_TIME - 3 * isf["period"]][0]
+    phases, points = bias_voltages(time, nodes, classes[0], isf["period"], SETTLE_TIME - 3 * isf["period"])
+    edges = buffer_edges(time, nodes, vdd, clean, isf["period"])
+    spectra, currents, cpu_noise = noise_run(setup, workdir, band, fine, points + edges)
+    white, flicker, negative = [], {}, 0.0
+    for index, spectrum in enumerate(spectra[:len(points)]):
+        noise_frequency, device_flicker, device_white, worst = split_sources(spectrum)
+        negative = max(negative, worst)
         white.append(float(np.median(device_white[noise_frequency >= WHITE_FROM])))
         for name, density in device_flicker.items():
-            flicker.setdefault(name, np.zeros((len(spectra), len(noise_frequency))))[index] = density
+            flicker.setdefault(name, np.zeros((len(points), len(noise_frequency))))[index] = density
     ring = ring_phase_noise(isf["phase"], isf["h"], phases, np.array(white), flicker)
+    for edge, spectrum, current in zip(edges, spectra[len(points):], currents[len(points):]):
+        frequency, device_flicker, device_white, worst = split_sources(spectrum)
+        negative = max(negative, worst)
+        edge.update(edge_jitter(edge["window"], current, float(np.median(device_white[frequency >= WHITE_FROM])),
+                                sum(device_flicker.values())), current=current)
+    lane = path_jitter(edges, ("m0", "p0"), noise_frequency)
+    divider_clock = path_jitter(edges, ("m0", "aux0"), noise_frequency)
 
     sampler, cpu_sampler = sampler_noise(setup, workdir)
     return {"band": band, "fine": fine, "lsb": lsb, "f0": 1 / isf["period"], "c": ring["c"], "g": ring["g"],
             "frequency": noise_frequency, "isf_phase": isf["phase"], "isf_h": isf["h"],
             "isf_residual_s": isf["residual_rms"], "bias_phase": phases, "white": np.array(white),
+            "negative_share": negative, "edges": [{key: value for key, value in edge.items() if key != "voltages"}
+                                                  for edge in edges],
             "sampler_sigma": sampler["sampler_sigma"], "sampler": sampler,
-            "divider_sigma": None, "buffer_sigma": None,
+            "lane_buffer": lane, "divider_clock": divider_clock,
             "cpu_s": {"kicks": cpu_kicks, "noise": cpu_noise, "sampler": cpu_sampler}}
 
 
 # PLOT
-def plot_phase_noise(path, ring_noise, result, corner):
+def plot_phase_noise(path, ring_noise, result, corner, loop):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
@@ -885,8 +1044,9 @@ def plot_phase_noise(path, ring_noise, result, corner):
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, {corner}: estimate from sensitivities\n"
-                   "and device noise, schematic", fontsize=9)
+    axes.set_title(f"Phase noise by source, {corner}, fine Kp 1/{round(1 / loop['kp'])}, "
+                   f"Ki 1/{round(1 / loop['ki'])}, {result['bandwidth_hz'] / 1e6:.1f} MHz:\n"
+                   "estimate from sensitivities and device noise, schematic", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -901,8 +1061,7 @@ def plan_loop(ring_noise):
 
 def save(path, ring_noise):
     """The run's own ring noise, for the documentation plot."""
-    plain = {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in ring_noise.items()}
-    pathlib.Path(path).write_text(json.dumps(plain, indent=1))
+    pathlib.Path(path).write_text(json.dumps(ring_noise, indent=1, default=lambda value: value.tolist()))
 
 
 def load(path):
@@ -910,15 +1069,19 @@ def load(path):
         plain = json.loads(pathlib.Path(path).read_text())
     except (OSError, ValueError) as error:
         raise NoiseError(f"cannot read ring noise from {path}: {error}") from None
-    return {key: np.array(value) if isinstance(value, list) else value for key, value in plain.items()}
+    for key, value in plain.items():
+        if isinstance(value, list) and all(isinstance(item, (int, float)) for item in value):
+            plain[key] = np.array(value, dtype=float)
+    return plain
 
 
 def report(ring_noise, corner):
-    """Print the figures of one corner and return the result at the chosen fine gains, or at
-    the plan's where none fits."""
+    """Print the figures of one corner and return the result and loop at the chosen fine gains,
+    or at the plan's where none fits."""
     t_ref = 1 / REF_HZ
     loop = plan_loop(ring_noise)
     thermal, flicker, total = phase_noise_dbc(ring_noise, np.array([1e6]), TARGET_HZ)
+    meets = meets_target(ring_noise)
     terms = edge_model_terms(ring_noise, t_ref)
     figures = {
         "ring_band": ring_noise["band"], "ring_fine": ring_noise["fine"],
@@ -926,8 +1089,11 @@ def report(ring_noise, corner):
         "isf_fit_residual_fs": ring_noise["isf_residual_s"] * 1e15,
         "isf_peak_ps_per_fc": float(np.max(np.abs(ring_noise["isf_h"]))) * 1e-3,
         "l_1mhz_dbc": float(total[0]), "l_1mhz_thermal_dbc": float(thermal[0]),
-        "l_1mhz_flicker_dbc": float(flicker[0]), "l_1mhz_meets_target": int(total[0] <= L_TARGET_DBC),
+        "l_1mhz_flicker_dbc": float(flicker[0]), "l_1mhz_meets_target": int(meets),
+        "negative_noise_share": ring_noise["negative_share"],
         "sampler_sigma_fs": ring_noise["sampler_sigma"] * 1e15,
+        "lane_buffer_sigma_fs": ring_noise["lane_buffer"]["sigma"] * 1e15,
+        "divider_clock_sigma_fs": ring_noise["divider_clock"]["sigma"] * 1e15,
         "walk_per_ref_cycle_fs": terms["walk_rms_per_ref_cycle_s"] * 1e15,
         "flicker_h": terms["flicker_h"], "flicker_slope": terms["flicker_slope"],
     }
@@ -935,21 +1101,29 @@ def report(ring_noise, corner):
     figures.update({f"plan_gains_rj_{name}_ps": value for name, value in result["rj_by_source_ps"].items()})
     figures.update({"plan_gains_rj_rms_ps": result["rj_rms_ps"], "plan_gains_dither_rms_ps": result["dither_rms_ps"],
                     "plan_gains_bandwidth_mhz": result["bandwidth_hz"] / 1e6,
+                    "plan_gains_crossover_mhz": result["crossover_hz"] / 1e6,
                     "plan_gains_sigma_ps": result["sigma_ps"]})
     choice = choose_fine_gains(ring_noise, loop)
     figures["fine_gains_in_range"] = int(choice["chosen"] is not None)
-    chosen_result = None
+    if choice["nearest"]:
+        figures.update({"nearest_kp_shift": -math.log2(choice["nearest"]["kp"]),
+                        "nearest_bandwidth_mhz": choice["nearest"]["bandwidth_hz"] / 1e6,
+                        "nearest_rj_rms_ps": choice["nearest"]["rj_rms_ps"]})
+    chosen_result, chosen_loop = None, None
     if choice["chosen"]:
         chosen = choice["chosen"]
-        chosen_result = random_jitter(ring_noise, dict(loop, kp=chosen["kp"], ki=chosen["ki"]))
+        chosen_loop = dict(loop, kp=chosen["kp"], ki=chosen["ki"])
+        chosen_result = random_jitter(ring_noise, chosen_loop)
         figures.update({"fine_kp_shift": -math.log2(chosen["kp"]), "fine_ki_shift": -math.log2(chosen["ki"])})
         figures.update({f"rj_{name}_ps": value for name, value in chosen_result["rj_by_source_ps"].items()})
         figures.update({"rj_rms_ps": chosen_result["rj_rms_ps"], "dither_rms_ps": chosen_result["dither_rms_ps"],
                         "bandwidth_mhz": chosen_result["bandwidth_hz"] / 1e6,
+                        "crossover_mhz": chosen_result["crossover_hz"] / 1e6,
                         "sigma_ps": chosen_result["sigma_ps"]})
     for candidate in choice["candidates"]:
-        print(f"# candidate Kp 1/{round(1 / candidate['kp'])}: {candidate['bandwidth_hz'] / 1e6:.3f} MHz, "
-              f"{candidate['rj_rms_ps']:.3f} ps, sigma {candidate['sigma_ps']:.3f} ps")
+        print(f"# candidate Kp 1/{round(1 / candidate['kp'])}: {candidate['bandwidth_hz'] / 1e6:.3f} MHz "
+              f"(unity gain {candidate['crossover_hz'] / 1e6:.3f} MHz), {candidate['rj_rms_ps']:.3f} ps, "
+              f"sigma {candidate['sigma_ps']:.3f} ps")
     print(f"# {corner}: estimate from sensitivities and device noise, schematic; "
           f"not estimated: {', '.join(result['not_estimated']) or 'none'}")
     figures["rj_sources_not_estimated"] = len(result["not_estimated"])
@@ -957,7 +1131,7 @@ def report(ring_noise, corner):
     figures["cpu_s"] = sum(ring_noise["cpu_s"].values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return chosen_result or result
+    return (chosen_result, chosen_loop) if chosen_result else (result, loop)
 
 
 def main(argv=None):
@@ -976,10 +1150,10 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     ring_noise = measure_ring_noise(setup, workdir)
     save(workdir / "ring_noise.json", ring_noise)
-    result = report(ring_noise, corner)
-    plot_phase_noise(workdir / "phase_noise.png", ring_noise, result, corner)
+    result, loop = report(ring_noise, corner)
+    plot_phase_noise(workdir / "phase_noise.png", ring_noise, result, corner, loop)
     if arguments.plot:
-        plot_phase_noise(arguments.plot, ring_noise, result, corner)
+        plot_phase_noise(arguments.plot, ring_noise, result, corner, loop)
     return 0
 
 
