@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands logic clean synth-check
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands logic phase-noise clean synth-check
 
 all: venv netlists rtl
 
@@ -74,6 +74,11 @@ dco-bands: all
 # LOGIC BENCH: the controller around the edge model, one run
 logic: all
 	signoff sim signoff/riedge.toml logic --corner tt
+
+# RING NOISE AT tt AND ITS PLOT
+phase-noise: all
+	signoff sim signoff/riedge.toml ring_noise --corner tt
+	$(PYTHON) -m riedge.plots build/signoff/riedge.sim.ring_noise --phase-noise doc/phase_noise.png
 
 clean:
 	rm -rf build/netlist build/cosim build/loop build/signoff build/reset build/synth

@@ -39,6 +39,14 @@ def test_thermal_phase_noise_integrates_to_closed_form():
     assert expected == pytest.approx(28.1e-12, rel=0.01)
 
 
+def test_ring_target_at_1mhz():
+    at_target = 10 ** (-94 / 10) * (1e6) ** 2 / F0 ** 2
+    assert noise.meets_target(quiet_ring(0.9 * at_target))
+    assert not noise.meets_target(quiet_ring(1.1 * at_target))
+    assert noise.meets_target(quiet_ring(1e-30, flicker=0.6 * 2 * at_target * 1e6))
+    assert not noise.meets_target(quiet_ring(0.6 * at_target, flicker=0.6 * 2 * at_target * 1e6))
+
+
 def test_flicker_level_follows_g():
     ring = quiet_ring(c=1e-30, flicker=1e-9)
     _, flicker, _ = noise.phase_noise_dbc(ring, np.array([1e5, 1e6]))
@@ -165,6 +173,12 @@ def test_bandwidth_of_a_proportional_loop():
     kbb = a / (T_REF * loop["lsb"] * loop["kp"])
     assert noise.bandwidth(loop, kbb) == pytest.approx(a / (2 * math.pi * T_REF), rel=0.03)
     assert noise.bandwidth(loop, 2 * kbb) == pytest.approx(2 * a / (2 * math.pi * T_REF), rel=0.03)
+    assert noise.crossover(loop, kbb) == pytest.approx(a / (2 * math.pi * T_REF), rel=0.03)
+    # with a cycle of latency a faster loop peaks, so its -3 dB point passes its unity-gain point
+    fast = 0.3 / (T_REF * loop["lsb"] * loop["kp"])
+    assert noise.bandwidth(loop, fast) > 1.3 * noise.crossover(loop, fast)
+    with pytest.raises(NoiseError):
+        noise.crossover(loop, 1e-3)
 
 
 def test_stability_bound():
@@ -197,7 +211,7 @@ def test_random_jitter_of_a_thermal_ring():
     assert result["rj_rms_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in by_source.values())))
     free = math.sqrt(2 * 3e-17 / (2 * math.pi) ** 2 * (1 / 10e3 - 1 / 50e6)) * 1e12
     assert by_source["ring_thermal"] < free
-    assert result["not_estimated"] == ["divider", "buffers"]
+    assert result["not_estimated"] == ["divider_stages", "divider_clock", "buffers"]
     assert "dither" not in by_source and result["dither_rms_ps"] > 0
     with pytest.raises(NoiseError, match="lsb"):
         noise.random_jitter(ring, dict(LOOP, lsb=0))
@@ -217,12 +231,58 @@ def test_gain_choice_respects_the_bandwidth(monkeypatch):
     for candidate in choice["candidates"]:
         assert candidate["kp"] / candidate["ki"] == 128
         assert math.log2(candidate["kp"]) == int(math.log2(candidate["kp"]))
-    allowed = [c for c in choice["candidates"] if 0.7e6 <= c["bandwidth_hz"] <= 1.5e6]
-    if allowed:
-        assert choice["chosen"]["rj_rms_ps"] == min(c["rj_rms_ps"] for c in allowed)
+    by_kp = {c["kp"]: c for c in choice["candidates"]}
+    pair = [by_kp[1 / 4], by_kp[1 / 16]]
+    assert pair[0]["rj_rms_ps"] != pair[1]["rj_rms_ps"]
+    monkeypatch.setattr(noise, "BANDWIDTH_LOW", min(c["bandwidth_hz"] for c in pair) * 0.999)
+    monkeypatch.setattr(noise, "BANDWIDTH_HIGH", max(c["bandwidth_hz"] for c in pair) * 1.001)
+    inside = [c for c in choice["candidates"]
+              if noise.BANDWIDTH_LOW <= c["bandwidth_hz"] <= noise.BANDWIDTH_HIGH]
+    assert len(inside) >= 2
+    assert noise.choose_fine_gains(ring, LOOP)["chosen"]["kp"] == min(inside, key=lambda c: c["rj_rms_ps"])["kp"]
+    widest = max(choice["candidates"], key=lambda c: c["bandwidth_hz"])
     monkeypatch.setattr(noise, "BANDWIDTH_LOW", 1e12)
     monkeypatch.setattr(noise, "BANDWIDTH_HIGH", 2e12)
-    assert noise.choose_fine_gains(ring, LOOP)["chosen"] is None
+    outside = noise.choose_fine_gains(ring, LOOP)
+    assert outside["chosen"] is None
+    assert outside["nearest"]["kp"] == widest["kp"]
+
+
+# EDGE JITTER
+
+def test_edge_jitter_of_a_known_edge():
+    edge = noise.edge_jitter(40e-12, 2e-3, 1e-22, np.array([1e-19, 1e-20]))
+    assert edge["variance"] == pytest.approx(1e-22 * 40e-12 / (2 * 4e-6))
+    assert edge["flicker"] == pytest.approx(np.array([1e-19, 1e-20]) * (40e-12) ** 2 / 4e-6)
+    assert noise.edge_jitter(40e-12, -2e-3, 1e-22, 0.0)["variance"] == pytest.approx(edge["variance"])
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(40e-12, 0.0, 1e-22, 0.0)
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(0.0, 2e-3, 1e-22, 0.0)
+
+
+def test_path_jitter_sums_nodes_and_averages_edges():
+    frequency = np.array([1e3, 1e6])
+    edges = [{"node": node, "edge": edge, "variance": variance, "flicker": np.full(2, variance)}
+             for node, edge, variance in (("m0", "rise", 1e-27), ("m0", "fall", 3e-27),
+                                          ("p0", "rise", 2e-27), ("p0", "fall", 6e-27),
+                                          ("aux0", "rise", 5e-27), ("aux0", "fall", 5e-27))]
+    lane = noise.path_jitter(edges, ("m0", "p0"), frequency)
+    assert lane["sigma"] == pytest.approx(math.sqrt(6e-27))
+    assert lane["flicker"] == pytest.approx(np.full(2, 6e-27))
+    aux = noise.path_jitter(edges, ("m0", "aux0"), frequency)
+    assert aux["sigma"] == pytest.approx(math.sqrt(7e-27))
+    with pytest.raises(NoiseError, match="lacks"):
+        noise.path_jitter(edges[:3], ("m0", "p0"), frequency)
+
+
+def test_edge_timing_is_white_at_its_rate():
+    edge = {"sigma": 1e-12, "flicker": np.full(3, 1e-40), "frequency": np.array([1e3, 1e6, 1e9])}
+    density = noise.edge_timing(edge, np.array([1e4, 1e7]), 800e6)
+    assert density == pytest.approx(np.full(2, 2e-24 / 800e6), rel=1e-6)
+    grid = np.linspace(0, 400e6, 100001)
+    assert noise.integrate(grid, noise.edge_timing(dict(edge, flicker=np.full(3, 1e-60)), grid + 1, 800e6),
+                           0, 400e6) == pytest.approx(1e-24, rel=1e-4)
 
 
 # SAMPLER
@@ -248,7 +308,8 @@ def test_sampler_sigma_of_a_flat_density():
 
 def test_noise_raw_and_sources():
     spectrum = noise.read_raw(CASES / "noise_inverter.raw")
-    frequency, flicker, white = noise.split_sources(spectrum)
+    frequency, flicker, white, negative = noise.split_sources(spectrum)
+    assert negative == 0
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
     assert sorted(flicker) == ["m.xmn.msky130_fd_pr__nfet_01v8", "m.xmp.msky130_fd_pr__pfet_01v8"]
     assert np.all(flicker["m.xmn.msky130_fd_pr__nfet_01v8"][:-1] > flicker["m.xmn.msky130_fd_pr__nfet_01v8"][1:])
@@ -267,6 +328,15 @@ def test_negative_noise_density_fails():
     with pytest.raises(NoiseError, match="negative"):
         noise.split_sources(noise.read_raw(CASES / "noise_inverter_negative.raw"))
     spectrum = noise.read_raw(CASES / "noise_inverter.raw")
+    tiny = dict(spectrum)
+    key = "onoise.m.xmn.msky130_fd_pr__nfet_01v8.rd"
+    tiny[key] = -1e-6 * spectrum["onoise_spectrum"]
+    _, _, white, negative = noise.split_sources(tiny)
+    assert negative == pytest.approx(1e-6)
+    assert white == pytest.approx(noise.split_sources(spectrum)[2] - spectrum[key], rel=1e-9)
+    tiny[key] = -2e-2 * spectrum["onoise_spectrum"]
+    with pytest.raises(NoiseError, match="negative"):
+        noise.split_sources(tiny)
     without = {k: v for k, v in spectrum.items() if not k.endswith("1overf")}
     with pytest.raises(NoiseError, match="flicker"):
         noise.split_sources(without)
@@ -275,22 +345,29 @@ def test_negative_noise_density_fails():
 
 
 def test_kick_log_parsing():
-    text = "junk\nnoise_code 6 131 7.987e+08 8.2e+08 7.6e+08\nnoise_kicks 1e-08 3.8e-09\n"
+    text = "junk\nnoise_code 6 131 7.987e+08 128 8.05e+08 192 7.75e+08\nnoise_kicks 1e-08 3.8e-09\n"
     band, fine, lsb, start, spacing = noise.parse_kick_log(text)
     assert (band, fine) == (6, 131)
-    assert lsb == pytest.approx((8.2e8 - 7.6e8) / 128 / 800e6)
+    assert lsb == pytest.approx((8.05e8 - 7.75e8) / 64 / 800e6)
     assert (start, spacing) == (1e-08, 3.8e-09)
     for bad in ("noise_kicks 1e-08 3.8e-09\n",
-                "noise_code 6 131 7.987e+08 7.6e+08 8.2e+08\nnoise_kicks 1e-08 3.8e-09\n",
-                "noise_code 6 131 7.987e+08 8.2e+08 nan\nnoise_kicks 1e-08 3.8e-09\n",
-                "noise_code 6 131 7.987e+08 8.2e+08 7.6e+08\nnoise_kicks 1e-08\n"):
+                "noise_code 6 131 7.987e+08 128 7.75e+08 192 8.05e+08\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 192 8.05e+08 128 7.75e+08\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 128 8.05e+08 192 nan\nnoise_kicks 1e-08 3.8e-09\n",
+                "noise_code 6 131 7.987e+08 128 8.05e+08 192 7.75e+08\nnoise_kicks 1e-08\n"):
         with pytest.raises(NoiseError):
             noise.parse_kick_log(bad)
 
 
 def test_ring_top_holds_the_ring_and_its_loads():
-    text = noise.ring_top()
+    text = noise.ring_top(CASES / "cells_phase_buffer.spice")
     assert text.count("\nxbuf") == 8
     assert "xdum0 vdd vss aux0 riedge_aux_dummy" in text
     assert ".subckt riedge_ring_probe" in text and "n0 n1 n2 n3 n4 n5 n6 n7" in text
     assert "xdiv" not in text and "xsamp" not in text
+    assert "xbuf0 vdd vss n0 p0 aux0 m0 phase_buffer_probe" in text
+    assert ".subckt phase_buffer_probe vdd vss in out aux\n+ mid" in text
+    with pytest.raises(NoiseError, match="no sampler"):
+        noise.probe_cell(CASES / "cells_phase_buffer.spice", "sampler", ["di1"])
+    with pytest.raises(NoiseError, match="no node"):
+        noise.probe_cell(CASES / "cells_phase_buffer.spice", "phase_buffer", ["nodeless"])
