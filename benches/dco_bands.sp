@@ -143,8 +143,8 @@ cl7 p7 vss 50f
 * Each band runs one transient from its operating point: the ring starts at 0.2 ns, its
 * period at fine 0 is taken over lane cycles 3 to 5, the fine lines step to 255, and the
 * period at fine 255 is taken over two cycles that start more than 1.2 ns after the step.
-* The trim takes about a nanosecond to settle: a window 0.3 ns after the step read the
-* fine span 14% short at ss_hot. Every window is
+* A window 0.3 ns after the step, in runs whose plates started at mid-rail, read the fine
+* span of band 3 at ss_hot 14% short. Every window is
 * placed from the band before, extrapolated, and a window that misses its edges is rerun
 * with twice the time.
 * After band 0 a run of at least 60 ns at band 0, fine 0 runs the divider at ratios 8, 7
