@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands clean
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring clean
 
 all: venv netlists rtl
 
@@ -54,6 +54,10 @@ loop: all
 
 dco-bands: all
 	signoff sim signoff/riedge.toml dco_bands --corner tt
+
+# Lane spacing at tt: three mismatch samples and the nominal run
+ring: all
+	signoff sim signoff/riedge.toml ring --corner tt --samples 3 -j 2
 
 clean:
 	rm -rf build/netlist build/cosim build/loop build/signoff

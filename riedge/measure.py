@@ -259,6 +259,56 @@ def phase_error(ref_edges, div_edges, period=None):
     return {"ref_time": ref[paired], "error": error[paired]}
 
 
+# PHASE SPACING
+
+def phase_spacing(lane_edges, t_start, t_stop):
+    """Spacing error of each adjacent pair of lanes, over the whole cycles of the
+    first lane that lie in [t_start, t_stop].
+
+    lane_edges holds each lane's rising edge times, in phase order. Pair k runs from
+    lane k to lane k + 1, and the last pair from the last lane to the first lane's
+    next edge. Every other lane must rise exactly once in each cycle of the first,
+    and after the lane before it. Returns (errors, periods): for each cycle, each
+    pair's error against the period over the lane count, positive when the later
+    lane is late, and the period of each cycle.
+    """
+    lanes = [_edges(f"edges of lane {k}", edges, 1) for k, edges in enumerate(lane_edges)]
+    if len(lanes) < 2:
+        raise MeasurementError(f"{len(lanes)} lanes given, at least 2 needed")
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    first = lanes[0][(lanes[0] >= t_start) & (lanes[0] <= t_stop)]
+    if first.size < 2:
+        raise MeasurementError(
+            f"lane 0 rises {first.size} times in [{t_start:.6g}, {t_stop:.6g}] s, "
+            "so there is no whole cycle")
+
+    errors = []
+    for start, stop in zip(first[:-1], first[1:]):
+        times = [start]
+        for k, edges in enumerate(lanes[1:], start=1):
+            inside = edges[(edges > start) & (edges < stop)]
+            if inside.size != 1:
+                raise MeasurementError(
+                    f"lane {k} rises {inside.size} times in the cycle of lane 0 from {start:.6g} s")
+            times.append(inside[0])
+        times.append(stop)
+        steps = np.diff(times)
+        if np.any(steps <= 0):
+            late = int(np.argmax(steps <= 0))
+            raise MeasurementError(
+                f"lane {late + 1} rises before lane {late} in the cycle of lane 0 from {start:.6g} s")
+        errors.append(steps - (stop - start) / len(lanes))
+    return np.array(errors), np.diff(first)
+
+
+def worst_pair(errors):
+    """Index and signed value of the pair error of largest magnitude."""
+    errors = _series("errors", errors, 2)
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(errors[index])
+
+
 # SPECTRUM
 
 def spur_dbc(t, v, f_carrier, f_offset, t_start, t_stop, points=None):
