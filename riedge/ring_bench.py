@@ -25,7 +25,7 @@ STEP = 12.5e-12
 ENABLE = 0.5e-9
 # the divider's reset needs four clock cycles with the ring running
 DIVIDER_RELEASE = 8e-9
-START_AFTER = 3e-9
+START_AFTER = 2e-9
 START_AGREEMENT = 0.005
 SETTLE = 0.3e-9
 POLL = 0.25e-9
@@ -43,8 +43,8 @@ MIN_FINE_STEP = 16
 # itself went wrong.
 FINE_TOLERANCE = 0.02
 
-# Finding R7: fine 127 leaves one binary piece off one node, and 128 is the
-# balanced thermometer code.
+# Nominal runs also time both sides of the thermometer boundary. Fine 127 leaves
+# node 7 one binary piece short, while 128 puts one piece of each unit on every node.
 SYSTEMATIC_CODES = (127, 128)
 WINDOW_CYCLES = 2
 # largest change of a pair between the cycles of one window
@@ -149,7 +149,7 @@ def control(vdd, nominal, waves):
     target = 1 / TARGET_HZ
     # The band comes from a secant through two bands at fine 128, since the period
     # is nearly affine in the band's capacitance. The fine code then comes from a
-    # secant through fine 128 and one code placed by the plan's LSB, both measured in
+    # secant through fine 128 and one code placed by a prior LSB of 0.05%, both timed in
     # that band. Every probe times one period in the same transient, the codes
     # changing under a running ring, so the start-up is paid once.
     parts = [f"""set num_threads=1
