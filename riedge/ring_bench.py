@@ -51,6 +51,10 @@ WINDOW_CYCLES = 2
 SETTLED = 0.5e-12
 
 
+# lanes, then the ring nodes that drive their buffers
+WAVES = [f"v(p{k})" for k in range(LANES)] + [f"v(xip.n{k})" for k in range(LANES)]
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -213,7 +217,7 @@ let fine_code = floor(fine_estimate + 0.5)
     if nominal:
         for code in reversed(SYSTEMATIC_CODES):
             parts.append(f"let fine_code = {code}\n{window(vdd, f'fine{code}')}")
-    parts.append(f"wrdata {waves} {' '.join(f'v(p{k})' for k in range(LANES))}\necho \"ring_done\"")
+    parts.append(f"wrdata {waves} {' '.join(WAVES)}\necho \"ring_done\"")
     return "\n".join(parts)
 
 
@@ -307,6 +311,18 @@ def window_spacing(time, lanes, vdd, span):
     return errors.mean(axis=0), 1 / np.mean(periods)
 
 
+def node_span(time, node, vdd, span):
+    """The edges of ring node 0 that drive the lane edges bounding span."""
+    edges = measure.crossings(time, node, vdd / 2, "rise")
+    bounds = []
+    for edge in span:
+        before = edges[edges <= edge]
+        if before.size == 0 or not 0 < edge - before[-1] < 0.5 / TARGET_HZ:
+            raise BenchError(f"no ring node edge within half a period before the lane edge at {edge:.6g} s")
+        bounds.append(before[-1])
+    return bounds
+
+
 def spacing_figure(errors):
     """The worst pair's error in ps, as a magnitude.
 
@@ -377,8 +393,9 @@ def main(argv=None):
     write_deck(deck, setup, nominal, waves)
     text, cpu = run_ngspice(deck, workdir / "ring.log")
     found = parse_log(text)
-    time, lanes = measure.read_wrdata(waves, [f"v(p{k})" for k in range(LANES)])
-    lanes = [lanes[f"v(p{k})"] for k in range(LANES)]
+    time, signals = measure.read_wrdata(waves, WAVES)
+    lanes = [signals[name] for name in WAVES[:LANES]]
+    nodes = [signals[name] for name in WAVES[LANES:]]
     for label, band, fine, t_first, t_last in found["probes"]:
         print(f"probe {label}: band {band}, fine {fine}, {1e-6 / (t_last - t_first):.2f} MHz")
 
@@ -393,6 +410,11 @@ def main(argv=None):
                "frequency_error_pct": (frequency / TARGET_HZ - 1) * 100}
     figures |= {f"pair{k}_error_ps": errors[k] * 1e12 for k in range(LANES)}
     figures |= {"worst_pair": pair, "worst_pair_signed_ps": signed, "spacing_error_ps": figure}
+
+    # the ring's own share, at the buffer inputs
+    node_errors, _ = window_spacing(time, nodes, vdd, node_span(time, nodes[0], vdd, span))
+    figures |= {f"node_pair{k}_error_ps": node_errors[k] * 1e12 for k in range(LANES)}
+    figures["node_spacing_error_ps"] = spacing_figure(node_errors)[0]
 
     # thermometer boundary, nominal run only
     if nominal:

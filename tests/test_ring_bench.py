@@ -220,3 +220,22 @@ print all
     assert len(levels) == 24
     for name, value in levels.items():
         assert float(value) == pytest.approx(1.8 * wanted[name[2:]]), name
+
+
+# RING NODES
+
+def test_node_span_takes_the_driving_edges():
+    time = np.linspace(0, 8e-9, 6000)
+    rises = 1e-9 + np.arange(5) * PERIOD
+    node = lane_waveform(time, rises)
+    span = (rises[1] + 140e-12, rises[3] + 140e-12)
+    assert ring_bench.node_span(time, node, 1.8, span) == pytest.approx([rises[1], rises[3]], abs=1e-13)
+
+
+def test_node_span_without_a_near_edge_fails():
+    time = np.linspace(0, 8e-9, 6000)
+    node = lane_waveform(time, 1e-9 + np.arange(5) * PERIOD)
+    with pytest.raises(ring_bench.BenchError, match="no ring node edge"):
+        ring_bench.node_span(time, node, 1.8, (1e-9 + PERIOD + 0.9e-9, 1e-9 + 3 * PERIOD))
+    with pytest.raises(ring_bench.BenchError, match="no ring node edge"):
+        ring_bench.node_span(time, node, 1.8, (0.5e-9, 1e-9 + 3 * PERIOD))
