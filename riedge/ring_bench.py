@@ -36,8 +36,12 @@ RUN_LIMIT = 200e-9
 FIRST_BAND = 8
 SECOND_BAND_OFFSET = 6
 MID_FINE = 128
-PRIOR_LSB = 5e-4
-MIN_FINE_STEP = 16
+# Plates still settling after a band change moved the frequency by 0.2% between two
+# probes at ss_hot, so the fine secant spans a quarter of the range to keep that small.
+FINE_STEP = 64
+# The window is taken again at a corrected code when the first one lands this many
+# LSB away, as the plates were still settling at ss_hot.
+RETRY_LSB = 2
 # Band-capacitor plates keep settling after the search's band changes, which put the
 # window 1.1% off the probes' prediction at ss_hot. A wider miss means the search
 # itself went wrong.
@@ -153,7 +157,7 @@ def control(vdd, nominal, waves):
     target = 1 / TARGET_HZ
     # The band comes from a secant through two bands at fine 128, since the period
     # is nearly affine in the band's capacitance. The fine code then comes from a
-    # secant through fine 128 and one code placed by a prior LSB of 0.05%, both timed in
+    # secant through fine 128 and a code FINE_STEP away toward the target, both timed in
     # that band. Every probe times one period in the same transient, the codes
     # changing under a running ring, so the start-up is paid once.
     parts = [f"""set num_threads=1
@@ -201,23 +205,34 @@ if band_code ne band_second
 {probe(vdd, "band")}
 end
 let period_mid = period
-let fine_code = {MID_FINE} + floor(({target:.6e} - period_mid)/({PRIOR_LSB}*period_mid) + 0.5)
-if fine_code lt {MID_FINE + MIN_FINE_STEP} and fine_code ge {MID_FINE}
-  let fine_code = {MID_FINE + MIN_FINE_STEP}
+let fine_code = {MID_FINE + FINE_STEP}
+if period_mid gt {target:.6e}
+  let fine_code = {MID_FINE - FINE_STEP}
 end
-if fine_code gt {MID_FINE - MIN_FINE_STEP} and fine_code lt {MID_FINE}
-  let fine_code = {MID_FINE - MIN_FINE_STEP}
-end
-{clip("fine_code", 0, 255)}
 {probe(vdd, "fine")}
-let fine_estimate = {MID_FINE} + ({target:.6e} - period_mid)*(fine_code - {MID_FINE})/(period - period_mid)
-let fine_code = floor(fine_estimate + 0.5)
+let slope = (period - period_mid)/(fine_code - {MID_FINE})
+let fine_code = floor({MID_FINE} + ({target:.6e} - period_mid)/slope + 0.5)
 {clip("fine_code", 0, 255)}
-{window(vdd, "nearest")}"""]
+{window(vdd, "trial")}
+let fine_trial = fine_code
+let fine_code = floor(fine_code + ({target:.6e} - period)/slope + 0.5)
+{clip("fine_code", 0, 255)}
+if abs(fine_code - fine_trial) ge {RETRY_LSB}
+{window(vdd, "nearest")}
+else
+let fine_code = fine_trial
+echo "ring_window nearest $&band_code $&fine_code $&t_first $&t_edge"
+end"""]
     if nominal:
         for code in reversed(SYSTEMATIC_CODES):
             parts.append(f"let fine_code = {code}\n{window(vdd, f'fine{code}')}")
-    parts.append(f"wrdata {waves} {' '.join(WAVES)}\necho \"ring_done\"")
+    # The last edge must complete its swing, or it will not count as an edge.
+    parts.append(f"""let t_next = time[length(time)-1] + {POLL:.3e}
+delete all
+stop when time = $&t_next
+resume
+wrdata {waves} {' '.join(WAVES)}
+echo ring_done""")
     return "\n".join(parts)
 
 
