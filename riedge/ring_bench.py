@@ -36,15 +36,14 @@ RUN_LIMIT = 200e-9
 FIRST_BAND = 8
 SECOND_BAND_OFFSET = 6
 MID_FINE = 128
-# Plates still settling after a band change moved the frequency by 0.2% between two
-# probes at ss_hot, so the fine secant spans a quarter of the range to keep that small.
+# Plates still settling after a band change moved the frequency by about 0.7% between
+# two fine probes at ss_hot, so the fine secant spans 64 codes (about 4%).
 FINE_STEP = 64
 # The window is taken again at a corrected code when the first one lands this many
 # LSB away, as the plates were still settling at ss_hot.
 RETRY_LSB = 2
-# Band-capacitor plates keep settling after the search's band changes, which put the
-# window 1.1% off the probes' prediction at ss_hot. A wider miss means the search
-# itself went wrong.
+# The settling plates left the window up to 0.2% off 800 MHz at ss_hot even after the
+# second window. A wider miss than this means the search itself went wrong.
 FINE_TOLERANCE = 0.02
 
 # Nominal runs also time both sides of the thermometer boundary. Fine 127 leaves
