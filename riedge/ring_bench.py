@@ -42,6 +42,10 @@ FINE_STEP = 64
 # The window is taken again at a corrected code when the first one lands this many
 # LSB away, as the plates were still settling at ss_hot.
 RETRY_LSB = 2
+# The correction takes its slope from the fine probe and the first window, where both
+# lie this far apart. A band probe taken one cycle after a band change read 7% fast
+# at tt, while the later probes in the same band had settled.
+MIN_SLOPE_SPAN = 16
 # The settling plates left the window up to 0.2% off 800 MHz at ss_hot even after the
 # second window. A wider miss than this means the search itself went wrong.
 FINE_TOLERANCE = 0.02
@@ -209,11 +213,16 @@ if period_mid gt {target:.6e}
   let fine_code = {MID_FINE - FINE_STEP}
 end
 {probe(vdd, "fine")}
+let period_fine = period
+let fine_probe = fine_code
 let slope = (period - period_mid)/(fine_code - {MID_FINE})
 let fine_code = floor({MID_FINE} + ({target:.6e} - period_mid)/slope + 0.5)
 {clip("fine_code", 0, 255)}
 {window(vdd, "trial")}
 let fine_trial = fine_code
+if abs(fine_probe - fine_trial) ge {MIN_SLOPE_SPAN}
+  let slope = (period_fine - period)/(fine_probe - fine_trial)
+end
 let fine_code = floor(fine_code + ({target:.6e} - period)/slope + 0.5)
 {clip("fine_code", 0, 255)}
 if abs(fine_code - fine_trial) ge {RETRY_LSB}
