@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands logic phase-noise clean synth-check
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic phase-noise clean synth-check
 
 all: venv netlists rtl
 
@@ -75,10 +75,14 @@ dco-bands: all
 logic: all
 	signoff sim signoff/riedge.toml logic --corner tt
 
-# RING NOISE AT tt AND ITS PLOT
+# RING NOISE AT tt AND ITS PLOT, FROM THE MODEL BENCH
 phase-noise: all
-	signoff sim signoff/riedge.toml ring_noise --corner tt
-	$(PYTHON) -m riedge.plots build/signoff/riedge.sim.ring_noise --phase-noise doc/phase_noise.png
+	signoff sim signoff/riedge.toml model --corner tt
+	$(PYTHON) -m riedge.plots build/signoff/riedge.sim.model --phase-noise doc/phase_noise.png
+
+# Lane spacing at tt: three mismatch samples and the nominal run
+ring: all
+	signoff sim signoff/riedge.toml ring --corner tt --samples 3 -j 2
 
 clean:
 	rm -rf build/netlist build/cosim build/loop build/signoff build/reset build/synth
