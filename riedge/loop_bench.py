@@ -1,6 +1,6 @@
-"""Closed-loop bench at one corner, in the two-run form: a settling run with the oscillator
-and divider behavioural, fitted to runs of the transistor IP at the same corner, then ten
-reference cycles of the whole transistor IP started near lock, with the logic under d_cosim."""
+"""Closed-loop bench at one corner: static runs of the analog top, a dither run of the whole
+transistor IP, a settling run on a behavioural oscillator and divider fitted to them, and
+twenty reference cycles of the whole transistor IP from the fitted preset."""
 
 import argparse
 import os
@@ -12,6 +12,7 @@ import sys
 
 import numpy as np
 
+from riedge import loop_figures as figures
 from riedge import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,45 +25,53 @@ RATIO = 8
 TARGET_HZ = RATIO / REF_PERIOD
 LANE_LOAD = "50f"
 
-# Time steps: long while the ring is still off, 50 a ring cycle while it runs and
-# 200 a ring cycle over the final window. The shorter limits are forced by breakpoints.
+# Time steps: long while the ring is off, about 50 a ring cycle while it runs and about
+# 200 a ring cycle wherever a frequency or an edge is measured. A grid of breakpoints
+# sets them, and ngspice takes about four shrinking steps after each breakpoint. The ring
+# runs 0.5% slower at 50 steps a cycle than at 200, so every frequency that is compared
+# with another is measured on the fine grid.
 IDLE_STEP = 250e-12
-SETTLE_STEP = REF_PERIOD / RATIO / 50
-FINE_STEP = REF_PERIOD / RATIO / 200
+PRINT_STEP = 25e-12
+COARSE_PITCH = 100e-12
+FINE_PITCH = 25e-12
 
-# Closed run, in reference cycles. The loop settles with the divider edge late at the
-# pins by the sampler's own offset, 47 ps at tt with the transistor sampler and divider
-# (loop run), so the starting error is counted from 50 ps.
-SAMPLER_OFFSET = 50e-12
-INITIAL_ERROR = SAMPLER_OFFSET + 20e-12
-PHASE_STEP = 20e-12
-STEP_CYCLE = 70
-FINAL_START_CYCLE = 130
-FINAL_CYCLES = 40
+# Sequencer of the logic: the ring is enabled at reference edge 17 and the divider released
+# at edge 21. The step grid starts one cycle before the ring, and every run checks both.
+GRID_START_CYCLE = 16
+RELEASE_CYCLE = 21
 
-# Sequencer of the logic: the ring is enabled by cycle 24 and the divider released at
-# cycle 29. Closed runs keep the long step until cycle 26, so that the probe and the closed
-# run take the same steps up to the release.
-RING_ON_CYCLE = 24
-GRID_START_CYCLE = 26
-PROBE_CYCLES = 33
-
-# Transistor run: ten reference cycles from the release, started 40 ps past the
-# sampler's offset
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_ERROR = SAMPLER_OFFSET + 40e-12
-DECISION_TOLERANCE = 2e-12
-ONE_SIDED_MARGIN = 30e-12
-
-# Open runs: ring cycles measured after the ring has run for START_TIME
-STATIC_TIME = 30e-9
-START_TIME = 8e-9
-OPEN_MEASURE_CYCLES = 2
+# Static runs: each code is measured over the last STATIC_WINDOW of its hold. The codes
+# either side of the preset are walked x, x + 1, x after the ring has run SETTLE_HOLD, so
+# that the band plates' slow settling cancels in their difference.
+BAND_HOLD = 16e-9
+WIDE_HOLD = 12e-9
+SETTLE_HOLD = 36e-9
+STATIC_HOLD = 10e-9
+STATIC_WINDOW = 8e-9
+STATIC_DRIFT_LSB = 0.5
 FINE_LOW = 112
 FINE_HIGH = 144
 
-# Fine-gear limit-cycle band: three fine LSB of phase per reference cycle
-BAND_LSB = 3
+# Dither run: fraction 1/2, measured over whole dither periods after the release
+DITHER_FIRST = 2
+DITHER_CYCLES = 4
+
+# Settling run on the fitted behavioural oscillator and divider, in cycles after the
+# release. The probe acquires with Kp raised to 1 LSB to find the sampler's offset.
+PROBE_CYCLES = 3
+OFFSET_CYCLES = 40
+OFFSET_AVERAGE = 16
+OFFSET_PROBE_START = 50e-12
+KP_ACQUIRE = 4 << 4 | 0
+SETTLE_START = 20e-12
+STEP_LSB = 4
+STEP_AFTER = 48
+FINAL_AFTER = 110
+FINAL_CYCLES = 40
+
+# Transistor run
+TRANSISTOR_CYCLES = 20
+TRANSISTOR_START = 1e-12
 
 LOGIC_OUTPUTS = (
     ["bias_en", "dco_en"]
@@ -79,6 +88,8 @@ COSIM_OUTPUTS = (
     + [f"fb{i}" for i in reversed(range(4))]
     + ["ratio1", "ratio0", "div_rstb", "lock"]
 )
+CODE_NODES = [f"ft{i}" for i in range(15)] + [f"fb{i}" for i in range(4)]
+WAVES = ["ref_in", "refclk", "div_clk", "early", "p0", "l_lock", "l_div_rstb", "l_dco_en"] + CODE_NODES + ["i(vdd)"]
 
 # GEAR register: forced fine gear, track from presets, hold
 GEAR_FINE = 2
@@ -121,49 +132,56 @@ def reference_pwl(vdd, cycles, shift):
     return "\n".join(lines)
 
 
-def cosim_model(vvp, plusargs, trace):
+def cosim_model(vvp, plusargs):
     arguments = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
     return (f'.model logic d_cosim simulation="ivlng" delay=10p\n'
             f'+ sim_args=["{vvp}" {arguments} "+trace"]')
 
 
-def step_grid(name, start, step, stop):
-    """A dangling source whose corners are breakpoints every step from start to stop."""
-    count = max(1, int(round((stop - start) / (2 * step))))
-    return (f"vgrid_{name} grid_{name} 0 PULSE(0 1m {start:.6e} {step:.4e} {step:.4e} 0 {2 * step:.4e} {count})\n"
+def step_grid(name, start, pitch, stop):
+    """A dangling PWL source with a breakpoint every pitch from start to stop.
+
+    A PULSE source with zero width is not used, because ngspice drops its breakpoints."""
+    count = int(np.ceil((stop - start) / pitch)) + 1
+    points = [f"{start + k * pitch:.6e} {k % 2}" for k in range(count)]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, count, 8)]
+    return (f"vgrid_{name} grid_{name} 0 PWL(0 0\n+ " + "\n+ ".join(lines) + ")\n"
             f"rgrid_{name} grid_{name} 0 1k")
 
 
-def static_codes(codes, vdd):
-    """DC sources on the logic side of the kit buffers, for runs without the logic.
-
-    The ring is enabled after 0.5 ns, because a running ring has no operating point
-    that ngspice finds at every corner."""
-    lines = []
-    for name in LOGIC_OUTPUTS:
-        level = vdd if codes.get(name, 0) else 0
-        if name == "dco_en" and level:
-            lines.append(f"vs_{name} l_{name} 0 PWL(0 0 0.5n 0 0.6n {level:.4g})")
-        else:
-            lines.append(f"vs_{name} l_{name} 0 {level:.4g}")
-    return "\n".join(lines)
-
-
 def code_levels(band, fine):
-    therm = fine // 16
     levels = {"bias_en": 1, "dco_en": 1, "ratio1": 1, "div_rstb": 1}
     for bit in range(5):
         levels[f"band{bit}"] = (band >> bit) & 1
     for unit in range(15):
-        levels[f"ft{unit}"] = int(unit < therm)
+        levels[f"ft{unit}"] = int(unit < fine // 16)
     for bit in range(4):
         levels[f"fb{bit}"] = ((fine % 16) >> bit) & 1
     return levels
 
 
-def write_deck(path, setup, presets, shift, cycles, waves, fine_from=None, codes=None, tstop=None):
-    """A run of the analog top with the logic, or with fixed codes. A run on the fitted
-    behavioural oscillator takes no step grid, because its edges are exact events."""
+def static_sources(schedule, vdd):
+    """PWL sources on the logic side of the kit buffers that walk through fixed codes.
+
+    The ring is enabled after 0.5 ns, because a running ring has no operating point that
+    ngspice finds at every corner."""
+    lines = []
+    for name in LOGIC_OUTPUTS:
+        points = [(0.0, 0.0)] if name == "dco_en" else []
+        for start, levels in schedule:
+            level = vdd if levels.get(name, 0) else 0.0
+            start = max(start, 0.6e-9 if name == "dco_en" else 0.0)
+            if not points:
+                points.append((0.0, level))
+            elif points[-1][1] != level:
+                points += [(start - 100e-12, points[-1][1]), (start, level)]
+        text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        lines.append(f"vs_{name} l_{name} 0 PWL({text})")
+    return "\n".join(lines)
+
+
+def write_deck(path, setup, waves, tstop, presets=None, schedule=None, shift=None, grids=()):
+    """A run of the analog top with the logic under d_cosim, or with a schedule of fixed codes."""
     vdd = setup["vdd"]
     logic_nodes = " ".join(f"l_{name}" for name in COSIM_OUTPUTS)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
@@ -171,26 +189,17 @@ def write_deck(path, setup, presets, shift, cycles, waves, fine_from=None, codes
         f"xlb_{name} l_{name} vss vss vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2"
         for name in LOGIC_OUTPUTS)
     lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8))
-    ip_ports = " ".join(LOGIC_OUTPUTS)
-    if tstop is None:
-        tstop = REF_PERIOD * (cycles + 0.5)
-    if codes is None:
-        ring_on = REF_PERIOD * (RING_ON_CYCLE if presets.get("gear", 0) & GEAR_HOLD else GRID_START_CYCLE)
+    if presets is not None:
         logic = f"""alogic_in [refclk rst_n early div_clk] [d_refclk d_rst_n d_early d_div] logic_adc
 alogic [d_refclk d_rst_n d_early d_div] [{digital_out}] logic
 alogic_out [{digital_out}] [{logic_nodes}] logic_dac
 .model logic_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model logic_dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
-{cosim_model(setup['vvp'], presets, setup['trace'])}"""
+{cosim_model(setup['vvp'], presets)}"""
     else:
-        ring_on = 0.0
-        logic = static_codes(codes, vdd) + "\nvs_lock l_lock 0 0"
-    grid_stop = tstop if fine_from is None else fine_from
-    breakpoints = ""
-    if not setup.get("exact_edges"):
-        breakpoints = step_grid("settle", ring_on, SETTLE_STEP, grid_stop)
-    if fine_from is not None:
-        breakpoints += "\n" + step_grid("fine", fine_from, FINE_STEP, tstop)
+        logic = static_sources(schedule, vdd) + "\nvs_lock l_lock 0 0"
+    shift = shift or (lambda k: 0.0)
+    breakpoints = "\n".join(step_grid(*grid) for grid in grids)
     deck = f"""riedge closed loop
 .include {setup['header']}
 .include {setup['netlist']}
@@ -211,7 +220,7 @@ rref ref_source ref_in {REF_SOURCE_OHMS}
 vreset rst_n 0 PWL(0 0 {0.6 * REF_PERIOD:.4e} 0 {0.6 * REF_PERIOD + 1e-10:.4e} {{vdd}})
 
 * IP AND LANE LOADS
-xip vdd vss ref_in {ip_ports} refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_analog
+xip vdd vss ref_in {' '.join(LOGIC_OUTPUTS)} refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_analog
 {lanes}
 
 * LOGIC
@@ -221,7 +230,7 @@ xip vdd vss ref_in {ip_ports} refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedg
 * STEP CONTROL
 {breakpoints}
 
-.tran {SETTLE_STEP:.4e} {tstop:.6e} 0 {IDLE_STEP:.4e}
+.tran {PRINT_STEP:.4e} {tstop:.6e} 0 {IDLE_STEP:.4e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -247,260 +256,265 @@ def run_ngspice(deck, log):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-WAVES = ["ref_in", "refclk", "div_clk", "early", "p0", "l_lock", "l_div_rstb", "i(vdd)"]
+class Runs:
+    """Runs one deck after another and books their CPU time and time steps."""
+
+    def __init__(self, setup, workdir):
+        self.setup, self.workdir = setup, workdir
+        self.cpu, self.steps = 0.0, {}
+
+    def __call__(self, name, setup=None, **deck):
+        setup = setup or self.setup
+        path = self.workdir / f"{name}.sp"
+        waves = self.workdir / f"{name}.txt"
+        write_deck(path, setup, waves, **deck)
+        self.cpu += run_ngspice(path, self.workdir / f"{name}.log")
+        time, signals = measure.read_wrdata(waves, WAVES)
+        self.steps[name] = len(time)
+        return time, signals
 
 
-def load(waves):
-    return measure.read_wrdata(waves, WAVES)
-
-
-def presets_for(band, fine, hold):
-    integer = int(np.floor(fine))
-    fraction = int(round((fine - integer) * 256))
-    if fraction == 256:
-        integer, fraction = integer + 1, 0
+def presets_for(band, fine, hold=False, kp=None):
+    integer, fraction = figures.preset_bytes(fine)
     gear = GEAR_FINE | GEAR_TRACK | (GEAR_HOLD if hold else 0)
-    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear}
+    presets = {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear}
+    if kp is not None:
+        presets["kp"] = kp
+    return presets
 
 
-def release_time(time, signals, vdd):
-    """Times of the divider's release by the logic and of its first rising edge."""
+def rising(time, signals, name, vdd):
+    return measure.crossings(time, signals[name], vdd / 2, "rise")
+
+
+def sampled(time, signals, name, instants, vdd):
+    return (np.interp(instants, time, signals[name]) > vdd / 2).astype(int)
+
+
+def fine_codes(time, signals, instants, vdd):
+    """Fine code on the IP's ports at the given instants."""
+    therm = sum(sampled(time, signals, f"ft{i}", instants, vdd) for i in range(15))
+    binary = sum(sampled(time, signals, f"fb{i}", instants, vdd) << i for i in range(4))
+    return 16 * therm + binary
+
+
+def start_of(time, signals, vdd):
+    """Ring enable, divider release and first divider edge, with the reference edge nearest it."""
+    ring_on = measure.crossings(time, signals["l_dco_en"], vdd / 2, "rise")
     release = measure.crossings(time, signals["l_div_rstb"], vdd / 2, "rise")
-    edges = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
-    if len(release) != 1 or len(edges) < 2 or edges[0] < release[0]:
-        raise BenchError("the divider was not released once, or never ran")
-    return release[0], edges[0]
+    divided = rising(time, signals, "div_clk", vdd)
+    ref_edges = rising(time, signals, "ref_in", vdd)
+    if len(ring_on) != 1 or len(release) != 1:
+        raise BenchError("the ring was not enabled once, or the divider not released once")
+    if ring_on[0] < REF_PERIOD * GRID_START_CYCLE:
+        raise BenchError(f"the ring started at {ring_on[0] * 1e9:.1f} ns, before the step grid")
+    if not REF_PERIOD * RELEASE_CYCLE < release[0] < REF_PERIOD * (RELEASE_CYCLE + 1):
+        raise BenchError(f"the divider was released at {release[0] * 1e9:.1f} ns, not after edge {RELEASE_CYCLE}")
+    after = divided[divided > release[0]]
+    if len(after) < 2:
+        raise BenchError("the divider never ran after its release")
+    nearest = int(np.argmin(np.abs(ref_edges - after[0])))
+    return {"ring_on": ring_on[0], "release": release[0], "first_div": after[0],
+            "first_cycle": nearest, "start_error": after[0] - ref_edges[nearest]}
 
 
-def ring_frequency(time, signals, vdd, start, label):
-    edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
-    edges = edges[edges > start]
-    if len(edges) < 8:
-        raise BenchError(f"too few ring edges in {label}")
-    return measure.frequency(edges)
+def shift_from(first_cycle, start_error, wanted, step_cycle=None, step=0.0):
+    """Reference shift that moves the first divider edge to the wanted error, then a step."""
+    def shift(k):
+        value = start_error - wanted if k >= first_cycle else 0.0
+        if step_cycle is not None and k >= step_cycle:
+            value += step
+        return value
+    return shift
 
 
-def static_run(setup, workdir, band, fine, index):
-    """Oscillator block run: the analog top with fixed codes and no logic."""
-    deck = workdir / f"static{index}.sp"
-    waves = workdir / f"static{index}.txt"
-    write_deck(deck, setup, None, lambda k: 0.0, 0, waves, codes=code_levels(band, fine), tstop=STATIC_TIME)
-    cpu = run_ngspice(deck, workdir / f"static{index}.log")
-    time, signals = load(waves)
-    return ring_frequency(time, signals, setup["vdd"], START_TIME, deck.name), cpu
+# STATIC RUNS
+def static_walk(runs, name, band, holds, pitch):
+    """Ring frequency over the last window of each (fine code, hold) in turn."""
+    vdd = runs.setup["vdd"]
+    schedule, start = [], 0.0
+    for fine, hold in holds:
+        schedule.append((start, code_levels(band, fine)))
+        start += hold
+    time, signals = runs(name, tstop=start, schedule=schedule, grids=[("ring", 0.5e-9, pitch, start)])
+    lane = rising(time, signals, "p0", vdd)
+    frequencies = []
+    for stop, _ in schedule[1:] + [(start, None)]:
+        stop = min(stop - 0.2e-9, lane[-1])
+        frequencies.append(figures.mean_frequency(lane, stop - STATIC_WINDOW, stop))
+    return frequencies
 
 
-def open_run(setup, workdir, band, fine, index):
-    """The whole IP with the logic holding its codes, loop open."""
-    deck = workdir / f"open{index}.sp"
-    waves = workdir / f"open{index}.txt"
-    ring_on = REF_PERIOD * RING_ON_CYCLE
-    tstop = ring_on + START_TIME + OPEN_MEASURE_CYCLES * REF_PERIOD
-    write_deck(deck, setup, presets_for(band, fine, hold=True), lambda k: 0.0, 0, waves, tstop=tstop)
-    cpu = run_ngspice(deck, workdir / f"open{index}.log")
-    time, signals = load(waves)
-    return ring_frequency(time, signals, setup["vdd"], ring_on + START_TIME, deck.name), cpu
-
-
-def choose_codes(setup, workdir):
-    """Band at fine 128 nearest the target from block runs, then two fine codes on the IP."""
-    cpu = 0.0
-    runs = 0
+def choose_band(runs):
+    """Band at fine 128 nearest the target, by bisection on the band code."""
     low, high = 0, 31
     frequencies = {}
     while low <= high:
         band = (low + high) // 2
-        frequency, seconds = static_run(setup, workdir, band, 128, runs)
-        cpu += seconds
-        runs += 1
+        (frequency,) = static_walk(runs, f"band{band}", band, [(128, BAND_HOLD)], COARSE_PITCH)
         frequencies[band] = frequency
         if frequency > TARGET_HZ:
             low = band + 1
         else:
             high = band - 1
-    band = min(frequencies, key=lambda b: abs(frequencies[b] - TARGET_HZ))
-    f_low_code, seconds = open_run(setup, workdir, band, FINE_LOW, 0)
-    cpu += seconds
-    f_high_code, seconds = open_run(setup, workdir, band, FINE_HIGH, 1)
-    cpu += seconds
-    runs += 2
-    if not f_low_code > f_high_code:
-        raise BenchError("fine code does not lower the frequency")
-    estimate = FINE_LOW + (f_low_code - TARGET_HZ) / (f_low_code - f_high_code) * (FINE_HIGH - FINE_LOW)
-    lsb = (f_low_code - f_high_code) / (FINE_HIGH - FINE_LOW) / TARGET_HZ
-    if not 1 <= estimate <= 254:
-        raise BenchError(f"preset fine code {estimate:.2f} outside the range in band {band}")
-
-    # The thermometer and binary pieces differ by a fraction of an LSB, so the preset
-    # comes from the two codes either side of the estimate.
-    below = int(np.floor(estimate))
-    f_below, seconds = open_run(setup, workdir, band, below, 2)
-    cpu += seconds
-    f_above, seconds = open_run(setup, workdir, band, below + 1, 3)
-    cpu += seconds
-    runs += 2
-    if not f_below > f_above:
-        raise BenchError(f"fine codes {below} and {below + 1} are not monotonic")
-    fine = below + (f_below - TARGET_HZ) / (f_below - f_above)
-    slope = (f_high_code - f_low_code) / (FINE_HIGH - FINE_LOW)
-    return band, fine, lsb, ((below, f_below), (below + 1, f_below + slope)), cpu, runs
+    return min(frequencies, key=lambda b: abs(frequencies[b] - TARGET_HZ))
 
 
-def probe_run(setup, workdir, presets, name):
-    """Short run up to the divider's first edges: the starting phase and the divider delay."""
-    vdd = setup["vdd"]
-    deck = workdir / f"{name}.sp"
-    waves = workdir / f"{name}.txt"
-    write_deck(deck, setup, presets, lambda k: 0.0, PROBE_CYCLES, waves)
-    cpu = run_ngspice(deck, workdir / f"{name}.log")
-    time, signals = load(waves)
-    release, first_div = release_time(time, signals, vdd)
-    ref_edges = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
-    nearest = ref_edges[np.argmin(np.abs(ref_edges - first_div))]
-    release_cycle = int(np.floor(release / REF_PERIOD - 0.5))
-    if release_cycle < 0:
-        raise BenchError("the divider was released before the first reference edge")
-    lane = measure.crossings(time, signals["p0"], vdd / 2, "rise")
-    divided = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
-    delays = [edge - lane[lane < edge][-1] for edge in divided if np.any(lane < edge)]
-    if not delays:
-        raise BenchError(f"no lane edge before a divider edge in {name}")
-    return {"start_error": first_div - nearest, "release_cycle": release_cycle,
-            "divider_delay": float(np.median(delays)), "cpu": cpu}
+# DITHER RUN
+def dither_run(runs, band, integer):
+    """Whole transistor IP held at integer + 1/2: the dither's frequency, the divider and the start."""
+    vdd = runs.setup["vdd"]
+    tstop = REF_PERIOD * (RELEASE_CYCLE + DITHER_FIRST + DITHER_CYCLES + 2.5)
+    fine_from = REF_PERIOD * (RELEASE_CYCLE + DITHER_FIRST + 0.5) - 2e-9
+    time, signals = runs("dither", tstop=tstop, presets=presets_for(band, integer + 0.5, hold=True),
+                         grids=[("ring", REF_PERIOD * GRID_START_CYCLE, COARSE_PITCH, fine_from),
+                                ("fine", fine_from, FINE_PITCH, tstop)])
+    start = start_of(time, signals, vdd)
+    ref_edges = rising(time, signals, "ref_in", vdd)
+    first = start["first_cycle"] + DITHER_FIRST
+    if first + DITHER_CYCLES >= len(ref_edges):
+        raise BenchError("the dither run ended before its window")
+    t_start = ref_edges[first] + REF_PERIOD / 2
+    t_stop = ref_edges[first + DITHER_CYCLES] + REF_PERIOD / 2
+    lane = rising(time, signals, "p0", vdd)
+    frequency = figures.mean_frequency(lane, t_start, t_stop)
+
+    codes = fine_codes(time, signals, ref_edges[first:first + DITHER_CYCLES] + REF_PERIOD / 2, vdd)
+    if sorted(set(codes.tolist())) != [integer, integer + 1] or abs(np.mean(codes) - integer - 0.5) > 0.01:
+        raise BenchError(f"the dither run applied codes {codes.tolist()}, not {integer} and {integer + 1} in turn")
+
+    divided = rising(time, signals, "div_clk", vdd)
+    divided = divided[divided > start["first_div"]]
+    delays = [edge - lane[lane < edge][-1] for edge in divided]
+    rise = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "rise", after=start["first_div"])
+    fall = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "fall", after=start["first_div"])
+    return dict(start, frequency=frequency, divider_delay=float(np.median(delays)),
+                div_rise=rise / 0.6, div_fall=fall / 0.6)
 
 
-def closed_run(setup, workdir, presets, probe, name, initial_error, step_cycle, cycles, fine_from=None):
-    release_cycle = probe["release_cycle"]
-
-    # shift later reference edges so the loop starts from initial_error, then step
-    def shift(k):
-        value = 0.0
-        if k > release_cycle:
-            value += probe["start_error"] - initial_error
-        if step_cycle is not None and k >= step_cycle:
-            value += PHASE_STEP
-        return value
-
-    deck = workdir / f"{name}.sp"
-    waves = workdir / f"{name}.txt"
-    write_deck(deck, setup, presets, shift, cycles, waves, fine_from=fine_from)
-    cpu = run_ngspice(deck, workdir / f"{name}.log")
-    time, signals = load(waves)
-    return time, signals, cpu
-
-
-def fitted_behavioural(setup, workdir, band, codes, divider_delay):
-    """Behavioural oscillator and divider fitted to the open runs and the transistor probe."""
-    (fine_low, f_low), (fine_high, f_high) = codes
-    slope = (f_high - f_low) / (fine_high - fine_low)
+# BEHAVIOURAL OSCILLATOR AND DIVIDER
+def fitted_behavioural(setup, workdir, band, integer, f_integer, lsb, dither):
+    """Oscillator at the static curve moved by the dither's shift; divider with the
+    transistor divider's delay and edges."""
     models = (ROOT / "benches/loop/behavioural.spice").read_text()
     fitted = strip_subckts(models, ["sampler"])
-    # the ring's fit is taken at the lane, so the buffers go with it
-    parameters = (f"f_mid_mhz={f_low / 1e6:.6f} band_mid={band} fine_mid={fine_low} band_step=0.06 "
-                  f"fine_lsb={-slope / f_low:.6e}")
+    parameters = (f"f_mid_mhz={f_integer / 1e6:.6f} band_mid={band} fine_mid={integer} band_step=0.06 "
+                  f"fine_lsb={lsb:.6e}")
     fitted = re.sub(r"\+ params: f_mid_mhz=\S+ band_mid=\S+ fine_mid=\S+ band_step=\S+ fine_lsb=\S+",
                     "+ params: " + parameters, fitted)
-    flop_delay = max((divider_delay - 30e-12) / 3, 1e-12)
-    fitted = re.sub(r"d_tff\(clk_delay=\S+", f"d_tff(clk_delay={flop_delay:.4e}", fitted)
+
+    # the divider's output ramp is linear, so its 20-80% time is 0.6 of the full edge
+    divider = re.search(r"^\.subckt divider .*?^\.ends divider", fitted, re.S | re.M).group(0)
+    flop_delay = max((dither["divider_delay"] - dither["div_rise"] / 2 - 2e-12) / 3, 1e-12)
+    edited = re.sub(r"d_tff\(clk_delay=\S+", f"d_tff(clk_delay={flop_delay:.4e}", divider)
+    edited = re.sub(r"t_rise=\S+ t_fall=\S+\)",
+                    f"t_rise={dither['div_rise']:.4e} t_fall={dither['div_fall']:.4e})", edited)
+    fitted = fitted.replace(divider, edited)
     path = workdir / "behavioural_fitted.spice"
     path.write_text(fitted)
     cells = workdir / "cells_behavioural.spice"
     cells.write_text(strip_subckts(pathlib.Path(setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
-    return dict(setup, netlist=cells, behavioural=f".include {path}", exact_edges=True)
+    return dict(setup, netlist=cells, behavioural=f".include {path}")
 
 
-# FIGURES
-def phase_errors(time, signals, vdd):
-    ref_edges = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
-    div_edges = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
-    error = measure.phase_error(ref_edges, div_edges)
-    return error["ref_time"], error["error"]
+# SETTLING RUN
+def settle_runs(runs, behavioural, presets, lsb):
+    """Probe, offset acquisition with Kp raised, and the settling run with its phase step."""
+    vdd = runs.setup["vdd"]
+    tstop = REF_PERIOD * (RELEASE_CYCLE + PROBE_CYCLES + 0.5)
+    time, signals = runs("settle_probe", behavioural, tstop=tstop, presets=presets)
+    start = start_of(time, signals, vdd)
+    first = start["first_cycle"]
 
+    # sampler offset with Kp raised
+    tstop = REF_PERIOD * (first + OFFSET_CYCLES + 0.5)
+    time, signals = runs("settle_offset", behavioural, tstop=tstop, presets=dict(presets, kp=KP_ACQUIRE),
+                         shift=shift_from(first, start["start_error"], OFFSET_PROBE_START))
+    ref_times, error = phase_errors(time, signals, vdd)
+    tail = error[ref_times > REF_PERIOD * (first + OFFSET_CYCLES - OFFSET_AVERAGE)]
+    if len(tail) < OFFSET_AVERAGE - 1:
+        raise BenchError("the offset probe lost its divider edges")
+    offset_estimate = float(np.mean(tail))
 
-def settle_figures(time, signals, vdd, lsb):
-    """Lock and the phase-step response of the settling run."""
-    paired, error = phase_errors(time, signals, vdd)
-    final_start = REF_PERIOD * (FINAL_START_CYCLE + 0.5)
+    # settling run from a phase error, with a step of STEP_LSB fine LSB of phase
+    step = STEP_LSB * lsb * REF_PERIOD
+    step_cycle = first + STEP_AFTER
+    final_start = REF_PERIOD * (first + FINAL_AFTER)
     final_stop = final_start + FINAL_CYCLES * REF_PERIOD
-    final = (paired >= final_start) & (paired < final_stop)
+    time, signals = runs("settle", behavioural, tstop=final_stop + REF_PERIOD, presets=presets,
+                         shift=shift_from(first, start["start_error"], offset_estimate + SETTLE_START,
+                                          step_cycle, step))
+    ref_times, error = phase_errors(time, signals, vdd)
+    final = (ref_times >= final_start) & (ref_times < final_stop)
     if final.sum() < FINAL_CYCLES - 1:
-        raise BenchError("the final window has too few divider edges")
-    final_error = error[final]
-    band = BAND_LSB * lsb * REF_PERIOD
-    inside = bool(np.all(np.abs(final_error - np.mean(final_error)) <= band))
-    lock_level = signals["l_lock"][(time >= final_start) & (time <= final_stop)]
-    lock_held = bool(len(lock_level) and np.all(lock_level > vdd / 2))
-
-    # the step takes effect at the first reference edge of STEP_CYCLE
-    step_edges = paired[paired > REF_PERIOD * STEP_CYCLE]
-    if not len(step_edges):
-        raise BenchError("no reference edge after the phase step")
-    step_time = step_edges[0] - 1e-12
-    after = (paired >= step_time - REF_PERIOD) & (paired < final_start)
-    step = measure.step_response(paired[after], error[after], step_time, band)
-    return {
-        "settle_locked": int(inside and lock_held),
-        "settle_lock_held": int(lock_held),
+        raise BenchError("the settling run's final window has too few divider edges")
+    lock_level = signals["l_lock"][(time >= final_start) & (time <= final_stop)] / vdd
+    locked, inside = figures.settle_locked(error[final], lock_level, lsb, REF_PERIOD)
+    result = {
+        "settle_locked": int(locked),
+        "settle_lock_held": int(np.all(lock_level > 0.5)),
         "settle_phase_band_ok": int(inside),
-        "settle_static_offset_ps": float(np.mean(final_error)) * 1e12,
-        "settle_final_error_pp_ps": float(np.ptp(final_error)) * 1e12,
-        "band_ps": band * 1e12,
-        "step_zero_ns": step["zero_crossing"] * 1e9,
-        "step_settle_ns": step["settling"] * 1e9,
-    }, (paired, error)
+        "settle_offset_estimate_ps": offset_estimate * 1e12,
+        "sampler_offset_ps": float(np.mean(error[final])) * 1e12,
+        "settle_final_error_pp_ps": float(np.ptp(error[final])) * 1e12,
+        "band_ps": figures.BAND_LSB * lsb * REF_PERIOD * 1e12,
+        "step_ps": step * 1e12,
+    }
+
+    # the step takes effect at the first reference edge of step_cycle
+    step_time = ref_times[ref_times > REF_PERIOD * step_cycle][0] - 1e-12
+    after = (ref_times >= step_time - REF_PERIOD) & (ref_times < final_start)
+    band = figures.BAND_LSB * lsb * REF_PERIOD
+    try:
+        response = measure.step_response(ref_times[after], error[after], step_time, band)
+        result["step_zero_ns"] = response["zero_crossing"] * 1e9
+        result["step_settle_ns"] = response["settling"] * 1e9
+        step_note = None
+    except measure.MeasurementError as error_text:
+        step_note = str(error_text)
+    trace = measure_trace(runs.workdir / runs.setup["trace"])
+    return result, (ref_times, error, step_time, band, step, step_cycle - first), start, trace, step_note
 
 
-def transistor_figures(time, signals, vdd, release_cycle, trace):
-    """Count, sign of the correction, jitter, spur and power over the ten transistor cycles.
+def phase_errors(time, signals, vdd):
+    ref_edges = rising(time, signals, "ref_in", vdd)
+    div_edges = rising(time, signals, "div_clk", vdd)
+    paired = measure.phase_error(ref_edges, div_edges)
+    return paired["ref_time"], paired["error"]
 
-    The decision on reference edge k reaches the logic at its next rising edge, so it is the
-    trace's early at cycle k + 1. Decisions have the right sign when every edge called late
-    has a larger phase error than every edge called early, within DECISION_TOLERANCE; the
-    integral must then move by the balance of the decisions."""
-    start = REF_PERIOD * (release_cycle + 1.5) - 2e-9
-    stop = start + TRANSISTOR_CYCLES * REF_PERIOD
-    ref_edges = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
-    divided = measure.crossings(time, signals["div_clk"], vdd / 2, "rise")
-    count = int(np.sum((divided >= start) & (divided < stop)))
 
-    pairs = measure.phase_error(ref_edges, divided)
-    index = np.searchsorted(ref_edges, pairs["ref_time"])
-    window = (pairs["ref_time"] >= start) & (pairs["ref_time"] < stop)
-    cycles, integral, early = trace
-    decision = {int(cycle) - 1: int(value) for cycle, value in zip(cycles, early)}
-    edges = [k for k in index[window] if k in decision and k + 1 in decision]
-    if len(edges) < TRANSISTOR_CYCLES - 1:
-        raise BenchError("the logic trace does not cover the transistor cycles")
-    error = dict(zip(index[window], pairs["error"][window]))
-    called_late = [error[k] for k in edges if decision[k] == 0]
-    called_early = [error[k] for k in edges if decision[k] == 1]
-    if called_late and called_early:
-        ordered = min(called_late) > max(called_early) - DECISION_TOLERANCE
-    elif called_late:
-        ordered = min(called_late) > SAMPLER_OFFSET - ONE_SIDED_MARGIN
-    else:
-        ordered = max(called_early) < SAMPLER_OFFSET + ONE_SIDED_MARGIN
-    code = {int(cycle): value for cycle, value in zip(cycles, integral)}
-    code_change = code[edges[-1] + 2] - code[edges[0] + 1]
-    balance = len(called_early) - len(called_late)
-    follows = np.sign(code_change) == np.sign(balance)
+# TRANSISTOR RUN
+def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
+    vdd = runs.setup["vdd"]
+    window_start = REF_PERIOD * (first_cycle + 0.5) + start_error - wanted
+    tstop = window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD
+    grids = [("ring", REF_PERIOD * GRID_START_CYCLE, COARSE_PITCH, window_start - 2e-9),
+             ("fine", window_start - 2e-9, FINE_PITCH, tstop)]
+    time, signals = runs(name, tstop=tstop, presets=presets, grids=grids,
+                         shift=shift_from(first_cycle, start_error, wanted))
 
-    lane = measure.crossings(time, signals["p0"], vdd / 2, "rise")
-    lane = lane[(lane >= start) & (lane < stop)]
-    dj = measure.dj_pp(lane, 1 / measure.frequency(lane))
-    spur = measure.spur_dbc(time, signals["p0"], TARGET_HZ, 1 / REF_PERIOD, start, stop)
-    power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], start, stop)
+    ref_edges = rising(time, signals, "ref_in", vdd)
+    ref_edges = ref_edges[ref_edges > window_start - REF_PERIOD / 4][:TRANSISTOR_CYCLES]
+    if len(ref_edges) < TRANSISTOR_CYCLES:
+        raise BenchError(f"{name} has {len(ref_edges)} reference edges in its window")
+    divided = rising(time, signals, "div_clk", vdd)
+    counts, error = figures.cycles_of(ref_edges, divided)
+    early = sampled(time, signals, "early", ref_edges + 0.8 * REF_PERIOD, vdd)
+    codes = fine_codes(time, signals, ref_edges + REF_PERIOD / 2, vdd)
+    checks = figures.transistor_checks(counts, error, early, codes, lsb, REF_PERIOD)
+
+    after_change = early[max(checks["change_cycle"], 0):]
+    t_start = window_start
+    t_stop = t_start + TRANSISTOR_CYCLES * REF_PERIOD
+    lane = rising(time, signals, "p0", vdd)
+    lane = lane[(lane >= t_start) & (lane < t_stop)]
+    dj, spur, spur_note = figures.lane_jitter_and_spur(time, signals["p0"], lane, REF_PERIOD, t_start,
+                                                       TRANSISTOR_CYCLES, checks["slope_ok"])
+    power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], t_start, t_stop)
     return {
-        "transistor_div_edges": count,
-        "transistor_count_ok": int(count == TRANSISTOR_CYCLES),
-        "transistor_called_early": len(called_early),
-        "transistor_called_late": len(called_late),
-        "transistor_decisions_ordered": int(ordered),
-        "transistor_code_change_lsb": float(code_change),
-        "transistor_correction_ok": int(ordered and follows),
-        "dj_pp_ps": dj * 1e12,
-        "spur_dbc": spur,
-        "power_mw": power * 1e3,
+        "checks": checks, "error": error, "early": early, "codes": codes, "counts": counts,
+        "residue": figures.residue_lsb(after_change), "dj": dj, "spur": spur, "spur_note": spur_note,
+        "power": power, "lane": lane, "t_start": t_start,
     }
 
 
@@ -517,26 +531,22 @@ def setup_from(arguments, workdir):
             vdd = float(match.group(1))
     if vdd is None:
         raise BenchError(f"no vdd parameter in {header}")
-
-    behavioural = [name for name in (arguments.behavioural or "").split(",") if name]
-    cells_path = pathlib.Path(netlist)
-    behavioural_text = ""
-    if behavioural:
-        cells_path = workdir / "cells_mixed.spice"
-        cells_path.write_text(strip_subckts(pathlib.Path(netlist).read_text(), behavioural))
-        models = (ROOT / "benches/loop/behavioural.spice").read_text()
-        kept = strip_subckts(models, [name for name in ("dco", "divider", "sampler", "phase_buffer")
-                                      if name not in behavioural])
-        (workdir / "behavioural.spice").write_text(kept)
-        behavioural_text = f".include {workdir / 'behavioural.spice'}"
-
     kit_cells = workdir / "kit_cells.spice"
     kit_cells.write_text(kit_cell("sky130_fd_sc_hd__buf_2"))
     vvp = ROOT / "build/cosim/riedge.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make first")
-    return {"header": header, "netlist": cells_path, "kit_cells": kit_cells, "vdd": vdd,
-            "behavioural": behavioural_text, "vvp": vvp, "trace": "logic_trace.txt"}
+    return {"header": header, "netlist": pathlib.Path(netlist), "kit_cells": kit_cells, "vdd": vdd,
+            "behavioural": "", "vvp": vvp, "trace": "logic_trace.txt"}
+
+
+def model_step(params, initial_error, step, step_cycle, cycles):
+    """The edge model's response to the settling run's step, or None while there is no model."""
+    try:
+        from riedge.model import phase_step
+    except ImportError:
+        return None
+    return np.asarray(phase_step(params, initial_error, step, step_cycle, cycles, 1), dtype=float)
 
 
 def main(argv=None):
@@ -544,9 +554,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
-    parser.add_argument("--behavioural", help="comma-separated blocks to replace: dco,divider,sampler")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
-    parser.add_argument("--codes", help="band,fine,lsb,f_low,f_high of earlier open runs, to skip them")
+    parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     arguments = parser.parse_args(argv)
 
     workdir = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or "")
@@ -554,64 +562,164 @@ def main(argv=None):
         raise BenchError("no run folder")
     workdir.mkdir(parents=True, exist_ok=True)
     setup = setup_from(arguments, workdir)
+    runs = Runs(setup, workdir)
+    figures_out = {}
+    notes = []
 
-    if arguments.codes:
-        band, fine, lsb, low, high = arguments.codes.split(",")
-        band, fine, lsb, cpu, open_runs = int(band), float(fine), float(lsb), 0.0, 0
-        codes = ((FINE_LOW, float(low)), (FINE_HIGH, float(high)))
-    else:
-        band, fine, lsb, codes, cpu, open_runs = choose_codes(setup, workdir)
-    presets = presets_for(band, fine, hold=False)
-    vdd = setup["vdd"]
+    # static runs: band, then the LSB and the codes either side of the estimate
+    band = choose_band(runs)
+    f_low, f_high = static_walk(runs, "fine_wide", band, [(FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD)],
+                                COARSE_PITCH)
+    estimate = figures.fitted_preset((FINE_LOW, FINE_HIGH), (f_low, f_high), 0.0, TARGET_HZ)
+    if not 1 <= estimate <= 253:
+        raise BenchError(f"fine code {estimate:.2f} for the target is outside the range in band {band}")
+    integer = int(np.floor(estimate))
+    f_first, f_next, f_again = static_walk(
+        runs, "fine_pair", band, [(integer, SETTLE_HOLD), (integer + 1, STATIC_HOLD), (integer, STATIC_HOLD)],
+        FINE_PITCH)
+    f_integer = (f_first + f_again) / 2
+    if not f_integer > f_next:
+        raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency")
+    lsb = (f_integer - f_next) / f_integer
+    lsb_wide = (f_low - f_high) / (FINE_HIGH - FINE_LOW) / f_low
+    drift = abs(f_again - f_first) / (f_integer - f_next)
+    if drift > STATIC_DRIFT_LSB:
+        raise BenchError(f"the ring had not settled in the static runs: {drift:.2f} LSB between the two holds of {integer}")
 
-    # transistor probe: starting phase and divider delay
-    probe = probe_run(setup, workdir, presets, "probe")
-    cpu += probe["cpu"]
+    # dither run at integer + 1/2 against the static codes either side
+    dither = dither_run(runs, band, integer)
+    shift_hz = dither["frequency"] - (f_integer + f_next) / 2
+    preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next),
+                                                         shift_hz, TARGET_HZ))
+    presets = presets_for(band, preset)
 
     # settling run on the fitted behavioural oscillator and divider
-    behavioural = fitted_behavioural(setup, workdir, band, codes, probe["divider_delay"])
-    settle_probe = probe_run(behavioural, workdir, presets, "settle_probe")
-    time, signals, seconds = closed_run(behavioural, workdir, presets, settle_probe, "settle",
-                                        INITIAL_ERROR, STEP_CYCLE, FINAL_START_CYCLE + FINAL_CYCLES + 1)
-    cpu += settle_probe["cpu"] + seconds
-    settle, (paired, error) = settle_figures(time, signals, vdd, lsb)
-    settle_steps = len(time)
-    plot_settle(workdir, arguments.plot, setup, paired, error, settle)
+    behavioural = fitted_behavioural(setup, workdir, band, integer, f_integer + shift_hz, lsb, dither)
+    settle, (ref_times, settle_error, step_time, step_band, step, step_after), settle_start, trace, step_note = \
+        settle_runs(runs, behavioural, presets, lsb)
+    if step_note:
+        notes.append(f"step_error_pct not measured: {step_note}")
+    plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
+    offset = settle["sampler_offset_ps"] * 1e-12
 
-    # ten cycles on transistors from near lock
-    release_cycle = probe["release_cycle"]
-    fine_from = REF_PERIOD * (release_cycle + 1.5) - 2e-9
-    time, signals, seconds = closed_run(setup, workdir, presets, probe, "transistor", TRANSISTOR_ERROR, None,
-                                        release_cycle + TRANSISTOR_CYCLES + 2, fine_from=fine_from)
-    cpu += seconds
-    transistor = transistor_figures(time, signals, vdd, release_cycle, measure_trace(workdir / setup["trace"]))
+    # transistor run from the preset, started at the offset plus a small error; the first
+    # divider edge moves with the code that the ring held before the release
+    integer_change = presets["fine"] - integer
+    predicted = dither["start_error"] + integer_change * lsb * (dither["first_div"] - dither["ring_on"])
+    transistor = transistor_run(runs, "transistor", presets, dither["first_cycle"], predicted,
+                                offset + TRANSISTOR_START, lsb)
+    repeated = 0
+    if abs(transistor["residue"]) > figures.RESIDUE_LIMIT:
+        corrected = figures.on_sixteenths(preset - transistor["residue"])
+        presets = presets_for(band, corrected)
+        integer_change = presets["fine"] - integer
+        predicted = dither["start_error"] + integer_change * lsb * (dither["first_div"] - dither["ring_on"])
+        first_residue = transistor["residue"]
+        transistor = transistor_run(runs, "transistor_repeat", presets, dither["first_cycle"], predicted,
+                                    offset + TRANSISTOR_START, lsb)
+        repeated = 1
+        figures_out["first_residue_lsb"] = first_residue
+    plot_transistor(workdir / "transistor.png", transistor, lsb)
+    checks = transistor["checks"]
+    if transistor["spur_note"]:
+        notes.append(f"spur_dbc not judged: {transistor['spur_note']}")
 
-    locked = settle["settle_locked"] and transistor["transistor_count_ok"] and transistor["transistor_correction_ok"]
-    print(f"band = {band}")
-    print(f"fine_preset = {fine:.4f}")
-    print(f"fine_lsb_pct = {lsb * 100:.5f}")
-    print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
-    print(f"start_error_ps = {probe['start_error'] * 1e12:.2f}")
-    for name, value in {**settle, **transistor}.items():
-        print(f"{name} = {value:.6g}")
-    print(f"locked = {int(locked)}")
-    print(f"settle_steps = {settle_steps}")
-    print(f"transistor_steps = {len(time)}")
-    print(f"open_runs = {open_runs}")
-    print(f"cpu_s = {cpu:.1f}")
+    # model against the settling run
+    params = {
+        "f_code_hz": ((integer, integer + 1), (f_integer + shift_hz, f_next + shift_hz)),
+        "lsb": lsb, "ratio": RATIO, "t_ref": REF_PERIOD, "divider_delay_s": dither["divider_delay"],
+        "sampler_offset_s": offset, "sampler_aperture_s": 0.0, "kp_shift": 7, "ki_shift": 7,
+        "preset_int": presets_for(band, preset)["fine"], "preset_frac": presets_for(band, preset)["frac"],
+    }
+    step_error = None
+    if not step_note:
+        cycles = len(settle_error)
+        model = model_step(params, settle_error[0], step, step_after, cycles)
+        if model is None:
+            notes.append("step_error_pct not printed: the edge model is not in this tree")
+        else:
+            try:
+                step_error, _, _ = figures.step_error_pct(ref_times, settle_error, step_time, model,
+                                                          step_after, REF_PERIOD, step_band)
+            except measure.MeasurementError as error_text:
+                notes.append(f"step_error_pct not measured: {error_text}")
+
+    locked = bool(settle["settle_locked"]) and figures.transistor_locked(checks)
+    figures_out.update({
+        "band": band, "fine_preset": preset, "fine_preset_int": presets["fine"], "fine_preset_frac": presets["frac"],
+        "fine_lsb_pct": lsb * 100, "fine_lsb_wide_pct": lsb_wide * 100, "static_drift_lsb": drift,
+        "fine_estimate": estimate,
+        "f_static_low_mhz": f_integer / 1e6, "f_static_high_mhz": f_next / 1e6,
+        "f_dither_mhz": dither["frequency"] / 1e6, "dither_shift_lsb": shift_hz / (lsb * f_integer),
+        "divider_delay_ps": dither["divider_delay"] * 1e12, "div_edge_ps": dither["div_rise"] * 1e12,
+        **settle,
+        "transistor_start_error_ps": (transistor["error"][0] - offset) * 1e12,
+        "transistor_div_edges": int(np.sum(transistor["counts"])),
+        "transistor_count_ok": int(checks["count_ok"]),
+        "transistor_sign_change_cycle": checks["change_cycle"],
+        "transistor_slope_ps": checks["slope_ps"],
+        "transistor_slope_limit_ps": figures.SLOPE_FRACTION * figures.KP_FINE * lsb * REF_PERIOD * 1e12,
+        "transistor_slope_ok": int(checks["slope_ok"]),
+        "transistor_decisions_ordered": int(checks["ordered"]),
+        "transistor_lsb_fit_pct": checks["lsb_fit"] * 100,
+        "transistor_lsb_ok": int(checks["lsb_ok"]),
+        "transistor_called_early": int(np.sum(transistor["early"])),
+        "residue_lsb": transistor["residue"],
+        "residue_repeated": repeated,
+        "dj_pp_ps": transistor["dj"] * 1e12,
+        "spur_dbc": transistor["spur"],
+        "power_mw": transistor["power"] * 1e3,
+        "locked": int(locked),
+    })
+    if step_error is not None:
+        figures_out["step_error_pct"] = step_error
+    for name, value in figures_out.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, steps in runs.steps.items():
+        print(f"steps_{name} = {steps}")
+    print(f"runs = {len(runs.steps)}")
+    print(f"cpu_s = {runs.cpu:.1f}")
+    for note in notes:
+        print(f"note: {note}")
     return 0
 
 
-def plot_settle(workdir, path, setup, paired, error, settle):
-    trace_cycles, trace_codes, _ = measure_trace(workdir / setup["trace"])
-    cycles = (paired - REF_PERIOD / 2) / REF_PERIOD
+# PLOTS
+def plot_settle(path, ref_times, error, trace, settle):
+    trace_cycles, trace_codes, _ = trace
+    cycles = (ref_times - REF_PERIOD / 2) / REF_PERIOD
     tracking = np.argmax(np.abs(error) < REF_PERIOD / 4)
     cycles, error = cycles[tracking:], error[tracking:]
     codes = np.interp(np.round(cycles), trace_cycles, trace_codes)
-    offset = settle["settle_static_offset_ps"]
-    measure.plot_lock_transient(path or workdir / "lock_transient.png", cycles, error * 1e12 - offset, codes,
-                                band_ps=settle["band_ps"],
+    offset = settle["sampler_offset_ps"]
+    measure.plot_lock_transient(path, cycles, error * 1e12 - offset, codes, band_ps=settle["band_ps"],
                                 title=f"Settling run, 800 MHz, fine gear, less {offset:.0f} ps")
+
+
+def plot_transistor(path, transistor, lsb):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6.0, 6.0), dpi=100)
+    FigureCanvasAgg(figure)
+    phase_axes, code_axes, tie_axes = figure.subplots(3, 1)
+    cycles = np.arange(len(transistor["error"]))
+    phase_axes.plot(cycles, transistor["error"] * 1e12, ".-")
+    for cycle, (value, early) in enumerate(zip(transistor["error"], transistor["early"])):
+        phase_axes.annotate("E" if early else "L", (cycle, value * 1e12), fontsize=6)
+    phase_axes.set_ylabel("div - ref (ps)")
+    phase_axes.set_title(f"Transistor run, LSB {lsb * 100:.4f}%")
+    phase_axes.grid(True, linewidth=0.3)
+    code_axes.step(cycles, transistor["codes"], where="post")
+    code_axes.set_ylabel("fine code")
+    code_axes.grid(True, linewidth=0.3)
+    tie = measure.tie(transistor["lane"], REF_PERIOD / 8)
+    tie_axes.plot((transistor["lane"] - transistor["t_start"]) / REF_PERIOD, tie * 1e12, ".-", markersize=2)
+    tie_axes.set_ylabel("lane 0 TIE (ps)")
+    tie_axes.set_xlabel("reference cycle")
+    tie_axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def measure_trace(path):
@@ -625,6 +733,6 @@ def measure_trace(path):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as error:
+    except (BenchError, measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

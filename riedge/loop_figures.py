@@ -1,0 +1,225 @@
+import numpy as np
+
+from riedge import measure
+from riedge.measure import MeasurementError
+
+KP_FINE = 1 / 8             # fine-gear proportional step, LSB
+SIGN_CHANGE_CYCLES = 10
+SLOPE_FRACTION = 0.5        # of Kp·LSB·T_ref a cycle
+LSB_TOLERANCE = 0.30
+RESIDUE_LIMIT = KP_FINE / 4
+BAND_LSB = 3                # settling run's phase band, fine LSB of phase
+DECISION_TOLERANCE = 2e-12
+
+
+# FINE PRESET
+
+def preset_bytes(fine):
+    """FINE and FRAC register bytes of a fractional fine code."""
+    fine = measure._number("fine", fine)
+    if not 0 <= fine <= 255:
+        raise MeasurementError(f"fine code {fine!r} is outside 0 to 255")
+    units = int(round(fine * 256))
+    integer, fraction = divmod(units, 256)
+    if integer == 255 and fraction:
+        raise MeasurementError(f"fine code {fine!r} has a fraction above 255")
+    return integer, fraction
+
+
+def on_sixteenths(fine):
+    """Fine code rounded to the nearest sixteenth of an LSB, halves away from zero."""
+    fine = measure._number("fine", fine)
+    return np.floor(fine * 16 + 0.5) / 16
+
+
+def transition_time(t, v, low, high, edge, after=None):
+    """Median time from the low to the high level on rising edges, or high to low on falling ones."""
+    t, v = measure._waveform(t, v)
+    if not high > low:
+        raise MeasurementError(f"levels {low!r} and {high!r} are not increasing")
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(t, v, first, edge)
+    ends = measure.crossings(t, v, second, edge)
+    if after is not None:
+        starts = starts[starts > after]
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise MeasurementError(f"no complete {edge} edge between {low:.4g} and {high:.4g}")
+    return float(np.median(times))
+
+
+def mean_frequency(edges, t_start, t_stop):
+    """Cycles per second between two instants, with the edge count interpolated at both ends."""
+    edges = measure._edges("edges", edges, 3)
+    t_start, t_stop = measure._number("t_start", t_start), measure._number("t_stop", t_stop)
+    if not edges[0] <= t_start < t_stop <= edges[-1]:
+        raise MeasurementError(f"window [{t_start:.6g}, {t_stop:.6g}] s is not inside the edges")
+    count = np.interp([t_start, t_stop], edges, np.arange(edges.size))
+    return (count[1] - count[0]) / (t_stop - t_start)
+
+
+def fitted_preset(codes, frequencies, shift_hz, target_hz):
+    """Fine code at which the static curve, moved by the dither's shift, reaches the target.
+
+    The fine trim lowers the frequency, so the two codes must give falling frequencies."""
+    (low, high), (f_low, f_high) = codes, frequencies
+    if not high > low:
+        raise MeasurementError(f"codes {low} and {high} are not increasing")
+    if not f_low > f_high:
+        raise MeasurementError(f"fine codes {low} and {high} do not lower the frequency")
+    moved_low = f_low + shift_hz
+    return low + (moved_low - target_hz) / (f_low - f_high) * (high - low)
+
+
+# TRANSISTOR RUN
+
+def cycles_of(ref_edges, div_edges):
+    """Per reference cycle: the divider edges counted in it and the phase error at its start.
+
+    A cycle runs from half a period before its reference edge to half a period after."""
+    ref = measure._edges("ref_edges", ref_edges, 3)
+    div = measure._edges("div_edges", div_edges, 1)
+    period = float(np.median(np.diff(ref)))
+    counts = np.array([np.count_nonzero((div >= edge - period / 2) & (div < edge + period / 2))
+                       for edge in ref])
+    error = np.full(ref.size, np.nan)
+    for index, edge in enumerate(ref):
+        near = div[np.abs(div - edge) < period / 2]
+        if near.size == 1:
+            error[index] = near[0] - edge
+    return counts, error
+
+
+def sign_change(early, within=SIGN_CHANGE_CYCLES):
+    """Index of the first decision that differs from the first one, or None within the limit."""
+    early = _decisions(early)
+    changed = np.flatnonzero(early != early[0])
+    if changed.size == 0 or changed[0] >= within:
+        return None
+    return int(changed[0])
+
+
+def decisions_ordered(error, early, tolerance=DECISION_TOLERANCE):
+    """Every edge called late lies later than every edge called early, within the tolerance."""
+    error = measure._series("error", error, 2)
+    early = _decisions(early)
+    if early.size != error.size:
+        raise MeasurementError(f"{error.size} errors and {early.size} decisions")
+    late_errors, early_errors = error[early == 0], error[early == 1]
+    if not late_errors.size or not early_errors.size:
+        return False
+    return bool(late_errors.min() > early_errors.max() - tolerance)
+
+
+def phase_slope(error):
+    """Least-squares slope of the phase error, seconds a cycle."""
+    error = measure._series("error", error, 3)
+    return float(np.polyfit(np.arange(error.size), error, 1)[0])
+
+
+def lsb_from_advance(error, codes, t_ref):
+    """Fine LSB, as a fraction of the frequency, from the phase advance regressed on the code.
+
+    error[k] is the phase error at reference edge k and codes[k] the fine code applied
+    between edges k and k + 1. A higher code slows the ring, so the divider edge falls
+    later and the slope is +LSB·T_ref."""
+    error = measure._series("error", error, 4)
+    codes = measure._series("codes", codes, error.size - 1)
+    t_ref = measure._positive("t_ref", t_ref)
+    if codes.size not in (error.size - 1, error.size):
+        raise MeasurementError(f"{error.size} errors and {codes.size} codes")
+    advance = np.diff(error)
+    applied = codes[:advance.size]
+    values, counts = np.unique(applied, return_counts=True)
+    if values.size < 2 or np.sort(counts)[-2] < 2:
+        raise MeasurementError(f"codes {values.tolist()} give no regression of two codes seen twice")
+    return float(np.polyfit(applied, advance, 1)[0]) / t_ref
+
+
+def residue_lsb(early, kp=KP_FINE):
+    """Preset minus the code that holds the phase: -Kp times the mean decision (+1 early)."""
+    early = _decisions(early)
+    return -kp * float(np.mean(2 * early - 1))
+
+
+def transistor_checks(counts, error, early, codes, lsb, t_ref, kp=KP_FINE):
+    """Every test that the transistor run must pass for the loop to count as locked."""
+    counts = np.asarray(counts)
+    error = np.asarray(error, dtype=float)
+    early = _decisions(early)
+    slew = kp * measure._positive("lsb", lsb) * t_ref
+    checks = {"count_ok": bool(counts.size >= 4 and np.all(counts == 1) and np.all(np.isfinite(error))),
+              "change_cycle": -1, "slope_ps": float("nan"), "slope_ok": False, "ordered": False,
+              "lsb_fit": float("nan"), "lsb_ok": False}
+    if not checks["count_ok"]:
+        return checks
+    if early.size != error.size:
+        raise MeasurementError(f"{error.size} errors and {early.size} decisions")
+
+    change = sign_change(early)
+    if change is not None:
+        checks["change_cycle"] = change
+        if error.size - change >= 4:
+            slope = phase_slope(error[change:])
+            checks["slope_ps"] = slope * 1e12
+            checks["slope_ok"] = bool(abs(slope) <= SLOPE_FRACTION * slew)
+    checks["ordered"] = decisions_ordered(error, early)
+    try:
+        checks["lsb_fit"] = lsb_from_advance(error, codes, t_ref)
+    except MeasurementError:
+        pass
+    checks["lsb_ok"] = bool(np.isfinite(checks["lsb_fit"]) and abs(checks["lsb_fit"] - lsb) <= LSB_TOLERANCE * lsb)
+    return checks
+
+
+def transistor_locked(checks):
+    return all(checks[name] for name in ("count_ok", "slope_ok", "ordered", "lsb_ok")) \
+        and checks["change_cycle"] >= 0
+
+
+# SETTLING RUN
+
+def settle_locked(error, lock_level, lsb, t_ref):
+    """Lock held, with the phase inside three fine LSB of phase of its mean."""
+    error = measure._series("error", error, 8)
+    lock_level = measure._series("lock_level", lock_level, 1)
+    band = BAND_LSB * measure._positive("lsb", lsb) * t_ref
+    inside = bool(np.all(np.abs(error - error.mean()) <= band))
+    return inside and bool(np.all(lock_level > 0.5)), inside
+
+
+def step_error_pct(bench_times, bench_error, step_time, model_error, step_cycle, t_ref, band):
+    """Larger relative difference, model against bench, in the time to the first zero
+    crossing and in the settling time after a phase step, percent.
+
+    step_time is just before the bench's first reference edge after the step, and the
+    model's step falls on its sample step_cycle, so both times run from the same edge."""
+    bench = measure.step_response(bench_times, bench_error, step_time, band)
+    model_error = measure._series("model_error", model_error, 8)
+    model_times = t_ref * np.arange(model_error.size)
+    model = measure.step_response(model_times, model_error, t_ref * step_cycle - 1e-12, band)
+    differences = [abs(model[key] - bench[key]) / bench[key] for key in ("zero_crossing", "settling")]
+    return 100 * max(differences), bench, model
+
+
+# LANE 0
+
+def lane_jitter_and_spur(time, lane, edges, t_ref, start, cycles, slope_ok):
+    """dj_pp against T_ref/8 with only the mean removed, and the reference sideband over
+    whole reference cycles. A run whose slope fails gets a spur of 0 dBc and the reason."""
+    dj = measure.dj_pp(edges, t_ref / 8)
+    if not slope_ok:
+        return dj, 0.0, "the transistor run failed its slope test, so its sideband includes frequency error"
+    spur = measure.spur_dbc(time, lane, 8 / t_ref, 1 / t_ref, start, start + cycles * t_ref)
+    return dj, spur, None
+
+
+def _decisions(early):
+    early = measure._series("early", early, 1)
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasurementError("decisions must be 0 or 1")
+    return early.astype(int)

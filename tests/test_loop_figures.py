@@ -1,0 +1,343 @@
+import numpy as np
+import pytest
+
+from riedge import loop_figures as figures
+from riedge import measure
+from riedge.measure import MeasurementError
+
+T_REF = 10e-9
+LSB_TT = 0.00058
+OFFSET = 60e-12
+
+
+def bang_bang_loop(start, lsb, cycles=20, preset_error=0.0, kp=figures.KP_FINE, ki=1 / 1024):
+    """Noiseless fine-gear loop: divider-minus-reference error, decisions and applied codes.
+
+    The decision on edge k sets the code applied between edges k + 1 and k + 2, and the
+    fractional output is dithered by a first-order accumulator, as in the logic."""
+    ideal = 131.5
+    integral = ideal + preset_error
+    accumulator = 0.0
+    error = [OFFSET + start]
+    early, codes = [], []
+    decision = None
+    for _ in range(cycles):
+        output = integral if decision is None else integral + (kp if decision else -kp)
+        accumulator += output - np.floor(output)
+        code = np.floor(output) + (1 if accumulator >= 1 else 0)
+        accumulator -= np.floor(accumulator)
+        codes.append(code)
+        decision = int(error[-1] < OFFSET)
+        early.append(decision)
+        integral += ki if decision else -ki
+        error.append(error[-1] + lsb * T_REF * (code - ideal))
+    return np.array(error[:cycles]), np.array(early), np.array(codes)
+
+
+def locked(error, early, codes, lsb, counts=None):
+    counts = np.ones(error.size, dtype=int) if counts is None else counts
+    checks = figures.transistor_checks(counts, error, early, codes, lsb, T_REF)
+    return figures.transistor_locked(checks), checks
+
+
+def square_wave(edges_rise, half_period, edge_time=50e-12, step=5e-12):
+    """Lane-like square wave with linear edges from a list of rising edge times."""
+    points_t, points_v = [edges_rise[0] - half_period], [0.0]
+    for rise in edges_rise:
+        fall = rise + half_period
+        points_t += [rise - edge_time / 2, rise + edge_time / 2, fall - edge_time / 2, fall + edge_time / 2]
+        points_v += [0.0, 1.8, 1.8, 0.0]
+    t = np.arange(points_t[0], points_t[-1], step)
+    return t, np.interp(t, points_t, points_v)
+
+
+# FINE PRESET
+
+def test_preset_bytes_scale():
+    assert figures.preset_bytes(131.30) == (131, 77)
+    assert figures.preset_bytes(131.0) == (131, 0)
+    assert figures.preset_bytes(130.999) == (131, 0)
+    assert figures.preset_bytes(255.0) == (255, 0)
+
+
+@pytest.mark.parametrize("fine, grid", [
+    (131.30, 131.3125),
+    (131.28, 131.25),
+    (131.03125, 131.0625),
+    (131.97, 132.0),
+    (7.0, 7.0),
+])
+def test_sixteenths_grid(fine, grid):
+    assert figures.on_sixteenths(fine) == grid
+    integer, fraction = figures.preset_bytes(figures.on_sixteenths(fine))
+    assert fraction % 16 == 0
+    assert integer + fraction / 256 == grid
+
+
+@pytest.mark.parametrize("fine", [255.5, -0.5, "131.3x", float("nan")])
+def test_preset_bytes_failures(fine):
+    with pytest.raises(MeasurementError):
+        figures.preset_bytes(fine)
+
+
+def test_fitted_preset():
+    lsb = 0.0006
+    f_131 = 800.4e6
+    f_132 = f_131 * (1 - lsb)
+    assert figures.fitted_preset((131, 132), (f_131, f_132), 0.0, 800e6) == pytest.approx(
+        131 + 0.4e6 / (f_131 - f_132))
+    # a dither that runs the ring fast moves the preset up the code
+    faster = figures.fitted_preset((131, 132), (f_131, f_132), 0.5 * (f_131 - f_132), 800e6)
+    assert faster == pytest.approx(131.5 + 0.4e6 / (f_131 - f_132))
+    with pytest.raises(MeasurementError, match="do not lower"):
+        figures.fitted_preset((131, 132), (f_132, f_131), 0.0, 800e6)
+    with pytest.raises(MeasurementError, match="not increasing"):
+        figures.fitted_preset((132, 131), (f_131, f_132), 0.0, 800e6)
+
+
+# FREQUENCY AND EDGES
+
+def test_mean_frequency_whole_dither_periods():
+    periods = np.tile([1.25e-9 * (1 + 3e-4), 1.25e-9 * (1 - 1e-4)], 40)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    mean_period = 1.25e-9 * (1 + 1e-4)
+    assert figures.mean_frequency(edges, edges[4], edges[24]) == pytest.approx(1 / mean_period, rel=1e-12)
+    assert figures.mean_frequency(edges, 0.3e-9, 0.3e-9 + 40 * mean_period) == pytest.approx(
+        1 / mean_period, rel=2e-5)
+    with pytest.raises(MeasurementError, match="not inside"):
+        figures.mean_frequency(edges, -1e-9, 10e-9)
+    with pytest.raises(MeasurementError):
+        figures.mean_frequency(edges[::-1], edges[4], edges[24])
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 40e-12), (40e-12, 100e-12)])
+def test_transition_time(rise, fall):
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.zeros_like(t)
+    for start in (2e-9, 12e-9):
+        v += np.clip((t - start) / rise, 0, 1) - np.clip((t - start - 5e-9) / fall, 0, 1)
+    v *= 1.8
+    assert figures.transition_time(t, v, 0.36, 1.44, "rise") == pytest.approx(0.6 * rise, rel=1e-3)
+    assert figures.transition_time(t, v, 0.36, 1.44, "fall") == pytest.approx(0.6 * fall, rel=1e-3)
+    with pytest.raises(MeasurementError, match="no complete"):
+        figures.transition_time(t, v, 0.36, 1.44, "rise", after=15e-9)
+    with pytest.raises(MeasurementError, match="not increasing"):
+        figures.transition_time(t, v, 1.44, 0.36, "rise")
+
+
+def test_cycles_of_counts_and_errors():
+    ref = T_REF * (np.arange(6) + 0.5)
+    div = ref + np.array([5, -3, 8, 0, 2, 1]) * 1e-12
+    counts, error = figures.cycles_of(ref, div)
+    np.testing.assert_array_equal(counts, 1)
+    np.testing.assert_allclose(error, np.array([5, -3, 8, 0, 2, 1]) * 1e-12, atol=1e-18)
+    counts, error = figures.cycles_of(ref, np.delete(div, 2))
+    assert counts.tolist() == [1, 1, 0, 1, 1, 1]
+    assert np.isnan(error[2])
+    counts, _ = figures.cycles_of(ref, np.sort(np.append(div, ref[3] + 4e-9)))
+    assert counts[3] == 2
+
+
+# LOCK CRITERIA
+
+@pytest.mark.parametrize("start", [4e-12, -2e-12, 2e-12, -1e-12])
+def test_good_loop_passes_at_tt(start):
+    error, early, codes = bang_bang_loop(start, LSB_TT)
+    passed, checks = locked(error, early, codes, LSB_TT)
+    assert passed, checks
+    assert checks["lsb_fit"] == pytest.approx(LSB_TT, rel=0.05)
+
+
+def test_good_loop_started_11ps_passes():
+    lsb = 0.0010
+    error, early, codes = bang_bang_loop(11e-12, lsb)
+    passed, checks = locked(error, early, codes, lsb)
+    assert passed, checks
+    assert 0 < checks["change_cycle"] < 10
+
+
+@pytest.mark.parametrize("start", [11e-12, -11e-12])
+def test_good_loop_started_11ps_is_too_slow_at_tt(start):
+    """At the tt LSB the fine gear slews 0.73 ps a cycle, so 11 ps needs 15 cycles to turn."""
+    error, early, codes = bang_bang_loop(start, LSB_TT)
+    passed, checks = locked(error, early, codes, LSB_TT)
+    assert not passed
+    assert checks["change_cycle"] == -1
+
+
+def test_loop_with_preset_error_fails_slope():
+    error, early, codes = bang_bang_loop(2e-12, LSB_TT, preset_error=1.0)
+    passed, checks = locked(error, early, codes, LSB_TT)
+    assert not passed
+    assert not checks["slope_ok"]
+
+
+@pytest.mark.parametrize("start", [4e-12, -4e-12])
+def test_swapped_labels_fail(start):
+    error, early, codes = bang_bang_loop(start, LSB_TT)
+    assert figures.decisions_ordered(error, early)
+    passed, checks = locked(error, 1 - early, codes, LSB_TT)
+    assert not passed
+    assert not checks["ordered"]
+
+
+def test_decisions_ordered_tolerance():
+    error = np.array([10, 11, 9, 12]) * 1e-12
+    assert figures.decisions_ordered(error, [0, 0, 1, 0])
+    assert figures.decisions_ordered(error, [1, 0, 1, 0], tolerance=2e-12)
+    assert not figures.decisions_ordered(error, [0, 1, 1, 0], tolerance=0.5e-12)
+    assert not figures.decisions_ordered(error, [0, 0, 0, 0])
+
+
+def test_clean_carrier_off_frequency_fails_everything():
+    """A ring 0.1% slow with the codes frozen: the divider slides 10 ps a cycle."""
+    lsb = LSB_TT
+    error = OFFSET - 40e-12 + 0.001 * T_REF * np.arange(20)
+    early = (error < OFFSET).astype(int)
+    codes = np.full(20, 131)
+    passed, checks = locked(error, early, codes, lsb)
+    assert not passed
+    assert checks["change_cycle"] == 4
+    assert not checks["slope_ok"] and not checks["lsb_ok"]
+
+    # lane 0 at 0.1% off over the same 20 reference cycles
+    period = T_REF / 8 * 1.001
+    rises = 1e-9 + period * np.arange(162)
+    t, v = square_wave(rises, period / 2)
+    start = 2e-9
+    lane = rises[(rises >= start) & (rises < start + 20 * T_REF)]
+    dj, spur, note = figures.lane_jitter_and_spur(t, v, lane, T_REF, start, 20, checks["slope_ok"])
+    assert dj == pytest.approx(0.001 * T_REF / 8 * (lane.size - 1), rel=0.01)
+    assert dj > 150e-12
+    assert spur == 0.0 and "slope" in note
+
+    # left ungated, the transform would have passed the row
+    assert measure.spur_dbc(t, v, 800e6, 100e6, start, start + 20 * T_REF) < -32
+
+
+# SPUR AND JITTER
+
+@pytest.mark.parametrize("phase", [0.0, np.pi / 2])
+@pytest.mark.parametrize("amplitude", [1e-12, 3e-12])
+def test_spur_of_known_size(phase, amplitude):
+    period = T_REF / 8
+    nominal = 1e-9 + period * np.arange(170)
+    rises = nominal + amplitude * np.sin(2 * np.pi * nominal / T_REF + phase)
+    t, v = square_wave(rises, period / 2)
+    start = 3e-9
+    lane = rises[(rises >= start) & (rises < start + 20 * T_REF)]
+    dj, spur, note = figures.lane_jitter_and_spur(t, v, lane, T_REF, start, 20, True)
+    beta = 2 * np.pi * 800e6 * amplitude
+    assert note is None
+    assert spur == pytest.approx(20 * np.log10(beta / 2), abs=0.2)
+    assert dj == pytest.approx(2 * amplitude, rel=0.02)
+
+
+def test_short_or_garbled_trace_fails():
+    error, early, codes = bang_bang_loop(2e-12, LSB_TT)
+    assert not locked(error[:3], early[:3], codes[:3], LSB_TT)[0]
+    counts = np.ones(20, dtype=int)
+    counts[7] = 0
+    assert not locked(error, early, codes, LSB_TT, counts=counts)[0]
+    counts[7] = 2
+    assert not locked(error, early, codes, LSB_TT, counts=counts)[0]
+    assert not locked(np.where(np.arange(20) == 5, np.nan, error), early, codes, LSB_TT)[0]
+    with pytest.raises(MeasurementError, match="0 or 1"):
+        locked(error, np.where(np.arange(20) == 5, 2, early), codes, LSB_TT)
+    with pytest.raises(MeasurementError, match="decisions"):
+        locked(error, early[:-2], codes, LSB_TT)
+    with pytest.raises(MeasurementError, match="codes"):
+        figures.lsb_from_advance(error, codes[:-5], T_REF)
+    with pytest.raises(MeasurementError):
+        figures.lane_jitter_and_spur(np.arange(5.0), np.arange(5.0), [0.0, 1e-9], T_REF, 0.0, 20, True)
+
+
+# PHASE ADVANCE ON CODE
+
+def test_regression_rejects_doubled_or_flipped_lsb():
+    error, early, codes = bang_bang_loop(2e-12, LSB_TT)
+    assert figures.lsb_from_advance(error, codes, T_REF) == pytest.approx(LSB_TT, rel=0.05)
+
+    # the same run judged against a static LSB of half or twice its own
+    assert not locked(error, early, codes, LSB_TT / 2)[1]["lsb_ok"]
+    assert not locked(error, early, codes, 2 * LSB_TT)[1]["lsb_ok"]
+
+    # a ring whose code raises the frequency
+    flipped = np.concatenate(([error[0]], error[0] - np.cumsum(np.diff(error))))
+    assert figures.lsb_from_advance(flipped, codes, T_REF) == pytest.approx(-LSB_TT, rel=0.05)
+    assert not locked(flipped, early, codes, LSB_TT)[1]["lsb_ok"]
+
+    with pytest.raises(MeasurementError, match="no regression"):
+        figures.lsb_from_advance(error, np.full(20, 131), T_REF)
+
+
+# SMALLER RULES
+
+def test_sign_change():
+    assert figures.sign_change([0, 0, 0, 1, 0]) == 3
+    assert figures.sign_change([1, 1, 0, 0]) == 2
+    assert figures.sign_change([1] * 12) is None
+    assert figures.sign_change([0] * 10 + [1]) is None
+    assert figures.sign_change([0] * 9 + [1]) == 9
+
+
+@pytest.mark.parametrize("early, residue", [
+    ([1, 1, 1, 1], -1 / 8),
+    ([0, 0, 0, 0], 1 / 8),
+    ([1, 0, 1, 0], 0.0),
+    ([1, 1, 1, 0], -1 / 16),
+    ([0, 0, 0, 1], 1 / 16),
+])
+def test_residue(early, residue):
+    assert figures.residue_lsb(early) == pytest.approx(residue)
+
+
+def test_settle_locked():
+    lsb = LSB_TT
+    error = OFFSET + 5e-12 * np.sin(np.arange(40))
+    assert figures.settle_locked(error, np.ones(100), lsb, T_REF) == (True, True)
+    assert figures.settle_locked(error, np.append(np.ones(99), 0.0), lsb, T_REF) == (False, True)
+    outside = error.copy()
+    outside[20] += 20e-12
+    assert figures.settle_locked(outside, np.ones(100), lsb, T_REF) == (False, False)
+    with pytest.raises(MeasurementError):
+        figures.settle_locked(error[:5], np.ones(100), lsb, T_REF)
+
+
+def step_trace(zero_cycle, settle_cycle, cycles=60, step_cycle=10):
+    """Error that falls linearly to below zero by zero_cycle and rings out by settle_cycle."""
+    k = np.arange(cycles, dtype=float)
+    error = np.zeros(cycles)
+    after = k >= step_cycle
+    error[after] = np.interp(k[after] - step_cycle, [0, zero_cycle, settle_cycle, settle_cycle + 1],
+                             [30e-12, -10e-12, 8e-12, 0.0])
+    return error
+
+
+@pytest.mark.parametrize("bench_zero, model_zero, bench_settle, model_settle, expected", [
+    (8, 8, 20, 20, 0.0),
+    (8, 10, 20, 21, 25.0),
+    (10, 8, 20, 21, 20.0),
+    (8, 8, 20, 30, 50.0),
+    (8, 8, 30, 20, 100 / 3),
+])
+def test_step_error_pct(bench_zero, model_zero, bench_settle, model_settle, expected):
+    band = 5e-12
+    bench = step_trace(bench_zero, bench_settle)
+    model = step_trace(model_zero, model_settle)
+    times = T_REF * np.arange(bench.size)
+    pct, bench_response, model_response = figures.step_error_pct(
+        times, bench, T_REF * 10 - 1e-12, model, 10, T_REF, band)
+    ratio_zero = model_response["zero_crossing"] / bench_response["zero_crossing"]
+    ratio_settle = model_response["settling"] / bench_response["settling"]
+    assert pct == pytest.approx(100 * max(abs(ratio_zero - 1), abs(ratio_settle - 1)))
+    assert pct == pytest.approx(expected, abs=4)
+
+
+def test_step_error_pct_failures():
+    bench = step_trace(8, 20)
+    times = T_REF * np.arange(bench.size)
+    with pytest.raises(MeasurementError):
+        figures.step_error_pct(times, bench, T_REF * 10 - 1e-12, np.zeros(60), 10, T_REF, 5e-12)
+    with pytest.raises(MeasurementError):
+        figures.step_error_pct(times, bench, T_REF * 10 - 1e-12, bench[:5], 10, T_REF, 5e-12)
