@@ -1,0 +1,684 @@
+"""Edge-by-edge time model of the loop: ring, divider, sampler and reference."""
+
+import math
+
+import numpy as np
+
+REF_PERIOD = 10e-9
+BANDS = 32
+FINE_CODES = 256
+FINE_CENTRE = 128
+RATIOS = (6, 7, 8)
+
+
+class ModelError(ValueError):
+    pass
+
+
+# LOOP FILTER
+FRACTION_BITS = 12
+FRACTION_MASK = (1 << FRACTION_BITS) - 1
+TOP = 255 << FRACTION_BITS
+KP_UNITS = 16 << FRACTION_BITS      # Kp = 16 >> kp_shift
+KI_UNITS = (1 << FRACTION_BITS) // 8  # Ki = (1/8) >> ki_shift
+
+
+class LoopFilter:
+    """Bit-exact mirror of rtl/loop_filter.sv, clocked once a reference edge."""
+
+    def __init__(self):
+        self.integral = 128 << FRACTION_BITS
+        self.dither = 0
+        self.fine_code = FINE_CENTRE
+
+    def clock(self, early, run=True, hold=False, kp_shift=7, ki_shift=7, load=False, preset_int=0, preset_frac=0):
+        ki = KI_UNITS >> ki_shift
+        kp = KP_UNITS >> kp_shift
+
+        if early:
+            integral = min(self.integral + ki, TOP)
+            out = min(integral + kp, TOP)
+        else:
+            integral = max(self.integral - ki, 0)
+            out = max(integral - kp, 0)
+        dither_sum = self.dither + (out & FRACTION_MASK)
+        code = ((out >> FRACTION_BITS) + (dither_sum >> FRACTION_BITS)) & 0xFF
+
+        preset = min((preset_int << FRACTION_BITS) | (preset_frac << 4), TOP)
+        hold_sum = self.dither + (self.integral & FRACTION_MASK)
+        if load:
+            self.fine_code = preset >> FRACTION_BITS
+            self.integral, self.dither = preset, 0
+        elif not run:
+            self.fine_code = self.integral >> FRACTION_BITS
+        elif hold:
+            self.fine_code = ((self.integral >> FRACTION_BITS) + (hold_sum >> FRACTION_BITS)) & 0xFF
+            self.dither = hold_sum & FRACTION_MASK
+        else:
+            self.fine_code = code
+            self.integral, self.dither = integral, dither_sum & FRACTION_MASK
+        return self.fine_code
+
+    @property
+    def value(self):
+        return self.integral / (1 << FRACTION_BITS)
+
+    @property
+    def at_rail(self):
+        return self.integral in (0, TOP)
+
+
+def kp_lsb(kp_shift):
+    return (KP_UNITS >> kp_shift) / (1 << FRACTION_BITS)
+
+
+def ki_lsb(ki_shift):
+    return (KI_UNITS >> ki_shift) / (1 << FRACTION_BITS)
+
+
+# RING NOISE
+def ring_noise_from_dbc(white_dbc, flicker_dbc, offset_hz, carrier_hz):
+    """Time-domain ring noise from the single-sideband phase noise of each part at one offset.
+
+    White FM gives L = f0^2 c / df^2, so the time error grows with variance c*tau.
+    Flicker FM gives L = f0^2 h / (2 df^3) for a fractional-frequency PSD of h/f."""
+    white = 10 ** (white_dbc / 10) if white_dbc is not None else 0.0
+    flicker = 10 ** (flicker_dbc / 10) if flicker_dbc is not None else 0.0
+    return {"white_c_s": white * offset_hz ** 2 / carrier_hz ** 2,
+            "flicker_h": 2 * flicker * offset_hz ** 3 / carrier_hz ** 2}
+
+
+class NormalStream:
+    """Standard normal samples drawn from the generator in blocks."""
+
+    BLOCK = 4096
+
+    def __init__(self, rng):
+        self.rng = rng
+        self.block = []
+
+    def next(self):
+        if not self.block:
+            self.block = self.rng.standard_normal(self.BLOCK).tolist()
+        return self.block.pop()
+
+
+class FlickerSource:
+    """Fractional-frequency noise with a one-sided PSD of h/f, one sample a reference cycle.
+
+    A bank of first-order processes with corners spread evenly in log frequency sums to 1/f
+    between its lowest and highest corner: with D corners per unit of ln f, each of variance
+    s^2, the PSD is s^2 D / f, so s^2 = h ln(r) for a corner spacing r. Samples are made
+    BLOCK at a time through each process's impulse response."""
+
+    PER_DECADE = 3
+    BLOCK = 64
+
+    def __init__(self, h, rng, sample_period=REF_PERIOD, f_low=100.0, f_high=10e6):
+        self.rng = rng
+        count = int(round(math.log10(f_high / f_low) * self.PER_DECADE)) + 1
+        corners = np.logspace(math.log10(f_low), math.log10(f_high), count)
+        spacing = 10 ** (1 / self.PER_DECADE)
+        self.pole = np.exp(-2 * math.pi * corners * sample_period)
+        self.sigma = math.sqrt(h * math.log(spacing)) if h > 0 else 0.0
+        self.drive = self.sigma * np.sqrt(1 - self.pole ** 2)
+        self.state = self.sigma * rng.standard_normal(count)
+        lag = np.arange(self.BLOCK)[:, None] - np.arange(self.BLOCK)[None, :]
+        self.response = np.where(lag >= 0, self.pole[:, None, None] ** np.maximum(lag, 0), 0.0)
+        self.decay = self.pole[:, None] ** np.arange(1, self.BLOCK + 1)[None, :]
+        self.samples = []
+
+    def next(self):
+        if self.sigma == 0.0:
+            return 0.0
+        if not self.samples:
+            kicks = self.drive[:, None] * self.rng.standard_normal((len(self.pole), self.BLOCK))
+            block = np.einsum("pij,pj->pi", self.response, kicks) + self.decay * self.state[:, None]
+            self.state = block[:, -1].copy()
+            self.samples = block.sum(axis=0)[::-1].tolist()
+        return self.samples.pop()
+
+
+# OSCILLATOR
+class CodeTable:
+    """Ring frequency against fine code at one band, interpolated in period."""
+
+    def __init__(self, codes, frequencies):
+        codes = np.asarray(codes, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if codes.ndim != 1 or codes.shape != frequencies.shape or len(codes) < 2:
+            raise ModelError("f_code_hz needs two equal arrays of at least two points")
+        if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(frequencies)):
+            raise ModelError("f_code_hz holds a value that is not a number")
+        if np.any(np.diff(codes) <= 0):
+            raise ModelError("f_code_hz codes must rise")
+        if np.any(frequencies <= 0) or np.any(np.diff(frequencies) >= 0):
+            raise ModelError("f_code_hz frequencies must fall as the fine code rises")
+        self.codes = codes
+        self.periods = 1 / frequencies
+
+    def frequency(self, band, fine):
+        codes, periods = self.codes, self.periods
+        if fine <= codes[0]:
+            slope = (periods[1] - periods[0]) / (codes[1] - codes[0])
+            return 1 / (periods[0] + slope * (fine - codes[0]))
+        if fine >= codes[-1]:
+            slope = (periods[-1] - periods[-2]) / (codes[-1] - codes[-2])
+            return 1 / (periods[-1] + slope * (fine - codes[-1]))
+        return 1 / np.interp(fine, codes, periods)
+
+    def lsb(self):
+        """Relative frequency step per fine code over the table."""
+        f_first, f_last = 1 / self.periods[0], 1 / self.periods[-1]
+        return (f_first - f_last) / (self.codes[-1] - self.codes[0]) / math.sqrt(f_first * f_last)
+
+
+class BandTable:
+    """Ring frequency at every band and fine code, at one supply and temperature.
+
+    The period grows linearly with fine code at the same rate in every band, because the
+    fine pieces add the same capacitance to every node, and the band sets its own period at
+    the centre code. Supply and temperature scale the frequency by their sensitivities."""
+
+    def __init__(self, band_hz, period_per_lsb_s, vdd_fit, temp_fit, per_volt=0.0, per_degree=0.0):
+        band_hz = np.asarray(band_hz, dtype=float)
+        if band_hz.shape != (BANDS,) or np.any(~np.isfinite(band_hz)) or np.any(band_hz <= 0):
+            raise ModelError(f"band table needs {BANDS} positive frequencies")
+        if not period_per_lsb_s > 0:
+            raise ModelError("the ring period must grow with fine code")
+        self.period_centre = 1 / band_hz
+        self.period_per_lsb = period_per_lsb_s
+        self.vdd_fit, self.temp_fit = vdd_fit, temp_fit
+        self.per_volt, self.per_degree = per_volt, per_degree
+        self.vdd, self.temp = vdd_fit, temp_fit
+
+    def frequency(self, band, fine):
+        period = self.period_centre[band] + self.period_per_lsb * (fine - FINE_CENTRE)
+        drift = 1 + self.per_volt * (self.vdd - self.vdd_fit) + self.per_degree * (self.temp - self.temp_fit)
+        return drift / period
+
+    def monotonic(self):
+        """Bands in which the frequency at the centre code fails to fall below the band before."""
+        return [band for band in range(1, BANDS) if self.period_centre[band] <= self.period_centre[band - 1]]
+
+
+# RING, DIVIDER AND SAMPLER
+class EdgeModel:
+    """The ring's phase, advanced one reference interval at a time, and what it drives.
+
+    Phase is counted in ring cycles. The divider counts ring edges from the first one after
+    its release (its origin): it rises when the phase passes origin + first + m*ratio and
+    falls high cycles later, each edge delayed by its measured delay. The sampler sees the
+    divider's level at the reference edge plus its offset, and a divider edge inside its
+    aperture gives a random decision."""
+
+    def __init__(self, divider_delay_s, sampler_offset_s, sampler_aperture_s, rng,
+                 ring_noise=None, ref_jitter_s=0.0, divider_cycles=None):
+        noise = ring_noise or {}
+        unknown = set(noise) - {"white_c_s", "flicker_h"}
+        if unknown:
+            raise ModelError(f"unknown ring noise terms {sorted(unknown)}")
+        self.white_c = float(noise.get("white_c_s", 0.0))
+        self.flicker = FlickerSource(float(noise.get("flicker_h", 0.0)), rng)
+        self.normal = NormalStream(rng)
+        if self.white_c < 0 or ref_jitter_s < 0 or sampler_aperture_s < 0 or divider_delay_s < 0:
+            raise ModelError("noise, aperture and delay must not be negative")
+        self.rng = rng
+        self.delay = divider_delay_s
+        self.offset = sampler_offset_s
+        self.aperture = sampler_aperture_s
+        self.ref_jitter = ref_jitter_s
+        self.divider_cycles = {int(ratio): tuple(cycles) for ratio, cycles in (divider_cycles or {}).items()}
+        self.segments = [(0.0, 0.0, 0.0, 0.0)]     # (t_start, t_stop, phase_start, phase_stop)
+        self.phase = 0.0
+        self.origin = 0.0
+        self.time = 0.0
+        self.ratio = 8
+        self.divider_running = False
+        self.ring_running = False
+
+    def thresholds(self):
+        """Ring edges from release to the first rising edge, and ring edges spent high."""
+        return self.divider_cycles.get(self.ratio, (self.ratio // 2, self.ratio // 2))
+
+    def level_at_phase(self, phase):
+        count = phase - self.origin
+        first, high = self.thresholds()
+        if not self.divider_running or count < first:
+            return 0
+        return int((count - first) % self.ratio < high)
+
+    def start(self, time):
+        """Place the model at time with no history, as at a reset."""
+        self.time = time
+        self.segments = [(time, time, self.phase, self.phase)]
+
+    def release(self):
+        """Divider leaves reset at the present time and counts from the next ring edge."""
+        self.origin = float(math.ceil(self.phase))
+        self.divider_running = True
+
+    def hold_reset(self):
+        self.divider_running = False
+
+    def advance(self, t_stop, frequency):
+        """Ring runs at frequency until t_stop. Returns the divider edges (time, level) it makes."""
+        t_start = self.time
+        span = t_stop - t_start
+        if span < 0:
+            raise ModelError("time ran backwards")
+        start = self.phase
+        if self.ring_running and frequency > 0 and span > 0:
+            drift = frequency * span * (1 + self.flicker.next())
+            wander = frequency * math.sqrt(self.white_c * span) * self.normal.next() if self.white_c else 0.0
+            self.phase = start + max(drift + wander, 0.0)
+        self.time = t_stop
+        self.segments.append((t_start, t_stop, start, self.phase))
+        if len(self.segments) > 6:
+            self.segments.pop(0)
+        return self.edges_between(t_start, t_stop, start, self.phase)
+
+    def edges_between(self, t_start, t_stop, phase_start, phase_stop):
+        if not self.divider_running or phase_stop <= phase_start:
+            return []
+        first, high = self.thresholds()
+        edges = []
+        for offset, level in ((first, 1), (first + high, 0)):
+            base = self.origin + offset
+            m = max(0, math.floor((phase_start - base) / self.ratio))
+            while base + m * self.ratio <= phase_stop:
+                crossing = base + m * self.ratio
+                if crossing > phase_start:
+                    fraction = (crossing - phase_start) / (phase_stop - phase_start)
+                    edges.append((t_start + fraction * (t_stop - t_start) + self.delay, level))
+                m += 1
+        return sorted(edges)
+
+    def _segment(self, time):
+        for segment in reversed(self.segments):
+            if segment[0] <= time <= segment[1]:
+                return segment
+        raise ModelError(f"no ring segment holds {time:.4e} s")
+
+    def phase_at(self, time):
+        t_start, t_stop, p_start, p_stop = self._segment(time)
+        if t_stop == t_start:
+            return p_start
+        return p_start + (p_stop - p_start) * (time - t_start) / (t_stop - t_start)
+
+    def rate_at(self, time):
+        t_start, t_stop, p_start, p_stop = self._segment(time)
+        return (p_stop - p_start) / (t_stop - t_start) if t_stop > t_start else 0.0
+
+    def decide(self, ref_time):
+        """Sampler decision on the reference edge at ref_time: 1 when the divider is high (early)."""
+        instant = ref_time + self.offset - self.delay
+        phase = self.phase_at(instant)
+        level = self.level_at_phase(phase)
+        rate = self.rate_at(instant)
+        if self.aperture > 0 and self.divider_running and rate > 0:
+            first, high = self.thresholds()
+            count = phase - self.origin
+            distance = min(abs(((count - edge + self.ratio / 2) % self.ratio) - self.ratio / 2)
+                           for edge in (first, first + high))
+            if distance / rate < self.aperture / 2:
+                return int(self.rng.integers(2))
+        return level
+
+
+# PHASE STEP OF THE LOOP BENCH
+PHASE_STEP_KEYS = {"f_code_hz", "lsb", "ratio", "t_ref", "divider_delay_s", "sampler_offset_s",
+                   "sampler_aperture_s", "kp_shift", "ki_shift", "preset_int", "preset_frac"}
+PHASE_STEP_OPTIONAL = {"ring_noise", "ref_jitter_s", "band"}
+
+
+def _number(params, key):
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise ModelError(f"{key} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ModelError(f"{key} is not finite")
+    return value
+
+
+def _integer(params, key, low, high):
+    value = _number(params, key)
+    if int(value) != value or not low <= value <= high:
+        raise ModelError(f"{key} must be a whole number from {low} to {high}, not {value!r}")
+    return int(value)
+
+
+def check_phase_step(params):
+    missing = PHASE_STEP_KEYS - set(params)
+    unknown = set(params) - PHASE_STEP_KEYS - PHASE_STEP_OPTIONAL
+    if missing or unknown:
+        raise ModelError(f"params missing {sorted(missing)}, unknown {sorted(unknown)}")
+    try:
+        codes, frequencies = params["f_code_hz"]
+    except (TypeError, ValueError):
+        raise ModelError("f_code_hz must be a pair (codes, frequencies)") from None
+    table = CodeTable(codes, frequencies)
+    lsb = _number(params, "lsb")
+    if not lsb > 0:
+        raise ModelError("lsb must be positive, the frequency falls as the fine code rises")
+    if not 0.5 < table.lsb() / lsb < 2:
+        raise ModelError(f"lsb {lsb:.3e} disagrees with the table's {table.lsb():.3e}")
+    ratio = _integer(params, "ratio", 6, 8)
+    t_ref = _number(params, "t_ref")
+    if not 1e-9 < t_ref < 1e-6:
+        raise ModelError(f"t_ref {t_ref!r} is not a reference period")
+    for key in ("divider_delay_s", "sampler_aperture_s"):
+        if not 0 <= _number(params, key) < t_ref / 2:
+            raise ModelError(f"{key} must lie between 0 and half a reference period")
+    if not abs(_number(params, "sampler_offset_s")) < t_ref / 4:
+        raise ModelError("sampler_offset_s must lie within a quarter of a reference period")
+    return table, ratio, t_ref, {
+        "kp_shift": _integer(params, "kp_shift", 0, 7),
+        "ki_shift": _integer(params, "ki_shift", 0, 7),
+        "preset_int": _integer(params, "preset_int", 0, 255),
+        "preset_frac": _integer(params, "preset_frac", 0, 255),
+    }
+
+
+def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
+    """Phase error (divider edge minus reference edge, s) at each reference cycle, in forced
+    fine gear from the presets, with a reference phase step of step_s from step_cycle on.
+
+    The filter is the bit-exact mirror of the RTL. The ring runs noiseless unless
+    params carry ring_noise, as the transistor run it is compared with is noiseless."""
+    table, ratio, t_ref, gains = check_phase_step(params)
+    cycles = int(cycles)
+    step_cycle = int(step_cycle)
+    if cycles < 2 or not 0 <= step_cycle <= cycles:
+        raise ModelError("cycles must exceed one and step_cycle lie within them")
+    if not math.isfinite(initial_error_s) or abs(initial_error_s) >= t_ref / 2:
+        raise ModelError("initial error must lie within half a reference period")
+    if not math.isfinite(step_s) or abs(step_s) >= t_ref / 2:
+        raise ModelError("phase step must lie within half a reference period")
+    rng = np.random.default_rng(seed)
+    model = EdgeModel(params["divider_delay_s"], params["sampler_offset_s"], params["sampler_aperture_s"], rng,
+                      ring_noise=params.get("ring_noise"), ref_jitter_s=float(params.get("ref_jitter_s", 0.0)))
+    model.ratio = ratio
+    model.ring_running = True
+    band = int(params.get("band", 0))
+    loop = LoopFilter()
+
+    def ref_edge(k):
+        jitter = model.ref_jitter * rng.standard_normal() if model.ref_jitter else 0.0
+        return k * t_ref + (step_s if k >= step_cycle else 0.0) + jitter
+
+    # start a quarter period ahead, with the first divider edge at the initial error
+    code = loop.clock(0, load=True, preset_int=gains["preset_int"], preset_frac=gains["preset_frac"])
+    frequency = table.frequency(band, code)
+    first, _ = model.thresholds()
+    t_first_ring = initial_error_s - model.delay
+    start = min(0.0, t_first_ring) - t_ref / 4
+    model.divider_running = True
+    model.phase = first + ratio - frequency * (t_first_ring - start)
+    model.start(start)
+
+    references = [ref_edge(0)]
+    rising = [time for time, level in model.advance(references[0], frequency) if level]
+    for k in range(cycles + 2):
+        references.append(ref_edge(k + 1))
+        rising += [time for time, level in model.advance(references[k + 1], table.frequency(band, code)) if level]
+        early = model.decide(references[k])
+        code = loop.clock(early, kp_shift=gains["kp_shift"], ki_shift=gains["ki_shift"])
+        if len(rising) > cycles and k >= cycles:
+            break
+    rising = [time for time in rising if time > references[0] - t_ref / 2]
+    if len(rising) < cycles:
+        raise ModelError("the divider stopped before the last cycle")
+    return np.array(rising[:cycles]) - np.array(references[:cycles])
+
+
+# THE ANALOG BLOCKS AS THE LOGIC SEES THEM
+FIT_KEYS = {"band_hz", "period_per_lsb_s", "vdd", "temp", "per_volt", "per_degree", "divider_delay_s",
+            "divider_cycles", "sampler_offset_s", "sampler_aperture_s", "bias_start_s", "ring_start_s",
+            "ring_noise", "ref_jitter_s"}
+FIT_TABLES = {"band_hz", "ring_noise", "divider_cycles"}
+
+
+def check_fit(fit):
+    missing = FIT_KEYS - set(fit)
+    if missing:
+        raise ModelError(f"fit is missing {sorted(missing)}")
+    for key in FIT_KEYS - FIT_TABLES:
+        _number(fit, key)
+    return fit
+
+
+class Plant:
+    """Bias, ring, divider and sampler between two reference edges, from the logic's outputs."""
+
+    def __init__(self, fit, seed, ref_period=REF_PERIOD):
+        check_fit(fit)
+        self.rng = np.random.default_rng(seed)
+        self.ref_period = ref_period
+        self.table = BandTable(fit["band_hz"], fit["period_per_lsb_s"], fit["vdd"], fit["temp"],
+                               fit["per_volt"], fit["per_degree"])
+        self.ring = EdgeModel(fit["divider_delay_s"], fit["sampler_offset_s"], fit["sampler_aperture_s"], self.rng,
+                              ring_noise=fit["ring_noise"], ref_jitter_s=fit["ref_jitter_s"],
+                              divider_cycles=fit["divider_cycles"])
+        self.bias_start = fit["bias_start_s"]
+        self.ring_start = fit["ring_start_s"]
+        self.bias_on = None
+        self.ring_on = None
+        self.origin = 0.0
+        self.supply = lambda time: fit["vdd"]
+        self.temperature = lambda time: fit["temp"]
+
+    def start(self, time):
+        self.origin = time
+        self.ring.start(time)
+
+    def reference_edge(self, cycle):
+        jitter = self.ring.ref_jitter * self.ring.normal.next() if self.ring.ref_jitter else 0.0
+        return self.origin + cycle * self.ref_period + jitter
+
+    def interval(self, t_start, t_stop, outputs):
+        """Divider edges (time, level) from t_start to t_stop with the logic's outputs of t_start."""
+        if outputs["bias_en"] and self.bias_on is None:
+            self.bias_on = t_start
+        if not outputs["bias_en"]:
+            self.bias_on = None
+        if outputs["dco_en"] and self.ring_on is None:
+            self.ring_on = t_start
+        if not outputs["dco_en"]:
+            self.ring_on = None
+            self.ring.ring_running = False
+
+        self.ring.ratio = outputs["ratio"]
+        if outputs["div_rstb"] and not self.ring.divider_running:
+            self.ring.release()
+        if not outputs["div_rstb"]:
+            self.ring.hold_reset()
+
+        self.table.vdd = self.supply(t_start)
+        self.table.temp = self.temperature(t_start)
+        frequency = self.table.frequency(outputs["band"], outputs["fine"])
+
+        edges = []
+        if self.ring_on is not None and not self.ring.ring_running:
+            running_from = self.ring_on + self.ring_start
+            if running_from >= t_stop:
+                return self.ring.advance(t_stop, frequency)
+            edges += self.ring.advance(max(running_from, t_start), frequency)
+            self.ring.ring_running = True
+        return edges + self.ring.advance(t_stop, frequency)
+
+    def bias_ready(self, time):
+        return self.bias_on is not None and time >= self.bias_on + self.bias_start
+
+    def decide(self, ref_time):
+        """The retimed decision on the reference edge at ref_time; random while the bias starts."""
+        if not self.bias_ready(ref_time):
+            return int(self.rng.integers(2))
+        return self.ring.decide(ref_time)
+
+
+# DRIFT AFTER LOCK
+WINDOW_CYCLES = 64
+MIDDLE_LOW, MIDDLE_HIGH = 51, 204      # middle 60% of the fine range
+DESIGN_HOP_LSB = 102
+HOP_HOLD_CYCLES = 640
+SHIFT_CYCLES = 32
+SHIFT_STEPS = 7
+SETTLE_CYCLES = 2000
+
+
+class HopMirror:
+    """Fine-gear tracking with the plan's band hop, on the bit-exact filter.
+
+    This mirrors the written rule (a whole 64-cycle window outside the middle 60% of the
+    fine range steps the band toward the centre and moves the integral by the band step,
+    102 LSB at first and then the measured change; coarse gear is held 640 cycles and
+    the gear schedule runs again), not the RTL of the hop."""
+
+    def __init__(self, band, preset):
+        self.loop = LoopFilter()
+        whole = int(math.floor(preset))
+        self.loop.clock(0, load=True, preset_int=whole, preset_frac=int((preset - whole) * 256))
+        self.band = band
+        self.step_lsb = DESIGN_HOP_LSB
+        self.cycle = 0
+        self.window_outside = True
+        self.gear_from = None          # cycle of the last hop
+        self.hops = []                 # (cycle, band after, integral before)
+
+    def gains(self):
+        if self.gear_from is None:
+            return 7, 7
+        elapsed = self.cycle - self.gear_from
+        if elapsed < HOP_HOLD_CYCLES:
+            return 0, 0
+        shift = min(SHIFT_STEPS, (elapsed - HOP_HOLD_CYCLES) // SHIFT_CYCLES + 1)
+        return shift, shift
+
+    def fine_gear(self):
+        return self.gains() == (7, 7)
+
+    def clock(self, early):
+        kp_shift, ki_shift = self.gains()
+        code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
+        whole = self.loop.integral >> FRACTION_BITS
+        self.window_outside &= self.fine_gear() and not MIDDLE_LOW <= whole <= MIDDLE_HIGH
+        self.cycle += 1
+        if self.cycle % WINDOW_CYCLES == 0:
+            if self.window_outside:
+                self._hop(whole)
+            self.window_outside = True
+        if self.hops and self.fine_gear() and len(self.hops[-1]) == 3:
+            before = self.hops[-1][2]
+            self.step_lsb = abs(before - self.loop.value)
+            self.hops[-1] += (self.step_lsb,)
+        return code
+
+    def _hop(self, whole):
+        before = self.loop.value
+        direction = 1 if whole > MIDDLE_HIGH else -1
+        if not 0 <= self.band + direction < BANDS:
+            return
+        self.band += direction
+        target = before - direction * self.step_lsb
+        target = min(max(target, 0.0), 255.0)
+        whole_target = int(math.floor(target))
+        fraction = int((target - whole_target) * 256)
+        self.loop.integral = min((whole_target << FRACTION_BITS) | (fraction << 4), TOP)
+        self.gear_from = self.cycle
+        self.hops.append((self.cycle, self.band, before))
+
+
+def lock_point(table, target_hz):
+    """Band whose lock code for target_hz lies nearest the centre, and that code."""
+    best = None
+    for band in range(BANDS):
+        code = FINE_CENTRE + (1 / target_hz - table.period_centre[band]) / table.period_per_lsb
+        if best is None or abs(code - FINE_CENTRE) < abs(best[1] - FINE_CENTRE):
+            best = (band, code)
+    return best
+
+
+def ramp(points, rate):
+    """Course through points in raised-cosine legs whose peak rate is rate, so that the rate
+    never steps: (function of time, duration)."""
+    legs = [(start, stop, math.pi / 2 * abs(stop - start) / rate) for start, stop in zip(points[:-1], points[1:])]
+
+    def along(time):
+        for start, stop, length in legs:
+            if time <= length:
+                return start + (stop - start) * (1 - math.cos(math.pi * time / length)) / 2
+            time -= length
+        return points[-1]
+    return along, sum(length for _, _, length in legs)
+
+
+def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, ref_period=REF_PERIOD):
+    """Locked loop in fine gear while supply or temperature sweeps its whole range.
+
+    Returns the hops, the worst phase excursion after a hop, the slip count and the cycles run."""
+    plant = Plant(fit, seed, ref_period)
+    table = plant.table
+    target = ratio / ref_period
+    band, code = lock_point(table, target)
+    if not 0 <= code <= 255:
+        raise ModelError(f"no band locks {target / 1e6:.1f} MHz within the fine range")
+    lsb = table.period_per_lsb * target
+    if quantity == "supply":
+        sensitivity = abs(fit["per_volt"])
+        course = [fit["vdd"], 1.89, 1.71]
+    elif quantity == "temperature":
+        sensitivity = abs(fit["per_degree"])
+        course = [fit["temp"], 125.0, -40.0]
+    else:
+        raise ModelError(f"unknown drift quantity {quantity}")
+    if not sensitivity > 0:
+        raise ModelError(f"no {quantity} sensitivity to ramp against")
+    along, duration = ramp(course, rate_lsb_per_s * lsb / sensitivity)
+    settle = 500 * ref_period
+
+    tracker = HopMirror(band, code)
+    plant.start(0.0)
+    ring = plant.ring
+    ring.ratio = ratio
+    ring.ring_running = True
+    plant.bias_on, plant.ring_on = -1.0, -1.0
+    ring.divider_running = True
+    first, _ = ring.thresholds()
+    frequency = table.frequency(band, tracker.loop.fine_code)
+    ring.phase = first + ratio - frequency * (ref_period / 4 + fit["sampler_offset_s"] - fit["divider_delay_s"])
+    ring.start(-ref_period / 4)
+
+    outputs = {"ratio": ratio, "div_rstb": 1, "bias_en": 1, "dco_en": 1}
+    cycles = int((duration + 2 * settle) / ref_period) + SETTLE_CYCLES
+    errors = np.full(cycles, np.nan)
+    integral = np.zeros(cycles)
+    slips = worst_slip = 0
+    t_edge = plant.reference_edge(0)
+    for k in range(cycles):
+        t_ramp = min(max(t_edge - settle, 0.0), duration)
+        if quantity == "supply":
+            plant.supply = lambda time, value=along(t_ramp): value
+        else:
+            plant.temperature = lambda time, value=along(t_ramp): value
+        outputs.update(band=tracker.band, fine=tracker.loop.fine_code)
+        t_next = plant.reference_edge(k + 1)
+        rising = [time for time, level in plant.interval(t_edge, t_next, outputs) if level]
+        early = plant.decide(t_edge)
+        tracker.clock(early)
+        integral[k] = tracker.loop.value
+        if k > 2:
+            slips += len(rising) - 1
+            worst_slip = max(worst_slip, abs(slips))
+        if rising:
+            errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
+        t_edge = t_next
+
+    offset = np.nanmedian(errors[:500])
+    hits = []
+    for hop_cycle, *_ in tracker.hops:
+        after = errors[hop_cycle:hop_cycle + SETTLE_CYCLES] - offset
+        hits.append(float(np.nanmax(np.abs(after))))
+    return {"hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
+            "worst_hop_ps": max(hits) * 1e12 if hits else 0.0, "slips": worst_slip, "cycles": cycles,
+            "errors": errors, "integral": integral, "offset": offset}
