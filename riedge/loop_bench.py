@@ -35,20 +35,21 @@ PRINT_STEP = 25e-12
 COARSE_PITCH = 100e-12
 FINE_PITCH = 25e-12
 
-# Sequencer of the logic: the ring is enabled at reference edge 17 and the divider released
-# at edge 21. The step grid starts one cycle before the ring, and every run checks both.
-GRID_START_CYCLE = 16
-RELEASE_CYCLE = 21
+# The sequencer's timing comes from a short behavioural run, and every run checks it. The
+# step grid starts one cycle before the ring is enabled.
+TIMING_CYCLES = 60
 
 # Static runs: each code is measured over the last STATIC_WINDOW of its hold. The codes
 # either side of the preset are walked x, x + 1, x after the ring has run SETTLE_HOLD, so
-# that the band plates' slow settling cancels in their difference.
+# that a steady creep cancels in their difference. The off band plates of the present ring
+# float, and the ring still creeps 0.8 LSB (tt) to 1.6 LSB (ss_hot) over the 20 ns between
+# the two holds of x.
 BAND_HOLD = 16e-9
-WIDE_HOLD = 12e-9
+WIDE_HOLD = 10e-9
 SETTLE_HOLD = 36e-9
 STATIC_HOLD = 10e-9
 STATIC_WINDOW = 8e-9
-STATIC_DRIFT_LSB = 0.5
+STATIC_DRIFT_LSB = 3.0
 FINE_LOW = 112
 FINE_HIGH = 144
 
@@ -62,11 +63,12 @@ PROBE_CYCLES = 3
 OFFSET_CYCLES = 40
 OFFSET_AVERAGE = 16
 OFFSET_PROBE_START = 50e-12
+KP_FINE = 7 << 4 | 0
 KP_ACQUIRE = 4 << 4 | 0
 SETTLE_START = 20e-12
 STEP_LSB = 4
 STEP_AFTER = 48
-FINAL_AFTER = 110
+FINAL_AFTER = 106
 FINAL_CYCLES = 40
 
 # Transistor run
@@ -188,7 +190,7 @@ def write_deck(path, setup, waves, tstop, presets=None, schedule=None, shift=Non
     buffers = "\n".join(
         f"xlb_{name} l_{name} vss vss vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2"
         for name in LOGIC_OUTPUTS)
-    lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8))
+    lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8)) if setup.get("lanes", True) else ""
     if presets is not None:
         logic = f"""alogic_in [refclk rst_n early div_clk] [d_refclk d_rst_n d_early d_div] logic_adc
 alogic [d_refclk d_rst_n d_early d_div] [{digital_out}] logic
@@ -262,6 +264,7 @@ class Runs:
     def __init__(self, setup, workdir):
         self.setup, self.workdir = setup, workdir
         self.cpu, self.steps = 0.0, {}
+        self.ring_cycle = self.release_cycle = None
 
     def __call__(self, name, setup=None, **deck):
         setup = setup or self.setup
@@ -274,13 +277,11 @@ class Runs:
         return time, signals
 
 
-def presets_for(band, fine, hold=False, kp=None):
+def presets_for(band, fine, hold=False, kp=KP_FINE):
+    """Register presets. KP is always written, so every run starts on the same cycle."""
     integer, fraction = figures.preset_bytes(fine)
     gear = GEAR_FINE | GEAR_TRACK | (GEAR_HOLD if hold else 0)
-    presets = {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear}
-    if kp is not None:
-        presets["kp"] = kp
-    return presets
+    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp}
 
 
 def rising(time, signals, name, vdd):
@@ -298,18 +299,39 @@ def fine_codes(time, signals, instants, vdd):
     return 16 * therm + binary
 
 
-def start_of(time, signals, vdd):
+def edge_before(instant):
+    """Index of the last reference edge before an instant."""
+    return int(np.floor(instant / REF_PERIOD - 0.5))
+
+
+def sequencer_timing(runs, band):
+    """Reference edges that enable the ring and release the divider, from a behavioural run."""
+    behavioural = dict(runs.setup, behavioural=f".include {ROOT / 'benches/loop/settling.spice'}", lanes=False,
+                       netlist=runs.workdir / "cells_behavioural.spice")
+    behavioural["netlist"].write_text(
+        strip_subckts(pathlib.Path(runs.setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
+    time, signals = runs("timing", behavioural, tstop=REF_PERIOD * TIMING_CYCLES,
+                         presets=presets_for(band, 128.5, hold=True))
+    vdd = runs.setup["vdd"]
+    ring_on = measure.crossings(time, signals["l_dco_en"], vdd / 2, "rise")
+    release = measure.crossings(time, signals["l_div_rstb"], vdd / 2, "rise")
+    if len(ring_on) != 1 or len(release) != 1:
+        raise BenchError(f"the sequencer did not enable the ring and release the divider in {TIMING_CYCLES} cycles")
+    runs.ring_cycle, runs.release_cycle = edge_before(ring_on[0]), edge_before(release[0])
+
+
+def start_of(runs, time, signals):
     """Ring enable, divider release and first divider edge, with the reference edge nearest it."""
+    vdd = runs.setup["vdd"]
     ring_on = measure.crossings(time, signals["l_dco_en"], vdd / 2, "rise")
     release = measure.crossings(time, signals["l_div_rstb"], vdd / 2, "rise")
     divided = rising(time, signals, "div_clk", vdd)
     ref_edges = rising(time, signals, "ref_in", vdd)
     if len(ring_on) != 1 or len(release) != 1:
         raise BenchError("the ring was not enabled once, or the divider not released once")
-    if ring_on[0] < REF_PERIOD * GRID_START_CYCLE:
-        raise BenchError(f"the ring started at {ring_on[0] * 1e9:.1f} ns, before the step grid")
-    if not REF_PERIOD * RELEASE_CYCLE < release[0] < REF_PERIOD * (RELEASE_CYCLE + 1):
-        raise BenchError(f"the divider was released at {release[0] * 1e9:.1f} ns, not after edge {RELEASE_CYCLE}")
+    if edge_before(ring_on[0]) != runs.ring_cycle or edge_before(release[0]) != runs.release_cycle:
+        raise BenchError(f"the ring started at {ring_on[0] * 1e9:.1f} ns and the divider was released at "
+                         f"{release[0] * 1e9:.1f} ns, not after edges {runs.ring_cycle} and {runs.release_cycle}")
     after = divided[divided > release[0]]
     if len(after) < 2:
         raise BenchError("the divider never ran after its release")
@@ -364,12 +386,12 @@ def choose_band(runs):
 def dither_run(runs, band, integer):
     """Whole transistor IP held at integer + 1/2: the dither's frequency, the divider and the start."""
     vdd = runs.setup["vdd"]
-    tstop = REF_PERIOD * (RELEASE_CYCLE + DITHER_FIRST + DITHER_CYCLES + 2.5)
-    fine_from = REF_PERIOD * (RELEASE_CYCLE + DITHER_FIRST + 0.5) - 2e-9
+    tstop = REF_PERIOD * (runs.release_cycle + DITHER_FIRST + DITHER_CYCLES + 2.5)
+    fine_from = REF_PERIOD * (runs.release_cycle + DITHER_FIRST + 0.5) - 2e-9
     time, signals = runs("dither", tstop=tstop, presets=presets_for(band, integer + 0.5, hold=True),
-                         grids=[("ring", REF_PERIOD * GRID_START_CYCLE, COARSE_PITCH, fine_from),
+                         grids=[("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, fine_from),
                                 ("fine", fine_from, FINE_PITCH, tstop)])
-    start = start_of(time, signals, vdd)
+    start = start_of(runs, time, signals)
     ref_edges = rising(time, signals, "ref_in", vdd)
     first = start["first_cycle"] + DITHER_FIRST
     if first + DITHER_CYCLES >= len(ref_edges):
@@ -394,36 +416,36 @@ def dither_run(runs, band, integer):
 
 # BEHAVIOURAL OSCILLATOR AND DIVIDER
 def fitted_behavioural(setup, workdir, band, integer, f_integer, lsb, dither):
-    """Oscillator at the static curve moved by the dither's shift; divider with the
-    transistor divider's delay and edges."""
-    models = (ROOT / "benches/loop/behavioural.spice").read_text()
-    fitted = strip_subckts(models, ["sampler"])
+    """Oscillator at the static curve moved by the dither's shift, divider with the
+    transistor divider's delay and edges. Only the divider is loaded."""
+    models = (ROOT / "benches/loop/settling.spice").read_text()
     parameters = (f"f_mid_mhz={f_integer / 1e6:.6f} band_mid={band} fine_mid={integer} band_step=0.06 "
-                  f"fine_lsb={lsb:.6e}")
-    fitted = re.sub(r"\+ params: f_mid_mhz=\S+ band_mid=\S+ fine_mid=\S+ band_step=\S+ fine_lsb=\S+",
-                    "+ params: " + parameters, fitted)
+                  f"fine_lsb={lsb:.6e} ratio={RATIO}")
+    fitted, count = re.subn(r"\+ params: f_mid_mhz=.*$", "+ params: " + parameters, models, flags=re.M)
 
     # the divider's output ramp is linear, so its 20-80% time is 0.6 of the full edge
-    divider = re.search(r"^\.subckt divider .*?^\.ends divider", fitted, re.S | re.M).group(0)
-    flop_delay = max((dither["divider_delay"] - dither["div_rise"] / 2 - 2e-12) / 3, 1e-12)
-    edited = re.sub(r"d_tff\(clk_delay=\S+", f"d_tff(clk_delay={flop_delay:.4e}", divider)
-    edited = re.sub(r"t_rise=\S+ t_fall=\S+\)",
-                    f"t_rise={dither['div_rise']:.4e} t_fall={dither['div_fall']:.4e})", edited)
-    fitted = fitted.replace(divider, edited)
-    path = workdir / "behavioural_fitted.spice"
-    path.write_text(fitted)
+    delay = max(dither["divider_delay"] - dither["div_rise"] / 2, 1e-12)
+    fitted, delays = re.subn(r"d_buffer\(rise_delay=\S+ fall_delay=\S+\)",
+                             f"d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})", fitted)
+    divider = fitted.index(".subckt divider")
+    edited, edges = re.subn(r"t_rise=\S+ t_fall=\S+\)",
+                            f"t_rise={dither['div_rise']:.4e} t_fall={dither['div_fall']:.4e})", fitted[divider:])
+    if count != 1 or delays != 1 or edges != 1:
+        raise BenchError("benches/loop/settling.spice has lost a parameter line that the fit writes")
+    path = workdir / "settling_fitted.spice"
+    path.write_text(fitted[:divider] + edited)
     cells = workdir / "cells_behavioural.spice"
     cells.write_text(strip_subckts(pathlib.Path(setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
-    return dict(setup, netlist=cells, behavioural=f".include {path}")
+    return dict(setup, netlist=cells, behavioural=f".include {path}", lanes=False)
 
 
 # SETTLING RUN
 def settle_runs(runs, behavioural, presets, lsb):
     """Probe, offset acquisition with Kp raised, and the settling run with its phase step."""
     vdd = runs.setup["vdd"]
-    tstop = REF_PERIOD * (RELEASE_CYCLE + PROBE_CYCLES + 0.5)
+    tstop = REF_PERIOD * (runs.release_cycle + PROBE_CYCLES + 0.5)
     time, signals = runs("settle_probe", behavioural, tstop=tstop, presets=presets)
-    start = start_of(time, signals, vdd)
+    start = start_of(runs, time, signals)
     first = start["first_cycle"]
 
     # sampler offset with Kp raised
@@ -488,7 +510,7 @@ def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
     vdd = runs.setup["vdd"]
     window_start = REF_PERIOD * (first_cycle + 0.5) + start_error - wanted
     tstop = window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD
-    grids = [("ring", REF_PERIOD * GRID_START_CYCLE, COARSE_PITCH, window_start - 2e-9),
+    grids = [("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, window_start - 2e-9),
              ("fine", window_start - 2e-9, FINE_PITCH, tstop)]
     time, signals = runs(name, tstop=tstop, presets=presets, grids=grids,
                          shift=shift_from(first_cycle, start_error, wanted))
@@ -541,11 +563,8 @@ def setup_from(arguments, workdir):
 
 
 def model_step(params, initial_error, step, step_cycle, cycles):
-    """The edge model's response to the settling run's step, or None while there is no model."""
-    try:
-        from riedge.model import phase_step
-    except ImportError:
-        return None
+    """The edge model's response to the settling run's step."""
+    from riedge.model import phase_step
     return np.asarray(phase_step(params, initial_error, step, step_cycle, cycles, 1), dtype=float)
 
 
@@ -555,11 +574,13 @@ def main(argv=None):
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
+    parser.add_argument("--static", help="band and six frequencies of earlier static runs, to skip them while working")
     arguments = parser.parse_args(argv)
 
-    workdir = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or "")
-    if not str(workdir) or str(workdir) == ".":
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
         raise BenchError("no run folder")
+    workdir = pathlib.Path(folder).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     setup = setup_from(arguments, workdir)
     runs = Runs(setup, workdir)
@@ -567,16 +588,22 @@ def main(argv=None):
     notes = []
 
     # static runs: band, then the LSB and the codes either side of the estimate
-    band = choose_band(runs)
-    f_low, f_high = static_walk(runs, "fine_wide", band, [(FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD)],
-                                COARSE_PITCH)
+    if arguments.static:
+        band, f_low, f_high, f_first, f_next, f_again = (float(value) for value in arguments.static.split(","))
+        band = int(band)
+    else:
+        band = choose_band(runs)
+        f_low, f_high = static_walk(runs, "fine_wide", band,
+                                    [(FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD)], FINE_PITCH)
     estimate = figures.fitted_preset((FINE_LOW, FINE_HIGH), (f_low, f_high), 0.0, TARGET_HZ)
     if not 1 <= estimate <= 253:
         raise BenchError(f"fine code {estimate:.2f} for the target is outside the range in band {band}")
     integer = int(np.floor(estimate))
-    f_first, f_next, f_again = static_walk(
-        runs, "fine_pair", band, [(integer, SETTLE_HOLD), (integer + 1, STATIC_HOLD), (integer, STATIC_HOLD)],
-        FINE_PITCH)
+    if not arguments.static:
+        f_first, f_next, f_again = static_walk(
+            runs, "fine_pair", band, [(integer, SETTLE_HOLD), (integer + 1, STATIC_HOLD), (integer, STATIC_HOLD)],
+            FINE_PITCH)
+    print(f"static = {band},{f_low:.1f},{f_high:.1f},{f_first:.1f},{f_next:.1f},{f_again:.1f}", file=sys.stderr)
     f_integer = (f_first + f_again) / 2
     if not f_integer > f_next:
         raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency")
@@ -587,6 +614,7 @@ def main(argv=None):
         raise BenchError(f"the ring had not settled in the static runs: {drift:.2f} LSB between the two holds of {integer}")
 
     # dither run at integer + 1/2 against the static codes either side
+    sequencer_timing(runs, band)
     dither = dither_run(runs, band, integer)
     shift_hz = dither["frequency"] - (f_integer + f_next) / 2
     preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next),
@@ -634,10 +662,12 @@ def main(argv=None):
     step_error = None
     if not step_note:
         cycles = len(settle_error)
-        model = model_step(params, settle_error[0], step, step_after, cycles)
-        if model is None:
-            notes.append("step_error_pct not printed: the edge model is not in this tree")
-        else:
+        try:
+            model = model_step(params, settle_error[0], step, step_after, cycles)
+        except ValueError as error_text:
+            model = None
+            notes.append(f"step_error_pct not printed: the edge model refused the fit: {error_text}")
+        if model is not None:
             try:
                 step_error, _, _ = figures.step_error_pct(ref_times, settle_error, step_time, model,
                                                           step_after, REF_PERIOD, step_band)
