@@ -525,7 +525,9 @@ def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
     codes = fine_codes(time, signals, ref_edges + REF_PERIOD / 2, vdd)
     checks = figures.transistor_checks(counts, error, early, codes, lsb, REF_PERIOD)
 
-    after_change = early[max(checks["change_cycle"], 0):]
+    # residue over the cycles after the sign change, or over all of them when there is none
+    settled = max(checks["change_cycle"], 0)
+    slope = figures.phase_slope(error[settled:]) if len(error) - settled >= 3 and checks["count_ok"] else 0.0
     t_start = window_start
     t_stop = t_start + TRANSISTOR_CYCLES * REF_PERIOD
     lane = rising(time, signals, "p0", vdd)
@@ -535,7 +537,8 @@ def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
     power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], t_start, t_stop)
     return {
         "checks": checks, "error": error, "early": early, "codes": codes, "counts": counts,
-        "residue": figures.residue_lsb(after_change), "dj": dj, "spur": spur, "spur_note": spur_note,
+        "residue": figures.residue_lsb(early[settled:], slope, lsb, REF_PERIOD), "dj": dj,
+        "crossing": figures.crossing_error(error, early) if checks["count_ok"] else None, "spur": spur, "spur_note": spur_note,
         "power": power, "lane": lane, "t_start": t_start,
     }
 
@@ -636,17 +639,25 @@ def main(argv=None):
     predicted = dither["start_error"] + integer_change * lsb * (dither["first_div"] - dither["ring_on"])
     transistor = transistor_run(runs, "transistor", presets, dither["first_cycle"], predicted,
                                 offset + TRANSISTOR_START, lsb)
+    # The run is repeated when the preset was off by more than Kp/4, or when its start missed
+    # the sampler's offset so far that early did not turn within ten cycles. The repeat
+    # starts from the first run's own start and from the offset where its decisions turned.
     repeated = 0
-    if abs(transistor["residue"]) > figures.RESIDUE_LIMIT:
+    checks = transistor["checks"]
+    if abs(transistor["residue"]) > figures.RESIDUE_LIMIT or checks["change_cycle"] < 0:
+        figures_out["first_residue_lsb"] = transistor["residue"]
+        figures_out["first_start_error_ps"] = (transistor["error"][0] - offset) * 1e12
+        missed = transistor["error"][0] - (offset + TRANSISTOR_START)
+        if transistor["crossing"] is not None:
+            offset = transistor["crossing"]
+            figures_out["transistor_offset_ps"] = offset * 1e12
         corrected = figures.on_sixteenths(preset - transistor["residue"])
+        moved = figures.preset_bytes(corrected)[0] - presets["fine"]
         presets = presets_for(band, corrected)
-        integer_change = presets["fine"] - integer
-        predicted = dither["start_error"] + integer_change * lsb * (dither["first_div"] - dither["ring_on"])
-        first_residue = transistor["residue"]
+        predicted += missed + moved * lsb * (dither["first_div"] - dither["ring_on"])
         transistor = transistor_run(runs, "transistor_repeat", presets, dither["first_cycle"], predicted,
                                     offset + TRANSISTOR_START, lsb)
         repeated = 1
-        figures_out["first_residue_lsb"] = first_residue
     plot_transistor(workdir / "transistor.png", transistor, lsb)
     checks = transistor["checks"]
     if transistor["spur_note"]:
@@ -676,7 +687,7 @@ def main(argv=None):
 
     locked = bool(settle["settle_locked"]) and figures.transistor_locked(checks)
     figures_out.update({
-        "band": band, "fine_preset": preset, "fine_preset_int": presets["fine"], "fine_preset_frac": presets["frac"],
+        "band": band, "fine_preset": presets["fine"] + presets["frac"] / 256, "fine_preset_int": presets["fine"], "fine_preset_frac": presets["frac"],
         "fine_lsb_pct": lsb * 100, "fine_lsb_wide_pct": lsb_wide * 100, "static_drift_lsb": drift,
         "fine_estimate": estimate,
         "f_static_low_mhz": f_integer / 1e6, "f_static_high_mhz": f_next / 1e6,

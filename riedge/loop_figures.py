@@ -140,10 +140,26 @@ def lsb_from_advance(error, codes, t_ref):
     return float(np.polyfit(applied, advance, 1)[0]) / t_ref
 
 
-def residue_lsb(early, kp=KP_FINE):
-    """Preset minus the code that holds the phase: -Kp times the mean decision (+1 early)."""
+def residue_lsb(early, slope=0.0, lsb=None, t_ref=None, kp=KP_FINE):
+    """Preset minus the code that holds the phase, in LSB.
+
+    In lock it is -Kp times the mean decision (+1 early). A phase that still slides adds its
+    slope, because each cycle advances the phase by LSB·T_ref times the code error."""
     early = _decisions(early)
-    return -kp * float(np.mean(2 * early - 1))
+    residue = -kp * float(np.mean(2 * early - 1))
+    if slope:
+        residue += measure._number("slope", slope) / (measure._positive("lsb", lsb) * measure._positive("t_ref", t_ref))
+    return residue
+
+
+def crossing_error(error, early):
+    """Phase error where the decisions first change, halfway between the two edges, or None."""
+    error = measure._series("error", error, 2)
+    early = _decisions(early)
+    change = sign_change(early, within=early.size)
+    if change is None:
+        return None
+    return float(error[change - 1] + error[change]) / 2
 
 
 def transistor_checks(counts, error, early, codes, lsb, t_ref, kp=KP_FINE):

@@ -292,6 +292,24 @@ def test_residue(early, residue):
     assert figures.residue_lsb(early) == pytest.approx(residue)
 
 
+@pytest.mark.parametrize("preset_error", [0.5, -0.5, 0.25])
+def test_residue_with_slope(preset_error):
+    """A preset off by more than Kp never turns; the slope then gives the residue."""
+    error, early, codes = bang_bang_loop(0.0, LSB_TT, cycles=40, preset_error=preset_error)
+    slope = figures.phase_slope(error[2:])
+    residue = figures.residue_lsb(early[2:], slope, LSB_TT, T_REF)
+    assert residue == pytest.approx(preset_error, abs=0.06)
+    assert figures.residue_lsb(early[2:], -slope, LSB_TT, T_REF) != pytest.approx(preset_error, abs=0.2)
+
+
+def test_crossing_error():
+    error = np.array([9, 7, 5, 3, 1, -1, 1, -1]) * 1e-12
+    early = [0, 0, 0, 0, 0, 1, 0, 1]
+    assert figures.crossing_error(error, early) == pytest.approx(0.0, abs=1e-15)
+    assert figures.crossing_error(-error, [1 - d for d in early]) == pytest.approx(0.0, abs=1e-15)
+    assert figures.crossing_error(error, [0] * 8) is None
+
+
 def test_settle_locked():
     lsb = LSB_TT
     error = OFFSET + 5e-12 * np.sin(np.arange(40))
