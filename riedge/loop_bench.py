@@ -261,9 +261,9 @@ def run_ngspice(deck, log):
 class Runs:
     """Runs one deck after another and books their CPU time and time steps."""
 
-    def __init__(self, setup, workdir):
-        self.setup, self.workdir = setup, workdir
-        self.cpu, self.steps = 0.0, {}
+    def __init__(self, setup, workdir, reuse=False):
+        self.setup, self.workdir, self.reuse = setup, workdir, reuse
+        self.cpu, self.steps, self.reused = 0.0, {}, []
         self.ring_cycle = self.release_cycle = None
 
     def __call__(self, name, setup=None, **deck):
@@ -271,7 +271,17 @@ class Runs:
         path = self.workdir / f"{name}.sp"
         waves = self.workdir / f"{name}.txt"
         write_deck(path, setup, waves, **deck)
-        self.cpu += run_ngspice(path, self.workdir / f"{name}.log")
+
+        # While working, a deck whose text and behavioural models are unchanged since its
+        # last complete run in this folder need not run again, because every run is exact.
+        key = path.read_text() + setup.get("models_text", "")
+        stored = self.workdir / f"{name}.done"
+        if self.reuse and waves.exists() and stored.exists() and stored.read_text() == key:
+            self.reused.append(name)
+        else:
+            stored.unlink(missing_ok=True)
+            self.cpu += run_ngspice(path, self.workdir / f"{name}.log")
+            stored.write_text(key)
         time, signals = measure.read_wrdata(waves, WAVES)
         self.steps[name] = len(time)
         return time, signals
@@ -306,7 +316,8 @@ def edge_before(instant):
 
 def sequencer_timing(runs, band):
     """Reference edges that enable the ring and release the divider, from a behavioural run."""
-    behavioural = dict(runs.setup, behavioural=f".include {ROOT / 'benches/loop/settling.spice'}", lanes=False,
+    models = ROOT / "benches/loop/settling.spice"
+    behavioural = dict(runs.setup, behavioural=f".include {models}", lanes=False, models_text=models.read_text(),
                        netlist=runs.workdir / "cells_behavioural.spice")
     behavioural["netlist"].write_text(
         strip_subckts(pathlib.Path(runs.setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
@@ -436,7 +447,7 @@ def fitted_behavioural(setup, workdir, band, integer, f_integer, lsb, dither):
     path.write_text(fitted[:divider] + edited)
     cells = workdir / "cells_behavioural.spice"
     cells.write_text(strip_subckts(pathlib.Path(setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
-    return dict(setup, netlist=cells, behavioural=f".include {path}", lanes=False)
+    return dict(setup, netlist=cells, behavioural=f".include {path}", lanes=False, models_text=path.read_text())
 
 
 # SETTLING RUN
@@ -506,6 +517,14 @@ def phase_errors(time, signals, vdd):
 
 
 # TRANSISTOR RUN
+def transistor_probe(runs, name, presets):
+    """The transistor run up to its first divider edges, on the same step grid."""
+    tstop = REF_PERIOD * (runs.release_cycle + PROBE_CYCLES + 0.5)
+    time, signals = runs(name, tstop=tstop, presets=presets,
+                         grids=[("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, tstop)])
+    return start_of(runs, time, signals)
+
+
 def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
     vdd = runs.setup["vdd"]
     window_start = REF_PERIOD * (first_cycle + 0.5) + start_error - wanted
@@ -578,6 +597,7 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     parser.add_argument("--static", help="band and six frequencies of earlier static runs, to skip them while working")
+    parser.add_argument("--reuse", action="store_true", help="keep the results of unchanged decks in the run folder")
     arguments = parser.parse_args(argv)
 
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
@@ -586,7 +606,7 @@ def main(argv=None):
     workdir = pathlib.Path(folder).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     setup = setup_from(arguments, workdir)
-    runs = Runs(setup, workdir)
+    runs = Runs(setup, workdir, arguments.reuse)
     figures_out = {}
     notes = []
 
@@ -633,30 +653,38 @@ def main(argv=None):
     plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
     offset = settle["sampler_offset_ps"] * 1e-12
 
-    # transistor run from the preset, started at the offset plus a small error; the first
-    # divider edge moves with the code that the ring held before the release
-    integer_change = presets["fine"] - integer
-    predicted = dither["start_error"] + integer_change * lsb * (dither["first_div"] - dither["ring_on"])
-    transistor = transistor_run(runs, "transistor", presets, dither["first_cycle"], predicted,
+    # transistor run from the preset, started at the offset plus a small error. The TSPC
+    # divider's first edge after the release moves by whole ring cycles with the code that
+    # the ring held before it, so a probe with the same presets finds it.
+    probe = transistor_probe(runs, "transistor_probe", presets)
+    transistor = transistor_run(runs, "transistor", presets, probe["first_cycle"], probe["start_error"],
                                 offset + TRANSISTOR_START, lsb)
+
     # The run is repeated when the preset was off by more than Kp/4, or when its start missed
     # the sampler's offset so far that early did not turn within ten cycles. The repeat
-    # starts from the first run's own start and from the offset where its decisions turned.
+    # starts from the first run's own start and from the offset where its decisions turned,
+    # or from past its last edge when they never turned.
     repeated = 0
     checks = transistor["checks"]
     if abs(transistor["residue"]) > figures.RESIDUE_LIMIT or checks["change_cycle"] < 0:
         figures_out["first_residue_lsb"] = transistor["residue"]
         figures_out["first_start_error_ps"] = (transistor["error"][0] - offset) * 1e12
         missed = transistor["error"][0] - (offset + TRANSISTOR_START)
+        missed = missed if np.isfinite(missed) else 0.0
         if transistor["crossing"] is not None:
             offset = transistor["crossing"]
-            figures_out["transistor_offset_ps"] = offset * 1e12
+        elif transistor["checks"]["count_ok"]:
+            # the offset lies beyond the last edge, so the repeat starts one cycle's slide past it
+            error = transistor["error"]
+            offset = error[-1] + (error[-1] - error[-2])
+        figures_out["transistor_offset_ps"] = offset * 1e12
         corrected = figures.on_sixteenths(preset - transistor["residue"])
-        moved = figures.preset_bytes(corrected)[0] - presets["fine"]
+        if figures.preset_bytes(corrected)[0] != presets["fine"]:
+            probe = transistor_probe(runs, "transistor_probe_repeat", presets_for(band, corrected))
+            missed = 0.0
         presets = presets_for(band, corrected)
-        predicted += missed + moved * lsb * (dither["first_div"] - dither["ring_on"])
-        transistor = transistor_run(runs, "transistor_repeat", presets, dither["first_cycle"], predicted,
-                                    offset + TRANSISTOR_START, lsb)
+        transistor = transistor_run(runs, "transistor_repeat", presets, probe["first_cycle"],
+                                    probe["start_error"] + missed, offset + TRANSISTOR_START, lsb)
         repeated = 1
     plot_transistor(workdir / "transistor.png", transistor, lsb)
     checks = transistor["checks"]
@@ -719,6 +747,8 @@ def main(argv=None):
     for name, steps in runs.steps.items():
         print(f"steps_{name} = {steps}")
     print(f"runs = {len(runs.steps)}")
+    if runs.reused:
+        print(f"note: kept from an earlier run in this folder: {', '.join(runs.reused)}")
     print(f"cpu_s = {runs.cpu:.1f}")
     for note in notes:
         print(f"note: {note}")
