@@ -674,9 +674,11 @@ def main(argv=None):
         if transistor["crossing"] is not None:
             offset = transistor["crossing"]
         elif transistor["checks"]["count_ok"]:
-            # the offset lies beyond the last edge, so the repeat starts one cycle's slide past it
-            error = transistor["error"]
-            offset = error[-1] + (error[-1] - error[-2])
+            # When the phase slid the way the decisions pushed it, the offset lies beyond the
+            # last edge, and the repeat starts one cycle's slide past it.
+            error, pushed = transistor["error"], 1 if transistor["early"][0] else -1
+            if (error[-1] - error[0]) * pushed > 0:
+                offset = error[-1] + (error[-1] - error[-2])
         figures_out["transistor_offset_ps"] = offset * 1e12
         corrected = figures.on_sixteenths(preset - transistor["residue"])
         if figures.preset_bytes(corrected)[0] != presets["fine"]:
