@@ -332,7 +332,7 @@ def sequencer_timing(runs, band):
 
 
 def start_of(runs, time, signals):
-    """Ring enable, divider release and first divider edge, with the reference edge nearest it."""
+    """Ring enable, divider release, and the first divider edge paired with the edge after the release."""
     vdd = runs.setup["vdd"]
     ring_on = measure.crossings(time, signals["l_dco_en"], vdd / 2, "rise")
     release = measure.crossings(time, signals["l_div_rstb"], vdd / 2, "rise")
@@ -343,12 +343,18 @@ def start_of(runs, time, signals):
     if edge_before(ring_on[0]) != runs.ring_cycle or edge_before(release[0]) != runs.release_cycle:
         raise BenchError(f"the ring started at {ring_on[0] * 1e9:.1f} ns and the divider was released at "
                          f"{release[0] * 1e9:.1f} ns, not after edges {runs.ring_cycle} and {runs.release_cycle}")
-    after = divided[divided > release[0]]
-    if len(after) < 2:
+
+    # The reference edge that releases the divider must not move, so the shift starts at
+    # the next edge. Its divider edge is the first one that the shift can reach without
+    # moving the edge before the previous falling edge.
+    first = runs.release_cycle + 1
+    if first >= len(ref_edges):
+        raise BenchError("the run ended at the divider's release")
+    after = divided[(divided > release[0]) & (divided > ref_edges[first] - REF_PERIOD / 2 + 1e-9)]
+    if len(after) < 1:
         raise BenchError("the divider never ran after its release")
-    nearest = int(np.argmin(np.abs(ref_edges - after[0])))
     return {"ring_on": ring_on[0], "release": release[0], "first_div": after[0],
-            "first_cycle": nearest, "start_error": after[0] - ref_edges[nearest]}
+            "first_cycle": first, "start_error": after[0] - ref_edges[first]}
 
 
 def shift_from(first_cycle, start_error, wanted, step_cycle=None, step=0.0):
