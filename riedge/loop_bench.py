@@ -484,6 +484,10 @@ def settle_runs(runs, behavioural, presets, lsb):
                          shift=shift_from(first, start["start_error"], offset_estimate + SETTLE_START,
                                           step_cycle, step))
     ref_times, error = phase_errors(time, signals, vdd)
+
+    # the edge that released the divider keeps its place, so its pairing is no phase error
+    kept = ref_times > REF_PERIOD * first
+    ref_times, error = ref_times[kept], error[kept]
     final = (ref_times >= final_start) & (ref_times < final_stop)
     if final.sum() < FINAL_CYCLES - 1:
         raise BenchError("the settling run's final window has too few divider edges")
