@@ -281,6 +281,9 @@ class Runs:
         else:
             stored.unlink(missing_ok=True)
             self.cpu += run_ngspice(path, self.workdir / f"{name}.log")
+            trace = self.workdir / setup["trace"]
+            if trace.exists():
+                trace.replace(self.workdir / f"{name}_trace.txt")
             stored.write_text(key)
         time, signals = measure.read_wrdata(waves, WAVES)
         self.steps[name] = len(time)
@@ -515,7 +518,7 @@ def settle_runs(runs, behavioural, presets, lsb):
         step_note = None
     except measure.MeasurementError as error_text:
         step_note = str(error_text)
-    trace = measure_trace(runs.workdir / runs.setup["trace"])
+    trace = measure_trace(runs.workdir / "settle_trace.txt")
     return result, (ref_times, error, step_time, band, step, step_cycle - first), start, trace, step_note
 
 
@@ -543,7 +546,10 @@ def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
              ("fine", window_start - 2e-9, FINE_PITCH, tstop)]
     time, signals = runs(name, tstop=tstop, presets=presets, grids=grids,
                          shift=shift_from(first_cycle, start_error, wanted))
+    return transistor_figures(time, signals, vdd, window_start, lsb, name)
 
+
+def transistor_figures(time, signals, vdd, window_start, lsb, name):
     ref_edges = rising(time, signals, "ref_in", vdd)
     ref_edges = ref_edges[ref_edges > window_start - REF_PERIOD / 4][:TRANSISTOR_CYCLES]
     if len(ref_edges) < TRANSISTOR_CYCLES:
