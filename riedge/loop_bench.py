@@ -68,7 +68,9 @@ KP_ACQUIRE = 4 << 4 | 0
 SETTLE_START = 20e-12
 STEP_LSB = 4
 STEP_AFTER = 48
-FINAL_AFTER = 106
+# The lock detector declares lock after two whole 64-cycle windows in fine gear, which
+# begin when tracking does, so the final window opens after both and a few cycles more.
+FINAL_AFTER = 140
 FINAL_CYCLES = 40
 
 # Transistor run
