@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand and with small behavioural loop models. No circuit was simulated
 in the review. A second reading of the plan against the specification added cases S1 to
-S6. Each row names the test or run that covers the finding, or the part still to come
-that will. A row whose part is not built yet is listed in ``signoff/pending``.
+S6. The first loop was then reviewed from its netlists, benches and CI waveforms (L1 to
+L9), and the revised plan once more (V1 to V5). Each row names the test or run that covers
+the finding, or the part still to come that will. A row whose part is not built yet, or
+whose figure is not met, is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,21 +26,25 @@ that will. A row whose part is not built yet is listed in ``signoff/pending``.
      - Kp and Ki are halved together every 32 cycles, seven times, from 16 and 1/8 to
        1/8 and 1/1024, with 12 fractional bits so that every gain is exact.
      - ``tests/rtl/tb_gear_ctrl.sv``: the schedule reaches Kp 1/8 and Ki 1/1024 exactly
-       and a fine-gear decision moves the integral by exactly 1/1024 LSB. The logic-bench
-       case from each corner's search residual and the model's cold start come with the
-       model and the logic bench (pending).
+       and a fine-gear decision moves the integral by exactly 1/1024 LSB. Logic bench cases
+       ``gear_shift_*`` from each corner's search residual, and the ``model`` bench's cold
+       start at every corner. The planted fault ``gear_quarters_ki`` must fail the logic
+       bench.
    * - R2
      - Fine Kp of 1/16 gave a 0.3 MHz bandwidth and 13 to 16 ps of random jitter.
      - blocking
      - Fine Kp 1/8 and a ring of at most -94 dBc/Hz at 1 MHz.
-     - The model prints the fine bandwidth beside ``rj_rms_ps`` (pending, with the model).
+     - The ``model`` bench prints the fine bandwidth beside ``rj_rms_ps``. At Kp 1/8 the
+       bandwidth is near 8 MHz, not 1 MHz (pending ``fine_gain_window``).
    * - R3
      - A search window resolving only its own step made wrong, unrecoverable decisions
        and cold lock took 35 to 41 us.
      - blocking
      - Band decisions resolve one band step, a neighbour comparison at 16 LSB, both
        divider edges counted, the divider realigned before tracking.
-     - Logic-bench target sweep and the model's cold start (pending, with the search).
+     - ``tests/rtl/tb_search.sv``; logic bench cases ``sweep_small_lsb_*`` and
+       ``sweep_large_lsb_*``; the ``model`` bench's ``cold_lock_us``, worst over ratios 6, 7
+       and 8 and eight seeds.
    * - R4
      - A band step of 0.7 of the fine span left a third of targets out of fine reach.
      - blocking
@@ -58,15 +64,16 @@ that will. A row whose part is not built yet is listed in ``signoff/pending``.
      - serious
      - Loss of lock also on two windows of long runs and on the integral resting at a
        range end for a whole window.
-     - ``tests/rtl/tb_lock_detect.sv`` for the run rule. The slow-drift and out-of-range
-       cases come with the logic bench (pending).
+     - ``tests/rtl/tb_lock_detect.sv`` and ``tb_lock_rules.sv``; logic bench cases
+       ``drift_out_of_range``, ``beyond_top`` and ``beyond_bottom``. The run rule was later
+       confined to coarse gear (V1).
    * - R7
      - Unsplit thermometer units unbalanced the ring nodes by up to 5 ps at fine 100.
      - serious
      - Every thermometer unit is split into eight pieces, one on each node, and the binary
        bits are spread alike.
-     - The ``dco`` schematic. The ``ring`` bench at the code for 800 MHz and at fine 127
-       and 128 comes with the ring bench (pending).
+     - The ``ring`` bench at the code nearest 800 MHz, and its nominal run at fine 127 and
+       128 (row ``phase_spacing_systematic``).
    * - R8
      - The top-of-range margin was smaller than the loss on extraction.
      - serious
@@ -85,24 +92,25 @@ that will. A row whose part is not built yet is listed in ``signoff/pending``.
      - serious
      - Measure the ring's drift at fixed codes, widen the fine range to cover it from any
        lock code, and ramp supply and temperature after lock in the model bench.
-     - The drift at fixed codes is in ``doc/notes.md``. The ramps come with the model
-       (pending).
+     - Band hops (L7, V2) in place of a wider range. The ``model`` bench ramps supply and
+       temperature after lock at every corner (pending ``drift_after_lock``).
    * - S2
      - The edge model carries no ring noise, so the run-length limits set from it would
        declare false loss of lock on a healthy loop.
      - serious
      - The model adds ring noise to the oscillator phase, and the run limits and window
        count are set from its run statistics at every corner, with a long noisy run.
-     - The model and the logic bench (pending). The run limits in ``lock_detect`` are
-       first values until then.
+     - The model's ring carries the noise measured by the ``model`` bench; the logic
+       bench's ``noisy_hold_*`` cases hold lock for 8000 cycles. Run lengths are judged in
+       coarse gear only (V1).
    * - S3
      - No run started the bias or the ring from discharged nodes, yet the cold-start
        budget assumes both start.
      - serious
      - Start bias and ring on transistors from discharged nodes at every corner and at
        slow-cold, and hand the measured times to the model.
-     - Block runs of ``bias`` and ``dco`` recorded in ``doc/notes.md``. A bench of its own
-       comes with the model (pending).
+     - The ``model`` bench measures both start times from discharged nodes at every corner
+       and the model's cold start uses them.
    * - S4
      - The monitor's offset, taken from analog nodes ahead of its latch, leaves out the
        latch's own offset.
@@ -122,3 +130,110 @@ that will. A row whose part is not built yet is listed in ``signoff/pending``.
      - The fractional byte has its own address (10), staged and applied with the integer
        byte; reading the integer byte latches the fraction.
      - ``tests/rtl/tb_regs_fine.sv``.
+   * - L1
+     - ``locked`` passed a transistor loop whose phase slid 80 to -59 ps over ten cycles
+       with lane 0 at 801.09 MHz, because its correction test compared the logic's own
+       trace with itself.
+     - blocking
+     - Static runs and one dither run set the preset on a sixteenths grid. ``locked`` also
+       needs ``early`` to change sign within ten cycles, the phase slope after that within
+       half of Kp·LSB·T_ref a cycle, and the regression of each cycle's phase advance on
+       its fine code to give the static LSB within 30% with the right sign. Off band
+       plates are held at mid-rail.
+     - ``tests/test_loop_figures.py``: a clean carrier 0.1% off fails every part of
+       ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. The revised
+       ``loop`` bench at three corners: see the README for its verdicts.
+   * - L2
+     - ``dj_pp_ps`` and ``spur_dbc`` read a clean carrier off frequency as clean.
+     - blocking
+     - Time-interval error against T_ref/8 with only the mean removed; spur from a coherent
+       transform over whole reference cycles, printed only for a run that passes the slope
+       test.
+     - ``tests/test_loop_figures.py``: the off-frequency carrier and a spur of known size
+       at both phases.
+   * - L3
+     - At ss_hot the 20 ps step lay inside the limit-cycle band and stopped every loop
+       figure; offsets came from tt.
+     - serious
+     - A step of 4·LSB·T_ref at each corner, offsets measured at the corner, and a failed
+       step measurement voids only ``step_error_pct``.
+     - The revised ``loop`` bench at ss_hot (README).
+   * - L4
+     - The top of the range at ss_hot would fall to about 800 MHz once drawn.
+     - serious
+     - Ring core at 2.2 times its drive, ``cw_n*`` at 15 fF, plates at mid-rail.
+     - ``dco_bands``: 1064.0 MHz at ss_hot on the schematic (6.4% over 1000 MHz). The
+       drawn ring's ``drawn_range_high`` comes with the layout (pending).
+   * - L5
+     - Phase spacing sat at 8.4 ps (3σ) before layout.
+     - serious
+     - Ring core at 2.2 times its drive, buffer first stage at 2 µm² of gate a device.
+     - The ``ring`` bench, 20 samples at three corners (README). The 200-sample
+       ``make mismatch`` target is not built yet.
+   * - L6
+     - Flicker noise put random jitter near the limit.
+     - serious
+     - Stronger core, random jitter from the ISF and device noise at 32 frozen points of
+       the cycle with flicker, fine gains chosen with the model.
+     - The ``model`` bench prints ``rj_rms_ps`` with the noise by source at every corner,
+       and ``doc/phase_noise.png``. No power-of-two gain pair reaches the 0.7 to 1.5 MHz
+       window at ss_hot or ff_cold, so the defaults stay (pending).
+   * - L7
+     - Drift after lock left the fine range, and supply steps outrun the fine gear.
+     - serious
+     - Band hops while locked, the ramps in the model and the logic bench, and the supply
+       sensitivity stated in the datasheet.
+     - ``tests/rtl/tb_band_hop.sv``; logic bench cases ``ramp_supply`` and
+       ``ramp_temperature``; the ``model`` bench's drift runs. The first hop's design step
+       misses the real one by 20 to 30 LSB and ff_cold slips one cycle (pending).
+   * - L8
+     - CI's CPU would reach about 500 minutes.
+     - serious
+     - Per-bench budgets, a settling run on the divided behavioural ring, static runs in
+       place of open runs.
+     - CI's wall and CPU time in the README. The benches overrun their lines (README).
+   * - L9
+     - The loop bench's figure code had no tests.
+     - serious
+     - Known-answer tests of the figure code, and a lock-detect case in which lock must not
+       rise while the count is wrong.
+     - ``tests/test_loop_figures.py``, ``tests/rtl/tb_lock_detect.sv``.
+   * - V1
+     - A fine-gear run limit could not tell a healthy loop from a slip.
+     - blocking
+     - Run lengths judged in coarse gear only; loss of lock when the running difference
+       between counted ``div`` edges and twice the reference cycles moves by 2.
+     - ``tests/rtl/tb_lock_detect.sv`` (slow slip); logic bench cases ``noisy_hold_*`` and
+       ``slip_half_percent``.
+   * - V2
+     - A band hop landed with more error than the gear schedule could remove.
+     - blocking
+     - First hop from the design ratio, later hops from the measured change of the
+       integral, coarse gear held 640 cycles, hops counted in STATUS.
+     - ``tests/rtl/tb_band_hop.sv``; logic bench ramp cases; the ``model`` bench's worst
+       hop hit and slips. Still open: the design ratio is 20 to 30 LSB off the step at the
+       lock band (pending).
+   * - V3
+     - The dither runs overran, and a hold of the integral alone hid the error they
+       measured.
+     - serious
+     - GEAR hold freezes the whole filter output while the dither runs; one dither run at
+       a fraction of 1/2; preset on a sixteenths grid, checked by its residue.
+     - ``tests/rtl/tb_loop_filter.sv`` (hold dithers 77.5 with the integral frozen);
+       ``tests/test_loop_figures.py`` (grid and residue); the ``loop`` bench's CPU in the
+       README.
+   * - V4
+     - Off plates held at VDD would forward-bias their junctions every cycle.
+     - serious
+     - Off plates held at mid-rail through 1 MΩ/2^i of ``xhigh_po``.
+     - ``dco_bands`` prints the plates' extremes and forward current: no forward current at
+       the three corners and the four crossings in steady running.
+   * - V5
+     - ``locked`` could fail a good loop, and the spur test passed a bad carrier.
+     - serious
+     - ``early`` must change sign within ten cycles and the slope after it stay within half
+       of Kp·LSB·T_ref; ``spur_dbc`` printed only for a run that passes.
+     - ``tests/test_loop_figures.py``. A good loop started 11 ps from lock passes at the
+       ss_hot LSB, but at the tt LSB the fine gear slews only 0.73 ps a cycle and cannot
+       change sign within ten cycles, so the bench starts its transistor run 1 ps past the
+       measured offset and the test records the tt case as a rejection.

@@ -9,16 +9,16 @@ from riedge import dco_bands, noise
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
-def tuning_curves(run_folder, path_png):
+def tuning_curves(run_folder, path_png, corners=CORNERS):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(6, 4), dpi=100)
     FigureCanvasAgg(figure)
     axes = figure.add_subplot(1, 1, 1)
-    for corner in CORNERS:
+    for corner in corners:
         log = pathlib.Path(run_folder) / "spec" / "dco_bands" / corner / "run.log"
-        fine0, fine255, _ = dco_bands.parse(log.read_text(errors="replace"))
+        fine0, fine255 = dco_bands.parse(log.read_text(errors="replace"))[:2]
         bands = range(len(fine0))
         line, = axes.plot(bands, fine0 / 1e6, marker=".", label=f"{corner}, fine 0")
         axes.plot(bands, fine255 / 1e6, marker=".", linestyle="--", color=line.get_color(),
@@ -43,12 +43,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_folder", help="build/signoff/riedge of a finished run")
     parser.add_argument("--tuning", default="doc/tuning_curves.png")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the tuning plot, comma-separated")
     parser.add_argument("--phase-noise", help="write the phase noise plot of the model bench at tt here, at the register gains")
     arguments = parser.parse_args(argv)
     if arguments.phase_noise:
         phase_noise(arguments.run_folder, arguments.phase_noise)
         return 0
-    tuning_curves(arguments.run_folder, arguments.tuning)
+    tuning_curves(arguments.run_folder, arguments.tuning, arguments.corners.split(","))
     return 0
 
 

@@ -1,66 +1,10 @@
 // Riedge loop controller, clocked by the buffered reference.
-//
-// PORTS
-//   clk            in   buffered reference (refclk), 100 MHz
-//   rst_n          in   asynchronous reset, active low
-//   early          in   sampler decision, 1 when div leads (ring fast); valid from the falling edge
-//   div_clk        in   divider output
-//   reg_sel        in   register bus, synchronous to clk
-//   reg_write      in
-//   reg_addr[3:0]  in
-//   reg_wdata[7:0] in
-//   reg_rdata[7:0] out  registered, valid the cycle after a read select
-//   bias_en        out
-//   dco_en         out
-//   band[4:0]      out  higher band lowers the ring's frequency
-//   fine_therm[14:0] out  fine code bits 7:4 as a thermometer
-//   fine_bin[3:0]  out  fine code bits 3:0; a higher fine code lowers the frequency
-//   ratio[1:0]     out  0: divide by 6, 1: by 7, 2: by 8
-//   div_rstb       out  divider reset, active low; released on a rising clk edge when
-//                       tracking from presets, on a falling edge before and after a search
-//   lock           out
-//   cal_fail       out  search failed or target beyond the range; held until restart
-//   seq_state[3:0] out  sequencer state, as in STATUS[7:4]
-//   fine_gear      out
-//   hop_count[7:0] out  band hops since the last write to HOPS, saturating
-//   lock_lost      out  loss of lock, sticky as STATUS[1]
-//
-// SEQUENCER STATES (seq_state, STATUS[7:4])
-//   0 off, 1 bias wait (16 cycles), 2 ring wait (4 cycles, divider held),
-//   3 band search, 4 neighbour comparison, 5 fine search, 6 divider realignment,
-//   7 coarse gear held (640 cycles, after the search or the presets and after
-//   a band hop), 8 tracking (gear schedule, then fine gear), 9 calibration
-//   failed (stopped until restart). Tracking from presets goes from 2 to 7.
-//
-// REGISTERS (reset value in brackets)
-//   0  CTRL      [0] enable, [2:1] ratio (3 reads as 2), [3] restart (write 1),
-//                [4] monitor enable; a change of ratio restarts          [04]
-//   1  STATUS    [0] lock, [1] loss of lock (sticky, write 1 to clear),
-//                [2] cal_fail, [3] band hop seen (sticky, write 1 to clear),
-//                [7:4] sequencer state                                   [00]
-//   2  BAND      [4:0] band in use; a write sets it at once and is the preset [10]
-//   3  FINE      integral integer part; a write loads it with the staged
-//                fraction; a read latches the fraction for FRAC          [80]
-//   4  GEAR      [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear
-//                also stops band hops), [2] shift enable, [3] track from
-//                presets without a search, [4] hold                      [04]
-//   5  KP        [2:0] coarse, [6:4] fine shift, Kp = 16 >> shift LSB     [70]
-//   6  KI        [2:0] coarse, [6:4] fine shift, Ki = (1/8) >> shift LSB/cycle [70]
-//   7  FREQ low  rising div edges in 1024 cycles, bits 7:0; a read latches
-//                the high byte                                           [00]
-//   8  FREQ high bits 15:8 as latched                                    [00]
-//   9  DCM       reads 0 until the monitor's control is built            [00]
-//   10 FRAC      write: staged fraction for FINE; read: fraction latched by
-//                a FINE read                                             [00]
-//   11 HOPS      band hop count (saturating); a write clears it          [00]
-//   12 HOPSTEP   band step in fine LSB that the next hop will use        [66]
-//   13-15        read 0
 module riedge_ctrl #(
     parameter int RUN_LIMIT_COARSE = 240
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        early,
+    input  logic        early,            // 1: divider edge early, ring fast
     input  logic        div_clk,
 
     input  logic        reg_sel,
@@ -78,11 +22,11 @@ module riedge_ctrl #(
     output logic        div_rstb,
     output logic        lock,
 
-    output logic        cal_fail,
-    output logic [3:0]  seq_state,
+    output logic        cal_fail,         // held until restart
+    output logic [3:0]  seq_state,        // as STATUS[7:4]
     output logic        fine_gear,
-    output logic [7:0]  hop_count,
-    output logic        lock_lost
+    output logic [7:0]  hop_count,        // saturating, cleared by a write to HOPS
+    output logic        lock_lost         // sticky, as STATUS[1]
 );
 
     logic        enable, restart, monitor_en;

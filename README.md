@@ -31,102 +31,136 @@ ring node, so that the eight phases stay evenly loaded at every code.
 
 ## Results
 
-The table gives every row of the specification with the figure of the last sign-off run
-(`signoff run` in `.ci/run` on a clean clone of commit ff28a81, 2026-12-20). All figures come from schematics with estimated wire loads, except that the
-settling run of `loop` has the oscillator, its phase buffers and the divider behavioural,
-fitted at the same corner. Nothing is drawn or extracted yet, and the model is not built
-yet. A row marked pending is listed with its
-reason in `signoff/pending`.
+The table gives every row of the specification with the figures of the last CI run
+(`.ci/run` on a clean clone of commit 46c46b8, 2026-12-21, with an empty HOME). The commit
+that lands differs from it only in the time limits of three benches (below), the pending
+list, the documents, one comment block in `rtl/riedge_ctrl.sv` and the plot script. Figures
+come from schematics with estimated wire loads, or from the model fitted to schematic block
+runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
+with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 349 | 239.4 | 508.3 | schematic, `dco_bands` |  |
-| range_high | ≥ 800 MHz | 1240 | 977.7 | 1568 | schematic, `dco_bands` |  |
-| band_overlap | ≥ 10 % | 68.03 | 62.66 | 71.95 | schematic, `dco_bands` |  |
-| lock_tt | ≥ 1  | 1 |  |  | schematic, `loop` (both runs) |  |
-| lock | ≥ 1  | 1 | stopped | 1 | schematic, `loop` | pending |
-| lock_time | ≤ 25 us |  |  |  | model | pending |
-| model_agreement | ≤ 20 % |  |  |  | model against `loop` | pending |
-| ref_spur | ≤ -32 dBc | -38.83 | stopped | -47.91 | schematic, `loop` (transistor run) | pending |
-| det_jitter | ≤ 25 ps | 8.275 | stopped | 3.618 | schematic, `loop` (transistor run) | pending |
-| phase_spacing | ≤ 8 ps |  |  |  | schematic, `ring` | pending |
-| random_jitter | ≤ 12 ps |  |  |  | model | pending |
-| random_jitter_stretch | ≤ 9 ps |  |  |  | model | stretch |
-| power | ≤ 14 mW | 4.935 |  |  | schematic, `loop` (transistor run) |  |
-| dcm_offset | ≥ -1.5 ≤ 1.5 % |  |  |  | schematic, `monitor` | pending |
-| dcm_signs | ≤ 0  |  |  |  | schematic, `monitor` | pending |
-| logic_failures | ≤ 0  |  |  |  | RTL, `logic` | pending |
-| logic_cases | ≥ 8  |  |  |  | RTL, `logic` | pending |
-| logic_reset | ≤ 0  |  |  |  | RTL, `reset` | pending |
-| flow_drc | ≤ 0  |  |  |  | routed logic, `flow` | pending |
-| flow_antenna | ≤ 0  |  |  |  | routed logic, `flow` | pending |
-| flow_setup_slow | ≥ 0 ns |  |  |  | routed logic, `flow` | pending |
-| flow_hold_slow | ≥ 0 ns |  |  |  | routed logic, `flow` | pending |
-| flow_setup_fast | ≥ 0 ns |  |  |  | routed logic, `flow` | pending |
-| flow_hold_fast | ≥ 0 ns |  |  |  | routed logic, `flow` | pending |
+| range_low | ≤ 600 MHz | 371.6 | 263.9 | 555.1 (band 28, see below) | schematic, `dco_bands` |  |
+| range_high | ≥ 800 MHz | 1332 | 1064 | 1658 | schematic, `dco_bands` |  |
+| band_overlap | ≥ 10 % | 69.5 | 65.3 | 65.6 (bands 0 to 28) | schematic, `dco_bands` |  |
+| lock_tt | ≥ 1 | not measured |  |  | schematic, `loop` | pending |
+| lock | ≥ 1 | not measured | not measured | not measured | schematic, `loop` | pending |
+| lock_time | ≤ 25 µs | 20.34 | 20.34 | 20.07 | model, `model` |  |
+| model_agreement | ≤ 20 % | not measured | not measured | not measured | model against `loop` | pending |
+| ref_spur | ≤ -32 dBc | not measured | not measured | not measured | schematic, `loop` | pending |
+| det_jitter | ≤ 25 ps | not measured | not measured | not measured | schematic, `loop` | pending |
+| phase_spacing | ≤ 8 ps, 3σ | 4.82 | 5.13 (16 of 20 read here) | see CI | schematic, `ring`, 20 samples |  |
+| random_jitter | ≤ 12 ps | 1.26 | 1.77 | 1.12 | estimate, `model` |  |
+| random_jitter_stretch | ≤ 9 ps | 1.26 | 1.77 | 1.12 | estimate, `model` | stretch |
+| power | ≤ 14 mW | not measured |  |  | schematic, `loop` | pending |
+| dcm_offset | ±1.5 %, 3σ |  |  |  | schematic, `monitor` | pending (not built) |
+| dcm_signs | ≤ 0 |  |  |  | schematic, `monitor` | pending (not built) |
+| logic_failures | ≤ 0 | 0 |  |  | RTL around the model, `logic` |  |
+| logic_cases | ≥ 8 | 43 |  |  | RTL around the model, `logic` |  |
+| logic_reset | ≤ 0 | 0 |  |  | RTL, `reset` |  |
+| flow_* (six rows) | | | | | routed logic, `flow` | pending (not built) |
 
-"stopped" means that the `loop` bench stopped at ss_hot before the figure was made: its
-20 ps phase step stays inside the limit-cycle band of three fine LSB there (24 ps, because
-the LSB is larger near the top band), so the step response could not be measured. The
-stretch row of random jitter is not measured until the model exists.
+Rows of our own configuration, in the same run:
 
-Other figures of the same run:
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.354 | 0.402 | 0.344 (bands 0 to 28) | `dco_bands` |
+| divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | see below | `dco_bands` |
+| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | | | stops, pending | `ring`, nominal run |
+
+At ff_cold `dco_bands` ran past its 60-minute limit in that run after band 28, so the
+ff_cold figures above are computed from the bands it finished, and the limit is now 90
+minutes. The oscillator's own runs at ff_cold on the schematic (branch runs that repaired
+the ring) gave 521.9 MHz at band 31, a worst step/span of 0.344 and the divider exact at 6,
+7 and 8.
+
+The `loop` bench needs over 90 minutes a corner on the repaired ring: its static runs took
+about 15 minutes and its dither run 15 to 25 minutes, so in the CI run above it had reached
+only its settling run after 60 minutes. CI cannot hold three such corners beside the other
+benches within its two hours, so the bench now stops at 30 minutes and its rows stay pending
+with no figure. On the first ring the revised bench read `locked` = 0 at tt and ss_hot (the
+transistor run's phase slid 2.5 ps a cycle, far beyond Kp's 0.7 ps), `dj_pp_ps` 42.5 and
+69.6 ps and `power_mw` 4.93 at tt (branch runs, schematic). `lock_tt` was met in the first
+loop's CI run by a bench that could not fail, and is pending now.
+
+Other figures of the same CI run (model fitted to schematic block runs, `model` bench):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| worst band-step to fine-span ratio (`dco_bands`) | 0.368 | 0.425 | 0.329 |
-| top of range over 800 MHz (`dco_bands`, `top_margin_pct`) | 55.1% | 22.2% | 96.1% |
-| lane cycles per divider cycle at band 0 (`dco_bands`) | 7.965 | 7.953 | 7.974 |
-| band and fine preset for 800 MHz (`loop`) | 6, 131.30 | | 14, 151.46 |
-| fine LSB at 800 MHz (`loop`) | 0.058% | | 0.045% |
-| static phase offset at the pins, settling run (`loop`) | 91.6 ps | | 75.7 ps |
-| time to the first zero crossing after the 20 ps step, settling run (`loop`) | 187 ns | | 180 ns |
+| band nearest 800 MHz, fine LSB | 8, 0.0584% | 3, 0.0782% | 15, 0.0470% |
+| band step, least to most | 2.24 to 5.89% | 2.35 to 6.48% | 2.11 to 5.09% |
+| supply sensitivity (% of frequency for 1% of supply) | 1.364 | 1.221 | 1.397 |
+| temperature sensitivity (%/°C) | -0.0304 | -0.0091 | -0.0514 |
+| divider delay, lane to `div_clk` | 301 ps | 396 ps | 240 ps |
+| sampler offset and aperture at the pins | 90.0 and 6.6 ps | 106.1 and 18.5 ps | 76.1 and 1.0 ps |
+| bias start from discharged nodes | 44.4 ns | 87.8 ns | 19.1 ns |
+| ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -111.3, -105.5, -104.5 | -108.4, -102.1, -101.2 | -112.0, -106.2, -105.2 |
+| fine-gear bandwidth (-3 dB) at Kp 1/8, sampler σ | 7.9 MHz, 2.35 ps | 7.9 MHz, 3.22 ps | 7.1 MHz, 1.91 ps |
+| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 15.93, 20.34, 20.34 µs | 18.87, 20.34, 20.34 µs | 20.07, 19.80, 19.26 µs |
+| supply ramps after lock: hops, worst hop hit, slips | 3, 3756 ps, 0 | 2, 2789 ps, 0 | 3, 5022 ps, 1 |
+| temperature ramps after lock: hops, worst hit, slips | 1, 1623 ps, 0 | 0, 78 ps, 0 | 4, 5059 ps, 2 |
 
-The plan asks for 1000 MHz at ss_hot on the schematic (25% of margin for the loss on
-extraction), and the analog top reaches 977.7 MHz.
+Random jitter at tt by source (ps rms): ring thermal 0.57, ring flicker 0.76, bang-bang
+quantisation 0.80, reference 0.24, divider clock path 0.03, lane buffer 0.03, sampler 0.01.
+The sigma-delta dither is counted as deterministic jitter, and the divider's own stages are
+not estimated. These are estimates from the ring's impulse sensitivity function (20 charge
+kicks in one transient) and the device noise at 32 frozen points of the cycle with flicker,
+never the jitter of a noiseless run. At ff_cold the drift ramps slip one and two divider
+cycles, because the first band hop takes the design step of 102 LSB where the lock band's
+step is 72 to 75 LSB, and the hop hits of 1.6 to 5.1 ns are far above the 80 to 200 ps the
+plan expected (listed as `drift_after_lock`).
 
-Plots of the same run: the bands at the three corners (`doc/tuning_curves.png`, made by
-`python -m riedge.plots`) and the settling run's lock transient at tt
-(`doc/lock_transient.png`, written by the `loop` bench).
+The `ring` bench read 3σ figures of 4.82 ps at tt (mean 2.36, σ 0.82 ps, worst sample
+3.70 ps) and 5.13 ps at ss_hot over its first 16 samples. The logic bench ran all 43 cases
+with no failure, among them cold starts at ratios 6, 7 and 8, target sweeps across a band
+at the smallest and largest LSB, gear shifts from each corner's residual, targets beyond
+the range (`cal_fail` with no hang), a 0.5% slip, noisy holds and ramps with hops.
+
+Plots from the same run: the bands at tt and ss_hot (`doc/tuning_curves.png`, `python -m
+riedge.plots RUN --corners tt,ss_hot`, because the ff_cold sweep stopped at band 28), the
+phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
+riedge.plots RUN --phase-noise`, or `make phase-noise`) and the settling run's lock transient at tt from the first loop
+(`doc/lock_transient.png`, `make loop`; not renewed, since the revised bench has not
+reached its settling run in CI).
 
 ### Loop bench
 
 A closed run of the whole transistor IP costs about 20 CPU seconds a reference cycle, so the
-planned run of about 190 reference cycles would take over 90 CPU minutes at one corner. The
-`loop` bench therefore has the two-run form of the specification:
+`loop` bench has the two-run form of the specification:
 
 | Run | Blocks | What it gives |
 |---|---|---|
-| open runs | whole transistor IP, loop open, logic holding its codes | band, the fractional fine preset for no phase drift, the fine LSB |
-| probe | whole transistor IP, loop closed | the divider's release phase and delay |
-| settling run | oscillator with its phase buffers and the divider behavioural, fitted to the open runs and the probe; sampler, bias, kit buffers and logic real | lock held over the last 40 of 170 reference cycles, and the response to a 20 ps reference phase step |
-| transistor run | whole transistor IP, 10 reference cycles in fine gear from 40 ps past the sampler's offset | the divider count, the sign of the correction, and `dj_pp_ps`, `spur_dbc` and `power_mw` at 200 steps a ring cycle |
+| static runs | analog top with fixed codes, no logic | band nearest 800 MHz, fine LSB, the ring measured once settled |
+| dither run | whole transistor IP, GEAR hold at a fraction of 1/2 | the dither's frequency shift, and the preset on a sixteenths grid |
+| settling run | behavioural ring at the divided rate and divider fitted to the dither run; sampler, bias, kit buffers and logic real | lock held over 40 cycles after the lock detector's two windows, and the response to a step of 4·LSB·T_ref |
+| transistor run | whole transistor IP, 20 reference cycles from the preset, 1 ps past the corner's measured offset | the divider count, the sign change and phase slope, `dj_pp_ps`, `spur_dbc` and `power_mw` |
 
-`locked` is 1 when the settling run holds lock and keeps its phase error within three fine
-LSB of phase over its last 40 cycles, and the transistor run counts ten divider edges in ten
-reference cycles with at least 80% of its decisions calling the divider late and the fine
-code falling. `dj_pp_ps` is the peak-to-peak time-interval error of lane 0 over the ten
-transistor cycles, with a straight line removed because the loop is still correcting.
-
-At tt the `loop` bench took 9 open and probe runs, a settling run of 113,712 time steps and
-a transistor run of 19,499 time steps, in 2009 CPU seconds (33.5 minutes), measured by the
-bench itself in the CI run above while five other benches ran beside it. The two-run form
-therefore still passes the 30 minutes by about 10% at one corner. At ff_cold it took 2313 CPU
-seconds. A run of the whole transistor IP costs about 14 ms a time step with KLU on this
-machine.
+`locked` is 1 only when the settling run holds lock within three fine LSB of phase over its
+last 40 cycles, the transistor run counts one divider edge a cycle, `early` changes sign
+within ten cycles, the phase slope after that stays within half of Kp·LSB·T_ref a cycle,
+and each cycle's phase advance regressed on its fine code gives the static LSB within 30%
+with the right sign. `dj_pp_ps` is taken against T_ref/8 with only its mean removed, and
+`spur_dbc` from a coherent transform over whole reference cycles, printed only when the
+slope test passes. `tests/test_loop_figures.py` holds their known-answer tests, including a
+clean carrier 0.1% off frequency, which fails every part.
 
 ### CI
 
-`.ci/run` on a clean clone of commit ff28a81 took 39 minutes 20 seconds of wall time and 177
-CPU minutes on 8 cores, against the aim of 30 minutes. The longest bench is `loop` at one
-corner, which runs its own ngspice runs one after the other.
+`.ci/run` on a clean clone of commit 46c46b8 (empty HOME, 8 cores) ran the build and 308
+pytest tests and nine Icarus testbenches in about 4 minutes, then `signoff run`. {ci_time}
+The plan's CPU budget is about 264 CPU minutes, and this CI overruns it: `dco_bands` took 38
+to 70 minutes a corner against 5, `model` 28 to 38 against 10, and `ring` about 2.3 minutes
+a sample against 20 seconds (the whole analog top costs about 50 ms a time step). The loop
+bench now stops at 30 minutes a corner. On a machine with 2 cores this CI would not finish
+within two hours.
 
 ## Tools
 
 The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus
 co-simulation library, xschem, Icarus Verilog, Yosys, GNU make, Python 3 with venv, and the
-SKY130 kit under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) come from PyPI into
-`build/venv`.
+SKY130 kit under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest, cocotb) come from
+PyPI into `build/venv`.
 
 Sign-off uses `signoff`, the project's sign-off command, which judges every row of the
 specification at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is
@@ -142,9 +176,11 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | builds the netlists and the logic, runs the closed loop at tt and writes `doc/lock_transient.png` |
 | `make check` | builds everything, runs the tests of the measurement code and the logic, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-`make dco-bands` runs the oscillator's band sweep at tt alone, and `make schematics` rewrites
-the schematics from their generators in `xschem/generators/` (only needed after editing a
-generator).
+Single benches at tt: `make dco-bands` (the oscillator's band sweep), `make ring` (phase
+spacing, three mismatch samples and the nominal run), `make logic` (the logic around the
+model) and `make phase-noise` (the `model` bench, then `doc/phase_noise.png`). `make
+synth-check` reads the logic into Yosys, and `make schematics` rewrites the schematics from
+their generators in `xschem/generators/` (only needed after editing a generator).
 
 `make check` is the test command that CI runs.
 
@@ -156,7 +192,7 @@ generator).
 | `spice/riedge_analog.spice` | the analog top with its estimated wire loads (`cw_*`) |
 | `rtl/` | the logic |
 | `benches/` | ngspice decks, the behavioural blocks and the co-simulation wrapper |
-| `riedge/` | measurement code and the bench drivers |
-| `tests/` | tests of the measurement code (`tests/test_measure.py`) and of the logic (`tests/rtl`) |
+| `riedge/` | measurement code, the edge model (`model.py`), the noise estimate (`noise.py`), the cocotb harness and the bench drivers |
+| `tests/` | tests of the measurement and model code, the logic's Icarus testbenches (`tests/rtl`), test inputs (`tests/cases`) and the planted faults (`tests/faults`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table and plots |

@@ -2,9 +2,14 @@
 
 riedge is a bang-bang digital PLL on SKY130 that multiplies a 100 MHz reference by 6, 7 or 8
 and hands eight phases, 45 degrees apart, to the byte lanes of a DDR PHY read path. It runs
-from 1.8 V ±5% between -40 and 125 °C. Every figure below names the run that made it and
-whether it comes from the schematic (with estimated wire loads), the model or an extracted
-layout. Nothing is drawn yet, so no figure is extracted, and the model is not built yet.
+from 1.8 V ±5% between -40 and 125 °C. A StrongARM sampler compares the divided clock with
+the reference, and a synthesised proportional-integral filter steers a four-stage
+pseudo-differential ring through a 5-bit band bank and an 8-bit fine trim. The filter's
+fraction dithers the fine trim's LSB through a first-order sigma-delta accumulator.
+
+Every figure below names the run that made it and says whether it comes from the
+schematic (with estimated wire loads), the model or an extracted layout. Nothing is drawn
+yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are not built.
 
 ## Analog top (`riedge_analog`)
 
@@ -16,47 +21,116 @@ layout. Nothing is drawn yet, so no figure is extracted, and the model is not bu
 | `dco_en` | in | ring enable; low holds the ring still |
 | `band0`..`band4` | in | band code, binary; a higher code is slower |
 | `ft0`..`ft14` | in | fine code, 15 thermometer units of 16 LSB |
-| `fb0`..`fb3` | in | fine code, 4 binary LSBs |
+| `fb0`..`fb3` | in | fine code, 4 binary LSBs; a higher fine code is slower |
 | `ratio0`, `ratio1` | in | divide ratio: 00 for 6, 01 for 7, 10 for 8 |
 | `div_rstb` | in | divider reset, low holds `div_clk` low |
 | `refclk` | out | buffered reference, the logic's clock |
 | `early` | out | 1 when the divider edge came before the reference edge |
-| `div_clk` | out | divided clock to the logic's frequency counter |
+| `div_clk` | out | divided clock to the logic's counters |
 | `p0`..`p7` | out | lane phases, 50 fF each |
 
 ## Logic (`riedge_ctrl`)
 
-The register interface is synchronous to `refclk`: `reg_sel reg_write reg_addr[3:0]
-reg_wdata[7:0] reg_rdata[7:0]`. Read data is valid one cycle after the select.
+| Port | Direction | Function |
+|---|---|---|
+| `clk`, `rst_n` | in | `refclk`, asynchronous reset (active low) |
+| `early`, `div_clk` | in | from the sampler and the divider |
+| `reg_sel`, `reg_write`, `reg_addr[3:0]`, `reg_wdata[7:0]` | in | register bus, synchronous to `clk` |
+| `reg_rdata[7:0]` | out | read data, valid the cycle after the select |
+| `bias_en`, `dco_en`, `band[4:0]`, `fine_therm[14:0]`, `fine_bin[3:0]`, `ratio[1:0]`, `div_rstb` | out | to the analog top through kit buffers |
+| `lock` | out | lock in fine gear |
+| `cal_fail` | out | search failed or target beyond the range, held until restart |
+| `seq_state[3:0]`, `fine_gear`, `hop_count[7:0]`, `lock_lost` | out | as STATUS, GEAR and HOPS |
 
 | Addr | Name | Bits (reset) |
 |---|---|---|
-| 0 | CTRL | [0] enable, [2:1] ratio code (2, divide by 8), [3] restart, self-clearing, [4] monitor enable |
-| 1 | STATUS | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] cal_fail, [6:4] sequencer state |
-| 2 | BAND | [4:0] band code (16) |
-| 3 | FINE | integer byte of the fine code (128); a write applies the fraction staged at address 10 |
-| 4 | GEAR | [1:0] forced gear (0 none, 1 coarse, 2 fine), [2] gear-shift enable, [3] track from presets, [4] hold (0x04) |
-| 5 | KP | [2:0] coarse shift, [6:4] fine shift (0x70); Kp = 16 >> shift |
-| 6 | KI | [2:0] coarse shift, [6:4] fine shift (0x70); Ki = 1/8 >> shift |
-| 7, 8 | FREQ | divider edges in 1024 reference cycles; reading 7 latches 8 |
+| 0 | CTRL | [0] enable, [2:1] ratio code (3 acts as 8), [3] restart (write 1), [4] monitor enable; a change of ratio restarts (0x04) |
+| 1 | STATUS | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] cal_fail, [3] band hop seen (sticky, write 1 to clear), [7:4] sequencer state (0x00) |
+| 2 | BAND | [4:0] band in use; a write sets it at once and is the preset (0x10) |
+| 3 | FINE | integer part of the integral; a write loads it with the fraction staged in FRAC, a read latches the fraction for FRAC (0x80) |
+| 4 | GEAR | [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear also stops band hops), [2] gear-shift enable, [3] track from presets without a search, [4] hold (0x04) |
+| 5 | KP | [2:0] coarse, [6:4] fine shift; Kp = 16 >> shift LSB (0x70) |
+| 6 | KI | [2:0] coarse, [6:4] fine shift; Ki = 1/8 >> shift LSB a cycle (0x70) |
+| 7 | FREQ low | rising `div` edges in 1024 reference cycles, bits 7:0; a read latches the high byte |
+| 8 | FREQ high | bits 15:8 as latched |
 | 9 | DCM | reads 0 until the duty-cycle monitor is built |
-| 10 | FINE fraction | top 8 of the 12 fractional bits (0); a read of address 3 latches it |
+| 10 | FRAC | write: fraction staged for FINE; read: the fraction latched by a FINE read |
+| 11 | HOPS | band hops since the last write, saturating |
+| 12 | HOPSTEP | band step in fine LSB that the next hop will use (0x66) |
 
-The gear shift halves Kp and Ki together every 32 reference cycles, seven times, from Kp 16
-and Ki 1/8 to Kp 1/8 and Ki 1/1024. Lock is declared only in fine gear, when a 64-cycle
-window counts 128 divider edges within ±1 and holds no run of equal decisions of 48 or more.
+| STATUS[7:4] | Sequencer state |
+|---|---|
+| 0 | off |
+| 1 | bias start, 16 reference cycles |
+| 2 | ring start, 4 cycles, divider held |
+| 3, 4, 5 | band search, neighbour comparison, fine search |
+| 6 | divider realignment on a falling reference edge |
+| 7 | coarse gear held for 640 cycles (after a search, presets or a hop) |
+| 8 | gear schedule, then fine-gear tracking |
+| 9 | calibration failed, stopped until restart |
+
+## Operation
+
+- Cold start. With CTRL enable set, the sequencer starts the bias and the ring, searches
+  the band by counting both edges of `div` against the reference, compares the chosen band
+  with both neighbours and keeps the one whose lock code lies nearest the middle of the fine
+  range, then searches the upper fine bits. The divider is released again on a falling
+  reference edge, the loop pulls in for 640 cycles in coarse gear (Kp 16, Ki 1/8), and the
+  gear schedule halves Kp and Ki together every 32 cycles, seven times, to Kp 1/8 and Ki
+  1/1024. Lock is declared on two consecutive 64-cycle windows in fine gear whose count is
+  right within ±1.
+- Loss of lock. The lock detector keeps the count of `div` edges since lock against twice
+  the reference cycles and declares loss of lock when the difference moves by 2 (one
+  slipped divider cycle), on two consecutive windows in error by 2 or more, or when the
+  integral rests at a range end after a failed hop. Loss of lock, `restart` and a change of
+  ratio restart the search.
+- Band hops. When the integral stays outside the middle 60% of the fine range for a whole
+  window in fine gear, the band steps by one toward the centre and the integral moves by
+  HOPSTEP. The first hop uses the design step (102 LSB), and later ones the measured change.
+- Forced gear and presets. GEAR can force a gear and track from the BAND, FINE and FRAC
+  presets without a search. GEAR hold freezes the whole filter output and ignores the
+  decisions while the dither keeps running, which the loop bench uses to measure the
+  dither's frequency shift.
+- Failure. A search whose last window still shows a frequency error, or a loop pinned at a
+  rail of an end band, sets `cal_fail` and stops the sequencer until restart.
+
+## Supply
+
+The ring sits on the raw supply. It moves 1.36 % of frequency for 1% of supply and
+-0.030 %/°C at tt (`model` bench, schematic block runs, CI run of the latest landing), so
+1 mV of supply is about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
+tracked; a ripple tone of amplitude ΔV at a frequency f_m above it moves the lanes by about
+0.76 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a
+clean ring supply, with well under 0.1 mV rms of ripple above the loop bandwidth. The
+benches use clean supplies.
 
 ## Performance
 
-Figures at tt, 800 MHz, from `signoff run` in CI on a clean clone of commit ff28a81 (schematic
-with estimated wire loads). The README's results table gives every row at every corner.
+Figures at 800 MHz from the CI run on a clean clone of commit 46c46b8 unless a line says
+otherwise. The README's results table gives every row at every corner.
 
-| Quantity | Figure | Bench |
-|---|---|---|
-| range at tt, band 31 fine 255 to band 0 fine 0 | 349 to 1240 MHz | `dco_bands` |
-| band and fine code for 800 MHz | band 6, fine 131.30 | `loop` |
-| fine LSB | 0.058% | `loop` |
-| power, eight lanes at 50 fF, logic excluded | 4.94 mW | `loop`, transistor run |
-| deterministic jitter, lane 0, ten cycles | 8.3 ps pk-pk | `loop`, transistor run |
-| reference spur, lane 0, ten cycles | -38.8 dBc | `loop`, transistor run |
-| static phase offset, divider late at the pins | 92 ps | `loop`, settling run |
+| Quantity | tt | ss_hot | ff_cold | Source, bench |
+|---|---|---|---|---|
+| range, band 31 fine 255 to band 0 fine 0 | 371.6 to 1332 MHz | 263.9 to 1064 MHz | 521.9 to 1658 MHz | schematic, `dco_bands` (ff_cold low end from the oscillator's own runs) |
+| worst band step over fine span | 0.354 | 0.402 | 0.344 | schematic, `dco_bands` |
+| band and fine LSB near 800 MHz | 8, 0.058% | 3, 0.078% | 15, 0.047% | model fitted to schematic runs, `model` |
+| cold lock, worst of ratios 6, 7, 8 and eight seeds | 20.34 µs | 20.34 µs | 20.07 µs | model, `model` |
+| random jitter, 10 kHz to 50 MHz (estimate) | 1.26 ps | 1.77 ps | 1.12 ps | model, `model` |
+| ring phase noise at 1 MHz (estimate) | -104.5 dBc/Hz | -101.2 dBc/Hz | -105.2 dBc/Hz | model, `model` |
+| fine-gear bandwidth at Kp 1/8 | 7.9 MHz | 7.9 MHz | 7.1 MHz | model, `model` |
+| adjacent phase spacing, 3σ of the worst pair | 4.82 ps | 5.13 ps (16 samples) | | schematic, `ring` |
+| sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
+| power, eight lanes at 50 fF, logic excluded | 4.93 mW (first ring) | | | schematic, `loop` transistor run on a branch |
+| ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
+
+The transistor loop's lock, reference spur and deterministic jitter have no figure on the
+repaired ring yet, because the `loop` bench needs over 90 minutes a corner and CI stops it
+at 30. The power of the whole IP on the repaired ring is therefore not measured either. The
+duty-cycle monitor and the logic's flow are not built.
+
+## Plots
+
+- `doc/tuning_curves.png`: the bands at fine 0 and 255 at tt and ss_hot (`dco_bands`).
+- `doc/lock_transient.png`: the settling run of the first loop's `loop` bench at tt, not yet renewed.
+- `doc/phase_noise.png`: the ring's phase noise by source at tt, an estimate from the
+  impulse sensitivity function and device noise (`model` bench).

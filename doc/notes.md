@@ -169,3 +169,184 @@ the worst band-step to fine-span ratio, 0.425 at ss_hot, meet the plan.
   `lock`, `ref_spur` and `det_jitter` have no figure at ss_hot (CI run of the first loop).
   The step must be sized in fine LSB of phase at each corner, as long as its run of equal
   decisions stays below the fine gear's limit. This is listed in `signoff/pending`.
+
+## Repaired ring
+
+The ring core (main inverters, latches and footers) is at 2.2 times its first drive, with
+two fingers a device, the latch still at 2/3 of the main drive. The band MIMs and fine pieces
+grew with the node, every off band plate is held at mid-rail, and the phase buffer's first
+stage has 2 µm² of gate a device. Figures are from `dco_bands` runs on the schematic with
+15 fF of wire a node (runs on the branch that repaired the ring).
+
+- A divider of two 100 kΩ bars could not hold mid-rail. All 40 plates reach it through
+  about 4 kΩ in parallel against about 2 pF of MIMs, so mid-rail was still 0.25 V low 90 ns
+  after the ring started at ss_hot. Mid-rail is now two 10 kΩ `high_po` bars with a 25 µm²
+  MOS capacitor (about 90 µA).
+- A class-AB mid-rail driver was tried and dropped. Body effect at 1.8 V starved it to 0.3
+  to 9 µA.
+- The hold bars load every plate with about the same fixed capacitance, which weakens the
+  small bits. With equal MIM sides the carry into bits 3 and 4 was 1.3 times a plain band
+  step at ss_hot. Each plate's bar is now 1 MΩ/2^i, so every bit settles with the same τ,
+  and the sides are 2.18, 2.14 and 2.10 µm for bits 0, 1 and 2 to 4.
+- A fine window that began 0.3 ns after the fine step read the band-3 span 14% short at
+  ss_hot in runs whose plates started at mid-rail. We did not find the cause. The window
+  now begins 1.2 ns after the step.
+- With `en` low, n0 is held low and the other nodes sit at VDD, so at enable the plates start
+  about 0.8 V off mid-rail. In an ss_hot run whose plates started at mid-rail they clamped
+  at -0.62 V with 82 µA of peak forward current, and the frequency took about 35 ns to
+  settle within 2%. The bench now starts the plates at their running charge. The sequencer
+  still waits only 4 reference cycles after enable, which the search's first window absorbs.
+- ngspice reads `let x = a > b` as an output redirection, so comparisons in control blocks
+  use `gt` and `lt` or `if`. Its `rusage` reports wall time, so `benches/ngspice_cpu.sh` reads
+  the CPU time from /proc.
+- The ring draws 3.40 mA at band 8, fine 105 (794 MHz, tt), 6.1 mW against the plan's 4.5 mW
+  line (a side run with ideal code sources, mid-rail divider included). The buffers, dummies
+  and 50 fF lanes add 1.18 mA.
+
+## Crossings
+
+`dco_bands` ran once at each crossing, outside CI, on a trimmed sweep (bands 0, 1, 7, 8,
+15, 16, 30 and 31, the divider and the plates). Nothing needed mending, and the divider
+counted 6, 7 and 8 exactly at every crossing.
+
+| Crossing | Highest (MHz) | Lowest (MHz) | Worst step/span | Off plates (V) |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 °C | 1082.8 | 299.9 | 0.428 | 0.04 to 1.71 |
+| ff, 1.71 V, 125 °C | 1345.9 | 381.3 | 0.306 | 0.04 to 1.70 |
+| tt, R and C high | 1328.2 | 325.6 | 0.420 | 0.05 to 1.82 |
+| tt, R and C low | 1336.6 | 423.8 | 0.294 | 0.07 to 1.80 |
+
+At ss, 1.71 V and -40 °C one plate reached -0.67 V just after the ring started (27 nA peak).
+The `ring` bench was not run at the crossings, and the divider, sampler and bias have no
+block bench of their own yet, so they were not run there either.
+
+## Revised loop bench
+
+- A PULSE source of zero width sets no breakpoints, so the first loop's 50 and 200 steps a
+  ring cycle were never in force. The bench now uses a PWL grid.
+- The ring runs 0.5% (8 LSB) slower at 50 steps a cycle than at 200. Every frequency that
+  is compared with another is now taken on the fine grid.
+- The first ring crept for over 50 ns after enable (0.8 LSB at tt and 1.6 LSB at ss_hot over
+  20 ns in the static runs), which we put down to its floating off plates. On that ring the
+  revised bench read `locked` = 0 at tt and ss_hot: the transistor run's phase turned at
+  cycle 12 and then fell about 2.5 ps a cycle against Kp's 0.7, and the regression of phase
+  advance on code gave 0.029% against the static 0.055%. The first loop's bench had passed
+  the same kind of run.
+- The six register writes delay the sequencer, so the bench takes the ring's enable and the
+  divider's release from a short behavioural run rather than from constants.
+- The TSPC divider's first edge after release moves by whole ring cycles with the code held
+  before it, and a prediction put the transistor run 5 ns off. A transistor probe with the
+  same presets now gives it.
+- Shifting the reference edge that releases the divider moved the release itself, so the
+  shift starts at the next edge.
+- A behavioural ring at the full rate cost about 6 s a reference cycle, so the settling run's
+  ring runs at the divided rate. The transistor divider's rising edge is slow (20 to 80% in
+  186 ps at tt, falling 65 ps), and the behavioural divider is fitted to it.
+- The rule that `early` changes sign within ten cycles accepts only about -2 to +4 ps of
+  starting error at tt, because of the dither's zigzag and the 0.73 ps slew a cycle.
+- The lock detector now declares lock after two whole 64-cycle windows in fine gear, so the
+  settling run's final window opens 140 cycles after the divider's release.
+- In the CI run on a clean clone of commit 46c46b8 the bench took about 15 minutes for its
+  static runs and 15 to 25 minutes for its dither run at each corner on the repaired ring,
+  and had reached only its settling run after 60 minutes. The whole analog top costs about
+  50 ms a time step with the plate resistors and kit buffers, against 14 ms on the first
+  ring. CI now stops the bench at 30 minutes a corner, so its rows have no figure until the
+  bench is made cheaper (fewer static runs, a shorter dither run, or a lighter deck for the
+  statics).
+
+## Logic
+
+- Band decisions with 20-cycle windows missed by up to two bands at 0.02% a LSB, because one
+  count (2.5%) was larger than a band step. A count above the expected one proves the ring
+  fast and one below proves it slow, so a decision can only be wrong on the exact count. A
+  window that reads exactly the expected count now ends that part of the search on the code
+  it measured, and the worst fine error fell from 27 to 13 LSB.
+- Releasing the divider on a rising reference edge left half a reference period of phase,
+  because its first edge comes 3 to 4 ring cycles after release. It is released on the
+  falling edge, and the coarse run limit is 240.
+- Tracking from presets without a coarse hold entered fine gear about 3 LSB off and slipped.
+  The preset path also passes the 640-cycle coarse hold now.
+- A rail test on exactly 255.0 never fired, because a pinned loop still takes an occasional
+  opposite decision. A rail is now anywhere within one LSB of either end.
+- A target 30 LSB beyond the range slipped with the integral off the rail, so lock flapped
+  and the search restarted forever. Reaching a rail on band 0 or 31 in fine gear sets
+  `cal_fail`, and so does a second loss of lock in a row near the end of an end band.
+- With a lock code within coarse Kp of a range end (band 0 or 31), the proportional step
+  clipped on one side only, the decisions became one-sided and the integral wound about
+  5 LSB toward the rail. The schedule could not take that back, so fine gear started 2.6 LSB
+  off, slewed 6 ps a cycle, declared lock on the count, slipped and restarted (logic bench
+  case `top_edge_hold`). Near a range end the integral now moves by Ki/Kp of the part of
+  the proportional step that fits in the range (back-calculation with a tracking time of
+  Kp/Ki), so it rests at the applied average code. Away from the ends every step is exactly
+  Ki as before. `tb_loop_filter` covers it.
+- The gear shift quartering Ki is not caught by the phase band of the gear-shift case alone:
+  after the 640-cycle coarse hold only 0.2 to 0.4 LSB of integral error is left, and the
+  phase moves a few ps. The case also requires the integral at fine-gear entry to lie within
+  fine Kp of where it settles, which the clean design meets at 0.087 LSB or less.
+- An initial value of 0 on `rst_n` gave Icarus no edge, so the Gray counters stayed unknown.
+  The reset bench drives reset low from high.
+
+## Model
+
+- The divider's reset was released after 1.6 clock cycles in its block run, and the divider
+  locked into an illegal 3-3-2 count. The block run and the band walk hold it six clocks.
+- The sampler's aperture read 29 ps because the coarse 25 ps sweep step was taken as the
+  resolution when the coarse and fine sweeps were merged. The fine step is used now.
+- Counting divider edges per reference interval made an edge that drifted across the
+  boundary look like a slip. Edges are counted up to mid-period.
+- A batch run with a control section prints "no simulations run" as an error, so the decks
+  end in `quit`. "Timestep too small" and aborted runs are now caught, and every waveform
+  file is checked to reach its stop time.
+- Sharp ramp reversals at 80% of the fine gear's reach threw the phase by 600 ps, so the
+  drift ramps are raised-cosine legs.
+- The band walk, measured 2 ns after each band switch, reads 0.8% fast at tt band 8 and 1.5%
+  fast at ss_hot band 3, most likely from the off plates settling through their mid-rail
+  hold. The fine-fit residual is 9.5 to 13.8 LSB.
+- The plan's first hop of 102 LSB is 20 to 30 LSB off the real step at the lock band (about
+  75 LSB at tt and 72 at ff_cold), which gives hop hits of 0.8 to 3.8 ns and one slipped
+  cycle in each drift case at ff_cold. The first step should come from a measurement, for
+  example from the neighbour comparison's counts. Listed in `signoff/pending`.
+- With the swapped band bits 3 and 4, the search still finds 600, 700 and 800 MHz at tt
+  (bands 13, 9 and 6) and every start locks. At ff_cold 700 MHz lies in band 19, the search
+  ends on the swapped code 23, the fine search runs to 248 and calibration fails, so the
+  planted fault is caught at ff_cold only.
+
+## Ring noise
+
+- The floating plates of the first ring drifted its frequency during the kick run, so one
+  global fit biased every kick by about -3 ps. Each kick now has a local fit.
+- The kit gives a fully-on `nfet_01v8` footer a small negative thermal density at ff_cold
+  (up to 0.36% of the node's total). It is counted as zero and printed, and a share above 1%
+  voids the run.
+- ngspice writes per-device noise vectors only when `pts_per_summary` is given.
+- A ring started from its balanced state takes 4 to 6 ns to oscillate, so the noise runs
+  start from a `.ic` snapshot of the running ring.
+- The sampler's losing output is held high once the latch decides, so its integration time
+  is taken from the first stage's common mode.
+- The sigma-delta dither (1.3 to 2.6 ps rms at the sampler) is the largest single error at
+  the sampler and lowers the bang-bang gain. It is kept apart from random jitter.
+- The ring is quieter than the review's hand estimate. L(1 MHz) is -104.5 dBc/Hz at tt on
+  the repaired ring (-100.7 on the first), against a central -93.
+- At the register gains (Kp 1/8, Ki 1/1024) the sampler sees only 2.4 ps rms at tt, so the
+  bang-bang gain is high and the fine gear's -3 dB bandwidth is near 8 MHz. Halving Kp cuts
+  the bandwidth by 3 to 7 times, because σ then grows with the ring's flicker. No
+  power-of-two pair with Kp/Ki = 128 lands in 0.7 to 1.5 MHz at ss_hot or ff_cold. At tt
+  Kp 1/32 and Ki 1/4096 give 0.74 MHz and 3.75 ps, but the KI register cannot reach 1/4096,
+  so the defaults stay. Listed in `signoff/pending`.
+
+## Ring bench
+
+- At 25 ps steps the period read 0.23% long and each ns cost more Newton iterations. At
+  12.5 ps it reads 0.05% long with about 0.1 ps of spacing scatter.
+- Under the kit's `ngbehavior=hsa` the operating point took about 1,800 gmin steps.
+  `gminsteps=0` (source stepping) takes about 300.
+- The last window's final edge was found by ngspice's measure before its swing completed, so
+  it did not count as an edge. The run goes one more step before it writes its waveforms.
+- The plates of the first ring raised its frequency 1.1% in 8 ns at a fixed code at ss_hot,
+  so a fine slope over 16 codes read about 3 times low and 3 of 20 samples ended more than 2%
+  off. The slope now spans 64 codes and a second window is taken at a corrected code.
+- On the repaired ring the first cycle after a band change read 6.7% fast (835 against
+  783 MHz at tt), so the correction takes its slope from the fine probe and the first window.
+- At ff_cold the nominal run's window at fine 128 moved 0.52 to 0.56 ps between its two
+  cycles after a jump from fine 88, above the bench's 0.5 ps settling check, so the
+  systematic row gives no figure there. A settle of ten more nanoseconds did not cure it.
