@@ -1,7 +1,7 @@
 inverter noise into a held output, source of noise_inverter.raw
 * Run with the tt corner header of a signoff run included, for example
 * ngspice -b noise_inverter.cir after editing the include below.
-.include ../../build/signoff/riedge.sim.ring_noise/spec/ring_noise/tt/header.spice
+.include ../../build/signoff/riedge.sim.model/spec/model/tt/header.spice
 vdd vdd 0 1.8
 vin in 0 dc 0.9
 vhold out 0 dc 0.9 ac 1
