@@ -50,7 +50,7 @@ with its reason in `signoff/pending`.
 | model_agreement | ≤ 20 % | not measured | not measured | not measured | model against `loop` | pending |
 | ref_spur | ≤ -32 dBc | not measured | not measured | not measured | schematic, `loop` | pending |
 | det_jitter | ≤ 25 ps | not measured | not measured | not measured | schematic, `loop` | pending |
-| phase_spacing | ≤ 8 ps, 3σ | 4.82 | 5.13 (16 of 20 read here) | see CI | schematic, `ring`, 20 samples |  |
+| phase_spacing | ≤ 8 ps, 3σ | 4.82 | 5.23 | 3.88 | schematic, `ring`, 20 samples |  |
 | random_jitter | ≤ 12 ps | 1.26 | 1.77 | 1.12 | estimate, `model` |  |
 | random_jitter_stretch | ≤ 9 ps | 1.26 | 1.77 | 1.12 | estimate, `model` | stretch |
 | power | ≤ 14 mW | not measured |  |  | schematic, `loop` | pending |
@@ -67,7 +67,7 @@ Rows of our own configuration, in the same run:
 |---|---|---|---|---|---|
 | band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.354 | 0.402 | 0.344 (bands 0 to 28) | `dco_bands` |
 | divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | see below | `dco_bands` |
-| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | | | stops, pending | `ring`, nominal run |
+| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.51 ps | 0.57 ps | stops, pending | `ring`, nominal run |
 
 At ff_cold `dco_bands` ran past its 60-minute limit in that run after band 28, so the
 ff_cold figures above are computed from the bands it finished, and the limit is now 90
@@ -111,8 +111,10 @@ cycles, because the first band hop takes the design step of 102 LSB where the lo
 step is 72 to 75 LSB, and the hop hits of 1.6 to 5.1 ns are far above the 80 to 200 ps the
 plan expected (listed as `drift_after_lock`).
 
-The `ring` bench read 3σ figures of 4.82 ps at tt (mean 2.36, σ 0.82 ps, worst sample
-3.70 ps) and 5.13 ps at ss_hot over its first 16 samples. The logic bench ran all 43 cases
+The `ring` bench read 3σ figures of 4.82 ps at tt (mean 2.36, σ 0.82, worst sample 3.70 ps),
+5.23 ps at ss_hot (mean 2.63, σ 0.87, worst 4.13 ps) and 3.88 ps at ff_cold (mean 2.01, σ
+0.62, worst 3.15 ps), each over 20 samples, with the worst pair's magnitude as the figure so
+that the mean carries the systematic part. The logic bench ran all 43 cases
 with no failure, among them cold starts at ratios 6, 7 and 8, target sweeps across a band
 at the smallest and largest LSB, gear shifts from each corner's residual, targets beyond
 the range (`cal_fail` with no hang), a 0.5% slip, noisy holds and ramps with hops.

@@ -118,7 +118,8 @@ otherwise. The README's results table gives every row at every corner.
 | random jitter, 10 kHz to 50 MHz (estimate) | 1.26 ps | 1.77 ps | 1.12 ps | model, `model` |
 | ring phase noise at 1 MHz (estimate) | -104.5 dBc/Hz | -101.2 dBc/Hz | -105.2 dBc/Hz | model, `model` |
 | fine-gear bandwidth at Kp 1/8 | 7.9 MHz | 7.9 MHz | 7.1 MHz | model, `model` |
-| adjacent phase spacing, 3σ of the worst pair | 4.82 ps | 5.13 ps (16 samples) | | schematic, `ring` |
+| adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.82 ps | 5.23 ps | 3.88 ps | schematic, `ring` |
+| systematic spacing at fine 127 and 128 | 0.51 ps | 0.57 ps | | schematic, `ring` nominal run |
 | sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
 | power, eight lanes at 50 fF, logic excluded | 4.93 mW (first ring) | | | schematic, `loop` transistor run on a branch |
 | ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
