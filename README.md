@@ -150,7 +150,14 @@ clean carrier 0.1% off frequency, which fails every part.
 ### CI
 
 `.ci/run` on a clean clone of commit 46c46b8 (empty HOME, 8 cores) ran the build and 308
-pytest tests and nine Icarus testbenches in about 4 minutes, then `signoff run`. {ci_time}
+pytest tests and nine Icarus testbenches in about 4 minutes, then `signoff run`, in 76
+minutes 24 seconds of wall time and 523 CPU minutes in all. It ended `SIGNOFF FAIL`, for
+three reasons that the landed commit mends: `dco_bands` ran past its 60-minute limit at
+ff_cold (now 90), the `loop` benches were stopped by hand after about 62 minutes in their
+dither and settling runs to free the cores (the bench now stops at 30 minutes, and its rows
+are pending), and the band-bit fault's patch no longer applied to the repaired ring's
+schematic (remade, and left out of CI, see `signoff/pending`). The landed commit was not
+run through CI again here; from the times above we expect about 80 minutes of wall time.
 The plan's CPU budget is about 264 CPU minutes, and this CI overruns it: `dco_bands` took 38
 to 70 minutes a corner against 5, `model` 28 to 38 against 10, and `ring` about 2.3 minutes
 a sample against 20 seconds (the whole analog top costs about 50 ms a time step). The loop
