@@ -33,8 +33,9 @@ ring node, so that the eight phases stay evenly loaded at every code.
 
 The table gives every row of the specification with the figures of the last CI run
 (`.ci/run` on a clean clone of commit 46c46b8, 2026-12-21, with an empty HOME). The commit
-that lands differs from it only in the time limits of three benches (below), the pending
-list, the documents, one comment block in `rtl/riedge_ctrl.sv` and the plot script. Figures
+that lands differs from it only in the time limits of three benches (below), the band-bit
+fault (its patch remade and its entry left out of CI), the pending list, the documents, one
+comment block in `rtl/riedge_ctrl.sv` and the plot script. Figures
 come from schematics with estimated wire loads, or from the model fitted to schematic block
 runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
 with its reason in `signoff/pending`.
@@ -67,7 +68,7 @@ Rows of our own configuration, in the same run:
 |---|---|---|---|---|---|
 | band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.354 | 0.402 | 0.344 (bands 0 to 28) | `dco_bands` |
 | divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | see below | `dco_bands` |
-| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.51 ps | 0.57 ps | stops, pending | `ring`, nominal run |
+| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.51 ps | 0.57 ps | stops on its settling check, listed | `ring`, nominal run |
 
 At ff_cold `dco_bands` ran past its 60-minute limit in that run after band 28, so the
 ff_cold figures above are computed from the bands it finished, and the limit is now 90
