@@ -26,14 +26,16 @@ TARGET_HZ = RATIO / REF_PERIOD
 LANE_LOAD = "50f"
 
 # Time steps: long while the ring is off, about 50 a ring cycle while it runs and about
-# 200 a ring cycle wherever a frequency or an edge is measured. A grid of breakpoints
+# 110 a ring cycle wherever a frequency or an edge is measured. A grid of breakpoints
 # sets them, and ngspice takes about four shrinking steps after each breakpoint. The ring
 # runs 0.5% slower at 50 steps a cycle than at 200, so every frequency that is compared
-# with another is measured on the fine grid.
+# with another is measured on the same fine grid, in the static, dither and transistor
+# runs alike. The fine grid was 25 ps (200 steps a cycle) until the whole transistor IP
+# cost over 90 minutes a corner at it.
 IDLE_STEP = 250e-12
 PRINT_STEP = 25e-12
 COARSE_PITCH = 100e-12
-FINE_PITCH = 25e-12
+FINE_PITCH = 50e-12
 
 # The sequencer's timing comes from a short behavioural run, and every run checks it. The
 # step grid starts one cycle before the ring is enabled.

@@ -154,7 +154,11 @@ sh.save(os.path.join(OUT, "dco_stage.sch"))
 
 # BAND BANK, ONE NODE
 BAND = [("vss", "inout"), ("mid", "inout"), ("x", "inout")] + [("b%d" % i, "in") for i in range(5)]
-HOLD_BARS = {0: [1.0] * 8, 1: [1.0] * 4, 2: [1.0] * 2, 3: [1.0], 4: [0.5]}
+# Each plate sees one 125 kohm bar, which keeps the rest of the hold and its capacitance off the
+# plate at the ring frequency; the rest of 1 Mohm / 2^i is one bar. Every bar is a nonlinear
+# resistor in the kit model and costs a simulation about as much as a transistor, so no more
+# bars are drawn than the plate needs.
+HOLD_BARS = {0: [1.0, 7.0], 1: [1.0, 3.0], 2: [1.0, 1.0], 3: [1.0], 4: [0.5]}
 symbol("dco_band", BAND)
 sh = Sheet()
 pins(sh, BAND)
@@ -172,7 +176,7 @@ for i in range(5):
 sh.text(-100, -1130, "Bit i is 2^i MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes")
 sh.text(-100, -1100, "Sides fall from bit 0 to bit 2: the hold bars load every plate with about the same 2 fF, which weakens the small bits, and equal sides left the carry into bits 3 and 4 1.3 times a plain step at ss_hot")
 sh.text(-100, -1070, "Switches scale with their bit, one finger each. Small switches keep the off-state load, and so the top frequency, in check")
-sh.text(-100, -680, "Off plates sit at mid through 1 Mohm / 2^i (125 kohm xhigh_po bars), so every bit settles with about the same 10 ns. A plate held at vdd would swing above the rail and forward-bias its switch drain")
+sh.text(-100, -680, "Off plates sit at mid through 1 Mohm / 2^i of xhigh_po, so every bit settles with about the same 10 ns. A plate held at vdd would swing above the rail and forward-bias its switch drain")
 sh.save(os.path.join(OUT, "dco_band.sch"))
 
 # FINE TRIM, ONE NODE
