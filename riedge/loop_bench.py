@@ -41,23 +41,30 @@ FINE_PITCH = 50e-12
 # step grid starts one cycle before the ring is enabled.
 TIMING_CYCLES = 60
 
-# Static runs: each code is measured over the last STATIC_WINDOW of its hold. The codes
-# either side of the preset are walked x, x + 1, x after the ring has run SETTLE_HOLD, so
-# that a steady creep cancels in their difference. The off band plates of the present ring
-# float, and the ring still creeps 0.8 LSB (tt) to 1.6 LSB (ss_hot) over the 20 ns between
-# the two holds of x.
+# Ring settling. With en low the ring holds n0 low and the other nodes high, so at enable
+# every off band plate and mid-rail are pulled away from their running level, and they
+# recharge with a time constant near 45 ns (ss_hot). The ring's frequency creeps by about
+# 3% over its first 150 ns and still by 0.1 LSB a reference cycle at 100 ns, which the
+# fine gear cannot follow. Every window on the whole transistor IP therefore opens
+# SETTLE_CYCLES after enable, and the fine grid starts FINE_LEAD before it.
+SETTLE_CYCLES = 30
+FINE_LEAD = 40e-9
+
+# Static runs: each code is measured over the last STATIC_WINDOW of its hold. The band comes
+# from short runs at fine 128, on a ring that has not settled, and the fine estimate from
+# a settled run that walks x, y, x, so that what is left of the creep shows as drift.
 BAND_HOLD = 16e-9
+STATIC_SETTLE = 150e-9
 WIDE_HOLD = 10e-9
-SETTLE_HOLD = 36e-9
-STATIC_HOLD = 10e-9
 STATIC_WINDOW = 8e-9
 STATIC_DRIFT_LSB = 3.0
 FINE_LOW = 112
 FINE_HIGH = 144
 
-# Dither run: fraction 1/2, measured over whole dither periods after the release
-DITHER_FIRST = 2
+# Dither run: fraction 1/2, measured over whole dither periods. Each cycle's frequency is
+# taken from DITHER_SETTLE after its reference edge, when its code has reached the ring.
 DITHER_CYCLES = 4
+DITHER_SETTLE = 1.5e-9
 
 # Settling run on the fitted behavioural oscillator and divider, in cycles after the
 # release. The probe acquires with Kp raised to 1 LSB to find the sampler's offset.
@@ -75,9 +82,13 @@ STEP_AFTER = 48
 FINAL_AFTER = 140
 FINAL_CYCLES = 40
 
-# Transistor run
+# Transistor run: the dither run's deck up to its end, then three register writes load the
+# preset and drop the hold. The preset reaches the ring CODE_AFTER cycles after the first
+# write, tracking begins a cycle later, and the window opens at TRACK_AFTER.
 TRANSISTOR_CYCLES = 20
 TRANSISTOR_START = 1e-12
+CODE_AFTER = 3
+TRACK_AFTER = 5
 
 LOGIC_OUTPUTS = (
     ["bias_en", "dco_en"]
@@ -375,14 +386,14 @@ def shift_from(first_cycle, start_error, wanted, step_cycle=None, step=0.0):
 
 
 # STATIC RUNS
-def static_walk(runs, name, band, holds, pitch):
+def static_walk(runs, name, band, holds, grids):
     """Ring frequency over the last window of each (fine code, hold) in turn."""
     vdd = runs.setup["vdd"]
     schedule, start = [], 0.0
     for fine, hold in holds:
         schedule.append((start, code_levels(band, fine)))
         start += hold
-    time, signals = runs(name, tstop=start, schedule=schedule, grids=[("ring", 0.5e-9, pitch, start)])
+    time, signals = runs(name, tstop=start, schedule=schedule, grids=grids(start))
     lane = rising(time, signals, "p0", vdd)
     frequencies = []
     for stop, _ in schedule[1:] + [(start, None)]:
@@ -397,7 +408,8 @@ def choose_band(runs):
     frequencies = {}
     while low <= high:
         band = (low + high) // 2
-        (frequency,) = static_walk(runs, f"band{band}", band, [(128, BAND_HOLD)], COARSE_PITCH)
+        (frequency,) = static_walk(runs, f"band{band}", band, [(128, BAND_HOLD)],
+                                   lambda stop: [("ring", 0.5e-9, COARSE_PITCH, stop)])
         frequencies[band] = frequency
         if frequency > TARGET_HZ:
             low = band + 1
@@ -407,35 +419,53 @@ def choose_band(runs):
 
 
 # DITHER RUN
+def window_cycle(runs):
+    """Reference edge that opens the dither window, once the ring has settled."""
+    return runs.ring_cycle + SETTLE_CYCLES
+
+
+def ring_grids(runs, tstop):
+    """Coarse steps from enable, fine ones from FINE_LEAD before the dither window on."""
+    fine_from = REF_PERIOD * (window_cycle(runs) + 0.5) - FINE_LEAD
+    return [("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, fine_from), ("fine", fine_from, FINE_PITCH, tstop)]
+
+
 def dither_run(runs, band, integer):
-    """Whole transistor IP held at integer + 1/2: the dither's frequency, the divider and the start."""
+    """Whole transistor IP held at integer + 1/2: each code's frequency, the divider and the phase."""
     vdd = runs.setup["vdd"]
-    tstop = REF_PERIOD * (runs.release_cycle + DITHER_FIRST + DITHER_CYCLES + 2.5)
-    fine_from = REF_PERIOD * (runs.release_cycle + DITHER_FIRST + 0.5) - 2e-9
+    first = window_cycle(runs)
+    load = first + DITHER_CYCLES + 1
+    tstop = REF_PERIOD * (load + 1)
     time, signals = runs("dither", tstop=tstop, presets=presets_for(band, integer + 0.5, hold=True),
-                         grids=[("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, fine_from),
-                                ("fine", fine_from, FINE_PITCH, tstop)])
+                         grids=ring_grids(runs, tstop))
     start = start_of(runs, time, signals)
     ref_edges = rising(time, signals, "ref_in", vdd)
-    first = start["first_cycle"] + DITHER_FIRST
-    if first + DITHER_CYCLES >= len(ref_edges):
+    if load >= len(ref_edges):
         raise BenchError("the dither run ended before its window")
-    t_start = ref_edges[first] + REF_PERIOD / 2
-    t_stop = ref_edges[first + DITHER_CYCLES] + REF_PERIOD / 2
+    window = ref_edges[first:first + DITHER_CYCLES + 1]
     lane = rising(time, signals, "p0", vdd)
-    frequency = figures.mean_frequency(lane, t_start, t_stop)
+    frequency = figures.mean_frequency(lane, window[0] + REF_PERIOD / 2, window[-1] + REF_PERIOD / 2)
 
-    codes = fine_codes(time, signals, ref_edges[first:first + DITHER_CYCLES] + REF_PERIOD / 2, vdd)
+    codes = fine_codes(time, signals, window[:-1] + REF_PERIOD / 2, vdd)
     if sorted(set(codes.tolist())) != [integer, integer + 1] or abs(np.mean(codes) - integer - 0.5) > 0.01:
         raise BenchError(f"the dither run applied codes {codes.tolist()}, not {integer} and {integer + 1} in turn")
+    split = figures.code_frequencies(lane, window, codes, DITHER_SETTLE)
+
+    # phase error up to the load, for the transistor run that shares this run's deck
+    ref_times, error = phase_errors(time, signals, vdd)
+    held = (ref_times > window[0] - REF_PERIOD / 4) & (ref_times < ref_edges[load] + REF_PERIOD / 4)
+    if held.sum() < DITHER_CYCLES + 1:
+        raise BenchError("the dither run lost divider edges in its window")
+    slope = figures.phase_slope(error[held])
 
     divided = rising(time, signals, "div_clk", vdd)
     divided = divided[divided > start["first_div"]]
     delays = [edge - lane[lane < edge][-1] for edge in divided]
     rise = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "rise", after=start["first_div"])
     fall = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "fall", after=start["first_div"])
-    return dict(start, frequency=frequency, divider_delay=float(np.median(delays)),
-                div_rise=rise / 0.6, div_fall=fall / 0.6)
+    return dict(start, frequency=frequency, f_integer=split[integer], f_next=split[integer + 1],
+                load_cycle=load, load_error=float(error[held][-1]), load_slope=slope,
+                divider_delay=float(np.median(delays)), div_rise=rise / 0.6, div_fall=fall / 0.6)
 
 
 # BEHAVIOURAL OSCILLATOR AND DIVIDER
@@ -534,23 +564,28 @@ def phase_errors(time, signals, vdd):
 
 
 # TRANSISTOR RUN
-def transistor_probe(runs, name, presets):
-    """The transistor run up to its first divider edges, on the same step grid."""
-    tstop = REF_PERIOD * (runs.release_cycle + PROBE_CYCLES + 0.5)
-    time, signals = runs(name, tstop=tstop, presets=presets,
-                         grids=[("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, tstop)])
-    return start_of(runs, time, signals)
+def transistor_run(runs, name, band, integer, preset, dither, wanted, lsb, correction=0.0):
+    """The dither run's deck, then the preset loaded and tracking from the wanted phase error.
 
-
-def transistor_run(runs, name, presets, first_cycle, start_error, wanted, lsb):
+    Up to the load both runs are the same deck, so the dither run's phase error, carried on
+    at its own slope to the cycle where the new code reaches the ring, gives the reference
+    shift that puts the first tracking edge at the wanted error."""
     vdd = runs.setup["vdd"]
-    window_start = REF_PERIOD * (first_cycle + 0.5) + start_error - wanted
+    load = dither["load_cycle"]
+    first = load + TRACK_AFTER
+    predicted = dither["load_error"] + dither["load_slope"] * CODE_AFTER + correction
+    shift = predicted - wanted
+    window_start = REF_PERIOD * (first + 0.5) + shift
     tstop = window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD
-    grids = [("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, window_start - 2e-9),
-             ("fine", window_start - 2e-9, FINE_PITCH, tstop)]
-    time, signals = runs(name, tstop=tstop, presets=presets, grids=grids,
-                         shift=shift_from(first_cycle, start_error, wanted))
-    return transistor_figures(time, signals, vdd, window_start, lsb, name)
+    integer_byte, fraction = figures.preset_bytes(preset)
+    gear = GEAR_FINE | GEAR_TRACK
+    presets = dict(presets_for(band, integer + 0.5, hold=True), at=load, fine2=integer_byte, frac2=fraction, gear2=gear)
+    time, signals = runs(name, tstop=tstop, presets=presets, grids=ring_grids(runs, tstop),
+                         shift=shift_from(load + 1, predicted, wanted))
+    start_of(runs, time, signals)
+    result = transistor_figures(time, signals, vdd, window_start, lsb, name)
+    result["predicted_error"] = predicted
+    return result
 
 
 def transistor_figures(time, signals, vdd, window_start, lsb, name):
@@ -616,7 +651,7 @@ def main(argv=None):
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
-    parser.add_argument("--static", help="band and six frequencies of earlier static runs, to skip them while working")
+    parser.add_argument("--static", help="band and three frequencies of an earlier static run, to skip it while working")
     parser.add_argument("--reuse", action="store_true", help="keep the results of unchanged decks in the run folder")
     arguments = parser.parse_args(argv)
 
@@ -630,42 +665,42 @@ def main(argv=None):
     figures_out = {}
     notes = []
 
-    # static runs: band, then the LSB and the codes either side of the estimate
+    # static runs: band, then the fine estimate on a settled ring
     if arguments.static:
-        band, f_low, f_high, f_first, f_next, f_again = (float(value) for value in arguments.static.split(","))
+        band, f_low, f_high, f_again = (float(value) for value in arguments.static.split(","))
         band = int(band)
     else:
         band = choose_band(runs)
-        f_low, f_high = static_walk(runs, "fine_wide", band,
-                                    [(FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD)], FINE_PITCH)
-    estimate = figures.fitted_preset((FINE_LOW, FINE_HIGH), (f_low, f_high), 0.0, TARGET_HZ)
+        fine_from = STATIC_SETTLE - FINE_LEAD
+        f_low, f_high, f_again = static_walk(
+            runs, "fine_wide", band,
+            [(128, STATIC_SETTLE), (FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD), (FINE_LOW, WIDE_HOLD)],
+            lambda stop: [("ring", 0.5e-9, COARSE_PITCH, fine_from), ("fine", fine_from, FINE_PITCH, stop)])[1:]
+    print(f"static = {band},{f_low:.1f},{f_high:.1f},{f_again:.1f}", file=sys.stderr)
+    if not f_low > f_high:
+        raise BenchError(f"fine codes {FINE_LOW} and {FINE_HIGH} do not lower the frequency")
+    lsb_wide = (f_low - f_high) / (FINE_HIGH - FINE_LOW) / f_low
+    drift = abs(f_again - f_low) / (lsb_wide * f_low)
+    if drift > STATIC_DRIFT_LSB:
+        raise BenchError(f"the ring had not settled in the static runs: {drift:.2f} LSB between the two holds of {FINE_LOW}")
+    estimate = figures.fitted_preset((FINE_LOW, FINE_HIGH), ((f_low + f_again) / 2, f_high), 0.0, TARGET_HZ)
     if not 1 <= estimate <= 253:
         raise BenchError(f"fine code {estimate:.2f} for the target is outside the range in band {band}")
     integer = int(np.floor(estimate))
-    if not arguments.static:
-        f_first, f_next, f_again = static_walk(
-            runs, "fine_pair", band, [(integer, SETTLE_HOLD), (integer + 1, STATIC_HOLD), (integer, STATIC_HOLD)],
-            FINE_PITCH)
-    print(f"static = {band},{f_low:.1f},{f_high:.1f},{f_first:.1f},{f_next:.1f},{f_again:.1f}", file=sys.stderr)
-    f_integer = (f_first + f_again) / 2
-    if not f_integer > f_next:
-        raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency")
-    lsb = (f_integer - f_next) / f_integer
-    lsb_wide = (f_low - f_high) / (FINE_HIGH - FINE_LOW) / f_low
-    drift = abs(f_again - f_first) / (f_integer - f_next)
-    if drift > STATIC_DRIFT_LSB:
-        raise BenchError(f"the ring had not settled in the static runs: {drift:.2f} LSB between the two holds of {integer}")
 
-    # dither run at integer + 1/2 against the static codes either side
+    # dither run at integer + 1/2, which measures both codes as the loop runs them
     sequencer_timing(runs, band)
     dither = dither_run(runs, band, integer)
-    shift_hz = dither["frequency"] - (f_integer + f_next) / 2
-    preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next),
-                                                         shift_hz, TARGET_HZ))
-    presets = presets_for(band, preset)
+    f_integer, f_next = dither["f_integer"], dither["f_next"]
+    if not f_integer > f_next:
+        raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency in the dither run")
+    lsb = (f_integer - f_next) / f_integer
+    static_mid = np.interp(integer + 0.5, (FINE_LOW, FINE_HIGH), ((f_low + f_again) / 2, f_high))
+    preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next), 0.0, TARGET_HZ))
+    presets = settle_presets = presets_for(band, preset)
 
     # settling run on the fitted behavioural oscillator and divider
-    behavioural = fitted_behavioural(setup, workdir, band, integer, f_integer + shift_hz, lsb, dither)
+    behavioural = fitted_behavioural(setup, workdir, band, integer, f_integer, lsb, dither)
     settle, (ref_times, settle_error, step_time, step_band, step, step_after), settle_start, trace, step_note = \
         settle_runs(runs, behavioural, presets, lsb)
     if step_note:
@@ -673,17 +708,13 @@ def main(argv=None):
     plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
     offset = settle["sampler_offset_ps"] * 1e-12
 
-    # transistor run from the preset, started at the offset plus a small error. The TSPC
-    # divider's first edge after the release moves by whole ring cycles with the code that
-    # the ring held before it, so a probe with the same presets finds it.
-    probe = transistor_probe(runs, "transistor_probe", presets)
-    transistor = transistor_run(runs, "transistor", presets, probe["first_cycle"], probe["start_error"],
-                                offset + TRANSISTOR_START, lsb)
+    # transistor run from the preset, started at the offset plus a small error
+    transistor = transistor_run(runs, "transistor", band, integer, preset, dither, offset + TRANSISTOR_START, lsb)
 
     # The run is repeated when the preset was off by more than Kp/4, or when its start missed
     # the sampler's offset so far that early did not turn within ten cycles. The repeat
-    # starts from the first run's own start and from the offset where its decisions turned,
-    # or from past its last edge when they never turned.
+    # starts from the offset where its decisions turned, or from past its last edge when
+    # they never turned, with the first run's start miss taken out.
     repeated = 0
     checks = transistor["checks"]
     if abs(transistor["residue"]) > figures.RESIDUE_LIMIT or checks["change_cycle"] < 0:
@@ -700,13 +731,10 @@ def main(argv=None):
             if (error[-1] - error[0]) * pushed > 0:
                 offset = error[-1] + (error[-1] - error[-2])
         figures_out["transistor_offset_ps"] = offset * 1e12
-        corrected = figures.on_sixteenths(preset - transistor["residue"])
-        if figures.preset_bytes(corrected)[0] != presets["fine"]:
-            probe = transistor_probe(runs, "transistor_probe_repeat", presets_for(band, corrected))
-            missed = 0.0
-        presets = presets_for(band, corrected)
-        transistor = transistor_run(runs, "transistor_repeat", presets, probe["first_cycle"],
-                                    probe["start_error"] + missed, offset + TRANSISTOR_START, lsb)
+        preset = figures.on_sixteenths(preset - transistor["residue"])
+        presets = presets_for(band, preset)
+        transistor = transistor_run(runs, "transistor_repeat", band, integer, preset, dither,
+                                    offset + TRANSISTOR_START, lsb, correction=missed)
         repeated = 1
     plot_transistor(workdir / "transistor.png", transistor, lsb)
     checks = transistor["checks"]
@@ -715,10 +743,10 @@ def main(argv=None):
 
     # model against the settling run
     params = {
-        "f_code_hz": ((integer, integer + 1), (f_integer + shift_hz, f_next + shift_hz)),
+        "f_code_hz": ((integer, integer + 1), (f_integer, f_next)),
         "lsb": lsb, "ratio": RATIO, "t_ref": REF_PERIOD, "divider_delay_s": dither["divider_delay"],
         "sampler_offset_s": offset, "sampler_aperture_s": 0.0, "kp_shift": 7, "ki_shift": 7,
-        "preset_int": presets_for(band, preset)["fine"], "preset_frac": presets_for(band, preset)["frac"],
+        "preset_int": settle_presets["fine"], "preset_frac": settle_presets["frac"],
     }
     step_error = None
     if not step_note:
@@ -740,8 +768,10 @@ def main(argv=None):
         "band": band, "fine_preset": presets["fine"] + presets["frac"] / 256, "fine_preset_int": presets["fine"], "fine_preset_frac": presets["frac"],
         "fine_lsb_pct": lsb * 100, "fine_lsb_wide_pct": lsb_wide * 100, "static_drift_lsb": drift,
         "fine_estimate": estimate,
-        "f_static_low_mhz": f_integer / 1e6, "f_static_high_mhz": f_next / 1e6,
-        "f_dither_mhz": dither["frequency"] / 1e6, "dither_shift_lsb": shift_hz / (lsb * f_integer),
+        "f_integer_mhz": f_integer / 1e6, "f_next_mhz": f_next / 1e6,
+        "f_dither_mhz": dither["frequency"] / 1e6,
+        "dither_vs_static_lsb": (dither["frequency"] - static_mid) / (lsb * f_integer),
+        "transistor_predicted_error_ps": transistor["predicted_error"] * 1e12,
         "divider_delay_ps": dither["divider_delay"] * 1e12, "div_edge_ps": dither["div_rise"] * 1e12,
         **settle,
         "transistor_start_error_ps": (transistor["error"][0] - offset) * 1e12,

@@ -62,6 +62,23 @@ def mean_frequency(edges, t_start, t_stop):
     return (count[1] - count[0]) / (t_stop - t_start)
 
 
+def code_frequencies(edges, ref_edges, codes, settle):
+    """Mean ring frequency at each code of a dithered run.
+
+    codes[k] is applied from ref_edges[k] to ref_edges[k + 1]; each cycle is measured from
+    settle after its reference edge, so the code change and its edge are left out."""
+    ref_edges = measure._edges("ref_edges", ref_edges, 2)
+    codes = np.asarray(codes)
+    if codes.size != ref_edges.size - 1:
+        raise MeasurementError(f"{codes.size} codes for {ref_edges.size - 1} reference cycles")
+    if not 0 < settle < np.min(np.diff(ref_edges)) / 2:
+        raise MeasurementError(f"settle time {settle:.3g} s does not fit a reference cycle")
+    cycles = {}
+    for code, start, stop in zip(codes, ref_edges[:-1] + settle, ref_edges[1:]):
+        cycles.setdefault(int(code), []).append(mean_frequency(edges, start, stop))
+    return {code: float(np.mean(values)) for code, values in cycles.items()}
+
+
 def fitted_preset(codes, frequencies, shift_hz, target_hz):
     """Fine code at which the static curve, moved by the dither's shift, reaches the target.
 

@@ -110,6 +110,39 @@ def test_mean_frequency_whole_dither_periods():
         figures.mean_frequency(edges[::-1], edges[4], edges[24])
 
 
+def dithered_edges(frequencies, codes, t_ref=10e-9, lag=0.4e-9):
+    """Ring edges whose frequency follows each cycle's code from lag after its reference edge."""
+    edges, time = [], 0.0
+    changes = [k * t_ref + lag for k in range(len(codes))]
+    while time < len(codes) * t_ref:
+        cycle = max(int(np.searchsorted(changes, time, side="right")) - 1, 0)
+        edges.append(time)
+        time += 1 / frequencies[codes[cycle]]
+    return np.array(edges), np.arange(len(codes) + 1) * t_ref
+
+
+@pytest.mark.parametrize("low, high", [(90, 91), (91, 90)])
+def test_code_frequencies_splits_a_dither(low, high):
+    frequencies = {90: 800.4e6, 91: 800.0e6}
+    codes = [low, high] * 3
+    edges, ref_edges = dithered_edges(frequencies, codes)
+    split = figures.code_frequencies(edges, ref_edges[:-1], codes[:-1], 1e-9)
+    assert split[90] == pytest.approx(800.4e6, rel=2e-5)
+    assert split[91] == pytest.approx(800.0e6, rel=2e-5)
+    lsb = (split[90] - split[91]) / split[90]
+    assert lsb == pytest.approx(5e-4, rel=0.1)
+
+
+def test_code_frequencies_refuses_bad_input():
+    edges, ref_edges = dithered_edges({1: 800e6, 2: 801e6}, [1, 2, 1, 2])
+    with pytest.raises(MeasurementError, match="codes for"):
+        figures.code_frequencies(edges, ref_edges[:-1], [1, 2], 1e-9)
+    with pytest.raises(MeasurementError, match="settle"):
+        figures.code_frequencies(edges, ref_edges[:-1], [1, 2, 1], 6e-9)
+    with pytest.raises(MeasurementError):
+        figures.code_frequencies(edges[:5], ref_edges[:-1], [1, 2, 1], 1e-9)
+
+
 @pytest.mark.parametrize("rise, fall", [(100e-12, 40e-12), (40e-12, 100e-12)])
 def test_transition_time(rise, fall):
     t = np.arange(0, 20e-9, 1e-12)

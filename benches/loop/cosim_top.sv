@@ -16,6 +16,9 @@
 //
 // Plusargs, all decimal: +band= +fine= +frac= (the FINE fractional byte)
 // +gear= (the GEAR byte) +ratio= (6, 7 or 8) and optionally +kp= +ki=.
+// With +at=K the host writes +frac2=, +fine2= and +gear2= on reference
+// cycles K, K + 1 and K + 2, so a run can hold one code while the ring
+// settles and then track from another.
 // +trace writes logic_trace.txt in the run folder, one line a reference cycle: cycle, integral integer part,
 // integral fraction (of 4096), early, lock, fine gear.
 module cosim_top (
@@ -65,6 +68,10 @@ module cosim_top (
     int         kp_code, ki_code;
     logic [11:0] writes [0:7];                // {addr, data}
     int          write_count;
+    int          later_cycle = -1;
+    int          cycle = 0;                   // reference edges since the start
+    int          later_fine, later_frac, later_gear;
+    logic [11:0] later [0:2];
 
     initial begin
         void'($value$plusargs("band=%d", band_code));
@@ -83,6 +90,17 @@ module cosim_top (
         writes[write_count++] = {4'd3, 8'(fine_code)};
         writes[write_count++] = {4'd4, 8'(gear_code)};
         writes[write_count++] = {4'd0, 3'd0, 1'b0, 1'b0, 2'(divide - 6), 1'b1};
+
+        if ($value$plusargs("at=%d", later_cycle)) begin
+            if (!$value$plusargs("fine2=%d", later_fine) || !$value$plusargs("frac2=%d", later_frac)
+                    || !$value$plusargs("gear2=%d", later_gear)) begin
+                $display("cosim_top: +at needs +fine2, +frac2 and +gear2");
+                $finish;
+            end
+            later[0] = {4'd10, 8'(later_frac)};
+            later[1] = {4'd3, 8'(later_fine)};
+            later[2] = {4'd4, 8'(later_gear)};
+        end
     end
 
     // REGISTER HOST
@@ -101,6 +119,10 @@ module cosim_top (
             reg_write <= 1'b1;
             {reg_addr, reg_wdata} <= writes[index];
             index     <= index + 1;
+        end else if (later_cycle >= 0 && cycle >= later_cycle && cycle < later_cycle + 3) begin
+            reg_sel   <= 1'b1;
+            reg_write <= 1'b1;
+            {reg_addr, reg_wdata} <= later[cycle - later_cycle];
         end else begin
             reg_sel   <= 1'b0;
             reg_write <= 1'b0;
@@ -111,7 +133,6 @@ module cosim_top (
     // ngspice reads a text value after '=' in sim_args as an expression, so the
     // trace takes a fixed file name.
     int trace_file = 0;
-    int cycle = 0;
 
     initial begin
         if ($test$plusargs("trace"))
