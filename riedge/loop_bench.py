@@ -25,17 +25,14 @@ RATIO = 8
 TARGET_HZ = RATIO / REF_PERIOD
 LANE_LOAD = "50f"
 
-# Time steps: long while the ring is off, about 50 a ring cycle while it runs and about
-# 110 a ring cycle wherever a frequency or an edge is measured. A grid of breakpoints
-# sets them, and ngspice takes about four shrinking steps after each breakpoint. The ring
-# runs 0.5% slower at 50 steps a cycle than at 200, so every frequency that is compared
-# with another is measured on the same fine grid, in the static, dither and transistor
-# runs alike. The fine grid was 25 ps (200 steps a cycle) until the whole transistor IP
-# cost over 90 minutes a corner at it.
+# Time steps: long while the ring is off and about 60 a ring cycle while it runs, from a
+# grid of breakpoints 100 ps apart, after each of which ngspice takes about four shrinking
+# steps. The ring's frequency depends on the step (1.7% between this grid and a uniform
+# 20 ps limit), so every frequency that is compared with another, static, dithered or
+# tracking, is taken on this one grid. Its edges scatter by about 0.4 ps rms a period.
 IDLE_STEP = 250e-12
 PRINT_STEP = 25e-12
 COARSE_PITCH = 100e-12
-FINE_PITCH = 50e-12
 
 # The sequencer's timing comes from a short behavioural run, and every run checks it. The
 # step grid starts one cycle before the ring is enabled.
@@ -46,15 +43,14 @@ TIMING_CYCLES = 60
 # recharge with a time constant near 45 ns (ss_hot). The ring's frequency creeps by about
 # 3% over its first 150 ns and still by 0.1 LSB a reference cycle at 100 ns, which the
 # fine gear cannot follow. Every window on the whole transistor IP therefore opens
-# SETTLE_CYCLES after enable, and the fine grid starts FINE_LEAD before it.
+# SETTLE_CYCLES after enable.
 SETTLE_CYCLES = 30
-FINE_LEAD = 40e-9
 
 # Static runs: each code is measured over the last STATIC_WINDOW of its hold. The band comes
 # from short runs at fine 128, on a ring that has not settled, and the fine estimate from
 # a settled run that walks x, y, x, so that what is left of the creep shows as drift.
 BAND_HOLD = 16e-9
-STATIC_SETTLE = 150e-9
+STATIC_SETTLE = 100e-9
 WIDE_HOLD = 10e-9
 STATIC_WINDOW = 8e-9
 STATIC_DRIFT_LSB = 3.0
@@ -425,9 +421,7 @@ def window_cycle(runs):
 
 
 def ring_grids(runs, tstop):
-    """Coarse steps from enable, fine ones from FINE_LEAD before the dither window on."""
-    fine_from = REF_PERIOD * (window_cycle(runs) + 0.5) - FINE_LEAD
-    return [("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, fine_from), ("fine", fine_from, FINE_PITCH, tstop)]
+    return [("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, tstop)]
 
 
 def dither_run(runs, band, integer):
@@ -671,11 +665,10 @@ def main(argv=None):
         band = int(band)
     else:
         band = choose_band(runs)
-        fine_from = STATIC_SETTLE - FINE_LEAD
         f_low, f_high, f_again = static_walk(
             runs, "fine_wide", band,
             [(128, STATIC_SETTLE), (FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD), (FINE_LOW, WIDE_HOLD)],
-            lambda stop: [("ring", 0.5e-9, COARSE_PITCH, fine_from), ("fine", fine_from, FINE_PITCH, stop)])[1:]
+            lambda stop: [("ring", 0.5e-9, COARSE_PITCH, stop)])[1:]
     print(f"static = {band},{f_low:.1f},{f_high:.1f},{f_again:.1f}", file=sys.stderr)
     if not f_low > f_high:
         raise BenchError(f"fine codes {FINE_LOW} and {FINE_HIGH} do not lower the frequency")

@@ -254,6 +254,30 @@ block bench of their own yet, so they were not run there either.
   bench is made cheaper (fewer static runs, a shorter dither run, or a lighter deck for the
   statics).
 
+## Simulation cost and the settling ring
+
+- The kit's `xhigh_po` bar is a behavioural resistor whose value depends on its own voltage,
+  and the 128 short bars of the plate holds cost as much time as every transistor of the
+  analog top. A 16 ns static run at tt took 37 s of analysis with them, 18 s with ideal
+  resistors in their place and 22 s with the holds redrawn (side runs on the loop bench's
+  band deck). Each plate now sees one 125 kΩ bar, which keeps the rest of the hold and its
+  capacitance off the plate at 800 MHz, and the rest of 1 MΩ/2^i is one bar behind it.
+  That leaves 64 bars. The kit buffers on the code lines cost a further 4 s of analysis and
+  7 s of subcircuit expansion a run.
+- With `en` low the ring holds n0 low and the other nodes high, so at enable every off plate
+  and mid-rail are pulled away from their running levels. Mid-rail then recovers with a time
+  constant near 45 ns. In a 200 ns static run at ss_hot (band 2, fine 90) it went from
+  0.67 V to 0.79 V, and the ring's frequency rose 3% in the first 150 ns and was still
+  rising by 0.1 LSB a reference cycle at 100 ns. The fine gear follows a ramp of only about
+  Ki, so the loop bench's windows on the whole transistor IP now open 30 reference cycles
+  after enable.
+- Mid-rail settles 60 mV below VDD/2 at band 2 (ss_hot), because the holds of the on plates
+  run from mid-rail to ground through their switches. The sag grows with the band code. It
+  moves only the off plates' bias, and the `dco_bands` plate figures include it.
+- The same deck runs 1.7% slower with a uniform 20 ps step limit than on the loop bench's
+  50 ps breakpoint grid. Every frequency that is compared with another in the loop bench is
+  therefore taken on that one grid.
+
 ## Logic
 
 - Band decisions with 20-cycle windows missed by up to two bands at 0.02% a LSB, because one
