@@ -23,8 +23,10 @@ LOCK_LIMIT_S = 25e-6
 LOCK_CYCLES = int(round(LOCK_LIMIT_S / REF_PERIOD)) + 100
 COARSE_HOLD = 640                    # the sequencer's hold after a search, presets or a hop
 TRACK_STATE = 8
-SCHEDULE = 7 * 32
-FINE_REACH_LSB_PER_CYCLE = 1 / 1024  # fine Ki, the integral's largest slew
+GEAR_STEP_CYCLES = 64
+SCHEDULE = model.FINE_GAINS["kp_shift"] * GEAR_STEP_CYCLES
+FINE_KP_LSB = model.kp_lsb(model.FINE_GAINS["kp_shift"], model.FINE_GAINS["three_halves"])
+FINE_REACH_LSB_PER_CYCLE = model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["three_halves"])
 BEYOND_CYCLES = 6000
 SWEEP_POINTS = 5
 HOLD_CYCLES = 8000
@@ -217,7 +219,7 @@ def judge(case, summary, fits):
                   + FINE_BAND_LSB * lsb_fraction(fit, case["ratio"] / REF_PERIOD) * REF_PERIOD)
         return checks.every(checks.phase_within(trace, first, trace.length, band_s),
                             checks.integral_settled(trace, fine, fine + 128, trace.length - SETTLED_CYCLES,
-                                                    model.kp_lsb(7)))
+                                                    FINE_KP_LSB))
 
     if kind == "long_hold":
         held = checks.held_lock(trace, trace.mark("lock"), trace.length)

@@ -12,7 +12,7 @@ FAIL_STATE = 9
 SEARCH_STATES = (3, 4, 5)
 COLUMNS = ("lock", "cal_fail", "seq_state", "fine_gear", "lock_lost", "hop_count", "band", "fine", "early",
            "integral", "rising_per_cycle", "time")
-INTEGRAL_ONE = 1 << model.FRACTION_BITS
+INTEGRAL_ONE = 1 << model.SHOWN_FRACTION_BITS
 
 
 class CheckError(ValueError):

@@ -16,11 +16,25 @@ class ModelError(ValueError):
 
 
 # LOOP FILTER
-FRACTION_BITS = 12
+FRACTION_BITS = 19
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
+SHOWN_FRACTION_BITS = 12            # the logic's integral port, 8.12
+PRESET_SHIFT = FRACTION_BITS - 8    # a preset's fraction byte
 TOP = 255 << FRACTION_BITS
 KP_UNITS = 16 << FRACTION_BITS      # Kp = 16 >> kp_shift
 KI_UNITS = (1 << FRACTION_BITS) // 8  # Ki = (1/8) >> ki_shift
+SHIFT_MAX = 15
+
+# register defaults of the fine gear: Kp 3/64, Ki 3/8192
+FINE_GAINS = {"kp_shift": 9, "ki_shift": 9, "three_halves": 1}
+
+
+def gain_units(kp_shift, ki_shift, three_halves=0):
+    """Kp and Ki in integral units. Three halves scales both, and a Ki above Kp is cut to Kp."""
+    mantissa = 3 if three_halves else 2
+    kp = (KP_UNITS * mantissa // 2) >> kp_shift
+    ki = (KI_UNITS * mantissa // 2) >> ki_shift
+    return kp, min(ki, kp)
 
 
 class LoopFilter:
@@ -31,9 +45,9 @@ class LoopFilter:
         self.dither = 0
         self.fine_code = FINE_CENTRE
 
-    def clock(self, early, run=True, hold=False, kp_shift=7, ki_shift=7, load=False, preset_int=0, preset_frac=0):
-        ki = KI_UNITS >> ki_shift
-        kp = KP_UNITS >> kp_shift
+    def clock(self, early, run=True, hold=False, kp_shift=7, ki_shift=7, three_halves=0, load=False,
+              preset_int=0, preset_frac=0):
+        kp, ki = gain_units(kp_shift, ki_shift, three_halves)
 
         # the integral takes Ki/Kp of the proportional kick that fits the range, rounded away from zero
         room = TOP - self.integral if early else self.integral
@@ -47,7 +61,7 @@ class LoopFilter:
         dither_sum = self.dither + (out & FRACTION_MASK)
         code = ((out >> FRACTION_BITS) + (dither_sum >> FRACTION_BITS)) & 0xFF
 
-        preset = min((preset_int << FRACTION_BITS) | (preset_frac << 4), TOP)
+        preset = min((preset_int << FRACTION_BITS) | (preset_frac << PRESET_SHIFT), TOP)
         hold_sum = self.dither + (self.integral & FRACTION_MASK)
         if load:
             self.fine_code = preset >> FRACTION_BITS
@@ -67,16 +81,21 @@ class LoopFilter:
         return self.integral / (1 << FRACTION_BITS)
 
     @property
+    def shown(self):
+        """The integral as the logic's integral port shows it."""
+        return self.integral >> (FRACTION_BITS - SHOWN_FRACTION_BITS)
+
+    @property
     def at_rail(self):
         return self.integral in (0, TOP)
 
 
-def kp_lsb(kp_shift):
-    return (KP_UNITS >> kp_shift) / (1 << FRACTION_BITS)
+def kp_lsb(kp_shift, three_halves=0):
+    return gain_units(kp_shift, 0, three_halves)[0] / (1 << FRACTION_BITS)
 
 
-def ki_lsb(ki_shift):
-    return (KI_UNITS >> ki_shift) / (1 << FRACTION_BITS)
+def ki_lsb(ki_shift, three_halves=0):
+    return gain_units(0, ki_shift, three_halves)[1] / (1 << FRACTION_BITS)
 
 
 # RING NOISE
@@ -339,7 +358,7 @@ class EdgeModel:
 # PHASE STEP OF THE LOOP BENCH
 PHASE_STEP_KEYS = {"f_code_hz", "lsb", "ratio", "t_ref", "divider_delay_s", "sampler_offset_s",
                    "sampler_aperture_s", "kp_shift", "ki_shift", "preset_int", "preset_frac"}
-PHASE_STEP_OPTIONAL = {"ring_noise", "ref_jitter_s", "band"}
+PHASE_STEP_OPTIONAL = {"ring_noise", "ref_jitter_s", "band", "three_halves"}
 
 
 def _number(params, key):
@@ -383,8 +402,9 @@ def check_phase_step(params):
     if not abs(_number(params, "sampler_offset_s")) < t_ref / 4:
         raise ModelError("sampler_offset_s must lie within a quarter of a reference period")
     return table, ratio, t_ref, {
-        "kp_shift": _integer(params, "kp_shift", 0, 7),
-        "ki_shift": _integer(params, "ki_shift", 0, 7),
+        "kp_shift": _integer(params, "kp_shift", 0, SHIFT_MAX),
+        "ki_shift": _integer(params, "ki_shift", 0, SHIFT_MAX),
+        "three_halves": _integer(params, "three_halves", 0, 1) if "three_halves" in params else 0,
         "preset_int": _integer(params, "preset_int", 0, 255),
         "preset_frac": _integer(params, "preset_frac", 0, 255),
     }
@@ -433,7 +453,8 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
         references.append(ref_edge(k + 1))
         rising += [time for time, level in model.advance(references[k + 1], table.frequency(band, code)) if level]
         early = model.decide(references[k])
-        code = loop.clock(early, kp_shift=gains["kp_shift"], ki_shift=gains["ki_shift"])
+        code = loop.clock(early, kp_shift=gains["kp_shift"], ki_shift=gains["ki_shift"],
+                          three_halves=gains["three_halves"])
         if len(rising) > cycles and k >= cycles:
             break
     rising = [time for time in rising if time > references[0] - t_ref / 2]
@@ -594,7 +615,7 @@ class HopMirror:
         target = min(max(target, 0.0), 255.0)
         whole_target = int(math.floor(target))
         fraction = int((target - whole_target) * 256)
-        self.loop.integral = min((whole_target << FRACTION_BITS) | (fraction << 4), TOP)
+        self.loop.integral = min((whole_target << FRACTION_BITS) | (fraction << PRESET_SHIFT), TOP)
         self.gear_from = self.cycle
         self.hops.append((self.cycle, self.band, before))
 

@@ -634,7 +634,8 @@ def noise_figures(ring_noise, fit):
     terms = noise.edge_model_terms(ring_noise, REF_PERIOD)
     fit["ring_noise"] = {"white_c_s": terms["walk_rms_per_ref_cycle_s"] ** 2 / REF_PERIOD,
                          "flicker_h": terms["flicker_h"]}
-    jitter = noise.random_jitter(ring_noise, noise.plan_loop(ring_noise))
+    jitter = noise.random_jitter(ring_noise, noise.register_loop(ring_noise))
+    noise.print_gain_choice(ring_noise)
     print(f"ring_walk_per_cycle_ps = {terms['walk_rms_per_ref_cycle_s'] * 1e12:.3f}")
     print(f"ring_flicker_h = {terms['flicker_h']:.4g}")
     thermal, flicker, total = noise.phase_noise_dbc(ring_noise, np.array([1e6]), f0=800e6)

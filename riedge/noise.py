@@ -5,6 +5,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 figure here is an estimate from sensitivities and device noise."""
 
 import argparse
+import fractions
 import json
 import math
 import os
@@ -14,7 +15,7 @@ import sys
 
 import numpy as np
 
-from riedge import loop_bench, measure
+from riedge import loop_bench, measure, model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -65,7 +66,7 @@ BAND_HIGH = 50e6
 BANDWIDTH_LOW = 0.7e6
 BANDWIDTH_HIGH = 1.5e6
 KP_OVER_KI = 128
-KP_SHIFTS = range(0, 9)
+KP_SHIFTS = range(4, 14)            # register shifts, Kp = 16 >> shift: 1 LSB to 1/512 LSB
 L_TARGET_DBC = -94.0
 
 
@@ -784,26 +785,68 @@ def random_jitter(ring_noise, loop):
             "solutions": len(solutions), "densities": output, "frequency": grid}
 
 
-def choose_fine_gains(ring_noise, loop):
-    """Fine gains, powers of two with Kp/Ki = 128, that give the least random jitter within
-    the allowed bandwidth. Every candidate is returned; chosen is None when none fits, and
-    nearest is the one whose bandwidth lies nearest the window's middle in log."""
-    candidates = []
+def gain_text(value):
+    """A gain as the fraction it is exactly (3/64), or its decimal where that is no simpler."""
+    exact = fractions.Fraction(value).limit_denominator(1 << 20)
+    return str(exact) if exact.denominator > 1 else f"{value:g}"
+
+
+def gain_grid():
+    """Fine gears that the registers can set with Kp/Ki = 128: equal shifts, with or without
+    three halves."""
     for shift in KP_SHIFTS:
-        kp = 2.0 ** -shift
-        trial = dict(loop, kp=kp, ki=kp / KP_OVER_KI)
+        for three_halves in (0, 1):
+            yield {"kp_shift": shift, "ki_shift": shift, "three_halves": three_halves,
+                   "kp": model.kp_lsb(shift, three_halves), "ki": model.ki_lsb(shift, three_halves)}
+
+
+def choose_fine_gains(ring_noise, loop):
+    """Fine gains on the register grid that give the least random jitter within the allowed
+    bandwidth. Every candidate is returned; chosen is None when none fits, nearest is the one
+    whose bandwidth lies nearest the window's middle in log, and default is the registers'
+    own setting."""
+    candidates = []
+    for gains in gain_grid():
+        if gains["kp"] / gains["ki"] != KP_OVER_KI:
+            raise NoiseError(f"Kp {gains['kp']} and Ki {gains['ki']} are not {KP_OVER_KI} apart")
         try:
-            result = random_jitter(ring_noise, trial)
+            result = random_jitter(ring_noise, dict(loop, kp=gains["kp"], ki=gains["ki"]))
         except NoiseError:
             continue
-        candidates.append({"kp": kp, "ki": kp / KP_OVER_KI, "rj_rms_ps": result["rj_rms_ps"],
-                           "bandwidth_hz": result["bandwidth_hz"], "crossover_hz": result["crossover_hz"],
-                           "sigma_ps": result["sigma_ps"]})
+        candidates.append(dict(gains, rj_rms_ps=result["rj_rms_ps"], bandwidth_hz=result["bandwidth_hz"],
+                               crossover_hz=result["crossover_hz"], sigma_ps=result["sigma_ps"]))
     allowed = [c for c in candidates if BANDWIDTH_LOW <= c["bandwidth_hz"] <= BANDWIDTH_HIGH]
     chosen = min(allowed, key=lambda c: c["rj_rms_ps"]) if allowed else None
     nearest = min(candidates, key=lambda c: abs(math.log(c["bandwidth_hz"] / math.sqrt(BANDWIDTH_LOW * BANDWIDTH_HIGH))),
                   default=None)
-    return {"chosen": chosen, "nearest": nearest, "candidates": candidates}
+    default = [c for c in candidates if all(c[key] == value for key, value in model.FINE_GAINS.items())]
+    return {"chosen": chosen, "nearest": nearest, "default": default[0] if default else None,
+            "candidates": candidates}
+
+
+def print_gain_choice(ring_noise):
+    """Every candidate of the fine gear, the best inside the window and the registers' default
+    against it."""
+    choice = choose_fine_gains(ring_noise, register_loop(ring_noise))
+    for candidate in choice["candidates"]:
+        print(f"# candidate Kp {gain_text(candidate['kp'])}, Ki {gain_text(candidate['ki'])} "
+              f"(shift {candidate['kp_shift']}, three halves {candidate['three_halves']}): "
+              f"{candidate['bandwidth_hz'] / 1e6:.3f} MHz (unity gain {candidate['crossover_hz'] / 1e6:.3f} MHz), "
+              f"{candidate['rj_rms_ps']:.3f} ps, sigma {candidate['sigma_ps']:.3f} ps")
+    default = choice["default"]
+    if default is None:
+        raise NoiseError("the registers' default fine gains gave no loop to judge")
+    print(f"fine_default_in_window = {int(BANDWIDTH_LOW <= default['bandwidth_hz'] <= BANDWIDTH_HIGH)}")
+    print(f"fine_gains_in_window = {int(choice['chosen'] is not None)}")
+    best = choice["chosen"] or choice["nearest"]
+    if best is not None:
+        print(f"# {'best inside' if choice['chosen'] else 'nearest to'} the window: Kp {gain_text(best['kp'])}, "
+              f"Ki {gain_text(best['ki'])}")
+        print(f"fine_best_kp_shift = {best['kp_shift']}")
+        print(f"fine_best_three_halves = {best['three_halves']}")
+        print(f"fine_best_bandwidth_mhz = {best['bandwidth_hz'] / 1e6:.3f}")
+        print(f"fine_best_rj_rms_ps = {best['rj_rms_ps']:.3f}")
+    return choice
 
 
 def edge_model_terms(ring_noise, t_ref):
@@ -1044,8 +1087,8 @@ def plot_phase_noise(path, ring_noise, result, corner, loop):
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, {corner}, fine Kp 1/{round(1 / loop['kp'])}, "
-                   f"Ki 1/{round(1 / loop['ki'])}, {result['bandwidth_hz'] / 1e6:.1f} MHz:\n"
+    axes.set_title(f"Phase noise by source, {corner}, fine Kp {gain_text(loop['kp'])}, "
+                   f"Ki {gain_text(loop['ki'])}, {result['bandwidth_hz'] / 1e6:.1f} MHz:\n"
                    "estimate from sensitivities and device noise, schematic", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
@@ -1054,9 +1097,11 @@ def plot_phase_noise(path, ring_noise, result, corner, loop):
 
 
 # DRIVER
-def plan_loop(ring_noise):
+def register_loop(ring_noise):
+    """The loop at the registers' default fine gains."""
     return {"lsb": ring_noise["lsb"], "f_out": TARGET_HZ, "t_ref": 1 / REF_HZ, "ratio": RATIO,
-            "kp": 1 / 8, "ki": 1 / 1024}
+            "kp": model.kp_lsb(model.FINE_GAINS["kp_shift"], model.FINE_GAINS["three_halves"]),
+            "ki": model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["three_halves"])}
 
 
 def save(path, ring_noise):
@@ -1076,10 +1121,9 @@ def load(path):
 
 
 def report(ring_noise, corner):
-    """Print the figures of one corner and return the result and loop at the chosen fine gains,
-    or at the plan's where none fits."""
+    """Print the figures of one corner and return the result and loop at the registers' fine gains."""
     t_ref = 1 / REF_HZ
-    loop = plan_loop(ring_noise)
+    loop = register_loop(ring_noise)
     thermal, flicker, total = phase_noise_dbc(ring_noise, np.array([1e6]), TARGET_HZ)
     meets = meets_target(ring_noise)
     terms = edge_model_terms(ring_noise, t_ref)
@@ -1098,32 +1142,11 @@ def report(ring_noise, corner):
         "flicker_h": terms["flicker_h"], "flicker_slope": terms["flicker_slope"],
     }
     result = random_jitter(ring_noise, loop)
-    figures.update({f"plan_gains_rj_{name}_ps": value for name, value in result["rj_by_source_ps"].items()})
-    figures.update({"plan_gains_rj_rms_ps": result["rj_rms_ps"], "plan_gains_dither_rms_ps": result["dither_rms_ps"],
-                    "plan_gains_bandwidth_mhz": result["bandwidth_hz"] / 1e6,
-                    "plan_gains_crossover_mhz": result["crossover_hz"] / 1e6,
-                    "plan_gains_sigma_ps": result["sigma_ps"]})
-    choice = choose_fine_gains(ring_noise, loop)
-    figures["fine_gains_in_range"] = int(choice["chosen"] is not None)
-    if choice["nearest"]:
-        figures.update({"nearest_kp_shift": -math.log2(choice["nearest"]["kp"]),
-                        "nearest_bandwidth_mhz": choice["nearest"]["bandwidth_hz"] / 1e6,
-                        "nearest_rj_rms_ps": choice["nearest"]["rj_rms_ps"]})
-    chosen_result, chosen_loop = None, None
-    if choice["chosen"]:
-        chosen = choice["chosen"]
-        chosen_loop = dict(loop, kp=chosen["kp"], ki=chosen["ki"])
-        chosen_result = random_jitter(ring_noise, chosen_loop)
-        figures.update({"fine_kp_shift": -math.log2(chosen["kp"]), "fine_ki_shift": -math.log2(chosen["ki"])})
-        figures.update({f"rj_{name}_ps": value for name, value in chosen_result["rj_by_source_ps"].items()})
-        figures.update({"rj_rms_ps": chosen_result["rj_rms_ps"], "dither_rms_ps": chosen_result["dither_rms_ps"],
-                        "bandwidth_mhz": chosen_result["bandwidth_hz"] / 1e6,
-                        "crossover_mhz": chosen_result["crossover_hz"] / 1e6,
-                        "sigma_ps": chosen_result["sigma_ps"]})
-    for candidate in choice["candidates"]:
-        print(f"# candidate Kp 1/{round(1 / candidate['kp'])}: {candidate['bandwidth_hz'] / 1e6:.3f} MHz "
-              f"(unity gain {candidate['crossover_hz'] / 1e6:.3f} MHz), {candidate['rj_rms_ps']:.3f} ps, "
-              f"sigma {candidate['sigma_ps']:.3f} ps")
+    figures.update({f"rj_{name}_ps": value for name, value in result["rj_by_source_ps"].items()})
+    figures.update({"rj_rms_ps": result["rj_rms_ps"], "dither_rms_ps": result["dither_rms_ps"],
+                    "bandwidth_mhz": result["bandwidth_hz"] / 1e6, "crossover_mhz": result["crossover_hz"] / 1e6,
+                    "sigma_ps": result["sigma_ps"]})
+    print_gain_choice(ring_noise)
     print(f"# {corner}: estimate from sensitivities and device noise, schematic; "
           f"not estimated: {', '.join(result['not_estimated']) or 'none'}")
     figures["rj_sources_not_estimated"] = len(result["not_estimated"])
@@ -1131,7 +1154,7 @@ def report(ring_noise, corner):
     figures["cpu_s"] = sum(ring_noise["cpu_s"].values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return (chosen_result, chosen_loop) if chosen_result else (result, loop)
+    return result, loop
 
 
 def main(argv=None):

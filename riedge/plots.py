@@ -35,7 +35,7 @@ def tuning_curves(run_folder, path_png, corners=CORNERS):
 
 def phase_noise(run_folder, path_png, corner="tt"):
     ring_noise = noise.load(pathlib.Path(run_folder) / "spec" / "model" / corner / "noise" / "ring_noise.json")
-    loop = noise.plan_loop(ring_noise)
+    loop = noise.register_loop(ring_noise)
     noise.plot_phase_noise(path_png, ring_noise, noise.random_jitter(ring_noise, loop), corner, loop)
 
 

@@ -1,6 +1,10 @@
 // Gear schedule from the coarse to the fine loop gains.
 module gear_ctrl #(
-    parameter int STEP_CYCLES = 32
+    // Each step must let the integral close most of its error before Kp
+    // halves again, or the error carried into fine gear exceeds fine Kp and
+    // the phase runs off by nanoseconds. Half of Kp/Ki a step keeps it near
+    // the coarse gear's own over the nine steps to Kp 3/64.
+    parameter int STEP_CYCLES = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -9,14 +13,16 @@ module gear_ctrl #(
     input  logic [1:0] force_gear,       // 0 none, 1 coarse, 2 fine
     input  logic       shift_en,
     input  logic [2:0] kp_coarse,
-    input  logic [2:0] kp_fine,
+    input  logic [3:0] kp_fine,
     input  logic [2:0] ki_coarse,
-    input  logic [2:0] ki_fine,
-    output logic [2:0] kp_shift,
-    output logic [2:0] ki_shift,
+    input  logic [3:0] ki_fine,
+    input  logic       fine_mantissa,    // 1: fine Kp and Ki both times 3/2
+    output logic [3:0] kp_shift,
+    output logic [3:0] ki_shift,
+    output logic       three_halves,     // both gains times 3/2
     output logic       fine_gear,
     output logic       coarse_gear,
-    output logic [2:0] step
+    output logic [3:0] step
 );
 
     localparam logic [1:0] FORCE_COARSE = 2'd1;
@@ -24,15 +30,16 @@ module gear_ctrl #(
 
     // SCHEDULED SHIFTS
     // Kp and Ki move down by one octave on the same step, so Kp/Ki stays
-    // constant through the shift. Each one stops at its own fine setting.
-    logic [3:0] kp_sum, ki_sum;
-    logic [2:0] kp_sched, ki_sched;
+    // constant through the shift. Each one stops at its own fine setting,
+    // and the fine mantissa joins once both have arrived.
+    logic [4:0] kp_sum, ki_sum;
+    logic [3:0] kp_sched, ki_sched;
     logic       sched_done;
 
-    assign kp_sum   = {1'b0, kp_coarse} + {1'b0, step};
-    assign ki_sum   = {1'b0, ki_coarse} + {1'b0, step};
-    assign kp_sched = (kp_sum >= {1'b0, kp_fine}) ? kp_fine : kp_sum[2:0];
-    assign ki_sched = (ki_sum >= {1'b0, ki_fine}) ? ki_fine : ki_sum[2:0];
+    assign kp_sum   = {2'b00, kp_coarse} + {1'b0, step};
+    assign ki_sum   = {2'b00, ki_coarse} + {1'b0, step};
+    assign kp_sched = (kp_sum >= {1'b0, kp_fine}) ? kp_fine : kp_sum[3:0];
+    assign ki_sched = (ki_sum >= {1'b0, ki_fine}) ? ki_fine : ki_sum[3:0];
 
     assign sched_done = (kp_sched == kp_fine) && (ki_sched == ki_fine);
 
@@ -42,34 +49,41 @@ module gear_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle <= '0;
-            step  <= 3'd0;
+            step  <= 4'd0;
         end else if (!track || hold_coarse || !shift_en || force_gear != 2'd0) begin
             cycle <= '0;
-            step  <= 3'd0;
+            step  <= 4'd0;
         end else if (!sched_done) begin
-            cycle <= cycle + 1'b1;
-            if (cycle == STEP_CYCLES - 1)
-                step <= step + 3'd1;
+            if (cycle == STEP_CYCLES - 1) begin
+                cycle <= '0;
+                step  <= step + 4'd1;
+            end else begin
+                cycle <= cycle + 1'b1;
+            end
         end
     end
 
     // GEAR SELECT
     always_comb begin
         if (force_gear == FORCE_FINE) begin
-            kp_shift  = kp_fine;
-            ki_shift  = ki_fine;
-            fine_gear = 1'b1;
+            kp_shift     = kp_fine;
+            ki_shift     = ki_fine;
+            three_halves = fine_mantissa;
+            fine_gear    = 1'b1;
         end else if (force_gear == FORCE_COARSE || !shift_en) begin
-            kp_shift  = kp_coarse;
-            ki_shift  = ki_coarse;
-            fine_gear = 1'b0;
+            kp_shift     = {1'b0, kp_coarse};
+            ki_shift     = {1'b0, ki_coarse};
+            three_halves = 1'b0;
+            fine_gear    = 1'b0;
         end else begin
-            kp_shift  = kp_sched;
-            ki_shift  = ki_sched;
-            fine_gear = sched_done && track;
+            kp_shift     = kp_sched;
+            ki_shift     = ki_sched;
+            three_halves = fine_mantissa && sched_done;
+            fine_gear    = sched_done && track;
         end
     end
 
-    assign coarse_gear = !fine_gear && (kp_shift == kp_coarse) && (ki_shift == ki_coarse);
+    assign coarse_gear = !fine_gear && !three_halves
+                         && (kp_shift == {1'b0, kp_coarse}) && (ki_shift == {1'b0, ki_coarse});
 
 endmodule

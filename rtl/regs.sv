@@ -25,9 +25,10 @@ module regs (
     output logic        track_presets,
     output logic        hold,
     output logic [2:0]  kp_coarse,
-    output logic [2:0]  kp_fine,
+    output logic [3:0]  kp_fine,
+    output logic        fine_mantissa,    // 1: fine Kp and Ki times 3/2
     output logic [2:0]  ki_coarse,
-    output logic [2:0]  ki_fine,
+    output logic [3:0]  ki_fine,
 
     // STATUS
     input  logic        lock,
@@ -89,9 +90,10 @@ module regs (
             track_presets <= 1'b0;
             hold          <= 1'b0;
             kp_coarse     <= 3'd0;
-            kp_fine       <= 3'd7;
+            kp_fine       <= 4'd9;
+            fine_mantissa <= 1'b1;
             ki_coarse     <= 3'd0;
-            ki_fine       <= 3'd7;
+            ki_fine       <= 4'd9;
             loss_sticky   <= 1'b0;
             hop_sticky    <= 1'b0;
             hop_count_clear <= 1'b0;
@@ -138,12 +140,13 @@ module regs (
                         hold          <= reg_wdata[4];
                     end
                     ADDR_KP: begin
-                        kp_coarse <= reg_wdata[2:0];
-                        kp_fine   <= reg_wdata[6:4];
+                        kp_coarse     <= reg_wdata[2:0];
+                        fine_mantissa <= reg_wdata[3];
+                        kp_fine       <= reg_wdata[7:4];
                     end
                     ADDR_KI: begin
                         ki_coarse <= reg_wdata[2:0];
-                        ki_fine   <= reg_wdata[6:4];
+                        ki_fine   <= reg_wdata[7:4];
                     end
                     ADDR_HOPS:
                         hop_count_clear <= 1'b1;
@@ -169,8 +172,8 @@ module regs (
                 ADDR_BAND:      reg_rdata <= {3'd0, band};
                 ADDR_FINE:      reg_rdata <= integral[19:12];
                 ADDR_GEAR:      reg_rdata <= {3'd0, hold, track_presets, shift_en, force_gear};
-                ADDR_KP:        reg_rdata <= {1'b0, kp_fine, 1'b0, kp_coarse};
-                ADDR_KI:        reg_rdata <= {1'b0, ki_fine, 1'b0, ki_coarse};
+                ADDR_KP:        reg_rdata <= {kp_fine, fine_mantissa, kp_coarse};
+                ADDR_KI:        reg_rdata <= {ki_fine, 1'b0, ki_coarse};
                 ADDR_FREQ_LOW:  reg_rdata <= freq_count[7:0];
                 ADDR_FREQ_HIGH: reg_rdata <= freq_high_snapshot;
                 // The monitor's control is not built yet, so DCM reads its

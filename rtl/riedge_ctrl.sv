@@ -36,8 +36,9 @@ module riedge_ctrl #(
     logic        fine_load;
     logic [1:0]  force_gear;
     logic        shift_en, track_presets, hold;
-    logic [2:0]  kp_coarse, kp_fine, ki_coarse, ki_fine;
-    logic [2:0]  kp_shift, ki_shift, gear_step;
+    logic [2:0]  kp_coarse, ki_coarse;
+    logic [3:0]  kp_fine, ki_fine, kp_shift, ki_shift, gear_step;
+    logic        fine_mantissa, three_halves;
     logic        coarse_gear;
     logic        track, hold_coarse, search_begin;
     logic        seq_load;
@@ -81,6 +82,7 @@ module riedge_ctrl #(
         .hold            (hold),
         .kp_coarse       (kp_coarse),
         .kp_fine         (kp_fine),
+        .fine_mantissa   (fine_mantissa),
         .ki_coarse       (ki_coarse),
         .ki_fine         (ki_fine),
         .lock            (lock),
@@ -137,39 +139,42 @@ module riedge_ctrl #(
 
     // GEARS AND FILTER
     gear_ctrl u_gear_ctrl (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .track       (track),
-        .hold_coarse (hold_coarse),
-        .force_gear  (force_gear),
-        .shift_en    (shift_en),
-        .kp_coarse   (kp_coarse),
-        .kp_fine     (kp_fine),
-        .ki_coarse   (ki_coarse),
-        .ki_fine     (ki_fine),
-        .kp_shift    (kp_shift),
-        .ki_shift    (ki_shift),
-        .fine_gear   (fine_gear),
-        .coarse_gear (coarse_gear),
-        .step        (gear_step)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .track         (track),
+        .hold_coarse   (hold_coarse),
+        .force_gear    (force_gear),
+        .shift_en      (shift_en),
+        .kp_coarse     (kp_coarse),
+        .kp_fine       (kp_fine),
+        .ki_coarse     (ki_coarse),
+        .ki_fine       (ki_fine),
+        .fine_mantissa (fine_mantissa),
+        .kp_shift      (kp_shift),
+        .ki_shift      (ki_shift),
+        .three_halves  (three_halves),
+        .fine_gear     (fine_gear),
+        .coarse_gear   (coarse_gear),
+        .step          (gear_step)
     );
 
     loop_filter u_loop_filter (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .early       (early),
-        .run         (track),
-        .hold        (hold),
-        .kp_shift    (kp_shift),
-        .ki_shift    (ki_shift),
-        .load        (seq_load || fine_load),
-        .preset_int  (seq_load ? seq_load_int  : fine_int),
-        .preset_frac (seq_load ? seq_load_frac : fine_frac),
-        .integral    (integral),
-        .fine_code   (fine_code),
-        .fine_therm  (fine_therm),
-        .fine_bin    (fine_bin),
-        .at_rail     (at_rail)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .early        (early),
+        .run          (track),
+        .hold         (hold),
+        .kp_shift     (kp_shift),
+        .ki_shift     (ki_shift),
+        .three_halves (three_halves),
+        .load         (seq_load || fine_load),
+        .preset_int   (seq_load ? seq_load_int  : fine_int),
+        .preset_frac  (seq_load ? seq_load_frac : fine_frac),
+        .integral     (integral),
+        .fine_code    (fine_code),
+        .fine_therm   (fine_therm),
+        .fine_bin     (fine_bin),
+        .at_rail      (at_rail)
     );
 
     // COUNTS, LOCK AND HOPS

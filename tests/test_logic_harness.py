@@ -41,8 +41,8 @@ def test_loop_closes_through_the_logic_and_locks(tracking_runs):
     results, workdir, fit = tracking_runs
     good = results["at_lock_code"]
     assert good["lock_us"] is not None
-    # coarse hold of the schedule, 224 cycles of shifts and two lock windows
-    assert 2.5 < good["lock_us"] < 12
+    # coarse hold of the schedule, 576 cycles of shifts and two or three lock windows
+    assert 2.5 < good["lock_us"] < 15
     trace = np.load(workdir / "good.npz")
     after = trace["error_ref"] > trace["time"][0] + good["lock_us"] * 1e-6
     assert abs(np.median(trace["error"][after]) - fit["sampler_offset_s"]) < 30e-12

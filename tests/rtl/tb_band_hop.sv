@@ -7,6 +7,9 @@ module tb_band_hop;
     localparam real REF_NS = 10.0;
     localparam real LSB    = 0.0005;
 
+    // Drift at 0.6 of the fine gear's reach, its Ki of 3/8192 LSB a cycle.
+    localparam real DRIFT_RATE = 0.6 * 3.0 / 8192.0;
+
     behavioural_ring ring (
         .clk (clk), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb),
@@ -70,7 +73,7 @@ module tb_band_hop;
     task automatic drift_to_hop(input int limit, output int cycles);
         logic [7:0] hops;
         hops       = hop_count;
-        drift_rate = 0.0006;
+        drift_rate = DRIFT_RATE;
         cycles = 0;
         while (hop_count == hops && cycles < limit) begin
             @(negedge clk);
@@ -95,7 +98,7 @@ module tb_band_hop;
         // and measure the step again.
         start(102.0, locked);
         check(locked, "lock from presets at band 10, fine 200");
-        drift_to_hop(20000, cycles);
+        drift_to_hop(60000, cycles);
         check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop to band 11 after %0d cycles of drift, band %0d, hops %0d", cycles, band, hop_count));
         check(!lock_fell && lock, "lock held through the hop");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through the hop", worst_slip));
@@ -116,7 +119,7 @@ module tb_band_hop;
         // off. Lock must hold and HOPSTEP must read the measured 94.
         start(94.0, locked);
         check(locked, "lock from presets with a 94 LSB band step");
-        drift_to_hop(20000, cycles);
+        drift_to_hop(60000, cycles);
         check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop with a 94 LSB step, band %0d, hops %0d", band, hop_count));
         check(!lock_fell && lock, "lock held through a hop 8 LSB off");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through a hop 8 LSB off", worst_slip));
@@ -127,7 +130,7 @@ module tb_band_hop;
         // THE NEXT HOP USES THE MEASURED STEP
         // The drift goes on across the whole of band 11 to a second hop,
         // which must move the integral by the measured step.
-        drift_to_hop(250000, cycles);
+        drift_to_hop(600000, cycles);
         check(hop_count == 8'd2 && band == 5'd12, $sformatf("second hop to band 12 after %0d cycles, band %0d, hops %0d", cycles, band, hop_count));
         check(!lock_fell && lock, "lock held through the second hop");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through the second hop", worst_slip));

@@ -92,8 +92,8 @@ module tb_lock_detect;
         rst_n = 1'b1;
 
         // SCHEDULE THEN LOCK
-        // Lock needs the 224-cycle schedule and two good windows, which
-        // start with fine gear.
+        // Lock needs the 576-cycle schedule (nine steps of 64 cycles) and two
+        // good windows, which start with fine gear.
         write_reg(4'd4, GEAR_SCHEDULE);
         write_reg(4'd0, 8'b0000_0101);
         wait (seq_state == TRACK);
@@ -103,8 +103,8 @@ module tb_lock_detect;
             cycles++;
         end
         check(lock, "lock after the gear shift");
-        check(cycles >= 224 + 128 && cycles <= 224 + 128 + 4,
-              $sformatf("lock after %0d cycles of the schedule, expected 352 to 356", cycles));
+        check(cycles >= 576 + 128 && cycles <= 576 + 128 + 4,
+              $sformatf("lock after %0d cycles of the schedule, expected 704 to 708", cycles));
         read_reg(4'd1, value);
         check(value[0] == 1'b1 && value[7:4] == TRACK, $sformatf("STATUS shows lock in tracking, read %02h", value));
 
@@ -213,13 +213,15 @@ module tb_lock_detect;
         alternate = 1'b1;
 
         // A HOP THAT DOES NOT BRING THE INTEGRAL BACK
-        // With both Ki at 1/8 and early three times in four at 1 the integral
+        // With both Ki at 1/8 (fine Kp 1/8 too, so that Ki is not cut to it,
+        // and a schedule of seven steps) and early three times in four at 1 the integral
         // climbs 1/16 LSB a cycle. It reaches the top by fine gear, hops from
         // band 20 to 21 down to 153 at the first fine window, climbs back
         // through the next coarse hold and schedule without a whole fine
         // window inside the middle, and rests at the top for a whole window.
         // That must restart the search.
         wait (seq_state == COARSE);
+        write_reg(4'd5, 8'h70);
         write_reg(4'd6, 8'h00);
         write_reg(4'd2, 8'd20);
         write_reg(4'd3, 8'd200);
@@ -237,16 +239,18 @@ module tb_lock_detect;
         end
         check(seq_state == RING && hop_count == 8'd1,
               $sformatf("rail after the hop restarts after %0d cycles, state %0d, hops %0d", cycles, seq_state, hop_count));
-        check(cycles >= 864 + 64,
+        check(cycles >= 640 + 7 * 64 + 64,
               $sformatf("restart %0d cycles after the hop, expected after the hold, the schedule and a window", cycles));
         $display("lock_detect: failed_hop_restart_cycles = %0d", cycles);
-        write_reg(4'd6, 8'h70);
+        write_reg(4'd5, 8'h98);
+        write_reg(4'd6, 8'h90);
         pattern = 0;
 
         // INTEGRAL PINNED AT THE LAST BAND
         // Early three times in four at 1 pins the integral at the top of the
         // fine range in fine gear with short runs. On band 31 a window that
         // reaches the top means the target lies beyond the range.
+        write_reg(4'd5, 8'h70);
         write_reg(4'd6, 8'h00);
         write_reg(4'd2, 8'd31);
         write_reg(4'd3, 8'd240);
@@ -258,13 +262,14 @@ module tb_lock_detect;
             cycles++;
         end
         check(cal_fail && seq_state == FAIL, $sformatf("cal_fail after %0d cycles pinned on band 31", cycles));
-        check(cycles >= 640 + 224 + 64 && cycles <= 640 + 224 + 2 * 64 + 4,
+        check(cycles >= 640 + 7 * 64 + 64 && cycles <= 640 + 7 * 64 + 2 * 64 + 4,
               $sformatf("cal_fail %0d cycles after tracking began, expected at the first or second fine window", cycles));
         repeat (100) @(negedge clk);
         check(cal_fail && seq_state == FAIL && !lock, "calibration failure holds");
         read_reg(4'd1, value);
         check(value[2] == 1'b1 && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
-        write_reg(4'd6, 8'h70);
+        write_reg(4'd5, 8'h98);
+        write_reg(4'd6, 8'h90);
         pattern = 0;
 
         finish("tb_lock_detect");

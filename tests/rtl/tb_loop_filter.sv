@@ -9,8 +9,9 @@ module tb_loop_filter;
     logic        early = 1'b0;
     logic        run = 1'b0;
     logic        hold = 1'b0;
-    logic [2:0]  kp_shift = 3'd0;
-    logic [2:0]  ki_shift = 3'd0;
+    logic [3:0]  kp_shift = 4'd0;
+    logic [3:0]  ki_shift = 4'd0;
+    logic        three_halves = 1'b0;
     logic        load = 1'b0;
     logic [7:0]  preset_int = 8'd128;
     logic [7:0]  preset_frac = 8'd0;
@@ -21,21 +22,24 @@ module tb_loop_filter;
     logic        at_rail;
     logic        scheduled = 1'b0;
     logic        hold_coarse = 1'b0;
-    logic [2:0]  sched_kp, sched_ki, step;
-    logic        fine_gear;
+    logic [3:0]  sched_kp, sched_ki, step;
+    logic        sched_three_halves, fine_gear;
 
     always #5 clk = ~clk;
 
-    // The closed-loop cases take their gains from the gear schedule.
+    // The closed-loop cases take their gains from the gear schedule, with the
+    // register defaults.
     gear_ctrl u_gear (
         .clk (clk), .rst_n (rst_n), .track (run && scheduled), .hold_coarse (hold_coarse), .force_gear (2'd0),
-        .shift_en (1'b1), .kp_coarse (3'd0), .kp_fine (3'd7), .ki_coarse (3'd0), .ki_fine (3'd7),
-        .kp_shift (sched_kp), .ki_shift (sched_ki), .fine_gear (fine_gear), .coarse_gear (), .step (step)
+        .shift_en (1'b1), .kp_coarse (3'd0), .kp_fine (4'd9), .ki_coarse (3'd0), .ki_fine (4'd9),
+        .fine_mantissa (1'b1), .kp_shift (sched_kp), .ki_shift (sched_ki), .three_halves (sched_three_halves),
+        .fine_gear (fine_gear), .coarse_gear (), .step (step)
     );
 
     loop_filter dut (
         .clk (clk), .rst_n (rst_n), .early (early), .run (run), .hold (hold),
-        .kp_shift (scheduled ? sched_kp : kp_shift), .ki_shift (scheduled ? sched_ki : ki_shift), .load (load),
+        .kp_shift (scheduled ? sched_kp : kp_shift), .ki_shift (scheduled ? sched_ki : ki_shift),
+        .three_halves (scheduled ? sched_three_halves : three_halves), .load (load),
         .preset_int (preset_int), .preset_frac (preset_frac),
         .integral (integral), .fine_code (fine_code), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .at_rail (at_rail)
@@ -50,27 +54,30 @@ module tb_loop_filter;
         load        = 1'b0;
     endtask
 
-    localparam int UNITS = 4096;              // integral units a fine LSB
+    localparam int UNITS = 4096;              // units of the integral port a fine LSB
+    localparam int FULL  = 524288;            // units of the whole integral, 2^19
 
-    // One decision at the gains given, returning the integral's move in units.
-    task automatic one_step(input bit decision, input int kp, input int ki, output int moved);
+    // One decision at the gains given, returning the integral's move in 2^-19
+    // LSB.
+    task automatic one_step(input bit decision, input int kp, input int ki, input bit half, output int moved);
         int start;
-        kp_shift = 3'(kp);
-        ki_shift = 3'(ki);
-        start    = int'(integral);
-        early    = decision;
-        run      = 1'b1;
+        kp_shift     = 4'(kp);
+        ki_shift     = 4'(ki);
+        three_halves = half;
+        start        = int'(dut.integral_full);
+        early        = decision;
+        run          = 1'b1;
         @(negedge clk);
-        run      = 1'b0;
-        moved    = int'(integral) - start;
+        run          = 1'b0;
+        moved        = int'(dut.integral_full) - start;
     endtask
 
     task automatic step_from(input int int_part, input int frac_part, input bit decision,
-                             input int kp, input int ki, input int expected, input string what);
+                             input int kp, input int ki, input bit half, input int expected, input string what);
         int moved;
         run = 1'b0;
         preset(8'(int_part), 8'(frac_part));
-        one_step(decision, kp, ki, moved);
+        one_step(decision, kp, ki, half, moved);
         check(moved == expected, $sformatf("%s: step %0d units, expected %0d", what, moved, expected));
     endtask
 
@@ -82,6 +89,8 @@ module tb_loop_filter;
 
     task automatic close_loop(input real lock_code);
         real total;
+        int  schedule;
+        schedule    = 9 * u_gear.STEP_CYCLES;
         run = 1'b0;
         preset(8'($rtoi(lock_code)), 8'd0);
         scheduled   = 1'b1;
@@ -92,7 +101,7 @@ module tb_loop_filter;
         fine_start  = -1.0;
         early       = 1'b0;
         run         = 1'b1;
-        for (int n = 0; n < 640 + 224 + 1600; n++) begin
+        for (int n = 0; n < 640 + schedule + 1600; n++) begin
             if (n == 640)
                 hold_coarse = 1'b0;
             @(posedge clk);
@@ -103,7 +112,7 @@ module tb_loop_filter;
                 total += real'(integral) / UNITS;
             if (fine_gear && fine_start < 0.0)
                 fine_start = real'(integral) / UNITS;
-            if (fine_gear && n >= 640 + 224 + 200 && (lead > worst_fine || -lead > worst_fine))
+            if (fine_gear && n >= 640 + schedule + 200 && (lead > worst_fine || -lead > worst_fine))
                 worst_fine = (lead > 0.0) ? lead : -lead;
         end
         run         = 1'b0;
@@ -156,13 +165,13 @@ module tb_loop_filter;
         // The last 16 LSB to a rail close with a time constant of Kp/Ki, 128
         // cycles, because the output no longer takes the whole of Kp there.
         early = 1'b1;
-        repeat (2200) @(negedge clk);
+        repeat (3000) @(negedge clk);
         check(integral == 20'hFF000 && fine_code == 8'd255 && at_rail, "integral and code stop at 255");
         check(fine_therm == 15'h7FFF && fine_bin == 4'd15, "decode at 255");
         early = 1'b0;
         @(negedge clk);
         check(fine_code >= 8'd238 && fine_code <= 8'd239 && !at_rail, "leaves the top rail by Kp");
-        repeat (3000) @(negedge clk);
+        repeat (4000) @(negedge clk);
         check(integral == 20'd0 && fine_code == 8'd0 && at_rail, "integral and code stop at 0");
         check(fine_therm == 15'h0000 && fine_bin == 4'd0, "decode at 0");
         early = 1'b1;
@@ -172,8 +181,8 @@ module tb_loop_filter;
         // SIGMA-DELTA AVERAGE
         // Alternating decisions in fine gear move the output between
         // I - 4/4096 - 1/8 and I + 1/8, whose mean is I - 2/4096.
-        kp_shift = 3'd7;
-        ki_shift = 3'd7;
+        kp_shift = 4'd7;
+        ki_shift = 4'd7;
         foreach (fractions[k]) begin
             run = 1'b0;
             preset(8'd100, 8'(fractions[k]));
@@ -210,34 +219,56 @@ module tb_loop_filter;
         // STEPS AWAY FROM THE ENDS
         // Exactly Ki, including gains whose ratio is not 128.
         hold = 1'b0;
-        step_from(128, 0, 1'b1, 0, 0, 512, "coarse early at 128");
-        step_from(128, 0, 1'b0, 7, 7, -4, "fine late at 128");
-        step_from(128, 0, 1'b1, 1, 3, 64, "Kp 8, Ki 1/64, early at 128");
-        step_from(128, 0, 1'b0, 4, 1, -256, "Kp 1, Ki 1/16, late at 128");
+        step_from(128, 0, 1'b1, 0, 0, 1'b0, 65536, "coarse early at 128");
+        step_from(128, 0, 1'b0, 7, 7, 1'b0, -512, "Kp 1/8, Ki 1/1024, late at 128");
+        step_from(128, 0, 1'b1, 1, 3, 1'b0, 8192, "Kp 8, Ki 1/64, early at 128");
+        step_from(128, 0, 1'b0, 4, 1, 1'b0, -32768, "Kp 1, Ki 1/16, late at 128");
+
+        // THREE HALVES
+        // The fine defaults, Kp 3/64 and Ki 3/8192: 192 units of Ki and an
+        // output 24576 units above the integral. A mantissa of 1 gives 128
+        // and 16384, one of 5/4 gives 160 and 20480.
+        step_from(128, 0, 1'b1, 9, 9, 1'b1, 192, "fine defaults early at 128");
+        check(int'(dut.output_next) - int'(dut.integral_next) == 24576,
+              $sformatf("fine defaults: output %0d units above the integral, expected 24576",
+                        int'(dut.output_next) - int'(dut.integral_next)));
+        step_from(128, 0, 1'b0, 9, 9, 1'b1, -192, "fine defaults late at 128");
+        step_from(128, 0, 1'b1, 9, 9, 1'b0, 128, "fine shifts without three halves early at 128");
+        step_from(128, 0, 1'b1, 10, 10, 1'b1, 96, "Kp 3/128, Ki 3/16384, early at 128");
+        preset(8'd128, 8'd0);
+        for (int n = 0; n < 8192; n++)
+            one_step(1'b1, 9, 9, 1'b1, moved);
+        check(dut.integral_full == 27'(131) * 27'(FULL),
+              $sformatf("8192 steps of 3/8192 add exactly 3 LSB, integral %0d", dut.integral_full));
+        step_from(128, 0, 1'b0, 15, 0, 1'b0, -256, "Ki 1/8 above Kp 1/2048 is cut to Kp");
 
         // STEPS NEAR THE ENDS
         // From 250.0 only 5 of coarse Kp's 16 LSB fit, so the integral takes
-        // 5/128 LSB (160 units) toward the top and the whole Ki away from it.
-        step_from(250, 0, 1'b1, 0, 0, 160, "coarse early at 250");
+        // 5/128 LSB (20480 units) toward the top and the whole Ki away from
+        // it. With three halves Kp is 24 LSB and the same 5 LSB fit.
+        step_from(250, 0, 1'b1, 0, 0, 1'b0, 20480, "coarse early at 250");
         check(fine_code == 8'd255, $sformatf("early code at 250 is %0d", fine_code));
-        step_from(250, 0, 1'b0, 0, 0, -512, "coarse late at 250");
+        step_from(250, 0, 1'b0, 0, 0, 1'b0, -65536, "coarse late at 250");
         check(fine_code == 8'd233 || fine_code == 8'd234, $sformatf("late code at 250 is %0d", fine_code));
-        step_from(250, 0, 1'b1, 1, 3, 40, "Kp 8, Ki 1/64, early at 250");
-        step_from(3, 0, 1'b0, 0, 0, -96, "coarse late at 3");
-        step_from(3, 0, 1'b1, 0, 0, 512, "coarse early at 3");
+        step_from(250, 0, 1'b1, 1, 3, 1'b0, 5120, "Kp 8, Ki 1/64, early at 250");
+        step_from(250, 0, 1'b1, 0, 0, 1'b1, 20480, "Kp 24, Ki 3/16, early at 250");
+        step_from(250, 0, 1'b0, 0, 0, 1'b1, -98304, "Kp 24, Ki 3/16, late at 250");
+        step_from(3, 0, 1'b0, 0, 0, 1'b0, -12288, "coarse late at 3");
+        step_from(3, 0, 1'b1, 0, 0, 1'b0, 65536, "coarse early at 3");
 
         // ROUNDING AT THE RAILS
-        // 16 units from either end, fine Kp's 512 do not fit and the step
-        // rounds to one unit, so the rail is still reached.
-        step_from(254, 255, 1'b1, 7, 7, 1, "fine early 16 units below the top");
-        for (int n = 0; n < 15; n++)
-            one_step(1'b1, 7, 7, moved);
+        // 2048 units from either end, Kp 1/8 does not fit and the step is
+        // 2048/128 = 16 units. Each step rounds away from zero, so the rail
+        // is still reached, the last steps being one unit.
+        step_from(254, 255, 1'b1, 7, 7, 1'b0, 16, "fine early 2048 units below the top");
+        for (int n = 0; n < 700; n++)
+            one_step(1'b1, 7, 7, 1'b0, moved);
         check(integral == 20'hFF000 && at_rail, $sformatf("top reached, integral %05h", integral));
-        one_step(1'b1, 0, 0, moved);
+        one_step(1'b1, 0, 0, 1'b0, moved);
         check(moved == 0 && integral == 20'hFF000, "the top holds");
-        step_from(0, 1, 1'b0, 7, 7, -1, "fine late 16 units above the bottom");
-        for (int n = 0; n < 15; n++)
-            one_step(1'b0, 7, 7, moved);
+        step_from(0, 1, 1'b0, 7, 7, 1'b0, -16, "fine late 2048 units above the bottom");
+        for (int n = 0; n < 700; n++)
+            one_step(1'b0, 7, 7, 1'b0, moved);
         check(integral == 20'd0 && at_rail, $sformatf("bottom reached, integral %05h", integral));
 
         // LOCK CODES AT BOTH ENDS AND IN THE MIDDLE

@@ -28,7 +28,7 @@
     always #5 clk = ~clk;
 
     // A bench that stops making progress ends here instead of hanging.
-    int watchdog_cycles = 400000;
+    int watchdog_cycles = 1000000;
 
     initial begin
         repeat (watchdog_cycles) @(posedge clk);
