@@ -16,7 +16,7 @@ class ModelError(ValueError):
 
 
 # LOOP FILTER
-FRACTION_BITS = 19
+FRACTION_BITS = 20
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 SHOWN_FRACTION_BITS = 12            # the logic's integral port, 8.12
 PRESET_SHIFT = FRACTION_BITS - 8    # a preset's fraction byte
@@ -25,15 +25,15 @@ KP_UNITS = 16 << FRACTION_BITS      # Kp = 16 >> kp_shift
 KI_UNITS = (1 << FRACTION_BITS) // 8  # Ki = (1/8) >> ki_shift
 SHIFT_MAX = 15
 
-# register defaults of the fine gear: Kp 3/64, Ki 3/8192
-FINE_GAINS = {"kp_shift": 9, "ki_shift": 9, "three_halves": 1}
+# register defaults of the fine gear: Kp 5/128, Ki 5/16384
+FINE_GAINS = {"kp_shift": 9, "ki_shift": 9, "mantissa": 1}
 
 
-def gain_units(kp_shift, ki_shift, three_halves=0):
-    """Kp and Ki in integral units. Three halves scales both, and a Ki above Kp is cut to Kp."""
-    mantissa = 3 if three_halves else 2
-    kp = (KP_UNITS * mantissa // 2) >> kp_shift
-    ki = (KI_UNITS * mantissa // 2) >> ki_shift
+def gain_units(kp_shift, ki_shift, mantissa=0):
+    """Kp and Ki in integral units. The mantissa scales both by (4 + mantissa)/4, and a Ki
+    above Kp is cut to Kp."""
+    kp = (KP_UNITS * (4 + mantissa) // 4) >> kp_shift
+    ki = (KI_UNITS * (4 + mantissa) // 4) >> ki_shift
     return kp, min(ki, kp)
 
 
@@ -45,9 +45,9 @@ class LoopFilter:
         self.dither = 0
         self.fine_code = FINE_CENTRE
 
-    def clock(self, early, run=True, hold=False, kp_shift=7, ki_shift=7, three_halves=0, load=False,
+    def clock(self, early, run=True, hold=False, kp_shift=7, ki_shift=7, mantissa=0, load=False,
               preset_int=0, preset_frac=0):
-        kp, ki = gain_units(kp_shift, ki_shift, three_halves)
+        kp, ki = gain_units(kp_shift, ki_shift, mantissa)
 
         # the integral takes Ki/Kp of the proportional kick that fits the range, rounded away from zero
         room = TOP - self.integral if early else self.integral
@@ -90,12 +90,12 @@ class LoopFilter:
         return self.integral in (0, TOP)
 
 
-def kp_lsb(kp_shift, three_halves=0):
-    return gain_units(kp_shift, 0, three_halves)[0] / (1 << FRACTION_BITS)
+def kp_lsb(kp_shift, mantissa=0):
+    return gain_units(kp_shift, 0, mantissa)[0] / (1 << FRACTION_BITS)
 
 
-def ki_lsb(ki_shift, three_halves=0):
-    return gain_units(0, ki_shift, three_halves)[1] / (1 << FRACTION_BITS)
+def ki_lsb(ki_shift, mantissa=0):
+    return gain_units(0, ki_shift, mantissa)[1] / (1 << FRACTION_BITS)
 
 
 # RING NOISE
@@ -358,7 +358,7 @@ class EdgeModel:
 # PHASE STEP OF THE LOOP BENCH
 PHASE_STEP_KEYS = {"f_code_hz", "lsb", "ratio", "t_ref", "divider_delay_s", "sampler_offset_s",
                    "sampler_aperture_s", "kp_shift", "ki_shift", "preset_int", "preset_frac"}
-PHASE_STEP_OPTIONAL = {"ring_noise", "ref_jitter_s", "band", "three_halves"}
+PHASE_STEP_OPTIONAL = {"ring_noise", "ref_jitter_s", "band", "mantissa"}
 
 
 def _number(params, key):
@@ -404,7 +404,7 @@ def check_phase_step(params):
     return table, ratio, t_ref, {
         "kp_shift": _integer(params, "kp_shift", 0, SHIFT_MAX),
         "ki_shift": _integer(params, "ki_shift", 0, SHIFT_MAX),
-        "three_halves": _integer(params, "three_halves", 0, 1) if "three_halves" in params else 0,
+        "mantissa": _integer(params, "mantissa", 0, 3) if "mantissa" in params else 0,
         "preset_int": _integer(params, "preset_int", 0, 255),
         "preset_frac": _integer(params, "preset_frac", 0, 255),
     }
@@ -454,7 +454,7 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
         rising += [time for time, level in model.advance(references[k + 1], table.frequency(band, code)) if level]
         early = model.decide(references[k])
         code = loop.clock(early, kp_shift=gains["kp_shift"], ki_shift=gains["ki_shift"],
-                          three_halves=gains["three_halves"])
+                          mantissa=gains["mantissa"])
         if len(rising) > cycles and k >= cycles:
             break
     rising = [time for time in rising if time > references[0] - t_ref / 2]

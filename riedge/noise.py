@@ -66,7 +66,8 @@ BAND_HIGH = 50e6
 BANDWIDTH_LOW = 0.7e6
 BANDWIDTH_HIGH = 1.5e6
 KP_OVER_KI = 128
-KP_SHIFTS = range(4, 14)            # register shifts, Kp = 16 >> shift: 1 LSB to 1/512 LSB
+KP_SHIFTS = range(5, 13)            # register shifts, Kp = 16 >> shift: 1/2 LSB to 1/256 LSB
+MANTISSAS = range(4)                # both gains times (4 + mantissa)/4
 L_TARGET_DBC = -94.0
 
 
@@ -786,18 +787,17 @@ def random_jitter(ring_noise, loop):
 
 
 def gain_text(value):
-    """A gain as the fraction it is exactly (3/64), or its decimal where that is no simpler."""
+    """A gain as the fraction it is exactly (5/128), or its decimal where that is no simpler."""
     exact = fractions.Fraction(value).limit_denominator(1 << 20)
     return str(exact) if exact.denominator > 1 else f"{value:g}"
 
 
 def gain_grid():
-    """Fine gears that the registers can set with Kp/Ki = 128: equal shifts, with or without
-    three halves."""
+    """Fine gears that the registers can set with Kp/Ki = 128: equal shifts and every mantissa."""
     for shift in KP_SHIFTS:
-        for three_halves in (0, 1):
-            yield {"kp_shift": shift, "ki_shift": shift, "three_halves": three_halves,
-                   "kp": model.kp_lsb(shift, three_halves), "ki": model.ki_lsb(shift, three_halves)}
+        for mantissa in MANTISSAS:
+            yield {"kp_shift": shift, "ki_shift": shift, "mantissa": mantissa,
+                   "kp": model.kp_lsb(shift, mantissa), "ki": model.ki_lsb(shift, mantissa)}
 
 
 def choose_fine_gains(ring_noise, loop):
@@ -830,7 +830,7 @@ def print_gain_choice(ring_noise):
     choice = choose_fine_gains(ring_noise, register_loop(ring_noise))
     for candidate in choice["candidates"]:
         print(f"# candidate Kp {gain_text(candidate['kp'])}, Ki {gain_text(candidate['ki'])} "
-              f"(shift {candidate['kp_shift']}, three halves {candidate['three_halves']}): "
+              f"(shift {candidate['kp_shift']}, mantissa {candidate['mantissa']}): "
               f"{candidate['bandwidth_hz'] / 1e6:.3f} MHz (unity gain {candidate['crossover_hz'] / 1e6:.3f} MHz), "
               f"{candidate['rj_rms_ps']:.3f} ps, sigma {candidate['sigma_ps']:.3f} ps")
     default = choice["default"]
@@ -843,7 +843,7 @@ def print_gain_choice(ring_noise):
         print(f"# {'best inside' if choice['chosen'] else 'nearest to'} the window: Kp {gain_text(best['kp'])}, "
               f"Ki {gain_text(best['ki'])}")
         print(f"fine_best_kp_shift = {best['kp_shift']}")
-        print(f"fine_best_three_halves = {best['three_halves']}")
+        print(f"fine_best_mantissa = {best['mantissa']}")
         print(f"fine_best_bandwidth_mhz = {best['bandwidth_hz'] / 1e6:.3f}")
         print(f"fine_best_rj_rms_ps = {best['rj_rms_ps']:.3f}")
     return choice
@@ -1100,8 +1100,8 @@ def plot_phase_noise(path, ring_noise, result, corner, loop):
 def register_loop(ring_noise):
     """The loop at the registers' default fine gains."""
     return {"lsb": ring_noise["lsb"], "f_out": TARGET_HZ, "t_ref": 1 / REF_HZ, "ratio": RATIO,
-            "kp": model.kp_lsb(model.FINE_GAINS["kp_shift"], model.FINE_GAINS["three_halves"]),
-            "ki": model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["three_halves"])}
+            "kp": model.kp_lsb(model.FINE_GAINS["kp_shift"], model.FINE_GAINS["mantissa"]),
+            "ki": model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["mantissa"])}
 
 
 def save(path, ring_noise):

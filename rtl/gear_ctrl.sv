@@ -3,7 +3,7 @@ module gear_ctrl #(
     // Each step must let the integral close most of its error before Kp
     // halves again, or the error carried into fine gear exceeds fine Kp and
     // the phase runs off by nanoseconds. Half of Kp/Ki a step keeps it near
-    // the coarse gear's own over the nine steps to Kp 3/64.
+    // the coarse gear's own over the nine steps to Kp 5/128.
     parameter int STEP_CYCLES = 64
 ) (
     input  logic       clk,
@@ -16,10 +16,10 @@ module gear_ctrl #(
     input  logic [3:0] kp_fine,
     input  logic [2:0] ki_coarse,
     input  logic [3:0] ki_fine,
-    input  logic       fine_mantissa,    // 1: fine Kp and Ki both times 3/2
+    input  logic [1:0] fine_mantissa,    // fine Kp and Ki both times (4 + m)/4
     output logic [3:0] kp_shift,
     output logic [3:0] ki_shift,
-    output logic       three_halves,     // both gains times 3/2
+    output logic [1:0] mantissa,
     output logic       fine_gear,
     output logic       coarse_gear,
     output logic [3:0] step
@@ -68,22 +68,22 @@ module gear_ctrl #(
         if (force_gear == FORCE_FINE) begin
             kp_shift     = kp_fine;
             ki_shift     = ki_fine;
-            three_halves = fine_mantissa;
+            mantissa     = fine_mantissa;
             fine_gear    = 1'b1;
         end else if (force_gear == FORCE_COARSE || !shift_en) begin
             kp_shift     = {1'b0, kp_coarse};
             ki_shift     = {1'b0, ki_coarse};
-            three_halves = 1'b0;
+            mantissa     = 2'd0;
             fine_gear    = 1'b0;
         end else begin
             kp_shift     = kp_sched;
             ki_shift     = ki_sched;
-            three_halves = fine_mantissa && sched_done;
+            mantissa     = sched_done ? fine_mantissa : 2'd0;
             fine_gear    = sched_done && track;
         end
     end
 
-    assign coarse_gear = !fine_gear && !three_halves
+    assign coarse_gear = !fine_gear && (mantissa == 2'd0)
                          && (kp_shift == {1'b0, kp_coarse}) && (ki_shift == {1'b0, ki_coarse});
 
 endmodule

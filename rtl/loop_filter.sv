@@ -7,10 +7,10 @@ module loop_filter (
     input  logic        hold,             // output frozen, dither running
     input  logic [3:0]  kp_shift,         // Kp = 16 >> kp_shift
     input  logic [3:0]  ki_shift,         // Ki = (1/8) >> ki_shift
-    input  logic        three_halves,     // both gains times 3/2
+    input  logic [1:0]  mantissa,         // both gains times (4 + mantissa)/4
     input  logic        load,
     input  logic [7:0]  preset_int,
-    input  logic [7:0]  preset_frac,      // top 8 of the 19 fractional bits
+    input  logic [7:0]  preset_frac,      // top 8 of the 20 fractional bits
     output logic [19:0] integral,         // top 8.12 of the integral
     output logic [7:0]  fine_code,
     output logic [14:0] fine_therm,
@@ -18,29 +18,32 @@ module loop_filter (
     output logic        at_rail
 );
 
-    localparam int          FRACTION = 19;
-    localparam logic [26:0] TOP      = 27'(255) << FRACTION;
+    localparam int          FRACTION = 20;
+    localparam logic [27:0] TOP      = 28'(255) << FRACTION;
 
-    logic [26:0] integral_full;           // 8.19 fixed point
+    logic [27:0] integral_full;           // 8.20 fixed point
 
-    assign integral = integral_full[26:7];
+    assign integral = integral_full[27:8];
 
     // GAINS
-    // Both gains are 1 or 3/2 times a power of two in units of 2^-19 LSB,
-    // so every setting is exact down to Kp 1/2048 and Ki 3/2^19. Ki/Kp is a
-    // right shift by tracking_shift, 7 in every gear of the schedule. A Ki
-    // above Kp is cut to Kp, so the integral can never step past a rail.
+    // Both gains are 1, 5/4, 3/2 or 7/4 times a power of two in units of
+    // 2^-20 LSB, so every setting is exact down to Kp 1/2048 and Ki 7/2^20.
+    // Ki/Kp is a right shift by tracking_shift, 7 in every gear of the
+    // schedule. A Ki above Kp is cut to Kp, so the integral can never step
+    // past a rail.
+    logic [2:0]  scale;
     logic [24:0] kp_base, kp_units;
     logic [17:0] ki_base, ki_shifted;
-    logic [26:0] ki_units;
+    logic [27:0] ki_units;
     logic [5:0]  tracking_sum;
     logic [4:0]  tracking_shift;
 
-    assign kp_base        = three_halves ? 25'(24) << FRACTION : 25'(16) << FRACTION;
-    assign ki_base        = three_halves ? 18'(3) << (FRACTION - 4) : 18'(2) << (FRACTION - 4);
+    assign scale          = 3'd4 + {1'b0, mantissa};
+    assign kp_base        = {scale, 22'd0};
+    assign ki_base        = {scale, 15'd0};
     assign kp_units       = kp_base >> kp_shift;
     assign ki_shifted     = ki_base >> ki_shift;
-    assign ki_units       = ({7'd0, ki_shifted} > kp_units) ? {2'b00, kp_units} : {9'd0, ki_shifted};
+    assign ki_units       = ({7'd0, ki_shifted} > kp_units) ? {3'b000, kp_units} : {10'd0, ki_shifted};
     assign tracking_sum   = 6'd7 + {2'b00, ki_shift} - {2'b00, kp_shift};
     assign tracking_shift = tracking_sum[5] ? 5'd0 : tracking_sum[4:0];
 
@@ -50,12 +53,12 @@ module loop_filter (
     // tracking time Kp/Ki). Without it the integral winds toward the rail
     // while the phase holds, and the gear schedule cannot undo that. The move
     // rounds away from zero, so a rail that the loop asks for is still
-    // reached. Kp is at most 24 LSB, so only the nearer end can cut a step.
-    logic [26:0] to_top, edge_room, edge_move;
+    // reached. Kp is at most 28 LSB, so only the nearer end can cut a step.
+    logic [27:0] to_top, edge_room, edge_move;
 
     assign to_top    = TOP - integral_full;
     assign edge_room = (to_top < integral_full) ? to_top : integral_full;
-    assign edge_move = 27'(({1'b0, edge_room} + ((28'd1 << tracking_shift) - 28'd1)) >> tracking_shift);
+    assign edge_move = 28'(({1'b0, edge_room} + ((29'd1 << tracking_shift) - 29'd1)) >> tracking_shift);
 
     // FILTER STEP
     // Both outcomes are computed ahead and early only selects between them,
@@ -63,45 +66,45 @@ module loop_filter (
     // flop on the falling reference edge. The output never exceeds 255.0, so
     // an integer of 255 has no fraction and the dither carry cannot overflow.
     typedef struct packed {
-        logic [26:0] integral;
-        logic [26:0] out;
-        logic [18:0] dither;
+        logic [27:0] integral;
+        logic [27:0] out;
+        logic [19:0] dither;
         logic [7:0]  code;
     } step_t;
 
-    function automatic step_t advance(input logic up, input logic [26:0] integral_now,
-                                      input logic [18:0] dither_now,
-                                      input logic [26:0] ki, input logic [24:0] kp,
-                                      input logic [26:0] room, input logic [26:0] cut_move);
+    function automatic step_t advance(input logic up, input logic [27:0] integral_now,
+                                      input logic [19:0] dither_now,
+                                      input logic [27:0] ki, input logic [24:0] kp,
+                                      input logic [27:0] room, input logic [27:0] cut_move);
         step_t              next;
-        logic [26:0]        move;
-        logic signed [28:0] sum;
-        logic [19:0]        dither_sum;
+        logic [27:0]        move;
+        logic signed [29:0] sum;
+        logic [20:0]        dither_sum;
 
-        move          = (room < {2'b00, kp}) ? cut_move : ki;
+        move          = (room < {3'b000, kp}) ? cut_move : ki;
         next.integral = up ? integral_now + move : integral_now - move;
 
         if (up)
-            sum = $signed({2'b00, next.integral}) + $signed({4'b0000, kp});
+            sum = $signed({2'b00, next.integral}) + $signed({5'b00000, kp});
         else
-            sum = $signed({2'b00, next.integral}) - $signed({4'b0000, kp});
+            sum = $signed({2'b00, next.integral}) - $signed({5'b00000, kp});
 
         if (sum < 0)
-            next.out = 27'd0;
+            next.out = 28'd0;
         else if (sum > $signed({2'b00, TOP}))
             next.out = TOP;
         else
-            next.out = sum[26:0];
+            next.out = sum[27:0];
 
-        dither_sum  = {1'b0, dither_now} + {1'b0, next.out[18:0]};
-        next.dither = dither_sum[18:0];
-        next.code   = next.out[26:19] + {7'd0, dither_sum[19]};
+        dither_sum  = {1'b0, dither_now} + {1'b0, next.out[19:0]};
+        next.dither = dither_sum[19:0];
+        next.code   = next.out[27:20] + {7'd0, dither_sum[20]};
         return next;
     endfunction
 
-    logic [18:0] dither_acc;
+    logic [19:0] dither_acc;
     step_t       if_early, if_late, chosen;
-    logic [26:0] integral_next, output_next;
+    logic [27:0] integral_next, output_next;
 
     assign if_early = advance(1'b1, integral_full, dither_acc, ki_units, kp_units, to_top, edge_move);
     assign if_late  = advance(1'b0, integral_full, dither_acc, ki_units, kp_units, integral_full, edge_move);
@@ -116,28 +119,28 @@ module loop_filter (
     // dither run sees the same average code as the loop would. When not
     // tracking, the code is the integral's integer part with no dither, so a
     // preset shows at once.
-    logic [26:0] preset_full, preset_value;
-    logic [19:0] hold_sum;
+    logic [27:0] preset_full, preset_value;
+    logic [20:0] hold_sum;
     logic [7:0]  code_d;
 
-    assign preset_full  = {preset_int, preset_frac, 11'd0};
+    assign preset_full  = {preset_int, preset_frac, 12'd0};
     assign preset_value = (preset_full > TOP) ? TOP : preset_full;
-    assign hold_sum     = {1'b0, dither_acc} + {1'b0, integral_full[18:0]};
+    assign hold_sum     = {1'b0, dither_acc} + {1'b0, integral_full[19:0]};
 
-    assign code_d = load           ? preset_value[26:19]
-                  : !run           ? integral_full[26:19]
-                  : hold           ? integral_full[26:19] + {7'd0, hold_sum[19]}
+    assign code_d = load           ? preset_value[27:20]
+                  : !run           ? integral_full[27:20]
+                  : hold           ? integral_full[27:20] + {7'd0, hold_sum[20]}
                   :                  chosen.code;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral_full <= 27'(128) << FRACTION;
-            dither_acc    <= 19'd0;
+            integral_full <= 28'(128) << FRACTION;
+            dither_acc    <= 20'd0;
         end else if (load) begin
             integral_full <= preset_value;
-            dither_acc    <= 19'd0;
+            dither_acc    <= 20'd0;
         end else if (run && hold) begin
-            dither_acc    <= hold_sum[18:0];
+            dither_acc    <= hold_sum[19:0];
         end else if (run) begin
             integral_full <= integral_next;
             dither_acc    <= chosen.dither;
@@ -158,6 +161,6 @@ module loop_filter (
         end
     end
 
-    assign at_rail = (integral_full == 27'd0) || (integral_full == TOP);
+    assign at_rail = (integral_full == 28'd0) || (integral_full == TOP);
 
 endmodule

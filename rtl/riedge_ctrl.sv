@@ -38,7 +38,7 @@ module riedge_ctrl #(
     logic        shift_en, track_presets, hold;
     logic [2:0]  kp_coarse, ki_coarse;
     logic [3:0]  kp_fine, ki_fine, kp_shift, ki_shift, gear_step;
-    logic        fine_mantissa, three_halves;
+    logic [1:0]  fine_mantissa, mantissa;
     logic        coarse_gear;
     logic        track, hold_coarse, search_begin;
     logic        seq_load;
@@ -152,7 +152,7 @@ module riedge_ctrl #(
         .fine_mantissa (fine_mantissa),
         .kp_shift      (kp_shift),
         .ki_shift      (ki_shift),
-        .three_halves  (three_halves),
+        .mantissa      (mantissa),
         .fine_gear     (fine_gear),
         .coarse_gear   (coarse_gear),
         .step          (gear_step)
@@ -166,7 +166,7 @@ module riedge_ctrl #(
         .hold         (hold),
         .kp_shift     (kp_shift),
         .ki_shift     (ki_shift),
-        .three_halves (three_halves),
+        .mantissa     (mantissa),
         .load         (seq_load || fine_load),
         .preset_int   (seq_load ? seq_load_int  : fine_int),
         .preset_frac  (seq_load ? seq_load_frac : fine_frac),

@@ -63,35 +63,37 @@ def test_filter_saturates_at_the_ends():
     assert loop.fine_code == 255 and loop.at_rail
 
 
-def test_fine_defaults_are_three_halves_of_a_power_of_two():
+def test_fine_defaults_are_five_quarters_of_a_power_of_two():
     gains = model.FINE_GAINS
-    assert model.kp_lsb(gains["kp_shift"], gains["three_halves"]) == 3 / 64
-    assert model.ki_lsb(gains["ki_shift"], gains["three_halves"]) == 3 / 8192
+    assert model.kp_lsb(gains["kp_shift"], gains["mantissa"]) == 5 / 128
+    assert model.ki_lsb(gains["ki_shift"], gains["mantissa"]) == 5 / 16384
     loop = model.LoopFilter()
     loop.clock(0, load=True, preset_int=100, preset_frac=0)
     for _ in range(3):
         loop.clock(1, **gains)
     loop.clock(0, **gains)
     # exact in the integral: two net steps of Ki, nothing rounded
-    assert loop.integral == (100 << model.FRACTION_BITS) + 2 * 3 * 2 ** (model.FRACTION_BITS - 13)
-    assert loop.value == 100 + 2 * 3 / 8192
+    assert loop.integral == (100 << model.FRACTION_BITS) + 2 * 5 * 2 ** (model.FRACTION_BITS - 14)
+    assert loop.value == 100 + 2 * 5 / 16384
 
 
-def test_three_halves_scales_both_gains():
+@pytest.mark.parametrize("mantissa", [1, 2, 3])
+def test_mantissa_scales_both_gains(mantissa):
     kp, ki = model.gain_units(4, 6)
-    assert model.gain_units(4, 6, 1) == (3 * kp // 2, 3 * ki // 2)
-    kp, ki = model.gain_units(5, 5, 1)
-    assert kp == 3 * 2 ** 17 and kp == 128 * ki
+    assert model.gain_units(4, 6, mantissa) == ((4 + mantissa) * kp // 4, (4 + mantissa) * ki // 4)
+    kp, ki = model.gain_units(15, 15, mantissa)
+    assert kp == 128 * ki and ki == 4 + mantissa
+    assert model.ki_lsb(15, mantissa) == (4 + mantissa) / 4 / 8 / 2 ** 15
 
 
 def test_ki_above_kp_is_cut_and_stops_at_the_rail():
     kp, ki = model.gain_units(15, 0)
-    assert ki == kp == 256
+    assert ki == kp == 512
     loop = model.LoopFilter()
     loop.clock(0, load=True, preset_int=0, preset_frac=1)
     for _ in range(4):
         loop.clock(0, kp_shift=15, ki_shift=0)
-    assert loop.integral == 2048 - 4 * 256
+    assert loop.integral == 4096 - 4 * 512
     for _ in range(6):
         loop.clock(0, kp_shift=15, ki_shift=0)
     assert loop.integral == 0 and loop.at_rail
@@ -112,27 +114,27 @@ def test_integral_settles_on_a_lock_code_near_the_top():
 
 def random_stimulus(rng, cycles):
     rows = []
-    kp, ki, three_halves = 0, 0, 0
+    kp, ki, mantissa = 0, 0, 0
     for cycle in range(cycles):
         if cycle % 97 == 0:
             # coarse shifts stop at 7, fine ones at 15, where Ki can exceed Kp
             top = 8 if rng.random() < 0.5 else 16
-            kp, ki, three_halves = int(rng.integers(top)), int(rng.integers(top)), int(rng.integers(2))
+            kp, ki, mantissa = int(rng.integers(top)), int(rng.integers(top)), int(rng.integers(4))
         load = int(rng.random() < 0.01)
         run = int(rng.random() > 0.02)
         hold = int(rng.random() < 0.05)
         # long one-sided stretches reach both rails
         bias = 0.9 if (cycle // 400) % 2 else 0.1
         early = int(rng.random() < bias)
-        rows.append((early, run, hold, kp, ki, three_halves, load, int(rng.integers(256)), int(rng.integers(256))))
+        rows.append((early, run, hold, kp, ki, mantissa, load, int(rng.integers(256)), int(rng.integers(256))))
     return rows
 
 
 def mirror_outputs(rows):
     loop = model.LoopFilter()
     outputs = []
-    for early, run, hold, kp, ki, three_halves, load, preset_int, preset_frac in rows:
-        code = loop.clock(early, run=run, hold=hold, kp_shift=kp, ki_shift=ki, three_halves=three_halves, load=load,
+    for early, run, hold, kp, ki, mantissa, load, preset_int, preset_frac in rows:
+        code = loop.clock(early, run=run, hold=hold, kp_shift=kp, ki_shift=ki, mantissa=mantissa, load=load,
                           preset_int=preset_int, preset_frac=preset_frac)
         therm = (1 << (code >> 4)) - 1
         outputs.append((loop.integral, loop.shown, code, therm, code & 15, int(loop.at_rail)))
@@ -174,10 +176,10 @@ def test_mirror_comparison_catches_a_quartered_ki():
 
 def test_mirror_comparison_catches_a_lost_mantissa(monkeypatch):
     rows = random_stimulus(np.random.default_rng(3), 500)
-    assert any(row[5] for row in rows)
+    assert {row[5] for row in rows} == {0, 1, 2, 3}
     good = mirror_outputs(rows)
     plain = model.gain_units
-    monkeypatch.setattr(model, "gain_units", lambda kp, ki, three_halves=0: plain(kp, ki))
+    monkeypatch.setattr(model, "gain_units", lambda kp, ki, mantissa=0: plain(kp, ki, mantissa & 1))
     assert mirror_outputs(rows) != good
 
 

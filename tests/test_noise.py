@@ -230,9 +230,8 @@ def test_gain_choice_respects_the_bandwidth(monkeypatch):
     choice = noise.choose_fine_gains(ring, LOOP)
     for candidate in choice["candidates"]:
         assert candidate["kp"] / candidate["ki"] == 128
-        mantissa = 1.5 if candidate["three_halves"] else 1.0
-        assert candidate["kp"] == mantissa * 16 / 2 ** candidate["kp_shift"]
-    assert {c["three_halves"] for c in choice["candidates"]} == {0, 1}
+        assert candidate["kp"] == (4 + candidate["mantissa"]) / 4 * 16 / 2 ** candidate["kp_shift"]
+    assert {c["mantissa"] for c in choice["candidates"]} == {0, 1, 2, 3}
     by_kp = {c["kp"]: c for c in choice["candidates"]}
     pair = [by_kp[1 / 4], by_kp[1 / 16]]
     assert pair[0]["rj_rms_ps"] != pair[1]["rj_rms_ps"]
@@ -250,29 +249,29 @@ def test_gain_choice_respects_the_bandwidth(monkeypatch):
     assert outside["nearest"]["kp"] == widest["kp"]
 
 
-def test_gain_choice_takes_three_halves_between_octaves(monkeypatch):
+def test_gain_choice_takes_a_mantissa_between_octaves(monkeypatch):
     ring = quiet_ring(3e-17)
     choice = noise.choose_fine_gains(ring, LOOP)
     by_kp = {c["kp"]: c for c in choice["candidates"]}
-    between = by_kp[3 / 64]
-    assert by_kp[1 / 16]["bandwidth_hz"] > between["bandwidth_hz"] > by_kp[1 / 32]["bandwidth_hz"]
+    between = by_kp[5 / 128]
+    assert by_kp[3 / 64]["bandwidth_hz"] > between["bandwidth_hz"] > by_kp[1 / 32]["bandwidth_hz"]
     monkeypatch.setattr(noise, "BANDWIDTH_LOW", between["bandwidth_hz"] * 0.999)
     monkeypatch.setattr(noise, "BANDWIDTH_HIGH", between["bandwidth_hz"] * 1.001)
     chosen = noise.choose_fine_gains(ring, LOOP)["chosen"]
-    assert (chosen["kp_shift"], chosen["three_halves"], chosen["ki"]) == (9, 1, 3 / 8192)
+    assert (chosen["kp_shift"], chosen["mantissa"], chosen["ki"]) == (9, 1, 5 / 16384)
 
 
 def test_gain_choice_finds_the_register_default(monkeypatch, capsys):
     ring = quiet_ring(3e-17)
     default = noise.choose_fine_gains(ring, LOOP)["default"]
-    assert (default["kp"], default["ki"]) == (3 / 64, 3 / 8192)
+    assert (default["kp"], default["ki"]) == (5 / 128, 5 / 16384)
     monkeypatch.setattr(noise, "BANDWIDTH_LOW", default["bandwidth_hz"] * 1.01)
     monkeypatch.setattr(noise, "BANDWIDTH_HIGH", default["bandwidth_hz"] * 2)
     noise.print_gain_choice(ring)
     printed = capsys.readouterr().out
     assert "fine_default_in_window = 0" in printed
-    assert "# candidate Kp 3/64, Ki 3/8192 (shift 9, three halves 1)" in printed
-    monkeypatch.setattr(noise.model, "FINE_GAINS", {"kp_shift": 20, "ki_shift": 20, "three_halves": 0})
+    assert "# candidate Kp 5/128, Ki 5/16384 (shift 9, mantissa 1)" in printed
+    monkeypatch.setattr(noise.model, "FINE_GAINS", {"kp_shift": 20, "ki_shift": 20, "mantissa": 0})
     with pytest.raises(NoiseError, match="default"):
         noise.print_gain_choice(ring)
 

@@ -7,8 +7,8 @@ module tb_band_hop;
     localparam real REF_NS = 10.0;
     localparam real LSB    = 0.0005;
 
-    // Drift at 0.6 of the fine gear's reach, its Ki of 3/8192 LSB a cycle.
-    localparam real DRIFT_RATE = 0.6 * 3.0 / 8192.0;
+    // Drift at 0.6 of the fine gear's reach, its Ki of 5/16384 LSB a cycle.
+    localparam real DRIFT_RATE = 0.6 * 5.0 / 16384.0;
 
     behavioural_ring ring (
         .clk (clk), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),

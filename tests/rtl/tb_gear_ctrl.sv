@@ -11,7 +11,7 @@ module tb_gear_ctrl;
     logic        load = 1'b0;
     logic [1:0]  force_gear = 2'd0;
     logic [3:0]  kp_shift, ki_shift, step;
-    logic        three_halves;
+    logic [1:0]  mantissa;
     logic        fine_gear;
     logic [19:0] integral;
     logic [7:0]  fine_code;
@@ -21,17 +21,17 @@ module tb_gear_ctrl;
 
     always #5 clk = ~clk;
 
-    // The register defaults: fine shifts of 9 with three halves.
+    // The register defaults: fine shifts of 9 with a mantissa of 5/4.
     gear_ctrl dut_gear (
         .clk (clk), .rst_n (rst_n), .track (track), .hold_coarse (1'b0), .force_gear (force_gear), .shift_en (1'b1),
-        .kp_coarse (3'd0), .kp_fine (4'd9), .ki_coarse (3'd0), .ki_fine (4'd9), .fine_mantissa (1'b1),
-        .kp_shift (kp_shift), .ki_shift (ki_shift), .three_halves (three_halves), .fine_gear (fine_gear),
+        .kp_coarse (3'd0), .kp_fine (4'd9), .ki_coarse (3'd0), .ki_fine (4'd9), .fine_mantissa (2'd1),
+        .kp_shift (kp_shift), .ki_shift (ki_shift), .mantissa (mantissa), .fine_gear (fine_gear),
         .coarse_gear (), .step (step)
     );
 
     loop_filter dut_filter (
         .clk (clk), .rst_n (rst_n), .early (early), .run (track), .hold (1'b0),
-        .kp_shift (kp_shift), .ki_shift (ki_shift), .three_halves (three_halves), .load (load),
+        .kp_shift (kp_shift), .ki_shift (ki_shift), .mantissa (mantissa), .load (load),
         .preset_int (8'd100), .preset_frac (8'd0),
         .integral (integral), .fine_code (fine_code), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .at_rail (at_rail)
@@ -40,18 +40,18 @@ module tb_gear_ctrl;
     localparam int STEPS = 9;
     localparam int STEP_CYCLES = 64;
 
-    // Gains in units of 2^-19 LSB for step k of the schedule, three halves
-    // at the last.
+    // Gains in units of 2^-20 LSB for step k of the schedule, 5/4 of a power
+    // of two at the last.
     function automatic int ki_units(input int k);
-        return (k == STEPS) ? (98304 >> k) : (65536 >> k);
+        return (k == STEPS) ? (163840 >> k) : (131072 >> k);
     endfunction
 
     function automatic int kp_units(input int k);
-        return (k == STEPS) ? (12582912 >> k) : (8388608 >> k);
+        return (k == STEPS) ? (20971520 >> k) : (16777216 >> k);
     endfunction
 
     int          expected_step;
-    logic [26:0] integral_before;
+    logic [27:0] integral_before;
     int          proportional;
 
     initial begin
@@ -74,9 +74,9 @@ module tb_gear_ctrl;
             early = (n % 3 != 0);
             @(negedge clk);
             check(kp_shift == 4'(expected_step) && ki_shift == 4'(expected_step)
-                  && three_halves == (expected_step == STEPS),
-                  $sformatf("edge %0d: shifts %0d/%0d, three halves %0b, expected %0d", n, kp_shift, ki_shift,
-                            three_halves, expected_step));
+                  && mantissa == ((expected_step == STEPS) ? 2'd1 : 2'd0),
+                  $sformatf("edge %0d: shifts %0d/%0d, mantissa %0d, expected %0d", n, kp_shift, ki_shift,
+                            mantissa, expected_step));
             check(fine_gear == (n >= STEPS * STEP_CYCLES),
                   $sformatf("edge %0d: fine_gear %0b", n, fine_gear));
             integral_before = dut_filter.integral_full;
@@ -96,20 +96,20 @@ module tb_gear_ctrl;
         end
 
         // FINE GEAR GAINS
-        // Kp 3/64 and Ki 3/8192 LSB, exact in 2^-19 units. A lost or wrong
-        // mantissa gives 16384 and 128, or anything but these two.
+        // Kp 5/128 and Ki 5/16384 LSB, exact in 2^-20 units. A lost or wrong
+        // mantissa gives 32768 and 256, or anything but these two.
         check(step == 4'd9, "schedule ends at step 9");
-        check(dut_filter.ki_units == 27'd192, $sformatf("fine Ki is %0d units, expected 192 (3/8192 LSB)", dut_filter.ki_units));
-        check(dut_filter.kp_units == 25'd24576, $sformatf("fine Kp is %0d units, expected 24576 (3/64 LSB)", dut_filter.kp_units));
-        check(dut_filter.tracking_shift == 5'd7, "Kp/Ki stays 128 with three halves");
+        check(dut_filter.ki_units == 28'd320, $sformatf("fine Ki is %0d units, expected 320 (5/16384 LSB)", dut_filter.ki_units));
+        check(dut_filter.kp_units == 25'd40960, $sformatf("fine Kp is %0d units, expected 40960 (5/128 LSB)", dut_filter.kp_units));
+        check(dut_filter.tracking_shift == 5'd7, "Kp/Ki stays 128 with the mantissa");
 
         // FORCED GEARS
         force_gear = 2'd1;
         @(negedge clk);
-        check(kp_shift == 4'd0 && ki_shift == 4'd0 && !three_halves && !fine_gear, "forced coarse gear");
+        check(kp_shift == 4'd0 && ki_shift == 4'd0 && mantissa == 2'd0 && !fine_gear, "forced coarse gear");
         force_gear = 2'd2;
         @(negedge clk);
-        check(kp_shift == 4'd9 && ki_shift == 4'd9 && three_halves && fine_gear, "forced fine gear");
+        check(kp_shift == 4'd9 && ki_shift == 4'd9 && mantissa == 2'd1 && fine_gear, "forced fine gear");
 
         finish("tb_gear_ctrl");
     end

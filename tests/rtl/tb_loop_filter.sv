@@ -11,7 +11,7 @@ module tb_loop_filter;
     logic        hold = 1'b0;
     logic [3:0]  kp_shift = 4'd0;
     logic [3:0]  ki_shift = 4'd0;
-    logic        three_halves = 1'b0;
+    logic [1:0]  mantissa = 2'd0;
     logic        load = 1'b0;
     logic [7:0]  preset_int = 8'd128;
     logic [7:0]  preset_frac = 8'd0;
@@ -23,7 +23,8 @@ module tb_loop_filter;
     logic        scheduled = 1'b0;
     logic        hold_coarse = 1'b0;
     logic [3:0]  sched_kp, sched_ki, step;
-    logic        sched_three_halves, fine_gear;
+    logic [1:0]  sched_mantissa;
+    logic        fine_gear;
 
     always #5 clk = ~clk;
 
@@ -32,14 +33,14 @@ module tb_loop_filter;
     gear_ctrl u_gear (
         .clk (clk), .rst_n (rst_n), .track (run && scheduled), .hold_coarse (hold_coarse), .force_gear (2'd0),
         .shift_en (1'b1), .kp_coarse (3'd0), .kp_fine (4'd9), .ki_coarse (3'd0), .ki_fine (4'd9),
-        .fine_mantissa (1'b1), .kp_shift (sched_kp), .ki_shift (sched_ki), .three_halves (sched_three_halves),
+        .fine_mantissa (2'd1), .kp_shift (sched_kp), .ki_shift (sched_ki), .mantissa (sched_mantissa),
         .fine_gear (fine_gear), .coarse_gear (), .step (step)
     );
 
     loop_filter dut (
         .clk (clk), .rst_n (rst_n), .early (early), .run (run), .hold (hold),
         .kp_shift (scheduled ? sched_kp : kp_shift), .ki_shift (scheduled ? sched_ki : ki_shift),
-        .three_halves (scheduled ? sched_three_halves : three_halves), .load (load),
+        .mantissa (scheduled ? sched_mantissa : mantissa), .load (load),
         .preset_int (preset_int), .preset_frac (preset_frac),
         .integral (integral), .fine_code (fine_code), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .at_rail (at_rail)
@@ -55,15 +56,15 @@ module tb_loop_filter;
     endtask
 
     localparam int UNITS = 4096;              // units of the integral port a fine LSB
-    localparam int FULL  = 524288;            // units of the whole integral, 2^19
+    localparam int FULL  = 1048576;           // units of the whole integral, 2^20
 
-    // One decision at the gains given, returning the integral's move in 2^-19
+    // One decision at the gains given, returning the integral's move in 2^-20
     // LSB.
-    task automatic one_step(input bit decision, input int kp, input int ki, input bit half, output int moved);
+    task automatic one_step(input bit decision, input int kp, input int ki, input int m, output int moved);
         int start;
         kp_shift     = 4'(kp);
         ki_shift     = 4'(ki);
-        three_halves = half;
+        mantissa     = 2'(m);
         start        = int'(dut.integral_full);
         early        = decision;
         run          = 1'b1;
@@ -73,11 +74,11 @@ module tb_loop_filter;
     endtask
 
     task automatic step_from(input int int_part, input int frac_part, input bit decision,
-                             input int kp, input int ki, input bit half, input int expected, input string what);
+                             input int kp, input int ki, input int m, input int expected, input string what);
         int moved;
         run = 1'b0;
         preset(8'(int_part), 8'(frac_part));
-        one_step(decision, kp, ki, half, moved);
+        one_step(decision, kp, ki, m, moved);
         check(moved == expected, $sformatf("%s: step %0d units, expected %0d", what, moved, expected));
     endtask
 
@@ -219,56 +220,57 @@ module tb_loop_filter;
         // STEPS AWAY FROM THE ENDS
         // Exactly Ki, including gains whose ratio is not 128.
         hold = 1'b0;
-        step_from(128, 0, 1'b1, 0, 0, 1'b0, 65536, "coarse early at 128");
-        step_from(128, 0, 1'b0, 7, 7, 1'b0, -512, "Kp 1/8, Ki 1/1024, late at 128");
-        step_from(128, 0, 1'b1, 1, 3, 1'b0, 8192, "Kp 8, Ki 1/64, early at 128");
-        step_from(128, 0, 1'b0, 4, 1, 1'b0, -32768, "Kp 1, Ki 1/16, late at 128");
+        step_from(128, 0, 1'b1, 0, 0, 0, 131072, "coarse early at 128");
+        step_from(128, 0, 1'b0, 7, 7, 0, -1024, "Kp 1/8, Ki 1/1024, late at 128");
+        step_from(128, 0, 1'b1, 1, 3, 0, 16384, "Kp 8, Ki 1/64, early at 128");
+        step_from(128, 0, 1'b0, 4, 1, 0, -65536, "Kp 1, Ki 1/16, late at 128");
 
-        // THREE HALVES
-        // The fine defaults, Kp 3/64 and Ki 3/8192: 192 units of Ki and an
-        // output 24576 units above the integral. A mantissa of 1 gives 128
-        // and 16384, one of 5/4 gives 160 and 20480.
-        step_from(128, 0, 1'b1, 9, 9, 1'b1, 192, "fine defaults early at 128");
-        check(int'(dut.output_next) - int'(dut.integral_next) == 24576,
-              $sformatf("fine defaults: output %0d units above the integral, expected 24576",
+        // MANTISSA
+        // The fine defaults, Kp 5/128 and Ki 5/16384: 320 units of Ki and an
+        // output 40960 units above the integral. A mantissa of 1 gives 256
+        // and 32768, one of 3/2 gives 384 and 49152.
+        step_from(128, 0, 1'b1, 9, 9, 1, 320, "fine defaults early at 128");
+        check(int'(dut.output_next) - int'(dut.integral_next) == 40960,
+              $sformatf("fine defaults: output %0d units above the integral, expected 40960",
                         int'(dut.output_next) - int'(dut.integral_next)));
-        step_from(128, 0, 1'b0, 9, 9, 1'b1, -192, "fine defaults late at 128");
-        step_from(128, 0, 1'b1, 9, 9, 1'b0, 128, "fine shifts without three halves early at 128");
-        step_from(128, 0, 1'b1, 10, 10, 1'b1, 96, "Kp 3/128, Ki 3/16384, early at 128");
+        step_from(128, 0, 1'b0, 9, 9, 1, -320, "fine defaults late at 128");
+        step_from(128, 0, 1'b1, 9, 9, 0, 256, "fine shifts with a mantissa of 1 early at 128");
+        step_from(128, 0, 1'b1, 9, 9, 2, 384, "Kp 3/64, Ki 3/8192, early at 128");
+        step_from(128, 0, 1'b1, 10, 10, 3, 224, "Kp 7/256, Ki 7/32768, early at 128");
         preset(8'd128, 8'd0);
-        for (int n = 0; n < 8192; n++)
-            one_step(1'b1, 9, 9, 1'b1, moved);
-        check(dut.integral_full == 27'(131) * 27'(FULL),
-              $sformatf("8192 steps of 3/8192 add exactly 3 LSB, integral %0d", dut.integral_full));
-        step_from(128, 0, 1'b0, 15, 0, 1'b0, -256, "Ki 1/8 above Kp 1/2048 is cut to Kp");
+        for (int n = 0; n < 16384; n++)
+            one_step(1'b1, 9, 9, 1, moved);
+        check(dut.integral_full == 28'(133) * 28'(FULL),
+              $sformatf("16384 steps of 5/16384 add exactly 5 LSB, integral %0d", dut.integral_full));
+        step_from(128, 0, 1'b0, 15, 0, 0, -512, "Ki 1/8 above Kp 1/2048 is cut to Kp");
 
         // STEPS NEAR THE ENDS
         // From 250.0 only 5 of coarse Kp's 16 LSB fit, so the integral takes
-        // 5/128 LSB (20480 units) toward the top and the whole Ki away from
-        // it. With three halves Kp is 24 LSB and the same 5 LSB fit.
-        step_from(250, 0, 1'b1, 0, 0, 1'b0, 20480, "coarse early at 250");
+        // 5/128 LSB (40960 units) toward the top and the whole Ki away from
+        // it. With a mantissa of 7/4 Kp is 28 LSB and the same 5 LSB fit.
+        step_from(250, 0, 1'b1, 0, 0, 0, 40960, "coarse early at 250");
         check(fine_code == 8'd255, $sformatf("early code at 250 is %0d", fine_code));
-        step_from(250, 0, 1'b0, 0, 0, 1'b0, -65536, "coarse late at 250");
+        step_from(250, 0, 1'b0, 0, 0, 0, -131072, "coarse late at 250");
         check(fine_code == 8'd233 || fine_code == 8'd234, $sformatf("late code at 250 is %0d", fine_code));
-        step_from(250, 0, 1'b1, 1, 3, 1'b0, 5120, "Kp 8, Ki 1/64, early at 250");
-        step_from(250, 0, 1'b1, 0, 0, 1'b1, 20480, "Kp 24, Ki 3/16, early at 250");
-        step_from(250, 0, 1'b0, 0, 0, 1'b1, -98304, "Kp 24, Ki 3/16, late at 250");
-        step_from(3, 0, 1'b0, 0, 0, 1'b0, -12288, "coarse late at 3");
-        step_from(3, 0, 1'b1, 0, 0, 1'b0, 65536, "coarse early at 3");
+        step_from(250, 0, 1'b1, 1, 3, 0, 10240, "Kp 8, Ki 1/64, early at 250");
+        step_from(250, 0, 1'b1, 0, 0, 3, 40960, "Kp 28, Ki 7/32, early at 250");
+        step_from(250, 0, 1'b0, 0, 0, 3, -229376, "Kp 28, Ki 7/32, late at 250");
+        step_from(3, 0, 1'b0, 0, 0, 0, -24576, "coarse late at 3");
+        step_from(3, 0, 1'b1, 0, 0, 0, 131072, "coarse early at 3");
 
         // ROUNDING AT THE RAILS
-        // 2048 units from either end, Kp 1/8 does not fit and the step is
-        // 2048/128 = 16 units. Each step rounds away from zero, so the rail
+        // 4096 units from either end, Kp 1/8 does not fit and the step is
+        // 4096/128 = 32 units. Each step rounds away from zero, so the rail
         // is still reached, the last steps being one unit.
-        step_from(254, 255, 1'b1, 7, 7, 1'b0, 16, "fine early 2048 units below the top");
+        step_from(254, 255, 1'b1, 7, 7, 0, 32, "fine early 4096 units below the top");
         for (int n = 0; n < 700; n++)
-            one_step(1'b1, 7, 7, 1'b0, moved);
+            one_step(1'b1, 7, 7, 0, moved);
         check(integral == 20'hFF000 && at_rail, $sformatf("top reached, integral %05h", integral));
-        one_step(1'b1, 0, 0, 1'b0, moved);
+        one_step(1'b1, 0, 0, 0, moved);
         check(moved == 0 && integral == 20'hFF000, "the top holds");
-        step_from(0, 1, 1'b0, 7, 7, 1'b0, -16, "fine late 2048 units above the bottom");
+        step_from(0, 1, 1'b0, 7, 7, 0, -32, "fine late 4096 units above the bottom");
         for (int n = 0; n < 700; n++)
-            one_step(1'b0, 7, 7, 1'b0, moved);
+            one_step(1'b0, 7, 7, 0, moved);
         check(integral == 20'd0 && at_rail, $sformatf("bottom reached, integral %05h", integral));
 
         // LOCK CODES AT BOTH ENDS AND IN THE MIDDLE

@@ -43,23 +43,29 @@ module tb_regs_fine;
         check(dut.integral == {8'd71, 8'h11, 4'h0}, "staged fraction is kept for the next integer write");
 
         // OTHER REGISTERS
-        // Fine shifts of 9 with the mantissa of 3/2: Kp 3/64, Ki 3/8192.
+        // Fine shifts of 9 with a mantissa of 5/4: Kp 5/128, Ki 5/16384.
         read_reg(4'd5, value);
-        check(value == 8'h98, $sformatf("KP default 98, read %02h", value));
+        check(value == 8'h90, $sformatf("KP default 90, read %02h", value));
         read_reg(4'd6, value);
         check(value == 8'h90, $sformatf("KI default 90, read %02h", value));
-        check(dut.kp_fine == 4'd9 && dut.ki_fine == 4'd9 && dut.fine_mantissa,
-              $sformatf("fine shifts %0d/%0d, mantissa %0b", dut.kp_fine, dut.ki_fine, dut.fine_mantissa));
-        write_reg(4'd5, 8'hA3);
+        read_reg(4'd13, value);
+        check(value == 8'h01, $sformatf("GAIN default 01, read %02h", value));
+        check(dut.kp_fine == 4'd9 && dut.ki_fine == 4'd9 && dut.fine_mantissa == 2'd1,
+              $sformatf("fine shifts %0d/%0d, mantissa %0d", dut.kp_fine, dut.ki_fine, dut.fine_mantissa));
+        write_reg(4'd5, 8'hAB);
         write_reg(4'd6, 8'hBA);
+        write_reg(4'd13, 8'hFE);
         read_reg(4'd5, value);
-        check(value == 8'hA3 && dut.kp_fine == 4'd10 && !dut.fine_mantissa && dut.kp_coarse == 3'd3,
-              $sformatf("KP A3 reads %02h: fine shift 10, no three halves, coarse 3", value));
+        check(value == 8'hA3 && dut.kp_fine == 4'd10 && dut.kp_coarse == 3'd3,
+              $sformatf("KP AB reads %02h: fine shift 10, coarse 3, bit 3 reads 0", value));
         read_reg(4'd6, value);
         check(value == 8'hB2 && dut.ki_fine == 4'd11 && dut.ki_coarse == 3'd2,
               $sformatf("KI BA reads %02h: fine shift 11, coarse 2, bit 3 reads 0", value));
-        write_reg(4'd5, 8'h98);
+        read_reg(4'd13, value);
+        check(value == 8'h02 && dut.fine_mantissa == 2'd2, $sformatf("GAIN FE reads %02h: mantissa 2", value));
+        write_reg(4'd5, 8'h90);
         write_reg(4'd6, 8'h90);
+        write_reg(4'd13, 8'h01);
         read_reg(4'd9, value);
         check(value == 8'h00, "DCM reads 0");
         read_reg(4'd11, value);
