@@ -58,7 +58,6 @@ module regs (
     localparam logic [3:0] ADDR_FINE_FRAC = 4'd10;
     localparam logic [3:0] ADDR_HOPS      = 4'd11;
     localparam logic [3:0] ADDR_HOP_STEP  = 4'd12;
-    localparam logic [3:0] ADDR_GAIN      = 4'd13;
 
     logic write, read;
 
@@ -141,8 +140,9 @@ module regs (
                         hold          <= reg_wdata[4];
                     end
                     ADDR_KP: begin
-                        kp_coarse <= reg_wdata[2:0];
-                        kp_fine   <= reg_wdata[7:4];
+                        kp_coarse     <= {1'b0, reg_wdata[1:0]};
+                        fine_mantissa <= reg_wdata[3:2];
+                        kp_fine       <= reg_wdata[7:4];
                     end
                     ADDR_KI: begin
                         ki_coarse <= reg_wdata[2:0];
@@ -150,8 +150,6 @@ module regs (
                     end
                     ADDR_HOPS:
                         hop_count_clear <= 1'b1;
-                    ADDR_GAIN:
-                        fine_mantissa <= reg_wdata[1:0];
                     default: ;
                 endcase
             end
@@ -174,7 +172,7 @@ module regs (
                 ADDR_BAND:      reg_rdata <= {3'd0, band};
                 ADDR_FINE:      reg_rdata <= integral[19:12];
                 ADDR_GEAR:      reg_rdata <= {3'd0, hold, track_presets, shift_en, force_gear};
-                ADDR_KP:        reg_rdata <= {kp_fine, 1'b0, kp_coarse};
+                ADDR_KP:        reg_rdata <= {kp_fine, fine_mantissa, kp_coarse[1:0]};
                 ADDR_KI:        reg_rdata <= {ki_fine, 1'b0, ki_coarse};
                 ADDR_FREQ_LOW:  reg_rdata <= freq_count[7:0];
                 ADDR_FREQ_HIGH: reg_rdata <= freq_high_snapshot;
@@ -184,7 +182,6 @@ module regs (
                 ADDR_FINE_FRAC: reg_rdata <= frac_snapshot;
                 ADDR_HOPS:      reg_rdata <= hop_count;
                 ADDR_HOP_STEP:  reg_rdata <= hop_step[15:8];
-                ADDR_GAIN:      reg_rdata <= {6'd0, fine_mantissa};
                 default:        reg_rdata <= 8'd0;
             endcase
     end

@@ -242,7 +242,7 @@ module tb_lock_detect;
         check(cycles >= 640 + 7 * 64 + 64,
               $sformatf("restart %0d cycles after the hop, expected after the hold, the schedule and a window", cycles));
         $display("lock_detect: failed_hop_restart_cycles = %0d", cycles);
-        write_reg(4'd5, 8'h90);
+        write_reg(4'd5, 8'h94);
         write_reg(4'd6, 8'h90);
         pattern = 0;
 
@@ -268,7 +268,7 @@ module tb_lock_detect;
         check(cal_fail && seq_state == FAIL && !lock, "calibration failure holds");
         read_reg(4'd1, value);
         check(value[2] == 1'b1 && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
-        write_reg(4'd5, 8'h90);
+        write_reg(4'd5, 8'h94);
         write_reg(4'd6, 8'h90);
         pattern = 0;
 

@@ -45,27 +45,24 @@ module tb_regs_fine;
         // OTHER REGISTERS
         // Fine shifts of 9 with a mantissa of 5/4: Kp 5/128, Ki 5/16384.
         read_reg(4'd5, value);
-        check(value == 8'h90, $sformatf("KP default 90, read %02h", value));
+        check(value == 8'h94, $sformatf("KP default 94, read %02h", value));
         read_reg(4'd6, value);
         check(value == 8'h90, $sformatf("KI default 90, read %02h", value));
-        read_reg(4'd13, value);
-        check(value == 8'h01, $sformatf("GAIN default 01, read %02h", value));
         check(dut.kp_fine == 4'd9 && dut.ki_fine == 4'd9 && dut.fine_mantissa == 2'd1,
               $sformatf("fine shifts %0d/%0d, mantissa %0d", dut.kp_fine, dut.ki_fine, dut.fine_mantissa));
         write_reg(4'd5, 8'hAB);
         write_reg(4'd6, 8'hBA);
-        write_reg(4'd13, 8'hFE);
         read_reg(4'd5, value);
-        check(value == 8'hA3 && dut.kp_fine == 4'd10 && dut.kp_coarse == 3'd3,
-              $sformatf("KP AB reads %02h: fine shift 10, coarse 3, bit 3 reads 0", value));
+        check(value == 8'hAB && dut.kp_fine == 4'd10 && dut.fine_mantissa == 2'd2 && dut.kp_coarse == 3'd3,
+              $sformatf("KP AB reads %02h: fine shift 10, mantissa 2, coarse 3", value));
         read_reg(4'd6, value);
         check(value == 8'hB2 && dut.ki_fine == 4'd11 && dut.ki_coarse == 3'd2,
               $sformatf("KI BA reads %02h: fine shift 11, coarse 2, bit 3 reads 0", value));
-        read_reg(4'd13, value);
-        check(value == 8'h02 && dut.fine_mantissa == 2'd2, $sformatf("GAIN FE reads %02h: mantissa 2", value));
-        write_reg(4'd5, 8'h90);
+        write_reg(4'd5, 8'h70);
+        check(dut.kp_fine == 4'd7 && dut.fine_mantissa == 2'd0 && dut.kp_coarse == 3'd0,
+              "KP 70 gives fine Kp 1/8 with no mantissa, as before the mantissa");
+        write_reg(4'd5, 8'h94);
         write_reg(4'd6, 8'h90);
-        write_reg(4'd13, 8'h01);
         read_reg(4'd9, value);
         check(value == 8'h00, "DCM reads 0");
         read_reg(4'd11, value);
