@@ -2,8 +2,8 @@
 module gear_ctrl #(
     // Each step must let the integral close most of its error before Kp
     // halves again, or the error carried into fine gear exceeds fine Kp and
-    // the phase runs off by nanoseconds. Half of Kp/Ki a step keeps it near
-    // the coarse gear's own over the nine steps to Kp 5/128.
+    // the phase runs off by nanoseconds. In 64 cycles, half of Kp/Ki, the
+    // error grows against Kp by about 1.2 a step, against 1.6 in 32.
     parameter int STEP_CYCLES = 64
 ) (
     input  logic       clk,
