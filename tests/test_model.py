@@ -228,11 +228,28 @@ def test_same_seed_same_answer_with_aperture():
     assert not np.array_equal(first, other)
 
 
+def test_constant_decisions_at_the_fine_defaults():
+    # as above, with Kp 5/128 and Ki 5/16384 in place of 1/8 and 1/1024, over 400 cycles that
+    # take 200 ps of the 400
+    cycles = 400
+    error = model.phase_step(step_params(kp_shift=9, ki_shift=9, mantissa=1), 400e-12, 0.0, cycles, cycles, seed=1)
+    kp, ki = model.kp_lsb(9, 1), model.ki_lsb(9, 1)
+    assert (kp, ki) == (5 / 128, 5 / 16384)
+    expected = 400e-12 - LSB_PHASE * np.sum([kp + ki * (k + 1) for k in range(cycles - 2)])
+    assert abs(error[-1] - expected) <= 1.01 * LSB_PHASE
+    # a mantissa of 1 in place of 5/4 falls short by more than the dither's one LSB
+    plain = model.phase_step(step_params(kp_shift=9, ki_shift=9), 400e-12, 0.0, cycles, cycles, seed=1)
+    assert plain[-1] - error[-1] > 1.01 * LSB_PHASE
+
+
 @pytest.mark.parametrize("changes", [
     {"lsb": -5e-4},
     {"lsb": 2e-3},
     {"ratio": 9},
     {"kp_shift": 1.5},
+    {"kp_shift": 16},
+    {"mantissa": 4},
+    {"mantissa": 0.5},
     {"preset_int": 256},
     {"t_ref": float("nan")},
     {"sampler_offset_s": "50p"},
