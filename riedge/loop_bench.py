@@ -68,7 +68,10 @@ PROBE_CYCLES = 3
 OFFSET_CYCLES = 40
 OFFSET_AVERAGE = 16
 OFFSET_PROBE_START = 50e-12
+# The bench runs the fine gear at Kp 1/8 and Ki 1/1024, 3.2 times the register defaults,
+# where the dither's and the limit cycle's steps are largest.
 KP_FINE = 7 << 4 | 0
+KI_FINE = 7 << 4 | 0
 KP_ACQUIRE = 4 << 4 | 0
 SETTLE_START = 20e-12
 STEP_LSB = 4
@@ -302,10 +305,10 @@ class Runs:
 
 
 def presets_for(band, fine, hold=False, kp=KP_FINE):
-    """Register presets. KP is always written, so every run starts on the same cycle."""
+    """Register presets. KP and KI are always written, so every run starts on the same cycle."""
     integer, fraction = figures.preset_bytes(fine)
     gear = GEAR_FINE | GEAR_TRACK | (GEAR_HOLD if hold else 0)
-    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp}
+    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp, "ki": KI_FINE}
 
 
 def rising(time, signals, name, vdd):
