@@ -530,7 +530,8 @@ class Plant:
 # DRIFT AFTER LOCK
 WINDOW_CYCLES = 64
 MIDDLE_LOW, MIDDLE_HIGH = 51, 204      # middle 60% of the fine range
-DESIGN_HOP_LSB = 102
+DESIGN_HOP_LSB = 72                    # the first hop across an ordinary band boundary
+CARRY_EXTRA_LSB = {3: 8, 4: 16}        # where band bit 3 or bit 4 turns over
 HOP_HOLD_CYCLES = 640
 SHIFT_CYCLES = 32
 SHIFT_STEPS = 7
@@ -540,21 +541,37 @@ SETTLE_CYCLES = 2000
 class HopMirror:
     """Fine-gear tracking with the plan's band hop, on the bit-exact filter.
 
-    This mirrors the written rule (a whole 64-cycle window outside the middle 60% of the
-    fine range steps the band toward the centre and moves the integral by the band step,
-    102 LSB at first and then the measured change; coarse gear is held 640 cycles and
-    the gear schedule runs again), not the RTL of the hop."""
+    A whole 64-cycle window outside the middle 60% of the fine range steps the band toward
+    the centre and moves the integral by the band step: the design step at first, with the
+    bank's excess where band bit 3 or 4 turns over, and then the measured change as it is.
+    Band and integral change on the edge after the window, as the sequencer loads the
+    filter, and coarse gear is held 640 cycles before the gear schedule runs again. Steps
+    are kept in 1/256 LSB, as HOPSTEP is."""
 
-    def __init__(self, band, preset):
+    def __init__(self, band, preset, first_step_lsb=DESIGN_HOP_LSB):
         self.loop = LoopFilter()
         whole = int(math.floor(preset))
         self.loop.clock(0, load=True, preset_int=whole, preset_frac=int((preset - whole) * 256))
         self.band = band
-        self.step_lsb = DESIGN_HOP_LSB
+        self.first_step = int(round(first_step_lsb * 256))
+        self.step = None               # measured, once a hop has resolved
+        self.expected = None           # first step at the boundary last crossed
         self.cycle = 0
-        self.window_outside = True
+        self.window_outside = self.window_inside = True
+        self.pending = None            # (band, preset) for the next edge
+        self.unresolved = False
         self.gear_from = None          # cycle of the last hop
         self.hops = []                 # (cycle, band after, integral before)
+
+    @property
+    def step_lsb(self):
+        return (self.step if self.step is not None else self.first_step) / 256
+
+    def first_step_at(self, lower):
+        """First step across the boundary above band lower."""
+        if lower % 8 != 7:
+            return self.first_step
+        return self.first_step + CARRY_EXTRA_LSB[4 if lower & 8 else 3] * 256
 
     def gains(self):
         if self.gear_from is None:
@@ -569,34 +586,47 @@ class HopMirror:
         return self.gains() == (7, 7)
 
     def clock(self, early):
-        kp_shift, ki_shift = self.gains()
-        code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
+        if self.pending:
+            self.band, preset = self.pending
+            self.pending = None
+            self.gear_from = self.cycle
+            code = self.loop.clock(early, load=True, preset_int=preset >> 8, preset_frac=preset & 0xFF)
+        else:
+            kp_shift, ki_shift = self.gains()
+            code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
         whole = self.loop.integral >> FRACTION_BITS
-        self.window_outside &= self.fine_gear() and not MIDDLE_LOW <= whole <= MIDDLE_HIGH
+        inside = MIDDLE_LOW <= whole <= MIDDLE_HIGH
+        self.window_outside &= self.fine_gear() and not inside
+        self.window_inside &= self.fine_gear() and inside
         self.cycle += 1
         if self.cycle % WINDOW_CYCLES == 0:
-            if self.window_outside:
+            if self.window_inside and self.unresolved:
+                self._measure()
+            elif self.window_outside and not self.unresolved:
                 self._hop(whole)
-            self.window_outside = True
-        if self.hops and self.fine_gear() and len(self.hops[-1]) == 3:
-            before = self.hops[-1][2]
-            self.step_lsb = abs(before - self.loop.value)
-            self.hops[-1] += (self.step_lsb,)
+            self.window_outside = self.window_inside = True
         return code
 
+    def _measure(self):
+        """The integral's change since the hop replaces the step, unless it is so far from the
+        first step that the loop must have settled elsewhere."""
+        before = self.hops[-1][2]
+        measured = abs(before - (self.loop.integral >> 4))
+        if self.expected // 2 < measured < self.expected + self.expected // 2:
+            self.step = measured
+        self.unresolved = False
+
     def _hop(self, whole):
-        before = self.loop.value
         direction = 1 if whole > MIDDLE_HIGH else -1
         if not 0 <= self.band + direction < BANDS:
             return
-        self.band += direction
-        target = before - direction * self.step_lsb
-        target = min(max(target, 0.0), 255.0)
-        whole_target = int(math.floor(target))
-        fraction = int((target - whole_target) * 256)
-        self.loop.integral = min((whole_target << FRACTION_BITS) | (fraction << 4), TOP)
-        self.gear_from = self.cycle
-        self.hops.append((self.cycle, self.band, before))
+        before = self.loop.integral >> 4
+        self.expected = self.first_step_at(self.band if direction > 0 else self.band - 1)
+        step = self.step if self.step is not None else self.expected
+        preset = min(max(before - direction * step, 0), 0xFF00)
+        self.pending = (self.band + direction, preset)
+        self.unresolved = True
+        self.hops.append((self.cycle, self.band + direction, before))
 
 
 def lock_point(table, target_hz):
@@ -624,7 +654,7 @@ def ramp(points, rate):
     return along, sum(length for _, _, length in legs)
 
 
-def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD):
+def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD, first_step_lsb=None):
     """Locked loop in fine gear while supply or temperature sweeps its whole range.
 
     Returns the hops, the worst phase excursion after a hop, the slip count and the cycles run."""
@@ -649,7 +679,7 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
     along, duration = ramp(course, rate_lsb_per_s * lsb / sensitivity)
     settle = 500 * ref_period
 
-    tracker = HopMirror(band, code)
+    tracker = HopMirror(band, code, first_step_lsb or DESIGN_HOP_LSB)
     plant.start(0.0)
     ring = plant.ring
     ring.ratio = ratio

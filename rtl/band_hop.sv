@@ -2,16 +2,21 @@
 module band_hop #(
     parameter logic [7:0]  LOW  = 8'd51,      // middle 60% of 0..255
     parameter logic [7:0]  HIGH = 8'd204,
-    // The design ratio puts a band step at 0.37 to 0.43 of the fine span.
-    // The search's windows resolve it only to 14 to 36 LSB, so the first hop
-    // takes 102 LSB (8.8 fixed point).
-    parameter logic [15:0] DESIGN_STEP = 16'h6600
+    // The search's windows resolve the band step only to 14 to 36 LSB, so the
+    // first hop after a search takes a design step (8.8 fixed point). The
+    // binary bank's step is larger where band bit 3 or bit 4 turns over, at
+    // every corner, so those boundaries add their own excess.
+    parameter logic [15:0] DESIGN_STEP = 16'h4800,   // 72 LSB
+    parameter logic [15:0] EXTRA_BIT3  = 16'h0800,   // 7|8 and 23|24
+    parameter logic [15:0] EXTRA_BIT4  = 16'h1000    // 15|16
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic [7:0]  step_set,             // HOPSTEP as written, 0 for the design step
+    input  logic        step_write,
     input  logic        enable,               // tracking, filter not held
     input  logic        hops_allowed,         // gear not forced
-    input  logic        reset_step,           // back to the design step
+    input  logic        reset_step,           // back to the first step
     input  logic        fine_gear,
     input  logic        window_restart,
     input  logic        window_done,
@@ -90,30 +95,60 @@ module band_hop #(
         end
     end
 
+    // FIRST STEP
+    // A written HOPSTEP replaces the design step until it is written with 0.
+    // The measured step, once there is one, is taken as it is at every
+    // boundary.
+    logic [15:0] first_step, measured_step;
+    logic        measured_valid;
+    logic [16:0] first_up, first_down, step_up, step_down;
+
+    function automatic logic [16:0] with_carry(input logic [15:0] base, input logic [4:0] lower);
+        if (lower[2:0] != 3'b111)
+            return {1'b0, base};
+        return {1'b0, base} + {1'b0, lower[3] ? EXTRA_BIT4 : EXTRA_BIT3};
+    endfunction
+
+    assign first_step = (step_set != 8'd0) ? {step_set, 8'd0} : DESIGN_STEP;
+    assign first_up   = with_carry(first_step, band);
+    assign first_down = with_carry(first_step, band - 5'd1);
+    assign step_up    = measured_valid ? {1'b0, measured_step} : first_up;
+    assign step_down  = measured_valid ? {1'b0, measured_step} : first_down;
+    assign step       = measured_valid ? measured_step : first_step;
+
     // HOP DECISION
     // A hop stays unresolved until a whole fine window finds the integral
     // back inside the middle. Until then no second hop is made, and a rail
     // window means the hop failed.
     logic        unresolved;
     logic [15:0] origin;                     // integral before the last hop
-    logic [16:0] raised, lowered;
+    logic [16:0] expected;                   // first step at the boundary crossed
+    logic [17:0] raised, lowered;
     logic [15:0] measured;
+    logic        plausible;
 
-    assign raised   = {1'b0, integral[19:4]} + {1'b0, step};
-    assign lowered  = {1'b0, integral[19:4]} - {1'b0, step};
+    assign raised   = {2'b0, integral[19:4]} + {1'b0, step_down};
+    assign lowered  = {2'b0, integral[19:4]} - {1'b0, step_up};
     assign measured = (origin > integral[19:4]) ? origin - integral[19:4] : integral[19:4] - origin;
+
+    // A measured step far from the first step means the loop settled
+    // somewhere else, so it is not taken.
+    assign plausible = ({1'b0, measured} > (expected >> 1))
+                    && ({2'b0, measured} < {1'b0, expected} + {2'b0, expected[16:1]});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hop          <= 1'b0;
-            hop_up       <= 1'b0;
-            hop_preset   <= '0;
-            step         <= DESIGN_STEP;
-            hop_count    <= '0;
-            unresolved   <= 1'b0;
-            origin       <= '0;
-            hop_failed   <= 1'b0;
-            out_of_range <= 1'b0;
+            hop            <= 1'b0;
+            hop_up         <= 1'b0;
+            hop_preset     <= '0;
+            measured_step  <= '0;
+            measured_valid <= 1'b0;
+            hop_count      <= '0;
+            unresolved     <= 1'b0;
+            origin         <= '0;
+            expected       <= '0;
+            hop_failed     <= 1'b0;
+            out_of_range   <= 1'b0;
         end else begin
             hop          <= 1'b0;
             hop_failed   <= 1'b0;
@@ -123,30 +158,32 @@ module band_hop #(
                 hop_count <= '0;
 
             if (reset_step) begin
-                step       <= DESIGN_STEP;
-                unresolved <= 1'b0;
+                measured_valid <= 1'b0;
+                unresolved     <= 1'b0;
             end else if (window_done && enable) begin
                 if (inside_window && unresolved) begin
-                    // A measured step far from the design ratio means the loop
-                    // settled somewhere else, so it is not taken.
-                    if (measured > (DESIGN_STEP >> 1) && measured < DESIGN_STEP + (DESIGN_STEP >> 1))
-                        step <= measured;
+                    if (plausible) begin
+                        measured_step  <= measured;
+                        measured_valid <= 1'b1;
+                    end
                     unresolved <= 1'b0;
                 end else if ((top_touched && band == 5'd31) || (bottom_touched && band == 5'd0)) begin
                     out_of_range <= 1'b1;
                 end else if (high_window && hops_allowed && band != 5'd31 && !unresolved) begin
                     hop        <= 1'b1;
                     hop_up     <= 1'b1;
-                    hop_preset <= lowered[16] ? 16'd0 : lowered[15:0];
+                    hop_preset <= lowered[17] ? 16'd0 : lowered[15:0];
                     origin     <= integral[19:4];
+                    expected   <= first_up;
                     unresolved <= 1'b1;
                     if (hop_count != 8'hFF)
                         hop_count <= hop_count + 8'd1;
                 end else if (low_window && hops_allowed && band != 5'd0 && !unresolved) begin
                     hop        <= 1'b1;
                     hop_up     <= 1'b0;
-                    hop_preset <= (raised > 17'h0FF00) ? 16'hFF00 : raised[15:0];
+                    hop_preset <= (raised > 18'h0FF00) ? 16'hFF00 : raised[15:0];
                     origin     <= integral[19:4];
+                    expected   <= first_down;
                     unresolved <= 1'b1;
                     if (hop_count != 8'hFF)
                         hop_count <= hop_count + 8'd1;
@@ -154,6 +191,10 @@ module band_hop #(
                     hop_failed <= 1'b1;
                 end
             end
+
+            // a written step is used from the next hop
+            if (step_write)
+                measured_valid <= 1'b0;
         end
     end
 

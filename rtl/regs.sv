@@ -41,6 +41,8 @@ module regs (
     input  logic [7:0]  hop_count,
     input  logic [15:0] hop_step,
     output logic        hop_count_clear,  // one-cycle pulse
+    output logic [7:0]  hop_step_set,     // 0: the design step of the ratio
+    output logic        hop_step_write,   // one-cycle pulse
     output logic        loss_sticky
 );
 
@@ -95,11 +97,14 @@ module regs (
             loss_sticky   <= 1'b0;
             hop_sticky    <= 1'b0;
             hop_count_clear <= 1'b0;
+            hop_step_set    <= 8'd0;
+            hop_step_write  <= 1'b0;
         end else begin
             restart         <= 1'b0;
             fine_load       <= 1'b0;
             band_write      <= 1'b0;
             hop_count_clear <= 1'b0;
+            hop_step_write  <= 1'b0;
 
             if (loss)
                 loss_sticky <= 1'b1;
@@ -147,6 +152,10 @@ module regs (
                     end
                     ADDR_HOPS:
                         hop_count_clear <= 1'b1;
+                    ADDR_HOP_STEP: begin
+                        hop_step_set   <= reg_wdata;
+                        hop_step_write <= 1'b1;
+                    end
                     default: ;
                 endcase
             end

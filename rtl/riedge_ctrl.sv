@@ -55,6 +55,8 @@ module riedge_ctrl #(
     logic [9:0]  search_count;
     logic        hop, hop_up, hop_count_clear;
     logic [15:0] hop_preset, hop_step;
+    logic [7:0]  hop_step_set;
+    logic        hop_step_write;
     logic        rail_touched, hop_failed, out_of_range;
 
     // REGISTERS
@@ -94,6 +96,8 @@ module riedge_ctrl #(
         .hop_count       (hop_count),
         .hop_step        (hop_step),
         .hop_count_clear (hop_count_clear),
+        .hop_step_set    (hop_step_set),
+        .hop_step_write  (hop_step_write),
         .loss_sticky     (lock_lost)
     );
 
@@ -226,6 +230,8 @@ module riedge_ctrl #(
     band_hop u_band_hop (
         .clk             (clk),
         .rst_n           (rst_n),
+        .step_set        (hop_step_set),
+        .step_write      (hop_step_write),
         .enable          (track && !hold),
         .hops_allowed    (force_gear == 2'd0),
         .reset_step      (search_begin),

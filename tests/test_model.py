@@ -398,26 +398,98 @@ def test_ramp_peak_rate_and_ends():
 
 
 def test_hop_when_a_whole_window_sits_high():
-    tracker = model.HopMirror(band=5, preset=230.0)
+    tracker = model.HopMirror(band=5, preset=230.0, first_step_lsb=74)
     for _ in range(model.WINDOW_CYCLES):
         tracker.clock(1)
+    assert tracker.band == 5 and tracker.loop.fine_code >= 230
+
+    # band and fine code move together on the next edge, as the sequencer loads the filter
+    tracker.clock(1)
     assert tracker.band == 6 and len(tracker.hops) == 1
-    assert tracker.loop.value == pytest.approx(230.0 + 64 / 1024 - model.DESIGN_HOP_LSB, abs=0.01)
+    assert tracker.loop.value == pytest.approx(230.0 + 64 / 1024 - 74, abs=0.01)
+    assert tracker.loop.fine_code == 156
     assert tracker.gains() == (0, 0)
 
 
+def test_hop_down_raises_the_integral_by_the_first_step():
+    tracker = model.HopMirror(band=5, preset=20.0, first_step_lsb=66.5)
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(0)
+    assert tracker.band == 4
+    assert tracker.loop.value == pytest.approx(20.0 - 64 / 1024 + 66.5, abs=0.01)
+
+
 def test_no_hop_inside_the_middle_or_outside_fine_gear():
-    tracker = model.HopMirror(band=5, preset=200.0)
+    tracker = model.HopMirror(band=5, preset=200.0, first_step_lsb=74)
     for _ in range(3 * model.WINDOW_CYCLES):
         tracker.clock(0)
     assert tracker.hops == []
-    low = model.HopMirror(band=5, preset=20.0)
-    for _ in range(model.WINDOW_CYCLES):
+    low = model.HopMirror(band=5, preset=20.0, first_step_lsb=74)
+    for _ in range(model.WINDOW_CYCLES + 1):
         low.clock(0)
     assert low.band == 4
     for _ in range(model.WINDOW_CYCLES):
         low.clock(0)
     assert low.band == 4, "a second hop must wait for fine gear"
+
+
+def settle_after_hop(tracker, integral_lsb):
+    """Fine gear back and one whole window inside the middle at integral_lsb."""
+    while not tracker.fine_gear():
+        tracker.clock(0)
+    tracker.loop.integral = int(integral_lsb * (1 << model.FRACTION_BITS))
+    for _ in range(2 * model.WINDOW_CYCLES):
+        tracker.clock(tracker.cycle % 2)
+
+
+def test_measured_change_replaces_the_first_step():
+    tracker = model.HopMirror(band=5, preset=230.0, first_step_lsb=74)
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(1)
+    assert tracker.unresolved
+    settle_after_hop(tracker, 230.0 + 64 / 1024 - 80)
+    assert not tracker.unresolved
+    assert tracker.step_lsb == pytest.approx(80, abs=0.05)
+
+
+def test_a_measured_change_far_from_the_first_step_is_not_taken():
+    for settled in (230.0 - 30, 230.0 - 120):
+        tracker = model.HopMirror(band=5, preset=230.0, first_step_lsb=74)
+        for _ in range(model.WINDOW_CYCLES + 1):
+            tracker.clock(1)
+        settle_after_hop(tracker, settled)
+        assert not tracker.unresolved and tracker.step_lsb == 74
+
+
+def test_first_step_takes_the_carry_excess():
+    tracker = model.HopMirror(band=5, preset=128.0)
+    steps = {lower: tracker.first_step_at(lower) / 256 for lower in (6, 7, 8, 14, 15, 16, 23, 24)}
+    assert steps == {6: 72, 7: 80, 8: 72, 14: 72, 15: 88, 16: 72, 23: 80, 24: 72}
+
+
+@pytest.mark.parametrize("band, preset, band_after, moved", [
+    (15, 230.0, 16, -88), (16, 20.0, 15, 88), (8, 20.0, 7, 80), (9, 20.0, 8, 72)])
+def test_first_hop_across_each_kind_of_boundary(band, preset, band_after, moved):
+    tracker = model.HopMirror(band=band, preset=preset)
+    early = int(preset > 128)
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(early)
+    drift = (1 if early else -1) * 64 / 1024
+    assert tracker.band == band_after
+    assert tracker.loop.value == pytest.approx(preset + drift + moved, abs=0.01)
+
+
+def test_measured_step_is_taken_as_it_is_across_a_carry():
+    tracker = model.HopMirror(band=14, preset=230.0)
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(1)
+    settle_after_hop(tracker, 230.0 + 64 / 1024 - 66)
+    assert tracker.step_lsb == pytest.approx(66, abs=0.05)
+    tracker.loop.integral = 230 << model.FRACTION_BITS
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(1)
+    assert tracker.band == 16
+    assert tracker.loop.value == pytest.approx(230.0 + 64 / 1024 - 66, abs=0.05)
 
 
 def test_drift_run_holds_a_slow_ramp():

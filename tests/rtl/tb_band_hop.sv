@@ -41,18 +41,20 @@ module tb_band_hop;
             after_hop = dut.integral[19:4];
         end
 
-    // Starts from presets at band 10 with the target at fine 200 and waits
-    // for lock.
-    task automatic start(input real band_step, output bit locked);
+    // Starts from presets at start_band with the target at fine 200 and
+    // waits for lock. The ring's carries take the design excess.
+    task automatic start(input int start_band, input real band_step, output bit locked);
         ring.lsb       = LSB;
         ring.band_step = band_step;
+        ring.carry3    = 8.0;
+        ring.carry4    = 16.0;
         ring.drift     = 0.0;
-        ring.t_zero    = REF_NS / (8.0 * $pow(1.0 + LSB, band_step * 10 + 200.0));
+        ring.t_zero    = REF_NS / (8.0 * $pow(1.0 + LSB, ring.band_position(start_band) + 200.0));
         drift_rate     = 0.0;
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        write_reg(4'd2, 8'd10);
+        write_reg(4'd2, 8'(start_band));
         write_reg(4'd3, 8'd200);
         write_reg(4'd4, 8'b0000_1100);
         write_reg(4'd0, 8'b0000_0101);
@@ -90,13 +92,18 @@ module tb_band_hop;
 
     initial begin
         // HOP AT THE DESIGN STEP
-        // The ring's band step equals the design ratio (102 LSB). The hop
-        // must move the band up by one, keep lock with no slip, count once
-        // and measure the step again.
-        start(102.0, locked);
+        // The ring's band step equals the design step (72 LSB) and the hop
+        // from band 10 crosses an ordinary boundary. The hop must move the
+        // band up by one, keep lock with no slip, count once and measure the
+        // step again.
+        start(10, 72.0, locked);
         check(locked, "lock from presets at band 10, fine 200");
+        read_reg(4'd12, value);
+        check(value == 8'd72, $sformatf("HOPSTEP reads the design step 72 before a hop, read %0d", value));
         drift_to_hop(20000, cycles);
         check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop to band 11 after %0d cycles of drift, band %0d, hops %0d", cycles, band, hop_count));
+        check(step_used == 72 * 256 && at_hop - after_hop >= step_used - 4 && at_hop - after_hop <= step_used + 4,
+              $sformatf("first hop moves the integral by 72, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
         check(!lock_fell && lock, "lock held through the hop");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through the hop", worst_slip));
         read_reg(4'd1, value);
@@ -104,7 +111,7 @@ module tb_band_hop;
         read_reg(4'd11, value);
         check(value == 8'd1, $sformatf("HOPS reads 1, read %0d", value));
         read_reg(4'd12, value);
-        check(value >= 8'd100 && value <= 8'd104, $sformatf("HOPSTEP measured near 102, read %0d", value));
+        check(value >= 8'd70 && value <= 8'd74, $sformatf("HOPSTEP measured near 72, read %0d", value));
         write_reg(4'd11, 8'd0);
         write_reg(4'd1, 8'b0000_1000);
         read_reg(4'd1, value);
@@ -112,16 +119,16 @@ module tb_band_hop;
         $display("band_hop: design_step_hop_after_cycles = %0d worst_slip = %0d", cycles, worst_slip);
 
         // HOP WITH A SMALLER STEP
-        // A ring step of 94 LSB (0.37 of the span) leaves the first hop 8 LSB
-        // off. Lock must hold and HOPSTEP must read the measured 94.
-        start(94.0, locked);
-        check(locked, "lock from presets with a 94 LSB band step");
+        // A ring step of 64 LSB leaves the first hop 8 LSB off. Lock must
+        // hold and HOPSTEP must read the measured 64.
+        start(10, 64.0, locked);
+        check(locked, "lock from presets with a 64 LSB band step");
         drift_to_hop(20000, cycles);
-        check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop with a 94 LSB step, band %0d, hops %0d", band, hop_count));
+        check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop with a 64 LSB step, band %0d, hops %0d", band, hop_count));
         check(!lock_fell && lock, "lock held through a hop 8 LSB off");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through a hop 8 LSB off", worst_slip));
         read_reg(4'd12, value);
-        check(value >= 8'd92 && value <= 8'd96, $sformatf("HOPSTEP measured near 94, read %0d", value));
+        check(value >= 8'd62 && value <= 8'd66, $sformatf("HOPSTEP measured near 64, read %0d", value));
         $display("band_hop: small_step_hop_after_cycles = %0d worst_slip = %0d hop_step = %0d", cycles, worst_slip, value);
 
         // THE NEXT HOP USES THE MEASURED STEP
@@ -133,11 +140,44 @@ module tb_band_hop;
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through the second hop", worst_slip));
         // The integral moves by a few Ki between the window's end and the
         // hop, well under 4 units of 1/256 LSB.
-        check(step_used >= 92 * 256 && step_used <= 96 * 256
+        check(step_used >= 62 * 256 && step_used <= 66 * 256
               && at_hop - after_hop >= step_used - 4 && at_hop - after_hop <= step_used + 4,
               $sformatf("second hop moves the integral by the measured step, %.2f to %.2f with step %.2f",
                         at_hop / 256.0, after_hop / 256.0, step_used / 256.0));
         $display("band_hop: second_hop_after_cycles = %0d step_lsb = %.2f", cycles, step_used / 256.0);
+
+        // FIRST HOP ACROSS A CARRY
+        // From band 15 the hop up crosses the boundary where band bit 4 turns
+        // over, and the first step adds its 16 LSB of excess. HOPSTEP still
+        // reads the ordinary step, and then the measured 88.
+        start(15, 72.0, locked);
+        check(locked, "lock from presets at band 15");
+        drift_to_hop(20000, cycles);
+        check(hop_count == 8'd1 && band == 5'd16, $sformatf("one hop to band 16, band %0d, hops %0d", band, hop_count));
+        check(at_hop - after_hop >= 88 * 256 - 4 && at_hop - after_hop <= 88 * 256 + 4,
+              $sformatf("hop across 15|16 moves the integral by 88, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
+        check(!lock_fell && lock, "lock held through the hop across 15|16");
+        check(worst_slip <= 1, $sformatf("slip count moved by %0d through the hop across 15|16", worst_slip));
+        read_reg(4'd12, value);
+        check(value >= 8'd86 && value <= 8'd90, $sformatf("HOPSTEP measured near 88, read %0d", value));
+        $display("band_hop: carry_hop_after_cycles = %0d worst_slip = %0d", cycles, worst_slip);
+
+        // WRITTEN STEP
+        // A written HOPSTEP replaces the design step, and the bit 3 carry
+        // from band 7 adds 8 LSB to it. Writing 0 gives the design step back.
+        start(7, 80.0, locked);
+        check(locked, "lock from presets at band 7");
+        write_reg(4'd12, 8'd80);
+        read_reg(4'd12, value);
+        check(value == 8'd80, $sformatf("HOPSTEP reads the written 80, read %0d", value));
+        drift_to_hop(20000, cycles);
+        check(hop_count == 8'd1 && band == 5'd8, $sformatf("one hop to band 8, band %0d, hops %0d", band, hop_count));
+        check(at_hop - after_hop >= 88 * 256 - 4 && at_hop - after_hop <= 88 * 256 + 4,
+              $sformatf("hop across 7|8 moves the integral by 80 + 8, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
+        check(!lock_fell && lock, "lock held through the hop with a written step");
+        write_reg(4'd12, 8'd0);
+        read_reg(4'd12, value);
+        check(value == 8'd72, $sformatf("HOPSTEP written 0 reads the design step 72, read %0d", value));
 
         finish("tb_band_hop");
     end

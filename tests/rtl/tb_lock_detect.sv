@@ -215,7 +215,7 @@ module tb_lock_detect;
         // A HOP THAT DOES NOT BRING THE INTEGRAL BACK
         // With both Ki at 1/8 and early three times in four at 1 the integral
         // climbs 1/16 LSB a cycle. It reaches the top by fine gear, hops from
-        // band 20 to 21 down to 153 at the first fine window, climbs back
+        // band 20 to 21 down to 182 at the first fine window, climbs back
         // through the next coarse hold and schedule without a whole fine
         // window inside the middle, and rests at the top for a whole window.
         // That must restart the search.
@@ -228,8 +228,8 @@ module tb_lock_detect;
         restart_from_presets(GEAR_SCHEDULE);
         wait (hop_count == 8'd1);
         repeat (2) @(negedge clk);
-        check(band == 5'd21 && dut.integral[19:12] >= 8'd152 && dut.integral[19:12] <= 8'd154,
-              $sformatf("hop from band 20 to %0d, integral %0d, expected 153", band, dut.integral[19:12]));
+        check(band == 5'd21 && dut.integral[19:12] >= 8'd181 && dut.integral[19:12] <= 8'd183,
+              $sformatf("hop from band 20 to %0d, integral %0d, expected 182", band, dut.integral[19:12]));
         cycles = 0;
         while (seq_state != RING && cycles < 3000) begin
             @(negedge clk);

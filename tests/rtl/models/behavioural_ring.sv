@@ -5,7 +5,8 @@
 //   T = t_zero * (1 + lsb) ** (band_step * band + fine) * (1 + drift) The divider gives both edges of
 // div_clk from whole ring cycles and restarts low on div_rstb. The sampler
 // reports early = 1 when the last rising divider edge came before the
-// reference edge, and hands it over on the falling edge.
+// reference edge, and hands it over on the falling edge. The boundaries
+// where band bit 3 or bit 4 turns over can take an excess of their own.
 module behavioural_ring (
     input  logic        clk,
     input  logic        dco_en,
@@ -21,6 +22,8 @@ module behavioural_ring (
     real t_zero     = 1.0;        // ns, at band 0 and fine 0
     real lsb        = 0.0005;     // relative period change per fine LSB
     real band_step  = 102.0;      // fine LSB per band
+    real carry3     = 0.0;        // excess at 7|8 and 23|24, fine LSB
+    real carry4     = 0.0;        // excess at 15|16, fine LSB
     real drift      = 0.0;        // relative period change, moved by the test
     real jitter_ns  = 0.0;        // uniform jitter on each divider edge
     int  seed       = 1;
@@ -32,8 +35,12 @@ module behavioural_ring (
         return 16 * units + fine_bin;
     endfunction
 
+    function automatic real band_position(input int at_band);
+        return band_step * at_band + carry3 * ((at_band >= 8) + (at_band >= 24)) + carry4 * (at_band >= 16);
+    endfunction
+
     function automatic real ring_period();
-        return t_zero * $pow(1.0 + lsb, band_step * band + fine_code()) * (1.0 + drift);
+        return t_zero * $pow(1.0 + lsb, band_position(band) + fine_code()) * (1.0 + drift);
     endfunction
 
     function automatic int divide();
@@ -42,7 +49,7 @@ module behavioural_ring (
 
     // Codes that would give exactly the reference period at a ratio.
     function automatic real needed_fine(input int at_band, input int at_divide, input real ref_ns);
-        return $ln(ref_ns / (at_divide * t_zero * (1.0 + drift))) / $ln(1.0 + lsb) - band_step * at_band;
+        return $ln(ref_ns / (at_divide * t_zero * (1.0 + drift))) / $ln(1.0 + lsb) - band_position(at_band);
     endfunction
 
     // DIVIDER
