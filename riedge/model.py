@@ -654,14 +654,16 @@ def ramp(points, rate):
     return along, sum(length for _, _, length in legs)
 
 
-def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD, first_step_lsb=None):
-    """Locked loop in fine gear while supply or temperature sweeps its whole range.
+def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD, first_step_lsb=None,
+              start=None):
+    """Locked loop in fine gear while supply or temperature sweeps its whole range, from the
+    lock point nearest the centre or from start, a (band, code) that locks.
 
     Returns the hops, the worst phase excursion after a hop, the slip count and the cycles run."""
     plant = Plant(fit, seed, ref_period)
     table = plant.table
     target = ratio / ref_period
-    band, code = lock_point(table, target)
+    band, code = start or lock_point(table, target)
     if not 0 <= code <= 255:
         raise ModelError(f"no band locks {target / 1e6:.1f} MHz within the fine range")
     lsb = table.period_per_lsb * target
@@ -721,12 +723,16 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
             errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
         t_edge = t_next
 
-    offset = np.nanmedian(errors[:500])
-    hits = []
+    # a hop's hit starts from the phase that the fine gear's lag behind the ramp left before it
+    offset = np.nanmedian(errors[:min([500] + [hop[0] for hop in tracker.hops])])
+    hits, lags = [], []
     for hop_cycle, *_ in tracker.hops:
         after = errors[hop_cycle:hop_cycle + SETTLE_CYCLES] - offset
         hits.append(float(np.nanmax(np.abs(after))))
+        lags.append(float(np.nanmax(np.abs(errors[hop_cycle - WINDOW_CYCLES:hop_cycle] - offset))))
+    worst = int(np.argmax(hits)) if hits else None
     return {"hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
-            "hop_cycles": [hop[0] for hop in tracker.hops],
-            "worst_hop_ps": max(hits) * 1e12 if hits else 0.0, "slips": worst_slip, "cycles": cycles,
-            "errors": errors, "integral": integral, "offset": offset}
+            "hop_cycles": [hop[0] for hop in tracker.hops], "hits_ps": [hit * 1e12 for hit in hits],
+            "worst_hop_ps": hits[worst] * 1e12 if hits else 0.0,
+            "lag_before_worst_hop_ps": lags[worst] * 1e12 if hits else 0.0,
+            "slips": worst_slip, "cycles": cycles, "errors": errors, "integral": integral, "offset": offset}

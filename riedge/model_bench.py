@@ -680,6 +680,7 @@ def drift_figures(fit, workdir):
                    f"{quantity.capitalize()} over its whole range after lock, 800 MHz (model, hops in red)")
         print(f"drift_{quantity}_hops = {result['hops']}")
         print(f"drift_{quantity}_worst_hop_ps = {result['worst_hop_ps']:.1f}")
+        print(f"drift_{quantity}_lag_before_worst_hop_ps = {result['lag_before_worst_hop_ps']:.1f}")
         excursion = np.nanmax(np.abs(result["errors"] - result["offset"]))
         print(f"drift_{quantity}_worst_phase_ps = {excursion * 1e12:.1f}")
         print(f"drift_{quantity}_slips = {result['slips']}")

@@ -499,6 +499,20 @@ def test_drift_run_holds_a_slow_ramp():
     assert np.nanmax(np.abs(result["errors"] - result["offset"])) < 400e-12
 
 
+@pytest.mark.parametrize("first_step_lsb, hit_range", [(None, (50e-12, 400e-12)), (108, (1e-9, 20e-9))])
+def test_one_hop_hit_follows_the_first_step_error(first_step_lsb, hit_range):
+    # band 4 locks 800 MHz at fine 208, so the first window hops to band 5 across an
+    # ordinary boundary of 80 LSB: 72 LSB is 8 off, 108 LSB is 28 off and beyond Kp
+    fit = synthetic_fit()
+    result = model.drift_run(fit, 8, "supply", 80e3, seed=1, course=[1.8, 1.8], first_step_lsb=first_step_lsb,
+                             start=(4, 208.0))
+    assert result["hops"] == 1 and result["bands"] == [5]
+    assert hit_range[0] < result["worst_hop_ps"] * 1e-12 < hit_range[1]
+    assert result["lag_before_worst_hop_ps"] < 100
+    if first_step_lsb is None:
+        assert result["slips"] == 0
+
+
 def test_drift_run_counts_slips_beyond_the_reach():
     # five times the fine gear's reach of about 98 LSB a millisecond must slip
     fit = synthetic_fit()
