@@ -455,6 +455,12 @@ def buffer_edges(time, waves, vdd, start, period):
     return points
 
 
+def holding_currents(log):
+    """Echoed holding currents by point. ngspice's notes on stderr can land in the log before
+    the echo's newline, so only the number is taken."""
+    return dict(re.findall(r"^noise_hold\s+(\d+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", log, re.M))
+
+
 def noise_run(setup, workdir, band, fine, points):
     """.noise at frozen points, every ring node and buffer 0's nodes held at the voltages of
     the transient. Each point names the node whose holding current is the output; that
@@ -495,8 +501,7 @@ set filetype=binary
 .end
 """)
     cpu = run_ngspice(deck, workdir / "noise.log")
-    found = dict(re.findall(r"^noise_hold\s+(\d+)\s+(\S+)", (workdir / "noise.log").read_text(errors="replace"),
-                            re.M))
+    found = holding_currents((workdir / "noise.log").read_text(errors="replace"))
     currents = []
     for index, point in enumerate(points):
         if point["node"].startswith("n"):

@@ -41,7 +41,7 @@ module regs (
     input  logic [7:0]  hop_count,
     input  logic [15:0] hop_step,
     output logic        hop_count_clear,  // one-cycle pulse
-    output logic [7:0]  hop_step_set,     // 0: the design step of the ratio
+    output logic [7:0]  hop_step_set,     // 0: the design step
     output logic        hop_step_write,   // one-cycle pulse
     output logic        loss_sticky
 );

@@ -371,3 +371,11 @@ def test_ring_top_holds_the_ring_and_its_loads():
         noise.probe_cell(CASES / "cells_phase_buffer.spice", "sampler", ["di1"])
     with pytest.raises(NoiseError, match="no node"):
         noise.probe_cell(CASES / "cells_phase_buffer.spice", "phase_buffer", ["nodeless"])
+
+
+def test_holding_currents_take_the_number_before_an_interleaved_note():
+    log = ("noise_hold 3 -1.25e-06\n"
+           "noise_hold 32 0.000Note: Starting dynamic gmin stepping\n"
+           "noise_hold 7 nan\n"
+           "noise_hold 9 Note: Starting dynamic gmin stepping\n")
+    assert noise.holding_currents(log) == {"3": "-1.25e-06", "32": "0.000"}
