@@ -94,6 +94,11 @@ def kp_lsb(kp_shift, mantissa=0):
     return gain_units(kp_shift, 0, mantissa)[0] / (1 << FRACTION_BITS)
 
 
+def fine_reach_lsb_per_s(ref_period=REF_PERIOD):
+    """Fastest frequency ramp the fine gear's integral can follow, Ki LSB a reference cycle."""
+    return ki_lsb(FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"]) / ref_period
+
+
 def ki_lsb(ki_shift, mantissa=0):
     return gain_units(0, ki_shift, mantissa)[1] / (1 << FRACTION_BITS)
 
@@ -551,73 +556,106 @@ class Plant:
 # DRIFT AFTER LOCK
 WINDOW_CYCLES = 64
 MIDDLE_LOW, MIDDLE_HIGH = 51, 204      # middle 60% of the fine range
-DESIGN_HOP_LSB = 102
+DESIGN_HOP_LSB = 72                    # the first hop across an ordinary band boundary
+CARRY_EXTRA_LSB = {3: 8, 4: 16}        # where band bit 3 or bit 4 turns over
 HOP_HOLD_CYCLES = 640
-SHIFT_CYCLES = 32
-SHIFT_STEPS = 7
+SHIFT_CYCLES = 64
 SETTLE_CYCLES = 2000
 
 
 class HopMirror:
     """Fine-gear tracking with the plan's band hop, on the bit-exact filter.
 
-    This mirrors the written rule (a whole 64-cycle window outside the middle 60% of the
-    fine range steps the band toward the centre and moves the integral by the band step,
-    102 LSB at first and then the measured change; coarse gear is held 640 cycles and
-    the gear schedule runs again), not the RTL of the hop."""
+    A whole 64-cycle window outside the middle 60% of the fine range steps the band toward
+    the centre and moves the integral by the band step: the design step at first, with the
+    bank's excess where band bit 3 or 4 turns over, and then the measured change as it is.
+    Band and integral change on the edge after the window, as the sequencer loads the
+    filter, and coarse gear is held 640 cycles before the gear schedule runs again. Steps
+    are kept in 1/256 LSB, as HOPSTEP is."""
 
-    def __init__(self, band, preset):
+    def __init__(self, band, preset, first_step_lsb=DESIGN_HOP_LSB):
         self.loop = LoopFilter()
         whole = int(math.floor(preset))
         self.loop.clock(0, load=True, preset_int=whole, preset_frac=int((preset - whole) * 256))
         self.band = band
-        self.step_lsb = DESIGN_HOP_LSB
+        self.first_step = int(round(first_step_lsb * 256))
+        self.step = None               # measured, once a hop has resolved
+        self.expected = None           # first step at the boundary last crossed
         self.cycle = 0
-        self.window_outside = True
+        self.window_outside = self.window_inside = True
+        self.pending = None            # (band, preset) for the next edge
+        self.unresolved = False
         self.gear_from = None          # cycle of the last hop
         self.hops = []                 # (cycle, band after, integral before)
 
+    @property
+    def step_lsb(self):
+        return (self.step if self.step is not None else self.first_step) / 256
+
+    def first_step_at(self, lower):
+        """First step across the boundary above band lower."""
+        if lower % 8 != 7:
+            return self.first_step
+        return self.first_step + CARRY_EXTRA_LSB[4 if lower & 8 else 3] * 256
+
     def gains(self):
+        """Kp shift, Ki shift and mantissa of gear_ctrl's schedule from coarse gains of 1."""
+        fine = (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
         if self.gear_from is None:
-            return 7, 7
+            return fine
         elapsed = self.cycle - self.gear_from
         if elapsed < HOP_HOLD_CYCLES:
-            return 0, 0
-        shift = min(SHIFT_STEPS, (elapsed - HOP_HOLD_CYCLES) // SHIFT_CYCLES + 1)
-        return shift, shift
+            return 0, 0, 0
+        step = (elapsed - HOP_HOLD_CYCLES) // SHIFT_CYCLES
+        if step >= max(fine[0], fine[1]):
+            return fine
+        return min(step, fine[0]), min(step, fine[1]), 0
 
     def fine_gear(self):
-        return self.gains() == (7, 7)
+        return self.gains() == (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
 
     def clock(self, early):
-        kp_shift, ki_shift = self.gains()
-        code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
+        if self.pending:
+            self.band, preset = self.pending
+            self.pending = None
+            self.gear_from = self.cycle
+            code = self.loop.clock(early, load=True, preset_int=preset >> 8, preset_frac=preset & 0xFF)
+        else:
+            kp_shift, ki_shift, mantissa = self.gains()
+            code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift, mantissa=mantissa)
         whole = self.loop.integral >> FRACTION_BITS
-        self.window_outside &= self.fine_gear() and not MIDDLE_LOW <= whole <= MIDDLE_HIGH
+        inside = MIDDLE_LOW <= whole <= MIDDLE_HIGH
+        self.window_outside &= self.fine_gear() and not inside
+        self.window_inside &= self.fine_gear() and inside
         self.cycle += 1
         if self.cycle % WINDOW_CYCLES == 0:
-            if self.window_outside:
+            if self.window_inside and self.unresolved:
+                self._measure()
+            elif self.window_outside and not self.unresolved:
                 self._hop(whole)
-            self.window_outside = True
-        if self.hops and self.fine_gear() and len(self.hops[-1]) == 3:
-            before = self.hops[-1][2]
-            self.step_lsb = abs(before - self.loop.value)
-            self.hops[-1] += (self.step_lsb,)
+            self.window_outside = self.window_inside = True
         return code
 
+    def _measure(self):
+        """The integral's change since the hop replaces the step, unless it is so far from the
+        first step that the loop must have settled elsewhere."""
+        before = self.hops[-1][2]
+        measured = abs(before - (self.loop.integral >> PRESET_SHIFT))
+        if self.expected // 2 < measured < self.expected + self.expected // 2:
+            self.step = measured
+        self.unresolved = False
+
     def _hop(self, whole):
-        before = self.loop.value
         direction = 1 if whole > MIDDLE_HIGH else -1
         if not 0 <= self.band + direction < BANDS:
             return
-        self.band += direction
-        target = before - direction * self.step_lsb
-        target = min(max(target, 0.0), 255.0)
-        whole_target = int(math.floor(target))
-        fraction = int((target - whole_target) * 256)
-        self.loop.integral = min((whole_target << FRACTION_BITS) | (fraction << PRESET_SHIFT), TOP)
-        self.gear_from = self.cycle
-        self.hops.append((self.cycle, self.band, before))
+        before = self.loop.integral >> PRESET_SHIFT
+        self.expected = self.first_step_at(self.band if direction > 0 else self.band - 1)
+        step = self.step if self.step is not None else self.expected
+        preset = min(max(before - direction * step, 0), 0xFF00)
+        self.pending = (self.band + direction, preset)
+        self.unresolved = True
+        self.hops.append((self.cycle, self.band + direction, before))
 
 
 def lock_point(table, target_hz):
@@ -645,14 +683,16 @@ def ramp(points, rate):
     return along, sum(length for _, _, length in legs)
 
 
-def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD):
-    """Locked loop in fine gear while supply or temperature sweeps its whole range.
+def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD, first_step_lsb=None,
+              start=None):
+    """Locked loop in fine gear while supply or temperature sweeps its whole range, from the
+    lock point nearest the centre or from start, a (band, code) that locks.
 
     Returns the hops, the worst phase excursion after a hop, the slip count and the cycles run."""
     plant = Plant(fit, seed, ref_period)
     table = plant.table
     target = ratio / ref_period
-    band, code = lock_point(table, target)
+    band, code = start or lock_point(table, target)
     if not 0 <= code <= 255:
         raise ModelError(f"no band locks {target / 1e6:.1f} MHz within the fine range")
     lsb = table.period_per_lsb * target
@@ -670,7 +710,7 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
     along, duration = ramp(course, rate_lsb_per_s * lsb / sensitivity)
     settle = 500 * ref_period
 
-    tracker = HopMirror(band, code)
+    tracker = HopMirror(band, code, first_step_lsb or DESIGN_HOP_LSB)
     plant.start(0.0)
     ring = plant.ring
     ring.ratio = ratio
@@ -712,12 +752,16 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
             errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
         t_edge = t_next
 
-    offset = np.nanmedian(errors[:500])
-    hits = []
+    # a hop's hit starts from the phase that the fine gear's lag behind the ramp left before it
+    offset = np.nanmedian(errors[:min([500] + [hop[0] for hop in tracker.hops])])
+    hits, lags = [], []
     for hop_cycle, *_ in tracker.hops:
         after = errors[hop_cycle:hop_cycle + SETTLE_CYCLES] - offset
         hits.append(float(np.nanmax(np.abs(after))))
+        lags.append(float(np.nanmax(np.abs(errors[hop_cycle - WINDOW_CYCLES:hop_cycle] - offset))))
+    worst = int(np.argmax(hits)) if hits else None
     return {"hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
-            "hop_cycles": [hop[0] for hop in tracker.hops],
-            "worst_hop_ps": max(hits) * 1e12 if hits else 0.0, "slips": worst_slip, "cycles": cycles,
-            "errors": errors, "integral": integral, "offset": offset}
+            "hop_cycles": [hop[0] for hop in tracker.hops], "hits_ps": [hit * 1e12 for hit in hits],
+            "worst_hop_ps": hits[worst] * 1e12 if hits else 0.0,
+            "lag_before_worst_hop_ps": lags[worst] * 1e12 if hits else 0.0,
+            "slips": worst_slip, "cycles": cycles, "errors": errors, "integral": integral, "offset": offset}

@@ -651,7 +651,7 @@ def noise_figures(ring_noise, fit):
     print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")
 
 
-DRIFT_RATE = 80e3         # LSB a second at the peak of each leg, inside the fine gear's 98 LSB/ms
+DRIFT_RATE = 0.8 * model.fine_reach_lsb_per_s()   # LSB a second at the peak of each leg
 
 
 def plot_drift(path, result, title):
@@ -681,6 +681,7 @@ def drift_figures(fit, workdir):
                    f"{quantity.capitalize()} over its whole range after lock, 800 MHz (model, hops in red)")
         print(f"drift_{quantity}_hops = {result['hops']}")
         print(f"drift_{quantity}_worst_hop_ps = {result['worst_hop_ps']:.1f}")
+        print(f"drift_{quantity}_lag_before_worst_hop_ps = {result['lag_before_worst_hop_ps']:.1f}")
         excursion = np.nanmax(np.abs(result["errors"] - result["offset"]))
         print(f"drift_{quantity}_worst_phase_ps = {excursion * 1e12:.1f}")
         print(f"drift_{quantity}_slips = {result['slips']}")
