@@ -2,7 +2,7 @@ riedge oscillator bands: every band at fine 0 and 255, the off band plates and t
 
 .include $ROOT/spice/riedge_analog.spice
 .options method=trap klu
-.param band=0 tswitch=1 divrun=0 t_seven=1 t_six=2 t_hold=5n
+.param band=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -10,44 +10,40 @@ vdd_logic vdd_logic 0 {vdd}
 vss vss 0 0
 
 * CODES FROM THE LOGIC
-* Every control line comes from a kit buffer, as from the synthesised logic. All fine lines
-* step together from fine 0 to fine 255 at tswitch.
+* Every control line comes from a kit buffer, as from the synthesised logic. The band, fine,
+* ratio and reset lines are set by the control script while the transient is stopped.
 vc_bias c_bias_en 0 {vdd}
 vc_dco c_dco_en 0 PWL(0 0 0.2n 0 0.3n {vdd})
-vc_b0 c_band0 0 {vdd*(band - 2*floor(band/2))}
-vc_b1 c_band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
-vc_b2 c_band2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
-vc_b3 c_band3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
-vc_b4 c_band4 0 {vdd*(floor(band/16) - 2*floor(band/32))}
-vc_t0 c_ft0 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t1 c_ft1 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t2 c_ft2 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t3 c_ft3 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t4 c_ft4 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t5 c_ft5 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t6 c_ft6 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t7 c_ft7 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t8 c_ft8 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t9 c_ft9 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t10 c_ft10 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t11 c_ft11 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t12 c_ft12 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t13 c_ft13 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_t14 c_ft14 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_f0 c_fb0 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_f1 c_fb1 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_f2 c_fb2 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
-vc_f3 c_fb3 0 PWL(0 0 {tswitch} 0 {tswitch+50p} {vdd})
+vc_b0 c_band0 0 dc 0
+vc_b1 c_band1 0 dc 0
+vc_b2 c_band2 0 dc 0
+vc_b3 c_band3 0 dc 0
+vc_b4 c_band4 0 dc 0
+vc_t0 c_ft0 0 dc 0
+vc_t1 c_ft1 0 dc 0
+vc_t2 c_ft2 0 dc 0
+vc_t3 c_ft3 0 dc 0
+vc_t4 c_ft4 0 dc 0
+vc_t5 c_ft5 0 dc 0
+vc_t6 c_ft6 0 dc 0
+vc_t7 c_ft7 0 dc 0
+vc_t8 c_ft8 0 dc 0
+vc_t9 c_ft9 0 dc 0
+vc_t10 c_ft10 0 dc 0
+vc_t11 c_ft11 0 dc 0
+vc_t12 c_ft12 0 dc 0
+vc_t13 c_ft13 0 dc 0
+vc_t14 c_ft14 0 dc 0
+vc_f0 c_fb0 0 dc 0
+vc_f1 c_fb1 0 dc 0
+vc_f2 c_fb2 0 dc 0
+vc_f3 c_fb3 0 dc 0
 
 * DIVIDER RATIO AND RESET
-* Ratio code 10 gives 8, 01 gives 7 and 00 gives 6. The divider runs only when divrun is 1.
-* It is released at 8 ns, after more than the four clock cycles its reset needs, and each
-* ratio change at t_seven and t_six falls inside a reset of t_hold.
-vc_r0 c_ratio0 0 PWL(0 0 {t_seven} 0 {t_seven+50p} {vdd} {t_six} {vdd} {t_six+50p} 0)
-vc_r1 c_ratio1 0 PWL(0 {vdd} {t_seven} {vdd} {t_seven+50p} 0)
-vc_rst c_div_rstb 0 PWL(0 0 8n 0 8.1n {vdd*divrun}
-+ {t_seven-0.5n} {vdd*divrun} {t_seven-0.4n} 0 {t_seven+t_hold} 0 {t_seven+t_hold+0.1n} {vdd*divrun}
-+ {t_six-0.5n} {vdd*divrun} {t_six-0.4n} 0 {t_six+t_hold} 0 {t_six+t_hold+0.1n} {vdd*divrun})
+* Ratio code 10 gives 8, 01 gives 7 and 00 gives 6.
+vc_r0 c_ratio0 0 dc 0
+vc_r1 c_ratio1 0 dc {vdd}
+vc_rst c_div_rstb 0 dc 0
 
 xl_bias c_bias_en vss vss vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2
 xl_dco c_dco_en vss vss vdd_logic vdd_logic dco_en sky130_fd_sc_hd__buf_2
@@ -139,166 +135,291 @@ cl7 p7 vss 50f
 .ic v(xip.xdco.xb7.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
 .ic v(xip.xdco.xb7.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
 
+
 * SWEEP
-* Each band runs one transient from its operating point: the ring starts at 0.2 ns, its
-* period at fine 0 is taken over lane cycles 3 to 5, the fine lines step to 255, and the
-* period at fine 255 is taken over two cycles that start more than 1.2 ns after the step.
-* A window 0.3 ns after the step, in runs whose plates started at mid-rail, read the fine
-* span of band 3 at ss_hot 14% short. Every window is
-* placed from the band before, extrapolated, and a window that misses its edges is rerun
-* with twice the time.
-* After band 0 a run of at least 60 ns at band 0, fine 0 runs the divider at ratios 8, 7
-* and 6 and lets the off plates settle to mid-rail (about 10 ns), so that their levels and
-* junction currents over the last two ring cycles are the steady ones. Its waveforms go to
-* plates.txt for the post script.
+* One transient walks every band. Band 0 starts from its operating point with the plates at
+* their running charge, and its period at fine 0 is taken over lane cycles 3 to 5. The
+* divider is released at 8 ns and run at ratios 8, 7 and 6 until at least 60 ns, when the off
+* plates have settled, so that their levels and junction currents over the last two ring
+* cycles are the steady ones. Those waveforms go to plates.txt for the post script. The
+* divider is then held in reset, and every band is timed over two lane cycles at one end of
+* the fine range and then at the other, the fine lines alternating so that a band change
+* keeps the fine code.
+* Stops are set as "time gt", checked at every time point. A stop at "time =" is a
+* breakpoint, which cuts the next steps short, and one of them was passed over after the
+* fine lines were altered, so that the run went on to its end.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* loop state is kept in variables, because vectors go with the plots that destroy clears
-set band_text = 0
-set stretch_text = 1
-set prev_text = 0
-set prev2_text = 0
-set drop_text = 0.8
-set top_text = 0
-set divider_done = 0
-let band_index = 0
-while band_index < 32
-  let f_guess = 0.7e9
-  if $band_text = 1
-    let f_guess = 0.95*$prev_text
-  end
-  if $band_text > 1
-    let f_guess = 0.95*$prev_text*$prev_text/$prev2_text
-  end
-  let t_switch = 0.3e-9 + $stretch_text*6.6/f_guess
-  let t_late = t_switch + 1.2e-9
-  let t_stop = t_late + $stretch_text*4.6/(0.97*$drop_text*f_guess)
-  set switch_text = "$&t_switch"
-  set late_text = "$&t_late"
-  set stop_text = "$&t_stop"
-  alterparam band = $band_text
-  alterparam tswitch = $switch_text
-  alterparam divrun = 0
-  reset
+save vdd p0 div_clk div_rstb xip.xdco.mid
+save xip.xdco.xb0.s0 xip.xdco.xb0.s1 xip.xdco.xb0.s2 xip.xdco.xb0.s3 xip.xdco.xb0.s4
+save xip.xdco.xb1.s0 xip.xdco.xb1.s1 xip.xdco.xb1.s2 xip.xdco.xb1.s3 xip.xdco.xb1.s4
+save xip.xdco.xb2.s0 xip.xdco.xb2.s1 xip.xdco.xb2.s2 xip.xdco.xb2.s3 xip.xdco.xb2.s4
+save xip.xdco.xb3.s0 xip.xdco.xb3.s1 xip.xdco.xb3.s2 xip.xdco.xb3.s3 xip.xdco.xb3.s4
+save xip.xdco.xb4.s0 xip.xdco.xb4.s1 xip.xdco.xb4.s2 xip.xdco.xb4.s3 xip.xdco.xb4.s4
+save xip.xdco.xb5.s0 xip.xdco.xb5.s1 xip.xdco.xb5.s2 xip.xdco.xb5.s3 xip.xdco.xb5.s4
+save xip.xdco.xb6.s0 xip.xdco.xb6.s1 xip.xdco.xb6.s2 xip.xdco.xb6.s3 xip.xdco.xb6.s4
+save xip.xdco.xb7.s0 xip.xdco.xb7.s1 xip.xdco.xb7.s2 xip.xdco.xb7.s3 xip.xdco.xb7.s4
+save @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
+let poll = 0.1e-9
+let settle_on = 0.3e-9
+let settle_low = 4e-9
+let settle_high = 8e-9
+
+* TOP BAND AND DIVIDER
+stop when time gt 8e-9
+tran 20p 2e-6 0 20p
+let vdd_level = v(vdd)[0]
+let half = vdd_level/2
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(p0)=$&half rise=3
+meas tran t_b when v(p0)=$&half rise=5
+if t_a le 0 | t_b le t_a
+  echo "dco_band 0 no edges at fine 0"
+  quit 1
+end
+let f_top = 2/(t_b - t_a)
+let t_seven = 8e-9 + 23/f_top
+let t_hold = 5/f_top
+let t_six = t_seven + t_hold + 21/f_top
+let t_end = t_six + t_hold + 19/f_top
+if t_end lt 60e-9
+  let t_end = 60e-9
+end
+let ratio_times = vector(7)
+let ratio_times[0] = 8.05e-9
+let ratio_times[1] = t_seven - 0.45e-9
+let ratio_times[2] = t_seven + 25e-12
+let ratio_times[3] = t_seven + t_hold + 0.05e-9
+let ratio_times[4] = t_six - 0.45e-9
+let ratio_times[5] = t_six + 25e-12
+let ratio_times[6] = t_six + t_hold + 0.05e-9
+let reset_level = vector(7)
+let reset_level[0] = vdd_level
+let reset_level[1] = 0
+let reset_level[2] = 0
+let reset_level[3] = vdd_level
+let reset_level[4] = 0
+let reset_level[5] = 0
+let reset_level[6] = vdd_level
+let step = 0
+while step lt 7
+  let t_next = ratio_times[step]
   delete all
-  save vdd p0
-  tran 20p $stop_text 0 20p
-  let half = v(vdd)[0]/2
-  set half_text = "$&half"
+  stop when time gt $&t_next
+  resume
+  let level = reset_level[step]
+  alter vc_rst dc = $&level
+  if step = 2
+    alter vc_r0 dc = $&vdd_level
+    alter vc_r1 dc = 0
+  end
+  if step = 5
+    alter vc_r0 dc = 0
+  end
+  let step = step + 1
+end
+delete all
+stop when time gt $&t_end
+resume
+wrdata plates.txt v(p0) v(div_clk) v(div_rstb) v(xip.xdco.mid)
++ v(xip.xdco.xb0.s0) v(xip.xdco.xb0.s1) v(xip.xdco.xb0.s2) v(xip.xdco.xb0.s3) v(xip.xdco.xb0.s4)
++ v(xip.xdco.xb1.s0) v(xip.xdco.xb1.s1) v(xip.xdco.xb1.s2) v(xip.xdco.xb1.s3) v(xip.xdco.xb1.s4)
++ v(xip.xdco.xb2.s0) v(xip.xdco.xb2.s1) v(xip.xdco.xb2.s2) v(xip.xdco.xb2.s3) v(xip.xdco.xb2.s4)
++ v(xip.xdco.xb3.s0) v(xip.xdco.xb3.s1) v(xip.xdco.xb3.s2) v(xip.xdco.xb3.s3) v(xip.xdco.xb3.s4)
++ v(xip.xdco.xb4.s0) v(xip.xdco.xb4.s1) v(xip.xdco.xb4.s2) v(xip.xdco.xb4.s3) v(xip.xdco.xb4.s4)
++ v(xip.xdco.xb5.s0) v(xip.xdco.xb5.s1) v(xip.xdco.xb5.s2) v(xip.xdco.xb5.s3) v(xip.xdco.xb5.s4)
++ v(xip.xdco.xb6.s0) v(xip.xdco.xb6.s1) v(xip.xdco.xb6.s2) v(xip.xdco.xb6.s3) v(xip.xdco.xb6.s4)
++ v(xip.xdco.xb7.s0) v(xip.xdco.xb7.s1) v(xip.xdco.xb7.s2) v(xip.xdco.xb7.s3) v(xip.xdco.xb7.s4)
++ @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
+echo "dco_divider_run $&t_seven $&t_six $&t_hold $&t_end"
+
+* EVERY BAND
+* The bands go up in order, so that band bit 4 is never switched off and band bit 3 only
+* once. Every change is made just after a rising edge of p0, so that the next cycle carries
+* the change and the window starts at the edge after it. A band change that switches bits
+* off waits for their plates to charge through the hold bars first: 4 ns for bits 0 and 1,
+* which settled within 0.01% by then, and 8 ns for bits 2 and 3. In a walk that switched
+* bit 4 off, 6 ns left the next bands up to 0.6% slow. Each window's first edge is found
+* from a period taken from a straight line through the last two bands timed at that fine
+* code, and its last edge from the first.
+alter vc_rst dc = 0
+let period_zero = vector(32)
+let period_full = vector(32)
+let period_zero[0] = 1/f_top
+let ratio = 1.25
+let last_band = 0
+let before_band = 0
+let fine = 0
+let index = 0
+while index lt 32
+  let band = index
+  if index gt 0
+    let code = band
+    let previous = last_band
+    let bit = 0
+    let turned_off = 0
+    while bit lt 5
+      let on_now = code - 2*floor(code/2)
+      let on_before = previous - 2*floor(previous/2)
+      if on_before gt on_now
+        let turned_off = bit + 1
+      end
+      let level = vdd_level*on_now
+      if bit = 0
+        alter vc_b0 dc = $&level
+      end
+      if bit = 1
+        alter vc_b1 dc = $&level
+      end
+      if bit = 2
+        alter vc_b2 dc = $&level
+      end
+      if bit = 3
+        alter vc_b3 dc = $&level
+      end
+      if bit = 4
+        alter vc_b4 dc = $&level
+      end
+      let code = floor(code/2)
+      let previous = floor(previous/2)
+      let bit = bit + 1
+    end
+    let settle = settle_on
+    if turned_off gt 0
+      let settle = settle_low
+    end
+    if turned_off gt 2
+      let settle = settle_high
+    end
+    let t_from = time[length(time)-1] + settle
+    let periods = period_zero
+    if fine gt 0
+      let periods = period_full
+    end
+    let p_est = periods[last_band]
+    if index gt 1
+      let p_est = p_est + (band - last_band)*(p_est - periods[before_band])/(last_band - before_band)
+    end
+    let t_a = -1
+    let t_b = -1
+    let t_next = t_from + 1.05*p_est
+    let polls = 0
+    while t_b lt 0
+      if polls gt 100
+        echo "dco_band $&band no edges at fine $&fine"
+        quit 1
+      end
+      delete all
+      stop when time gt $&t_next
+      resume
+      if t_a lt 0
+        meas tran t_a when v(p0)=$&half rise=1 td=$&t_from
+      end
+      if t_a gt 0
+        meas tran t_b when v(p0)=$&half rise=3 td=$&t_from
+      end
+      let t_now = time[length(time)-1]
+      let t_next = t_now + poll
+      if t_a gt 0
+        let t_next = t_a + 2*p_est
+      end
+      if t_next le t_now + poll/4
+        let t_next = t_now + poll/4
+      end
+      let polls = polls + 1
+    end
+    if fine gt 0
+      let period_full[band] = (t_b - t_a)/2
+    else
+      let period_zero[band] = (t_b - t_a)/2
+    end
+  end
+  let fine = 255 - fine
+  let fine_level = vdd_level*(fine gt 0)
+  alter vc_t0 dc = $&fine_level
+  alter vc_t1 dc = $&fine_level
+  alter vc_t2 dc = $&fine_level
+  alter vc_t3 dc = $&fine_level
+  alter vc_t4 dc = $&fine_level
+  alter vc_t5 dc = $&fine_level
+  alter vc_t6 dc = $&fine_level
+  alter vc_t7 dc = $&fine_level
+  alter vc_t8 dc = $&fine_level
+  alter vc_t9 dc = $&fine_level
+  alter vc_t10 dc = $&fine_level
+  alter vc_t11 dc = $&fine_level
+  alter vc_t12 dc = $&fine_level
+  alter vc_t13 dc = $&fine_level
+  alter vc_t14 dc = $&fine_level
+  alter vc_f0 dc = $&fine_level
+  alter vc_f1 dc = $&fine_level
+  alter vc_f2 dc = $&fine_level
+  alter vc_f3 dc = $&fine_level
+  let t_from = time[length(time)-1] + settle_on
+  let p_est = period_full[band]/ratio
+  if fine gt 0
+    let p_est = period_zero[band]*ratio
+  end
   let t_a = -1
   let t_b = -1
-  let t_c = -1
-  let t_d = -1
-  meas tran t_a when v(p0)=$half_text rise=3
-  meas tran t_b when v(p0)=$half_text rise=5
-  meas tran t_c when v(p0)=$half_text rise=2 td=$late_text
-  meas tran t_d when v(p0)=$half_text rise=4 td=$late_text
-  let f_fine0 = -1
-  let f_fine255 = -1
-  if t_a > 0 & t_b > t_a & t_b < $switch_text
-    let f_fine0 = 2/(t_b - t_a)
-  end
-  if t_c > $late_text & t_d > t_c
-    let f_fine255 = 2/(t_d - t_c)
-  end
-  set ok_text = 0
-  if f_fine0 > 0 & f_fine255 > 0
-    set ok_text = 1
-  end
-  set f0_text = "$&f_fine0"
-  set f255_text = "$&f_fine255"
-  let ratio = f_fine255/f_fine0
-  set ratio_text = "$&ratio"
-  let retry = 2*$stretch_text
-  set retry_text = "$&retry"
-  let next = $band_text + 1
-  set next_text = "$&next"
-  destroy all
-  if $ok_text = 1
-    echo "dco_band $band_text $f0_text $f255_text"
-    set stretch_text = 1
-    set drop_text = "$ratio_text"
-    set prev2_text = "$prev_text"
-    set prev_text = "$f0_text"
-    if $band_text = 0
-      set top_text = "$f0_text"
+  let t_next = t_from + 1.05*p_est
+  let polls = 0
+  while t_b lt 0
+    if polls gt 100
+      echo "dco_band $&band no edges at fine $&fine"
+      quit 1
     end
-    set band_text = "$next_text"
+    delete all
+    stop when time gt $&t_next
+    resume
+    if t_a lt 0
+      meas tran t_a when v(p0)=$&half rise=1 td=$&t_from
+    end
+    if t_a gt 0
+      meas tran t_b when v(p0)=$&half rise=3 td=$&t_from
+    end
+    let t_now = time[length(time)-1]
+    let t_next = t_now + poll
+    if t_a gt 0
+      let t_next = t_a + 2*p_est
+    end
+    if t_next le t_now + poll/4
+      let t_next = t_now + poll/4
+    end
+    let polls = polls + 1
+  end
+  if fine gt 0
+    let period_full[band] = (t_b - t_a)/2
   else
-    if $stretch_text > 3
-      echo "dco_band $band_text no edges"
-      set band_text = "$next_text"
-    else
-      set stretch_text = "$retry_text"
-    end
+    let period_zero[band] = (t_b - t_a)/2
   end
-  let band_index = $band_text
-  if $band_text = 1 & $divider_done = 0
-    set divider_done = 1
-    if $top_text > 0
-      let t_seven = 8e-9 + 23/$top_text
-      let t_hold = 5/$top_text
-      let t_six = t_seven + t_hold + 21/$top_text
-      let t_end = t_six + t_hold + 19/$top_text
-      if t_end < 60e-9
-        let t_end = 60e-9
-      end
-      set seven_text = "$&t_seven"
-      set six_text = "$&t_six"
-      set hold_text = "$&t_hold"
-      set end_text = "$&t_end"
-      alterparam band = 0
-      alterparam tswitch = 1
-      alterparam divrun = 1
-      alterparam t_seven = $seven_text
-      alterparam t_six = $six_text
-      alterparam t_hold = $hold_text
-      reset
-      delete all
-      save vdd p0 div_clk div_rstb xip.xdco.mid
-      save xip.xdco.xb0.s0 xip.xdco.xb0.s1 xip.xdco.xb0.s2 xip.xdco.xb0.s3 xip.xdco.xb0.s4
-      save xip.xdco.xb1.s0 xip.xdco.xb1.s1 xip.xdco.xb1.s2 xip.xdco.xb1.s3 xip.xdco.xb1.s4
-      save xip.xdco.xb2.s0 xip.xdco.xb2.s1 xip.xdco.xb2.s2 xip.xdco.xb2.s3 xip.xdco.xb2.s4
-      save xip.xdco.xb3.s0 xip.xdco.xb3.s1 xip.xdco.xb3.s2 xip.xdco.xb3.s3 xip.xdco.xb3.s4
-      save xip.xdco.xb4.s0 xip.xdco.xb4.s1 xip.xdco.xb4.s2 xip.xdco.xb4.s3 xip.xdco.xb4.s4
-      save xip.xdco.xb5.s0 xip.xdco.xb5.s1 xip.xdco.xb5.s2 xip.xdco.xb5.s3 xip.xdco.xb5.s4
-      save xip.xdco.xb6.s0 xip.xdco.xb6.s1 xip.xdco.xb6.s2 xip.xdco.xb6.s3 xip.xdco.xb6.s4
-      save xip.xdco.xb7.s0 xip.xdco.xb7.s1 xip.xdco.xb7.s2 xip.xdco.xb7.s3 xip.xdco.xb7.s4
-      save @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      save @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      tran 20p $end_text 0 20p
-      wrdata plates.txt v(p0) v(div_clk) v(div_rstb) v(xip.xdco.mid)
-      + v(xip.xdco.xb0.s0) v(xip.xdco.xb0.s1) v(xip.xdco.xb0.s2) v(xip.xdco.xb0.s3) v(xip.xdco.xb0.s4)
-      + v(xip.xdco.xb1.s0) v(xip.xdco.xb1.s1) v(xip.xdco.xb1.s2) v(xip.xdco.xb1.s3) v(xip.xdco.xb1.s4)
-      + v(xip.xdco.xb2.s0) v(xip.xdco.xb2.s1) v(xip.xdco.xb2.s2) v(xip.xdco.xb2.s3) v(xip.xdco.xb2.s4)
-      + v(xip.xdco.xb3.s0) v(xip.xdco.xb3.s1) v(xip.xdco.xb3.s2) v(xip.xdco.xb3.s3) v(xip.xdco.xb3.s4)
-      + v(xip.xdco.xb4.s0) v(xip.xdco.xb4.s1) v(xip.xdco.xb4.s2) v(xip.xdco.xb4.s3) v(xip.xdco.xb4.s4)
-      + v(xip.xdco.xb5.s0) v(xip.xdco.xb5.s1) v(xip.xdco.xb5.s2) v(xip.xdco.xb5.s3) v(xip.xdco.xb5.s4)
-      + v(xip.xdco.xb6.s0) v(xip.xdco.xb6.s1) v(xip.xdco.xb6.s2) v(xip.xdco.xb6.s3) v(xip.xdco.xb6.s4)
-      + v(xip.xdco.xb7.s0) v(xip.xdco.xb7.s1) v(xip.xdco.xb7.s2) v(xip.xdco.xb7.s3) v(xip.xdco.xb7.s4)
-      + @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      + @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
-      echo "dco_divider_run $seven_text $six_text $hold_text $end_text"
-      destroy all
-      let band_index = $band_text
-    end
-  end
+  let ratio = period_full[band]/period_zero[band]
+  let f_zero = 1/period_zero[band]
+  let f_full = 1/period_full[band]
+  echo "dco_band $&band $&f_zero $&f_full"
+  let before_band = last_band
+  let last_band = band
+  let index = index + 1
 end
+rusage all
 shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -200,3 +202,60 @@ def test_plate_file_with_swapped_names_fails():
 def test_missing_plate_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         dco_bands.read_waves(tmp_path / "plates.txt")
+
+
+# BAND WALK IN THE DECK
+
+DECK = Path(__file__).parent.parent / "benches" / "dco_bands.sp"
+
+
+def walk_deck(tmp_path, stop_band=None):
+    """The deck's control script around a stand-in ring whose frequency follows the code lines:
+    F0 / (1 + 0.06 band + 0.25 fine/255). With stop_band, the stand-in stops at that band."""
+    text = DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc")]
+    control = "\n".join(line for line in control.splitlines()
+                        if not line.startswith(("save", "wrdata", "+ ")))
+    control = control.replace("$ROOT", str(DECK.parent.parent))
+    lines = [f"vc_b{bit} c_band{bit} 0 dc 0" for bit in range(5)]
+    lines += [f"vc_t{unit} c_ft{unit} 0 dc 0" for unit in range(15)]
+    lines += [f"vc_f{bit} c_fb{bit} 0 dc 0" for bit in range(4)]
+    lines += ["vc_r0 c_ratio0 0 dc 0", "vc_r1 c_ratio1 0 dc 1.8", "vc_rst c_div_rstb 0 dc 0"]
+    band = " + ".join(f"{2 ** bit}*v(c_band{bit})" for bit in range(5))
+    fine = " + ".join([f"16*v(c_ft{unit})" for unit in range(15)] + [f"{2 ** bit}*v(c_fb{bit})" for bit in range(4)])
+    frequency = f"1.3e9/(1 + 0.06*({band})/1.8 + 0.25*({fine})/1.8/255)"
+    if stop_band is not None:
+        frequency = f"({frequency})*(({band})/1.8 < {stop_band - 0.5})"
+    deck = tmp_path / "walk.sp"
+    deck.write_text("\n".join(["stand-in ring", "vdd vdd 0 1.8", *lines,
+                               f"bf 0 phase i = {frequency}", "cphase phase 0 1", "rphase phase 0 1e15",
+                               "bp p0 0 v = 0.9 - 0.9*cos(6.283185307*v(phase))", ".ic v(phase)=0",
+                               control, ".endc", ".end", ""]))
+    return deck
+
+
+def known_frequency(band, fine):
+    return 1.3e9 / (1 + 0.06 * band + 0.25 * fine / 255)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_walks_every_band_with_known_frequencies(tmp_path):
+    done = subprocess.run(["ngspice", "-b", str(walk_deck(tmp_path))], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout[-2000:]
+    fine0, fine255, schedule, cpu_s = dco_bands.parse(done.stdout)
+    bands = np.arange(dco_bands.BANDS)
+    assert fine0 == pytest.approx(known_frequency(bands, 0), rel=2e-3)
+    assert fine255 == pytest.approx(known_frequency(bands, 255), rel=2e-3)
+    assert schedule["t_end"] >= 60e-9
+    order = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("dco_band ")]
+    assert order == list(bands)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_fails_where_the_ring_stops(tmp_path):
+    done = subprocess.run(["ngspice", "-b", str(walk_deck(tmp_path, stop_band=20))], capture_output=True,
+                          text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert "no edges" in done.stdout
+    with pytest.raises(ValueError):
+        dco_bands.parse(done.stdout)
