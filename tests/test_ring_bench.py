@@ -239,3 +239,48 @@ def test_node_span_without_a_near_edge_fails():
         ring_bench.node_span(time, node, 1.8, (1e-9 + PERIOD + 0.9e-9, 1e-9 + 3 * PERIOD))
     with pytest.raises(ring_bench.BenchError, match="no ring node edge"):
         ring_bench.node_span(time, node, 1.8, (0.5e-9, 1e-9 + 3 * PERIOD))
+
+
+# EDGE POLLING IN THE CONTROL SCRIPT
+
+def edge_deck(tmp_path, count, edge, period, stop_after=None):
+    """A stand-in lane 0 rising through mid-rail at (k + 1/4) periods, run to an edge from
+    t_from = 3.3 periods with a period estimate 5% long."""
+    wave = f"0.9 - 0.9*cos(6.283185307*time/{period:.6e})"
+    if stop_after is not None:
+        wave = f"({wave})*(time < {stop_after:.6e})"
+    deck = tmp_path / "edge.sp"
+    deck.write_text(f"""edge
+bp p0 0 v = {wave}
+rp p0 0 1k
+.control
+let period = {1.05 * period:.6e}
+let t_next = 1e-9
+stop when time gt $&t_next
+tran 10p 100n 0 10p
+let t_from = {3.3 * period:.6e}
+{ring_bench.run_to_edge(1.8, count, edge)}
+echo "edge_at $&t_edge"
+.endc
+.end
+""")
+    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("count, edge, wanted", [(1, "rise", 4.25), (3, "rise", 6.25), (3, "cross", 4.75), (2, "cross", 4.25)])
+def test_run_to_edge_finds_the_counted_edge(tmp_path, count, edge, wanted):
+    period = 1.25e-9
+    done = edge_deck(tmp_path, count, edge, period)
+    assert done.returncode == 0, done.stdout[-1500:]
+    found = [float(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("edge_at")]
+    assert found and found[0] == pytest.approx(wanted * period, abs=2e-12)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_run_to_edge_fails_where_the_lane_stops(tmp_path):
+    done = edge_deck(tmp_path, 3, "rise", 1.25e-9, stop_after=6.5e-9)
+    assert done.returncode != 0
+    assert "ring_error" in done.stdout
+    with pytest.raises(ring_bench.BenchError, match="stopped"):
+        ring_bench.parse_log(done.stdout)
