@@ -1,7 +1,9 @@
 riedge oscillator bands: every band at fine 0 and 255, the off band plates and the divider at ratios 6, 7 and 8
 
 .include $ROOT/spice/riedge_analog.spice
-.options method=trap klu
+* Gmin stepping never finds the operating point at ff_cold, where it spent 36 s before source
+* stepping found it, so it is skipped.
+.options method=trap klu gminsteps=0
 .param band=0
 
 * SUPPLIES

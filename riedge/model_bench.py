@@ -109,8 +109,10 @@ def walk_sources(segments):
 
 
 def deck_head(setup, title):
+    # Gmin stepping never finds the whole top's operating point at -40 C, where it spent 14 s
+    # before source stepping or the transient op took over, so it is skipped.
     return "\n".join([f"riedge model: {title}", f".include {setup['header']}", f".include {setup['netlist']}",
-                      f".include {setup['kit_cells']}", ".options method=trap klu"])
+                      f".include {setup['kit_cells']}", ".options method=trap klu gminsteps=0"])
 
 
 def control_block(lines):
