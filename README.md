@@ -134,10 +134,20 @@ A closed run of the whole transistor IP costs about 20 CPU seconds a reference c
 
 | Run | Blocks | What it gives |
 |---|---|---|
-| static runs | analog top with fixed codes, no logic | band nearest 800 MHz, fine LSB, the ring measured once settled |
-| dither run | whole transistor IP, GEAR hold at a fraction of 1/2 | the dither's frequency shift, and the preset on a sixteenths grid |
-| settling run | behavioural ring at the divided rate and divider fitted to the dither run; sampler, bias, kit buffers and logic real | lock held over 40 cycles after the lock detector's two windows, and the response to a step of 4·LSB·T_ref |
-| transistor run | whole transistor IP, 20 reference cycles from the preset, 1 ps past the corner's measured offset | the divider count, the sign change and phase slope, `dj_pp_ps`, `spur_dbc` and `power_mw` |
+| static runs | analog top with fixed codes, no logic | band nearest 800 MHz from short runs at fine 128, then a fine estimate from a run that walks 112, 144 and 112 after 100 ns of settling |
+| dither run | whole transistor IP, GEAR hold at the estimate plus 1/2, windows 30 reference cycles after enable | the frequency of each of the two codes as the dither runs them, so the LSB and the preset on a sixteenths grid, and the phase error up to the end of the run |
+| settling run | behavioural ring at the divided rate and divider fitted to the dither run; sampler, bias, kit buffers and logic real | lock held over 40 cycles after the lock detector's two windows, and the response to a phase step of 4 LSB·T_ref |
+| transistor run | the dither run's deck to its end, then three register writes load the preset and drop the hold; 20 reference cycles from 1 ps past the corner's measured offset | the divider count, the sign change and phase slope, `dj_pp_ps`, `spur_dbc` and `power_mw` |
+
+After enable the ring's off band plates and mid-rail recover with a time constant near 45 ns,
+and the frequency creeps by about 3% over the first 150 ns, which the fine gear cannot
+follow, so every window on the whole IP opens 30 reference cycles after enable. Up to the
+load the transistor run is the same deck as the dither run, so the dither run's phase error
+gives the reference shift that starts tracking at the wanted error, with no probe run. All
+whole-IP runs share one 100 ps breakpoint grid, because the ring's frequency depends on the
+time step. The bench writes KP and KI as 0x70, so its fine gear runs at Kp 1/8 and Ki
+1/1024, 3.2 times the register defaults, where the dither's and the limit cycle's steps are
+largest.
 
 `locked` is 1 only when the settling run holds lock within three fine LSB of phase over its
 last 40 cycles, the transistor run counts one divider edge a cycle, `early` changes sign

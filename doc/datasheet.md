@@ -49,14 +49,14 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 | 2 | BAND | [4:0] band in use; a write sets it at once and is the preset (0x10) |
 | 3 | FINE | integer part of the integral; a write loads it with the fraction staged in FRAC, a read latches the fraction for FRAC (0x80) |
 | 4 | GEAR | [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear also stops band hops), [2] gear-shift enable, [3] track from presets without a search, [4] hold (0x04) |
-| 5 | KP | [2:0] coarse, [6:4] fine shift; Kp = 16 >> shift LSB (0x70) |
-| 6 | KI | [2:0] coarse, [6:4] fine shift; Ki = 1/8 >> shift LSB a cycle (0x70) |
+| 5 | KP | [1:0] coarse shift, [3:2] fine mantissa m, [7:4] fine shift; Kp = 16 >> shift LSB, times (4 + m)/4 in fine gear (0x94, fine Kp 5/128) |
+| 6 | KI | [2:0] coarse shift, [7:4] fine shift; Ki = 1/8 >> shift LSB a cycle, times KP's mantissa in fine gear (0x90, fine Ki 5/16384) |
 | 7 | FREQ low | rising `div` edges in 1024 reference cycles, bits 7:0; a read latches the high byte |
 | 8 | FREQ high | bits 15:8 as latched |
 | 9 | DCM | reads 0 until the duty-cycle monitor is built |
 | 10 | FRAC | write: fraction staged for FINE; read: the fraction latched by a FINE read |
 | 11 | HOPS | band hops since the last write, saturating |
-| 12 | HOPSTEP | band step in fine LSB that the next hop will use (0x66) |
+| 12 | HOPSTEP | read: band step in fine LSB that the next hop uses at an ordinary band boundary; write N (1 to 255): first step of N LSB from the next hop on, kept through later searches; write 0: back to the design step (0x48) |
 
 | STATUS[7:4] | Sequencer state |
 |---|---|
@@ -76,9 +76,9 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   with both neighbours and keeps the one whose lock code lies nearest the middle of the fine
   range, then searches the upper fine bits. The divider is released again on a falling
   reference edge, the loop pulls in for 640 cycles in coarse gear (Kp 16, Ki 1/8), and the
-  gear schedule halves Kp and Ki together every 32 cycles, seven times, to Kp 1/8 and Ki
-  1/1024. Lock is declared on two consecutive 64-cycle windows in fine gear whose count is
-  right within ±1.
+  gear schedule halves Kp and Ki together every 64 cycles, nine times, after which the fine
+  mantissa joins (Kp 5/128 and Ki 5/16384 at the defaults, Kp/Ki of 128 throughout). Lock is
+  declared on two consecutive 64-cycle windows in fine gear whose count is right within ±1.
 - Loss of lock. The lock detector keeps the count of `div` edges since lock against twice
   the reference cycles and declares loss of lock when the difference moves by 2 (one
   slipped divider cycle), on two consecutive windows in error by 2 or more, or when the
@@ -86,7 +86,9 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   ratio restart the search.
 - Band hops. When the integral stays outside the middle 60% of the fine range for a whole
   window in fine gear, the band steps by one toward the centre and the integral moves by
-  HOPSTEP. The first hop uses the design step (102 LSB), and later ones the measured change.
+  HOPSTEP. The first hop uses the design step of 72 LSB, or the written HOPSTEP, plus 8 LSB
+  where it crosses band 7|8 or 23|24 and 16 LSB at 15|16, where the binary bank carries.
+  Later hops use the measured change of the integral as it is.
 - Forced gear and presets. GEAR can force a gear and track from the BAND, FINE and FRAC
   presets without a search. GEAR hold freezes the whole filter output and ignores the
   decisions while the dither keeps running, which the loop bench uses to measure the
