@@ -193,7 +193,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the netlists and the logic, runs the closed loop at tt and writes `doc/lock_transient.png`; on the repaired ring it stops at the bench's 30-minute limit until the bench is made cheaper |
+| `make loop` | builds the netlists and the logic, runs the closed loop at tt and writes `doc/lock_transient.png`; it stops at the bench's 45-minute limit, before its transistor run, until the bench is made cheaper |
 | `make check` | builds everything, runs the tests of the measurement code and the logic, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 Single benches at tt: `make dco-bands` (the oscillator's band sweep), `make ring` (phase

@@ -278,6 +278,52 @@ block bench of their own yet, so they were not run there either.
   50 ps breakpoint grid. Every frequency that is compared with another in the loop bench is
   therefore taken on that one grid.
 
+## Fine gains and the first hop
+
+- No power-of-two fine gains gave a bandwidth of 0.7 to 1.5 MHz at every corner, because the
+  bandwidth moves about four times for a factor of two in Kp (the sampler's σ grows as the
+  bandwidth falls). Fine Kp and Ki now share a mantissa of (4 + m)/4, and the defaults Kp
+  5/128 and Ki 5/16384 give 1.17, 1.07 and 0.86 MHz at tt, ss_hot and ff_cold (`model` runs
+  on a branch). The integral keeps 20 fractional bits, so every gain stays exact.
+- With the gear stepping every 32 cycles, the lower fine gains lost lock in `tb_cold_start`
+  at an LSB of 0.06% with 2.5 ps of ring noise a cycle. Each step lets the integral's error
+  grow against Kp by about 2·e^(−T/128), 1.56 at 32 cycles, and the error carried into fine
+  gear exceeded fine Kp. The gear now steps every 64 cycles (about 1.21 a step), nine times,
+  and cold lock takes 23.6 to 23.9 µs in the model against 20.3 before.
+- The gear step counter only rolled over at powers of two, which a 48-cycle step showed.
+  `tb_gear_ctrl` now checks every step boundary.
+- The first hop's design step of 102 LSB came from the first ring. The repaired ring's steps
+  are 63 to 94 LSB at the lock bands, larger where the binary bank carries, so the first hop
+  was up to 30 LSB off, beyond the coarse gear's 16 LSB, and slipped cycles at ff_cold. The
+  first hop now takes 72 LSB plus 8 LSB at band 7|8 and 23|24 and 16 LSB at 15|16. In
+  one-hop model runs the hit stays at 130 to 300 ps while the step is within about ±14 LSB.
+- The model's hop mirror changed the band one cycle before the fine code, which added about
+  0.5 ns to every modelled hop. Both now change on one edge, as the sequencer does.
+- The lower fine gains follow a ramp of at most 30.5 LSB/ms, against 98 before, and the
+  phase wanders further under drift. On the model test's temperature ramp at half that
+  reach the phase reached 0.71 ns against the test's 0.4 ns, so that test is kept as a
+  listed miss.
+- ngspice can print a note into the log before an echo's newline, which broke the noise
+  bench's parsing at ff_cold. Only the number is now read.
+
+## Bench cost
+
+- `dco_bands` walks every band in one transient after the divider run, changes codes just
+  after a rising lane edge and waits for the plates only where band bits switch off (4 ns
+  for bits 0 and 1, 8 ns for bits 2 and 3). Walking the bands in order never switches bit 4
+  off, and a walk that did left the next bands up to 0.6% slow after 6 ns. It costs 13 to
+  16 CPU minutes a corner against 19 to 24 before (branch runs). The old deck timed each band
+  before its off plates had reached their running charge, so bands 1 to 7 read 0.13 to 0.65%
+  slow. Bands 8 to 20 at ss_hot read 0.03 to 0.13% below the old deck, and whether 8 ns
+  fully settles bits 2 and 3 there was not checked.
+- `stop when time = X` sets a breakpoint that a run can step over after an `alter`, so the
+  walk stops with `stop when time gt X`.
+- Gmin stepping never finds the whole top's operating point at −40 °C and cost 36 s a run
+  before source stepping took over, so the decks skip it.
+- Every bench's cost is time points of the whole top at 31 to 36 ms each. The ring bench's
+  nominal run (113 CPU s at tt) and the model's block runs (12.4 CPU minutes at tt) were not
+  made cheaper.
+
 ## Logic
 
 - Band decisions with 20-cycle windows missed by up to two bands at 0.02% a LSB, because one
