@@ -32,28 +32,27 @@ ring node, so that the eight phases stay evenly loaded at every code.
 ## Results
 
 The table gives every row of the specification with the figures of the last CI run
-(`.ci/run` on a clean clone of commit 46c46b8, 2026-12-21, with an empty HOME). The commit
-that lands differs from it only in the time limits of three benches (below), the band-bit
-fault (its patch remade and its entry left out of CI), the pending list, the documents, one
-comment block in `rtl/riedge_ctrl.sv` and the plot script. Figures
-come from schematics with estimated wire loads, or from the model fitted to schematic block
-runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
-with its reason in `signoff/pending`.
+(`.ci/run` on a clean clone of commit 9174cec, 2026-12-21, with an empty HOME). The commit
+that lands differs from it only in documents, plots, the reasons in `signoff/pending` and
+one comment in `signoff/riedge.toml`.
+Figures come from schematics with estimated wire loads, or from the model fitted to
+schematic block runs at the same corner. Nothing is drawn or extracted yet. A row marked
+pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 371.6 | 263.9 | 555.1 (band 28, see below) | schematic, `dco_bands` |  |
-| range_high | ≥ 800 MHz | 1332 | 1064 | 1658 | schematic, `dco_bands` |  |
-| band_overlap | ≥ 10 % | 69.5 | 65.3 | 65.6 (bands 0 to 28) | schematic, `dco_bands` |  |
+| range_low | ≤ 600 MHz | 371.6 | 263.9 | 521.9 | schematic, `dco_bands` |  |
+| range_high | ≥ 800 MHz | 1333 | 1065 | 1659 | schematic, `dco_bands` |  |
+| band_overlap | ≥ 10 % | 68.6 | 64.1 | 70.0 | schematic, `dco_bands` |  |
 | lock_tt | ≥ 1 | not measured |  |  | schematic, `loop` | pending |
 | lock | ≥ 1 | not measured | not measured | not measured | schematic, `loop` | pending |
-| lock_time | ≤ 25 µs | 20.34 | 20.34 | 20.07 | model, `model` |  |
+| lock_time | ≤ 25 µs | 23.86 | 23.86 | 23.59 | model, `model` |  |
 | model_agreement | ≤ 20 % | not measured | not measured | not measured | model against `loop` | pending |
 | ref_spur | ≤ -32 dBc | not measured | not measured | not measured | schematic, `loop` | pending |
 | det_jitter | ≤ 25 ps | not measured | not measured | not measured | schematic, `loop` | pending |
-| phase_spacing | ≤ 8 ps, 3σ | 4.82 | 5.23 | 3.88 | schematic, `ring`, 20 samples |  |
-| random_jitter | ≤ 12 ps | 1.26 | 1.77 | 1.12 | estimate, `model` |  |
-| random_jitter_stretch | ≤ 9 ps | 1.26 | 1.77 | 1.12 | estimate, `model` | stretch |
+| phase_spacing | ≤ 8 ps, 3σ | 4.75 | 5.18 | 4.06 | schematic, `ring`, 20 samples |  |
+| random_jitter | ≤ 12 ps | 2.62 | 4.11 | 3.07 | estimate, `model` |  |
+| random_jitter_stretch | ≤ 9 ps | 2.62 | 4.11 | 3.07 | estimate, `model` | stretch |
 | power | ≤ 14 mW | not measured |  |  | schematic, `loop` | pending |
 | dcm_offset | ±1.5 %, 3σ |  |  |  | schematic, `monitor` | pending (not built) |
 | dcm_signs | ≤ 0 |  |  |  | schematic, `monitor` | pending (not built) |
@@ -66,66 +65,54 @@ Rows of our own configuration, in the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.354 | 0.402 | 0.344 (bands 0 to 28) | `dco_bands` |
-| divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | see below | `dco_bands` |
-| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.51 ps | 0.57 ps | stops on its settling check, listed | `ring`, nominal run |
+| band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.365 | 0.415 | 0.352 | `dco_bands` |
+| divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | 0 | `dco_bands` |
+| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.49 ps | 0.57 ps | 0.43 ps | `ring`, nominal run |
 
-At ff_cold `dco_bands` ran past its 60-minute limit in that run after band 28, so the
-ff_cold figures above are computed from the bands it finished, and the limit is now 90
-minutes. The oscillator's own runs at ff_cold on the schematic (branch runs that repaired
-the ring) gave 521.9 MHz at band 31, a worst step/span of 0.344 and the divider exact at 6,
-7 and 8.
-
-The `loop` bench needs over 90 minutes a corner on the repaired ring: its static runs took
-about 15 minutes and its dither run 15 to 25 minutes, so in the CI run above it had reached
-only its settling run after 60 minutes. CI cannot hold three such corners beside the other
-benches within its two hours, so the bench now stops at 30 minutes and its rows stay pending
-with no figure. On the first ring the revised bench read `locked` = 0 at tt and ss_hot (the
-transistor run's phase slid 2.5 ps a cycle, far beyond Kp's 0.7 ps), `dj_pp_ps` 42.5 and
-69.6 ps and `power_mw` 4.93 at tt (branch runs, schematic). `lock_tt` was met in the first
-loop's CI run by a bench that could not fail, and is pending now.
+The `loop` bench stopped at its 45-minute limit in its dither run at every corner, so its
+rows have no figure from CI. The bench needs two to four hours a corner on a loaded machine
+(below). Branch runs of it are described under Loop bench.
 
 Other figures of the same CI run (model fitted to schematic block runs, `model` bench):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band nearest 800 MHz, fine LSB | 8, 0.0584% | 3, 0.0782% | 15, 0.0470% |
-| band step, least to most | 2.24 to 5.89% | 2.35 to 6.48% | 2.11 to 5.09% |
-| supply sensitivity (% of frequency for 1% of supply) | 1.364 | 1.221 | 1.397 |
-| temperature sensitivity (%/°C) | -0.0304 | -0.0091 | -0.0514 |
-| divider delay, lane to `div_clk` | 301 ps | 396 ps | 240 ps |
+| band nearest 800 MHz, fine LSB | 8, 0.0585% | 3, 0.0782% | 15, 0.0470% |
+| band step, least to most | 2.19 to 5.96% | 2.28 to 6.52% | 2.04 to 5.11% |
+| supply sensitivity (% of frequency for 1% of supply) | 1.366 | 1.221 | 1.397 |
+| temperature sensitivity (%/°C) | -0.0306 | -0.0091 | -0.0514 |
+| divider delay, lane to `div_clk` | 302 ps | 396 ps | 239 ps |
 | sampler offset and aperture at the pins | 90.0 and 6.6 ps | 106.1 and 18.5 ps | 76.1 and 1.0 ps |
 | bias start from discharged nodes | 44.4 ns | 87.8 ns | 19.1 ns |
-| ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -111.3, -105.5, -104.5 | -108.4, -102.1, -101.2 | -112.0, -106.2, -105.2 |
-| fine-gear bandwidth (-3 dB) at Kp 1/8, sampler σ | 7.9 MHz, 2.35 ps | 7.9 MHz, 3.22 ps | 7.1 MHz, 1.91 ps |
-| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 15.93, 20.34, 20.34 µs | 18.87, 20.34, 20.34 µs | 20.07, 19.80, 19.26 µs |
-| supply ramps after lock: hops, worst hop hit, slips | 3, 3756 ps, 0 | 2, 2789 ps, 0 | 3, 5022 ps, 1 |
-| temperature ramps after lock: hops, worst hit, slips | 1, 1623 ps, 0 | 0, 78 ps, 0 | 4, 5059 ps, 2 |
+| ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -111.2, -105.5, -104.5 | -108.4, -102.1, -101.2 | -111.9, -106.2, -105.2 |
+| fine-gear bandwidth (-3 dB) at the defaults Kp 5/128, Ki 5/16384, sampler σ | 1.17 MHz, 3.21 ps | 1.07 MHz, 4.81 ps | 0.86 MHz, 3.40 ps |
+| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 23.86, 23.86, 23.86 µs | 23.86, 23.86, 23.86 µs | 23.59, 18.91, 22.78 µs |
+| supply ramps after lock: hops, worst hop hit, worst phase, slips | 1, 208 ps, 316 ps, 0 | 2, 323 ps, 862 ps, 0 | 3, 210 ps, 421 ps, 0 |
+| temperature ramps after lock: hops, worst hit, worst phase, slips | 1, 209 ps, 335 ps, 0 | 0, none, 820 ps, 0 | 4, 199 ps, 330 ps, 0 |
 
-Random jitter at tt by source (ps rms): ring thermal 0.57, ring flicker 0.76, bang-bang
-quantisation 0.80, reference 0.24, divider clock path 0.03, lane buffer 0.03, sampler 0.01.
+Random jitter at tt by source (ps rms): ring flicker 2.35, ring thermal 1.04, bang-bang
+quantisation 0.46, reference 0.12, lane buffer 0.03, divider clock path 0.02, sampler 0.01.
 The sigma-delta dither is counted as deterministic jitter, and the divider's own stages are
 not estimated. These are estimates from the ring's impulse sensitivity function (20 charge
 kicks in one transient) and the device noise at 32 frozen points of the cycle with flicker,
-never the jitter of a noiseless run. At ff_cold the drift ramps slip one and two divider
-cycles, because the first band hop takes the design step of 102 LSB where the lock band's
-step is 72 to 75 LSB, and the hop hits of 1.6 to 5.1 ns are far above the 80 to 200 ps the
-plan expected (listed as `drift_after_lock`).
+never the jitter of a noiseless run. The drift ramps run at 0.8 of the fine gear's reach
+(30.5 LSB/ms at the defaults) and no longer slip, but the hop hits at ss_hot and the phase
+wander at ss_hot stay above the 80 to 200 ps the plan expected (listed as
+`drift_after_lock`).
 
-The `ring` bench read 3σ figures of 4.82 ps at tt (mean 2.36, σ 0.82, worst sample 3.70 ps),
-5.23 ps at ss_hot (mean 2.63, σ 0.87, worst 4.13 ps) and 3.88 ps at ff_cold (mean 2.01, σ
-0.62, worst 3.15 ps), each over 20 samples, with the worst pair's magnitude as the figure so
-that the mean carries the systematic part. The logic bench ran all 43 cases
-with no failure, among them cold starts at ratios 6, 7 and 8, target sweeps across a band
-at the smallest and largest LSB, gear shifts from each corner's residual, targets beyond
-the range (`cal_fail` with no hang), a 0.5% slip, noisy holds and ramps with hops.
+The `ring` bench read 3σ figures of 4.75 ps at tt, 5.18 ps at ss_hot and 4.06 ps at ff_cold,
+each over 20 samples, with the worst pair's magnitude as the figure so that the mean carries
+the systematic part. The logic bench ran all 43 cases with no failure, among them cold
+starts at ratios 6, 7 and 8, target sweeps across a band at the smallest and largest LSB,
+gear shifts from each corner's residual, targets beyond the range (`cal_fail` with no
+hang), a 0.5% slip, noisy holds and ramps with hops. The planted fault `gear_quarters_ki`
+was caught.
 
-Plots from the same run: the bands at tt and ss_hot (`doc/tuning_curves.png`, `python -m
-riedge.plots RUN --corners tt,ss_hot`, because the ff_cold sweep stopped at band 28), the
-phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
-riedge.plots RUN --phase-noise`, or `make phase-noise`) and the settling run's lock transient at tt from the first loop
-(`doc/lock_transient.png`, `make loop`; not renewed, since the revised bench has not
-reached its settling run in CI).
+Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plots RUN`)
+and the phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
+riedge.plots RUN --phase-noise`, or `make phase-noise`), both from the CI run above, and the
+settling run's lock transient at tt (`doc/lock_transient.png`, written by the `loop` bench,
+from the branch run described below).
 
 ### Loop bench
 
@@ -149,6 +136,28 @@ time step. The bench writes KP and KI as 0x70, so its fine gear runs at Kp 1/8 a
 1/1024, 3.2 times the register defaults, where the dither's and the limit cycle's steps are
 largest.
 
+Branch runs of commit a196a92, outside CI, on the schematic. They have the same analog IP
+and bench. Their logic predates the new fine defaults and the new first hop, and neither
+acts under the bench's forced fine gains (Kp 1/8, Ki 1/1024, hops stopped):
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, dither codes, LSB from the dither run | 8, 94/95, 0.0589% | 2, 168/169, 0.0763% | 15, not read |
+| settling run, sampler offset | holds ±3 ps, 46 ps | holds ±5 ps, 47 ps | reached |
+| first transistor run: count, sign change, slope (limit) | 1 a cycle, cycle 3, 0.54 ps (0.37) | 1 a cycle, cycle 4, 0.43 ps (0.48) | still running |
+| first transistor run: LSB from the phase advance | 0.0566% | 0.0712% | |
+| first transistor run: `dj_pp_ps`, `spur_dbc`, `power_mw` | 12.3, not judged, 8.55 | 21.6, -61.6, 6.76 | |
+| first transistor run: preset residue | 0.22 LSB | 0.18 LSB | |
+
+Both first runs left a preset residue above Kp/4 (0.03 LSB), so the bench repeats them with
+a corrected preset, and those repeats had not ended when this was written. The static
+estimate at ss_hot was 4 LSB off the dither run's lock code, and the preset extrapolated
+over those 4 LSB missed by about 0.2 LSB. At ss_hot the residual frequency error shows as
+a 22 ps ramp over the 20 cycles, which is most of its `dj_pp_ps`. In that same run the
+reference shift taken from the dither run put the first tracking edge 14 ps from the wanted
+error. The figures above are read from the runs' waveforms with the bench's own figure
+code, not from a finished bench, and `locked` needs the repeats as well.
+
 `locked` is 1 only when the settling run holds lock within three fine LSB of phase over its
 last 40 cycles, the transistor run counts one divider edge a cycle, `early` changes sign
 within ten cycles, the phase slope after that stays within half of Kp·LSB·T_ref a cycle,
@@ -160,20 +169,21 @@ clean carrier 0.1% off frequency, which fails every part.
 
 ### CI
 
-`.ci/run` on a clean clone of commit 46c46b8 (empty HOME, 8 cores) ran the build and 308
-pytest tests and nine Icarus testbenches in about 4 minutes, then `signoff run`, in 76
-minutes 24 seconds of wall time and 523 CPU minutes in all. It ended `SIGNOFF FAIL`, for
-three reasons that the landed commit mends: `dco_bands` ran past its 60-minute limit at
-ff_cold (now 90), the `loop` benches were stopped by hand after about 62 minutes in their
-dither and settling runs to free the cores (the bench now stops at 30 minutes, and its rows
-are pending), and the band-bit fault's patch no longer applied to the repaired ring's
-schematic (remade, and left out of CI, see `signoff/pending`). The landed commit was not
-run through CI again here; from the times above we expect about 80 minutes of wall time.
-The plan's CPU budget is about 264 CPU minutes, and this CI overruns it: `dco_bands` took 38
-to 70 minutes a corner against 5, `model` 28 to 38 against 10, and `ring` about 2.3 minutes
-a sample against 20 seconds (the whole analog top costs about 50 ms a time step). The loop
-bench now stops at 30 minutes a corner. On a machine with 2 cores this CI would not finish
-within two hours.
+`.ci/run` on a clean clone of commit 9174cec (empty HOME, 8 cores, with three long
+simulations of our own running beside it) ran the build, 341 pytest tests (one listed miss,
+below) and nine Icarus testbenches, then `signoff run`, in 66 minutes 6 seconds of wall time
+and 282 CPU minutes in all (280 user, 3 system). It ended `SIGNOFF OPEN`, with the
+specification phase at 56 minutes and the fault phase at 4.5 minutes. The previous landing
+ran 62 minutes of wall time.
+
+The plan's CPU budget is about 264 CPU minutes, and this CI comes near it only because the
+`loop` bench stops at 45 minutes a corner. `dco_bands` took 15 to 21 CPU minutes a corner
+against 5, `model` 19 to 29 against 10, and a `ring` sample about 2 minutes against 20
+seconds. Every bench's cost is time points of the whole analog top at 30 to 50 ms each.
+
+The pytest test `test_drift_run_holds_a_slow_ramp` is a listed miss (`xfail`, strict): at
+the new fine defaults the model's phase wanders to 0.71 ns on its temperature ramp at half
+the fine gear's reach, against the test's 0.4 ns.
 
 ## Tools
 

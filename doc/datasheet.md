@@ -98,8 +98,8 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 
 ## Supply
 
-The ring sits on the raw supply. It moves 1.36 % of frequency for 1% of supply and
--0.030 %/°C at tt (`model` bench, schematic block runs, CI run of the latest landing), so
+The ring sits on the raw supply. It moves 1.37 % of frequency for 1% of supply and
+-0.031 %/°C at tt (`model` bench, schematic block runs, CI run of the latest landing), so
 1 mV of supply is about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
 tracked; a ripple tone of amplitude ΔV at a frequency f_m above it moves the lanes by about
 0.76 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a
@@ -108,32 +108,33 @@ benches use clean supplies.
 
 ## Performance
 
-Figures at 800 MHz from the CI run on a clean clone of commit 46c46b8 unless a line says
+Figures at 800 MHz from the CI run on a clean clone of commit 9174cec unless a line says
 otherwise. The README's results table gives every row at every corner.
 
 | Quantity | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|
-| range, band 31 fine 255 to band 0 fine 0 | 371.6 to 1332 MHz | 263.9 to 1064 MHz | 521.9 to 1658 MHz | schematic, `dco_bands` (ff_cold low end from the oscillator's own runs) |
-| worst band step over fine span | 0.354 | 0.402 | 0.344 | schematic, `dco_bands` |
+| range, band 31 fine 255 to band 0 fine 0 | 371.6 to 1333 MHz | 263.9 to 1065 MHz | 521.9 to 1659 MHz | schematic, `dco_bands` |
+| worst band step over fine span | 0.365 | 0.415 | 0.352 | schematic, `dco_bands` |
 | band and fine LSB near 800 MHz | 8, 0.058% | 3, 0.078% | 15, 0.047% | model fitted to schematic runs, `model` |
-| cold lock, worst of ratios 6, 7, 8 and eight seeds | 20.34 µs | 20.34 µs | 20.07 µs | model, `model` |
-| random jitter, 10 kHz to 50 MHz (estimate) | 1.26 ps | 1.77 ps | 1.12 ps | model, `model` |
+| cold lock, worst of ratios 6, 7, 8 and eight seeds | 23.86 µs | 23.86 µs | 23.59 µs | model, `model` |
+| random jitter, 10 kHz to 50 MHz (estimate) | 2.62 ps | 4.11 ps | 3.07 ps | model, `model` |
 | ring phase noise at 1 MHz (estimate) | -104.5 dBc/Hz | -101.2 dBc/Hz | -105.2 dBc/Hz | model, `model` |
-| fine-gear bandwidth at Kp 1/8 | 7.9 MHz | 7.9 MHz | 7.1 MHz | model, `model` |
-| adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.82 ps | 5.23 ps | 3.88 ps | schematic, `ring` |
-| systematic spacing at fine 127 and 128 | 0.51 ps | 0.57 ps | | schematic, `ring` nominal run |
+| fine-gear bandwidth at the defaults | 1.17 MHz | 1.07 MHz | 0.86 MHz | model, `model` |
+| worst band-hop hit and slips in supply and temperature ramps | 209 ps, 0 | 323 ps, 0 | 210 ps, 0 | model, `model` |
+| adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.75 ps | 5.18 ps | 4.06 ps | schematic, `ring` |
+| systematic spacing at fine 127 and 128 | 0.49 ps | 0.57 ps | 0.43 ps | schematic, `ring` nominal run |
 | sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
 | power, eight lanes at 50 fF, logic excluded | 4.93 mW (first ring) | | | schematic, `loop` transistor run on a branch |
 | ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
 
-The transistor loop's lock, reference spur and deterministic jitter have no figure on the
-repaired ring yet, because the `loop` bench needs over 90 minutes a corner and CI stops it
-at 30. The power of the whole IP on the repaired ring is therefore not measured either. The
-duty-cycle monitor and the logic's flow are not built.
+The transistor loop's lock, reference spur, deterministic jitter and power have no figure
+from CI on the repaired ring, because the `loop` bench needs two to four hours a corner and CI
+stops it at 45 minutes. The duty-cycle monitor and the logic's flow are not built.
 
 ## Plots
 
-- `doc/tuning_curves.png`: the bands at fine 0 and 255 at tt and ss_hot (`dco_bands`).
-- `doc/lock_transient.png`: the settling run of the first loop's `loop` bench at tt, not yet renewed.
-- `doc/phase_noise.png`: the ring's phase noise by source at tt, an estimate from the
-  impulse sensitivity function and device noise (`model` bench).
+- `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`, CI run).
+- `doc/lock_transient.png`: the settling run of the `loop` bench at tt (behavioural ring and
+  divider fitted to the transistor dither run), from a branch run of commit a196a92.
+- `doc/phase_noise.png`: the ring's phase noise by source at tt at the default fine gains,
+  an estimate from the impulse sensitivity function and device noise (`model` bench, CI run).

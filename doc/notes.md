@@ -250,9 +250,7 @@ block bench of their own yet, so they were not run there either.
   static runs and 15 to 25 minutes for its dither run at each corner on the repaired ring,
   and had reached only its settling run after 60 minutes. The whole analog top costs about
   50 ms a time step with the plate resistors and kit buffers, against 14 ms on the first
-  ring. CI now stops the bench at 30 minutes a corner, so its rows have no figure until the
-  bench is made cheaper (fewer static runs, a shorter dither run, or a lighter deck for the
-  statics).
+  ring. The bench was then rebuilt as described under Simulation cost and the settling ring.
 
 ## Simulation cost and the settling ring
 
@@ -274,9 +272,22 @@ block bench of their own yet, so they were not run there either.
 - Mid-rail settles 60 mV below VDD/2 at band 2 (ss_hot), because the holds of the on plates
   run from mid-rail to ground through their switches. The sag grows with the band code. It
   moves only the off plates' bias, and the `dco_bands` plate figures include it.
-- The same deck runs 1.7% slower with a uniform 20 ps step limit than on the loop bench's
-  50 ps breakpoint grid. Every frequency that is compared with another in the loop bench is
-  therefore taken on that one grid.
+- The same deck runs 1.7% slower with a uniform 20 ps step limit than on a 50 ps breakpoint
+  grid. Every frequency that is compared with another in the loop bench is therefore taken
+  on one grid, now 100 ps for every run of the whole IP.
+- With the logic under `d_cosim` the whole IP takes about 108 time points a nanosecond and
+  never steps more than 20 ps, against 48 and 50 ps for the same analog top with fixed
+  codes. The d_cosim delay, the bridges' delays, the DAC edges and the print step do not
+  move it (side runs at ss_hot). We have not found the cause.
+- The loop bench's dither run now measures both codes of the dither while they run, so the
+  static runs give only an estimate. At ss_hot that estimate was 4 LSB off, the preset
+  extrapolated over those 4 LSB missed by about 0.2 LSB, and the first transistor run had to
+  be repeated. The transistor run reuses the dither run's deck up to three register writes
+  (`+at` in the co-simulation wrapper), so the dither run is its probe. Its predicted start
+  missed the wanted error by 14 ps at ss_hot.
+- A bench run outside `signoff` must set `SPICE_USERINIT_DIR` to the folder of signoff's
+  `.spiceinit` (`ngbehavior=hsa`). Without it the kit's models failed their parameter checks
+  at −40 °C, and the runs at tt and ss_hot made without it were discarded.
 
 ## Fine gains and the first hop
 
