@@ -23,19 +23,23 @@ whose figure is not met, is listed in ``signoff/pending``.
        integral path froze and Ki underflowed to zero before fine gear. Fine gear then
        drifted by nanoseconds.
      - blocking
-     - Kp and Ki are halved together every 32 cycles, seven times, from 16 and 1/8 to
-       1/8 and 1/1024, with 12 fractional bits so that every gain is exact.
-     - ``tests/rtl/tb_gear_ctrl.sv``: the schedule reaches Kp 1/8 and Ki 1/1024 exactly
-       and a fine-gear decision moves the integral by exactly 1/1024 LSB. Logic bench cases
+     - Kp and Ki are halved together every 64 cycles, nine times, from 16 and 1/8, and
+       the fine mantissa then joins (Kp 5/128, Ki 5/16384 at the defaults), with 20
+       fractional bits so that every gain is exact. 32-cycle steps let the integral's
+       error outgrow fine Kp.
+     - ``tests/rtl/tb_gear_ctrl.sv``: the schedule reaches the fine gains exactly at every
+       step boundary, and ``tb_loop_filter`` moves the integral by exactly Ki. Logic bench cases
        ``gear_shift_*`` from each corner's search residual, and the ``model`` bench's cold
        start at every corner. The planted fault ``gear_quarters_ki`` must fail the logic
        bench.
    * - R2
      - Fine Kp of 1/16 gave a 0.3 MHz bandwidth and 13 to 16 ps of random jitter.
      - blocking
-     - Fine Kp 1/8 and a ring of at most -94 dBc/Hz at 1 MHz.
-     - The ``model`` bench prints the fine bandwidth beside ``rj_rms_ps``. At Kp 1/8 the
-       bandwidth is near 8 MHz, not 1 MHz (pending ``fine_gain_window``).
+     - Fine gains on a grid of (4 + m)/4 times a power of two, chosen with the model
+       inside 0.7 to 1.5 MHz, and a ring of at most -94 dBc/Hz at 1 MHz.
+     - The ``model`` bench prints the fine bandwidth beside ``rj_rms_ps`` and the gains
+       inside the window. At the defaults it read 1.17, 1.07 and 0.86 MHz and 2.62, 4.11
+       and 3.07 ps (CI run of 9174cec).
    * - R3
      - A search window resolving only its own step made wrong, unrecoverable decisions
        and cold lock took 35 to 41 us.
@@ -141,8 +145,11 @@ whose figure is not met, is listed in ``signoff/pending``.
        its fine code to give the static LSB within 30% with the right sign. Off band
        plates are held at mid-rail.
      - ``tests/test_loop_figures.py``: a clean carrier 0.1% off fails every part of
-       ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. The revised
-       ``loop`` bench at three corners: see the README for its verdicts.
+       ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. The ``loop``
+       bench stops in its dither run in CI, so ``locked`` has no verdict there (pending).
+       In branch runs the first transistor runs at tt and ss_hot counted one divider edge
+       a cycle and turned within four cycles; ss_hot's slope passed and tt's did not, and
+       both were being repeated with a corrected preset (README).
    * - L2
      - ``dj_pp_ps`` and ``spur_dbc`` read a clean carrier off frequency as clean.
      - blocking
@@ -157,7 +164,9 @@ whose figure is not met, is listed in ``signoff/pending``.
      - serious
      - A step of 4·LSB·T_ref at each corner, offsets measured at the corner, and a failed
        step measurement voids only ``step_error_pct``.
-     - The revised ``loop`` bench at ss_hot (README).
+     - The ``loop`` bench's settling run at ss_hot held within ±5 ps after its 4 LSB step
+       and measured a 47 ps offset (branch run, README). ``step_error_pct`` has no figure
+       yet (pending).
    * - L4
      - The top of the range at ss_hot would fall to about 800 MHz once drawn.
      - serious
@@ -176,22 +185,23 @@ whose figure is not met, is listed in ``signoff/pending``.
      - Stronger core, random jitter from the ISF and device noise at 32 frozen points of
        the cycle with flicker, fine gains chosen with the model.
      - The ``model`` bench prints ``rj_rms_ps`` with the noise by source at every corner,
-       and ``doc/phase_noise.png``. No power-of-two gain pair reaches the 0.7 to 1.5 MHz
-       window at ss_hot or ff_cold, so the defaults stay (pending).
+       and ``doc/phase_noise.png``. The default fine gains (Kp 5/128) sit inside 0.7 to
+       1.5 MHz at every corner, with 2.62, 4.11 and 3.07 ps (CI run of 9174cec).
    * - L7
      - Drift after lock left the fine range, and supply steps outrun the fine gear.
      - serious
      - Band hops while locked, the ramps in the model and the logic bench, and the supply
        sensitivity stated in the datasheet.
      - ``tests/rtl/tb_band_hop.sv``; logic bench cases ``ramp_supply`` and
-       ``ramp_temperature``; the ``model`` bench's drift runs. The first hop's design step
-       misses the real one by 20 to 30 LSB and ff_cold slips one cycle (pending).
+       ``ramp_temperature``; the ``model`` bench's drift runs, with no slip at any corner in
+       CI. The worst hop hit is 323 ps at ss_hot against the plan's 200 (pending).
    * - L8
      - CI's CPU would reach about 500 minutes.
      - serious
      - Per-bench budgets, a settling run on the divided behavioural ring, static runs in
        place of open runs.
-     - CI's wall and CPU time in the README. The benches overrun their lines (README).
+     - CI's wall and CPU time in the README: 282 CPU minutes, because the ``loop`` bench
+       stops at 45 minutes a corner; the other benches overrun their lines (README).
    * - L9
      - The loop bench's figure code had no tests.
      - serious
@@ -211,8 +221,8 @@ whose figure is not met, is listed in ``signoff/pending``.
      - First hop from the design ratio, later hops from the measured change of the
        integral, coarse gear held 640 cycles, hops counted in STATUS.
      - ``tests/rtl/tb_band_hop.sv``; logic bench ramp cases; the ``model`` bench's worst
-       hop hit and slips. Still open: the design ratio is 20 to 30 LSB off the step at the
-       lock band (pending).
+       hop hit and slips. The first hop now takes 72 LSB plus 8 or 16 LSB where the binary
+       bank carries; no slips in CI, hits 199 to 323 ps (pending above 200 ps).
    * - V3
      - The dither runs overran, and a hold of the integral alone hid the error they
        measured.
@@ -220,8 +230,9 @@ whose figure is not met, is listed in ``signoff/pending``.
      - GEAR hold freezes the whole filter output while the dither runs; one dither run at
        a fraction of 1/2; preset on a sixteenths grid, checked by its residue.
      - ``tests/rtl/tb_loop_filter.sv`` (hold dithers 77.5 with the integral frozen);
-       ``tests/test_loop_figures.py`` (grid and residue); the ``loop`` bench's CPU in the
-       README.
+       ``tests/test_loop_figures.py`` (grid and residue, and each dither code's frequency);
+       the ``loop`` bench's CPU in the README. The dither run now also measures the LSB
+       and serves as the transistor run's probe.
    * - V4
      - Off plates held at VDD would forward-bias their junctions every cycle.
      - serious
