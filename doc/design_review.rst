@@ -147,9 +147,8 @@ whose figure is not met, is listed in ``signoff/pending``.
      - ``tests/test_loop_figures.py``: a clean carrier 0.1% off fails every part of
        ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. The ``loop``
        bench stops in its dither run in CI, so ``locked`` has no verdict there (pending).
-       In branch runs the first transistor runs at tt and ss_hot counted one divider edge
-       a cycle and turned within four cycles; ss_hot's slope passed and tt's did not, and
-       both were being repeated with a corrected preset (README).
+       In a branch run the bench ran to its end at ss_hot with ``locked`` = 1 after one
+       repeat with a corrected preset; at tt and ff_cold the repeats had not ended (README).
    * - L2
      - ``dj_pp_ps`` and ``spur_dbc`` read a clean carrier off frequency as clean.
      - blocking

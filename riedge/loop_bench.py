@@ -691,7 +691,6 @@ def main(argv=None):
     if not f_integer > f_next:
         raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency in the dither run")
     lsb = (f_integer - f_next) / f_integer
-    static_mid = np.interp(integer + 0.5, (FINE_LOW, FINE_HIGH), ((f_low + f_again) / 2, f_high))
     preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next), 0.0, TARGET_HZ))
     presets = settle_presets = presets_for(band, preset)
 
@@ -766,7 +765,6 @@ def main(argv=None):
         "fine_estimate": estimate,
         "f_integer_mhz": f_integer / 1e6, "f_next_mhz": f_next / 1e6,
         "f_dither_mhz": dither["frequency"] / 1e6,
-        "dither_vs_static_lsb": (dither["frequency"] - static_mid) / (lsb * f_integer),
         "transistor_predicted_error_ps": transistor["predicted_error"] * 1e12,
         "divider_delay_ps": dither["divider_delay"] * 1e12, "div_edge_ps": dither["div_rise"] * 1e12,
         **settle,

@@ -33,8 +33,10 @@ ring node, so that the eight phases stay evenly loaded at every code.
 
 The table gives every row of the specification with the figures of the last CI run
 (`.ci/run` on a clean clone of commit 9174cec, 2026-12-21, with an empty HOME). The commit
-that lands differs from it only in documents, plots, the reasons in `signoff/pending` and
-one comment in `signoff/riedge.toml`.
+that lands differs from it only in documents, plots, the reasons in `signoff/pending`, one
+comment in `signoff/riedge.toml`, and two lines of `riedge/loop_bench.py` that drop an
+informational figure (the dither's frequency against the static walk, which extrapolated
+wrongly outside codes 112 to 144); the loop bench's tests pass on it, and CI did not run it.
 Figures come from schematics with estimated wire loads, or from the model fitted to
 schematic block runs at the same corner. Nothing is drawn or extracted yet. A row marked
 pending is listed with its reason in `signoff/pending`.
@@ -142,21 +144,25 @@ acts under the bench's forced fine gains (Kp 1/8, Ki 1/1024, hops stopped):
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, dither codes, LSB from the dither run | 8, 94/95, 0.0589% | 2, 168/169, 0.0763% | 15, not read |
-| settling run, sampler offset | holds ±3 ps, 46 ps | holds ±5 ps, 47 ps | reached |
-| first transistor run: count, sign change, slope (limit) | 1 a cycle, cycle 3, 0.54 ps (0.37) | 1 a cycle, cycle 4, 0.43 ps (0.48) | still running |
-| first transistor run: LSB from the phase advance | 0.0566% | 0.0712% | |
-| first transistor run: `dj_pp_ps`, `spur_dbc`, `power_mw` | 12.3, not judged, 8.55 | 21.6, -61.6, 6.76 | |
-| first transistor run: preset residue | 0.22 LSB | 0.18 LSB | |
+| band, dither codes, LSB from the dither run | 8, 94/95, 0.0589% | 2, 168/169, 0.0763% | 15, 166/167, 0.0452% |
+| settling run: lock held, sampler offset | yes (±3 ps), 46 ps | yes (9.4 ps pk-pk), 47.0 ps | reached |
+| first transistor run: count, sign change, slope (limit) | 1 a cycle, cycle 3, 0.54 ps (0.37) | 1 a cycle, cycle 4, 0.43 ps (0.48) | 1 a cycle, none in ten cycles |
+| first transistor run: preset residue | 0.22 LSB | 0.18 LSB | 0.003 LSB |
+| repeated transistor run | still running | see below | still running |
 
-Both first runs left a preset residue above Kp/4 (0.03 LSB), so the bench repeats them with
-a corrected preset, and those repeats had not ended when this was written. The static
-estimate at ss_hot was 4 LSB off the dither run's lock code, and the preset extrapolated
-over those 4 LSB missed by about 0.2 LSB. At ss_hot the residual frequency error shows as
-a 22 ps ramp over the 20 cycles, which is most of its `dj_pp_ps`. In that same run the
-reference shift taken from the dither run put the first tracking edge 14 ps from the wanted
-error. The figures above are read from the runs' waveforms with the bench's own figure
-code, not from a finished bench, and `locked` needs the repeats as well.
+At ss_hot the bench ran to its end (5992 CPU s, 117 minutes of wall time with the static,
+dither and settling runs kept from an earlier run of the same decks): `locked` = 1, with
+the repeated transistor run starting 1.5 ps past the offset, turning at cycle 5, a slope of
+-0.23 ps a cycle against 0.48, the phase advance giving 0.0744% against the dither run's
+0.0763%, and a residue of -0.022 LSB. It read `dj_pp_ps` 11.8, `spur_dbc` -71.2, `power_mw`
+6.77 and `step_error_pct` 12.0 (settling run's zero crossing and settling time against the
+model's), all inside their limits. At tt and ff_cold the first runs left a residue above
+Kp/4 or did not turn within ten cycles, so the bench repeated them, and those repeats had
+not ended when this was written. The first runs' figures are read from their waveforms with
+the bench's own figure code. The static estimate at ss_hot was 4 LSB off the dither run's
+lock code, and the preset extrapolated over those 4 LSB missed by about 0.2 LSB. The
+reference shift taken from the dither run put the first tracking edge 13 ps from the wanted
+error at ss_hot.
 
 `locked` is 1 only when the settling run holds lock within three fine LSB of phase over its
 last 40 cycles, the transistor run counts one divider edge a cycle, `early` changes sign
