@@ -124,12 +124,13 @@ otherwise. The README's results table gives every row at every corner.
 | adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.75 ps | 5.18 ps | 4.06 ps | schematic, `ring` |
 | systematic spacing at fine 127 and 128 | 0.49 ps | 0.57 ps | 0.43 ps | schematic, `ring` nominal run |
 | sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
-| power, eight lanes at 50 fF, logic excluded | 4.93 mW (first ring) | | | schematic, `loop` transistor run on a branch |
+| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | not finished | 1, 11.8 ps, -71.2 dBc, 12.0% | not finished | schematic, `loop` bench run outside CI on commit a196a92 |
+| power, eight lanes at 50 fF, logic excluded | 8.55 mW (first transistor run) | 6.77 mW | 10.99 mW (first transistor run) | schematic, `loop` bench run outside CI on commit a196a92 |
 | ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
 
 The transistor loop's lock, reference spur, deterministic jitter and power have no figure
 from CI on the repaired ring, because the `loop` bench needs two to four hours a corner and CI
-stops it at 45 minutes. The duty-cycle monitor and the logic's flow are not built.
+stops it at 45 minutes. The loop figures above come from runs outside CI. The duty-cycle monitor and the logic's flow are not built.
 
 ## Plots
 
