@@ -147,8 +147,8 @@ whose figure is not met, is listed in ``signoff/pending``.
      - ``tests/test_loop_figures.py``: a clean carrier 0.1% off fails every part of
        ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. The ``loop``
        bench stops in its dither run in CI, so ``locked`` has no verdict there (pending).
-       In a branch run the bench ran to its end at ss_hot with ``locked`` = 1 after one
-       repeat with a corrected preset; at tt and ff_cold the repeats had not ended (README).
+       In branch runs the bench ran to its end at tt and ss_hot with ``locked`` = 1 after
+       one repeat with a corrected preset; at ff_cold the repeat had not ended (README).
    * - L2
      - ``dj_pp_ps`` and ``spur_dbc`` read a clean carrier off frequency as clean.
      - blocking

@@ -148,7 +148,7 @@ acts under the bench's forced fine gains (Kp 1/8, Ki 1/1024, hops stopped):
 | settling run: lock held, sampler offset | yes (±3 ps), 46 ps | yes (9.4 ps pk-pk), 47.0 ps | reached |
 | first transistor run: count, sign change, slope (limit) | 1 a cycle, cycle 3, 0.54 ps (0.37) | 1 a cycle, cycle 4, 0.43 ps (0.48) | 1 a cycle, none in ten cycles |
 | first transistor run: preset residue | 0.22 LSB | 0.18 LSB | 0.003 LSB |
-| repeated transistor run | still running | see below | still running |
+| repeated transistor run: `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `step_error_pct` | 1, 12.8, -66.3, 8.55, 21.7 (limit 20) | 1, 11.8, -71.2, 6.77, 12.0 | still running |
 
 At ss_hot the bench ran to its end (5992 CPU s, 117 minutes of wall time with the static,
 dither and settling runs kept from an earlier run of the same decks): `locked` = 1, with
@@ -156,9 +156,11 @@ the repeated transistor run starting 1.5 ps past the offset, turning at cycle 5,
 -0.23 ps a cycle against 0.48, the phase advance giving 0.0744% against the dither run's
 0.0763%, and a residue of -0.022 LSB. It read `dj_pp_ps` 11.8, `spur_dbc` -71.2, `power_mw`
 6.77 and `step_error_pct` 12.0 (settling run's zero crossing and settling time against the
-model's), all inside their limits. At tt and ff_cold the first runs left a residue above
-Kp/4 or did not turn within ten cycles, so the bench repeated them, and those repeats had
-not ended when this was written. The first runs' figures are read from their waveforms with
+model's), all inside their limits. At tt the bench also ran to its end (6880 CPU s):
+`locked` = 1 with the turn at cycle 9 and a slope of -0.09 ps against 0.37, but
+`step_error_pct` read 21.7 against the limit of 20, and the repeat still left a residue of
+-0.072 LSB. At ff_cold the first run did not turn within ten cycles, and its repeat had not
+ended when this was written. The first runs' figures are read from their waveforms with
 the bench's own figure code. The static estimate at ss_hot was 4 LSB off the dither run's
 lock code, and the preset extrapolated over those 4 LSB missed by about 0.2 LSB. The
 reference shift taken from the dither run put the first tracking edge 13 ps from the wanted

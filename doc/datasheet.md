@@ -124,8 +124,8 @@ otherwise. The README's results table gives every row at every corner.
 | adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.75 ps | 5.18 ps | 4.06 ps | schematic, `ring` |
 | systematic spacing at fine 127 and 128 | 0.49 ps | 0.57 ps | 0.43 ps | schematic, `ring` nominal run |
 | sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
-| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | not finished | 1, 11.8 ps, -71.2 dBc, 12.0% | not finished | schematic, `loop` bench run outside CI on commit a196a92 |
-| power, eight lanes at 50 fF, logic excluded | 8.55 mW (first transistor run) | 6.77 mW | 10.99 mW (first transistor run) | schematic, `loop` bench run outside CI on commit a196a92 |
+| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 1, 12.8 ps, -66.3 dBc, 21.7% (limit 20) | 1, 11.8 ps, -71.2 dBc, 12.0% | not finished | schematic, `loop` bench run outside CI on commit a196a92 |
+| power, eight lanes at 50 fF, logic excluded | 8.55 mW | 6.77 mW | 10.99 mW (first transistor run) | schematic, `loop` bench run outside CI on commit a196a92 |
 | ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
 
 The transistor loop's lock, reference spur, deterministic jitter and power have no figure
