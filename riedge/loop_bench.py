@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import resource
+import time as time_module
 import subprocess
 import sys
 
@@ -33,6 +34,14 @@ LANE_LOAD = "50f"
 IDLE_STEP = 250e-12
 PRINT_STEP = 25e-12
 COARSE_PITCH = 100e-12
+
+# ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit when it
+# holds any XSPICE device (the logic's bridges), which doubles the time points of a run of
+# the whole IP and moves its ring against the static runs, which have none. Every deck
+# keeps ngspice's own 7. On the static deck of band 8, fine 94 at tt the ring ran 0.08%
+# slower at 7 than at 1 and its period scattered by 0.49 ps rms against 0.29 ps, which
+# only adds to dj_pp_ps (side runs, doc/notes.md).
+TRTOL = 7
 
 # The sequencer's timing comes from a short behavioural run, and every run checks it. The
 # step grid starts one cycle before the ring is enabled.
@@ -81,13 +90,14 @@ STEP_AFTER = 48
 FINAL_AFTER = 140
 FINAL_CYCLES = 40
 
-# Transistor run: the dither run's deck up to its end, then three register writes load the
-# preset and drop the hold. The preset reaches the ring CODE_AFTER cycles after the first
-# write, tracking begins a cycle later, and the window opens at TRACK_AFTER.
+# Transistor run: the session goes on from the dither run's pause; three register writes
+# load the preset and drop the hold, and the preset reaches the ring CODE_AFTER cycles after
+# the first write. The host reads the writes at the first reference edge after the pause, so
+# they begin an edge later. Two cycles after the code's arrival the reference is moved so that
+# the window opens at the wanted phase error.
 TRANSISTOR_CYCLES = 20
 TRANSISTOR_START = 1e-12
 CODE_AFTER = 3
-TRACK_AFTER = 5
 
 LOGIC_OUTPUTS = (
     ["bias_en", "dco_en"]
@@ -133,6 +143,25 @@ def strip_subckts(text, names):
         if count != 1:
             raise BenchError(f"cell {name} not found once in the netlist")
     return text
+
+
+def reference_pulse(vdd, shift=0.0):
+    """The reference as a PULSE source with the same edges as reference_pwl with a constant
+    shift. A session moves the edges still to come by altering its delay."""
+    return pulse_values(vdd, shift)
+
+
+def pulse_values(vdd, shift):
+    """PULSE parameters whose rising edges start at (k + 1/2)·T_ref + shift, for every k
+    whose edge lies after the first period."""
+    delay = (REF_PERIOD / 2 + shift) % REF_PERIOD
+    return (f"0 {vdd:.4g} {delay:.6e} {REF_EDGE:.4e} {REF_EDGE:.4e} "
+            f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e}")
+
+
+def wrapped(shift):
+    """A shift taken into (-T_ref/2, T_ref/2]."""
+    return -((-shift + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2)
 
 
 def reference_pwl(vdd, cycles, shift):
@@ -196,8 +225,10 @@ def static_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def write_deck(path, setup, waves, tstop, presets=None, schedule=None, shift=None, grids=()):
-    """A run of the analog top with the logic under d_cosim, or with a schedule of fixed codes."""
+def write_deck(path, setup, waves, tstop, presets=None, schedule=None, shift=None, grids=(), session=False):
+    """A run of the analog top with the logic under d_cosim, or with a schedule of fixed codes.
+
+    A session deck has a PULSE reference and no run in its control block: a Session runs it."""
     vdd = setup["vdd"]
     logic_nodes = " ".join(f"l_{name}" for name in COSIM_OUTPUTS)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
@@ -215,6 +246,12 @@ alogic_out [{digital_out}] [{logic_nodes}] logic_dac
     else:
         logic = static_sources(schedule, vdd) + "\nvs_lock l_lock 0 0"
     shift = shift or (lambda k: 0.0)
+    if session:
+        reference = f"vref ref_source 0 PULSE({reference_pulse(vdd)})"
+        commands = "set noaskquit"
+    else:
+        reference = f"vref ref_source 0 PWL(\n{reference_pwl(vdd, int(np.ceil(tstop / REF_PERIOD)) + 1, shift)} )"
+        commands = f"run\nwrdata {waves} {wave_vectors()}"
     breakpoints = "\n".join(step_grid(*grid) for grid in grids)
     deck = f"""riedge closed loop
 .include {setup['header']}
@@ -230,8 +267,7 @@ vdd_logic vdd_logic 0 {{vdd}}
 vss vss 0 0
 
 * REFERENCE
-vref ref_source 0 PWL(
-{reference_pwl(vdd, int(np.ceil(tstop / REF_PERIOD)) + 1, shift)} )
+{reference}
 rref ref_source ref_in {REF_SOURCE_OHMS}
 vreset rst_n 0 PWL(0 0 {0.6 * REF_PERIOD:.4e} 0 {0.6 * REF_PERIOD + 1e-10:.4e} {{vdd}})
 
@@ -249,14 +285,18 @@ xip vdd vss ref_in {' '.join(LOGIC_OUTPUTS)} refclk early div_clk p0 p1 p2 p3 p4
 .tran {PRINT_STEP:.4e} {tstop:.6e} 0 {IDLE_STEP:.4e}
 .control
 set num_threads=1
+set xtrtol={TRTOL}
 set wr_singlescale
 set wr_vecnames
-run
-wrdata {waves} {' '.join(f'v({n})' for n in WAVES[:-1])} i(vdd)
+{commands}
 .endc
 .end
 """
     pathlib.Path(path).write_text(deck)
+
+
+def wave_vectors():
+    return " ".join(f"v({n})" for n in WAVES[:-1]) + " i(vdd)"
 
 
 # RUNS
@@ -302,6 +342,137 @@ class Runs:
         time, signals = measure.read_wrdata(waves, WAVES)
         self.steps[name] = len(time)
         return time, signals
+
+
+class Session:
+    """One ngspice process in pipe mode that runs a deck in stages.
+
+    At the end of each stage ngspice pauses. The bench reads the waveform so far, may move
+    the reference edges still to come (by altering the delay of the PULSE source vref) and
+    may leave the co-simulation's host a file of later register writes; then the run
+    resumes. So the transistor run goes on from the dither run's state, and its repeat from
+    its own, with no second settling of the ring. The deck's control block must not run it."""
+
+    def __init__(self, folder, name, deck, vdd, waves=WAVES):
+        self.name, self.vdd, self.waves = name, vdd, list(waves)
+        # a folder of its own, because the settling runs write their logic trace while it waits
+        self.workdir = pathlib.Path(folder) / name
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        for stale in list(self.workdir.glob("logic_writes_*")) + list(self.workdir.glob(f"{name}_*")):
+            stale.unlink()
+        self.path = self.workdir / f"{name}.sp"
+        self.path.write_text(deck)
+        self.stage = self.writes = 0
+        self.steps, self.cpu = {}, 0.0
+        self.shift, self.now = 0.0, 0.0
+        self.log = open(self.workdir / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.path)], stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, cwd=self.workdir, text=True)
+
+    def command(self, *lines):
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise BenchError(f"ngspice ended during {self.name}, see {self.log.name}") from None
+
+    def until(self, stop):
+        """Run or resume to the first time point past stop, and read the waveform so far."""
+        self.stage += 1
+        waves = self.workdir / f"{self.name}_{self.stage}.txt"
+        part, done = waves.with_suffix(".part"), waves.with_suffix(".done")
+        vectors = " ".join(f"v({n})" if not n.startswith("i(") else n for n in self.waves)
+        self.command("delete all", f"stop when time > {stop:.6e}", "run" if self.now == 0 else "resume",
+                     f"wrdata {part} {vectors}", f"shell mv {part} {waves}", f"shell touch {done}")
+        self.wait_for(done)
+        self.check_log()
+        if not waves.exists():
+            raise BenchError(f"{self.name} wrote no waveform in its stage {self.stage}, see {self.log.name}")
+        time, signals = measure.read_wrdata(waves, self.waves)
+        if time[-1] < stop:
+            raise BenchError(f"{self.name} stopped at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+        self.steps[f"{self.name}_{self.stage}"] = len(time)
+        self.now = time[-1]
+        return time, signals
+
+    def next_edge(self):
+        """The host's count of the first reference edge after the pause."""
+        return int(np.floor((self.now - self.shift) / REF_PERIOD - 0.5)) + 1
+
+    def move_reference(self, target):
+        """Move the reference edges still to come to target's place modulo a period, by the
+        shorter way round, in steps of at most a quarter period. Each step waits for a pause
+        in the low half of a cycle of both the old and the new waveform, so that no edge is
+        skipped or made twice. The host counts the edges that come, so its cycle k rises at
+        (k + 1/2)·T_ref + shift with the shift reached here."""
+        delta = wrapped(target - self.shift)
+        steps = 1 if abs(delta) <= REF_PERIOD / 4 else 2
+        for _ in range(steps):
+            new = self.shift + delta / steps
+            cycle = self.next_edge() - 1
+            while True:
+                lower = (cycle + 1) * REF_PERIOD + max(self.shift, new) + 0.2e-9
+                upper = (cycle + 1.5) * REF_PERIOD + min(self.shift, new) - 0.1e-9
+                if lower > self.now + 0.02e-9:
+                    break
+                cycle += 1
+            self.pause(lower, upper)
+            self.command(f"alter @vref[pulse] = [ {pulse_values(self.vdd, new)} ]")
+            self.shift = new
+
+    def pause(self, stop, latest):
+        """Resume to the first time point past stop, which must come before latest."""
+        self.stage += 1
+        mark = self.workdir / f"{self.name}_{self.stage}.time"
+        part = mark.with_suffix(".part")
+        mark.unlink(missing_ok=True)
+        self.command("delete all", f"stop when time > {stop:.6e}", "run" if self.now == 0 else "resume",
+                     f"let pause_time = time[length(time) - 1]", f"wrdata {part} pause_time",
+                     f"shell mv {part} {mark}")
+        self.wait_for(mark)
+        self.check_log()
+        reached = float(mark.read_text().split()[-1])
+        if not stop < reached <= latest:
+            raise BenchError(f"{self.name} paused at {reached * 1e9:.4f} ns, outside {stop * 1e9:.4f} to "
+                             f"{latest * 1e9:.4f} ns")
+        self.now = reached
+
+    def wait_for(self, path):
+        while not path.exists():
+            ended, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if ended:
+                self.process.returncode = os.waitstatus_to_exitcode(status)
+                self.cpu += usage.ru_utime + usage.ru_stime
+                raise BenchError(f"ngspice ended during {self.name}, see {self.log.name}")
+            time_module.sleep(0.2)
+
+    def write_registers(self, writes):
+        """Register writes (cycle, address, data) that the host reads at its next reference edge."""
+        self.writes += 1
+        path = self.workdir / f"logic_writes_{self.writes}.txt"
+        part = path.with_suffix(".part")
+        part.write_text("".join(f"{cycle} {address} {data}\n" for cycle, address, data in writes))
+        part.replace(path)
+
+    def check_log(self):
+        self.log.flush()
+        text = pathlib.Path(self.log.name).read_text(errors="replace")
+        if re.search(r"^Error|simulation interrupted due to error|timestep too small|aborted|cosim_top:|"
+                     r"no such vector|cannot open", text, re.M | re.I):
+            raise BenchError(f"ngspice reported an error in {self.name}, see {self.log.name}")
+
+    def close(self):
+        """End ngspice and book its own CPU time (other runs may have ended while it waited)."""
+        if self.process.returncode is None:
+            try:
+                self.command("quit")
+                self.process.stdin.close()
+            except BenchError:
+                pass
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu += usage.ru_utime + usage.ru_stime
+        self.log.close()
 
 
 def presets_for(band, fine, hold=False, kp=KP_FINE):
@@ -423,18 +594,37 @@ def window_cycle(runs):
     return runs.ring_cycle + SETTLE_CYCLES
 
 
-def ring_grids(runs, tstop):
-    return [("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, tstop)]
-
-
 def dither_run(runs, band, integer):
-    """Whole transistor IP held at integer + 1/2: each code's frequency, the divider and the phase."""
+    """Whole transistor IP held at integer + 1/2: each code's frequency, the divider and the phase.
+
+    The run is the first stage of the session that the transistor run and its repeat go on
+    from. Soon after the divider's release the session pauses and moves the reference onto
+    the divider, so that every later move is short; it pauses again after edge `load`."""
     vdd = runs.setup["vdd"]
     first = window_cycle(runs)
     load = first + DITHER_CYCLES + 1
-    tstop = REF_PERIOD * (load + 1)
-    time, signals = runs("dither", tstop=tstop, presets=presets_for(band, integer + 0.5, hold=True),
-                         grids=ring_grids(runs, tstop))
+    # room for the transistor run and its repeat, each after up to two moves of the reference
+    longest = load + 2 * (CODE_AFTER + TRANSISTOR_CYCLES + 10) + 8
+    tstop = REF_PERIOD * longest
+    deck = runs.workdir / "loop.sp"
+    write_deck(deck, runs.setup, None, tstop=tstop, presets=dict(presets_for(band, integer + 0.5, hold=True), writes=1),
+               grids=[("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, tstop)], session=True)
+    session = Session(runs.workdir, "loop", deck.read_text(), vdd)
+    try:
+        time, signals = session.until(REF_PERIOD * (runs.release_cycle + 2.25))
+        start = start_of(runs, time, signals)
+        session.move_reference(start["start_error"])
+        if session.next_edge() >= first:
+            raise BenchError(f"the reference was moved onto the divider only at edge {session.next_edge()}")
+        time, signals = session.until(REF_PERIOD * (load + 1.25) + session.shift)
+        return session, dither_figures(runs, time, signals, integer, first, load)
+    except BaseException:
+        session.close()
+        raise
+
+
+def dither_figures(runs, time, signals, integer, first, load):
+    vdd = runs.setup["vdd"]
     start = start_of(runs, time, signals)
     ref_edges = rising(time, signals, "ref_in", vdd)
     if load >= len(ref_edges):
@@ -448,12 +638,11 @@ def dither_run(runs, band, integer):
         raise BenchError(f"the dither run applied codes {codes.tolist()}, not {integer} and {integer + 1} in turn")
     split = figures.code_frequencies(lane, window, codes, DITHER_SETTLE)
 
-    # phase error up to the load, for the transistor run that shares this run's deck
+    # the divider kept one edge a cycle through the window
     ref_times, error = phase_errors(time, signals, vdd)
     held = (ref_times > window[0] - REF_PERIOD / 4) & (ref_times < ref_edges[load] + REF_PERIOD / 4)
     if held.sum() < DITHER_CYCLES + 1:
         raise BenchError("the dither run lost divider edges in its window")
-    slope = figures.phase_slope(error[held])
 
     divided = rising(time, signals, "div_clk", vdd)
     divided = divided[divided > start["first_div"]]
@@ -461,7 +650,6 @@ def dither_run(runs, band, integer):
     rise = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "rise", after=start["first_div"])
     fall = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "fall", after=start["first_div"])
     return dict(start, frequency=frequency, f_integer=split[integer], f_next=split[integer + 1],
-                load_cycle=load, load_error=float(error[held][-1]), load_slope=slope,
                 divider_delay=float(np.median(delays)), div_rise=rise / 0.6, div_fall=fall / 0.6)
 
 
@@ -561,27 +749,48 @@ def phase_errors(time, signals, vdd):
 
 
 # TRANSISTOR RUN
-def transistor_run(runs, name, band, integer, preset, dither, wanted, lsb, correction=0.0):
-    """The dither run's deck, then the preset loaded and tracking from the wanted phase error.
-
-    Up to the load both runs are the same deck, so the dither run's phase error, carried on
-    at its own slope to the cycle where the new code reaches the ring, gives the reference
-    shift that puts the first tracking edge at the wanted error."""
-    vdd = runs.setup["vdd"]
-    load = dither["load_cycle"]
-    first = load + TRACK_AFTER
-    predicted = dither["load_error"] + dither["load_slope"] * CODE_AFTER + correction
-    shift = predicted - wanted
-    window_start = REF_PERIOD * (first + 0.5) + shift
-    tstop = window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD
+def preset_writes(cycle, preset):
+    """FINE's fraction, FINE (which loads the filter) and GEAR (tracking, hold off) on three edges."""
     integer_byte, fraction = figures.preset_bytes(preset)
-    gear = GEAR_FINE | GEAR_TRACK
-    presets = dict(presets_for(band, integer + 0.5, hold=True), at=load, fine2=integer_byte, frac2=fraction, gear2=gear)
-    time, signals = runs(name, tstop=tstop, presets=presets, grids=ring_grids(runs, tstop),
-                         shift=shift_from(load + 1, predicted, wanted))
+    return [(cycle, 10, fraction), (cycle + 1, 3, integer_byte), (cycle + 2, 4, GEAR_FINE | GEAR_TRACK)]
+
+
+def transistor_run(runs, session, name, preset, wanted, lsb):
+    """Load the preset and track; once the new code runs the ring, move the reference so
+    that the window's first edge sits at the wanted phase error.
+
+    The phase error is carried on from the last three edges before the move, whose mean
+    slope over two cycles takes out the dither's alternation. Up to the preset's arrival
+    the phase moves with the old code, and for a cycle or two after it with the ring's own
+    response, which an earlier prediction from the dither run's slope missed by 14 to 30 ps
+    (doc/notes.md)."""
+    vdd = session.vdd
+    first_write = session.next_edge() + 1
+    session.write_registers(preset_writes(first_write, preset))
+    last = first_write + CODE_AFTER + 2
+    time, signals = session.until(REF_PERIOD * (last + 1.25) + session.shift)
+    ref_edges = rising(time, signals, "ref_in", vdd)
+    ref_times, error = phase_errors(time, signals, vdd)
+    recent = []
+    for edge in ref_edges[last - 2:last + 1]:
+        paired = np.abs(ref_times - edge) < REF_PERIOD / 4
+        if paired.sum() != 1:
+            raise BenchError(f"{name} lost its divider edge near {edge * 1e9:.2f} ns before the window")
+        recent.append(float(error[paired][0]))
+    slope = (recent[2] - recent[0]) / 2
+
+    def predicted(edge):
+        return recent[2] + slope * (edge - last)
+
+    before = session.shift
+    session.move_reference(before + predicted(session.next_edge() + 1) - wanted)
+    first = session.next_edge()
+    expected = wrapped(predicted(first) - (session.shift - before))
+    window_start = REF_PERIOD * (first + 0.5) + session.shift
+    time, signals = session.until(window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD)
     start_of(runs, time, signals)
     result = transistor_figures(time, signals, vdd, window_start, lsb, name)
-    result["predicted_error"] = predicted
+    result.update(predicted_error=expected, first=first)
     return result
 
 
@@ -686,7 +895,20 @@ def main(argv=None):
 
     # dither run at integer + 1/2, which measures both codes as the loop runs them
     sequencer_timing(runs, band)
-    dither = dither_run(runs, band, integer)
+    session, dither = dither_run(runs, band, integer)
+    try:
+        finish(arguments, runs, session, dither, band, integer, estimate, lsb_wide, drift, figures_out, notes)
+    finally:
+        session.close()
+        runs.cpu += session.cpu
+        runs.steps.update(session.steps)
+    report(runs, figures_out, notes)
+    return 0
+
+
+def finish(arguments, runs, session, dither, band, integer, estimate, lsb_wide, drift, figures_out, notes):
+    """The rest of the bench, while the session waits after its dither run: fills figures_out."""
+    setup, workdir = runs.setup, runs.workdir
     f_integer, f_next = dither["f_integer"], dither["f_next"]
     if not f_integer > f_next:
         raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency in the dither run")
@@ -703,20 +925,20 @@ def main(argv=None):
     plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
     offset = settle["sampler_offset_ps"] * 1e-12
 
-    # transistor run from the preset, started at the offset plus a small error
-    transistor = transistor_run(runs, "transistor", band, integer, preset, dither, offset + TRANSISTOR_START, lsb)
+    # transistor run from the preset, started at the offset plus a small error: the session
+    # goes on from the dither run, whose phase error carried on at its own slope gives the
+    # error at the edge where the new code reaches the ring
+    transistor = transistor_run(runs, session, "transistor", preset, offset + TRANSISTOR_START, lsb)
 
     # The run is repeated when the preset was off by more than Kp/4, or when its start missed
-    # the sampler's offset so far that early did not turn within ten cycles. The repeat
-    # starts from the offset where its decisions turned, or from past its last edge when
-    # they never turned, with the first run's start miss taken out.
+    # the sampler's offset so far that early did not turn within ten cycles. The repeat goes
+    # on from the first run's end with the corrected preset, and starts from the offset where
+    # its decisions turned, or from past its last edge when they never turned.
     repeated = 0
     checks = transistor["checks"]
     if abs(transistor["residue"]) > figures.RESIDUE_LIMIT or checks["change_cycle"] < 0:
         figures_out["first_residue_lsb"] = transistor["residue"]
         figures_out["first_start_error_ps"] = (transistor["error"][0] - offset) * 1e12
-        missed = transistor["error"][0] - (offset + TRANSISTOR_START)
-        missed = missed if np.isfinite(missed) else 0.0
         if transistor["crossing"] is not None:
             offset = transistor["crossing"]
         elif transistor["checks"]["count_ok"]:
@@ -725,11 +947,12 @@ def main(argv=None):
             error, pushed = transistor["error"], 1 if transistor["early"][0] else -1
             if (error[-1] - error[0]) * pushed > 0:
                 offset = error[-1] + (error[-1] - error[-2])
+        if not transistor["checks"]["count_ok"]:
+            raise BenchError("the transistor run lost divider edges, so its repeat has no phase to start from")
         figures_out["transistor_offset_ps"] = offset * 1e12
         preset = figures.on_sixteenths(preset - transistor["residue"])
         presets = presets_for(band, preset)
-        transistor = transistor_run(runs, "transistor_repeat", band, integer, preset, dither,
-                                    offset + TRANSISTOR_START, lsb, correction=missed)
+        transistor = transistor_run(runs, session, "transistor_repeat", preset, offset + TRANSISTOR_START, lsb)
         repeated = 1
     plot_transistor(workdir / "transistor.png", transistor, lsb)
     checks = transistor["checks"]
@@ -788,6 +1011,9 @@ def main(argv=None):
     })
     if step_error is not None:
         figures_out["step_error_pct"] = step_error
+
+
+def report(runs, figures_out, notes):
     for name, value in figures_out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name, steps in runs.steps.items():
@@ -798,7 +1024,6 @@ def main(argv=None):
     print(f"cpu_s = {runs.cpu:.1f}")
     for note in notes:
         print(f"note: {note}")
-    return 0
 
 
 # PLOTS

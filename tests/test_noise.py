@@ -1,4 +1,9 @@
 import math
+import os
+import re
+import shutil
+import struct
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -334,8 +339,42 @@ def test_sampler_sigma_of_a_flat_density():
 
 # NGSPICE OUTPUT
 
-def test_noise_raw_and_sources():
-    spectrum = noise.read_raw(CASES / "noise_inverter.raw")
+@pytest.fixture(scope="module")
+def raw_files(tmp_path_factory):
+    """noise_inverter.cir run through ngspice, and three bad copies of the raw file it writes."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not kit.is_dir():
+        pytest.fail(f"no sky130A models under {kit}")
+    folder = tmp_path_factory.mktemp("noise_raw")
+    deck = (CASES / "noise_inverter.cir").read_text().replace("KIT", str(kit))
+    (folder / "noise_inverter.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "noise_inverter.cir"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, HOME=str(folder)), timeout=120)
+    good = folder / "noise_inverter.raw"
+    if result.returncode != 0 or not good.exists():
+        pytest.fail(f"ngspice did not write the raw file:\n{result.stdout}{result.stderr}")
+    data = good.read_bytes()
+
+    # cut 200 bytes off the end of the binary values
+    (folder / "noise_inverter_truncated.raw").write_bytes(data[:-200])
+
+    # negate the nfet flicker density at the sixth frequency: values are doubles, point by point
+    header = data.index(b"Binary:\n") + len(b"Binary:\n")
+    names = re.findall(rb"^\t(\d+)\t(\S+)", data[:header], re.M)
+    index = [name for _, name in names].index(b"onoise.m.xmn.msky130_fd_pr__nfet_01v8.1overf")
+    at = header + 8 * (5 * len(names) + index)
+    value = struct.unpack("<d", data[at:at + 8])[0]
+    assert value > 0
+    (folder / "noise_inverter_negative.raw").write_bytes(data[:at] + struct.pack("<d", -value) + data[at + 8:])
+
+    (folder / "noise_garbled.raw").write_text("Title: not a raw file\nNo. Variables: 2\nValues:\n 0 1\n")
+    return folder
+
+
+def test_noise_raw_and_sources(raw_files):
+    spectrum = noise.read_raw(raw_files / "noise_inverter.raw")
     frequency, flicker, white, negative = noise.split_sources(spectrum)
     assert negative == 0
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
@@ -347,15 +386,15 @@ def test_noise_raw_and_sources():
 
 
 @pytest.mark.parametrize("name", ["noise_inverter_truncated.raw", "noise_garbled.raw", "no_such_file.raw"])
-def test_noise_raw_rejects_bad_files(name):
+def test_noise_raw_rejects_bad_files(raw_files, name):
     with pytest.raises(NoiseError):
-        noise.read_raw(CASES / name)
+        noise.read_raw(raw_files / name)
 
 
-def test_negative_noise_density_fails():
+def test_negative_noise_density_fails(raw_files):
     with pytest.raises(NoiseError, match="negative"):
-        noise.split_sources(noise.read_raw(CASES / "noise_inverter_negative.raw"))
-    spectrum = noise.read_raw(CASES / "noise_inverter.raw")
+        noise.split_sources(noise.read_raw(raw_files / "noise_inverter_negative.raw"))
+    spectrum = noise.read_raw(raw_files / "noise_inverter.raw")
     tiny = dict(spectrum)
     key = "onoise.m.xmn.msky130_fd_pr__nfet_01v8.rd"
     tiny[key] = -1e-6 * spectrum["onoise_spectrum"]

@@ -16,9 +16,13 @@
 //
 // Plusargs, all decimal: +band= +fine= +frac= (the FINE fractional byte)
 // +gear= (the GEAR byte) +ratio= (6, 7 or 8) and optionally +kp= +ki=.
-// With +at=K the host writes +frac2=, +fine2= and +gear2= on reference
-// cycles K, K + 1 and K + 2, so a run can hold one code while the ring
-// settles and then track from another.
+// With +writes the host also looks, at every reference edge, for the next
+// file of later writes in the run folder, logic_writes_1.txt, then _2 and so
+// on. Each line of one is "cycle address data", in decimal, with cycles in
+// rising order. The loop bench writes such a file while ngspice is paused,
+// so a run can hold one code while the ring settles and then track from
+// another that was measured in the same run. A write for a cycle that has
+// passed ends the simulation.
 // +trace writes logic_trace.txt in the run folder, one line a reference cycle: cycle, integral integer part,
 // integral fraction (of 4096), early, lock, fine gear.
 module cosim_top (
@@ -68,10 +72,11 @@ module cosim_top (
     int         kp_code, ki_code;
     logic [11:0] writes [0:7];                // {addr, data}
     int          write_count;
-    int          later_cycle = -1;
     int          cycle = 0;                   // reference edges since the start
-    int          later_fine, later_frac, later_gear;
-    logic [11:0] later [0:2];
+    bit          poll_writes;
+    int          file_number = 1;
+    int          later_cycle [$];
+    logic [11:0] later [$];
 
     initial begin
         void'($value$plusargs("band=%d", band_code));
@@ -91,16 +96,7 @@ module cosim_top (
         writes[write_count++] = {4'd4, 8'(gear_code)};
         writes[write_count++] = {4'd0, 3'd0, 1'b0, 1'b0, 2'(divide - 6), 1'b1};
 
-        if ($value$plusargs("at=%d", later_cycle)) begin
-            if (!$value$plusargs("fine2=%d", later_fine) || !$value$plusargs("frac2=%d", later_frac)
-                    || !$value$plusargs("gear2=%d", later_gear)) begin
-                $display("cosim_top: +at needs +fine2, +frac2 and +gear2");
-                $finish;
-            end
-            later[0] = {4'd10, 8'(later_frac)};
-            later[1] = {4'd3, 8'(later_fine)};
-            later[2] = {4'd4, 8'(later_gear)};
-        end
+        poll_writes = $test$plusargs("writes");
     end
 
     // REGISTER HOST
@@ -119,13 +115,44 @@ module cosim_top (
             reg_write <= 1'b1;
             {reg_addr, reg_wdata} <= writes[index];
             index     <= index + 1;
-        end else if (later_cycle >= 0 && cycle >= later_cycle && cycle < later_cycle + 3) begin
+        end else if (later_cycle.size() > 0 && later_cycle[0] == cycle) begin
             reg_sel   <= 1'b1;
             reg_write <= 1'b1;
-            {reg_addr, reg_wdata} <= later[cycle - later_cycle];
+            {reg_addr, reg_wdata} <= later.pop_front();
+            void'(later_cycle.pop_front());
         end else begin
             reg_sel   <= 1'b0;
             reg_write <= 1'b0;
+        end
+    end
+
+    // LATER WRITES
+    // Read before the host's edge, so that a write listed for this cycle is made on it.
+    string name;
+    int    writes_file, at, address, data, fields;
+
+    always @(posedge clk) begin
+        if (poll_writes) begin
+            name = $sformatf("logic_writes_%0d.txt", file_number);
+            writes_file = $fopen(name, "r");
+            if (writes_file != 0) begin
+                file_number++;
+                while (!$feof(writes_file)) begin
+                    fields = $fscanf(writes_file, "%d %d %d\n", at, address, data);
+                    if (fields == 3) begin
+                        if (at <= cycle || (later_cycle.size() > 0 && at <= later_cycle[$])) begin
+                            $display("cosim_top: %s lists cycle %0d at cycle %0d, out of order", name, at, cycle);
+                            $finish;
+                        end
+                        later_cycle.push_back(at);
+                        later.push_back({4'(address), 8'(data)});
+                    end else if (fields != -1) begin
+                        $display("cosim_top: %s has a line that is not three numbers", name);
+                        $finish;
+                    end
+                end
+                $fclose(writes_file);
+            end
         end
     end
 

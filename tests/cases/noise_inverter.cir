@@ -1,7 +1,19 @@
-inverter noise into a held output, source of noise_inverter.raw
-* Run with the tt corner header of a signoff run included, for example
-* ngspice -b noise_inverter.cir after editing the include below.
-.include ../../build/signoff/riedge.sim.model/spec/model/tt/header.spice
+inverter noise into a held output, read by the noise tests
+* tests/test_noise.py runs this deck through ngspice into a temporary folder, with KIT
+* replaced by $PDK_ROOT/sky130A/libs.tech/combined, and makes its three bad copies from
+* the raw file it writes (cut short, one flicker density negated, and a text file).
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include KIT/continuous/parameters_fet_tt.spice
+.include KIT/continuous/parameters_res_nom.spice
+.include KIT/continuous/parameters_cap_nom.spice
+.include KIT/continuous/models_global.spice
+.include KIT/continuous/models_fet.spice
+.include KIT/corners/tt.spice
+.temp 25
 vdd vdd 0 1.8
 vin in 0 dc 0.9
 vhold out 0 dc 0.9 ac 1

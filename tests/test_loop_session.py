@@ -1,0 +1,124 @@
+"""The loop bench's staged ngspice run: reference shifts, register-write files and failures."""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from riedge import loop_bench, measure
+from riedge.loop_bench import REF_EDGE, REF_PERIOD, BenchError, Session
+
+VDD = 1.8
+
+
+def deck(vdd=VDD, extra=""):
+    """The reference PULSE of a session deck into an RC, with no run in its control block."""
+    return f"""staged reference
+vref ref_source 0 PULSE({loop_bench.pulse_values(vdd, 0.0)})
+rref ref_source ref_in 200
+cref ref_in 0 5f
+{extra}
+.tran 10p {40 * REF_PERIOD:.6e} 0 100p
+.control
+set noaskquit
+.endc
+.end
+"""
+
+
+def rising(time, signals):
+    return measure.crossings(time, signals["ref_in"], VDD / 2, "rise")
+
+
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+
+def test_pulse_matches_the_pwl_reference():
+    shift = 37e-12
+    values = [float(v) for v in loop_bench.pulse_values(VDD, shift).split()]
+    low, high, delay, rise, fall, width, period = values
+    assert (low, high, rise, fall, period) == (0.0, VDD, REF_EDGE, REF_EDGE, REF_PERIOD)
+    pwl = " ".join(line[1:] for line in loop_bench.reference_pwl(VDD, 3, lambda k: shift).splitlines()).split()
+    points = np.array(pwl, dtype=float).reshape(-1, 2)
+    # first rise starts at delay, the fall starts width after the rise ends
+    assert points[1][0] == pytest.approx(delay)
+    assert points[3][0] == pytest.approx(delay + rise + width)
+    assert points[5][0] == pytest.approx(delay + period)
+
+
+def test_preset_writes_stage_the_fraction_before_the_load():
+    writes = loop_bench.preset_writes(40, 131.3)
+    assert [cycle for cycle, _, _ in writes] == [40, 41, 42]
+    assert [address for _, address, _ in writes] == [10, 3, 4]
+    assert writes[0][2] == 77 and writes[1][2] == 131
+    assert writes[2][2] == loop_bench.GEAR_FINE | loop_bench.GEAR_TRACK
+
+
+def test_session_moves_only_the_edges_after_each_move(tmp_path, ngspice):
+    """Short moves, a long one in two steps, and one that goes the shorter way round."""
+    session = Session(tmp_path, "staged", deck(), VDD, waves=["ref_in"])
+    moves = []
+    try:
+        session.until(2.25 * REF_PERIOD)
+        for target in (50e-12, -30e-12, 4e-9, 11e-9):
+            session.move_reference(target)
+            moves.append((session.next_edge(), session.shift))
+        session.write_registers([(30, 10, 77), (31, 3, 131)])
+        session.write_registers([(33, 4, 10)])
+        time, signals = session.until(REF_PERIOD * (moves[-1][0] + 3.25) + session.shift)
+    finally:
+        session.close()
+    # the shorter way: 11 ns from 4 ns is -3 ns, so the last shift is 1 ns
+    assert [shift for _, shift in moves] == pytest.approx([50e-12, -30e-12, 4e-9, 1e-9], abs=1e-15)
+    edges = rising(time, signals)
+    intervals = np.diff(edges)
+    assert np.all((intervals > 0.5 * REF_PERIOD) & (intervals < 1.5 * REF_PERIOD)), "an edge was lost or doubled"
+    # Edges 0 to 2 come before the first move. The move to -30 ps waits for the low half of
+    # cycle 3, after edge 3, and the long move of 4.03 ns makes both its steps in the low half
+    # of that same cycle, so edge 3 keeps the first move's 50 ps. The last move takes -1.5 ns
+    # before edge 5 and another -1.5 ns after it.
+    delay = edges[0] - 0.5 * REF_PERIOD
+    moved = edges - delay - (np.arange(len(edges)) + 0.5) * REF_PERIOD
+    expected = [0, 0, 0, 50e-12, 4e-9, 2.5e-9] + [1e-9] * (len(edges) - 6)
+    assert moved == pytest.approx(expected, abs=0.5e-12)
+    assert [edge for edge, _ in moves] == [3, 4, 4, 6]
+    assert (session.workdir / "logic_writes_1.txt").read_text() == "30 10 77\n31 3 131\n"
+    assert (session.workdir / "logic_writes_2.txt").read_text() == "33 4 10\n"
+    assert session.steps[f"staged_{session.stage}"] == len(time) and session.cpu > 0
+
+
+def test_wrapped_takes_the_shorter_way():
+    assert loop_bench.wrapped(3e-9) == pytest.approx(3e-9)
+    assert loop_bench.wrapped(7e-9) == pytest.approx(-3e-9)
+    assert loop_bench.wrapped(-7e-9) == pytest.approx(3e-9)
+    assert loop_bench.wrapped(-3e-9) == pytest.approx(-3e-9)
+
+
+def test_session_fails_on_a_deck_that_does_not_run(tmp_path, ngspice):
+    session = Session(tmp_path, "broken", deck(extra="xmissing ref_in 0 no_such_subckt"), VDD, waves=["ref_in"])
+    try:
+        with pytest.raises(BenchError):
+            session.until(2.25 * REF_PERIOD)
+    finally:
+        session.close()
+
+
+def test_session_fails_on_a_stop_past_the_end(tmp_path, ngspice):
+    session = Session(tmp_path, "short", deck(), VDD, waves=["ref_in"])
+    try:
+        with pytest.raises(BenchError, match="stopped at"):
+            session.until(45 * REF_PERIOD)
+    finally:
+        session.close()
+
+
+def test_session_fails_on_a_missing_vector(tmp_path, ngspice):
+    session = Session(tmp_path, "novector", deck(), VDD, waves=["ref_in", "no_such_node"])
+    try:
+        with pytest.raises((BenchError, measure.MeasurementError)):
+            session.until(2.25 * REF_PERIOD)
+    finally:
+        session.close()

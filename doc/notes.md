@@ -278,7 +278,7 @@ block bench of their own yet, so they were not run there either.
 - With the logic under `d_cosim` the whole IP takes about 108 time points a nanosecond and
   never steps more than 20 ps, against 48 and 50 ps for the same analog top with fixed
   codes. The d_cosim delay, the bridges' delays, the DAC edges and the print step do not
-  move it (side runs at ss_hot). We have not found the cause.
+  move it (side runs at ss_hot). The cause was found later; see "XSPICE lowers trtol".
 - The loop bench's dither run now measures both codes of the dither while they run, so the
   static runs give only an estimate. At ss_hot that estimate was 4 LSB off, the preset
   extrapolated over those 4 LSB missed by about 0.2 LSB, and the first transistor run had to
@@ -288,6 +288,36 @@ block bench of their own yet, so they were not run there either.
 - A bench run outside `signoff` must set `SPICE_USERINIT_DIR` to the folder of signoff's
   `.spiceinit` (`ngbehavior=hsa`). Without it the kit's models failed their parameter checks
   at −40 °C, and the runs at tt and ss_hot made without it were discarded.
+
+## XSPICE lowers trtol, and the staged loop run
+
+- ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit as soon
+  as it holds any XSPICE device, and says so in the log ("Reducing trtol to 1 for xspice 'A'
+  devices"); `.options trtol=7` does not undo it, `set xtrtol=7` does. Side runs at tt of
+  the static deck at band 8, fine 94 (40 ns): 2709 time points with no XSPICE device, 4830
+  with only adc_bridges reading the constant code lines, 4817 with the code lines driven
+  through adc and dac bridges. So the logic's bridges alone doubled the cost of every run of
+  the whole IP and of the settling runs, and the static and whole-IP runs ran under two
+  different step controls. At trtol 7 the ring ran 0.08% slower than at 1 (799.64 against
+  800.27 MHz, about 1.3 fine LSB) and its period scattered by 0.49 ps rms against 0.29 ps;
+  the scatter only adds to `dj_pp_ps`. The first 280 ns of the dither deck at tt took
+  6265 time points and 260 CPU s at trtol 1, 3860 and 174 CPU s at 7. Every loop deck now
+  sets `xtrtol=7`, ngspice's own tolerance for analog circuits, which the other benches use.
+- The transistor run used to be the dither run's deck run again from the start with three
+  register writes at a given cycle, so each transistor run and its repeat paid the 30
+  cycles of ring settling again. The loop bench now drives one ngspice process in pipe mode
+  (`ngspice -p`) through the dither run, the transistor run and the repeat. At each pause it
+  reads the waveform so far, may move the reference edges still to come (the reference is a
+  PULSE source whose delay is altered) and leaves the co-simulation's host a file of register
+  writes, which the host reads at the next reference edge. A move waits for a pause where the
+  old and the new waveform are both low, in steps of at most a quarter period, so no edge is
+  lost or doubled (tests/test_loop_session.py, tests/rtl/tb_cosim_host.sv). The big move comes
+  just after the divider's release, where the reference is put onto the divider, so the moves
+  before the transistor runs are short. The settling runs run while the session waits.
+- A first version paused after edge `load` and moved the reference there by the whole
+  divider phase: at tt and ss_hot the move was 3.9 and 4.0 ns, and altering the PULSE delay
+  by that much in one step would have made or lost an edge, so the bench stopped (branch
+  runs). Hence the move after the release, and the steps.
 
 ## Fine gains and the first hop
 
