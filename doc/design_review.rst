@@ -145,10 +145,11 @@ whose figure is not met, is listed in ``signoff/pending``.
        its fine code to give the static LSB within 30% with the right sign. Off band
        plates are held at mid-rail.
      - ``tests/test_loop_figures.py``: a clean carrier 0.1% off fails every part of
-       ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. The ``loop``
-       bench stops in its dither run in CI, so ``locked`` has no verdict there (pending).
-       In branch runs the bench ran to its end at tt and ss_hot with ``locked`` = 1 after
-       one repeat with a corrected preset; at ff_cold the repeat had not ended (README).
+       ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. CI stops the
+       ``loop`` bench at 60 minutes, so ``locked`` has no verdict there (pending). Outside
+       CI's limit the staged bench read ``locked`` = 0 at tt and ss_hot, because the transistor
+       run started 8 to 17 ps from the sampler's offset (README, Loop bench); the earlier
+       two-run form read 1 at both after a repeat. Still open.
    * - L2
      - ``dj_pp_ps`` and ``spur_dbc`` read a clean carrier off frequency as clean.
      - blocking
@@ -163,9 +164,10 @@ whose figure is not met, is listed in ``signoff/pending``.
      - serious
      - A step of 4·LSB·T_ref at each corner, offsets measured at the corner, and a failed
        step measurement voids only ``step_error_pct``.
-     - The ``loop`` bench's settling run at ss_hot held within ±5 ps after its 4 LSB step
-       and measured a 47 ps offset (branch run, README). ``step_error_pct`` has no figure
-       yet (pending).
+     - The ``loop`` bench's settling runs held lock at tt and ss_hot and measured offsets of
+       47.6 and 45.1 ps (runs outside CI's limit, README); ``step_error_pct`` read 17.7% at ss_hot, but at
+       tt the 21 ps step never left the band of 3 LSB of phase, so it was not measured there
+       (pending).
    * - L4
      - The top of the range at ss_hot would fall to about 800 MHz once drawn.
      - serious
@@ -199,8 +201,12 @@ whose figure is not met, is listed in ``signoff/pending``.
      - serious
      - Per-bench budgets, a settling run on the divided behavioural ring, static runs in
        place of open runs.
-     - CI's wall and CPU time in the README: 282 CPU minutes, because the ``loop`` bench
-       stops at 45 minutes a corner; the other benches overrun their lines (README).
+     - ngspice lowered trtol to 1 for every deck with the logic's bridges, which doubled the
+       whole IP's time points; the decks now keep 7 (doc/notes.md). The dither, transistor and
+       repeat runs are one staged ngspice session, so the ring settles once a corner: 66 to 68
+       CPU minutes a corner at tt and ss_hot against 115 and 100 before, still over the plan's 20, and CI stops
+       the bench at 60 minutes. CI's wall and CPU time are in the README; the other benches
+       overrun their lines. Still open.
    * - L9
      - The loop bench's figure code had no tests.
      - serious
@@ -230,8 +236,8 @@ whose figure is not met, is listed in ``signoff/pending``.
        a fraction of 1/2; preset on a sixteenths grid, checked by its residue.
      - ``tests/rtl/tb_loop_filter.sv`` (hold dithers 77.5 with the integral frozen);
        ``tests/test_loop_figures.py`` (grid and residue, and each dither code's frequency);
-       the ``loop`` bench's CPU in the README. The dither run now also measures the LSB
-       and serves as the transistor run's probe.
+       the ``loop`` bench's CPU in the README. The dither run also measures the LSB, and
+       the transistor run goes on from it in the same ngspice session.
    * - V4
      - Off plates held at VDD would forward-bias their junctions every cycle.
      - serious

@@ -32,14 +32,12 @@ ring node, so that the eight phases stay evenly loaded at every code.
 ## Results
 
 The table gives every row of the specification with the figures of the last CI run
-(`.ci/run` on a clean clone of commit 9174cec, 2026-12-21, with an empty HOME). The commit
-that lands differs from it only in documents, plots, the reasons in `signoff/pending`, one
-comment in `signoff/riedge.toml`, and two lines of `riedge/loop_bench.py` that drop an
-informational figure (the dither's frequency against the static walk, which extrapolated
-wrongly outside codes 112 to 144); the loop bench's tests pass on it, and CI did not run it.
-Figures come from schematics with estimated wire loads, or from the model fitted to
-schematic block runs at the same corner. Nothing is drawn or extracted yet. A row marked
-pending is listed with its reason in `signoff/pending`.
+(`.ci/run` on a clean clone of commit ef8482d, 2026-12-21, with an empty HOME). The commit
+that lands differs from it in the `loop` bench's time limit (110 minutes there, 60 in the
+landing), documents and `signoff/pending`; CI did not run it. Figures come from schematics
+with estimated wire loads, or from the model fitted to schematic block runs at the same
+corner. Nothing is drawn or extracted yet. A row marked pending is listed with its reason in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
@@ -71,9 +69,9 @@ Rows of our own configuration, in the same run:
 | divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | 0 | `dco_bands` |
 | phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.49 ps | 0.57 ps | 0.43 ps | `ring`, nominal run |
 
-The `loop` bench stopped at its 45-minute limit in its dither run at every corner, so its
-rows have no figure from CI. The bench needs two to four hours a corner on a loaded machine
-(below). Branch runs of it are described under Loop bench.
+The `loop` bench has no figure from CI: the landing stops it at 60 minutes a corner, and it
+needs about 100 minutes of wall time a corner beside the other benches (below). Runs of it
+outside that limit are described under Loop bench.
 
 Other figures of the same CI run (model fitted to schematic block runs, `model` bench):
 
@@ -124,47 +122,54 @@ A closed run of the whole transistor IP costs about 20 CPU seconds a reference c
 | Run | Blocks | What it gives |
 |---|---|---|
 | static runs | analog top with fixed codes, no logic | band nearest 800 MHz from short runs at fine 128, then a fine estimate from a run that walks 112, 144 and 112 after 100 ns of settling |
-| dither run | whole transistor IP, GEAR hold at the estimate plus 1/2, windows 30 reference cycles after enable | the frequency of each of the two codes as the dither runs them, so the LSB and the preset on a sixteenths grid, and the phase error up to the end of the run |
+| dither run | whole transistor IP, GEAR hold at the estimate plus 1/2, window 30 reference cycles after enable | the frequency of each of the two codes as the dither runs them, so the LSB and the preset on a sixteenths grid |
 | settling run | behavioural ring at the divided rate and divider fitted to the dither run; sampler, bias, kit buffers and logic real | lock held over 40 cycles after the lock detector's two windows, and the response to a phase step of 4 LSB·T_ref |
-| transistor run | the dither run's deck to its end, then three register writes load the preset and drop the hold; 20 reference cycles from 1 ps past the corner's measured offset | the divider count, the sign change and phase slope, `dj_pp_ps`, `spur_dbc` and `power_mw` |
+| transistor run | the dither run carried on: three register writes load the preset and drop the hold, and two cycles after the new code reaches the ring the reference is moved so that the window opens 1 ps past the corner's measured offset; 20 reference cycles | the divider count, the sign change and phase slope, `dj_pp_ps`, `spur_dbc` and `power_mw` |
 
-After enable the ring's off band plates and mid-rail recover with a time constant near 45 ns,
-and the frequency creeps by about 3% over the first 150 ns, which the fine gear cannot
-follow, so every window on the whole IP opens 30 reference cycles after enable. Up to the
-load the transistor run is the same deck as the dither run, so the dither run's phase error
-gives the reference shift that starts tracking at the wanted error, with no probe run. All
-whole-IP runs share one 100 ps breakpoint grid, because the ring's frequency depends on the
-time step. The bench writes KP and KI as 0x70, so its fine gear runs at Kp 1/8 and Ki
+The dither run, the transistor run and its repeat are one ngspice process in pipe mode,
+which pauses between them: the bench reads the waveform so far, moves the reference edges
+still to come by altering the delay of its PULSE source, and leaves the co-simulation's host
+a file of register writes that it reads at the next reference edge. So the ring settles once
+a corner. Just after the divider's release the reference is moved onto the divider, in steps
+of at most a quarter period at pauses where both the old and the new waveform are low, so
+that no edge is lost or doubled (`tests/test_loop_session.py`, `tests/rtl/tb_cosim_host.sv`).
+After enable the ring's off band plates and mid-rail recover with a time constant near 45 ns:
+in the dither run at ss_hot the ring still rose by 1.2 MHz between 40 and 160 ns after enable
+and by about 0.02 LSB a cycle after 200 ns, so the window opens 30 reference cycles after
+enable. All whole-IP runs share one 100 ps breakpoint grid, because the ring's frequency
+depends on the time step, and every deck keeps ngspice's truncation tolerance of 7, which
+ngspice otherwise lowers to 1 for the whole circuit when the logic's bridges are in it
+(doc/notes.md). The bench writes KP and KI as 0x70, so its fine gear runs at Kp 1/8 and Ki
 1/1024, 3.2 times the register defaults, where the dither's and the limit cycle's steps are
 largest.
 
-Branch runs of commit a196a92, outside CI, on the schematic. They have the same analog IP
-and bench. Their logic predates the new fine defaults and the new first hop, and neither
-acts under the bench's forced fine gains (Kp 1/8, Ki 1/1024, hops stopped):
+Runs of the landing's staged bench (commit ef8482d) outside the landing's CI limit, on the
+schematic: at tt a branch run with the static runs given (`--static`, the band and frequencies
+its own static runs give), and at ss_hot the bench in the CI run of ef8482d, which had a
+110-minute limit. The logic has the new fine defaults and first hop, neither of which acts
+under the bench's forced fine gains.
 
-| Run | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, dither codes, LSB from the dither run | 8, 94/95, 0.0589% | 2, 168/169, 0.0763% | 15, 166/167, 0.0452% |
-| settling run: lock held, sampler offset | yes (±3 ps), 46 ps | yes (9.4 ps pk-pk), 47.0 ps | reached |
-| first transistor run: count, sign change, slope (limit) | 1 a cycle, cycle 3, 0.54 ps (0.37) | 1 a cycle, cycle 4, 0.43 ps (0.48) | 1 a cycle, none in ten cycles |
-| first transistor run: preset residue | 0.22 LSB | 0.18 LSB | 0.003 LSB |
-| repeated transistor run: `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `step_error_pct` | 1, 12.8, -66.3, 8.55, 21.7 (limit 20) | 1, 11.8, -71.2, 6.77, 12.0 | still running |
+| Run | tt (branch run) | ss_hot (CI run of ef8482d) |
+|---|---|---|
+| band, dither codes, LSB from the dither run (static walk) | 8, 94/95, 0.0526% (0.0592%) | 2, 168/169, 0.0913% (0.0840%) |
+| settling run: lock held, final phase band, sampler offset | yes, 7.1 ps pk-pk, 47.6 ps | yes, 11.5 ps pk-pk, 45.1 ps |
+| first transistor run: start against the offset, sign change, slope (limit), residue | +10.4 ps, cycle 3, -1.38 ps (0.33), -0.387 LSB | +9.1 ps, cycle 3, -2.46 ps (0.57), -0.394 LSB |
+| repeat: start against the offset where the first run turned, sign change, residue | +8.1 ps, none in 20 cycles, -0.002 LSB | +16.9 ps, none in 20 cycles, +0.155 LSB |
+| repeat: `locked`, `dj_pp_ps`, `power_mw`, `step_error_pct` | 0, 17.4 ps, 8.55 mW, not measured | 0, 12.9 ps, 6.76 mW, 17.7% |
+| CPU of the whole bench, time points of the session | 3947 s, 68736 | 4062 s, 61137 |
 
-At ss_hot the bench ran to its end (5992 CPU s, 117 minutes of wall time with the static,
-dither and settling runs kept from an earlier run of the same decks): `locked` = 1, with
-the repeated transistor run starting 1.5 ps past the offset, turning at cycle 5, a slope of
--0.23 ps a cycle against 0.48, the phase advance giving 0.0744% against the dither run's
-0.0763%, and a residue of -0.022 LSB. It read `dj_pp_ps` 11.8, `spur_dbc` -71.2, `power_mw`
-6.77 and `step_error_pct` 12.0 (settling run's zero crossing and settling time against the
-model's), all inside their limits. At tt the bench also ran to its end (6880 CPU s):
-`locked` = 1 with the turn at cycle 9 and a slope of -0.09 ps against 0.37, but
-`step_error_pct` read 21.7 against the limit of 20, and the repeat still left a residue of
--0.072 LSB. At ff_cold the first run did not turn within ten cycles, and its repeat had not
-ended when this was written. The first runs' figures are read from their waveforms with
-the bench's own figure code. The static estimate at ss_hot was 4 LSB off the dither run's
-lock code, and the preset extrapolated over those 4 LSB missed by about 0.2 LSB. The
-reference shift taken from the dither run put the first tracking edge 13 ps from the wanted
-error at ss_hot.
+Neither run locked, and the cause is the transistor run's start rather than the loop: at tt
+the repeat's preset was right to 0.002 LSB, but it started 8 ps past the sampler's offset
+instead of 1 ps, and at a slew of Kp·LSB·T_ref (0.66 ps a cycle) the decisions could not turn
+within ten cycles. The start is predicted from three edges two cycles after the preset's
+arrival while the loop already tracks, and the dither's alternation of ±2 ps in those edges
+and the decisions make the prediction miss by 8 to 17 ps. A version that predicted it from the
+dither run's slope missed by 14 to 29 ps at ss_hot, because the ring takes two or three cycles
+to follow a new code. At tt the settling run's step of 4 LSB·T_ref (21 ps) never left the band
+of 3 LSB of phase, so `step_error_pct` was not measured there. The earlier branch runs of the
+two-run form (commit a196a92, trtol 1, each transistor run paying the ring's settling again)
+read `locked` = 1 at tt and ss_hot after a repeat, with `dj_pp_ps` 12.8 and 11.8 ps, in 6880
+and 5992 CPU s.
 
 `locked` is 1 only when the settling run holds lock within three fine LSB of phase over its
 last 40 cycles, the transistor run counts one divider edge a cycle, `early` changes sign
@@ -177,17 +182,20 @@ clean carrier 0.1% off frequency, which fails every part.
 
 ### CI
 
-`.ci/run` on a clean clone of commit 9174cec (empty HOME, 8 cores, with three long
-simulations of our own running beside it) ran the build, 341 pytest tests (one listed miss,
-below) and nine Icarus testbenches, then `signoff run`, in 66 minutes 6 seconds of wall time
-and 282 CPU minutes in all (280 user, 3 system). It ended `SIGNOFF OPEN`, with the
-specification phase at 56 minutes and the fault phase at 4.5 minutes. The previous landing
-ran 62 minutes of wall time.
+`.ci/run` on a clean clone of commit ef8482d (empty HOME, 8 cores, with one loop bench run of
+our own beside it for part of the time) ran the build, the pytest tests (one listed miss,
+below) and ten Icarus testbenches, then `signoff run`, in CI_WALL of wall time and CI_CPU CPU
+minutes in all. CI_VERDICT That commit let the `loop` bench run for up to 110 minutes a corner,
+to measure it; the landing stops it at 60 minutes and differs from ef8482d otherwise only in
+documents and `signoff/pending`. With 60 minutes the loop rows stay unmeasured, as listed, and
+the CI's wall time falls by about the 50 minutes that the loop benches ran past 60. The landing
+itself was not run through CI. The landing before ran 54 minutes of wall time (3259 s), with
+the loop bench stopped at 45 minutes.
 
-The plan's CPU budget is about 264 CPU minutes, and this CI comes near it only because the
-`loop` bench stops at 45 minutes a corner. `dco_bands` took 15 to 21 CPU minutes a corner
+The plan's CPU budget is about 264 CPU minutes. The `loop` bench alone needs 66 to 68 CPU
+minutes a corner with its repeat, against 20; `dco_bands` took 15 to 21 CPU minutes a corner
 against 5, `model` 19 to 29 against 10, and a `ring` sample about 2 minutes against 20
-seconds. Every bench's cost is time points of the whole analog top at 30 to 50 ms each.
+seconds. Every bench's cost is time points of the whole analog top at 30 to 60 ms each.
 
 The pytest test `test_drift_run_holds_a_slow_ramp` is a listed miss (`xfail`, strict): at
 the new fine defaults the model's phase wanders to 0.71 ns on its temperature ramp at half

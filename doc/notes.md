@@ -318,6 +318,19 @@ block bench of their own yet, so they were not run there either.
   divider phase: at tt and ss_hot the move was 3.9 and 4.0 ns, and altering the PULSE delay
   by that much in one step would have made or lost an edge, so the bench stopped (branch
   runs). Hence the move after the release, and the steps.
+- The transistor run must start within about 5 ps of the sampler's offset for `early` to turn
+  within ten cycles at a slew of Kp·LSB·T_ref (0.66 ps a cycle at tt). Predicting the start
+  from the dither run's slope, as the two-run form did, missed by 29 ps (first run) and 14 ps
+  (repeat) at ss_hot, where the dither code ran 0.18% fast: the ring takes two or three
+  cycles to follow a new code. Predicting it from three edges two cycles after the code's
+  arrival missed by 10 and 8 ps at tt, from the dither's ±2 ps alternation in those edges
+  and the decisions that already act. Both runs read `locked` = 0 with the preset right to
+  0.002 LSB (tt). Not mended yet; the next try holds GEAR until the new code has run a few
+  cycles, fits the held slope over them and drops the hold at the edge that the reference
+  was moved to.
+- The dither run at trtol 7 read the tt LSB as 0.0526% against the static walk's 0.0592%
+  (trtol 7 in both); its two codes are measured over two reference cycles each, where the
+  ring's period scatters by 0.49 ps rms. The transistor repeat's own fit gave 0.0542%.
 
 ## Fine gains and the first hop
 
