@@ -147,8 +147,9 @@ whose figure is not met, is listed in ``signoff/pending``.
      - ``tests/test_loop_figures.py``: a clean carrier 0.1% off fails every part of
        ``locked``; a doubled or flipped LSB is rejected; swapped labels fail. CI stops the
        ``loop`` bench at 60 minutes, so ``locked`` has no verdict there (pending). Outside
-       CI's limit the staged bench read ``locked`` = 0 at tt and ss_hot, because the transistor
-       run started 8 to 17 ps from the sampler's offset (README, Loop bench); the earlier
+       CI's limit the staged bench read ``locked`` = 1 at ff_cold and 0 at tt and ss_hot,
+       because the transistor run started 8 to 17 ps from the sampler's offset there (README,
+       Loop bench); the earlier
        two-run form read 1 at both after a repeat. Still open.
    * - L2
      - ``dj_pp_ps`` and ``spur_dbc`` read a clean carrier off frequency as clean.
@@ -165,7 +166,8 @@ whose figure is not met, is listed in ``signoff/pending``.
      - A step of 4·LSB·T_ref at each corner, offsets measured at the corner, and a failed
        step measurement voids only ``step_error_pct``.
      - The ``loop`` bench's settling runs held lock at tt and ss_hot and measured offsets of
-       47.6 and 45.1 ps (runs outside CI's limit, README); ``step_error_pct`` read 17.7% at ss_hot, but at
+       47.6 and 45.1 ps (runs outside CI's limit, README); ``step_error_pct`` read 17.7% at
+       ss_hot and 84.5% at ff_cold (over 20), and at
        tt the 21 ps step never left the band of 3 LSB of phase, so it was not measured there
        (pending).
    * - L4

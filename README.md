@@ -112,7 +112,8 @@ Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plo
 and the phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
 riedge.plots RUN --phase-noise`, or `make phase-noise`), both from the CI run above, and the
 settling run's lock transient at tt (`doc/lock_transient.png`, written by the `loop` bench,
-from the branch run described below).
+from the branch run of commit ef8482d described below; its step of 21 ps ends just inside the
+band of 3 LSB of phase, the dashed lines).
 
 ### Loop bench
 
@@ -145,20 +146,24 @@ largest.
 
 Runs of the landing's staged bench (commit ef8482d) outside the landing's CI limit, on the
 schematic: at tt a branch run with the static runs given (`--static`, the band and frequencies
-its own static runs give), and at ss_hot the bench in the CI run of ef8482d, which had a
-110-minute limit. The logic has the new fine defaults and first hop, neither of which acts
+its own static runs give), and at ss_hot and ff_cold the bench in the CI run of ef8482d, which
+had a 110-minute limit. The CI run's tt figures equal the branch run's to every printed digit. The logic has the new fine defaults and first hop, neither of which acts
 under the bench's forced fine gains.
 
-| Run | tt (branch run) | ss_hot (CI run of ef8482d) |
-|---|---|---|
-| band, dither codes, LSB from the dither run (static walk) | 8, 94/95, 0.0526% (0.0592%) | 2, 168/169, 0.0913% (0.0840%) |
-| settling run: lock held, final phase band, sampler offset | yes, 7.1 ps pk-pk, 47.6 ps | yes, 11.5 ps pk-pk, 45.1 ps |
-| first transistor run: start against the offset, sign change, slope (limit), residue | +10.4 ps, cycle 3, -1.38 ps (0.33), -0.387 LSB | +9.1 ps, cycle 3, -2.46 ps (0.57), -0.394 LSB |
-| repeat: start against the offset where the first run turned, sign change, residue | +8.1 ps, none in 20 cycles, -0.002 LSB | +16.9 ps, none in 20 cycles, +0.155 LSB |
-| repeat: `locked`, `dj_pp_ps`, `power_mw`, `step_error_pct` | 0, 17.4 ps, 8.55 mW, not measured | 0, 12.9 ps, 6.76 mW, 17.7% |
-| CPU of the whole bench, time points of the session | 3947 s, 68736 | 4062 s, 61137 |
+| Run | tt (branch run) | ss_hot (CI run of ef8482d) | ff_cold (CI run of ef8482d) |
+|---|---|---|---|
+| band, dither codes, LSB from the dither run (static walk) | 8, 94/95, 0.0526% (0.0592%) | 2, 168/169, 0.0913% (0.0840%) | 15, 166/167, 0.0421% (0.0473%) |
+| settling run: lock held, final phase band, sampler offset | yes, 7.1 ps pk-pk, 47.6 ps | yes, 11.5 ps pk-pk, 45.1 ps | yes, 10.5 ps pk-pk, 45.2 ps |
+| first transistor run: start against the offset, sign change, slope (limit), residue | +10.4 ps, cycle 3, -1.38 ps (0.33), -0.387 LSB | +9.1 ps, cycle 3, -2.46 ps (0.57), -0.394 LSB | +6.5 ps, cycle 6, -0.04 ps (0.26), +0.027 LSB: no repeat |
+| repeat: start against the offset where the first run turned, sign change, residue | +8.1 ps, none in 20 cycles, -0.002 LSB | +16.9 ps, none in 20 cycles, +0.155 LSB | not needed |
+| last run: `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `step_error_pct` | 0, 17.4 ps, not judged, 8.55 mW, not measured | 0, 12.9 ps, not judged, 6.76 mW, 17.7% | 1, 5.3 ps, -90.2 dBc, 10.99 mW, 84.5% (limit 20) |
+| CPU of the whole bench, time points of the session | 3947 s (4815 s in CI), 68736 | 4062 s, 61137 | 4650 s, 54513 |
 
-Neither run locked, and the cause is the transistor run's start rather than the loop: at tt
+At ff_cold the loop locked: its run started 6.5 ps past the offset, turned at cycle 6 and
+then held its phase to 0.04 ps a cycle, with 5.3 ps of deterministic jitter and a reference
+spur of -90.2 dBc; but the model's step response differed from the settling run's by 84.5%
+(settling time 572 ns), so `model_agreement` fails there. At tt and ss_hot the loop did not
+lock, and the cause is the transistor run's start rather than the loop: at tt
 the repeat's preset was right to 0.002 LSB, but it started 8 ps past the sampler's offset
 instead of 1 ps, and at a slew of Kp·LSB·T_ref (0.66 ps a cycle) the decisions could not turn
 within ten cycles. The start is predicted from three edges two cycles after the preset's
@@ -184,8 +189,11 @@ clean carrier 0.1% off frequency, which fails every part.
 
 `.ci/run` on a clean clone of commit ef8482d (empty HOME, 8 cores, with one loop bench run of
 our own beside it for part of the time) ran the build, the pytest tests (one listed miss,
-below) and ten Icarus testbenches, then `signoff run`, in CI_WALL of wall time and CI_CPU CPU
-minutes in all. CI_VERDICT That commit let the `loop` bench run for up to 110 minutes a corner,
+below) and ten Icarus testbenches, then `signoff run`, in 100 minutes 34 seconds of wall time and 486 CPU
+minutes in all (482 user, 4 system). It ended `SIGNOFF FAIL`, only because two rows that
+that commit still listed as pending were met: `det_jitter` (17.4, 12.9 and 5.3 ps) and
+`power` (8.55 mW); every other failing item was listed, and the planted fault
+`gear_quarters_ki` was caught. The specification phase took 89 minutes. That commit let the `loop` bench run for up to 110 minutes a corner,
 to measure it; the landing stops it at 60 minutes and differs from ef8482d otherwise only in
 documents and `signoff/pending`. With 60 minutes the loop rows stay unmeasured, as listed, and
 the CI's wall time falls by about the 50 minutes that the loop benches ran past 60. The landing
@@ -219,7 +227,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the netlists and the logic, runs the closed loop at tt and writes `doc/lock_transient.png`; it stops at the bench's 45-minute limit, before its transistor run, until the bench is made cheaper |
+| `make loop` | builds the netlists and the logic, runs the closed loop at tt and writes `doc/lock_transient.png`; the bench needs about 66 CPU minutes at tt with its repeat, over its 60-minute limit, so it can stop in its transistor runs (the plot is written before them) |
 | `make check` | builds everything, runs the tests of the measurement code and the logic, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 Single benches at tt: `make dco-bands` (the oscillator's band sweep), `make ring` (phase

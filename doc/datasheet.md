@@ -124,15 +124,16 @@ otherwise. The README's results table gives every row at every corner.
 | adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.75 ps | 5.18 ps | 4.06 ps | schematic, `ring` |
 | systematic spacing at fine 127 and 128 | 0.49 ps | 0.57 ps | 0.43 ps | schematic, `ring` nominal run |
 | sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
-| transistor loop: locked, `dj_pp_ps`, `step_error_pct` | 0, 17.4 ps, not measured | 0, 12.9 ps, 17.7% | | schematic, `loop` bench of commit ef8482d outside the landing's CI limit: tt a branch run, ss_hot the CI run of ef8482d |
-| power, eight lanes at 50 fF, logic excluded | 8.55 mW | 6.76 mW | | schematic, the same `loop` runs |
+| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 0, 17.4 ps, not judged, not measured | 0, 12.9 ps, not judged, 17.7% | 1, 5.3 ps, -90.2 dBc, 84.5% | schematic, `loop` bench of commit ef8482d outside the landing's CI limit: tt a branch run, ss_hot and ff_cold the CI run of ef8482d |
+| power, eight lanes at 50 fF, logic excluded | 8.55 mW | 6.76 mW | 10.99 mW | schematic, the same `loop` runs |
 | ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
 
 The transistor loop's lock, reference spur, deterministic jitter and power have no figure
 from CI on the repaired ring: the `loop` bench needs 66 to 68 CPU minutes a corner, about 100
 minutes of wall time in CI, and CI stops it at 60 minutes. The loop figures above come from
-runs outside the landing's CI limit, which did not lock because the transistor run started 8
-to 17 ps from the sampler's offset instead of 1 ps (README, Loop bench); the dither-run preset was right to
+runs outside the landing's CI limit. At ff_cold the loop locked; at tt and ss_hot it did not,
+because the transistor run started 8 to 17 ps from the sampler's offset instead of 1 ps
+(README, Loop bench); the dither-run preset was right to
 0.002 LSB at tt after one repeat. Earlier runs of the bench's two-run form (commit a196a92)
 locked at tt and ss_hot with 12.8 and 11.8 ps of deterministic jitter. The duty-cycle monitor and the logic's flow are not built.
 
@@ -140,6 +141,6 @@ locked at tt and ss_hot with 12.8 and 11.8 ps of deterministic jitter. The duty-
 
 - `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`, CI run).
 - `doc/lock_transient.png`: the settling run of the `loop` bench at tt (behavioural ring and
-  divider fitted to the transistor dither run), from a branch run of commit a196a92.
+  divider fitted to the transistor dither run), from a branch run of commit ef8482d.
 - `doc/phase_noise.png`: the ring's phase noise by source at tt at the default fine gains,
   an estimate from the impulse sensitivity function and device noise (`model` bench, CI run).
