@@ -145,15 +145,10 @@ def strip_subckts(text, names):
     return text
 
 
-def reference_pulse(vdd, shift=0.0):
-    """The reference as a PULSE source with the same edges as reference_pwl with a constant
-    shift. A session moves the edges still to come by altering its delay."""
-    return pulse_values(vdd, shift)
-
-
 def pulse_values(vdd, shift):
     """PULSE parameters whose rising edges start at (k + 1/2)·T_ref + shift, for every k
-    whose edge lies after the first period."""
+    whose edge lies after the first period: the edges of reference_pwl with a constant
+    shift. A session moves the edges still to come by altering the delay."""
     delay = (REF_PERIOD / 2 + shift) % REF_PERIOD
     return (f"0 {vdd:.4g} {delay:.6e} {REF_EDGE:.4e} {REF_EDGE:.4e} "
             f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e}")
@@ -247,11 +242,11 @@ alogic_out [{digital_out}] [{logic_nodes}] logic_dac
         logic = static_sources(schedule, vdd) + "\nvs_lock l_lock 0 0"
     shift = shift or (lambda k: 0.0)
     if session:
-        reference = f"vref ref_source 0 PULSE({reference_pulse(vdd)})"
+        reference = f"vref ref_source 0 PULSE({pulse_values(vdd, 0.0)})"
         commands = "set noaskquit"
     else:
         reference = f"vref ref_source 0 PWL(\n{reference_pwl(vdd, int(np.ceil(tstop / REF_PERIOD)) + 1, shift)} )"
-        commands = f"run\nwrdata {waves} {wave_vectors()}"
+        commands = f"run\nwrdata {waves} {wave_vectors(WAVES)}"
     breakpoints = "\n".join(step_grid(*grid) for grid in grids)
     deck = f"""riedge closed loop
 .include {setup['header']}
@@ -295,8 +290,9 @@ set wr_vecnames
     pathlib.Path(path).write_text(deck)
 
 
-def wave_vectors():
-    return " ".join(f"v({n})" for n in WAVES[:-1]) + " i(vdd)"
+def wave_vectors(names):
+    """ngspice's names for the waves: a node as v(node), a current as given."""
+    return " ".join(n if n.startswith("i(") else f"v({n})" for n in names)
 
 
 # RUNS
@@ -381,9 +377,8 @@ class Session:
         self.stage += 1
         waves = self.workdir / f"{self.name}_{self.stage}.txt"
         part, done = waves.with_suffix(".part"), waves.with_suffix(".done")
-        vectors = " ".join(f"v({n})" if not n.startswith("i(") else n for n in self.waves)
         self.command("delete all", f"stop when time > {stop:.6e}", "run" if self.now == 0 else "resume",
-                     f"wrdata {part} {vectors}", f"shell mv {part} {waves}", f"shell touch {done}")
+                     f"wrdata {part} {wave_vectors(self.waves)}", f"shell mv {part} {waves}", f"shell touch {done}")
         self.wait_for(done)
         self.check_log()
         if not waves.exists():
@@ -790,7 +785,7 @@ def transistor_run(runs, session, name, preset, wanted, lsb):
     time, signals = session.until(window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD)
     start_of(runs, time, signals)
     result = transistor_figures(time, signals, vdd, window_start, lsb, name)
-    result.update(predicted_error=expected, first=first)
+    result["predicted_error"] = expected
     return result
 
 

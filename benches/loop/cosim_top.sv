@@ -127,7 +127,8 @@ module cosim_top (
     end
 
     // LATER WRITES
-    // Read before the host's edge, so that a write listed for this cycle is made on it.
+    // Read at every edge. A listed cycle must lie after this edge, because this block
+    // and the host may run in either order at one edge; then each write lands on its cycle.
     string name;
     int    writes_file, at, address, data, fields;
 
