@@ -135,7 +135,7 @@ a corner. Just after the divider's release the reference is moved onto the divid
 of at most a quarter period at pauses where both the old and the new waveform are low, so
 that no edge is lost or doubled (`tests/test_loop_session.py`, `tests/rtl/tb_cosim_host.sv`).
 After enable the ring's off band plates and mid-rail recover with a time constant near 45 ns:
-in the dither run at ss_hot the ring still rose by 1.2 MHz between 40 and 160 ns after enable
+in the dither run at ss_hot (branch run of the staged bench, schematic) the ring still rose by 1.2 MHz between 40 and 160 ns after enable
 and by about 0.02 LSB a cycle after 200 ns, so the window opens 30 reference cycles after
 enable. All whole-IP runs share one 100 ps breakpoint grid, because the ring's frequency
 depends on the time step, and every deck keeps ngspice's truncation tolerance of 7, which
@@ -196,8 +196,9 @@ that commit still listed as pending were met: `det_jitter` (17.4, 12.9 and 5.3 p
 `gear_quarters_ki` was caught. The specification phase took 89 minutes. That commit let the `loop` bench run for up to 110 minutes a corner,
 to measure it; the landing stops it at 60 minutes and differs from ef8482d otherwise only in
 documents and `signoff/pending`. With 60 minutes the loop rows stay unmeasured, as listed, and
-the CI's wall time falls by about the 50 minutes that the loop benches ran past 60. The landing
-itself was not run through CI. The landing before ran 54 minutes of wall time (3259 s), with
+the CI's wall time falls by about the 50 minutes that the loop benches ran past 60. A
+`.ci/run` of the landing itself was started at the end of the session and had not finished
+when it stopped, so this landing's own wall and CPU time are not recorded. The landing before ran 54 minutes of wall time (3259 s), with
 the loop bench stopped at 45 minutes.
 
 The plan's CPU budget is about 264 CPU minutes. The `loop` bench alone needs 66 to 68 CPU
