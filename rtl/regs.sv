@@ -29,6 +29,8 @@ module regs (
     output logic [1:0]  fine_mantissa,    // fine Kp and Ki times (4 + m)/4
     output logic [2:0]  ki_coarse,
     output logic [3:0]  ki_fine,
+    output logic [3:0]  bias_wait,        // two reference cycles a step
+    output logic [3:0]  ring_wait,        // reference cycles
 
     // STATUS
     input  logic        lock,
@@ -60,6 +62,16 @@ module regs (
     localparam logic [3:0] ADDR_FINE_FRAC = 4'd10;
     localparam logic [3:0] ADDR_HOPS      = 4'd11;
     localparam logic [3:0] ADDR_HOP_STEP  = 4'd12;
+    localparam logic [3:0] ADDR_WAIT      = 4'd13;
+
+    // START-UP WAITS
+    // The bias starts in 87.8 ns at ss_hot from discharged nodes (model bench
+    // on schematic block runs, CI run of ef8482d), so 16 cycles leave margin.
+    // The ring wait covers only the ring's own start, 5.6 ns at most at the
+    // three corners (oscillator block runs). It must grow to the band plates'
+    // settling after enable once that is measured, and may not exceed 8 cycles.
+    localparam logic [3:0] BIAS_WAIT_DEFAULT = 4'd8;    // 16 reference cycles
+    localparam logic [3:0] RING_WAIT_DEFAULT = 4'd4;    // 4 reference cycles
 
     logic write, read;
 
@@ -96,6 +108,8 @@ module regs (
             fine_mantissa <= 2'd1;
             ki_coarse     <= 3'd0;
             ki_fine       <= 4'd9;
+            bias_wait     <= BIAS_WAIT_DEFAULT;
+            ring_wait     <= RING_WAIT_DEFAULT;
             loss_sticky   <= 1'b0;
             hop_sticky    <= 1'b0;
             hop_count_clear <= 1'b0;
@@ -159,6 +173,10 @@ module regs (
                         hop_step_set   <= reg_wdata;
                         hop_step_write <= 1'b1;
                     end
+                    ADDR_WAIT: begin
+                        bias_wait <= reg_wdata[3:0];
+                        ring_wait <= reg_wdata[7:4];
+                    end
                     default: ;
                 endcase
             end
@@ -191,6 +209,7 @@ module regs (
                 ADDR_FINE_FRAC: reg_rdata <= frac_snapshot;
                 ADDR_HOPS:      reg_rdata <= hop_count;
                 ADDR_HOP_STEP:  reg_rdata <= hop_step[15:8];
+                ADDR_WAIT:      reg_rdata <= {ring_wait, bias_wait};
                 default:        reg_rdata <= 8'd0;
             endcase
     end

@@ -30,6 +30,7 @@ module riedge_ctrl #(
 );
 
     logic        enable, restart, monitor_en;
+    logic [3:0]  bias_wait, ring_wait;
     logic [4:0]  band_preset;
     logic        band_write;
     logic [7:0]  fine_int, fine_frac;
@@ -87,6 +88,8 @@ module riedge_ctrl #(
         .fine_mantissa   (fine_mantissa),
         .ki_coarse       (ki_coarse),
         .ki_fine         (ki_fine),
+        .bias_wait       (bias_wait),
+        .ring_wait       (ring_wait),
         .lock            (lock),
         .loss            (loss),
         .cal_fail        (cal_fail),
@@ -110,6 +113,8 @@ module riedge_ctrl #(
         .enable        (enable),
         .track_presets (track_presets),
         .restart       (restart),
+        .bias_wait     (bias_wait),
+        .ring_wait     (ring_wait),
         .band_preset   (band_preset),
         .band_write    (band_write),
         .fine_preset   (fine_int),

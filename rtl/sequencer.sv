@@ -1,7 +1,5 @@
 // Start-up sequencer from power-down through the search to tracking, band hops and restarts.
 module sequencer #(
-    parameter int BIAS_CYCLES    = 16,    // bias starts within 82 ns at every corner
-    parameter int RING_CYCLES    = 4,     // ring starts within 6 ns at every corner
     parameter int REALIGN_CYCLES = 2,     // the divider needs four ring cycles in reset
     // Five integral time constants of the coarse gear (Kp/Ki = 128 cycles),
     // so the search residual, a preset's phase error or a hop's step error
@@ -13,6 +11,8 @@ module sequencer #(
     input  logic        enable,
     input  logic        track_presets,
     input  logic        restart,
+    input  logic [3:0]  bias_wait,        // two reference cycles a step
+    input  logic [3:0]  ring_wait,        // reference cycles
     input  logic [4:0]  band_preset,
     input  logic        band_write,
     input  logic [7:0]  fine_preset,
@@ -61,6 +61,30 @@ module sequencer #(
     logic [3:0] current, current_next;
     logic [9:0] timer;
     logic       timer_clear;
+
+    // START-UP WAITS
+    // WAIT is taken while the sequencer is off and again whenever it returns
+    // to the ring wait, so a write during a wait changes nothing until the
+    // next enable or restart. A wait of 0 still spends one cycle in its state.
+    logic [4:0] bias_cycles;
+    logic [3:0] ring_cycles;
+    logic       bias_over, ring_over, ring_again;
+
+    assign bias_over  = 11'(timer) + 11'd1 >= 11'(bias_cycles);
+    assign ring_over  = 11'(timer) + 11'd1 >= 11'(ring_cycles);
+    assign ring_again = (current_next == RING) && (current != BIAS) && (current != RING || restart);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_cycles <= '0;
+            ring_cycles <= '0;
+        end else if (current == OFF) begin
+            bias_cycles <= {bias_wait, 1'b0};
+            ring_cycles <= ring_wait;
+        end else if (ring_again) begin
+            ring_cycles <= ring_wait;
+        end
+    end
 
     // SEARCH
     logic [4:0] search_band;
@@ -118,10 +142,10 @@ module sequencer #(
                 OFF:
                     current_next = BIAS;
                 BIAS:
-                    if (timer == 10'(BIAS_CYCLES - 1))
+                    if (bias_over)
                         current_next = RING;
                 RING:
-                    if (timer == 10'(RING_CYCLES - 1))
+                    if (ring_over)
                         current_next = track_presets ? COARSE : SEARCH;
                 SEARCH:
                     if (search_fail)
