@@ -96,6 +96,11 @@ def case_list(fits, workdir):
     for seed, ratio in enumerate(model.RATIOS, start=1):
         add(f"cold_ratio{ratio}", "cold", "tt", seed, ratio=ratio, max_cycles=LOCK_CYCLES, hold_cycles=256)
 
+    # start-up waits of 2 bias cycles and 1 ring cycle, as a bench whose bias already runs would
+    # write them; the model's bias still starts from discharged nodes, so the sampler decides at
+    # random through the first cycles of the search, which counts only divider edges
+    add("short_waits", "cold", "tt", 4, ratio=8, waits=0x11, max_cycles=LOCK_CYCLES, hold_cycles=256)
+
     # targets across one band at the smallest and the largest LSB of any corner
     smallest = min(CORNERS, key=lambda corner: lsb_fraction(fits[corner], 600e6))
     largest = max(CORNERS, key=lambda corner: lsb_fraction(fits[corner], 800e6))
@@ -200,6 +205,10 @@ def judge(case, summary, fits):
             return checks.every(timing, checks.never_fails(trace))
         lock = trace.mark("lock")
         held = [checks.never_fails(trace), checks.held_lock(trace, lock, trace.length)]
+        if "waits" in case:
+            enable = trace.mark("enable")
+            held += [checks.state_cycles(trace, checks.BIAS_STATE, enable, 2 * (case["waits"] & 0xF)),
+                     checks.state_cycles(trace, checks.RING_STATE, enable, case["waits"] >> 4)]
         if case.get("edge"):
             return checks.every(timing, *held)
         return checks.every(timing, checks.band_right(trace, fit, target, lock), *held)

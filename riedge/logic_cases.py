@@ -14,6 +14,7 @@ from riedge.logic_harness import (BAND, CTRL, FINE, FINE_FRAC, GEAR, STATUS, Har
 
 JOB_VARIABLE = "RIEDGE_LOGIC_BENCH_JOB"
 HOPS = 11
+WAIT = 13
 
 # GEAR register bits
 SHIFT_ENABLE = 1 << 2
@@ -116,8 +117,10 @@ def failed(outputs, recorder):
 
 
 # STARTS
-async def enable(recorder, ratio):
+async def enable(recorder, ratio, waits=None):
     await recorder.harness.reset()
+    if waits is not None:
+        await recorder.write(WAIT, waits)
     recorder.mark("enable")
     await recorder.write(CTRL, ctrl_byte(enable=True, ratio=ratio))
 
@@ -138,7 +141,7 @@ async def from_presets(recorder, case):
 # CASES
 async def start_until(recorder, case, event, name):
     """Enable from reset, run until the event, then hold."""
-    await enable(recorder, case["ratio"])
+    await enable(recorder, case["ratio"], case.get("waits"))
     recorder.mark("start")
     if await recorder.run(case["max_cycles"], event):
         recorder.mark(name)

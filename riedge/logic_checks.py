@@ -8,7 +8,7 @@ from riedge import model
 
 REF_PERIOD = model.REF_PERIOD
 MIDDLE_LOW, MIDDLE_HIGH = model.MIDDLE_LOW, model.MIDDLE_HIGH
-FAIL_STATE = 9
+BIAS_STATE, RING_STATE, FAIL_STATE = 1, 2, 9
 SEARCH_STATES = (3, 4, 5)
 COLUMNS = ("lock", "cal_fail", "seq_state", "fine_gear", "lock_lost", "hop_count", "band", "fine", "early",
            "integral", "rising_per_cycle", "time")
@@ -231,6 +231,19 @@ def caught(trace, start_mark, sticky=True):
     passed = in_time and (by_loss if sticky else (by_loss or stopped))
     how = "loss of lock" if by_loss else "cal_fail" if stopped else "lock fell alone"
     return Verdict(passed, at_drop, "slips", f"{how} {dropped} cycles after the mark, {at_drop:.0f} slipped")
+
+
+def state_cycles(trace, state, start, expected):
+    """The sequencer's first stay in state at or after start lasts exactly expected cycles."""
+    states = trace["seq_state"]
+    begin = first_cycle(states == state, start)
+    if begin is None:
+        return Verdict(False, None, "cycles", f"never in state {state}")
+    end = first_cycle(states != state, begin)
+    if end is None:
+        return Verdict(False, None, "cycles", f"still in state {state} at the end")
+    return Verdict(end - begin == expected, end - begin, "cycles",
+                   f"{end - begin} cycles in state {state} against {expected}")
 
 
 def search_ran(trace, first, last):

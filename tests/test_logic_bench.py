@@ -128,3 +128,31 @@ def test_a_drift_that_never_locked_fails(tmp_path):
     np.savez(case["trace"], **columns)
     verdict = bench.judge(case, {"error": None, "marks": {"enable": 3}}, fits)
     assert not verdict.passed and "no lock" in verdict.text
+
+
+def test_short_waits_need_the_written_waits(tmp_path):
+    fit = synthetic_fit()
+    fits = {corner: fit for corner in bench.CORNERS}
+    case = next(case for case in bench.case_list(fits, tmp_path) if case["name"] == "short_waits")
+
+    def judged(bias, ring):
+        cycles = 2000
+        columns = {name: np.zeros(cycles) for name in checks.COLUMNS}
+        columns["time"] = np.arange(cycles) * checks.REF_PERIOD
+        columns["rising_per_cycle"] = np.ones(cycles)
+        columns["fine_gear"] = np.ones(cycles)
+        columns["band"] = np.full(cycles, 5.0)
+        columns["lock"][1500:] = 1
+        states = np.full(cycles, 8.0)
+        states[:12] = 0
+        states[12:12 + bias] = checks.BIAS_STATE
+        states[12 + bias:12 + bias + ring] = checks.RING_STATE
+        states[12 + bias + ring:200] = 3
+        columns["seq_state"] = states
+        np.savez(case["trace"], **columns)
+        return bench.judge(case, {"error": None, "marks": {"enable": 10, "start": 12, "lock": 1500}}, fits)
+
+    assert case["waits"] == 0x11
+    assert judged(2, 1).passed
+    for bias, ring in ((16, 4), (2, 4), (3, 1), (2, 2)):
+        assert not judged(bias, ring).passed

@@ -219,6 +219,38 @@ def test_caught_by_cal_fail_counts_only_when_allowed():
     assert not checks.caught(trace, "drift", sticky=True).passed
 
 
+# START-UP WAITS
+def start_states(bias, ring, cycles=100, enable=10):
+    states = np.full(cycles, 3.0)
+    states[:enable + 2] = 0
+    states[enable + 2:enable + 2 + bias] = checks.BIAS_STATE
+    states[enable + 2 + bias:enable + 2 + bias + ring] = checks.RING_STATE
+    return make_trace(cycles, seq_state=states)
+
+
+def test_state_cycles_reads_the_stay_after_the_start():
+    trace = start_states(2, 1)
+    bias = checks.state_cycles(trace, checks.BIAS_STATE, 10, 2)
+    ring = checks.state_cycles(trace, checks.RING_STATE, 10, 1)
+    assert bias.passed and bias.figure == 2
+    assert ring.passed and ring.figure == 1
+
+
+def test_state_cycles_one_off_either_way_fails():
+    assert not checks.state_cycles(start_states(3, 1), checks.BIAS_STATE, 10, 2).passed
+    assert not checks.state_cycles(start_states(1, 1), checks.BIAS_STATE, 10, 2).passed
+    assert not checks.state_cycles(start_states(16, 4), checks.RING_STATE, 10, 1).passed
+    assert checks.state_cycles(start_states(16, 4), checks.RING_STATE, 10, 4).figure == 4
+
+
+def test_state_cycles_missing_or_unfinished_stay_fails():
+    assert not checks.state_cycles(start_states(2, 0), checks.RING_STATE, 10, 0).passed
+    assert not checks.state_cycles(start_states(2, 1), checks.BIAS_STATE, 20, 2).passed
+    unfinished = start_states(2, 200, cycles=100)
+    verdict = checks.state_cycles(unfinished, checks.RING_STATE, 10, 88)
+    assert not verdict.passed and "at the end" in verdict.text
+
+
 # SEARCH, HOPS
 def test_search_must_run_after_a_change():
     states = np.full(300, 8.0)
