@@ -57,12 +57,13 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 | 10 | FRAC | write: fraction staged for FINE; read: the fraction latched by a FINE read |
 | 11 | HOPS | band hops since the last write, saturating |
 | 12 | HOPSTEP | read: band step in fine LSB that the next hop uses at an ordinary band boundary; write N (1 to 255): first step of N LSB from the next hop on, kept through later searches; write 0: back to the design step (0x48) |
+| 13 | WAIT | [3:0] bias wait in units of 2 reference cycles, [7:4] ring wait in reference cycles; a wait of 0 lasts one cycle (0x48, 16 and 4 cycles) |
 
 | STATUS[7:4] | Sequencer state |
 |---|---|
 | 0 | off |
-| 1 | bias start, 16 reference cycles |
-| 2 | ring start, 4 cycles, divider held |
+| 1 | bias start, twice WAIT[3:0] reference cycles |
+| 2 | ring start, WAIT[7:4] cycles, divider held |
 | 3, 4, 5 | band search, neighbour comparison, fine search |
 | 6 | divider realignment on a falling reference edge |
 | 7 | coarse gear held for 640 cycles (after a search, presets or a hop) |
@@ -79,6 +80,13 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   gear schedule halves Kp and Ki together every 64 cycles, nine times, after which the fine
   mantissa joins (Kp 5/128 and Ki 5/16384 at the defaults, Kp/Ki of 128 throughout). Lock is
   declared on two consecutive 64-cycle windows in fine gear whose count is right within ±1.
+- Start-up waits. The sequencer waits for the bias and then for the ring before it
+  releases the divider, for the times set in WAIT. The bias wait at reset covers the bias's
+  start from discharged nodes at the worst corner, 87.8 ns at ss_hot (`model` bench, schematic
+  block runs, CI run of ef8482d). A bench or a system whose bias is already running may
+  shorten both waits through WAIT before it sets enable. The waits are taken when the
+  sequencer leaves the off state and when a restart or loss of lock returns it to the ring
+  wait, so a write during a wait changes nothing until the next start.
 - Loss of lock. The lock detector keeps the count of `div` edges since lock against twice
   the reference cycles and declares loss of lock when the difference moves by 2 (one
   slipped divider cycle), on two consecutive windows in error by 2 or more, or when the

@@ -116,7 +116,8 @@ and with the supply and `en` ramped together from all-zero nodes:
 
 The ring figures before the footer change come from the previous revision of the stage. A
 ring forced into the latched state n0 = n4 escapes within 2.3 ns at tt, ss_hot and slow-cold.
-The sequencer waits 16 reference cycles for the bias and 4 for the ring.
+The sequencer's waits are set by the WAIT register, 16 reference cycles for the bias and 4
+for the ring at reset.
 
 ## Closing the loop block by block
 
@@ -409,6 +410,12 @@ block bench of their own yet, so they were not run there either.
   fine Kp of where it settles, which the clean design meets at 0.087 LSB or less.
 - An initial value of 0 on `rst_n` gave Icarus no edge, so the Gray counters stayed unknown.
   The reset bench drives reset low from high.
+- The sequencer's bias wait was said to cover a bias that starts within 82 ns, the figure of
+  the bias block runs with a supply ramp at ss_hot. The `model` bench's start from discharged
+  nodes reads 87.8 ns there (CI run of ef8482d). The 16 cycles still cover it, and the
+  comment now gives that run. Both waits moved into the WAIT register (address 13) with the
+  same defaults, so that a bench whose bias already runs can shorten them. The logic bench's
+  case `short_waits` starts with 2 bias cycles and 1 ring cycle and must still lock.
 
 ## Model
 
