@@ -1,4 +1,4 @@
-riedge oscillator bands: every band at fine 0 and 255, the off band plates and the divider at ratios 6, 7 and 8
+riedge oscillator bands: every band at fine 0 and 255, the band plates and settling at enable and across the carry into bit 4, and the divider at ratios 6, 7 and 8
 
 .include $ROOT/spice/riedge_analog.spice
 * Gmin stepping never finds the operating point at ff_cold, where it spent 36 s before source
@@ -13,9 +13,9 @@ vss vss 0 0
 
 * CODES FROM THE LOGIC
 * Every control line comes from a kit buffer, as from the synthesised logic. The band, fine,
-* ratio and reset lines are set by the control script while the transient is stopped.
+* ratio, reset and enable lines are set by the control script while the transient is stopped.
 vc_bias c_bias_en 0 {vdd}
-vc_dco c_dco_en 0 PWL(0 0 0.2n 0 0.3n {vdd})
+vc_dco c_dco_en 0 dc 0
 vc_b0 c_band0 0 dc 0
 vc_b1 c_band1 0 dc 0
 vc_b2 c_band2 0 dc 0
@@ -91,62 +91,17 @@ cl5 p5 vss 50f
 cl6 p6 vss 50f
 cl7 p7 vss 50f
 
-* OFF PLATES AT THEIR RUNNING CHARGE
-* With en low the hold keeps n0 low and the other nodes sit at vdd, and a plate that starts
-* at mid-rail would then run 0.8 V off it and clamp on its junction for tens of nanoseconds
-* after the ring starts. Each off plate therefore starts where its node's running mean puts
-* it, 0.48 vdd from mid-rail, and an on plate at ground.
-.ic v(xip.xdco.xb0.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 - 0.48)}
-.ic v(xip.xdco.xb0.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 - 0.48)}
-.ic v(xip.xdco.xb0.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 - 0.48)}
-.ic v(xip.xdco.xb0.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 - 0.48)}
-.ic v(xip.xdco.xb0.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 - 0.48)}
-.ic v(xip.xdco.xb1.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb1.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb1.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb1.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb1.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb2.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb2.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb2.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb2.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb2.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb3.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb3.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb3.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb3.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb3.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb4.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb4.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb4.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb4.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb4.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb5.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb5.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb5.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb5.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb5.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb6.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb6.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb6.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb6.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb6.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb7.s0)={(1 - (floor(band/1) - 2*floor(band/2)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb7.s1)={(1 - (floor(band/2) - 2*floor(band/4)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb7.s2)={(1 - (floor(band/4) - 2*floor(band/8)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb7.s3)={(1 - (floor(band/8) - 2*floor(band/16)))*vdd*(0.5 + 0.48)}
-.ic v(xip.xdco.xb7.s4)={(1 - (floor(band/16) - 2*floor(band/32)))*vdd*(0.5 + 0.48)}
-
-
 * SWEEP
-* One transient walks every band. Band 0 starts from its operating point with the plates at
-* their running charge, and its period at fine 0 is taken over lane cycles 3 to 5. The
-* divider is released at 8 ns and run at ratios 8, 7 and 6 until at least 60 ns, when the off
-* plates have settled, so that their levels and junction currents over the last two ring
-* cycles are the steady ones. Those waveforms go to plates.txt for the post script. The
-* divider is then held in reset, and every band is timed over two lane cycles at one end of
-* the fine range and then at the other, the fine lines alternating so that a band change
-* keeps the fine code.
+* One transient does everything. The ring is enabled at 0.2 ns from its operating point at
+* band 0 and runs for 12 reference cycles, the settling record of that enable. Its period at
+* fine 0 is taken over lane cycles 3 to 5, and the divider is released at 8 ns and run at
+* ratios 8, 7 and 6 inside that record. The divider is then held in reset, and every band
+* is timed over two lane cycles at one end of the fine range and then at the other, the fine
+* lines alternating so that a band change keeps the fine code. The carry into band bit 4 is
+* recorded for 12 reference cycles each way (15 to 16 as the walk reaches band 16, then 16
+* to 15 and back). Last, the ring is disabled for 2 ns and enabled again at the band nearest
+* 800 MHz and at band 31, with a record of 3 reference cycles each. Every record is echoed
+* as a dco_event line, and the plates and switch currents of the whole run go to plates.txt.
 * Stops are set as "time gt", checked at every time point. A stop at "time =" is a
 * breakpoint, which cuts the next steps short, and one of them was passed over after the
 * fine lines were altered, so that the run went on to its end.
@@ -155,7 +110,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save vdd p0 div_clk div_rstb xip.xdco.mid
+save vdd p0 div_clk div_rstb
 save xip.xdco.xb0.s0 xip.xdco.xb0.s1 xip.xdco.xb0.s2 xip.xdco.xb0.s3 xip.xdco.xb0.s4
 save xip.xdco.xb1.s0 xip.xdco.xb1.s1 xip.xdco.xb1.s2 xip.xdco.xb1.s3 xip.xdco.xb1.s4
 save xip.xdco.xb2.s0 xip.xdco.xb2.s1 xip.xdco.xb2.s2 xip.xdco.xb2.s3 xip.xdco.xb2.s4
@@ -172,16 +127,30 @@ save @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msk
 save @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb0.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb1.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb2.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb3.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb4.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb5.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xip.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
 let poll = 0.1e-9
 let settle_on = 0.3e-9
-let settle_low = 4e-9
-let settle_high = 8e-9
+let long_record = 120e-9
+let short_record = 30e-9
+let off_time = 2e-9
 
-* TOP BAND AND DIVIDER
-stop when time gt 8e-9
-tran 20p 2e-6 0 20p
+* ENABLE AT BAND 0 AND DIVIDER
+stop when time gt 0.2e-9
+tran 20p 3e-6 0 20p
 let vdd_level = v(vdd)[0]
 let half = vdd_level/2
+alter vc_dco dc = $&vdd_level
+let t_enable = time[length(time)-1]
+delete all
+stop when time gt 8e-9
+resume
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(p0)=$&half rise=3
@@ -195,8 +164,9 @@ let t_seven = 8e-9 + 23/f_top
 let t_hold = 5/f_top
 let t_six = t_seven + t_hold + 21/f_top
 let t_end = t_six + t_hold + 19/f_top
-if t_end lt 60e-9
-  let t_end = 60e-9
+let t_record = t_enable + long_record
+if t_end lt t_record
+  let t_end = t_record
 end
 let ratio_times = vector(7)
 let ratio_times[0] = 8.05e-9
@@ -234,34 +204,14 @@ end
 delete all
 stop when time gt $&t_end
 resume
-wrdata plates.txt v(p0) v(div_clk) v(div_rstb) v(xip.xdco.mid)
-+ v(xip.xdco.xb0.s0) v(xip.xdco.xb0.s1) v(xip.xdco.xb0.s2) v(xip.xdco.xb0.s3) v(xip.xdco.xb0.s4)
-+ v(xip.xdco.xb1.s0) v(xip.xdco.xb1.s1) v(xip.xdco.xb1.s2) v(xip.xdco.xb1.s3) v(xip.xdco.xb1.s4)
-+ v(xip.xdco.xb2.s0) v(xip.xdco.xb2.s1) v(xip.xdco.xb2.s2) v(xip.xdco.xb2.s3) v(xip.xdco.xb2.s4)
-+ v(xip.xdco.xb3.s0) v(xip.xdco.xb3.s1) v(xip.xdco.xb3.s2) v(xip.xdco.xb3.s3) v(xip.xdco.xb3.s4)
-+ v(xip.xdco.xb4.s0) v(xip.xdco.xb4.s1) v(xip.xdco.xb4.s2) v(xip.xdco.xb4.s3) v(xip.xdco.xb4.s4)
-+ v(xip.xdco.xb5.s0) v(xip.xdco.xb5.s1) v(xip.xdco.xb5.s2) v(xip.xdco.xb5.s3) v(xip.xdco.xb5.s4)
-+ v(xip.xdco.xb6.s0) v(xip.xdco.xb6.s1) v(xip.xdco.xb6.s2) v(xip.xdco.xb6.s3) v(xip.xdco.xb6.s4)
-+ v(xip.xdco.xb7.s0) v(xip.xdco.xb7.s1) v(xip.xdco.xb7.s2) v(xip.xdco.xb7.s3) v(xip.xdco.xb7.s4)
-+ @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
 echo "dco_divider_run $&t_seven $&t_six $&t_hold $&t_end"
+echo "dco_event enable 0 0 $&t_enable $&t_record"
 
 * EVERY BAND
-* The bands go up in order, so that band bit 4 is never switched off and band bit 3 only
-* once. Every change is made just after a rising edge of p0, so that the next cycle carries
-* the change and the window starts at the edge after it. A band change that switches bits
-* off waits for their plates to charge through the hold bars first: 4 ns for bits 0 and 1,
-* which settled within 0.01% by then, and 8 ns for bits 2 and 3. In a walk that switched
-* bit 4 off, 6 ns left the next bands up to 0.6% slow. Each window's first edge is found
-* from a period taken from a straight line through the last two bands timed at that fine
-* code, and its last edge from the first.
+* The bands go up in order. Every change is made just after a rising edge of p0, so that
+* the next cycle carries the change and the window starts at the edge after it. Each
+* window's first edge is found from a period taken from a straight line through the last two
+* bands timed at that fine code, and its last edge from the first.
 alter vc_rst dc = 0
 let period_zero = vector(32)
 let period_full = vector(32)
@@ -275,15 +225,9 @@ while index lt 32
   let band = index
   if index gt 0
     let code = band
-    let previous = last_band
     let bit = 0
-    let turned_off = 0
     while bit lt 5
       let on_now = code - 2*floor(code/2)
-      let on_before = previous - 2*floor(previous/2)
-      if on_before gt on_now
-        let turned_off = bit + 1
-      end
       let level = vdd_level*on_now
       if bit = 0
         alter vc_b0 dc = $&level
@@ -301,17 +245,17 @@ while index lt 32
         alter vc_b4 dc = $&level
       end
       let code = floor(code/2)
-      let previous = floor(previous/2)
       let bit = bit + 1
     end
-    let settle = settle_on
-    if turned_off gt 0
-      let settle = settle_low
+    if band = 16
+      let t_carry = time[length(time)-1]
+      let t_record = t_carry + long_record
+      delete all
+      stop when time gt $&t_record
+      resume
+      echo "dco_event carry 15 16 $&t_carry $&t_record"
     end
-    if turned_off gt 2
-      let settle = settle_high
-    end
-    let t_from = time[length(time)-1] + settle
+    let t_from = time[length(time)-1] + settle_on
     let periods = period_zero
     if fine gt 0
       let periods = period_full
@@ -417,10 +361,122 @@ while index lt 32
   let f_zero = 1/period_zero[band]
   let f_full = 1/period_full[band]
   echo "dco_band $&band $&f_zero $&f_full"
+  if band = 16
+    alter vc_b0 dc = $&vdd_level
+    alter vc_b1 dc = $&vdd_level
+    alter vc_b2 dc = $&vdd_level
+    alter vc_b3 dc = $&vdd_level
+    alter vc_b4 dc = 0
+    let t_carry = time[length(time)-1]
+    let t_record = t_carry + long_record
+    delete all
+    stop when time gt $&t_record
+    resume
+    echo "dco_event carry 16 15 $&t_carry $&t_record"
+    alter vc_b0 dc = 0
+    alter vc_b1 dc = 0
+    alter vc_b2 dc = 0
+    alter vc_b3 dc = 0
+    alter vc_b4 dc = $&vdd_level
+    let t_next = time[length(time)-1] + settle_on
+    delete all
+    stop when time gt $&t_next
+    resume
+  end
   let before_band = last_band
   let last_band = band
   let index = index + 1
 end
+
+* ENABLE AGAIN AT THE BAND NEAREST 800 MHZ AND AT BAND 31
+* The band is chosen as the post script chooses it: the band that holds 800 MHz nearest the
+* middle of its fine range.
+let target = 800e6
+let near = -1
+let near_gap = 1e12
+let index = 0
+while index lt 32
+  let f_zero = 1/period_zero[index]
+  let f_full = 1/period_full[index]
+  let gap = abs((f_zero + f_full)/2 - target)
+  if f_full le target & f_zero ge target & gap lt near_gap
+    let near = index
+    let near_gap = gap
+  end
+  let index = index + 1
+end
+if near lt 0
+  echo "dco_bands no band holds 800 MHz"
+  let near = 0
+end
+let enable_bands = vector(2)
+let enable_bands[0] = near
+let enable_bands[1] = 31
+let step = 0
+while step lt 2
+  alter vc_dco dc = 0
+  let band = enable_bands[step]
+  let code = band
+  let bit = 0
+  while bit lt 5
+    let level = vdd_level*(code - 2*floor(code/2))
+    if bit = 0
+      alter vc_b0 dc = $&level
+    end
+    if bit = 1
+      alter vc_b1 dc = $&level
+    end
+    if bit = 2
+      alter vc_b2 dc = $&level
+    end
+    if bit = 3
+      alter vc_b3 dc = $&level
+    end
+    if bit = 4
+      alter vc_b4 dc = $&level
+    end
+    let code = floor(code/2)
+    let bit = bit + 1
+  end
+  let t_next = time[length(time)-1] + off_time
+  delete all
+  stop when time gt $&t_next
+  resume
+  alter vc_dco dc = $&vdd_level
+  let t_enable = time[length(time)-1]
+  let t_record = t_enable + short_record
+  delete all
+  stop when time gt $&t_record
+  resume
+  echo "dco_event enable $&band $&band $&t_enable $&t_record"
+  let step = step + 1
+end
+
+wrdata plates.txt v(p0) v(div_clk) v(div_rstb)
++ v(xip.xdco.xb0.s0) v(xip.xdco.xb0.s1) v(xip.xdco.xb0.s2) v(xip.xdco.xb0.s3) v(xip.xdco.xb0.s4)
++ v(xip.xdco.xb1.s0) v(xip.xdco.xb1.s1) v(xip.xdco.xb1.s2) v(xip.xdco.xb1.s3) v(xip.xdco.xb1.s4)
++ v(xip.xdco.xb2.s0) v(xip.xdco.xb2.s1) v(xip.xdco.xb2.s2) v(xip.xdco.xb2.s3) v(xip.xdco.xb2.s4)
++ v(xip.xdco.xb3.s0) v(xip.xdco.xb3.s1) v(xip.xdco.xb3.s2) v(xip.xdco.xb3.s3) v(xip.xdco.xb3.s4)
++ v(xip.xdco.xb4.s0) v(xip.xdco.xb4.s1) v(xip.xdco.xb4.s2) v(xip.xdco.xb4.s3) v(xip.xdco.xb4.s4)
++ v(xip.xdco.xb5.s0) v(xip.xdco.xb5.s1) v(xip.xdco.xb5.s2) v(xip.xdco.xb5.s3) v(xip.xdco.xb5.s4)
++ v(xip.xdco.xb6.s0) v(xip.xdco.xb6.s1) v(xip.xdco.xb6.s2) v(xip.xdco.xb6.s3) v(xip.xdco.xb6.s4)
++ v(xip.xdco.xb7.s0) v(xip.xdco.xb7.s1) v(xip.xdco.xb7.s2) v(xip.xdco.xb7.s3) v(xip.xdco.xb7.s4)
++ @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb0.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb1.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb2.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb3.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb4.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb5.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xip.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
 rusage all
 shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

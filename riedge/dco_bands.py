@@ -15,11 +15,19 @@ BITS = 5
 RATIOS = (8, 7, 6)
 TARGET_HZ = 800e6
 FINE_STEPS = 255
+REFERENCE_PERIOD = 10e-9
+START_WINDOW = 20e-9
+STEADY_WINDOW = 10e-9
+SETTLE_LIMIT_LSB = 0.02
+SETTLE_SPAN = 4
+SETTLE_LIMIT_CYCLES = 8
+JUDGED_CYCLES = SETTLE_LIMIT_CYCLES + SETTLE_SPAN
 
 PLATES = [f"xip.xdco.xb{node}.s{bit}" for node in range(NODES) for bit in range(BITS)]
-SWITCHES = [f"@m.xip.xdco.xb{node}.xms{bit}.msky130_fd_pr__nfet_01v8[ibd]"
-            for node in range(NODES) for bit in range(BITS)]
-WAVES = ["p0", "div_clk", "div_rstb", "xip.xdco.mid"] + PLATES + SWITCHES
+SWITCHES = [f"@m.xip.xdco.xb{node}.x{kind}{bit}.msky130_fd_pr__nfet_01v8[ibd]"
+            for kind in ("ms", "mr") for node in range(NODES) for bit in range(BITS)]
+WAVES = ["p0", "div_clk", "div_rstb"] + PLATES + SWITCHES
+EVENT_KINDS = ("enable", "carry")
 
 
 # RUN LOG
@@ -39,6 +47,7 @@ def parse(text):
     rows = {}
     schedule = None
     cpu_s = None
+    events = []
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -55,6 +64,17 @@ def parse(text):
                 raise ValueError(f"garbled or repeated divider line: {line!r}")
             seven, six, hold, end = (_number(line, word) for word in words[1:])
             schedule = {"t_seven": seven, "t_six": six, "t_hold": hold, "t_end": end}
+        elif words[0] == "dco_event":
+            if len(words) != 6 or words[1] not in EVENT_KINDS:
+                raise ValueError(f"garbled event line: {line!r}")
+            start, stop = _number(line, words[4]), _number(line, words[5])
+            try:
+                before, after = int(words[2]), int(words[3])
+            except ValueError:
+                raise ValueError(f"garbled event line: {line!r}") from None
+            if not 0 <= before < BANDS or not 0 <= after < BANDS or not 0 <= start < stop:
+                raise ValueError(f"event out of range: {line!r}")
+            events.append({"kind": words[1], "before": before, "after": after, "start": start, "stop": stop})
         elif words[0] == "dco_cpu_s":
             if len(words) != 2:
                 raise ValueError(f"garbled CPU line: {line!r}")
@@ -67,11 +87,13 @@ def parse(text):
         raise ValueError(f"divider run times out of order: {schedule}")
     if cpu_s is None or cpu_s <= 0:
         raise ValueError("no CPU time from the ngspice run")
+    if not events:
+        raise ValueError("no enable or band change recorded")
     fine0 = np.array([rows[band][0] for band in range(BANDS)])
     fine255 = np.array([rows[band][1] for band in range(BANDS)])
     if np.any(fine0 <= 0) or np.any(fine255 <= 0):
         raise ValueError("a band run gave no frequency")
-    return fine0, fine255, schedule, cpu_s
+    return fine0, fine255, schedule, events, cpu_s
 
 
 # FINE STEP NEAR THE TARGET
@@ -137,40 +159,126 @@ def plate_levels(t, plates, currents, start, stop):
     return float(voltages.min()), float(voltages.max()), float(junction.max())
 
 
+def excursion(low, high, vdd):
+    """How far a plate went beyond either rail, in volts (negative while inside both)."""
+    return max(-low, high - vdd)
+
+
+# SETTLING
+
+def settle_cycles(edges, start, cycles, lsb_hz, limit=SETTLE_LIMIT_LSB, span=SETTLE_SPAN,
+                  period=REFERENCE_PERIOD):
+    """Reference cycles after an event at `start` until the ring's frequency moves less than
+    `limit` fine LSB a cycle. The rate at cycle n is taken from a quadratic fit of the lane's
+    rising edge times against their count over cycles n to n + span - 1, which averages the
+    edges' rounding to the time step far better than one cycle's period can. The count is the
+    first n from which every rate in the record stays below the limit, so a ring still moving
+    in the last span gives cycles - span + 2. Returns the count and the rates in LSB a cycle."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.isfinite(lsb_hz) or lsb_hz <= 0:
+        raise measure.MeasurementError(f"fine LSB must be positive, got {lsb_hz!r}")
+    if cycles < span + 1:
+        raise measure.MeasurementError(f"a record of {cycles} reference cycles, {span + 1} needed")
+    rates = []
+    for first in range(cycles - span + 1):
+        begin = start + first * period
+        inside = edges[(edges >= begin) & (edges < begin + span * period)]
+        if inside.size < 3 * span or not np.all(np.isfinite(inside)):
+            raise measure.MeasurementError(
+                f"{inside.size} lane edges in reference cycles {first} to {first + span - 1} after {start:.4g} s")
+        count = np.arange(inside.size) - (inside.size - 1) / 2
+        curve, lane_period, _ = np.polyfit(count, inside - inside.mean(), 2)
+        if lane_period <= 0:
+            raise measure.MeasurementError("lane edges out of order")
+        rates.append(-2 * curve * period / lane_period ** 3 / lsb_hz)
+    rates = np.array(rates)
+    moving = np.flatnonzero(np.abs(rates) >= limit)
+    count = 0 if moving.size == 0 else int(moving[-1]) + 1
+    return count, rates
+
+
+def band_lsb_hz(fine0, fine255, band):
+    return (fine0[band] - fine255[band]) / FINE_STEPS
+
+
+def off_plates(band):
+    return [name for name in PLATES if not (band >> int(name[-1])) & 1]
+
+
+def event_figures(event, t, lane, plates, currents, level, lsb_hz, vdd):
+    """Plate extremes over the first 20 ns and the last 10 ns of an event's record, the mean
+    level of the off plates over the last 10 ns (None with every bit on) and the ring's
+    settling."""
+    start, stop = event["start"], event["stop"]
+    first = plate_levels(t, plates, currents, start, min(start + START_WINDOW, stop))
+    steady = plate_levels(t, plates, currents, stop - STEADY_WINDOW, stop)
+    last = (t >= stop - STEADY_WINDOW) & (t <= stop)
+    edges = measure.crossings(t, lane, level, "rise")
+    cycles = int(round((stop - start) / REFERENCE_PERIOD))
+    count, slopes = settle_cycles(edges, start, cycles, lsb_hz) if cycles >= JUDGED_CYCLES else (None, [])
+    held = off_plates(event["after"])
+    hold_v = float(np.mean([plates[name][last] for name in held])) if held else None
+    return {"start": first, "steady": steady, "hold_v": hold_v,
+            "settle_cycles": count, "slopes": slopes,
+            "excursion_v": max(excursion(first[0], first[1], vdd), excursion(steady[0], steady[1], vdd))}
+
+
 def read_waves(path):
     t, columns = measure.read_wrdata(path, WAVES, min_points=100)
     plates = {name: columns[name] for name in PLATES}
     currents = {name: columns[name] for name in SWITCHES}
-    return t, columns["p0"], columns["div_clk"], columns["xip.xdco.mid"], plates, currents
+    return t, columns["p0"], columns["div_clk"], plates, currents
 
 
 # REPORT
 
+def label(event, near_band):
+    """Name of an event's figures: band0, band800 and band31 for the enables, carry_up and
+    carry_down for the carry into band bit 4."""
+    if event["kind"] == "carry":
+        if (event["before"], event["after"]) == (15, 16):
+            return "carry_up"
+        if (event["before"], event["after"]) == (16, 15):
+            return "carry_down"
+    elif event["after"] == 0:
+        return "band0"
+    elif event["after"] == BANDS - 1:
+        return "band31"
+    elif event["after"] == near_band:
+        return "band800"
+    raise ValueError(f"unexpected event {event}")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fine0, fine255, schedule, cpu_s = parse((folder / "run.log").read_text(errors="replace"))
+    fine0, fine255, schedule, events, cpu_s = parse((folder / "run.log").read_text(errors="replace"))
     figures = measure.band_figures(fine0, fine255)
     if not figures["monotonic"]:
         raise measure.MeasurementError(f"band frequencies not monotonic at {figures['non_monotonic_bands']}")
     lsb_pct, lsb_band = lsb_near(fine0, fine255)
+    labels = [label(event, lsb_band) for event in events]
+    wanted = ["band0", "carry_up", "carry_down", "band800", "band31"]
+    if sorted(labels) != sorted(wanted):
+        raise ValueError(f"expected records {wanted}, found {labels}")
 
-    t, lane, div, mid, plates, currents = read_waves(folder / "plates.txt")
+    t, lane, div, plates, currents = read_waves(folder / "plates.txt")
     level = vdd / 2
     counts = {ratio: divider_count(t, lane, div, *window, level)
               for ratio, window in divider_windows(schedule).items()}
     wrong = wrong_ratios(counts)
-
-    lane_edges = measure.crossings(t, lane, level, "rise")
-    lane_edges = lane_edges[lane_edges > schedule["t_end"] - 10 / fine0[0]]
-    settled_hz = measure.frequency(lane_edges)
-    last_two = lane_edges[-1] - 2 * (lane_edges[-1] - lane_edges[-2])
-    low, high, forward = plate_levels(t, plates, currents, last_two, t[-1])
-    low_start, high_start, forward_start = plate_levels(t, plates, currents, 0, t[-1])
-    mid_v = float(np.mean(mid[t >= last_two]))
+    records = {name: event_figures(event, t, lane, plates, currents, level,
+                                   band_lsb_hz(fine0, fine255, event["after"]), vdd)
+               for name, event in zip(labels, events)}
 
     for band in range(BANDS):
         print(f"band {band:2d}: {fine0[band] / 1e6:8.2f} MHz at fine 0, {fine255[band] / 1e6:8.2f} MHz at fine 255")
+    judged = ["band0", "carry_up", "carry_down"]
+    for name in judged:
+        if records[name]["settle_cycles"] is None:
+            raise ValueError(f"the {name} record is shorter than {JUDGED_CYCLES} reference cycles")
+        slopes = " ".join(f"{slope:+.3f}" for slope in records[name]["slopes"])
+        print(f"{name}: frequency rate in LSB a cycle over cycles n to n+{SETTLE_SPAN - 1}: {slopes}")
     print(f"f_lowest_mhz = {figures['f_lowest_mhz']:.2f}")
     print(f"f_highest_mhz = {figures['f_highest_mhz']:.2f}")
     print(f"top_margin_pct = {(figures['f_highest_mhz'] / 800 - 1) * 100:.1f}")
@@ -179,20 +287,24 @@ def main():
     print(f"step_to_span_band = {figures['step_to_span_band']}")
     print(f"lsb_800_pct = {lsb_pct:.4f}")
     print(f"lsb_800_band = {lsb_band}")
-    print(f"f_top_settled_mhz = {settled_hz / 1e6:.2f}")
-    print(f"top_settling_pct = {(settled_hz / fine0[0] - 1) * 100:.3f}")
     for ratio in RATIOS:
         count, ratio_measured = counts[ratio]
         print(f"divider_count_r{ratio} = {count}")
         print(f"lane_cycles_per_div_r{ratio} = {ratio_measured:.3f}")
     print(f"divider_wrong_ratios = {len(wrong)}")
-    print(f"plate_mid_v = {mid_v:.3f}")
-    print(f"plate_low_v = {low:.3f}")
-    print(f"plate_high_v = {high:.3f}")
-    print(f"plate_forward_na = {forward * 1e9:.4g}")
-    print(f"plate_low_start_v = {low_start:.3f}")
-    print(f"plate_high_start_v = {high_start:.3f}")
-    print(f"plate_forward_start_na = {forward_start * 1e9:.4g}")
+    for name in wanted:
+        record = records[name]
+        if record["hold_v"] is not None:
+            print(f"hold_v_{name} = {record['hold_v']:.3f}")
+        for window, suffix in (("steady", ""), ("start", "_start")):
+            low, high, forward = record[window]
+            print(f"plate_low_v_{name}{suffix} = {low:.3f}")
+            print(f"plate_high_v_{name}{suffix} = {high:.3f}")
+            print(f"plate_forward_na_{name}{suffix} = {forward * 1e9:.4g}")
+        if name in judged:
+            print(f"settle_cycles_{name} = {record['settle_cycles']}")
+    print(f"plate_excursion_v = {max(record['excursion_v'] for record in records.values()):.3f}")
+    print(f"settle_cycles_max = {max(records[name]['settle_cycles'] for name in judged)}")
     print(f"cpu_s = {cpu_s:.0f}")
     return 0
 

@@ -10,15 +10,19 @@ from riedge.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 SCHEDULE = "dco_divider_run 4e-08 7e-08 4e-09 1e-07"
+EVENTS = ["dco_event enable 0 0 2e-10 1.202e-07", "dco_event carry 15 16 3e-07 4.2e-07",
+          "dco_event carry 16 15 4.3e-07 5.5e-07", "dco_event enable 8 8 7e-07 7.3e-07",
+          "dco_event enable 31 31 7.4e-07 7.7e-07"]
 
 
-def log_text(fine0, fine255, skip=None, divider=SCHEDULE, cpu="dco_cpu_s 301.5"):
+def log_text(fine0, fine255, skip=None, divider=SCHEDULE, cpu="dco_cpu_s 301.5", events=EVENTS):
     lines = ["Circuit: riedge oscillator bands"]
     for band, (high, low) in enumerate(zip(fine0, fine255)):
         if band != skip:
             lines.append(f"dco_band {band} {high:.6E} {low:.6E}")
         if band == 0 and divider:
             lines.append(divider)
+    lines += events
     if cpu:
         lines.append(cpu)
     return "\n".join(lines)
@@ -33,15 +37,18 @@ def falling_bands():
 
 def test_parse_known_bands():
     fine0, fine255 = falling_bands()
-    high, low, schedule, cpu_s = dco_bands.parse(log_text(fine0, fine255))
+    high, low, schedule, events, cpu_s = dco_bands.parse(log_text(fine0, fine255))
     assert high == pytest.approx(fine0, rel=1e-6)
     assert low == pytest.approx(fine255, rel=1e-6)
     assert schedule == {"t_seven": 4e-08, "t_six": 7e-08, "t_hold": 4e-09, "t_end": 1e-07}
     assert cpu_s == 301.5
+    assert [(event["kind"], event["before"], event["after"]) for event in events] == [
+        ("enable", 0, 0), ("carry", 15, 16), ("carry", 16, 15), ("enable", 8, 8), ("enable", 31, 31)]
+    assert events[1]["start"] == pytest.approx(3e-7) and events[1]["stop"] == pytest.approx(4.2e-7)
 
 
 def test_columns_not_swapped():
-    high, low, _, _ = dco_bands.parse(log_text([2e9] * 32, [1e9] * 32))
+    high, low, _, _, _ = dco_bands.parse(log_text([2e9] * 32, [1e9] * 32))
     assert np.all(high == 2e9) and np.all(low == 1e9)
 
 
@@ -89,6 +96,21 @@ def test_missing_cpu_time_fails(cpu):
     fine0, fine255 = falling_bands()
     with pytest.raises(ValueError):
         dco_bands.parse(log_text(fine0, fine255, cpu=cpu))
+
+
+@pytest.mark.parametrize("line", ["dco_event enable 0 0 2e-10", "dco_event hop 15 16 3e-07 4.2e-07",
+                                  "dco_event carry 15 x 3e-07 4.2e-07", "dco_event carry 15 32 3e-07 4.2e-07",
+                                  "dco_event carry 15 16 4.2e-07 3e-07", "dco_event carry 15 16 nan 4.2e-07"])
+def test_garbled_event_fails(line):
+    fine0, fine255 = falling_bands()
+    with pytest.raises(ValueError):
+        dco_bands.parse(log_text(fine0, fine255, events=EVENTS[:2] + [line]))
+
+
+def test_missing_events_fail():
+    fine0, fine255 = falling_bands()
+    with pytest.raises(ValueError, match="no enable"):
+        dco_bands.parse(log_text(fine0, fine255, events=[]))
 
 
 def test_empty_log_fails():
@@ -189,6 +211,98 @@ def test_plate_levels_empty_window_fails():
         dco_bands.plate_levels(t, {"a": t}, {"a": t}, 11e-9, 12e-9)
 
 
+def test_excursion_takes_either_rail():
+    assert dco_bands.excursion(-0.3, 1.5, 1.8) == pytest.approx(0.3)
+    assert dco_bands.excursion(0.1, 2.05, 1.8) == pytest.approx(0.25)
+    assert dco_bands.excursion(0.1, 1.7, 1.8) == pytest.approx(-0.1)
+
+
+def test_off_plates_follow_the_band_code():
+    assert len(dco_bands.off_plates(31)) == 0
+    assert len(dco_bands.off_plates(0)) == 40
+    off = dco_bands.off_plates(16)
+    assert len(off) == 32 and "xip.xdco.xb3.s4" not in off and "xip.xdco.xb3.s0" in off
+
+
+# SETTLING
+
+def chirp_edges(f_start, rate_hz_per_s, t_stop=200e-9):
+    """Rising edges of a ring whose frequency moves linearly from f_start."""
+    count = np.arange(int(t_stop * (f_start + max(rate_hz_per_s, 0) * t_stop)) + 1)
+    if rate_hz_per_s == 0:
+        edges = count / f_start
+    else:
+        edges = (-f_start + np.sqrt(f_start ** 2 + 2 * rate_hz_per_s * count)) / rate_hz_per_s
+    return edges[edges <= t_stop]
+
+
+def settling_edges(f_final, offset_hz, tau, t_stop=200e-9, step=1e-12):
+    """Rising edges of a ring that settles exponentially onto f_final."""
+    t = np.arange(0, t_stop, step)
+    phase = f_final * t + offset_hz * tau * (1 - np.exp(-t / tau))
+    whole = np.floor(phase)
+    crossing = np.flatnonzero(np.diff(whole) > 0)
+    return t[crossing] + (whole[crossing + 1] - phase[crossing]) / (phase[crossing + 1] - phase[crossing]) * step
+
+
+@pytest.mark.parametrize("rate", [1e13, -1e13])
+def test_settle_rate_known_with_its_sign(rate):
+    count, rates = dco_bands.settle_cycles(chirp_edges(800e6, rate), 0, 12, 1e4)
+    assert rates == pytest.approx(np.sign(rate) * 10.0, rel=1e-3)
+    assert count == 9
+
+
+def test_steady_ring_settles_at_once():
+    count, rates = dco_bands.settle_cycles(chirp_edges(800e6, 0), 0, 12, 1e4)
+    assert count == 0
+    assert np.max(np.abs(rates)) < 1e-6
+
+
+def test_settle_count_of_an_exponential():
+    # 4 MHz slow with a 10 ns time constant moves 4e6*exp(-t/10 ns) Hz a cycle. Over the
+    # window of cycles 7 to 10 that averages about 900 Hz, over cycles 8 to 11 about 330 Hz,
+    # against 0.02 LSB of 20 kHz (400 Hz)
+    edges = settling_edges(800e6, -4e6, 10e-9)
+    count, rates = dco_bands.settle_cycles(edges, 0, 12, 2e4)
+    assert count == 8
+    assert 30 < rates[0] < 70
+    assert rates[7] > 0.02 > rates[8] > 0
+
+
+def test_late_movement_is_not_hidden_by_early_calm():
+    early = chirp_edges(800e6, 0, 80e-9)
+    late = early[-1] + chirp_edges(800e6, 5e12, 120e-9)[1:]
+    count, rates = dco_bands.settle_cycles(np.concatenate([early, late]), 0, 12, 1e4)
+    assert count == 9
+    assert abs(rates[0]) < 0.02 and rates[-1] > 0.02
+
+
+def test_settle_needs_edges_and_a_long_record():
+    edges = chirp_edges(800e6, 0)
+    with pytest.raises(MeasurementError, match="lane edges"):
+        dco_bands.settle_cycles(edges[edges < 50e-9], 0, 12, 1e4)
+    with pytest.raises(MeasurementError, match="record"):
+        dco_bands.settle_cycles(edges, 0, 4, 1e4)
+    with pytest.raises(MeasurementError, match="LSB"):
+        dco_bands.settle_cycles(edges, 0, 12, float("nan"))
+
+
+# EVENTS
+
+def test_labels_of_the_records():
+    def event(kind, before, after):
+        return {"kind": kind, "before": before, "after": after, "start": 0, "stop": 1}
+    assert dco_bands.label(event("enable", 0, 0), 8) == "band0"
+    assert dco_bands.label(event("enable", 8, 8), 8) == "band800"
+    assert dco_bands.label(event("enable", 31, 31), 8) == "band31"
+    assert dco_bands.label(event("carry", 15, 16), 8) == "carry_up"
+    assert dco_bands.label(event("carry", 16, 15), 8) == "carry_down"
+    with pytest.raises(ValueError):
+        dco_bands.label(event("enable", 9, 9), 8)
+    with pytest.raises(ValueError):
+        dco_bands.label(event("carry", 7, 8), 8)
+
+
 def test_short_plate_file_fails():
     with pytest.raises(MeasurementError):
         dco_bands.read_waves(CASES / "plates_short.txt")
@@ -220,7 +334,7 @@ def walk_deck(tmp_path, stop_band=None):
     lines = [f"vc_b{bit} c_band{bit} 0 dc 0" for bit in range(5)]
     lines += [f"vc_t{unit} c_ft{unit} 0 dc 0" for unit in range(15)]
     lines += [f"vc_f{bit} c_fb{bit} 0 dc 0" for bit in range(4)]
-    lines += ["vc_r0 c_ratio0 0 dc 0", "vc_r1 c_ratio1 0 dc 1.8", "vc_rst c_div_rstb 0 dc 0"]
+    lines += ["vc_r0 c_ratio0 0 dc 0", "vc_r1 c_ratio1 0 dc 1.8", "vc_rst c_div_rstb 0 dc 0", "vc_dco c_dco_en 0 dc 0"]
     band = " + ".join(f"{2 ** bit}*v(c_band{bit})" for bit in range(5))
     fine = " + ".join([f"16*v(c_ft{unit})" for unit in range(15)] + [f"{2 ** bit}*v(c_fb{bit})" for bit in range(4)])
     frequency = f"1.3e9/(1 + 0.06*({band})/1.8 + 0.25*({fine})/1.8/255)"
@@ -242,13 +356,19 @@ def known_frequency(band, fine):
 def test_deck_walks_every_band_with_known_frequencies(tmp_path):
     done = subprocess.run(["ngspice", "-b", str(walk_deck(tmp_path))], capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode == 0, done.stdout[-2000:]
-    fine0, fine255, schedule, cpu_s = dco_bands.parse(done.stdout)
+    fine0, fine255, schedule, events, cpu_s = dco_bands.parse(done.stdout)
     bands = np.arange(dco_bands.BANDS)
     assert fine0 == pytest.approx(known_frequency(bands, 0), rel=2e-3)
     assert fine255 == pytest.approx(known_frequency(bands, 255), rel=2e-3)
-    assert schedule["t_end"] >= 60e-9
     order = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("dco_band ")]
     assert order == list(bands)
+    near = dco_bands.lsb_near(fine0, fine255)[1]
+    labels = [dco_bands.label(event, near) for event in events]
+    assert labels == ["band0", "carry_up", "carry_down", "band800", "band31"]
+    lengths = [event["stop"] - event["start"] for event in events]
+    assert lengths == pytest.approx([120e-9, 120e-9, 120e-9, 30e-9, 30e-9], rel=1e-3)
+    assert schedule["t_end"] >= events[0]["stop"]
+    assert all(later["start"] >= earlier["stop"] for earlier, later in zip(events, events[1:]))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")

@@ -12,9 +12,10 @@ S = dict(
     foot_w=44.0, foot_nf=4,
     hold_w=0.42,
     # band bank, per node: MIM side of each bit's units, switch width per unit
-    band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=0.5, band0_sw_w=0.6,
-    # plate hold: xhigh_po bars at minimum width, 125 kohm each
-    hold_r_l=21.875, mid_r_l=11.0, mid_cap_w=5.0, mid_cap_l=5.0,
+    band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=0.5, band0_sw_w=0.6, tie_w=0.42,
+    # band gate drivers: ground lines ramp both ways, ties switch on early and off late
+    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_w=0.42,
+    ground_p_l=[0.8, 0.62, 0.4, 0.23, 0.15], ground_n_l=[2.0, 1.56, 1.0, 0.57, 0.3], tie_p_w=1.0, tie_n_l=1.0,
     # fine trim pieces, 2 LSB and 1 LSB
     therm_w=0.42, therm_l=1.45, unit_w=0.42, unit_l=0.71,
     # phase buffer
@@ -153,12 +154,8 @@ sh.text(400, -1080, "Latch at 2/3 of the main drive. At 1/2 the state n0 = n4 he
 sh.save(os.path.join(OUT, "dco_stage.sch"))
 
 # BAND BANK, ONE NODE
-BAND = [("vss", "inout"), ("mid", "inout"), ("x", "inout")] + [("b%d" % i, "in") for i in range(5)]
-# Each plate sees one 125 kohm bar, which keeps the rest of the hold and its capacitance off the
-# plate at the ring frequency; the rest of 1 Mohm / 2^i is one bar. Every bar is a nonlinear
-# resistor in the kit model and costs a simulation about as much as a transistor, so no more
-# bars are drawn than the plate needs.
-HOLD_BARS = {0: [1.0, 7.0], 1: [1.0, 3.0], 2: [1.0, 1.0], 3: [1.0], 4: [0.5]}
+BAND = [("vdd", "inout"), ("vss", "inout"), ("x", "inout")] + [("b%d" % i, "in") for i in range(5)] + \
+       [("bn%d" % i, "in") for i in range(5)]
 symbol("dco_band", BAND)
 sh = Sheet()
 pins(sh, BAND)
@@ -168,15 +165,13 @@ for i in range(5):
     sh.mim("C0" if i == 0 else "C%d[%d:0]" % (i, 2 ** i - 1), x, -1000, side, side, "x", "s%d" % i)
     width = S["band0_sw_w"] if i == 0 else S["band_sw_w"] * 2 ** i
     sh.fet("n", "MS%d" % i, x - 20, -900, width, 0.15, "s%d" % i, "b%d" % i, "vss", "vss")
-    bars = HOLD_BARS[i]
-    for j, share in enumerate(bars):
-        top = "s%d" % i if j == 0 else "s%d_%d" % (i, j)
-        bottom = "mid" if j == len(bars) - 1 else "s%d_%d" % (i, j + 1)
-        sh.res("RH%d_%d" % (i, j), x + 60 * j, -750, S["hold_r_l"] * share, top, bottom, "vss")
+    sh.fet("n", "MR%d" % i, x - 20, -800, S["tie_w"], 0.15, "s%d" % i, "bn%d" % i, "x", "vss")
+    sh.fet("p", "MRP%d" % i, x + 100, -800, S["tie_w"], 0.15, "s%d" % i, "b%d" % i, "x", "vdd")
 sh.text(-100, -1130, "Bit i is 2^i MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes")
-sh.text(-100, -1100, "Sides fall from bit 0 to bit 2: the hold bars load every plate with about the same 2 fF, which weakens the small bits, and equal sides left the carry into bits 3 and 4 1.3 times a plain step at ss_hot")
+sh.text(-100, -1100, "Sides fall from bit 0 to bit 2 to even out the steps, which the plates' fixed parasitics make unequal at equal sides")
 sh.text(-100, -1070, "Switches scale with their bit, one finger each. Small switches keep the off-state load, and so the top frequency, in check")
-sh.text(-100, -680, "Off plates sit at mid through 1 Mohm / 2^i of xhigh_po, so every bit settles with about the same 10 ns. A plate held at vdd would swing above the rail and forward-bias its switch drain")
+sh.text(-100, -740, "An off plate is tied to its own ring node by MR and MRP, so it never leaves the rails, needs no hold level and has no charge to recover when its bit turns off or the ring starts")
+sh.text(-100, -710, "The tie is minimum size for every bit: it only carries the plate's parasitic charge, and the MIM itself moves the plate with the node. Ties at 2^(i-1) times minimum for bits 2 to 4 cost 5% of frequency and left the carry's dip within 0.1 V of the minimum ones. MRP passes the top of the swing, which MR alone left short, so that a plate held with en low fell to -0.29 V at enable (ss_hot)")
 sh.save(os.path.join(OUT, "dco_band.sch"))
 
 # FINE TRIM, ONE NODE
@@ -219,14 +214,23 @@ sh.text(1500, -1000, "Hold: en low pulls n0 down so the ring starts from a diffe
 
 binary = {0: "fb2", 2: "fb2", 4: "fb2", 6: "fb2", 1: "fb1", 5: "fb1", 3: "fb0", 7: "vss"}
 for i in range(8):
-    sh.inst("dco_band", "xb%d" % i, 300 * i, -600, ["vss", "mid", "n%d" % i] + ["band%d" % j for j in range(5)])
+    sh.inst("dco_band", "xb%d" % i, 300 * i, -600, ["vdd", "vss", "n%d" % i] + ["ground%d" % j for j in range(5)] +
+            ["tie%d" % j for j in range(5)])
     sh.inst("dco_fine", "xf%d" % i, 300 * i, -250, ["vdd", "n%d" % i] + FT + ["fb3", binary[i]])
 sh.text(-100, -700, "One band bank and one fine trim on every node")
-sh.res("RM0", 2900, -600, S["mid_r_l"], "vdd", "mid", "vss", model="res_high_po_0p35")
-sh.res("RM1", 2900, -500, S["mid_r_l"], "mid", "vss", "vss", model="res_high_po_0p35")
-sh.fet("n", "MCM", 3100, -550, S["mid_cap_w"], S["mid_cap_l"], "vss", "mid", "vss", "vss")
-sh.text(2800, -760, "Mid-rail for the off band plates: two equal 10 kohm high_po bars set vdd/2 at every corner, and a 25 um2 MOS capacitor takes the eight phases' plate currents")
-sh.text(2800, -730, "The bars are this low because all 40 plates reach mid through 4 kohm in parallel: behind 50 kohm the 2 pF of band MIMs still held mid 0.25 V low 90 ns after the ring started (ss_hot)")
+
+# band gate drivers
+for j in range(5):
+    x = 2800 + 300 * j
+    sh.fet("p", "MBP%d" % j, x, -1000, S["band_inv_p_w"], 0.15, "bandn%d" % j, "band%d" % j, "vdd", "vdd")
+    sh.fet("n", "MBN%d" % j, x, -900, S["band_inv_n_w"], 0.15, "bandn%d" % j, "band%d" % j, "vss", "vss")
+    sh.fet("p", "MGP%d" % j, x, -800, S["ground_w"], S["ground_p_l"][j], "ground%d" % j, "bandn%d" % j, "vdd", "vdd")
+    sh.fet("n", "MGN%d" % j, x, -700, S["ground_w"], S["ground_n_l"][j], "ground%d" % j, "bandn%d" % j, "vss", "vss")
+    sh.fet("p", "MTP%d" % j, x + 150, -800, S["tie_p_w"], 0.15, "tie%d" % j, "ground%d" % j, "vdd", "vdd")
+    sh.fet("n", "MTN%d" % j, x + 150, -700, S["band_inv_n_w"], S["tie_n_l"], "tie%d" % j, "ground%d" % j, "vss", "vss")
+sh.text(2800, -1160, "A bit's ground switches (MS, gate ground_j) move over about 3 ns each way, so that the ring takes a bit's load change over a few cycles rather than in one edge")
+sh.text(2800, -1130, "The ground drivers' lengths scale with the gate load of their bit, 8 switch gates and 8 tie PMOS gates, for the same ramp")
+sh.text(2800, -1100, "The plate ties (MR, gate tie_j) switch on when ground_j starts to fall and off only when it is nearly at VDD, through a strong PMOS and a long NMOS, so that a plate is never left floating at a random point of its node's swing")
 sh.text(-100, -100, "fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB")
 sh.save(os.path.join(OUT, "dco.sch"))
 
