@@ -94,12 +94,13 @@ cl7 p7 vss 50f
 * SWEEP
 * One transient does everything. The ring is enabled at 0.2 ns from its operating point at
 * band 0 and runs for 12 reference cycles, the settling record of that enable. Its period at
-* fine 0 is taken over lane cycles 3 to 5, and the divider is released at 8 ns and run at
-* ratios 8, 7 and 6 inside that record. The divider is then held in reset, and every band
-* is timed over two lane cycles at one end of the fine range and then at the other, the fine
-* lines alternating so that a band change keeps the fine code. The carry into band bit 4 is
-* recorded for 12 reference cycles each way (15 to 16 as the walk reaches band 16, then 16
-* to 15 and back). Last, the ring is disabled for 2 ns and enabled again at the band nearest
+* fine 0 is then taken over two lane cycles, and the divider is released and run at ratios
+* 8, 7 and 6. Inside the record its reset and ratio changes moved the ring by 0.05 LSB a
+* cycle (tt). The divider is then held in reset, and every band is timed over two lane
+* cycles at one end of the fine range and then at the other, the fine lines alternating so
+* that a band change keeps the fine code. A band change waits 2 ns for the band drivers.
+* The carry into band bit 4 is recorded for 12 reference cycles each way (15 to 16 as the
+* walk reaches band 16, then 16 to 15 and back). Last, the ring is disabled for 3 ns and enabled again at the band nearest
 * 800 MHz and at band 31, with a record of 3 reference cycles each. Every record is echoed
 * as a dco_event line, and the plates and switch currents of the whole run go to plates.txt.
 * Stops are set as "time gt", checked at every time point. A stop at "time =" is a
@@ -137,39 +138,40 @@ save @m.xip.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr1.msk
 save @m.xip.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
 let poll = 0.1e-9
 let settle_on = 0.3e-9
+let settle_band = 2e-9
 let long_record = 120e-9
 let short_record = 30e-9
-let off_time = 2e-9
+let off_time = 3e-9
 
-* ENABLE AT BAND 0 AND DIVIDER
+* ENABLE AT BAND 0, THEN THE DIVIDER
 stop when time gt 0.2e-9
 tran 20p 3e-6 0 20p
 let vdd_level = v(vdd)[0]
 let half = vdd_level/2
 alter vc_dco dc = $&vdd_level
 let t_enable = time[length(time)-1]
+let t_record = t_enable + long_record
 delete all
-stop when time gt 8e-9
+stop when time gt $&t_record
 resume
+echo "dco_event enable 0 0 $&t_enable $&t_record"
+let t_start = time[length(time)-1]
+let t_probe = t_record - 5e-9
 let t_a = -1
 let t_b = -1
-meas tran t_a when v(p0)=$&half rise=3
-meas tran t_b when v(p0)=$&half rise=5
+meas tran t_a when v(p0)=$&half rise=1 td=$&t_probe
+meas tran t_b when v(p0)=$&half rise=3 td=$&t_probe
 if t_a le 0 | t_b le t_a
   echo "dco_band 0 no edges at fine 0"
   quit 1
 end
 let f_top = 2/(t_b - t_a)
-let t_seven = 8e-9 + 23/f_top
+let t_seven = t_start + 23/f_top
 let t_hold = 5/f_top
 let t_six = t_seven + t_hold + 21/f_top
 let t_end = t_six + t_hold + 19/f_top
-let t_record = t_enable + long_record
-if t_end lt t_record
-  let t_end = t_record
-end
 let ratio_times = vector(7)
-let ratio_times[0] = 8.05e-9
+let ratio_times[0] = t_start + 0.05e-9
 let ratio_times[1] = t_seven - 0.45e-9
 let ratio_times[2] = t_seven + 25e-12
 let ratio_times[3] = t_seven + t_hold + 0.05e-9
@@ -204,8 +206,8 @@ end
 delete all
 stop when time gt $&t_end
 resume
-echo "dco_divider_run $&t_seven $&t_six $&t_hold $&t_end"
-echo "dco_event enable 0 0 $&t_enable $&t_record"
+echo "dco_divider_run $&t_start $&t_seven $&t_six $&t_hold $&t_end"
+
 
 * EVERY BAND
 * The bands go up in order. Every change is made just after a rising edge of p0, so that
@@ -255,7 +257,7 @@ while index lt 32
       resume
       echo "dco_event carry 15 16 $&t_carry $&t_record"
     end
-    let t_from = time[length(time)-1] + settle_on
+    let t_from = time[length(time)-1] + settle_band
     let periods = period_zero
     if fine gt 0
       let periods = period_full
@@ -378,7 +380,7 @@ while index lt 32
     alter vc_b2 dc = 0
     alter vc_b3 dc = 0
     alter vc_b4 dc = $&vdd_level
-    let t_next = time[length(time)-1] + settle_on
+    let t_next = time[length(time)-1] + settle_band
     delete all
     stop when time gt $&t_next
     resume

@@ -60,10 +60,10 @@ def parse(text):
                 raise ValueError(f"band {band} reported twice")
             rows[band] = (_number(line, words[2]), _number(line, words[3]))
         elif words[0] == "dco_divider_run":
-            if len(words) != 5 or schedule is not None:
+            if len(words) != 6 or schedule is not None:
                 raise ValueError(f"garbled or repeated divider line: {line!r}")
-            seven, six, hold, end = (_number(line, word) for word in words[1:])
-            schedule = {"t_seven": seven, "t_six": six, "t_hold": hold, "t_end": end}
+            start, seven, six, hold, end = (_number(line, word) for word in words[1:])
+            schedule = {"t_start": start, "t_seven": seven, "t_six": six, "t_hold": hold, "t_end": end}
         elif words[0] == "dco_event":
             if len(words) != 6 or words[1] not in EVENT_KINDS:
                 raise ValueError(f"garbled event line: {line!r}")
@@ -83,7 +83,8 @@ def parse(text):
         raise ValueError(f"expected bands 0 to {BANDS - 1}, found {sorted(rows)}")
     if schedule is None:
         raise ValueError("no divider run")
-    if not schedule["t_hold"] > 0 or not 8e-9 < schedule["t_seven"] < schedule["t_six"] < schedule["t_end"]:
+    if not schedule["t_hold"] > 0 or not (
+            0 < schedule["t_start"] < schedule["t_seven"] < schedule["t_six"] < schedule["t_end"]):
         raise ValueError(f"divider run times out of order: {schedule}")
     if cpu_s is None or cpu_s <= 0:
         raise ValueError("no CPU time from the ngspice run")
@@ -140,8 +141,8 @@ def wrong_ratios(counts):
 
 def divider_windows(schedule):
     """The time window in which each ratio runs, after its release from reset."""
-    seven, six, hold, end = (schedule[key] for key in ("t_seven", "t_six", "t_hold", "t_end"))
-    return {8: (8.1e-9, seven - 0.5e-9),
+    start, seven, six, hold, end = (schedule[key] for key in ("t_start", "t_seven", "t_six", "t_hold", "t_end"))
+    return {8: (start + 0.1e-9, seven - 0.5e-9),
             7: (seven + hold + 0.1e-9, six - 0.5e-9),
             6: (six + hold + 0.1e-9, end)}
 

@@ -9,7 +9,7 @@ from riedge import dco_bands
 from riedge.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
-SCHEDULE = "dco_divider_run 4e-08 7e-08 4e-09 1e-07"
+SCHEDULE = "dco_divider_run 1.2e-07 1.4e-07 1.7e-07 4e-09 2e-07"
 EVENTS = ["dco_event enable 0 0 2e-10 1.202e-07", "dco_event carry 15 16 3e-07 4.2e-07",
           "dco_event carry 16 15 4.3e-07 5.5e-07", "dco_event enable 8 8 7e-07 7.3e-07",
           "dco_event enable 31 31 7.4e-07 7.7e-07"]
@@ -40,7 +40,7 @@ def test_parse_known_bands():
     high, low, schedule, events, cpu_s = dco_bands.parse(log_text(fine0, fine255))
     assert high == pytest.approx(fine0, rel=1e-6)
     assert low == pytest.approx(fine255, rel=1e-6)
-    assert schedule == {"t_seven": 4e-08, "t_six": 7e-08, "t_hold": 4e-09, "t_end": 1e-07}
+    assert schedule == {"t_start": 1.2e-07, "t_seven": 1.4e-07, "t_six": 1.7e-07, "t_hold": 4e-09, "t_end": 2e-07}
     assert cpu_s == 301.5
     assert [(event["kind"], event["before"], event["after"]) for event in events] == [
         ("enable", 0, 0), ("carry", 15, 16), ("carry", 16, 15), ("enable", 8, 8), ("enable", 31, 31)]
@@ -88,7 +88,7 @@ def test_missing_divider_run_fails():
 def test_divider_times_out_of_order_fail():
     fine0, fine255 = falling_bands()
     with pytest.raises(ValueError, match="order"):
-        dco_bands.parse(log_text(fine0, fine255, divider="dco_divider_run 7e-08 4e-08 4e-09 1e-07"))
+        dco_bands.parse(log_text(fine0, fine255, divider="dco_divider_run 1.2e-07 1.7e-07 1.4e-07 4e-09 2e-07"))
 
 
 @pytest.mark.parametrize("cpu", [None, "dco_cpu_s none", "dco_cpu_s 0"])
@@ -175,8 +175,9 @@ def test_divider_too_few_edges_fails():
 
 
 def test_divider_windows_follow_the_schedule():
-    windows = dco_bands.divider_windows({"t_seven": 40e-9, "t_six": 70e-9, "t_hold": 4e-9, "t_end": 100e-9})
-    assert windows[8] == pytest.approx((8.1e-9, 39.5e-9))
+    windows = dco_bands.divider_windows({"t_start": 20e-9, "t_seven": 40e-9, "t_six": 70e-9, "t_hold": 4e-9,
+                                         "t_end": 100e-9})
+    assert windows[8] == pytest.approx((20.1e-9, 39.5e-9))
     assert windows[7] == pytest.approx((44.1e-9, 69.5e-9))
     assert windows[6] == pytest.approx((74.1e-9, 100e-9))
 
@@ -367,7 +368,7 @@ def test_deck_walks_every_band_with_known_frequencies(tmp_path):
     assert labels == ["band0", "carry_up", "carry_down", "band800", "band31"]
     lengths = [event["stop"] - event["start"] for event in events]
     assert lengths == pytest.approx([120e-9, 120e-9, 120e-9, 30e-9, 30e-9], rel=1e-3)
-    assert schedule["t_end"] >= events[0]["stop"]
+    assert schedule["t_start"] >= events[0]["stop"] and schedule["t_end"] <= events[1]["start"]
     assert all(later["start"] >= earlier["stop"] for earlier, later in zip(events, events[1:]))
 
 

@@ -13,9 +13,8 @@ S = dict(
     hold_w=0.42,
     # band bank, per node: MIM side of each bit's units, switch width per unit
     band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=0.5, band0_sw_w=0.6, tie_w=0.42,
-    # band gate drivers: ground lines ramp both ways, ties switch on early and off late
-    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_w=0.42,
-    ground_p_l=[0.8, 0.62, 0.4, 0.23, 0.15], ground_n_l=[2.0, 1.56, 1.0, 0.57, 0.3], tie_p_w=1.0, tie_n_l=1.0,
+    # band gate drivers: quick to switch on, slow to switch off
+    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_p_w=2.0, ground_n_l=0.5, tie_p_w=1.0, tie_n_l=1.0,
     # fine trim pieces, 2 LSB and 1 LSB
     therm_w=0.42, therm_l=1.45, unit_w=0.42, unit_l=0.71,
     # phase buffer
@@ -224,13 +223,13 @@ for j in range(5):
     x = 2800 + 300 * j
     sh.fet("p", "MBP%d" % j, x, -1000, S["band_inv_p_w"], 0.15, "bandn%d" % j, "band%d" % j, "vdd", "vdd")
     sh.fet("n", "MBN%d" % j, x, -900, S["band_inv_n_w"], 0.15, "bandn%d" % j, "band%d" % j, "vss", "vss")
-    sh.fet("p", "MGP%d" % j, x, -800, S["ground_w"], S["ground_p_l"][j], "ground%d" % j, "bandn%d" % j, "vdd", "vdd")
-    sh.fet("n", "MGN%d" % j, x, -700, S["ground_w"], S["ground_n_l"][j], "ground%d" % j, "bandn%d" % j, "vss", "vss")
-    sh.fet("p", "MTP%d" % j, x + 150, -800, S["tie_p_w"], 0.15, "tie%d" % j, "ground%d" % j, "vdd", "vdd")
-    sh.fet("n", "MTN%d" % j, x + 150, -700, S["band_inv_n_w"], S["tie_n_l"], "tie%d" % j, "ground%d" % j, "vss", "vss")
-sh.text(2800, -1160, "A bit's ground switches (MS, gate ground_j) move over about 3 ns each way, so that the ring takes a bit's load change over a few cycles rather than in one edge")
-sh.text(2800, -1130, "The ground drivers' lengths scale with the gate load of their bit, 8 switch gates and 8 tie PMOS gates, for the same ramp")
-sh.text(2800, -1100, "The plate ties (MR, gate tie_j) switch on when ground_j starts to fall and off only when it is nearly at VDD, through a strong PMOS and a long NMOS, so that a plate is never left floating at a random point of its node's swing")
+    sh.fet("p", "MGP%d" % j, x, -800, S["ground_p_w"], 0.15, "ground%d" % j, "bandn%d" % j, "vdd", "vdd")
+    sh.fet("n", "MGN%d" % j, x, -700, S["band_inv_n_w"], S["ground_n_l"], "ground%d" % j, "bandn%d" % j, "vss", "vss")
+    sh.fet("p", "MTP%d" % j, x + 150, -800, S["tie_p_w"], 0.15, "tie%d" % j, "band%d" % j, "vdd", "vdd")
+    sh.fet("n", "MTN%d" % j, x + 150, -700, S["band_inv_n_w"], S["tie_n_l"], "tie%d" % j, "band%d" % j, "vss", "vss")
+sh.text(2800, -1160, "Each bit's ground switches (MS, gate ground_j) and plate ties (MR, gate tie_j, and MRP, gate ground_j) overlap at every change, so that a plate is never left floating at a random point of its node's swing")
+sh.text(2800, -1130, "Both drivers pull up hard and pull down through a long NMOS: ground_j falls in about 1 ns with bit 4's 8 switch gates and 8 tie gates, tie_j in about 0.5 ns with 8 minimum gates")
+sh.text(2800, -1100, "Ramps of about 3 ns on ground_j did not lessen the plates' dip during the change and held up every band change of the bench, so the drivers are fast")
 sh.text(-100, -100, "fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB")
 sh.save(os.path.join(OUT, "dco.sch"))
 
