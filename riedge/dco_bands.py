@@ -1,5 +1,5 @@
 """Figures of the dco_bands bench from the lines its deck echoes into run.log and the
-waveforms of its divider run in plates.txt."""
+waveforms of the whole run in plates.txt."""
 
 import os
 import pathlib

@@ -378,6 +378,102 @@ block bench of their own yet, so they were not run there either.
   nominal run (113 CPU s at tt) and the model's block runs (12.4 CPU minutes at tt) were not
   made cheaper.
 
+## Band plates tied to their nodes
+
+The second loop held every off band plate at mid-rail through `xhigh_po` bars of 1 MΩ/2^i,
+all fed from one divider of two 10 kΩ bars. The bars of an on bit ran to ground through its
+closed switch, so mid-rail fell with the band code (0.90 V at band 0, 0.57 V at band 16 and
+0.43 V at band 30, tt) and the off plates reached −0.34 V in steady running at ss_hot, band
+24, and −0.51 V in the first 10 ns after enable (review of the second loop, S1). A released
+plate started at ground, or where the node's step at enable had pushed it, and recovered
+through its bar with a time constant near 45 ns, with the ring up to 0.3% slow meanwhile
+(review of the revised plan, W2).
+
+Each off plate is now tied to its own ring node by a minimum transmission gate (MR and MRP),
+and an on plate is grounded by its switch as before. A tied plate follows its node, so it
+needs no hold level, carries no current from any other bit and has no charge to recover
+after enable or a band change. The load of an off bit on its node is the plate's own
+parasitic capacitance, about what a floating plate presented. The 64 hold bars, the
+mid-rail divider (about 160 µW) and its MOS capacitor are gone. Each band bit has two local
+drivers: `ground_j` for its switches, and `tie_j` for the ties, which switches on as soon
+as the band bit falls and off slowly, so that every plate is held by one or both of them
+through a change. No new port was needed.
+
+`dco_bands` now records the enable at band 0 for 12 reference cycles, the carry into band
+bit 4 both ways (15 to 16 and 16 to 15) for 12 cycles each, and a second enable at the band
+nearest 800 MHz and at band 31 for 3 cycles each. Each record gives the lowest and highest
+plate voltage and the largest forward current of any switch or tie junction on a plate, over
+its first 20 ns and its last 10 ns, and the mean level of the off plates (band 31 has none).
+The settling count is the first reference cycle from which the ring's frequency moves less
+than 0.02 fine LSB a cycle, judged on the rest of the record. The rate at cycle n is the
+curvature of a quadratic fit of the lane's rising edges over cycles n to n+3, because the
+mean frequency of a single cycle scattered by ±0.03 to ±0.14 LSB at ff_cold on a settled
+ring, above the limit it had to judge. A record of 12 cycles can judge exactly the 8 that
+the row allows.
+
+| Figure (V unless given) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Off plates' mean level, band 0 | 0.854 | 0.829 | 0.887 |
+| Band 0, steady | −0.009 to 1.792 | −0.006 to 1.697 | −0.008 to 1.886 |
+| Band 0, first 20 ns after enable | −0.010 to 1.817 | −0.008 to 1.724 | −0.009 to 1.906 |
+| Band nearest 800 MHz | 7 | 2 | 15 |
+| That band, steady | −0.232 to 1.764 | −0.361 to 1.700 | −0.154 to 1.847 |
+| That band, first 20 ns after enable | −0.262 to 1.810 | −0.563 to 1.723 | −0.154 to 1.850 |
+| Band 31, steady and after enable | −0.109 to 0.104 | −0.126 to 0.131 | −0.102 to 0.088 |
+| Carry 15 to 16, first 20 ns | −0.499 to 1.804 | −0.505 to 1.712 | −0.479 to 1.896 |
+| Carry 16 to 15, first 20 ns | −0.500 to 1.822 | −0.469 to 1.729 | −0.512 to 1.903 |
+| Largest forward current, steady (nA) | 0.0008 | 24 | 0.0002 |
+| Largest forward current, first 20 ns (nA) | 19 | 27000 | 0.07 |
+| Settling after enable, carry up, carry down (cycles) | 1, 0, 1 | 1, 1, 1 | 1, 0, 1 |
+| `plate_excursion_v` | 0.500 | 0.563 | 0.512 |
+| Range (MHz) | 369.2 to 1267.6 | 262.3 to 1013.0 | 518.5 to 1576.0 |
+| `band_overlap` (%), `band_step` | 65.04, 0.402 | 61.73, 0.440 | 65.56, 0.401 |
+| Bench CPU (s), time points | 763, 43239 | 809, 49283 | 774, 39298 |
+
+The figures are from `dco_bands` runs of commit b7583d3 at each corner (schematic, 15 fF of
+wire a node), one at a time beside other jobs on the machine. The second loop's figures
+above are the review's. Against the CI run in the README the top of the range fell by about
+5% (1332.8 to 1267.6 MHz at tt, 1065 to 1013 MHz at ss_hot), from the ties' junctions on
+every node, and the lowest frequency moved by under 1%. The divider counted every ratio
+exactly at every corner.
+
+- A soft release was tried first: each bit's hold level from its own complement, and switch
+  gates that fell over 6 to 17 ns so that the switch would pump the plate up as it let go.
+  In the middle of the fall the switch still held the plate's mean near ground while the
+  MIM swung it by the node's full swing, so the plates fell to −0.29 to −0.32 V (tt and
+  ss_hot). Afterwards they sat 0.05 to 0.09 V below the hold level, which their bars closed
+  slowly, and the ring drifted by 0.1 to 0.2 LSB a cycle for over 100 ns (side runs of a
+  short deck on the analog top, schematic, not committed).
+- With an NMOS tie alone, a plate whose node sat at VDD with `en` low was held about 0.6 V
+  short of it, and at enable it fell to −0.29 V (ss_hot). MRP closes that gap.
+- The carry is not clean yet. Halfway through a bit's change its switch and its tie are both
+  weak against the MIM, so the plate swings with its node about a mean between ground and
+  the node's mean, and for under a nanosecond it goes about 0.5 V below ground with up to a
+  few µA of forward current. Ramps of about 3 ns on `ground_j` gave −0.49 to −0.59 V against
+  −0.46 to −0.51 V with quick drivers, and ties at up to eight times minimum for bit 4 gave
+  −0.44 to −0.49 V and cost 5% of frequency (side runs). A change timed at the node's low
+  point would move no charge, but needs a gate for every plate. `plate_margin` is listed
+  in `signoff/pending`.
+- A grounded plate swings about ground through its switch's resistance. At the faster bands
+  of ss_hot it goes below −0.2 V in steady running (−0.36 V with 24 nA at band 2, and
+  −0.23 V at tt, band 7), and to −0.56 V with 27 µA just after enable at ss_hot, band 2.
+  Wider switches would cure it at the cost of top frequency, which the ties already lowered
+  by about 5% (1013 against 1065 MHz at ss_hot, band 0). The second loop's on plates were
+  the same, and its bench looked only at band 0.
+- In the first version of the new deck the divider ran inside the enable record at band 0,
+  and its reset and ratio changes moved the ring by 0.05 LSB a cycle, which read as 5
+  cycles of settling at tt. The divider now runs after the record.
+- The sequencer's ring wait and the loop bench's `SETTLE_CYCLES` (30) were set by the old
+  plates' recovery. The new ring settles within one cycle of enable at every corner,
+  but neither has been changed here.
+- The bench costs 13 to 14 CPU minutes a corner against 7.1 (428 s, 23035 time points, a
+  run of commit b671ceb at tt on this machine the same day). A time point costs about the
+  same as before. The hold bars are gone, but the runs shared the machine, so the exact
+  saving is not known. The simulated time went from about 440 to 850 to 970 ns, of which
+  the four new records take 420 ns, the divider's own run after the enable record about
+  60 ns and the 2 ns waits after the walk's band changes 62 ns. The old walk's waits of 4 and
+  8 ns for the plates are gone.
+
 ## Logic
 
 - Band decisions with 20-cycle windows missed by up to two bands at 0.02% a LSB, because one
