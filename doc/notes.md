@@ -457,9 +457,11 @@ exactly at every corner.
 - A grounded plate swings about ground through its switch's resistance. At the faster bands
   of ss_hot it goes below −0.2 V in steady running (−0.36 V with 24 nA at band 2, and
   −0.23 V at tt, band 7), and to −0.56 V with 27 µA just after enable at ss_hot, band 2.
-  Wider switches would cure it at the cost of top frequency, which the ties already lowered
-  by about 5% (1013 against 1065 MHz at ss_hot, band 0). The second loop's on plates were
-  the same, and its bench looked only at band 0.
+  Wider switches cure it at the cost of top frequency, which the ties already lowered by
+  about 5% (1013 against 1065 MHz at ss_hot, band 0). With every switch twice as wide the
+  grounded plates of band 2 went no lower than −0.17 V at ss_hot (0.7 nA), and band 0 at
+  fine 0 fell to 936 MHz (side runs, schematic, not committed). The second loop's on plates
+  were the same as here, and its bench looked only at band 0.
 - In the first version of the new deck the divider ran inside the enable record at band 0,
   and its reset and ratio changes moved the ring by 0.05 LSB a cycle, which read as 5
   cycles of settling at tt. The divider now runs after the record.
