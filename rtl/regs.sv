@@ -67,9 +67,10 @@ module regs (
     // START-UP WAITS
     // The bias starts in 87.8 ns at ss_hot from discharged nodes (model bench
     // on schematic block runs, CI run of ef8482d), so 16 cycles leave margin.
-    // The ring wait covers only the ring's own start, 5.6 ns at most at the
-    // three corners (oscillator block runs). It must grow to the band plates'
-    // settling after enable once that is measured, and may not exceed 8 cycles.
+    // The ring wait covers the ring's own start, 5.6 ns at most at the three
+    // corners (oscillator block runs), and the band plates' settling after
+    // enable, one reference cycle at every corner since the off plates are
+    // tied to their nodes (dco_bands on the schematic, commit b7583d3).
     localparam logic [3:0] BIAS_WAIT_DEFAULT = 4'd8;    // 16 reference cycles
     localparam logic [3:0] RING_WAIT_DEFAULT = 4'd4;    // 4 reference cycles
 
