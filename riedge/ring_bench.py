@@ -27,7 +27,10 @@ ENABLE = 0.5e-9
 DIVIDER_RELEASE = 8e-9
 START_AFTER = 2e-9
 START_AGREEMENT = 0.005
-SETTLE = 0.3e-9
+# The tied band plates switch within about a nanosecond of a band change, and the
+# first cycles after it run slow (band 2 read 706 against 796 MHz at ss_hot 0.3 ns
+# after the change), so a probe waits this long before it times a period.
+SETTLE = 3e-9
 POLL = 0.25e-9
 POLLS = 60
 RUN_LIMIT = 200e-9

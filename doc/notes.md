@@ -579,3 +579,13 @@ exactly at every corner.
 - At ff_cold the nominal run's window at fine 128 moved 0.52 to 0.56 ps between its two
   cycles after a jump from fine 88, above the bench's 0.5 ps settling check, so the
   systematic row gives no figure there. A settle of ten more nanoseconds did not cure it.
+
+## Ring bench on the tied band plates
+
+- The `ring` bench's probe timed a period 0.3 ns after a band change. On the bank with tied
+  plates the first cycles after a change run slow, so at ss_hot it read band 2 at fine 128
+  as 706 MHz against the model bench's settled 796 MHz, skipped band 1 and 2, and measured
+  the spacing at band 0, fine 255, 0.86% off 800 MHz (side run on the schematic, main after
+  the merge of the tied bank, one nominal and two mismatch samples).
+- A probe now waits 3 ns after its code change. The same nominal run then read band 2 at
+  796.9 MHz and measured at band 2, fine 123, 0.05% off, in 49.8 CPU s.
