@@ -411,143 +411,194 @@ C {devices/lab_pin.sym} 2820 -830 0 0 {name=l333 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -800 0 0 {name=l334 sig_type=std_logic lab=bandn0}
 C {devices/lab_pin.sym} 2820 -770 0 0 {name=l335 sig_type=std_logic lab=ground0}
 C {devices/lab_pin.sym} 2820 -800 0 0 {name=l336 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -700 0 0 {name=MGN0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -700 0 0 {name=MGN0 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -730 0 0 {name=l337 sig_type=std_logic lab=ground0}
 C {devices/lab_pin.sym} 2780 -700 0 0 {name=l338 sig_type=std_logic lab=bandn0}
 C {devices/lab_pin.sym} 2820 -670 0 0 {name=l339 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -700 0 0 {name=l340 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1300 0 0 {name=MGD0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1330 0 0 {name=l341 sig_type=std_logic lab=ground0}
+C {devices/lab_pin.sym} 2780 -1300 0 0 {name=l342 sig_type=std_logic lab=ground0}
+C {devices/lab_pin.sym} 2820 -1270 0 0 {name=l343 sig_type=std_logic lab=dwell0}
+C {devices/lab_pin.sym} 2820 -1300 0 0 {name=l344 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1200 0 0 {name=MGS0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1230 0 0 {name=l345 sig_type=std_logic lab=dwell0}
+C {devices/lab_pin.sym} 2780 -1200 0 0 {name=l346 sig_type=std_logic lab=bandn0}
+C {devices/lab_pin.sym} 2820 -1170 0 0 {name=l347 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 -1200 0 0 {name=l348 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -800 0 0 {name=MTP0 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -830 0 0 {name=l341 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2930 -800 0 0 {name=l342 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 2970 -770 0 0 {name=l343 sig_type=std_logic lab=tie0}
-C {devices/lab_pin.sym} 2970 -800 0 0 {name=l344 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2970 -830 0 0 {name=l349 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2930 -800 0 0 {name=l350 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 2970 -770 0 0 {name=l351 sig_type=std_logic lab=tie0}
+C {devices/lab_pin.sym} 2970 -800 0 0 {name=l352 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2950 -700 0 0 {name=MTN0 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -730 0 0 {name=l345 sig_type=std_logic lab=tie0}
-C {devices/lab_pin.sym} 2930 -700 0 0 {name=l346 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 2970 -670 0 0 {name=l347 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2970 -700 0 0 {name=l348 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2970 -730 0 0 {name=l353 sig_type=std_logic lab=tie0}
+C {devices/lab_pin.sym} 2930 -700 0 0 {name=l354 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 2970 -670 0 0 {name=l355 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2970 -700 0 0 {name=l356 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -1000 0 0 {name=MBP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -1030 0 0 {name=l349 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3080 -1000 0 0 {name=l350 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 3120 -970 0 0 {name=l351 sig_type=std_logic lab=bandn1}
-C {devices/lab_pin.sym} 3120 -1000 0 0 {name=l352 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 -1030 0 0 {name=l357 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3080 -1000 0 0 {name=l358 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 3120 -970 0 0 {name=l359 sig_type=std_logic lab=bandn1}
+C {devices/lab_pin.sym} 3120 -1000 0 0 {name=l360 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -900 0 0 {name=MBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -930 0 0 {name=l353 sig_type=std_logic lab=bandn1}
-C {devices/lab_pin.sym} 3080 -900 0 0 {name=l354 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 3120 -870 0 0 {name=l355 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3120 -900 0 0 {name=l356 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 -930 0 0 {name=l361 sig_type=std_logic lab=bandn1}
+C {devices/lab_pin.sym} 3080 -900 0 0 {name=l362 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 3120 -870 0 0 {name=l363 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 -900 0 0 {name=l364 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -800 0 0 {name=MGP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -830 0 0 {name=l357 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3080 -800 0 0 {name=l358 sig_type=std_logic lab=bandn1}
-C {devices/lab_pin.sym} 3120 -770 0 0 {name=l359 sig_type=std_logic lab=ground1}
-C {devices/lab_pin.sym} 3120 -800 0 0 {name=l360 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -700 0 0 {name=MGN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -730 0 0 {name=l361 sig_type=std_logic lab=ground1}
-C {devices/lab_pin.sym} 3080 -700 0 0 {name=l362 sig_type=std_logic lab=bandn1}
-C {devices/lab_pin.sym} 3120 -670 0 0 {name=l363 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3120 -700 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 -830 0 0 {name=l365 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3080 -800 0 0 {name=l366 sig_type=std_logic lab=bandn1}
+C {devices/lab_pin.sym} 3120 -770 0 0 {name=l367 sig_type=std_logic lab=ground1}
+C {devices/lab_pin.sym} 3120 -800 0 0 {name=l368 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -700 0 0 {name=MGN1 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -730 0 0 {name=l369 sig_type=std_logic lab=ground1}
+C {devices/lab_pin.sym} 3080 -700 0 0 {name=l370 sig_type=std_logic lab=bandn1}
+C {devices/lab_pin.sym} 3120 -670 0 0 {name=l371 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 -700 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -1300 0 0 {name=MGD1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -1330 0 0 {name=l373 sig_type=std_logic lab=ground1}
+C {devices/lab_pin.sym} 3080 -1300 0 0 {name=l374 sig_type=std_logic lab=ground1}
+C {devices/lab_pin.sym} 3120 -1270 0 0 {name=l375 sig_type=std_logic lab=dwell1}
+C {devices/lab_pin.sym} 3120 -1300 0 0 {name=l376 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -1200 0 0 {name=MGS1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -1230 0 0 {name=l377 sig_type=std_logic lab=dwell1}
+C {devices/lab_pin.sym} 3080 -1200 0 0 {name=l378 sig_type=std_logic lab=bandn1}
+C {devices/lab_pin.sym} 3120 -1170 0 0 {name=l379 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 -1200 0 0 {name=l380 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3250 -800 0 0 {name=MTP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3270 -830 0 0 {name=l365 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3230 -800 0 0 {name=l366 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 3270 -770 0 0 {name=l367 sig_type=std_logic lab=tie1}
-C {devices/lab_pin.sym} 3270 -800 0 0 {name=l368 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3270 -830 0 0 {name=l381 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3230 -800 0 0 {name=l382 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 3270 -770 0 0 {name=l383 sig_type=std_logic lab=tie1}
+C {devices/lab_pin.sym} 3270 -800 0 0 {name=l384 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3250 -700 0 0 {name=MTN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3270 -730 0 0 {name=l369 sig_type=std_logic lab=tie1}
-C {devices/lab_pin.sym} 3230 -700 0 0 {name=l370 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 3270 -670 0 0 {name=l371 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3270 -700 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3270 -730 0 0 {name=l385 sig_type=std_logic lab=tie1}
+C {devices/lab_pin.sym} 3230 -700 0 0 {name=l386 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 3270 -670 0 0 {name=l387 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3270 -700 0 0 {name=l388 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -1000 0 0 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -1030 0 0 {name=l373 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3380 -1000 0 0 {name=l374 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 3420 -970 0 0 {name=l375 sig_type=std_logic lab=bandn2}
-C {devices/lab_pin.sym} 3420 -1000 0 0 {name=l376 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3420 -1030 0 0 {name=l389 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3380 -1000 0 0 {name=l390 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 3420 -970 0 0 {name=l391 sig_type=std_logic lab=bandn2}
+C {devices/lab_pin.sym} 3420 -1000 0 0 {name=l392 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -900 0 0 {name=MBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -930 0 0 {name=l377 sig_type=std_logic lab=bandn2}
-C {devices/lab_pin.sym} 3380 -900 0 0 {name=l378 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 3420 -870 0 0 {name=l379 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3420 -900 0 0 {name=l380 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -930 0 0 {name=l393 sig_type=std_logic lab=bandn2}
+C {devices/lab_pin.sym} 3380 -900 0 0 {name=l394 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 3420 -870 0 0 {name=l395 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -900 0 0 {name=l396 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -800 0 0 {name=MGP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -830 0 0 {name=l381 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3380 -800 0 0 {name=l382 sig_type=std_logic lab=bandn2}
-C {devices/lab_pin.sym} 3420 -770 0 0 {name=l383 sig_type=std_logic lab=ground2}
-C {devices/lab_pin.sym} 3420 -800 0 0 {name=l384 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -700 0 0 {name=MGN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -730 0 0 {name=l385 sig_type=std_logic lab=ground2}
-C {devices/lab_pin.sym} 3380 -700 0 0 {name=l386 sig_type=std_logic lab=bandn2}
-C {devices/lab_pin.sym} 3420 -670 0 0 {name=l387 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3420 -700 0 0 {name=l388 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -830 0 0 {name=l397 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3380 -800 0 0 {name=l398 sig_type=std_logic lab=bandn2}
+C {devices/lab_pin.sym} 3420 -770 0 0 {name=l399 sig_type=std_logic lab=ground2}
+C {devices/lab_pin.sym} 3420 -800 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -700 0 0 {name=MGN2 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -730 0 0 {name=l401 sig_type=std_logic lab=ground2}
+C {devices/lab_pin.sym} 3380 -700 0 0 {name=l402 sig_type=std_logic lab=bandn2}
+C {devices/lab_pin.sym} 3420 -670 0 0 {name=l403 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -700 0 0 {name=l404 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -1300 0 0 {name=MGD2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -1330 0 0 {name=l405 sig_type=std_logic lab=ground2}
+C {devices/lab_pin.sym} 3380 -1300 0 0 {name=l406 sig_type=std_logic lab=ground2}
+C {devices/lab_pin.sym} 3420 -1270 0 0 {name=l407 sig_type=std_logic lab=dwell2}
+C {devices/lab_pin.sym} 3420 -1300 0 0 {name=l408 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -1200 0 0 {name=MGS2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -1230 0 0 {name=l409 sig_type=std_logic lab=dwell2}
+C {devices/lab_pin.sym} 3380 -1200 0 0 {name=l410 sig_type=std_logic lab=bandn2}
+C {devices/lab_pin.sym} 3420 -1170 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -1200 0 0 {name=l412 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3550 -800 0 0 {name=MTP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3570 -830 0 0 {name=l389 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3530 -800 0 0 {name=l390 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 3570 -770 0 0 {name=l391 sig_type=std_logic lab=tie2}
-C {devices/lab_pin.sym} 3570 -800 0 0 {name=l392 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3570 -830 0 0 {name=l413 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3530 -800 0 0 {name=l414 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 3570 -770 0 0 {name=l415 sig_type=std_logic lab=tie2}
+C {devices/lab_pin.sym} 3570 -800 0 0 {name=l416 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3550 -700 0 0 {name=MTN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3570 -730 0 0 {name=l393 sig_type=std_logic lab=tie2}
-C {devices/lab_pin.sym} 3530 -700 0 0 {name=l394 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 3570 -670 0 0 {name=l395 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3570 -700 0 0 {name=l396 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3570 -730 0 0 {name=l417 sig_type=std_logic lab=tie2}
+C {devices/lab_pin.sym} 3530 -700 0 0 {name=l418 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 3570 -670 0 0 {name=l419 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3570 -700 0 0 {name=l420 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -1000 0 0 {name=MBP3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -1030 0 0 {name=l397 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3680 -1000 0 0 {name=l398 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 3720 -970 0 0 {name=l399 sig_type=std_logic lab=bandn3}
-C {devices/lab_pin.sym} 3720 -1000 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3720 -1030 0 0 {name=l421 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 -1000 0 0 {name=l422 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 3720 -970 0 0 {name=l423 sig_type=std_logic lab=bandn3}
+C {devices/lab_pin.sym} 3720 -1000 0 0 {name=l424 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 -900 0 0 {name=MBN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -930 0 0 {name=l401 sig_type=std_logic lab=bandn3}
-C {devices/lab_pin.sym} 3680 -900 0 0 {name=l402 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 3720 -870 0 0 {name=l403 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3720 -900 0 0 {name=l404 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3720 -930 0 0 {name=l425 sig_type=std_logic lab=bandn3}
+C {devices/lab_pin.sym} 3680 -900 0 0 {name=l426 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 3720 -870 0 0 {name=l427 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3720 -900 0 0 {name=l428 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -800 0 0 {name=MGP3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -830 0 0 {name=l405 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3680 -800 0 0 {name=l406 sig_type=std_logic lab=bandn3}
-C {devices/lab_pin.sym} 3720 -770 0 0 {name=l407 sig_type=std_logic lab=ground3}
-C {devices/lab_pin.sym} 3720 -800 0 0 {name=l408 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -700 0 0 {name=MGN3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -730 0 0 {name=l409 sig_type=std_logic lab=ground3}
-C {devices/lab_pin.sym} 3680 -700 0 0 {name=l410 sig_type=std_logic lab=bandn3}
-C {devices/lab_pin.sym} 3720 -670 0 0 {name=l411 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3720 -700 0 0 {name=l412 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3720 -830 0 0 {name=l429 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 -800 0 0 {name=l430 sig_type=std_logic lab=bandn3}
+C {devices/lab_pin.sym} 3720 -770 0 0 {name=l431 sig_type=std_logic lab=ground3}
+C {devices/lab_pin.sym} 3720 -800 0 0 {name=l432 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -700 0 0 {name=MGN3 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -730 0 0 {name=l433 sig_type=std_logic lab=ground3}
+C {devices/lab_pin.sym} 3680 -700 0 0 {name=l434 sig_type=std_logic lab=bandn3}
+C {devices/lab_pin.sym} 3720 -670 0 0 {name=l435 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3720 -700 0 0 {name=l436 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -1300 0 0 {name=MGD3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -1330 0 0 {name=l437 sig_type=std_logic lab=ground3}
+C {devices/lab_pin.sym} 3680 -1300 0 0 {name=l438 sig_type=std_logic lab=ground3}
+C {devices/lab_pin.sym} 3720 -1270 0 0 {name=l439 sig_type=std_logic lab=dwell3}
+C {devices/lab_pin.sym} 3720 -1300 0 0 {name=l440 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -1200 0 0 {name=MGS3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -1230 0 0 {name=l441 sig_type=std_logic lab=dwell3}
+C {devices/lab_pin.sym} 3680 -1200 0 0 {name=l442 sig_type=std_logic lab=bandn3}
+C {devices/lab_pin.sym} 3720 -1170 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3720 -1200 0 0 {name=l444 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3850 -800 0 0 {name=MTP3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3870 -830 0 0 {name=l413 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3830 -800 0 0 {name=l414 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 3870 -770 0 0 {name=l415 sig_type=std_logic lab=tie3}
-C {devices/lab_pin.sym} 3870 -800 0 0 {name=l416 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3870 -830 0 0 {name=l445 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3830 -800 0 0 {name=l446 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 3870 -770 0 0 {name=l447 sig_type=std_logic lab=tie3}
+C {devices/lab_pin.sym} 3870 -800 0 0 {name=l448 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3850 -700 0 0 {name=MTN3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3870 -730 0 0 {name=l417 sig_type=std_logic lab=tie3}
-C {devices/lab_pin.sym} 3830 -700 0 0 {name=l418 sig_type=std_logic lab=band3}
-C {devices/lab_pin.sym} 3870 -670 0 0 {name=l419 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3870 -700 0 0 {name=l420 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3870 -730 0 0 {name=l449 sig_type=std_logic lab=tie3}
+C {devices/lab_pin.sym} 3830 -700 0 0 {name=l450 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 3870 -670 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3870 -700 0 0 {name=l452 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -1000 0 0 {name=MBP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -1030 0 0 {name=l421 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3980 -1000 0 0 {name=l422 sig_type=std_logic lab=band4}
-C {devices/lab_pin.sym} 4020 -970 0 0 {name=l423 sig_type=std_logic lab=bandn4}
-C {devices/lab_pin.sym} 4020 -1000 0 0 {name=l424 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 -1030 0 0 {name=l453 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3980 -1000 0 0 {name=l454 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 4020 -970 0 0 {name=l455 sig_type=std_logic lab=bandn4}
+C {devices/lab_pin.sym} 4020 -1000 0 0 {name=l456 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -900 0 0 {name=MBN4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -930 0 0 {name=l425 sig_type=std_logic lab=bandn4}
-C {devices/lab_pin.sym} 3980 -900 0 0 {name=l426 sig_type=std_logic lab=band4}
-C {devices/lab_pin.sym} 4020 -870 0 0 {name=l427 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4020 -900 0 0 {name=l428 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -930 0 0 {name=l457 sig_type=std_logic lab=bandn4}
+C {devices/lab_pin.sym} 3980 -900 0 0 {name=l458 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 4020 -870 0 0 {name=l459 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -900 0 0 {name=l460 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -800 0 0 {name=MGP4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -830 0 0 {name=l429 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3980 -800 0 0 {name=l430 sig_type=std_logic lab=bandn4}
-C {devices/lab_pin.sym} 4020 -770 0 0 {name=l431 sig_type=std_logic lab=ground4}
-C {devices/lab_pin.sym} 4020 -800 0 0 {name=l432 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -700 0 0 {name=MGN4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -730 0 0 {name=l433 sig_type=std_logic lab=ground4}
-C {devices/lab_pin.sym} 3980 -700 0 0 {name=l434 sig_type=std_logic lab=bandn4}
-C {devices/lab_pin.sym} 4020 -670 0 0 {name=l435 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4020 -700 0 0 {name=l436 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -830 0 0 {name=l461 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3980 -800 0 0 {name=l462 sig_type=std_logic lab=bandn4}
+C {devices/lab_pin.sym} 4020 -770 0 0 {name=l463 sig_type=std_logic lab=ground4}
+C {devices/lab_pin.sym} 4020 -800 0 0 {name=l464 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -700 0 0 {name=MGN4 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -730 0 0 {name=l465 sig_type=std_logic lab=ground4}
+C {devices/lab_pin.sym} 3980 -700 0 0 {name=l466 sig_type=std_logic lab=bandn4}
+C {devices/lab_pin.sym} 4020 -670 0 0 {name=l467 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -700 0 0 {name=l468 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -1300 0 0 {name=MGD4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -1330 0 0 {name=l469 sig_type=std_logic lab=ground4}
+C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l470 sig_type=std_logic lab=ground4}
+C {devices/lab_pin.sym} 4020 -1270 0 0 {name=l471 sig_type=std_logic lab=dwell4}
+C {devices/lab_pin.sym} 4020 -1300 0 0 {name=l472 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -1200 0 0 {name=MGS4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -1230 0 0 {name=l473 sig_type=std_logic lab=dwell4}
+C {devices/lab_pin.sym} 3980 -1200 0 0 {name=l474 sig_type=std_logic lab=bandn4}
+C {devices/lab_pin.sym} 4020 -1170 0 0 {name=l475 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -1200 0 0 {name=l476 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4150 -800 0 0 {name=MTP4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4170 -830 0 0 {name=l437 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4130 -800 0 0 {name=l438 sig_type=std_logic lab=band4}
-C {devices/lab_pin.sym} 4170 -770 0 0 {name=l439 sig_type=std_logic lab=tie4}
-C {devices/lab_pin.sym} 4170 -800 0 0 {name=l440 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4170 -830 0 0 {name=l477 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4130 -800 0 0 {name=l478 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 4170 -770 0 0 {name=l479 sig_type=std_logic lab=tie4}
+C {devices/lab_pin.sym} 4170 -800 0 0 {name=l480 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4150 -700 0 0 {name=MTN4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4170 -730 0 0 {name=l441 sig_type=std_logic lab=tie4}
-C {devices/lab_pin.sym} 4130 -700 0 0 {name=l442 sig_type=std_logic lab=band4}
-C {devices/lab_pin.sym} 4170 -670 0 0 {name=l443 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4170 -700 0 0 {name=l444 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4170 -730 0 0 {name=l481 sig_type=std_logic lab=tie4}
+C {devices/lab_pin.sym} 4130 -700 0 0 {name=l482 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 4170 -670 0 0 {name=l483 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4170 -700 0 0 {name=l484 sig_type=std_logic lab=vss}
 T {Each bit's ground switches (MS, gate ground_j) and plate ties (MR, gate tie_j, and MRP, gate ground_j) overlap at every change, so that a plate is never left floating at a random point of its node's swing} 2800 -1160 0 0 0.3 0.3 {}
-T {Both drivers pull up hard and pull down through a long NMOS: ground_j falls in about 1 ns with bit 4's 8 switch gates and 8 tie gates, tie_j in about 0.5 ns with 8 minimum gates} 2800 -1130 0 0 0.3 0.3 {}
-T {Ramps of about 3 ns on ground_j did not lessen the plates' dip during the change and held up every band change of the bench, so the drivers are fast} 2800 -1100 0 0 0.3 0.3 {}
+T {Both drivers pull up hard. tie_j pulls down through a long NMOS in about 0.5 ns with 8 minimum gates} 2800 -1130 0 0 0.3 0.3 {}
+T {ground_j falls quickly through the diode MGD, switched by MGS, to about one threshold, and from there to ground through the long MGN over about 5 ns (ss_hot, bit 4). Near its threshold a released switch conducts mainly when its plate dips below ground, so it pulls the plate up while the tie brings the plate's mean to the node's} 2800 -1100 0 0 0.3 0.3 {}
+T {A fall in about 1 ns left plates 0.43 to 0.48 V below ground at the carry into bit 4 (ss_hot), a fall in 0.3 ns 0.72 to 0.77 V, and the dwell 0.27 to 0.33 V. A low-Vt diode or a wider one brought ground_j through the same levels at other rates and did no better} 2800 -1070 0 0 0.3 0.3 {}
 T {fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB} -100 -100 0 0 0.3 0.3 {}
-T {Generated by xschem/generators/oscillator.py; edit the generator, not this file} -400 -1320 0 0 0.4 0.4 {}
+T {Generated by xschem/generators/oscillator.py; edit the generator, not this file} -400 -1450 0 0 0.4 0.4 {}

@@ -20,7 +20,7 @@ C {devices/ipin.sym} -400 -840 0 0 {name=p13 lab=bn4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1000 0 0 {name=C0 W=2.18 L=2.18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -1030 0 0 {name=l1 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 0 -970 0 0 {name=l2 sig_type=std_logic lab=s0}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -900 0 0 {name=MS0 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -900 0 0 {name=MS0 W=1.6 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=l3 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} -40 -900 0 0 {name=l4 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 0 -870 0 0 {name=l5 sig_type=std_logic lab=vss}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 120 -800 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -1000 0 0 {name=C1[1:0] W=2.14 L=2.14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -1030 0 0 {name=l15 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 250 -970 0 0 {name=l16 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8.sym} 230 -900 0 0 {name=MS1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 230 -900 0 0 {name=MS1 W=2.4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -930 0 0 {name=l17 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 210 -900 0 0 {name=l18 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 250 -870 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 370 -800 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -1000 0 0 {name=C2[3:0] W=2.1 L=2.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -1030 0 0 {name=l29 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 500 -970 0 0 {name=l30 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -900 0 0 {name=MS2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -900 0 0 {name=MS2 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -930 0 0 {name=l31 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 460 -900 0 0 {name=l32 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 500 -870 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 620 -800 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -1000 0 0 {name=C3[7:0] W=2.1 L=2.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 -1030 0 0 {name=l43 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 750 -970 0 0 {name=l44 sig_type=std_logic lab=s3}
-C {sky130_fd_pr/nfet_01v8.sym} 730 -900 0 0 {name=MS3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 730 -900 0 0 {name=MS3 W=6 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 750 -930 0 0 {name=l45 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 710 -900 0 0 {name=l46 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 750 -870 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 870 -800 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1000 0 0 {name=C4[15:0] W=2.1 L=2.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -1030 0 0 {name=l57 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1000 -970 0 0 {name=l58 sig_type=std_logic lab=s4}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=MS4 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=MS4 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -930 0 0 {name=l59 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 960 -900 0 0 {name=l60 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l61 sig_type=std_logic lab=vss}
@@ -109,7 +109,8 @@ C {devices/lab_pin.sym} 1120 -770 0 0 {name=l69 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 1120 -800 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {Bit i is 2^i MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes} -100 -1130 0 0 0.3 0.3 {}
 T {Sides fall from bit 0 to bit 2 to even out the steps, which the plates' fixed parasitics make unequal at equal sides} -100 -1100 0 0 0.3 0.3 {}
-T {Switches scale with their bit, one finger each. Small switches keep the off-state load, and so the top frequency, in check} -100 -1070 0 0 0.3 0.3 {}
+T {A grounded plate swings below ground through its switch at the node's falling edge, most at the fastest band that turns its bit on (band 2^i). Each switch is sized for -0.2 V or better there at ss_hot, with 1.6 um of width per MIM unit for bit 0, 1.2 for bit 1, 1.0 for bit 2, 0.75 for bit 3 and 0.5 for bit 4, whose bands run slowest} -100 -1070 0 0 0.3 0.3 {}
+T {Two fingers share the plate-side drain, so the drain junction that an off bit hangs on its node is half that of one finger. At one finger and half these widths the on plates reached -0.36 V at ss_hot, band 2, and at one finger and twice them band 0 fell to 936 MHz at ss_hot} -100 -1040 0 0 0.3 0.3 {}
 T {An off plate is tied to its own ring node by MR and MRP, so it never leaves the rails, needs no hold level and has no charge to recover when its bit turns off or the ring starts} -100 -740 0 0 0.3 0.3 {}
 T {The tie is minimum size for every bit: it only carries the plate's parasitic charge, and the MIM itself moves the plate with the node. Ties at 2^(i-1) times minimum for bits 2 to 4 cost 5% of frequency and left the carry's dip within 0.1 V of the minimum ones. MRP passes the top of the swing, which MR alone left short, so that a plate held with en low fell to -0.29 V at enable (ss_hot)} -100 -710 0 0 0.3 0.3 {}
 T {Generated by xschem/generators/oscillator.py; edit the generator, not this file} -400 -1320 0 0 0.4 0.4 {}

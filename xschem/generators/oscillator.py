@@ -11,10 +11,11 @@ S = dict(
     latch_n_w=4.12, latch_p_w=8.26, latch_l=0.15, latch_nf=2,
     foot_w=44.0, foot_nf=4,
     hold_w=0.42,
-    # band bank, per node: MIM side of each bit's units, switch width per unit
-    band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=0.5, band0_sw_w=0.6, tie_w=0.42,
+    # band bank, per node: MIM side of each bit's units, switch width of each bit
+    band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=[1.6, 2.4, 4.0, 6.0, 8.0], band_sw_nf=2, tie_w=0.42,
     # band gate drivers: quick to switch on, slow to switch off
-    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_p_w=2.0, ground_n_l=0.5, tie_p_w=1.0, tie_n_l=1.0,
+    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_p_w=2.0, ground_n_l=2.0, tie_p_w=1.0, tie_n_l=1.0,
+    dwell_w=2.0,
     # fine trim pieces, 2 LSB and 1 LSB
     therm_w=0.42, therm_l=1.45, unit_w=0.42, unit_l=0.71,
     # phase buffer
@@ -162,13 +163,14 @@ for i in range(5):
     x = 250 * i
     side = S["band_side"][i]
     sh.mim("C0" if i == 0 else "C%d[%d:0]" % (i, 2 ** i - 1), x, -1000, side, side, "x", "s%d" % i)
-    width = S["band0_sw_w"] if i == 0 else S["band_sw_w"] * 2 ** i
-    sh.fet("n", "MS%d" % i, x - 20, -900, width, 0.15, "s%d" % i, "b%d" % i, "vss", "vss")
+    sh.fet("n", "MS%d" % i, x - 20, -900, S["band_sw_w"][i], 0.15, "s%d" % i, "b%d" % i, "vss", "vss",
+           nf=S["band_sw_nf"])
     sh.fet("n", "MR%d" % i, x - 20, -800, S["tie_w"], 0.15, "s%d" % i, "bn%d" % i, "x", "vss")
     sh.fet("p", "MRP%d" % i, x + 100, -800, S["tie_w"], 0.15, "s%d" % i, "b%d" % i, "x", "vdd")
 sh.text(-100, -1130, "Bit i is 2^i MIMs in parallel, because the MIM edge allowance moves by 0.1 um between cap corners and would break scaled sizes")
 sh.text(-100, -1100, "Sides fall from bit 0 to bit 2 to even out the steps, which the plates' fixed parasitics make unequal at equal sides")
-sh.text(-100, -1070, "Switches scale with their bit, one finger each. Small switches keep the off-state load, and so the top frequency, in check")
+sh.text(-100, -1070, "A grounded plate swings below ground through its switch at the node's falling edge, most at the fastest band that turns its bit on (band 2^i). Each switch is sized for -0.2 V or better there at ss_hot, with 1.6 um of width per MIM unit for bit 0, 1.2 for bit 1, 1.0 for bit 2, 0.75 for bit 3 and 0.5 for bit 4, whose bands run slowest")
+sh.text(-100, -1040, "Two fingers share the plate-side drain, so the drain junction that an off bit hangs on its node is half that of one finger. At one finger and half these widths the on plates reached -0.36 V at ss_hot, band 2, and at one finger and twice them band 0 fell to 936 MHz at ss_hot")
 sh.text(-100, -740, "An off plate is tied to its own ring node by MR and MRP, so it never leaves the rails, needs no hold level and has no charge to recover when its bit turns off or the ring starts")
 sh.text(-100, -710, "The tie is minimum size for every bit: it only carries the plate's parasitic charge, and the MIM itself moves the plate with the node. Ties at 2^(i-1) times minimum for bits 2 to 4 cost 5% of frequency and left the carry's dip within 0.1 V of the minimum ones. MRP passes the top of the swing, which MR alone left short, so that a plate held with en low fell to -0.29 V at enable (ss_hot)")
 sh.save(os.path.join(OUT, "dco_band.sch"))
@@ -225,11 +227,14 @@ for j in range(5):
     sh.fet("n", "MBN%d" % j, x, -900, S["band_inv_n_w"], 0.15, "bandn%d" % j, "band%d" % j, "vss", "vss")
     sh.fet("p", "MGP%d" % j, x, -800, S["ground_p_w"], 0.15, "ground%d" % j, "bandn%d" % j, "vdd", "vdd")
     sh.fet("n", "MGN%d" % j, x, -700, S["band_inv_n_w"], S["ground_n_l"], "ground%d" % j, "bandn%d" % j, "vss", "vss")
+    sh.fet("n", "MGD%d" % j, x, -1300, S["dwell_w"], 0.15, "ground%d" % j, "ground%d" % j, "dwell%d" % j, "vss")
+    sh.fet("n", "MGS%d" % j, x, -1200, S["dwell_w"], 0.15, "dwell%d" % j, "bandn%d" % j, "vss", "vss")
     sh.fet("p", "MTP%d" % j, x + 150, -800, S["tie_p_w"], 0.15, "tie%d" % j, "band%d" % j, "vdd", "vdd")
     sh.fet("n", "MTN%d" % j, x + 150, -700, S["band_inv_n_w"], S["tie_n_l"], "tie%d" % j, "band%d" % j, "vss", "vss")
 sh.text(2800, -1160, "Each bit's ground switches (MS, gate ground_j) and plate ties (MR, gate tie_j, and MRP, gate ground_j) overlap at every change, so that a plate is never left floating at a random point of its node's swing")
-sh.text(2800, -1130, "Both drivers pull up hard and pull down through a long NMOS: ground_j falls in about 1 ns with bit 4's 8 switch gates and 8 tie gates, tie_j in about 0.5 ns with 8 minimum gates")
-sh.text(2800, -1100, "Ramps of about 3 ns on ground_j did not lessen the plates' dip during the change and held up every band change of the bench, so the drivers are fast")
+sh.text(2800, -1130, "Both drivers pull up hard. tie_j pulls down through a long NMOS in about 0.5 ns with 8 minimum gates")
+sh.text(2800, -1100, "ground_j falls quickly through the diode MGD, switched by MGS, to about one threshold, and from there to ground through the long MGN over about 5 ns (ss_hot, bit 4). Near its threshold a released switch conducts mainly when its plate dips below ground, so it pulls the plate up while the tie brings the plate's mean to the node's")
+sh.text(2800, -1070, "A fall in about 1 ns left plates 0.43 to 0.48 V below ground at the carry into bit 4 (ss_hot), a fall in 0.3 ns 0.72 to 0.77 V, and the dwell 0.27 to 0.33 V. A low-Vt diode or a wider one brought ground_j through the same levels at other rates and did no better")
 sh.text(-100, -100, "fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB")
 sh.save(os.path.join(OUT, "dco.sch"))
 
