@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 2820 -830 0 0 {name=l333 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -800 0 0 {name=l334 sig_type=std_logic lab=bandn0}
 C {devices/lab_pin.sym} 2820 -770 0 0 {name=l335 sig_type=std_logic lab=ground0}
 C {devices/lab_pin.sym} 2820 -800 0 0 {name=l336 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -700 0 0 {name=MGN0 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -700 0 0 {name=MGN0 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -730 0 0 {name=l337 sig_type=std_logic lab=ground0}
 C {devices/lab_pin.sym} 2780 -700 0 0 {name=l338 sig_type=std_logic lab=bandn0}
 C {devices/lab_pin.sym} 2820 -670 0 0 {name=l339 sig_type=std_logic lab=vss}
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 3120 -830 0 0 {name=l365 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3080 -800 0 0 {name=l366 sig_type=std_logic lab=bandn1}
 C {devices/lab_pin.sym} 3120 -770 0 0 {name=l367 sig_type=std_logic lab=ground1}
 C {devices/lab_pin.sym} 3120 -800 0 0 {name=l368 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -700 0 0 {name=MGN1 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -700 0 0 {name=MGN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -730 0 0 {name=l369 sig_type=std_logic lab=ground1}
 C {devices/lab_pin.sym} 3080 -700 0 0 {name=l370 sig_type=std_logic lab=bandn1}
 C {devices/lab_pin.sym} 3120 -670 0 0 {name=l371 sig_type=std_logic lab=vss}
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 3420 -830 0 0 {name=l397 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3380 -800 0 0 {name=l398 sig_type=std_logic lab=bandn2}
 C {devices/lab_pin.sym} 3420 -770 0 0 {name=l399 sig_type=std_logic lab=ground2}
 C {devices/lab_pin.sym} 3420 -800 0 0 {name=l400 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -700 0 0 {name=MGN2 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -700 0 0 {name=MGN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -730 0 0 {name=l401 sig_type=std_logic lab=ground2}
 C {devices/lab_pin.sym} 3380 -700 0 0 {name=l402 sig_type=std_logic lab=bandn2}
 C {devices/lab_pin.sym} 3420 -670 0 0 {name=l403 sig_type=std_logic lab=vss}
@@ -531,7 +531,7 @@ C {devices/lab_pin.sym} 3720 -830 0 0 {name=l429 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3680 -800 0 0 {name=l430 sig_type=std_logic lab=bandn3}
 C {devices/lab_pin.sym} 3720 -770 0 0 {name=l431 sig_type=std_logic lab=ground3}
 C {devices/lab_pin.sym} 3720 -800 0 0 {name=l432 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -700 0 0 {name=MGN3 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -700 0 0 {name=MGN3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -730 0 0 {name=l433 sig_type=std_logic lab=ground3}
 C {devices/lab_pin.sym} 3680 -700 0 0 {name=l434 sig_type=std_logic lab=bandn3}
 C {devices/lab_pin.sym} 3720 -670 0 0 {name=l435 sig_type=std_logic lab=vss}
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 4020 -830 0 0 {name=l461 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3980 -800 0 0 {name=l462 sig_type=std_logic lab=bandn4}
 C {devices/lab_pin.sym} 4020 -770 0 0 {name=l463 sig_type=std_logic lab=ground4}
 C {devices/lab_pin.sym} 4020 -800 0 0 {name=l464 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -700 0 0 {name=MGN4 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -700 0 0 {name=MGN4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -730 0 0 {name=l465 sig_type=std_logic lab=ground4}
 C {devices/lab_pin.sym} 3980 -700 0 0 {name=l466 sig_type=std_logic lab=bandn4}
 C {devices/lab_pin.sym} 4020 -670 0 0 {name=l467 sig_type=std_logic lab=vss}
@@ -598,7 +598,7 @@ C {devices/lab_pin.sym} 4170 -670 0 0 {name=l483 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4170 -700 0 0 {name=l484 sig_type=std_logic lab=vss}
 T {Each bit's ground switches (MS, gate ground_j) and plate ties (MR, gate tie_j, and MRP, gate ground_j) overlap at every change, so that a plate is never left floating at a random point of its node's swing} 2800 -1160 0 0 0.3 0.3 {}
 T {Both drivers pull up hard. tie_j pulls down through a long NMOS in about 0.5 ns with 8 minimum gates} 2800 -1130 0 0 0.3 0.3 {}
-T {ground_j falls quickly through the diode MGD, switched by MGS, to about one threshold, and from there to ground through the long MGN over about 5 ns (ss_hot, bit 4). Near its threshold a released switch conducts mainly when its plate dips below ground, so it pulls the plate up while the tie brings the plate's mean to the node's} 2800 -1100 0 0 0.3 0.3 {}
-T {A fall in about 1 ns left plates 0.43 to 0.48 V below ground at the carry into bit 4 (ss_hot), a fall in 0.3 ns 0.72 to 0.77 V, and the dwell 0.27 to 0.33 V. A low-Vt diode or a wider one brought ground_j through the same levels at other rates and did no better} 2800 -1070 0 0 0.3 0.3 {}
+T {ground_j falls through the diode MGD, switched by MGS, to about one threshold in under 1 ns, and from there to ground through the long MGN in about 5 ns (ss_hot, bit 4). Near its threshold a released switch conducts mainly when its plate dips below ground, so it pulls the plate up while the tie brings the plate's mean to the node's} 2800 -1100 0 0 0.3 0.3 {}
+T {At the carry into bit 4 (ss_hot) the plates fell 0.43 to 0.48 V below ground with MGN alone at L = 0.5, 0.72 to 0.77 V with a quick pull-down, 0.31 to 0.39 V with the diode and MGN at L = 1, and 0.27 to 0.33 V at L = 2. A low-Vt diode or a wider one did no better. Only stronger ties did, at 5 to 7% of top frequency} 2800 -1070 0 0 0.3 0.3 {}
 T {fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB} -100 -100 0 0 0.3 0.3 {}
 T {Generated by xschem/generators/oscillator.py; edit the generator, not this file} -400 -1450 0 0 0.4 0.4 {}

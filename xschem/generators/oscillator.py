@@ -14,8 +14,8 @@ S = dict(
     # band bank, per node: MIM side of each bit's units, switch width of each bit
     band_side=[2.18, 2.14, 2.10, 2.10, 2.10], band_sw_w=[1.6, 2.4, 4.0, 6.0, 8.0], band_sw_nf=2, tie_w=0.42,
     # band gate drivers: quick to switch on, slow to switch off
-    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_p_w=2.0, ground_n_l=2.0, tie_p_w=1.0, tie_n_l=1.0,
-    dwell_w=2.0,
+    band_inv_n_w=0.42, band_inv_p_w=0.84, ground_p_w=2.0, ground_n_l=1.0, tie_p_w=1.0, tie_n_l=1.0,
+    dwell_w=2.0,  # diode and its switch: bit 4's 16 gates down to one threshold in under 1 ns
     # fine trim pieces, 2 LSB and 1 LSB
     therm_w=0.42, therm_l=1.45, unit_w=0.42, unit_l=0.71,
     # phase buffer
@@ -233,8 +233,8 @@ for j in range(5):
     sh.fet("n", "MTN%d" % j, x + 150, -700, S["band_inv_n_w"], S["tie_n_l"], "tie%d" % j, "band%d" % j, "vss", "vss")
 sh.text(2800, -1160, "Each bit's ground switches (MS, gate ground_j) and plate ties (MR, gate tie_j, and MRP, gate ground_j) overlap at every change, so that a plate is never left floating at a random point of its node's swing")
 sh.text(2800, -1130, "Both drivers pull up hard. tie_j pulls down through a long NMOS in about 0.5 ns with 8 minimum gates")
-sh.text(2800, -1100, "ground_j falls quickly through the diode MGD, switched by MGS, to about one threshold, and from there to ground through the long MGN over about 5 ns (ss_hot, bit 4). Near its threshold a released switch conducts mainly when its plate dips below ground, so it pulls the plate up while the tie brings the plate's mean to the node's")
-sh.text(2800, -1070, "A fall in about 1 ns left plates 0.43 to 0.48 V below ground at the carry into bit 4 (ss_hot), a fall in 0.3 ns 0.72 to 0.77 V, and the dwell 0.27 to 0.33 V. A low-Vt diode or a wider one brought ground_j through the same levels at other rates and did no better")
+sh.text(2800, -1100, "ground_j falls through the diode MGD, switched by MGS, to about one threshold in under 1 ns, and from there to ground through the long MGN in about 5 ns (ss_hot, bit 4). Near its threshold a released switch conducts mainly when its plate dips below ground, so it pulls the plate up while the tie brings the plate's mean to the node's")
+sh.text(2800, -1070, "At the carry into bit 4 (ss_hot) the plates fell 0.43 to 0.48 V below ground with MGN alone at L = 0.5, 0.72 to 0.77 V with a quick pull-down, 0.31 to 0.39 V with the diode and MGN at L = 1, and 0.27 to 0.33 V at L = 2. A low-Vt diode or a wider one did no better. Only stronger ties did, at 5 to 7% of top frequency")
 sh.text(-100, -100, "fb3 on every node, fb2 on n0 n2 n4 n6, fb1 on n1 n5, fb0 on n3, n7 tied off: no two nodes differ by more than 1 LSB")
 sh.save(os.path.join(OUT, "dco.sch"))
 
