@@ -506,8 +506,8 @@ node's.
 | Bench CPU (s) | 585 | 647 | 509 |
 
 The figures are from `dco_bands` runs of the netlist of commit 1f8a26e at each corner
-(schematic, 15 fF of wire a node, one corner at a time beside other jobs). The row
-`plate_margin` is still missed at every corner, against 0.500, 0.563 and 0.512 V on b7583d3,
+(schematic, 15 fF of wire a node, two or three corners at a time beside other jobs). The
+row `plate_margin` is still missed at every corner, against 0.500, 0.563 and 0.512 V on b7583d3,
 and every other row is met. The top of the range at ss_hot is 1011.1 MHz against 1013.0. The
 steady plates now stay within 0.2 V of the rails at every band we ran (table below). What
 is left is the release at the carry into band bit 4, where the plates of bit 4 (16 to 15)
