@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 concrete cases by hand and with small behavioural loop models. No circuit was simulated
 in the review. A second reading of the plan against the specification added cases S1 to
 S6. The first loop was then reviewed from its netlists, benches and CI waveforms (L1 to
-L9), and the revised plan once more (V1 to V5). Each row names the test or run that covers
+L9), and the revised plan once more (V1 to V5). The second loop's review and the review
+of the plan revised after it have their own table below, whose ids S1 to S11 are that
+review's own. Each row names the test or run that covers
 the finding, or the part still to come that will. A row whose part is not built yet, or
 whose figure is not met, is listed in ``signoff/pending``.
 

@@ -69,8 +69,8 @@ module regs (
     // on schematic block runs, CI run of ef8482d), so 16 cycles leave margin.
     // The ring wait covers the ring's own start, 5.6 ns at most at the three
     // corners (oscillator block runs), and the band plates' settling after
-    // enable, one reference cycle at every corner since the off plates are
-    // tied to their nodes (dco_bands on the schematic, commit b7583d3).
+    // enable, at most two reference cycles since the off plates are tied to
+    // their nodes (dco_bands on the schematic, commit 1f8a26e).
     localparam logic [3:0] BIAS_WAIT_DEFAULT = 4'd8;    // 16 reference cycles
     localparam logic [3:0] RING_WAIT_DEFAULT = 4'd4;    // 4 reference cycles
 
