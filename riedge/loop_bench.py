@@ -1,6 +1,6 @@
-"""Closed-loop bench at one corner: static runs of the analog top, a dither run of the whole
-transistor IP, a settling run on a behavioural oscillator and divider fitted to them, and
-twenty reference cycles of the whole transistor IP from the fitted preset."""
+"""Closed-loop bench at one corner: static runs of the analog top, a hold run of the whole
+transistor IP, a settling run on a behavioural oscillator and divider fitted to it, and the
+whole transistor IP pulled in from a deliberate start error."""
 
 import argparse
 import os
@@ -26,38 +26,25 @@ RATIO = 8
 TARGET_HZ = RATIO / REF_PERIOD
 LANE_LOAD = "50f"
 
-# Time steps: long while the ring is off and about 60 a ring cycle while it runs, from a
-# grid of breakpoints 100 ps apart, after each of which ngspice takes about four shrinking
-# steps. The ring's frequency depends on the step (1.7% between this grid and a uniform
-# 20 ps limit), so every frequency that is compared with another, static, dithered or
-# tracking, is taken on this one grid. Its edges scatter by about 0.4 ps rms a period.
-IDLE_STEP = 250e-12
+# Every run of the whole IP and every static run is bounded by one uniform maximum step of
+# T/100 of the lane period, with no breakpoint grid. ngspice restarts at first order after
+# each breakpoint, and a 100 ps grid left the ring 0.087% slow with 0.48 ps rms of period
+# scatter, against 0.042% and 0.07 ps at T/100 (doc/notes.md). The behavioural runs
+# keep a long step, because their ring is an event source.
+STEPS_PER_PERIOD = 100
+BEHAVIOURAL_STEP = 250e-12
 PRINT_STEP = 25e-12
-COARSE_PITCH = 100e-12
 
 # ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit when it
 # holds any XSPICE device (the logic's bridges), which doubles the time points of a run of
 # the whole IP and moves its ring against the static runs, which have none. Every deck
-# keeps ngspice's own 7. On the static deck of band 8, fine 94 at tt the ring ran 0.08%
-# slower at 7 than at 1 and its period scattered by 0.49 ps rms against 0.29 ps, which
-# only adds to dj_pp_ps (side runs, doc/notes.md).
+# keeps ngspice's own 7.
 TRTOL = 7
 
-# The sequencer's timing comes from a short behavioural run, and every run checks it. The
-# step grid starts one cycle before the ring is enabled.
 TIMING_CYCLES = 60
 
-# Ring settling. With en low the ring holds n0 low and the other nodes high, so at enable
-# every off band plate and mid-rail are pulled away from their running level, and they
-# recharge with a time constant near 45 ns (ss_hot). The ring's frequency creeps by about
-# 3% over its first 150 ns and still by 0.1 LSB a reference cycle at 100 ns, which the
-# fine gear cannot follow. Every window on the whole transistor IP therefore opens
-# SETTLE_CYCLES after enable.
-SETTLE_CYCLES = 30
-
 # Static runs: each code is measured over the last STATIC_WINDOW of its hold. The band comes
-# from short runs at fine 128, on a ring that has not settled, and the fine estimate from
-# a settled run that walks x, y, x, so that what is left of the creep shows as drift.
+# from short runs at fine 128 and the fine estimate from a run that walks x, y, x.
 BAND_HOLD = 16e-9
 STATIC_SETTLE = 100e-9
 WIDE_HOLD = 10e-9
@@ -66,22 +53,23 @@ STATIC_DRIFT_LSB = 3.0
 FINE_LOW = 112
 FINE_HIGH = 144
 
-# Dither run: fraction 1/2, measured over whole dither periods. Each cycle's frequency is
-# taken from DITHER_SETTLE after its reference edge, when its code has reached the ring.
-DITHER_CYCLES = 4
+# Hold run: GEAR hold at integer + 1/2, with the reference kept at the lock phase. Each
+# cycle is measured from DITHER_SETTLE after its reference edge. The window opens at the
+# first dither period from which the frequency drifts less than DRIFT_LIMIT_LSB a cycle
+# over two periods, and spans WINDOW_PERIODS periods.
 DITHER_SETTLE = 1.5e-9
+DRIFT_LIMIT_LSB = 0.02
+WINDOW_PERIODS = 3
+HOLD_LIMIT_CYCLES = 60
+LOCK_PHASE_TOLERANCE = 2e-12
+RECENTRE_LSB = 1.0
 
 # Settling run on the fitted behavioural oscillator and divider, in cycles after the
-# release. The probe acquires with Kp raised to 1 LSB to find the sampler's offset.
+# release. The offset probe acquires with Kp raised to 1 LSB.
 PROBE_CYCLES = 3
 OFFSET_CYCLES = 40
 OFFSET_AVERAGE = 16
 OFFSET_PROBE_START = 50e-12
-# The bench runs the fine gear at Kp 1/8 and Ki 1/1024, 3.2 times the register defaults,
-# where the dither's and the limit cycle's steps are largest.
-KP_FINE = 7 << 4 | 0
-KI_FINE = 7 << 4 | 0
-KP_ACQUIRE = 4 << 4 | 0
 SETTLE_START = 20e-12
 STEP_LSB = 4
 STEP_AFTER = 48
@@ -90,14 +78,18 @@ STEP_AFTER = 48
 FINAL_AFTER = 140
 FINAL_CYCLES = 40
 
-# Transistor run: the session goes on from the dither run's pause; three register writes
-# load the preset and drop the hold, and the preset reaches the ring CODE_AFTER cycles after
-# the first write. The host reads the writes at the first reference edge after the pause, so
-# they begin an edge later. Two cycles after the code's arrival the reference is moved so that
-# the window opens at the wanted phase error.
-TRANSISTOR_CYCLES = 20
-TRANSISTOR_START = 1e-12
-CODE_AFTER = 3
+# KP and KI bytes: fine shift in [7:4], Kp = 16 >> shift LSB and Ki = Kp/128
+KP_PULL_IN = 4 << 4                 # Kp 1 LSB
+KP_HALF = 5 << 4                    # Kp 1/2
+KP_FINE = 7 << 4                    # Kp 1/8, the judged gain
+KI_PULL_IN, KI_HALF, KI_FINE = KP_PULL_IN, KP_HALF, KP_FINE
+KP_ACQUIRE = KP_PULL_IN
+
+# Transistor run, in reference edges after the first register write W: FRAC at W, FINE at
+# W + 1 (still in hold), GEAR at W + 3, so the first tracked decision is that of edge W + 4.
+START_AFTER_WRITE = 4
+START_ERROR = 15e-12
+START_SIGN = {"tt": 1, "ss_hot": -1, "ff_cold": 1}
 
 LOGIC_OUTPUTS = (
     ["bias_en", "dco_en"]
@@ -116,6 +108,7 @@ COSIM_OUTPUTS = (
 )
 CODE_NODES = [f"ft{i}" for i in range(15)] + [f"fb{i}" for i in range(4)]
 WAVES = ["ref_in", "refclk", "div_clk", "early", "p0", "l_lock", "l_div_rstb", "l_dco_en"] + CODE_NODES + ["i(vdd)"]
+HOLD_WAVES = ["ref_in", "div_clk", "p0", "l_div_rstb", "l_dco_en"] + CODE_NODES
 
 # GEAR register: forced fine gear, track from presets, hold
 GEAR_FINE = 2
@@ -128,13 +121,34 @@ class BenchError(RuntimeError):
 
 
 # DECK
+# Junction geometry for the kit cell's MOSFETs. The kit's CDL of sky130_fd_sc_hd__buf_2 gives
+# sa = sb = 0.265 um from gate to diffusion edge, so every source and drain is taken as an
+# unshared end diffusion of that length (area w x 0.265 um, perimeter 2 (w + 0.265) um).
+# The kit's models set scale=1u, so areas are written in um^2 and perimeters in um.
+DIFFUSION_LENGTH = 0.265
+
+
 def kit_cell(name):
     library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     text = library.read_text()
     match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M | re.I)
     if not match:
         raise BenchError(f"kit cell {name} not found in {library}")
-    return match.group(0) + "\n"
+    return with_junctions(match.group(0)) + "\n"
+
+
+def with_junctions(cell):
+    """The cell with ad, as, pd and ps on every MOSFET that has none."""
+    lines = []
+    for line in cell.splitlines():
+        width = re.search(r"\bw=([0-9.eE+-]+)u\b", line)
+        if re.match(r"^X\S*\s", line) and "fet_" in line and width and " ad=" not in line:
+            w = float(width.group(1)) * 1e-6        # w=650000u is 0.65 um under scale=1u
+            area = w * DIFFUSION_LENGTH
+            perimeter = 2 * (w + DIFFUSION_LENGTH)
+            line += f" ad={area:.5g} as={area:.5g} pd={perimeter:.5g} ps={perimeter:.5g}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def strip_subckts(text, names):
@@ -172,21 +186,9 @@ def reference_pwl(vdd, cycles, shift):
     return "\n".join(lines)
 
 
-def cosim_model(vvp, plusargs):
+def cosim_arguments(vvp, plusargs):
     arguments = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
-    return (f'.model logic d_cosim simulation="ivlng" delay=10p\n'
-            f'+ sim_args=["{vvp}" {arguments} "+trace"]')
-
-
-def step_grid(name, start, pitch, stop):
-    """A dangling PWL source with a breakpoint every pitch from start to stop.
-
-    A PULSE source with zero width is not used, because ngspice drops its breakpoints."""
-    count = int(np.ceil((stop - start) / pitch)) + 1
-    points = [f"{start + k * pitch:.6e} {k % 2}" for k in range(count)]
-    lines = [" ".join(points[index:index + 8]) for index in range(0, count, 8)]
-    return (f"vgrid_{name} grid_{name} 0 PWL(0 0\n+ " + "\n+ ".join(lines) + ")\n"
-            f"rgrid_{name} grid_{name} 0 1k")
+    return f'"{vvp}" {arguments} "+trace"'
 
 
 def code_levels(band, fine):
@@ -220,10 +222,8 @@ def static_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def write_deck(path, setup, waves, tstop, presets=None, schedule=None, shift=None, grids=(), session=False):
-    """A run of the analog top with the logic under d_cosim, or with a schedule of fixed codes.
-
-    A session deck has a PULSE reference and no run in its control block: a Session runs it."""
+def write_deck(path, setup, waves, tstop, presets=None, schedule=None, shift=None, max_step=None):
+    """A run of the analog top with the logic under d_cosim, or with a schedule of fixed codes."""
     vdd = setup["vdd"]
     logic_nodes = " ".join(f"l_{name}" for name in COSIM_OUTPUTS)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
@@ -237,17 +237,12 @@ alogic [d_refclk d_rst_n d_early d_div] [{digital_out}] logic
 alogic_out [{digital_out}] [{logic_nodes}] logic_dac
 .model logic_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model logic_dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
-{cosim_model(setup['vvp'], presets)}"""
+.model logic d_cosim simulation="ivlng" delay=10p
++ sim_args=[{cosim_arguments(setup['vvp'], presets)}]"""
     else:
         logic = static_sources(schedule, vdd) + "\nvs_lock l_lock 0 0"
     shift = shift or (lambda k: 0.0)
-    if session:
-        reference = f"vref ref_source 0 PULSE({pulse_values(vdd, 0.0)})"
-        commands = "set noaskquit"
-    else:
-        reference = f"vref ref_source 0 PWL(\n{reference_pwl(vdd, int(np.ceil(tstop / REF_PERIOD)) + 1, shift)} )"
-        commands = f"run\nwrdata {waves} {wave_vectors(WAVES)}"
-    breakpoints = "\n".join(step_grid(*grid) for grid in grids)
+    reference = f"vref ref_source 0 PWL(\n{reference_pwl(vdd, int(np.ceil(tstop / REF_PERIOD)) + 1, shift)} )"
     deck = f"""riedge closed loop
 .include {setup['header']}
 .include {setup['netlist']}
@@ -274,20 +269,37 @@ xip vdd vss ref_in {' '.join(LOGIC_OUTPUTS)} refclk early div_clk p0 p1 p2 p3 p4
 {logic}
 {buffers}
 
-* STEP CONTROL
-{breakpoints}
-
-.tran {PRINT_STEP:.4e} {tstop:.6e} 0 {IDLE_STEP:.4e}
+.tran {PRINT_STEP:.4e} {tstop:.6e} 0 {(max_step or BEHAVIOURAL_STEP):.4e}
 .control
 set num_threads=1
 set xtrtol={TRTOL}
 set wr_singlescale
 set wr_vecnames
-{commands}
+run
+wrdata {waves} {wave_vectors(WAVES)}
 .endc
 .end
 """
     pathlib.Path(path).write_text(deck)
+
+
+def session_deck(setup, presets, tstop, max_step):
+    """The whole transistor IP from benches/loop/transistor.spice, with the presets and the
+    reference's timing filled in."""
+    template = (ROOT / "benches/loop/transistor.spice").read_text()
+    values = {
+        "header": setup["header"], "netlist": setup["netlist"], "kit_cells": setup["kit_cells"],
+        "analog": ROOT / "spice/riedge_analog.spice", "reference": pulse_values(setup["vdd"], 0.0),
+        "logic": cosim_arguments(setup["vvp"], presets), "tstop": f"{tstop:.6e}", "max_step": f"{max_step:.4e}",
+    }
+    deck = template
+    for key, value in values.items():
+        if f"@{key}@" not in deck:
+            raise BenchError(f"benches/loop/transistor.spice has no @{key}@")
+        deck = deck.replace(f"@{key}@", str(value))
+    if "@" in deck:
+        raise BenchError("benches/loop/transistor.spice has a field that the bench does not fill")
+    return deck
 
 
 def wave_vectors(names):
@@ -346,8 +358,8 @@ class Session:
     At the end of each stage ngspice pauses. The bench reads the waveform so far, may move
     the reference edges still to come (by altering the delay of the PULSE source vref) and
     may leave the co-simulation's host a file of later register writes; then the run
-    resumes. So the transistor run goes on from the dither run's state, and its repeat from
-    its own, with no second settling of the ring. The deck's control block must not run it."""
+    resumes. So the transistor run goes on from the hold run's state with no second settling
+    of the ring. The deck's control block must not run it."""
 
     def __init__(self, folder, name, deck, vdd, waves=WAVES):
         self.name, self.vdd, self.waves = name, vdd, list(waves)
@@ -372,18 +384,19 @@ class Session:
         except (BrokenPipeError, ValueError):
             raise BenchError(f"ngspice ended during {self.name}, see {self.log.name}") from None
 
-    def until(self, stop):
+    def until(self, stop, waves=None):
         """Run or resume to the first time point past stop, and read the waveform so far."""
+        names = list(waves or self.waves)
         self.stage += 1
         waves = self.workdir / f"{self.name}_{self.stage}.txt"
         part, done = waves.with_suffix(".part"), waves.with_suffix(".done")
         self.command("delete all", f"stop when time > {stop:.6e}", "run" if self.now == 0 else "resume",
-                     f"wrdata {part} {wave_vectors(self.waves)}", f"shell mv {part} {waves}", f"shell touch {done}")
+                     f"wrdata {part} {wave_vectors(names)}", f"shell mv {part} {waves}", f"shell touch {done}")
         self.wait_for(done)
         self.check_log()
         if not waves.exists():
             raise BenchError(f"{self.name} wrote no waveform in its stage {self.stage}, see {self.log.name}")
-        time, signals = measure.read_wrdata(waves, self.waves)
+        time, signals = measure.read_wrdata(waves, names)
         if time[-1] < stop:
             raise BenchError(f"{self.name} stopped at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
         self.steps[f"{self.name}_{self.stage}"] = len(time)
@@ -470,11 +483,11 @@ class Session:
         self.log.close()
 
 
-def presets_for(band, fine, hold=False, kp=KP_FINE):
+def presets_for(band, fine, hold=False, kp=KP_FINE, ki=KI_FINE):
     """Register presets. KP and KI are always written, so every run starts on the same cycle."""
     integer, fraction = figures.preset_bytes(fine)
     gear = GEAR_FINE | GEAR_TRACK | (GEAR_HOLD if hold else 0)
-    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp, "ki": KI_FINE}
+    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp, "ki": ki}
 
 
 def rising(time, signals, name, vdd):
@@ -551,20 +564,21 @@ def shift_from(first_cycle, start_error, wanted, step_cycle=None, step=0.0):
 
 
 # STATIC RUNS
-def static_walk(runs, name, band, holds, grids):
-    """Ring frequency over the last window of each (fine code, hold) in turn."""
+def static_walk(runs, name, band, holds):
+    """Ring frequency over the last window of each (fine code, hold) in turn, and the divider's
+    delay and edges over the whole run."""
     vdd = runs.setup["vdd"]
     schedule, start = [], 0.0
     for fine, hold in holds:
         schedule.append((start, code_levels(band, fine)))
         start += hold
-    time, signals = runs(name, tstop=start, schedule=schedule, grids=grids(start))
+    time, signals = runs(name, tstop=start, schedule=schedule, max_step=runs.max_step)
     lane = rising(time, signals, "p0", vdd)
     frequencies = []
     for stop, _ in schedule[1:] + [(start, None)]:
         stop = min(stop - 0.2e-9, lane[-1])
         frequencies.append(figures.mean_frequency(lane, stop - STATIC_WINDOW, stop))
-    return frequencies
+    return frequencies, (time, signals)
 
 
 def choose_band(runs):
@@ -573,8 +587,7 @@ def choose_band(runs):
     frequencies = {}
     while low <= high:
         band = (low + high) // 2
-        (frequency,) = static_walk(runs, f"band{band}", band, [(128, BAND_HOLD)],
-                                   lambda stop: [("ring", 0.5e-9, COARSE_PITCH, stop)])
+        (frequency,), _ = static_walk(runs, f"band{band}", band, [(128, BAND_HOLD)])
         frequencies[band] = frequency
         if frequency > TARGET_HZ:
             low = band + 1
@@ -583,116 +596,177 @@ def choose_band(runs):
     return min(frequencies, key=lambda b: abs(frequencies[b] - TARGET_HZ))
 
 
-# DITHER RUN
-def window_cycle(runs):
-    """Reference edge that opens the dither window, once the ring has settled."""
-    return runs.ring_cycle + SETTLE_CYCLES
+def divider_figures(time, signals, vdd, after):
+    """Median delay from a lane edge to the divider's edge, and the divider's full edges."""
+    lane = rising(time, signals, "p0", vdd)
+    divided = rising(time, signals, "div_clk", vdd)
+    divided = divided[divided > max(after, lane[0])]
+    if divided.size < 3:
+        raise BenchError("the divider gave fewer than three edges")
+    delays = [edge - lane[lane < edge][-1] for edge in divided]
+    rise = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "rise", after=after)
+    fall = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "fall", after=after)
+    # the ramp is linear, so its 20-80% time is 0.6 of the full edge
+    return {"divider_delay": float(np.median(delays)), "div_rise": rise / 0.6, "div_fall": fall / 0.6}
 
 
-def dither_run(runs, band, integer):
-    """Whole transistor IP held at integer + 1/2: each code's frequency, the divider and the phase.
+# HOLD RUN
+def cycle_frequencies(time, signals, vdd, ref_edges, first):
+    """Mean lane frequency and fine code of every whole reference cycle from edge first on."""
+    lane = rising(time, signals, "p0", vdd)
+    starts, stops = ref_edges[first:-1], ref_edges[first + 1:]
+    stops = stops[stops <= lane[-1]]
+    starts = starts[:stops.size]
+    frequency = np.array([figures.mean_frequency(lane, start + DITHER_SETTLE, stop)
+                          for start, stop in zip(starts, stops)])
+    codes = fine_codes(time, signals, starts + REF_PERIOD / 2, vdd)
+    return frequency, codes, lane
 
-    The run is the first stage of the session that the transistor run and its repeat go on
-    from. Soon after the divider's release the session pauses and moves the reference onto
-    the divider, so that every later move is short; it pauses again after edge `load`."""
+
+def settled_period(frequency, lsb):
+    """First dither period (two cycles) from which the frequency drifts less than
+    DRIFT_LIMIT_LSB a reference cycle over the next two periods, or None."""
+    periods = frequency[:2 * (frequency.size // 2)].reshape(-1, 2).mean(axis=1)
+    drift = np.diff(periods) / 2 / (lsb * periods[:-1])
+    for index in range(drift.size - 1):
+        if abs(drift[index]) < DRIFT_LIMIT_LSB and abs(drift[index + 1]) < DRIFT_LIMIT_LSB:
+            return index, drift
+    return None, drift
+
+
+def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
+    """Whole transistor IP held at integer + 1/2 with the divider kept at hold_error from the
+    reference: the wait after enable, each code's frequency and the divider's edges.
+
+    The run is the first part of the session that the transistor run goes on from. It pauses
+    every dither period, moves the reference back to the wanted phase, and stops once the
+    frequency has settled and a window of WINDOW_PERIODS periods is measured."""
     vdd = runs.setup["vdd"]
-    first = window_cycle(runs)
-    load = first + DITHER_CYCLES + 1
-    # room for the transistor run and its repeat, each after up to two moves of the reference
-    longest = load + 2 * (CODE_AFTER + TRANSISTOR_CYCLES + 10) + 8
-    tstop = REF_PERIOD * longest
-    deck = runs.workdir / "loop.sp"
-    write_deck(deck, runs.setup, None, tstop=tstop, presets=dict(presets_for(band, integer + 0.5, hold=True), writes=1),
-               grids=[("ring", REF_PERIOD * runs.ring_cycle, COARSE_PITCH, tstop)], session=True)
-    session = Session(runs.workdir, "loop", deck.read_text(), vdd)
+    hold_error = lock_phase if options.hold_error_ps is None else options.hold_error_ps * 1e-12
+    tstop = REF_PERIOD * (runs.ring_cycle + HOLD_LIMIT_CYCLES + 2 * WINDOW_PERIODS + 60)
+    presets = dict(presets_for(band, integer + 0.5, hold=True, kp=KP_PULL_IN, ki=KI_PULL_IN), writes=1)
+    session = Session(runs.workdir, "loop", session_deck(runs.setup, presets, tstop, runs.max_step), vdd)
     try:
-        time, signals = session.until(REF_PERIOD * (runs.release_cycle + 2.25))
+        time, signals = session.until(REF_PERIOD * (runs.release_cycle + 2.25), HOLD_WAVES)
         start = start_of(runs, time, signals)
-        session.move_reference(start["start_error"])
-        if session.next_edge() >= first:
-            raise BenchError(f"the reference was moved onto the divider only at edge {session.next_edge()}")
-        time, signals = session.until(REF_PERIOD * (load + 1.25) + session.shift)
-        return session, dither_figures(runs, time, signals, integer, first, load)
+        session.move_reference(start["start_error"] - hold_error)
+        # Until the divider's release the filter holds the integer code with no dither, so
+        # the dither periods start at the first cycle after it.
+        first = runs.ring_cycle + 1
+        dithered = runs.release_cycle + 1 - first
+        recentred, window, settled = False, None, None
+        edge = session.next_edge() + 1
+        while True:
+            time, signals = session.until(REF_PERIOD * (edge + 0.5) + session.shift + 0.4e-9, HOLD_WAVES)
+            ref_edges = rising(time, signals, "ref_in", vdd)
+            frequency, codes, lane = cycle_frequencies(time, signals, vdd, ref_edges, first)
+            if not recentred:
+                settled, drift = settled_period(frequency[dithered:], lsb_wide)
+                if options.hold_wait is not None:
+                    settled = (options.hold_wait - 1 - dithered) // 2
+                if settled is not None and frequency.size >= dithered + 2 * (settled + WINDOW_PERIODS):
+                    window = slice(dithered + 2 * settled, dithered + 2 * settled + 2 * WINDOW_PERIODS)
+            elif frequency.size >= recentred_from + 2 * WINDOW_PERIODS:
+                window = slice(recentred_from, recentred_from + 2 * WINDOW_PERIODS)
+
+            if window is not None:
+                held = codes[window]
+                if sorted(set(held.tolist())) != [integer, integer + 1] or abs(np.mean(held) - integer - 0.5) > 0.01:
+                    raise BenchError(f"the hold run applied codes {held.tolist()}, not {integer} and {integer + 1} in turn")
+                window_edges = ref_edges[first + window.start:first + window.stop + 1]
+                split = figures.code_frequencies(lane, window_edges, held, DITHER_SETTLE)
+                f_integer, f_next = split[integer], split[integer + 1]
+                if not f_integer > f_next:
+                    raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency in the hold run")
+                target = figures.fitted_preset((integer, integer + 1), (f_integer, f_next), 0.0, TARGET_HZ)
+                if recentred or abs(target - integer - 0.5) <= 0.5 + RECENTRE_LSB:
+                    break
+
+                # Hold again nearer the target, so that the preset is interpolated, not extrapolated.
+                integer = int(np.floor(target))
+                recentred, window = True, None
+                writes_at = session.next_edge() + 1
+                _, fraction = figures.preset_bytes(integer + 0.5)
+                session.write_registers([(writes_at, 10, fraction), (writes_at + 1, 3, integer)])
+                recentred_from = writes_at + 4 - first
+
+            limit = HOLD_LIMIT_CYCLES + (2 * WINDOW_PERIODS + 6 if recentred else 0)
+            if edge - runs.ring_cycle > limit:
+                raise BenchError(f"the ring still drifted by {drift[-1]:.3f} LSB a cycle {edge - runs.ring_cycle} "
+                                 f"cycles after enable")
+
+            # keep the divider at the wanted phase
+            ref_times, error = phase_errors(time, signals, vdd)
+            if ref_times.size and abs(error[-1] - hold_error) > LOCK_PHASE_TOLERANCE:
+                session.move_reference(session.shift + error[-1] - hold_error)
+            edge = max(edge + 2, session.next_edge())
+        ref_times, error = phase_errors(time, signals, vdd)
+        in_window = (ref_times > window_edges[0] - REF_PERIOD / 4) & (ref_times < window_edges[-1] + REF_PERIOD / 4)
+        if in_window.sum() < window_edges.size:
+            raise BenchError("the hold run lost divider edges in its window")
+        hold = {"wait_cycles": dithered + 2 * settled + 1,
+                "integer": integer, "f_integer": f_integer, "f_next": f_next, "recentred": int(recentred),
+                "frequency": figures.mean_frequency(lane, window_edges[0], window_edges[-1]),
+                "hold_error": hold_error, "window_error": float(np.mean(error[in_window])),
+                "window_error_pp": float(np.ptp(error[in_window])), "drift": drift,
+                **divider_figures(time, signals, vdd, start["first_div"])}
+        return session, hold
     except BaseException:
         session.close()
         raise
 
 
-def dither_figures(runs, time, signals, integer, first, load):
-    vdd = runs.setup["vdd"]
-    start = start_of(runs, time, signals)
-    ref_edges = rising(time, signals, "ref_in", vdd)
-    if load >= len(ref_edges):
-        raise BenchError("the dither run ended before its window")
-    window = ref_edges[first:first + DITHER_CYCLES + 1]
-    lane = rising(time, signals, "p0", vdd)
-    frequency = figures.mean_frequency(lane, window[0] + REF_PERIOD / 2, window[-1] + REF_PERIOD / 2)
-
-    codes = fine_codes(time, signals, window[:-1] + REF_PERIOD / 2, vdd)
-    if sorted(set(codes.tolist())) != [integer, integer + 1] or abs(np.mean(codes) - integer - 0.5) > 0.01:
-        raise BenchError(f"the dither run applied codes {codes.tolist()}, not {integer} and {integer + 1} in turn")
-    split = figures.code_frequencies(lane, window, codes, DITHER_SETTLE)
-
-    # the divider kept one edge a cycle through the window
-    ref_times, error = phase_errors(time, signals, vdd)
-    held = (ref_times > window[0] - REF_PERIOD / 4) & (ref_times < ref_edges[load] + REF_PERIOD / 4)
-    if held.sum() < DITHER_CYCLES + 1:
-        raise BenchError("the dither run lost divider edges in its window")
-
-    divided = rising(time, signals, "div_clk", vdd)
-    divided = divided[divided > start["first_div"]]
-    delays = [edge - lane[lane < edge][-1] for edge in divided]
-    rise = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "rise", after=start["first_div"])
-    fall = figures.transition_time(time, signals["div_clk"], 0.2 * vdd, 0.8 * vdd, "fall", after=start["first_div"])
-    return dict(start, frequency=frequency, f_integer=split[integer], f_next=split[integer + 1],
-                divider_delay=float(np.median(delays)), div_rise=rise / 0.6, div_fall=fall / 0.6)
-
-
 # BEHAVIOURAL OSCILLATOR AND DIVIDER
-def fitted_behavioural(setup, workdir, band, integer, f_integer, lsb, dither):
-    """Oscillator at the static curve moved by the dither's shift, divider with the
-    transistor divider's delay and edges. Only the divider is loaded."""
+def fitted_behavioural(setup, workdir, name, band, integer, f_integer, lsb, divider):
+    """Oscillator at the measured curve, divider with the transistor divider's delay and
+    edges. Only the divider is loaded."""
     models = (ROOT / "benches/loop/settling.spice").read_text()
     parameters = (f"f_mid_mhz={f_integer / 1e6:.6f} band_mid={band} fine_mid={integer} band_step=0.06 "
                   f"fine_lsb={lsb:.6e} ratio={RATIO}")
     fitted, count = re.subn(r"\+ params: f_mid_mhz=.*$", "+ params: " + parameters, models, flags=re.M)
 
-    # the divider's output ramp is linear, so its 20-80% time is 0.6 of the full edge
-    delay = max(dither["divider_delay"] - dither["div_rise"] / 2, 1e-12)
+    delay = max(divider["divider_delay"] - divider["div_rise"] / 2, 1e-12)
     fitted, delays = re.subn(r"d_buffer\(rise_delay=\S+ fall_delay=\S+\)",
                              f"d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})", fitted)
-    divider = fitted.index(".subckt divider")
+    split = fitted.index(".subckt divider")
     edited, edges = re.subn(r"t_rise=\S+ t_fall=\S+\)",
-                            f"t_rise={dither['div_rise']:.4e} t_fall={dither['div_fall']:.4e})", fitted[divider:])
+                            f"t_rise={divider['div_rise']:.4e} t_fall={divider['div_fall']:.4e})", fitted[split:])
     if count != 1 or delays != 1 or edges != 1:
         raise BenchError("benches/loop/settling.spice has lost a parameter line that the fit writes")
-    path = workdir / "settling_fitted.spice"
-    path.write_text(fitted[:divider] + edited)
+    path = workdir / f"{name}.spice"
+    path.write_text(fitted[:split] + edited)
     cells = workdir / "cells_behavioural.spice"
     cells.write_text(strip_subckts(pathlib.Path(setup["netlist"]).read_text(), ["dco", "divider", "phase_buffer"]))
     return dict(setup, netlist=cells, behavioural=f".include {path}", lanes=False, models_text=path.read_text())
 
 
 # SETTLING RUN
-def settle_runs(runs, behavioural, presets, lsb):
-    """Probe, offset acquisition with Kp raised, and the settling run with its phase step."""
+def offset_probe(runs, behavioural, presets, name):
+    """The sampler's offset: the mean phase error after an acquisition with Kp raised to 1 LSB."""
+    vdd = runs.setup["vdd"]
+    tstop = REF_PERIOD * (runs.release_cycle + PROBE_CYCLES + 0.5)
+    time, signals = runs(f"{name}_probe", behavioural, tstop=tstop, presets=presets)
+    start = start_of(runs, time, signals)
+    first = start["first_cycle"]
+    tstop = REF_PERIOD * (first + OFFSET_CYCLES + 0.5)
+    time, signals = runs(f"{name}_offset", behavioural, tstop=tstop,
+                         presets=dict(presets, kp=KP_ACQUIRE, ki=KI_PULL_IN),
+                         shift=shift_from(first, start["start_error"], OFFSET_PROBE_START))
+    ref_times, error = phase_errors(time, signals, vdd)
+    tail = error[ref_times > REF_PERIOD * (first + OFFSET_CYCLES - OFFSET_AVERAGE)]
+    if len(tail) < OFFSET_AVERAGE - 1:
+        raise BenchError("the offset probe lost its divider edges")
+    return float(np.mean(tail)), start
+
+
+def settle_runs(runs, behavioural, presets, lsb, offset_estimate):
+    """Settling run from a phase error, with its phase step of STEP_LSB fine LSB of phase."""
     vdd = runs.setup["vdd"]
     tstop = REF_PERIOD * (runs.release_cycle + PROBE_CYCLES + 0.5)
     time, signals = runs("settle_probe", behavioural, tstop=tstop, presets=presets)
     start = start_of(runs, time, signals)
     first = start["first_cycle"]
 
-    # sampler offset with Kp raised
-    tstop = REF_PERIOD * (first + OFFSET_CYCLES + 0.5)
-    time, signals = runs("settle_offset", behavioural, tstop=tstop, presets=dict(presets, kp=KP_ACQUIRE),
-                         shift=shift_from(first, start["start_error"], OFFSET_PROBE_START))
-    ref_times, error = phase_errors(time, signals, vdd)
-    tail = error[ref_times > REF_PERIOD * (first + OFFSET_CYCLES - OFFSET_AVERAGE)]
-    if len(tail) < OFFSET_AVERAGE - 1:
-        raise BenchError("the offset probe lost its divider edges")
-    offset_estimate = float(np.mean(tail))
-
-    # settling run from a phase error, with a step of STEP_LSB fine LSB of phase
     step = STEP_LSB * lsb * REF_PERIOD
     step_cycle = first + STEP_AFTER
     final_start = REF_PERIOD * (first + FINAL_AFTER)
@@ -714,7 +788,6 @@ def settle_runs(runs, behavioural, presets, lsb):
         "settle_locked": int(locked),
         "settle_lock_held": int(np.all(lock_level > 0.5)),
         "settle_phase_band_ok": int(inside),
-        "settle_offset_estimate_ps": offset_estimate * 1e12,
         "sampler_offset_ps": float(np.mean(error[final])) * 1e12,
         "settle_final_error_pp_ps": float(np.ptp(error[final])) * 1e12,
         "band_ps": figures.BAND_LSB * lsb * REF_PERIOD * 1e12,
@@ -733,7 +806,7 @@ def settle_runs(runs, behavioural, presets, lsb):
     except measure.MeasurementError as error_text:
         step_note = str(error_text)
     trace = measure_trace(runs.workdir / "settle_trace.txt")
-    return result, (ref_times, error, step_time, band, step, step_cycle - first), start, trace, step_note
+    return result, (ref_times, error, step_time, band, step, step_cycle - first), trace, step_note
 
 
 def phase_errors(time, signals, vdd):
@@ -745,76 +818,74 @@ def phase_errors(time, signals, vdd):
 
 # TRANSISTOR RUN
 def preset_writes(cycle, preset):
-    """FINE's fraction, FINE (which loads the filter) and GEAR (tracking, hold off) on three edges."""
+    """FRAC, FINE (which loads the filter in hold) and GEAR (tracking, hold off) from edge
+    cycle, then the pull-in's gains stepped down to the judged ones.
+
+    A write listed at edge n takes effect on the decision of edge n + 1, so the first
+    tracked decision is that of edge cycle + START_AFTER_WRITE, four decisions run at
+    Kp 1 LSB, two at 1/2 and the rest at 1/8."""
     integer_byte, fraction = figures.preset_bytes(preset)
-    return [(cycle, 10, fraction), (cycle + 1, 3, integer_byte), (cycle + 2, 4, GEAR_FINE | GEAR_TRACK)]
+    start = cycle + START_AFTER_WRITE
+    return [(cycle, 10, fraction), (cycle + 1, 3, integer_byte), (start - 1, 4, GEAR_FINE | GEAR_TRACK),
+            (start + 3, 5, KP_HALF), (start + 4, 6, KI_HALF), (start + 5, 5, KP_FINE), (start + 6, 6, KI_FINE)]
 
 
-def transistor_run(runs, session, name, preset, wanted, lsb):
-    """Load the preset and track; once the new code runs the ring, move the reference so
-    that the window's first edge sits at the wanted phase error.
+def transistor_run(runs, session, preset, lock_phase, sign, lsb):
+    """Load the preset and track from a deliberate start error.
 
-    The phase error is carried on from the last three edges before the move, whose mean
-    slope over two cycles takes out the dither's alternation. Up to the preset's arrival
-    the phase moves with the old code, and for a cycle or two after it with the ring's own
-    response, which an earlier prediction from the dither run's slope missed by 14 to 30 ps
-    (doc/notes.md)."""
+    Just before the first tracked edge the reference is moved once, so that the edge's
+    phase error is wanted. The error is carried on from the last two edges, which already
+    run the preset in hold."""
     vdd = session.vdd
-    first_write = session.next_edge() + 1
-    session.write_registers(preset_writes(first_write, preset))
-    last = first_write + CODE_AFTER + 2
-    time, signals = session.until(REF_PERIOD * (last + 1.25) + session.shift)
+    wanted = lock_phase + sign * START_ERROR
+    writes_at = session.next_edge() + 1
+    session.write_registers(preset_writes(writes_at, preset))
+    start = writes_at + START_AFTER_WRITE
+    time, signals = session.until(REF_PERIOD * (start - 0.5) + session.shift + 0.4e-9)
     ref_edges = rising(time, signals, "ref_in", vdd)
     ref_times, error = phase_errors(time, signals, vdd)
     recent = []
-    for edge in ref_edges[last - 2:last + 1]:
+    for edge in ref_edges[start - 2:start]:
         paired = np.abs(ref_times - edge) < REF_PERIOD / 4
         if paired.sum() != 1:
-            raise BenchError(f"{name} lost its divider edge near {edge * 1e9:.2f} ns before the window")
+            raise BenchError(f"the transistor run lost its divider edge near {edge * 1e9:.2f} ns before its start")
         recent.append(float(error[paired][0]))
-    slope = (recent[2] - recent[0]) / 2
-
-    def predicted(edge):
-        return recent[2] + slope * (edge - last)
-
-    before = session.shift
-    session.move_reference(before + predicted(session.next_edge() + 1) - wanted)
-    first = session.next_edge()
-    expected = wrapped(predicted(first) - (session.shift - before))
-    window_start = REF_PERIOD * (first + 0.5) + session.shift
-    time, signals = session.until(window_start + (TRANSISTOR_CYCLES + 0.7) * REF_PERIOD)
+    predicted = 2 * recent[1] - recent[0]
+    session.move_reference(session.shift + predicted - wanted)
+    if session.next_edge() != start:
+        raise BenchError(f"the reference was moved only before edge {session.next_edge()}, not {start}")
+    window_start = REF_PERIOD * (start + 0.5) + session.shift
+    cycles = figures.PULL_IN_CYCLES + figures.JUDGED_CYCLES
+    time, signals = session.until(window_start + (cycles + 0.7) * REF_PERIOD)
     start_of(runs, time, signals)
-    result = transistor_figures(time, signals, vdd, window_start, lsb, name)
-    result["predicted_error"] = expected
+    result = transistor_figures(time, signals, vdd, window_start, lsb, lock_phase)
+    result["predicted_error"] = predicted
     return result
 
 
-def transistor_figures(time, signals, vdd, window_start, lsb, name):
+def transistor_figures(time, signals, vdd, window_start, lsb, lock_phase):
+    cycles = figures.PULL_IN_CYCLES + figures.JUDGED_CYCLES
     ref_edges = rising(time, signals, "ref_in", vdd)
-    ref_edges = ref_edges[ref_edges > window_start - REF_PERIOD / 4][:TRANSISTOR_CYCLES]
-    if len(ref_edges) < TRANSISTOR_CYCLES:
-        raise BenchError(f"{name} has {len(ref_edges)} reference edges in its window")
+    ref_edges = ref_edges[ref_edges > window_start - REF_PERIOD / 4][:cycles + 1]
+    if len(ref_edges) < cycles + 1:
+        raise BenchError(f"the transistor run has {len(ref_edges)} reference edges in its window")
+    edges, judged_start, judged_stop = ref_edges[:cycles], ref_edges[figures.PULL_IN_CYCLES], ref_edges[cycles]
     divided = rising(time, signals, "div_clk", vdd)
-    counts, error = figures.cycles_of(ref_edges, divided)
-    early = sampled(time, signals, "early", ref_edges + 0.8 * REF_PERIOD, vdd)
-    codes = fine_codes(time, signals, ref_edges + REF_PERIOD / 2, vdd)
-    checks = figures.transistor_checks(counts, error, early, codes, lsb, REF_PERIOD)
+    counts, error = figures.cycles_of(edges, divided)
+    early = sampled(time, signals, "early", edges + 0.8 * REF_PERIOD, vdd)
+    codes = fine_codes(time, signals, edges + REF_PERIOD / 2, vdd)
+    checks = figures.transistor_checks(counts, error, early, codes, lsb, REF_PERIOD, lock_phase)
 
-    # residue over the cycles after the sign change, or over all of them when there is none
-    settled = max(checks["change_cycle"], 0)
-    slope = figures.phase_slope(error[settled:]) if len(error) - settled >= 3 and checks["count_ok"] else 0.0
-    t_start = window_start
-    t_stop = t_start + TRANSISTOR_CYCLES * REF_PERIOD
     lane = rising(time, signals, "p0", vdd)
-    lane = lane[(lane >= t_start) & (lane < t_stop)]
-    dj, spur, spur_note = figures.lane_jitter_and_spur(time, signals["p0"], lane, REF_PERIOD, t_start,
-                                                       TRANSISTOR_CYCLES, checks["slope_ok"])
-    power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], t_start, t_stop)
+    lane = lane[(lane >= judged_start) & (lane < judged_stop)]
+    dj, spur, spur_note = figures.lane_jitter_and_spur(time, signals["p0"], lane, REF_PERIOD, judged_start,
+                                                       figures.JUDGED_CYCLES, figures.holds_phase(checks))
+    power = measure.average_power(time, np.full_like(time, vdd), signals["i(vdd)"], judged_start, judged_stop)
     return {
         "checks": checks, "error": error, "early": early, "codes": codes, "counts": counts,
-        "residue": figures.residue_lsb(early[settled:], slope, lsb, REF_PERIOD), "dj": dj,
-        "crossing": figures.crossing_error(error, early) if checks["count_ok"] else None, "spur": spur, "spur_note": spur_note,
-        "power": power, "lane": lane, "t_start": t_start,
+        "residue": figures.residue_lsb(early[figures.PULL_IN_CYCLES:]), "dj": dj,
+        "spur": spur, "spur_note": spur_note, "power": power, "lane": lane, "t_start": judged_start,
+        "lock_phase": lock_phase,
     }
 
 
@@ -824,11 +895,9 @@ def setup_from(arguments, workdir):
     netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("no corner header or cell netlist: run under signoff or give --header and --netlist")
-    vdd = None
-    for line in pathlib.Path(header).read_text().splitlines():
-        match = re.match(r"\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line.strip())
-        if match:
-            vdd = float(match.group(1))
+    text = pathlib.Path(header).read_text()
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M)
+    corner = re.match(r"\*\s*(\S+)", text)
     if vdd is None:
         raise BenchError(f"no vdd parameter in {header}")
     kit_cells = workdir / "kit_cells.spice"
@@ -836,14 +905,22 @@ def setup_from(arguments, workdir):
     vvp = ROOT / "build/cosim/riedge.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make first")
-    return {"header": header, "netlist": pathlib.Path(netlist), "kit_cells": kit_cells, "vdd": vdd,
-            "behavioural": "", "vvp": vvp, "trace": "logic_trace.txt"}
+    return {"header": header, "netlist": pathlib.Path(netlist), "kit_cells": kit_cells, "vdd": float(vdd.group(1)),
+            "corner": corner.group(1) if corner else None, "behavioural": "", "vvp": vvp, "trace": "logic_trace.txt"}
 
 
 def model_step(params, initial_error, step, step_cycle, cycles):
     """The edge model's response to the settling run's step."""
     from riedge.model import phase_step
     return np.asarray(phase_step(params, initial_error, step, step_cycle, cycles, 1), dtype=float)
+
+
+def start_sign(arguments, setup):
+    if arguments.start_sign is not None:
+        return arguments.start_sign
+    if setup["corner"] not in START_SIGN:
+        raise BenchError(f"no start sign for corner {setup['corner']}: give --start-sign")
+    return START_SIGN[setup["corner"]]
 
 
 def main(argv=None):
@@ -854,6 +931,13 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     parser.add_argument("--static", help="band and three frequencies of an earlier static run, to skip it while working")
     parser.add_argument("--reuse", action="store_true", help="keep the results of unchanged decks in the run folder")
+    parser.add_argument("--steps-per-period", type=int, default=STEPS_PER_PERIOD,
+                        help="uniform maximum steps a lane period (200 for the convergence run)")
+    parser.add_argument("--start-sign", type=int, choices=(-1, 1), help="sign of the transistor run's start error")
+    parser.add_argument("--hold-error-ps", type=float,
+                        help="divider minus reference during the hold run (default: the lock phase)")
+    parser.add_argument("--hold-wait", type=int, help="open the hold window this many cycles after enable")
+    parser.add_argument("--hold-only", action="store_true", help="stop after the hold run")
     arguments = parser.parse_args(argv)
 
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
@@ -863,19 +947,21 @@ def main(argv=None):
     workdir.mkdir(parents=True, exist_ok=True)
     setup = setup_from(arguments, workdir)
     runs = Runs(setup, workdir, arguments.reuse)
+    runs.max_step = REF_PERIOD / RATIO / arguments.steps_per_period
+    sign = start_sign(arguments, setup)
     figures_out = {}
     notes = []
 
-    # static runs: band, then the fine estimate on a settled ring
+    # static runs: band, then the fine estimate and the divider's edges
     if arguments.static:
         band, f_low, f_high, f_again = (float(value) for value in arguments.static.split(","))
         band = int(band)
+        static_wave = None
     else:
         band = choose_band(runs)
-        f_low, f_high, f_again = static_walk(
+        (_, f_low, f_high, f_again), static_wave = static_walk(
             runs, "fine_wide", band,
-            [(128, STATIC_SETTLE), (FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD), (FINE_LOW, WIDE_HOLD)],
-            lambda stop: [("ring", 0.5e-9, COARSE_PITCH, stop)])[1:]
+            [(128, STATIC_SETTLE), (FINE_LOW, 2 * WIDE_HOLD), (FINE_HIGH, WIDE_HOLD), (FINE_LOW, WIDE_HOLD)])
     print(f"static = {band},{f_low:.1f},{f_high:.1f},{f_again:.1f}", file=sys.stderr)
     if not f_low > f_high:
         raise BenchError(f"fine codes {FINE_LOW} and {FINE_HIGH} do not lower the frequency")
@@ -887,12 +973,25 @@ def main(argv=None):
     if not 1 <= estimate <= 253:
         raise BenchError(f"fine code {estimate:.2f} for the target is outside the range in band {band}")
     integer = int(np.floor(estimate))
+    figures_out.update({"band": band, "fine_estimate": estimate, "fine_lsb_wide_pct": lsb_wide * 100,
+                        "static_drift_lsb": drift})
 
-    # dither run at integer + 1/2, which measures both codes as the loop runs them
+    # sampler offset on the behavioural ring fitted to the static runs
     sequencer_timing(runs, band)
-    session, dither = dither_run(runs, band, integer)
+    if static_wave is not None:
+        divider = divider_figures(*static_wave, setup["vdd"], 2e-9)
+    else:
+        divider = {"divider_delay": 300e-12, "div_rise": 200e-12, "div_fall": 100e-12}
+        notes.append("the nominal fit took the divider's edges as 300 ps and 200/100 ps, because the static runs were given")
+    f_at_integer = f_low - (integer - FINE_LOW) * lsb_wide * f_low
+    nominal = fitted_behavioural(setup, workdir, "settling_nominal", band, integer, f_at_integer, lsb_wide, divider)
+    lock_phase, _ = offset_probe(runs, nominal, presets_for(band, estimate), "nominal")
+    figures_out["sampler_offset_nominal_ps"] = lock_phase * 1e12
+
+    # hold run at the lock phase, which the session goes on from
+    session, hold = hold_run(runs, band, integer, lsb_wide, lock_phase, arguments)
     try:
-        finish(arguments, runs, session, dither, band, integer, estimate, lsb_wide, drift, figures_out, notes)
+        finish(arguments, runs, session, hold, band, lock_phase, sign, figures_out, notes)
     finally:
         session.close()
         runs.cpu += session.cpu
@@ -901,55 +1000,38 @@ def main(argv=None):
     return 0
 
 
-def finish(arguments, runs, session, dither, band, integer, estimate, lsb_wide, drift, figures_out, notes):
-    """The rest of the bench, while the session waits after its dither run: fills figures_out."""
+def finish(arguments, runs, session, hold, band, nominal_offset, sign, figures_out, notes):
+    """The rest of the bench, while the session waits after its hold run: fills figures_out."""
     setup, workdir = runs.setup, runs.workdir
-    f_integer, f_next = dither["f_integer"], dither["f_next"]
-    if not f_integer > f_next:
-        raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency in the dither run")
+    integer, f_integer, f_next = hold["integer"], hold["f_integer"], hold["f_next"]
     lsb = (f_integer - f_next) / f_integer
     preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next), 0.0, TARGET_HZ))
-    presets = settle_presets = presets_for(band, preset)
+    presets = presets_for(band, preset)
+    figures_out.update({
+        "wait_after_enable_cycles": hold["wait_cycles"], "hold_recentred": hold["recentred"],
+        "fine_lsb_pct": lsb * 100, "fine_preset": preset,
+        "f_integer_mhz": f_integer / 1e6, "f_next_mhz": f_next / 1e6, "f_hold_mhz": hold["frequency"] / 1e6,
+        "hold_error_ps": hold["hold_error"] * 1e12, "hold_window_error_ps": hold["window_error"] * 1e12,
+        "hold_window_error_pp_ps": hold["window_error_pp"] * 1e12,
+        "divider_delay_ps": hold["divider_delay"] * 1e12, "div_edge_ps": hold["div_rise"] * 1e12,
+    })
+    print("hold run, drift of each dither period (LSB a cycle): "
+          + " ".join(f"{value:+.3f}" for value in hold["drift"]), file=sys.stderr)
+    if arguments.hold_only:
+        return
 
-    # settling run on the fitted behavioural oscillator and divider
-    behavioural = fitted_behavioural(setup, workdir, band, integer, f_integer, lsb, dither)
-    settle, (ref_times, settle_error, step_time, step_band, step, step_after), settle_start, trace, step_note = \
-        settle_runs(runs, behavioural, presets, lsb)
+    # settling run on the behavioural oscillator and divider fitted to the hold run
+    behavioural = fitted_behavioural(setup, workdir, "settling_fitted", band, integer, f_integer, lsb, hold)
+    settle, (ref_times, settle_error, step_time, step_band, step, step_after), trace, step_note = \
+        settle_runs(runs, behavioural, presets, lsb, nominal_offset)
     if step_note:
         notes.append(f"step_error_pct not measured: {step_note}")
     plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
-    offset = settle["sampler_offset_ps"] * 1e-12
+    lock_phase = settle["sampler_offset_ps"] * 1e-12
 
-    # transistor run from the preset, started at the offset plus a small error: the session
-    # goes on from the dither run, whose phase error carried on at its own slope gives the
-    # error at the edge where the new code reaches the ring
-    transistor = transistor_run(runs, session, "transistor", preset, offset + TRANSISTOR_START, lsb)
-
-    # The run is repeated when the preset was off by more than Kp/4, or when its start missed
-    # the sampler's offset so far that early did not turn within ten cycles. The repeat goes
-    # on from the first run's end with the corrected preset, and starts from the offset where
-    # its decisions turned, or from past its last edge when they never turned.
-    repeated = 0
-    checks = transistor["checks"]
-    if abs(transistor["residue"]) > figures.RESIDUE_LIMIT or checks["change_cycle"] < 0:
-        figures_out["first_residue_lsb"] = transistor["residue"]
-        figures_out["first_start_error_ps"] = (transistor["error"][0] - offset) * 1e12
-        if transistor["crossing"] is not None:
-            offset = transistor["crossing"]
-        elif transistor["checks"]["count_ok"]:
-            # When the phase slid the way the decisions pushed it, the offset lies beyond the
-            # last edge, and the repeat starts one cycle's slide past it.
-            error, pushed = transistor["error"], 1 if transistor["early"][0] else -1
-            if (error[-1] - error[0]) * pushed > 0:
-                offset = error[-1] + (error[-1] - error[-2])
-        if not transistor["checks"]["count_ok"]:
-            raise BenchError("the transistor run lost divider edges, so its repeat has no phase to start from")
-        figures_out["transistor_offset_ps"] = offset * 1e12
-        preset = figures.on_sixteenths(preset - transistor["residue"])
-        presets = presets_for(band, preset)
-        transistor = transistor_run(runs, session, "transistor_repeat", preset, offset + TRANSISTOR_START, lsb)
-        repeated = 1
-    plot_transistor(workdir / "transistor.png", transistor, lsb)
+    # transistor run from a deliberate start error
+    transistor = transistor_run(runs, session, preset, lock_phase, sign, lsb)
+    transistor_plot(workdir / "transistor.png", transistor, lsb)
     checks = transistor["checks"]
     if transistor["spur_note"]:
         notes.append(f"spur_dbc not judged: {transistor['spur_note']}")
@@ -957,15 +1039,14 @@ def finish(arguments, runs, session, dither, band, integer, estimate, lsb_wide, 
     # model against the settling run
     params = {
         "f_code_hz": ((integer, integer + 1), (f_integer, f_next)),
-        "lsb": lsb, "ratio": RATIO, "t_ref": REF_PERIOD, "divider_delay_s": dither["divider_delay"],
-        "sampler_offset_s": offset, "sampler_aperture_s": 0.0, "kp_shift": 7, "ki_shift": 7,
-        "preset_int": settle_presets["fine"], "preset_frac": settle_presets["frac"],
+        "lsb": lsb, "ratio": RATIO, "t_ref": REF_PERIOD, "divider_delay_s": hold["divider_delay"],
+        "sampler_offset_s": lock_phase, "sampler_aperture_s": 0.0, "kp_shift": 7, "ki_shift": 7,
+        "preset_int": presets["fine"], "preset_frac": presets["frac"],
     }
     step_error = None
     if not step_note:
-        cycles = len(settle_error)
         try:
-            model = model_step(params, settle_error[0], step, step_after, cycles)
+            model = model_step(params, settle_error[0], step, step_after, len(settle_error))
         except ValueError as error_text:
             model = None
             notes.append(f"step_error_pct not printed: the edge model refused the fit: {error_text}")
@@ -977,33 +1058,36 @@ def finish(arguments, runs, session, dither, band, integer, estimate, lsb_wide, 
                 notes.append(f"step_error_pct not measured: {error_text}")
 
     locked = bool(settle["settle_locked"]) and figures.transistor_locked(checks)
+    slew = figures.KP_FINE * lsb * REF_PERIOD
     figures_out.update({
-        "band": band, "fine_preset": presets["fine"] + presets["frac"] / 256, "fine_preset_int": presets["fine"], "fine_preset_frac": presets["frac"],
-        "fine_lsb_pct": lsb * 100, "fine_lsb_wide_pct": lsb_wide * 100, "static_drift_lsb": drift,
-        "fine_estimate": estimate,
-        "f_integer_mhz": f_integer / 1e6, "f_next_mhz": f_next / 1e6,
-        "f_dither_mhz": dither["frequency"] / 1e6,
-        "transistor_predicted_error_ps": transistor["predicted_error"] * 1e12,
-        "divider_delay_ps": dither["divider_delay"] * 1e12, "div_edge_ps": dither["div_rise"] * 1e12,
         **settle,
-        "transistor_start_error_ps": (transistor["error"][0] - offset) * 1e12,
+        "transistor_wanted_error_ps": sign * START_ERROR * 1e12,
+        "transistor_start_error_ps": checks["start_error"] * 1e12,
+        "transistor_reach_cycles": checks["reach"],
         "transistor_div_edges": int(np.sum(transistor["counts"])),
         "transistor_count_ok": int(checks["count_ok"]),
         "transistor_sign_change_cycle": checks["change_cycle"],
+        "transistor_change_ok": int(checks["change_ok"]),
         "transistor_slope_ps": checks["slope_ps"],
-        "transistor_slope_limit_ps": figures.SLOPE_FRACTION * figures.KP_FINE * lsb * REF_PERIOD * 1e12,
+        "transistor_slope_limit_ps": figures.SLOPE_FRACTION * slew * 1e12,
         "transistor_slope_ok": int(checks["slope_ok"]),
+        "transistor_spread_ps": checks["spread_ps"],
+        "transistor_spread_limit_ps": figures.JUDGED_BAND_LSB * lsb * REF_PERIOD * 1e12,
+        "transistor_band_ok": int(checks["band_ok"]),
+        "transistor_both_ok": int(checks["both_ok"]),
         "transistor_decisions_ordered": int(checks["ordered"]),
         "transistor_lsb_fit_pct": checks["lsb_fit"] * 100,
         "transistor_lsb_ok": int(checks["lsb_ok"]),
-        "transistor_called_early": int(np.sum(transistor["early"])),
+        "transistor_called_early": int(np.sum(transistor["early"][figures.PULL_IN_CYCLES:])),
         "residue_lsb": transistor["residue"],
-        "residue_repeated": repeated,
         "dj_pp_ps": transistor["dj"] * 1e12,
         "spur_dbc": transistor["spur"],
         "power_mw": transistor["power"] * 1e3,
         "locked": int(locked),
     })
+    print("transistor run, cycle by cycle: error - lock phase (ps), early, code", file=sys.stderr)
+    for cycle, (error, early, code) in enumerate(zip(transistor["error"], transistor["early"], transistor["codes"])):
+        print(f"  {cycle:2d} {(error - lock_phase) * 1e12:+8.2f} {early} {code}", file=sys.stderr)
     if step_error is not None:
         figures_out["step_error_pct"] = step_error
 
@@ -1013,6 +1097,7 @@ def report(runs, figures_out, notes):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name, steps in runs.steps.items():
         print(f"steps_{name} = {steps}")
+    print(f"time_points = {sum(runs.steps.values())}")
     print(f"runs = {len(runs.steps)}")
     if runs.reused:
         print(f"note: kept from an earlier run in this folder: {', '.join(runs.reused)}")
@@ -1033,7 +1118,7 @@ def plot_settle(path, ref_times, error, trace, settle):
                                 title=f"Settling run, 800 MHz, fine gear, less {offset:.0f} ps")
 
 
-def plot_transistor(path, transistor, lsb):
+def transistor_plot(path, transistor, lsb):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 

@@ -3,11 +3,15 @@ import numpy as np
 from riedge import measure
 from riedge.measure import MeasurementError
 
-KP_FINE = 1 / 8             # fine-gear proportional step, LSB
-SIGN_CHANGE_CYCLES = 10
+KP_FINE = 1 / 8             # judged fine-gear proportional step, LSB
+KP_PULL_IN = 1.0            # first pull-in gain, LSB
+PULL_IN_CYCLES = 6          # four at Kp 1, two at Kp 1/2
+JUDGED_CYCLES = 20
+REACH_EXTRA_CYCLES = 3
 SLOPE_FRACTION = 0.5        # of Kp·LSB·T_ref a cycle
+JUDGED_BAND_LSB = 2         # of LSB·T_ref about the mean phase
+BOTH_VALUES_CYCLES = 10
 LSB_TOLERANCE = 0.30
-RESIDUE_LIMIT = KP_FINE / 4
 BAND_LSB = 3                # settling run's phase band, fine LSB of phase
 DECISION_TOLERANCE = 2e-12
 
@@ -111,11 +115,11 @@ def cycles_of(ref_edges, div_edges):
     return counts, error
 
 
-def sign_change(early, within=SIGN_CHANGE_CYCLES):
+def sign_change(early, within=None):
     """Index of the first decision that differs from the first one, or None within the limit."""
     early = _decisions(early)
     changed = np.flatnonzero(early != early[0])
-    if changed.size == 0 or changed[0] >= within:
+    if changed.size == 0 or (within is not None and changed[0] > within):
         return None
     return int(changed[0])
 
@@ -130,6 +134,14 @@ def decisions_ordered(error, early, tolerance=DECISION_TOLERANCE):
     if not late_errors.size or not early_errors.size:
         return False
     return bool(late_errors.min() > early_errors.max() - tolerance)
+
+
+def both_values(early, span=BOTH_VALUES_CYCLES):
+    """Every run of span consecutive decisions holds both values."""
+    early = _decisions(early)
+    if early.size < span:
+        return False
+    return all(0 < early[index:index + span].sum() < span for index in range(early.size - span + 1))
 
 
 def phase_slope(error):
@@ -157,50 +169,60 @@ def lsb_from_advance(error, codes, t_ref):
     return float(np.polyfit(applied, advance, 1)[0]) / t_ref
 
 
-def residue_lsb(early, slope=0.0, lsb=None, t_ref=None, kp=KP_FINE):
-    """Preset minus the code that holds the phase, in LSB.
-
-    In lock it is -Kp times the mean decision (+1 early). A phase that still slides adds its
-    slope, because each cycle advances the phase by LSB·T_ref times the code error."""
+def residue_lsb(early, kp=KP_FINE):
+    """Preset minus the code that holds the phase, in LSB: -Kp times the mean decision (+1 early)."""
     early = _decisions(early)
-    residue = -kp * float(np.mean(2 * early - 1))
-    if slope:
-        residue += measure._number("slope", slope) / (measure._positive("lsb", lsb) * measure._positive("t_ref", t_ref))
-    return residue
+    return -kp * float(np.mean(2 * early - 1))
 
 
-def crossing_error(error, early):
-    """Phase error where the decisions first change, halfway between the two edges, or None."""
-    error = measure._series("error", error, 2)
-    early = _decisions(early)
-    change = sign_change(early, within=early.size)
-    if change is None:
-        return None
-    return float(error[change - 1] + error[change]) / 2
+def pull_in_reach(start_error, lsb, t_ref, kp=KP_PULL_IN):
+    """Cycles within which early must first change: the start error over Kp·LSB·T_ref, plus three."""
+    return abs(start_error) / (kp * measure._positive("lsb", lsb) * t_ref) + REACH_EXTRA_CYCLES
 
 
-def transistor_checks(counts, error, early, codes, lsb, t_ref, kp=KP_FINE):
-    """Every test that the transistor run must pass for the loop to count as locked."""
+def transistor_checks(counts, error, early, codes, lsb, t_ref, offset, pull_in=PULL_IN_CYCLES,
+                      kp_pull_in=KP_PULL_IN, kp=KP_FINE):
+    """Every test that the transistor run must pass for the loop to count as locked.
+
+    The run opens with pull_in cycles at raised gains and judges the cycles after them.
+    early is 1 where the divider edge came before the lock phase (offset)."""
     counts = np.asarray(counts)
     error = np.asarray(error, dtype=float)
     early = _decisions(early)
-    slew = kp * measure._positive("lsb", lsb) * t_ref
-    checks = {"count_ok": bool(counts.size >= 4 and np.all(counts == 1) and np.all(np.isfinite(error))),
-              "change_cycle": -1, "slope_ps": float("nan"), "slope_ok": False, "ordered": False,
-              "lsb_fit": float("nan"), "lsb_ok": False}
+    lsb = measure._positive("lsb", lsb)
+    offset = measure._number("offset", offset)
+    slew = kp * lsb * t_ref
+    checks = {"count_ok": bool(counts.size >= pull_in + JUDGED_CYCLES and np.all(counts == 1)
+                               and np.all(np.isfinite(error))),
+              "start_error": float("nan"), "reach": float("nan"), "change_cycle": -1, "change_ok": False,
+              "slope_ps": float("nan"), "slope_ok": False, "spread_ps": float("nan"), "band_ok": False,
+              "both_ok": False, "ordered": False, "lsb_fit": float("nan"), "lsb_ok": False}
     if not checks["count_ok"]:
         return checks
     if early.size != error.size:
         raise MeasurementError(f"{error.size} errors and {early.size} decisions")
 
+    # pull-in
+    start = error[0] - offset
+    checks["start_error"] = float(start)
+    checks["reach"] = pull_in_reach(start, lsb, t_ref, kp_pull_in)
     change = sign_change(early)
     if change is not None:
         checks["change_cycle"] = change
-        if error.size - change >= 4:
-            slope = phase_slope(error[change:])
-            checks["slope_ps"] = slope * 1e12
-            checks["slope_ok"] = bool(abs(slope) <= SLOPE_FRACTION * slew)
-    checks["ordered"] = decisions_ordered(error, early)
+        agrees = early[0] == int(start < 0)
+        moved = (error[0] - error[change]) * np.sign(start) >= abs(start) / 2
+        checks["change_ok"] = bool(agrees and moved and change <= checks["reach"])
+
+    # judged cycles
+    judged = slice(pull_in, None)
+    slope = phase_slope(error[judged])
+    checks["slope_ps"] = slope * 1e12
+    checks["slope_ok"] = bool(abs(slope) <= SLOPE_FRACTION * slew)
+    spread = np.max(np.abs(error[judged] - np.mean(error[judged])))
+    checks["spread_ps"] = float(spread) * 1e12
+    checks["band_ok"] = bool(spread <= JUDGED_BAND_LSB * lsb * t_ref)
+    checks["both_ok"] = both_values(early[judged])
+    checks["ordered"] = decisions_ordered(error[judged], early[judged])
     try:
         checks["lsb_fit"] = lsb_from_advance(error, codes, t_ref)
     except MeasurementError:
@@ -209,9 +231,13 @@ def transistor_checks(counts, error, early, codes, lsb, t_ref, kp=KP_FINE):
     return checks
 
 
+def holds_phase(checks):
+    """The judged cycles hold their phase: slope, band and both decisions."""
+    return all(checks[name] for name in ("count_ok", "slope_ok", "band_ok", "both_ok"))
+
+
 def transistor_locked(checks):
-    return all(checks[name] for name in ("count_ok", "slope_ok", "ordered", "lsb_ok")) \
-        and checks["change_cycle"] >= 0
+    return holds_phase(checks) and checks["change_ok"] and checks["lsb_ok"]
 
 
 # SETTLING RUN
@@ -241,12 +267,12 @@ def step_error_pct(bench_times, bench_error, step_time, model_error, step_cycle,
 
 # LANE 0
 
-def lane_jitter_and_spur(time, lane, edges, t_ref, start, cycles, slope_ok):
+def lane_jitter_and_spur(time, lane, edges, t_ref, start, cycles, held):
     """dj_pp against T_ref/8 with only the mean removed, and the reference sideband over
-    whole reference cycles. A run whose slope fails gets a spur of 0 dBc and the reason."""
+    whole reference cycles. A run that does not hold its phase gets a spur of 0 dBc and the reason."""
     dj = measure.dj_pp(edges, t_ref / 8)
-    if not slope_ok:
-        return dj, 0.0, "the transistor run failed its slope test, so its sideband includes frequency error"
+    if not held:
+        return dj, 0.0, "the judged cycles failed their slope, band or decision test, so the sideband includes frequency error"
     spur = measure.spur_dbc(time, lane, 8 / t_ref, 1 / t_ref, start, start + cycles * t_ref)
     return dj, spur, None
 

@@ -10,33 +10,42 @@ LSB_TT = 0.00058
 OFFSET = 60e-12
 
 
-def bang_bang_loop(start, lsb, cycles=20, preset_error=0.0, kp=figures.KP_FINE, ki=1 / 1024):
+PULL_IN_GAINS = [1.0] * 4 + [0.5] * 2
+
+
+def bang_bang_loop(start, lsb, judged=figures.JUDGED_CYCLES, preset_error=0.0, gains=PULL_IN_GAINS,
+                   kp=figures.KP_FINE, sign=1):
     """Noiseless fine-gear loop: divider-minus-reference error, decisions and applied codes.
 
-    The decision on edge k sets the code applied between edges k + 1 and k + 2, and the
-    fractional output is dithered by a first-order accumulator, as in the logic."""
+    The decision on edge k sets the code applied between edges k + 1 and k + 2, with the
+    pull-in's gains on the first decisions and kp after them. Ki is Kp/128. The fractional
+    output is dithered by a first-order accumulator, as in the logic. A sign of -1 turns
+    the correction the wrong way."""
     ideal = 131.5
     integral = ideal + preset_error
     accumulator = 0.0
     error = [OFFSET + start]
     early, codes = [], []
-    decision = None
-    for _ in range(cycles):
-        output = integral if decision is None else integral + (kp if decision else -kp)
+    decision, gain = None, None
+    schedule = list(gains) + [kp] * judged
+    for cycle in range(len(schedule)):
+        step = sign * gain if decision else -sign * gain if decision is not None else 0.0
+        output = integral + step
         accumulator += output - np.floor(output)
         code = np.floor(output) + (1 if accumulator >= 1 else 0)
         accumulator -= np.floor(accumulator)
         codes.append(code)
         decision = int(error[-1] < OFFSET)
+        gain = schedule[cycle]
         early.append(decision)
-        integral += ki if decision else -ki
+        integral += sign * (gain / 128 if decision else -gain / 128)
         error.append(error[-1] + lsb * T_REF * (code - ideal))
-    return np.array(error[:cycles]), np.array(early), np.array(codes)
+    return np.array(error[:len(schedule)]), np.array(early), np.array(codes)
 
 
-def locked(error, early, codes, lsb, counts=None):
+def locked(error, early, codes, lsb, counts=None, pull_in=len(PULL_IN_GAINS)):
     counts = np.ones(error.size, dtype=int) if counts is None else counts
-    checks = figures.transistor_checks(counts, error, early, codes, lsb, T_REF)
+    checks = figures.transistor_checks(counts, error, early, codes, lsb, T_REF, OFFSET, pull_in=pull_in)
     return figures.transistor_locked(checks), checks
 
 
@@ -173,45 +182,84 @@ def test_cycles_of_counts_and_errors():
 
 # LOCK CRITERIA
 
-@pytest.mark.parametrize("start", [4e-12, -2e-12, 2e-12, -1e-12])
+@pytest.mark.parametrize("start", [15e-12, -15e-12, 12e-12, -20e-12])
 def test_good_loop_passes_at_tt(start):
     error, early, codes = bang_bang_loop(start, LSB_TT)
     passed, checks = locked(error, early, codes, LSB_TT)
     assert passed, checks
+    assert checks["start_error"] == pytest.approx(start)
     assert checks["lsb_fit"] == pytest.approx(LSB_TT, rel=0.05)
 
 
-def test_good_loop_started_11ps_passes():
-    lsb = 0.0010
-    error, early, codes = bang_bang_loop(11e-12, lsb)
+@pytest.mark.parametrize("lsb, start", [(0.00042, 15e-12), (0.00091, -15e-12), (0.00042, -15e-12)])
+def test_healthy_loop_started_15ps_passes(lsb, start):
+    error, early, codes = bang_bang_loop(start, lsb)
     passed, checks = locked(error, early, codes, lsb)
     assert passed, checks
-    assert 0 < checks["change_cycle"] < 10
+    assert 0 < checks["change_cycle"] <= checks["reach"]
 
 
-@pytest.mark.parametrize("start", [11e-12, -11e-12])
-def test_good_loop_started_11ps_is_too_slow_at_tt(start):
-    """At the tt LSB the fine gear slews 0.73 ps a cycle, so 11 ps needs 15 cycles to turn."""
-    error, early, codes = bang_bang_loop(start, LSB_TT)
+@pytest.mark.parametrize("start", [15e-12, -15e-12])
+def test_wrong_sign_correction_fails(start):
+    error, early, codes = bang_bang_loop(start, LSB_TT, sign=-1)
     passed, checks = locked(error, early, codes, LSB_TT)
     assert not passed
-    assert checks["change_cycle"] == -1
+    assert not checks["change_ok"]
+    assert not checks["slope_ok"] and not checks["both_ok"]
+
+
+@pytest.mark.parametrize("start", [15e-12, -15e-12])
+def test_pull_in_without_raised_gains_is_too_slow(start):
+    """At the judged gain alone the tt loop slews 0.73 ps a cycle and turns long after
+    15 ps over Kp 1 LSB, plus three cycles."""
+    error, early, codes = bang_bang_loop(start, LSB_TT, gains=[figures.KP_FINE] * 6)
+    passed, checks = locked(error, early, codes, LSB_TT)
+    assert not passed
+    assert checks["reach"] == pytest.approx(abs(start) / (LSB_TT * T_REF) + 3)
+    assert not checks["change_ok"]
+
+
+@pytest.mark.parametrize("preset_error", [1.5 * figures.KP_FINE, -1.5 * figures.KP_FINE])
+def test_preset_one_and_a_half_kp_off_fails(preset_error):
+    error, early, codes = bang_bang_loop(15e-12, LSB_TT, preset_error=preset_error)
+    passed, checks = locked(error, early, codes, LSB_TT)
+    assert not passed
+    assert not checks["both_ok"]
+    residue = figures.residue_lsb(early[len(PULL_IN_GAINS):])
+    assert np.sign(residue) == np.sign(preset_error)
 
 
 def test_loop_with_preset_error_fails_slope():
-    error, early, codes = bang_bang_loop(2e-12, LSB_TT, preset_error=1.0)
+    error, early, codes = bang_bang_loop(15e-12, LSB_TT, preset_error=1.0)
     passed, checks = locked(error, early, codes, LSB_TT)
     assert not passed
     assert not checks["slope_ok"]
 
 
-@pytest.mark.parametrize("start", [4e-12, -4e-12])
+@pytest.mark.parametrize("start", [15e-12, -15e-12])
 def test_swapped_labels_fail(start):
     error, early, codes = bang_bang_loop(start, LSB_TT)
-    assert figures.decisions_ordered(error, early)
+    judged = slice(len(PULL_IN_GAINS), None)
+    assert figures.decisions_ordered(error[judged], early[judged])
     passed, checks = locked(error, 1 - early, codes, LSB_TT)
     assert not passed
-    assert not checks["ordered"]
+    assert not checks["change_ok"] and not checks["ordered"]
+
+
+def test_judged_phase_outside_two_lsb_fails():
+    error, early, codes = bang_bang_loop(15e-12, LSB_TT)
+    error = error.copy()
+    error[15] += 3 * LSB_TT * T_REF
+    passed, checks = locked(error, early, codes, LSB_TT)
+    assert not passed and not checks["band_ok"]
+
+
+def test_both_values():
+    assert figures.both_values([1, 0] * 10)
+    assert figures.both_values([1] * 9 + [0] + [1] * 9)
+    assert not figures.both_values([1] * 10 + [0] * 10)
+    assert not figures.both_values([0] * 5 + [1] * 10 + [0] * 5)
+    assert not figures.both_values([1, 0] * 4)
 
 
 def test_decisions_ordered_tolerance():
@@ -225,21 +273,23 @@ def test_decisions_ordered_tolerance():
 def test_clean_carrier_off_frequency_fails_everything():
     """A ring 0.1% slow with the codes frozen: the divider slides 10 ps a cycle."""
     lsb = LSB_TT
-    error = OFFSET - 40e-12 + 0.001 * T_REF * np.arange(20)
+    cycles = len(PULL_IN_GAINS) + figures.JUDGED_CYCLES
+    error = OFFSET - 40e-12 + 0.001 * T_REF * np.arange(cycles)
     early = (error < OFFSET).astype(int)
-    codes = np.full(20, 131)
+    codes = np.full(cycles, 131)
     passed, checks = locked(error, early, codes, lsb)
     assert not passed
     assert checks["change_cycle"] == 4
-    assert not checks["slope_ok"] and not checks["lsb_ok"]
+    assert not checks["slope_ok"] and not checks["lsb_ok"] and not checks["band_ok"] and not checks["both_ok"]
+    assert not figures.holds_phase(checks)
 
-    # lane 0 at 0.1% off over the same 20 reference cycles
+    # lane 0 at 0.1% off over the 20 judged reference cycles
     period = T_REF / 8 * 1.001
     rises = 1e-9 + period * np.arange(162)
     t, v = square_wave(rises, period / 2)
     start = 2e-9
     lane = rises[(rises >= start) & (rises < start + 20 * T_REF)]
-    dj, spur, note = figures.lane_jitter_and_spur(t, v, lane, T_REF, start, 20, checks["slope_ok"])
+    dj, spur, note = figures.lane_jitter_and_spur(t, v, lane, T_REF, start, 20, figures.holds_phase(checks))
     assert dj == pytest.approx(0.001 * T_REF / 8 * (lane.size - 1), rel=0.01)
     assert dj > 150e-12
     assert spur == 0.0 and "slope" in note
@@ -267,16 +317,18 @@ def test_spur_of_known_size(phase, amplitude):
 
 
 def test_short_or_garbled_trace_fails():
-    error, early, codes = bang_bang_loop(2e-12, LSB_TT)
+    error, early, codes = bang_bang_loop(15e-12, LSB_TT)
+    size = error.size
     assert not locked(error[:3], early[:3], codes[:3], LSB_TT)[0]
-    counts = np.ones(20, dtype=int)
+    assert not locked(error[:-1], early[:-1], codes[:-1], LSB_TT)[0]
+    counts = np.ones(size, dtype=int)
     counts[7] = 0
     assert not locked(error, early, codes, LSB_TT, counts=counts)[0]
     counts[7] = 2
     assert not locked(error, early, codes, LSB_TT, counts=counts)[0]
-    assert not locked(np.where(np.arange(20) == 5, np.nan, error), early, codes, LSB_TT)[0]
+    assert not locked(np.where(np.arange(size) == 5, np.nan, error), early, codes, LSB_TT)[0]
     with pytest.raises(MeasurementError, match="0 or 1"):
-        locked(error, np.where(np.arange(20) == 5, 2, early), codes, LSB_TT)
+        locked(error, np.where(np.arange(size) == 5, 2, early), codes, LSB_TT)
     with pytest.raises(MeasurementError, match="decisions"):
         locked(error, early[:-2], codes, LSB_TT)
     with pytest.raises(MeasurementError, match="codes"):
@@ -288,7 +340,7 @@ def test_short_or_garbled_trace_fails():
 # PHASE ADVANCE ON CODE
 
 def test_regression_rejects_doubled_or_flipped_lsb():
-    error, early, codes = bang_bang_loop(2e-12, LSB_TT)
+    error, early, codes = bang_bang_loop(15e-12, LSB_TT)
     assert figures.lsb_from_advance(error, codes, T_REF) == pytest.approx(LSB_TT, rel=0.05)
 
     # the same run judged against a static LSB of half or twice its own
@@ -301,7 +353,7 @@ def test_regression_rejects_doubled_or_flipped_lsb():
     assert not locked(flipped, early, codes, LSB_TT)[1]["lsb_ok"]
 
     with pytest.raises(MeasurementError, match="no regression"):
-        figures.lsb_from_advance(error, np.full(20, 131), T_REF)
+        figures.lsb_from_advance(error, np.full(error.size, 131), T_REF)
 
 
 # SMALLER RULES
@@ -310,8 +362,8 @@ def test_sign_change():
     assert figures.sign_change([0, 0, 0, 1, 0]) == 3
     assert figures.sign_change([1, 1, 0, 0]) == 2
     assert figures.sign_change([1] * 12) is None
-    assert figures.sign_change([0] * 10 + [1]) is None
-    assert figures.sign_change([0] * 9 + [1]) == 9
+    assert figures.sign_change([0] * 10 + [1], within=9) is None
+    assert figures.sign_change([0] * 9 + [1], within=9) == 9
 
 
 @pytest.mark.parametrize("early, residue", [
@@ -325,22 +377,11 @@ def test_residue(early, residue):
     assert figures.residue_lsb(early) == pytest.approx(residue)
 
 
-@pytest.mark.parametrize("preset_error", [0.5, -0.5, 0.25])
-def test_residue_with_slope(preset_error):
-    """A preset off by more than Kp never turns; the slope then gives the residue."""
-    error, early, codes = bang_bang_loop(0.0, LSB_TT, cycles=40, preset_error=preset_error)
-    slope = figures.phase_slope(error[2:])
-    residue = figures.residue_lsb(early[2:], slope, LSB_TT, T_REF)
-    assert residue == pytest.approx(preset_error, abs=0.06)
-    assert figures.residue_lsb(early[2:], -slope, LSB_TT, T_REF) != pytest.approx(preset_error, abs=0.2)
-
-
-def test_crossing_error():
-    error = np.array([9, 7, 5, 3, 1, -1, 1, -1]) * 1e-12
-    early = [0, 0, 0, 0, 0, 1, 0, 1]
-    assert figures.crossing_error(error, early) == pytest.approx(0.0, abs=1e-15)
-    assert figures.crossing_error(-error, [1 - d for d in early]) == pytest.approx(0.0, abs=1e-15)
-    assert figures.crossing_error(error, [0] * 8) is None
+@pytest.mark.parametrize("start, lsb, reach", [(15e-12, 0.0005, 6.0), (-20e-12, 0.001, 5.0), (0.0, 0.0005, 3.0)])
+def test_pull_in_reach(start, lsb, reach):
+    assert figures.pull_in_reach(start, lsb, T_REF) == pytest.approx(reach)
+    with pytest.raises(MeasurementError):
+        figures.pull_in_reach(start, 0.0, T_REF)
 
 
 def test_settle_locked():

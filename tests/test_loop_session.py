@@ -51,10 +51,72 @@ def test_pulse_matches_the_pwl_reference():
 
 def test_preset_writes_stage_the_fraction_before_the_load():
     writes = loop_bench.preset_writes(40, 131.3)
-    assert [cycle for cycle, _, _ in writes] == [40, 41, 42]
-    assert [address for _, address, _ in writes] == [10, 3, 4]
+    assert [cycle for cycle, _, _ in writes] == [40, 41, 43, 47, 48, 49, 50]
+    assert [address for _, address, _ in writes] == [10, 3, 4, 5, 6, 5, 6]
     assert writes[0][2] == 77 and writes[1][2] == 131
     assert writes[2][2] == loop_bench.GEAR_FINE | loop_bench.GEAR_TRACK
+    assert [data for _, _, data in writes[3:]] == [0x50, 0x50, 0x70, 0x70]
+
+
+def test_pull_in_gains_reach_the_right_decisions():
+    """A write at edge n acts on the decision of edge n + 1: GEAR on the run's first edge,
+    Kp 1/2 on its fifth and Kp 1/8 on its seventh."""
+    writes = loop_bench.preset_writes(40, 131.3)
+    start = 40 + loop_bench.START_AFTER_WRITE
+    acting = {(address, data): cycle + 1 for cycle, address, data in writes}
+    assert acting[(4, loop_bench.GEAR_FINE | loop_bench.GEAR_TRACK)] == start
+    assert acting[(5, loop_bench.KP_HALF)] == start + 4
+    assert acting[(5, loop_bench.KP_FINE)] == start + 6
+
+
+def test_kp_bytes_give_the_pull_in_gains():
+    for byte, gain in [(loop_bench.KP_PULL_IN, 1.0), (loop_bench.KP_HALF, 0.5), (loop_bench.KP_FINE, 1 / 8)]:
+        assert 16 / 2 ** (byte >> 4) == gain
+    assert 16 / 2 ** (loop_bench.KP_FINE >> 4) == loop_bench.figures.KP_FINE
+
+
+def test_session_deck_fills_every_field(tmp_path):
+    setup = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+             "kit_cells": tmp_path / "kit.spice", "vdd": VDD, "vvp": tmp_path / "riedge.vvp"}
+    text = loop_bench.session_deck(setup, {"band": 8, "fine": 94, "writes": 1}, 500e-9, 12.5e-12)
+    assert "@" not in text
+    assert text.splitlines()[0].startswith("riedge")
+    assert f"PULSE({loop_bench.pulse_values(VDD, 0.0)})" in text
+    assert '"+band=8" "+fine=94" "+writes=1" "+trace"' in text
+    assert ".tran 25p 5.000000e-07 0 1.2500e-11" in text
+    assert "pwl(0 0\n+" not in text.lower() and "vgrid" not in text.lower()
+
+
+def test_kit_buffer_gets_junctions():
+    cell = """.subckt buf A VGND VNB VPB VPWR X
+X0 X a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends"""
+    lines = loop_bench.with_junctions(cell).splitlines()
+    assert lines[1].endswith("ad=0.17225 as=0.17225 pd=1.83 ps=1.83")
+    assert lines[2].endswith("ad=0.265 as=0.265 pd=2.53 ps=2.53")
+    assert lines[0] == cell.splitlines()[0] and lines[3] == ".ends"
+
+
+@pytest.mark.parametrize("drift, expected", [
+    ([0.5, 0.2, 0.1, 0.01, 0.01, 0.0], 3),
+    ([0.5, 0.01, 0.3, 0.01, 0.01, 0.0], 3),
+    ([-0.5, -0.2, -0.01, 0.015, 0.0, 0.0], 2),
+])
+def test_settled_period_takes_two_quiet_periods(drift, expected):
+    """Per-cycle frequencies whose dither-period means drift by the given LSB a cycle."""
+    lsb, f0 = 0.0005, 800e6
+    periods = f0 * np.cumprod([1.0] + [1 + 2 * lsb * d for d in drift])
+    frequency = np.repeat(periods, 2) * np.tile([1 + lsb / 2, 1 - lsb / 2], periods.size)
+    settled, measured = loop_bench.settled_period(frequency, lsb)
+    assert settled == expected
+    np.testing.assert_allclose(measured, drift, atol=2e-3)
+
+
+def test_settled_period_none_while_drifting():
+    lsb, f0 = 0.0005, 800e6
+    frequency = f0 * (1 + 0.05 * lsb * np.arange(20))
+    assert loop_bench.settled_period(frequency, lsb)[0] is None
 
 
 def test_session_moves_only_the_edges_after_each_move(tmp_path, ngspice):

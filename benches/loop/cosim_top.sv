@@ -85,7 +85,10 @@ module cosim_top (
         void'($value$plusargs("gear=%d", gear_code));
         void'($value$plusargs("ratio=%d", divide));
 
+        // CTRL goes first, so the sequencer's bias wait covers the other presets, which it
+        // reads only when it enables the ring.
         write_count = 0;
+        writes[write_count++] = {4'd0, 3'd0, 1'b0, 1'b0, 2'(divide - 6), 1'b1};
         if ($value$plusargs("kp=%d", kp_code))
             writes[write_count++] = {4'd5, 8'(kp_code)};
         if ($value$plusargs("ki=%d", ki_code))
@@ -94,7 +97,6 @@ module cosim_top (
         writes[write_count++] = {4'd10, 8'(frac_code)};
         writes[write_count++] = {4'd3, 8'(fine_code)};
         writes[write_count++] = {4'd4, 8'(gear_code)};
-        writes[write_count++] = {4'd0, 3'd0, 1'b0, 1'b0, 2'(divide - 6), 1'b1};
 
         poll_writes = $test$plusargs("writes");
     end

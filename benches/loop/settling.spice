@@ -1,7 +1,7 @@
 * Bench-only oscillator and divider of the settling run, with the ports of the transistor
 * blocks. Only the divider reads the ring there, so the ring runs at the divided rate and
 * the divider passes its edge on after its delay, which keeps the run near two analog
-* edges a reference cycle. The bench writes the parameters from the dither run.
+* edges a reference cycle. The bench writes the parameters from the static or hold run.
 
 * OSCILLATOR
 * Divided frequency from the band and fine codes. The ring idles at 10 kHz while en is low.
