@@ -54,15 +54,17 @@ FINE_LOW = 112
 FINE_HIGH = 144
 
 # Hold run: GEAR hold at integer + 1/2, with the reference kept at the lock phase. Each
-# cycle is measured from DITHER_SETTLE after its reference edge. The window opens at the
-# first dither period from which the frequency drifts less than DRIFT_LIMIT_LSB a cycle
-# over two periods, and spans WINDOW_PERIODS periods.
+# cycle is measured from DITHER_SETTLE after its reference edge. The wait after enable ends
+# at the first dither period from which the frequency drifts less than DRIFT_LIMIT_LSB a
+# cycle over the next two periods, which are the window. A target code outside the two
+# held codes is held again, because a preset extrapolated across a carry of the fine trim
+# missed by 0.08 LSB at tt (doc/notes.md).
 DITHER_SETTLE = 1.5e-9
 DRIFT_LIMIT_LSB = 0.02
-WINDOW_PERIODS = 3
+WINDOW_PERIODS = 2
+RECENTRE_CYCLES = 4
 HOLD_LIMIT_CYCLES = 60
 LOCK_PHASE_TOLERANCE = 2e-12
-RECENTRE_LSB = 1.0
 
 # Settling run on the fitted behavioural oscillator and divider, in cycles after the
 # release. The offset probe acquires with Kp raised to 1 LSB.
@@ -664,8 +666,9 @@ def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
                 settled, drift = settled_period(frequency[dithered:], lsb_wide)
                 if options.hold_wait is not None:
                     settled = (options.hold_wait - 1 - dithered) // 2
-                if settled is not None and frequency.size >= dithered + 2 * (settled + WINDOW_PERIODS):
-                    window = slice(dithered + 2 * settled, dithered + 2 * settled + 2 * WINDOW_PERIODS)
+                opens = dithered + 2 * settled + 2 if settled is not None else None
+                if opens is not None and frequency.size >= opens + 2 * WINDOW_PERIODS:
+                    window = slice(opens, opens + 2 * WINDOW_PERIODS)
             elif frequency.size >= recentred_from + 2 * WINDOW_PERIODS:
                 window = slice(recentred_from, recentred_from + 2 * WINDOW_PERIODS)
 
@@ -679,7 +682,7 @@ def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
                 if not f_integer > f_next:
                     raise BenchError(f"fine codes {integer} and {integer + 1} do not lower the frequency in the hold run")
                 target = figures.fitted_preset((integer, integer + 1), (f_integer, f_next), 0.0, TARGET_HZ)
-                if recentred or abs(target - integer - 0.5) <= 0.5 + RECENTRE_LSB:
+                if recentred or integer <= target <= integer + 1:
                     break
 
                 # Hold again nearer the target, so that the preset is interpolated, not extrapolated.
@@ -688,9 +691,9 @@ def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
                 writes_at = session.next_edge() + 1
                 _, fraction = figures.preset_bytes(integer + 0.5)
                 session.write_registers([(writes_at, 10, fraction), (writes_at + 1, 3, integer)])
-                recentred_from = writes_at + 4 - first
+                recentred_from = writes_at + 1 + RECENTRE_CYCLES - first
 
-            limit = HOLD_LIMIT_CYCLES + (2 * WINDOW_PERIODS + 6 if recentred else 0)
+            limit = HOLD_LIMIT_CYCLES + (2 * WINDOW_PERIODS + RECENTRE_CYCLES + 2 if recentred else 0)
             if edge - runs.ring_cycle > limit:
                 raise BenchError(f"the ring still drifted by {drift[-1]:.3f} LSB a cycle {edge - runs.ring_cycle} "
                                  f"cycles after enable")
@@ -704,7 +707,7 @@ def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
         in_window = (ref_times > window_edges[0] - REF_PERIOD / 4) & (ref_times < window_edges[-1] + REF_PERIOD / 4)
         if in_window.sum() < window_edges.size:
             raise BenchError("the hold run lost divider edges in its window")
-        hold = {"wait_cycles": dithered + 2 * settled + 1,
+        hold = {"wait_cycles": opens - 1,
                 "integer": integer, "f_integer": f_integer, "f_next": f_next, "recentred": int(recentred),
                 "frequency": figures.mean_frequency(lane, window_edges[0], window_edges[-1]),
                 "hold_error": hold_error, "window_error": float(np.mean(error[in_window])),
@@ -788,7 +791,7 @@ def settle_runs(runs, behavioural, presets, lsb, offset_estimate):
         "settle_locked": int(locked),
         "settle_lock_held": int(np.all(lock_level > 0.5)),
         "settle_phase_band_ok": int(inside),
-        "sampler_offset_ps": float(np.mean(error[final])) * 1e12,
+        "settle_mean_error_ps": float(np.mean(error[final])) * 1e12,
         "settle_final_error_pp_ps": float(np.ptp(error[final])) * 1e12,
         "band_ps": figures.BAND_LSB * lsb * REF_PERIOD * 1e12,
         "step_ps": step * 1e12,
@@ -986,12 +989,12 @@ def main(argv=None):
     f_at_integer = f_low - (integer - FINE_LOW) * lsb_wide * f_low
     nominal = fitted_behavioural(setup, workdir, "settling_nominal", band, integer, f_at_integer, lsb_wide, divider)
     lock_phase, _ = offset_probe(runs, nominal, presets_for(band, estimate), "nominal")
-    figures_out["sampler_offset_nominal_ps"] = lock_phase * 1e12
+    figures_out["lock_phase_nominal_ps"] = lock_phase * 1e12
 
     # hold run at the lock phase, which the session goes on from
     session, hold = hold_run(runs, band, integer, lsb_wide, lock_phase, arguments)
     try:
-        finish(arguments, runs, session, hold, band, lock_phase, sign, figures_out, notes)
+        finish(arguments, runs, session, hold, band, sign, figures_out, notes)
     finally:
         session.close()
         runs.cpu += session.cpu
@@ -1000,7 +1003,7 @@ def main(argv=None):
     return 0
 
 
-def finish(arguments, runs, session, hold, band, nominal_offset, sign, figures_out, notes):
+def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
     """The rest of the bench, while the session waits after its hold run: fills figures_out."""
     setup, workdir = runs.setup, runs.workdir
     integer, f_integer, f_next = hold["integer"], hold["f_integer"], hold["f_next"]
@@ -1022,12 +1025,12 @@ def finish(arguments, runs, session, hold, band, nominal_offset, sign, figures_o
 
     # settling run on the behavioural oscillator and divider fitted to the hold run
     behavioural = fitted_behavioural(setup, workdir, "settling_fitted", band, integer, f_integer, lsb, hold)
+    lock_phase, _ = offset_probe(runs, behavioural, presets, "fitted")
     settle, (ref_times, settle_error, step_time, step_band, step, step_after), trace, step_note = \
-        settle_runs(runs, behavioural, presets, lsb, nominal_offset)
+        settle_runs(runs, behavioural, presets, lsb, lock_phase)
     if step_note:
         notes.append(f"step_error_pct not measured: {step_note}")
     plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
-    lock_phase = settle["sampler_offset_ps"] * 1e-12
 
     # transistor run from a deliberate start error
     transistor = transistor_run(runs, session, preset, lock_phase, sign, lsb)
@@ -1040,7 +1043,7 @@ def finish(arguments, runs, session, hold, band, nominal_offset, sign, figures_o
     params = {
         "f_code_hz": ((integer, integer + 1), (f_integer, f_next)),
         "lsb": lsb, "ratio": RATIO, "t_ref": REF_PERIOD, "divider_delay_s": hold["divider_delay"],
-        "sampler_offset_s": lock_phase, "sampler_aperture_s": 0.0, "kp_shift": 7, "ki_shift": 7,
+        "sampler_offset_s": settle["settle_mean_error_ps"] * 1e-12, "sampler_aperture_s": 0.0, "kp_shift": 7, "ki_shift": 7,
         "preset_int": presets["fine"], "preset_frac": presets["frac"],
     }
     step_error = None
@@ -1061,6 +1064,7 @@ def finish(arguments, runs, session, hold, band, nominal_offset, sign, figures_o
     slew = figures.KP_FINE * lsb * REF_PERIOD
     figures_out.update({
         **settle,
+        "lock_phase_ps": lock_phase * 1e12,
         "transistor_wanted_error_ps": sign * START_ERROR * 1e12,
         "transistor_start_error_ps": checks["start_error"] * 1e12,
         "transistor_reach_cycles": checks["reach"],
@@ -1113,7 +1117,7 @@ def plot_settle(path, ref_times, error, trace, settle):
     tracking = np.argmax(np.abs(error) < REF_PERIOD / 4)
     cycles, error = cycles[tracking:], error[tracking:]
     codes = np.interp(np.round(cycles), trace_cycles, trace_codes)
-    offset = settle["sampler_offset_ps"]
+    offset = settle["settle_mean_error_ps"]
     measure.plot_lock_transient(path, cycles, error * 1e12 - offset, codes, band_ps=settle["band_ps"],
                                 title=f"Settling run, 800 MHz, fine gear, less {offset:.0f} ps")
 
