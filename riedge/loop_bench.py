@@ -401,7 +401,7 @@ class Session:
         time, signals = measure.read_wrdata(waves, names)
         if time[-1] < stop:
             raise BenchError(f"{self.name} stopped at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
-        self.steps[f"{self.name}_{self.stage}"] = len(time)
+        self.steps[self.name] = len(time)            # the whole session so far
         self.now = time[-1]
         return time, signals
 

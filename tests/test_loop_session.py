@@ -149,7 +149,7 @@ def test_session_moves_only_the_edges_after_each_move(tmp_path, ngspice):
     assert [edge for edge, _ in moves] == [3, 4, 4, 6]
     assert (session.workdir / "logic_writes_1.txt").read_text() == "30 10 77\n31 3 131\n"
     assert (session.workdir / "logic_writes_2.txt").read_text() == "33 4 10\n"
-    assert session.steps[f"staged_{session.stage}"] == len(time) and session.cpu > 0
+    assert session.steps["staged"] == len(time) and session.cpu > 0
 
 
 def test_wrapped_takes_the_shorter_way():
