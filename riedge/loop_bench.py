@@ -65,6 +65,7 @@ WINDOW_PERIODS = 2
 RECENTRE_CYCLES = 4
 HOLD_LIMIT_CYCLES = 60
 LOCK_PHASE_TOLERANCE = 2e-12
+THRESHOLD_REACH = 10e-12
 
 # Settling run on the fitted behavioural oscillator and divider, in cycles after the
 # release. The offset probe acquires with Kp raised to 1 LSB.
@@ -110,7 +111,7 @@ COSIM_OUTPUTS = (
 )
 CODE_NODES = [f"ft{i}" for i in range(15)] + [f"fb{i}" for i in range(4)]
 WAVES = ["ref_in", "refclk", "div_clk", "early", "p0", "l_lock", "l_div_rstb", "l_dco_en"] + CODE_NODES + ["i(vdd)"]
-HOLD_WAVES = ["ref_in", "div_clk", "p0", "l_div_rstb", "l_dco_en"] + CODE_NODES
+HOLD_WAVES = ["ref_in", "div_clk", "early", "p0", "l_div_rstb", "l_dco_en"] + CODE_NODES
 
 # GEAR register: forced fine gear, track from presets, hold
 GEAR_FINE = 2
@@ -698,20 +699,29 @@ def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
                 raise BenchError(f"the ring still drifted by {drift[-1]:.3f} LSB a cycle {edge - runs.ring_cycle} "
                                  f"cycles after enable")
 
-            # keep the divider at the wanted phase
+            # keep the divider at the wanted phase over a dither period
             ref_times, error = phase_errors(time, signals, vdd)
-            if ref_times.size and abs(error[-1] - hold_error) > LOCK_PHASE_TOLERANCE:
-                session.move_reference(session.shift + error[-1] - hold_error)
+            placed = np.mean(error[-2:]) if ref_times.size >= 2 else 0.0
+            if ref_times.size >= 2 and abs(placed - hold_error) > LOCK_PHASE_TOLERANCE:
+                session.move_reference(session.shift + placed - hold_error)
             edge = max(edge + 2, session.next_edge())
         ref_times, error = phase_errors(time, signals, vdd)
         in_window = (ref_times > window_edges[0] - REF_PERIOD / 4) & (ref_times < window_edges[-1] + REF_PERIOD / 4)
         if in_window.sum() < window_edges.size:
             raise BenchError("the hold run lost divider edges in its window")
+
+        # The sampler still decides while the filter ignores it, so the held edges around
+        # the lock phase bracket its threshold on transistors.
+        placed = (ref_times > window_edges[0] - REF_PERIOD / 4) & (ref_times + 0.8 * REF_PERIOD < time[-1])
+        early = sampled(time, signals, "early", ref_times[placed] + 0.8 * REF_PERIOD, vdd)
+        threshold = figures.threshold_between(error[placed], early)
+        if threshold is not None and abs(threshold - hold_error) > THRESHOLD_REACH:
+            threshold = None
         hold = {"wait_cycles": opens - 1,
                 "integer": integer, "f_integer": f_integer, "f_next": f_next, "recentred": int(recentred),
                 "frequency": figures.mean_frequency(lane, window_edges[0], window_edges[-1]),
                 "hold_error": hold_error, "window_error": float(np.mean(error[in_window])),
-                "window_error_pp": float(np.ptp(error[in_window])), "drift": drift,
+                "window_error_pp": float(np.ptp(error[in_window])), "drift": drift, "threshold": threshold,
                 **divider_figures(time, signals, vdd, start["first_div"])}
         return session, hold
     except BaseException:
@@ -1025,9 +1035,20 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
 
     # settling run on the behavioural oscillator and divider fitted to the hold run
     behavioural = fitted_behavioural(setup, workdir, "settling_fitted", band, integer, f_integer, lsb, hold)
-    lock_phase, _ = offset_probe(runs, behavioural, presets, "fitted")
+    probed, _ = offset_probe(runs, behavioural, presets, "fitted")
     settle, (ref_times, settle_error, step_time, step_band, step, step_after), trace, step_note = \
-        settle_runs(runs, behavioural, presets, lsb, lock_phase)
+        settle_runs(runs, behavioural, presets, lsb, probed)
+
+    # The behavioural probes scatter by about 3 ps about the transistor sampler's threshold,
+    # so the start is taken from the threshold that the hold run bracketed where it did.
+    figures_out["lock_phase_probe_ps"] = probed * 1e12
+    if hold["threshold"] is not None:
+        lock_phase = hold["threshold"]
+        figures_out["lock_phase_from_hold"] = 1
+    else:
+        lock_phase = probed
+        figures_out["lock_phase_from_hold"] = 0
+        notes.append("the hold run's decisions did not bracket the sampler's threshold, so the start uses the probe")
     if step_note:
         notes.append(f"step_error_pct not measured: {step_note}")
     plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)

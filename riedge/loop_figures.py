@@ -136,6 +136,18 @@ def decisions_ordered(error, early, tolerance=DECISION_TOLERANCE):
     return bool(late_errors.min() > early_errors.max() - tolerance)
 
 
+def threshold_between(error, early):
+    """Phase error halfway between the latest edge called early and the earliest called late,
+    or None when the decisions are all one way."""
+    error = measure._series("error", error, 1)
+    early = _decisions(early)
+    if early.size != error.size:
+        raise MeasurementError(f"{error.size} errors and {early.size} decisions")
+    if early.all() or not early.any():
+        return None
+    return float(error[early == 1].max() + error[early == 0].min()) / 2
+
+
 def both_values(early, span=BOTH_VALUES_CYCLES):
     """Every run of span consecutive decisions holds both values."""
     early = _decisions(early)

@@ -254,6 +254,17 @@ def test_judged_phase_outside_two_lsb_fails():
     assert not passed and not checks["band_ok"]
 
 
+def test_threshold_between():
+    error = np.array([41, 36, 45, 37, 49, 38, 47]) * 1e-12
+    early = [1, 1, 1, 1, 0, 1, 0]
+    assert figures.threshold_between(error, early) == pytest.approx(46e-12)
+    assert figures.threshold_between(error[::-1], early[::-1]) == pytest.approx(46e-12)
+    assert figures.threshold_between(error, [1] * 7) is None
+    assert figures.threshold_between(error, [0] * 7) is None
+    with pytest.raises(MeasurementError):
+        figures.threshold_between(error, early[:-1])
+
+
 def test_both_values():
     assert figures.both_values([1, 0] * 10)
     assert figures.both_values([1] * 9 + [0] + [1] * 9)

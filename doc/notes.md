@@ -332,6 +332,50 @@ block bench of their own yet, so they were not run there either.
   (trtol 7 in both); its two codes are measured over two reference cycles each, where the
   ring's period scatters by 0.49 ps rms. The transistor repeat's own fit gave 0.0542%.
 
+## Uniform step and the pulled-in transistor run
+
+The runs below are branch runs of the `loop` bench on the schematic (`signoff sim ... loop`),
+first round on the working tree that became commit bf363d7, second round on 16cecda and
+c3c4ac0, which differ from it only as described here.
+
+- Every run of the whole IP and every static run now has a uniform maximum step of T/100
+  (12.5 ps) and no breakpoint grid. ngspice fixes the maximum step for the whole run, so the
+  19 reference cycles before the ring's enable (the sequencer's bias wait) also run at
+  12.5 ps, at about 15 CPU s a cycle at tt. The co-simulation's host now writes CTRL first,
+  so that the bias wait covers the other six preset writes and the ring starts at edge 19
+  instead of 25.
+- Until the divider's release the filter holds the integer code with no dither. The first
+  round took its drift periods from the ring's enable, so at ff_cold the hold window opened
+  five cycles after enable, across the release and the move of the reference onto the
+  divider (window phase error 1346 ps mean). The drift periods now start at the first cycle
+  after the release.
+- At tt the first round held 94 and 95 and extrapolated the preset to 95.5, across the
+  carry from the binary LSBs into a thermometer unit. The judged cycles then held their phase
+  within ±3.8 ps at -0.13 ps a cycle, but 18 of 20 decisions were early (residue -0.10 LSB,
+  0.8 of Kp) and `early` stayed at 1 for ten cycles, so `locked` = 0. A target outside the
+  two held codes is now held again at its own integer plus 1/2 for four cycles, which costs
+  eight cycles, and the window is two dither periods instead of three.
+- The settling run's mean phase error (53.5 ps at tt) is not the sampler's threshold. In the
+  first round's tt transistor run the edges called early and late were split at 47.1 ±
+  0.9 ps, where the acquisition at Kp 1 LSB on the behavioural ring had found 47.8 ps, so the
+  start came 21 ps from the threshold instead of 15. The lock phase is now that acquisition,
+  once on the ring fitted to the static runs (for the hold run) and again on the ring fitted
+  to the hold run (for the transistor run's start).
+- At ss_hot the pull-in at Kp 1 LSB overshoots, because a decision acts on the phase two
+  edges later: the first round's run went from -15.4 ps to +15.7 ps at cycle 5 and came back
+  at Kp 1/2 and 1/8, still 8.7 ps off at the first judged edge. It passed its judged slope
+  (-0.31 ps a cycle against 0.49).
+- The 0.36 LSB question (review of the second loop, S4). At tt, band 8, codes 94 and 95,
+  the same window (cycles 8 to 13 after the ring's enable) and a uniform T/100 step, the hold
+  run with the divider at the lock phase (mean 40.8 ps behind the reference, first round's tt
+  run) gave 800.488 MHz, and with the reference on the divider (mean -6.4 ps, a hold-only run
+  of bf363d7 with `--hold-error-ps 0 --hold-wait 9`) 800.448 MHz. The ring runs 40 kHz
+  (0.085 LSB) faster at the lock phase, against 152 kHz (0.36 LSB) with the 100 ps
+  breakpoint grid. So about three quarters of the effect came from the grid's restarts, and
+  0.085 LSB remains at the uniform step. The remainder is either coupling or the four
+  breakpoints that the reference's PULSE still sets each cycle; the comparison does not
+  separate them. The hold run keeps the divider at the lock phase, so the preset carries it.
+
 ## Fine gains and the first hop
 
 - No power-of-two fine gains gave a bandwidth of 0.7 to 1.5 MHz at every corner, because the
