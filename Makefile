@@ -67,6 +67,7 @@ check: test signoff
 loop: all
 	signoff sim signoff/riedge.toml loop --corner tt
 	cp build/signoff/riedge.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
+	cp build/signoff/riedge.sim.loop/spec/loop/tt/transistor.png doc/transistor.png
 
 dco-bands: all
 	signoff sim signoff/riedge.toml dco_bands --corner tt

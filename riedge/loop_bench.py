@@ -57,8 +57,8 @@ FINE_HIGH = 144
 # cycle is measured from DITHER_SETTLE after its reference edge. The wait after enable ends
 # at the first dither period from which the frequency drifts less than DRIFT_LIMIT_LSB a
 # cycle over the next two periods, which are the window. A target code outside the two
-# held codes is held again, because a preset extrapolated across a carry of the fine trim
-# missed by 0.08 LSB at tt (doc/notes.md).
+# held codes is held again, so that the preset is never extrapolated across a carry of the
+# fine trim, which measured 1.16 LSB at tt (doc/notes.md).
 DITHER_SETTLE = 1.5e-9
 DRIFT_LIMIT_LSB = 0.02
 WINDOW_PERIODS = 2
@@ -699,11 +699,15 @@ def hold_run(runs, band, integer, lsb_wide, lock_phase, options):
                 raise BenchError(f"the ring still drifted by {drift[-1]:.3f} LSB a cycle {edge - runs.ring_cycle} "
                                  f"cycles after enable")
 
-            # keep the divider at the wanted phase over a dither period
+            # Keep the divider at the wanted phase over the next dither period. The held code
+            # drifts the phase by up to 13 ps a cycle (ss_hot), so the move aims the next
+            # period's mean, 1.5 cycles of the last period's drift after the last edge.
             ref_times, error = phase_errors(time, signals, vdd)
-            placed = np.mean(error[-2:]) if ref_times.size >= 2 else 0.0
-            if ref_times.size >= 2 and abs(placed - hold_error) > LOCK_PHASE_TOLERANCE:
-                session.move_reference(session.shift + placed - hold_error)
+            if ref_times.size and frequency.size >= 2:
+                drift_per_cycle = RATIO / np.mean(frequency[-2:]) - REF_PERIOD
+                placed = error[-1] + 1.5 * drift_per_cycle
+                if abs(placed - hold_error) > LOCK_PHASE_TOLERANCE:
+                    session.move_reference(session.shift + placed - hold_error)
             edge = max(edge + 2, session.next_edge())
         ref_times, error = phase_errors(time, signals, vdd)
         in_window = (ref_times > window_edges[0] - REF_PERIOD / 4) & (ref_times < window_edges[-1] + REF_PERIOD / 4)
@@ -1039,8 +1043,8 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
     settle, (ref_times, settle_error, step_time, step_band, step, step_after), trace, step_note = \
         settle_runs(runs, behavioural, presets, lsb, probed)
 
-    # The behavioural probes scatter by about 3 ps about the transistor sampler's threshold,
-    # so the start is taken from the threshold that the hold run bracketed where it did.
+    # The behavioural probes missed the transistor sampler's threshold by up to 6 ps, so the
+    # start is taken from the threshold that the hold run bracketed, where it did.
     figures_out["lock_phase_probe_ps"] = probed * 1e12
     if hold["threshold"] is not None:
         lock_phase = hold["threshold"]

@@ -117,73 +117,72 @@ band of 3 LSB of phase, the dashed lines).
 
 ### Loop bench
 
-A closed run of the whole transistor IP costs about 20 CPU seconds a reference cycle, so the
-`loop` bench has the two-run form of the specification:
+A closed run of the whole transistor IP costs 15 to 29 CPU seconds a reference cycle, so the
+`loop` bench has the two-run form of the specification. Every run of the whole IP and every
+static run has a uniform maximum step of T/100 of the lane period (12.5 ps) and no
+breakpoint grid, and keeps ngspice's truncation tolerance of 7 (doc/notes.md).
 
 | Run | Blocks | What it gives |
 |---|---|---|
-| static runs | analog top with fixed codes, no logic | band nearest 800 MHz from short runs at fine 128, then a fine estimate from a run that walks 112, 144 and 112 after 100 ns of settling |
-| dither run | whole transistor IP, GEAR hold at the estimate plus 1/2, window 30 reference cycles after enable | the frequency of each of the two codes as the dither runs them, so the LSB and the preset on a sixteenths grid |
-| settling run | behavioural ring at the divided rate and divider fitted to the dither run; sampler, bias, kit buffers and logic real | lock held over 40 cycles after the lock detector's two windows, and the response to a phase step of 4 LSB·T_ref |
-| transistor run | the dither run carried on: three register writes load the preset and drop the hold, and two cycles after the new code reaches the ring the reference is moved so that the window opens 1 ps past the corner's measured offset; 20 reference cycles | the divider count, the sign change and phase slope, `dj_pp_ps`, `spur_dbc` and `power_mw` |
+| static runs | analog top with fixed codes, no logic | band nearest 800 MHz from short runs at fine 128, a fine estimate from a walk of 112, 144 and 112 after 100 ns, and the divider's delay and edges |
+| lock-phase probe | behavioural ring at the divided rate and divider fitted to the static runs; sampler, bias, kit buffers and logic real | the sampler's offset, the mean phase error over 16 cycles after an acquisition at Kp 1 LSB |
+| hold run | whole transistor IP, GEAR hold at the estimate plus 1/2, the divider kept at the lock phase | the wait after enable, the frequency of each held code, so the LSB and the preset on a sixteenths grid, and the sampler's threshold from the held decisions |
+| settling run | behavioural ring and divider fitted to the hold run | the probe again, lock held over 40 cycles after the lock detector's two windows, and the response to a phase step of 4 LSB·T_ref |
+| transistor run | the hold run carried on | a pull-in from 15 ps off the lock phase and 20 judged cycles: `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw` and the residue |
 
-The dither run, the transistor run and its repeat are one ngspice process in pipe mode,
-which pauses between them: the bench reads the waveform so far, moves the reference edges
-still to come by altering the delay of its PULSE source, and leaves the co-simulation's host
-a file of register writes that it reads at the next reference edge. So the ring settles once
-a corner. Just after the divider's release the reference is moved onto the divider, in steps
-of at most a quarter period at pauses where both the old and the new waveform are low, so
-that no edge is lost or doubled (`tests/test_loop_session.py`, `tests/rtl/tb_cosim_host.sv`).
-After enable the ring's off band plates and mid-rail recover with a time constant near 45 ns:
-in the dither run at ss_hot (branch run of the staged bench, schematic) the ring still rose by 1.2 MHz between 40 and 160 ns after enable
-and by about 0.02 LSB a cycle after 200 ns, so the window opens 30 reference cycles after
-enable. All whole-IP runs share one 100 ps breakpoint grid, because the ring's frequency
-depends on the time step, and every deck keeps ngspice's truncation tolerance of 7, which
-ngspice otherwise lowers to 1 for the whole circuit when the logic's bridges are in it
-(doc/notes.md). The bench writes KP and KI as 0x70, so its fine gear runs at Kp 1/8 and Ki
-1/1024, 3.2 times the register defaults, where the dither's and the limit cycle's steps are
-largest.
+The hold run and the transistor run are one ngspice process in pipe mode on the deck
+`benches/loop/transistor.spice`, which the bench fills with its presets and the reference's
+timing. At each pause the bench reads the waveform so far, may move the reference edges
+still to come by altering the delay of its PULSE source, and may leave the co-simulation's
+host a file of register writes for later edges (`tests/test_loop_session.py`,
+`tests/rtl/tb_cosim_host.sv`). The host writes CTRL first, so the sequencer's 16-cycle bias
+wait covers the other presets, and the ring is enabled at edge 19.
 
-Runs of the landing's staged bench (commit ef8482d) outside the landing's CI limit, on the
-schematic: at tt a branch run with the static runs given (`--static`, the band and frequencies
-its own static runs give), and at ss_hot and ff_cold the bench in the CI run of ef8482d, which
-had a 110-minute limit. The CI run's tt figures equal the branch run's to every printed digit. The logic has the new fine defaults and first hop, neither of which acts
-under the bench's forced fine gains.
+The hold run pauses every dither period (two reference cycles) and moves the reference so
+that the divider's mean phase error stays within 2 ps of the lock phase. Its window is the
+two dither periods after the first period from which the frequency drifts less than
+0.02 LSB a cycle over two periods, and that period's first cycle after enable is printed as
+`wait_after_enable_cycles`. When the preset lies outside the two held codes, the codes
+around it are held for four more cycles and measured again.
 
-| Run | tt (branch run) | ss_hot (CI run of ef8482d) | ff_cold (CI run of ef8482d) |
-|---|---|---|---|
-| band, dither codes, LSB from the dither run (static walk) | 8, 94/95, 0.0526% (0.0592%) | 2, 168/169, 0.0913% (0.0840%) | 15, 166/167, 0.0421% (0.0473%) |
-| settling run: lock held, final phase band, sampler offset | yes, 7.1 ps pk-pk, 47.6 ps | yes, 11.5 ps pk-pk, 45.1 ps | yes, 10.5 ps pk-pk, 45.2 ps |
-| first transistor run: start against the offset, sign change, slope (limit), residue | +10.4 ps, cycle 3, -1.38 ps (0.33), -0.387 LSB | +9.1 ps, cycle 3, -2.46 ps (0.57), -0.394 LSB | +6.5 ps, cycle 6, -0.04 ps (0.26), +0.027 LSB: no repeat |
-| repeat: start against the offset where the first run turned, sign change, residue | +8.1 ps, none in 20 cycles, -0.002 LSB | +16.9 ps, none in 20 cycles, +0.155 LSB | not needed |
-| last run: `locked`, `dj_pp_ps`, `spur_dbc`, `power_mw`, `step_error_pct` | 0, 17.4 ps, not judged, 8.55 mW, not measured | 0, 12.9 ps, not judged, 6.76 mW, 17.7% | 1, 5.3 ps, -90.2 dBc, 10.99 mW, 84.5% (limit 20) |
-| CPU of the whole bench, time points of the session | 3947 s (4815 s in CI), 68736 | 4062 s, 61137 | 4650 s, 54513 |
+The transistor run follows from the register writes below, with W the first edge after the
+hold window. A write at edge n acts on the decision of edge n + 1.
 
-At ff_cold the loop locked: its run started 6.5 ps past the offset, turned at cycle 6 and
-then held its phase to 0.04 ps a cycle, with 5.3 ps of deterministic jitter and a reference
-spur of -90.2 dBc; but the model's step response differed from the settling run's by 84.5%
-(settling time 572 ns), so `model_agreement` fails there. At tt and ss_hot the loop did not
-lock, and the cause is the transistor run's start rather than the loop: at tt
-the repeat's preset was right to 0.002 LSB, but it started 8 ps past the sampler's offset
-instead of 1 ps, and at a slew of Kp·LSB·T_ref (0.66 ps a cycle) the decisions could not turn
-within ten cycles. The start is predicted from three edges two cycles after the preset's
-arrival while the loop already tracks, and the dither's alternation of ±2 ps in those edges
-and the decisions make the prediction miss by 8 to 17 ps. A version that predicted it from the
-dither run's slope missed by 14 to 29 ps at ss_hot, because the ring takes two or three cycles
-to follow a new code. At tt the settling run's step of 4 LSB·T_ref (21 ps) never left the band
-of 3 LSB of phase, so `step_error_pct` was not measured there. The earlier branch runs of the
-two-run form (commit a196a92, trtol 1, each transistor run paying the ring's settling again)
-read `locked` = 1 at tt and ss_hot after a repeat, with `dj_pp_ps` 12.8 and 11.8 ps, in 6880
-and 5992 CPU s.
+| Edge | Write | Effect |
+|---|---|---|
+| W | FRAC | the preset's fraction is staged |
+| W + 1 | FINE | the preset is loaded, still in hold |
+| W + 3 | GEAR (forced fine, track) | decisions act from edge W + 4, the run's first edge, at Kp 1 LSB and Ki 1/128 |
+| W + 7, W + 8 | KP, KI = 0x50 | Kp 1/2 from the run's fifth decision |
+| W + 9, W + 10 | KP, KI = 0x70 | Kp 1/8 and Ki 1/1024 from the seventh, the first judged edge |
 
-`locked` is 1 only when the settling run holds lock within three fine LSB of phase over its
-last 40 cycles, the transistor run counts one divider edge a cycle, `early` changes sign
-within ten cycles, the phase slope after that stays within half of Kp·LSB·T_ref a cycle,
-and each cycle's phase advance regressed on its fine code gives the static LSB within 30%
-with the right sign. `dj_pp_ps` is taken against T_ref/8 with only its mean removed, and
-`spur_dbc` from a coherent transform over whole reference cycles, printed only when the
-slope test passes. `tests/test_loop_figures.py` holds their known-answer tests, including a
-clean carrier 0.1% off frequency, which fails every part.
+Just before edge W + 4 the reference is moved once, so that this edge lies 15 ps from the
+lock phase, later than it at tt and ff_cold and earlier at ss_hot. The lock phase is the
+sampler's threshold, halfway between the latest held edge called early and the earliest
+called late, and the probe on the fitted ring when the held decisions are all one way.
+
+`locked` is 1 only when every part below holds.
+
+| Part | Rule |
+|---|---|
+| `settle_locked` | the settling run holds lock within three fine LSB of phase over its last 40 cycles |
+| `transistor_count_ok` | one divider edge in every cycle of the transistor run |
+| `transistor_change_ok` | `early` agrees with the start error's sign on the first edge, and first changes within the pull-in's reach (the start error over 1 LSB·T_ref, plus three cycles) after the phase has moved at least half the start error toward the lock phase |
+| `transistor_slope_ok` | over the 20 judged cycles the fitted phase slope is within half of Kp·LSB·T_ref a cycle, with Kp 1/8 |
+| `transistor_band_ok` | the judged phase stays within 2·LSB·T_ref of its mean |
+| `transistor_both_ok` | `early` takes both values in every ten consecutive judged cycles |
+| `transistor_lsb_ok` | each cycle's phase advance regressed on the fine code applied in it gives the hold run's LSB within 30%, with the right sign |
+
+`dj_pp_ps` is the peak-to-peak time-interval error of lane 0 against T_ref/8 over the judged
+cycles, with only its mean removed. `spur_dbc` is the reference sideband of lane 0 from a
+coherent transform over the judged cycles, printed only when the slope, band and decision
+parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged cycles, and
+`residue_lsb` is −Kp times the mean of the judged decisions (+1 early).
+`tests/test_loop_figures.py` holds the known-answer tests: a clean carrier 0.1% off
+frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
+loop started 15 ps from its lock phase must pass.
+
+@RESULTS@
 
 ### CI
 
@@ -201,8 +200,9 @@ the CI's wall time falls by about the 50 minutes that the loop benches ran past 
 when it stopped, so this landing's own wall and CPU time are not recorded. The landing before ran 54 minutes of wall time (3259 s), with
 the loop bench stopped at 45 minutes.
 
-The plan's CPU budget is about 264 CPU minutes. The `loop` bench alone needs 66 to 68 CPU
-minutes a corner with its repeat, against 20; `dco_bands` took 15 to 21 CPU minutes a corner
+The plan's CPU budget is about 264 CPU minutes. The `loop` bench of that run needed 66 to 68
+CPU minutes a corner with its repeat, against 20 (the present bench takes about 35, see Loop
+bench); `dco_bands` took 15 to 21 CPU minutes a corner
 against 5, `model` 19 to 29 against 10, and a `ring` sample about 2 minutes against 20
 seconds. Every bench's cost is time points of the whole analog top at 30 to 60 ms each.
 
@@ -228,7 +228,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the netlists and the logic, runs the closed loop at tt and writes `doc/lock_transient.png`; the bench needs about 66 CPU minutes at tt with its repeat, over its 60-minute limit, so it can stop in its transistor runs (the plot is written before them) |
+| `make loop` | builds the netlists and the logic, runs the closed loop at tt (about 35 CPU minutes) and writes `doc/lock_transient.png` and `doc/transistor.png` |
 | `make check` | builds everything, runs the tests of the measurement code and the logic, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 Single benches at tt: `make dco-bands` (the oscillator's band sweep), `make ring` (phase

@@ -365,6 +365,28 @@ c3c4ac0, which differ from it only as described here.
   edges later: the first round's run went from -15.4 ps to +15.7 ps at cycle 5 and came back
   at Kp 1/2 and 1/8, still 8.7 ps off at the first judged edge. It passed its judged slope
   (-0.31 ps a cycle against 0.49).
+- The second round (16cecda, c3c4ac0) held tt again at 95 and 96 and found that carry 1.16
+  times an ordinary LSB (0.0686% against 0.0591%), yet the preset came out at 95.5 once
+  more, and the judged cycles held their phase as before (slope +0.015 ps a cycle, within
+  4.3 ps of the mean) with 19 of 20 decisions early and `early` at 1 for twelve cycles
+  (residue -0.11 LSB), so `locked` = 0. The phase sat at the hold window's own phase (43 to
+  44 ps), so this is not the coupling below. The tracking loop's code pattern holds 800 MHz
+  at a mean code about 0.1 LSB above the hold run's alternation of two codes, a pattern
+  effect of the kind listed in the review of the second loop, S3. It is not mended. The
+  integral would take it up in about 115 cycles at Ki 1/1024, beyond the 20 judged cycles.
+- In the second round the ss_hot start came from the probe on the fitted ring, 42.7 ps,
+  while the run's own decisions put the threshold between 45.0 and 45.5 ps. The start was
+  therefore 18 ps off, `early` changed at cycle 5 against a reach of 4.9, and the Kp 1 LSB
+  overshoot left the first judged edge 16 ps late, which Kp 1/8 took 18 cycles to remove
+  (slope -0.61 ps a cycle against 0.50), so `locked` = 0. Over the first two rounds the
+  behavioural probes and the settling run's mean missed the transistor threshold by up to
+  6 ps (47.8 and 53.5 ps at tt against 47.1 ps, 42.7 and 45.1 ps at ss_hot against 45.3 ps,
+  43.2 and 47.0 ps at ff_cold against 47.0 ps), most likely because the behavioural
+  divider's linear ramp is not the transistor divider's edge. The sampler keeps deciding while the filter ignores it
+  in hold, so the third round (8548a7e) takes the lock phase from the held decisions
+  themselves, halfway between the latest edge called early and the earliest called late,
+  and places the divider by the mean over a dither period, so that the held edges straddle
+  the threshold.
 - The 0.36 LSB question (review of the second loop, S4). At tt, band 8, codes 94 and 95,
   the same window (cycles 8 to 13 after the ring's enable) and a uniform T/100 step, the hold
   run with the divider at the lock phase (mean 40.8 ps behind the reference, first round's tt
