@@ -111,9 +111,10 @@ was caught.
 Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plots RUN`)
 and the phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
 riedge.plots RUN --phase-noise`, or `make phase-noise`), both from the CI run above, and the
-settling run's lock transient at tt (`doc/lock_transient.png`, written by the `loop` bench,
-from the branch run of commit ef8482d described below; its step of 21 ps ends just inside the
-band of 3 LSB of phase, the dashed lines).
+settling run's lock transient and the transistor run at tt (`doc/lock_transient.png` and
+`doc/transistor.png`, written by the `loop` bench in the branch run of commit 8548a7e at tt
+described below; the settling run's step of 4 LSB of phase is 27 ps, and the dashed lines
+are the band of 3 LSB).
 
 ### Loop bench
 
@@ -182,7 +183,45 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-@RESULTS@
+Branch runs of the bench on the schematic (`signoff sim signoff/riedge.toml loop --corner C`,
+not CI): tt and ff_cold on commit 8548a7e and ss_hot on commit 16cecda, which differs
+from it only in where the hold run places the divider. Each corner's judged waveform was
+read cycle by cycle (phase error, `early`, fine code and lane 0), and the bench writes it
+as `transistor.png` (`doc/transistor.png` at tt).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `locked` | 0 | 0 | 1 |
+| settling run holds lock (`settle_locked`) | yes | yes | yes |
+| one divider edge every cycle | yes | yes | yes |
+| lock phase (ps), from | 47.5, probe | 42.7, probe | 45.3, probe |
+| start error (ps) | +15.8 | -15.4 | +11.1 |
+| first change of `early` (cycle), reach | 4, 5.3 | 5, 4.9 | 3, 5.4 |
+| judged slope, limit (ps a cycle) | +0.18, 0.43 | -0.61, 0.50 | -0.26, 0.29 |
+| judged spread, limit (ps) | 4.2, 13.7 | 8.4, 15.9 | 4.3, 9.2 |
+| both decisions in every ten cycles | no | no | yes |
+| LSB from the run, from the hold (%) | 0.0597, 0.0686 | 0.0732, 0.0793 | 0.0426, 0.0460 |
+| preset, residue (LSB) | 95.500, -0.125 | 172.188, +0.113 | 168.875, +0.037 |
+| `dj_pp_ps` | 10.76 | 14.64 | 8.32 |
+| `spur_dbc` | not judged | not judged | -85.0 |
+| `power_mw` | 8.55 | 6.76 | 10.99 |
+| `step_error_pct` | 15.2 | 34.9 | 45.2 |
+| wait after enable (cycles), held again | 9, yes | 17, yes | 5, no |
+| CPU of the bench (s) | 1871 | 2088 | 1733 |
+| time points of every run | 139137 | 731048 | 124565 |
+
+At ff_cold the loop pulls in from +11 ps, turns at cycle 3 and then holds its phase to
+-0.26 ps a cycle in a six-cycle pattern of the sigma-delta. At tt it turns at cycle 4 and
+holds its phase within 4.2 ps, but the tracking loop needs a mean code about 0.1 LSB above
+the hold run's preset, so all 20 judged decisions are early and `early` never takes both
+values in ten cycles. The cause is a pattern effect of the ring, open (doc/notes.md).
+At ss_hot the column is the second round (commit 16cecda), whose start came from a probe 3 ps below the sampler's threshold: `early` turned at cycle 5 against a reach of 4.9 and the pull-in's overshoot left the judged phase sliding at -0.61 ps a cycle. Its `time points` figure there counts the session once for each of its stages (144616 in all). A fourth round at ss_hot on commit ccc29ed had not finished when this was written.
+
+The wait after enable is the hold run's own figure: 9, 17 and 5 cycles at tt, ss_hot and
+ff_cold, where 5 is the first cycle after the divider's release. A session runs 65 to 75
+reference cycles of the whole IP, 19 of them before the ring's enable at the same 12.5 ps
+step, and the bench costs 29 to 35 CPU minutes a corner. The convergence run of the judged
+window at T/200 (`--steps-per-period 200`) was not made.
 
 ### CI
 

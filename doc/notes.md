@@ -387,6 +387,17 @@ c3c4ac0, which differ from it only as described here.
   themselves, halfway between the latest edge called early and the earliest called late,
   and places the divider by the mean over a dither period, so that the held edges straddle
   the threshold.
+- In the third round the placement still aimed the last period's mean, while the held code
+  moves the phase by up to 13 ps a cycle, so at ss_hot the held edges sat 15 to 35 ps below
+  the lock phase and at tt and ff_cold 3 to 7 ps below it, and none of them bracketed the
+  threshold. tt and ff_cold therefore started from the probe (47.5 and 45.3 ps) and gave
+  the second round's result again: at tt all 20 judged decisions early with the phase held
+  (slope +0.18 ps a cycle, residue -0.125 LSB, `locked` = 0), at ff_cold `locked` = 1. The
+  ss_hot run was stopped in its hold run. The placement now aims the next period's mean,
+  1.5 cycles of the last period's drift after the last edge (commit ccc29ed), and the
+  fourth round's ss_hot hold run straddled the lock phase (held edges from 30 to 53 ps
+  around 46.7 ps).
+- The fourth round's ss_hot run had not finished when these notes were written.
 - The 0.36 LSB question (review of the second loop, S4). At tt, band 8, codes 94 and 95,
   the same window (cycles 8 to 13 after the ring's enable) and a uniform T/100 step, the hold
   run with the divider at the lock phase (mean 40.8 ps behind the reference, first round's tt
