@@ -184,8 +184,8 @@ frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and
 loop started 15 ps from its lock phase must pass.
 
 Branch runs of the bench on the schematic (`signoff sim signoff/riedge.toml loop --corner C`,
-not CI): tt and ff_cold on commit 8548a7e and ss_hot on commit 16cecda, which differs
-from it only in where the hold run places the divider. Each corner's judged waveform was
+not CI): tt and ff_cold on commit 8548a7e and ss_hot on commit 16cecda, whose start came
+from the probe on the fitted ring. Each corner's judged waveform was
 read cycle by cycle (phase error, `early`, fine code and lane 0), and the bench writes it
 as `transistor.png` (`doc/transistor.png` at tt).
 
