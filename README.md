@@ -184,38 +184,41 @@ frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and
 loop started 15 ps from its lock phase must pass.
 
 Branch runs of the bench on the schematic (`signoff sim signoff/riedge.toml loop --corner C`,
-not CI): tt and ff_cold on commit 8548a7e and ss_hot on commit 16cecda, whose start came
-from the probe on the fitted ring. Each corner's judged waveform was
+not CI): tt and ff_cold on commit 8548a7e and ss_hot on commit ccc29ed, which differs
+from it only in where the hold run places the divider. Each corner's judged waveform was
 read cycle by cycle (phase error, `early`, fine code and lane 0), and the bench writes it
 as `transistor.png` (`doc/transistor.png` at tt).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `locked` | 0 | 0 | 1 |
+| `locked` | 0 | 1 | 1 |
 | settling run holds lock (`settle_locked`) | yes | yes | yes |
 | one divider edge every cycle | yes | yes | yes |
-| lock phase (ps), from | 47.5, probe | 42.7, probe | 45.3, probe |
-| start error (ps) | +15.8 | -15.4 | +11.1 |
-| first change of `early` (cycle), reach | 4, 5.3 | 5, 4.9 | 3, 5.4 |
-| judged slope, limit (ps a cycle) | +0.18, 0.43 | -0.61, 0.50 | -0.26, 0.29 |
-| judged spread, limit (ps) | 4.2, 13.7 | 8.4, 15.9 | 4.3, 9.2 |
-| both decisions in every ten cycles | no | no | yes |
-| LSB from the run, from the hold (%) | 0.0597, 0.0686 | 0.0732, 0.0793 | 0.0426, 0.0460 |
-| preset, residue (LSB) | 95.500, -0.125 | 172.188, +0.113 | 168.875, +0.037 |
-| `dj_pp_ps` | 10.76 | 14.64 | 8.32 |
-| `spur_dbc` | not judged | not judged | -85.0 |
-| `power_mw` | 8.55 | 6.76 | 10.99 |
-| `step_error_pct` | 15.2 | 34.9 | 45.2 |
+| lock phase (ps), from | 47.5, probe | 44.7, hold | 45.3, probe |
+| start error (ps) | +15.8 | -15.3 | +11.1 |
+| first change of `early` (cycle), reach | 4, 5.3 | 4, 5.0 | 3, 5.4 |
+| judged slope, limit (ps a cycle) | +0.18, 0.43 | -0.29, 0.49 | -0.26, 0.29 |
+| judged spread, limit (ps) | 4.2, 13.7 | 8.4, 15.6 | 4.3, 9.2 |
+| both decisions in every ten cycles | no | yes | yes |
+| LSB from the run, from the hold (%) | 0.0597, 0.0686 | 0.0745, 0.0782 | 0.0426, 0.0460 |
+| preset, residue (LSB) | 95.500, -0.125 | 172.125, -0.025 | 168.875, +0.037 |
+| `dj_pp_ps` | 10.76 | 12.20 | 8.32 |
+| `spur_dbc` | not judged | -78.4 | -85.0 |
+| `power_mw` | 8.55 | 6.77 | 10.99 |
+| `step_error_pct` | 15.2 | 16.3 | 45.2 |
 | wait after enable (cycles), held again | 9, yes | 17, yes | 5, no |
-| CPU of the bench (s) | 1871 | 2088 | 1733 |
-| time points of every run | 139137 | 731048 | 124565 |
+| CPU of the bench (s) | 1871 | 1965 | 1733 |
+| time points of every run | 139137 | 144707 | 124565 |
 
 At ff_cold the loop pulls in from +11 ps, turns at cycle 3 and then holds its phase to
 -0.26 ps a cycle in a six-cycle pattern of the sigma-delta. At tt it turns at cycle 4 and
 holds its phase within 4.2 ps, but the tracking loop needs a mean code about 0.1 LSB above
 the hold run's preset, so all 20 judged decisions are early and `early` never takes both
 values in ten cycles. The cause is a pattern effect of the ring, open (doc/notes.md).
-At ss_hot the column is the second round (commit 16cecda), whose start came from a probe 3 ps below the sampler's threshold: `early` turned at cycle 5 against a reach of 4.9 and the pull-in's overshoot left the judged phase sliding at -0.61 ps a cycle. Its `time points` figure there counts the session once for each of its stages (144616 in all). A fourth round at ss_hot on commit ccc29ed had not finished when this was written.
+At ss_hot the start came from the threshold that the hold run bracketed (44.7 ps), the
+pull-in turned at cycle 4 and the judged cycles held their phase to -0.29 ps a cycle with
+both decisions in every ten. On 8548a7e the held edges at tt and ff_cold stayed below the
+threshold, so their starts came from the probe on the fitted ring.
 
 The wait after enable is the hold run's own figure: 9, 17 and 5 cycles at tt, ss_hot and
 ff_cold, where 5 is the first cycle after the divider's release. A session runs 65 to 75

@@ -397,7 +397,12 @@ c3c4ac0, which differ from it only as described here.
   1.5 cycles of the last period's drift after the last edge (commit ccc29ed), and the
   fourth round's ss_hot hold run straddled the lock phase (held edges from 30 to 53 ps
   around 46.7 ps).
-- The fourth round's ss_hot run had not finished when these notes were written.
+- The fourth round's ss_hot run (ccc29ed) bracketed the threshold at 44.7 ps in its hold
+  run, against 48.8 ps from the probe on the fitted ring, started 15.3 ps early of it,
+  turned at cycle 4 (reach 5.0) and held its judged phase to -0.29 ps a cycle (limit 0.49)
+  with both decisions in every ten cycles, residue -0.025 LSB, `dj_pp_ps` 12.2 ps and
+  `spur_dbc` -78.4 dBc, so `locked` = 1 (1965 CPU s). tt and ff_cold were not run again on
+  ccc29ed.
 - The 0.36 LSB question (review of the second loop, S4). At tt, band 8, codes 94 and 95,
   the same window (cycles 8 to 13 after the ring's enable) and a uniform T/100 step, the hold
   run with the divider at the lock phase (mean 40.8 ps behind the reference, first round's tt
