@@ -257,3 +257,130 @@ whose figure is not met, is listed in ``signoff/pending``.
        ss_hot LSB, but at the tt LSB the fine gear slews only 0.73 ps a cycle and cannot
        change sign within ten cycles, so the bench starts its transistor run 1 ps past the
        measured offset and the test records the tt case as a rejection.
+
+Review of the second loop
+-------------------------
+
+The landing of the logic, model and corners work was reviewed from a clean-clone CI run, a
+repeat of the loop bench at tt, the transistor waveforms of all three corners and operating
+points of the ``dco`` (S1 to S11). The plan revised after it was read once more (W1 to W5).
+Rows marked open come with the hop, fine-gain and cold-lock work that follows the transistor
+loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - All 40 hold bars met one mid-rail divider, and an on bit's bars ran to ground, so
+       mid-rail fell to 0.43 V at band 30 and off plates reached -0.34 V in steady running
+       at ss_hot.
+     - serious
+     - Off plates are tied to their own ring node through an NMOS and PMOS pair, and on
+       plates are grounded by per-bit switches of two fingers. No hold bar or hold level is
+       left, so nothing depends on the band code.
+     - ``dco_bands`` prints each plate's extremes and the largest junction current at band
+       0, the band nearest 800 MHz and band 31, steady and after enable, and across the
+       carry into band bit 4 both ways; row ``plate_margin`` of our own. Steady plates stay
+       within 0.2 V of the rails, but the carry still dips 0.38 to 0.42 V below ground for under a nanosecond (pending).
+   * - S2
+     - The model's block runs were taken while the ring still recovered from enable.
+     - serious
+     - Settled block runs with a walk back (x, y, x).
+     - Open. The tied plates settle within two reference cycles of enable (``band_settling``), which
+       removes most of the recovery the block runs saw.
+   * - S3
+     - The ring's response to a new code was not measured, and the model steps at once.
+     - serious
+     - A fine step period by period and the dither at 1/2, 1/4 and 1/16 against static
+       codes.
+     - Open. At tt the transistor loop holds its phase at a mean code 0.1 LSB from the
+       hold run's preset, which points at a pattern effect (doc/notes.md).
+   * - S4
+     - The transistor run could not show lock at tt and ss_hot, for reasons in the bench.
+     - blocking
+     - Uniform T/100 step with no breakpoint grid, the hold run at the lock phase, a
+       deliberate start error of 15 ps pulled in at Kp 1 and 1/2 LSB, 20 judged cycles, no
+       repeat or prediction.
+     - ``tests/test_loop_figures.py`` (wrong-sign loop, healthy loop 15 ps off, preset
+       1.5 Kp off, carrier 0.1% off); the ``loop`` bench in CI: locked at ss_hot; at tt the phase holds but 16 of 20 judged decisions are early, and at ff_cold the behavioural settling run fails its band (pending). About three
+       quarters of the 0.36 LSB speed-up was the breakpoint grid (doc/notes.md).
+   * - S5
+     - Every band hop dropped the loop into the 16 LSB coarse gear.
+     - blocking
+     - Re-entry gear at a measured step, request and grant, hop deviation printed.
+     - Open.
+   * - S6
+     - The first hop's step was wrong at ss_hot, and a measured step was reused across
+       carry boundaries.
+     - serious
+     - A measured step per boundary crossed.
+     - Open.
+   * - S7
+     - ``lock_time`` scored the first assertion of lock.
+     - serious
+     - A start counts at the lock that then holds 2000 cycles; a 384-cycle coarse hold.
+     - Open.
+   * - S8
+     - Fine gear slews under the ring's flicker wander, and the linear estimate cannot see
+       it.
+     - serious
+     - Fine gains from a time-domain loop with the ring's noise raised 3 dB.
+     - Open.
+   * - S9
+     - The logic bench's corner fits were copied from an older ring.
+     - serious
+     - A make target writes the fits with the ``dco`` netlist's hash, and a test checks it.
+     - Open. The fits in ``tests/cases`` predate the tied band plates too.
+   * - S10
+     - CI's cost left no room for the monitor, the flow and the drawn ring.
+     - serious
+     - A uniform step and a short wait after enable, settled block runs, every bench at its
+       budget line.
+     - Partly. The loop bench measures its wait after enable and costs 19 to 20 CPU
+       minutes a corner; CI took 152 CPU minutes, with ``dco_bands`` still at about twice its line (README).
+   * - S11
+     - CI's verdict depended on the machine's load.
+     - serious
+     - Every bench's measured CPU under half of its time limit; ``signoff/pending`` and the
+       README's figures from a clean-clone run of the landing.
+     - The clean-clone CI run in the README; the ``loop`` limit is 100 minutes.
+   * - Minor
+     - The bench copy of ``sky130_fd_sc_hd__buf_2`` had no junction areas, and the
+       sequencer's bias wait comment gave 82 ns against 87.8 ns at ss_hot.
+     - minor
+     - Junction areas and perimeters from the kit's cell netlist; the comment corrected.
+     - ``tests/test_loop_session.py``; ``rtl/regs.sv``.
+   * - W1
+     - No re-entry gear covered a first hop.
+     - blocking
+     - A first hop uses the coarse gear and is flagged; Kp 4 only at a measured boundary.
+     - Open.
+   * - W2
+     - A band bit that turns off started with its plates at ground and recovered over
+       about 45 ns.
+     - serious
+     - Off plates tied to their nodes, so a released plate has nothing to recover.
+     - ``dco_bands`` row ``band_settling`` of our own: 1, 1 and 8 cycles at tt, ss_hot and ff_cold, where 8 is the estimator's scatter on a ring settled within two cycles.
+   * - W3
+     - Request and grant did not fit a refresh, and a refused grant ended in a search.
+     - serious
+     - ``hop_busy`` and a deadline hop at 90% of the integral's range.
+     - Open.
+   * - W4
+     - The loop bench and CI were still over budget.
+     - serious
+     - The waits after enable measured, the sequencer's waits a register field (WAIT).
+     - ``tests/rtl/tb_wait.sv`` and the logic bench's ``short_waits`` case; the loop
+       bench's ``wait_after_enable_cycles``. The bench does not write WAIT yet, and CI's
+       total is in the README.
+   * - W5
+     - ``lock_time`` could leave out a failed start.
+     - serious
+     - A false lock is scored at its later lock and counted.
+     - Open.

@@ -27,94 +27,100 @@ it for the logic. The logic's proportional-integral filter updates the oscillato
 once a reference cycle. Its fractional bits dither the fine trim's LSB through a first-order
 sigma-delta accumulator, so the fine gear's proportional step of 1/8 LSB is far below one
 capacitor. Every thermometer unit of the fine trim is split into eight pieces, one on each
-ring node, so that the eight phases stay evenly loaded at every code.
+ring node, so that the eight phases stay evenly loaded at every code. A band bit that is on
+grounds the bottom plates of its MIM capacitors, and a bit that is off ties each plate to
+its own ring node, so an off capacitor carries no charge and a released plate has nothing to
+recover: the ring settles within two reference cycles of enable and of a band change.
 
 ## Results
 
-The table gives every row of the specification with the figures of the last CI run
-(`.ci/run` on a clean clone of commit ef8482d, 2026-12-21, with an empty HOME). The commit
-that lands differs from it in the `loop` bench's time limit (110 minutes there, 60 in the
-landing), documents and `signoff/pending`; CI did not run it. Figures come from schematics
-with estimated wire loads, or from the model fitted to schematic block runs at the same
-corner. Nothing is drawn or extracted yet. A row marked pending is listed with its reason in
-`signoff/pending`.
+The table gives every row of the specification with the figures of `.ci/run` on a clean
+clone of commit a083efe with an empty HOME (2026-12-21). The landing differs from that commit
+only in documents, plots and the reasons in `signoff/pending`, whose rows are the same. Figures
+come from schematics with estimated wire loads, or from the model fitted to schematic block
+runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
+with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 371.6 | 263.9 | 521.9 | schematic, `dco_bands` |  |
-| range_high | ≥ 800 MHz | 1333 | 1065 | 1659 | schematic, `dco_bands` |  |
-| band_overlap | ≥ 10 % | 68.6 | 64.1 | 70.0 | schematic, `dco_bands` |  |
-| lock_tt | ≥ 1 | not measured |  |  | schematic, `loop` | pending |
-| lock | ≥ 1 | not measured | not measured | not measured | schematic, `loop` | pending |
-| lock_time | ≤ 25 µs | 23.86 | 23.86 | 23.59 | model, `model` |  |
-| model_agreement | ≤ 20 % | not measured | not measured | not measured | model against `loop` | pending |
-| ref_spur | ≤ -32 dBc | not measured | not measured | not measured | schematic, `loop` | pending |
-| det_jitter | ≤ 25 ps | not measured | not measured | not measured | schematic, `loop` | pending |
-| phase_spacing | ≤ 8 ps, 3σ | 4.75 | 5.18 | 4.06 | schematic, `ring`, 20 samples |  |
-| random_jitter | ≤ 12 ps | 2.62 | 4.11 | 3.07 | estimate, `model` |  |
-| random_jitter_stretch | ≤ 9 ps | 2.62 | 4.11 | 3.07 | estimate, `model` | stretch |
-| power | ≤ 14 mW | not measured |  |  | schematic, `loop` | pending |
+| range_low | ≤ 600 MHz | 367.4 | 260.7 | 517.0 | schematic, `dco_bands` |  |
+| range_high | ≥ 800 MHz | 1263 | 1011 | 1567 | schematic, `dco_bands` |  |
+| band_overlap | ≥ 10 % | 66.2 | 64.5 | 67.3 | schematic, `dco_bands` |  |
+| lock_tt | ≥ 1 | 0 |  |  | schematic, `loop` | pending |
+| lock | ≥ 1 | 0 | 1 | 0 | schematic, `loop` | pending |
+| lock_time | ≤ 25 µs | 23.86 | 23.86 | 23.86 | model, `model` |  |
+| model_agreement | ≤ 20 % | 9.1 | 3.9 | 89.5 | model against `loop` | pending |
+| ref_spur | ≤ -32 dBc | not judged | -74.6 | -84.1 | schematic, `loop` | pending |
+| det_jitter | ≤ 25 ps | 11.8 | 12.8 | 4.2 | schematic, `loop` |  |
+| phase_spacing | ≤ 8 ps, 3σ | 5.15 | 6.03 | 4.45 | schematic, `ring`, 20 samples |  |
+| random_jitter | ≤ 12 ps | 2.21 | 2.40 | 2.85 | estimate, `model` |  |
+| random_jitter_stretch | ≤ 9 ps | 2.21 | 2.40 | 2.85 | estimate, `model` | stretch |
+| power | ≤ 14 mW | 8.22 |  |  | schematic, `loop` |  |
 | dcm_offset | ±1.5 %, 3σ |  |  |  | schematic, `monitor` | pending (not built) |
 | dcm_signs | ≤ 0 |  |  |  | schematic, `monitor` | pending (not built) |
 | logic_failures | ≤ 0 | 0 |  |  | RTL around the model, `logic` |  |
-| logic_cases | ≥ 8 | 43 |  |  | RTL around the model, `logic` |  |
+| logic_cases | ≥ 8 | 44 |  |  | RTL around the model, `logic` |  |
 | logic_reset | ≤ 0 | 0 |  |  | RTL, `reset` |  |
 | flow_* (six rows) | | | | | routed logic, `flow` | pending (not built) |
 
 Rows of our own configuration, in the same run:
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.365 | 0.415 | 0.352 | `dco_bands` |
-| divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | 0 | `dco_bands` |
-| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.49 ps | 0.57 ps | 0.43 ps | `ring`, nominal run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|
+| band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.377 | 0.394 | 0.374 | `dco_bands` |  |
+| divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | 0 | `dco_bands` |  |
+| plate_margin (worst band plate excursion beyond a rail) | ≤ 0.2 V | 0.393 | 0.383 | 0.416 | `dco_bands` | pending |
+| band_settling (reference cycles to 0.02 LSB a cycle after enable and the carry into band bit 4) | ≤ 8 | 1 | 1 | 8 | `dco_bands` |  |
+| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.35 ps | 0.61 ps | 0.37 ps | `ring`, nominal run |  |
 
-The `loop` bench has no figure from CI: the landing stops it at 60 minutes a corner, and it
-needs about 100 minutes of wall time a corner beside the other benches (below). Runs of it
-outside that limit are described under Loop bench.
+The plates stay within 0.2 V of the rails in steady running at every band that `dco_bands`
+records. The worst excursions come from the carry into band bit 4, where a plate dips about
+0.4 V below ground for under a nanosecond while its switch and tie hand over. At ff_cold the
+ring has settled within two cycles of the carry, and the settling count of 8 comes from the
+estimator's own scatter of 0.02 to 0.04 LSB a cycle at that corner's small LSB, so it sits on
+its limit by chance (doc/notes.md).
 
 Other figures of the same CI run (model fitted to schematic block runs, `model` bench):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band nearest 800 MHz, fine LSB | 8, 0.0585% | 3, 0.0782% | 15, 0.0470% |
-| band step, least to most | 2.19 to 5.96% | 2.28 to 6.52% | 2.04 to 5.11% |
-| supply sensitivity (% of frequency for 1% of supply) | 1.366 | 1.221 | 1.397 |
-| temperature sensitivity (%/°C) | -0.0306 | -0.0091 | -0.0514 |
-| divider delay, lane to `div_clk` | 302 ps | 396 ps | 239 ps |
-| sampler offset and aperture at the pins | 90.0 and 6.6 ps | 106.1 and 18.5 ps | 76.1 and 1.0 ps |
+| band nearest 800 MHz, fine LSB | 7, 0.0586% | 2, 0.0780% | 15, 0.0457% |
+| band step, least to most | 2.08 to 5.89% | 2.24 to 6.90% | 1.90 to 5.03% |
+| supply sensitivity (% of frequency for 1% of supply) | 1.333 | 1.183 | 1.377 |
+| temperature sensitivity (%/°C) | -0.0330 | -0.0161 | -0.0534 |
+| divider delay, lane to `div_clk` | 300 ps | 397 ps | 240 ps |
+| sampler offset and aperture at the pins | 87.7 and 15.1 ps | 103.2 and 1.0 ps | 72.1 and 14.0 ps |
 | bias start from discharged nodes | 44.4 ns | 87.8 ns | 19.1 ns |
-| ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -111.2, -105.5, -104.5 | -108.4, -102.1, -101.2 | -111.9, -106.2, -105.2 |
-| fine-gear bandwidth (-3 dB) at the defaults Kp 5/128, Ki 5/16384, sampler σ | 1.17 MHz, 3.21 ps | 1.07 MHz, 4.81 ps | 0.86 MHz, 3.40 ps |
-| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 23.86, 23.86, 23.86 µs | 23.86, 23.86, 23.86 µs | 23.59, 18.91, 22.78 µs |
-| supply ramps after lock: hops, worst hop hit, worst phase, slips | 1, 208 ps, 316 ps, 0 | 2, 323 ps, 862 ps, 0 | 3, 210 ps, 421 ps, 0 |
-| temperature ramps after lock: hops, worst hit, worst phase, slips | 1, 209 ps, 335 ps, 0 | 0, none, 820 ps, 0 | 4, 199 ps, 330 ps, 0 |
+| ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -112.2, -106.4, -105.4 | -110.3, -105.1, -103.9 | -112.5, -106.4, -105.4 |
+| fine-gear bandwidth (-3 dB) at the defaults Kp 5/128, Ki 5/16384, sampler σ | 1.30 MHz, 2.89 ps | 1.48 MHz, 3.43 ps | 0.91 MHz, 3.21 ps |
+| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 23.59, 23.59, 23.86 µs | 23.86, 23.32, 23.86 µs | 23.86, 23.32, 23.86 µs |
+| supply ramps after lock: hops, worst hop hit, worst phase, slips | 3, 326 ps, 466 ps, 0 | 2, 305 ps, 402 ps, 0 | 4, 229 ps, 390 ps, 0 |
+| temperature ramps after lock: hops, worst hit, worst phase, slips | 0, none, 261 ps, 0 | 0, none, 201 ps, 0 | 3, 231 ps, 454 ps, 0 |
 
-Random jitter at tt by source (ps rms): ring flicker 2.35, ring thermal 1.04, bang-bang
-quantisation 0.46, reference 0.12, lane buffer 0.03, divider clock path 0.02, sampler 0.01.
+Random jitter at tt by source (ps rms): ring flicker 1.97, ring thermal 0.89, bang-bang
+quantisation 0.44, reference 0.12, lane buffer 0.03, divider clock path 0.02, sampler 0.01.
 The sigma-delta dither is counted as deterministic jitter, and the divider's own stages are
 not estimated. These are estimates from the ring's impulse sensitivity function (20 charge
 kicks in one transient) and the device noise at 32 frozen points of the cycle with flicker,
-never the jitter of a noiseless run. The drift ramps run at 0.8 of the fine gear's reach
-(30.5 LSB/ms at the defaults) and no longer slip, but the hop hits at ss_hot and the phase
-wander at ss_hot stay above the 80 to 200 ps the plan expected (listed as
+never the jitter of a noiseless run. The drift ramps run at 0.8 of the fine gear's reach and
+do not slip, but the hop hits stay above the 80 to 200 ps the plan expected (listed as
 `drift_after_lock`).
 
-The `ring` bench read 3σ figures of 4.75 ps at tt, 5.18 ps at ss_hot and 4.06 ps at ff_cold,
+The `ring` bench read 3σ figures of 5.15 ps at tt, 6.03 ps at ss_hot and 4.45 ps at ff_cold,
 each over 20 samples, with the worst pair's magnitude as the figure so that the mean carries
-the systematic part. The logic bench ran all 43 cases with no failure, among them cold
+the systematic part. The logic bench ran all 44 cases with no failure, among them cold
 starts at ratios 6, 7 and 8, target sweeps across a band at the smallest and largest LSB,
 gear shifts from each corner's residual, targets beyond the range (`cal_fail` with no
-hang), a 0.5% slip, noisy holds and ramps with hops. The planted fault `gear_quarters_ki`
-was caught.
+hang), a 0.5% slip, noisy holds, ramps with hops and a start with short waits written to
+WAIT. The planted fault `gear_quarters_ki` was caught. The logic bench's corner fits in
+`tests/cases` still come from an older ring, before the tied band plates.
 
-Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plots RUN`)
-and the phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
-riedge.plots RUN --phase-noise`, or `make phase-noise`), both from the CI run above, and the
-settling run's lock transient and the transistor run at tt (`doc/lock_transient.png` and
-`doc/transistor.png`, written by the `loop` bench in the branch run of commit 8548a7e at tt
-described below; the settling run's step of 4 LSB of phase is 27 ps, and the dashed lines
-are the band of 3 LSB).
+Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plots RUN`),
+the phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
+riedge.plots RUN --phase-noise`, or `make phase-noise`), and the settling run's lock
+transient and the transistor run at tt (`doc/lock_transient.png` and `doc/transistor.png`,
+written by the `loop` bench), all from the CI run above. In the lock transient the dashed
+lines are the band of 3 LSB of phase.
 
 ### Loop bench
 
@@ -183,74 +189,81 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-Branch runs of the bench on the schematic (`signoff sim signoff/riedge.toml loop --corner C`,
-not CI): tt and ff_cold on commit 8548a7e and ss_hot on commit ccc29ed, which differs
-from it only in where the hold run places the divider. Each corner's judged waveform was
-read cycle by cycle (phase error, `early`, fine code and lane 0), and the bench writes it
-as `transistor.png` (`doc/transistor.png` at tt).
+The bench in the clean-clone CI run of the landing (schematic). Each corner's judged waveform
+was read cycle by cycle (phase error, `early`, fine code and lane 0 in `transistor.png`,
+`doc/transistor.png` at tt), and the settling runs' transients likewise.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `locked` | 0 | 1 | 1 |
-| settling run holds lock (`settle_locked`) | yes | yes | yes |
+| `locked` | 0 | 1 | 0 |
+| settling run holds lock (`settle_locked`) | yes | yes | no: two one-cycle spikes of +18 and +15 ps |
 | one divider edge every cycle | yes | yes | yes |
-| lock phase (ps), from | 47.5, probe | 44.7, hold | 45.3, probe |
-| start error (ps) | +15.8 | -15.3 | +11.1 |
-| first change of `early` (cycle), reach | 4, 5.3 | 4, 5.0 | 3, 5.4 |
-| judged slope, limit (ps a cycle) | +0.18, 0.43 | -0.29, 0.49 | -0.26, 0.29 |
-| judged spread, limit (ps) | 4.2, 13.7 | 8.4, 15.6 | 4.3, 9.2 |
-| both decisions in every ten cycles | no | yes | yes |
-| LSB from the run, from the hold (%) | 0.0597, 0.0686 | 0.0745, 0.0782 | 0.0426, 0.0460 |
-| preset, residue (LSB) | 95.500, -0.125 | 172.125, -0.025 | 168.875, +0.037 |
-| `dj_pp_ps` | 10.76 | 12.20 | 8.32 |
-| `spur_dbc` | not judged | -78.4 | -85.0 |
-| `power_mw` | 8.55 | 6.77 | 10.99 |
-| `step_error_pct` | 15.2 | 16.3 | 45.2 |
-| wait after enable (cycles), held again | 9, yes | 17, yes | 5, no |
-| CPU of the bench (s) | 1871 | 1965 | 1733 |
-| time points of every run | 139137 | 144707 | 124565 |
+| lock phase (ps), from | 49.0, hold | 44.3, hold | 43.6, probe |
+| start error (ps) | +14.2 | -15.4 | +11.3 |
+| first change of `early` (cycle), reach | 4, 5.3 | 4, 5.0 | 3, 5.5 |
+| judged slope, limit (ps a cycle) | +0.26, 0.38 | -0.22, 0.48 | -0.02, 0.28 |
+| judged spread, limit (ps) | 7.1, 12.1 | 9.6, 15.4 | 2.2, 9.0 |
+| both decisions in every ten cycles | no (16 of 20 early) | yes | yes |
+| LSB from the run, from the hold (%) | 0.0525, 0.0605 | 0.0720, 0.0768 | 0.0441, 0.0448 |
+| preset, residue (LSB) | 113.062, -0.075 | 104.250, -0.013 | 122.812, +0.038 |
+| `dj_pp_ps` | 11.76 | 12.78 | 4.20 |
+| `spur_dbc` | not judged | -74.6 | -84.1 |
+| `power_mw` | 8.22 | 6.53 | 10.63 |
+| `step_error_pct` | 9.1 | 3.9 | 89.5 |
+| wait after enable (cycles) | 5 | 7 | 5 |
+| CPU of the bench (s) | 1220 | 1186 | 1152 |
+| time points of every run | 134916 | 136554 | 124386 |
 
-At ff_cold the loop pulls in from +11 ps, turns at cycle 3 and then holds its phase to
--0.26 ps a cycle in a six-cycle pattern of the sigma-delta. At tt it turns at cycle 4 and
-holds its phase within 4.2 ps, but the tracking loop needs a mean code about 0.1 LSB above
-the hold run's preset, so all 20 judged decisions are early and `early` never takes both
-values in ten cycles. The cause is a pattern effect of the ring, open (doc/notes.md).
-At ss_hot the start came from the threshold that the hold run bracketed (44.7 ps), the
-pull-in turned at cycle 4 and the judged cycles held their phase to -0.29 ps a cycle with
-both decisions in every ten. On 8548a7e the held edges at tt and ff_cold stayed below the
-threshold, so their starts came from the probe on the fitted ring.
+At ss_hot the loop pulls in from -15 ps, turns at cycle 4, overshoots by about 10 ps at Kp 1
+and then holds its phase to -0.22 ps a cycle with both decisions in every ten cycles. At tt
+it turns at cycle 4 and holds its phase within 7 ps, but 16 of the 20 judged decisions are
+early, because the tracking loop needs a mean code about 0.08 LSB from the hold run's preset
+and the fine Ki moves the integral only 0.001 LSB a cycle. A pattern effect of the ring's
+response to the dithered code is the suspected cause and is not yet measured. At ff_cold the
+transistor run passes every part, but the settling run on the fitted behavioural ring shows
+two one-cycle spikes of the divider edge in its last 40 cycles, at points where ngspice took
+steps of 40 to 60 ps across the behavioural divider's 60 ps output ramp (its runs keep a
+250 ps maximum step), and its step of 17.9 ps took 653 ns to settle, so `model_agreement`
+fails there too (doc/notes.md).
 
-The wait after enable is the hold run's own figure: 9, 17 and 5 cycles at tt, ss_hot and
-ff_cold, where 5 is the first cycle after the divider's release. A session runs 65 to 75
-reference cycles of the whole IP, 19 of them before the ring's enable at the same 12.5 ps
-step, and the bench costs 29 to 35 CPU minutes a corner. The convergence run of the judged
-window at T/200 (`--steps-per-period 200`) was not made.
+The wait after enable is the hold run's own figure, 5 to 7 cycles on the tied band plates
+against 9 to 17 on the plates held at mid-rail. A session runs about 65 reference cycles of
+the whole IP, 19 of them before the ring's enable at the same 12.5 ps step, because the
+bench does not yet shorten the sequencer's waits through WAIT. The bench costs 19 to 20 CPU
+minutes a corner. The convergence run of the judged window at T/200
+(`--steps-per-period 200`) was not made.
 
 ### CI
 
-`.ci/run` on a clean clone of commit ef8482d (empty HOME, 8 cores, with one loop bench run of
-our own beside it for part of the time) ran the build, the pytest tests (one listed miss,
-below) and ten Icarus testbenches, then `signoff run`, in 100 minutes 34 seconds of wall time and 486 CPU
-minutes in all (482 user, 4 system). It ended `SIGNOFF FAIL`, only because two rows that
-that commit still listed as pending were met: `det_jitter` (17.4, 12.9 and 5.3 ps) and
-`power` (8.55 mW); every other failing item was listed, and the planted fault
-`gear_quarters_ki` was caught. The specification phase took 89 minutes. That commit let the `loop` bench run for up to 110 minutes a corner,
-to measure it; the landing stops it at 60 minutes and differs from ef8482d otherwise only in
-documents and `signoff/pending`. With 60 minutes the loop rows stay unmeasured, as listed, and
-the CI's wall time falls by about the 50 minutes that the loop benches ran past 60. A
-`.ci/run` of the landing itself was started at the end of the session and had not finished
-when it stopped, so this landing's own wall and CPU time are not recorded. The landing before ran 54 minutes of wall time (3259 s), with
-the loop bench stopped at 45 minutes.
+`.ci/run` on a clean clone of commit a083efe (empty HOME, 8 cores, nothing else running)
+ran the build, 384 pytest tests (one listed miss, below) and eleven Icarus testbenches, then
+`signoff run`, in 27 minutes 21 seconds of wall time and 152 CPU minutes (150 user, 2
+system). It ended `SIGNOFF OPEN`: every failing item is listed in `signoff/pending`, and the
+planted fault `gear_quarters_ki` was caught. The specification phase took 21.6 minutes.
 
-The plan's CPU budget is about 264 CPU minutes. The `loop` bench of that run needed 66 to 68
-CPU minutes a corner with its repeat, against 20 (the present bench takes about 35, see Loop
-bench); `dco_bands` took 15 to 21 CPU minutes a corner
-against 5, `model` 19 to 29 against 10, and a `ring` sample about 2 minutes against 20
-seconds. Every bench's cost is time points of the whole analog top at 30 to 60 ms each.
+| Bench | CPU a corner, this run | Plan's line | Time limit |
+|---|---|---|---|
+| `dco_bands` | 565, 599, 558 s | 5 min | 90 min |
+| `ring` | 30.2 s a sample on average, 45.8 s at most (63 runs) | 30 s | 10 min a run |
+| `model` | 442, 362, 605 s | 10 min | 60 min |
+| `loop` | 1220, 1186, 1152 s | 30 min | 100 min |
+| `logic` | 151 s (no corners) | 5 min | 15 min |
+| `reset` | under a second (no corners) | 1 min | 1 min |
+
+Every bench's CPU is under half of its time limit, so a loaded machine cannot change the
+verdict. `dco_bands` is still about twice its line, because its new records of enable and of
+the carry into band bit 4 take about 420 ns of the whole analog top. The plan's budget for
+what exists now is met: 152 CPU minutes against the 210 allowed before the monitor, the
+flow and the drawn ring come.
+
+An earlier clean-clone run of commit b671ceb, which only raised the `loop` bench's limit to
+100 minutes and brought `signoff/pending` up to date on the ring whose off plates were held
+at mid-rail, also ended `SIGNOFF OPEN`, in 62.5 minutes and 244 CPU minutes with other
+simulations beside it, the `loop` bench then taking 34 to 40 CPU minutes a corner.
 
 The pytest test `test_drift_run_holds_a_slow_ramp` is a listed miss (`xfail`, strict): at
-the new fine defaults the model's phase wanders to 0.71 ns on its temperature ramp at half
-the fine gear's reach, against the test's 0.4 ns.
+the fine defaults the model's phase wanders to 0.71 ns on its temperature ramp at half the
+fine gear's reach, against the test's 0.4 ns.
 
 ## Tools
 
@@ -270,7 +283,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the netlists and the logic, runs the closed loop at tt (about 35 CPU minutes) and writes `doc/lock_transient.png` and `doc/transistor.png` |
+| `make loop` | builds the netlists and the logic, runs the closed loop at tt (about 20 CPU minutes) and writes `doc/lock_transient.png` and `doc/transistor.png` |
 | `make check` | builds everything, runs the tests of the measurement code and the logic, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 Single benches at tt: `make dco-bands` (the oscillator's band sweep), `make ring` (phase

@@ -5,7 +5,9 @@ and hands eight phases, 45 degrees apart, to the byte lanes of a DDR PHY read pa
 from 1.8 V ±5% between -40 and 125 °C. A StrongARM sampler compares the divided clock with
 the reference, and a synthesised proportional-integral filter steers a four-stage
 pseudo-differential ring through a 5-bit band bank and an 8-bit fine trim. The filter's
-fraction dithers the fine trim's LSB through a first-order sigma-delta accumulator.
+fraction dithers the fine trim's LSB through a first-order sigma-delta accumulator. An off
+band capacitor has its bottom plate tied to its own ring node, so the ring settles within two
+reference cycles of enable and of a band change.
 
 Every figure below names the run that made it and says whether it comes from the
 schematic (with estimated wire loads), the model or an extracted layout. Nothing is drawn
@@ -106,8 +108,8 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 
 ## Supply
 
-The ring sits on the raw supply. It moves 1.37 % of frequency for 1% of supply and
--0.031 %/°C at tt (`model` bench, schematic block runs, CI run of the latest landing), so
+The ring sits on the raw supply. It moves 1.33 % of frequency for 1% of supply and
+-0.033 %/°C at tt (`model` bench, schematic block runs, CI run of a083efe), so
 1 mV of supply is about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
 tracked; a ripple tone of amplitude ΔV at a frequency f_m above it moves the lanes by about
 0.76 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a
@@ -116,39 +118,36 @@ benches use clean supplies.
 
 ## Performance
 
-Figures at 800 MHz from the CI run on a clean clone of commit 9174cec unless a line says
-otherwise. The README's results table gives every row at every corner.
+Figures at 800 MHz from the CI run on a clean clone of commit a083efe. The README's results
+table gives every row at every corner.
 
 | Quantity | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|
-| range, band 31 fine 255 to band 0 fine 0 | 371.6 to 1333 MHz | 263.9 to 1065 MHz | 521.9 to 1659 MHz | schematic, `dco_bands` |
-| worst band step over fine span | 0.365 | 0.415 | 0.352 | schematic, `dco_bands` |
-| band and fine LSB near 800 MHz | 8, 0.058% | 3, 0.078% | 15, 0.047% | model fitted to schematic runs, `model` |
-| cold lock, worst of ratios 6, 7, 8 and eight seeds | 23.86 µs | 23.86 µs | 23.59 µs | model, `model` |
-| random jitter, 10 kHz to 50 MHz (estimate) | 2.62 ps | 4.11 ps | 3.07 ps | model, `model` |
-| ring phase noise at 1 MHz (estimate) | -104.5 dBc/Hz | -101.2 dBc/Hz | -105.2 dBc/Hz | model, `model` |
-| fine-gear bandwidth at the defaults | 1.17 MHz | 1.07 MHz | 0.86 MHz | model, `model` |
-| worst band-hop hit and slips in supply and temperature ramps | 209 ps, 0 | 323 ps, 0 | 210 ps, 0 | model, `model` |
-| adjacent phase spacing, 3σ of the worst pair, 20 samples | 4.75 ps | 5.18 ps | 4.06 ps | schematic, `ring` |
-| systematic spacing at fine 127 and 128 | 0.49 ps | 0.57 ps | 0.43 ps | schematic, `ring` nominal run |
-| sampler offset at the pins | 90 ps | 106 ps | 76 ps | schematic, `model` |
-| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 0, 17.4 ps, not judged, not measured | 0, 12.9 ps, not judged, 17.7% | 1, 5.3 ps, -90.2 dBc, 84.5% | schematic, `loop` bench of commit ef8482d outside the landing's CI limit: tt a branch run, ss_hot and ff_cold the CI run of ef8482d |
-| power, eight lanes at 50 fF, logic excluded | 8.55 mW | 6.76 mW | 10.99 mW | schematic, the same `loop` runs |
-| ring current near 800 MHz | 3.40 mA (6.1 mW) | | | schematic, a side run with ideal code sources |
+| range, band 31 fine 255 to band 0 fine 0 | 367.4 to 1263 MHz | 260.7 to 1011 MHz | 517.0 to 1567 MHz | schematic, `dco_bands` |
+| worst band step over fine span | 0.377 | 0.394 | 0.374 | schematic, `dco_bands` |
+| settling after enable and a band change | 1 cycle | 1 cycle | within 2 cycles | schematic, `dco_bands` |
+| band and fine LSB near 800 MHz | 7, 0.059% | 2, 0.078% | 15, 0.046% | model fitted to schematic runs, `model` |
+| cold lock, worst of ratios 6, 7, 8 and eight seeds | 23.86 µs | 23.86 µs | 23.86 µs | model, `model` |
+| random jitter, 10 kHz to 50 MHz (estimate) | 2.21 ps | 2.40 ps | 2.85 ps | model, `model` |
+| ring phase noise at 1 MHz (estimate) | -105.4 dBc/Hz | -103.9 dBc/Hz | -105.4 dBc/Hz | model, `model` |
+| fine-gear bandwidth at the defaults | 1.30 MHz | 1.48 MHz | 0.91 MHz | model, `model` |
+| worst band-hop hit and slips in supply and temperature ramps | 326 ps, 0 | 305 ps, 0 | 231 ps, 0 | model, `model` |
+| adjacent phase spacing, 3σ of the worst pair, 20 samples | 5.15 ps | 6.03 ps | 4.45 ps | schematic, `ring` |
+| systematic spacing at fine 127 and 128 | 0.35 ps | 0.61 ps | 0.37 ps | schematic, `ring` nominal run |
+| sampler offset at the pins | 88 ps | 103 ps | 72 ps | schematic, `model` |
+| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 0, 11.8 ps, not judged, 9.1% | 1, 12.8 ps, -74.6 dBc, 3.9% | 0, 4.2 ps, -84.1 dBc, 89.5% | schematic, `loop` |
+| power, eight lanes at 50 fF, logic excluded | 8.22 mW | 6.53 mW | 10.63 mW | schematic, `loop` transistor run |
 
-The transistor loop's lock, reference spur, deterministic jitter and power have no figure
-from CI on the repaired ring: the `loop` bench needs 66 to 68 CPU minutes a corner, about 100
-minutes of wall time in CI, and CI stops it at 60 minutes. The loop figures above come from
-runs outside the landing's CI limit. At ff_cold the loop locked; at tt and ss_hot it did not,
-because the transistor run started 8 to 17 ps from the sampler's offset instead of 1 ps
-(README, Loop bench); the dither-run preset was right to
-0.002 LSB at tt after one repeat. Earlier runs of the bench's two-run form (commit a196a92)
-locked at tt and ss_hot with 12.8 and 11.8 ps of deterministic jitter. The duty-cycle monitor and the logic's flow are not built.
+The transistor loop locks at ss_hot. At tt it holds its phase after the pull-in, but its
+judged decisions stay one-sided, and at ff_cold the bench's behavioural settling run fails
+its phase band, so `locked` reads 0 at both (README, Loop bench). The duty-cycle monitor and
+the logic's flow are not built.
 
 ## Plots
 
 - `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`, CI run).
-- `doc/lock_transient.png`: the settling run of the `loop` bench at tt (behavioural ring and
-  divider fitted to the transistor dither run), from a branch run of commit ef8482d.
+- `doc/lock_transient.png` and `doc/transistor.png`: the settling run of the `loop` bench at
+  tt (behavioural ring and divider fitted to the transistor hold run) and its transistor
+  run, from the CI run above.
 - `doc/phase_noise.png`: the ring's phase noise by source at tt at the default fine gains,
   an estimate from the impulse sensitivity function and device noise (`model` bench, CI run).

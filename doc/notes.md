@@ -753,3 +753,18 @@ that record reached −0.362 V at ss_hot against −0.179 V now.
   the merge of the tied bank, one nominal and two mismatch samples).
 - A probe now waits 3 ns after its code change. The same nominal run then read band 2 at
   796.9 MHz and measured at band 2, fine 123, 0.05% off, in 49.8 CPU s.
+
+## Settling run spikes at ff_cold
+
+- In the clean-clone CI run of a083efe the settling run at ff_cold (behavioural ring and
+  divider fitted to the hold run, sampler, bias, kit buffers and logic real) held lock, but
+  its last 40 cycles held two single cycles where the divider edge read 17 and 14 ps late and
+  came back at the next edge. A loop that slews 0.56 ps a cycle cannot move its phase so, so
+  we read them as a measurement error. At both edges ngspice had taken steps of 40 to 60 ps
+  across the behavioural divider's 60 ps output ramp, since the behavioural runs keep a
+  250 ps maximum step. The spikes put the final phase 20.9 ps peak to peak against a band of
+  13.4 ps, so `locked` read 0 at ff_cold although the transistor run passed every part.
+- A rerun of that settling deck at a 25 ps maximum step reached only 170 ns of its 2.05 µs in
+  the time we gave it, about eight minutes of CPU for the whole deck, and was stopped. The fix
+  (a finer step on the behavioural runs, or edges taken from the bridges' own events) is
+  still to be made, and the lock row stays listed.
