@@ -227,7 +227,7 @@ steps of 40 to 60 ps across the behavioural divider's 60 ps output ramp (its run
 fails there too (doc/notes.md).
 
 The wait after enable is the hold run's own figure, 5 to 7 cycles on the tied band plates
-against 9 to 17 on the plates held at mid-rail. A session runs about 65 reference cycles of
+against 9 to 17 in branch runs of the same bench on the plates held at mid-rail. A session runs about 65 reference cycles of
 the whole IP, 19 of them before the ring's enable at the same 12.5 ps step, because the
 bench does not yet shorten the sequencer's waits through WAIT. The bench costs 19 to 20 CPU
 minutes a corner. The convergence run of the judged window at T/200
@@ -255,6 +255,11 @@ verdict. `dco_bands` is still about twice its line, because its new records of e
 the carry into band bit 4 take about 420 ns of the whole analog top. The plan's budget for
 what exists now is met: 152 CPU minutes against the 210 allowed before the monitor, the
 flow and the drawn ring come.
+
+A second clean-clone run, of commit 9f5c41b (a083efe with these documents, plots and
+pending reasons), gave the same figures in every row to the last printed digit and ended
+`SIGNOFF OPEN` in 29 minutes 15 seconds and 168 CPU minutes, its `loop` bench at 1241 to
+1324 CPU s a corner and its `ring` runs at 35.6 s on average and 55.3 s at most.
 
 An earlier clean-clone run of commit b671ceb, which only raised the `loop` bench's limit to
 100 minutes and brought `signoff/pending` up to date on the ring whose off plates were held

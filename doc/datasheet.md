@@ -85,7 +85,7 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 - Start-up waits. The sequencer waits for the bias and then for the ring before it
   releases the divider, for the times set in WAIT. The bias wait at reset covers the bias's
   start from discharged nodes at the worst corner, 87.8 ns at ss_hot (`model` bench, schematic
-  block runs, CI run of ef8482d). A bench or a system whose bias is already running may
+  block runs, CI run of a083efe). A bench or a system whose bias is already running may
   shorten both waits through WAIT before it sets enable. The waits are taken when the
   sequencer leaves the off state and when a restart or loss of lock returns it to the ring
   wait, so a write during a wait changes nothing until the next start.

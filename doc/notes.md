@@ -764,7 +764,8 @@ that record reached −0.362 V at ss_hot against −0.179 V now.
   across the behavioural divider's 60 ps output ramp, since the behavioural runs keep a
   250 ps maximum step. The spikes put the final phase 20.9 ps peak to peak against a band of
   13.4 ps, so `locked` read 0 at ff_cold although the transistor run passed every part.
-- A rerun of that settling deck at a 25 ps maximum step reached only 170 ns of its 2.05 µs in
-  the time we gave it, about eight minutes of CPU for the whole deck, and was stopped. The fix
+- A rerun of that settling deck at a 25 ps maximum step reached 170 ns of its 2.05 µs in
+  about 40 CPU s, so the whole deck would take about eight CPU minutes, and it was stopped
+  there. The fix
   (a finer step on the behavioural runs, or edges taken from the bridges' own events) is
   still to be made, and the lock row stays listed.
