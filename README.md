@@ -261,6 +261,14 @@ pending reasons), gave the same figures in every row to the last printed digit a
 `SIGNOFF OPEN` in 29 minutes 15 seconds and 168 CPU minutes, its `loop` bench at 1241 to
 1324 CPU s a corner and its `ring` runs at 35.6 s on average and 55.3 s at most.
 
+A third clean-clone run, of commit 31a7634 (the landing less this paragraph), again gave the
+same figures in every row and ended `SIGNOFF OPEN` in 32 minutes 14 seconds and 190 CPU
+minutes (188 user, 2 system), its `loop` bench at 1446 to 1484 CPU s a corner, `dco_bands`
+at 692 to 705 s, `model` at 462 to 710 s and `ring` at 41.4 s a run on average and 58.5 s at
+most. The same work took more CPU in each of the three runs, so the machine's speed varied
+between them. Every bench stayed under half of its time limit in all three, and the whole run
+stayed inside the 210 CPU minutes allowed for what exists now.
+
 An earlier clean-clone run of commit b671ceb, which only raised the `loop` bench's limit to
 100 minutes and brought `signoff/pending` up to date on the ring whose off plates were held
 at mid-rail, also ended `SIGNOFF OPEN`, in 62.5 minutes and 244 CPU minutes with other
