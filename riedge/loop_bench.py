@@ -76,16 +76,19 @@ OFFSET_PROBE_START = 50e-12
 SETTLE_START = 20e-12
 STEP_LSB = 4
 STEP_AFTER = 48
-# The lock detector declares lock after two whole 64-cycle windows in fine gear, which
-# begin when tracking does, so the final window opens after both and a few cycles more.
-FINAL_AFTER = 140
+# The lock detector declares lock after two good 64-cycle windows in fine gear, which
+# begin when tracking does. The first can open before the released divider's first edges
+# (125 edges against 128 at ss_hot), so the final window opens after three and a few
+# cycles more.
+FINAL_AFTER = 204
 FINAL_CYCLES = 40
 
 # KP and KI bytes: fine shift in [7:4], Kp = 16 >> shift LSB and Ki = Kp/128
 KP_PULL_IN = 4 << 4                 # Kp 1 LSB
 KP_HALF = 5 << 4                    # Kp 1/2
+KP_QUARTER = 6 << 4                 # Kp 1/4
 KP_FINE = 7 << 4                    # Kp 1/8, the judged gain
-KI_PULL_IN, KI_HALF, KI_FINE = KP_PULL_IN, KP_HALF, KP_FINE
+KI_PULL_IN, KI_HALF, KI_QUARTER, KI_FINE = KP_PULL_IN, KP_HALF, KP_QUARTER, KP_FINE
 KP_ACQUIRE = KP_PULL_IN
 
 # Transistor run, in reference edges after the first register write W: FRAC at W, FINE at
@@ -112,6 +115,12 @@ COSIM_OUTPUTS = (
 CODE_NODES = [f"ft{i}" for i in range(15)] + [f"fb{i}" for i in range(4)]
 WAVES = ["ref_in", "refclk", "div_clk", "early", "p0", "l_lock", "l_div_rstb", "l_dco_en"] + CODE_NODES + ["i(vdd)"]
 HOLD_WAVES = ["ref_in", "div_clk", "early", "p0", "l_div_rstb", "l_dco_en"] + CODE_NODES
+
+# WAIT register for every run with the logic: bias wait 5 steps of two cycles (100 ns, over the
+# bias's 87.8 ns start from discharged nodes at ss_hot) and ring wait 4 cycles, the default.
+# Every cycle before the ring's enable costs about 15 CPU s at the uniform step, and the hold
+# run's measured drift shows whether the ring and bias had settled.
+WAIT_BYTE = (4 << 4) | 5
 
 # GEAR register: forced fine gear, track from presets, hold
 GEAR_FINE = 2
@@ -490,7 +499,8 @@ def presets_for(band, fine, hold=False, kp=KP_FINE, ki=KI_FINE):
     """Register presets. KP and KI are always written, so every run starts on the same cycle."""
     integer, fraction = figures.preset_bytes(fine)
     gear = GEAR_FINE | GEAR_TRACK | (GEAR_HOLD if hold else 0)
-    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp, "ki": ki}
+    return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp, "ki": ki,
+            "wait": WAIT_BYTE}
 
 
 def rising(time, signals, name, vdd):
@@ -823,7 +833,11 @@ def settle_runs(runs, behavioural, presets, lsb, offset_estimate):
     except measure.MeasurementError as error_text:
         step_note = str(error_text)
     trace = measure_trace(runs.workdir / "settle_trace.txt")
-    return result, (ref_times, error, step_time, band, step, step_cycle - first), trace, step_note
+    all_edges = rising(time, signals, "ref_in", vdd)
+    codes = fine_codes(time, signals, all_edges[:-1] + REF_PERIOD / 2, vdd)
+    start_edge = int(np.argmin(np.abs(all_edges - ref_times[0])))
+    state = filter_state(np.loadtxt(runs.workdir / "settle_trace.txt", ndmin=2), codes, start_edge)
+    return result, (ref_times, error, step_time, band, step, step_cycle - first, state), trace, step_note
 
 
 def phase_errors(time, signals, vdd):
@@ -839,12 +853,16 @@ def preset_writes(cycle, preset):
     cycle, then the pull-in's gains stepped down to the judged ones.
 
     A write listed at edge n takes effect on the decision of edge n + 1, so the first
-    tracked decision is that of edge cycle + START_AFTER_WRITE, four decisions run at
-    Kp 1 LSB, two at 1/2 and the rest at 1/8."""
+    tracked decision is that of edge cycle + START_AFTER_WRITE. Four decisions each run at
+    Kp 1, 1/2 and 1/4 LSB and the rest at 1/8, halving Kp and Ki together as the logic's
+    gear shift does, each Ki write one edge after its Kp."""
     integer_byte, fraction = figures.preset_bytes(preset)
     start = cycle + START_AFTER_WRITE
+    stage = figures.PULL_IN_STAGE_CYCLES
     return [(cycle, 10, fraction), (cycle + 1, 3, integer_byte), (start - 1, 4, GEAR_FINE | GEAR_TRACK),
-            (start + 3, 5, KP_HALF), (start + 4, 6, KI_HALF), (start + 5, 5, KP_FINE), (start + 6, 6, KI_FINE)]
+            (start + stage - 1, 5, KP_HALF), (start + stage, 6, KI_HALF),
+            (start + 2 * stage - 1, 5, KP_QUARTER), (start + 2 * stage, 6, KI_QUARTER),
+            (start + 3 * stage - 1, 5, KP_FINE), (start + 3 * stage, 6, KI_FINE)]
 
 
 def transistor_run(runs, session, preset, lock_phase, sign, lsb):
@@ -926,10 +944,10 @@ def setup_from(arguments, workdir):
             "corner": corner.group(1) if corner else None, "behavioural": "", "vvp": vvp, "trace": "logic_trace.txt"}
 
 
-def model_step(params, initial_error, step, step_cycle, cycles):
-    """The edge model's response to the settling run's step."""
+def model_step(params, initial_error, step, step_cycle, cycles, state=None):
+    """The edge model's response to the settling run's step, from the logic's filter state."""
     from riedge.model import phase_step
-    return np.asarray(phase_step(params, initial_error, step, step_cycle, cycles, 1), dtype=float)
+    return np.asarray(phase_step(params, initial_error, step, step_cycle, cycles, 1, state), dtype=float)
 
 
 def start_sign(arguments, setup):
@@ -1040,7 +1058,7 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
     # settling run on the behavioural oscillator and divider fitted to the hold run
     behavioural = fitted_behavioural(setup, workdir, "settling_fitted", band, integer, f_integer, lsb, hold)
     probed, _ = offset_probe(runs, behavioural, presets, "fitted")
-    settle, (ref_times, settle_error, step_time, step_band, step, step_after), trace, step_note = \
+    settle, (ref_times, settle_error, step_time, step_band, step, step_after, state), trace, step_note = \
         settle_runs(runs, behavioural, presets, lsb, probed)
 
     # The behavioural probes missed the transistor sampler's threshold by up to 6 ps, so the
@@ -1074,16 +1092,21 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
     step_error = None
     if not step_note:
         try:
-            model = model_step(params, settle_error[0], step, step_after, len(settle_error))
+            model = model_step(params, settle_error[0], step, step_after, len(settle_error), state)
         except ValueError as error_text:
             model = None
             notes.append(f"step_error_pct not printed: the edge model refused the fit: {error_text}")
         if model is not None:
             try:
-                step_error, _, _ = figures.step_error_pct(ref_times, settle_error, step_time, model,
-                                                          step_after, REF_PERIOD, step_band)
+                step_error, _, model_response = figures.step_error_pct(ref_times, settle_error, step_time, model,
+                                                                       step_after, REF_PERIOD, step_band)
+                figures_out["step_model_zero_ns"] = model_response["zero_crossing"] * 1e9
+                figures_out["step_model_settle_ns"] = model_response["settling"] * 1e9
             except measure.MeasurementError as error_text:
                 notes.append(f"step_error_pct not measured: {error_text}")
+            np.savetxt(workdir / "step_compare.txt",
+                       np.column_stack([np.arange(len(settle_error)), settle_error * 1e12, model * 1e12]),
+                       fmt="%.4f", header="cycle settling_run_ps model_ps")
 
     locked = bool(settle["settle_locked"]) and figures.transistor_locked(checks)
     slew = figures.KP_FINE * lsb * REF_PERIOD
@@ -1171,6 +1194,32 @@ def transistor_plot(path, transistor, lsb):
     tie_axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
+
+
+def filter_state(rows, codes, edge):
+    """The logic's fine code, raw integral and dither as the model must start from them at a
+    reference edge, from the trace, whose row n holds the state just before edge n.
+
+    The code applied after edge n - 1 must be the code on the IP's ports in that cycle, or
+    the trace and the waveform are not aligned."""
+    rows = np.asarray(rows)
+    if rows.ndim != 2 or rows.shape[1] < 9:
+        raise BenchError("the logic trace has too few columns for the filter state")
+    cycles = rows[:, 0].astype(int)
+    if not np.array_equal(cycles, np.arange(cycles.size)):
+        raise BenchError("the logic trace does not hold one row a cycle from cycle 0")
+    codes = np.asarray(codes)
+    compared = np.arange(1, min(cycles.size, codes.size + 1))
+    if compared.size < 8:
+        raise BenchError("the logic trace is too short to check against the waveform")
+    mismatched = np.flatnonzero(rows[compared, 6] != codes[compared - 1])
+    if mismatched.size:
+        raise BenchError(f"the trace's fine code differs from the waveform's in {mismatched.size} cycles, "
+                         f"first after edge {compared[mismatched[0]] - 1}")
+    if not 0 <= edge < cycles.size - 1:
+        raise BenchError(f"edge {edge} lies outside the logic trace")
+    code, integral, dither = rows[edge + 1, 6:9]
+    return int(code), int(integral), int(dither)
 
 
 def measure_trace(path):

@@ -5,7 +5,8 @@ from riedge.measure import MeasurementError
 
 KP_FINE = 1 / 8             # judged fine-gear proportional step, LSB
 KP_PULL_IN = 1.0            # first pull-in gain, LSB
-PULL_IN_CYCLES = 6          # four at Kp 1, two at Kp 1/2
+PULL_IN_STAGE_CYCLES = 4    # decisions at each of Kp 1, 1/2 and 1/4 LSB
+PULL_IN_CYCLES = 3 * PULL_IN_STAGE_CYCLES
 JUDGED_CYCLES = 20
 REACH_EXTRA_CYCLES = 3
 SLOPE_FRACTION = 0.5        # of Kp·LSB·T_ref a cycle

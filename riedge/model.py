@@ -415,12 +415,14 @@ def check_phase_step(params):
     }
 
 
-def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
+def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed, filter_state=None):
     """Phase error (divider edge minus reference edge, s) at each reference cycle, in forced
     fine gear from the presets, with a reference phase step of step_s from step_cycle on.
 
-    The filter is the bit-exact mirror of the RTL. The ring runs noiseless unless
-    params carry ring_noise, as the transistor run it is compared with is noiseless."""
+    The filter is the bit-exact mirror of the RTL. It starts loaded with the presets, or from
+    filter_state (the code applied in the first cycle, the raw integral and the dither
+    accumulator) taken from the logic. The ring runs noiseless unless params carry
+    ring_noise, as the transistor run it is compared with is noiseless."""
     table, ratio, t_ref, gains = check_phase_step(params)
     cycles = int(cycles)
     step_cycle = int(step_cycle)
@@ -444,6 +446,11 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed):
 
     # start a quarter period ahead, with the first divider edge at the initial error
     code = loop.clock(0, load=True, preset_int=gains["preset_int"], preset_frac=gains["preset_frac"])
+    if filter_state is not None:
+        code, integral, dither = (int(value) for value in filter_state)
+        if not (0 <= code <= 255 and 0 <= integral <= TOP and 0 <= dither <= FRACTION_MASK):
+            raise ModelError(f"filter state {filter_state} is outside the filter's range")
+        loop.integral, loop.dither, loop.fine_code = integral, dither, code
     frequency = table.frequency(band, code)
     first, _ = model.thresholds()
     t_first_ring = initial_error_s - model.delay

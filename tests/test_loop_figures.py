@@ -10,7 +10,8 @@ LSB_TT = 0.00058
 OFFSET = 60e-12
 
 
-PULL_IN_GAINS = [1.0] * 4 + [0.5] * 2
+PULL_IN_GAINS = [1.0] * 4 + [0.5] * 4 + [0.25] * 4
+PLAN_GAINS = [1.0] * 4 + [0.5] * 2          # the plan's pull-in, four at Kp 1 and two at 1/2
 
 
 def bang_bang_loop(start, lsb, judged=figures.JUDGED_CYCLES, preset_error=0.0, gains=PULL_IN_GAINS,
@@ -212,11 +213,40 @@ def test_wrong_sign_correction_fails(start):
 def test_pull_in_without_raised_gains_is_too_slow(start):
     """At the judged gain alone the tt loop slews 0.73 ps a cycle and turns long after
     15 ps over Kp 1 LSB, plus three cycles."""
-    error, early, codes = bang_bang_loop(start, LSB_TT, gains=[figures.KP_FINE] * 6)
+    error, early, codes = bang_bang_loop(start, LSB_TT, gains=[figures.KP_FINE] * len(PULL_IN_GAINS))
     passed, checks = locked(error, early, codes, LSB_TT)
     assert not passed
     assert checks["reach"] == pytest.approx(abs(start) / (LSB_TT * T_REF) + 3)
     assert not checks["change_ok"]
+
+
+def test_pull_in_gains_match_the_bench():
+    assert len(PULL_IN_GAINS) == figures.PULL_IN_CYCLES
+
+
+@pytest.mark.parametrize("preset_error", [-0.04, 0.0, 0.04])
+@pytest.mark.parametrize("start", [-20e-12, -16e-12, -13e-12, -10e-12, 10e-12, 11e-12, 14e-12, 17e-12, 20e-12])
+def test_halving_pull_in_locks_from_ten_to_twenty_ps(start, preset_error):
+    """Kp 1, 1/2 and 1/4 LSB for four decisions each leave the first judged edge within
+    one LSB of phase of the lock phase at the tt LSB, with the preset up to a third of Kp off."""
+    lsb = 0.000605
+    error, early, codes = bang_bang_loop(start, lsb, preset_error=preset_error)
+    passed, checks = locked(error, early, codes, lsb)
+    assert passed
+    assert abs(error[len(PULL_IN_GAINS)] - OFFSET) < lsb * T_REF
+
+
+def test_plan_pull_in_leaves_the_judged_window_off_phase():
+    """With two decisions at Kp 1/2 a start 11 ps late at the tt LSB is still 11 ps off at the
+    first judged edge, and the judged decisions are all one way; the halving pull-in lands
+    within 1.1 ps."""
+    lsb = 0.000605
+    error, early, codes = bang_bang_loop(11e-12, lsb, gains=PLAN_GAINS)
+    passed, checks = locked(error, early, codes, lsb, pull_in=len(PLAN_GAINS))
+    assert not passed and not checks["both_ok"]
+    assert error[len(PLAN_GAINS)] - OFFSET == pytest.approx(11e-12, abs=0.2e-12)
+    error, early, codes = bang_bang_loop(11e-12, lsb)
+    assert abs(error[len(PULL_IN_GAINS)] - OFFSET) < 1.2e-12
 
 
 @pytest.mark.parametrize("preset_error", [1.5 * figures.KP_FINE, -1.5 * figures.KP_FINE])

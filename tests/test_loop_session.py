@@ -51,26 +51,29 @@ def test_pulse_matches_the_pwl_reference():
 
 def test_preset_writes_stage_the_fraction_before_the_load():
     writes = loop_bench.preset_writes(40, 131.3)
-    assert [cycle for cycle, _, _ in writes] == [40, 41, 43, 47, 48, 49, 50]
-    assert [address for _, address, _ in writes] == [10, 3, 4, 5, 6, 5, 6]
+    assert [cycle for cycle, _, _ in writes] == [40, 41, 43, 47, 48, 51, 52, 55, 56]
+    assert [address for _, address, _ in writes] == [10, 3, 4, 5, 6, 5, 6, 5, 6]
     assert writes[0][2] == 77 and writes[1][2] == 131
     assert writes[2][2] == loop_bench.GEAR_FINE | loop_bench.GEAR_TRACK
-    assert [data for _, _, data in writes[3:]] == [0x50, 0x50, 0x70, 0x70]
+    assert [data for _, _, data in writes[3:]] == [0x50, 0x50, 0x60, 0x60, 0x70, 0x70]
 
 
 def test_pull_in_gains_reach_the_right_decisions():
     """A write at edge n acts on the decision of edge n + 1: GEAR on the run's first edge,
-    Kp 1/2 on its fifth and Kp 1/8 on its seventh."""
+    Kp 1/2 on its fifth, Kp 1/4 on its ninth and Kp 1/8 on its thirteenth."""
     writes = loop_bench.preset_writes(40, 131.3)
     start = 40 + loop_bench.START_AFTER_WRITE
     acting = {(address, data): cycle + 1 for cycle, address, data in writes}
     assert acting[(4, loop_bench.GEAR_FINE | loop_bench.GEAR_TRACK)] == start
     assert acting[(5, loop_bench.KP_HALF)] == start + 4
-    assert acting[(5, loop_bench.KP_FINE)] == start + 6
+    assert acting[(5, loop_bench.KP_QUARTER)] == start + 8
+    assert acting[(5, loop_bench.KP_FINE)] == start + 12
+    assert acting[(6, loop_bench.KI_FINE)] == start + 13
 
 
 def test_kp_bytes_give_the_pull_in_gains():
-    for byte, gain in [(loop_bench.KP_PULL_IN, 1.0), (loop_bench.KP_HALF, 0.5), (loop_bench.KP_FINE, 1 / 8)]:
+    for byte, gain in [(loop_bench.KP_PULL_IN, 1.0), (loop_bench.KP_HALF, 0.5), (loop_bench.KP_QUARTER, 0.25),
+                       (loop_bench.KP_FINE, 1 / 8)]:
         assert 16 / 2 ** (byte >> 4) == gain
     assert 16 / 2 ** (loop_bench.KP_FINE >> 4) == loop_bench.figures.KP_FINE
 
@@ -85,6 +88,57 @@ def test_session_deck_fills_every_field(tmp_path):
     assert '"+band=8" "+fine=94" "+writes=1" "+trace"' in text
     assert ".tran 25p 5.000000e-07 0 1.2500e-11" in text
     assert "pwl(0 0\n+" not in text.lower() and "vgrid" not in text.lower()
+
+
+def test_wait_byte_covers_the_bias_and_the_presets():
+    """The bias wait (two cycles a step) outlasts the bias's 87.8 ns start at ss_hot and the
+    six preset writes that follow CTRL; the ring wait stays at its default of 4."""
+    presets = loop_bench.presets_for(8, 94.5)
+    bias_cycles = 2 * (presets["wait"] & 0xF)
+    assert presets["wait"] >> 4 == 4
+    assert bias_cycles * REF_PERIOD > 87.8e-9
+    writes_after_ctrl = len([key for key in ("kp", "ki", "band", "frac", "fine", "gear") if key in presets])
+    assert bias_cycles > writes_after_ctrl
+    deck = loop_bench.session_deck({"header": "h", "netlist": "n", "kit_cells": "k", "vdd": VDD, "vvp": "v"},
+                                   presets, 100e-9, 12.5e-12)
+    assert '"+wait=69"' in deck
+
+
+def trace_rows(codes, integral=128 << 20, dither=0):
+    """Logic trace rows as the wrapper writes them: row n holds the code applied after edge n - 1."""
+    rows = []
+    for cycle in range(len(codes) + 1):
+        code = 128 if cycle == 0 else codes[cycle - 1]
+        rows.append([cycle, 128, 0, 0, 0, 1, code, integral + cycle, dither + 2 * cycle])
+    return np.array(rows)
+
+
+def test_filter_state_takes_the_row_after_the_edge():
+    codes = [120, 121, 122, 123, 124, 125, 126, 127, 128, 129]
+    rows = trace_rows(codes)
+    assert loop_bench.filter_state(rows, codes, 4) == (124, (128 << 20) + 5, 10)
+    assert loop_bench.filter_state(rows, codes, 0) == (120, (128 << 20) + 1, 2)
+
+
+def test_filter_state_fails_on_a_trace_one_cycle_off():
+    codes = [120, 121, 122, 123, 124, 125, 126, 127, 128, 129]
+    with pytest.raises(BenchError, match="differs"):
+        loop_bench.filter_state(trace_rows(codes), [119] + codes[:-1], 4)
+    with pytest.raises(BenchError, match="differs"):
+        loop_bench.filter_state(trace_rows(codes), codes[1:] + [130], 4)
+
+
+def test_filter_state_fails_on_a_short_or_garbled_trace():
+    codes = [120, 121, 122, 123, 124, 125, 126, 127, 128, 129]
+    rows = trace_rows(codes)
+    with pytest.raises(BenchError, match="columns"):
+        loop_bench.filter_state(rows[:, :6], codes, 4)
+    with pytest.raises(BenchError, match="one row a cycle"):
+        loop_bench.filter_state(np.delete(rows, 3, axis=0), codes, 4)
+    with pytest.raises(BenchError, match="too short"):
+        loop_bench.filter_state(rows[:5], codes[:4], 2)
+    with pytest.raises(BenchError, match="outside"):
+        loop_bench.filter_state(rows, codes, 10)
 
 
 def test_kit_buffer_gets_junctions():

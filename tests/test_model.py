@@ -211,6 +211,35 @@ def test_loop_settles_at_the_sampler_offset():
     assert np.ptp(final) <= 3 * LSB_PHASE
 
 
+def test_filter_state_of_the_preset_changes_nothing():
+    params = step_params(preset_int=128, preset_frac=64)
+    loaded = model.phase_step(params, 90e-12, 20e-12, 70, 120, seed=2)
+    state = (128, (128 << model.FRACTION_BITS) | (64 << model.PRESET_SHIFT), 0)
+    assert np.array_equal(model.phase_step(params, 90e-12, 20e-12, 70, 120, seed=2, filter_state=state), loaded)
+
+
+def test_filter_state_sets_code_integral_and_dither():
+    """Half an LSB of dither already in the accumulator brings a carry sooner, so the phase
+    moves one LSB at a different cycle; a code one LSB lower in the first cycle moves every
+    later edge by one LSB of phase."""
+    params = step_params(preset_int=128, preset_frac=64)
+    integral = (128 << model.FRACTION_BITS) | (64 << model.PRESET_SHIFT)
+    base = model.phase_step(params, 400e-12, 0.0, 20, 20, seed=1, filter_state=(128, integral, 0))
+    dithered = model.phase_step(params, 400e-12, 0.0, 20, 20, seed=1,
+                                filter_state=(128, integral, 1 << (model.FRACTION_BITS - 1)))
+    assert not np.array_equal(base, dithered)
+    assert np.max(np.abs(base - dithered)) == pytest.approx(LSB_PHASE, rel=0.05)
+    lower = model.phase_step(params, 400e-12, 0.0, 20, 20, seed=1, filter_state=(127, integral, 0))
+    assert np.allclose(lower[1:] - base[1:], -LSB_PHASE, rtol=0.05)
+
+
+@pytest.mark.parametrize("state", [(256, 0, 0), (128, model.TOP + 1, 0), (128, 0, 1 << model.FRACTION_BITS),
+                                   (-1, 0, 0)])
+def test_filter_state_outside_the_filter_fails(state):
+    with pytest.raises(ModelError, match="filter state"):
+        model.phase_step(step_params(), 90e-12, 20e-12, 70, 120, seed=2, filter_state=state)
+
+
 def test_wrong_sign_loop_runs_away():
     # a table whose frequency rises with code has the loop's sign wrong and is refused
     codes = np.array([96.0, 160.0])

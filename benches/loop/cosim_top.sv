@@ -15,7 +15,7 @@
 //                             [0]          lock
 //
 // Plusargs, all decimal: +band= +fine= +frac= (the FINE fractional byte)
-// +gear= (the GEAR byte) +ratio= (6, 7 or 8) and optionally +kp= +ki=.
+// +gear= (the GEAR byte) +ratio= (6, 7 or 8) and optionally +kp= +ki= +wait= (the WAIT byte).
 // With +writes the host also looks, at every reference edge, for the next
 // file of later writes in the run folder, logic_writes_1.txt, then _2 and so
 // on. Each line of one is "cycle address data", in decimal, with cycles in
@@ -24,7 +24,8 @@
 // another that was measured in the same run. A write for a cycle that has
 // passed ends the simulation.
 // +trace writes logic_trace.txt in the run folder, one line a reference cycle: cycle, integral integer part,
-// integral fraction (of 4096), early, lock, fine gear.
+// integral fraction (of 4096), early, lock, fine gear, fine code, and the filter's whole integral and
+// dither accumulator (raw), all as they stand just before that edge.
 module cosim_top (
     input  logic [3:0]  cosim_in,
     output logic [29:0] cosim_out
@@ -69,7 +70,7 @@ module cosim_top (
     int         frac_code  = 0;
     int         gear_code  = 8'b0000_1010;   // forced fine, track from presets
     int         divide     = 8;
-    int         kp_code, ki_code;
+    int         kp_code, ki_code, wait_code;
     logic [11:0] writes [0:7];                // {addr, data}
     int          write_count;
     int          cycle = 0;                   // reference edges since the start
@@ -85,9 +86,12 @@ module cosim_top (
         void'($value$plusargs("gear=%d", gear_code));
         void'($value$plusargs("ratio=%d", divide));
 
-        // CTRL goes first, so the sequencer's bias wait covers the other presets, which it
+        // WAIT, when given, goes before CTRL, because the sequencer takes it while off.
+        // CTRL goes next, so the sequencer's bias wait covers the other presets, which it
         // reads only when it enables the ring.
         write_count = 0;
+        if ($value$plusargs("wait=%d", wait_code))
+            writes[write_count++] = {4'd13, 8'(wait_code)};
         writes[write_count++] = {4'd0, 3'd0, 1'b0, 1'b0, 2'(divide - 6), 1'b1};
         if ($value$plusargs("kp=%d", kp_code))
             writes[write_count++] = {4'd5, 8'(kp_code)};
@@ -172,9 +176,10 @@ module cosim_top (
     always @(posedge clk) begin
         cycle <= cycle + 1;
         if (trace_file != 0)
-            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d\n", cycle,
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d\n", cycle,
                     dut.u_loop_filter.integral[19:12], dut.u_loop_filter.integral[11:0],
-                    early, lock, dut.u_gear_ctrl.fine_gear);
+                    early, lock, dut.u_gear_ctrl.fine_gear, dut.u_loop_filter.fine_code,
+                    dut.u_loop_filter.integral_full, dut.u_loop_filter.dither_acc);
         if (trace_file != 0)
             $fflush(trace_file);
     end

@@ -29,7 +29,10 @@ rn5 n4 n5 1
 rn6 n4 n6 1
 rn7 n4 n7 1
 .model divided_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-.model divided_dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+* The divider reads this edge back through an adc_bridge, which sees its input only at the
+* simulator's time points. A 60 ps ramp crossed by 40 to 60 ps steps moved single divider
+* edges by up to 18 ps (settling run at ff_cold); a 1 ps ramp puts every edge on its event.
+.model divided_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)
 .ends dco
 
 * DIVIDER
