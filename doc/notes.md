@@ -756,16 +756,74 @@ that record reached −0.362 V at ss_hot against −0.179 V now.
 
 ## Settling run spikes at ff_cold
 
-- In the clean-clone CI run of a083efe the settling run at ff_cold (behavioural ring and
-  divider fitted to the hold run, sampler, bias, kit buffers and logic real) held lock, but
-  its last 40 cycles held two single cycles where the divider edge read 17 and 14 ps late and
-  came back at the next edge. A loop that slews 0.56 ps a cycle cannot move its phase so, so
-  we read them as a measurement error. At both edges ngspice had taken steps of 40 to 60 ps
-  across the behavioural divider's 60 ps output ramp, since the behavioural runs keep a
-  250 ps maximum step. The spikes put the final phase 20.9 ps peak to peak against a band of
-  13.4 ps, so `locked` read 0 at ff_cold although the transistor run passed every part.
-- A rerun of that settling deck at a 25 ps maximum step reached 170 ns of its 2.05 µs in
-  about 40 CPU s, so the whole deck would take about eight CPU minutes, and it was stopped
-  there. The fix
-  (a finer step on the behavioural runs, or edges taken from the bridges' own events) is
-  still to be made, and the lock row stays listed.
+- In the clean-clone CI run of a083efe the settling run at ff_cold held lock, but its last
+  40 cycles held two single cycles where the divider edge read 17 and 14 ps late and came
+  back at the next edge, so the final phase spanned 20.9 ps against a band of 13.4 ps and
+  `locked` read 0 although the transistor run passed every part.
+- We first put this down to ngspice stepping across the divider's output ramp. That was
+  wrong: the fitted divider's ramp is 268 ps at ff_cold and its crossings are well
+  resolved. The late edges came one stage earlier. The behavioural divider reads the
+  behavioural ring through an `adc_bridge`, which sees its input only at the simulator's
+  time points, and the ring's `dac_bridge` drew a 60 ps ramp that the 40 to 60 ps steps
+  crossed anywhere. A divider edge therefore started up to a step late. The ring's ramp is
+  now 1 ps, so every divider edge starts on its ring event. On the ff_cold settling deck of
+  the CI run the largest change of the final phase from one cycle to the next fell from
+  14.3 to 3.8 ps, and the deck ran in 73 CPU s against 85. At a 50 ps maximum step with
+  the old ramp the spikes stayed (59 and 70 ps edges against about 44 ps), and with
+  `xtrtol` at 1 they stayed too (33 ps against about 42 ps).
+
+## Pull-in, waits and the lock window of the settling run
+
+These are branch runs of the `loop` bench on the schematic at each corner (commit da1955f
+and its working tree before it), with nothing else changed in the IP.
+
+- At tt the transistor run of the CI run of a083efe turned at cycle 4 and then sat 7 to
+  12 ps below the lock phase, because four decisions at Kp 1 LSB overshoot by about two
+  steps (the decision acts two edges later) and two at Kp 1/2 brought back only about 5 ps.
+  At Kp 1/8 the rest came back at about 0.3 ps a cycle, so 16 of the 20 judged decisions
+  were early and `early` stayed at 1 for ten cycles. The preset was not the cause: the
+  judged cycles. codes put the hold code about 0.02 LSB from it. The noiseless loop of
+  `tests/test_loop_figures.py` shows the same at the tt LSB, where the plan's four and two
+  decisions leave the first judged edge up to 12 ps off for starts of 10 to 20 ps.
+- The pull-in now halves Kp and Ki together every four decisions, through Kp 1, 1/2 and
+  1/4 LSB, as the logic's gear shift does on a longer scale, and then judges 20 cycles at
+  Kp 1/8. In the noiseless loop this lands the first judged edge within one LSB of phase for
+  every start of 10 to 20 ps either way and a preset up to a third of Kp off. It costs six
+  more reference cycles than the plan's pull-in.
+- The host now writes WAIT before CTRL (WAIT taken while the sequencer is off), with a bias
+  wait of 10 cycles (100 ns, over the bias's 87.8 ns start at ss_hot) and the default ring
+  wait of 4 cycles. The ring starts about seven cycles earlier, and the hold runs measured
+  the same waits after enable as before (5, 7 and 5 cycles at tt, ss_hot and ff_cold).
+- With the ring's edges on their events the settling run at ss_hot never asserted lock.
+  The logic's first fine-gear window opens before the released divider's first edges and
+  counted 125 edges against 128, so lock came one window later, after the final window had
+  opened. The final window now opens after three windows (204 cycles after the release).
+- Results (branch runs, schematic): `locked` = 1 at tt, ss_hot and ff_cold. The judged
+  cycles held their phase at -0.16, -0.26 and -0.01 ps a cycle (limits 0.38, 0.48 and
+  0.28) within 6.1, 6.6 and 2.8 ps of their mean, with 10, 9 and 10 of 20 decisions early,
+  `dj_pp_ps` 10.5, 11.2 and 5.0 ps, `spur_dbc` -76.7, -74.7 and -85.1 dBc and `power_mw`
+  8.22 at tt. The bench took 793, 773 and 772 CPU s with two other benches running beside it.
+
+## Model against the settling run
+
+- `step_error_pct` compares the edge model with the settling run after a step of 4 LSB of
+  phase. Both are noiseless, and at Kp 1/8 the phase moves a whole LSB (4.5 to 7.7 ps) each
+  time the dither carries, against 0.3 to 0.6 ps of average slew a cycle, so the first zero
+  crossing and the last entry into the 3 LSB band each move by several cycles when one
+  carry moves.
+- The model started from the presets while the logic's filter had run from its load, so
+  their dither carries fell in different cycles from the start. The bench now takes the
+  code, the integral and the dither accumulator from the logic's trace at the first
+  compared edge (the trace's codes are checked against the IP's code lines in every cycle).
+  On the ff_cold settling deck the model then followed the run within 0.1 ps for the 60
+  cycles up to the step and 15 cycles after it.
+- After that the two part where a decision differs near the threshold. In the settling run
+  the transistor sampler's decisions are not a clean function of the measured phase error:
+  at ff_cold edges called late lay as low as 37.7 ps and edges called early as high as
+  45.3 ps, with 250, 50 and 25 ps maximum steps alike, and neither the previous decision
+  nor the code step of the cycle explains it. In the whole-IP transistor run the decisions
+  are ordered within 2 ps. The cause is not found.
+- `step_error_pct` read 7.5, 16.7 and 37.2% at tt, ss_hot and ff_cold with the model from
+  the presets, and 43.1, 16.8 and 27.7% with the model from the logic's state (branch runs
+  above). The row stays listed. We keep the start from the logic's state, because it removes
+  a known difference, and the figure now moves with the decisions near the threshold.
