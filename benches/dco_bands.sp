@@ -6,6 +6,103 @@ riedge oscillator bands: every band at fine 0 and 255, the band plates and settl
 .options method=trap klu gminsteps=0
 .param band=0
 
+* RING, BUFFERS AND DIVIDER
+* The analog top less its bias and sampler, which sit idle in this bench and cost a tenth of
+* every time step. The divider drives a copy of the sampler's input stage instead, and the
+* instances and wires must stay those of riedge_analog (tests/test_dco_bands.py).
+.subckt riedge_ring_divider vdd vss dco_en band0 band1 band2 band3 band4
++ ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
++ ratio0 ratio1 div_rstb div_clk p0 p1 p2 p3 p4 p5 p6 p7
+
+* OSCILLATOR AND PHASE BUFFERS
+xdco vdd vss dco_en band0 band1 band2 band3 band4 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
++ ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 n0 n1 n2 n3 n4 n5 n6 n7 dco
+xbuf0 vdd vss n0 p0 aux0 phase_buffer
+xbuf1 vdd vss n1 p1 aux1 phase_buffer
+xbuf2 vdd vss n2 p2 aux2 phase_buffer
+xbuf3 vdd vss n3 p3 aux3 phase_buffer
+xbuf4 vdd vss n4 p4 aux4 phase_buffer
+xbuf5 vdd vss n5 p5 aux5 phase_buffer
+xbuf6 vdd vss n6 p6 aux6 phase_buffer
+xbuf7 vdd vss n7 p7 aux7 phase_buffer
+
+* DIVIDER AND THE SAMPLER'S INPUT STAGE
+xdiv vdd vss aux0 ratio0 ratio1 div_rstb div_clk divider
+xload vdd vss div_clk riedge_div_load
+
+* AUXILIARY DUMMY LOADS
+xdum1 vdd vss aux1 riedge_aux_dummy
+xdum2 vdd vss aux2 riedge_aux_dummy
+xdum3 vdd vss aux3 riedge_aux_dummy
+xdum4 vdd vss aux4 riedge_aux_dummy
+xdum5 vdd vss aux5 riedge_aux_dummy
+xdum6 vdd vss aux6 riedge_aux_dummy
+xdum7 vdd vss aux7 riedge_aux_dummy
+
+* WIRE ESTIMATES OF THE ANALOG TOP
+cw_n0 n0 vss 15f
+cw_n1 n1 vss 15f
+cw_n2 n2 vss 15f
+cw_n3 n3 vss 15f
+cw_n4 n4 vss 15f
+cw_n5 n5 vss 15f
+cw_n6 n6 vss 15f
+cw_n7 n7 vss 15f
+cw_p0 p0 vss 3f
+cw_p1 p1 vss 3f
+cw_p2 p2 vss 3f
+cw_p3 p3 vss 3f
+cw_p4 p4 vss 3f
+cw_p5 p5 vss 3f
+cw_p6 p6 vss 3f
+cw_p7 p7 vss 3f
+cw_aux0 aux0 vss 3.75f
+cw_aux1 aux1 vss 3.75f
+cw_aux2 aux2 vss 3.75f
+cw_aux3 aux3 vss 3.75f
+cw_aux4 aux4 vss 3.75f
+cw_aux5 aux5 vss 3.75f
+cw_aux6 aux6 vss 3.75f
+cw_aux7 aux7 vss 3.75f
+cw_band0 band0 vss 12f
+cw_band1 band1 vss 12f
+cw_band2 band2 vss 12f
+cw_band3 band3 vss 12f
+cw_band4 band4 vss 12f
+cw_ft0 ft0 vss 15f
+cw_ft1 ft1 vss 15f
+cw_ft2 ft2 vss 15f
+cw_ft3 ft3 vss 15f
+cw_ft4 ft4 vss 15f
+cw_ft5 ft5 vss 15f
+cw_ft6 ft6 vss 15f
+cw_ft7 ft7 vss 15f
+cw_ft8 ft8 vss 15f
+cw_ft9 ft9 vss 15f
+cw_ft10 ft10 vss 15f
+cw_ft11 ft11 vss 15f
+cw_ft12 ft12 vss 15f
+cw_ft13 ft13 vss 15f
+cw_ft14 ft14 vss 15f
+cw_fb0 fb0 vss 15f
+cw_fb1 fb1 vss 15f
+cw_fb2 fb2 vss 15f
+cw_fb3 fb3 vss 15f
+cw_dco_en dco_en vss 12f
+cw_ratio0 ratio0 vss 12f
+cw_ratio1 ratio1 vss 12f
+cw_div_rstb div_rstb vss 12f
+cw_div div_clk vss 15f
+.ends riedge_ring_divider
+
+* The sampler's first two inverters on div (XMPD0, XMND0, XMPD1 and XMND1)
+.subckt riedge_div_load vdd vss in
+xmp0 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn0 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp1 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends riedge_div_load
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
@@ -14,7 +111,6 @@ vss vss 0 0
 * CODES FROM THE LOGIC
 * Every control line comes from a kit buffer, as from the synthesised logic. The band, fine,
 * ratio, reset and enable lines are set by the control script while the transient is stopped.
-vc_bias c_bias_en 0 {vdd}
 vc_dco c_dco_en 0 dc 0
 vc_b0 c_band0 0 dc 0
 vc_b1 c_band1 0 dc 0
@@ -47,7 +143,6 @@ vc_r0 c_ratio0 0 dc 0
 vc_r1 c_ratio1 0 dc {vdd}
 vc_rst c_div_rstb 0 dc 0
 
-xl_bias c_bias_en vss vss vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2
 xl_dco c_dco_en vss vss vdd_logic vdd_logic dco_en sky130_fd_sc_hd__buf_2
 xl_b0 c_band0 vss vss vdd_logic vdd_logic band0 sky130_fd_sc_hd__buf_2
 xl_b1 c_band1 vss vss vdd_logic vdd_logic band1 sky130_fd_sc_hd__buf_2
@@ -77,11 +172,10 @@ xl_r0 c_ratio0 vss vss vdd_logic vdd_logic ratio0 sky130_fd_sc_hd__buf_2
 xl_r1 c_ratio1 vss vss vdd_logic vdd_logic ratio1 sky130_fd_sc_hd__buf_2
 xl_rst c_div_rstb vss vss vdd_logic vdd_logic div_rstb sky130_fd_sc_hd__buf_2
 
-* IP, LANE LOADS AND A QUIET REFERENCE
-vref ref_in 0 0
-xip vdd vss ref_in bias_en dco_en band0 band1 band2 band3 band4
+* IP AND LANE LOADS
+xip vdd vss dco_en band0 band1 band2 band3 band4
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
-+ ratio0 ratio1 div_rstb refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_analog
++ ratio0 ratio1 div_rstb div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_ring_divider
 cl0 p0 vss 50f
 cl1 p1 vss 50f
 cl2 p2 vss 50f

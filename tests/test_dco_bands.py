@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -380,3 +381,91 @@ def test_deck_fails_where_the_ring_stops(tmp_path):
     assert "no edges" in done.stdout
     with pytest.raises(ValueError):
         dco_bands.parse(done.stdout)
+
+
+# BENCH TOP
+
+ROOT = Path(__file__).parent.parent
+IDLE = {"xbias", "xsamp", "cw_ref_in", "cw_refclk", "cw_early", "cw_vbn", "cw_bias_en"}
+LOAD_COPIES = {"xmpd0": "xmp0", "xmnd0": "xmn0", "xmpd1": "xmp1", "xmnd1": "xmn1"}
+LOAD_NODES = {"div": "in", "div1": "mid", "div2": "out", "vdd": "vdd", "vss": "vss"}
+
+
+def subckt_elements(text, name):
+    """Element lines of one subcircuit, continuations joined, in lower case with single spaces."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.S | re.M | re.I)
+    if not match:
+        raise ValueError(f"no subcircuit {name}")
+    joined = re.sub(r"\n\+", " ", match.group(0))
+    return [" ".join(line.lower().split()) for line in joined.splitlines()[1:-1]
+            if line.strip() and not line.lstrip().startswith(("*", "."))]
+
+
+def top_differences(analog_text, deck_text):
+    """Lines found in only one of the analog top, less its bias and sampler, and the bench's own top."""
+    analog = [line for line in subckt_elements(analog_text, "riedge_analog") if line.split()[0] not in IDLE]
+    bench = [line for line in subckt_elements(deck_text, "riedge_ring_divider") if line.split()[0] != "xload"]
+    return sorted(set(analog) ^ set(bench)) + (["repeated line"] if len(set(bench)) != len(bench) else [])
+
+
+def device(line):
+    words = line.split()
+    sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    return words[0], words[1:5], words[5], float(sizes["w"]), float(sizes["l"])
+
+
+def load_differences(sampler_text, deck_text):
+    """Devices of the divider's load copy that differ from the sampler's input stage."""
+    sampler = {device(line)[0]: device(line) for line in subckt_elements(sampler_text, "sampler")}
+    load = {device(line)[0]: device(line) for line in subckt_elements(deck_text, "riedge_div_load")}
+    wrong = []
+    for original, copy in LOAD_COPIES.items():
+        if original not in sampler or copy not in load:
+            wrong.append(f"{original} or {copy} missing")
+            continue
+        _, nodes, model, width, length = sampler[original]
+        if load[copy][1:] != ([LOAD_NODES[node] for node in nodes], model, width, length):
+            wrong.append(copy)
+    return wrong + sorted(set(load) - set(LOAD_COPIES.values()))
+
+
+def test_bench_top_is_the_analog_top_less_bias_and_sampler():
+    assert top_differences((ROOT / "spice/riedge_analog.spice").read_text(), DECK.read_text()) == []
+
+
+def test_a_changed_wire_estimate_is_caught():
+    analog = (ROOT / "spice/riedge_analog.spice").read_text().replace("cw_n3 n3 vss 15f", "cw_n3 n3 vss 16f")
+    assert top_differences(analog, DECK.read_text()) == ["cw_n3 n3 vss 15f", "cw_n3 n3 vss 16f"]
+
+
+def test_a_dropped_instance_is_caught():
+    deck = DECK.read_text().replace("xdum4 vdd vss aux4 riedge_aux_dummy\n", "")
+    assert top_differences((ROOT / "spice/riedge_analog.spice").read_text(), deck) == [
+        "xdum4 vdd vss aux4 riedge_aux_dummy"]
+
+
+def test_a_deck_without_its_top_fails():
+    with pytest.raises(ValueError, match="riedge_ring_divider"):
+        top_differences((ROOT / "spice/riedge_analog.spice").read_text(), "title\n.end\n")
+
+
+def sampler_netlist():
+    path = ROOT / "build/netlist/sampler.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make all first")
+    return path.read_text()
+
+
+def test_divider_load_copies_the_sampler_input():
+    assert load_differences(sampler_netlist(), DECK.read_text()) == []
+
+
+def test_a_resized_load_copy_is_caught():
+    deck = DECK.read_text().replace("xmp1 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ",
+                                    "xmp1 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ")
+    assert load_differences(sampler_netlist(), deck) == ["xmp1"]
+
+
+def test_a_rewired_load_copy_is_caught():
+    deck = DECK.read_text().replace("xmn0 mid in vss vss", "xmn0 in mid vss vss")
+    assert load_differences(sampler_netlist(), deck) == ["xmn0"]
