@@ -7,9 +7,10 @@ riedge oscillator bands: every band at fine 0 and 255, the band plates and settl
 .param band=0
 
 * RING, BUFFERS AND DIVIDER
-* The analog top less its bias and sampler, which sit idle in this bench and cost a tenth of
-* every time step. The divider drives a copy of the sampler's input stage instead, and the
-* instances and wires must stay those of riedge_analog (tests/test_dco_bands.py).
+* The analog top less its bias and sampler. Both sit idle here, with the reference quiet and
+* the divider in reset outside its own run, and cost 13 to 18% of the bench's CPU. The divider
+* drives a copy of the sampler's input stage instead. Every other instance and wire must stay
+* as in riedge_analog, which tests/test_dco_bands.py checks.
 .subckt riedge_ring_divider vdd vss dco_en band0 band1 band2 band3 band4
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
 + ratio0 ratio1 div_rstb div_clk p0 p1 p2 p3 p4 p5 p6 p7

@@ -769,3 +769,85 @@ that record reached −0.362 V at ss_hot against −0.179 V now.
   there. The fix
   (a finer step on the behavioural runs, or edges taken from the bridges' own events) is
   still to be made, and the lock row stays listed.
+
+## Cost of the band bench
+
+The plan gives `dco_bands` 5 CPU minutes a corner. In the clean-clone CI run of 31a7634 it
+took 700, 705 and 692 s at tt, ss_hot and ff_cold (schematic), with the other benches of the
+run sharing the machine. The same decks of that run, run again here beside one other
+simulation, took 333, 328 and 301 s, so CI's load roughly doubles the CPU seconds of the same
+work. A CPU figure below is therefore compared only with one taken beside it.
+
+ngspice holds the step at its 20 ps limit almost everywhere (19.2 to 20.0 ps a point in every
+part of the CI run of 31a7634), so the time points follow the simulated time, at 4.5 to 4.9
+Newton iterations a point. The split by time points, from that run's `plates.txt`:
+
+| Part of the run | Simulated at tt (ns) | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Enable at band 0, 12 reference cycles | 120 | 13.9% | 12.1% | 15.3% |
+| Carry into band bit 4 both ways, 12 cycles each | 240 | 27.8% | 24.2% | 30.8% |
+| Walk, every band at fine 0 and 255 | 366 | 43.9% | 49.6% | 39.2% |
+| Divider at ratios 8, 7 and 6 | 58 | 6.8% | 7.4% | 6.1% |
+| Enables at the 800 MHz band and band 31, 3 ns off before each | 66 | 7.8% | 6.6% | 8.5% |
+
+The cost of an iteration was split by callgrind's instruction counts over 10 ns of the band 0
+record at tt (side decks, not committed): the 29 kit buffers on the code lines take 23%, the
+bias and sampler 11%, the save list of plates and switch currents 0.5%, and the ring, phase
+buffers, divider and dummies the rest.
+
+- Step. At 30 and 40 ps the truncation-error control rejects steps (332 and 506 in 40 ns at
+  tt, 932 and 946 at ff_cold, against one at 20 ps) and every point needs more iterations, so
+  the run costs more than at 20 ps. At 10 ps band 0 at fine 0 runs 0.30% faster at tt
+  (1266.6 against 1262.8 MHz) and 0.34% at ff_cold (1572.5 against 1567.2 MHz). A larger step
+  would move every range figure far beyond its scatter, so the step stays at 20 ps. These are
+  side decks of 40 ns after enable at band 0, timed on p0 after 20 ns.
+- Records. A settling record must be 12 reference cycles long: the 8 that `band_settling`
+  allows and the 4 of the quadratic fit, so that the rate at cycle 8 (fitted over cycles 8 to
+  11) can still show movement and the count can read 9. An 11-cycle record could never fail
+  the row, and a shorter fit is no way out, because at ff_cold the count already sits on the
+  fit's scatter with a span of 4. The three records stay at 120 ns.
+- Walk. A band costs the 2 ns wait for the band drivers, a part period to the first rising
+  edge, two lane periods at each fine code and the period that carries the fine change, about
+  2 ns plus 5.5 periods. That sum gives 368 ns at tt against the 366 ns measured, so the walk
+  has no slack that would not change what it measures.
+
+The bias and sampler sit idle here, with the reference held at 0 V and the divider in reset
+outside its own run. The bench now runs its own top, `riedge_ring_divider`, which is the
+analog top less those two blocks, with the divider driving a copy of the sampler's first two
+inverters on `div`. `tests/test_dco_bands.py` holds its instances and wires to `riedge_analog`
+and the copy to the sampler's netlist. Time points and iterations are unchanged, and the CPU
+falls by 13 to 18%.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CPU before, after, side by side (s) | 333, 272 | 328, 284 | 301, 260 |
+| Time points before, after | 43184, 43187 | 49513, 49513 | 39257, 39267 |
+| `range_low` (MHz) | 367.40, 367.40 | 260.72, 260.72 | 517.02, 517.02 |
+| `range_high` (MHz) | 1262.79, 1262.79 | 1011.12, 1011.12 | 1567.15, 1567.15 |
+| `band_overlap` (%) | 66.22, 66.22 | 64.53, 64.53 | 67.25, 67.22 |
+| `band_step` | 0.377, 0.377 | 0.394, 0.394 | 0.374, 0.374 |
+| `divider_ratios` | 0, 0 | 0, 0 | 0, 0 |
+| `plate_excursion_v` (V) | 0.393, 0.394 | 0.383, 0.383 | 0.416, 0.415 |
+| `settle_cycles_max` | 1, 1 | 1, 1 | 8, 8 |
+| Largest change of a band frequency | 0.006% | 0.004% | 0.035% |
+
+Before is the CI run of 31a7634 (its CPU from its own decks run again beside the after run),
+after is `signoff sim` of 92ab060, both schematic. Of the 55 printed figures a corner, every
+record figure not in the table (hold levels, lowest and highest plates, junction currents and
+settling counts of every record) is unchanged to its printed digit, except these: at tt the
+lowest plate after the carry 16 to 15 (−0.393 to −0.394 V) and its junction current (0.2067
+to 0.2051 nA), at ff_cold the same plate (−0.416 to −0.415 V) and junction currents at the
+carry in the fourth digit, and the divider's period ratios at tt in the third decimal.
+
+No signal reaches the ring from the removed blocks while the divider is held in reset, so
+these are changes of the numerical path. To measure that scatter, the after deck was run
+again with the enable 50 ps later (tt and ff_cold, schematic, outside signoff). That moved
+`range_high` at tt to 1262.87 MHz, band frequencies by up to 0.006% at tt and 0.021% at
+ff_cold, `band_overlap` at ff_cold to 67.22%, and the carry rates at ff_cold by up to 0.005
+LSB a cycle, with `settle_cycles_max` still 8 there.
+
+What sets the floor is the content itself. The three 12-cycle records and the walk take about
+85% of the time points at the 20 ps step, and the kit buffers, which must drive every code
+line with real edges, take a quarter of each iteration. Beside one other run on this machine
+the bench now takes 260 to 284 s, inside its line. Under CI's load, at the ratio of 2.1 to 2.3
+seen above, it would take about 570 to 610 s, about twice the line. It has not run in CI yet.
