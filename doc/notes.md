@@ -847,7 +847,9 @@ ff_cold, `band_overlap` at ff_cold to 67.22%, and the carry rates at ff_cold by 
 LSB a cycle, with `settle_cycles_max` still 8 there.
 
 What sets the floor is the content itself. The three 12-cycle records and the walk take about
-85% of the time points at the 20 ps step, and the kit buffers, which must drive every code
-line with real edges, take a quarter of each iteration. Beside one other run on this machine
+85% of the time points at the 20 ps step. Of each iteration the kit buffers, which must drive
+every code line with real edges, take a quarter, and the divider 9% (callgrind as above, the
+divider replaced by a copy of its clock input), although its count is read only in its own
+58 ns. One transient cannot swap it for that copy outside its run. Beside one other run on this machine
 the bench now takes 260 to 284 s, inside its line. Under CI's load, at the ratio of 2.1 to 2.3
 seen above, it would take about 570 to 610 s, about twice the line. It has not run in CI yet.
