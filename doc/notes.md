@@ -828,20 +828,6 @@ and its working tree before it), with nothing else changed in the IP.
   above). The row stays listed. We keep the start from the logic's state, because it removes
   a known difference, and the figure now moves with the decisions near the threshold.
 
-- In the clean-clone CI run of a083efe the settling run at ff_cold (behavioural ring and
-  divider fitted to the hold run, sampler, bias, kit buffers and logic real) held lock, but
-  its last 40 cycles held two single cycles where the divider edge read 17 and 14 ps late and
-  came back at the next edge. A loop that slews 0.56 ps a cycle cannot move its phase so, so
-  we read them as a measurement error. At both edges ngspice had taken steps of 40 to 60 ps
-  across the behavioural divider's 60 ps output ramp, since the behavioural runs keep a
-  250 ps maximum step. The spikes put the final phase 20.9 ps peak to peak against a band of
-  13.4 ps, so `locked` read 0 at ff_cold although the transistor run passed every part.
-- A rerun of that settling deck at a 25 ps maximum step reached 170 ns of its 2.05 µs in
-  about 40 CPU s, so the whole deck would take about eight CPU minutes, and it was stopped
-  there. The fix
-  (a finer step on the behavioural runs, or edges taken from the bridges' own events) is
-  still to be made, and the lock row stays listed.
-
 ## Cost of the band bench
 
 The plan gives `dco_bands` 5 CPU minutes a corner. In the clean-clone CI run of 31a7634 it
