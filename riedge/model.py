@@ -1,5 +1,7 @@
 """Edge-by-edge time model of the loop: ring, divider, sampler and reference."""
 
+import collections
+import functools
 import math
 
 import numpy as np
@@ -32,8 +34,14 @@ FINE_GAINS = {"kp_shift": 9, "ki_shift": 9, "mantissa": 1}
 def gain_units(kp_shift, ki_shift, mantissa=0):
     """Kp and Ki in integral units. The mantissa scales both by (4 + mantissa)/4, and a Ki
     above Kp is cut to Kp."""
-    kp = (KP_UNITS * (4 + mantissa) // 4) >> kp_shift
-    ki = (KI_UNITS * (4 + mantissa) // 4) >> ki_shift
+    return _gain_units(kp_shift, ki_shift, mantissa, KP_UNITS, KI_UNITS)
+
+
+# the units are passed in so that a test that patches them is not served a stale entry
+@functools.lru_cache(maxsize=None)
+def _gain_units(kp_shift, ki_shift, mantissa, kp_units, ki_units):
+    kp = (kp_units * (4 + mantissa) // 4) >> kp_shift
+    ki = (ki_units * (4 + mantissa) // 4) >> ki_shift
     return kp, min(ki, kp)
 
 
@@ -58,21 +66,19 @@ class LoopFilter:
         else:
             integral = self.integral - move
             out = max(integral - kp, 0)
-        dither_sum = self.dither + (out & FRACTION_MASK)
-        code = ((out >> FRACTION_BITS) + (dither_sum >> FRACTION_BITS)) & 0xFF
-
-        preset = min((preset_int << FRACTION_BITS) | (preset_frac << PRESET_SHIFT), TOP)
-        hold_sum = self.dither + (self.integral & FRACTION_MASK)
         if load:
+            preset = min((preset_int << FRACTION_BITS) | (preset_frac << PRESET_SHIFT), TOP)
             self.fine_code = preset >> FRACTION_BITS
             self.integral, self.dither = preset, 0
         elif not run:
             self.fine_code = self.integral >> FRACTION_BITS
         elif hold:
+            hold_sum = self.dither + (self.integral & FRACTION_MASK)
             self.fine_code = ((self.integral >> FRACTION_BITS) + (hold_sum >> FRACTION_BITS)) & 0xFF
             self.dither = hold_sum & FRACTION_MASK
         else:
-            self.fine_code = code
+            dither_sum = self.dither + (out & FRACTION_MASK)
+            self.fine_code = ((out >> FRACTION_BITS) + (dither_sum >> FRACTION_BITS)) & 0xFF
             self.integral, self.dither = integral, dither_sum & FRACTION_MASK
         return self.fine_code
 
@@ -258,7 +264,7 @@ class EdgeModel:
         self.aperture = sampler_aperture_s
         self.ref_jitter = ref_jitter_s
         self.divider_cycles = {int(ratio): tuple(cycles) for ratio, cycles in (divider_cycles or {}).items()}
-        self.segments = [(0.0, 0.0, 0.0, 0.0)]     # (t_start, t_stop, phase_start, phase_stop)
+        self.segments = collections.deque([(0.0, 0.0, 0.0, 0.0)], maxlen=6)   # (t_start, t_stop, phase_start, phase_stop)
         self.phase = 0.0
         self.origin = 0.0
         self.time = 0.0
@@ -280,7 +286,7 @@ class EdgeModel:
     def start(self, time):
         """Place the model at time with no history, as at a reset."""
         self.time = time
-        self.segments = [(time, time, self.phase, self.phase)]
+        self.segments = collections.deque([(time, time, self.phase, self.phase)], maxlen=6)
 
     def release(self):
         """Divider leaves reset at the present time and counts from the next ring edge."""
@@ -308,25 +314,27 @@ class EdgeModel:
             self.phase = start + max(drift + wander, 0.0)
         self.time = t_stop
         self.segments.append((t_start, t_stop, start, self.phase))
-        if len(self.segments) > 6:
-            self.segments.pop(0)
         return self.edges_between(t_start, t_stop, start, self.phase)
 
     def edges_between(self, t_start, t_stop, phase_start, phase_stop):
         if not self.divider_running or phase_stop <= phase_start:
             return []
         first, high = self.thresholds()
+        ratio = self.ratio
+        span = phase_stop - phase_start
         edges = []
         for offset, level in ((first, 1), (first + high, 0)):
             base = self.origin + offset
-            m = max(0, math.floor((phase_start - base) / self.ratio))
-            while base + m * self.ratio <= phase_stop:
-                crossing = base + m * self.ratio
+            m = max(0, math.floor((phase_start - base) / ratio))
+            crossing = base + m * ratio
+            while crossing <= phase_stop:
                 if crossing > phase_start:
-                    fraction = (crossing - phase_start) / (phase_stop - phase_start)
-                    edges.append((t_start + fraction * (t_stop - t_start) + self.delay, level))
+                    edges.append((t_start + (crossing - phase_start) / span * (t_stop - t_start) + self.delay, level))
                 m += 1
-        return sorted(edges)
+                crossing = base + m * ratio
+        if len(edges) > 1:
+            edges.sort()
+        return edges
 
     def _segment(self, time):
         for segment in reversed(self.segments):
@@ -347,14 +355,19 @@ class EdgeModel:
     def decide(self, ref_time):
         """Sampler decision on the reference edge at ref_time: 1 when the divider is high (early)."""
         instant = ref_time + self.offset - self.delay
-        phase = self.phase_at(instant)
-        level = self.level_at_phase(phase)
-        rate = self.rate_at(instant)
+        t_start, t_stop, p_start, p_stop = self._segment(instant)
+        if t_stop == t_start:
+            phase, rate = p_start, 0.0
+        else:
+            phase = p_start + (p_stop - p_start) * (instant - t_start) / (t_stop - t_start)
+            rate = (p_stop - p_start) / (t_stop - t_start)
+        first, high = self.thresholds()
+        ratio = self.ratio
+        count = phase - self.origin
+        level = 0 if not self.divider_running or count < first else int((count - first) % ratio < high)
         if self.aperture > 0 and self.divider_running and rate > 0:
-            first, high = self.thresholds()
-            count = phase - self.origin
-            distance = min(abs(((count - edge + self.ratio / 2) % self.ratio) - self.ratio / 2)
-                           for edge in (first, first + high))
+            distance = min(abs(((count - first + ratio / 2) % ratio) - ratio / 2),
+                           abs(((count - (first + high) + ratio / 2) % ratio) - ratio / 2))
             if distance / rate < self.aperture / 2:
                 return int(self.rng.integers(2))
         return level
@@ -620,13 +633,15 @@ class HopMirror:
             self.pending = None
             self.gear_from = self.cycle
             code = self.loop.clock(early, load=True, preset_int=preset >> 8, preset_frac=preset & 0xFF)
+            fine = self.fine_gear()
         else:
-            kp_shift, ki_shift, mantissa = self.gains()
-            code = self.loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift, mantissa=mantissa)
+            gains = self.gains()
+            code = self.loop.clock(early, kp_shift=gains[0], ki_shift=gains[1], mantissa=gains[2])
+            fine = gains == (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
         whole = self.loop.integral >> FRACTION_BITS
         inside = MIDDLE_LOW <= whole <= MIDDLE_HIGH
-        self.window_outside &= self.fine_gear() and not inside
-        self.window_inside &= self.fine_gear() and inside
+        self.window_outside &= fine and not inside
+        self.window_inside &= fine and inside
         self.cycle += 1
         if self.cycle % WINDOW_CYCLES == 0:
             if self.window_inside and self.unresolved:
@@ -724,8 +739,9 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
 
     outputs = {"ratio": ratio, "div_rstb": 1, "bias_en": 1, "dco_en": 1}
     cycles = int((duration + 2 * settle) / ref_period) + SETTLE_CYCLES
-    errors = np.full(cycles, np.nan)
-    integral = np.zeros(cycles)
+    # plain lists in the loop, because a numpy element write costs more than the cycle's arithmetic
+    errors = [math.nan] * cycles
+    integral = [0.0] * cycles
     counted = counted_at_start = worst_slip = 0
     t_edge = plant.reference_edge(0)
     for k in range(cycles):
@@ -734,7 +750,7 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
             plant.supply = lambda time, value=along(t_ramp): value
         else:
             plant.temperature = lambda time, value=along(t_ramp): value
-        outputs.update(band=tracker.band, fine=tracker.loop.fine_code)
+        outputs["band"], outputs["fine"] = tracker.band, tracker.loop.fine_code
         t_next = plant.reference_edge(k + 1)
         rising = [time for time, level in plant.interval(t_edge, t_next, outputs) if level]
         early = plant.decide(t_edge)
@@ -743,7 +759,8 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
 
         # divider edges counted up to half a period past each reference edge
         counted += len(rising)
-        before_middle = counted - sum(time >= t_edge + ref_period / 2 for time in rising)
+        middle = t_edge + ref_period / 2
+        before_middle = counted - sum(1 for time in rising if time >= middle)
         if k == 0:
             counted_at_start = before_middle
         slips = before_middle - counted_at_start - k
@@ -751,6 +768,7 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
         if rising:
             errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
         t_edge = t_next
+    errors, integral = np.array(errors), np.array(integral)
 
     # a hop's hit starts from the phase that the fine gear's lag behind the ramp left before it
     offset = np.nanmedian(errors[:min([500] + [hop[0] for hop in tracker.hops])])
