@@ -22,22 +22,34 @@ REF_SOURCE_OHMS = 200
 # scatters by 0.1 ps. At 50 steps a cycle the period reads 0.23% long, and the
 # Newton iterations cost more than the steps saved.
 STEP = 12.5e-12
-ENABLE = 0.5e-9
 # the divider's reset needs four clock cycles with the ring running
 DIVIDER_RELEASE = 8e-9
-START_AFTER = 2e-9
+START_AFTER = 0.1e-9
 START_AGREEMENT = 0.005
 # The tied band plates switch within about a nanosecond of a band change, and the
 # first cycles after it run slow (band 2 read 706 against 796 MHz at ss_hot 0.3 ns
-# after the change), so a probe waits this long before it times a period.
+# after the change), so a probe waits this long before it times a period. The first
+# whole cycle after a fine code change runs within 0.02% of the next, so a fine probe
+# waits only for the kit buffers.
 SETTLE = 3e-9
-POLL = 0.25e-9
-POLLS = 60
+FINE_SETTLE = 0.2e-9
+# Every poll past an edge is simulated time that a sample pays for, so the run jumps
+# to the earliest time an edge can come and then polls finely.
+POLL = 0.05e-9
+POLLS = 200
 RUN_LIMIT = 200e-9
+FINISH = 0.25e-9
 
 # CODE SEARCH
 FIRST_BAND = 8
-SECOND_BAND_OFFSET = 6
+# The second band is guessed from the first band's period, with the period affine in
+# the band code, T(b) = T0 + c*b. The ratio c/T0 grows with the period: it was 0.053,
+# 0.065 and 0.077 at ff_cold, tt and ss_hot in the model bench's band tables (clean-clone
+# CI run of 31a7634, schematic), fitted here as a line in the band-8 period. A guess
+# that misses costs one more band probe, because the band itself comes from the
+# secant through the two measured bands.
+BAND_RATIO_AT_1NS = 0.054
+BAND_RATIO_PER_NS = 0.030
 MID_FINE = 128
 # Plates still settling after a band change moved the frequency by about 0.7% between
 # two fine probes at ss_hot, so the fine secant spans 64 codes (about 4%).
@@ -75,7 +87,7 @@ def code_sources(vdd):
     lines = []
     for name in LOGIC_OUTPUTS:
         if name == "dco_en":
-            lines.append(f"vs_{name} l_{name} 0 PWL(0 0 {ENABLE:.3e} 0 {ENABLE + 0.1e-9:.3e} {vdd:.4g})")
+            lines.append(f"vs_{name} l_{name} 0 {vdd:.4g}")
         elif name == "div_rstb":
             lines.append(f"vs_{name} l_{name} 0 PWL(0 0 {DIVIDER_RELEASE:.3e} 0 {DIVIDER_RELEASE + 0.1e-9:.3e} {vdd:.4g})")
         else:
@@ -101,12 +113,20 @@ def set_code(vdd):
     return "\n".join(lines)
 
 
-def run_to_edge(vdd, count, edge="rise"):
+def run_to_edge(vdd, count, edge="rise", earliest="t_from"):
     """Control lines that run on until lane 0 has crossed mid-rail `count` times on
-    the given edge ('rise' or 'cross') after t_from, polling every POLL, and leave
-    the time in t_edge."""
+    the given edge ('rise' or 'cross') after t_from, polling every POLL from the
+    time `earliest` (an expression), and leave the time in t_edge."""
     edge = f"meas tran t_edge when v(p0)={vdd / 2:.4g} {edge}={count} td=$&t_from"
-    return f"""let t_edge = -1
+    # A stop at an exact time is a breakpoint, which restarts the integration at
+    # first order, so the run stops at the first step past each poll instead.
+    return f"""let t_next = {earliest}
+if t_next gt time[length(time)-1]
+  delete all
+  stop when time gt $&t_next
+  resume
+end
+let t_edge = -1
 {edge}
 let polls = 0
 while t_edge lt 0
@@ -117,21 +137,21 @@ while t_edge lt 0
   end
   let t_next = time[length(time)-1] + {POLL:.3e}
   delete all
-  stop when time = $&t_next
+  stop when time gt $&t_next
   resume
   let t_edge = -1
   {edge}
 end"""
 
 
-def probe(vdd, label):
-    """Apply band_code and fine_code, let them act for SETTLE, then time one period
-    of lane 0 from its next edge of either sense."""
+def probe(vdd, label, settle=f"{SETTLE:.3e}"):
+    """Apply band_code and fine_code, let them act for settle (an expression), then
+    time one period of lane 0 from its next edge of either sense."""
     return f"""{set_code(vdd)}
-let t_from = time[length(time)-1] + {SETTLE:.3e}
+let t_from = time[length(time)-1] + {settle}
 {run_to_edge(vdd, 1, "cross")}
 let t_first = t_edge
-{run_to_edge(vdd, 3, "cross")}
+{run_to_edge(vdd, 3, "cross", "t_first + 0.5*period")}
 let period = t_edge - t_first
 echo "ring_probe {label} $&band_code $&fine_code $&t_first $&t_edge"
 """
@@ -144,7 +164,7 @@ def window(vdd, label):
 let t_from = time[length(time)-1] + period
 {run_to_edge(vdd, 1)}
 let t_first = t_edge
-{run_to_edge(vdd, WINDOW_CYCLES + 1)}
+{run_to_edge(vdd, WINDOW_CYCLES + 1, earliest=f"t_first + {WINDOW_CYCLES - 0.5}*period")}
 let period = (t_edge - t_first)/{WINDOW_CYCLES}
 echo "ring_window {label} $&band_code $&fine_code $&t_first $&t_edge"
 """
@@ -174,7 +194,7 @@ let fine_code = {MID_FINE}
 {set_code(vdd)}
 delete all
 let t_next = {START_AFTER:.3e}
-stop when time = $&t_next
+stop when time gt $&t_next
 tran {STEP:.4e} {RUN_LIMIT:.4e} 0 {STEP:.4e}
 let t_from = {START_AFTER:.3e}
 {run_to_edge(vdd, 1)}
@@ -198,9 +218,15 @@ end
 echo "ring_probe start $&band_code $&fine_code $&t_first $&t_edge"
 let band_first = band_code
 let period_first = period
-let band_code = {FIRST_BAND} + {SECOND_BAND_OFFSET}
-if period gt {target:.6e}
-  let band_code = {FIRST_BAND} - {SECOND_BAND_OFFSET}
+let band_ratio = {BAND_RATIO_AT_1NS} + {BAND_RATIO_PER_NS}*(period*1e9 - 1)
+{clip("band_ratio", 0.02, 0.2)}
+let band_code = floor((({target:.6e}/period)*(1 + {FIRST_BAND}*band_ratio) - 1)/band_ratio + 0.5)
+{clip("band_code", 0, 31)}
+if band_code eq band_first
+  let band_code = band_first + 1
+  if period lt {target:.6e}
+    let band_code = band_first - 1
+  end
 end
 {probe(vdd, "band")}
 let band_second = band_code
@@ -215,7 +241,7 @@ let fine_code = {MID_FINE + FINE_STEP}
 if period_mid gt {target:.6e}
   let fine_code = {MID_FINE - FINE_STEP}
 end
-{probe(vdd, "fine")}
+{probe(vdd, "fine", f"{FINE_SETTLE:.3e}")}
 let period_fine = period
 let fine_probe = fine_code
 let slope = (period - period_mid)/(fine_code - {MID_FINE})
@@ -238,9 +264,9 @@ end"""]
         for code in reversed(SYSTEMATIC_CODES):
             parts.append(f"let fine_code = {code}\n{window(vdd, f'fine{code}')}")
     # The last edge must complete its swing, or it will not count as an edge.
-    parts.append(f"""let t_next = time[length(time)-1] + {POLL:.3e}
+    parts.append(f"""let t_next = time[length(time)-1] + {FINISH:.3e}
 delete all
-stop when time = $&t_next
+stop when time gt $&t_next
 resume
 wrdata {waves} {' '.join(WAVES)}
 echo ring_done""")
@@ -250,6 +276,7 @@ echo ring_done""")
 def write_deck(path, setup, nominal, waves):
     vdd = setup["vdd"]
     lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(LANES))
+    start = " ".join(f"v(xip.n{k})={0 if k < LANES // 2 else vdd:.4g}" for k in range(LANES))
     deck = f"""riedge lane phase spacing
 .include {setup['header']}
 .include {setup['netlist']}
@@ -269,6 +296,11 @@ vss vss 0 0
 * QUIET REFERENCE
 vref ref_source 0 0
 rref ref_source ref_in {REF_SOURCE_OHMS}
+
+* START
+* The ring starts from a snapshot of its running state (n0 about to rise) with dco_en
+* high, so it oscillates at once instead of growing for 4 to 8 ns from its balanced state.
+.ic {start}
 
 * IP AND LANE LOADS
 xip vdd vss ref_in {' '.join(LOGIC_OUTPUTS)} refclk early div_clk {' '.join(f'p{k}' for k in range(LANES))} riedge_analog
