@@ -28,19 +28,31 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
 TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 
 # Ring walks: every code is held for STEP and measured over its last MEASURE. A band is held
-# for two periods of a generous estimate of its period, 1.55 times the tt schematic's
-# (0.9 ns at band 0 plus 62 ps a band), after the ring has settled. A whole-top run costs
-# about 1.7 CPU s a ring cycle at tt, so every cycle of the walk counts.
+# for two periods of an estimate of its period after the ring has settled. The estimate is
+# the tt schematic's period (0.9 ns at band 0 plus 62 ps a band) scaled by a short run at the
+# start band, with a margin for bands that scale less than the start band, and never above
+# the 1.55 times that ss_hot needs. A whole-top run costs about 1.7 CPU s a ring cycle at tt,
+# so every cycle of the walk counts.
 START_BAND = 16
 ENABLE_TIME = 1e-9
 START_HOLD = 16e-9
 STEP = 5.5e-9
 MEASURE = 3.5e-9
 BAND_SETTLE = 2e-9
+SPEED_RUN = 8e-9
+SPEED_FROM = 2e-9
+HOLD_MARGIN = 1.3
+HOLD_MOST = 1.55
 
 
-def band_period_estimate(band):
-    return 1.55 * (0.9e-9 + 62e-12 * band)
+def tt_band_period(band):
+    return 0.9e-9 + 62e-12 * band
+
+
+def band_period_estimate(band, scale):
+    return min(HOLD_MARGIN * scale, HOLD_MOST) * tt_band_period(band)
+
+
 RELEASE_TIME = 12e-9       # the divider's reset needs four clock cycles with the ring running
 TEMP_RUN = 7e-9
 FINE_POINTS = (0, 64, 192, 255)
@@ -124,8 +136,9 @@ def wrdata(path, names):
     return f"wrdata {path} " + " ".join(f"v({name})" for name in names)
 
 
-def top_deck(setup, title, segments, analyses):
-    """The analog top with codes walked through the kit buffers. analyses: (stop, uic, temp, waves)."""
+def top_deck(setup, title, segments, analyses, initial=""):
+    """The analog top with codes walked through the kit buffers. analyses: (stop, uic, temp, waves).
+    initial: a .ic line, if any."""
     lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8))
     control = []
     for stop, uic, temp, waves in analyses:
@@ -144,6 +157,7 @@ vref ref_source 0 0
 rref ref_source ref_in {REF_SOURCE_OHMS}
 xip vdd vss ref_in {' '.join(LINES)} refclk early div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_analog
 {lanes}
+{initial}
 
 {control_block(control)}
 """
@@ -270,7 +284,28 @@ def settings(**changes):
     return base
 
 
-def band_walk(vdd):
+def speed_deck(setup, waves):
+    """The ring at the start band from a snapshot of its running state (n0 about to rise), so
+    that it oscillates at once."""
+    vdd = setup["vdd"]
+    start = " ".join(f"v(xip.n{k})={0 if k < 4 else vdd:.4g}" for k in range(8))
+    return top_deck(setup, "ring speed at the start band", [(0.0, settings(vdd=vdd, bias_en=1, dco_en=1))],
+                    [(SPEED_RUN, False, setup["temp"], waves)], initial=f".ic {start}")
+
+
+def walk_scale(time, signals, vdd):
+    """The start band's period over the tt schematic's, from the speed run."""
+    try:
+        edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    except measure.MeasurementError as error:
+        raise BenchError(f"speed run: {error}") from None
+    edges = edges[edges >= SPEED_FROM]
+    if len(edges) < 2:
+        raise BenchError("the ring gave fewer than two edges in the speed run")
+    return float(np.mean(np.diff(edges))) / tt_band_period(START_BAND)
+
+
+def band_walk(vdd, scale):
     """From discharged nodes: bias and ring enabled at band 16, then every band at fine 128."""
     segments = [(0.0, settings(vdd=vdd)),
                 (ENABLE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1)),
@@ -279,7 +314,7 @@ def band_walk(vdd):
     start = START_HOLD
     for band in range(model.BANDS):
         segments.append((start, settings(vdd=vdd, band=band, bias_en=1, dco_en=1, div_rstb=1)))
-        stop = start + BAND_SETTLE + 2 * band_period_estimate(band)
+        stop = start + BAND_SETTLE + 2 * band_period_estimate(band, scale)
         windows.append((start + BAND_SETTLE, stop))
         start = stop
     return segments, windows, start
@@ -452,7 +487,10 @@ def load(path, names, stop):
 def ring_runs(setup, workdir):
     """The whole top from discharged nodes through every band, then codes at the lock band."""
     vdd, temp = setup["vdd"], setup["temp"]
-    segments, band_windows, band_stop = band_walk(vdd)
+    run_deck(workdir / "ring_speed.sp", speed_deck(setup, "ring_speed.txt"))
+    time, signals = load(workdir / "ring_speed.txt", WAVES, SPEED_RUN)
+    scale = walk_scale(time, signals, vdd)
+    segments, band_windows, band_stop = band_walk(vdd, scale)
     run_deck(workdir / "ring_bands.sp", top_deck(setup, "ring at every band", segments,
                                                   [(band_stop, True, temp, "ring_bands.txt")]))
     time, signals = load(workdir / "ring_bands.txt", WAVES, band_stop)
@@ -472,7 +510,7 @@ def ring_runs(setup, workdir):
     for name, value in (("cold", TEMP_LOW), ("hot", TEMP_HIGH)):
         t_run, s_run = load(workdir / f"ring_{name}.txt", WAVES, TEMP_RUN)
         at[value] = ring_frequency(t_run, s_run, vdd, windows["centre"], f"{name} run")
-    return {"band_hz": band_hz, "bias_start": bias_start, "ring_start": ring_start, "divider8": divider,
+    return {"band_hz": band_hz, "bias_start": bias_start, "ring_start": ring_start, "divider8": divider, "scale": scale,
             "band": band, "at": at}
 
 
@@ -546,6 +584,7 @@ def block_runs(setup, workdir, with_noise=True):
         "ref_jitter_s": REF_JITTER,
     }
     extra = {"lock_band": ring["band"], "centre_hz": centre, "fine_residual_lsb": fine_residual,
+             "walk_scale": ring["scale"],
              "band_check": fit_band_table(ring["band_hz"]), "lsb": period_per_lsb * centre,
              "divider_block_delay_s": block8["delay"]}
     return fit, extra, side["ring_noise"]
@@ -613,6 +652,8 @@ def print_fit(fit, extra):
         print(f"# bands whose frequency rises over the band below: {check['rising']}")
     print(f"band_step_min_pct = {check['step_min_pct']:.3f}")
     print(f"band_step_max_pct = {check['step_max_pct']:.3f}")
+    if "walk_scale" in extra:
+        print(f"band_walk_scale = {extra['walk_scale']:.3f}")
     print(f"lock_band = {extra['lock_band']}")
     print(f"lock_band_centre_mhz = {extra['centre_hz'] / 1e6:.3f}")
     print(f"fine_lsb_pct = {extra['lsb'] * 100:.5f}")

@@ -425,6 +425,35 @@ def test_ring_frequency_known_answer():
         model_bench.ring_frequency(time, {"p0": p0}, 1.8, (5e-9, 6e-9), "test")
 
 
+@pytest.mark.parametrize("period", [1.3e-9, 2.6e-9])
+def test_walk_scale_known_answer(period):
+    up = np.arange(0.3e-9, model_bench.SPEED_RUN, period)
+    time, p0 = square_wave(up, up + period / 2, model_bench.SPEED_RUN)
+    scale = model_bench.walk_scale(time, {"p0": p0}, 1.8)
+    assert scale == pytest.approx(period / model_bench.tt_band_period(model_bench.START_BAND), rel=1e-3)
+
+
+def test_walk_scale_without_a_running_ring_fails():
+    up = np.array([0.5e-9, 1.5e-9, 2.5e-9])
+    time, p0 = square_wave(up, up + 0.5e-9, model_bench.SPEED_RUN)
+    with pytest.raises(BenchError, match="fewer than two"):
+        model_bench.walk_scale(time, {"p0": p0}, 1.8)
+    time = np.linspace(0, model_bench.SPEED_RUN, 600)
+    with pytest.raises(BenchError, match="speed run"):
+        model_bench.walk_scale(time, {"p0": np.full(time.size, np.nan)}, 1.8)
+
+
+def test_band_hold_follows_the_scale_up_to_its_cap():
+    fast, slow = model_bench.band_period_estimate(4, 0.7), model_bench.band_period_estimate(4, 1.4)
+    assert fast == pytest.approx(model_bench.HOLD_MARGIN * 0.7 * (0.9e-9 + 4 * 62e-12))
+    assert slow == pytest.approx(model_bench.HOLD_MOST * (0.9e-9 + 4 * 62e-12))
+    segments, windows, stop = model_bench.band_walk(1.8, 0.7)
+    assert len(windows) == model.BANDS
+    assert all(b - a == pytest.approx(2 * model_bench.band_period_estimate(band, 0.7))
+               for band, (a, b) in enumerate(windows))
+    assert stop < model_bench.band_walk(1.8, 1.4)[2]
+
+
 def test_truncated_or_missing_ngspice_output_fails(tmp_path):
     names = ["p0", "div_clk"]
     path = tmp_path / "run.txt"
