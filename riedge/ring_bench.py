@@ -179,6 +179,21 @@ if {name} gt {high}
 end"""
 
 
+def second_band(target):
+    """Control lines that set band_code to the band guessed from the period of
+    band_first, one band toward the target where the guess is band_first itself."""
+    return f"""let band_ratio = {BAND_RATIO_AT_1NS} + {BAND_RATIO_PER_NS}*(period*1e9 - 1)
+{clip("band_ratio", 0.02, 0.2)}
+let band_code = floor((({target:.6e}/period)*(1 + band_first*band_ratio) - 1)/band_ratio + 0.5)
+{clip("band_code", 0, 31)}
+if band_code eq band_first
+  let band_code = band_first + 1
+  if period gt {target:.6e}
+    let band_code = band_first - 1
+  end
+end"""
+
+
 def control(vdd, nominal, waves):
     target = 1 / TARGET_HZ
     # The band comes from a secant through two bands at fine 128, since the period
@@ -218,16 +233,7 @@ end
 echo "ring_probe start $&band_code $&fine_code $&t_first $&t_edge"
 let band_first = band_code
 let period_first = period
-let band_ratio = {BAND_RATIO_AT_1NS} + {BAND_RATIO_PER_NS}*(period*1e9 - 1)
-{clip("band_ratio", 0.02, 0.2)}
-let band_code = floor((({target:.6e}/period)*(1 + {FIRST_BAND}*band_ratio) - 1)/band_ratio + 0.5)
-{clip("band_code", 0, 31)}
-if band_code eq band_first
-  let band_code = band_first + 1
-  if period lt {target:.6e}
-    let band_code = band_first - 1
-  end
-end
+{second_band(target)}
 {probe(vdd, "band")}
 let band_second = band_code
 let band_estimate = band_code + ({target:.6e} - period)*(band_first - band_code)/(period_first - period)

@@ -222,6 +222,43 @@ print all
         assert float(value) == pytest.approx(1.8 * wanted[name[2:]]), name
 
 
+# SECOND BAND
+
+def guessed_band(tmp_path, period, first=8):
+    deck = tmp_path / "guess.sp"
+    deck.write_text(f"""guess
+v1 a 0 1
+r1 a 0 1k
+.control
+let period = {period:.6e}
+let band_first = {first}
+{ring_bench.second_band(1 / 800e6)}
+echo "band_at $&band_code"
+quit
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0 and "Error" not in done.stdout + done.stderr
+    found = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("band_at")]
+    assert len(found) == 1
+    return int(float(found[0]))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("period, band", [
+    (1.3266e-9, 7),      # band 8 at tt in the model bench's table, 800 MHz in band 7
+    (1.7661e-9, 2),      # ss_hot, band 2
+    (1.0016e-9, 15),     # ff_cold, band 15
+    (1.26e-9, 7),        # a guess of band 8 itself steps toward a slower band
+    (1.24e-9, 9),        # or toward a faster one
+    (10e-9, 0),          # far too slow: clipped to the fastest band
+    (0.3e-9, 31),        # far too fast: clipped to the slowest band
+])
+def test_second_band_guess(tmp_path, period, band):
+    assert guessed_band(tmp_path, period) == band
+
+
 # RING NODES
 
 def test_node_span_takes_the_driving_edges():
