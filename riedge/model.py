@@ -600,6 +600,7 @@ class HopMirror:
         self.unresolved = False
         self.gear_from = None          # cycle of the last hop
         self.hops = []                 # (cycle, band after, integral before)
+        self.fine = (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
 
     @property
     def step_lsb(self):
@@ -613,7 +614,7 @@ class HopMirror:
 
     def gains(self):
         """Kp shift, Ki shift and mantissa of gear_ctrl's schedule from coarse gains of 1."""
-        fine = (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
+        fine = self.fine
         if self.gear_from is None:
             return fine
         elapsed = self.cycle - self.gear_from
@@ -625,7 +626,7 @@ class HopMirror:
         return min(step, fine[0]), min(step, fine[1]), 0
 
     def fine_gear(self):
-        return self.gains() == (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
+        return self.gains() == self.fine
 
     def clock(self, early):
         if self.pending:
@@ -637,7 +638,7 @@ class HopMirror:
         else:
             gains = self.gains()
             code = self.loop.clock(early, kp_shift=gains[0], ki_shift=gains[1], mantissa=gains[2])
-            fine = gains == (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
+            fine = gains == self.fine
         whole = self.loop.integral >> FRACTION_BITS
         inside = MIDDLE_LOW <= whole <= MIDDLE_HIGH
         self.window_outside &= fine and not inside
