@@ -769,3 +769,137 @@ that record reached −0.362 V at ss_hot against −0.179 V now.
   there. The fix
   (a finer step on the behavioural runs, or edges taken from the bridges' own events) is
   still to be made, and the lock row stays listed.
+
+## Cost of the ring and model benches
+
+In the clean-clone CI run of 31a7634 a `ring` mismatch sample took 41.4 CPU s on average
+against the plan's 30 s, and `model` took 462 to 710 CPU s a corner against 600 s, ff_cold
+the slowest. The figures below come from schematic runs of `signoff sim` on this branch, at
+6c6881d for `ring` (20 samples and the nominal run at each corner) and at 2d77615 for
+`model`, and are compared with that CI run. CPU seconds of one machine vary by two times
+with its load (the deck of tt sample 1 took 20 s here and 39 s in the CI run), so the work
+is compared in time points and the CPU of the CI run is scaled by their ratio.
+
+### Ring bench
+
+A sample's CPU is almost all transient analysis of the whole analog top (about 7 to 8 ms a
+time point on a quiet machine and four Newton iterations each). Loading the netlist costs
+about 2 s under signoff's `ngbehavior=hsa`. In the base bench a sample ran about 25.5 ns:
+the ring's start from enable took 6.6 ns at tt and 10.2 ns at ss_hot, each band probe 4.2
+to 4.8 ns, the fine probe 4.9 ns and the spacing window 5.0 ns. The changes are:
+- The ring starts from a snapshot of its running state (`.ic` on the ring nodes, enable
+  high), as the noise runs do. Its first cycle already ran within 0.15% of the next at tt.
+- The second band is guessed from the band-8 period with the period affine in the band code.
+  The ratio of the band slope to the band-0 period was 0.053, 0.065 and 0.077 at ff_cold, tt
+  and ss_hot in the model bench's band tables of the CI run, so it is taken as a line in the
+  band-8 period. The guess lands on the final band in 60 of the 63 runs of the CI run, so tt
+  and ff_cold need one band probe instead of two. A miss costs the probe that the search
+  always took, because the band still comes from the secant through two measured bands.
+- A fine probe waits 0.2 ns for the kit buffers instead of 3 ns. In the CI run's
+  waveforms (tt sample 1, ss_hot sample 3, ff_cold sample 5) the first whole cycle after a
+  fine change ran within 0.02% of the next. Band probes keep their 3 ns, and the spacing
+  windows keep their one period of settling and two cycles.
+- Polls stop at the first step past each poll time (`stop when time gt`) instead of at a
+  breakpoint, jump straight to the earliest time an edge can come, and then poll every
+  0.05 ns instead of 0.25 ns. The overshoot past each edge had cost up to 0.6 ns a probe.
+
+The first version of the guess stepped away from the target where it guessed band 8 itself.
+No run reached that case, and its known-answer test caught it.
+
+The step stays at 12.5 ps. Without the poll breakpoints the nominal tt run's systematic
+figure moved from 0.35 to 0.57 ps, so the nominal run was repeated at 6.25 ps with both
+benches (tt, schematic): the new bench gave 0.535 ps and the base bench 0.512 ps. The
+breakpoints every 0.25 ns had pulled the old figure about 0.17 ps low.
+
+| Corner | Time points a sample, CI run of 31a7634 | This bench | CPU a sample, CI run | Scaled |
+|---|---|---|---|---|
+| tt | 2407 | 1582 | 39.5 s | 26.0 s |
+| ss_hot | 2261 | 1735 | 36.3 s | 27.9 s |
+| ff_cold | 2303 | 1466 | 47.1 s | 30.0 s |
+
+The scaled figure at ff_cold sits on the line. In the CI run a time point cost 20.4 ms at
+ff_cold against 16.4 ms at tt, while on this machine the ratio was 1.16, so part of ff_cold's
+excess there was the machine's load.
+
+| Figure | tt before, after | ss_hot before, after | ff_cold before, after |
+|---|---|---|---|
+| `phase_spacing`, 3σ of 20 samples (ps) | 5.153, 5.113 | 6.034, 5.807 | 4.447, 4.370 |
+| `phase_spacing_systematic` (ps) | 0.347, 0.567 | 0.612, 0.680 | 0.370, 0.428 |
+| nominal run, time points | 3316, 2624 | 3199, 2779 | 3225, 2496 |
+
+Every sample ends on the same band as before and within one fine code of it. Single samples
+moved by up to 0.24 ps at tt and 0.42 ps at ff_cold, the size of the scatter that breakpoints
+add, and the 3σ figures moved by 0.8%, 3.8% and 1.7%. On this machine a sample took 13.9 CPU s
+on average at tt (16.0 at most), 15.0 s at ss_hot (18.9) and 14.9 s at ff_cold (20.6),
+against 18 to 20 s for two samples of the base bench at tt in the same hour.
+
+The 28 kit buffers on the logic lines are a third of a time point's cost (8 ns of the top
+took 5.0 CPU s with them and 3.4 s with the lines driven from ideal sources). Driving the
+lines with the kit's `inv_2`, whose output stage is `buf_2`'s, would save a third of that,
+but it changed every mismatch sample, because ngspice draws each device's mismatch in the
+order of the deck and the drivers come before the IP. Sample 2 at tt read 1.50 ps against
+3.46 ps. The bench keeps `buf_2`, so that its samples stay the ones the row was judged on.
+
+### Model bench
+
+In the CI run at ff_cold (709.6 CPU s) the band walk took 273 s, the code walk 60 s, the
+noise runs 138 s and the sampler and divider runs 39 s. By the run's file times the two drift
+runs took about 164 s of Python, which leaves about 20 s for the cold starts in Icarus. The
+changes are:
+- The drift runs' edge model does the same arithmetic with fewer calls (one segment search
+  a decision, one gear look-up a cycle, cached gains, lists in place of numpy element
+  writes). On the CI run's ff_cold fit the supply ramp gives the same errors and integral
+  to the last bit and took 31.6 CPU s against 46.6 s for the base model, run side by side.
+- The band walk held every band for two periods of 1.55 times the tt schematic's period,
+  which is what ss_hot needs, so at ff_cold a band was held for about four periods. An
+  8 ns run at the start band from a running snapshot now scales the estimate to the corner,
+  with a margin of 1.3 for bands that scale less than band 16 and never above the 1.55. The
+  walk is 187 ns at ff_cold (scale 0.691), 225 ns at tt (0.940) and 265 ns at ss_hot, where
+  the cap holds it, against 265 ns before. The bench prints the scale as `band_walk_scale`.
+
+The CPU of the whole bench on this machine is below. At ff_cold the base bench (6e123af) ran
+in the same hour for comparison and took 351.5 CPU s, of which the band walk took 104.9 s,
+the drift runs 109 s (by file times), the noise runs 63.6 s, the code walk 25.5 s and the
+sampler and divider runs 22.1 s. This bench took 311.8 s there, with the speed run and the
+band walk at 92.1 s, the drift runs at 76 s, and the unchanged decks 5% slower than in the
+base run (noise 65.9 s, code walk 29.0 s, sampler and divider 22.0 s), so the bench does
+about 15% less work at ff_cold. The band walk's time points fell from 12048 to 8957 with the
+speed run, and from 10929 to 9726 at tt. Scaled part by part, the CI run's 709.6 s at
+ff_cold becomes about 590 s, and scaled by the whole bench's ratio on this machine (0.89 as
+measured, 0.85 with the load corrected) 600 to 630 s. The first clean-clone CI run's 605 s
+would become about 500 s. So `model` at ff_cold sits at its line of 600 s under the load of
+the slowest CI run, and under it in the other two. What is left is the whole top at a 25 ps
+step for 187 ns of band walk, the noise runs, and 1.8 million reference cycles of the edge
+model for each drift ramp at ff_cold. The 2 ns after every band change (64 ns of the walk)
+are needed: in this bench's walks at every corner a cycle centred 0.7 to 1.8 ns after a band
+change ran up to 12% off the band's later cycles, and the cycles centred beyond 2 ns within
+0.16%.
+
+| Corner | CPU, CI run of 31a7634 | CPU, this bench | Band walk, CI run | Band walk, this bench |
+|---|---|---|---|---|
+| tt | 543.2 s | 252.6 s | 201.9 s | 69.7 s |
+| ss_hot | 462.0 s | 230.4 s | 180.2 s | 74.7 s |
+| ff_cold | 709.6 s | 311.8 s | 272.7 s | 85.9 s |
+
+At ss_hot the cap leaves the walk as it was, and every fitted number and figure is the same
+to the last digit. At tt and ff_cold the band table moved by at most 0.046% (about one fine
+LSB) and 0.02% rms, because each band is now averaged over two to three periods instead of
+two to four. Every other fitted number from the code walk, the sampler, the noise runs and
+the supply and temperature runs is unchanged to the last digit, and the divider delay moved
+from 300.3 to 302.2 ps at tt and from 240.2 to 240.3 ps at ff_cold. `lock_time` and
+`rj_rms_ps` read as before, and at ff_cold the slowest ratio-8 start locked one sequencer
+step (0.27 µs) sooner:
+
+| Figure | tt before, after | ss_hot before, after | ff_cold before, after |
+|---|---|---|---|
+| cold lock, ratio 6, 7, 8 (µs) | 23.59, 23.59, 23.86; same | 23.86, 23.32, 23.86; same | 23.86, 23.32, 23.86; 23.86, 23.32, 23.59 |
+| `lock_time` (µs) | 23.86, 23.86 | 23.86, 23.86 | 23.86, 23.86 |
+| `rj_rms_ps` | 2.211, 2.211 | 2.395, 2.395 | 2.854, 2.854 |
+| supply ramp: hops, worst hit, lag, worst phase (ps) | 3, 326, 57, 466; 3, 340, 13, 356 | 2, 305, 13, 402; same | 4, 229, 28, 390; 4, 234, 15, 502 |
+| temperature ramp: hops, worst hit, lag, worst phase (ps) | 0, none, none, 261; 0, none, none, 345 | 0, none, none, 201; same | 3, 231, 61, 454; 3, 243, 27, 406 |
+
+The drift figures move far more than the band table does. They depend on where each hop
+falls against the noise sequence, so they are chaotic in the table: the model on the CI
+run's ff_cold fit with every band moved by a random 0.02% rms gave worst phases of 427
+and 341 ps on the supply ramp and 614 and 480 ps on the temperature ramp for two draws,
+against 390 and 454 ps unmoved. The figures remain listed under `drift_after_lock`.
