@@ -701,6 +701,8 @@ def plot_drift(path, result, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    # A ramp that hops often draws a million-point line that Agg refuses in one piece.
+    matplotlib.rcParams["agg.path.chunksize"] = 10000
     time = np.arange(len(result["errors"])) * REF_PERIOD * 1e3
     figure, axes = plt.subplots(2, 1, figsize=(10, 6), sharex=True)
     axes[0].plot(time, (result["errors"] - result["offset"]) * 1e12, lw=0.3)

@@ -659,3 +659,12 @@ def test_ramp_skips_a_leg_of_no_length():
     along, duration = model.ramp([1.89, 1.89, 1.71], 0.1)
     assert duration == pytest.approx(math.pi / 2 * 0.18 / 0.1)
     assert along(0.0) == pytest.approx(1.89) and along(duration) == pytest.approx(1.71)
+
+
+def test_drift_plot_draws_a_long_slipping_ramp(tmp_path):
+    from riedge import model_bench
+    cycles = 1_800_000
+    result = {"errors": (np.arange(cycles) * 0.37e-9) % 10e-9 - 5e-9, "offset": 0.0,
+              "integral": np.linspace(0, 255, cycles), "hop_cycles": [1000, 5000]}
+    model_bench.plot_drift(tmp_path / "drift.png", result, "slipping ramp")
+    assert (tmp_path / "drift.png").stat().st_size > 1000
