@@ -206,20 +206,90 @@ stage has 2 µm² of gate a device. Figures are from `dco_bands` runs on the sch
 
 ## Crossings
 
-`dco_bands` ran once at each crossing, outside CI, on a trimmed sweep (bands 0, 1, 7, 8,
-15, 16, 30 and 31, the divider and the plates). Nothing needed mending, and the divider
-counted 6, 7 and 8 exactly at every crossing.
+The whole `dco_bands` bench and the nominal run of the `ring` bench (no mismatch) ran once at
+each of the four crossings on commit dd878c5, schematic with estimated wire loads, two
+simulations at a time beside other work on the machine. Every run carries the R and C corner
+of the main corner that it was taken from, so the slow crossing has high passives and the
+fast one low.
 
-| Crossing | Highest (MHz) | Lowest (MHz) | Worst step/span | Off plates (V) |
+| Crossing | Command (`dco_bands`; the `ring` run names `ring` and adds `--samples 0`) |
+|---|---|
+| ss, 1.71 V, −40 °C, R and C high | `signoff sim signoff/riedge.toml dco_bands --corner ss_hot --at temp=-40` |
+| ff, 1.71 V, 125 °C, R and C low | `signoff sim signoff/riedge.toml dco_bands --corner ff_cold --at vdd=1.71 --at temp=125` |
+| tt, 1.8 V, 25 °C, R and C high | `signoff sim build/crossings.toml dco_bands --corner tt_rc_high` |
+| tt, 1.8 V, 25 °C, R and C low | `signoff sim build/crossings.toml dco_bands --corner tt_rc_low` |
+
+The tt crossings cannot be set from `signoff/riedge.toml` alone. No main corner has tt
+transistors with other than typical passives, `res` and `cap` are fields of a corner, and
+`--at res=high` only adds `.param res=high` to the header, which keeps
+`res_typical__cap_typical` (and the ring deck then stops on the undefined `high`). So these
+two ran from a configuration file in `build/`, not committed, that holds only an include of
+`signoff/riedge.toml` and two corners, tt_rc_high and tt_rc_low (process tt, 1.8 V, 25 °C,
+`res` and `cap` both high, or both low). Its headers were checked for the tt transistor
+corner and the matching `rescap` files.
+
+| `dco_bands` (schematic, dd878c5) | Limit | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C | tt, R and C high | tt, R and C low |
+|---|---|---|---|---|---|
+| `range_low` (MHz) | ≤ 600 | 259.16 | 428.01 | 321.95 | 418.92 |
+| `range_high` (MHz) | ≥ 800 | 1032.74 | 1278.94 | 1261.75 | 1264.14 |
+| `band_overlap` (%) | ≥ 10 | 51.93 | 73.65 | 60.73 | 68.82 |
+| `band_step`, at band | ≤ 0.5 | 0.513, 23 (missed) | 0.306, 15 | 0.430, 23 | 0.357, 15 |
+| `divider_ratios` | ≤ 0 | 0 | 0 | 0 | 0 |
+| `plate_margin` (V) | ≤ 0.2 | 0.491 | 0.330 | 0.440 | 0.374 |
+| `band_settling` (cycles), after enable, carry up, carry down | ≤ 8 | 1, 0, 1 | 1, 1, 0 | 1, 0, 0 | 1, 1, 0 |
+| Band nearest 800 MHz, its mean fine LSB (%) | | 2, 0.0651 | 9, 0.0629 | 6, 0.0571 | 8, 0.0608 |
+| That band, lowest plate in the first 20 ns after enable (V) | | −0.264 | −0.124 | −0.227 | −0.120 |
+| Lowest plate of any steady window (V) | | −0.129 | −0.143 | −0.158 | −0.134 |
+| Largest forward current, first 20 ns (nA) | | 0.0079 | 38.9 | 0.81 | 0.12 |
+| CPU of the ngspice run (s) | | 314 | 261 | 249 | 244 |
+
+The same commit at the main corners, run beside the crossings, gave `band_step` 0.377 and
+0.394 and `plate_margin` 0.394 and 0.383 V at tt and ss_hot, within 0.001 V of the figures
+in the README. The divider counted 8, 7 and 6 lane cycles at every crossing. In every
+crossing the worst plate record is the carry 16 to 15 in its first 20 ns, the row's known
+miss, and it is deepest at the slow crossing. We read that record at the slow crossing
+(node 2, bit 4). When the switch lets go with the node high, the plate drifts up to 0.45 V,
+the node's next fall carries it through its MIM to −0.49 V, and the tie brings it
+back to ground within about 1 ns. From the next cycle on it follows its node between 0 and
+1.6 V. The forward current there stays at 8 pA, because the junctions are cold. At the hot
+fast crossing the same dip is only −0.33 V but draws 39 nA. After enable at the band nearest
+800 MHz the plates of the slow crossing and of tt with high passives reach −0.26 and
+−0.23 V, beyond the row as well, although they stay inside it in steady running.
+
+| `ring`, nominal run (schematic, dd878c5) | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C | tt, R and C high | tt, R and C low |
 |---|---|---|---|---|
-| ss, 1.71 V, -40 °C | 1082.8 | 299.9 | 0.428 | 0.04 to 1.71 |
-| ff, 1.71 V, 125 °C | 1345.9 | 381.3 | 0.306 | 0.04 to 1.70 |
-| tt, R and C high | 1328.2 | 325.6 | 0.420 | 0.05 to 1.82 |
-| tt, R and C low | 1336.6 | 423.8 | 0.294 | 0.07 to 1.80 |
+| Band, fine, frequency (MHz) | 2, 149, 799.58 | 9, 111, 799.94 | 6, 86, 800.06 | 8, 140, 799.95 |
+| Worst pair at that code, lanes (ps) | 0.395 (pair 4) | 0.538 (pair 6) | 0.616 (pair 2) | 0.421 (pair 3) |
+| Worst pair at that code, ring nodes (ps) | 0.631 | 0.482 | 0.513 | 0.330 |
+| `phase_spacing_systematic`, fine 127 and 128 (ps) | 0.577 | 0.573 | 0.592 | 0.532 |
+| Fine LSB from the probes (%) | 0.0591 | 0.0651 | 0.0591 | 0.0572 |
+| Time points, CPU of the ngspice run (s) | 2719, 20.3 | 2594, 20.8 | 2801, 21.5 | 2896, 22.7 |
 
-At ss, 1.71 V and -40 °C one plate reached -0.67 V just after the ring started (27 nA peak).
-The `ring` bench was not run at the crossings, and the divider, sampler and bias have no
-block bench of their own yet, so they were not run there either.
+The systematic spacing stays inside the plan's 1 ps at every crossing, next to 0.43 to
+0.68 ps at the main corners (`ring`, 6c6881d). The lanes of the run at tt with high passives, the largest
+figure, were read over the last 3 ns: eight full-swing phases (−0.02 to 1.84 V) in order, with
+no visible unevenness.
+
+- `band_step` is missed at ss, 1.71 V and −40 °C (0.513 at band 23). Against ss_hot on the
+  same commit, at band 2, the fine span falls from 18.29% to 15.07% of the frequency while
+  the band step rises from 6.36% to 6.76%, so the cold crossing mainly loses fine span, which
+  points to the fine trim's MOS capacitors switching less capacitance when cold. Every
+  step over span there is 0.43 to 0.47, and the carries into bit 3 and bit 4 (bands 7, 15
+  and 23) read 0.49 to 0.51, so bits 3 and 4 also weigh slightly more than binary. It was
+  not mended here. The fine span needs about 3% more to meet the row and about 14%
+  to come back to 0.45, which a larger fine trim or smaller band capacitors would give. The
+  range leaves some room for the second, with 259 MHz at the bottom here and 517 MHz at
+  ff_cold against the limit of 600 MHz.
+- `plate_margin` is missed at every crossing, as at the main corners, by the carry into
+  band bit 4.
+
+On the older ring, whose off plates were held at mid-rail, a trimmed `dco_bands` sweep at
+the same four crossings gave 1082.8, 1345.9, 1328.2 and 1336.6 MHz at the top, a worst
+step over span of 0.294 to 0.428, and one plate at −0.67 V just after the ring started at
+ss and −40 °C. The divider, sampler and bias have no block bench of their own, so nothing
+but the divider's count in `dco_bands` was run at the crossings. The `ring` bench's
+mismatch samples, the `model` and `loop` benches and the monitor (not built) were not run
+there either.
 
 ## Revised loop bench
 
