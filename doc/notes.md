@@ -212,7 +212,7 @@ simulations at a time beside other work on the machine. Every run carries the R 
 of the main corner that it was taken from, so the slow crossing has high passives and the
 fast one low.
 
-| Crossing | Command (`dco_bands`; the `ring` run names `ring` and adds `--samples 0`) |
+| Crossing | Command of the `dco_bands` run (the `ring` run names `ring` and adds `--samples 0`) |
 |---|---|
 | ss, 1.71 V, −40 °C, R and C high | `signoff sim signoff/riedge.toml dco_bands --corner ss_hot --at temp=-40` |
 | ff, 1.71 V, 125 °C, R and C low | `signoff sim signoff/riedge.toml dco_bands --corner ff_cold --at vdd=1.71 --at temp=125` |
