@@ -287,7 +287,7 @@ loop.
      - ``dco_bands`` prints each plate's extremes and the largest junction current at band
        0, the band nearest 800 MHz and band 31, steady and after enable, and across the
        carry into band bit 4 both ways; row ``plate_margin`` of our own. Steady plates stay
-       within 0.2 V of the rails, but the carry still dips 0.38 to 0.42 V below ground for under a nanosecond (pending).
+       within 0.2 V of the rails, but the carry still dips 0.38 to 0.42 V below ground for under a nanosecond, and 0.33 to 0.49 V at the four crossings (pending).
    * - S2
      - The model's block runs were taken while the ring still recovered from enable.
      - serious
@@ -299,17 +299,22 @@ loop.
      - serious
      - A fine step period by period and the dither at 1/2, 1/4 and 1/16 against static
        codes.
-     - Open. At tt the transistor loop holds its phase at a mean code 0.1 LSB from the
-       hold run's preset, which points at a pattern effect (doc/notes.md).
+     - Open. The tt miss of the previous landing, first read as a pattern effect, came from
+       the bench's pull-in (S4); the fine step's period-by-period response is not yet
+       measured.
    * - S4
      - The transistor run could not show lock at tt and ss_hot, for reasons in the bench.
      - blocking
      - Uniform T/100 step with no breakpoint grid, the hold run at the lock phase, a
-       deliberate start error of 15 ps pulled in at Kp 1 and 1/2 LSB, 20 judged cycles, no
-       repeat or prediction.
+       deliberate start error of 15 ps pulled in at Kp 1, 1/2 and 1/4 LSB for four
+       decisions each, 20 judged cycles, no repeat or prediction. The settling run's
+       behavioural ring draws 1 ps edges, so that its divider edges fall on their events.
      - ``tests/test_loop_figures.py`` (wrong-sign loop, healthy loop 15 ps off, preset
-       1.5 Kp off, carrier 0.1% off); the ``loop`` bench in CI: locked at ss_hot; at tt the phase holds but 16 of 20 judged decisions are early, and at ff_cold the behavioural settling run fails its band (pending). About three
-       quarters of the 0.36 LSB speed-up was the breakpoint grid (doc/notes.md).
+       1.5 Kp off, carrier 0.1% off, the plan's shorter pull-in left off phase); the
+       ``loop`` bench in CI: locked at tt, ss_hot and ff_cold. About three quarters of the
+       0.36 LSB speed-up was the breakpoint grid. ``model_agreement`` stays open (43.1% at
+       tt), because the model and the settling run part at single decisions near the
+       threshold (doc/notes.md).
    * - S5
      - Every band hop dropped the loop into the 16 LSB coarse gear.
      - blocking
@@ -342,8 +347,11 @@ loop.
      - serious
      - A uniform step and a short wait after enable, settled block runs, every bench at its
        budget line.
-     - Partly. The loop bench measures its wait after enable and costs 19 to 20 CPU
-       minutes a corner; CI took 152 CPU minutes, with ``dco_bands`` still at about twice its line (README).
+     - Partly. The loop bench costs about 13 CPU minutes a corner, ``ring`` about 15 s a
+       sample and ``model`` about 5 minutes a corner, inside their lines; ``dco_bands`` took
+       305 to 319 s against its 5 minutes in the CI run of dd878c5, and its records and band
+       walk set that floor (README, doc/notes.md). The band-bit fault is a ``[[fault]]``
+       of CI and must fail ``band_step``.
    * - S11
      - CI's verdict depended on the machine's load.
      - serious
@@ -377,8 +385,8 @@ loop.
      - serious
      - The waits after enable measured, the sequencer's waits a register field (WAIT).
      - ``tests/rtl/tb_wait.sv`` and the logic bench's ``short_waits`` case; the loop
-       bench's ``wait_after_enable_cycles``. The bench does not write WAIT yet, and CI's
-       total is in the README.
+       bench writes WAIT (bias wait 10 cycles) before CTRL and measures
+       ``wait_after_enable_cycles`` (5, 7 and 5); CI's total is in the README.
    * - W5
      - ``lock_time`` could leave out a failed start.
      - serious

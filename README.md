@@ -35,8 +35,10 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 ## Results
 
 The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit a083efe with an empty HOME (2026-12-21). The landing differs from that commit
-only in documents, plots and the reasons in `signoff/pending`, whose rows are the same. Figures
+clone of commit dd878c5 with an empty HOME (2026-12-21). The landing differs from that commit
+in documents, plots, the reasons in `signoff/pending` and the row that the planted band-bit
+fault must fail, and its own clean-clone run (CI, below) gave the same figure in every row.
+Figures
 come from schematics with estimated wire loads, or from the model fitted to schematic block
 runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
 with its reason in `signoff/pending`.
@@ -46,13 +48,13 @@ with its reason in `signoff/pending`.
 | range_low | ≤ 600 MHz | 367.4 | 260.7 | 517.0 | schematic, `dco_bands` |  |
 | range_high | ≥ 800 MHz | 1263 | 1011 | 1567 | schematic, `dco_bands` |  |
 | band_overlap | ≥ 10 % | 66.2 | 64.5 | 67.3 | schematic, `dco_bands` |  |
-| lock_tt | ≥ 1 | 0 |  |  | schematic, `loop` | pending |
-| lock | ≥ 1 | 0 | 1 | 0 | schematic, `loop` | pending |
+| lock_tt | ≥ 1 | 1 |  |  | schematic, `loop` |  |
+| lock | ≥ 1 | 1 | 1 | 1 | schematic, `loop` |  |
 | lock_time | ≤ 25 µs | 23.86 | 23.86 | 23.86 | model, `model` |  |
-| model_agreement | ≤ 20 % | 9.1 | 3.9 | 89.5 | model against `loop` | pending |
-| ref_spur | ≤ -32 dBc | not judged | -74.6 | -84.1 | schematic, `loop` | pending |
-| det_jitter | ≤ 25 ps | 11.8 | 12.8 | 4.2 | schematic, `loop` |  |
-| phase_spacing | ≤ 8 ps, 3σ | 5.15 | 6.03 | 4.45 | schematic, `ring`, 20 samples |  |
+| model_agreement | ≤ 20 % | 43.1 | 16.8 | 27.7 | model against `loop` | pending |
+| ref_spur | ≤ -32 dBc | -76.7 | -74.7 | -85.1 | schematic, `loop` |  |
+| det_jitter | ≤ 25 ps | 10.5 | 11.2 | 5.0 | schematic, `loop` |  |
+| phase_spacing | ≤ 8 ps, 3σ | 5.11 | 5.81 | 4.37 | schematic, `ring`, 20 samples |  |
 | random_jitter | ≤ 12 ps | 2.21 | 2.40 | 2.85 | estimate, `model` |  |
 | random_jitter_stretch | ≤ 9 ps | 2.21 | 2.40 | 2.85 | estimate, `model` | stretch |
 | power | ≤ 14 mW | 8.22 |  |  | schematic, `loop` |  |
@@ -69,9 +71,9 @@ Rows of our own configuration, in the same run:
 |---|---|---|---|---|---|---|
 | band_step (worst band step over its band's fine span) | ≤ 0.5 | 0.377 | 0.394 | 0.374 | `dco_bands` |  |
 | divider_ratios (ratios 6, 7, 8 miscounted at the top band) | ≤ 0 | 0 | 0 | 0 | `dco_bands` |  |
-| plate_margin (worst band plate excursion beyond a rail) | ≤ 0.2 V | 0.393 | 0.383 | 0.416 | `dco_bands` | pending |
+| plate_margin (worst band plate excursion beyond a rail) | ≤ 0.2 V | 0.394 | 0.383 | 0.415 | `dco_bands` | pending |
 | band_settling (reference cycles to 0.02 LSB a cycle after enable and the carry into band bit 4) | ≤ 8 | 1 | 1 | 8 | `dco_bands` |  |
-| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.35 ps | 0.61 ps | 0.37 ps | `ring`, nominal run |  |
+| phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.57 ps | 0.68 ps | 0.43 ps | `ring`, nominal run |  |
 
 The plates stay within 0.2 V of the rails in steady running at every band that `dco_bands`
 records. The worst excursions come from the carry into band bit 4, where a plate dips about
@@ -80,22 +82,28 @@ ring has settled within two cycles of the carry, and the settling count of 8 com
 estimator's own scatter of 0.02 to 0.04 LSB a cycle at that corner's small LSB, so it sits on
 its limit by chance (doc/notes.md).
 
+Branch runs of `dco_bands` at the four crossings of process, supply, temperature and wiring
+(schematic, dd878c5, doc/notes.md) met every range, divider and settling row, but
+`band_step` read 0.513 at ss, 1.71 V and -40 °C, where the fine trim spans 15.1% of
+frequency against 18.3% at ss_hot, and `plate_margin` read 0.33 to 0.49 V. The crossings
+are not rows of the specification, and both stay listed in `signoff/pending`.
+
 Other figures of the same CI run (model fitted to schematic block runs, `model` bench):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band nearest 800 MHz, fine LSB | 7, 0.0586% | 2, 0.0780% | 15, 0.0457% |
-| band step, least to most | 2.08 to 5.89% | 2.24 to 6.90% | 1.90 to 5.03% |
+| band step, least to most | 2.07 to 5.84% | 2.24 to 6.90% | 1.90 to 5.00% |
 | supply sensitivity (% of frequency for 1% of supply) | 1.333 | 1.183 | 1.377 |
 | temperature sensitivity (%/°C) | -0.0330 | -0.0161 | -0.0534 |
-| divider delay, lane to `div_clk` | 300 ps | 397 ps | 240 ps |
+| divider delay, lane to `div_clk` | 302 ps | 397 ps | 240 ps |
 | sampler offset and aperture at the pins | 87.7 and 15.1 ps | 103.2 and 1.0 ps | 72.1 and 14.0 ps |
 | bias start from discharged nodes | 44.4 ns | 87.8 ns | 19.1 ns |
 | ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -112.2, -106.4, -105.4 | -110.3, -105.1, -103.9 | -112.5, -106.4, -105.4 |
 | fine-gear bandwidth (-3 dB) at the defaults Kp 5/128, Ki 5/16384, sampler σ | 1.30 MHz, 2.89 ps | 1.48 MHz, 3.43 ps | 0.91 MHz, 3.21 ps |
-| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 23.59, 23.59, 23.86 µs | 23.86, 23.32, 23.86 µs | 23.86, 23.32, 23.86 µs |
-| supply ramps after lock: hops, worst hop hit, worst phase, slips | 3, 326 ps, 466 ps, 0 | 2, 305 ps, 402 ps, 0 | 4, 229 ps, 390 ps, 0 |
-| temperature ramps after lock: hops, worst hit, worst phase, slips | 0, none, 261 ps, 0 | 0, none, 201 ps, 0 | 3, 231 ps, 454 ps, 0 |
+| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 23.59, 23.59, 23.86 µs | 23.86, 23.32, 23.86 µs | 23.86, 23.32, 23.59 µs |
+| supply ramps after lock: hops, worst hop hit, worst phase, slips | 3, 340 ps, 356 ps, 0 | 2, 305 ps, 402 ps, 0 | 4, 234 ps, 502 ps, 0 |
+| temperature ramps after lock: hops, worst hit, worst phase, slips | 0, none, 345 ps, 0 | 0, none, 201 ps, 0 | 3, 243 ps, 406 ps, 0 |
 
 Random jitter at tt by source (ps rms): ring flicker 1.97, ring thermal 0.89, bang-bang
 quantisation 0.44, reference 0.12, lane buffer 0.03, divider clock path 0.02, sampler 0.01.
@@ -106,13 +114,13 @@ never the jitter of a noiseless run. The drift ramps run at 0.8 of the fine gear
 do not slip, but the hop hits stay above the 80 to 200 ps the plan expected (listed as
 `drift_after_lock`).
 
-The `ring` bench read 3σ figures of 5.15 ps at tt, 6.03 ps at ss_hot and 4.45 ps at ff_cold,
+The `ring` bench read 3σ figures of 5.11 ps at tt, 5.81 ps at ss_hot and 4.37 ps at ff_cold,
 each over 20 samples, with the worst pair's magnitude as the figure so that the mean carries
 the systematic part. The logic bench ran all 44 cases with no failure, among them cold
 starts at ratios 6, 7 and 8, target sweeps across a band at the smallest and largest LSB,
 gear shifts from each corner's residual, targets beyond the range (`cal_fail` with no
 hang), a 0.5% slip, noisy holds, ramps with hops and a start with short waits written to
-WAIT. The planted fault `gear_quarters_ki` was caught. The logic bench's corner fits in
+WAIT. The planted faults `gear_quarters_ki` and `band_bits_swapped` were caught (CI, below). The logic bench's corner fits in
 `tests/cases` still come from an older ring, before the tied band plates.
 
 Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plots RUN`),
@@ -142,8 +150,10 @@ The hold run and the transistor run are one ngspice process in pipe mode on the 
 timing. At each pause the bench reads the waveform so far, may move the reference edges
 still to come by altering the delay of its PULSE source, and may leave the co-simulation's
 host a file of register writes for later edges (`tests/test_loop_session.py`,
-`tests/rtl/tb_cosim_host.sv`). The host writes CTRL first, so the sequencer's 16-cycle bias
-wait covers the other presets, and the ring is enabled at edge 19.
+`tests/rtl/tb_cosim_host.sv`). The host writes WAIT first, with a bias wait of 10 cycles
+(100 ns, over the bias's 87.8 ns start at ss_hot) and the default ring wait of 4, then CTRL,
+so that the bias wait covers the other presets, and the ring is enabled about seven cycles
+sooner than at the default waits.
 
 The hold run pauses every dither period (two reference cycles) and moves the reference so
 that the divider's mean phase error stays within 2 ps of the lock phase. Its window is the
@@ -161,7 +171,13 @@ hold window. A write at edge n acts on the decision of edge n + 1.
 | W + 1 | FINE | the preset is loaded, still in hold |
 | W + 3 | GEAR (forced fine, track) | decisions act from edge W + 4, the run's first edge, at Kp 1 LSB and Ki 1/128 |
 | W + 7, W + 8 | KP, KI = 0x50 | Kp 1/2 from the run's fifth decision |
-| W + 9, W + 10 | KP, KI = 0x70 | Kp 1/8 and Ki 1/1024 from the seventh, the first judged edge |
+| W + 11, W + 12 | KP, KI = 0x60 | Kp 1/4 from the ninth |
+| W + 15, W + 16 | KP, KI = 0x70 | Kp 1/8 and Ki 1/1024 from the thirteenth, the first judged edge |
+
+The pull-in halves Kp and Ki together every four decisions, as the logic's gear shift does
+on a longer scale. The plan's four decisions at Kp 1 and two at 1/2 left the tt run of the
+previous landing 7 to 12 ps below the lock phase at its first judged edge, from where Kp 1/8
+needed most of the window to come back (doc/notes.md).
 
 Just before edge W + 4 the reference is moved once, so that this edge lies 15 ps from the
 lock phase, later than it at tt and ff_cold and earlier at ss_hot. The lock phase is the
@@ -172,7 +188,7 @@ called late, and the probe on the fitted ring when the held decisions are all on
 
 | Part | Rule |
 |---|---|
-| `settle_locked` | the settling run holds lock within three fine LSB of phase over its last 40 cycles |
+| `settle_locked` | the settling run holds lock within three fine LSB of phase over its last 40 cycles, which open 204 cycles after the release, after three of the lock detector's windows |
 | `transistor_count_ok` | one divider edge in every cycle of the transistor run |
 | `transistor_change_ok` | `early` agrees with the start error's sign on the first edge, and first changes within the pull-in's reach (the start error over 1 LSB·T_ref, plus three cycles) after the phase has moved at least half the start error toward the lock phase |
 | `transistor_slope_ok` | over the 20 judged cycles the fitted phase slope is within half of Kp·LSB·T_ref a cycle, with Kp 1/8 |
@@ -189,49 +205,45 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-The bench in the clean-clone CI run of the landing (schematic). Each corner's judged waveform
-was read cycle by cycle (phase error, `early`, fine code and lane 0 in `transistor.png`,
-`doc/transistor.png` at tt), and the settling runs' transients likewise.
+The bench in the clean-clone CI run of dd878c5 (schematic), the same in every figure as the
+branch runs before it. Each corner's judged waveform was read cycle by cycle (phase error,
+`early`, fine code and lane 0 in `transistor.png`, `doc/transistor.png` at tt), and the
+settling runs' transients likewise.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `locked` | 0 | 1 | 0 |
-| settling run holds lock (`settle_locked`) | yes | yes | no: two one-cycle spikes of +18 and +15 ps |
+| `locked` | 1 | 1 | 1 |
+| settling run holds lock (`settle_locked`), final spread (ps) | yes, 10.5 | yes, 10.0 | yes, 5.1 |
 | one divider edge every cycle | yes | yes | yes |
-| lock phase (ps), from | 49.0, hold | 44.3, hold | 43.6, probe |
-| start error (ps) | +14.2 | -15.4 | +11.3 |
-| first change of `early` (cycle), reach | 4, 5.3 | 4, 5.0 | 3, 5.5 |
-| judged slope, limit (ps a cycle) | +0.26, 0.38 | -0.22, 0.48 | -0.02, 0.28 |
-| judged spread, limit (ps) | 7.1, 12.1 | 9.6, 15.4 | 2.2, 9.0 |
-| both decisions in every ten cycles | no (16 of 20 early) | yes | yes |
-| LSB from the run, from the hold (%) | 0.0525, 0.0605 | 0.0720, 0.0768 | 0.0441, 0.0448 |
-| preset, residue (LSB) | 113.062, -0.075 | 104.250, -0.013 | 122.812, +0.038 |
-| `dj_pp_ps` | 11.76 | 12.78 | 4.20 |
-| `spur_dbc` | not judged | -74.6 | -84.1 |
+| lock phase (ps), from | 48.4, hold | 47.7, hold | 46.0, probe |
+| start error (ps) | +14.2 | -15.3 | +11.0 |
+| first change of `early` (cycle), reach | 4, 5.3 | 4, 5.0 | 3, 5.4 |
+| judged slope, limit (ps a cycle) | -0.16, 0.38 | -0.26, 0.48 | -0.01, 0.28 |
+| judged spread, limit (ps) | 6.1, 12.1 | 6.6, 15.3 | 2.8, 9.1 |
+| judged decisions called early | 10 of 20 | 9 of 20 | 10 of 20 |
+| LSB from the run, from the hold (%) | 0.0520, 0.0607 | 0.0740, 0.0766 | 0.0442, 0.0453 |
+| preset, residue (LSB) | 113.062, 0 | 104.250, +0.013 | 122.812, 0 |
+| `dj_pp_ps` | 10.45 | 11.18 | 4.96 |
+| `spur_dbc` | -76.7 | -74.7 | -85.1 |
 | `power_mw` | 8.22 | 6.53 | 10.63 |
-| `step_error_pct` | 9.1 | 3.9 | 89.5 |
+| `step_error_pct` (model from the logic's filter state) | 43.1 | 16.8 | 27.7 |
 | wait after enable (cycles) | 5 | 7 | 5 |
-| CPU of the bench (s) | 1220 | 1186 | 1152 |
-| time points of every run | 134916 | 136554 | 124386 |
+| CPU of the bench (s) | 789 | 766 | 792 |
 
-At ss_hot the loop pulls in from -15 ps, turns at cycle 4, overshoots by about 10 ps at Kp 1
-and then holds its phase to -0.22 ps a cycle with both decisions in every ten cycles. At tt
-it turns at cycle 4 and holds its phase within 7 ps, but 16 of the 20 judged decisions are
-early, because the tracking loop needs a mean code about 0.08 LSB from the hold run's preset
-and the fine Ki moves the integral only 0.001 LSB a cycle. A pattern effect of the ring's
-response to the dithered code is the suspected cause and is not yet measured. At ff_cold the
-transistor run passes every part, but the settling run on the fitted behavioural ring shows
-two one-cycle spikes of the divider edge in its last 40 cycles, at points where ngspice took
-steps of 40 to 60 ps across the behavioural divider's 60 ps output ramp (its runs keep a
-250 ps maximum step), and its step of 17.9 ps took 653 ns to settle, so `model_agreement`
-fails there too (doc/notes.md).
+At every corner the loop turns within its reach, overshoots at Kp 1 by up to two steps,
+comes back at Kp 1/2 and 1/4, and holds its judged phase with both decisions in every ten
+cycles. The settling run's behavioural ring now draws its edges in 1 ps, because the
+behavioural divider reads them through an `adc_bridge` that sees only the simulator's time
+points, and its 60 ps ramp had moved single divider edges by up to 18 ps at ff_cold. The
+model follows the settling run until its phase nears the sampler's threshold, and then
+parts with it at each decision that differs, so `step_error_pct` follows single decisions
+and `model_agreement` stays listed (doc/notes.md).
 
-The wait after enable is the hold run's own figure, 5 to 7 cycles on the tied band plates
-against 9 to 17 in branch runs of the same bench on the plates held at mid-rail. A session runs about 65 reference cycles of
-the whole IP, 19 of them before the ring's enable at the same 12.5 ps step, because the
-bench does not yet shorten the sequencer's waits through WAIT. The bench costs 19 to 20 CPU
-minutes a corner. The convergence run of the judged window at T/200
-(`--steps-per-period 200`) was not made.
+A session at tt runs 79 reference cycles of the whole IP (787 ns), 14 of them before the
+ring's enable, against the plan's 45, but the bench costs 13 CPU minutes a corner against its
+line of 30. A convergence run of the whole bench at tt at T/201, outside CI (a run at T/200
+stopped on a time step too small), also locked, with `dj_pp_ps` 6.1 ps against 10.5 ps,
+because the ring ran 0.045% faster and the dither ran another pattern (doc/notes.md).
 
 ### CI
 

@@ -118,7 +118,7 @@ benches use clean supplies.
 
 ## Performance
 
-Figures at 800 MHz from the CI run on a clean clone of commit a083efe. The README's results
+Figures at 800 MHz from the CI run on a clean clone of commit dd878c5. The README's results
 table gives every row at every corner.
 
 | Quantity | tt | ss_hot | ff_cold | Source, bench |
@@ -131,17 +131,18 @@ table gives every row at every corner.
 | random jitter, 10 kHz to 50 MHz (estimate) | 2.21 ps | 2.40 ps | 2.85 ps | model, `model` |
 | ring phase noise at 1 MHz (estimate) | -105.4 dBc/Hz | -103.9 dBc/Hz | -105.4 dBc/Hz | model, `model` |
 | fine-gear bandwidth at the defaults | 1.30 MHz | 1.48 MHz | 0.91 MHz | model, `model` |
-| worst band-hop hit and slips in supply and temperature ramps | 326 ps, 0 | 305 ps, 0 | 231 ps, 0 | model, `model` |
-| adjacent phase spacing, 3σ of the worst pair, 20 samples | 5.15 ps | 6.03 ps | 4.45 ps | schematic, `ring` |
-| systematic spacing at fine 127 and 128 | 0.35 ps | 0.61 ps | 0.37 ps | schematic, `ring` nominal run |
+| worst band-hop hit and slips in supply and temperature ramps | 340 ps, 0 | 305 ps, 0 | 243 ps, 0 | model, `model` |
+| adjacent phase spacing, 3σ of the worst pair, 20 samples | 5.11 ps | 5.81 ps | 4.37 ps | schematic, `ring` |
+| systematic spacing at fine 127 and 128 | 0.57 ps | 0.68 ps | 0.43 ps | schematic, `ring` nominal run |
 | sampler offset at the pins | 88 ps | 103 ps | 72 ps | schematic, `model` |
-| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 0, 11.8 ps, not judged, 9.1% | 1, 12.8 ps, -74.6 dBc, 3.9% | 0, 4.2 ps, -84.1 dBc, 89.5% | schematic, `loop` |
+| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 1, 10.5 ps, -76.7 dBc, 43.1% | 1, 11.2 ps, -74.7 dBc, 16.8% | 1, 5.0 ps, -85.1 dBc, 27.7% | schematic, `loop` |
 | power, eight lanes at 50 fF, logic excluded | 8.22 mW | 6.53 mW | 10.63 mW | schematic, `loop` transistor run |
 
-The transistor loop locks at ss_hot. At tt it holds its phase after the pull-in, but its
-judged decisions stay one-sided, and at ff_cold the bench's behavioural settling run fails
-its phase band, so `locked` reads 0 at both (README, Loop bench). The duty-cycle monitor and
-the logic's flow are not built.
+The transistor loop locks at every corner. The model's step response agrees with the
+bench's behavioural settling run within 20% only at ss_hot, because both are noiseless
+bang-bang loops whose first zero crossing and settling time move with single decisions near
+the sampler's threshold (README, Loop bench). The duty-cycle monitor and the logic's flow
+are not built.
 
 ## Plots
 

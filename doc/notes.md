@@ -836,11 +836,16 @@ that record reached −0.362 V at ss_hot against −0.179 V now.
   behavioural ring through an `adc_bridge`, which sees its input only at the simulator's
   time points, and the ring's `dac_bridge` drew a 60 ps ramp that the 40 to 60 ps steps
   crossed anywhere. A divider edge therefore started up to a step late. The ring's ramp is
-  now 1 ps, so every divider edge starts on its ring event. On the ff_cold settling deck of
-  the CI run the largest change of the final phase from one cycle to the next fell from
-  14.3 to 3.8 ps, and the deck ran in 73 CPU s against 85. At a 50 ps maximum step with
-  the old ramp the spikes stayed (59 and 70 ps edges against about 44 ps), and with
-  `xtrtol` at 1 they stayed too (33 ps against about 42 ps).
+  now 1 ps, so every divider edge starts on its ring event. In the branch runs below the
+  settling run's final 40 cycles at ff_cold span 5.1 ps against 20.9 ps, with no spike.
+- Side runs of the settling deck by hand (a 50 ps maximum step, or `xtrtol` at 1, with the
+  60 ps ramp) kept the spikes, but they lacked the kit's simulator settings (below), so
+  their figures are not quoted.
+- A deck run by hand outside `signoff` does not read the run's `.spiceinit`, which sets
+  `ngbehavior=hsa` for the kit's models. Without it the ring ran 3.6% slower (band 6 at
+  tt, 798.1 against 827.5 MHz at the same 12.5 ps step), and a first convergence run at
+  T/201 chose band 6 for that reason. Runs by hand now set `HOME` to the folder of the
+  run's `.spiceinit`.
 
 ## Pull-in, waits and the lock window of the settling run
 
@@ -874,6 +879,36 @@ and its working tree before it), with nothing else changed in the IP.
   `dj_pp_ps` 10.5, 11.2 and 5.0 ps, `spur_dbc` -76.7, -74.7 and -85.1 dBc and `power_mw`
   8.22 at tt. The bench took 793, 773 and 772 CPU s with two other benches running beside it.
 
+## Convergence of the judged window
+
+The whole `loop` bench was run once at tt at T/201 (6.22 ps, `--steps-per-period 201`),
+outside CI, on the commit of the CI run of dd878c5 (schematic). A first run at T/200 stopped
+at 146 ns on a time step too small at `vss`, and both were first made without the kit's
+simulator settings (see Settling run spikes at ff_cold), so only the T/201 run with them
+counts.
+
+| Figure | T/100 (CI run) | T/201 |
+|---|---|---|
+| band, fine LSB (%) | 7, 0.0607 | 7, 0.0612 |
+| code 113 in the hold run (MHz) | 800.033 | 800.390 |
+| preset | 113.062 | 113.812 |
+| `locked`, judged slope (ps a cycle), spread (ps) | 1, -0.16, 6.1 | 1, +0.03, 3.0 |
+| judged decisions called early | 10 of 20 | 10 of 20 |
+| `dj_pp_ps` | 10.45 | 6.14 |
+| `spur_dbc` | -76.7 | -98.2 |
+| `power_mw` | 8.22 | 8.22 |
+| `step_error_pct` | 43.1 | 5.1 |
+| CPU of the bench (s) | 789 | 989 |
+
+- At the finer step the ring runs 0.045% faster (0.75 LSB), as the toolnotes give for T/100
+  against a converged run, so the preset moves from just above 113 to just below 114.
+- The dither then runs a different code pattern, one code 114 in sixteen cycles against three
+  codes 113 in sixteen, and the lanes' time-interval error follows that pattern. `dj_pp_ps` falls from
+  10.5 to 6.1 ps, but the step's own share cannot be told from the pattern's, so we keep the
+  T/100 figure, the larger, for the row.
+- `step_error_pct` reads 5.1% here against 43.1%, which shows again how much it moves with
+  the decisions near the threshold.
+
 ## Model against the settling run
 
 - `step_error_pct` compares the edge model with the settling run after a step of 4 LSB of
@@ -885,18 +920,20 @@ and its working tree before it), with nothing else changed in the IP.
   their dither carries fell in different cycles from the start. The bench now takes the
   code, the integral and the dither accumulator from the logic's trace at the first
   compared edge (the trace's codes are checked against the IP's code lines in every cycle).
-  On the ff_cold settling deck the model then followed the run within 0.1 ps for the 60
-  cycles up to the step and 15 cycles after it.
-- After that the two part where a decision differs near the threshold. In the settling run
-  the transistor sampler's decisions are not a clean function of the measured phase error:
-  at ff_cold edges called late lay as low as 37.7 ps and edges called early as high as
-  45.3 ps, with 250, 50 and 25 ps maximum steps alike, and neither the previous decision
-  nor the code step of the cycle explains it. In the whole-IP transistor run the decisions
-  are ordered within 2 ps. The cause is not found.
+  On a rerun of the ff_cold settling deck the model then followed the run within 0.4 ps for
+  the first 40 cycles, where the phase first reaches the threshold, against 64 cycles off by
+  more than 2 ps in the whole run from the presets and 42 from the logic's state.
+- From there the two part each time a decision near the threshold differs. In the
+  settling run the transistor sampler's decisions are not a clean function of the measured
+  phase error: at ff_cold edges called late lay as low as 37.4 ps and edges called early as
+  high as 45.3 ps, and neither the previous decision nor the code step of the cycle
+  explains it. In the whole-IP transistor run the decisions are ordered within 2 ps. The
+  cause is not found.
 - `step_error_pct` read 7.5, 16.7 and 37.2% at tt, ss_hot and ff_cold with the model from
   the presets, and 43.1, 16.8 and 27.7% with the model from the logic's state (branch runs
-  above). The row stays listed. We keep the start from the logic's state, because it removes
-  a known difference, and the figure now moves with the decisions near the threshold.
+  above, and the same in the clean-clone CI run). The row stays listed. We keep the start
+  from the logic's state, because it removes a known difference, and the figure now moves
+  with single decisions near the threshold.
 
 ## Cost of the band bench
 
