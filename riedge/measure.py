@@ -441,8 +441,10 @@ def band_figures(f_fine0, f_fine255):
 
     A higher band code gives a lower frequency. Overlap is taken between
     codes b and b+1 as a percentage of the smaller span, and the step to
-    span ratio as (f(b, 0) - f(b+1, 0)) / (f(b, 0) - f(b, 255)). The worst
-    of each is returned with its band b, and the per-pair arrays alongside.
+    span ratio as |f(b, 0) - f(b+1, 0)| / (f(b, 0) - f(b, 255)), so that a
+    band that runs faster than the one before counts as a step of its size.
+    The worst of each is returned with its band b, and the per-pair arrays
+    alongside.
     """
     top = _series("f_fine0", f_fine0, 2)
     bottom = _series("f_fine255", f_fine255, 2)
@@ -458,7 +460,7 @@ def band_figures(f_fine0, f_fine255):
     span = top - bottom
     overlap = np.minimum(top[:-1], top[1:]) - np.maximum(bottom[:-1], bottom[1:])
     overlap_pct = 100 * overlap / np.minimum(span[:-1], span[1:])
-    step_to_span = (top[:-1] - top[1:]) / span[:-1]
+    step_to_span = np.abs(top[:-1] - top[1:]) / span[:-1]
     non_monotonic = np.flatnonzero((top[1:] >= top[:-1]) | (bottom[1:] >= bottom[:-1]))
 
     least = int(np.argmin(overlap_pct))

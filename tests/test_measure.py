@@ -360,6 +360,10 @@ def test_band_figures_swapped_bits():
     assert not figures["monotonic"]
     assert figures["non_monotonic_bands"] == [15]
     assert figures["overlap_min_pct"] < 0
+    # band 15 switches 23 units and band 16 eight, so the walk steps back by 15 units of 12 MHz
+    # over a span of 20 MHz
+    assert figures["step_to_span_band"] == 15
+    assert figures["step_to_span_max"] == pytest.approx(15 * 12 / 20)
 
 
 def test_band_figures_failures():
