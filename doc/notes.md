@@ -1152,3 +1152,18 @@ falls against the noise sequence, so they are chaotic in the table: the model on
 run's ff_cold fit with every band moved by a random 0.02% rms gave worst phases of 427
 and 341 ps on the supply ramp and 614 and 480 ps on the temperature ramp for two draws,
 against 390 and 454 ps unmoved. The figures remain listed under `drift_after_lock`.
+
+## Planted band-bit fault
+
+- The fault swaps band bits 3 and 4 in the band bank's schematic. On a patched copy of
+  da1955f the `model` bench read `cold_lock_us` 50 (no lock) at ff_cold but 23.86 µs at tt,
+  and in the clean-clone CI run of dd878c5 it read 23.86 µs at every corner, so `lock_time`
+  did not catch it. The search still found a band that locks when the bits were swapped.
+- The fault now must fail `band_step`, which sees the swap directly. In the CI run of
+  cf6da93 it still passed, because the fault's copy simulated the netlists built before the
+  patch. The entry now rebuilds them with `make netlists`.
+- On the rebuilt netlists `dco_bands` refused the run (band frequencies not monotonic at
+  band 15), and a run that gives no value does not count as a catch. A band that runs faster
+  than the one before is now a step of its size in `band_step` (the swapped bank reads about
+  nine spans at band 15 in `tests/test_measure.py`), and the bench prints the bands that are
+  out of order.
