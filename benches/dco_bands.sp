@@ -357,9 +357,18 @@ while index lt 32
     if fine gt 0
       let periods = period_full
     end
-    let p_est = periods[last_band]
+    let p_last = periods[last_band]
+    let p_est = p_last
     if index gt 1
       let p_est = p_est + (band - last_band)*(p_est - periods[before_band])/(last_band - before_band)
+    end
+* A bank whose bands are out of order extrapolates to a period near zero, and the polls then
+* run out before two cycles pass, so the estimate stays within a factor of two of the last band.
+    if p_est lt 0.5*p_last
+      let p_est = 0.5*p_last
+    end
+    if p_est gt 2*p_last
+      let p_est = 2*p_last
     end
     let t_a = -1
     let t_b = -1

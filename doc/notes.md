@@ -1167,3 +1167,10 @@ against 390 and 454 ps unmoved. The figures remain listed under `drift_after_loc
   than the one before is now a step of its size in `band_step` (the swapped bank reads about
   nine spans at band 15 in `tests/test_measure.py`), and the bench prints the bands that are
   out of order.
+- In the CI run of 9846952 the patched bank read `band_step` 6.7 at tt and 8.1 at ff_cold,
+  but at ss_hot the walk stopped at band 17 with no edges. The next band's period is
+  extrapolated from the last two, and across the swapped bits that gave a period near zero,
+  so the polls ran out before two cycles had passed. The estimate now stays within a factor
+  of two of the last band's period, which a bank in order never reaches (steps of at most
+  7%). On a patched copy at ss_hot the bench then read 9.23, and the unpatched bench gave
+  the same figures as before at ss_hot.
