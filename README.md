@@ -35,9 +35,8 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 ## Results
 
 The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit dd878c5 with an empty HOME (2026-12-21). The landing differs from that commit
-in documents, plots, the reasons in `signoff/pending` and the row that the planted band-bit
-fault must fail, and its own clean-clone run (CI, below) gave the same figure in every row.
+clone of commit b0875df with an empty HOME (2026-12-22). The landing adds only documents to
+that commit, and the earlier clean-clone runs below gave the same figure in every row.
 Figures
 come from schematics with estimated wire loads, or from the model fitted to schematic block
 runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
@@ -247,44 +246,35 @@ because the ring ran 0.045% faster and the dither ran another pattern (doc/notes
 
 ### CI
 
-`.ci/run` on a clean clone of commit a083efe (empty HOME, 8 cores, nothing else running)
-ran the build, 384 pytest tests (one listed miss, below) and eleven Icarus testbenches, then
-`signoff run`, in 27 minutes 21 seconds of wall time and 152 CPU minutes (150 user, 2
-system). It ended `SIGNOFF OPEN`: every failing item is listed in `signoff/pending`, and the
-planted fault `gear_quarters_ki` was caught. The specification phase took 21.6 minutes.
+`.ci/run` on a clean clone of commit b0875df (empty HOME, 8 cores, nothing else running)
+ran the build, 442 pytest tests and one listed miss (below), eleven Icarus testbenches, then
+`signoff run`, in 25 minutes 43 seconds of wall time and 126 CPU minutes (124 user, 2 system). It
+ended `SIGNOFF OPEN`: every failing item is listed in `signoff/pending`, and the planted
+faults `gear_quarters_ki` and `band_bits_swapped` were caught. The landing adds only this
+paragraph and the closing documents to that commit.
 
 | Bench | CPU a corner, this run | Plan's line | Time limit |
 |---|---|---|---|
-| `dco_bands` | 565, 599, 558 s | 5 min | 90 min |
-| `ring` | 30.2 s a sample on average, 45.8 s at most (63 runs) | 30 s | 10 min a run |
-| `model` | 442, 362, 605 s | 10 min | 60 min |
-| `loop` | 1220, 1186, 1152 s | 30 min | 100 min |
-| `logic` | 151 s (no corners) | 5 min | 15 min |
+| `dco_bands` | 331, 359, 345 s | 5 min | 90 min |
+| `ring` | 17.8 s a sample on average, 26.3 s at most (63 runs) | 30 s | 10 min a run |
+| `model` | 292, 275, 370 s | 10 min | 60 min |
+| `loop` | 1009, 973, 1009 s | 30 min | 100 min |
+| `logic` | 115 s (no corners) | 5 min | 15 min |
 | `reset` | under a second (no corners) | 1 min | 1 min |
 
 Every bench's CPU is under half of its time limit, so a loaded machine cannot change the
-verdict. `dco_bands` is still about twice its line, because its new records of enable and of
-the carry into band bit 4 take about 420 ns of the whole analog top. The plan's budget for
-what exists now is met: 152 CPU minutes against the 210 allowed before the monitor, the
-flow and the drawn ring come.
+verdict. `dco_bands` is 10 to 20% over its line of 5 minutes, and its three 12-cycle
+records and the band walk set that floor (doc/notes.md). The whole run took 126 CPU minutes against the 210
+allowed for what exists now.
 
-A second clean-clone run, of commit 9f5c41b (a083efe with these documents, plots and
-pending reasons), gave the same figures in every row to the last printed digit and ended
-`SIGNOFF OPEN` in 29 minutes 15 seconds and 168 CPU minutes, its `loop` bench at 1241 to
-1324 CPU s a corner and its `ring` runs at 35.6 s on average and 55.3 s at most.
-
-A third clean-clone run, of commit 31a7634 (the landing less this paragraph), again gave the
-same figures in every row and ended `SIGNOFF OPEN` in 32 minutes 14 seconds and 190 CPU
-minutes (188 user, 2 system), its `loop` bench at 1446 to 1484 CPU s a corner, `dco_bands`
-at 692 to 705 s, `model` at 462 to 710 s and `ring` at 41.4 s a run on average and 58.5 s at
-most. The same work took more CPU in each of the three runs, so the machine's speed varied
-between them. Every bench stayed under half of its time limit in all three, and the whole run
-stayed inside the 210 CPU minutes allowed for what exists now.
-
-An earlier clean-clone run of commit b671ceb, which only raised the `loop` bench's limit to
-100 minutes and brought `signoff/pending` up to date on the ring whose off plates were held
-at mid-rail, also ended `SIGNOFF OPEN`, in 62.5 minutes and 244 CPU minutes with other
-simulations beside it, the `loop` bench then taking 34 to 40 CPU minutes a corner.
+Earlier clean-clone runs on the way: dd878c5 (the band-bit fault set to fail `lock_time`) in 23 minutes 27 seconds and 106 CPU minutes, cf6da93 (with the
+fault set to fail `band_step`) in 20 minutes 8 seconds and 99 CPU minutes, and 9846952 (the
+fault rebuilding the netlists) in 20 minutes 36 seconds and 104 CPU minutes. All three gave
+the same figure in every row and ended `SIGNOFF FAIL` only on that fault: `lock_time` did
+not see the swapped bits, the copy first simulated stale netlists, and then the band walk
+stopped at ss_hot on the swapped bank (doc/notes.md). The previous landing's three runs took
+152 to 190 CPU minutes. Part of the drop is the machine: that landing's `dco_bands` deck took
+700 CPU s at tt in its last run and 333 s when run again here beside one other simulation.
 
 The pytest test `test_drift_run_holds_a_slow_ramp` is a listed miss (`xfail`, strict): at
 the fine defaults the model's phase wanders to 0.71 ns on its temperature ramp at half the

@@ -118,7 +118,7 @@ benches use clean supplies.
 
 ## Performance
 
-Figures at 800 MHz from the CI run on a clean clone of commit dd878c5. The README's results
+Figures at 800 MHz from the CI run on a clean clone of commit b0875df. The README's results
 table gives every row at every corner.
 
 | Quantity | tt | ss_hot | ff_cold | Source, bench |
