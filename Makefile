@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic phase-noise clean synth-check
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic logic-fits phase-noise clean synth-check
 
 all: venv netlists rtl
 
@@ -75,6 +75,15 @@ dco-bands: all
 # LOGIC BENCH: the controller around the edge model, one run
 logic: all
 	signoff sim signoff/riedge.toml logic --corner tt
+
+# LOGIC BENCH PARAMETER SETS
+# Rewrites tests/cases/logic_fit_*.json from model-bench runs on the current dco netlist.
+logic-fits: all
+	for corner in tt ss_hot ff_cold; do \
+		signoff sim signoff/riedge.toml model --corner $$corner --out build/signoff/fits_$$corner || exit 1; \
+	done
+	$(PYTHON) -m riedge.logic_fits --tt build/signoff/fits_tt --ss-hot build/signoff/fits_ss_hot \
+		--ff-cold build/signoff/fits_ff_cold
 
 # RING NOISE AT tt AND ITS PLOT, FROM THE MODEL BENCH
 phase-noise: all

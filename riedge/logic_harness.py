@@ -202,26 +202,89 @@ class LogicHarness:
 
 
 # RUNS
-async def cold_start(harness, ratio, max_cycles):
-    """Enable from reset and wait for lock."""
-    await harness.reset()
-    return await wait_for_lock(harness, ratio, max_cycles)
+HELD_CYCLES = 2000       # a lock counts once it has held this long with no slip
 
 
-async def wait_for_lock(harness, ratio, max_cycles):
-    """Enable and run until lock or max_cycles. Lock time is counted from the edge that sets enable."""
+class LockScore:
+    """Lock time of a start: the first lock that then holds HELD_CYCLES reference cycles with
+    lock asserted and exactly one divider edge in every cycle. An earlier lock that falls or
+    slips is a false lock and is kept, so that the start is scored at its later lock. Only a
+    new rise of lock starts a new trial, so a lock that slips and stays asserted is never
+    scored."""
+
+    def __init__(self, held_cycles=HELD_CYCLES):
+        if held_cycles < 1:
+            raise HarnessError(f"a lock must hold at least one cycle, not {held_cycles}")
+        self.held_cycles = held_cycles
+        self.since = None             # cycle of the lock now on trial
+        self.was_locked = False
+        self.false_locks = []
+        self.held = None
+
+    def update(self, cycle, lock, edges):
+        """One reference cycle: lock as the logic shows it, divider edges counted within half a
+        period of the edge. Returns the cycle of the held lock once there is one."""
+        if self.held is not None:
+            return self.held
+        if lock not in (0, 1) or not isinstance(edges, int) or edges < 0:
+            raise HarnessError(f"cycle {cycle}: lock {lock!r} and {edges!r} divider edges are not a count")
+        if lock and not self.was_locked:
+            self.since = cycle
+        self.was_locked = bool(lock)
+        if self.since is not None and (not lock or edges != 1):
+            self.false_locks.append(self.since)
+            self.since = None
+        if self.since is not None and cycle - self.since + 1 >= self.held_cycles:
+            self.held = self.since
+        return self.held
+
+
+def edges_near(rising, t_edge, half_period):
+    """Divider rising edges within half a period of a reference edge."""
+    return sum(1 for time in rising if t_edge - half_period <= time < t_edge + half_period)
+
+
+async def wait_for_lock(harness, ratio, max_cycles, held_cycles=HELD_CYCLES, on_first_lock=None):
+    """Enable and run until a lock has held held_cycles or max_cycles have run. Lock time is
+    counted from the edge that sets enable to the first cycle of the lock that held.
+    on_first_lock(harness) runs once when lock first rises."""
     enabled = await harness.write(CTRL, ctrl_byte(enable=True, ratio=ratio))
+    score = LockScore(held_cycles)
+    half = harness.plant.ref_period / 2
+    times, first_seen = [], None
+    recent = 0
     while harness.cycle < max_cycles:
         outputs = await harness.step()
-        if outputs["lock"]:
-            return {"enable_s": enabled, "lock_s": harness.trace["time"][-1],
-                    "lock_us": (harness.trace["time"][-1] - enabled) / 1e-6, "cycles": harness.cycle,
-                    "band": outputs["band"], "fine": outputs["fine"]}
-    return {"enable_s": enabled, "lock_s": None, "lock_us": None, "cycles": harness.cycle,
-            "band": harness.trace["band"][-1], "fine": harness.trace["fine"][-1]}
+        t_edge = harness.trace["time"][-1]
+        times.append(t_edge)
+        # edges are scheduled up to the next reference edge, so this cycle's window is complete
+        while recent < len(harness.rising) and harness.rising[recent] < t_edge - half:
+            recent += 1
+        edges = edges_near(harness.rising[recent:], t_edge, half)
+        if outputs["lock"] and first_seen is None:
+            first_seen = t_edge
+            if on_first_lock is not None:
+                on_first_lock(harness)
+        held = score.update(len(times) - 1, outputs["lock"], edges)
+        if held is not None:
+            return {"enable_s": enabled, "lock_s": times[held], "lock_us": (times[held] - enabled) / 1e-6,
+                    "first_lock_us": (first_seen - enabled) / 1e-6,
+                    "false_locks_us": [(times[cycle] - enabled) / 1e-6 for cycle in score.false_locks],
+                    "cycles": harness.cycle, "band": harness.trace["band"][held - len(times)],
+                    "fine": harness.trace["fine"][held - len(times)]}
+    return {"enable_s": enabled, "lock_s": None, "lock_us": None,
+            "first_lock_us": None if first_seen is None else (first_seen - enabled) / 1e-6,
+            "false_locks_us": [(times[cycle] - enabled) / 1e-6 for cycle in score.false_locks],
+            "cycles": harness.cycle, "band": harness.trace["band"][-1], "fine": harness.trace["fine"][-1]}
 
 
-async def tracking(harness, ratio, band, fine, max_cycles, gear=GEAR_SCHEDULE | GEAR_TRACK):
+async def cold_start(harness, ratio, max_cycles, held_cycles=HELD_CYCLES, on_first_lock=None):
+    """Enable from reset and wait for a lock that holds."""
+    await harness.reset()
+    return await wait_for_lock(harness, ratio, max_cycles, held_cycles, on_first_lock)
+
+
+async def tracking(harness, ratio, band, fine, max_cycles, gear=GEAR_SCHEDULE | GEAR_TRACK, held_cycles=HELD_CYCLES):
     """Track from presets without a search, through the gear schedule by default."""
     await harness.reset()
     whole = int(fine)
@@ -229,7 +292,7 @@ async def tracking(harness, ratio, band, fine, max_cycles, gear=GEAR_SCHEDULE | 
     await harness.write(FINE_FRAC, int(round((fine - whole) * 256)) & 0xFF)
     await harness.write(FINE, whole)
     await harness.write(GEAR, gear)
-    return await wait_for_lock(harness, ratio, max_cycles)
+    return await wait_for_lock(harness, ratio, max_cycles, held_cycles)
 
 
 def write_trace(harness, path):
@@ -238,16 +301,30 @@ def write_trace(harness, path):
              error_ref=references, error=errors)
 
 
+def speed_up(plant, factor):
+    """Every code of the plant's ring runs factor times faster from now on."""
+    base = type(plant.table)
+
+    def frequency(table, band, fine):
+        return factor * base.frequency(table, band, fine)
+    plant.table.__class__ = type(f"Scaled{base.__name__}", (base,), {"frequency": frequency})
+
+
 async def run_job(dut):
     job = json.loads(pathlib.Path(os.environ[JOB_VARIABLE]).read_text())
     results = []
     for run in job["runs"]:
         plant = model.Plant(job["fit"], run["seed"])
         harness = LogicHarness(dut, plant)
+        held = run.get("held_cycles", HELD_CYCLES)
         if run["kind"] == "cold":
-            result = await cold_start(harness, run["ratio"], run["max_cycles"])
+            # a ring that turns fast as lock rises makes that lock false
+            factor = run.get("fast_at_first_lock")
+            hook = None if factor is None else (lambda harness, factor=factor: speed_up(harness.plant, factor))
+            result = await cold_start(harness, run["ratio"], run["max_cycles"], held, hook)
         elif run["kind"] == "track":
-            result = await tracking(harness, run["ratio"], run["band"], run["fine"], run["max_cycles"])
+            result = await tracking(harness, run["ratio"], run["band"], run["fine"], run["max_cycles"],
+                                    held_cycles=held)
         else:
             raise HarnessError(f"unknown run kind {run['kind']}")
         result.update(name=run["name"], ratio=run["ratio"], seed=run["seed"])

@@ -599,25 +599,43 @@ REF_JITTER = math.sqrt(2 * 10 ** (-150 / 10) * 50e6) / (2 * math.pi * 100e6)
 
 # MODEL RUNS
 RATIO_SEEDS = tuple(range(1, 9))
-COLD_LIMIT_CYCLES = 5000
+# a start that falls from its first lock searches again, about 2200 cycles, before its held lock
+COLD_LIMIT_CYCLES = 9000
+FALSE_LOCK_FACTOR = 1.005
 
 
 def cold_starts(fit, workdir):
-    """Worst cold-start lock over ratios and seeds; a start that never locks reads as the run's length."""
+    """Cold starts over ratios and seeds, each scored at its first lock that holds 2000 cycles,
+    and a start whose ring turns 0.5% fast as lock rises, which must show one false lock.
+    A start that never holds lock reads as the run's length."""
     from riedge import logic_harness
     runs = [{"name": f"ratio{ratio}_seed{seed}", "kind": "cold", "ratio": ratio, "seed": seed,
              "max_cycles": COLD_LIMIT_CYCLES, "trace": str(workdir / f"cold_ratio{ratio}_seed{seed}.npz")}
             for ratio in model.RATIOS for seed in RATIO_SEEDS]
+    runs.append({"name": "false_lock_case", "kind": "cold", "ratio": 8, "seed": 1, "max_cycles": COLD_LIMIT_CYCLES,
+                 "fast_at_first_lock": FALSE_LOCK_FACTOR, "trace": str(workdir / "false_lock_case.npz")})
     results, cpu = logic_harness.run_in_icarus(fit, runs, workdir / "logic")
-    if len(results) != len(runs):
+    if [result["name"] for result in results] != [run["name"] for run in runs]:
         raise BenchError(f"the logic run returned {len(results)} of {len(runs)} cold starts")
+    case = results.pop()
     limit_us = COLD_LIMIT_CYCLES * REF_PERIOD / 1e-6
     per_ratio = {}
     for result in results:
         lock_us = result["lock_us"] if result["lock_us"] is not None else limit_us
         per_ratio.setdefault(result["ratio"], []).append(lock_us)
     never = sum(result["lock_us"] is None for result in results)
-    return per_ratio, never, results, cpu
+    false_locks = sum(len(result["false_locks_us"]) for result in results)
+    return per_ratio, never, false_locks, results, case, cpu
+
+
+def print_false_lock_case(case):
+    """The case must fall from its first lock and be scored at a later one, or the scoring is broken."""
+    print(f"false_lock_case_first_us = {case['first_lock_us']}")
+    print(f"false_lock_case_lock_us = {case['lock_us']}")
+    print(f"false_lock_case_false_locks = {len(case['false_locks_us'])}")
+    if (len(case["false_locks_us"]) != 1 or case["lock_us"] is None or case["first_lock_us"] is None
+            or not case["lock_us"] > case["first_lock_us"]):
+        raise BenchError("a ring 0.5% fast from its first lock was not scored as one false lock and a later lock")
 
 
 def plot_cold_start(path, trace_path, result, title):
@@ -763,15 +781,20 @@ def main(argv=None):
         print("# ring noise not measured: the cold start carries the assumed ring noise and rj_rms_ps is not printed")
     else:
         noise_figures(ring_noise, fit)
+    # the fit as the model runs it, for the logic bench's parameter sets
+    (workdir / "model_fit.json").write_text(json.dumps({"fit": fit, "extra": extra}, indent=1,
+                                                       default=lambda value: list(value)))
 
-    per_ratio, never, results, _ = cold_starts(fit, workdir)
+    per_ratio, never, false_locks, results, case, _ = cold_starts(fit, workdir)
     worst = max(results, key=lambda result: math.inf if result["lock_us"] is None else result["lock_us"])
     plot_cold_start(workdir / "cold_start_worst.png", workdir / f"cold_{worst['name']}.npz", worst,
                     f"Slowest cold start, {worst['name'].replace('_', ', ')} (model)")
     for ratio, values in sorted(per_ratio.items()):
         print(f"cold_lock_ratio{ratio}_us = {max(values):.3f}")
     print(f"cold_lock_never = {never}")
+    print(f"cold_false_locks = {false_locks}")
     print(f"cold_lock_us = {max(max(values) for values in per_ratio.values()):.3f}")
+    print_false_lock_case(case)
     drift_figures(fit, workdir)
 
     own = resource.getrusage(resource.RUSAGE_SELF)

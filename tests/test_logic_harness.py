@@ -28,10 +28,10 @@ def tracking_runs(tmp_path_factory):
     band, code = model.lock_point(table, 800e6)
     runs = [
         {"name": "at_lock_code", "kind": "track", "ratio": 8, "seed": 1, "band": band, "fine": code,
-         "max_cycles": 1500, "trace": str(workdir / "good.npz")},
+         "max_cycles": 1800, "held_cycles": 200, "trace": str(workdir / "good.npz")},
         # two bands off is about 10% of frequency, beyond the fine range's 6%
         {"name": "out_of_reach", "kind": "track", "ratio": 8, "seed": 1, "band": band + 2, "fine": code,
-         "max_cycles": 1500, "trace": str(workdir / "bad.npz")},
+         "max_cycles": 1800, "held_cycles": 200, "trace": str(workdir / "bad.npz")},
     ]
     results, _ = logic_harness.run_in_icarus(fit, runs, workdir)
     return {result["name"]: result for result in results}, workdir, fit
@@ -61,3 +61,52 @@ def test_missing_job_file_fails(tmp_path):
     with pytest.raises(Exception):
         logic_harness.run_in_icarus(synthetic_fit(), [{"name": "x", "kind": "nokind", "ratio": 8, "seed": 1,
                                                         "max_cycles": 10}], tmp_path)
+
+
+# LOCK THAT HOLDS
+def score(locks, edges, held_cycles=3):
+    scorer = logic_harness.LockScore(held_cycles)
+    result = None
+    for cycle, (lock, count) in enumerate(zip(locks, edges)):
+        result = scorer.update(cycle, lock, count)
+    return result, scorer.false_locks
+
+
+def test_a_lock_that_holds_is_scored_at_its_first_cycle():
+    assert score([0, 0, 1, 1, 1, 1], [1] * 6) == (2, [])
+
+
+def test_a_lock_that_falls_is_false_and_the_later_lock_counts():
+    assert score([0, 1, 1, 0, 0, 1, 1, 1], [1] * 8) == (5, [1])
+
+
+def test_a_slip_under_lock_is_a_false_lock_until_lock_rises_again():
+    # one cycle without a divider edge and one with two, lock still asserted
+    assert score([1] * 9, [1, 1, 0, 2, 1, 1, 1, 1, 1]) == (None, [0])
+    assert score([1, 1, 1, 0, 1, 1, 1], [1, 0, 1, 1, 1, 1, 1]) == (4, [0])
+
+
+def test_a_lock_that_rises_on_a_slip_is_false():
+    assert score([0, 1, 1, 1, 0, 1, 1, 1], [1, 2, 1, 1, 1, 1, 1, 1]) == (5, [1])
+
+
+def test_a_lock_too_short_is_not_scored():
+    assert score([0, 1, 1, 0, 0], [1] * 5) == (None, [1])
+
+
+def test_lock_score_rejects_garbled_counts():
+    scorer = logic_harness.LockScore(3)
+    with pytest.raises(logic_harness.HarnessError):
+        scorer.update(0, 1, -1)
+    with pytest.raises(logic_harness.HarnessError):
+        scorer.update(0, 2, 1)
+    with pytest.raises(logic_harness.HarnessError):
+        scorer.update(0, 1, 1.0)
+    with pytest.raises(logic_harness.HarnessError):
+        logic_harness.LockScore(0)
+
+
+def test_edges_near_counts_within_half_a_period():
+    rising = [9.4e-9, 10.1e-9, 14.99e-9, 16.0e-9]
+    assert logic_harness.edges_near(rising, 10e-9, 5e-9) == 3
+    assert logic_harness.edges_near(rising, 20e-9, 5e-9) == 1
