@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic phase-noise clean synth-check
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic phase-noise fine-gains clean synth-check
 
 all: venv netlists rtl
 
@@ -80,6 +80,12 @@ logic: all
 phase-noise: all
 	signoff sim signoff/riedge.toml model --corner tt
 	$(PYTHON) -m riedge.plots build/signoff/riedge.sim.model --phase-noise doc/phase_noise.png
+
+# FINE GEAR GAINS FROM THE MODEL BENCH AT THREE CORNERS
+# MODEL_RUNS holds one model-bench folder a corner, as a whole signoff run leaves them.
+MODEL_RUNS ?= build/signoff/riedge/spec/model
+fine-gains: all
+	$(PYTHON) -m riedge.fine_gains $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold
 
 # Lane spacing at tt: three mismatch samples and the nominal run
 ring: all

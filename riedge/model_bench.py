@@ -672,8 +672,9 @@ def print_fit(fit, extra):
 
 
 def noise_figures(ring_noise, fit):
-    """The ring's measured noise into the fit, and the random-jitter estimate."""
-    from riedge import noise
+    """The ring's measured noise into the fit, and the random-jitter estimates, linear and in
+    the time domain, at the measured ring noise and 3 dB above it."""
+    from riedge import noise, time_jitter
     terms = noise.edge_model_terms(ring_noise, REF_PERIOD)
     fit["ring_noise"] = {"white_c_s": terms["walk_rms_per_ref_cycle_s"] ** 2 / REF_PERIOD,
                          "flicker_h": terms["flicker_h"]}
@@ -691,7 +692,35 @@ def noise_figures(ring_noise, fit):
         print(f"# not estimated: {', '.join(jitter['not_estimated'])}")
     print(f"fine_bandwidth_mhz = {jitter['bandwidth_hz'] / 1e6:.3f}")
     print(f"sampler_sigma_ps = {jitter['sigma_ps']:.3f}")
-    print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")
+    linear_raised = noise.random_jitter(time_jitter.raised(ring_noise), noise.register_loop(ring_noise))
+    print(f"rj_linear_ps = {jitter['rj_rms_ps']:.3f}")
+    print(f"rj_linear_3db_ps = {linear_raised['rj_rms_ps']:.3f}")
+
+    # time-domain loop
+    start = resource.getrusage(resource.RUSAGE_SELF)
+    table = model.BandTable(fit["band_hz"], fit["period_per_lsb_s"], fit["vdd"], fit["temp"])
+    lock_code = model.lock_point(table, noise.TARGET_HZ)[1]
+    figures = time_jitter.corner_figures(ring_noise, lock_code=lock_code)
+    for key in sorted(figures["measured"], key=lambda key: -model.kp_lsb(key[0], key[2])):
+        print(f"# time domain, {time_jitter.gain_name(key)}: {figures['measured'][key]:.3f} ps, "
+              f"{figures['raised'][key]:.3f} ps at +3 dB, sigma {figures['sigma'][key]:.3f} ps")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"rj_time_cpu_s = {used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime:.1f}")
+    best = figures["best"]
+    if best is not None:
+        print(f"# least time-domain jitter at +3 dB: {time_jitter.gain_name(best)}")
+        print(f"fine_time_best_kp_shift = {best[0]}")
+        print(f"fine_time_best_ki_shift = {best[1]}")
+        print(f"fine_time_best_mantissa = {best[2]}")
+        print(f"fine_time_best_3db_ps = {figures['raised'][best]:.3f}")
+    default = figures["default"]
+    if not (math.isfinite(figures["measured"][default]) and math.isfinite(figures["raised"][default])):
+        print("# the time-domain loop ran away at the register gains: rj_time_ps and rj_rms_ps are not printed")
+        return figures
+    print(f"rj_time_ps = {figures['measured'][default]:.3f}")
+    print(f"rj_time_3db_ps = {figures['raised'][default]:.3f}")
+    print(f"rj_rms_ps = {max(jitter['rj_rms_ps'], figures['measured'][default]):.3f}")
+    return figures
 
 
 DRIFT_RATE = 0.8 * model.fine_reach_lsb_per_s()   # LSB a second at the peak of each leg
@@ -751,6 +780,8 @@ def main(argv=None):
         if (pathlib.Path(arguments.fit).parent / "noise/ring_noise.json").exists():
             from riedge import noise
             ring_noise = noise.load(pathlib.Path(arguments.fit).parent / "noise/ring_noise.json")
+            (workdir / "noise").mkdir(exist_ok=True)
+            noise.save(workdir / "noise/ring_noise.json", ring_noise)
     else:
         setup = corner_setup(workdir)
         fit, extra, ring_noise = block_runs(setup, workdir)
@@ -762,7 +793,9 @@ def main(argv=None):
     if ring_noise is None:
         print("# ring noise not measured: the cold start carries the assumed ring noise and rj_rms_ps is not printed")
     else:
-        noise_figures(ring_noise, fit)
+        figures = noise_figures(ring_noise, fit)
+        from riedge import time_jitter
+        time_jitter.save(workdir / "time_jitter.json", figures)
 
     per_ratio, never, results, _ = cold_starts(fit, workdir)
     worst = max(results, key=lambda result: math.inf if result["lock_us"] is None else result["lock_us"])

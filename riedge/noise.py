@@ -1070,7 +1070,9 @@ def measure_ring_noise(setup, workdir):
 
 
 # PLOT
-def plot_phase_noise(path, ring_noise, result, corner, loop):
+def plot_phase_noise(path, ring_noise, result, corner, loop, lane=None):
+    """The free ring and the locked lane by source in the linear estimate, and with lane, a
+    (frequency, density, rms in ps) triple, the lane from the time-domain loop beside them."""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
@@ -1088,13 +1090,19 @@ def plot_phase_noise(path, ring_noise, result, corner, loop):
     for name, density in result["densities"].items():
         level = 10 * np.log10(np.maximum(density[inside] * scale, 1e-30))
         axes.semilogx(grid[inside], level, label=f"locked, {name.replace('_', ' ')}")
+    if lane is not None:
+        lane_frequency, lane_density, lane_rms = lane
+        shown = (lane_frequency >= frequency[0]) & (lane_frequency <= frequency[-1])
+        axes.semilogx(lane_frequency[shown], 10 * np.log10(lane_density[shown] * scale), color="k", linewidth=1.5,
+                      label=f"locked, time domain, all sources ({lane_rms:.2f} ps)")
     axes.plot([1e6], [L_TARGET_DBC], marker="v", color="k", linestyle="none", label="ring target at 1 MHz")
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
     axes.set_title(f"Phase noise by source, {corner}, fine Kp {gain_text(loop['kp'])}, "
-                   f"Ki {gain_text(loop['ki'])}, {result['bandwidth_hz'] / 1e6:.1f} MHz:\n"
-                   "estimate from sensitivities and device noise, schematic", fontsize=9)
+                   f"Ki {gain_text(loop['ki'])}, linear {result['bandwidth_hz'] / 1e6:.1f} MHz, "
+                   f"{result['rj_rms_ps']:.2f} ps:\n"
+                   "estimate from sensitivities and device noise, schematic, model", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()

@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from riedge import dco_bands, noise
+from riedge import dco_bands, model, noise, time_jitter
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -34,14 +34,19 @@ def tuning_curves(run_folder, path_png, corners=CORNERS):
 
 
 def phase_noise(run_folder, path_png, corner="tt"):
-    ring_noise = noise.load(pathlib.Path(run_folder) / "spec" / "model" / corner / "noise" / "ring_noise.json")
+    folder = pathlib.Path(run_folder) / "spec" / "model" / corner
+    ring_noise = noise.load(folder / "noise" / "ring_noise.json")
     loop = noise.register_loop(ring_noise)
-    noise.plot_phase_noise(path_png, ring_noise, noise.random_jitter(ring_noise, loop), corner, loop)
+    frequency, density = time_jitter.lane_spectrum(folder / "time_jitter.json")
+    figures = time_jitter.load(folder / "time_jitter.json")
+    rms = figures[time_jitter.gain_key(model.FINE_GAINS)]["measured_ps"]
+    noise.plot_phase_noise(path_png, ring_noise, noise.random_jitter(ring_noise, loop), corner, loop,
+                           lane=(frequency, density, rms))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_folder", help="build/signoff/riedge of a finished run")
+    parser.add_argument("run_folder", help="build/signoff/riedge of a finished run, or a folder that holds spec/model/CORNER")
     parser.add_argument("--tuning", default="doc/tuning_curves.png")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the tuning plot, comma-separated")
     parser.add_argument("--phase-noise", help="write the phase noise plot of the model bench at tt here, at the register gains")
