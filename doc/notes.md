@@ -1174,3 +1174,103 @@ against 390 and 454 ps unmoved. The figures remain listed under `drift_after_loc
   of two of the last band's period, which a bank in order never reaches (steps of at most
   7%). On a patched copy at ss_hot the bench then read 9.23, and the unpatched bench gave
   the same figures as before at ss_hot.
+
+## Time-domain random jitter and the fine gains
+
+The linear estimate cannot see a bang-bang loop that slews, so the `model` bench now also runs
+the sign-driven loop in the time domain (`riedge/time_jitter.py`). The filter is the logic's,
+bit for bit: a vectorised integer copy of `model.LoopFilter`, sigma-delta dither included,
+which `tests/test_time_jitter.py` holds equal to it cycle by cycle and at both rails. The
+decision on reference edge k is clocked into the filter on edge k + 1, and the code it gives
+moves the phase over the next interval, as in `model.phase_step` and the logic harness. The
+loop is driven by seeded sequences of these sources:
+- the ring's white FM, a timing walk of sqrt(c T_ref) a reference cycle;
+- the ring's flicker FM, h/f from the bank of `model.FlickerSource` (100 Hz to 10 MHz), with
+  c and h as `noise.edge_model_terms` gives them;
+- the sampler's and the divider clock's white noise, added to every decision;
+- the reference's assumed noise (−130 dBc/Hz at 10 kHz falling to a −150 dBc/Hz floor).
+
+One run carries 20 fine gains with Kp/Ki = 128 (Kp 7/16 down to 1/64 LSB) and the register
+default, each at the measured ring noise and at twice its power (+3 dB), for two seeds. After
+2^14 settling cycles it runs 2^20 reference cycles. The lane's phase spectrum is averaged over
+16 segments of 2^16 cycles (Hann window, straight line removed) and integrated from 10 kHz
+to 50 MHz. Each figure is the rms over the two seeds. A lane whose phase error passes T_ref/4,
+or whose integral stands at a rail, has run away and gives no figure. The following
+simplifications apply:
+- The time-domain lane carries the sigma-delta dither, which the linear estimate keeps
+  apart as deterministic jitter (about 1.8 ps rms), so it reads high by that much in root
+  sum square. With the sampler's noise raised to 8 ps, where the sign decision is close to a
+  linear gain, it matched the root sum square of the linear figure and the dither within
+  15% (a test).
+- The lane buffers (0.03 to 0.04 ps in the linear estimate) are left out.
+- The phase is taken once a reference cycle, so lane noise above 50 MHz folds into the band.
+- The sampler's aperture is left out, because a noiseless sweep measures it. Its effect is
+  shown separately below.
+
+`rj_rms_ps` is now the larger of `rj_linear_ps` and `rj_time_ps`. The figures below come
+from `signoff sim` runs of the `model` bench of df008dc at each corner (model, with the ring
+noise from the schematic). The block runs gave the same fits and ring noise as the
+clean-clone CI run of 740226e, to the last digit.
+
+| Corner | Linear (ps) | Time domain (ps) | Linear, +3 dB (ps) | Time domain, +3 dB (ps) |
+|---|---|---|---|---|
+| tt | 2.211 | 3.690 | 4.607 | 10.084 |
+| ss_hot | 2.395 | 3.876 | 4.396 | 8.538 |
+| ff_cold | 2.854 | 5.802 | 8.201 | 21.102 |
+
+At the fine default of Kp 5/128 LSB the time-domain figure is 1.5 to 2 times the linear one,
+and at ff_cold 3 dB more ring noise breaks the specification's 12 ps (21.1 ps). The cause
+is slew. ff_cold has the smallest LSB (0.046%), so Kp 5/128 corrects only 1.8·10⁻⁵ of
+frequency a cycle, which is less than the ring's flicker wander. The fix is a larger fine
+Kp. The sweep from `make fine-gains` on the same runs reads:
+
+| Fine gain | tt | tt, +3 dB | ss_hot | ss_hot, +3 dB | ff_cold | ff_cold, +3 dB |
+|---|---|---|---|---|---|---|
+| Kp 1/4, Ki 1/512 | 2.64 | 2.70 | 3.35 | 3.55 | 2.07 | 2.16 |
+| Kp 3/16, Ki 3/2048 | 2.29 | 2.42 | 2.95 | 3.23 | 1.85 | 2.00 |
+| Kp 5/32, Ki 5/4096 | 2.20 | 2.36 | 2.80 | 3.11 | 1.79 | 1.99 |
+| Kp 1/8, Ki 1/1024 | 2.16 | 2.37 | 2.72 | 3.05 | 1.78 | 2.08 |
+| Kp 7/64, Ki 7/8192 | 2.17 | 2.41 | 2.72 | 3.06 | 1.80 | 2.24 |
+| Kp 3/32, Ki 3/4096 | 2.19 | 2.52 | 2.74 | 3.13 | 1.86 | 2.59 |
+| Kp 1/16, Ki 1/2048 | 2.40 | 3.61 | 2.94 | 3.88 | 2.40 | 5.53 |
+| Kp 3/64, Ki 3/8192 | 2.93 | 6.30 | 3.33 | 5.77 | 3.77 | 12.19 |
+| Kp 5/128, Ki 5/16384 | 3.69 | 10.08 | 3.88 | 8.54 | 5.80 | 21.10 |
+| Kp 1/32, Ki 1/4096 | 5.68 | 18.90 | 5.24 | 15.04 | 10.65 | 39.27 |
+
+The generator takes, for each gain, its worst corner at +3 dB and picks the least of these.
+That gain is Kp 1/8, Ki 1/1024 (KP and KI shift 7, mantissa 0). Its worst corner is ss_hot
+at 3.05 ps, 8.95 ps inside 12 ps. At the measured noise the larger of the two estimates is
+at most 2.72 ps (ss_hot), 9.28 ps inside. The bottom of the curve is flat from Kp 3/32 to
+3/16. Kp 1/8 and 7/64 differ by 0.01 ps at ss_hot at +3 dB, less than the spread between the
+two seeds (3.07 and 3.03 ps at Kp 1/8), so the choice between them is not significant. Below Kp 3/32 the figure rises
+steeply, most of all at ff_cold.
+
+The linearised bandwidth at Kp 1/8 is 8.1, 8.6 and 7.2 MHz (tt, ss_hot, ff_cold), or 8.8,
+10.1 and 7.6 MHz with the bang-bang gain taken from the time-domain loop's own rms error at
+the sampler (2.2 to 2.7 ps). This is far above the 0.7 to 2 MHz that the plan expects, and it
+is no longer a fine gear near 1 MHz. The sampler's error is small, so the bang-bang gain is
+high. Every gain whose linearised bandwidth stays within 2 MHz at every corner (Kp 3/64 and
+below) gives at least 12.2 ps at ff_cold at +3 dB, which misses the specification's 12 ps,
+and the present default gives 21.1 ps.
+
+We also ran the loop with the sampler's measured aperture (15.1 ps at tt and 14.0 ps at
+ff_cold). Every decision whose error lies within half of the aperture was then a coin toss,
+as in `model.EdgeModel`. This was a side run at the same commit, 2^20 cycles and two seeds,
+and gave:
+
+| Corner | Kp 1/8 | Kp 1/8, +3 dB | Kp 5/32 | Kp 5/32, +3 dB | Kp 5/128 | Kp 5/128, +3 dB |
+|---|---|---|---|---|---|---|
+| tt | 5.16 | 5.63 | 5.07 | 5.43 | 7.68 | 14.22 |
+| ff_cold | 4.99 | 5.57 | 4.84 | 5.28 | 9.74 | 26.13 |
+
+The order of the gains holds. If the aperture is real decision noise rather than the sweep's
+resolution, it costs about 3 ps at Kp 1/8 and still leaves 6 ps of margin at +3 dB.
+
+The time-domain loop added 33.5, 37.6 and 37.2 CPU s to the bench at tt, ss_hot and ff_cold
+(`rj_time_cpu_s`), which took 337.1, 316.1 and 399.1 CPU s in all.
+
+`doc/phase_noise.png` shows the tt run at the register default (Kp 5/128). Below 300 kHz
+the time-domain lane lies near −97 dBc/Hz, 4 to 10 dB above the linear estimate's largest
+source. This is the slew. From 2 to 40 MHz it is close to the free ring and the dither,
+and the rise over the last few MHz below 50 MHz comes from the dither's pattern near half
+the reference rate.
