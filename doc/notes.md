@@ -1269,8 +1269,8 @@ resolution, it costs about 3 ps at Kp 1/8 and still leaves 6 ps of margin at +3 
 The time-domain loop added 33.5, 37.6 and 37.2 CPU s to the bench at tt, ss_hot and ff_cold
 (`rj_time_cpu_s`), which took 337.1, 316.1 and 399.1 CPU s in all.
 
-`doc/phase_noise.png` shows the tt run at the register default (Kp 5/128). Below 300 kHz
-the time-domain lane lies near −97 dBc/Hz, 4 to 10 dB above the linear estimate's largest
-source. This is the slew. From 2 to 40 MHz it is close to the free ring and the dither,
-and the rise over the last few MHz below 50 MHz comes from the dither's pattern near half
-the reference rate.
+`doc/phase_noise.png` shows the tt run at the register default (Kp 5/128). From 10 to
+300 kHz the time-domain lane lies between −95 and −98 dBc/Hz, 4 to 14 dB above the linear
+estimate's ring flicker, its largest source there. This is the slew. Near 2 MHz it meets the
+free ring, from 5 to 40 MHz it lies within 4 dB of the linear estimate's dither, and it rises
+to −115 dBc/Hz at 50 MHz, where the dither's pattern repeats every other reference cycle.
