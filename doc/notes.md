@@ -1273,4 +1273,5 @@ The time-domain loop added 33.5, 37.6 and 37.2 CPU s to the bench at tt, ss_hot 
 300 kHz the time-domain lane lies between −95 and −98 dBc/Hz, 4 to 14 dB above the linear
 estimate's ring flicker, its largest source there. This is the slew. Near 2 MHz it meets the
 free ring, from 5 to 40 MHz it lies within 4 dB of the linear estimate's dither, and it rises
-to −115 dBc/Hz at 50 MHz, where the dither's pattern repeats every other reference cycle.
+to −115 dBc/Hz at 50 MHz, half the reference rate. That rise has not been traced to its
+source. It is most likely the code alternating from cycle to cycle.
