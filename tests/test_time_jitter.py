@@ -224,3 +224,17 @@ def test_aperture_tosses_coins_near_the_threshold():
     wide = time_jitter.run(ring(), lanes, seeds=(1,), aperture=20e-12, **SHORT)
     assert wide["rms_s"][0] > 1.5 * plain["rms_s"][0]
     assert wide["sigma_s"][0] > 3e-12
+
+
+def test_generator_prints_the_choice_and_its_margin(tmp_path, capsys):
+    a, b = (7, 7, 0), (9, 9, 1)
+    for corner, raised in (("tt", {a: 2.4, b: 10.1}), ("ff_cold", {a: 2.1, b: 21.1})):
+        folder = tmp_path / corner
+        (folder / "noise").mkdir(parents=True)
+        time_jitter.save(folder / "time_jitter.json", saved({a: 2.2, b: 3.7}, raised, {a: 2.2, b: 3.7}))
+        noise.save(folder / "noise" / "ring_noise.json", ring())
+    assert fine_gains.main([str(tmp_path / "tt"), str(tmp_path / "ff_cold")]) == 0
+    printed = capsys.readouterr().out
+    assert "fine_kp_shift = 7\n" in printed and "fine_mantissa = 0\n" in printed
+    assert "fine_worst_3db_ps = 2.400\n" in printed and "fine_margin_3db_ps = 9.600\n" in printed
+    assert "| Kp 5/128, Ki 5/16384 | 3.70 | 10.10 | 3.70 | 21.10 |" in printed
