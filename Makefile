@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic phase-noise clean synth-check
+.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic phase-noise crossings clean synth-check
 
 all: venv netlists rtl
 
@@ -84,6 +84,16 @@ phase-noise: all
 # Lane spacing at tt: three mismatch samples and the nominal run
 ring: all
 	signoff sim signoff/riedge.toml ring --corner tt --samples 3 -j 2
+
+# CROSSINGS OF THE CORNER RANGES
+# Run once before the corners are closed, outside CI. The model bench runs two decks of its own
+# at a time, so its corners go one after another.
+CROSSINGS := ss_cold,ff_hot,tt_rc_high,tt_rc_low
+CROSSINGS_CONFIG := benches/crossings/riedge_crossings.toml
+
+crossings: all
+	signoff sim $(CROSSINGS_CONFIG) ring --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/cross_ring
+	signoff sim $(CROSSINGS_CONFIG) model --corner $(CROSSINGS) -j 1 --out build/signoff/cross_model
 
 clean:
 	rm -rf build/netlist build/cosim build/loop build/signoff build/reset build/synth
