@@ -291,6 +291,153 @@ but the divider's count in `dco_bands` was run at the crossings. The `ring` benc
 mismatch samples, the `model` and `loop` benches and the monitor (not built) were not run
 there either.
 
+## Crossings on 740226e
+
+The crossings are now corners of their own in `benches/crossings/riedge_crossings.toml`,
+which includes `signoff/riedge.toml` and adds the four corners below. It lies outside
+`signoff/`, so CI does not run it. `make crossings` runs the nominal run of `ring` and the
+whole `model` bench at the four, and `dco_bands` ran from the same file with
+`signoff sim benches/crossings/riedge_crossings.toml dco_bands --corner ss_cold,ff_hot,tt_rc_high,tt_rc_low -j 2`.
+Every figure below comes from commit 3a9c023 (740226e with this configuration and the make
+target), schematic with estimated wire loads, with at most two ngspice runs at a time. The
+circuits are those of dd878c5. Each run's header was read for the transistor corner, the
+`rescap` files, `.temp` and `vdd`.
+
+| Corner | Transistors | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | −40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| tt_rc_high | tt | 1.8 V | 25 °C | high |
+| tt_rc_low | tt | 1.8 V | 25 °C | low |
+
+The divider, sampler and bias have no block bench of their own. Their shortest bench is
+`model`, whose side runs sweep the sampler, run the divider at each ratio and start the bias
+from a real enable, so these are the runs that stand for them here.
+
+`dco_bands` and the `ring` nominal run gave the figures of the branch runs of dd878c5 in
+the section above to the last digit at every crossing, as they should on the same circuits.
+
+| `dco_bands` (schematic, 3a9c023) | Limit | ss_cold | ff_hot | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|---|
+| `range_low` (MHz) | ≤ 600 | 259.16 (met) | 428.01 (met) | 321.95 (met) | 418.92 (met) |
+| `range_high` (MHz) | ≥ 800 | 1032.74 (met) | 1278.94 (met) | 1261.75 (met) | 1264.14 (met) |
+| `band_overlap` (%) | ≥ 10 | 51.93 (met) | 73.65 (met) | 60.73 (met) | 68.82 (met) |
+| `band_step`, at band | ≤ 0.5 | 0.513, 23 (missed) | 0.306, 15 (met) | 0.430, 23 (met) | 0.357, 15 (met) |
+| `divider_ratios` | ≤ 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| `plate_margin` (V) | ≤ 0.2 | 0.491 (missed) | 0.330 (missed) | 0.440 (missed) | 0.374 (missed) |
+| `band_settling` (cycles) | ≤ 8 | 1 (met) | 1 (met) | 1 (met) | 1 (met) |
+| CPU of the run (s) | | 320 | 276 | 369 | 350 |
+
+| `model` (schematic, 3a9c023) | Limit | ss_cold | ff_hot | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|---|
+| `lock_time`, slowest cold start (µs) | ≤ 25 | 23.86 (met) | 23.86 (met) | 23.86 (met) | 23.86 (met) |
+| Slowest start at ratio 6, 7, 8 (µs) | | 23.86, 23.32, 23.86 | 19.18, 23.86, 23.86 | 21.85, 23.86, 23.86 | 23.86, 23.86, 23.05 |
+| Starts that never locked, of 24 | | 0 | 0 | 0 | 0 |
+| `random_jitter` (ps) | ≤ 12, stretch ≤ 9 | 2.198 (met) | 2.880 (met) | 2.291 (met) | 2.594 (met) |
+| Ring L(1 MHz) at 800 MHz (dBc/Hz) | | −105.3 | −103.6 | −105.3 | −104.8 |
+| Lock band, frequency at fine 128 (MHz) | | 2, 809.13 | 9, 789.98 | 6, 779.20 | 8, 804.00 |
+| Fine LSB (%), period a code (fs) | | 0.06304, 790.6 | 0.06267, 798.2 | 0.05787, 746.3 | 0.05949, 743.7 |
+| Fine fit residual (LSB) | | 17.15 | 8.11 | 6.59 | 6.90 |
+| Band step, least and most (%) | | 2.30, 7.49 | 1.83, 4.68 | 2.27, 7.19 | 1.85, 4.85 |
+| Band steps near the lock band (LSB) | | 102 to 110 | 49 to 66 | 87 to 96 | 55 to 75 |
+| Supply (% a %), temperature (% a °C) | | 1.780, −0.0157 | 1.006, −0.0386 | 1.335, −0.0324 | 1.331, −0.0342 |
+| Divider delay (ps) | | 408.0 | 268.8 | 301.1 | 300.6 |
+| Divider first and high cycles, ratio 6, 7, 8 | | 3/3, 3/4, 3/4 | 3/3, 3/4, 3/4 | 3/3, 3/4, 3/4 | 3/3, 3/4, 3/4 |
+| Sampler offset, aperture (ps) | | 103.07, 0.90 | 83.12, 14.91 | 87.73, 15.11 | 87.73, 15.11 |
+| Bias start after enable (ns) | | 36.4 | 76.9 | 29.8 | 55.3 |
+| Supply ramp: hops, worst hit, worst phase (ps), slips | | 6, 5092.5, 5092.5, 1 | 3, 420.2, 442.5, 0 | 1, 755.5, 755.5, 0 | 3, 335.4, 457.7, 0 |
+| Temperature ramp: hops, worst hit, worst phase (ps), slips | | 0, none, 346.6, 0 | 1, 320.3, 844.5, 0 | 2, 735.9, 735.9, 0 | 0, none, 216.5, 0 |
+| CPU of the bench (s) | | 325.3 | 301.6 | 298.3 | 263.4 |
+
+The frequency of the lock band is the band walk's, and the band steps in LSB near the lock
+band were worked out from the band table and fitted LSB in each run's `fit.json`. The
+whole `make crossings` took 15.9 minutes of wall time and 21.3 CPU minutes.
+
+| `ring`, nominal run (schematic, 3a9c023) | Plan | ss_cold | ff_hot | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|---|
+| Band, fine, frequency (MHz) | | 2, 149, 799.58 | 9, 111, 799.94 | 6, 86, 800.06 | 8, 140, 799.95 |
+| Worst lane pair at that code (ps) | | 0.395 | 0.538 | 0.616 | 0.421 |
+| `phase_spacing_systematic`, fine 127 and 128 (ps) | ≤ 1 | 0.577 (met) | 0.573 (met) | 0.592 (met) | 0.532 (met) |
+| CPU of the ngspice run (s) | | 26.1 | 21.3 | 39.1 | 29.5 |
+
+We read the waveforms behind these figures:
+- Over the last 3 ns of every `ring` run the eight lanes swing from rail to rail, within
+  0.05 V beyond either, rise in order and are spaced 154 to 160 ps apart at 781 to 811 MHz.
+- The divider counted exactly 6, 7 and 8 clock cycles at every crossing (the bench stops
+  on any other count) with the same first and high counts as at the main corners. Its delay
+  of 408 ps at ss_cold is the slowest seen, 11 ps above ss_hot.
+- The bias settles in 30 to 77 ns, well inside the sequencer's wait of 16 reference cycles.
+  At tt it takes 29.8 ns with R and C high and 55.3 ns with them low, against 44.4 ns at
+  the typical corner, and ff_hot is the slowest.
+- The slowest cold start at ss_cold (ratio 8, seed 4) searches down to band 2, pulls in by
+  10.5 µs and shifts gears to lock at 23.86 µs with fine near 146. As at the main corners,
+  the fixed gear schedule sets `lock_time`.
+
+### First hop across a band boundary at ss_cold
+
+At ss_cold the supply ramp after lock slips one reference cycle. The first hop, band 2 to 3
+at cycle 562624, moves the integral by the design step of 72 LSB (205.04 to 133.16), while
+that boundary's step is 104.3 LSB. The hop lands 32 LSB off, the phase then moves about
+90 ps a cycle, passes half a reference period 60 cycles after the hop and is pulled in
+280 cycles after it, one reference cycle from where it started. The five later hops move
+the integral by 104 to 106 LSB, the change measured after the hop before, and hit 179 to
+224 ps. At tt_rc_high the only supply hop (band 6 to 5, step 92.1 LSB) lands 20 LSB off and
+hits 756 ps without a slip. The hops were read from a second run of `model.drift_run` on
+the `fit.json` and measured ring noise of ss_cold and tt_rc_high, which repeated the bench's
+printed supply figures exactly.
+
+The cause is the design step. High MIM capacitance and a cold fine trim raise the band step
+in fine LSB, from 70 to 86 LSB at tt (clean-clone CI run of 740226e) to 102 to 110 at
+ss_cold and 87 to 96 at tt_rc_high, while ff_hot and tt_rc_low fall to 49 to 75. Across the
+crossings the steps near 800 MHz span 49 to 110 LSB, so no single design step lies within
+20 LSB of all of them. It was not mended here. A fix needs a first step that follows the
+corner, for example one scaled from the band search's frequency counts, or a first hop held
+in coarse gear until the frequency count shows that no cycle has slipped. The case belongs
+under `drift_after_lock`.
+
+The other drift figures also exceed the plan's 80 to 200 ps. At ff_hot the temperature
+ramp from 125 to −40 °C wanders to −845 ps near its middle, where it runs at its peak rate,
+with no hop, and the supply ramp lags 317 ps before its worst hop. ff_hot has the noisiest
+ring of the four (0.464 ps of walk a reference cycle against 0.30 to 0.32 ps).
+
+### Sampler fine sweep
+
+At ff_hot, tt_rc_high and tt_rc_low the sampler aperture reads 14.9 to 15.1 ps, against
+0.90 ps at ss_cold, because the fine sweep misses the threshold. The fine sweep covers
+±10 ps around the coarse offset whose measured value lies nearest the threshold, and the
+coarse offsets are 25 ps apart, so a threshold more than 10 ps from both of its coarse
+neighbours lies outside the fine sweep. At tt_rc_high every fine decision was early (63 to
+80 ps at the pins) and the next coarse point, 95.3 ps, was late. The bench then reports the
+midpoint of 80 and 95.3 ps as the offset and their gap as the aperture, and the model draws a
+random decision within 7.5 ps of the threshold. The clean-clone CI run of 740226e read the
+same 15.11 ps at tt and 13.99 ps at ff_cold, and 0.99 ps at ss_hot, a width that only a
+fine sweep across the threshold can give. It was not mended here. A fine sweep centred on the coarse
+threshold itself, and at least ±15 ps wide, would always straddle it, and a test with a
+threshold between two coarse points would hold it there.
+
+### Code walk after enable
+
+The code walk's window at fine 128 and the two temperature runs measure from 3.5 to 7 ns
+after the ring is enabled from discharged nodes, which is still its start. At ss_cold that
+window saw two periods, 791.8 and 803.1 MHz, and read 797.38 MHz, while the same code and
+supply later in the walk ran at 808.5 MHz. That 1.4% (22 LSB) makes the fine fit residual
+of 17.15 LSB. Without the centre point the residual is 1.28 LSB, with 808.5 MHz in its
+place 1.35 LSB, and the slope stays at 790.5 fs a code in both, so the fitted LSB stands.
+The temperature runs use the same window and see one or two periods of the start, so the
+temperature figures, which scale the model's temperature ramp, are not settled values. At
+the tt crossings the centre window reads 0.5% slow against the mean of the periods at fine
+64 and 192. This is the case of the review of the
+second loop, S2, left in these three runs. It was not mended here. Starting these runs from
+a running snapshot, as the speed run does, would settle them.
+
+### Not run at the crossings
+
+- The mismatch samples of `ring`, so `phase_spacing` (3σ) was not judged there.
+- The `loop` bench, so `lock`, `ref_spur`, `det_jitter`, `power` and `model_agreement` were
+  not judged there.
+- The duty-cycle monitor, which is not built.
+- The logic bench and reset test run at register level, where no corner applies.
+
 ## Revised loop bench
 
 - A PULSE source of zero width sets no breakpoints, so the first loop's 50 and 200 steps a
