@@ -403,17 +403,19 @@ ring of the four (0.464 ps of walk a reference cycle against 0.30 to 0.32 ps).
 ### Sampler fine sweep
 
 At ff_hot, tt_rc_high and tt_rc_low the sampler aperture reads 14.9 to 15.1 ps, against
-0.90 ps at ss_cold, because the fine sweep misses the threshold. The fine sweep covers
-±10 ps around the coarse offset whose measured value lies nearest the threshold, and the
-coarse offsets are 25 ps apart, so a threshold more than 10 ps from both of its coarse
-neighbours lies outside the fine sweep. At tt_rc_high every fine decision was early (63 to
-80 ps at the pins) and the next coarse point, 95.3 ps, was late. The bench then reports the
-midpoint of 80 and 95.3 ps as the offset and their gap as the aperture, and the model draws a
-random decision within 7.5 ps of the threshold. The clean-clone CI run of 740226e read the
-same 15.11 ps at tt and 13.99 ps at ff_cold, and 0.99 ps at ss_hot, a width that only a
-fine sweep across the threshold can give. It was not mended here. A fine sweep centred on the coarse
-threshold itself, and at least ±15 ps wide, would always straddle it, and a test with a
-threshold between two coarse points would hold it there.
+0.90 ps at ss_cold, because the fine sweep misses the threshold. The fine sweep covers ±10
+ps around the coarse offset whose measured value lies nearest the threshold, and the coarse
+offsets are 25 ps apart, so a threshold more than 10 ps from both of its coarse neighbours
+lies outside the fine sweep. At tt_rc_high every fine decision was early (63 to 80 ps at
+the pins) and the next coarse point, 95.3 ps, was late. The bench then reports the midpoint
+of 80 and 95.3 ps as the offset and their gap as the aperture, and the model draws a random
+decision within 7.5 ps of the threshold. The clean-clone CI run of 740226e read the same
+15.11 ps at tt and 13.99 ps at ff_cold, and 0.99 ps at ss_hot, a width that only a fine
+sweep across the threshold can give. tt_rc_high and tt_rc_low repeat the figures of tt
+exactly, because both bounds are sweep points, which the R and C corner does not move. It was not mended
+here. A fine sweep centred on the coarse threshold itself, and at least ±15 ps wide, would
+always straddle it, and a test with a threshold between two coarse points would hold it
+there.
 
 ### Code walk after enable
 
@@ -426,9 +428,9 @@ place 1.35 LSB, and the slope stays at 790.5 fs a code in both, so the fitted LS
 The temperature runs use the same window and see one or two periods of the start, so the
 temperature figures, which scale the model's temperature ramp, are not settled values. At
 the tt crossings the centre window reads 0.5% slow against the mean of the periods at fine
-64 and 192. This is the case of the review of the
-second loop, S2, left in these three runs. It was not mended here. Starting these runs from
-a running snapshot, as the speed run does, would settle them.
+64 and 192. This is the case of the review of the second loop, S2, left in these three
+runs. It was not mended here. Starting these runs from a running snapshot, as the speed run
+does, would settle them.
 
 ### Not run at the crossings
 
