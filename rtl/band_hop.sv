@@ -3,12 +3,16 @@ module band_hop #(
     parameter logic [7:0]  LOW  = 8'd51,      // middle 60% of 0..255
     parameter logic [7:0]  HIGH = 8'd204,
     // The search's windows resolve the band step only to 14 to 36 LSB, so the
-    // first hop after a search takes a design step (8.8 fixed point). The
+    // first hop across a boundary takes a design step (8.8 fixed point). The
     // binary bank's step is larger where band bit 3 or bit 4 turns over, at
-    // every corner, so those boundaries add their own excess.
+    // every corner, so those boundaries add their own excess. The fits of the
+    // model bench at 740226e give 56 to 87 LSB at ordinary boundaries, 77 to
+    // 98 where bit 3 turns over and 90 to 91 where bit 4 does.
     parameter logic [15:0] DESIGN_STEP = 16'h4800,   // 72 LSB
-    parameter logic [15:0] EXTRA_BIT3  = 16'h0800,   // 7|8 and 23|24
-    parameter logic [15:0] EXTRA_BIT4  = 16'h1000    // 15|16
+    parameter logic [15:0] EXTRA_BIT3  = 16'h1000,   // 7|8 and 23|24, 88 LSB
+    parameter logic [15:0] EXTRA_BIT4  = 16'h1200,   // 15|16, 90 LSB
+    parameter logic [7:0]  DEADLINE_LOW  = 8'd25,    // 90% of the range toward either end
+    parameter logic [7:0]  DEADLINE_HIGH = 8'd230
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,7 +20,11 @@ module band_hop #(
     input  logic        step_write,
     input  logic        enable,               // tracking, filter not held
     input  logic        hops_allowed,         // gear not forced
-    input  logic        reset_step,           // back to the first step
+    input  logic        reset_step,           // tracking begins: forget every measured step
+    input  logic        cancel,               // restart, ratio change or loss of lock
+    input  logic        request_mode,         // hops wait for a grant
+    input  logic        grant,
+    input  logic        fine_settled,         // fine gear back after the schedule
     input  logic        fine_gear,
     input  logic        window_restart,
     input  logic        window_done,
@@ -25,6 +33,10 @@ module band_hop #(
 
     output logic        hop,                  // one-cycle request
     output logic        hop_up,               // band + 1, integral down
+    output logic        hop_first,            // with hop: design step, so the long coarse hold
+    output logic        hop_deadline,         // with hop: taken without a grant
+    output logic        hop_req,
+    output logic        hop_busy,
     output logic [15:0] hop_preset,           // integral after the hop, 8.8
     output logic [15:0] step,                 // 8.8
     output logic [7:0]  hop_count,            // saturating
@@ -95,107 +107,162 @@ module band_hop #(
         end
     end
 
-    // FIRST STEP
-    // A written HOPSTEP replaces the design step until it is written with 0.
-    // The measured step, once there is one, is taken as it is at every
-    // boundary.
-    logic [15:0] first_step, measured_step;
-    logic        measured_valid;
-    logic [16:0] first_up, first_down, step_up, step_down;
+    // STEP TABLE
+    // One measured step for each of the four boundaries around the band
+    // where tracking began, never borrowed across boundaries, because the
+    // steps of one kind differ by up to 19 LSB. A written HOPSTEP replaces
+    // the design step and empties the table.
+    localparam int ENTRIES = 4;
 
-    function automatic logic [16:0] with_carry(input logic [15:0] base, input logic [4:0] lower);
+    logic [4:0]  base;                        // band when tracking began
+    logic [15:0] table_step [ENTRIES];
+    logic [ENTRIES-1:0] table_valid;
+    logic [15:0] first_step;
+    logic [16:0] first_up, first_down;
+    logic [5:0]  slot_up, slot_down;          // table index of the boundary above and below
+    logic        known_up, known_down;
+    logic [16:0] step_up, step_down;
+
+    function automatic logic [16:0] with_carry(input logic [15:0] base_step, input logic [4:0] lower);
         if (lower[2:0] != 3'b111)
-            return {1'b0, base};
-        return {1'b0, base} + {1'b0, lower[3] ? EXTRA_BIT4 : EXTRA_BIT3};
+            return {1'b0, base_step};
+        return {1'b0, base_step} + {1'b0, lower[3] ? EXTRA_BIT4 : EXTRA_BIT3};
+    endfunction
+
+    function automatic logic [5:0] slot_of(input logic [4:0] lower, input logic [4:0] origin_band);
+        return 6'({1'b0, lower}) + 6'd2 - 6'({1'b0, origin_band});
     endfunction
 
     assign first_step = (step_set != 8'd0) ? {step_set, 8'd0} : DESIGN_STEP;
     assign first_up   = with_carry(first_step, band);
     assign first_down = with_carry(first_step, band - 5'd1);
-    assign step_up    = measured_valid ? {1'b0, measured_step} : first_up;
-    assign step_down  = measured_valid ? {1'b0, measured_step} : first_down;
-    assign step       = measured_valid ? measured_step : first_step;
+    assign slot_up    = slot_of(band, base);
+    assign slot_down  = slot_of(band - 5'd1, base);
+    assign known_up   = (slot_up < 6'(ENTRIES)) && table_valid[slot_up[1:0]];
+    assign known_down = (slot_down < 6'(ENTRIES)) && table_valid[slot_down[1:0]] && band != 5'd0;
+    assign step_up    = known_up ? {1'b0, table_step[slot_up[1:0]]} : first_up;
+    assign step_down  = known_down ? {1'b0, table_step[slot_down[1:0]]} : first_down;
 
     // HOP DECISION
     // A hop stays unresolved until a whole fine window finds the integral
     // back inside the middle. Until then no second hop is made, and a rail
-    // window means the hop failed.
+    // window means the hop failed. In request mode a due hop waits for a
+    // grant, or for the integral to pass the deadline.
     logic        unresolved;
-    logic [15:0] origin;                     // integral before the last hop
-    logic [16:0] expected;                   // first step at the boundary crossed
+    logic [15:0] origin;                      // integral before the last hop
+    logic [5:0]  origin_slot;                 // table index of the boundary crossed
+    logic [16:0] expected;                    // design step at the boundary crossed
     logic [17:0] raised, lowered;
     logic [15:0] measured;
     logic        plausible;
+    logic        due_up, due_down, wait_up;
+    logic        past_deadline, go, go_up;
 
     assign raised   = {2'b0, integral[19:4]} + {1'b0, step_down};
     assign lowered  = {2'b0, integral[19:4]} - {1'b0, step_up};
     assign measured = (origin > integral[19:4]) ? origin - integral[19:4] : integral[19:4] - origin;
 
-    // A measured step far from the first step means the loop settled
+    // A measured step far from the design step means the loop settled
     // somewhere else, so it is not taken.
     assign plausible = ({1'b0, measured} > (expected >> 1))
                     && ({2'b0, measured} < {1'b0, expected} + {2'b0, expected[16:1]});
 
+    assign due_up   = window_done && enable && high_window && hops_allowed && band != 5'd31 && !unresolved;
+    assign due_down = window_done && enable && low_window && hops_allowed && band != 5'd0 && !unresolved;
+
+    // A request is dropped when the integral has come back inside by the
+    // grant, since hopping then would push it out the other side.
+    assign past_deadline = hop_req && (wait_up ? whole >= DEADLINE_HIGH : whole <= DEADLINE_LOW);
+    assign go    = !cancel && enable && hops_allowed
+                && (((due_up || due_down) && !request_mode)
+                    || (hop_req && (past_deadline || !request_mode || (grant && (wait_up ? now_high : now_low)))));
+    assign go_up = hop_req ? wait_up : due_up;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hop            <= 1'b0;
-            hop_up         <= 1'b0;
-            hop_preset     <= '0;
-            measured_step  <= '0;
-            measured_valid <= 1'b0;
-            hop_count      <= '0;
-            unresolved     <= 1'b0;
-            origin         <= '0;
-            expected       <= '0;
-            hop_failed     <= 1'b0;
-            out_of_range   <= 1'b0;
+            hop          <= 1'b0;
+            hop_up       <= 1'b0;
+            hop_first    <= 1'b0;
+            hop_deadline <= 1'b0;
+            hop_preset   <= '0;
+            hop_req      <= 1'b0;
+            wait_up      <= 1'b0;
+            hop_busy     <= 1'b0;
+            base         <= 5'd16;
+            table_valid  <= '0;
+            for (int i = 0; i < ENTRIES; i++)
+                table_step[i] <= '0;
+            hop_count    <= '0;
+            unresolved   <= 1'b0;
+            origin       <= '0;
+            origin_slot  <= '0;
+            expected     <= '0;
+            hop_failed   <= 1'b0;
+            out_of_range <= 1'b0;
         end else begin
             hop          <= 1'b0;
+            hop_first    <= 1'b0;
+            hop_deadline <= 1'b0;
             hop_failed   <= 1'b0;
             out_of_range <= 1'b0;
 
             if (hop_count_clear)
                 hop_count <= '0;
 
+            if (go) begin
+                hop          <= 1'b1;
+                hop_up       <= go_up;
+                hop_first    <= go_up ? !known_up : !known_down;
+                hop_deadline <= hop_req && past_deadline && request_mode;
+                hop_preset   <= go_up ? (lowered[17] ? 16'd0 : lowered[15:0])
+                                      : ((raised > 18'h0FF00) ? 16'hFF00 : raised[15:0]);
+                origin       <= integral[19:4];
+                origin_slot  <= go_up ? slot_up : slot_down;
+                expected     <= go_up ? first_up : first_down;
+                unresolved   <= 1'b1;
+                hop_req      <= 1'b0;
+                hop_busy     <= 1'b1;
+                if (hop_count != 8'hFF)
+                    hop_count <= hop_count + 8'd1;
+            end else if (cancel || !enable) begin
+                hop_req <= 1'b0;
+            end else if ((due_up || due_down) && request_mode) begin
+                hop_req <= 1'b1;
+                wait_up <= due_up;
+            end else if (hop_req && grant) begin
+                hop_req <= 1'b0;
+            end
+
+            // busy until the schedule has brought fine gear back, or tracking
+            // ends; the sequencer leaves fine gear only the cycle after hop
+            if (!go && !hop && (fine_settled || !enable || cancel))
+                hop_busy <= 1'b0;
+
             if (reset_step) begin
-                measured_valid <= 1'b0;
-                unresolved     <= 1'b0;
+                base        <= band;
+                table_valid <= '0;
+                unresolved  <= 1'b0;
             end else if (window_done && enable) begin
                 if (inside_window && unresolved) begin
-                    if (plausible) begin
-                        measured_step  <= measured;
-                        measured_valid <= 1'b1;
+                    if (plausible && origin_slot < 6'(ENTRIES)) begin
+                        table_step[origin_slot[1:0]]  <= measured;
+                        table_valid[origin_slot[1:0]] <= 1'b1;
                     end
                     unresolved <= 1'b0;
                 end else if ((top_touched && band == 5'd31) || (bottom_touched && band == 5'd0)) begin
                     out_of_range <= 1'b1;
-                end else if (high_window && hops_allowed && band != 5'd31 && !unresolved) begin
-                    hop        <= 1'b1;
-                    hop_up     <= 1'b1;
-                    hop_preset <= lowered[17] ? 16'd0 : lowered[15:0];
-                    origin     <= integral[19:4];
-                    expected   <= first_up;
-                    unresolved <= 1'b1;
-                    if (hop_count != 8'hFF)
-                        hop_count <= hop_count + 8'd1;
-                end else if (low_window && hops_allowed && band != 5'd0 && !unresolved) begin
-                    hop        <= 1'b1;
-                    hop_up     <= 1'b0;
-                    hop_preset <= (raised > 18'h0FF00) ? 16'hFF00 : raised[15:0];
-                    origin     <= integral[19:4];
-                    expected   <= first_down;
-                    unresolved <= 1'b1;
-                    if (hop_count != 8'hFF)
-                        hop_count <= hop_count + 8'd1;
-                end else if (rail_window) begin
+                end else if (rail_window && !go) begin
                     hop_failed <= 1'b1;
                 end
             end
 
             // a written step is used from the next hop
             if (step_write)
-                measured_valid <= 1'b0;
+                table_valid <= '0;
         end
     end
+
+    // HOPSTEP shows the step last stored, or the design step before any
+    assign step = (table_valid[origin_slot[1:0]] && origin_slot < 6'(ENTRIES)) ? table_step[origin_slot[1:0]] : first_step;
 
 endmodule

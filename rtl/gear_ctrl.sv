@@ -4,12 +4,16 @@ module gear_ctrl #(
     // halves again, or the error carried into fine gear exceeds fine Kp and
     // the phase runs off by nanoseconds. In 64 cycles, half of Kp/Ki, the
     // error grows against Kp by about 1.2 a step, against 1.6 in 32.
-    parameter int STEP_CYCLES = 64
+    parameter int STEP_CYCLES = 64,
+    // Re-entry after a hop at a measured step starts two octaves down, Kp
+    // 4 LSB at the default coarse Kp of 16, about twice the step's error.
+    parameter logic [3:0] REENTRY_STEP = 4'd2
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       track,
     input  logic       hold_coarse,      // schedule held at its first step
+    input  logic       hold_reentry,     // schedule held at the re-entry step
     input  logic [1:0] force_gear,       // 0 none, 1 coarse, 2 fine
     input  logic       shift_en,
     input  logic [2:0] kp_coarse,
@@ -53,6 +57,9 @@ module gear_ctrl #(
         end else if (!track || hold_coarse || !shift_en || force_gear != 2'd0) begin
             cycle <= '0;
             step  <= 4'd0;
+        end else if (hold_reentry) begin
+            cycle <= '0;
+            step  <= REENTRY_STEP;
         end else if (!sched_done) begin
             if (cycle == STEP_CYCLES - 1) begin
                 cycle <= '0;

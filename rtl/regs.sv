@@ -24,6 +24,8 @@ module regs (
     output logic        shift_en,
     output logic        track_presets,
     output logic        hold,
+    output logic        request_mode,     // hops wait for a grant
+    output logic        grant,            // one-cycle pulse
     output logic [2:0]  kp_coarse,
     output logic [3:0]  kp_fine,
     output logic [1:0]  fine_mantissa,    // fine Kp and Ki times (4 + m)/4
@@ -41,6 +43,10 @@ module regs (
     input  logic [19:0] integral,
     input  logic [15:0] freq_count,
     input  logic        hop,
+    input  logic        hop_first,
+    input  logic        hop_deadline,
+    input  logic        hop_req,
+    input  logic        hop_busy,
     input  logic [7:0]  hop_count,
     input  logic [15:0] hop_step,
     output logic        hop_count_clear,  // one-cycle pulse
@@ -63,6 +69,7 @@ module regs (
     localparam logic [3:0] ADDR_HOPS      = 4'd11;
     localparam logic [3:0] ADDR_HOP_STEP  = 4'd12;
     localparam logic [3:0] ADDR_WAIT      = 4'd13;
+    localparam logic [3:0] ADDR_STATE     = 4'd14;
 
     // START-UP WAITS
     // The bias starts in 87.8 ns at ss_hot from discharged nodes (model bench
@@ -83,7 +90,7 @@ module regs (
     // A FINE write applies the integer byte with the fraction staged at
     // address 10, so the filter never sees a half-written preset.
     logic [7:0] frac_staged;
-    logic       hop_sticky;
+    logic       hop_sticky, first_sticky, deadline_sticky;
     logic [1:0] ratio_new;
 
     assign ratio_new = (reg_wdata[2:1] == 2'd3) ? 2'd2 : reg_wdata[2:1];
@@ -104,6 +111,8 @@ module regs (
             shift_en      <= 1'b1;
             track_presets <= 1'b0;
             hold          <= 1'b0;
+            request_mode  <= 1'b0;
+            grant         <= 1'b0;
             kp_coarse     <= 3'd0;
             kp_fine       <= 4'd9;
             fine_mantissa <= 2'd1;
@@ -113,11 +122,14 @@ module regs (
             ring_wait     <= RING_WAIT_DEFAULT;
             loss_sticky   <= 1'b0;
             hop_sticky    <= 1'b0;
+            first_sticky    <= 1'b0;
+            deadline_sticky <= 1'b0;
             hop_count_clear <= 1'b0;
             hop_step_set    <= 8'd0;
             hop_step_write  <= 1'b0;
         end else begin
             restart         <= 1'b0;
+            grant           <= 1'b0;
             fine_load       <= 1'b0;
             band_write      <= 1'b0;
             hop_count_clear <= 1'b0;
@@ -127,6 +139,10 @@ module regs (
                 loss_sticky <= 1'b1;
             if (hop)
                 hop_sticky <= 1'b1;
+            if (hop && hop_first)
+                first_sticky <= 1'b1;
+            if (hop && hop_deadline)
+                deadline_sticky <= 1'b1;
 
             if (write) begin
                 case (reg_addr)
@@ -141,6 +157,10 @@ module regs (
                             loss_sticky <= 1'b0;
                         if (reg_wdata[3] && !hop)
                             hop_sticky <= 1'b0;
+                        if (reg_wdata[6] && !hop)
+                            first_sticky <= 1'b0;
+                        if (reg_wdata[7] && !hop)
+                            deadline_sticky <= 1'b0;
                     end
                     ADDR_BAND: begin
                         band_preset <= reg_wdata[4:0];
@@ -158,6 +178,8 @@ module regs (
                         shift_en      <= reg_wdata[2];
                         track_presets <= reg_wdata[3];
                         hold          <= reg_wdata[4];
+                        request_mode  <= reg_wdata[5];
+                        grant         <= reg_wdata[6];
                     end
                     ADDR_KP: begin
                         kp_coarse     <= {1'b0, reg_wdata[1:0]};
@@ -196,10 +218,11 @@ module regs (
         else if (read)
             case (reg_addr)
                 ADDR_CTRL:      reg_rdata <= {3'd0, monitor_en, 1'b0, ratio_code, enable};
-                ADDR_STATUS:    reg_rdata <= {seq_state, hop_sticky, cal_fail, loss_sticky, lock};
+                ADDR_STATUS:    reg_rdata <= {deadline_sticky, first_sticky, hop_busy, hop_req,
+                                              hop_sticky, cal_fail, loss_sticky, lock};
                 ADDR_BAND:      reg_rdata <= {3'd0, band};
                 ADDR_FINE:      reg_rdata <= integral[19:12];
-                ADDR_GEAR:      reg_rdata <= {3'd0, hold, track_presets, shift_en, force_gear};
+                ADDR_GEAR:      reg_rdata <= {2'd0, request_mode, hold, track_presets, shift_en, force_gear};
                 ADDR_KP:        reg_rdata <= {kp_fine, fine_mantissa, kp_coarse[1:0]};
                 ADDR_KI:        reg_rdata <= {ki_fine, 1'b0, ki_coarse};
                 ADDR_FREQ_LOW:  reg_rdata <= freq_count[7:0];
@@ -211,6 +234,7 @@ module regs (
                 ADDR_HOPS:      reg_rdata <= hop_count;
                 ADDR_HOP_STEP:  reg_rdata <= hop_step[15:8];
                 ADDR_WAIT:      reg_rdata <= {ring_wait, bias_wait};
+                ADDR_STATE:     reg_rdata <= {4'd0, seq_state};
                 default:        reg_rdata <= 8'd0;
             endcase
     end

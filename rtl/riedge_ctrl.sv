@@ -23,10 +23,15 @@ module riedge_ctrl #(
     output logic        lock,
 
     output logic        cal_fail,         // held until restart
-    output logic [3:0]  seq_state,        // as STATUS[7:4]
+    output logic [3:0]  seq_state,        // as STATE
     output logic        fine_gear,
     output logic [7:0]  hop_count,        // saturating, cleared by a write to HOPS
-    output logic        lock_lost         // sticky, as STATUS[1]
+    output logic        lock_lost,        // sticky, as STATUS[1]
+
+    // HOPS
+    output logic        hop_req,          // a hop is due and waits for a grant
+    output logic        hop_busy,         // from a hop until fine gear returns
+    input  logic        hop_grant
 );
 
     logic        enable, restart, monitor_en;
@@ -37,11 +42,12 @@ module riedge_ctrl #(
     logic        fine_load;
     logic [1:0]  force_gear;
     logic        shift_en, track_presets, hold;
+    logic        request_mode, grant_write;
     logic [2:0]  kp_coarse, ki_coarse;
     logic [3:0]  kp_fine, ki_fine, kp_shift, ki_shift, gear_step;
     logic [1:0]  fine_mantissa, mantissa;
     logic        coarse_gear;
-    logic        track, hold_coarse, search_begin;
+    logic        track, hold_coarse, hold_reentry, search_begin;
     logic        seq_load;
     logic [7:0]  seq_load_int, seq_load_frac;
     logic        loss, run_fail;
@@ -55,7 +61,7 @@ module riedge_ctrl #(
     logic        search_start, search_done;
     logic [7:0]  search_cycles;
     logic [9:0]  search_count;
-    logic        hop, hop_up, hop_count_clear;
+    logic        hop, hop_up, hop_first, hop_deadline, hop_count_clear;
     logic [15:0] hop_preset, hop_step;
     logic [7:0]  hop_step_set;
     logic        hop_step_write;
@@ -83,6 +89,8 @@ module riedge_ctrl #(
         .shift_en        (shift_en),
         .track_presets   (track_presets),
         .hold            (hold),
+        .request_mode    (request_mode),
+        .grant           (grant_write),
         .kp_coarse       (kp_coarse),
         .kp_fine         (kp_fine),
         .fine_mantissa   (fine_mantissa),
@@ -98,6 +106,10 @@ module riedge_ctrl #(
         .integral        (integral),
         .freq_count      (freq_count),
         .hop             (hop),
+        .hop_first       (hop_first),
+        .hop_deadline    (hop_deadline),
+        .hop_req         (hop_req),
+        .hop_busy        (hop_busy),
         .hop_count       (hop_count),
         .hop_step        (hop_step),
         .hop_count_clear (hop_count_clear),
@@ -130,6 +142,7 @@ module riedge_ctrl #(
         .out_of_range  (out_of_range),
         .hop           (hop),
         .hop_up        (hop_up),
+        .hop_first     (hop_first),
         .hop_preset    (hop_preset),
         .integral      (integral),
         .bias_en       (bias_en),
@@ -141,6 +154,7 @@ module riedge_ctrl #(
         .load_frac     (seq_load_frac),
         .track         (track),
         .hold_coarse   (hold_coarse),
+        .hold_reentry  (hold_reentry),
         .search_begin  (search_begin),
         .cal_fail      (cal_fail),
         .state         (seq_state)
@@ -152,6 +166,7 @@ module riedge_ctrl #(
         .rst_n         (rst_n),
         .track         (track),
         .hold_coarse   (hold_coarse),
+        .hold_reentry  (hold_reentry),
         .force_gear    (force_gear),
         .shift_en      (shift_en),
         .kp_coarse     (kp_coarse),
@@ -187,17 +202,24 @@ module riedge_ctrl #(
     );
 
     // COUNTS, LOCK AND HOPS
-    // Lock windows restart when fine-gear tracking begins.
+    // Lock windows restart when fine-gear tracking begins. The step table
+    // starts afresh whenever tracking does, after a search or from presets.
     logic fine_tracking, fine_tracking_last, window_restart;
+    logic track_last, track_begin, fine_settled;
 
     assign fine_tracking  = track && fine_gear;
     assign window_restart = fine_tracking && !fine_tracking_last;
+    assign track_begin    = track && !track_last;
+    assign fine_settled   = fine_tracking && !hold_coarse && !hold_reentry;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             fine_tracking_last <= 1'b0;
-        else
+            track_last         <= 1'b0;
+        end else begin
             fine_tracking_last <= fine_tracking;
+            track_last         <= track;
+        end
     end
 
     freq_counter u_freq_counter (
@@ -244,7 +266,11 @@ module riedge_ctrl #(
         .step_write      (hop_step_write),
         .enable          (track && !hold),
         .hops_allowed    (force_gear == 2'd0),
-        .reset_step      (search_begin),
+        .reset_step      (track_begin),
+        .cancel          (restart || loss || search_begin),
+        .request_mode    (request_mode),
+        .grant           (grant_write || hop_grant),
+        .fine_settled    (fine_settled),
         .fine_gear       (fine_gear),
         .window_restart  (window_restart),
         .window_done     (window_done),
@@ -252,6 +278,10 @@ module riedge_ctrl #(
         .band            (band),
         .hop             (hop),
         .hop_up          (hop_up),
+        .hop_first       (hop_first),
+        .hop_deadline    (hop_deadline),
+        .hop_req         (hop_req),
+        .hop_busy        (hop_busy),
         .hop_preset      (hop_preset),
         .step            (hop_step),
         .hop_count       (hop_count),

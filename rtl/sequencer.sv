@@ -1,10 +1,16 @@
 // Start-up sequencer from power-down through the search to tracking, band hops and restarts.
 module sequencer #(
     parameter int REALIGN_CYCLES = 2,     // the divider needs four ring cycles in reset
-    // Five integral time constants of the coarse gear (Kp/Ki = 128 cycles),
-    // so the search residual, a preset's phase error or a hop's step error
-    // is gone before the schedule.
-    parameter int COARSE_CYCLES  = 640
+    // Five integral time constants of the coarse gear (Kp/Ki = 128 cycles)
+    // after a first hop, whose design step may be 10 LSB off. The search
+    // leaves at most one coarse Kp, which three time constants reduce to
+    // about 0.3 of fine Kp by the end of the schedule.
+    parameter int HOP_COARSE_CYCLES = 640,
+    parameter int COARSE_CYCLES     = 384,
+    // Re-entry gear after a hop at a measured step, Kp 4 LSB. The hold is a
+    // multiple of the integral time constant (128 cycles), set from the
+    // model's drift runs.
+    parameter int REENTRY_CYCLES    = 256
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,6 +38,7 @@ module sequencer #(
     input  logic        out_of_range,
     input  logic        hop,
     input  logic        hop_up,
+    input  logic        hop_first,
     input  logic [15:0] hop_preset,
     input  logic [19:0] integral,
 
@@ -44,6 +51,7 @@ module sequencer #(
     output logic [7:0]  load_frac,
     output logic        track,
     output logic        hold_coarse,
+    output logic        hold_reentry,
     output logic        search_begin,
     output logic        cal_fail,
     output logic [3:0]  state
@@ -57,10 +65,12 @@ module sequencer #(
     localparam logic [3:0] COARSE  = 4'd7;
     localparam logic [3:0] TRACK   = 4'd8;
     localparam logic [3:0] FAIL    = 4'd9;
+    localparam logic [3:0] REENTER = 4'd10;
 
     logic [3:0] current, current_next;
     logic [9:0] timer;
     logic       timer_clear;
+    logic       long_hold;                // this coarse hold follows a first hop
 
     // START-UP WAITS
     // WAIT is taken while the sequencer is off and again whenever it returns
@@ -155,14 +165,16 @@ module sequencer #(
                 REALIGN:
                     if (timer == 10'(REALIGN_CYCLES - 1))
                         current_next = COARSE;
-                COARSE, TRACK:
+                COARSE, REENTER, TRACK:
                     if (out_of_range || (run_fail && pinned_at_end) || (lost && near_end && strike))
                         current_next = FAIL;
                     else if (lost)
                         current_next = RING;
                     else if (hop)
-                        current_next = COARSE;
-                    else if (current == COARSE && timer == 10'(COARSE_CYCLES - 1))
+                        current_next = hop_first ? COARSE : REENTER;
+                    else if (current == COARSE && timer == (long_hold ? 10'(HOP_COARSE_CYCLES - 1) : 10'(COARSE_CYCLES - 1)))
+                        current_next = TRACK;
+                    else if (current == REENTER && timer == 10'(REENTRY_CYCLES - 1))
                         current_next = TRACK;
                 FAIL: ;
                 default:
@@ -190,8 +202,11 @@ module sequencer #(
             presets_mode <= 1'b0;
             strike       <= 1'b0;
             cal_fail     <= 1'b0;
+            long_hold    <= 1'b0;
         end else begin
             current <= current_next;
+            if (timer_clear)
+                long_hold <= hop && track;
             if (timer_clear)
                 timer <= '0;
             else if (timer != 10'h3FF)
@@ -204,7 +219,7 @@ module sequencer #(
                 strike <= 1'b1;
             bias_en      <= (current_next != OFF);
             dco_en       <= (current_next != OFF) && (current_next != BIAS);
-            release_rise <= (current_next == SEARCH) || (current_next == COARSE)
+            release_rise <= (current_next == SEARCH) || (current_next == COARSE) || (current_next == REENTER)
                          || (current_next == TRACK) || (current_next == FAIL);
             cal_fail     <= (current_next == FAIL);
         end
@@ -226,8 +241,9 @@ module sequencer #(
     assign div_rstb = presets_mode ? release_rise : release_fall;
 
     assign search_begin = (current == RING) && (current_next == SEARCH);
-    assign track        = (current == COARSE) || (current == TRACK);
+    assign track        = (current == COARSE) || (current == REENTER) || (current == TRACK);
     assign hold_coarse  = (current == COARSE);
+    assign hold_reentry = (current == REENTER);
     assign state        = (current == SEARCH) ? SEARCH + {2'd0, search_phase} : current;
 
     // BAND AND FILTER PRESETS
@@ -242,7 +258,7 @@ module sequencer #(
             band <= track_presets ? band_preset : 5'd16;
         else if (current == SEARCH && search_change)
             band <= search_band;
-        else if (track && hop && current_next == COARSE)
+        else if (track && hop && (current_next == COARSE || current_next == REENTER))
             band <= hop_up ? band + 5'd1 : band - 5'd1;
     end
 
@@ -260,7 +276,7 @@ module sequencer #(
         end else if (current == SEARCH && search_change) begin
             load     = 1'b1;
             load_int = search_fine;
-        end else if (track && hop && current_next == COARSE) begin
+        end else if (track && hop && (current_next == COARSE || current_next == REENTER)) begin
             load                 = 1'b1;
             {load_int, load_frac} = hop_preset;
         end

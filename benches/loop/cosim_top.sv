@@ -61,7 +61,8 @@ module cosim_top (
         .fine_bin   (fine_bin),
         .ratio      (ratio),
         .div_rstb   (div_rstb),
-        .lock       (lock)
+        .lock       (lock),
+        .hop_grant  (1'b0)
     );
 
     // WRITE LIST

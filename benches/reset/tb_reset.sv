@@ -20,6 +20,8 @@ module tb_reset;
     logic        cal_fail, fine_gear, lock_lost;
     logic [3:0]  seq_state;
     logic [7:0]  hop_count;
+    logic        hop_req, hop_busy;
+    logic        hop_grant = 1'b0;
 
     riedge_ctrl dut (
         .clk (clk), .rst_n (rst_n), .early (early), .div_clk (div_clk),
@@ -28,7 +30,8 @@ module tb_reset;
         .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock),
         .cal_fail (cal_fail), .seq_state (seq_state), .fine_gear (fine_gear),
-        .hop_count (hop_count), .lock_lost (lock_lost)
+        .hop_count (hop_count), .lock_lost (lock_lost),
+        .hop_req (hop_req), .hop_busy (hop_busy), .hop_grant (hop_grant)
     );
 
     // CLOCKS
@@ -43,13 +46,14 @@ module tb_reset;
 
     // UNKNOWN BITS
     // Every output, read data included, is checked bit by bit.
-    localparam int WIDTH = 53;
+    localparam int WIDTH = 55;
 
     logic [WIDTH-1:0] outputs;
     int               unknown = 0;
 
     assign outputs = {reg_rdata, bias_en, dco_en, band, fine_therm, fine_bin, ratio,
-                      div_rstb, lock, cal_fail, seq_state, fine_gear, hop_count, lock_lost};
+                      div_rstb, lock, cal_fail, seq_state, fine_gear, hop_count, lock_lost,
+                      hop_req, hop_busy};
 
     task automatic count_unknown(input string when);
         int bits = 0;

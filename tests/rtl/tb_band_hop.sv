@@ -88,6 +88,21 @@ module tb_band_hop;
         end
     endtask
 
+    // Moves the ring so that the loop needs fine code `code` at the present
+    // band and loads the filter there on the same edge, so that a test
+    // reaches its next hop without a long drift.
+    task automatic jump_to(input int code);
+        real needed;
+        needed = ring.needed_fine(band, 8, REF_NS);
+        fork
+            write_reg(4'd3, 8'(code));
+        join_none
+        wait (dut.fine_load);
+        @(posedge clk);
+        #1 ring.drift = (1.0 + ring.drift) * $pow(1.0 + LSB, needed - code) - 1.0;
+        wait fork;
+    endtask
+
     bit         locked;
     int         cycles;
     logic [7:0] value;
@@ -110,20 +125,20 @@ module tb_band_hop;
         check(!lock_fell && lock, "lock held through the hop");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through the hop", worst_slip));
         read_reg(4'd1, value);
-        check(value[3] == 1'b1, $sformatf("STATUS flags the hop, read %02h", value));
+        check(value[3] && value[6] && !value[5], $sformatf("STATUS flags a first hop, no longer busy, read %02h", value));
         read_reg(4'd11, value);
         check(value == 8'd1, $sformatf("HOPS reads 1, read %0d", value));
         read_reg(4'd12, value);
         check(value >= 8'd70 && value <= 8'd74, $sformatf("HOPSTEP measured near 72, read %0d", value));
         write_reg(4'd11, 8'd0);
-        write_reg(4'd1, 8'b0000_1000);
+        write_reg(4'd1, 8'b0100_1000);
         read_reg(4'd1, value);
-        check(value[3] == 1'b0 && hop_count == 8'd0, $sformatf("hop flag and count clear, STATUS %02h, hops %0d", value, hop_count));
+        check(value[3] == 1'b0 && value[6] == 1'b0 && hop_count == 8'd0, $sformatf("hop flag and count clear, STATUS %02h, hops %0d", value, hop_count));
         $display("band_hop: design_step_hop_after_cycles = %0d worst_slip = %0d", cycles, worst_slip);
 
         // HOP WITH A SMALLER STEP
         // A ring step of 64 LSB leaves the first hop 8 LSB off. Lock must
-        // hold and HOPSTEP must read the measured 64.
+        // hold and HOPSTEP must read the measured 64, stored for 10|11 alone.
         start(10, 64.0, locked);
         check(locked, "lock from presets with a 64 LSB band step");
         drift_to_hop(60000, cycles);
@@ -134,53 +149,160 @@ module tb_band_hop;
         check(value >= 8'd62 && value <= 8'd66, $sformatf("HOPSTEP measured near 64, read %0d", value));
         $display("band_hop: small_step_hop_after_cycles = %0d worst_slip = %0d hop_step = %0d", cycles, worst_slip, value);
 
-        // THE NEXT HOP USES THE MEASURED STEP
-        // The drift goes on across the whole of band 11 to a second hop,
-        // which must move the integral by the measured step.
-        drift_to_hop(600000, cycles);
-        check(hop_count == 8'd2 && band == 5'd12, $sformatf("second hop to band 12 after %0d cycles, band %0d, hops %0d", cycles, band, hop_count));
-        check(!lock_fell && lock, "lock held through the second hop");
-        check(worst_slip <= 1, $sformatf("slip count moved by %0d through the second hop", worst_slip));
-        // The integral moves by a few Ki between the window's end and the
-        // hop, well under 4 units of 1/256 LSB.
+        // HOP BACK AT THE MEASURED STEP
+        // The ring moves so that band 11 needs fine 40, and the hop down
+        // across 10|11 takes the measured 64 and the re-entry gear.
+        write_reg(4'd1, 8'b1100_1000);
+        jump_to(40);
+        drift_rate = 0.0;
+        wait (hop_count == 8'd2);
+        repeat (3) @(negedge clk);
+        check(band == 5'd10 && seq_state == REENTER, $sformatf("hop down to band 10 in re-entry, band %0d, state %0d", band, seq_state));
+        check(hop_busy, "hop_busy from the hop");
         check(step_used >= 62 * 256 && step_used <= 66 * 256
-              && at_hop - after_hop >= step_used - 4 && at_hop - after_hop <= step_used + 4,
-              $sformatf("second hop moves the integral by the measured step, %.2f to %.2f with step %.2f",
+              && after_hop - at_hop >= step_used - 4 && after_hop - at_hop <= step_used + 4,
+              $sformatf("measured hop moves the integral by the measured step, %.2f to %.2f with step %.2f",
                         at_hop / 256.0, after_hop / 256.0, step_used / 256.0));
-        $display("band_hop: second_hop_after_cycles = %0d step_lsb = %.2f", cycles, step_used / 256.0);
+        repeat (2) @(negedge clk);
+        check(dut.kp_shift == 4'd2 && dut.ki_shift == 4'd2, $sformatf("re-entry gear Kp 4, shifts %0d and %0d", dut.kp_shift, dut.ki_shift));
+        cycles = 0;
+        while (!fine_gear && cycles < 2000) begin
+            @(negedge clk);
+            check(hop_busy, "hop_busy holds until fine gear");
+            cycles++;
+        end
+        check(cycles >= 256 + 7 * 64 - 4 && cycles <= 256 + 7 * 64 + 4,
+              $sformatf("fine gear %0d cycles after the measured hop, expected 704", cycles));
+        @(negedge clk);
+        check(!hop_busy, "hop_busy clears with fine gear");
+        read_reg(4'd1, value);
+        check(value[3] && !value[6] && !value[5], $sformatf("STATUS: a hop, not a first hop, not busy, read %02h", value));
+        repeat (200) @(negedge clk);
+        check(!lock_fell && lock, "lock held through the measured hop");
+        check(worst_slip <= 1, $sformatf("slip count moved by %0d through the measured hop", worst_slip));
+        $display("band_hop: measured_hop_fine_after_cycles = %0d", cycles);
 
-        // FIRST HOP ACROSS A CARRY
-        // From band 15 the hop up crosses the boundary where band bit 4 turns
-        // over, and the first step adds its 16 LSB of excess. HOPSTEP still
-        // reads the ordinary step, and then the measured 88.
+        // NO BORROWED STEP
+        // Band 10 needs fine 215 now, so the next hop crosses 10|11 again
+        // with the measured step. From band 11 the hop up across 11|12 is
+        // a first hop at the design step, not the 64 measured below it.
+        write_reg(4'd1, 8'b1100_1000);
+        repeat (600) @(negedge clk);
+        jump_to(215);
+        wait (hop_count == 8'd3);
+        repeat (3) @(negedge clk);
+        check(band == 5'd11 && seq_state == REENTER, $sformatf("hop up across 10|11 at the measured step, band %0d, state %0d", band, seq_state));
+        wait (seq_state == TRACK && fine_gear);
+        repeat (300) @(negedge clk);
+        jump_to(215);
+        wait (hop_count == 8'd4);
+        repeat (3) @(negedge clk);
+        check(band == 5'd12 && seq_state == COARSE, $sformatf("hop across 11|12 is a first hop, band %0d, state %0d", band, seq_state));
+        check(step_used == 72 * 256 && at_hop - after_hop >= step_used - 4 && at_hop - after_hop <= step_used + 4,
+              $sformatf("first hop across 11|12 moves the integral by 72, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
+        read_reg(4'd1, value);
+        check(value[6] && value[5], $sformatf("STATUS: first hop flagged and busy, read %02h", value));
+        wait (seq_state == TRACK && fine_gear);
+        repeat (200) @(negedge clk);
+        check(!lock_fell && lock, "lock held through the hops");
+
+        $display("band_hop: progress carries at %0t", $time);
+        // FIRST HOPS ACROSS THE CARRIES
+        // The design table gives 90 LSB at 15|16 and 88 at 7|8, against a
+        // ring with 88 and 80.
         start(15, 72.0, locked);
         check(locked, "lock from presets at band 15");
         drift_to_hop(60000, cycles);
         check(hop_count == 8'd1 && band == 5'd16, $sformatf("one hop to band 16, band %0d, hops %0d", band, hop_count));
-        check(at_hop - after_hop >= 88 * 256 - 4 && at_hop - after_hop <= 88 * 256 + 4,
-              $sformatf("hop across 15|16 moves the integral by 88, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
+        check(at_hop - after_hop >= 90 * 256 - 4 && at_hop - after_hop <= 90 * 256 + 4,
+              $sformatf("hop across 15|16 moves the integral by 90, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
         check(!lock_fell && lock, "lock held through the hop across 15|16");
         check(worst_slip <= 1, $sformatf("slip count moved by %0d through the hop across 15|16", worst_slip));
         read_reg(4'd12, value);
         check(value >= 8'd86 && value <= 8'd90, $sformatf("HOPSTEP measured near 88, read %0d", value));
-        $display("band_hop: carry_hop_after_cycles = %0d worst_slip = %0d", cycles, worst_slip);
+
+        start(7, 72.0, locked);
+        check(locked, "lock from presets at band 7");
+        drift_to_hop(60000, cycles);
+        check(hop_count == 8'd1 && band == 5'd8, $sformatf("one hop to band 8, band %0d, hops %0d", band, hop_count));
+        check(at_hop - after_hop >= 88 * 256 - 4 && at_hop - after_hop <= 88 * 256 + 4,
+              $sformatf("hop across 7|8 moves the integral by 88, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
+        check(!lock_fell && lock, "lock held through the hop across 7|8");
 
         // WRITTEN STEP
-        // A written HOPSTEP replaces the design step, and the bit 3 carry
-        // from band 7 adds 8 LSB to it. Writing 0 gives the design step back.
-        start(7, 80.0, locked);
-        check(locked, "lock from presets at band 7");
+        // A written HOPSTEP replaces the design step at an ordinary
+        // boundary. Writing 0 gives the design step back.
+        start(10, 80.0, locked);
+        check(locked, "lock from presets with an 80 LSB band step");
         write_reg(4'd12, 8'd80);
         read_reg(4'd12, value);
         check(value == 8'd80, $sformatf("HOPSTEP reads the written 80, read %0d", value));
         drift_to_hop(60000, cycles);
-        check(hop_count == 8'd1 && band == 5'd8, $sformatf("one hop to band 8, band %0d, hops %0d", band, hop_count));
-        check(at_hop - after_hop >= 88 * 256 - 4 && at_hop - after_hop <= 88 * 256 + 4,
-              $sformatf("hop across 7|8 moves the integral by 80 + 8, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
+        check(hop_count == 8'd1 && band == 5'd11, $sformatf("one hop to band 11, band %0d, hops %0d", band, hop_count));
+        check(at_hop - after_hop >= 80 * 256 - 4 && at_hop - after_hop <= 80 * 256 + 4,
+              $sformatf("hop moves the integral by the written 80, %.2f to %.2f", at_hop / 256.0, after_hop / 256.0));
         check(!lock_fell && lock, "lock held through the hop with a written step");
         write_reg(4'd12, 8'd0);
         read_reg(4'd12, value);
         check(value == 8'd72, $sformatf("HOPSTEP written 0 reads the design step 72, read %0d", value));
+
+        $display("band_hop: progress request at %0t", $time);
+        // REQUEST AND GRANT
+        // In request mode a due hop raises hop_req and waits. A grant with
+        // no request does nothing, and a grant on the port takes the hop.
+        start(10, 72.0, locked);
+        write_reg(4'd4, 8'b0010_1100);
+        @(negedge clk);
+        hop_grant = 1'b1;
+        @(negedge clk);
+        hop_grant = 1'b0;
+        check(hop_count == 8'd0 && !hop_req, "a grant with no request does nothing");
+        drift_rate = DRIFT_RATE;
+        wait (hop_req);
+        repeat (300) @(negedge clk);
+        check(hop_req && hop_count == 8'd0 && band == 5'd10, "a due hop waits for its grant");
+        read_reg(4'd1, value);
+        check(value[4] && !value[5], $sformatf("STATUS shows the request, read %02h", value));
+        @(negedge clk);
+        hop_grant = 1'b1;
+        @(negedge clk);
+        hop_grant = 1'b0;
+        drift_rate = 0.0;
+        repeat (2) @(negedge clk);
+        check(hop_count == 8'd1 && band == 5'd11 && !hop_req && hop_busy, "the grant takes the hop");
+        wait (seq_state == TRACK && fine_gear);
+        repeat (300) @(negedge clk);
+
+        $display("band_hop: progress deadline at %0t", $time);
+        // DEADLINE
+        // No grant comes. The ring moves so that the integral must pass 230,
+        // and the hop goes ahead at the deadline and is flagged.
+        write_reg(4'd1, 8'b1100_1000);
+        jump_to(229);
+        wait (hop_req);
+        drift_rate = DRIFT_RATE;
+        cycles = 0;
+        while (hop_count == 8'd1 && cycles < 100000) begin
+            @(negedge clk);
+            cycles++;
+        end
+        drift_rate = 0.0;
+        repeat (3) @(negedge clk);
+        check(!lock_fell && hop_count == 8'd2 && band == 5'd12 && at_hop >= 230 * 256 && at_hop < 231 * 256,
+              $sformatf("deadline hop at integral %.2f, band %0d, hops %0d", at_hop / 256.0, band, hop_count));
+        read_reg(4'd1, value);
+        check(value[7], $sformatf("STATUS flags the deadline hop, read %02h", value));
+        wait (seq_state == TRACK && fine_gear);
+        repeat (300) @(negedge clk);
+
+        // A RESTART CLEARS THE REQUEST
+        jump_to(215);
+        wait (hop_req);
+        write_reg(4'd0, 8'b0000_1101);
+        repeat (2) @(negedge clk);
+        check(!hop_req && seq_state == RING, $sformatf("restart drops the request, state %0d", seq_state));
+        write_reg(4'd4, 8'b0110_1100);
+        check(!hop_req && hop_count == 8'd2, "a grant during the search does nothing");
 
         finish("tb_band_hop");
     end

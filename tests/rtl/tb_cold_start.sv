@@ -158,7 +158,9 @@ module tb_cold_start;
             $display("cold_start: beyond_band_0_lsb = %0d cal_fail_cycles = %0d", beyond, cycles);
         end
         read_reg(4'd1, value);
-        check(value[2] && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
+        check(value[2], $sformatf("STATUS shows cal_fail, read %02h", value));
+        read_reg(4'd14, value);
+        check(value == 8'(FAIL), $sformatf("STATE shows the failure, read %02h", value));
 
         finish("tb_cold_start");
     end

@@ -106,7 +106,9 @@ module tb_lock_detect;
         check(cycles >= 576 + 128 && cycles <= 576 + 128 + 4,
               $sformatf("lock after %0d cycles of the schedule, expected 704 to 708", cycles));
         read_reg(4'd1, value);
-        check(value[0] == 1'b1 && value[7:4] == TRACK, $sformatf("STATUS shows lock in tracking, read %02h", value));
+        check(value[0] == 1'b1, $sformatf("STATUS shows lock, read %02h", value));
+        read_reg(4'd14, value);
+        check(value == 8'(TRACK), $sformatf("STATE shows tracking, read %02h", value));
 
         // NO LOCK IN COARSE GEAR
         restart_from_presets(GEAR_COARSE);
@@ -262,12 +264,14 @@ module tb_lock_detect;
             cycles++;
         end
         check(cal_fail && seq_state == FAIL, $sformatf("cal_fail after %0d cycles pinned on band 31", cycles));
-        check(cycles >= 640 + 7 * 64 + 64 && cycles <= 640 + 7 * 64 + 2 * 64 + 4,
+        check(cycles >= 384 + 7 * 64 + 64 && cycles <= 384 + 7 * 64 + 2 * 64 + 4,
               $sformatf("cal_fail %0d cycles after tracking began, expected at the first or second fine window", cycles));
         repeat (100) @(negedge clk);
         check(cal_fail && seq_state == FAIL && !lock, "calibration failure holds");
         read_reg(4'd1, value);
-        check(value[2] == 1'b1 && value[7:4] == FAIL, $sformatf("STATUS shows cal_fail, read %02h", value));
+        check(value[2] == 1'b1, $sformatf("STATUS shows cal_fail, read %02h", value));
+        read_reg(4'd14, value);
+        check(value == 8'(FAIL), $sformatf("STATE shows the failure, read %02h", value));
         write_reg(4'd5, 8'h94);
         write_reg(4'd6, 8'h90);
         pattern = 0;

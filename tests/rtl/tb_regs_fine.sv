@@ -95,8 +95,8 @@ module tb_regs_fine;
         wait (dco_en);
         check(!div_rstb, "ring starts before the divider leaves reset");
         repeat (40) @(negedge clk);
-        read_reg(4'd1, value);
-        check(value[7:4] == COARSE && dut.track, $sformatf("coarse hold without a search, STATUS %02h", value));
+        read_reg(4'd14, value);
+        check(value == 8'(COARSE) && dut.track, $sformatf("coarse hold without a search, STATE %02h", value));
         check(div_rstb && fine_therm == 15'h003F && fine_bin == 4'd4 && band == 5'd21,
               "presets held on the outputs");
 

@@ -18,12 +18,15 @@
     logic        cal_fail, fine_gear, lock_lost;
     logic [3:0]  seq_state;
     logic [7:0]  hop_count;
+    logic        hop_req, hop_busy;
+    logic        hop_grant = 1'b0;
 
     localparam logic [3:0] RING    = 4'd2;
     localparam logic [3:0] REALIGN = 4'd6;
     localparam logic [3:0] COARSE  = 4'd7;
     localparam logic [3:0] TRACK   = 4'd8;
     localparam logic [3:0] FAIL    = 4'd9;
+    localparam logic [3:0] REENTER = 4'd10;
 
     always #5 clk = ~clk;
 
@@ -42,7 +45,8 @@
         .bias_en (bias_en), .dco_en (dco_en), .band (band), .fine_therm (fine_therm),
         .fine_bin (fine_bin), .ratio (ratio), .div_rstb (div_rstb), .lock (lock),
         .cal_fail (cal_fail), .seq_state (seq_state), .fine_gear (fine_gear),
-        .hop_count (hop_count), .lock_lost (lock_lost)
+        .hop_count (hop_count), .lock_lost (lock_lost),
+        .hop_req (hop_req), .hop_busy (hop_busy), .hop_grant (hop_grant)
     );
 
     task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
