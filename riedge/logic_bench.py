@@ -21,7 +21,7 @@ REF_PERIOD = model.REF_PERIOD
 
 LOCK_LIMIT_S = 25e-6
 LOCK_CYCLES = int(round(LOCK_LIMIT_S / REF_PERIOD)) + 100
-COARSE_HOLD = 640                    # the sequencer's hold after a search, presets or a hop
+COARSE_HOLD = 384                    # the sequencer's hold after a search or from presets
 TRACK_STATE = 8
 GEAR_STEP_CYCLES = 64
 SCHEDULE = model.FINE_GAINS["kp_shift"] * GEAR_STEP_CYCLES
@@ -178,7 +178,82 @@ def case_list(fits, workdir):
             scale=800e6 / frequency(fit, band, preset), quantity=quantity, course=[value, value + travel],
             rate_per_s=rate, lock_cycles=2000,
             settle_cycles=COARSE_HOLD + SCHEDULE + 1200)
+
+    # hops up across one boundary of each kind at its design step, then back down across the
+    # same boundary at the step just measured; the lock code is moved with the ring's frequency
+    # so that each hop comes at once, and the ring's own step at that boundary is the fit's
+    for seed, (label, lower) in enumerate((("ordinary", 10), ("carry3", 7), ("carry4", 15)), start=70):
+        add(f"hop_{label}", "hops", "tt", seed, ratio=8, band=lower, preset=190.0, lower=lower,
+            scale=800e6 / frequency(fit, lower, 190.0),
+            steps=[{"code": 215.0}, {"code": 40.0}], lock_cycles=2000, hop_cycles=400,
+            max_cycles=3000, settle_cycles=300)
+
+    # request mode: a granted hop, then a hop at the measured step with a grant written again
+    # while its re-entry gear runs, which must do nothing
+    add("hop_grant_in_reentry", "hops", "tt", 73, ratio=8, band=10, preset=190.0, lower=10, request=True,
+        scale=800e6 / frequency(fit, 10, 190.0),
+        steps=[{"code": 215.0}, {"code": 40.0, "grant_in_gear": True}], lock_cycles=2000, hop_cycles=400,
+        max_cycles=3000, settle_cycles=300)
+
+    # request mode with no grant: the ring then speeds up at 0.6 of the fine gear's reach until
+    # the integral passes the deadline
+    add("hop_deadline", "hops", "tt", 74, ratio=8, band=10, preset=190.0, lower=10, request=True,
+        scale=800e6 / frequency(fit, 10, 190.0),
+        steps=[{"code": 229.75, "deadline": 0.6 * FINE_REACH_LSB_PER_CYCLE * lsb}], lock_cycles=2000,
+        hop_cycles=6000, max_cycles=3000, settle_cycles=300)
+
+    # a request pending at a ratio change, and a grant written during the search that follows
+    add("hop_ratio_change", "hops", "tt", 75, ratio=8, band=10, preset=190.0, lower=10, request=True,
+        scale=800e6 / frequency(fit, 10, 190.0),
+        steps=[{"code": 215.0, "ratio": 6}], lock_cycles=2000, hop_cycles=400, max_cycles=LOCK_CYCLES,
+        settle_cycles=128)
     return cases
+
+
+def design_step(lower):
+    """The logic's design step across the boundary above band lower."""
+    if lower % 8 != 7:
+        return model.DESIGN_HOP_LSB
+    return model.DESIGN_HOP_LSB + model.CARRY_EXTRA_LSB[4 if lower & 8 else 3]
+
+
+def judge_hops(case, summary, trace):
+    marks = summary["marks"]
+    if "lock" not in trace.marks:
+        return checks.Verdict(False, None, "", "no lock before the hops")
+    lock = trace.mark("lock")
+    lower = case["lower"]
+    if case["steps"][0].get("ratio"):
+        if "relock0" not in trace.marks:
+            return checks.Verdict(False, None, "", "no lock at the new ratio")
+        change, grant = trace.mark("change0"), trace.mark("grant0")
+        searching = checks.Verdict(trace["lock"][grant] < 1 and trace["seq_state"][grant] in checks.SEARCH_STATES,
+                                   None, "", f"state {trace['seq_state'][grant]:.0f} at the grant")
+        return checks.every(checks.request_dropped(trace, change + 2, trace.length), searching,
+                            checks.search_ran(trace, trace.mark("grant0"), trace.mark("relock0")),
+                            checks.lock_within(trace, "grant0", LOCK_LIMIT_S))
+    if case["steps"][0].get("deadline"):
+        if "fine0" not in trace.marks:
+            return checks.Verdict(False, None, "", "no return to fine gear after the deadline hop")
+        return checks.every(checks.deadline_hop(trace, lock, trace.mark("fine0"), marks["status"]),
+                            checks.busy_spans(trace, lock, trace.length),
+                            checks.held_lock(trace, lock, trace.length))
+    if "end" not in trace.marks:
+        return checks.Verdict(False, None, "", "the hops did not finish")
+    hops = checks.hop_cycles(trace, lock, trace.length)
+    if len(hops) != 2:
+        return checks.Verdict(False, len(hops), "hops", f"{len(hops)} hops, expected two")
+    verdicts = [checks.hop_taken(trace, hops[0], lower + 1, design_step(lower), first=True),
+                checks.hop_taken(trace, hops[1], lower, marks["step0"], first=False, tolerance_lsb=1.0),
+                checks.busy_spans(trace, lock, trace.length),
+                checks.held_lock(trace, lock, trace.length)]
+    if "late_grant1" in trace.marks:
+        late = trace.mark("late_grant1")
+        verdicts.append(checks.Verdict(trace["seq_state"][late] == checks.REENTRY_STATE, None, "",
+                                       f"grant written in state {trace['seq_state'][late]:.0f}"))
+    flagged = (int(marks["status"]) >> 6 & 1, int(marks["status"]) >> 7 & 1)
+    verdicts.append(checks.Verdict(flagged == (1, 0), None, "", f"STATUS first hop {flagged[0]}, deadline {flagged[1]}"))
+    return checks.every(*verdicts)
 
 
 # JUDGING
@@ -265,6 +340,9 @@ def judge(case, summary, fits):
                 break
             verdicts.append(checks.band_right(trace, fit, target, trace.mark(f"lock{index}")))
         return checks.every(*verdicts)
+
+    if kind == "hops":
+        return judge_hops(case, summary, trace)
 
     raise checks.CheckError(f"unknown case kind {kind}")
 

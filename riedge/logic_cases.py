@@ -9,19 +9,20 @@ import cocotb
 import numpy as np
 
 from riedge import model
-from riedge.logic_harness import (BAND, CTRL, FINE, FINE_FRAC, GEAR, STATUS, HarnessError, LogicHarness,
-                                  ctrl_byte)
+from riedge.logic_harness import (BAND, CTRL, FINE, FINE_FRAC, GEAR, GEAR_GRANT, GEAR_HOLD, GEAR_REQUEST,
+                                  GEAR_SCHEDULE, GEAR_TRACK, HOP_STEP, HOPS, STATUS, WAIT, HarnessError,
+                                  LogicHarness, ctrl_byte)
 
 JOB_VARIABLE = "RIEDGE_LOGIC_BENCH_JOB"
-HOPS = 11
-WAIT = 13
 
 # GEAR register bits
-SHIFT_ENABLE = 1 << 2
-TRACK_PRESETS = 1 << 3
-HOLD = 1 << 4
+SHIFT_ENABLE = GEAR_SCHEDULE
+TRACK_PRESETS = GEAR_TRACK
+HOLD = GEAR_HOLD
+STICKY = 0xCA                        # loss of lock, hop, first hop and deadline flags
 
-INTERNAL = ("cal_fail", "seq_state", "fine_gear", "lock_lost", "hop_count", "integral", "lock")
+INTERNAL = ("cal_fail", "seq_state", "fine_gear", "lock_lost", "hop_count", "integral", "lock", "hop_req",
+            "hop_busy", "kp_shift")
 
 
 class DriftedTable(model.BandTable):
@@ -125,7 +126,7 @@ async def enable(recorder, ratio, waits=None):
     await recorder.write(CTRL, ctrl_byte(enable=True, ratio=ratio))
 
 
-async def from_presets(recorder, case):
+async def from_presets(recorder, case, gear=TRACK_PRESETS | SHIFT_ENABLE):
     """Track from BAND and FINE presets; the sequencer holds coarse gear before the schedule."""
     await recorder.harness.reset()
     recorder.harness.plant.ring.phase += case.get("phase_cycles", 0.0)
@@ -133,7 +134,7 @@ async def from_presets(recorder, case):
     await recorder.write(BAND, case["band"])
     await recorder.write(FINE_FRAC, int((case["preset"] - whole) * 256))
     await recorder.write(FINE, whole)
-    await recorder.write(GEAR, TRACK_PRESETS | SHIFT_ENABLE)
+    await recorder.write(GEAR, gear)
     recorder.mark("enable")
     await recorder.write(CTRL, ctrl_byte(enable=True, ratio=case["ratio"]))
 
@@ -235,8 +236,87 @@ async def ratio_change(recorder, case):
         await recorder.run(case["hold_cycles"])
 
 
+async def jump(recorder, code):
+    """Move the ring so that the loop needs fine code code at its present band, on the same edge
+    as a FINE write loads the filter there, so that a case reaches a hop without a long drift."""
+    harness = recorder.harness
+    table = harness.plant.table
+    whole = int(math.floor(code))
+    await recorder.write(FINE_FRAC, int((code - whole) * 256))
+    harness.bus.append(("write", FINE, whole, None))
+    while not harness.internal("fine_load"):
+        await recorder.step()
+    band = harness.trace["band"][-1]
+    needed = harness.internal("integral") / (1 << model.SHOWN_FRACTION_BITS)
+    table.factor = table.factor * model.BandTable.frequency(table, band, needed) \
+        / model.BandTable.frequency(table, band, code)
+    await recorder.step()
+
+
+def hop_seen(outputs, recorder):
+    return recorder.last("hop_count") > recorder.marks.get("hops_before", 0)
+
+
+def fine_back(outputs, recorder):
+    return bool(recorder.last("fine_gear")) and recorder.last("seq_state") == 8
+
+
+async def hops(recorder, case):
+    """Lock from presets, then for each step jump the lock code, wait for the hop (granting it in
+    request mode), and run until fine gear is back."""
+    request = case.get("request", False)
+    await from_presets(recorder, case, TRACK_PRESETS | SHIFT_ENABLE | (GEAR_REQUEST if request else 0))
+    if not await recorder.run(case["lock_cycles"], locked):
+        return
+    recorder.mark("lock")
+    await recorder.write(STATUS, STICKY)
+    for index, step in enumerate(case["steps"]):
+        recorder.marks["hops_before"] = recorder.last("hop_count")
+        recorder.mark(f"jump{index}")
+        await jump(recorder, step["code"])
+        if request:
+            if not await recorder.run(case["hop_cycles"], lambda outputs, rec: rec.last("hop_req") > 0):
+                return
+            recorder.mark(f"request{index}")
+            if step.get("ratio"):
+                # the new ratio must search, so presets are turned off first
+                await recorder.write(GEAR, SHIFT_ENABLE | GEAR_REQUEST)
+                recorder.mark(f"change{index}")
+                await recorder.write(CTRL, ctrl_byte(enable=True, ratio=step["ratio"]))
+                await recorder.run(32)
+                await recorder.write(GEAR, SHIFT_ENABLE | GEAR_REQUEST | GEAR_GRANT)
+                recorder.mark(f"grant{index}")
+                if await recorder.run(case["max_cycles"], locked):
+                    recorder.mark(f"relock{index}")
+                    await recorder.run(case["settle_cycles"])
+                continue
+            if step.get("deadline"):
+                ramp_per_cycle = step["deadline"]
+                for _ in range(case["hop_cycles"]):
+                    recorder.harness.plant.table.factor *= 1 + ramp_per_cycle
+                    await recorder.step()
+                    if hop_seen(None, recorder):
+                        break
+            else:
+                await recorder.write(GEAR, TRACK_PRESETS | SHIFT_ENABLE | GEAR_REQUEST | GEAR_GRANT)
+        if not hop_seen(None, recorder) and not await recorder.run(case["hop_cycles"], hop_seen):
+            return
+        recorder.mark(f"hop{index}")
+        if step.get("grant_in_gear"):
+            await recorder.run(16)
+            await recorder.write(GEAR, TRACK_PRESETS | SHIFT_ENABLE | GEAR_REQUEST | GEAR_GRANT)
+            recorder.mark(f"late_grant{index}")
+        if not await recorder.run(case["max_cycles"], fine_back):
+            return
+        recorder.mark(f"fine{index}")
+        await recorder.run(case["settle_cycles"])
+        recorder.marks[f"step{index}"] = await recorder.read(HOP_STEP)
+    recorder.mark("end")
+    recorder.marks["status"] = await recorder.read(STATUS)
+
+
 DRIVERS = {"cold": cold, "beyond": beyond, "gear_shift": gear_shift, "long_hold": long_hold, "drift": drift,
-           "ramp": ramp, "ratio_change": ratio_change}
+           "ramp": ramp, "ratio_change": ratio_change, "hops": hops}
 
 
 @cocotb.test()

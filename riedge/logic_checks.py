@@ -9,6 +9,7 @@ from riedge import model
 REF_PERIOD = model.REF_PERIOD
 MIDDLE_LOW, MIDDLE_HIGH = model.MIDDLE_LOW, model.MIDDLE_HIGH
 BIAS_STATE, RING_STATE, FAIL_STATE = 1, 2, 9
+COARSE_STATE, TRACK_STATE, REENTRY_STATE = 7, 8, 10
 SEARCH_STATES = (3, 4, 5)
 COLUMNS = ("lock", "cal_fail", "seq_state", "fine_gear", "lock_lost", "hop_count", "band", "fine", "early",
            "integral", "rising_per_cycle", "time")
@@ -258,6 +259,96 @@ def hops_counted(trace, first, last, status, hops_read):
     flagged = bool(status >> 3 & 1)
     passed = counted >= 1 and flagged and hops_read == int(trace["hop_count"][last - 1])
     return Verdict(passed, counted, "hops", f"{counted} hops, HOPS reads {hops_read}, STATUS bit 3 {int(flagged)}")
+
+
+def hop_cycles(trace, first, last):
+    """Cycles in first to last at which the hop count moved, the first cycle of each hop's gear."""
+    counts = trace["hop_count"][first:last]
+    return [first + int(index) + 1 for index in np.nonzero(np.diff(counts) > 0)[0]]
+
+
+def hop_taken(trace, cycle, band_after, step_lsb, first, tolerance_lsb=0.1):
+    """One hop at cycle: the band moved by one to band_after, the integral by step_lsb toward the
+    centre, and the sequencer took the coarse hold for a first hop or the re-entry gear for a hop
+    at a measured step."""
+    if not 1 <= cycle < trace.length - 2:
+        raise CheckError(f"hop at cycle {cycle} lies outside the trace")
+    band_before, band_now = trace["band"][cycle - 1], trace["band"][cycle + 1]
+    # the filter loads the new preset on the edge after the hop count moves
+    moved = (trace["integral"][cycle - 1] - trace["integral"][cycle + 1]) / INTEGRAL_ONE
+    direction = band_now - band_before
+    state = trace["seq_state"][cycle + 1]
+    wanted_state = COARSE_STATE if first else REENTRY_STATE
+    problems = []
+    if band_now != band_after or abs(direction) != 1:
+        problems.append(f"band {band_before:.0f} to {band_now:.0f}, expected {band_after}")
+    if abs(direction * moved - step_lsb) > tolerance_lsb:
+        problems.append(f"integral moved {direction * moved:.2f} LSB against the band, expected {step_lsb:.2f}")
+    if state != wanted_state:
+        problems.append(f"state {state:.0f} after the hop, expected {wanted_state}")
+    kind = "first hop" if first else "hop at a measured step"
+    text = f"{kind} to band {band_now:.0f}, integral moved {direction * moved:.2f} LSB"
+    return Verdict(not problems, direction * moved, "LSB", "; ".join([text] + problems))
+
+
+def busy_spans(trace, first, last, slack=2):
+    """hop_busy rises with every hop and falls when fine gear returns after it, within slack
+    cycles each way, and is low everywhere else."""
+    busy = trace.series("hop_busy")[first:last] > 0
+    hops = [cycle - first for cycle in hop_cycles(trace, first, last)]
+    if not hops:
+        return Verdict(False, 0, "hops", "no hop to judge hop_busy by")
+    settled = (trace["fine_gear"][first:last] > 0) & (trace["seq_state"][first:last] == TRACK_STATE)
+    expected = np.zeros(len(busy), dtype=bool)
+    spans = []
+    for hop in hops:
+        back = first_cycle(settled, hop + 2)
+        if back is None:
+            return Verdict(False, len(hops), "hops", f"fine gear never returned after the hop at cycle {first + hop}")
+        expected[hop:back] = True
+        spans.append(back - hop)
+    wrong = busy != expected
+    for hop, span in zip(hops, spans):
+        for edge in (hop, hop + span):
+            wrong[max(edge - slack, 0):edge + slack + 1] = False
+    bad = first_cycle(wrong)
+    passed = bad is None
+    text = f"hop_busy over {len(hops)} hops for {', '.join(str(span) for span in spans)} cycles"
+    if not passed:
+        text += f"; hop_busy {int(busy[bad])} at cycle {first + bad}, expected {int(expected[bad])}"
+    return Verdict(passed, max(spans), "cycles", text)
+
+
+def deadline_hop(trace, first, last, status, low=25, high=230):
+    """A hop taken without a grant once the integral passed the deadline: exactly one hop, the
+    integral's integer part at or beyond the deadline when it went, hop_req held from the
+    request to the hop, and STATUS bit 7 set."""
+    hops = hop_cycles(trace, first, last)
+    if len(hops) != 1:
+        return Verdict(False, len(hops), "hops", f"{len(hops)} hops, expected one at the deadline")
+    hop = hops[0]
+    whole = np.floor(trace["integral"][hop - 1] / INTEGRAL_ONE)
+    request = trace.series("hop_req")[first:hop] > 0
+    asked = first_cycle(request)
+    held = asked is not None and bool(request[asked:hop - first - 1].all())
+    past = whole >= high or whole <= low
+    flagged = bool(int(status) >> 7 & 1)
+    passed = past and held and flagged
+    return Verdict(passed, float(whole), "LSB",
+                   f"hop at integral {whole:.0f}, request held {int(held)}, STATUS bit 7 {int(flagged)}")
+
+
+def request_dropped(trace, change, last, slack=4):
+    """A request pending at a ratio change is dropped within slack cycles, and no hop follows."""
+    request = trace.series("hop_req")
+    if change < 1 or not request[change - 1] > 0:
+        return Verdict(False, None, "", "no request was pending at the change")
+    cleared = first_cycle(request[change:last] < 1)
+    hops = hop_cycles(trace, change, last)
+    again = first_cycle(request[change + slack:last] > 0)
+    passed = cleared is not None and cleared <= slack and not hops and again is None
+    return Verdict(passed, len(hops), "hops",
+                   f"request cleared after {cleared} cycles, {len(hops)} hops, request again {again is not None}")
 
 
 def every(*verdicts):

@@ -270,6 +270,113 @@ def test_hops_must_be_counted_and_flagged():
     assert not checks.hops_counted(make_trace(1000), 0, 1000, status=0x89, hops_read=0).passed
 
 
+# HOPS
+ONE = checks.INTEGRAL_ONE
+
+
+def hop_trace(hops, cycles=3000, integral_before=215.0, step=72.0, states=None, busy=None, fine_from=None):
+    """Hops up at the given cycles, each moving the integral down by step, with hop_busy from the hop
+    until fine gear returns at fine_from[i]."""
+    count = np.zeros(cycles)
+    band = np.full(cycles, 10.0)
+    integral = np.full(cycles, integral_before * ONE)
+    state = np.full(cycles, float(checks.TRACK_STATE))
+    fine = np.ones(cycles)
+    hop_busy = np.zeros(cycles)
+    for index, hop in enumerate(hops):
+        count[hop:] += 1
+        band[hop + 1:] += 1
+        integral[hop + 1:] -= step * ONE
+        back = fine_from[index] if fine_from else hop + 700
+        state[hop + 1:back] = (states or [checks.COARSE_STATE] * len(hops))[index]
+        fine[hop + 1:back] = 0
+        hop_busy[hop:back] = 1
+    if busy is not None:
+        hop_busy = busy
+    return make_trace(cycles, hop_count=count, band=band, integral=integral, seq_state=state, fine_gear=fine,
+                      hop_busy=hop_busy)
+
+
+def test_first_hop_at_its_design_step_passes():
+    verdict = checks.hop_taken(hop_trace([1000]), 1000, 11, 72.0, first=True)
+    assert verdict.passed and verdict.figure == pytest.approx(72.0)
+
+
+def test_hop_with_the_wrong_step_sign_band_or_gear_fails():
+    trace = hop_trace([1000])
+    assert not checks.hop_taken(trace, 1000, 11, 88.0, first=True).passed
+    assert not checks.hop_taken(trace, 1000, 11, 72.0, first=False).passed, "a first hop is not a re-entry"
+    assert not checks.hop_taken(trace, 1000, 9, 72.0, first=True).passed
+    backwards = hop_trace([1000], step=-72.0)
+    assert not checks.hop_taken(backwards, 1000, 11, 72.0, first=True).passed
+    with pytest.raises(CheckError):
+        checks.hop_taken(trace, 2999, 11, 72.0, first=True)
+
+
+def test_measured_hop_needs_the_reentry_state():
+    trace = hop_trace([1000], states=[checks.REENTRY_STATE])
+    assert checks.hop_taken(trace, 1000, 11, 72.0, first=False).passed
+    assert not checks.hop_taken(trace, 1000, 11, 72.0, first=True).passed
+
+
+def test_hop_cycles_finds_each_hop():
+    assert checks.hop_cycles(hop_trace([500, 1800]), 0, 3000) == [500, 1800]
+    assert checks.hop_cycles(hop_trace([500, 1800]), 600, 3000) == [1800]
+
+
+def test_busy_from_hop_to_fine_gear_passes():
+    verdict = checks.busy_spans(hop_trace([500, 1800], fine_from=[1717, 2504]), 0, 3000)
+    assert verdict.passed and verdict.figure == 1217
+
+
+def test_busy_that_clears_early_late_or_never_rises_fails():
+    early = np.zeros(3000)
+    early[500:1000] = 1
+    assert not checks.busy_spans(hop_trace([500], busy=early), 0, 3000).passed
+    late = np.zeros(3000)
+    late[500:1300] = 1
+    assert not checks.busy_spans(hop_trace([500], busy=late), 0, 3000).passed
+    assert not checks.busy_spans(hop_trace([500], busy=np.zeros(3000)), 0, 3000).passed
+    stray = np.zeros(3000)
+    stray[500:1200] = 1
+    stray[2000:2100] = 1
+    assert not checks.busy_spans(hop_trace([500], busy=stray), 0, 3000).passed
+    assert not checks.busy_spans(hop_trace([]), 0, 3000).passed
+
+
+def deadline_trace(integral_at_hop, request_from=200, hop=800):
+    trace = hop_trace([hop], integral_before=integral_at_hop)
+    request = np.zeros(3000)
+    request[request_from:hop] = 1
+    trace.extra["hop_req"] = request
+    return trace
+
+
+def test_deadline_hop_passes_at_230_and_fails_before():
+    assert checks.deadline_hop(deadline_trace(230.2), 0, 3000, status=0x89).passed
+    assert not checks.deadline_hop(deadline_trace(229.6), 0, 3000, status=0x89).passed
+    assert not checks.deadline_hop(deadline_trace(230.2), 0, 3000, status=0x09).passed, "STATUS bit 7 must be set"
+    assert not checks.deadline_hop(deadline_trace(230.2, request_from=3000), 0, 3000, status=0x89).passed
+    low = hop_trace([800], integral_before=24.5, step=-72.0)
+    request = np.zeros(3000)
+    request[100:800] = 1
+    low.extra["hop_req"] = request
+    assert checks.deadline_hop(low, 0, 3000, status=0x80).passed
+
+
+def test_request_dropped_at_a_ratio_change():
+    trace = hop_trace([])
+    request = np.zeros(3000)
+    request[100:502] = 1
+    trace.extra["hop_req"] = request
+    assert checks.request_dropped(trace, 501, 3000).passed
+    assert not checks.request_dropped(trace, 300, 3000).passed, "a request that outlives the change must fail"
+    assert not checks.request_dropped(trace, 800, 3000).passed, "no request pending is nothing to judge"
+    hopped = hop_trace([900])
+    hopped.extra["hop_req"] = request
+    assert not checks.request_dropped(hopped, 501, 3000).passed
+
+
 # PICKING AND INPUTS
 def test_every_reports_the_first_failing_figure():
     good = checks.Verdict(True, 1.0, "us", "a")
