@@ -577,36 +577,48 @@ class Plant:
 WINDOW_CYCLES = 64
 MIDDLE_LOW, MIDDLE_HIGH = 51, 204      # middle 60% of the fine range
 DESIGN_HOP_LSB = 72                    # the first hop across an ordinary band boundary
-CARRY_EXTRA_LSB = {3: 8, 4: 16}        # where band bit 3 or bit 4 turns over
-HOP_HOLD_CYCLES = 640
+CARRY_EXTRA_LSB = {3: 16, 4: 18}       # where band bit 3 or bit 4 turns over
+TABLE_ENTRIES = 4                      # measured steps kept around the band where tracking began
+HOP_HOLD_CYCLES = 640                  # coarse hold after a first hop
+REENTRY_STEP = 2                       # re-entry gear after a hop at a measured step, Kp 4 LSB
+REENTRY_CYCLES = 256
 SHIFT_CYCLES = 64
 SETTLE_CYCLES = 2000
+RECOVERY_MARGIN = 256                  # cycles judged past the return of fine gear
 
 
 class HopMirror:
-    """Fine-gear tracking with the plan's band hop, on the bit-exact filter.
+    """Fine-gear tracking with the logic's band hop, on the bit-exact filter.
 
     A whole 64-cycle window outside the middle 60% of the fine range steps the band toward
-    the centre and moves the integral by the band step: the design step at first, with the
-    bank's excess where band bit 3 or 4 turns over, and then the measured change as it is.
-    Band and integral change on the edge after the window, as the sequencer loads the
-    filter, and coarse gear is held 640 cycles before the gear schedule runs again. Steps
-    are kept in 1/256 LSB, as HOPSTEP is."""
+    the centre and moves the integral by that boundary's step. A boundary whose step has
+    been measured since tracking began takes it and re-enters at Kp 4 LSB; any other takes
+    the design step, with the bank's excess where band bit 3 or 4 turns over, and holds
+    coarse gear 640 cycles. Band and integral change on the edge after the window, as the
+    sequencer loads the filter. Steps are kept in 1/256 LSB, as HOPSTEP is."""
 
-    def __init__(self, band, preset, first_step_lsb=DESIGN_HOP_LSB):
+    def __init__(self, band, preset, first_step_lsb=DESIGN_HOP_LSB, reentry_cycles=REENTRY_CYCLES,
+                 reentry_step=REENTRY_STEP):
         self.loop = LoopFilter()
         whole = int(math.floor(preset))
         self.loop.clock(0, load=True, preset_int=whole, preset_frac=int((preset - whole) * 256))
         self.band = band
+        self.base = band               # band where tracking began
         self.first_step = int(round(first_step_lsb * 256))
-        self.step = None               # measured, once a hop has resolved
-        self.expected = None           # first step at the boundary last crossed
+        self.reentry_cycles = reentry_cycles
+        self.reentry_step = reentry_step
+        self.table = {}                # lower band of a boundary: measured step
+        self.step = None               # last step stored, as HOPSTEP shows it
+        self.expected = None           # design step at the boundary last crossed
+        self.crossed = None            # lower band of the boundary last crossed
         self.cycle = 0
         self.window_outside = self.window_inside = True
         self.pending = None            # (band, preset) for the next edge
         self.unresolved = False
         self.gear_from = None          # cycle of the last hop
-        self.hops = []                 # (cycle, band after, integral before)
+        self.first = True              # the last hop took the design step
+        self.hops = []                 # (cycle, band after, integral before, first)
+        self.returns = []              # cycle at which fine gear came back after each hop
         self.fine = (FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"], FINE_GAINS["mantissa"])
 
     @property
@@ -614,10 +626,13 @@ class HopMirror:
         return (self.step if self.step is not None else self.first_step) / 256
 
     def first_step_at(self, lower):
-        """First step across the boundary above band lower."""
+        """Design step across the boundary above band lower."""
         if lower % 8 != 7:
             return self.first_step
         return self.first_step + CARRY_EXTRA_LSB[4 if lower & 8 else 3] * 256
+
+    def in_table(self, lower):
+        return 0 <= lower - self.base + 2 < TABLE_ENTRIES
 
     def gains(self):
         """Kp shift, Ki shift and mantissa of gear_ctrl's schedule from coarse gains of 1."""
@@ -625,9 +640,14 @@ class HopMirror:
         if self.gear_from is None:
             return fine
         elapsed = self.cycle - self.gear_from
-        if elapsed < HOP_HOLD_CYCLES:
-            return 0, 0, 0
-        step = (elapsed - HOP_HOLD_CYCLES) // SHIFT_CYCLES
+        if self.first:
+            if elapsed < HOP_HOLD_CYCLES:
+                return 0, 0, 0
+            step = (elapsed - HOP_HOLD_CYCLES) // SHIFT_CYCLES
+        else:
+            if elapsed < self.reentry_cycles:
+                return self.reentry_step, self.reentry_step, 0
+            step = self.reentry_step + (elapsed - self.reentry_cycles) // SHIFT_CYCLES
         if step >= max(fine[0], fine[1]):
             return fine
         return min(step, fine[0]), min(step, fine[1]), 0
@@ -646,6 +666,8 @@ class HopMirror:
             gains = self.gains()
             code = self.loop.clock(early, kp_shift=gains[0], ki_shift=gains[1], mantissa=gains[2])
             fine = gains == self.fine
+        if fine and len(self.returns) < len(self.hops):
+            self.returns.append(self.cycle)
         whole = self.loop.integral >> FRACTION_BITS
         inside = MIDDLE_LOW <= whole <= MIDDLE_HIGH
         self.window_outside &= fine and not inside
@@ -660,11 +682,12 @@ class HopMirror:
         return code
 
     def _measure(self):
-        """The integral's change since the hop replaces the step, unless it is so far from the
-        first step that the loop must have settled elsewhere."""
+        """The integral's change since the hop is stored for the boundary crossed, unless it
+        is so far from the design step that the loop must have settled elsewhere."""
         before = self.hops[-1][2]
         measured = abs(before - (self.loop.integral >> PRESET_SHIFT))
-        if self.expected // 2 < measured < self.expected + self.expected // 2:
+        if self.expected // 2 < measured < self.expected + self.expected // 2 and self.in_table(self.crossed):
+            self.table[self.crossed] = measured
             self.step = measured
         self.unresolved = False
 
@@ -673,12 +696,15 @@ class HopMirror:
         if not 0 <= self.band + direction < BANDS:
             return
         before = self.loop.integral >> PRESET_SHIFT
-        self.expected = self.first_step_at(self.band if direction > 0 else self.band - 1)
-        step = self.step if self.step is not None else self.expected
+        lower = self.band if direction > 0 else self.band - 1
+        self.expected = self.first_step_at(lower)
+        self.crossed = lower
+        self.first = lower not in self.table
+        step = self.expected if self.first else self.table[lower]
         preset = min(max(before - direction * step, 0), 0xFF00)
         self.pending = (self.band + direction, preset)
         self.unresolved = True
-        self.hops.append((self.cycle, self.band + direction, before))
+        self.hops.append((self.cycle, self.band + direction, before, self.first))
 
 
 def lock_point(table, target_hz):
@@ -706,8 +732,30 @@ def ramp(points, rate):
     return along, sum(length for _, _, length in legs)
 
 
+def hop_deviations(errors, hop_cycles, return_cycles, before=WINDOW_CYCLES, margin=RECOVERY_MARGIN):
+    """Each hop's largest distance of the phase error from its mean over the window before the
+    hop, taken from the hop to margin cycles after fine gear returns. errors holds one value a
+    reference cycle, nan where no divider edge was seen."""
+    errors = np.asarray(errors, dtype=float)
+    if len(hop_cycles) != len(return_cycles):
+        raise ModelError(f"{len(hop_cycles)} hops but {len(return_cycles)} returns to fine gear")
+    deviations = []
+    for hop, back in zip(hop_cycles, return_cycles):
+        if not before <= hop < back or back + margin > len(errors):
+            raise ModelError(f"hop at cycle {hop} with fine gear back at {back} does not fit "
+                             f"a record of {len(errors)} cycles")
+        window = errors[hop - before:hop]
+        recovery = errors[hop:back + margin]
+        # a cycle with no divider edge is a slip, which no finite deviation describes
+        if np.isnan(window).any() or np.isnan(recovery).any():
+            deviations.append(math.inf)
+            continue
+        deviations.append(float(np.max(np.abs(recovery - np.mean(window)))))
+    return deviations
+
+
 def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_period=REF_PERIOD, first_step_lsb=None,
-              start=None):
+              start=None, reentry_cycles=None, reentry_step=None):
     """Locked loop in fine gear while supply or temperature sweeps its whole range, from the
     lock point nearest the centre or from start, a (band, code) that locks.
 
@@ -733,7 +781,9 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
     along, duration = ramp(course, rate_lsb_per_s * lsb / sensitivity)
     settle = 500 * ref_period
 
-    tracker = HopMirror(band, code, first_step_lsb or DESIGN_HOP_LSB)
+    tracker = HopMirror(band, code, first_step_lsb or DESIGN_HOP_LSB,
+                        REENTRY_CYCLES if reentry_cycles is None else reentry_cycles,
+                        REENTRY_STEP if reentry_step is None else reentry_step)
     plant.start(0.0)
     ring = plant.ring
     ring.ratio = ratio
@@ -747,12 +797,20 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
 
     outputs = {"ratio": ratio, "div_rstb": 1, "bias_en": 1, "dco_en": 1}
     cycles = int((duration + 2 * settle) / ref_period) + SETTLE_CYCLES
+    # a hop near the end runs on until its recovery has been judged
+    longest = cycles + HOP_HOLD_CYCLES + SHIFT_CYCLES * max(FINE_GAINS["kp_shift"], FINE_GAINS["ki_shift"]) \
+        + RECOVERY_MARGIN + WINDOW_CYCLES
     # plain lists in the loop, because a numpy element write costs more than the cycle's arithmetic
-    errors = [math.nan] * cycles
-    integral = [0.0] * cycles
+    errors = [math.nan] * longest
+    integral = [0.0] * longest
     counted = counted_at_start = worst_slip = 0
     t_edge = plant.reference_edge(0)
-    for k in range(cycles):
+    ran = longest
+    for k in range(longest):
+        if k >= cycles and (len(tracker.returns) == len(tracker.hops) and not tracker.pending
+                            and (not tracker.returns or k >= tracker.returns[-1] + RECOVERY_MARGIN)):
+            ran = k
+            break
         t_ramp = min(max(t_edge - settle, 0.0), duration)
         if quantity == "supply":
             plant.supply = lambda time, value=along(t_ramp): value
@@ -776,7 +834,8 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
         if rising:
             errors[k] = rising[0] - t_next if rising[0] - t_next > -ref_period / 2 else rising[0] - t_edge
         t_edge = t_next
-    errors, integral = np.array(errors), np.array(integral)
+    cycles = ran
+    errors, integral = np.array(errors[:cycles]), np.array(integral[:cycles])
 
     # a hop's hit starts from the phase that the fine gear's lag behind the ramp left before it
     offset = np.nanmedian(errors[:min([500] + [hop[0] for hop in tracker.hops])])
@@ -786,7 +845,9 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
         hits.append(float(np.nanmax(np.abs(after))))
         lags.append(float(np.nanmax(np.abs(errors[hop_cycle - WINDOW_CYCLES:hop_cycle] - offset))))
     worst = int(np.argmax(hits)) if hits else None
-    return {"hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
+    deviations = hop_deviations(errors, [hop[0] for hop in tracker.hops], tracker.returns)
+    return {"first": [hop[3] for hop in tracker.hops], "deviations_ps": [value * 1e12 for value in deviations],
+            "returns": list(tracker.returns), "hops": len(tracker.hops), "bands": [hop[1] for hop in tracker.hops], "start_band": band,
             "hop_cycles": [hop[0] for hop in tracker.hops], "hits_ps": [hit * 1e12 for hit in hits],
             "worst_hop_ps": hits[worst] * 1e12 if hits else 0.0,
             "lag_before_worst_hop_ps": lags[worst] * 1e12 if hits else 0.0,

@@ -719,17 +719,37 @@ def plot_drift(path, result, title):
     plt.close(figure)
 
 
+def worst_hop_deviation(results, first):
+    """Largest deviation over the hops of one kind in every run, or nan when there is none."""
+    values = [deviation for result in results for deviation, kind in zip(result["deviations_ps"], result["first"])
+              if kind == first]
+    if any(math.isnan(value) for value in values):
+        raise BenchError("a hop's deviation is not a number")
+    return max(values) if values else math.nan
+
+
 def drift_figures(fit, workdir):
-    for quantity in ("supply", "temperature"):
-        result = model.drift_run(fit, 8, quantity, DRIFT_RATE, seed=1)
-        plot_drift(workdir / f"drift_{quantity}.png", result,
-                   f"{quantity.capitalize()} over its whole range after lock, 800 MHz (model, hops in red)")
-        print(f"drift_{quantity}_hops = {result['hops']}")
-        print(f"drift_{quantity}_worst_hop_ps = {result['worst_hop_ps']:.1f}")
-        print(f"drift_{quantity}_lag_before_worst_hop_ps = {result['lag_before_worst_hop_ps']:.1f}")
-        excursion = np.nanmax(np.abs(result["errors"] - result["offset"]))
-        print(f"drift_{quantity}_worst_phase_ps = {excursion * 1e12:.1f}")
-        print(f"drift_{quantity}_slips = {result['slips']}")
+    results = []
+    for ratio in model.RATIOS:
+        for quantity in ("supply", "temperature"):
+            result = model.drift_run(fit, ratio, quantity, DRIFT_RATE, seed=ratio)
+            results.append(result)
+            name = f"drift_ratio{ratio}_{quantity}"
+            if ratio == 8:
+                plot_drift(workdir / f"drift_{quantity}.png", result,
+                           f"{quantity.capitalize()} over its whole range after lock, 800 MHz (model, hops in red)")
+            for cycle, band, first, deviation in zip(result["hop_cycles"], result["bands"], result["first"],
+                                                     result["deviations_ps"]):
+                kind = "first" if first else "measured"
+                print(f"# {name}: hop at cycle {cycle} to band {band}, {kind} step, deviation {deviation:.1f} ps")
+            print(f"{name}_hops = {result['hops']}")
+            print(f"{name}_slips = {result['slips']}")
+            excursion = np.nanmax(np.abs(result["errors"] - result["offset"]))
+            print(f"{name}_worst_phase_ps = {excursion * 1e12:.1f}")
+    print(f"drift_slips = {max(result['slips'] for result in results)}")
+    print(f"hop_first_deviation_ps = {worst_hop_deviation(results, True):.1f}")
+    # nan fails the row when no run crossed a boundary twice
+    print(f"hop_deviation_ps = {worst_hop_deviation(results, False):.1f}")
 
 
 def main(argv=None):

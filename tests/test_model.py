@@ -586,11 +586,11 @@ def test_a_measured_change_far_from_the_first_step_is_not_taken():
 def test_first_step_takes_the_carry_excess():
     tracker = model.HopMirror(band=5, preset=128.0)
     steps = {lower: tracker.first_step_at(lower) / 256 for lower in (6, 7, 8, 14, 15, 16, 23, 24)}
-    assert steps == {6: 72, 7: 80, 8: 72, 14: 72, 15: 88, 16: 72, 23: 80, 24: 72}
+    assert steps == {6: 72, 7: 88, 8: 72, 14: 72, 15: 90, 16: 72, 23: 88, 24: 72}
 
 
 @pytest.mark.parametrize("band, preset, band_after, moved", [
-    (15, 230.0, 16, -88), (16, 20.0, 15, 88), (8, 20.0, 7, 80), (9, 20.0, 8, 72)])
+    (15, 230.0, 16, -90), (16, 20.0, 15, 90), (8, 20.0, 7, 88), (9, 20.0, 8, 72)])
 def test_first_hop_across_each_kind_of_boundary(band, preset, band_after, moved):
     tracker = model.HopMirror(band=band, preset=preset)
     early = int(preset > 128)
@@ -601,17 +601,85 @@ def test_first_hop_across_each_kind_of_boundary(band, preset, band_after, moved)
     assert tracker.loop.value == pytest.approx(preset + drift + moved, abs=0.01)
 
 
-def test_measured_step_is_taken_as_it_is_across_a_carry():
+def test_measured_step_stays_with_its_boundary():
+    reach = 64 * model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["mantissa"])
     tracker = model.HopMirror(band=14, preset=230.0)
     for _ in range(model.WINDOW_CYCLES + 1):
         tracker.clock(1)
-    settle_after_hop(tracker, 230.0 + 64 * model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["mantissa"]) - 66)
-    assert tracker.step_lsb == pytest.approx(66, abs=0.05)
+    assert tracker.hops[-1][3] and tracker.gains() == (0, 0, 0)
+    settle_after_hop(tracker, 230.0 + reach - 66)
+    assert tracker.table == {14: pytest.approx(66 * 256, abs=13)}
+
+    # the next boundary up is a first hop at its own design step, not the 66 just measured
     tracker.loop.integral = 230 << model.FRACTION_BITS
     for _ in range(model.WINDOW_CYCLES + 1):
         tracker.clock(1)
-    assert tracker.band == 16
-    assert tracker.loop.value == pytest.approx(230.0 + 64 * model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["mantissa"]) - 66, abs=0.05)
+    assert tracker.band == 16 and tracker.hops[-1][3]
+    assert tracker.loop.value == pytest.approx(230.0 + reach - 90, abs=0.05)
+
+
+def test_hop_back_takes_the_measured_step_and_the_reentry_gear():
+    reach = 64 * model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["mantissa"])
+    tracker = model.HopMirror(band=10, preset=230.0)
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(1)
+    settle_after_hop(tracker, 230.0 + reach - 66)
+    tracker.loop.integral = 20 << model.FRACTION_BITS
+    while len(tracker.hops) < 2:
+        tracker.clock(0)
+    tracker.clock(0)
+    assert tracker.band == 10 and not tracker.hops[-1][3]
+    assert tracker.loop.value == pytest.approx(20.0 - reach + tracker.table[10] / 256, abs=0.05)
+    assert tracker.gains() == (model.REENTRY_STEP, model.REENTRY_STEP, 0)
+
+    # the re-entry hold, then one halving of Kp and Ki every 64 cycles down to fine gear
+    elapsed = 0
+    while tracker.gains() == (model.REENTRY_STEP, model.REENTRY_STEP, 0):
+        tracker.clock(tracker.cycle % 2)
+        elapsed += 1
+    # the schedule spends its own 64 cycles at the re-entry step before the first halving
+    assert elapsed == model.REENTRY_CYCLES + model.SHIFT_CYCLES - 1
+    assert tracker.gains() == (model.REENTRY_STEP + 1, model.REENTRY_STEP + 1, 0)
+    while len(tracker.returns) < len(tracker.hops):
+        tracker.clock(tracker.cycle % 2)
+    assert tracker.returns[-1] - tracker.hops[-1][0] == model.REENTRY_CYCLES + model.SHIFT_CYCLES * (
+        max(model.FINE_GAINS["kp_shift"], model.FINE_GAINS["ki_shift"]) - model.REENTRY_STEP)
+
+
+def test_no_step_is_kept_beyond_the_table():
+    tracker = model.HopMirror(band=12, preset=230.0)
+    tracker.base = 10
+    for _ in range(model.WINDOW_CYCLES + 1):
+        tracker.clock(1)
+    settle_after_hop(tracker, 230.0 + 64 * model.ki_lsb(model.FINE_GAINS["ki_shift"], model.FINE_GAINS["mantissa"]) - 70)
+    assert not tracker.unresolved and tracker.table == {}
+
+
+def test_hop_deviation_is_the_largest_distance_from_the_mean_before():
+    errors = np.zeros(1000)
+    errors[100:164] = 10e-12                     # the window before the hop sits at 10 ps
+    errors[164:600] = np.linspace(10e-12, -30e-12, 436)
+    errors[400] = 52e-12                         # the largest distance, above the mean
+    assert model.hop_deviations(errors, [164], [300], margin=256) == [pytest.approx(42e-12)]
+    # the part past fine gear's return and the margin is not judged
+    assert model.hop_deviations(errors, [164], [300], margin=50) == [pytest.approx(40e-12 * 186 / 435, rel=0.02)]
+
+
+def test_hop_deviation_takes_each_hop_and_a_slip_is_infinite():
+    errors = np.zeros(3000)
+    errors[600:700] = 20e-12
+    errors[1500:1600] = -35e-12
+    errors[2100] = np.nan
+    deviations = model.hop_deviations(errors, [500, 1400, 2000], [800, 1700, 2300], margin=100)
+    assert deviations[:2] == [pytest.approx(20e-12), pytest.approx(35e-12)]
+    assert deviations[2] == math.inf
+
+
+@pytest.mark.parametrize("hops, returns, length", [([500], [], 3000), ([30], [300], 3000), ([500], [2990], 3000),
+                                                   ([500], [400], 3000)])
+def test_hop_deviation_refuses_a_record_that_does_not_hold_the_hop(hops, returns, length):
+    with pytest.raises(model.ModelError):
+        model.hop_deviations(np.zeros(length), hops, returns, margin=100)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at the fine defaults (Kp 5/128, about 1 MHz) the phase "
