@@ -580,11 +580,15 @@ DESIGN_HOP_LSB = 72                    # the first hop across an ordinary band b
 CARRY_EXTRA_LSB = {3: 16, 4: 18}       # where band bit 3 or bit 4 turns over
 TABLE_ENTRIES = 4                      # measured steps kept around the band where tracking began
 HOP_HOLD_CYCLES = 640                  # coarse hold after a first hop
-REENTRY_STEP = 2                       # re-entry gear after a hop at a measured step, Kp 4 LSB
+REENTRY_STEP = 3                       # re-entry gear after a hop at a measured step, Kp 2 LSB
 REENTRY_CYCLES = 256
 SHIFT_CYCLES = 64
 SETTLE_CYCLES = 2000
 RECOVERY_MARGIN = 256                  # cycles judged past the return of fine gear
+# The lanes' phase before a hop is taken over 512 cycles, because the mean of the last 64-cycle
+# window follows the fine gear's own wander, which put one such window 127 ps from the phase
+# that held before and after it (ss_hot, ratio 7, supply ramp).
+REFERENCE_CYCLES = 512
 
 
 class HopMirror:
@@ -592,7 +596,7 @@ class HopMirror:
 
     A whole 64-cycle window outside the middle 60% of the fine range steps the band toward
     the centre and moves the integral by that boundary's step. A boundary whose step has
-    been measured since tracking began takes it and re-enters at Kp 4 LSB; any other takes
+    been measured since tracking began takes it and re-enters at Kp 2 LSB; any other takes
     the design step, with the bank's excess where band bit 3 or 4 turns over, and holds
     coarse gear 640 cycles. Band and integral change on the edge after the window, as the
     sequencer loads the filter. Steps are kept in 1/256 LSB, as HOPSTEP is."""
@@ -732,25 +736,27 @@ def ramp(points, rate):
     return along, sum(length for _, _, length in legs)
 
 
-def hop_deviations(errors, hop_cycles, return_cycles, before=WINDOW_CYCLES, margin=RECOVERY_MARGIN):
-    """Each hop's largest distance of the phase error from its mean over the window before the
-    hop, taken from the hop to margin cycles after fine gear returns. errors holds one value a
+def hop_deviations(errors, hop_cycles, return_cycles, before=REFERENCE_CYCLES, margin=RECOVERY_MARGIN):
+    """Each hop's largest distance of the phase error from its mean over the before cycles ahead
+    of the hop, taken from the hop to margin cycles after fine gear returns. errors holds one value a
     reference cycle, nan where no divider edge was seen."""
     errors = np.asarray(errors, dtype=float)
     if len(hop_cycles) != len(return_cycles):
         raise ModelError(f"{len(hop_cycles)} hops but {len(return_cycles)} returns to fine gear")
     deviations = []
     for hop, back in zip(hop_cycles, return_cycles):
-        if not before <= hop < back or back + margin > len(errors):
+        if not min(before, WINDOW_CYCLES) <= hop < back or back + margin > len(errors):
             raise ModelError(f"hop at cycle {hop} with fine gear back at {back} does not fit "
                              f"a record of {len(errors)} cycles")
-        window = errors[hop - before:hop]
+        # a hop early in the record takes what it has, at least one window
+        window = errors[max(hop - before, 0):hop]
         recovery = errors[hop:back + margin]
-        # a cycle with no divider edge is a slip, which no finite deviation describes
-        if np.isnan(window).any() or np.isnan(recovery).any():
+        # An edge near the reference edge can fall into the next cycle's interval and leave one
+        # cycle without a value. Where a tenth of the cycles have none, the phase has run off.
+        if np.isnan(window).mean() > 0.1 or np.isnan(recovery).mean() > 0.1:
             deviations.append(math.inf)
             continue
-        deviations.append(float(np.max(np.abs(recovery - np.mean(window)))))
+        deviations.append(float(np.nanmax(np.abs(recovery - np.nanmean(window)))))
     return deviations
 
 

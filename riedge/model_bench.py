@@ -721,6 +721,9 @@ def plot_drift(path, result, title):
 
 def worst_hop_deviation(results, first):
     """Largest deviation over the hops of one kind in every run, or nan when there is none."""
+    for result in results:
+        if len(result["deviations_ps"]) != len(result["first"]):
+            raise BenchError("every hop needs its deviation and its kind")
     values = [deviation for result in results for deviation, kind in zip(result["deviations_ps"], result["first"])
               if kind == first]
     if any(math.isnan(value) for value in values):

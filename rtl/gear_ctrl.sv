@@ -5,9 +5,11 @@ module gear_ctrl #(
     // the phase runs off by nanoseconds. In 64 cycles, half of Kp/Ki, the
     // error grows against Kp by about 1.2 a step, against 1.6 in 32.
     parameter int STEP_CYCLES = 64,
-    // Re-entry after a hop at a measured step starts two octaves down, Kp
-    // 4 LSB at the default coarse Kp of 16, about twice the step's error.
-    parameter logic [3:0] REENTRY_STEP = 4'd2
+    // Re-entry after a hop at a measured step starts three octaves down,
+    // Kp 2 LSB at the default coarse Kp of 16. The measured steps were within
+    // 0.3 LSB in the model's drift runs, and Kp 2 gave the lanes less
+    // deviation there than Kp 4 or Kp 1.
+    parameter logic [3:0] REENTRY_STEP = 4'd3
 ) (
     input  logic       clk,
     input  logic       rst_n,

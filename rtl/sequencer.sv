@@ -7,9 +7,9 @@ module sequencer #(
     // about 0.3 of fine Kp by the end of the schedule.
     parameter int HOP_COARSE_CYCLES = 640,
     parameter int COARSE_CYCLES     = 384,
-    // Re-entry gear after a hop at a measured step, Kp 4 LSB. The hold is a
-    // multiple of the integral time constant (128 cycles), set from the
-    // model's drift runs.
+    // Re-entry gear after a hop at a measured step. Two integral time
+    // constants (Kp/Ki = 128 cycles) absorb a step error of a few tenths of
+    // an LSB before the schedule goes on.
     parameter int REENTRY_CYCLES    = 256
 ) (
     input  logic        clk,

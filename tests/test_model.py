@@ -660,22 +660,23 @@ def test_hop_deviation_is_the_largest_distance_from_the_mean_before():
     errors[100:164] = 10e-12                     # the window before the hop sits at 10 ps
     errors[164:600] = np.linspace(10e-12, -30e-12, 436)
     errors[400] = 52e-12                         # the largest distance, above the mean
-    assert model.hop_deviations(errors, [164], [300], margin=256) == [pytest.approx(42e-12)]
+    assert model.hop_deviations(errors, [164], [300], before=64, margin=256) == [pytest.approx(42e-12)]
     # the part past fine gear's return and the margin is not judged
-    assert model.hop_deviations(errors, [164], [300], margin=50) == [pytest.approx(40e-12 * 186 / 435, rel=0.02)]
+    assert model.hop_deviations(errors, [164], [300], before=64, margin=50) == [pytest.approx(40e-12 * 186 / 435, rel=0.02)]
 
 
-def test_hop_deviation_takes_each_hop_and_a_slip_is_infinite():
+def test_hop_deviation_takes_each_hop_and_a_lost_phase_is_infinite():
     errors = np.zeros(3000)
     errors[600:700] = 20e-12
     errors[1500:1600] = -35e-12
-    errors[2100] = np.nan
-    deviations = model.hop_deviations(errors, [500, 1400, 2000], [800, 1700, 2300], margin=100)
+    errors[650] = np.nan                         # one edge counted in the next cycle
+    errors[2050:2200] = np.nan
+    deviations = model.hop_deviations(errors, [500, 1400, 2000], [800, 1700, 2300], before=64, margin=100)
     assert deviations[:2] == [pytest.approx(20e-12), pytest.approx(35e-12)]
     assert deviations[2] == math.inf
 
 
-@pytest.mark.parametrize("hops, returns, length", [([500], [], 3000), ([30], [300], 3000), ([500], [2990], 3000),
+@pytest.mark.parametrize("hops, returns, length", [([500], [], 3000), ([30], [300], 3000), ([0], [300], 3000), ([500], [2990], 3000),
                                                    ([500], [400], 3000)])
 def test_hop_deviation_refuses_a_record_that_does_not_hold_the_hop(hops, returns, length):
     with pytest.raises(model.ModelError):
@@ -736,3 +737,26 @@ def test_drift_plot_draws_a_long_slipping_ramp(tmp_path):
               "integral": np.linspace(0, 255, cycles), "hop_cycles": [1000, 5000]}
     model_bench.plot_drift(tmp_path / "drift.png", result, "slipping ramp")
     assert (tmp_path / "drift.png").stat().st_size > 1000
+
+
+def test_worst_hop_deviation_splits_first_and_measured_hops():
+    runs = [{"deviations_ps": [210.0, 31.0], "first": [True, False]},
+            {"deviations_ps": [44.0, 180.0], "first": [False, True]}]
+    assert model_bench.worst_hop_deviation(runs, first=False) == 44.0
+    assert model_bench.worst_hop_deviation(runs, first=True) == 210.0
+    assert model_bench.worst_hop_deviation(runs[::-1], first=False) == 44.0
+    assert model_bench.worst_hop_deviation(runs[::-1], first=True) == 210.0
+
+
+def test_worst_hop_deviation_with_no_measured_hop_is_nan_and_a_slip_is_kept():
+    first_only = [{"deviations_ps": [210.0], "first": [True]}]
+    assert math.isnan(model_bench.worst_hop_deviation(first_only, first=False))
+    slipped = [{"deviations_ps": [math.inf, 30.0], "first": [False, False]}]
+    assert model_bench.worst_hop_deviation(slipped, first=False) == math.inf
+
+
+@pytest.mark.parametrize("run", [{"deviations_ps": [30.0], "first": [False, True]},
+                                 {"deviations_ps": [math.nan], "first": [False]}])
+def test_worst_hop_deviation_refuses_a_garbled_run(run):
+    with pytest.raises(BenchError):
+        model_bench.worst_hop_deviation([run], first=False)

@@ -164,15 +164,15 @@ module tb_band_hop;
               $sformatf("measured hop moves the integral by the measured step, %.2f to %.2f with step %.2f",
                         at_hop / 256.0, after_hop / 256.0, step_used / 256.0));
         repeat (2) @(negedge clk);
-        check(dut.kp_shift == 4'd2 && dut.ki_shift == 4'd2, $sformatf("re-entry gear Kp 4, shifts %0d and %0d", dut.kp_shift, dut.ki_shift));
+        check(dut.kp_shift == 4'd3 && dut.ki_shift == 4'd3, $sformatf("re-entry gear Kp 2, shifts %0d and %0d", dut.kp_shift, dut.ki_shift));
         cycles = 0;
         while (!fine_gear && cycles < 2000) begin
             @(negedge clk);
             check(hop_busy, "hop_busy holds until fine gear");
             cycles++;
         end
-        check(cycles >= 256 + 7 * 64 - 4 && cycles <= 256 + 7 * 64 + 4,
-              $sformatf("fine gear %0d cycles after the measured hop, expected 704", cycles));
+        check(cycles >= 256 + 6 * 64 - 4 && cycles <= 256 + 6 * 64 + 4,
+              $sformatf("fine gear %0d cycles after the measured hop, expected 640", cycles));
         @(negedge clk);
         check(!hop_busy, "hop_busy clears with fine gear");
         read_reg(4'd1, value);

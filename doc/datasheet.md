@@ -42,15 +42,18 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 | `bias_en`, `dco_en`, `band[4:0]`, `fine_therm[14:0]`, `fine_bin[3:0]`, `ratio[1:0]`, `div_rstb` | out | to the analog top through kit buffers |
 | `lock` | out | lock in fine gear |
 | `cal_fail` | out | search failed or target beyond the range, held until restart |
-| `seq_state[3:0]`, `fine_gear`, `hop_count[7:0]`, `lock_lost` | out | as STATUS, GEAR and HOPS |
+| `seq_state[3:0]`, `fine_gear`, `hop_count[7:0]`, `lock_lost` | out | as STATE, STATUS and HOPS |
+| `hop_req` | out | a band hop is due and waits for a grant (request mode only) |
+| `hop_busy` | out | from a band hop until fine gear returns, in both modes |
+| `hop_grant` | in | grants a requested hop; synchronous to `clk`, one cycle is enough |
 
 | Addr | Name | Bits (reset) |
 |---|---|---|
 | 0 | CTRL | [0] enable, [2:1] ratio code (3 acts as 8), [3] restart (write 1), [4] monitor enable; a change of ratio restarts (0x04) |
-| 1 | STATUS | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] cal_fail, [3] band hop seen (sticky, write 1 to clear), [7:4] sequencer state (0x00) |
+| 1 | STATUS | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] band hop taken (sticky), [4] `hop_req`, [5] `hop_busy`, [6] first hop at a boundary taken (sticky), [7] deadline hop taken (sticky); a sticky bit clears on a write of 1 (0x00) |
 | 2 | BAND | [4:0] band in use; a write sets it at once and is the preset (0x10) |
 | 3 | FINE | integer part of the integral; a write loads it with the fraction staged in FRAC, a read latches the fraction for FRAC (0x80) |
-| 4 | GEAR | [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear also stops band hops), [2] gear-shift enable, [3] track from presets without a search, [4] hold (0x04) |
+| 4 | GEAR | [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear also stops band hops), [2] gear-shift enable, [3] track from presets without a search, [4] hold, [5] request mode, [6] grant (write 1, reads 0) (0x04) |
 | 5 | KP | [1:0] coarse shift, [3:2] fine mantissa m, [7:4] fine shift; Kp = 16 >> shift LSB, times (4 + m)/4 in fine gear (0x94, fine Kp 5/128) |
 | 6 | KI | [2:0] coarse shift, [7:4] fine shift; Ki = 1/8 >> shift LSB a cycle, times KP's mantissa in fine gear (0x90, fine Ki 5/16384) |
 | 7 | FREQ low | rising `div` edges in 1024 reference cycles, bits 7:0; a read latches the high byte |
@@ -58,19 +61,21 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 | 9 | DCM | reads 0 until the duty-cycle monitor is built |
 | 10 | FRAC | write: fraction staged for FINE; read: the fraction latched by a FINE read |
 | 11 | HOPS | band hops since the last write, saturating |
-| 12 | HOPSTEP | read: band step in fine LSB that the next hop uses at an ordinary band boundary; write N (1 to 255): first step of N LSB from the next hop on, kept through later searches; write 0: back to the design step (0x48) |
+| 12 | HOPSTEP | read: the step last measured, in fine LSB, or the ordinary design step before any; write N (1 to 255): design step of N LSB at ordinary boundaries from the next hop on, kept through later searches, and every measured step forgotten; write 0: back to 72 LSB (0x48) |
 | 13 | WAIT | [3:0] bias wait in units of 2 reference cycles, [7:4] ring wait in reference cycles; a wait of 0 lasts one cycle (0x48, 16 and 4 cycles) |
+| 14 | STATE | [3:0] sequencer state, read only (0x00) |
 
-| STATUS[7:4] | Sequencer state |
+| STATE | Sequencer state |
 |---|---|
 | 0 | off |
 | 1 | bias start, twice WAIT[3:0] reference cycles |
 | 2 | ring start, WAIT[7:4] cycles, divider held |
 | 3, 4, 5 | band search, neighbour comparison, fine search |
 | 6 | divider realignment on a falling reference edge |
-| 7 | coarse gear held for 640 cycles (after a search, presets or a hop) |
+| 7 | coarse gear held for 384 cycles after a search or from presets, 640 after a first hop |
 | 8 | gear schedule, then fine-gear tracking |
 | 9 | calibration failed, stopped until restart |
+| 10 | re-entry gear (Kp 2, Ki 1/64) held for 256 cycles after a hop at a measured step |
 
 ## Operation
 
@@ -78,7 +83,7 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   the band by counting both edges of `div` against the reference, compares the chosen band
   with both neighbours and keeps the one whose lock code lies nearest the middle of the fine
   range, then searches the upper fine bits. The divider is released again on a falling
-  reference edge, the loop pulls in for 640 cycles in coarse gear (Kp 16, Ki 1/8), and the
+  reference edge, the loop pulls in for 384 cycles in coarse gear (Kp 16, Ki 1/8), and the
   gear schedule halves Kp and Ki together every 64 cycles, nine times, after which the fine
   mantissa joins (Kp 5/128 and Ki 5/16384 at the defaults, Kp/Ki of 128 throughout). Lock is
   declared on two consecutive 64-cycle windows in fine gear whose count is right within ±1.
@@ -96,9 +101,23 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   ratio restart the search.
 - Band hops. When the integral stays outside the middle 60% of the fine range for a whole
   window in fine gear, the band steps by one toward the centre and the integral moves by
-  HOPSTEP. The first hop uses the design step of 72 LSB, or the written HOPSTEP, plus 8 LSB
-  where it crosses band 7|8 or 23|24 and 16 LSB at 15|16, where the binary bank carries.
-  Later hops use the measured change of the integral as it is.
+  that boundary's step. The logic keeps a measured step for each of the four boundaries
+  around the band where tracking began, and forgets them when tracking begins again. A hop
+  across a boundary with a measured step uses it and re-enters at Kp 2 LSB for 256 cycles,
+  then follows the gear schedule from there (640 cycles to fine gear). Any other hop is a
+  first hop: it uses the design step (72 LSB, or the written HOPSTEP, plus 16 LSB at 7|8 and
+  23|24 and 18 LSB at 15|16, where the binary bank carries), holds coarse gear for 640
+  cycles and runs the whole schedule (1216 cycles to fine gear), and sets STATUS[6]. When a
+  whole window in fine gear then finds the integral back inside the middle, its change
+  since the hop is stored for that boundary, unless it differs from the design step by half
+  or more. A step is never taken from another boundary.
+- Request mode. With GEAR[5] set, a due hop raises `hop_req` and waits for `hop_grant` or
+  a write of GEAR[6]. A grant that finds the integral back inside the middle drops the
+  request without a hop. If no grant has come when the integral's integer part reaches 230
+  or 25, the logic hops anyway and sets STATUS[7]. A restart, a change of ratio or loss of
+  lock drops a pending request, and a grant with no request pending does nothing.
+  `hop_busy` is set from every hop until fine gear returns, in both modes, so a PHY knows
+  when its lanes are clean again.
 - Forced gear and presets. GEAR can force a gear and track from the BAND, FINE and FRAC
   presets without a search. GEAR hold freezes the whole filter output and ignores the
   decisions while the dither keeps running, which the loop bench uses to measure the

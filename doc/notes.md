@@ -1153,6 +1153,65 @@ run's ff_cold fit with every band moved by a random 0.02% rms gave worst phases 
 and 341 ps on the supply ramp and 614 and 480 ps on the temperature ramp for two draws,
 against 390 and 454 ps unmoved. The figures remain listed under `drift_after_lock`.
 
+## Band hops that keep the lanes
+
+Every band hop used to drop the loop into the coarse gear (Kp 16 LSB) for 640 cycles and the
+whole schedule, so the lanes moved by 75 to 125 ps every reference cycle for 12 µs (review of
+the second loop, S5), and one boundary's measured step was reused at every other (S6). The
+hop now works as below.
+
+- `band_hop` keeps a measured step for each of the four boundaries around the band where
+  tracking began (two hops either way) and clears them whenever tracking begins again. A
+  step is stored for the boundary crossed, when a whole fine window finds the integral back
+  inside the middle, and is never used at another boundary.
+- A hop across a boundary with a stored step re-enters at Kp 2 LSB and Ki 1/64 for 256
+  cycles (two integral time constants) and then follows the schedule from there, 640 cycles
+  to fine gear. Any other hop is a first hop: the design step, the 640-cycle coarse hold and
+  the whole schedule (1216 cycles), flagged in STATUS[6].
+- The design table is 72 LSB at ordinary boundaries, 88 LSB where band bit 3 turns over and
+  90 LSB at 15|16. The model bench's fits of 740226e give 56 to 87 LSB at ordinary
+  boundaries over the three corners, 77 to 98 LSB at 7|8 and 23|24, and 90 to 91 LSB at
+  15|16, so the carries' excess went from 8 and 16 LSB to 16 and 18 LSB. At ff_cold an
+  ordinary boundary can still be 16 LSB below the design step, as coarse Kp.
+- In request mode (GEAR[5]) a due hop raises `hop_req` and waits for `hop_grant` or GEAR[6].
+  It goes ahead at 230 or 25, 90% of the range, and sets STATUS[7], because the alternative
+  is a slip and a new search. `hop_busy` is set from every hop until fine gear returns.
+- The cold start's coarse hold is 384 cycles (S7), and a first hop keeps 640.
+
+We chose the re-entry gear with the model's drift runs (the model bench's drift part on the
+fits and measured ring noise of the clean-clone CI run of 740226e, seeds as in the bench).
+The steps measured in those runs were within 0.3 LSB of the step that the loop then needed,
+well inside the plan's ±2 LSB, so a gear below Kp 4 can hold the error. The figure is the
+largest distance of the phase error from its mean over the 512 cycles before the hop, from
+the hop until 256 cycles after fine gear returns. We first took the mean over the 64-cycle
+window that triggered the hop, but at ss_hot, ratio 7, that window sat 127 ps from the phase
+that held for thousands of cycles before and after it, because of the fine gear's own wander.
+
+| Re-entry gear, 256-cycle hold | Worst hop at a measured step, tt | ss_hot |
+|---|---|---|
+| Kp 4, Ki 1/32 | 76.0 ps | 133.1 ps |
+| Kp 2, Ki 1/64 | 54.1 ps | 106.5 ps |
+| Kp 1, Ki 1/128 | 117.0 ps (ratios 6 and 7 only) | 93.4 ps |
+
+Kp 2 gave 32 to 54 ps for every hop at a measured step except one at ss_hot, ratio 7 (106.5
+ps), against 55 to 133 ps at Kp 4. Kp 1 scattered more (21 to 117 ps), because the gear then
+slews on the rest of the step error. The row of 50 ps is still missed, and the hops are not
+the main cause. Windows of the same length and reference in the same runs, 3000 to 9000
+cycles before each hop at a measured step, in fine gear with no hop near, gave a median of
+59 ps and a worst of 124 ps at tt, and 34 and 144 ps at ss_hot. The fine gear's own wander
+under the ramps (review of the second loop, S8) is already larger than the row allows, so
+`hop_deviation` stays listed in `signoff/pending` until the fine gains are chosen against
+that wander. First hops moved the lanes by 170 to 400 ps, as the coarse gear must.
+
+- The drift runs at ratios 6 and 7 at first slipped tens of thousands of times, with the
+  phase wandering 5 ns. The fit.json of a model-bench run carries the assumed ring noise,
+  and the bench replaces it with the measured noise before the drift runs. Runs on a
+  fit.json alone must do the same.
+- An edge that sits near the reference edge can be counted in the next cycle's interval,
+  which leaves a cycle of the drift run with no phase value although nothing slipped. The
+  deviation first called every such hop infinite. It now skips those cycles, and calls a
+  hop infinite only when a tenth of its cycles have no value.
+
 ## Planted band-bit fault
 
 - The fault swaps band bits 3 and 4 in the band bank's schematic. On a patched copy of
