@@ -1203,6 +1203,36 @@ under the ramps (review of the second loop, S8) is already larger than the row a
 `hop_deviation` stays listed in `signoff/pending` until the fine gains are chosen against
 that wander. First hops moved the lanes by 170 to 400 ps, as the coarse gear must.
 
+The model bench on the fits and ring noise of the clean-clone CI run of 740226e, with the
+logic and model of commit 328a0b0 (model, cold starts through the logic in cocotb, drift
+ramps at 0.8 of the fine gear's reach), gave the figures below. No block run was repeated.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `cold_lock_us`, worst of ratios 6, 7, 8 | 21.30 µs | 21.30 µs | 21.30 µs |
+| `hop_deviation_ps`, hops at a measured step | 54.1 ps (4 hops) | 106.5 ps (5 hops) | 192.7 ps (4 hops) |
+| `hop_first_deviation_ps` | 233.5 ps | 341.7 ps | 329.9 ps |
+| `drift_slips`, all six ramps | 0 | 0 | 0 |
+| bench CPU with `--fit` | 236.3 s | 182.6 s | 310.9 s |
+
+The six drift runs alone took 227 s at tt and 147 s at ss_hot with the Kp 2 re-entry, in runs
+of the drift part by itself, where the two ratio-8 ramps took 76 to 109 s at ff_cold before
+(cost of the model bench, above). At tt they are over the 150 s we aimed at. The worst hop at ff_cold (ratio 7, temperature ramp, 17|18) shows the same
+cause as at ss_hot: the integral moved 66.19 LSB and settled 0.13 LSB from there, yet the
+phase sat 160 ps from the 512-cycle mean for the whole recovery, which is where it had been
+until 1400 cycles before the hop. The fine gear's lag behind the ramp changes with the ramp's
+rate, and a hop that resets the lag moves the lanes by that change.
+
+The logic bench's new cases move the lock code together with the ring's frequency, so that
+each hop comes at once: a first hop up and a hop back at the measured step across 10|11,
+7|8 and 15|16, a grant written during the re-entry gear (which must do nothing), a request
+left without a grant until the deadline, and a request pending at a ratio change with a
+grant written during the search that follows. On the logic of 328a0b0 the whole bench
+passed its 50 cases in 145.8 CPU s, and the planted gear fault (Ki quartered) on a copy
+failed 17 gear-shift cases. `tb_band_hop` covers the same rules at register level with a
+behavioural ring, including a hop across 11|12 after 10|11 was measured, which must take
+the design step.
+
 - The drift runs at ratios 6 and 7 at first slipped tens of thousands of times, with the
   phase wandering 5 ns. The fit.json of a model-bench run carries the assumed ring noise,
   and the bench replaces it with the measured noise before the drift runs. Runs on a
