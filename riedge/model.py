@@ -27,8 +27,8 @@ KP_UNITS = 16 << FRACTION_BITS      # Kp = 16 >> kp_shift
 KI_UNITS = (1 << FRACTION_BITS) // 8  # Ki = (1/8) >> ki_shift
 SHIFT_MAX = 15
 
-# register defaults of the fine gear: Kp 5/128, Ki 5/16384
-FINE_GAINS = {"kp_shift": 9, "ki_shift": 9, "mantissa": 1}
+# register defaults of the fine gear: Kp 1/8, Ki 1/1024
+FINE_GAINS = {"kp_shift": 7, "ki_shift": 7, "mantissa": 0}
 
 
 def gain_units(kp_shift, ki_shift, mantissa=0):

@@ -114,10 +114,10 @@ module regs (
             request_mode  <= 1'b0;
             grant         <= 1'b0;
             kp_coarse     <= 3'd0;
-            kp_fine       <= 4'd9;
-            fine_mantissa <= 2'd1;
+            kp_fine       <= 4'd7;
+            fine_mantissa <= 2'd0;
             ki_coarse     <= 3'd0;
-            ki_fine       <= 4'd9;
+            ki_fine       <= 4'd7;
             bias_wait     <= BIAS_WAIT_DEFAULT;
             ring_wait     <= RING_WAIT_DEFAULT;
             loss_sticky   <= 1'b0;

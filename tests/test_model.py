@@ -63,18 +63,18 @@ def test_filter_saturates_at_the_ends():
     assert loop.fine_code == 255 and loop.at_rail
 
 
-def test_fine_defaults_are_five_quarters_of_a_power_of_two():
+def test_fine_defaults_are_an_eighth_and_a_1024th():
     gains = model.FINE_GAINS
-    assert model.kp_lsb(gains["kp_shift"], gains["mantissa"]) == 5 / 128
-    assert model.ki_lsb(gains["ki_shift"], gains["mantissa"]) == 5 / 16384
+    assert model.kp_lsb(gains["kp_shift"], gains["mantissa"]) == 1 / 8
+    assert model.ki_lsb(gains["ki_shift"], gains["mantissa"]) == 1 / 1024
     loop = model.LoopFilter()
     loop.clock(0, load=True, preset_int=100, preset_frac=0)
     for _ in range(3):
         loop.clock(1, **gains)
     loop.clock(0, **gains)
     # exact in the integral: two net steps of Ki, nothing rounded
-    assert loop.integral == (100 << model.FRACTION_BITS) + 2 * 5 * 2 ** (model.FRACTION_BITS - 14)
-    assert loop.value == 100 + 2 * 5 / 16384
+    assert loop.integral == (100 << model.FRACTION_BITS) + 2 * 2 ** (model.FRACTION_BITS - 10)
+    assert loop.value == 100 + 2 / 1024
 
 
 @pytest.mark.parametrize("mantissa", [1, 2, 3])
@@ -257,7 +257,7 @@ def test_same_seed_same_answer_with_aperture():
     assert not np.array_equal(first, other)
 
 
-def test_constant_decisions_at_the_fine_defaults():
+def test_constant_decisions_with_a_mantissa():
     # as above, with Kp 5/128 and Ki 5/16384 in place of 1/8 and 1/1024, over 400 cycles that
     # take 200 ps of the 400
     cycles = 400
@@ -683,8 +683,6 @@ def test_hop_deviation_refuses_a_record_that_does_not_hold_the_hop(hops, returns
         model.hop_deviations(np.zeros(length), hops, returns, margin=100)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the fine defaults (Kp 5/128, about 1 MHz) the phase "
-                   "wanders to 0.71 ns on this ramp at half the fine gear's reach, against 0.4 ns")
 def test_drift_run_holds_a_slow_ramp():
     fit = synthetic_fit()
     result = model.drift_run(fit, 8, "temperature", 0.5 * model.fine_reach_lsb_per_s(), seed=1, course=[25.0, 45.0])

@@ -269,13 +269,13 @@ def test_gain_choice_takes_a_mantissa_between_octaves(monkeypatch):
 def test_gain_choice_finds_the_register_default(monkeypatch, capsys):
     ring = quiet_ring(3e-17)
     default = noise.choose_fine_gains(ring, LOOP)["default"]
-    assert (default["kp"], default["ki"]) == (5 / 128, 5 / 16384)
+    assert (default["kp"], default["ki"]) == (1 / 8, 1 / 1024)
     monkeypatch.setattr(noise, "BANDWIDTH_LOW", default["bandwidth_hz"] * 1.01)
     monkeypatch.setattr(noise, "BANDWIDTH_HIGH", default["bandwidth_hz"] * 2)
     noise.print_gain_choice(ring)
     printed = capsys.readouterr().out
     assert "fine_default_in_window = 0" in printed
-    assert "# candidate Kp 5/128, Ki 5/16384 (shift 9, mantissa 1)" in printed
+    assert "# candidate Kp 1/8, Ki 1/1024 (shift 7, mantissa 0)" in printed
     monkeypatch.setattr(noise.model, "FINE_GAINS", {"kp_shift": 20, "ki_shift": 20, "mantissa": 0})
     with pytest.raises(NoiseError, match="default"):
         noise.print_gain_choice(ring)

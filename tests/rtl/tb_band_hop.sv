@@ -171,8 +171,8 @@ module tb_band_hop;
             check(hop_busy, "hop_busy holds until fine gear");
             cycles++;
         end
-        check(cycles >= 256 + 6 * 64 - 4 && cycles <= 256 + 6 * 64 + 4,
-              $sformatf("fine gear %0d cycles after the measured hop, expected 640", cycles));
+        check(cycles >= 256 + 4 * 64 - 4 && cycles <= 256 + 4 * 64 + 4,
+              $sformatf("fine gear %0d cycles after the measured hop, expected 512", cycles));
         @(negedge clk);
         check(!hop_busy, "hop_busy clears with fine gear");
         read_reg(4'd1, value);
@@ -288,8 +288,10 @@ module tb_band_hop;
         end
         drift_rate = 0.0;
         repeat (3) @(negedge clk);
-        check(!lock_fell && hop_count == 8'd2 && band == 5'd12 && at_hop >= 230 * 256 && at_hop < 231 * 256,
-              $sformatf("deadline hop at integral %.2f, band %0d, hops %0d", at_hop / 256.0, band, hop_count));
+        // the hop pulse comes a cycle after the deadline, when one Ki step may have moved the integral back
+        check(!lock_fell && hop_count == 8'd2 && band == 5'd12 && at_hop >= 230 * 256 - 1 && at_hop < 231 * 256,
+              $sformatf("deadline hop at integral %.2f, band %0d, hops %0d, lock fell %0d", at_hop / 256.0, band,
+                        hop_count, lock_fell));
         read_reg(4'd1, value);
         check(value[7], $sformatf("STATUS flags the deadline hop, read %02h", value));
         wait (seq_state == TRACK && fine_gear);

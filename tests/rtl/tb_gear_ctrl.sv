@@ -21,7 +21,7 @@ module tb_gear_ctrl;
 
     always #5 clk = ~clk;
 
-    // The register defaults: fine shifts of 9 with a mantissa of 5/4.
+    // Fine shifts of 9 with a mantissa of 5/4, so that the mantissa's step is seen.
     gear_ctrl dut_gear (
         .clk (clk), .rst_n (rst_n), .track (track), .hold_coarse (1'b0), .force_gear (force_gear), .shift_en (1'b1),
         .kp_coarse (3'd0), .kp_fine (4'd9), .ki_coarse (3'd0), .ki_fine (4'd9), .fine_mantissa (2'd1),

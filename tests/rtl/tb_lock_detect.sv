@@ -92,7 +92,7 @@ module tb_lock_detect;
         rst_n = 1'b1;
 
         // SCHEDULE THEN LOCK
-        // Lock needs the 576-cycle schedule (nine steps of 64 cycles) and two
+        // Lock needs the 448-cycle schedule (seven steps of 64 cycles) and two
         // good windows, which start with fine gear.
         write_reg(4'd4, GEAR_SCHEDULE);
         write_reg(4'd0, 8'b0000_0101);
@@ -103,8 +103,8 @@ module tb_lock_detect;
             cycles++;
         end
         check(lock, "lock after the gear shift");
-        check(cycles >= 576 + 128 && cycles <= 576 + 128 + 4,
-              $sformatf("lock after %0d cycles of the schedule, expected 704 to 708", cycles));
+        check(cycles >= 448 + 128 && cycles <= 448 + 128 + 4,
+              $sformatf("lock after %0d cycles of the schedule, expected 576 to 580", cycles));
         read_reg(4'd1, value);
         check(value[0] == 1'b1, $sformatf("STATUS shows lock, read %02h", value));
         read_reg(4'd14, value);

@@ -226,14 +226,14 @@ module tb_loop_filter;
         step_from(128, 0, 1'b0, 4, 1, 0, -65536, "Kp 1, Ki 1/16, late at 128");
 
         // MANTISSA
-        // The fine defaults, Kp 5/128 and Ki 5/16384: 320 units of Ki and an
+        // Kp 5/128 and Ki 5/16384: 320 units of Ki and an
         // output 40960 units above the integral. A mantissa of 1 gives 256
         // and 32768, one of 3/2 gives 384 and 49152.
-        step_from(128, 0, 1'b1, 9, 9, 1, 320, "fine defaults early at 128");
+        step_from(128, 0, 1'b1, 9, 9, 1, 320, "Kp 5/128, Ki 5/16384, early at 128");
         check(int'(dut.output_next) - int'(dut.integral_next) == 40960,
-              $sformatf("fine defaults: output %0d units above the integral, expected 40960",
+              $sformatf("Kp 5/128: output %0d units above the integral, expected 40960",
                         int'(dut.output_next) - int'(dut.integral_next)));
-        step_from(128, 0, 1'b0, 9, 9, 1, -320, "fine defaults late at 128");
+        step_from(128, 0, 1'b0, 9, 9, 1, -320, "Kp 5/128, Ki 5/16384, late at 128");
         step_from(128, 0, 1'b1, 9, 9, 0, 256, "fine shifts with a mantissa of 1 early at 128");
         step_from(128, 0, 1'b1, 9, 9, 2, 384, "Kp 3/64, Ki 3/8192, early at 128");
         step_from(128, 0, 1'b1, 10, 10, 3, 224, "Kp 7/256, Ki 7/32768, early at 128");

@@ -43,12 +43,12 @@ module tb_regs_fine;
         check(dut.integral == {8'd71, 8'h11, 4'h0}, "staged fraction is kept for the next integer write");
 
         // OTHER REGISTERS
-        // Fine shifts of 9 with a mantissa of 5/4: Kp 5/128, Ki 5/16384.
+        // Fine shifts of 7 with no mantissa: Kp 1/8, Ki 1/1024.
         read_reg(4'd5, value);
-        check(value == 8'h94, $sformatf("KP default 94, read %02h", value));
+        check(value == 8'h70, $sformatf("KP default 70, read %02h", value));
         read_reg(4'd6, value);
-        check(value == 8'h90, $sformatf("KI default 90, read %02h", value));
-        check(dut.kp_fine == 4'd9 && dut.ki_fine == 4'd9 && dut.fine_mantissa == 2'd1,
+        check(value == 8'h70, $sformatf("KI default 70, read %02h", value));
+        check(dut.kp_fine == 4'd7 && dut.ki_fine == 4'd7 && dut.fine_mantissa == 2'd0,
               $sformatf("fine shifts %0d/%0d, mantissa %0d", dut.kp_fine, dut.ki_fine, dut.fine_mantissa));
         write_reg(4'd5, 8'hAB);
         write_reg(4'd6, 8'hBA);
