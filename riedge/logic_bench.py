@@ -31,6 +31,11 @@ BEYOND_CYCLES = 6000
 SWEEP_POINTS = 5
 HOLD_CYCLES = 8000
 GEAR_PHASES = 3                      # random ring phases for each corner and residual sign
+WIDE_WINDOW_COUNTS = 280             # divider edges in the search's 140-cycle windows
+# The search's last window may read up to FAIL_COUNTS - 1 counts off, and its last step of
+# 8 LSB then moves the code toward the target.
+SEARCH_LAST_COUNTS = 5
+SEARCH_LAST_STEP = 8
 SETTLED_CYCLES = 200
 
 # Without ring noise the fine gear holds its phase within the sampler's aperture, where its
@@ -115,13 +120,13 @@ def case_list(fits, workdir):
             add(f"sweep_{label}_{point}", "cold", corner, 10 + point, ratio=ratio, scale=target / reached,
                 max_cycles=LOCK_CYCLES, hold_cycles=128)
 
-    # gear shift after the coarse hold, from a preset off by one count of the search's last
-    # window either way and a random ring phase; ring and reference are noiseless so that
-    # the phase band is the gear's own
+    # gear shift after the coarse hold, from a preset off by the largest error that the
+    # search's last window passes either way and a random ring phase; ring and reference are
+    # noiseless so that the phase band is the gear's own
     for index, corner in enumerate(CORNERS):
         fit = fits[corner]
         band, code = natural_lock(fit, 800e6)
-        residual = (1 / 280) / lsb_fraction(fit, 800e6)
+        residual = SEARCH_LAST_COUNTS / WIDE_WINDOW_COUNTS / lsb_fraction(fit, 800e6) - SEARCH_LAST_STEP
         for sign, label in ((1, "slow"), (-1, "fast")):
             for draw in range(GEAR_PHASES):
                 seed = 100 + 20 * index + 10 * (sign > 0) + draw

@@ -63,7 +63,7 @@ REF_EDGE = 150e-12
 REF_SOURCE_OHMS = 200
 SAMPLER_WAIT = 150e-9
 COARSE_OFFSETS = np.arange(-400e-12, 601e-12, 25e-12)
-FINE_SPAN = 10e-12
+FINE_SPAN = 15e-12         # the coarse threshold is known to half of the coarse step
 FINE_STEP = 1e-12
 
 WAVES = ["p0", "div_clk", "div_rstb", "dco_en", "bias_en", "xip.vbn"]
@@ -434,6 +434,22 @@ def sampler_threshold(offsets, decisions):
     return float(np.median(mixed)), last_early - first_late + float(np.median(np.diff(mixed)))
 
 
+def fine_sweep(nominal, measured, coarse):
+    """Nominal offsets of the fine sweep around the coarse threshold, which lies between two
+    measured offsets of the coarse sweep."""
+    order = np.argsort(measured)
+    centre = float(np.interp(coarse, measured[order], np.asarray(nominal)[order]))
+    return centre + np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+
+
+def fine_threshold(offsets, decisions, fine_offsets, fine_decisions):
+    """Threshold and aperture from both sweeps. A fine sweep with one decision throughout
+    missed the threshold, and the aperture would read the gap to the coarse sweep."""
+    if not fine_decisions.any() or fine_decisions.all():
+        raise BenchError("the fine sampler sweep holds one decision throughout, so it missed the threshold")
+    return sampler_threshold(np.concatenate([offsets, fine_offsets]), np.concatenate([decisions, fine_decisions]))
+
+
 def fit_band_table(band_hz):
     """Band frequencies at the centre code, with any band that fails to fall listed."""
     band_hz = np.asarray(band_hz, dtype=float)
@@ -521,12 +537,11 @@ def side_runs(setup, workdir, with_noise):
     time, signals = load(workdir / "sampler_coarse.txt", SAMPLER_WAVES, sampler_stop(COARSE_OFFSETS))
     offsets, decisions = sampler_decisions(time, signals, vdd, len(COARSE_OFFSETS))
     coarse, _ = sampler_threshold(offsets, decisions)
-    fine_offsets = COARSE_OFFSETS[np.argmin(np.abs(offsets - coarse))] + np.arange(-FINE_SPAN, FINE_SPAN, FINE_STEP)
+    fine_offsets = fine_sweep(COARSE_OFFSETS, offsets, coarse)
     run_deck(workdir / "sampler_fine.sp", sampler_deck(setup, fine_offsets, "sampler_fine.txt"))
     time, signals = load(workdir / "sampler_fine.txt", SAMPLER_WAVES, sampler_stop(fine_offsets))
     fine_measured, fine_decisions = sampler_decisions(time, signals, vdd, len(fine_offsets))
-    offset, aperture = sampler_threshold(np.concatenate([offsets, fine_measured]),
-                                         np.concatenate([decisions, fine_decisions]))
+    offset, aperture = fine_threshold(offsets, decisions, fine_measured, fine_decisions)
 
     run_deck(workdir / "divider.sp", divider_deck(setup, "divider.txt"))
     time, signals = load(workdir / "divider.txt", DIVIDER_WAVES, 3 * DIVIDER_SEGMENT)

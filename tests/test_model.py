@@ -758,3 +758,24 @@ def test_worst_hop_deviation_with_no_measured_hop_is_nan_and_a_slip_is_kept():
 def test_worst_hop_deviation_refuses_a_garbled_run(run):
     with pytest.raises(BenchError):
         model_bench.worst_hop_deviation([run], first=False)
+
+
+def test_fine_sweep_is_centred_on_the_coarse_threshold():
+    nominal = np.arange(-50e-12, 51e-12, 25e-12)
+    measured = nominal + 3e-12
+    sweep = model_bench.fine_sweep(nominal, measured, 15.5e-12)
+    # the measured threshold 15.5 ps is nominal 12.5 ps, half way between two coarse points
+    assert sweep[len(sweep) // 2] == pytest.approx(12.5e-12)
+    assert sweep[0] == pytest.approx(12.5e-12 - model_bench.FINE_SPAN)
+    assert sweep[-1] == pytest.approx(12.5e-12 + model_bench.FINE_SPAN)
+
+
+def test_a_fine_sweep_that_missed_the_threshold_fails():
+    coarse = np.arange(-50e-12, 51e-12, 25e-12)
+    decisions = (coarse < 10e-12).astype(int)
+    fine = np.arange(0.5e-12, 10e-12, 1e-12)
+    with pytest.raises(model_bench.BenchError, match="missed"):
+        model_bench.fine_threshold(coarse, decisions, fine, np.ones(len(fine), dtype=int))
+    fine = np.arange(0.5e-12, 25e-12, 1e-12)
+    threshold, aperture = model_bench.fine_threshold(coarse, decisions, fine, (fine < 12e-12).astype(int))
+    assert threshold == pytest.approx(12e-12) and aperture == pytest.approx(1e-12)
