@@ -495,12 +495,47 @@ FIT_KEYS = {"band_hz", "period_per_lsb_s", "vdd", "temp", "per_volt", "per_degre
 FIT_TABLES = {"band_hz", "ring_noise", "divider_cycles"}
 
 
+TRANSIENT_KINDS = ("up_ordinary", "down_ordinary", "up_bit3", "down_bit3", "up_bit4", "down_bit4")
+TRANSIENT_MOST_CYCLES = 64
+TRANSIENT_MOST_ERROR = 0.05
+
+
+def band_change_kind(before, after):
+    """A band change named by its direction (the band code rising is up) and the highest bit
+    that turns over."""
+    if not (0 <= before < BANDS and 0 <= after < BANDS) or before == after:
+        raise ModelError(f"no band change from {before} to {after}")
+    turned = before ^ after
+    bit = "bit4" if turned & 16 else "bit3" if turned & 8 else "ordinary"
+    return f"{'up' if after > before else 'down'}_{bit}"
+
+
+def check_transient(transient):
+    """The ring's fractional frequency error in each reference cycle after each kind of band change."""
+    if not isinstance(transient, dict) or set(transient) != set(TRANSIENT_KINDS):
+        raise ModelError(f"band_transient needs exactly the kinds {TRANSIENT_KINDS}")
+    checked = {}
+    for kind in TRANSIENT_KINDS:
+        errors = transient[kind]
+        if not isinstance(errors, (list, tuple)) or not 0 < len(errors) <= TRANSIENT_MOST_CYCLES:
+            raise ModelError(f"band_transient {kind} needs 1 to {TRANSIENT_MOST_CYCLES} cycles")
+        for error in errors:
+            if isinstance(error, bool) or not isinstance(error, (int, float, np.floating, np.integer)) \
+                    or not math.isfinite(error) or abs(error) >= TRANSIENT_MOST_ERROR:
+                raise ModelError(f"band_transient {kind} holds {error!r}, not a fractional error below "
+                                 f"{TRANSIENT_MOST_ERROR}")
+        checked[kind] = [float(error) for error in errors]
+    return checked
+
+
 def check_fit(fit):
     missing = FIT_KEYS - set(fit)
     if missing:
         raise ModelError(f"fit is missing {sorted(missing)}")
     for key in FIT_KEYS - FIT_TABLES:
         _number(fit, key)
+    if "band_transient" in fit:
+        check_transient(fit["band_transient"])
     return fit
 
 
@@ -518,6 +553,10 @@ class Plant:
                               divider_cycles=fit["divider_cycles"])
         self.bias_start = fit["bias_start_s"]
         self.ring_start = fit["ring_start_s"]
+        # without a measured transient a band change is an immediate step
+        self.transient = check_transient(fit["band_transient"]) if "band_transient" in fit else None
+        self.band = None
+        self.band_changed = None      # (reference edge of the change, kind)
         self.bias_on = None
         self.ring_on = None
         self.origin = 0.0
@@ -552,7 +591,8 @@ class Plant:
 
         self.table.vdd = self.supply(t_start)
         self.table.temp = self.temperature(t_start)
-        frequency = self.table.frequency(outputs["band"], outputs["fine"])
+        frequency = self.table.frequency(outputs["band"], outputs["fine"]) * self.transient_factor(t_start,
+                                                                                                 outputs["band"])
 
         edges = []
         if self.ring_on is not None and not self.ring.ring_running:
@@ -562,6 +602,23 @@ class Plant:
             edges += self.ring.advance(max(running_from, t_start), frequency)
             self.ring.ring_running = True
         return edges + self.ring.advance(t_stop, frequency)
+
+    def transient_factor(self, time, band):
+        """The ring's frequency over its settled value at time, after the band changes that the
+        logic's outputs show. A change counts from the reference edge that carries it, so both
+        halves of a reference cycle take the same cycle's error."""
+        if self.band is not None and band != self.band and self.transient is not None:
+            self.band_changed = (time, band_change_kind(self.band, band))
+        self.band = band
+        if self.band_changed is None:
+            return 1.0
+        changed, kind = self.band_changed
+        cycle = int(math.floor((time - changed) / self.ref_period + 1e-6))
+        errors = self.transient[kind]
+        if cycle >= len(errors):
+            self.band_changed = None
+            return 1.0
+        return 1.0 + errors[cycle]
 
     def bias_ready(self, time):
         return self.bias_on is not None and time >= self.bias_on + self.bias_start

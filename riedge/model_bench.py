@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from riedge import measure, model
+from riedge import dco_bands, measure, model
 from riedge.loop_bench import kit_cell
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -35,10 +35,12 @@ TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 # so every cycle of the walk counts.
 START_BAND = 16
 ENABLE_TIME = 1e-9
-START_HOLD = 16e-9
+START_CYCLES = 6           # three rate windows, so a start within two reference cycles can be shown
+START_HOLD = ENABLE_TIME + START_CYCLES * model.REF_PERIOD
 STEP = 5.5e-9
 MEASURE = 3.5e-9
 BAND_SETTLE = 2e-9
+RETURN_BAND = 0
 SPEED_RUN = 8e-9
 SPEED_FROM = 2e-9
 HOLD_MARGIN = 1.3
@@ -54,8 +56,27 @@ def band_period_estimate(band, scale):
 
 
 RELEASE_TIME = 12e-9       # the divider's reset needs four clock cycles with the ring running
-TEMP_RUN = 7e-9
 FINE_POINTS = (0, 64, 192, 255)
+
+# Settled code runs start from a running snapshot, hold each code a whole reference cycle
+# before measuring, and return to their first code to show the drift that is left.
+TEMP_RUN = 20e-9
+SETTLE = model.REF_PERIOD
+SUPPLY_HOLD = 2 * model.REF_PERIOD
+STEP_CODE = 192
+STEP_CYCLES = 10
+STEP_SETTLED = 3           # last cycles of the step record taken as the new code's settled frequency
+DITHER_FRACTIONS = {"half": (1, 2, 4), "quarter": (1, 4, 4), "sixteenth": (1, 16, 16)}   # (numerator, denominator, cycles)
+WALK_DRIFT_LIMIT_LSB = 0.02
+EFFECT_LIMIT_LSB = 0.05
+
+# Band changes: each kind both ways from a running snapshot, four reference cycles each, the
+# last two of which give the new band's settled frequency.
+TRANSIENT_CYCLES = 4
+TRANSIENT_SETTLED = 2
+HOP_START_BAND = 16
+HOP_SEQUENCE = (("down_bit4", 15), ("up_bit4", 16), ("up_ordinary", 17), ("down_ordinary", 16),
+                (None, 24), ("down_bit3", 23), ("up_bit3", 24))
 
 # Sampler sweeps
 REF_PERIOD = model.REF_PERIOD
@@ -136,7 +157,7 @@ def wrdata(path, names):
     return f"wrdata {path} " + " ".join(f"v({name})" for name in names)
 
 
-def top_deck(setup, title, segments, analyses, initial=""):
+def top_deck(setup, title, segments, analyses, initial="", names=WAVES):
     """The analog top with codes walked through the kit buffers. analyses: (stop, uic, temp, waves).
     initial: a .ic line, if any."""
     lanes = "\n".join(f"cl{k} p{k} vss {LANE_LOAD}" for k in range(8))
@@ -144,7 +165,7 @@ def top_deck(setup, title, segments, analyses, initial=""):
     for stop, uic, temp, waves in analyses:
         control.append(f"option temp={temp:g}")
         control.append(f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if uic else ''}")
-        control.append(wrdata(waves, WAVES))
+        control.append(wrdata(waves, names))
         control.append("destroy all")
     return f"""{deck_head(setup, title)}
 .include {ROOT}/spice/riedge_analog.spice
@@ -284,13 +305,16 @@ def settings(**changes):
     return base
 
 
+def snapshot(vdd):
+    """A running state of the ring (n0 about to rise), so that it oscillates at once."""
+    return ".ic " + " ".join(f"v(xip.n{k})={0 if k < 4 else vdd:.4g}" for k in range(8))
+
+
 def speed_deck(setup, waves):
-    """The ring at the start band from a snapshot of its running state (n0 about to rise), so
-    that it oscillates at once."""
+    """The ring at the start band from a snapshot of its running state."""
     vdd = setup["vdd"]
-    start = " ".join(f"v(xip.n{k})={0 if k < 4 else vdd:.4g}" for k in range(8))
     return top_deck(setup, "ring speed at the start band", [(0.0, settings(vdd=vdd, bias_en=1, dco_en=1))],
-                    [(SPEED_RUN, False, setup["temp"], waves)], initial=f".ic {start}")
+                    [(SPEED_RUN, False, setup["temp"], waves)], initial=snapshot(vdd))
 
 
 def walk_scale(time, signals, vdd):
@@ -306,35 +330,90 @@ def walk_scale(time, signals, vdd):
 
 
 def band_walk(vdd, scale):
-    """From discharged nodes: bias and ring enabled at band 16, then every band at fine 128."""
+    """From discharged nodes: bias and ring enabled at band 16 and held while they start, then
+    every band at fine 128 and band 0 again. Returns the segments, the window of every band,
+    the return window and the stop."""
     segments = [(0.0, settings(vdd=vdd)),
                 (ENABLE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1)),
                 (RELEASE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1, div_rstb=1))]
     windows = []
     start = START_HOLD
-    for band in range(model.BANDS):
+    for band in list(range(model.BANDS)) + [RETURN_BAND]:
         segments.append((start, settings(vdd=vdd, band=band, bias_en=1, dco_en=1, div_rstb=1)))
         stop = start + BAND_SETTLE + 2 * band_period_estimate(band, scale)
         windows.append((start + BAND_SETTLE, stop))
         start = stop
-    return segments, windows, start
+    return segments, windows[:-1], windows[-1], start
+
+
+def dither_codes(numerator, denominator, cycles, base=model.FINE_CENTRE):
+    """Fine code of each reference cycle under a first-order accumulator from zero."""
+    codes, accumulator = [], 0
+    for _ in range(cycles):
+        accumulator += numerator
+        carry = accumulator >= denominator
+        accumulator -= denominator * carry
+        codes.append(base + int(carry))
+    return codes
 
 
 def code_walk(vdd, band):
-    """At one band: fine codes and the supply's ends."""
+    """At one band, from a running snapshot: the centre code, a fine step held ten reference
+    cycles, the other fine codes, the supply's ends, the centre and the code above it again,
+    then the dither at each fraction. Every code change falls on a reference-cycle boundary
+    from the step on. Returns the segments, the static windows, the records and the stop."""
     on = {"band": band, "bias_en": 1, "dco_en": 1}
-    segments = [(0.0, settings(vdd=vdd, **dict(on, dco_en=0))), (0.5e-9, settings(vdd=vdd, **on))]
-    windows = {"centre": (TEMP_RUN - MEASURE, TEMP_RUN)}
-    time = TEMP_RUN
+    period = model.REF_PERIOD
+    segments = [(0.0, settings(vdd=vdd, **on))]
+    windows = {"centre": (SETTLE, 2 * period)}
+    time = 2 * period
+    segments.append((time, settings(vdd=vdd, fine=STEP_CODE, **on)))
+    records = {"step": (time, STEP_CYCLES)}
+    time += STEP_CYCLES * period
+    windows[f"fine{STEP_CODE}"] = (time - STEP_SETTLED * period, time)
     for fine in FINE_POINTS:
+        if fine == STEP_CODE:
+            continue
         segments.append((time, settings(vdd=vdd, fine=fine, **on)))
         windows[f"fine{fine}"] = (time + STEP - MEASURE, time + STEP)
         time += STEP
     for name, supply in (("low", SUPPLY_LOW), ("high", SUPPLY_HIGH)):
         segments.append((time, settings(vdd=supply, **on)))
-        windows[f"supply_{name}"] = (time + STEP - MEASURE, time + STEP)
-        time += STEP
-    return segments, windows, time
+        windows[f"supply_{name}"] = (time + SUPPLY_HOLD - period, time + SUPPLY_HOLD)
+        time += SUPPLY_HOLD
+    for name, fine in (("return", model.FINE_CENTRE), ("above", model.FINE_CENTRE + 1)):
+        segments.append((time, settings(vdd=vdd, fine=fine, **on)))
+        windows[name] = (time + SETTLE, time + 2 * period)
+        time += 2 * period
+    for name, (numerator, denominator, cycles) in DITHER_FRACTIONS.items():
+        records[name] = (time, cycles)
+        for code in dither_codes(numerator, denominator, cycles):
+            segments.append((time, settings(vdd=vdd, fine=code, **on)))
+            time += period
+    segments.append((time, settings(vdd=vdd, **on)))
+    return segments, windows, records, time + period
+
+
+def hop_walk(vdd):
+    """Band changes of every kind both ways at fine 128, from a running snapshot. Returns the
+    segments, the records {kind: (start, before, after)}, the windows of the start band at the
+    start and on its return, and the stop."""
+    on = {"bias_en": 1, "dco_en": 1}
+    period = model.REF_PERIOD
+    segments = [(0.0, settings(vdd=vdd, band=HOP_START_BAND, **on))]
+    first = (SETTLE, 2 * period)
+    time, band, records, back = 2 * period, HOP_START_BAND, {}, None
+    for kind, after in HOP_SEQUENCE:
+        segments.append((time, settings(vdd=vdd, band=after, **on)))
+        if kind is None:
+            time += 2 * period
+        else:
+            records[kind] = (time, band, after)
+            time += TRANSIENT_CYCLES * period
+            if kind == "down_ordinary":
+                back = (time - TRANSIENT_SETTLED * period, time)
+        band = after
+    return segments, records, (first, back), time
 
 
 # FITTING
@@ -344,6 +423,55 @@ def ring_frequency(time, signals, vdd, window, label):
     if len(edges) < 2:
         raise BenchError(f"fewer than two ring edges in {label}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ring_phase(edges, times):
+    """Ring cycles counted from the first edge at each time, interpolated between rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError("ring edges missing, not finite or out of order")
+    if times.min() < edges[0] or times.max() > edges[-1]:
+        raise BenchError(f"ring edges cover {edges[0]:.4e} to {edges[-1]:.4e} s, not {times.min():.4e} to "
+                         f"{times.max():.4e} s")
+    return np.interp(times, edges, np.arange(len(edges), dtype=float))
+
+
+def cycle_errors(edges, start, cycles, settled, period=model.REF_PERIOD):
+    """Fractional frequency error of each reference cycle from start against the mean frequency
+    of the last `settled` cycles. The errors' sum times the period is the phase that an
+    immediate change would gain over the record."""
+    if not 0 < settled < cycles:
+        raise BenchError(f"{settled} settled cycles of {cycles}")
+    bounds = start + period * np.arange(cycles + 1)
+    phase = ring_phase(edges, bounds)
+    per_cycle = np.diff(phase)
+    counts = np.histogram(edges, bounds)[0]
+    if np.any(counts < 2):
+        raise BenchError(f"the ring stopped inside a record: {counts.tolist()} edges a reference cycle")
+    final = per_cycle[-settled:].mean()
+    return per_cycle / final - 1
+
+
+def mean_frequency(edges, start, stop):
+    phase = ring_phase(edges, [start, stop])
+    return float(phase[1] - phase[0]) / (stop - start)
+
+
+def walk_drift(first_hz, return_hz, lsb_hz, cycles):
+    """Drift between a code's first and return measurement in fine LSB a reference cycle."""
+    if not lsb_hz > 0 or not cycles > 0 or not (first_hz > 0 and return_hz > 0):
+        raise BenchError("walk drift needs two frequencies, a positive LSB and a positive span")
+    return abs(return_hz - first_hz) / lsb_hz / cycles
+
+
+def dither_error(dithered_hz, low_hz, high_hz, fraction):
+    """Mean frequency under the dither less the static codes' mean, in LSB of the two codes.
+    low_hz is the base code's frequency and high_hz that of the code above, which runs slower."""
+    if not 0 < fraction < 1 or not low_hz > high_hz > 0:
+        raise BenchError("the dither needs a fraction inside (0, 1) and the code above slower than the base")
+    expected = (1 - fraction) * low_hz + fraction * high_hz
+    return (dithered_hz - expected) / (low_hz - high_hz)
 
 
 def one_crossing(time, signal, level, edge, label, after=0.0):
@@ -484,34 +612,112 @@ def load(path, names, stop):
     return time, signals
 
 
+def rising_edges(time, signals, vdd):
+    try:
+        return measure.crossings(time, signals["p0"], vdd / 2, "rise")
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from None
+
+
+def lsb_hz_at(frequency, period_per_lsb):
+    return period_per_lsb * frequency ** 2
+
+
 def ring_runs(setup, workdir):
     """The whole top from discharged nodes through every band, then codes at the lock band."""
     vdd, temp = setup["vdd"], setup["temp"]
+    period = model.REF_PERIOD
     run_deck(workdir / "ring_speed.sp", speed_deck(setup, "ring_speed.txt"))
     time, signals = load(workdir / "ring_speed.txt", WAVES, SPEED_RUN)
     scale = walk_scale(time, signals, vdd)
-    segments, band_windows, band_stop = band_walk(vdd, scale)
+
+    # BAND WALK FROM ENABLE
+    segments, band_windows, return_window, band_stop = band_walk(vdd, scale)
     run_deck(workdir / "ring_bands.sp", top_deck(setup, "ring at every band", segments,
                                                   [(band_stop, True, temp, "ring_bands.txt")]))
     time, signals = load(workdir / "ring_bands.txt", WAVES, band_stop)
     band_hz = np.array([ring_frequency(time, signals, vdd, window, f"band {band}")
                         for band, window in enumerate(band_windows)])
+    return_hz = ring_frequency(time, signals, vdd, return_window, "the return to band 0")
+    band_edges = rising_edges(time, signals, vdd)
+    ring_on = one_crossing(time, signals["dco_en"], vdd / 2, "rise", "dco_en")
     bias_start, ring_start = start_times(time, signals, vdd, START_HOLD)
     lanes = {"clk": signals["p0"], "div": signals["div_clk"], "rstb": signals["div_rstb"]}
     divider = divider_figures(time, lanes, vdd, (RELEASE_TIME, band_windows[4][1]), 8, "the band walk")
     band = int(np.argmin(np.abs(band_hz - 800e6)))
 
-    segments, windows, code_stop = code_walk(vdd, band)
+    # CODES AT THE LOCK BAND
+    segments, windows, records, code_stop = code_walk(vdd, band)
     run_deck(workdir / "ring_codes.sp", top_deck(setup, f"ring codes at band {band}", segments, [
         (TEMP_RUN, False, TEMP_LOW, "ring_cold.txt"), (TEMP_RUN, False, TEMP_HIGH, "ring_hot.txt"),
-        (code_stop, False, temp, "ring_codes.txt")]))
+        (code_stop, False, temp, "ring_codes.txt")], initial=snapshot(vdd)))
     time, signals = load(workdir / "ring_codes.txt", WAVES, code_stop)
     at = {name: ring_frequency(time, signals, vdd, window, name) for name, window in windows.items()}
     for name, value in (("cold", TEMP_LOW), ("hot", TEMP_HIGH)):
         t_run, s_run = load(workdir / f"ring_{name}.txt", WAVES, TEMP_RUN)
         at[value] = ring_frequency(t_run, s_run, vdd, windows["centre"], f"{name} run")
+    code_edges = rising_edges(time, signals, vdd)
+    period_per_lsb, _ = fit_fine({model.FINE_CENTRE: at["centre"], **{fine: at[f"fine{fine}"] for fine in FINE_POINTS}})
+
+    # SETTLING AND WALK DRIFT
+    lsb_start = lsb_hz_at(band_hz[START_BAND], period_per_lsb)
+    try:
+        settle, rates = dco_bands.settle_cycles(band_edges, ring_on, START_CYCLES, lsb_start,
+                                                limit=WALK_DRIFT_LIMIT_LSB, period=period)
+    except measure.MeasurementError as error:
+        raise BenchError(f"ring start: {error}") from None
+    if settle > START_CYCLES - dco_bands.SETTLE_SPAN:
+        raise BenchError(f"the ring still moves {START_CYCLES} reference cycles after enable: rates {rates}")
+    drifts = {
+        "bands": walk_drift(band_hz[RETURN_BAND], return_hz, lsb_hz_at(band_hz[RETURN_BAND], period_per_lsb),
+                            (return_window[1] - band_windows[RETURN_BAND][0]) / period),
+        "codes": walk_drift(at["centre"], at["return"], lsb_hz_at(at["centre"], period_per_lsb),
+                            (windows["return"][1] - windows["centre"][0]) / period),
+    }
+
+    # STEP AND DITHER
+    start, cycles = records["step"]
+    step_lsb = STEP_CODE - model.FINE_CENTRE
+    lsb_step = (at["centre"] - at[f"fine{STEP_CODE}"]) / step_lsb
+    errors = cycle_errors(code_edges, start, cycles, STEP_SETTLED, period)
+    # fraction of the step not yet followed in each cycle, positive while the ring lags
+    step_response = errors * at[f"fine{STEP_CODE}"] / (lsb_step * step_lsb)
+    dither = {}
+    for name, (numerator, denominator, cycles) in DITHER_FRACTIONS.items():
+        start, _ = records[name]
+        dithered = mean_frequency(code_edges, start, start + cycles * period)
+        dither[name] = dither_error(dithered, at["return"], at["above"], numerator / denominator)
     return {"band_hz": band_hz, "bias_start": bias_start, "ring_start": ring_start, "divider8": divider, "scale": scale,
-            "band": band, "at": at}
+            "band": band, "at": at, "start_settle_cycles": settle, "start_rates": rates, "drifts": drifts,
+            "step_response": step_response, "dither": dither}
+
+
+def hop_runs(setup, workdir):
+    """Every kind of band change both ways, with the plates' extremes over each record."""
+    vdd, temp = setup["vdd"], setup["temp"]
+    period = model.REF_PERIOD
+    segments, records, (first, back), stop = hop_walk(vdd)
+    names = WAVES + dco_bands.PLATES
+    run_deck(workdir / "ring_hops.sp", top_deck(setup, "ring at band changes", segments,
+                                                [(stop, False, temp, "ring_hops.txt")], initial=snapshot(vdd),
+                                                names=names))
+    time, signals = load(workdir / "ring_hops.txt", names, stop)
+    edges = rising_edges(time, signals, vdd)
+    transient, plates, settled = {}, {}, {}
+    for kind, (start, before, after) in records.items():
+        if model.band_change_kind(before, after) != kind:
+            raise BenchError(f"the change from band {before} to {after} is not {kind}")
+        transient[kind] = [float(value) for value in
+                           cycle_errors(edges, start, TRANSIENT_CYCLES, TRANSIENT_SETTLED, period)]
+        inside = (time >= start) & (time <= start + TRANSIENT_CYCLES * period)
+        levels = np.array([signals[name][inside] for name in dco_bands.PLATES])
+        plates[kind] = (float(levels.min()), float(levels.max()))
+        settled[after] = mean_frequency(edges, start + (TRANSIENT_CYCLES - TRANSIENT_SETTLED) * period,
+                                        start + TRANSIENT_CYCLES * period)
+    first_hz = mean_frequency(edges, *first)
+    back_hz = mean_frequency(edges, *back)
+    return {"transient": transient, "plates": plates, "settled": settled,
+            "return": (first_hz, back_hz, (back[1] - first[0]) / period)}
 
 
 def side_runs(setup, workdir, with_noise):
@@ -554,10 +760,14 @@ def measure_noise(workdir):
 def block_runs(setup, workdir, with_noise=True):
     """Ring, divider, bias and sampler runs at the corner, two at a time, and the model's
     parameters from them."""
+    # Two runs at a time, the longest chain first.
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         ring_future = pool.submit(ring_runs, setup, workdir)
-        side_future = pool.submit(side_runs, setup, workdir, with_noise)
-        ring, side = ring_future.result(), side_future.result()
+        side_future = pool.submit(side_runs, setup, workdir, False)
+        hop_future = pool.submit(hop_runs, setup, workdir)
+        noise_future = pool.submit(measure_noise, workdir / "noise") if with_noise else None
+        ring, side, hops = ring_future.result(), side_future.result(), hop_future.result()
+        side["ring_noise"] = noise_future.result() if noise_future else None
 
     at, centre = ring["at"], ring["at"]["centre"]
     period_per_lsb, fine_residual = fit_fine({model.FINE_CENTRE: centre,
@@ -582,12 +792,38 @@ def block_runs(setup, workdir, with_noise=True):
         "ring_start_s": ring["ring_start"],
         "ring_noise": ASSUMED_RING_NOISE,
         "ref_jitter_s": REF_JITTER,
+        "band_transient": hops["transient"],
     }
-    extra = {"lock_band": ring["band"], "centre_hz": centre, "fine_residual_lsb": fine_residual,
+    first_hz, back_hz, span = hops["return"]
+    drifts = dict(ring["drifts"], hops=walk_drift(first_hz, back_hz, lsb_hz_at(first_hz, period_per_lsb), span))
+    walk_settled = {band: (frequency - ring["band_hz"][band]) / lsb_hz_at(frequency, period_per_lsb)
+                    for band, frequency in hops["settled"].items()}
+    extra = {"walk_drift_lsb_per_cycle": drifts, "walk_vs_settled_lsb": walk_settled,
+             "start_settle_cycles": ring["start_settle_cycles"],
+             "start_rates_lsb_per_cycle": [float(rate) for rate in ring["start_rates"]],
+             "code_step_response": [float(value) for value in ring["step_response"]],
+             "dither_error_lsb": ring["dither"], "transient_plates_v": hops["plates"],
+             "band_steps_lsb": band_steps_lsb(ring["band_hz"], period_per_lsb),
+             "lock_band": ring["band"], "centre_hz": centre, "fine_residual_lsb": fine_residual,
              "walk_scale": ring["scale"],
              "band_check": fit_band_table(ring["band_hz"]), "lsb": period_per_lsb * centre,
              "divider_block_delay_s": block8["delay"]}
     return fit, extra, side["ring_noise"]
+
+
+def band_steps_lsb(band_hz, period_per_lsb):
+    """Period step from each band to the next at the centre code in fine LSB."""
+    band_hz = np.asarray(band_hz, dtype=float)
+    return [float(step) for step in np.diff(1 / band_hz) / period_per_lsb]
+
+
+def check_block_figures(extra):
+    """The settled-walk gate: every walk's return within the drift limit."""
+    worst = max(extra["walk_drift_lsb_per_cycle"].values())
+    if not worst < WALK_DRIFT_LIMIT_LSB:
+        raise BenchError(f"a walk drifted {worst:.4f} LSB a reference cycle between its first and return "
+                         f"measurement, limit {WALK_DRIFT_LIMIT_LSB}")
+    return worst
 
 
 # Until the ring's own noise is measured, the cold start carries the plan's ring requirement
@@ -669,6 +905,52 @@ def print_fit(fit, extra):
     print(f"sampler_aperture_ps = {fit['sampler_aperture_s'] * 1e12:.2f}")
     print(f"bias_start_ns = {fit['bias_start_s'] * 1e9:.2f}")
     print(f"ring_start_ns = {fit['ring_start_s'] * 1e9:.2f}")
+    if "walk_drift_lsb_per_cycle" in extra:
+        print_settled(fit, extra)
+
+
+def print_settled(fit, extra):
+    period = model.REF_PERIOD
+    print(f"bias_start_cycles = {math.ceil(fit['bias_start_s'] / period)}")
+    rates = " ".join(f"{rate:+.3f}" for rate in extra["start_rates_lsb_per_cycle"])
+    print(f"# ring rate after enable in LSB a cycle over cycles n to n+{dco_bands.SETTLE_SPAN - 1}: {rates}")
+    print(f"ring_settle_cycles = {extra['start_settle_cycles']}")
+    for name, drift in extra["walk_drift_lsb_per_cycle"].items():
+        print(f"walk_drift_{name}_lsb_per_cycle = {drift:.4f}")
+    print(f"walk_drift_lsb_per_cycle = {max(extra['walk_drift_lsb_per_cycle'].values()):.4f}")
+    for band, difference in sorted(extra["walk_vs_settled_lsb"].items(), key=lambda item: int(item[0])):
+        print(f"walk_vs_settled_band{band}_lsb = {difference:+.3f}")
+    steps = extra["band_steps_lsb"]
+    print("# band steps in fine LSB, band k to k+1: " + " ".join(f"{step:.1f}" for step in steps))
+    ordinary = [step for band, step in enumerate(steps) if (band + 1) % 8]
+    for name, boundary in (("7_8", 7), ("15_16", 15), ("23_24", 23)):
+        print(f"band_step_{name}_lsb = {steps[boundary]:.1f}")
+    print(f"band_step_ordinary_min_lsb = {min(ordinary):.1f}")
+    print(f"band_step_ordinary_max_lsb = {max(ordinary):.1f}")
+
+    response = extra["code_step_response"]
+    print("# fine step 128 to 192, share not followed in each reference cycle: "
+          + " ".join(f"{value:+.4f}" for value in response))
+    lag = float(np.sum(response))
+    print(f"code_step_lag_lsb = {lag:+.4f}")
+    effects = {"code_step_lag_lsb": lag}
+    for name, error in extra["dither_error_lsb"].items():
+        print(f"dither_error_{name}_lsb = {error:+.4f}")
+        effects[f"dither_error_{name}_lsb"] = error
+    for kind, errors in fit["band_transient"].items():
+        text = " ".join(f"{error * 1e6:+.1f}" for error in errors)
+        print(f"# {kind}: frequency error in ppm of each reference cycle: {text}")
+        lsb = extra["lsb"]
+        print(f"transient_{kind}_phase_lsb = {sum(errors) / lsb:+.3f}")
+        low, high = extra["transient_plates_v"][kind]
+        print(f"transient_{kind}_plate_low_v = {low:.3f}")
+        print(f"transient_{kind}_plate_high_v = {high:.3f}")
+    over = [name for name, value in effects.items() if abs(value) > EFFECT_LIMIT_LSB]
+    print(f"code_effects_over_limit = {len(over)}")
+    if over:
+        print(f"# above {EFFECT_LIMIT_LSB} LSB: {', '.join(over)}")
+    else:
+        print(f"# no code step or dither effect reaches {EFFECT_LIMIT_LSB} LSB, so the model applies codes at once")
 
 
 def noise_figures(ring_noise, fit):
@@ -759,6 +1041,8 @@ def main(argv=None):
             from riedge import noise
             noise.save(workdir / "noise/ring_noise.json", ring_noise)
     print_fit(fit, extra)
+    if "walk_drift_lsb_per_cycle" in extra:
+        check_block_figures(extra)
     if ring_noise is None:
         print("# ring noise not measured: the cold start carries the assumed ring noise and rj_rms_ps is not printed")
     else:

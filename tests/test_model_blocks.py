@@ -1,0 +1,227 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from riedge import model, model_bench
+from riedge.model import ModelError
+from riedge.model_bench import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
+T_REF = model.REF_PERIOD
+
+
+def quiet_fit(**changes):
+    fit = json.loads((CASES / "model_fit_synthetic.json").read_text())
+    fit["divider_cycles"] = {int(ratio): tuple(cycles) for ratio, cycles in fit["divider_cycles"].items()}
+    fit.update(ring_noise={}, ref_jitter_s=0.0, ring_start_s=0.0, bias_start_s=0.0)
+    fit.update(changes)
+    return fit
+
+
+def transient(**kinds):
+    table = {kind: [0.0] for kind in model.TRANSIENT_KINDS}
+    table.update(kinds)
+    return table
+
+
+def ring_phase_after(fit, bands, half_cycles=False):
+    """Ring phase at the end of one reference cycle per band in `bands`, fine 128, ring running."""
+    plant = model.Plant(fit, seed=1)
+    plant.start(0.0)
+    outputs = {"bias_en": 1, "dco_en": 1, "ratio": 8, "div_rstb": 0, "fine": model.FINE_CENTRE}
+    for cycle, band in enumerate(bands):
+        outputs["band"] = band
+        start = cycle * T_REF
+        if half_cycles:
+            plant.interval(start, start + T_REF / 2, outputs)
+            plant.interval(start + T_REF / 2, start + T_REF, outputs)
+        else:
+            plant.interval(start, start + T_REF, outputs)
+    return plant.ring.phase, plant
+
+
+# BAND CHANGE KINDS
+@pytest.mark.parametrize("before, after, kind", [
+    (3, 4, "up_ordinary"), (4, 3, "down_ordinary"), (7, 8, "up_bit3"), (8, 7, "down_bit3"),
+    (23, 24, "up_bit3"), (24, 23, "down_bit3"), (15, 16, "up_bit4"), (16, 15, "down_bit4"), (16, 24, "up_bit3")])
+def test_band_change_kinds(before, after, kind):
+    assert model.band_change_kind(before, after) == kind
+
+
+@pytest.mark.parametrize("before, after", [(5, 5), (-1, 0), (31, 32)])
+def test_no_band_change_fails(before, after):
+    with pytest.raises(ModelError):
+        model.band_change_kind(before, after)
+
+
+# PLANT TRANSIENT
+def test_transient_moves_the_phase_by_its_integral():
+    errors = [0.004, -0.001, 0.0005]
+    bands = [3] * 2 + [4] * 6
+    immediate, plant = ring_phase_after(quiet_fit(), bands)
+    carried, _ = ring_phase_after(quiet_fit(band_transient=transient(up_ordinary=errors)), bands)
+    settled = plant.table.frequency(4, model.FINE_CENTRE)
+    assert carried - immediate == pytest.approx(settled * T_REF * sum(errors), rel=1e-6)
+
+
+def test_transient_counts_reference_cycles_not_intervals():
+    errors = [0.003, 0.002]
+    bands = [3] * 2 + [4] * 5
+    fit = quiet_fit(band_transient=transient(up_ordinary=errors))
+    whole, _ = ring_phase_after(fit, bands)
+    halves, _ = ring_phase_after(fit, bands, half_cycles=True)
+    assert halves == pytest.approx(whole, rel=1e-12)
+
+
+def test_up_and_down_take_their_own_kind():
+    fit = quiet_fit(band_transient=transient(up_bit4=[0.002], down_bit4=[-0.003]))
+    base = quiet_fit()
+    up, plant = ring_phase_after(fit, [15, 16, 16])
+    up_plain, _ = ring_phase_after(base, [15, 16, 16])
+    down, _ = ring_phase_after(fit, [16, 15, 15])
+    down_plain, _ = ring_phase_after(base, [16, 15, 15])
+    assert up - up_plain == pytest.approx(0.002 * plant.table.frequency(16, 128) * T_REF, rel=1e-6)
+    assert down - down_plain == pytest.approx(-0.003 * plant.table.frequency(15, 128) * T_REF, rel=1e-6)
+
+
+def test_fit_without_transient_keeps_the_immediate_step():
+    fit = quiet_fit()
+    plain, plant = ring_phase_after(fit, [3, 4, 4])
+    expected = T_REF * (plant.table.frequency(3, 128) + 2 * plant.table.frequency(4, 128))
+    assert plain == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("table", [
+    {kind: [0.0] for kind in model.TRANSIENT_KINDS[:-1]},
+    transient(up_ordinary=[]),
+    transient(up_ordinary=[float("nan")]),
+    transient(up_ordinary=["0.001"]),
+    transient(up_ordinary=[0.2]),
+    transient(up_ordinary=0.001),
+    dict(transient(), extra=[0.0]),
+    [0.0] * 6,
+])
+def test_garbled_transient_fails(table):
+    with pytest.raises(ModelError):
+        model.Plant(quiet_fit(band_transient=table), seed=1)
+
+
+# RING MEASUREMENTS
+def ring_edges(frequencies, period=T_REF, settled_hz=800e6, cycles_after=4, start=0.0):
+    """Rising edges of a ring that runs at frequencies[k] in reference cycle k from start, then at
+    settled_hz, with one settled cycle before start."""
+    steps = [(start - period, settled_hz)] + [(start + k * period, f) for k, f in enumerate(frequencies)]
+    steps.append((start + len(frequencies) * period, settled_hz))
+    stop = start + (len(frequencies) + cycles_after) * period
+    edges, phase, time = [], 0.0, start - period
+    for index, (begin, frequency) in enumerate(steps):
+        end = steps[index + 1][0] if index + 1 < len(steps) else stop
+        count = math.floor(phase) + 1
+        while count <= phase + frequency * (end - begin):
+            edges.append(begin + (count - phase) / frequency)
+            count += 1
+        phase += frequency * (end - begin)
+    return np.array(edges)
+
+
+def test_cycle_errors_known_answer():
+    settled = 800e6
+    wanted = [3e-4, -1e-4, 2e-5]
+    edges = ring_edges([settled * (1 + e) for e in wanted], settled_hz=settled)
+    errors = model_bench.cycle_errors(edges, 0.0, 6, 2)
+    assert errors[:3] == pytest.approx(wanted, abs=2e-7)
+    assert errors[3:] == pytest.approx([0, 0, 0], abs=2e-7)
+
+
+def test_step_response_of_a_slow_ring_is_positive_and_sums_its_lag():
+    settled = 780e6
+    edges = ring_edges([settled * 1.001, settled * 1.0005], settled_hz=settled, cycles_after=9)
+    errors = model_bench.cycle_errors(edges, 0.0, 10, 3)
+    assert np.sum(errors) == pytest.approx(0.0015, abs=1e-5)
+    assert errors[0] > errors[1] > 0
+
+
+@pytest.mark.parametrize("edges", [np.array([]), np.array([1e-9]), np.array([2e-9, 1e-9, 3e-9]),
+                                   np.array([0.0, np.nan, 2e-9])])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(BenchError):
+        model_bench.ring_phase(edges, [0.5e-9])
+
+
+def test_record_outside_the_edges_fails():
+    edges = ring_edges([800e6] * 2, cycles_after=1)
+    with pytest.raises(BenchError):
+        model_bench.cycle_errors(edges, 0.0, 5, 2)
+
+
+def test_stopped_ring_fails():
+    edges = np.concatenate([np.arange(0, 10e-9, 1.25e-9), np.arange(30e-9, 60e-9, 1.25e-9)])
+    with pytest.raises(BenchError):
+        model_bench.cycle_errors(edges, 0.0, 5, 2)
+
+
+def test_mean_frequency_known_answer():
+    edges = np.arange(0, 50e-9, 1.25e-9)
+    assert model_bench.mean_frequency(edges, 3.3e-9, 43.3e-9) == pytest.approx(800e6, rel=1e-9)
+
+
+# DITHER AND WALKS
+def test_dither_codes_follow_a_first_order_accumulator():
+    assert model_bench.dither_codes(1, 2, 4) == [128, 129, 128, 129]
+    assert model_bench.dither_codes(1, 4, 8) == [128, 128, 128, 129] * 2
+    assert model_bench.dither_codes(1, 16, 16) == [128] * 15 + [129]
+
+
+def test_dither_error_known_answer():
+    low, high = 800e6, 799.5e6
+    assert model_bench.dither_error(799.875e6, low, high, 0.25) == pytest.approx(0.0, abs=1e-9)
+    assert model_bench.dither_error(799.9e6, low, high, 0.25) == pytest.approx(0.05, rel=1e-6)
+    assert model_bench.dither_error(799.7e6, low, high, 0.5) == pytest.approx(-0.1, rel=1e-6)
+
+
+def test_dither_error_with_the_codes_swapped_fails():
+    with pytest.raises(BenchError):
+        model_bench.dither_error(799.75e6, 799.5e6, 800e6, 0.5)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, float("nan")])
+def test_dither_error_outside_a_fraction_fails(fraction):
+    with pytest.raises(BenchError):
+        model_bench.dither_error(799.75e6, 800e6, 799.5e6, fraction)
+
+
+def test_walk_drift_known_answer():
+    assert model_bench.walk_drift(800e6, 800.004e6, 400e3, 20) == pytest.approx(0.0005)
+    assert model_bench.walk_drift(800.004e6, 800e6, 400e3, 20) == pytest.approx(0.0005)
+
+
+@pytest.mark.parametrize("arguments", [(800e6, 800e6, 0.0, 20), (800e6, 800e6, 400e3, 0), (0.0, 800e6, 400e3, 20)])
+def test_walk_drift_without_its_inputs_fails(arguments):
+    with pytest.raises(BenchError):
+        model_bench.walk_drift(*arguments)
+
+
+@pytest.mark.parametrize("drifts", [{"bands": 0.005, "codes": 0.03}, {"bands": 0.03, "codes": 0.005}])
+def test_walk_gate_rejects_the_worst_in_either_place(drifts):
+    with pytest.raises(BenchError):
+        model_bench.check_block_figures({"walk_drift_lsb_per_cycle": drifts})
+
+
+def test_walk_gate_passes_settled_walks():
+    worst = model_bench.check_block_figures({"walk_drift_lsb_per_cycle": {"bands": 0.004, "codes": 0.012}})
+    assert worst == 0.012
+
+
+def test_walk_gate_without_figures_fails():
+    with pytest.raises((BenchError, ValueError)):
+        model_bench.check_block_figures({"walk_drift_lsb_per_cycle": {}})
+
+
+def test_band_steps_in_lsb_known_answer():
+    period_per_lsb = 1e-12
+    periods = 1.25e-9 + np.array([0.0, 80e-12, 160e-12, 264e-12])
+    steps = model_bench.band_steps_lsb(1 / periods, period_per_lsb)
+    assert steps == pytest.approx([80, 80, 104], rel=1e-9)
