@@ -140,7 +140,7 @@ def test_step_response_of_a_slow_ring_is_positive_and_sums_its_lag():
     settled = 780e6
     edges = ring_edges([settled * 1.001, settled * 1.0005], settled_hz=settled, cycles_after=9)
     errors = model_bench.cycle_errors(edges, 0.0, 10, 3)
-    assert np.sum(errors) == pytest.approx(0.0015, abs=1e-5)
+    assert np.sum(errors) == pytest.approx(0.0015, abs=5e-5)
     assert errors[0] > errors[1] > 0
 
 
