@@ -528,6 +528,17 @@ def check_transient(transient):
     return checked
 
 
+def check_code_response(response):
+    """Share of a fine-code change that the ring has not yet followed in each reference cycle."""
+    if not isinstance(response, (list, tuple)) or not 0 < len(response) <= TRANSIENT_MOST_CYCLES:
+        raise ModelError(f"code_response needs 1 to {TRANSIENT_MOST_CYCLES} cycles")
+    for share in response:
+        if isinstance(share, bool) or not isinstance(share, (int, float, np.floating, np.integer)) \
+                or not math.isfinite(share) or abs(share) >= 1:
+            raise ModelError(f"code_response holds {share!r}, not a share below 1")
+    return [float(share) for share in response]
+
+
 def check_fit(fit):
     missing = FIT_KEYS - set(fit)
     if missing:
@@ -536,6 +547,8 @@ def check_fit(fit):
         _number(fit, key)
     if "band_transient" in fit:
         check_transient(fit["band_transient"])
+    if "code_response" in fit:
+        check_code_response(fit["code_response"])
     return fit
 
 
@@ -557,6 +570,9 @@ class Plant:
         self.transient = check_transient(fit["band_transient"]) if "band_transient" in fit else None
         self.band = None
         self.band_changed = None      # (reference edge of the change, kind)
+        self.response = check_code_response(fit["code_response"]) if "code_response" in fit else None
+        self.fine = None
+        self.fine_changes = collections.deque()   # (reference edge, old frequency less new)
         self.bias_on = None
         self.ring_on = None
         self.origin = 0.0
@@ -591,8 +607,9 @@ class Plant:
 
         self.table.vdd = self.supply(t_start)
         self.table.temp = self.temperature(t_start)
-        frequency = self.table.frequency(outputs["band"], outputs["fine"]) * self.transient_factor(t_start,
-                                                                                                 outputs["band"])
+        frequency = self.table.frequency(outputs["band"], outputs["fine"])
+        frequency = (frequency + self.code_lag(t_start, outputs["band"], outputs["fine"])) * \
+            self.transient_factor(t_start, outputs["band"])
 
         edges = []
         if self.ring_on is not None and not self.ring.ring_running:
@@ -602,6 +619,22 @@ class Plant:
             edges += self.ring.advance(max(running_from, t_start), frequency)
             self.ring.ring_running = True
         return edges + self.ring.advance(t_stop, frequency)
+
+    def code_lag(self, time, band, fine):
+        """Frequency that the ring still owes the fine codes it left, by the measured response."""
+        if self.response is None:
+            return 0.0
+        if self.fine is not None and fine != self.fine:
+            self.fine_changes.append((time, self.table.frequency(band, self.fine) - self.table.frequency(band, fine)))
+        self.fine = fine
+        lag = 0.0
+        for changed, difference in list(self.fine_changes):
+            cycle = int(math.floor((time - changed) / self.ref_period + 1e-6))
+            if cycle >= len(self.response):
+                self.fine_changes.popleft()
+                continue
+            lag += self.response[cycle] * difference
+        return lag
 
     def transient_factor(self, time, band):
         """The ring's frequency over its settled value at time, after the band changes that the

@@ -36,11 +36,12 @@ TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 START_BAND = 16
 ENABLE_TIME = 1e-9
 START_CYCLES = 6           # three rate windows, so a start within two reference cycles can be shown
-START_HOLD = ENABLE_TIME + START_CYCLES * model.REF_PERIOD
+START_HOLD = ENABLE_TIME + START_CYCLES * model.REF_PERIOD + 2e-9
 STEP = 5.5e-9
 MEASURE = 3.5e-9
 BAND_SETTLE = 2e-9
 RETURN_BAND = 0
+RETURN_PERIODS = 10        # the walk's first and last band, long enough to show a drift of 0.02 LSB a cycle
 SPEED_RUN = 8e-9
 SPEED_FROM = 2e-9
 HOLD_MARGIN = 1.3
@@ -63,10 +64,13 @@ FINE_POINTS = (0, 64, 192, 255)
 TEMP_RUN = 20e-9
 SETTLE = model.REF_PERIOD
 SUPPLY_HOLD = 2 * model.REF_PERIOD
+STATIC_CYCLES = 4          # the dither's static codes, measured over their last three cycles
 STEP_CODE = 192
 STEP_CYCLES = 10
 STEP_SETTLED = 3           # last cycles of the step record taken as the new code's settled frequency
 DITHER_FRACTIONS = {"half": (1, 2, 4), "quarter": (1, 4, 4), "sixteenth": (1, 16, 16)}   # (numerator, denominator, cycles)
+RECORD_MARGIN = 2e-9       # the code holds this long past a record
+LEAD = 4e-9                # the settled code's edges before a record
 WALK_DRIFT_LIMIT_LSB = 0.02
 EFFECT_LIMIT_LSB = 0.05
 
@@ -338,9 +342,11 @@ def band_walk(vdd, scale):
                 (RELEASE_TIME, settings(vdd=vdd, bias_en=1, dco_en=1, div_rstb=1))]
     windows = []
     start = START_HOLD
-    for band in list(range(model.BANDS)) + [RETURN_BAND]:
+    bands = list(range(model.BANDS)) + [RETURN_BAND]
+    for index, band in enumerate(bands):
         segments.append((start, settings(vdd=vdd, band=band, bias_en=1, dco_en=1, div_rstb=1)))
-        stop = start + BAND_SETTLE + 2 * band_period_estimate(band, scale)
+        periods = RETURN_PERIODS if index in (0, len(bands) - 1) else 2
+        stop = start + BAND_SETTLE + periods * band_period_estimate(band, scale)
         windows.append((start + BAND_SETTLE, stop))
         start = stop
     return segments, windows[:-1], windows[-1], start
@@ -371,6 +377,7 @@ def code_walk(vdd, band):
     records = {"step": (time, STEP_CYCLES)}
     time += STEP_CYCLES * period
     windows[f"fine{STEP_CODE}"] = (time - STEP_SETTLED * period, time)
+    time += RECORD_MARGIN
     for fine in FINE_POINTS:
         if fine == STEP_CODE:
             continue
@@ -383,8 +390,8 @@ def code_walk(vdd, band):
         time += SUPPLY_HOLD
     for name, fine in (("return", model.FINE_CENTRE), ("above", model.FINE_CENTRE + 1)):
         segments.append((time, settings(vdd=vdd, fine=fine, **on)))
-        windows[name] = (time + SETTLE, time + 2 * period)
-        time += 2 * period
+        windows[name] = (time + SETTLE, time + STATIC_CYCLES * period)
+        time += STATIC_CYCLES * period
     for name, (numerator, denominator, cycles) in DITHER_FRACTIONS.items():
         records[name] = (time, cycles)
         for code in dither_codes(numerator, denominator, cycles):
@@ -412,17 +419,21 @@ def hop_walk(vdd):
             time += TRANSIENT_CYCLES * period
             if kind == "down_ordinary":
                 back = (time - TRANSIENT_SETTLED * period, time)
+            time += RECORD_MARGIN
         band = after
     return segments, records, (first, back), time
 
 
 # FITTING
 def ring_frequency(time, signals, vdd, window, label):
+    """Mean frequency over a window from a straight line through its rising edges, which averages
+    the edges' rounding to the time step better than the first and last edge alone."""
     edges = measure.crossings(time, signals["p0"], vdd / 2, "rise")
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if len(edges) < 2:
         raise BenchError(f"fewer than two ring edges in {label}")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    period = np.polyfit(np.arange(len(edges), dtype=float), edges, 1)[0] if len(edges) > 2 else edges[1] - edges[0]
+    return 1 / period
 
 
 def ring_phase(edges, times):
@@ -437,14 +448,29 @@ def ring_phase(edges, times):
     return np.interp(times, edges, np.arange(len(edges), dtype=float))
 
 
+def phase_before(edges, time, lead=LEAD):
+    """The ring's phase at time from a straight line through its edges over the lead before it."""
+    edges = np.asarray(edges, dtype=float)
+    inside = np.flatnonzero((edges >= time - lead) & (edges < time))
+    if len(inside) < 3:
+        raise BenchError(f"{len(inside)} ring edges in the {lead:.3g} s before {time:.4e} s, 3 needed")
+    slope, intercept = np.polyfit(edges[inside], inside.astype(float), 1)
+    return slope * time + intercept
+
+
 def cycle_errors(edges, start, cycles, settled, period=model.REF_PERIOD):
     """Fractional frequency error of each reference cycle from start against the mean frequency
     of the last `settled` cycles. The errors' sum times the period is the phase that an
-    immediate change would gain over the record."""
+    immediate change would gain over the record.
+
+    The phase at start is extrapolated from the settled code before it, because a ring period
+    that straddles the change would otherwise be split as if its frequency were constant. The
+    code must hold past the record's end for the same reason."""
     if not 0 < settled < cycles:
         raise BenchError(f"{settled} settled cycles of {cycles}")
     bounds = start + period * np.arange(cycles + 1)
     phase = ring_phase(edges, bounds)
+    phase[0] = phase_before(edges, start)
     per_cycle = np.diff(phase)
     counts = np.histogram(edges, bounds)[0]
     if np.any(counts < 2):
@@ -793,6 +819,7 @@ def block_runs(setup, workdir, with_noise=True):
         "ring_noise": ASSUMED_RING_NOISE,
         "ref_jitter_s": REF_JITTER,
         "band_transient": hops["transient"],
+        "code_response": [float(value) for value in ring["step_response"][:STEP_CYCLES - STEP_SETTLED]],
     }
     first_hz, back_hz, span = hops["return"]
     drifts = dict(ring["drifts"], hops=walk_drift(first_hz, back_hz, lsb_hz_at(first_hz, period_per_lsb), span))

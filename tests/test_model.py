@@ -476,11 +476,14 @@ def test_band_hold_follows_the_scale_up_to_its_cap():
     fast, slow = model_bench.band_period_estimate(4, 0.7), model_bench.band_period_estimate(4, 1.4)
     assert fast == pytest.approx(model_bench.HOLD_MARGIN * 0.7 * (0.9e-9 + 4 * 62e-12))
     assert slow == pytest.approx(model_bench.HOLD_MOST * (0.9e-9 + 4 * 62e-12))
-    segments, windows, stop = model_bench.band_walk(1.8, 0.7)
+    segments, windows, back, stop = model_bench.band_walk(1.8, 0.7)
     assert len(windows) == model.BANDS
-    assert all(b - a == pytest.approx(2 * model_bench.band_period_estimate(band, 0.7))
-               for band, (a, b) in enumerate(windows))
-    assert stop < model_bench.band_walk(1.8, 1.4)[2]
+    periods = [model_bench.RETURN_PERIODS] + [2] * (model.BANDS - 1)
+    assert all(b - a == pytest.approx(count * model_bench.band_period_estimate(band, 0.7))
+               for band, ((a, b), count) in enumerate(zip(windows, periods)))
+    assert back[1] - back[0] == pytest.approx(windows[0][1] - windows[0][0])
+    assert back[0] > windows[-1][1] and stop == back[1]
+    assert stop < model_bench.band_walk(1.8, 1.4)[3]
 
 
 def test_truncated_or_missing_ngspice_output_fails(tmp_path):

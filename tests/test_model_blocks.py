@@ -27,13 +27,15 @@ def transient(**kinds):
     return table
 
 
-def ring_phase_after(fit, bands, half_cycles=False):
-    """Ring phase at the end of one reference cycle per band in `bands`, fine 128, ring running."""
+def ring_phase_after(fit, bands, half_cycles=False, fines=None):
+    """Ring phase at the end of one reference cycle per band in `bands`, fine 128 unless given,
+    ring running."""
     plant = model.Plant(fit, seed=1)
     plant.start(0.0)
     outputs = {"bias_en": 1, "dco_en": 1, "ratio": 8, "div_rstb": 0, "fine": model.FINE_CENTRE}
-    for cycle, band in enumerate(bands):
-        outputs["band"] = band
+    fines = fines or [model.FINE_CENTRE] * len(bands)
+    for cycle, (band, fine) in enumerate(zip(bands, fines)):
+        outputs["band"], outputs["fine"] = band, fine
         start = cycle * T_REF
         if half_cycles:
             plant.interval(start, start + T_REF / 2, outputs)
@@ -109,14 +111,48 @@ def test_garbled_transient_fails(table):
         model.Plant(quiet_fit(band_transient=table), seed=1)
 
 
+# PLANT CODE RESPONSE
+def test_code_response_delays_the_phase_by_its_sum():
+    response = [0.5, 0.1]
+    fines = [128, 128, 136, 136, 136, 136]
+    bands = [5] * len(fines)
+    immediate, plant = ring_phase_after(quiet_fit(), bands, fines=fines)
+    lagging, _ = ring_phase_after(quiet_fit(code_response=response), bands, fines=fines)
+    owed = plant.table.frequency(5, 128) - plant.table.frequency(5, 136)
+    assert owed > 0
+    assert lagging - immediate == pytest.approx(owed * T_REF * 0.6, rel=1e-6)
+
+
+def test_code_response_of_a_step_down_has_the_other_sign():
+    response = [0.3]
+    fines = [136, 136, 128, 128]
+    bands = [5] * len(fines)
+    immediate, plant = ring_phase_after(quiet_fit(), bands, fines=fines, half_cycles=True)
+    lagging, _ = ring_phase_after(quiet_fit(code_response=response), bands, fines=fines, half_cycles=True)
+    owed = plant.table.frequency(5, 136) - plant.table.frequency(5, 128)
+    assert owed < 0
+    assert lagging - immediate == pytest.approx(owed * T_REF * 0.3, rel=1e-6)
+
+
+def test_a_balanced_dither_owes_nothing_over_its_period():
+    fines = [128, 129] * 6 + [128, 128]
+    bands = [5] * len(fines)
+    immediate, _ = ring_phase_after(quiet_fit(), bands, fines=fines)
+    lagging, plant = ring_phase_after(quiet_fit(code_response=[0.05, 0.01]), bands, fines=fines)
+    step = plant.table.frequency(5, 128) - plant.table.frequency(5, 129)
+    assert abs(lagging - immediate) < 1e-3 * step * T_REF
+
+
+@pytest.mark.parametrize("response", [[], [float("inf")], [1.2], ["0.1"], 0.1, [True]])
+def test_garbled_code_response_fails(response):
+    with pytest.raises(ModelError):
+        model.Plant(quiet_fit(code_response=response), seed=1)
+
+
 # RING MEASUREMENTS
-def ring_edges(frequencies, period=T_REF, settled_hz=800e6, cycles_after=4, start=0.0):
-    """Rising edges of a ring that runs at frequencies[k] in reference cycle k from start, then at
-    settled_hz, with one settled cycle before start."""
-    steps = [(start - period, settled_hz)] + [(start + k * period, f) for k, f in enumerate(frequencies)]
-    steps.append((start + len(frequencies) * period, settled_hz))
-    stop = start + (len(frequencies) + cycles_after) * period
-    edges, phase, time = [], 0.0, start - period
+def edges_of(steps, stop):
+    """Rising edges of a ring that runs at each (start time, frequency) of steps until the next."""
+    edges, phase = [], 0.0
     for index, (begin, frequency) in enumerate(steps):
         end = steps[index + 1][0] if index + 1 < len(steps) else stop
         count = math.floor(phase) + 1
@@ -125,6 +161,14 @@ def ring_edges(frequencies, period=T_REF, settled_hz=800e6, cycles_after=4, star
             count += 1
         phase += frequency * (end - begin)
     return np.array(edges)
+
+
+def ring_edges(frequencies, period=T_REF, settled_hz=800e6, cycles_after=4, start=0.0):
+    """Rising edges of a ring that runs at frequencies[k] in reference cycle k from start, then at
+    settled_hz, with one settled cycle before start."""
+    steps = [(start - period, settled_hz)] + [(start + k * period, f) for k, f in enumerate(frequencies)]
+    steps.append((start + len(frequencies) * period, settled_hz))
+    return edges_of(steps, start + (len(frequencies) + cycles_after) * period)
 
 
 def test_cycle_errors_known_answer():
@@ -158,9 +202,24 @@ def test_record_outside_the_edges_fails():
 
 
 def test_stopped_ring_fails():
-    edges = np.concatenate([np.arange(0, 10e-9, 1.25e-9), np.arange(30e-9, 60e-9, 1.25e-9)])
+    edges = np.concatenate([np.arange(-10e-9, 10e-9, 1.25e-9), np.arange(30e-9, 60e-9, 1.25e-9)])
     with pytest.raises(BenchError):
         model_bench.cycle_errors(edges, 0.0, 5, 2)
+
+
+def test_a_period_that_straddles_the_change_goes_to_the_change():
+    # the ring switches 0.3 ns late, so the first cycle keeps the old frequency for 3% of it
+    old, new = 800e6, 760e6
+    edges = edges_of([(-10e-9, old), (0.3e-9, new)], 60e-9)
+    errors = model_bench.cycle_errors(edges, 0.0, 5, 2)
+    assert errors[0] == pytest.approx((old / new - 1) * 0.03, rel=0.02)
+    assert errors[1:] == pytest.approx([0, 0, 0, 0], abs=1e-6)
+
+
+def test_record_without_a_settled_lead_fails():
+    edges = np.arange(0, 60e-9, 1.25e-9)
+    with pytest.raises(BenchError):
+        model_bench.cycle_errors(edges, 0.0, 4, 2)
 
 
 def test_mean_frequency_known_answer():
