@@ -549,6 +549,8 @@ def check_fit(fit):
         check_transient(fit["band_transient"])
     if "code_response" in fit:
         check_code_response(fit["code_response"])
+    if "code_kick" in fit and not abs(_number(fit, "code_kick")) < TRANSIENT_MOST_ERROR:
+        raise ModelError(f"code_kick must be a fractional frequency error below {TRANSIENT_MOST_ERROR}")
     return fit
 
 
@@ -570,7 +572,8 @@ class Plant:
         self.transient = check_transient(fit["band_transient"]) if "band_transient" in fit else None
         self.band = None
         self.band_changed = None      # (reference edge of the change, kind)
-        self.response = check_code_response(fit["code_response"]) if "code_response" in fit else None
+        self.response = check_code_response(fit["code_response"]) if "code_response" in fit else []
+        self.kick = float(fit.get("code_kick", 0.0))
         self.fine = None
         self.fine_changes = collections.deque()   # (reference edge, old frequency less new)
         self.bias_on = None
@@ -621,19 +624,24 @@ class Plant:
         return edges + self.ring.advance(t_stop, frequency)
 
     def code_lag(self, time, band, fine):
-        """Frequency that the ring still owes the fine codes it left, by the measured response."""
-        if self.response is None:
+        """Frequency that the ring still owes the fine codes it left, by the measured response, and
+        the kick of a code change in its own reference cycle, whichever way it goes."""
+        if not self.response and not self.kick:
             return 0.0
         if self.fine is not None and fine != self.fine:
             self.fine_changes.append((time, self.table.frequency(band, self.fine) - self.table.frequency(band, fine)))
         self.fine = fine
         lag = 0.0
+        lasting = max(len(self.response), 1)
         for changed, difference in list(self.fine_changes):
             cycle = int(math.floor((time - changed) / self.ref_period + 1e-6))
-            if cycle >= len(self.response):
+            if cycle >= lasting:
                 self.fine_changes.popleft()
                 continue
-            lag += self.response[cycle] * difference
+            if cycle < len(self.response):
+                lag += self.response[cycle] * difference
+            if cycle == 0:
+                lag += self.kick * self.table.frequency(band, fine)
         return lag
 
     def transient_factor(self, time, band):

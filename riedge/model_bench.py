@@ -69,8 +69,8 @@ STEP_CODE = 192
 STEP_CYCLES = 10
 STEP_SETTLED = 3           # last cycles of the step record taken as the new code's settled frequency
 DITHER_FRACTIONS = {"half": (1, 2, 4), "quarter": (1, 4, 4), "sixteenth": (1, 16, 16)}   # (numerator, denominator, cycles)
-RECORD_MARGIN = 2e-9       # the code holds this long past a record
-LEAD = 4e-9                # the settled code's edges before a record
+RECORD_MARGIN = 4e-9       # the code holds this long past a record, over a period of band 24 at ss_hot
+LEAD = 8e-9                # the settled code's edges before a record, three periods of band 24 at ss_hot
 WALK_DRIFT_LIMIT_LSB = 0.02
 EFFECT_LIMIT_LSB = 0.05
 
@@ -364,17 +364,30 @@ def dither_codes(numerator, denominator, cycles, base=model.FINE_CENTRE):
 
 
 def code_walk(vdd, band):
-    """At one band, from a running snapshot: the centre code, a fine step held ten reference
-    cycles, the other fine codes, the supply's ends, the centre and the code above it again,
-    then the dither at each fraction. Every code change falls on a reference-cycle boundary
-    from the step on. Returns the segments, the static windows, the records and the stop."""
+    """At one band, from a running snapshot: the centre code, the code above it, the dither at
+    each fraction and the centre again, then a fine step held ten reference cycles, the other
+    fine codes and the supply's ends. Every code change falls on a reference-cycle boundary.
+    Returns the segments, the static windows, the records and the stop."""
     on = {"band": band, "bias_en": 1, "dco_en": 1}
     period = model.REF_PERIOD
     segments = [(0.0, settings(vdd=vdd, **on))]
     windows = {"centre": (SETTLE, 2 * period)}
+    records = {}
     time = 2 * period
+    segments.append((time, settings(vdd=vdd, fine=model.FINE_CENTRE + 1, **on)))
+    windows["above"] = (time + SETTLE, time + STATIC_CYCLES * period)
+    time += STATIC_CYCLES * period
+    for name, (numerator, denominator, cycles) in DITHER_FRACTIONS.items():
+        records[name] = (time, cycles)
+        for code in dither_codes(numerator, denominator, cycles):
+            segments.append((time, settings(vdd=vdd, fine=code, **on)))
+            time += period
+    segments.append((time, settings(vdd=vdd, **on)))
+    windows["return"] = (time + SETTLE, time + STATIC_CYCLES * period)
+    time += STATIC_CYCLES * period
+
     segments.append((time, settings(vdd=vdd, fine=STEP_CODE, **on)))
-    records = {"step": (time, STEP_CYCLES)}
+    records["step"] = (time, STEP_CYCLES)
     time += STEP_CYCLES * period
     windows[f"fine{STEP_CODE}"] = (time - STEP_SETTLED * period, time)
     time += RECORD_MARGIN
@@ -388,17 +401,7 @@ def code_walk(vdd, band):
         segments.append((time, settings(vdd=supply, **on)))
         windows[f"supply_{name}"] = (time + SUPPLY_HOLD - period, time + SUPPLY_HOLD)
         time += SUPPLY_HOLD
-    for name, fine in (("return", model.FINE_CENTRE), ("above", model.FINE_CENTRE + 1)):
-        segments.append((time, settings(vdd=vdd, fine=fine, **on)))
-        windows[name] = (time + SETTLE, time + STATIC_CYCLES * period)
-        time += STATIC_CYCLES * period
-    for name, (numerator, denominator, cycles) in DITHER_FRACTIONS.items():
-        records[name] = (time, cycles)
-        for code in dither_codes(numerator, denominator, cycles):
-            segments.append((time, settings(vdd=vdd, fine=code, **on)))
-            time += period
-    segments.append((time, settings(vdd=vdd, **on)))
-    return segments, windows, records, time + period
+    return segments, windows, records, time
 
 
 def hop_walk(vdd):
@@ -708,11 +711,14 @@ def ring_runs(setup, workdir):
     errors = cycle_errors(code_edges, start, cycles, STEP_SETTLED, period)
     # fraction of the step not yet followed in each cycle, positive while the ring lags
     step_response = errors * at[f"fine{STEP_CODE}"] / (lsb_step * step_lsb)
+    # Each dither window runs whole patterns from mid-cycle, so that no ring period that
+    # straddles a code change is split at its ends.
     dither = {}
+    static = 0.5 * (at["centre"] + at["return"])
     for name, (numerator, denominator, cycles) in DITHER_FRACTIONS.items():
         start, _ = records[name]
-        dithered = mean_frequency(code_edges, start, start + cycles * period)
-        dither[name] = dither_error(dithered, at["return"], at["above"], numerator / denominator)
+        dithered = mean_frequency(code_edges, start + period / 2, start + period / 2 + cycles * period)
+        dither[name] = dither_error(dithered, static, at["above"], numerator / denominator)
     return {"band_hz": band_hz, "bias_start": bias_start, "ring_start": ring_start, "divider8": divider, "scale": scale,
             "band": band, "at": at, "start_settle_cycles": settle, "start_rates": rates, "drifts": drifts,
             "step_response": step_response, "dither": dither}
@@ -819,13 +825,19 @@ def block_runs(setup, workdir, with_noise=True):
         "ring_noise": ASSUMED_RING_NOISE,
         "ref_jitter_s": REF_JITTER,
         "band_transient": hops["transient"],
-        "code_response": [float(value) for value in ring["step_response"][:STEP_CYCLES - STEP_SETTLED]],
     }
+    # The model carries a code effect only where it reaches the limit.
+    lsb = period_per_lsb * centre
+    if abs(float(np.sum(ring["step_response"]))) > EFFECT_LIMIT_LSB:
+        fit["code_response"] = [float(value) for value in ring["step_response"][:STEP_CYCLES - STEP_SETTLED]]
+    kick_lsb = dither_kick(ring["dither"])
+    if max(abs(error) for error in ring["dither"].values()) > EFFECT_LIMIT_LSB:
+        fit["code_kick"] = kick_lsb * lsb
     first_hz, back_hz, span = hops["return"]
     drifts = dict(ring["drifts"], hops=walk_drift(first_hz, back_hz, lsb_hz_at(first_hz, period_per_lsb), span))
     walk_settled = {band: (frequency - ring["band_hz"][band]) / lsb_hz_at(frequency, period_per_lsb)
                     for band, frequency in hops["settled"].items()}
-    extra = {"walk_drift_lsb_per_cycle": drifts, "walk_vs_settled_lsb": walk_settled,
+    extra = {"walk_drift_lsb_per_cycle": drifts, "walk_vs_settled_lsb": walk_settled, "dither_kick_lsb": kick_lsb,
              "start_settle_cycles": ring["start_settle_cycles"],
              "start_rates_lsb_per_cycle": [float(rate) for rate in ring["start_rates"]],
              "code_step_response": [float(value) for value in ring["step_response"]],
@@ -836,6 +848,24 @@ def block_runs(setup, workdir, with_noise=True):
              "band_check": fit_band_table(ring["band_hz"]), "lsb": period_per_lsb * centre,
              "divider_block_delay_s": block8["delay"]}
     return fit, extra, side["ring_noise"]
+
+
+def toggles_per_cycle(numerator, denominator):
+    """Fine-code changes a reference cycle in one period of a first-order accumulator's pattern."""
+    codes = dither_codes(numerator, denominator, 2 * denominator)
+    return sum(a != b for a, b in zip(codes[denominator - 1:], codes[denominator:])) / denominator
+
+
+def dither_kick(errors):
+    """The mean dither errors (LSB) as one kick a code change: the least-squares slope through
+    zero against the changes a cycle, in LSB cycles."""
+    if set(errors) != set(DITHER_FRACTIONS):
+        raise BenchError(f"dither errors for {sorted(errors)}, not {sorted(DITHER_FRACTIONS)}")
+    rates = np.array([toggles_per_cycle(*DITHER_FRACTIONS[name][:2]) for name in DITHER_FRACTIONS])
+    values = np.array([errors[name] for name in DITHER_FRACTIONS], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a dither error is not a number")
+    return float(np.dot(rates, values) / np.dot(rates, rates))
 
 
 def band_steps_lsb(band_hz, period_per_lsb):
@@ -972,12 +1002,15 @@ def print_settled(fit, extra):
         low, high = extra["transient_plates_v"][kind]
         print(f"transient_{kind}_plate_low_v = {low:.3f}")
         print(f"transient_{kind}_plate_high_v = {high:.3f}")
+    print(f"dither_kick_lsb = {extra['dither_kick_lsb']:+.4f}")
     over = [name for name, value in effects.items() if abs(value) > EFFECT_LIMIT_LSB]
     print(f"code_effects_over_limit = {len(over)}")
+    print(f"code_response_carried = {int('code_response' in fit)}")
+    print(f"code_kick_carried = {int('code_kick' in fit)}")
     if over:
-        print(f"# above {EFFECT_LIMIT_LSB} LSB: {', '.join(over)}")
+        print(f"# above {EFFECT_LIMIT_LSB} LSB, carried by the model: {', '.join(over)}")
     else:
-        print(f"# no code step or dither effect reaches {EFFECT_LIMIT_LSB} LSB, so the model applies codes at once")
+        print(f"# no code step or dither effect reaches {EFFECT_LIMIT_LSB} LSB, so the model applies fine codes at once")
 
 
 def noise_figures(ring_noise, fit):

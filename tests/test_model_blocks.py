@@ -149,6 +149,27 @@ def test_garbled_code_response_fails(response):
         model.Plant(quiet_fit(code_response=response), seed=1)
 
 
+def dither_phase(fit, fraction, cycles=32):
+    numerator, denominator = fraction
+    fines = model_bench.dither_codes(numerator, denominator, cycles)
+    return ring_phase_after(fit, [5] * cycles, fines=fines)
+
+
+@pytest.mark.parametrize("fraction, changes", [((1, 2), 32), ((1, 4), 16), ((1, 16), 4)])
+def test_code_kick_adds_its_share_at_every_change(fraction, changes):
+    kick = 2e-5
+    plain, plant = dither_phase(quiet_fit(), fraction)
+    kicked, _ = dither_phase(quiet_fit(code_kick=kick), fraction)
+    # the pattern's last change back to the base code would fall after the run
+    assert kicked - plain == pytest.approx((changes - 1) * kick * plant.table.frequency(5, 128) * T_REF, rel=2e-3)
+
+
+@pytest.mark.parametrize("kick", [float("nan"), 0.2, "1e-5"])
+def test_garbled_code_kick_fails(kick):
+    with pytest.raises(ModelError):
+        model.Plant(quiet_fit(code_kick=kick), seed=1)
+
+
 # RING MEASUREMENTS
 def edges_of(steps, stop):
     """Rising edges of a ring that runs at each (start time, frequency) of steps until the next."""
@@ -250,6 +271,26 @@ def test_dither_error_with_the_codes_swapped_fails():
 def test_dither_error_outside_a_fraction_fails(fraction):
     with pytest.raises(BenchError):
         model_bench.dither_error(799.75e6, 800e6, 799.5e6, fraction)
+
+
+def test_toggles_per_cycle_of_each_fraction():
+    assert model_bench.toggles_per_cycle(1, 2) == 1.0
+    assert model_bench.toggles_per_cycle(1, 4) == 0.5
+    assert model_bench.toggles_per_cycle(1, 16) == 0.125
+
+
+def test_dither_kick_known_answer_and_sign():
+    kick = 0.04
+    errors = {"half": kick * 1.0, "quarter": kick * 0.5, "sixteenth": kick * 0.125}
+    assert model_bench.dither_kick(errors) == pytest.approx(kick)
+    assert model_bench.dither_kick({name: -value for name, value in errors.items()}) == pytest.approx(-kick)
+
+
+@pytest.mark.parametrize("errors", [{"half": 0.01, "quarter": 0.01}, {"half": 0.01, "quarter": float("nan"),
+                                                                       "sixteenth": 0.0}])
+def test_dither_kick_without_every_fraction_fails(errors):
+    with pytest.raises(BenchError):
+        model_bench.dither_kick(errors)
 
 
 def test_walk_drift_known_answer():
