@@ -70,7 +70,7 @@ STEP_CYCLES = 10
 STEP_SETTLED = 3           # last cycles of the step record taken as the new code's settled frequency
 DITHER_FRACTIONS = {"half": (1, 2, 4), "quarter": (1, 4, 4), "sixteenth": (1, 16, 16)}   # (numerator, denominator, cycles)
 RECORD_MARGIN = 4e-9       # the code holds this long past a record, over a period of band 24 at ss_hot
-LEAD = 8e-9                # the settled code's edges before a record, three periods of band 24 at ss_hot
+LEAD = 10e-9               # the settled code's edges before a record, over three periods of band 24 at ss_hot
 WALK_DRIFT_LIMIT_LSB = 0.02
 EFFECT_LIMIT_LSB = 0.05
 
