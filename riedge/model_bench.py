@@ -411,8 +411,8 @@ def hop_walk(vdd):
     on = {"bias_en": 1, "dco_en": 1}
     period = model.REF_PERIOD
     segments = [(0.0, settings(vdd=vdd, band=HOP_START_BAND, **on))]
-    first = (SETTLE, 2 * period)
-    time, band, records, back = 2 * period, HOP_START_BAND, {}, None
+    first = (SETTLE, 3 * period)
+    time, band, records, back = 3 * period, HOP_START_BAND, {}, None
     for kind, after in HOP_SEQUENCE:
         segments.append((time, settings(vdd=vdd, band=after, **on)))
         if kind is None:
@@ -746,8 +746,9 @@ def hop_runs(setup, workdir):
         plates[kind] = (float(levels.min()), float(levels.max()))
         settled[after] = mean_frequency(edges, start + (TRANSIENT_CYCLES - TRANSIENT_SETTLED) * period,
                                         start + TRANSIENT_CYCLES * period)
-    first_hz = mean_frequency(edges, *first)
-    back_hz = mean_frequency(edges, *back)
+    # Both windows end where the band changes, so they take only the edges inside them.
+    first_hz = ring_frequency(time, signals, vdd, first, "band 16 at the start")
+    back_hz = ring_frequency(time, signals, vdd, back, "band 16 on its return")
     return {"transient": transient, "plates": plates, "settled": settled,
             "return": (first_hz, back_hz, (back[1] - first[0]) / period)}
 
