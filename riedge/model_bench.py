@@ -74,9 +74,9 @@ LEAD = 10e-9               # the settled code's edges before a record, over thre
 WALK_DRIFT_LIMIT_LSB = 0.02
 EFFECT_LIMIT_LSB = 0.05
 
-# Band changes: each kind both ways from a running snapshot, four reference cycles each, the
+# Band changes: each kind both ways from a running snapshot, three reference cycles each, the
 # last two of which give the new band's settled frequency.
-TRANSIENT_CYCLES = 4
+TRANSIENT_CYCLES = 3
 TRANSIENT_SETTLED = 2
 HOP_START_BAND = 16
 HOP_SEQUENCE = (("down_bit4", 15), ("up_bit4", 16), ("up_ordinary", 17), ("down_ordinary", 16),
