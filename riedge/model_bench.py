@@ -526,9 +526,10 @@ def divider_figures(time, signals, vdd, window, ratio, label):
         raise BenchError(f"the divider counted {counts} ring edges at ratio {ratio} in {label}")
     delays = [rise - ring[ring < rise][-1] for rise in rises]
     delay = float(np.median(delays))
-    # the high time in clock periods, rounded, because the falling delay differs from the rising one
-    period = (rises[-1] - rises[0]) / (len(rises) - 1) / ratio
-    highs = [round((falls[falls > rise][0] - rise) / period) for rise in rises[:-1]]
+    # The high time in clock periods, rounded, because the falling delay differs from the rising
+    # one. Each divider cycle gives its own clock period, since the band walk changes band
+    # inside the window.
+    highs = [round((falls[falls > rise][0] - rise) * ratio / (after - rise)) for rise, after in zip(rises[:-1], rises[1:])]
     return {"first": int(np.sum((ring > release) & (ring < rises[0]))), "high": int(np.median(highs)),
             "delay": delay}
 
