@@ -1174,3 +1174,136 @@ against 390 and 454 ps unmoved. The figures remain listed under `drift_after_loc
   of two of the last band's period, which a bank in order never reaches (steps of at most
   7%). On a patched copy at ss_hot the bench then read 9.23, and the unpatched bench gave
   the same figures as before at ss_hot.
+
+## Settled block runs of the model bench
+
+Every ring run that the model fits now starts on a settled ring, and the ring's answer to a
+new fine code and to each kind of band change is measured in runs of its own. All three run
+the whole analog top at the bench's uniform 25 ps maximum step.
+
+| Run | Start | Contents |
+|---|---|---|
+| `ring_bands` | discharged nodes, `bias_en` and `dco_en` rising at 1 ns, band 16 | six reference cycles at band 16, then every band at fine 128 for 2 ns and two periods, then band 0 again; band 0 is held ten periods both times |
+| `ring_codes` | running snapshot (`.ic`) at the lock band, fine 128 | 128 for two cycles, 129 for four, the dither at 1/2, 1/4 and 1/16 (4, 4 and 16 cycles), 128 for four, a step to 192 held ten cycles, fine 0, 64 and 255, and the supply's ends for two cycles each; the temperature runs hold 128 for two cycles |
+| `ring_hops` | running snapshot at band 16, fine 128 | 16 to 15 to 16 to 17 to 16, then 24 to 23 to 24, three reference cycles each |
+
+The walk back (x, y, x) of each run compares its first code with the same code later: band 0
+at the start and end of the band walk, fine 128 before and after the dither, band 16 before
+and after its four changes. The bench stops with an error when any of them drifts by 0.02
+fine LSB a reference cycle or more. A band-change record gives the fractional frequency error
+of each reference cycle against the mean of its last two cycles, with the ring's phase at the
+change extrapolated from the old band's edges. Its sum is the phase that an immediate step
+misses. These lists go into the fit as `band_transient`, and `model.Plant` applies them from
+the reference edge at which its band output changes. A fit without them keeps the immediate
+step, as the logic bench's stored fits do. The step record gives the share of the step that
+the ring has not yet followed in each cycle, and its sum is `code_step_lag_lsb`. Each dither
+window runs whole patterns from the middle of a cycle against the mean of the two static 128
+windows and the static 129 window.
+
+### Results
+
+Model bench on the schematic, `signoff sim` runs of a20ca80 on this branch at each corner.
+The loop bench's figures come from the clean-clone CI run of 740226e (its static walk and its
+hold run), and the earlier model figures from the same CI run.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fine LSB (% of frequency) | 0.05876 | 0.07886 | 0.04560 |
+| loop bench static walk, hold run (%) | 0.05814, 0.06074 | 0.07794, 0.07664 | 0.04509, 0.04531 |
+| fine-fit residual (LSB), before | 0.04, 6.78 | 0.11, 9.42 | 0.22, 1.90 |
+| walk drift: bands, codes, band changes (LSB a cycle) | 0.0005, 0.0009, 0.0023 | 0.0007, 0.0006, 0.0004 | 0.0053, 0.0000, 0.0004 |
+| band walk less settled records, bands 15 to 24 (LSB) | −0.57 to +0.33 | −0.03 to +0.11 | −0.68 to +0.13 |
+| band step, ordinary boundaries (LSB) | 69.6 to 79.0 | 76.6 to 86.7 | 57.0 to 69.1 |
+| band step at 7\|8, 15\|16, 23\|24 (LSB) | 85.1, 91.1, 92.9 | 88.0, 90.0, 97.6 | 78.0, 89.5, 82.1 |
+| `code_step_lag_lsb` | +0.051 | +0.057 | +0.029 |
+| dither error at 1/2, 1/4, 1/16 (LSB) | +0.059, +0.020, +0.038 | +0.040, +0.018, +0.014 | +0.029, +0.034, +0.021 |
+| carried by the model | code response, dither kick | code response | nothing |
+| bias start (ns, reference cycles) | 44.4, 5 | 87.8, 9 | 19.1, 2 |
+| ring settled after enable (reference cycles) | 1 | 1 | 1 |
+| `cold_lock_us` | 23.86 | 23.86 | 23.86 |
+
+- The settled LSB lies within 1.2% of the loop bench's static walk at every corner and within
+  3.3% of its hold run, where the second loop's walks read 7% and 14% low at ss_hot.
+- The band walk, which measures each band 2 ns after it changes, agrees with the settled
+  records of bands 15, 16, 17, 23 and 24 within 0.7 LSB, so its short hold is settled.
+- The loop bench prints no band steps, so they are set beside the logic's design table (72
+  LSB at an ordinary boundary, 80 at a bit-3 carry, 88 at the bit-4 carry). The ordinary
+  steps alternate by about 5 to 8 LSB between even and odd boundaries at every corner.
+- After enable the ring's rate is 0.44, 0.83 and 0.31 LSB a cycle over the first four
+  reference cycles and below 0.02 from the second cycle on. The bias wait (16 cycles) covers
+  the 9 cycles that the bias needs at ss_hot, and the ring wait (4 cycles) covers the one
+  cycle that the ring needs here and the two of `dco_bands` at ff_cold (CI run of 740226e),
+  so both defaults can stay.
+
+### Band changes
+
+The whole transient falls in the first reference cycle at every corner. From the second
+cycle on the error is below 50 ppm (about 0.1 LSB). A band bit that turns off throws the ring
+ahead. At 15 to 16 the first period after the change is about 12% short at tt and ff_cold
+(1575 ps against 1779 ps at tt), and the lane gains about 215 ps at tt. The table also gives
+the plates' extremes over each record.
+
+| Change | tt: cycle 0 (ppm), phase (LSB cycles) | ss_hot | ff_cold | plates, lowest and highest (V) at tt, ss_hot, ff_cold |
+|---|---|---|---|---|
+| up, ordinary (16 to 17) | +1928, +3.3 | +2821, +3.6 | +1366, +3.0 | −0.13/1.81, −0.15/1.73, −0.12/1.91 |
+| down, ordinary (17 to 16) | −1059, −1.8 | −1575, −2.0 | −758, −1.7 | −0.13/1.80, −0.15/1.71, −0.12/1.90 |
+| up, bit 3 (23 to 24) | +8866, +15.1 | +11895, +15.1 | +6720, +14.7 | −0.14/1.81, −0.20/1.71, −0.11/1.90 |
+| down, bit 3 (24 to 23) | −1632, −2.8 | −3257, −4.1 | −669, −1.5 | −0.34/1.80, −0.35/1.71, −0.32/1.90 |
+| up, bit 4 (15 to 16) | +21456, +36.5 | +28042, +35.6 | +16358, +35.9 | −0.32/1.80, −0.31/1.71, −0.30/1.90 |
+| down, bit 4 (16 to 15) | −7114, −12.1 | −11875, −15.1 | −4053, −8.9 | −0.41/1.81, −0.39/1.71, −0.42/1.90 |
+
+An ordinary change lags by about the delay of the band line and its switch (0.3 to 0.8 ns).
+Every kind takes some band plate 0.1 to 0.4 V below ground, so the switches' junctions still
+conduct at band changes (review of the second loop, S1). The drift runs now carry these
+transients, and at tt the supply ramp's worst phase rose to 911 ps from 356 ps in the CI run
+of 740226e.
+
+### Fine step and dither
+
+The ring follows a fine step within the first reference cycle. 4.4 to 5.8% of the step is
+missing in that cycle and less than 0.5% in any later one. A code lag of 0.05 LSB cycles per LSB
+is about half a nanosecond of delay through the fine line and the ring's own period. The
+dither errors do not grow with the number of code changes (1/4 reads below 1/16 at tt, and
+1/2 below 1/4 at ff_cold), and the two static windows of code 128 differ by up to 0.03 LSB
+(tt), so the dither figures sit at the measurement's resolution of about 0.02 LSB. The bench carries any effect
+above 0.05 LSB as measured: the code response where `code_step_lag_lsb` exceeds it (tt and
+ss_hot) and a kick at every code change, fitted through zero against the changes a cycle,
+where a dither error does (tt only, 0.058 LSB cycles a change). `model.phase_step` stays
+immediate, because it is compared with the settling run's behavioural oscillator.
+
+### Failures on the way
+
+- The start record's last rate window took in the first band change and read 20 LSB a
+  cycle. The record now ends 2 ns before the walk.
+- Band 0 measured over one or two periods read a walk drift of 0.052 LSB a cycle at tt from
+  the edges' rounding to the 25 ps step (0.5 ps of period scatter). Band 0 is now held ten
+  periods at the start and the end.
+- A ring period that straddles a code change was split by interpolation as if its frequency
+  were constant, so the last cycle of each record read 0.3 to 0.6% off. The phase at a change
+  is now extrapolated from the old code's edges over the 10 ns before it (4 ns held only two
+  edges of band 15), and every code holds 4 ns past its record.
+- The band-change run's walk back ended its windows on band changes and read 0.016 LSB a
+  cycle at ss_hot. It now fits the edges inside 20 ns windows.
+- Dither windows that began and ended on code changes read 0.085 LSB at 1/2 at tt, against
+  0.04 to 0.05 from windows placed mid-cycle in the same run. The windows now start mid-cycle.
+- At ff_cold the band walk's divider read five high cycles at ratio 8, because the clock
+  period was averaged over a window that held band 16 and bands 0 to 4. Each divider cycle
+  now gives its own period.
+
+### Cost
+
+| Run (CPU s) | tt | ss_hot | ff_cold | CI run of 740226e, tt, ss_hot, ff_cold |
+|---|---|---|---|---|
+| `ring_speed` | 4.7 | 6.9 | 6.1 | 5.6, 6.9, 7.5 |
+| sampler sweeps | 13.1 | 14.9 | 15.7 | 16.4, 18.4, 17.1 |
+| `divider` | 8.2 | 9.1 | 8.1 | 10.7, 10.5, 9.8 |
+| `ring_bands` | 123.4 | 107.8 | 138.6 | 113.4, 139.0, 118.0 |
+| `ring_hops` | 105.6 | 87.9 | 130.4 | none |
+| `ring_codes` | 225.4 | 211.5 | 267.4 | 45.8, 32.7, 37.3 |
+| whole bench | 653.7 | 565.0 | 753.5 | 351.7, 343.4, 392.7 |
+
+The bench is over its line of 600 s at tt and ff_cold and well over the 450 s that would
+leave room for the time-domain jitter. An earlier run of the same band walk at ss_hot took
+244 s on a more loaded machine. The step and dither records (about 340 ns of the 500 ns code
+walk) and the band-change run (254 ns) cost about 250 to 300 CPU s a corner. No shorter form keeps ten cycles of step, a whole 1/16 pattern and both directions
+of every kind at 25 ps.
