@@ -1271,6 +1271,17 @@ ss_hot) and a kick at every code change, fitted through zero against the changes
 where a dither error does (tt only, 0.058 LSB cycles a change). `model.phase_step` stays
 immediate, because it is compared with the settling run's behavioural oscillator.
 
+The code walk was run once more at tt outside the bench at half the step (12.5 ps), from the
+same corner files and ngspice settings (311.8 CPU s). The ring's centre frequency rose 0.18%
+(792.92 against 791.53 MHz) and the LSB 0.3% (0.05895%). `code_step_lag_lsb` read +0.047
+against +0.051, and the dither errors at 1/2, 1/4 and 1/16 read −0.001, +0.017 and +0.015
+against +0.059, +0.020 and +0.038. The dither error at 1/2 is therefore the step's, most
+likely from the breakpoints that every code change adds, and no dither effect reaches 0.05
+LSB at tt. The kick that the bench carries at tt comes from the step. The code lag is the
+same at both steps and lies just around the limit. The same run without the bench's ngspice
+settings (`ngbehavior=hsa`) read the centre 3.5% lower, so a deck run outside `signoff` must
+take them.
+
 ### Failures on the way
 
 - The start record's last rate window took in the first band change and read 20 LSB a
