@@ -1657,3 +1657,47 @@ leave room for the time-domain jitter. An earlier run of the same band walk at s
 244 s on a more loaded machine. The step and dither records (about 340 ns of the 500 ns code
 walk) and the band-change run (254 ns) cost about 250 to 300 CPU s a corner. No shorter form keeps ten cycles of step, a whole 1/16 pattern and both directions
 of every kind at 25 ps.
+
+## Cold lock that holds
+
+`lock_time` used to take the first cycle of lock. Lock needs the count within ±1 in two
+64-cycle windows, which a ring 0.5% fast also passes (128.6 counts a window), and the slip
+count then drops lock about 200 cycles later (review of the second loop, S7). The model
+bench now scores each start at the first lock that then holds 2000 reference cycles with
+lock asserted and exactly one divider edge within half a period of every reference edge.
+A lock that falls or slips before that is a false lock. It is kept, and the start is scored
+at its later lock, never left out (review of the revised plan, W5). Only a new rise of lock
+starts a new trial, so a lock that slips and stays asserted is never scored and the start
+reads as the run's length. `cold_false_locks` counts the false locks over all 24 starts and
+is a row of our own (`false_locks`, at most 0).
+
+- Every start now runs 2000 cycles past its lock, and a start may need a second search, so
+  the starts run up to 9000 cycles. The 24 starts cost about 46 CPU s at tt in a side run
+  on the fits of the clean-clone CI run of 740226e.
+- A case with the ring 0.5% fast from the cycle where lock first rises runs beside the
+  starts at every corner. It must show one false lock and a later lock, or the bench stops.
+  In the side runs it fell from its lock at 23.86 µs and was scored at 48.65 µs at tt and
+  48.64 µs at ss_hot (old gains and coarse hold). The scorer's first form started a new
+  trial on the cycle after the slip while lock was still asserted, and counted the same lock
+  twice.
+- The coarse hold after a search is 384 cycles (640 after a first hop), and the fine gear's
+  schedule is seven steps of 64 cycles at the new fine gains, so the sequence comes to about
+  2000 cycles. On the same fits the worst start read 20.02 µs at each corner (model, logic
+  of this landing), against 23.86 µs before.
+
+## Parameter sets of the logic bench
+
+The logic bench's three parameter sets in `tests/cases` used to be copies of an older ring's
+fits with an assumed ring noise (review of the second loop, S9). `make logic-fits` now runs
+the `model` bench at tt, ss_hot and ff_cold and writes `logic_fit_CORNER.json` from each
+run's `model_fit.json`, the fit as the model ran it, with the measured ring noise, the
+band-change transients and the code response. Each file names the commit and carries the
+SHA-256 of the `dco` netlist's element lines (xschem's comment lines hold the schematic's
+absolute path and are left out). `tests/test_logic_fits.py` fails when the netlist built
+from the present schematic has another hash, so a change to the ring must be followed by
+`make logic-fits`.
+
+The gear-shift cases start from the largest residual that the search lets through. Its last
+fine window may read up to five counts off (`FAIL_COUNTS` is 6), and its last step then
+moves the code 8 LSB toward the target, so the residual is five counts of a 280-count window
+less 8 LSB.
