@@ -172,15 +172,21 @@ def case_list(fits, workdir):
     add("ratio_change_restart", "ratio_change", "tt", 50, ratios=[8, 6, 6], max_cycles=LOCK_CYCLES,
         hold_cycles=128)
 
-    # ramps at half the fine gear's reach from a lock code just inside the middle of the range
-    for seed, (quantity, sensitivity, value) in enumerate(
-            (("supply", fit["per_volt"], fit["vdd"]), ("temperature", fit["per_degree"], fit["temp"])), start=60):
-        band, _ = natural_lock(fit, 800e6)
+    # ramps at half the fine gear's reach from a lock code just inside the middle of the range,
+    # at each ratio
+    ramps = [(quantity, ratio) for ratio in (8, 6, 7) for quantity in ("supply", "temperature")]
+    for seed, (quantity, ratio) in enumerate(ramps, start=60):
+        sensitivity, value = ((fit["per_volt"], fit["vdd"]) if quantity == "supply"
+                              else (fit["per_degree"], fit["temp"]))
+        target = ratio / REF_PERIOD
+        band, _ = natural_lock(fit, target)
         preset = 202.0
-        rate = 0.5 * FINE_REACH_LSB_PER_CYCLE / REF_PERIOD * lsb / abs(sensitivity)
-        travel = 5 * lsb / sensitivity          # needed code up by 5 LSB: the ring faster
-        add(f"ramp_{quantity}", "ramp", "tt", seed, ratio=8, band=band, preset=preset,
-            scale=800e6 / frequency(fit, band, preset), quantity=quantity, course=[value, value + travel],
+        lsb_here = lsb_fraction(fit, target)
+        rate = 0.5 * FINE_REACH_LSB_PER_CYCLE / REF_PERIOD * lsb_here / abs(sensitivity)
+        travel = 5 * lsb_here / sensitivity     # needed code up by 5 LSB: the ring faster
+        name = f"ramp_{quantity}" if ratio == 8 else f"ramp_{quantity}_ratio{ratio}"
+        add(name, "ramp", "tt", seed, ratio=ratio, band=band, preset=preset,
+            scale=target / frequency(fit, band, preset), quantity=quantity, course=[value, value + travel],
             rate_per_s=rate, lock_cycles=2000,
             settle_cycles=COARSE_HOLD + SCHEDULE + 1200)
 
