@@ -101,22 +101,23 @@ whose figure is not met, is listed in ``signoff/pending``.
      - Band hops (L7, V2) in place of a wider range. The ``model`` bench ramps supply and
        temperature after lock at every corner (pending ``drift_after_lock``).
    * - S2
-     - The edge model carries no ring noise, so the run-length limits set from it would
-       declare false loss of lock on a healthy loop.
+     - The model's block runs were taken while the ring still recovered from enable.
      - serious
-     - The model adds ring noise to the oscillator phase, and the run limits and window
-       count are set from its run statistics at every corner, with a long noisy run.
-     - The model's ring carries the noise measured by the ``model`` bench; the logic
-       bench's ``noisy_hold_*`` cases hold lock for 8000 cycles. Run lengths are judged in
-       coarse gear only (V1).
+     - The band walk starts after six settled cycles, the code walk and the band-change runs
+       start from a running snapshot, and each walks back (x, y, x). The bench stops when a
+       walk back drifts by 0.02 LSB a cycle or more.
+     - ``model`` bench: walk drift 0.0023, 0.0007 and 0.0053 LSB a cycle at tt, ss_hot and
+       ff_cold; the fitted LSB lies within 1.2% of the loop bench's static walk
+       (``tests/test_model_blocks.py``, doc/notes.md).
    * - S3
-     - No run started the bias or the ring from discharged nodes, yet the cold-start
-       budget assumes both start.
+     - The ring's response to a new code was not measured, and the model steps at once.
      - serious
-     - Start bias and ring on transistors from discharged nodes at every corner and at
-       slow-cold, and hand the measured times to the model.
-     - The ``model`` bench measures both start times from discharged nodes at every corner
-       and the model's cold start uses them.
+     - A fine step period by period over ten cycles and the dither at 1/2, 1/4 and 1/16
+       against static codes in the ``model`` bench. The plant carries any effect above
+       0.05 LSB: the code lag (0.051 and 0.057 LSB cycles at tt and ss_hot) and, at tt, a
+       kick at each code change that a run at half the step shows to come from the step.
+     - ``model`` bench figures ``code_step_lag_lsb`` and ``dither_error_*``;
+       ``tests/test_model_blocks.py``. The half-step check ran at tt only.
    * - S4
      - The monitor's offset, taken from analog nodes ahead of its latch, leaves out the
        latch's own offset.
@@ -125,17 +126,26 @@ whose figure is not met, is listed in ``signoff/pending``.
        the whole monitor, latch included, and reported as the offset.
      - The ``monitor`` bench (pending, with the monitor).
    * - S5
-     - Lock could be declared in coarse gear, before the clock is usable.
-     - serious
-     - Lock is declared only in fine gear, after the shift or with fine forced through
-       GEAR. ``cold_lock_us`` is taken at that point.
-     - ``tests/rtl/tb_lock_detect.sv``.
+     - Every band hop dropped the loop into the 16 LSB coarse gear.
+     - blocking
+     - A hop at a boundary with a measured step re-enters at Kp 2 LSB for 256 cycles and then
+       follows the schedule; request and grant (``hop_req``, ``hop_grant``, ``hop_busy``);
+       each hop's deviation printed at every corner and ratio.
+     - Row ``hop_deviation`` of our own, still missed: 95.2 and 82.2 ps at tt and ss_hot
+       (29.9 ps at ff_cold) against 50 ps, mostly from the ring's own transient at 15|16
+       (pending). Logic-bench cases ``hop_ordinary``, ``hop_carry3``, ``hop_carry4``;
+       ``tests/rtl/tb_band_hop.sv``.
    * - S6
-     - FINE held an integer and a fractional byte at one address of an 8-bit bus.
-     - minor
-     - The fractional byte has its own address (10), staged and applied with the integer
-       byte; reading the integer byte latches the fraction.
-     - ``tests/rtl/tb_regs_fine.sv``.
+     - The first hop's step was wrong at ss_hot, and a measured step was reused across
+       carry boundaries.
+     - serious
+     - A measured step for each of four boundaries around the band where tracking began,
+       never borrowed; a design table of 72, 88 and 90 LSB for ordinary, bit-3 and bit-4
+       boundaries otherwise.
+     - ``tests/rtl/tb_band_hop.sv`` (a hop at 11|12 after 10|11 was measured takes the
+       design step); drift runs at ratios 6, 7 and 8 at every corner hold lock with no slip.
+       The crossing at ss, 1.71 V, -40 °C has ordinary steps near 104 LSB, beyond the table's
+       reach (doc/notes.md).
    * - L1
      - ``locked`` passed a transistor loop whose phase slid 80 to -59 ps over ten cycles
        with lane 0 at 801.09 MHz, because its correction test compared the logic's own
@@ -264,8 +274,8 @@ Review of the second loop
 The landing of the logic, model and corners work was reviewed from a clean-clone CI run, a
 repeat of the loop bench at tt, the transistor waveforms of all three corners and operating
 points of the ``dco`` (S1 to S11). The plan revised after it was read once more (W1 to W5).
-Rows marked open come with the hop, fine-gain and cold-lock work that follows the transistor
-loop.
+The hop, fine-gain and cold-lock work that followed the transistor loop closed the rows
+below except where a row of our own stays listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -329,19 +339,29 @@ loop.
    * - S7
      - ``lock_time`` scored the first assertion of lock.
      - serious
-     - A start counts at the lock that then holds 2000 cycles; a 384-cycle coarse hold.
-     - Open.
+     - A start counts at the lock that then holds 2000 cycles with one divider edge a cycle;
+       a 384-cycle coarse hold after a search.
+     - ``tests/test_logic_harness.py`` (scorer); the ``model`` bench's case with the ring
+       0.5% fast at first lock must show one false lock and a later lock, or the bench
+       stops. ``lock_time`` reads 20.02 µs at every corner.
    * - S8
      - Fine gear slews under the ring's flicker wander, and the linear estimate cannot see
        it.
      - serious
-     - Fine gains from a time-domain loop with the ring's noise raised 3 dB.
-     - Open.
+     - A time-domain loop with the logic's filter bit for bit over 2^20 cycles. The fine
+       default is now Kp 1/8 and Ki 1/1024, the least jitter with the ring's noise raised
+       3 dB at the worst corner; ``rj_rms_ps`` takes the larger estimate.
+     - ``tests/test_time_jitter.py``, ``make fine-gains``; ``model`` bench: 2.04, 2.68 and
+       1.80 ps (2.29, 2.96 and 2.08 ps at +3 dB). The linearised bandwidth at that gain is
+       7 to 9 MHz, not the 0.7 to 2 MHz the plan expected (doc/notes.md).
    * - S9
      - The logic bench's corner fits were copied from an older ring.
      - serious
-     - A make target writes the fits with the ``dco`` netlist's hash, and a test checks it.
-     - Open. The fits in ``tests/cases`` predate the tied band plates too.
+     - ``make logic-fits`` writes them from ``model`` bench runs with the commit and the
+       ``dco`` netlist's hash; the gear-shift cases start from five counts of the search's
+       last window less its last step.
+     - ``tests/test_logic_fits.py`` fails on a stale hash; the logic bench's 18 gear-shift
+       cases pass at every corner.
    * - S10
      - CI's cost left no room for the monitor, the flow and the drawn ring.
      - serious
@@ -367,19 +387,27 @@ loop.
    * - W1
      - No re-entry gear covered a first hop.
      - blocking
-     - A first hop uses the coarse gear and is flagged; Kp 4 only at a measured boundary.
-     - Open.
+     - A first hop takes the design step with the coarse gear's 640-cycle hold and is flagged
+       in STATUS; the re-entry gear only at a boundary with a measured step.
+     - ``tests/rtl/tb_band_hop.sv``; logic-bench hop cases check the STATUS flag. First hops
+       move the lanes 233 to 333 ps in the model's drift runs.
    * - W2
      - A band bit that turns off started with its plates at ground and recovered over
        about 45 ns.
      - serious
      - Off plates tied to their nodes, so a released plate has nothing to recover.
-     - ``dco_bands`` row ``band_settling`` of our own: 1, 1 and 8 cycles at tt, ss_hot and ff_cold, where 8 is the estimator's scatter on a ring settled within two cycles.
+     - ``dco_bands`` row ``band_settling`` of our own: 1, 1 and 8 cycles at tt, ss_hot and
+       ff_cold, where 8 is the estimator's scatter on a ring settled within two cycles. The
+       ``model`` bench's band-change runs put the whole transient in the first reference
+       cycle, up to +36 LSB cycles of phase at 15|16, and the plant carries it in place of
+       an immediate step.
    * - W3
      - Request and grant did not fit a refresh, and a refused grant ended in a search.
      - serious
-     - ``hop_busy`` and a deadline hop at 90% of the integral's range.
-     - Open.
+     - ``hop_busy`` from the hop until fine gear returns (513 cycles at a measured step);
+       a deadline hop at 90% of the integral's range, flagged in STATUS.
+     - Logic-bench cases ``hop_deadline``, ``hop_grant_in_reentry``, ``hop_ratio_change``;
+       ``tests/rtl/tb_band_hop.sv``.
    * - W4
      - The loop bench and CI were still over budget.
      - serious
@@ -391,4 +419,5 @@ loop.
      - ``lock_time`` could leave out a failed start.
      - serious
      - A false lock is scored at its later lock and counted.
-     - Open.
+     - Row ``false_locks`` of our own (0 at every corner); the ``model`` bench's false-lock
+       case.

@@ -1701,3 +1701,36 @@ The gear-shift cases start from the largest residual that the search lets throug
 fine window may read up to five counts off (`FAIL_COUNTS` is 6), and its last step then
 moves the code 8 LSB toward the target, so the residual is five counts of a 280-count window
 less 8 LSB.
+
+## Hops and drift at the new fine gains
+
+The fine gear's default is now Kp 1/8 and Ki 1/1024 (time-domain jitter, above). With it the
+model bench's drift runs were repeated, first on the fits of the clean-clone CI run of
+740226e with immediate band steps (`model_bench --fit` side runs of bd1ec24), then with the
+settled block runs and the band-change transients (`signoff sim` runs of 5367c6a at each
+corner, whose fits are now the logic bench's parameter sets). All are model figures.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| hop at a measured step, immediate band steps (ps) | 46.5 | 43.9 | 41.0 |
+| hop at a measured step, measured transients (ps) | 95.2 | 82.2 | 29.9 |
+| first hop (ps) | 332.5 | 293.8 | 233.3 |
+| worst phase over the six ramps (ps) | 334.5 | 289.5 | 236.1 |
+| slips over the six ramps | 0 | 0 | 0 |
+| `rj_rms_ps`, linear and time-domain (ps) | 1.19, 2.04 | 1.47, 2.68 | 1.10, 1.80 |
+| `cold_lock_us` | 20.02 | 20.02 | 20.02 |
+
+- The larger fine Kp follows the ramps closely enough that hops at a measured step met 50 ps
+  at every corner while band changes were immediate. The fine gear's own wander, which set
+  the worst hops at Kp 5/128, is gone.
+- With the band-change transients the worst hops are those that cross 16|15 (tt, ratio 6,
+  95.2 ps) and 15|16. The ring throws the lanes by −9 to −15 LSB cycles going down and +36
+  going up in the first reference cycle after the change, 50 to 210 ps, before the loop can
+  act. `hop_deviation` therefore stays listed. A short precharge of released plates, or a
+  one-cycle fine-code kick against each boundary's transient, is the next step.
+- Every ramp at ratios 6, 7 and 8 holds lock at every corner, in the model and in the logic
+  bench's ramps at tt (54 cases, 0 failures, 136 CPU s), so `drift_after_lock` is closed.
+  First hops move the lanes by 233 to 333 ps, as a coarse gear must, and are flagged in
+  STATUS for the PHY.
+- `tests/test_model.py` no longer keeps the slow temperature ramp as a listed miss. At Kp
+  1/8 the phase stays within 0.4 ns on it.
