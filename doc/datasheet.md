@@ -54,8 +54,8 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 | 2 | BAND | [4:0] band in use; a write sets it at once and is the preset (0x10) |
 | 3 | FINE | integer part of the integral; a write loads it with the fraction staged in FRAC, a read latches the fraction for FRAC (0x80) |
 | 4 | GEAR | [1:0] forced gear (0 none, 1 coarse, 2 fine; a forced gear also stops band hops), [2] gear-shift enable, [3] track from presets without a search, [4] hold, [5] request mode, [6] grant (write 1, reads 0) (0x04) |
-| 5 | KP | [1:0] coarse shift, [3:2] fine mantissa m, [7:4] fine shift; Kp = 16 >> shift LSB, times (4 + m)/4 in fine gear (0x94, fine Kp 5/128) |
-| 6 | KI | [2:0] coarse shift, [7:4] fine shift; Ki = 1/8 >> shift LSB a cycle, times KP's mantissa in fine gear (0x90, fine Ki 5/16384) |
+| 5 | KP | [1:0] coarse shift, [3:2] fine mantissa m, [7:4] fine shift; Kp = 16 >> shift LSB, times (4 + m)/4 in fine gear (0x70, fine Kp 1/8) |
+| 6 | KI | [2:0] coarse shift, [7:4] fine shift; Ki = 1/8 >> shift LSB a cycle, times KP's mantissa in fine gear (0x70, fine Ki 1/1024) |
 | 7 | FREQ low | rising `div` edges in 1024 reference cycles, bits 7:0; a read latches the high byte |
 | 8 | FREQ high | bits 15:8 as latched |
 | 9 | DCM | reads 0 until the duty-cycle monitor is built |
@@ -84,13 +84,17 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   with both neighbours and keeps the one whose lock code lies nearest the middle of the fine
   range, then searches the upper fine bits. The divider is released again on a falling
   reference edge, the loop pulls in for 384 cycles in coarse gear (Kp 16, Ki 1/8), and the
-  gear schedule halves Kp and Ki together every 64 cycles, nine times, after which the fine
-  mantissa joins (Kp 5/128 and Ki 5/16384 at the defaults, Kp/Ki of 128 throughout). Lock is
-  declared on two consecutive 64-cycle windows in fine gear whose count is right within ±1.
+  gear schedule halves Kp and Ki together every 64 cycles until they reach the fine shifts,
+  seven times at the defaults (Kp 1/8 and Ki 1/1024, Kp/Ki of 128 throughout), after which a
+  fine mantissa joins if one is set. Lock is declared on two consecutive 64-cycle windows in
+  fine gear whose count is right within ±1. The defaults give the least random jitter of a
+  time-domain run of the loop with the ring's noise raised 3 dB at the worst corner (`model`
+  bench, doc/notes.md).
 - Start-up waits. The sequencer waits for the bias and then for the ring before it
   releases the divider, for the times set in WAIT. The bias wait at reset covers the bias's
-  start from discharged nodes at the worst corner, 87.8 ns at ss_hot (`model` bench, schematic
-  block runs, CI run of a083efe). A bench or a system whose bias is already running may
+  start from discharged nodes at the worst corner, 87.8 ns (9 cycles) at ss_hot, and the ring
+  wait covers the ring's settling after enable, one cycle at each corner (`model` bench,
+  schematic block runs of 5367c6a). A bench or a system whose bias is already running may
   shorten both waits through WAIT before it sets enable. The waits are taken when the
   sequencer leaves the off state and when a restart or loss of lock returns it to the ring
   wait, so a write during a wait changes nothing until the next start.
@@ -104,10 +108,11 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   that boundary's step. The logic keeps a measured step for each of the four boundaries
   around the band where tracking began, and forgets them when tracking begins again. A hop
   across a boundary with a measured step uses it and re-enters at Kp 2 LSB for 256 cycles,
-  then follows the gear schedule from there (640 cycles to fine gear). Any other hop is a
-  first hop: it uses the design step (72 LSB, or the written HOPSTEP, plus 16 LSB at 7|8 and
-  23|24 and 18 LSB at 15|16, where the binary bank carries), holds coarse gear for 640
-  cycles and runs the whole schedule (1216 cycles to fine gear), and sets STATUS[6]. When a
+  then follows the gear schedule from there (512 cycles to fine gear at the default fine
+  gains). Any other hop is a first hop: it uses the design step (72 LSB, or the written
+  HOPSTEP, plus 16 LSB at 7|8 and 23|24 and 18 LSB at 15|16, where the binary bank carries),
+  holds coarse gear for 640 cycles and runs the whole schedule (1088 cycles to fine gear),
+  and sets STATUS[6]. When a
   whole window in fine gear then finds the integral back inside the middle, its change
   since the hop is stored for that boundary, unless it differs from the design step by half
   or more. A step is never taken from another boundary.
@@ -128,7 +133,7 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 ## Supply
 
 The ring sits on the raw supply. It moves 1.33 % of frequency for 1% of supply and
--0.033 %/°C at tt (`model` bench, schematic block runs, CI run of a083efe), so
+-0.033 %/°C at tt (`model` bench, schematic block runs of 5367c6a), so
 1 mV of supply is about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
 tracked; a ripple tone of amplitude ΔV at a frequency f_m above it moves the lanes by about
 0.76 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a

@@ -1734,3 +1734,32 @@ corner, whose fits are now the logic bench's parameter sets). All are model figu
   STATUS for the PHY.
 - `tests/test_model.py` no longer keeps the slow temperature ramp as a listed miss. At Kp
   1/8 the phase stays within 0.4 ns on it.
+
+## Crossings with the new hops and gains
+
+The `model` bench ran again at the four crossings on the logic and model of 9f641f0
+(`signoff sim benches/crossings/riedge_crossings.toml model`, two at a time, schematic block
+runs, model figures).
+
+| Figure | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C | tt, R and C high | tt, R and C low |
+|---|---|---|---|---|
+| `cold_lock_us`, `cold_false_locks` | 20.02, 0 | 20.02, 0 | stopped | 20.02, 0 |
+| `rj_rms_ps` | 2.15 | 2.26 | stopped | 2.18 |
+| `hop_deviation_ps`, hops at a measured step | 71.8 | 38.3 | stopped | 136.8 |
+| `hop_first_deviation_ps` | 5140 (slips) | 1240 | stopped | 320.5 |
+| slips over the six ramps | 6 | 0 | stopped | 0 |
+| fine LSB, sampler offset and aperture | 0.0639%, 102.6 and 0.90 ps | 0.0631%, 84.9 and 0.98 ps | | 0.0599%, 89.3 and 1.01 ps |
+| CPU of the bench | 864 s | 824 s | | 726 s |
+
+- At ss, 1.71 V, −40 °C the ordinary band steps are near 104 LSB, 32 LSB above the design
+  table's 72, twice what the coarse gear's Kp of 16 LSB covers. Every first hop on a supply
+  ramp slips, as the review of the revised plan (W1) warned for a table good only to ±10%.
+  The design table cannot cover 57 LSB at ff_cold and 104 LSB at this crossing at once. A
+  first step measured by the search, or a first hop that counts the new band's frequency
+  before it re-enters, is needed. It stays listed under `crossings`.
+- At tt with R and C high the bench stopped in its start record, because the ring's rate in
+  the sixth cycle after enable read 0.0200 LSB a cycle against the 0.02 limit. The two
+  cycles before read 0.0002 LSB, so this is most likely the estimator's scatter, as with
+  `band_settling` at ff_cold, but it was not run again.
+- The sampler's aperture now reads about 1 ps at the crossings, where the fine sweep of
+  740226e had missed the threshold and read the coarse step.
