@@ -35,11 +35,9 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 ## Results
 
 The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit b0875df with an empty HOME (2026-12-22). The landing adds only documents to
-that commit, and the earlier clean-clone runs below gave the same figure in every row.
-Figures
-come from schematics with estimated wire loads, or from the model fitted to schematic block
-runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
+clone of commit 9da665e with an empty HOME (2026-12-22). The landing adds only documents to
+that commit. Figures come from schematics with estimated wire loads, or from the model
+fitted to schematic block runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
 with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
@@ -49,18 +47,18 @@ with its reason in `signoff/pending`.
 | band_overlap | ≥ 10 % | 66.2 | 64.5 | 67.3 | schematic, `dco_bands` |  |
 | lock_tt | ≥ 1 | 1 |  |  | schematic, `loop` |  |
 | lock | ≥ 1 | 1 | 1 | 1 | schematic, `loop` |  |
-| lock_time | ≤ 25 µs | 23.86 | 23.86 | 23.86 | model, `model` |  |
+| lock_time | ≤ 25 µs | 20.02 | 20.02 | 20.02 | model, `model` |  |
 | model_agreement | ≤ 20 % | 43.1 | 16.8 | 27.7 | model against `loop` | pending |
 | ref_spur | ≤ -32 dBc | -76.7 | -74.7 | -85.1 | schematic, `loop` |  |
 | det_jitter | ≤ 25 ps | 10.5 | 11.2 | 5.0 | schematic, `loop` |  |
 | phase_spacing | ≤ 8 ps, 3σ | 5.11 | 5.81 | 4.37 | schematic, `ring`, 20 samples |  |
-| random_jitter | ≤ 12 ps | 2.21 | 2.40 | 2.85 | estimate, `model` |  |
-| random_jitter_stretch | ≤ 9 ps | 2.21 | 2.40 | 2.85 | estimate, `model` | stretch |
+| random_jitter | ≤ 12 ps | 2.04 | 2.68 | 1.80 | estimate, `model` |  |
+| random_jitter_stretch | ≤ 9 ps | 2.04 | 2.68 | 1.80 | estimate, `model` | stretch |
 | power | ≤ 14 mW | 8.22 |  |  | schematic, `loop` |  |
 | dcm_offset | ±1.5 %, 3σ |  |  |  | schematic, `monitor` | pending (not built) |
 | dcm_signs | ≤ 0 |  |  |  | schematic, `monitor` | pending (not built) |
 | logic_failures | ≤ 0 | 0 |  |  | RTL around the model, `logic` |  |
-| logic_cases | ≥ 8 | 44 |  |  | RTL around the model, `logic` |  |
+| logic_cases | ≥ 8 | 54 |  |  | RTL around the model, `logic` |  |
 | logic_reset | ≤ 0 | 0 |  |  | RTL, `reset` |  |
 | flow_* (six rows) | | | | | routed logic, `flow` | pending (not built) |
 
@@ -73,6 +71,8 @@ Rows of our own configuration, in the same run:
 | plate_margin (worst band plate excursion beyond a rail) | ≤ 0.2 V | 0.394 | 0.383 | 0.415 | `dco_bands` | pending |
 | band_settling (reference cycles to 0.02 LSB a cycle after enable and the carry into band bit 4) | ≤ 8 | 1 | 1 | 8 | `dco_bands` |  |
 | phase_spacing_systematic (fine 127 and 128, no mismatch) | stretch | 0.57 ps | 0.68 ps | 0.43 ps | `ring`, nominal run |  |
+| false_locks (cold starts whose first lock fell within 2000 cycles) | ≤ 0 | 0 | 0 | 0 | `model` |  |
+| hop_deviation (lanes' deviation at a hop with a measured step) | ≤ 50 ps | 95.2 | 82.2 | 29.9 | `model` | pending |
 
 The plates stay within 0.2 V of the rails in steady running at every band that `dco_bands`
 records. The worst excursions come from the carry into band bit 4, where a plate dips about
@@ -81,53 +81,75 @@ ring has settled within two cycles of the carry, and the settling count of 8 com
 estimator's own scatter of 0.02 to 0.04 LSB a cycle at that corner's small LSB, so it sits on
 its limit by chance (doc/notes.md).
 
-Branch runs of `dco_bands` at the four crossings of process, supply, temperature and wiring
-(schematic, dd878c5, doc/notes.md) met every range, divider and settling row, but
-`band_step` read 0.513 at ss, 1.71 V and -40 °C, where the fine trim spans 15.1% of
-frequency against 18.3% at ss_hot, and `plate_margin` read 0.33 to 0.49 V. The crossings
-are not rows of the specification, and both stay listed in `signoff/pending`.
+The crossings of process, supply, temperature and wiring run outside CI (`make crossings`,
+doc/notes.md). `dco_bands` there met every range, divider and settling row, but `band_step`
+read 0.513 at ss, 1.71 V and -40 °C and `plate_margin` 0.33 to 0.49 V (runs of 740226e). The
+`model` bench of this landing met `lock_time` and `random_jitter` at the three crossings it
+finished, but at ss, 1.71 V and -40 °C the ordinary band steps are near 104 LSB, far above
+the first hop's design step of 72, and the supply ramps slip at first hops. Both stay listed
+under `crossings` in `signoff/pending`.
 
 Other figures of the same CI run (model fitted to schematic block runs, `model` bench):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band nearest 800 MHz, fine LSB | 7, 0.0586% | 2, 0.0780% | 15, 0.0457% |
-| band step, least to most | 2.07 to 5.84% | 2.24 to 6.90% | 1.90 to 5.00% |
-| supply sensitivity (% of frequency for 1% of supply) | 1.333 | 1.183 | 1.377 |
-| temperature sensitivity (%/°C) | -0.0330 | -0.0161 | -0.0534 |
-| divider delay, lane to `div_clk` | 302 ps | 397 ps | 240 ps |
-| sampler offset and aperture at the pins | 87.7 and 15.1 ps | 103.2 and 1.0 ps | 72.1 and 14.0 ps |
+| band nearest 800 MHz, fine LSB | 7, 0.0588% | 2, 0.0789% | 15, 0.0456% |
+| band step, least to most | 2.07 to 5.83% | 2.24 to 6.89% | 1.88 to 5.09% |
+| walk back (x, y, x), worst drift | 0.0023 LSB a cycle | 0.0007 LSB a cycle | 0.0053 LSB a cycle |
+| code lag after a fine step, carried by the model above 0.05 | 0.051 LSB cycles | 0.057 LSB cycles | 0.029 LSB cycles |
+| ring's phase in the first cycle after 15 to 16, 16 to 15 | +36.5, -12.1 LSB cycles | +35.6, -15.1 | +35.9, -8.9 |
+| supply sensitivity (% of frequency for 1% of supply) | 1.329 | 1.176 | 1.379 |
+| temperature sensitivity (%/°C) | -0.0329 | -0.0193 | -0.0522 |
+| divider delay, lane to `div_clk` | 300 ps | 395 ps | 241 ps |
+| sampler offset and aperture at the pins | 93.8 and 9.5 ps | 102.8 and 1.0 ps | 75.0 and 1.0 ps |
 | bias start from discharged nodes | 44.4 ns | 87.8 ns | 19.1 ns |
 | ring L(1 MHz), thermal, flicker, total (dBc/Hz) | -112.2, -106.4, -105.4 | -110.3, -105.1, -103.9 | -112.5, -106.4, -105.4 |
-| fine-gear bandwidth (-3 dB) at the defaults Kp 5/128, Ki 5/16384, sampler σ | 1.30 MHz, 2.89 ps | 1.48 MHz, 3.43 ps | 0.91 MHz, 3.21 ps |
-| cold lock at ratio 6, 7, 8 (worst of eight seeds) | 23.59, 23.59, 23.86 µs | 23.86, 23.32, 23.86 µs | 23.86, 23.32, 23.59 µs |
-| supply ramps after lock: hops, worst hop hit, worst phase, slips | 3, 340 ps, 356 ps, 0 | 2, 305 ps, 402 ps, 0 | 4, 234 ps, 502 ps, 0 |
-| temperature ramps after lock: hops, worst hit, worst phase, slips | 0, none, 345 ps, 0 | 0, none, 201 ps, 0 | 3, 243 ps, 406 ps, 0 |
+| random jitter, linear and time-domain (ps rms) | 1.19, 2.04 | 1.47, 2.68 | 1.10, 1.80 |
+| the same with the ring's noise raised 3 dB | 1.51, 2.29 | 1.82, 2.96 | 1.49, 2.08 |
+| linearised fine-gear bandwidth at Kp 1/8, sampler σ | 8.1 MHz, 2.32 ps | 8.6 MHz, 3.02 ps | 7.2 MHz, 1.90 ps |
+| cold lock at ratio 6, 7, 8 (worst of eight seeds, held 2000 cycles) | 19.75, 19.75, 20.02 µs | 20.02, 19.48, 20.02 µs | 18.55, 19.48, 20.02 µs |
+| false-lock case (ring 0.5% fast at first lock): first lock, held lock | 20.02, 40.97 µs | 20.02, 40.70 µs | 20.02, 36.54 µs |
+| ramps after lock at ratios 6, 7, 8: worst phase, slips | 334.5 ps, 0 | 289.5 ps, 0 | 236.1 ps, 0 |
+| worst first hop, worst hop at a measured step | 332.5, 95.2 ps | 293.8, 82.2 ps | 233.3, 29.9 ps |
 
-Random jitter at tt by source (ps rms): ring flicker 1.97, ring thermal 0.89, bang-bang
-quantisation 0.44, reference 0.12, lane buffer 0.03, divider clock path 0.02, sampler 0.01.
-The sigma-delta dither is counted as deterministic jitter, and the divider's own stages are
-not estimated. These are estimates from the ring's impulse sensitivity function (20 charge
-kicks in one transient) and the device noise at 32 frozen points of the cycle with flicker,
-never the jitter of a noiseless run. The drift ramps run at 0.8 of the fine gear's reach and
-do not slip, but the hop hits stay above the 80 to 200 ps the plan expected (listed as
-`drift_after_lock`).
+Random jitter at tt by source in the linear estimate (ps rms): bang-bang quantisation 0.79,
+ring flicker 0.68, ring thermal 0.51, reference 0.24, divider clock path 0.04, lane buffer
+0.03, sampler 0.01. These are estimates from the ring's impulse sensitivity function (20
+charge kicks in one transient) and the device noise at 32 frozen points of the cycle with
+flicker, never the jitter of a noiseless run. The time-domain estimate runs the sign-driven
+loop with the logic's filter bit for bit for 2^20 reference cycles, driven by the same noise
+as seeded sequences, and carries the sigma-delta dither too, so it reads higher. The fine
+gains Kp 1/8 and Ki 1/1024 give the least time-domain jitter with the ring's noise raised
+3 dB at the worst corner (ss_hot, 2.96 ps). Their linearised bandwidth is 7 to 9 MHz, well
+above the 1 MHz that the specification describes for the fine gear, because the sampler's
+small timing scatter (2 to 3 ps) makes its linearised gain large, and every gain that keeps
+the bandwidth within 2 MHz at all corners gives 12 ps or more at ff_cold at +3 dB (model,
+doc/notes.md).
+
+Band hops at a boundary with a measured step re-enter at Kp 2 LSB for 256 cycles, and first
+hops take the coarse gear and are flagged in STATUS. The worst hops at a measured step cross
+15|16, where the ring's own transient in the first reference cycle throws the lanes by up
+to 210 ps before the loop can act, so `hop_deviation` is listed in `signoff/pending`. With
+immediate band changes the same runs gave 46.5, 43.9 and 41.0 ps.
 
 The `ring` bench read 3σ figures of 5.11 ps at tt, 5.81 ps at ss_hot and 4.37 ps at ff_cold,
 each over 20 samples, with the worst pair's magnitude as the figure so that the mean carries
-the systematic part. The logic bench ran all 44 cases with no failure, among them cold
+the systematic part. The logic bench ran all 54 cases with no failure, among them cold
 starts at ratios 6, 7 and 8, target sweeps across a band at the smallest and largest LSB,
-gear shifts from each corner's residual, targets beyond the range (`cal_fail` with no
-hang), a 0.5% slip, noisy holds, ramps with hops and a start with short waits written to
-WAIT. The planted faults `gear_quarters_ki` and `band_bits_swapped` were caught (CI, below). The logic bench's corner fits in
-`tests/cases` still come from an older ring, before the tied band plates.
+gear shifts from the search's largest residual at each corner, targets beyond the range
+(`cal_fail` with no hang), a 0.5% slip, noisy holds, ramps with hops at ratios 6, 7 and 8,
+hops at an ordinary boundary and at each carry, request, grant and deadline cases, and a
+start with short waits written to WAIT. Its parameter sets in `tests/cases` are written by
+`make logic-fits` from the `model` bench and carry the `dco` netlist's hash, which a test
+checks. The planted faults `gear_quarters_ki` and `band_bits_swapped` were caught (CI,
+below).
 
 Plots: the bands at every corner (`doc/tuning_curves.png`, `python -m riedge.plots RUN`),
-the phase noise by source at tt at the register gains (`doc/phase_noise.png`, `python -m
-riedge.plots RUN --phase-noise`, or `make phase-noise`), and the settling run's lock
-transient and the transistor run at tt (`doc/lock_transient.png` and `doc/transistor.png`,
-written by the `loop` bench), all from the CI run above. In the lock transient the dashed
-lines are the band of 3 LSB of phase.
+the phase noise by source at tt at the register gains with the time-domain lane spectrum
+(`doc/phase_noise.png`, `python -m riedge.plots RUN --phase-noise`, or `make phase-noise`),
+and the settling run's lock transient and the transistor run at tt (`doc/lock_transient.png`
+and `doc/transistor.png`, written by the `loop` bench), all from CI runs of the schematic.
+In the lock transient the dashed lines are the band of 3 LSB of phase.
 
 ### Loop bench
 
@@ -204,10 +226,11 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-The bench in the clean-clone CI run of dd878c5 (schematic), the same in every figure as the
-branch runs before it. Each corner's judged waveform was read cycle by cycle (phase error,
-`early`, fine code and lane 0 in `transistor.png`, `doc/transistor.png` at tt), and the
-settling runs' transients likewise.
+The bench in the clean-clone CI run of 9da665e (schematic), the same in every figure as the
+CI runs of dd878c5 and b0875df. The judged waveforms of the earlier runs were read cycle by
+cycle (phase error, `early`, fine code and lane 0 in `transistor.png`, `doc/transistor.png`
+at tt), and the settling runs' transients likewise. In this run the plots of ss_hot and
+ff_cold were read again, and those of tt are identical to the committed ones.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -227,7 +250,7 @@ settling runs' transients likewise.
 | `power_mw` | 8.22 | 6.53 | 10.63 |
 | `step_error_pct` (model from the logic's filter state) | 43.1 | 16.8 | 27.7 |
 | wait after enable (cycles) | 5 | 7 | 5 |
-| CPU of the bench (s) | 789 | 766 | 792 |
+| CPU of the bench (s) | 937 | 943 | 988 |
 
 At every corner the loop turns within its reach, overshoots at Kp 1 by up to two steps,
 comes back at Kp 1/2 and 1/4, and holds its judged phase with both decisions in every ten
@@ -246,39 +269,32 @@ because the ring ran 0.045% faster and the dither ran another pattern (doc/notes
 
 ### CI
 
-`.ci/run` on a clean clone of commit b0875df (empty HOME, 8 cores, nothing else running)
-ran the build, 442 pytest tests and one listed miss (below), eleven Icarus testbenches, then
-`signoff run`, in 25 minutes 43 seconds of wall time and 126 CPU minutes (124 user, 2 system). It
-ended `SIGNOFF OPEN`: every failing item is listed in `signoff/pending`, and the planted
-faults `gear_quarters_ki` and `band_bits_swapped` were caught. The landing adds only this
-paragraph and the closing documents to that commit.
+`.ci/run` on a clean clone of commit 9da665e (empty HOME, 8 cores, nothing else running)
+ran the build, 577 pytest tests, eleven Icarus testbenches, then `signoff run`, in 27
+minutes 11 seconds of wall time and 148 CPU minutes (146 user, 2 system). It ended `SIGNOFF
+OPEN`: every failing item is listed in `signoff/pending`, and the planted faults
+`gear_quarters_ki` and `band_bits_swapped` were caught. The landing adds only the closing
+documents to that commit.
 
 | Bench | CPU a corner, this run | Plan's line | Time limit |
 |---|---|---|---|
-| `dco_bands` | 331, 359, 345 s | 5 min | 90 min |
-| `ring` | 17.8 s a sample on average, 26.3 s at most (63 runs) | 30 s | 10 min a run |
-| `model` | 292, 275, 370 s | 10 min | 60 min |
-| `loop` | 1009, 973, 1009 s | 30 min | 100 min |
-| `logic` | 115 s (no corners) | 5 min | 15 min |
+| `dco_bands` | 320, 339, 345 s | 5 min | 90 min |
+| `ring` | 18.1 s a sample on average, 34.7 s at most (63 runs) | 30 s | 10 min a run |
+| `model` | 706, 700, 841 s | 10 min | 60 min |
+| `loop` | 937, 943, 988 s | 30 min | 100 min |
+| `logic` | 121 s (no corners) | 5 min | 15 min |
 | `reset` | under a second (no corners) | 1 min | 1 min |
 
 Every bench's CPU is under half of its time limit, so a loaded machine cannot change the
-verdict. `dco_bands` is 10 to 20% over its line of 5 minutes, and its three 12-cycle
-records and the band walk set that floor (doc/notes.md). The whole run took 126 CPU minutes against the 210
-allowed for what exists now.
-
-Earlier clean-clone runs on the way: dd878c5 (the band-bit fault set to fail `lock_time`) in 23 minutes 27 seconds and 106 CPU minutes, cf6da93 (with the
-fault set to fail `band_step`) in 20 minutes 8 seconds and 99 CPU minutes, and 9846952 (the
-fault rebuilding the netlists) in 20 minutes 36 seconds and 104 CPU minutes. All three gave
-the same figure in every row and ended `SIGNOFF FAIL` only on that fault: `lock_time` did
-not see the swapped bits, the copy first simulated stale netlists, and then the band walk
-stopped at ss_hot on the swapped bank (doc/notes.md). The previous landing's three runs took
-152 to 190 CPU minutes. Part of the drop is the machine: that landing's `dco_bands` deck took
-700 CPU s at tt in its last run and 333 s when run again here beside one other simulation.
-
-The pytest test `test_drift_run_holds_a_slow_ramp` is a listed miss (`xfail`, strict): at
-the fine defaults the model's phase wanders to 0.71 ns on its temperature ramp at half the
-fine gear's reach, against the test's 0.4 ns.
+verdict. Three benches are over their plan's line:
+- `model` is 17 to 40% over its 10 minutes. The settled code walk with the fine step and
+  dither records and the band-change run cost about 300 CPU s a corner, the six drift ramps
+  about 150 s and the time-domain jitter about 35 s (doc/notes.md).
+- `dco_bands` is up to 15% over its 5 minutes, set by its three 12-cycle records and the
+  band walk.
+- One `ring` sample took 34.7 s against the 30 s line, the mean 18.1 s.
+The whole run took 148 CPU minutes against the 210 allowed for what exists now, and the
+previous landing's run of b0875df took 126.
 
 ## Tools
 
@@ -305,7 +321,12 @@ Single benches at tt: `make dco-bands` (the oscillator's band sweep), `make ring
 spacing, three mismatch samples and the nominal run), `make logic` (the logic around the
 model) and `make phase-noise` (the `model` bench, then `doc/phase_noise.png`). `make
 synth-check` reads the logic into Yosys, and `make schematics` rewrites the schematics from
-their generators in `xschem/generators/` (only needed after editing a generator).
+their generators in `xschem/generators/` (only needed after editing a generator). `make
+logic-fits` runs the `model` bench at the three corners and rewrites the logic bench's
+parameter sets, which a change to the `dco` netlist requires. `make fine-gains` prints the
+time-domain jitter of every fine gain from `model` runs at the three corners and the gain
+it chooses. `make crossings` runs the ring's nominal run and the `model` bench at the four
+crossings of the corners, outside CI.
 
 `make check` is the test command that CI runs.
 

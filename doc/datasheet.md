@@ -142,7 +142,7 @@ benches use clean supplies.
 
 ## Performance
 
-Figures at 800 MHz from the CI run on a clean clone of commit b0875df. The README's results
+Figures at 800 MHz from the CI run on a clean clone of commit 9da665e. The README's results
 table gives every row at every corner.
 
 | Quantity | tt | ss_hot | ff_cold | Source, bench |
@@ -151,16 +151,25 @@ table gives every row at every corner.
 | worst band step over fine span | 0.377 | 0.394 | 0.374 | schematic, `dco_bands` |
 | settling after enable and a band change | 1 cycle | 1 cycle | within 2 cycles | schematic, `dco_bands` |
 | band and fine LSB near 800 MHz | 7, 0.059% | 2, 0.078% | 15, 0.046% | model fitted to schematic runs, `model` |
-| cold lock, worst of ratios 6, 7, 8 and eight seeds | 23.86 µs | 23.86 µs | 23.86 µs | model, `model` |
-| random jitter, 10 kHz to 50 MHz (estimate) | 2.21 ps | 2.40 ps | 2.85 ps | model, `model` |
+| cold lock held 2000 cycles, worst of ratios 6, 7, 8 and eight seeds | 20.02 µs | 20.02 µs | 20.02 µs | model, `model` |
+| false locks over the 24 starts | 0 | 0 | 0 | model, `model` |
+| random jitter, 10 kHz to 50 MHz, larger of the linear and time-domain estimates | 2.04 ps | 2.68 ps | 1.80 ps | model, `model` |
+| the same with the ring's noise raised 3 dB | 2.29 ps | 2.96 ps | 2.08 ps | model, `model` |
 | ring phase noise at 1 MHz (estimate) | -105.4 dBc/Hz | -103.9 dBc/Hz | -105.4 dBc/Hz | model, `model` |
-| fine-gear bandwidth at the defaults | 1.30 MHz | 1.48 MHz | 0.91 MHz | model, `model` |
-| worst band-hop hit and slips in supply and temperature ramps | 340 ps, 0 | 305 ps, 0 | 243 ps, 0 | model, `model` |
+| fine-gear bandwidth at the defaults, linearised | 8.1 MHz | 8.6 MHz | 7.2 MHz | model, `model` |
+| band hop at a measured step, worst lane deviation | 95.2 ps | 82.2 ps | 29.9 ps | model, `model` |
+| first hop, worst lane deviation | 332.5 ps | 293.8 ps | 233.3 ps | model, `model` |
+| slips in supply and temperature ramps at ratios 6, 7, 8 | 0 | 0 | 0 | model, `model` |
 | adjacent phase spacing, 3σ of the worst pair, 20 samples | 5.11 ps | 5.81 ps | 4.37 ps | schematic, `ring` |
 | systematic spacing at fine 127 and 128 | 0.57 ps | 0.68 ps | 0.43 ps | schematic, `ring` nominal run |
-| sampler offset at the pins | 88 ps | 103 ps | 72 ps | schematic, `model` |
+| sampler offset at the pins | 94 ps | 103 ps | 75 ps | schematic, `model` |
 | transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 1, 10.5 ps, -76.7 dBc, 43.1% | 1, 11.2 ps, -74.7 dBc, 16.8% | 1, 5.0 ps, -85.1 dBc, 27.7% | schematic, `loop` |
 | power, eight lanes at 50 fF, logic excluded | 8.22 mW | 6.53 mW | 10.63 mW | schematic, `loop` transistor run |
+
+A band hop at a measured step moves the lanes by up to 95 ps, mostly from the ring's own
+transient in the first reference cycle after 15|16 or 16|15, so a PHY that cannot accept it
+during traffic should use request mode and grant hops in idle periods, with `hop_busy` for
+their end. A first hop moves the lanes by hundreds of picoseconds and sets STATUS[6].
 
 The transistor loop locks at every corner. The model's step response agrees with the
 bench's behavioural settling run within 20% only at ss_hot, because both are noiseless
@@ -175,4 +184,5 @@ are not built.
   tt (behavioural ring and divider fitted to the transistor hold run) and its transistor
   run, from the CI run above.
 - `doc/phase_noise.png`: the ring's phase noise by source at tt at the default fine gains,
-  an estimate from the impulse sensitivity function and device noise (`model` bench, CI run).
+  an estimate from the impulse sensitivity function and device noise, with the time-domain
+  loop's lane spectrum (`model` bench at tt, run of 5367c6a, the same code as the CI run).
