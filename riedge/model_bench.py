@@ -70,7 +70,7 @@ STEP_CYCLES = 10
 STEP_SETTLED = 3           # last cycles of the step record taken as the new code's settled frequency
 DITHER_FRACTIONS = {"half": (1, 2, 4), "quarter": (1, 4, 4), "sixteenth": (1, 16, 16)}   # (numerator, denominator, cycles)
 RECORD_MARGIN = 4e-9       # the code holds this long past a record, over a period of band 24 at ss_hot
-LEAD = 10e-9               # the settled code's edges before a record, over three periods of band 24 at ss_hot
+LOOKBACK = 10e-9           # the settled code's edges before a record, over three periods of band 24 at ss_hot
 WALK_DRIFT_LIMIT_LSB = 0.02
 EFFECT_LIMIT_LSB = 0.05
 
@@ -451,12 +451,12 @@ def ring_phase(edges, times):
     return np.interp(times, edges, np.arange(len(edges), dtype=float))
 
 
-def phase_before(edges, time, lead=LEAD):
-    """The ring's phase at time from a straight line through its edges over the lead before it."""
+def phase_before(edges, time, lookback=LOOKBACK):
+    """The ring's phase at time from a straight line through its edges over the lookback before it."""
     edges = np.asarray(edges, dtype=float)
-    inside = np.flatnonzero((edges >= time - lead) & (edges < time))
+    inside = np.flatnonzero((edges >= time - lookback) & (edges < time))
     if len(inside) < 3:
-        raise BenchError(f"{len(inside)} ring edges in the {lead:.3g} s before {time:.4e} s, 3 needed")
+        raise BenchError(f"{len(inside)} ring edges in the {lookback:.3g} s before {time:.4e} s, 3 needed")
     slope, intercept = np.polyfit(edges[inside], inside.astype(float), 1)
     return slope * time + intercept
 

@@ -8,6 +8,7 @@ import pytest
 from riedge import model, model_bench
 from riedge.model import ModelError
 from riedge.model_bench import BenchError
+from test_model import square_wave
 
 CASES = Path(__file__).resolve().parent / "cases"
 T_REF = model.REF_PERIOD
@@ -328,16 +329,6 @@ def test_band_steps_in_lsb_known_answer():
 
 
 # DIVIDER ACROSS A BAND CHANGE
-def logic_wave(ups, downs, t_stop, step=5e-12, vdd=1.8):
-    time = np.arange(0.0, t_stop, step)
-    level = np.zeros_like(time)
-    for up in ups:
-        level += np.clip((time - up) / 20e-12 + 0.5, 0, 1)
-    for down in downs:
-        level -= np.clip((time - down) / 20e-12 + 0.5, 0, 1)
-    return time, vdd * level
-
-
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_divider_high_count_across_a_band_change(slow_first):
     # a slow band for 40 ns, then one 1.9 times faster, as at the band walk's start
@@ -346,11 +337,11 @@ def test_divider_high_count_across_a_band_change(slow_first):
     ring = list(np.arange(periods[0], 40e-9, periods[0]))
     ring += list(np.arange(ring[-1] + periods[1], 110e-9, periods[1]))
     ring = np.array(ring)
-    time, clock = logic_wave(ring, ring + 0.5e-9, 110e-9)
+    time, clock = square_wave(ring, ring + 0.5e-9, 110e-9)
     after = ring[ring > 3.1e-9]
     ups, downs = after[2::8] + 200e-12, after[6::8] + 240e-12
-    _, divider = logic_wave(ups, downs[:len(ups)], 110e-9)
-    _, reset = logic_wave([3.1e-9], [], 110e-9)
+    _, divider = square_wave(ups, downs[:len(ups)], 110e-9)
+    _, reset = square_wave([3.1e-9], [], 110e-9)
     figures = model_bench.divider_figures(time, {"clk": clock, "div": divider, "rstb": reset}, 1.8,
                                           (2e-9, 105e-9), 8, "test")
     assert figures["high"] == 4

@@ -1702,6 +1702,13 @@ fine window may read up to five counts off (`FAIL_COUNTS` is 6), and its last st
 moves the code 8 LSB toward the target, so the residual is five counts of a 280-count window
 less 8 LSB.
 
+- The first form left out the last 8 LSB step and started ff_cold 41 LSB off. On the stale
+  parameter sets of the older ring the coarse gear then slewed past half a reference period
+  and slipped 11 to 12 cycles in the three `fast` cases, and the `slow` cases ended 0.15 to
+  0.21 LSB from settled against 0.125 (logic bench, 18 gear-shift cases only). With the last
+  step taken off and the parameter sets rewritten from the `model` bench of 5367c6a, all 18
+  cases pass.
+
 ## Hops and drift at the new fine gains
 
 The fine gear's default is now Kp 1/8 and Ki 1/1024 (time-domain jitter, above). With it the
