@@ -35,8 +35,8 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 ## Results
 
 The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit 9da665e with an empty HOME (2026-12-22). The run of 51fb397 (CI, below)
-gave the same value in every row. Figures come from schematics with estimated wire loads, or from the model
+clone of commit 9da665e with an empty HOME (2026-12-22). The runs of 51fb397 and of f397b01
+(CI, below) gave the same value in every row. Figures come from schematics with estimated wire loads, or from the model
 fitted to schematic block runs at the same corner. Nothing is drawn or extracted yet. A row marked pending is listed
 with its reason in `signoff/pending`.
 
@@ -269,34 +269,34 @@ because the ring ran 0.045% faster and the dither ran another pattern (doc/notes
 
 ### CI
 
-`.ci/run` on a clean clone of commit 51fb397 (empty HOME, 8 cores, nothing else running)
+`.ci/run` on a clean clone of commit f397b01 (empty HOME, 8 cores, nothing else running)
 ran the build, 577 pytest tests, eleven Icarus testbenches, then `signoff run`, in 29
-minutes 46 seconds of wall time and 169 CPU minutes (167 user, 2 system). It ended `SIGNOFF
+minutes 32 seconds of wall time and 172 CPU minutes (170 user, 2 system). It ended `SIGNOFF
 OPEN`: every failing item is listed in `signoff/pending`, and the planted faults
-`gear_quarters_ki` and `band_bits_swapped` were caught. The run of 9da665e, which the
-results above quote, gave the same values in every row in 27 minutes 11 seconds and 148 CPU
-minutes. The landing adds to 51fb397 only a renamed constant, a test helper taken from
-another test file and these documents.
+`gear_quarters_ki` and `band_bits_swapped` were caught. The runs of 9da665e, which the
+results above quote, and of 51fb397 gave the same values in every row in 27 minutes 11
+seconds (148 CPU minutes) and 29 minutes 46 seconds (169 CPU minutes). The landing adds
+only this section to f397b01.
 
-| Bench | CPU a corner, run of 51fb397 | run of 9da665e | Plan's line | Time limit |
+| Bench | CPU a corner, run of f397b01 | run of 9da665e | Plan's line | Time limit |
 |---|---|---|---|---|
-| `dco_bands` | 386, 434, 393 s | 320, 339, 345 s | 5 min | 90 min |
-| `ring` | 21.8 s a sample on average, 41.6 s at most (63 runs) | 18.1 s, 34.7 s | 30 s | 10 min a run |
-| `model` | 841, 776, 988 s | 706, 700, 841 s | 10 min | 60 min |
-| `loop` | 1171, 1101, 1161 s | 937, 943, 988 s | 30 min | 100 min |
-| `logic` | 160 s (no corners) | 121 s | 5 min | 15 min |
+| `dco_bands` | 399, 441, 444 s | 320, 339, 345 s | 5 min | 90 min |
+| `ring` | 23.5 s a sample on average, 34.6 s at most (63 runs) | 18.1 s, 34.7 s | 30 s | 10 min a run |
+| `model` | 809, 781, 1045 s | 706, 700, 841 s | 10 min | 60 min |
+| `loop` | 1105, 1106, 1156 s | 937, 943, 988 s | 30 min | 100 min |
+| `logic` | 134 s (no corners) | 121 s | 5 min | 15 min |
 | `reset` | under a second (no corners) | under a second | 1 min | 1 min |
 
 Every bench's CPU is under half of its time limit, so a loaded machine cannot change the
-verdict. The same work took about 14% more CPU in the run of 51fb397. Three benches are over
-their plan's line:
-- `model` is 17 to 65% over its 10 minutes. The settled code walk with the fine step and
+verdict. The same work took about 15% more CPU in the run of f397b01 than in that of
+9da665e. Three benches are over their plan's line:
+- `model` is 17 to 74% over its 10 minutes. The settled code walk with the fine step and
   dither records and the band-change run cost about 300 CPU s a corner, the six drift ramps
   about 150 s and the time-domain jitter about 35 s (doc/notes.md).
-- `dco_bands` is 7 to 45% over its 5 minutes, set by its three 12-cycle records and the
+- `dco_bands` is 7 to 48% over its 5 minutes, set by its three 12-cycle records and the
   band walk.
-- `ring` samples took up to 41.6 s against the 30 s line.
-The whole run took 169 CPU minutes against the 210 allowed for what exists now, and the
+- `ring` samples took up to 34.7 s against the 30 s line.
+The whole run took 172 CPU minutes against the 210 allowed for what exists now, and the
 previous landing's run of b0875df took 126.
 
 ## Tools
