@@ -64,10 +64,17 @@ signoff: all
 check: test signoff
 
 # MAIN JOB: closed loop at tt with its lock transient
+# signoff sim exits non-zero when a row is missed; the job still copies its plots and then
+# says so plainly, and CI's signoff run keeps judging the rows.
+LOOP_RUN := build/signoff/riedge.sim.loop/spec/loop/tt
 loop: all
-	signoff sim signoff/riedge.toml loop --corner tt
-	cp build/signoff/riedge.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
-	cp build/signoff/riedge.sim.loop/spec/loop/tt/transistor.png doc/transistor.png
+	signoff sim signoff/riedge.toml loop --corner tt; status=$$?; \
+	for plot in lock_transient transistor; do \
+		cp $(LOOP_RUN)/$$plot.png doc/$$plot.png || { echo "loop: the bench wrote no $$plot.png"; exit 1; }; \
+	done; \
+	if [ $$status -ne 0 ]; then \
+		echo "loop: signoff sim exited $$status: a row of the loop bench is missed or not measured (its table above)"; \
+	fi
 
 dco-bands: all
 	signoff sim signoff/riedge.toml dco_bands --corner tt

@@ -832,11 +832,17 @@ def settle_runs(runs, behavioural, presets, lsb, offset_estimate):
         step_note = None
     except measure.MeasurementError as error_text:
         step_note = str(error_text)
-    trace = measure_trace(runs.workdir / "settle_trace.txt")
+    rows = np.loadtxt(runs.workdir / "settle_trace.txt", ndmin=2)
+    trace = measure_trace(rows, runs.workdir / "settle_trace.txt")
     all_edges = rising(time, signals, "ref_in", vdd)
     codes = fine_codes(time, signals, all_edges[:-1] + REF_PERIOD / 2, vdd)
     start_edge = int(np.argmin(np.abs(all_edges - ref_times[0])))
-    state = filter_state(np.loadtxt(runs.workdir / "settle_trace.txt", ndmin=2), codes, start_edge)
+    # a trace that does not line up with the waveform voids only the model comparison
+    state = None
+    try:
+        state = filter_state(rows, codes, start_edge)
+    except BenchError as error_text:
+        step_note = step_note or f"the logic trace does not line up with the settling run: {error_text}"
     return result, (ref_times, error, step_time, band, step, step_cycle - first, state), trace, step_note
 
 
@@ -1222,10 +1228,11 @@ def filter_state(rows, codes, edge):
     return int(code), int(integral), int(dither)
 
 
-def measure_trace(path):
-    """Per-cycle trace of the bench's logic wrapper: cycle, fine code, early."""
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] < 6:
+def measure_trace(rows, path):
+    """Per-cycle trace of the bench's logic wrapper, read from path into rows: cycle, fine
+    code, early."""
+    rows = np.asarray(rows)
+    if rows.ndim != 2 or rows.shape[1] < 6:
         raise BenchError(f"{path} has too few columns")
     return rows[:, 0], rows[:, 1] + rows[:, 2] / 4096.0, rows[:, 3]
 

@@ -1770,3 +1770,13 @@ runs, model figures).
   `band_settling` at ff_cold, but it was not run again.
 - The sampler's aperture now reads about 1 ps at the crossings, where the fine sweep of
   740226e had missed the threshold and read the coarse step.
+
+## Loop bench repairs and the main command (issue on the drawn oscillator, parts 5 and 6)
+
+- `make loop` ended in `Error 1` on a clean clone and copied no plot, because `signoff sim`
+  exits non-zero on the unmet `model_agreement` row. The target now copies both plots, fails
+  only when the bench wrote none, and prints the non-zero exit plainly; CI's `signoff run`
+  still judges every row. Only `make -n loop` was run here, not the bench itself.
+- The settling run read `settle_trace.txt` twice; it now reads it once. A logic trace that
+  does not line up with the settling run's waveform raised and voided the whole loop bench;
+  it now voids only `step_error_pct`, with its note. Tests: `tests/test_loop_session.py`.
