@@ -68,6 +68,7 @@ check: test signoff
 # says so plainly, and CI's signoff run keeps judging the rows.
 LOOP_RUN := build/signoff/riedge.sim.loop/spec/loop/tt
 loop: all
+	rm -f $(LOOP_RUN)/lock_transient.png $(LOOP_RUN)/transistor.png
 	signoff sim signoff/riedge.toml loop --corner tt; status=$$?; \
 	for plot in lock_transient transistor; do \
 		cp $(LOOP_RUN)/$$plot.png doc/$$plot.png || { echo "loop: the bench wrote no $$plot.png"; exit 1; }; \

@@ -833,7 +833,7 @@ def settle_runs(runs, behavioural, presets, lsb, offset_estimate):
     except measure.MeasurementError as error_text:
         step_note = str(error_text)
     rows = np.loadtxt(runs.workdir / "settle_trace.txt", ndmin=2)
-    trace = measure_trace(rows, runs.workdir / "settle_trace.txt")
+    trace = measure_trace(rows)
     all_edges = rising(time, signals, "ref_in", vdd)
     codes = fine_codes(time, signals, all_edges[:-1] + REF_PERIOD / 2, vdd)
     start_edge = int(np.argmin(np.abs(all_edges - ref_times[0])))
@@ -1228,12 +1228,12 @@ def filter_state(rows, codes, edge):
     return int(code), int(integral), int(dither)
 
 
-def measure_trace(rows, path):
-    """Per-cycle trace of the bench's logic wrapper, read from path into rows: cycle, fine
-    code, early."""
+def measure_trace(rows):
+    """Per-cycle trace of the bench's logic wrapper, as read from settle_trace.txt: cycle,
+    fine code, early."""
     rows = np.asarray(rows)
     if rows.ndim != 2 or rows.shape[1] < 6:
-        raise BenchError(f"{path} has too few columns")
+        raise BenchError("the logic trace has too few columns")
     return rows[:, 0], rows[:, 1] + rows[:, 2] / 4096.0, rows[:, 3]
 
 

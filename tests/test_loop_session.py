@@ -243,7 +243,7 @@ def test_session_fails_on_a_missing_vector(tmp_path, ngspice):
 def test_measure_trace_reads_the_rows_it_is_given():
     codes = list(range(120, 132))
     rows = trace_rows(codes)
-    cycles, fine, early = loop_bench.measure_trace(rows, "settle_trace.txt")
+    cycles, fine, early = loop_bench.measure_trace(rows)
     assert np.array_equal(cycles, rows[:, 0])
     assert np.allclose(fine, rows[:, 1] + rows[:, 2] / 4096.0)
     assert np.array_equal(early, rows[:, 3])
@@ -251,6 +251,6 @@ def test_measure_trace_reads_the_rows_it_is_given():
 
 def test_measure_trace_fails_on_too_few_columns():
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.measure_trace(trace_rows(list(range(120, 132)))[:, :5], "settle_trace.txt")
+        loop_bench.measure_trace(trace_rows(list(range(120, 132)))[:, :5])
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.measure_trace(np.arange(6.0), "settle_trace.txt")
+        loop_bench.measure_trace(np.arange(6.0))
