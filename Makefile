@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv schematics netlists rtl test check signoff loop dco-bands ring logic logic-fits phase-noise fine-gains crossings clean synth-check
+.PHONY: all venv schematics netlists layout layout-plot rtl test check signoff loop dco-bands ring logic logic-fits phase-noise fine-gains crossings clean synth-check
 
-all: venv netlists rtl
+all: venv netlists layout rtl
 
 # PYTHON ENVIRONMENT
 venv: build/venv/.done
@@ -30,6 +30,16 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 		-o ../build/netlist -N $*.spice $*.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# DRAWN OSCILLATOR
+# Magic places the kit's devices; the klayout Python reads them back and plots the result.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+layout: build/layout/dco.gds
+build/layout/dco.gds: layout/dco.py
+	$(KLAYOUT_PYTHON) layout/dco.py
+
+layout-plot: build/layout/dco.gds
+	$(KLAYOUT_PYTHON) layout/plot.py doc/dco_layout.png
 
 # LOGIC FOR CO-SIMULATION
 include benches/loop/cosim.mk
@@ -57,9 +67,12 @@ test: all
 	bash tests/rtl/run.sh
 
 # SIGN-OFF
+# The drawn oscillator has its own configuration, run beside the main one.
 signoff: all
 	signoff run signoff/riedge.toml; status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	signoff run signoff/riedge_dco.toml; dco=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	[ $$status -eq 0 ] && exit $$dco; exit $$status
 
 check: test signoff
 

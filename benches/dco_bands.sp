@@ -6,96 +6,6 @@ riedge oscillator bands: every band at fine 0 and 255, the band plates and settl
 .options method=trap klu gminsteps=0
 .param band=0
 
-* RING, BUFFERS AND DIVIDER
-* The analog top less its bias and sampler. Both sit idle here, with the reference quiet and
-* the divider in reset outside its own run, and cost 13 to 18% of the bench's CPU. The divider
-* drives a copy of the sampler's input stage instead. Every other instance and wire must stay
-* as in riedge_analog, which tests/test_dco_bands.py checks.
-.subckt riedge_ring_divider vdd vss dco_en band0 band1 band2 band3 band4
-+ ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
-+ ratio0 ratio1 div_rstb div_clk p0 p1 p2 p3 p4 p5 p6 p7
-
-* OSCILLATOR AND PHASE BUFFERS
-xdco vdd vss dco_en band0 band1 band2 band3 band4 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
-+ ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 n0 n1 n2 n3 n4 n5 n6 n7 dco
-xbuf0 vdd vss n0 p0 aux0 phase_buffer
-xbuf1 vdd vss n1 p1 aux1 phase_buffer
-xbuf2 vdd vss n2 p2 aux2 phase_buffer
-xbuf3 vdd vss n3 p3 aux3 phase_buffer
-xbuf4 vdd vss n4 p4 aux4 phase_buffer
-xbuf5 vdd vss n5 p5 aux5 phase_buffer
-xbuf6 vdd vss n6 p6 aux6 phase_buffer
-xbuf7 vdd vss n7 p7 aux7 phase_buffer
-
-* DIVIDER AND THE SAMPLER'S INPUT STAGE
-xdiv vdd vss aux0 ratio0 ratio1 div_rstb div_clk divider
-xload vdd vss div_clk riedge_div_load
-
-* AUXILIARY DUMMY LOADS
-xdum1 vdd vss aux1 riedge_aux_dummy
-xdum2 vdd vss aux2 riedge_aux_dummy
-xdum3 vdd vss aux3 riedge_aux_dummy
-xdum4 vdd vss aux4 riedge_aux_dummy
-xdum5 vdd vss aux5 riedge_aux_dummy
-xdum6 vdd vss aux6 riedge_aux_dummy
-xdum7 vdd vss aux7 riedge_aux_dummy
-
-* WIRE ESTIMATES OF THE ANALOG TOP
-cw_n0 n0 vss 15f
-cw_n1 n1 vss 15f
-cw_n2 n2 vss 15f
-cw_n3 n3 vss 15f
-cw_n4 n4 vss 15f
-cw_n5 n5 vss 15f
-cw_n6 n6 vss 15f
-cw_n7 n7 vss 15f
-cw_p0 p0 vss 3f
-cw_p1 p1 vss 3f
-cw_p2 p2 vss 3f
-cw_p3 p3 vss 3f
-cw_p4 p4 vss 3f
-cw_p5 p5 vss 3f
-cw_p6 p6 vss 3f
-cw_p7 p7 vss 3f
-cw_aux0 aux0 vss 3.75f
-cw_aux1 aux1 vss 3.75f
-cw_aux2 aux2 vss 3.75f
-cw_aux3 aux3 vss 3.75f
-cw_aux4 aux4 vss 3.75f
-cw_aux5 aux5 vss 3.75f
-cw_aux6 aux6 vss 3.75f
-cw_aux7 aux7 vss 3.75f
-cw_band0 band0 vss 12f
-cw_band1 band1 vss 12f
-cw_band2 band2 vss 12f
-cw_band3 band3 vss 12f
-cw_band4 band4 vss 12f
-cw_ft0 ft0 vss 15f
-cw_ft1 ft1 vss 15f
-cw_ft2 ft2 vss 15f
-cw_ft3 ft3 vss 15f
-cw_ft4 ft4 vss 15f
-cw_ft5 ft5 vss 15f
-cw_ft6 ft6 vss 15f
-cw_ft7 ft7 vss 15f
-cw_ft8 ft8 vss 15f
-cw_ft9 ft9 vss 15f
-cw_ft10 ft10 vss 15f
-cw_ft11 ft11 vss 15f
-cw_ft12 ft12 vss 15f
-cw_ft13 ft13 vss 15f
-cw_ft14 ft14 vss 15f
-cw_fb0 fb0 vss 15f
-cw_fb1 fb1 vss 15f
-cw_fb2 fb2 vss 15f
-cw_fb3 fb3 vss 15f
-cw_dco_en dco_en vss 12f
-cw_ratio0 ratio0 vss 12f
-cw_ratio1 ratio1 vss 12f
-cw_div_rstb div_rstb vss 12f
-cw_div div_clk vss 15f
-.ends riedge_ring_divider
-
 * The sampler's first two inverters on div (XMPD0, XMND0, XMPD1 and XMND1)
 .subckt riedge_div_load vdd vss in
 xmp0 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -173,10 +83,93 @@ xl_r0 c_ratio0 vss vss vdd_logic vdd_logic ratio0 sky130_fd_sc_hd__buf_2
 xl_r1 c_ratio1 vss vss vdd_logic vdd_logic ratio1 sky130_fd_sc_hd__buf_2
 xl_rst c_div_rstb vss vss vdd_logic vdd_logic div_rstb sky130_fd_sc_hd__buf_2
 
-* IP AND LANE LOADS
-xip vdd vss dco_en band0 band1 band2 band3 band4
-+ ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
-+ ratio0 ratio1 div_rstb div_clk p0 p1 p2 p3 p4 p5 p6 p7 riedge_ring_divider
+* RING, BUFFERS AND DIVIDER
+* The analog top less its bias and sampler. Both sit idle here, with the reference quiet and
+* the divider in reset outside its own run, and cost 13 to 18% of the bench's CPU. The divider
+* drives a copy of the sampler's input stage instead. Every other instance and wire must stay
+* as in riedge_analog, which tests/test_dco_bands.py checks. The dco is placed at the deck's
+* top level on one line, because signoff maps a plate probe onto the extracted ring only
+* under such an instance.
+* OSCILLATOR AND PHASE BUFFERS
+xdco vdd vss dco_en band0 band1 band2 band3 band4 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 n0 n1 n2 n3 n4 n5 n6 n7 dco
+xbuf0 vdd vss n0 p0 aux0 phase_buffer
+xbuf1 vdd vss n1 p1 aux1 phase_buffer
+xbuf2 vdd vss n2 p2 aux2 phase_buffer
+xbuf3 vdd vss n3 p3 aux3 phase_buffer
+xbuf4 vdd vss n4 p4 aux4 phase_buffer
+xbuf5 vdd vss n5 p5 aux5 phase_buffer
+xbuf6 vdd vss n6 p6 aux6 phase_buffer
+xbuf7 vdd vss n7 p7 aux7 phase_buffer
+
+* DIVIDER AND THE SAMPLER'S INPUT STAGE
+xdiv vdd vss aux0 ratio0 ratio1 div_rstb div_clk divider
+xload vdd vss div_clk riedge_div_load
+
+* AUXILIARY DUMMY LOADS
+xdum1 vdd vss aux1 riedge_aux_dummy
+xdum2 vdd vss aux2 riedge_aux_dummy
+xdum3 vdd vss aux3 riedge_aux_dummy
+xdum4 vdd vss aux4 riedge_aux_dummy
+xdum5 vdd vss aux5 riedge_aux_dummy
+xdum6 vdd vss aux6 riedge_aux_dummy
+xdum7 vdd vss aux7 riedge_aux_dummy
+
+* WIRE ESTIMATES OF THE ANALOG TOP
+cw_n0 n0 vss 15f
+cw_n1 n1 vss 15f
+cw_n2 n2 vss 15f
+cw_n3 n3 vss 15f
+cw_n4 n4 vss 15f
+cw_n5 n5 vss 15f
+cw_n6 n6 vss 15f
+cw_n7 n7 vss 15f
+cw_p0 p0 vss 3f
+cw_p1 p1 vss 3f
+cw_p2 p2 vss 3f
+cw_p3 p3 vss 3f
+cw_p4 p4 vss 3f
+cw_p5 p5 vss 3f
+cw_p6 p6 vss 3f
+cw_p7 p7 vss 3f
+cw_aux0 aux0 vss 3.75f
+cw_aux1 aux1 vss 3.75f
+cw_aux2 aux2 vss 3.75f
+cw_aux3 aux3 vss 3.75f
+cw_aux4 aux4 vss 3.75f
+cw_aux5 aux5 vss 3.75f
+cw_aux6 aux6 vss 3.75f
+cw_aux7 aux7 vss 3.75f
+cw_band0 band0 vss 12f
+cw_band1 band1 vss 12f
+cw_band2 band2 vss 12f
+cw_band3 band3 vss 12f
+cw_band4 band4 vss 12f
+cw_ft0 ft0 vss 15f
+cw_ft1 ft1 vss 15f
+cw_ft2 ft2 vss 15f
+cw_ft3 ft3 vss 15f
+cw_ft4 ft4 vss 15f
+cw_ft5 ft5 vss 15f
+cw_ft6 ft6 vss 15f
+cw_ft7 ft7 vss 15f
+cw_ft8 ft8 vss 15f
+cw_ft9 ft9 vss 15f
+cw_ft10 ft10 vss 15f
+cw_ft11 ft11 vss 15f
+cw_ft12 ft12 vss 15f
+cw_ft13 ft13 vss 15f
+cw_ft14 ft14 vss 15f
+cw_fb0 fb0 vss 15f
+cw_fb1 fb1 vss 15f
+cw_fb2 fb2 vss 15f
+cw_fb3 fb3 vss 15f
+cw_dco_en dco_en vss 12f
+cw_ratio0 ratio0 vss 12f
+cw_ratio1 ratio1 vss 12f
+cw_div_rstb div_rstb vss 12f
+cw_div div_clk vss 15f
+
+* LANE LOADS
 cl0 p0 vss 50f
 cl1 p1 vss 50f
 cl2 p2 vss 50f
@@ -195,9 +188,11 @@ cl7 p7 vss 50f
 * cycles at one end of the fine range and then at the other, the fine lines alternating so
 * that a band change keeps the fine code. A band change waits 2 ns for the band drivers.
 * The carry into band bit 4 is recorded for 12 reference cycles each way (15 to 16 as the
-* walk reaches band 16, then 16 to 15 and back). Last, the ring is disabled for 3 ns and enabled again at the band nearest
-* 800 MHz and at band 31, with a record of 3 reference cycles each. Every record is echoed
-* as a dco_event line, and the plates and switch currents of the whole run go to plates.txt.
+* walk reaches band 16, then 16 to 15 and back). Last, the ring is disabled for 3 ns and
+* enabled again at the band nearest 800 MHz and at band 31, with a record of 3 reference
+* cycles each. Every record is echoed as a dco_event line. The plates of the whole run go
+* to plates.txt, and the switch junction currents to junctions.txt where the ring is
+* simulated from its schematic.
 * Stops are set as "time gt", checked at every time point. A stop at "time =" is a
 * breakpoint, which cuts the next steps short, and one of them was passed over after the
 * fine lines were altered, so that the run went on to its end.
@@ -207,30 +202,43 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd p0 div_clk div_rstb
-save xip.xdco.xb0.s0 xip.xdco.xb0.s1 xip.xdco.xb0.s2 xip.xdco.xb0.s3 xip.xdco.xb0.s4
-save xip.xdco.xb1.s0 xip.xdco.xb1.s1 xip.xdco.xb1.s2 xip.xdco.xb1.s3 xip.xdco.xb1.s4
-save xip.xdco.xb2.s0 xip.xdco.xb2.s1 xip.xdco.xb2.s2 xip.xdco.xb2.s3 xip.xdco.xb2.s4
-save xip.xdco.xb3.s0 xip.xdco.xb3.s1 xip.xdco.xb3.s2 xip.xdco.xb3.s3 xip.xdco.xb3.s4
-save xip.xdco.xb4.s0 xip.xdco.xb4.s1 xip.xdco.xb4.s2 xip.xdco.xb4.s3 xip.xdco.xb4.s4
-save xip.xdco.xb5.s0 xip.xdco.xb5.s1 xip.xdco.xb5.s2 xip.xdco.xb5.s3 xip.xdco.xb5.s4
-save xip.xdco.xb6.s0 xip.xdco.xb6.s1 xip.xdco.xb6.s2 xip.xdco.xb6.s3 xip.xdco.xb6.s4
-save xip.xdco.xb7.s0 xip.xdco.xb7.s1 xip.xdco.xb7.s2 xip.xdco.xb7.s3 xip.xdco.xb7.s4
-save @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb0.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb1.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb2.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb3.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb4.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb5.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xip.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+save xdco.xb0.s0 xdco.xb0.s1 xdco.xb0.s2 xdco.xb0.s3 xdco.xb0.s4
+save xdco.xb1.s0 xdco.xb1.s1 xdco.xb1.s2 xdco.xb1.s3 xdco.xb1.s4
+save xdco.xb2.s0 xdco.xb2.s1 xdco.xb2.s2 xdco.xb2.s3 xdco.xb2.s4
+save xdco.xb3.s0 xdco.xb3.s1 xdco.xb3.s2 xdco.xb3.s3 xdco.xb3.s4
+save xdco.xb4.s0 xdco.xb4.s1 xdco.xb4.s2 xdco.xb4.s3 xdco.xb4.s4
+save xdco.xb5.s0 xdco.xb5.s1 xdco.xb5.s2 xdco.xb5.s3 xdco.xb5.s4
+save xdco.xb6.s0 xdco.xb6.s1 xdco.xb6.s2 xdco.xb6.s3 xdco.xb6.s4
+save xdco.xb7.s0 xdco.xb7.s1 xdco.xb7.s2 xdco.xb7.s3 xdco.xb7.s4
+
+* RING VIEW
+* signoff renames the probe below to xdco.xb0_s0 where it simulates the extracted dco,
+* whose devices are renumbered, so the switch junction currents are saved only where the
+* name is left alone.
+set plate_probe = xdco.xb0.s0
+strcmp schematic $plate_probe xdco.xb0_s0
+if $schematic = 0
+  echo "dco_view extracted"
+else
+  echo "dco_view schematic"
+  save @m.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb0.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb1.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb2.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb3.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb4.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb5.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+  save @m.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+end
+
 let poll = 0.1e-9
 let settle_on = 0.3e-9
 let settle_band = 2e-9
@@ -559,30 +567,33 @@ while step lt 2
 end
 
 wrdata plates.txt v(p0) v(div_clk) v(div_rstb)
-+ v(xip.xdco.xb0.s0) v(xip.xdco.xb0.s1) v(xip.xdco.xb0.s2) v(xip.xdco.xb0.s3) v(xip.xdco.xb0.s4)
-+ v(xip.xdco.xb1.s0) v(xip.xdco.xb1.s1) v(xip.xdco.xb1.s2) v(xip.xdco.xb1.s3) v(xip.xdco.xb1.s4)
-+ v(xip.xdco.xb2.s0) v(xip.xdco.xb2.s1) v(xip.xdco.xb2.s2) v(xip.xdco.xb2.s3) v(xip.xdco.xb2.s4)
-+ v(xip.xdco.xb3.s0) v(xip.xdco.xb3.s1) v(xip.xdco.xb3.s2) v(xip.xdco.xb3.s3) v(xip.xdco.xb3.s4)
-+ v(xip.xdco.xb4.s0) v(xip.xdco.xb4.s1) v(xip.xdco.xb4.s2) v(xip.xdco.xb4.s3) v(xip.xdco.xb4.s4)
-+ v(xip.xdco.xb5.s0) v(xip.xdco.xb5.s1) v(xip.xdco.xb5.s2) v(xip.xdco.xb5.s3) v(xip.xdco.xb5.s4)
-+ v(xip.xdco.xb6.s0) v(xip.xdco.xb6.s1) v(xip.xdco.xb6.s2) v(xip.xdco.xb6.s3) v(xip.xdco.xb6.s4)
-+ v(xip.xdco.xb7.s0) v(xip.xdco.xb7.s1) v(xip.xdco.xb7.s2) v(xip.xdco.xb7.s3) v(xip.xdco.xb7.s4)
-+ @m.xip.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb0.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb0.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb1.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb1.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb2.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb2.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb3.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb3.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb4.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb4.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb5.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb5.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb6.xmr4.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xip.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xip.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ v(xdco.xb0.s0) v(xdco.xb0.s1) v(xdco.xb0.s2) v(xdco.xb0.s3) v(xdco.xb0.s4)
++ v(xdco.xb1.s0) v(xdco.xb1.s1) v(xdco.xb1.s2) v(xdco.xb1.s3) v(xdco.xb1.s4)
++ v(xdco.xb2.s0) v(xdco.xb2.s1) v(xdco.xb2.s2) v(xdco.xb2.s3) v(xdco.xb2.s4)
++ v(xdco.xb3.s0) v(xdco.xb3.s1) v(xdco.xb3.s2) v(xdco.xb3.s3) v(xdco.xb3.s4)
++ v(xdco.xb4.s0) v(xdco.xb4.s1) v(xdco.xb4.s2) v(xdco.xb4.s3) v(xdco.xb4.s4)
++ v(xdco.xb5.s0) v(xdco.xb5.s1) v(xdco.xb5.s2) v(xdco.xb5.s3) v(xdco.xb5.s4)
++ v(xdco.xb6.s0) v(xdco.xb6.s1) v(xdco.xb6.s2) v(xdco.xb6.s3) v(xdco.xb6.s4)
++ v(xdco.xb7.s0) v(xdco.xb7.s1) v(xdco.xb7.s2) v(xdco.xb7.s3) v(xdco.xb7.s4)
+if $schematic ne 0
+  wrdata junctions.txt
++ @m.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb1.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb2.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb3.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb4.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb5.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb6.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb7.xms0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xms4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb0.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb0.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb1.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb1.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb2.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb2.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb3.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb3.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb4.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb4.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb5.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb5.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb6.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb6.xmr4.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
+end
 rusage all
 shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

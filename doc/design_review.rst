@@ -421,3 +421,97 @@ below except where a row of our own stays listed in ``signoff/pending``.
      - A false lock is scored at its later lock and counted.
      - Row ``false_locks`` of our own (0 at every corner); the ``model`` bench's false-lock
        case.
+
+Review of the loop on transistors and of the layout plan
+--------------------------------------------------------
+
+The clean-clone CI run of 7f73368 was read cycle by cycle (T1 to T6), and the layout plan
+before any drawing (T7 to T11); T12 and T13 were found later in the same review. T2 to T5
+wait until the specification is built, because the drawn ring changes the transients they
+rest on, and stay listed in ``signoff/pending`` under ``hop_deviation``, ``crossings`` and
+``plate_margin``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ``model_agreement`` read 43.1, 16.8 and 27.7%, because the settling run's step of
+       4 fine LSB is only four dither carries tall and the first zero crossing and last
+       entry into the band move with single carries.
+     - serious
+     - A 12 LSB step in forced fine gear, and ``step_error_pct`` from the mean recovery
+       rates to 50% and 90% on 8-cycle centred averages (rates, not times, T11). The old
+       figure is printed as ``step_crossing_error_pct``, beside the rms difference over the
+       response and the model run from the transistor run's own start.
+     - Row ``model_agreement``; ``tests/test_loop_figures.py`` and
+       ``tests/test_step_model.py``: one carry moved by a cycle changes the figure by under 5
+       points, and Kp 30% high and low, Ki held, read over 20% from the bench's start. Over
+       all 48 presets four such models read 17.8 to 19.8%, which the notes list as a
+       weakness of the figure.
+   * - T6
+     - ``band_step`` reads 0.513 of the fine span at ss, 1.71 V, −40 °C, because the trim's
+       span falls to 15.1%.
+     - serious
+     - The bank and trim are resized from the drawn ring's extracted gain, and
+       ``dco_bands`` is run again at the four crossings on the extracted ring.
+     - Still open. The drawn ring runs at 0.45 of its bare schematic (``dco_top``, notes),
+       so the resize waits for the folded floorplan; listed under ``crossings``,
+       ``ring_layout`` and ``riedge_dco:spec:drawn_range_high``.
+   * - T7
+     - ``dco_bands`` probes the plates as ``xip.xdco.xbN.sK`` and the switch junctions by
+       device, which the flat, renumbered extraction does not have.
+     - blocking
+     - The ``dco`` instance at the deck's top level on one line, plate voltages only, and
+       the junction currents only from a schematic run.
+     - ``tests/test_dco_bands.py`` (deck structure, probes, both views through ngspice);
+       the schematic run of the notes gave at most 0.21 nA of forward junction current.
+   * - T8
+     - The band-bit fault edits only the band bank's schematic, so it goes blind once the
+       drawn ring is simulated.
+     - serious
+     - The patch swaps the same gates in the schematic and in the layout script, and its
+       build remakes both.
+     - Fault ``band_bits_swapped`` in ``signoff/riedge.toml`` (caught by ``band_step`` on the
+       schematic in CI); the patched schematic and patched layout match in LVS. It is
+       caught on the drawn ring only once the layout key is in, which is still to come.
+   * - T9
+     - ``magic::gencell`` clamps a MIM side below 2.00 µm to 2.00, so a half-size unit of
+       bit 4 moves the bit by 0.58% and passes LVS's 1%.
+     - serious
+     - The layout script stops when gencell returns other sizes than it asked for, and
+       the fault halves a low bit by its unit count.
+     - ``layout/dco.py`` compares every device's parameters with the request; fault
+       ``band_unit_missing`` (bit 1 of node 3 with one unit of two) fails LVS in
+       ``signoff/riedge_dco.toml``.
+   * - T10
+     - The logic fits' staleness test hashes the schematic netlist of ``dco``, which layout
+       polish does not change.
+     - serious
+     - The hash takes in the layout script as well once the configuration simulates the
+       drawn ring.
+     - ``tests/test_logic_fits.py``: the script changes the hash only when the
+       configuration has the ``dco`` layout key, and a missing script or a garbled
+       configuration fails.
+   * - T13
+     - ``make loop`` ended in ``Error 1`` on a clean clone and copied no plot, because
+       ``signoff sim`` exits non-zero on an unmet row.
+     - serious
+     - The target copies both plots, fails only when the bench wrote none, and prints a
+       missed row plainly.
+     - ``make loop`` (the README's main command); CI's ``signoff run`` still judges the
+       rows.
+   * - T12
+     - The sampler's sweep ran at a 50 ps maximum step, and at tt a point 9 ps past the
+       threshold decided early, so the aperture read 9.48 ps.
+     - serious
+     - A uniform 4 ps step, a fifth of the latch's shortest regeneration time constant,
+       checked by the bench at every corner, and the model and logic fits refitted.
+     - ``tests/test_model.py`` (known answers, out-of-order and garbled sweeps, the
+       regeneration check); a run at half the step agreed within 0.05 ps at each corner
+       (notes). Threshold 91.96, 107.36 and 73.52 ps with a 1 ps aperture.

@@ -1,5 +1,5 @@
 """Figures of the dco_bands bench from the lines its deck echoes into run.log and the
-waveforms of the whole run in plates.txt."""
+waveforms of the whole run in plates.txt and, from the schematic only, junctions.txt."""
 
 import os
 import pathlib
@@ -23,11 +23,21 @@ SETTLE_SPAN = 4
 SETTLE_LIMIT_CYCLES = 8
 JUDGED_CYCLES = SETTLE_LIMIT_CYCLES + SETTLE_SPAN
 
-PLATES = [f"xip.xdco.xb{node}.s{bit}" for node in range(NODES) for bit in range(BITS)]
-SWITCHES = [f"@m.xip.xdco.xb{node}.x{kind}{bit}.msky130_fd_pr__nfet_01v8[ibd]"
+VIEWS = ("schematic", "extracted")
+SWITCHES = [f"@m.xdco.xb{node}.x{kind}{bit}.msky130_fd_pr__nfet_01v8[ibd]"
             for kind in ("ms", "mr") for node in range(NODES) for bit in range(BITS)]
-WAVES = ["p0", "div_clk", "div_rstb"] + PLATES + SWITCHES
 EVENT_KINDS = ("enable", "carry")
+
+
+def plate_names(instance, flat=False):
+    """The band plate nodes under a dco instance. The extracted dco is flat, so there the
+    band cell's node s0 of xb0 is xb0_s0."""
+    joint = "_" if flat else "."
+    return [f"{instance}.xb{node}{joint}s{bit}" for node in range(NODES) for bit in range(BITS)]
+
+
+# the dco inside the analog top, as the model bench instantiates it
+PLATES = plate_names("xip.xdco")
 
 
 # RUN LOG
@@ -97,6 +107,20 @@ def parse(text):
     return fine0, fine255, schedule, events, cpu_s
 
 
+def ring_view(text):
+    """Whether the deck simulated the dco's schematic or its extraction, from its dco_view line."""
+    views = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "dco_view":
+            if len(words) != 2 or words[1] not in VIEWS:
+                raise ValueError(f"garbled view line: {line!r}")
+            views.append(words[1])
+    if len(views) != 1:
+        raise ValueError(f"expected one dco_view line, found {len(views)}")
+    return views[0]
+
+
 # FINE STEP NEAR THE TARGET
 
 def lsb_near(fine0, fine255, target=TARGET_HZ):
@@ -147,17 +171,26 @@ def divider_windows(schedule):
             6: (six + hold + 0.1e-9, end)}
 
 
-# OFF PLATES
+# PLATES AND SWITCHES
 
-def plate_levels(t, plates, currents, start, stop):
-    """Lowest and highest voltage of any plate and the largest junction current of any
-    switch drain (positive forward) inside [start, stop]."""
+def window_of(t, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 10:
         raise measure.MeasurementError(f"fewer than 10 points between {start:.4g} s and {stop:.4g} s")
+    return inside
+
+
+def plate_levels(t, plates, start, stop):
+    """Lowest and highest voltage of any plate inside [start, stop]."""
+    inside = window_of(t, start, stop)
     voltages = np.array([plates[name][inside] for name in plates])
-    junction = np.array([currents[name][inside] for name in currents])
-    return float(voltages.min()), float(voltages.max()), float(junction.max())
+    return float(voltages.min()), float(voltages.max())
+
+
+def junction_peak(t, currents, start, stop):
+    """Largest junction current of any switch drain (positive forward) inside [start, stop]."""
+    inside = window_of(t, start, stop)
+    return float(np.array([currents[name][inside] for name in currents]).max())
 
 
 def excursion(low, high, vdd):
@@ -202,33 +235,47 @@ def band_lsb_hz(fine0, fine255, band):
     return (fine0[band] - fine255[band]) / FINE_STEPS
 
 
-def off_plates(band):
-    return [name for name in PLATES if not (band >> int(name[-1])) & 1]
+def off_plates(band, names):
+    return [name for name in names if not (band >> int(name[-1])) & 1]
 
 
-def event_figures(event, t, lane, plates, currents, level, lsb_hz, vdd):
+def event_figures(event, t, lane, plates, level, lsb_hz, vdd, currents=None):
     """Plate extremes over the first 20 ns and the last 10 ns of an event's record, the mean
-    level of the off plates over the last 10 ns (None with every bit on) and the ring's
-    settling."""
+    level of the off plates over the last 10 ns (None with every bit on), the ring's
+    settling and, where currents are given, the peak junction current in both windows."""
     start, stop = event["start"], event["stop"]
-    first = plate_levels(t, plates, currents, start, min(start + START_WINDOW, stop))
-    steady = plate_levels(t, plates, currents, stop - STEADY_WINDOW, stop)
+    windows = {"start": (start, min(start + START_WINDOW, stop)), "steady": (stop - STEADY_WINDOW, stop)}
+    first = plate_levels(t, plates, *windows["start"])
+    steady = plate_levels(t, plates, *windows["steady"])
+    forward = None
+    if currents is not None:
+        forward = {name: junction_peak(t, currents, *window) for name, window in windows.items()}
     last = (t >= stop - STEADY_WINDOW) & (t <= stop)
     edges = measure.crossings(t, lane, level, "rise")
     cycles = int(round((stop - start) / REFERENCE_PERIOD))
     count, slopes = settle_cycles(edges, start, cycles, lsb_hz) if cycles >= JUDGED_CYCLES else (None, [])
-    held = off_plates(event["after"])
+    held = off_plates(event["after"], list(plates))
     hold_v = float(np.mean([plates[name][last] for name in held])) if held else None
-    return {"start": first, "steady": steady, "hold_v": hold_v,
+    return {"start": first, "steady": steady, "forward": forward, "hold_v": hold_v,
             "settle_cycles": count, "slopes": slopes,
             "excursion_v": max(excursion(first[0], first[1], vdd), excursion(steady[0], steady[1], vdd))}
 
 
-def read_waves(path):
-    t, columns = measure.read_wrdata(path, WAVES, min_points=100)
-    plates = {name: columns[name] for name in PLATES}
-    currents = {name: columns[name] for name in SWITCHES}
-    return t, columns["p0"], columns["div_clk"], plates, currents
+def read_waves(path, view):
+    """Lane, divider and plates from plates.txt, whose plate names must be those of the view."""
+    if view not in VIEWS:
+        raise ValueError(f"unknown view {view!r}")
+    names = plate_names("xdco", flat=view == "extracted")
+    t, columns = measure.read_wrdata(path, ["p0", "div_clk", "div_rstb"] + names, min_points=100)
+    return t, columns["p0"], columns["div_clk"], {name: columns[name] for name in names}
+
+
+def read_junctions(path, t):
+    """Switch junction currents from junctions.txt, on the time points of plates.txt."""
+    own_t, currents = measure.read_wrdata(path, SWITCHES, min_points=100)
+    if own_t.shape != t.shape or not np.array_equal(own_t, t):
+        raise measure.MeasurementError(f"{path} is not on the time points of the plates")
+    return currents
 
 
 # REPORT
@@ -253,7 +300,8 @@ def label(event, near_band):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fine0, fine255, schedule, events, cpu_s = parse((folder / "run.log").read_text(errors="replace"))
+    log = (folder / "run.log").read_text(errors="replace")
+    fine0, fine255, schedule, events, cpu_s = parse(log)
     figures = measure.band_figures(fine0, fine255)
     if not figures["monotonic"]:
         print(f"# band frequencies not monotonic at {figures['non_monotonic_bands']}")
@@ -263,13 +311,17 @@ def main():
     if sorted(labels) != sorted(wanted):
         raise ValueError(f"expected records {wanted}, found {labels}")
 
-    t, lane, div, plates, currents = read_waves(folder / "plates.txt")
+    view = ring_view(log)
+    t, lane, div, plates = read_waves(folder / "plates.txt", view)
+    currents = read_junctions(folder / "junctions.txt", t) if view == "schematic" else None
+    if currents is None:
+        print("# no switch junction currents, as the dco was simulated from its extraction")
     level = vdd / 2
     counts = {ratio: divider_count(t, lane, div, *window, level)
               for ratio, window in divider_windows(schedule).items()}
     wrong = wrong_ratios(counts)
-    records = {name: event_figures(event, t, lane, plates, currents, level,
-                                   band_lsb_hz(fine0, fine255, event["after"]), vdd)
+    records = {name: event_figures(event, t, lane, plates, level,
+                                   band_lsb_hz(fine0, fine255, event["after"]), vdd, currents)
                for name, event in zip(labels, events)}
 
     for band in range(BANDS):
@@ -298,10 +350,11 @@ def main():
         if record["hold_v"] is not None:
             print(f"hold_v_{name} = {record['hold_v']:.3f}")
         for window, suffix in (("steady", ""), ("start", "_start")):
-            low, high, forward = record[window]
+            low, high = record[window]
             print(f"plate_low_v_{name}{suffix} = {low:.3f}")
             print(f"plate_high_v_{name}{suffix} = {high:.3f}")
-            print(f"plate_forward_na_{name}{suffix} = {forward * 1e9:.4g}")
+            if record["forward"] is not None:
+                print(f"plate_forward_na_{name}{suffix} = {record['forward'][window] * 1e9:.4g}")
         if name in judged:
             print(f"settle_cycles_{name} = {record['settle_cycles']}")
     print(f"plate_excursion_v = {max(record['excursion_v'] for record in records.values()):.3f}")

@@ -6,12 +6,15 @@ import json
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 from riedge import model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
 NETLIST = ROOT / "build" / "netlist" / "dco.spice"
+CONFIG = ROOT / "signoff" / "riedge.toml"
+LAYOUT_SCRIPT = ROOT / "layout" / "dco.py"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -30,6 +33,30 @@ def netlist_hash(path=NETLIST):
     if not kept:
         raise FitsError(f"{path} holds no netlist lines")
     return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
+def drawn_ring(config=CONFIG):
+    """True when the configuration simulates the dco from its layout."""
+    try:
+        data = tomllib.loads(pathlib.Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise FitsError(f"cannot read {config}: {problem}") from None
+    if data.get("library", {}).get("layout"):
+        return True
+    return any(cell.get("name") == "dco" and cell.get("layout") for cell in data.get("cell", []))
+
+
+def ring_hash(netlist=NETLIST, config=CONFIG, script=LAYOUT_SCRIPT):
+    """Hash of the ring that the fits were measured on. Once the dco is simulated from its
+    layout, the layout script is hashed too, because moving a wire changes the extracted
+    ring and leaves the schematic netlist as it was."""
+    digest = netlist_hash(netlist)
+    if not drawn_ring(config):
+        return digest
+    script = pathlib.Path(script)
+    if not script.exists():
+        raise FitsError(f"no layout script {script}")
+    return hashlib.sha256((digest + "\n").encode() + script.read_bytes()).hexdigest()
 
 
 def commit_label():
@@ -56,16 +83,17 @@ def find_fit(run_dir, corner):
     return saved
 
 
-def write_fits(run_dirs, out_dir=CASES, netlist=NETLIST, commit=None):
+def write_fits(run_dirs, out_dir=CASES, netlist=NETLIST, commit=None, config=CONFIG, script=LAYOUT_SCRIPT):
     """One logic_fit_CORNER.json for each corner from the run folder given for it."""
     if sorted(run_dirs) != sorted(CORNERS):
         raise FitsError(f"need a run folder for each of {', '.join(CORNERS)}, got {', '.join(run_dirs) or 'none'}")
-    digest = netlist_hash(netlist)
+    digest = ring_hash(netlist, config, script)
+    view = "the extracted ring" if drawn_ring(config) else "the schematic"
     commit = commit or commit_label()
     written = []
     for corner in CORNERS:
         saved = find_fit(run_dirs[corner], corner)
-        record = {"source": f"written by riedge.logic_fits from the model bench at {corner} on the schematic, "
+        record = {"source": f"written by riedge.logic_fits from the model bench at {corner} on {view}, "
                             f"commit {commit}; the ring noise is the bench's measured estimate",
                   "commit": commit, "dco_netlist_sha256": digest, "fit": saved["fit"], "extra": saved.get("extra", {})}
         path = pathlib.Path(out_dir) / f"logic_fit_{corner}.json"

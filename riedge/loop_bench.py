@@ -74,12 +74,17 @@ OFFSET_CYCLES = 40
 OFFSET_AVERAGE = 16
 OFFSET_PROBE_START = 50e-12
 SETTLE_START = 20e-12
-STEP_LSB = 4
+# The step is twelve carries of the dither tall, so that moving one carry by a cycle barely
+# moves the recovery rates. Fine gear slews it back in 80 to 90 cycles. The pull-in from
+# SETTLE_START (4.4 LSB at ff_cold) reaches the lock phase by cycle 34, before the 16 cycles
+# that give the phase the loop returns to. A later step lets the pull-in's integral unwind,
+# and the edge model then tells Kp 30% high from the nominal less often.
+STEP_LSB = 12
 STEP_AFTER = 48
 # The lock detector declares lock after two good 64-cycle windows in fine gear, which
 # begin when tracking does. The first can open before the released divider's first edges
 # (125 edges against 128 at ss_hot), so the final window opens after three and a few
-# cycles more.
+# cycles more. The step's response ends by STEP_AFTER + RESPONSE_CYCLES, 60 cycles before it.
 FINAL_AFTER = 204
 FINAL_CYCLES = 40
 
@@ -113,14 +118,19 @@ COSIM_OUTPUTS = (
     + ["ratio1", "ratio0", "div_rstb", "lock"]
 )
 CODE_NODES = [f"ft{i}" for i in range(15)] + [f"fb{i}" for i in range(4)]
+BAND_NODES = [f"band{i}" for i in range(5)]
 WAVES = ["ref_in", "refclk", "div_clk", "early", "p0", "l_lock", "l_div_rstb", "l_dco_en"] + CODE_NODES + ["i(vdd)"]
+RUN_WAVES = WAVES + BAND_NODES      # the runs of write_deck, whose band shows any hop
 HOLD_WAVES = ["ref_in", "div_clk", "early", "p0", "l_div_rstb", "l_dco_en"] + CODE_NODES
 
-# WAIT register for every run with the logic: bias wait 5 steps of two cycles (100 ns, over the
-# bias's 87.8 ns start from discharged nodes at ss_hot) and ring wait 4 cycles, the default.
-# Every cycle before the ring's enable costs about 15 CPU s at the uniform step, and the hold
-# run's measured drift shows whether the ring and bias had settled.
-WAIT_BYTE = (4 << 4) | 5
+# WAIT register for every run with the logic. The bench shortens the bias wait from the
+# register default of 8 steps (16 cycles) to 5 (10 cycles, 100 ns), because every cycle before
+# the ring's enable costs about 15 CPU s of the whole-IP run at the uniform step, and 100 ns
+# still covers the bias's 87.8 ns start from discharged nodes at ss_hot. The default keeps
+# margin for the product, and the hold run's measured drift shows whether the bias had
+# settled here. The ring wait is the register default, read from the register block.
+BIAS_WAIT_STEPS = 5
+REGISTERS = ROOT / "rtl/regs.sv"
 
 # GEAR register: forced fine gear, track from presets, hold
 GEAR_FINE = 2
@@ -288,7 +298,7 @@ set xtrtol={TRTOL}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {waves} {wave_vectors(WAVES)}
+wrdata {waves} {wave_vectors(RUN_WAVES)}
 .endc
 .end
 """
@@ -359,7 +369,7 @@ class Runs:
             if trace.exists():
                 trace.replace(self.workdir / f"{name}_trace.txt")
             stored.write_text(key)
-        time, signals = measure.read_wrdata(waves, WAVES)
+        time, signals = measure.read_wrdata(waves, RUN_WAVES)
         self.steps[name] = len(time)
         return time, signals
 
@@ -495,12 +505,31 @@ class Session:
         self.log.close()
 
 
+def register_default(name, path=REGISTERS):
+    """A 4-bit reset value that the register block states as a localparam."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    values = re.findall(rf"^\s*localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", text, re.M)
+    if len(values) != 1:
+        raise BenchError(f"{path} states {name} as a 4-bit decimal localparam {len(values)} times, not once")
+    value = int(values[0])
+    if value > 15:
+        raise BenchError(f"{name} = {value} in {path} does not fit four bits")
+    return value
+
+
+def wait_byte(path=REGISTERS):
+    return (register_default("RING_WAIT_DEFAULT", path) << 4) | BIAS_WAIT_STEPS
+
+
 def presets_for(band, fine, hold=False, kp=KP_FINE, ki=KI_FINE):
     """Register presets. KP and KI are always written, so every run starts on the same cycle."""
     integer, fraction = figures.preset_bytes(fine)
     gear = GEAR_FINE | GEAR_TRACK | (GEAR_HOLD if hold else 0)
     return {"ratio": RATIO, "band": band, "fine": integer, "frac": fraction, "gear": gear, "kp": kp, "ki": ki,
-            "wait": WAIT_BYTE}
+            "wait": wait_byte()}
 
 
 def rising(time, signals, name, vdd):
@@ -825,25 +854,57 @@ def settle_runs(runs, behavioural, presets, lsb, offset_estimate):
     step_time = ref_times[ref_times > REF_PERIOD * step_cycle][0] - 1e-12
     after = (ref_times >= step_time - REF_PERIOD) & (ref_times < final_start)
     band = figures.BAND_LSB * lsb * REF_PERIOD
+    crossing_note = None
     try:
         response = measure.step_response(ref_times[after], error[after], step_time, band)
         result["step_zero_ns"] = response["zero_crossing"] * 1e9
         result["step_settle_ns"] = response["settling"] * 1e9
-        step_note = None
     except measure.MeasurementError as error_text:
-        step_note = str(error_text)
+        crossing_note = str(error_text)
     rows = np.loadtxt(runs.workdir / "settle_trace.txt", ndmin=2)
     trace = measure_trace(rows)
     all_edges = rising(time, signals, "ref_in", vdd)
     codes = fine_codes(time, signals, all_edges[:-1] + REF_PERIOD / 2, vdd)
     start_edge = int(np.argmin(np.abs(all_edges - ref_times[0])))
-    # a trace that does not line up with the waveform voids only the model comparison
-    state = None
+    step_edge = int(np.argmin(np.abs(all_edges - step_time)))
+
+    # Only the model comparison is voided by a trace that does not line up with the
+    # waveform, by lost divider edges, or by a response that left fine gear or its band.
+    state, step_note = None, None
     try:
+        if np.searchsorted(ref_times, step_time) != STEP_AFTER or step_edge - start_edge != STEP_AFTER:
+            raise BenchError("the settling run does not hold one divider edge a cycle up to its step")
         state = filter_state(rows, codes, start_edge)
+        bands = band_codes(time, signals, all_edges[:-1] + REF_PERIOD / 2, vdd)
+        held_fine_gear(rows, bands, step_edge, step_edge + figures.RESPONSE_CYCLES)
     except BenchError as error_text:
-        step_note = step_note or f"the logic trace does not line up with the settling run: {error_text}"
-    return result, (ref_times, error, step_time, band, step, step_cycle - first, state), trace, step_note
+        step_note = str(error_text)
+    step_run = {"ref_times": ref_times, "error": error, "step_time": step_time, "band": band, "step": step,
+                "step_index": STEP_AFTER, "state": state, "crossing_note": crossing_note}
+    return result, step_run, trace, step_note
+
+
+def band_codes(time, signals, instants, vdd):
+    """Band code on the IP's ports at the given instants."""
+    return sum(sampled(time, signals, f"band{i}", instants, vdd) << i for i in range(5))
+
+
+def held_fine_gear(rows, bands, first, stop):
+    """Fails unless the logic was in fine gear and the ports held one band from edge first
+    to edge stop. Trace row n holds the gear that the decision of edge n - 1 was taken in,
+    and bands[n] the band applied after edge n."""
+    rows, bands = np.asarray(rows), np.asarray(bands)
+    if rows.ndim != 2 or rows.shape[1] < 6:
+        raise BenchError("the logic trace has too few columns for the gear")
+    if not 0 <= first < stop < min(rows.shape[0] - 1, bands.size):
+        raise BenchError(f"edges {first} to {stop} lie outside the logic trace or the waveform")
+    gear = rows[first + 1:stop + 2, 5]
+    if not np.all(gear == 1):
+        changed = first + int(np.flatnonzero(gear != 1)[0])
+        raise BenchError(f"the logic left fine gear at edge {changed}, inside the step's response")
+    if np.unique(bands[first:stop + 1]).size != 1:
+        changed = first + int(np.flatnonzero(bands[first:stop + 1] != bands[first])[0])
+        raise BenchError(f"the band changed from {bands[first]} at edge {changed}, inside the step's response")
 
 
 def phase_errors(time, signals, vdd):
@@ -880,7 +941,8 @@ def transistor_run(runs, session, preset, lock_phase, sign, lsb):
     vdd = session.vdd
     wanted = lock_phase + sign * START_ERROR
     writes_at = session.next_edge() + 1
-    session.write_registers(preset_writes(writes_at, preset))
+    writes = preset_writes(writes_at, preset)
+    session.write_registers(writes)
     start = writes_at + START_AFTER_WRITE
     time, signals = session.until(REF_PERIOD * (start - 0.5) + session.shift + 0.4e-9)
     ref_edges = rising(time, signals, "ref_in", vdd)
@@ -901,6 +963,19 @@ def transistor_run(runs, session, preset, lock_phase, sign, lsb):
     start_of(runs, time, signals)
     result = transistor_figures(time, signals, vdd, window_start, lsb, lock_phase)
     result["predicted_error"] = predicted
+    result["gains"] = decision_gains(writes, start, cycles)
+
+    # the logic's state at the first tracked edge, for the model's own pull-in
+    result["state"], result["state_note"] = None, None
+    try:
+        rows = np.loadtxt(session.workdir / runs.setup["trace"], ndmin=2)
+        all_edges = rising(time, signals, "ref_in", vdd)
+        codes = fine_codes(time, signals, all_edges[:-1] + REF_PERIOD / 2, vdd)
+        if start >= all_edges.size or abs(all_edges[start] - window_start) > REF_PERIOD / 4:
+            raise BenchError(f"reference edge {start} is not the first tracked edge")
+        result["state"] = filter_state(rows, codes, start)
+    except (BenchError, ValueError, OSError) as error_text:
+        result["state_note"] = f"the logic trace does not give the state at the first tracked edge: {error_text}"
     return result
 
 
@@ -954,6 +1029,60 @@ def model_step(params, initial_error, step, step_cycle, cycles, state=None):
     """The edge model's response to the settling run's step, from the logic's filter state."""
     from riedge.model import phase_step
     return np.asarray(phase_step(params, initial_error, step, step_cycle, cycles, 1, state), dtype=float)
+
+
+def decision_gains(writes, start, cycles, kp=KP_PULL_IN, ki=KI_PULL_IN):
+    """Kp and Ki shifts of the decisions of edges start to start + cycles - 1, from the KP and
+    KI bytes before the writes and the writes (cycle, address, data) themselves."""
+    gains = []
+    for edge in range(start, start + cycles):
+        kp_byte, ki_byte = kp, ki
+        for cycle, address, data in writes:
+            if cycle < edge and address == 5:
+                kp_byte = data
+            elif cycle < edge and address == 6:
+                ki_byte = data
+        gains.append((kp_byte >> 4, ki_byte >> 4))
+    return gains
+
+
+def model_pull_in(params, initial_error, state, gains, seed=1):
+    """Phase error of the edge model at each reference edge from the logic's filter state at
+    the first, with the decision of edge k taken at gains[k] (Kp and Ki shifts).
+
+    This is the model's phase_step with a gain schedule and no step. The code in state is
+    applied up to the second edge, and the decision of edge k sets the code after edge k + 1."""
+    from riedge import model as edge_model
+
+    table, ratio, t_ref, _ = edge_model.check_phase_step(params)
+    if state is None or len(state) != 3:
+        raise BenchError("the pull-in needs the logic's code, integral and dither")
+    code, integral, dither = (int(value) for value in state)
+    if not (0 <= code <= 255 and 0 <= integral <= edge_model.TOP and 0 <= dither <= edge_model.FRACTION_MASK):
+        raise BenchError(f"filter state {state} is outside the filter's range")
+    if not np.isfinite(initial_error) or abs(initial_error) >= t_ref / 2:
+        raise BenchError("the initial error must lie within half a reference period")
+    rng = np.random.default_rng(seed)
+    ring = edge_model.EdgeModel(params["divider_delay_s"], params["sampler_offset_s"], params["sampler_aperture_s"],
+                                rng)
+    ring.ratio = ratio
+    ring.ring_running = True
+    loop = edge_model.LoopFilter()
+    loop.integral, loop.dither, loop.fine_code = integral, dither, code
+
+    frequency = table.frequency(0, code)
+    edge_model.start_divider(ring, frequency, initial_error, ratio, t_ref)
+
+    cycles = len(gains)
+    rising = [time for time, level in ring.advance(0.0, frequency) if level]
+    for k, (kp_shift, ki_shift) in enumerate(gains):
+        rising += [time for time, level in ring.advance((k + 1) * t_ref, table.frequency(0, code)) if level]
+        early = ring.decide(k * t_ref)
+        code = loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
+    rising = [time for time in rising if time > -t_ref / 2]
+    if len(rising) < cycles:
+        raise BenchError("the model's divider stopped before the last cycle")
+    return np.array(rising[:cycles]) - t_ref * np.arange(cycles)
 
 
 def start_sign(arguments, setup):
@@ -1049,6 +1178,7 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
     preset = figures.on_sixteenths(figures.fitted_preset((integer, integer + 1), (f_integer, f_next), 0.0, TARGET_HZ))
     presets = presets_for(band, preset)
     figures_out.update({
+        "wait_byte": presets["wait"],
         "wait_after_enable_cycles": hold["wait_cycles"], "hold_recentred": hold["recentred"],
         "fine_lsb_pct": lsb * 100, "fine_preset": preset,
         "f_integer_mhz": f_integer / 1e6, "f_next_mhz": f_next / 1e6, "f_hold_mhz": hold["frequency"] / 1e6,
@@ -1064,8 +1194,7 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
     # settling run on the behavioural oscillator and divider fitted to the hold run
     behavioural = fitted_behavioural(setup, workdir, "settling_fitted", band, integer, f_integer, lsb, hold)
     probed, _ = offset_probe(runs, behavioural, presets, "fitted")
-    settle, (ref_times, settle_error, step_time, step_band, step, step_after, state), trace, step_note = \
-        settle_runs(runs, behavioural, presets, lsb, probed)
+    settle, step_run, trace, step_note = settle_runs(runs, behavioural, presets, lsb, probed)
 
     # The behavioural probes missed the transistor sampler's threshold by up to 6 ps, so the
     # start is taken from the threshold that the hold run bracketed, where it did.
@@ -1077,9 +1206,8 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
         lock_phase = probed
         figures_out["lock_phase_from_hold"] = 0
         notes.append("the hold run's decisions did not bracket the sampler's threshold, so the start uses the probe")
-    if step_note:
-        notes.append(f"step_error_pct not measured: {step_note}")
-    plot_settle(arguments.plot or workdir / "lock_transient.png", ref_times, settle_error, trace, settle)
+    plot_settle(arguments.plot or workdir / "lock_transient.png", step_run["ref_times"], step_run["error"], trace,
+                settle)
 
     # transistor run from a deliberate start error
     transistor = transistor_run(runs, session, preset, lock_phase, sign, lsb)
@@ -1096,23 +1224,13 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
         "preset_int": presets["fine"], "preset_frac": presets["frac"],
     }
     step_error = None
-    if not step_note:
-        try:
-            model = model_step(params, settle_error[0], step, step_after, len(settle_error), state)
-        except ValueError as error_text:
-            model = None
-            notes.append(f"step_error_pct not printed: the edge model refused the fit: {error_text}")
-        if model is not None:
-            try:
-                step_error, _, model_response = figures.step_error_pct(ref_times, settle_error, step_time, model,
-                                                                       step_after, REF_PERIOD, step_band)
-                figures_out["step_model_zero_ns"] = model_response["zero_crossing"] * 1e9
-                figures_out["step_model_settle_ns"] = model_response["settling"] * 1e9
-            except measure.MeasurementError as error_text:
-                notes.append(f"step_error_pct not measured: {error_text}")
-            np.savetxt(workdir / "step_compare.txt",
-                       np.column_stack([np.arange(len(settle_error)), settle_error * 1e12, model * 1e12]),
-                       fmt="%.4f", header="cycle settling_run_ps model_ps")
+    if step_note:
+        notes.append(f"step_error_pct not measured: {step_note}")
+    else:
+        step_error = compare_step(params, step_run, workdir, figures_out, notes)
+
+    # model through the transistor run's own pull-in
+    compare_pull_in(dict(params, sampler_offset_s=lock_phase), transistor, workdir, figures_out, notes)
 
     locked = bool(settle["settle_locked"]) and figures.transistor_locked(checks)
     slew = figures.KP_FINE * lsb * REF_PERIOD
@@ -1148,6 +1266,71 @@ def finish(arguments, runs, session, hold, band, sign, figures_out, notes):
         print(f"  {cycle:2d} {(error - lock_phase) * 1e12:+8.2f} {early} {code}", file=sys.stderr)
     if step_error is not None:
         figures_out["step_error_pct"] = step_error
+
+
+def compare_step(params, step_run, workdir, figures_out, notes):
+    """The edge model's response to the settling run's step, from the logic's state at the
+    run's first edge: step_error_pct, or None where it cannot be measured."""
+    error, step, step_index = step_run["error"], step_run["step"], step_run["step_index"]
+    try:
+        model = model_step(params, error[0], step, step_index, len(error), step_run["state"])
+    except ValueError as error_text:
+        notes.append(f"step_error_pct not printed: the edge model refused the fit: {error_text}")
+        return None
+    bench_means = np.full(error.size, np.nan)
+    model_means = np.full(error.size, np.nan)
+    centres, means = figures.centred_means(error)
+    bench_means[centres.astype(int)] = means
+    model_means[centres.astype(int)] = figures.centred_means(model)[1]
+    np.savetxt(workdir / "step_compare.txt",
+               np.column_stack([np.arange(error.size) - step_index, error * 1e12, model * 1e12,
+                                bench_means * 1e12, model_means * 1e12]),
+               fmt="%.4f", header="cycle_after_step settling_run_ps model_ps settling_run_mean8_ps model_mean8_ps "
+                                  "(each mean over the cycle, the 3 before and the 4 after)")
+
+    if step_run["crossing_note"]:
+        notes.append(f"step_crossing_error_pct not measured: {step_run['crossing_note']}")
+    else:
+        try:
+            crossing, _, model_response = figures.step_crossing_error_pct(
+                step_run["ref_times"], error, step_run["step_time"], model, step_index, REF_PERIOD, step_run["band"])
+            figures_out["step_crossing_error_pct"] = crossing
+            figures_out["step_model_zero_ns"] = model_response["zero_crossing"] * 1e9
+            figures_out["step_model_settle_ns"] = model_response["settling"] * 1e9
+        except measure.MeasurementError as error_text:
+            notes.append(f"step_crossing_error_pct not measured: {error_text}")
+    try:
+        figures_out["step_rms_fraction"] = figures.step_rms_fraction(error, model, step_index, step)
+        step_error, cycles = figures.step_error_pct(error, model, step_index, step)
+    except measure.MeasurementError as error_text:
+        notes.append(f"step_error_pct not measured: {error_text}")
+        return None
+    for fraction, bench_cycles, model_cycles in zip(figures.RECOVERY_FRACTIONS, cycles["bench_cycles"],
+                                                    cycles["model_cycles"]):
+        figures_out[f"step_run_cycles_{fraction * 100:.0f}"] = bench_cycles
+        figures_out[f"step_model_cycles_{fraction * 100:.0f}"] = model_cycles
+    return step_error
+
+
+def compare_pull_in(params, transistor, workdir, figures_out, notes):
+    """The edge model through the transistor run's pull-in and judged cycles, from the
+    logic's state at its first tracked edge: transistor_model_rms_ps, a printed figure."""
+    error = transistor["error"]
+    if transistor["state_note"]:
+        notes.append(f"transistor_model_rms_ps not printed: {transistor['state_note']}")
+        return
+    if not np.all(np.isfinite(error)):
+        notes.append("transistor_model_rms_ps not printed: the transistor run lost divider edges")
+        return
+    try:
+        model = model_pull_in(params, error[0], transistor["state"], transistor["gains"])
+    except (ValueError, BenchError) as error_text:
+        notes.append(f"transistor_model_rms_ps not printed: the edge model refused the fit: {error_text}")
+        return
+    figures_out["transistor_model_rms_ps"] = float(np.sqrt(np.mean((model - error) ** 2))) * 1e12
+    np.savetxt(workdir / "transistor_compare.txt",
+               np.column_stack([np.arange(error.size), error * 1e12, model * 1e12, transistor["codes"]]),
+               fmt="%.4f", header="cycle transistor_run_ps model_ps transistor_code")
 
 
 def report(runs, figures_out, notes):

@@ -14,6 +14,10 @@ JUDGED_BAND_LSB = 2         # of LSB·T_ref about the mean phase
 BOTH_VALUES_CYCLES = 10
 LSB_TOLERANCE = 0.30
 BAND_LSB = 3                # settling run's phase band, fine LSB of phase
+STEP_AVERAGE = 8            # reference cycles in each centred mean of a step response
+STEP_BEFORE = 16            # cycles before a step that give the phase the loop returns to
+RECOVERY_FRACTIONS = (0.5, 0.9)
+RESPONSE_CYCLES = 96        # cycles after a step over which model and bench are compared
 DECISION_TOLERANCE = 2e-12
 
 
@@ -264,7 +268,7 @@ def settle_locked(error, lock_level, lsb, t_ref):
     return inside and bool(np.all(lock_level > 0.5)), inside
 
 
-def step_error_pct(bench_times, bench_error, step_time, model_error, step_cycle, t_ref, band):
+def step_crossing_error_pct(bench_times, bench_error, step_time, model_error, step_cycle, t_ref, band):
     """Larger relative difference, model against bench, in the time to the first zero
     crossing and in the settling time after a phase step, percent.
 
@@ -276,6 +280,84 @@ def step_error_pct(bench_times, bench_error, step_time, model_error, step_cycle,
     model = measure.step_response(model_times, model_error, t_ref * step_cycle - 1e-12, band)
     differences = [abs(model[key] - bench[key]) / bench[key] for key in ("zero_crossing", "settling")]
     return 100 * max(differences), bench, model
+
+
+def centred_means(values, width=STEP_AVERAGE):
+    """Mean of every run of width consecutive samples, and the place of its centre in samples."""
+    values = measure._series("values", values, width)
+    if int(width) != width or width < 1:
+        raise MeasurementError(f"averaging width {width!r} is not a whole number of samples")
+    means = np.convolve(values, np.ones(int(width)) / width, mode="valid")
+    return np.arange(means.size) + (width - 1) / 2, means
+
+
+def recovery_cycles(error, step_index, step, fractions=RECOVERY_FRACTIONS):
+    """Cycles from a phase step until the centred means of the error have recovered each
+    fraction of it.
+
+    error holds one sample a reference cycle, and from sample step_index on the reference
+    lies step later, so the error falls by step there (a negative step raises it). The loop
+    returns to the mean of the STEP_BEFORE samples before the step. Only means whose samples
+    all come after the step are searched, and each crossing is interpolated between them."""
+    error = measure._series("error", error, 2)
+    step = measure._number("step", step)
+    step_index = measure._number("step_index", step_index)
+    if step == 0:
+        raise MeasurementError("the step is zero")
+    if int(step_index) != step_index or not STEP_BEFORE <= step_index <= error.size - STEP_AVERAGE - 1:
+        raise MeasurementError(f"step at sample {step_index!r} leaves too few samples on either side of "
+                               f"{error.size} (at least {STEP_BEFORE} before it and {STEP_AVERAGE + 1} after)")
+    step_index = int(step_index)
+    settled = float(np.mean(error[step_index - STEP_BEFORE:step_index]))
+    moved = (settled - error[step_index]) / step
+    if moved < 0.5:
+        raise MeasurementError(f"the error moved {moved:.2f} of the step at the step, the wrong way or too little")
+
+    centres, means = centred_means(error[step_index:])
+    recovered = 1 - (settled - means) / step
+    cycles = []
+    for fraction in fractions:
+        if recovered[0] >= fraction:
+            raise MeasurementError(f"the first mean after the step has recovered {recovered[0]:.2f} of it, "
+                                   f"so the time to {fraction:.0%} is not resolved")
+        reached = np.flatnonzero(recovered >= fraction)
+        if reached.size == 0:
+            raise MeasurementError(f"the error never recovers {fraction:.0%} of the step")
+        k = reached[0]
+        cycles.append(float(centres[k - 1] + (fraction - recovered[k - 1]) / (recovered[k] - recovered[k - 1])))
+    return cycles
+
+
+def step_error_pct(bench_error, model_error, step_index, step, fractions=RECOVERY_FRACTIONS):
+    """Larger relative difference, model against bench, in the mean recovery rate to each
+    fraction of a phase step, percent.
+
+    Both errors hold one sample a reference cycle with the step at step_index. A rate is
+    the recovered phase over the cycles taken, so the ratio of rates is the inverse ratio
+    of the cycles."""
+    bench = recovery_cycles(bench_error, step_index, step, fractions)
+    model = recovery_cycles(model_error, step_index, step, fractions)
+    differences = [abs(bench_cycles / model_cycles - 1) for bench_cycles, model_cycles in zip(bench, model)]
+    return 100 * max(differences), {"bench_cycles": bench, "model_cycles": model}
+
+
+def step_rms_fraction(bench_error, model_error, step_index, step, cycles=RESPONSE_CYCLES):
+    """Rms difference of model and bench over the cycles that follow a phase step, as a
+    fraction of the step."""
+    bench_error = measure._series("bench_error", bench_error, 1)
+    model_error = measure._series("model_error", model_error, 1)
+    step = measure._number("step", step)
+    step_index = measure._number("step_index", step_index)
+    if step == 0:
+        raise MeasurementError("the step is zero")
+    if int(step_index) != step_index or step_index < 0:
+        raise MeasurementError(f"step index {step_index!r} is not a sample")
+    stop = int(step_index) + cycles
+    if bench_error.size < stop or model_error.size < stop:
+        raise MeasurementError(f"the response needs {stop} samples, the bench has {bench_error.size} "
+                               f"and the model {model_error.size}")
+    difference = bench_error[int(step_index):stop] - model_error[int(step_index):stop]
+    return float(np.sqrt(np.mean(difference ** 2))) / abs(step)
 
 
 # LANE 0

@@ -465,12 +465,7 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed, filter
             raise ModelError(f"filter state {filter_state} is outside the filter's range")
         loop.integral, loop.dither, loop.fine_code = integral, dither, code
     frequency = table.frequency(band, code)
-    first, _ = model.thresholds()
-    t_first_ring = initial_error_s - model.delay
-    start = min(0.0, t_first_ring) - t_ref / 4
-    model.divider_running = True
-    model.phase = first + ratio - frequency * (t_first_ring - start)
-    model.start(start)
+    start_divider(model, frequency, initial_error_s, ratio, t_ref)
 
     references = [ref_edge(0)]
     rising = [time for time, level in model.advance(references[0], frequency) if level]
@@ -956,3 +951,13 @@ def drift_run(fit, ratio, quantity, rate_lsb_per_s, seed, course=None, ref_perio
             "worst_hop_ps": hits[worst] * 1e12 if hits else 0.0,
             "lag_before_worst_hop_ps": lags[worst] * 1e12 if hits else 0.0,
             "slips": worst_slip, "cycles": cycles, "errors": errors, "integral": integral, "offset": offset}
+
+
+def start_divider(ring, frequency, initial_error_s, ratio, t_ref):
+    """Starts the ring a quarter period ahead, with its first divider edge at the initial error."""
+    first, _ = ring.thresholds()
+    t_first_ring = initial_error_s - ring.delay
+    start = min(0.0, t_first_ring) - t_ref / 4
+    ring.divider_running = True
+    ring.phase = first + ratio - frequency * (t_first_ring - start)
+    ring.start(start)

@@ -90,9 +90,22 @@ SAMPLER_WAIT = 150e-9
 COARSE_OFFSETS = np.arange(-400e-12, 601e-12, 25e-12)
 FINE_SPAN = 15e-12         # the coarse threshold is known to half of the coarse step
 FINE_STEP = 1e-12
+BRACKET_POINTS = 3         # fine points at the pins on either side of the threshold
+BRACKET_GAP = 1.5 * FINE_STEP
+
+# The latch outputs of two sweep points either side of the threshold part with a time constant
+# of 26 ps at tt, 35 ps at ss_hot and 19.8 ps at ff_cold. The trapezoidal rule turns a growing
+# mode's sign once the step passes twice its time constant, and a 50 ps limit let the decision
+# through in 30 to 40 ps steps, so the sweeps run at a fifth of the shortest time constant.
+# Every corner measures its own and fails where the step is coarser than a quarter of it.
+SAMPLER_STEP = 4e-12
+REGENERATION_STEPS = 4
+REGENERATION_LOW, REGENERATION_HIGH = 0.01, 0.3   # V, parting of the latch outputs fitted
+REGENERATION_POINTS = 8
+LATCH = ("xsamp.o1", "xsamp.o2")
 
 WAVES = ["p0", "div_clk", "div_rstb", "dco_en", "bias_en", "xip.vbn"]
-SAMPLER_WAVES = ["ref_in", "div", "early", "vbn"]
+SAMPLER_WAVES = ["ref_in", "div", "early", "vbn", *LATCH]
 
 
 class BenchError(RuntimeError):
@@ -192,7 +205,7 @@ def sampler_stop(offsets):
     return SAMPLER_WAIT + (len(offsets) + 1) * REF_PERIOD
 
 
-def sampler_deck(setup, offsets, waves):
+def sampler_deck(setup, offsets, waves, step=SAMPLER_STEP, names=SAMPLER_WAVES):
     """Bias and sampler with the reference through its source resistance and div from a kit
     buffer. Reference edge k rises at SAMPLER_WAIT + k T, and div rises offsets[k] later."""
     vdd = setup["vdd"]
@@ -224,7 +237,7 @@ xsamp vdd vss ref_in div vbn refclk early sampler
 xload_clk refclk vss vss vdd vdd refclk_load sky130_fd_sc_hd__buf_2
 xload_early early vss vss vdd vdd early_load sky130_fd_sc_hd__buf_2
 
-{control_block([f"tran 10p {stop:.6e} 0 50p", wrdata(waves, SAMPLER_WAVES)])}
+{control_block([f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", wrdata(waves, names)])}
 """
 
 
@@ -576,20 +589,36 @@ def sampler_decisions(time, signals, vdd, count):
     return np.array(offsets), np.array(decisions)
 
 
+def sampler_sweep(offsets, decisions):
+    """Offsets and decisions as arrays sorted by offset, refused if garbled."""
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions)
+    if offsets.ndim != 1 or offsets.shape != decisions.shape or len(offsets) < 2:
+        raise BenchError(f"a sampler sweep needs one decision for each of two or more offsets, got "
+                         f"{offsets.shape} and {decisions.shape}")
+    if not np.all(np.isfinite(offsets)) or not np.all((decisions == 0) | (decisions == 1)):
+        raise BenchError("a sampler sweep holds an offset that is not a number or a decision other than 0 or 1")
+    order = np.argsort(offsets, kind="stable")
+    return offsets[order], decisions[order].astype(int)
+
+
 def sampler_threshold(offsets, decisions):
-    """Offset at which decisions turn from early to late, and the width over which they mix."""
+    """Offset at which decisions turn from early (1) to late (0), and the gap between the two
+    points that bracket it. A noiseless latch at a step that resolves its decision calls every
+    offset below the threshold early and every one above it late, so a decision out of that
+    order was made by the time step and fails the sweep."""
+    offsets, decisions = sampler_sweep(offsets, decisions)
     if not decisions.any() or decisions.all():
         raise BenchError("the sampler gave one decision over the whole sweep")
-    order = np.argsort(offsets)
-    offsets, decisions = offsets[order], decisions[order]
     last_early = offsets[decisions == 1].max()
     first_late = offsets[decisions == 0].min()
     if offsets[decisions == 1].min() > first_late:
         raise BenchError("the sampler calls the divider early only when it is late: decision sign swapped")
-    if last_early < first_late:
-        return 0.5 * (last_early + first_late), first_late - last_early
-    mixed = offsets[(offsets >= first_late) & (offsets <= last_early)]
-    return float(np.median(mixed)), last_early - first_late + float(np.median(np.diff(mixed)))
+    if last_early > first_late:
+        mixed = offsets[(offsets >= first_late) & (offsets <= last_early)]
+        raise BenchError(f"{len(mixed)} sampler decisions from {first_late * 1e12:.2f} to {last_early * 1e12:.2f} ps "
+                         f"at the pins are out of order, so the time step decides them")
+    return 0.5 * (last_early + first_late), first_late - last_early
 
 
 def fine_sweep(nominal, measured, coarse):
@@ -601,11 +630,70 @@ def fine_sweep(nominal, measured, coarse):
 
 
 def fine_threshold(offsets, decisions, fine_offsets, fine_decisions):
-    """Threshold and aperture from both sweeps. A fine sweep with one decision throughout
-    missed the threshold, and the aperture would read the gap to the coarse sweep."""
+    """Threshold and aperture from both sweeps. The fine sweep must hold BRACKET_POINTS points
+    on either side of the threshold and bracket it within BRACKET_GAP, or the aperture would
+    read the gap to the coarse sweep or a hole in the fine one."""
+    offsets, decisions = sampler_sweep(offsets, decisions)
+    fine_offsets, fine_decisions = sampler_sweep(fine_offsets, fine_decisions)
     if not fine_decisions.any() or fine_decisions.all():
         raise BenchError("the fine sampler sweep holds one decision throughout, so it missed the threshold")
-    return sampler_threshold(np.concatenate([offsets, fine_offsets]), np.concatenate([decisions, fine_decisions]))
+    threshold, aperture = sampler_threshold(np.concatenate([offsets, fine_offsets]),
+                                            np.concatenate([decisions, fine_decisions]))
+    below, above = np.sum(fine_offsets < threshold), np.sum(fine_offsets > threshold)
+    if min(below, above) < BRACKET_POINTS:
+        raise BenchError(f"the fine sampler sweep holds {below} points below and {above} above the threshold "
+                         f"at {threshold * 1e12:.2f} ps, {BRACKET_POINTS} needed on each side")
+    if aperture > BRACKET_GAP:
+        raise BenchError(f"the sampler's threshold is bracketed by points {aperture * 1e12:.2f} ps apart at the "
+                         f"pins, more than {BRACKET_GAP * 1e12:.2f} ps")
+    return threshold, aperture
+
+
+def regeneration_time(time, signals, vdd, offsets, decisions):
+    """Time constant with which the latch outputs' difference (o1 - o2) of the two sweep points
+    that bracket the threshold part, and the fewest solver points inside the fitted span. Each
+    trace is timed from its own reference edge at the pins."""
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions)
+    early = np.flatnonzero(decisions == 1)
+    late = np.flatnonzero(decisions == 0)
+    if not len(early) or not len(late):
+        raise BenchError("the regeneration needs an early and a late decision")
+    pair = (early[np.argmax(offsets[early])], late[np.argmin(offsets[late])])
+    refs = measure.crossings(time, signals["ref_in"], vdd / 2, "rise")
+    refs = refs[refs > SAMPLER_WAIT - 1e-9]
+    if len(refs) < len(offsets):
+        raise BenchError("the sampler run lacks reference edges for the regeneration")
+    grid = np.arange(0.0, REF_PERIOD / 2, FINE_STEP / 10)
+    difference = signals[LATCH[0]] - signals[LATCH[1]]
+    traces = [np.interp(refs[k] + grid, time, difference) for k in pair]
+    parting = np.abs(traces[0] - traces[1])
+    beyond = np.flatnonzero(parting > REGENERATION_HIGH)
+    if not len(beyond):
+        raise BenchError(f"the latch outputs of the bracketing points never part by {REGENERATION_HIGH} V")
+    inside = np.flatnonzero(parting[:beyond[0]] < REGENERATION_LOW)
+    if not len(inside):
+        raise BenchError(f"the latch outputs of the bracketing points part by {REGENERATION_LOW} V at once")
+    span = slice(inside[-1] + 1, beyond[0])
+    if span.stop - span.start < 3:
+        raise BenchError("the latch outputs part too fast to fit")
+    slope = np.polyfit(grid[span], np.log(parting[span]), 1)[0]
+    if not slope > 0:
+        raise BenchError("the latch outputs of the bracketing points do not part")
+    window = (grid[span.start], grid[span.stop - 1])
+    points = min(int(np.sum((time >= refs[k] + window[0]) & (time <= refs[k] + window[1]))) for k in pair)
+    return 1 / slope, points
+
+
+def check_regeneration(constant, points, step=SAMPLER_STEP):
+    """The sweep's step against the latch's regeneration at this corner."""
+    if not constant > 0 or not step > 0:
+        raise BenchError("the regeneration check needs a positive time constant and step")
+    if step > constant / REGENERATION_STEPS or points < REGENERATION_POINTS:
+        raise BenchError(f"the sampler sweep's {step * 1e12:.1f} ps step does not resolve the latch's regeneration "
+                         f"({constant * 1e12:.1f} ps, {points} solver points while its outputs part), which needs "
+                         f"a step of at most {constant / REGENERATION_STEPS * 1e12:.1f} ps and {REGENERATION_POINTS} "
+                         f"points")
 
 
 def fit_band_table(band_hz):
@@ -782,6 +870,8 @@ def side_runs(setup, workdir, with_noise):
     time, signals = load(workdir / "sampler_fine.txt", SAMPLER_WAVES, sampler_stop(fine_offsets))
     fine_measured, fine_decisions = sampler_decisions(time, signals, vdd, len(fine_offsets))
     offset, aperture = fine_threshold(offsets, decisions, fine_measured, fine_decisions)
+    regeneration, points = regeneration_time(time, signals, vdd, fine_measured, fine_decisions)
+    check_regeneration(regeneration, points)
 
     run_deck(workdir / "divider.sp", divider_deck(setup, "divider.txt"))
     time, signals = load(workdir / "divider.txt", DIVIDER_WAVES, 3 * DIVIDER_SEGMENT)
@@ -790,7 +880,8 @@ def side_runs(setup, workdir, with_noise):
                for index, ratio in enumerate((8, 7, 6))}
 
     ring_noise = measure_noise(workdir / "noise") if with_noise else None
-    return {"offset": offset, "aperture": aperture, "divider": divider, "ring_noise": ring_noise}
+    return {"offset": offset, "aperture": aperture, "regeneration": regeneration, "regeneration_points": points,
+            "divider": divider, "ring_noise": ring_noise}
 
 
 def measure_noise(workdir):
@@ -863,7 +954,8 @@ def block_runs(setup, workdir, with_noise=True):
              "lock_band": ring["band"], "centre_hz": centre, "fine_residual_lsb": fine_residual,
              "walk_scale": ring["scale"],
              "band_check": fit_band_table(ring["band_hz"]), "lsb": period_per_lsb * centre,
-             "divider_block_delay_s": block8["delay"]}
+             "divider_block_delay_s": block8["delay"], "sampler_step_s": SAMPLER_STEP,
+             "sampler_regeneration_s": side["regeneration"], "sampler_regeneration_points": side["regeneration_points"]}
     return fit, extra, side["ring_noise"]
 
 
@@ -995,6 +1087,10 @@ def print_fit(fit, extra):
         print(f"divider_ratio{ratio}_high_cycles = {high}")
     print(f"sampler_offset_ps = {fit['sampler_offset_s'] * 1e12:.2f}")
     print(f"sampler_aperture_ps = {fit['sampler_aperture_s'] * 1e12:.2f}")
+    if "sampler_regeneration_s" in extra:
+        print(f"sampler_step_ps = {extra['sampler_step_s'] * 1e12:.1f}")
+        print(f"sampler_regeneration_ps = {extra['sampler_regeneration_s'] * 1e12:.2f}")
+        print(f"sampler_regeneration_points = {extra['sampler_regeneration_points']}")
     print(f"bias_start_ns = {fit['bias_start_s'] * 1e9:.2f}")
     print(f"ring_start_ns = {fit['ring_start_s'] * 1e9:.2f}")
     if "walk_drift_lsb_per_cycle" in extra:

@@ -42,14 +42,14 @@ FINISH = 0.25e-9
 
 # CODE SEARCH
 FIRST_BAND = 8
-# The second band is guessed from the first band's period, with the period affine in
-# the band code, T(b) = T0 + c*b. The ratio c/T0 grows with the period: it was 0.053,
-# 0.065 and 0.077 at ff_cold, tt and ss_hot in the model bench's band tables (clean-clone
-# CI run of 31a7634, schematic), fitted here as a line in the band-8 period. A guess
-# that misses costs one more band probe, because the band itself comes from the
-# secant through the two measured bands.
-BAND_RATIO_AT_1NS = 0.054
-BAND_RATIO_PER_NS = 0.030
+# The period is nearly affine in the band code, so the band step is measured over this
+# many codes toward the target and the band nearest the target interpolated from it.
+BAND_SPAN = 2
+# Band step as a fraction of the faster band's period. The dco_bands bench gave 2.0 to
+# 6.5% a code over every band at tt (schematic), while a probe timed on a wrong edge
+# reads half or twice a period and lands far outside these bounds.
+BAND_STEP_MIN = 0.01
+BAND_STEP_MAX = 0.2
 MID_FINE = 128
 # Plates still settling after a band change moved the frequency by about 0.7% between
 # two fine probes at ss_hot, so the fine secant spans 64 codes (about 4%).
@@ -179,28 +179,52 @@ if {name} gt {high}
 end"""
 
 
-def second_band(target):
-    """Control lines that set band_code to the band guessed from the period of
-    band_first, one band toward the target where the guess is band_first itself."""
-    return f"""let band_ratio = {BAND_RATIO_AT_1NS} + {BAND_RATIO_PER_NS}*(period*1e9 - 1)
-{clip("band_ratio", 0.02, 0.2)}
-let band_code = floor((({target:.6e}/period)*(1 + band_first*band_ratio) - 1)/band_ratio + 0.5)
-{clip("band_code", 0, 31)}
-if band_code eq band_first
-  let band_code = band_first + 1
-  if period gt {target:.6e}
-    let band_code = band_first - 1
-  end
+def step_band(target):
+    """Control lines that set band_code BAND_SPAN codes from band_first toward the target,
+    or away from it where the range ends."""
+    return f"""let band_code = band_first + {BAND_SPAN}
+if period_first gt {target:.6e}
+  let band_code = band_first - {BAND_SPAN}
+end
+if band_code lt 0
+  let band_code = band_first + {BAND_SPAN}
+end
+if band_code gt 31
+  let band_code = band_first - {BAND_SPAN}
 end"""
+
+
+def nearest_band(target, first, second):
+    """Control lines that set band_code to the band nearest the target period on the line
+    through two timed bands, each given as the names of its band and period vectors. A pair
+    whose band step is out of bounds stops the run with a ring_error."""
+    (band_a, period_a), (band_b, period_b) = first, second
+    return f"""let band_span = {band_b} - {band_a}
+let period_low = {period_a}
+if {band_b} lt {band_a}
+  let period_low = {period_b}
+end
+let step_fraction = 0
+if band_span ne 0 & period_low gt 0
+  let step_fraction = ({period_b} - {period_a})/band_span/period_low
+end
+if not (step_fraction ge {BAND_STEP_MIN} & step_fraction le {BAND_STEP_MAX})
+  echo "ring_error band $&{band_b} timed at $&{period_b} s and band $&{band_a} at $&{period_a} s give a band step out of bounds"
+  quit 1
+end
+let band_code = floor({band_a} + ({target:.6e} - {period_a})/(step_fraction*period_low) + 0.5)
+{clip("band_code", 0, 31)}"""
 
 
 def control(vdd, nominal, waves):
     target = 1 / TARGET_HZ
-    # The band comes from a secant through two bands at fine 128, since the period
-    # is nearly affine in the band's capacitance. The fine code then comes from a
-    # secant through fine 128 and a code FINE_STEP away toward the target, both timed in
-    # that band. Every probe times one period in the same transient, the codes
-    # changing under a running ring, so the start-up is paid once.
+    # The band comes from secants through bands timed at fine 128, since the period is
+    # nearly affine in the band's capacitance. The first secant runs through the start
+    # band and a band BAND_SPAN away, and the second through the band it gives and that
+    # second band, so that the last band probed holds the result. The fine code then
+    # comes from a secant through fine 128 and a code FINE_STEP away toward the target,
+    # both timed in that band. Every probe times one period in the same transient, the
+    # codes changing under a running ring, so the start-up is paid once.
     parts = [f"""set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -233,14 +257,19 @@ end
 echo "ring_probe start $&band_code $&fine_code $&t_first $&t_edge"
 let band_first = band_code
 let period_first = period
-{second_band(target)}
-{probe(vdd, "band")}
+{step_band(target)}
+{probe(vdd, "step")}
 let band_second = band_code
-let band_estimate = band_code + ({target:.6e} - period)*(band_first - band_code)/(period_first - period)
-let band_code = floor(band_estimate + 0.5)
-{clip("band_code", 0, 31)}
+let period_second = period
+{nearest_band(target, ("band_first", "period_first"), ("band_second", "period_second"))}
 if band_code ne band_second
 {probe(vdd, "band")}
+let band_guess = band_code
+let period_guess = period
+{nearest_band(target, ("band_second", "period_second"), ("band_guess", "period_guess"))}
+if band_code ne band_guess
+{probe(vdd, "band")}
+end
 end
 let period_mid = period
 let fine_code = {MID_FINE + FINE_STEP}
@@ -400,7 +429,7 @@ def spacing_figure(errors):
 def fine_lsb(probes, band):
     """Relative frequency step of one fine code, from the two fine probes in the band."""
     inside = [(fine, 1 / (t_last - t_first)) for label, b, fine, t_first, t_last in probes
-              if b == band and label in ("band", "fine")]
+              if b == band and label in ("step", "band", "fine")]
     codes = {fine: frequency for fine, frequency in inside}
     if len(codes) < 2:
         raise BenchError(f"fewer than two fine codes were timed in band {band}")

@@ -183,34 +183,39 @@ def test_divider_windows_follow_the_schedule():
     assert windows[6] == pytest.approx((74.1e-9, 100e-9))
 
 
-# OFF PLATES
+# PLATES AND JUNCTIONS
 
 def test_plate_levels_take_the_worst_of_every_plate():
     t = np.linspace(0, 10e-9, 1001)
     plates = {"a": 0.9 + 0.5 * np.sin(2e9 * t), "b": 0.9 + 0.7 * np.cos(2e9 * t)}
-    currents = {"a": np.full(t.size, -1e-15), "b": np.where(t > 5e-9, 2e-9, -1e-15)}
-    low, high, forward = dco_bands.plate_levels(t, plates, currents, 0, 10e-9)
+    low, high = dco_bands.plate_levels(t, plates, 0, 10e-9)
     assert low == pytest.approx(0.2, abs=1e-3)
     assert high == pytest.approx(1.6, abs=1e-3)
-    assert forward == pytest.approx(2e-9)
-    swapped = dco_bands.plate_levels(t, dict(reversed(list(plates.items()))),
-                                     dict(reversed(list(currents.items()))), 0, 10e-9)
-    assert swapped == pytest.approx((low, high, forward))
+    swapped = dco_bands.plate_levels(t, dict(reversed(list(plates.items()))), 0, 10e-9)
+    assert swapped == pytest.approx((low, high))
 
 
 def test_plate_levels_respect_the_window():
     t = np.linspace(0, 10e-9, 1001)
     plates = {"a": np.where(t < 2e-9, -0.6, 0.9)}
-    currents = {"a": np.where(t < 2e-9, 1e-6, -1e-15)}
-    low, high, forward = dco_bands.plate_levels(t, plates, currents, 4e-9, 10e-9)
-    assert (low, high, forward) == pytest.approx((0.9, 0.9, -1e-15))
-    assert dco_bands.plate_levels(t, plates, currents, 0, 10e-9)[2] == pytest.approx(1e-6)
+    assert dco_bands.plate_levels(t, plates, 4e-9, 10e-9) == pytest.approx((0.9, 0.9))
+    assert dco_bands.plate_levels(t, plates, 0, 10e-9) == pytest.approx((-0.6, 0.9))
 
 
-def test_plate_levels_empty_window_fails():
+def test_junction_peak_takes_the_worst_switch_in_either_order():
+    t = np.linspace(0, 10e-9, 1001)
+    currents = {"a": np.full(t.size, -1e-15), "b": np.where(t > 5e-9, 2e-9, -3e-9)}
+    assert dco_bands.junction_peak(t, currents, 0, 10e-9) == pytest.approx(2e-9)
+    assert dco_bands.junction_peak(t, dict(reversed(list(currents.items()))), 0, 10e-9) == pytest.approx(2e-9)
+    assert dco_bands.junction_peak(t, currents, 0, 4e-9) == pytest.approx(-1e-15)
+
+
+def test_empty_window_fails():
     t = np.linspace(0, 10e-9, 1001)
     with pytest.raises(MeasurementError):
-        dco_bands.plate_levels(t, {"a": t}, {"a": t}, 11e-9, 12e-9)
+        dco_bands.plate_levels(t, {"a": t}, 11e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        dco_bands.junction_peak(t, {"a": t}, 11e-9, 12e-9)
 
 
 def test_excursion_takes_either_rail():
@@ -219,11 +224,21 @@ def test_excursion_takes_either_rail():
     assert dco_bands.excursion(0.1, 1.7, 1.8) == pytest.approx(-0.1)
 
 
-def test_off_plates_follow_the_band_code():
-    assert len(dco_bands.off_plates(31)) == 0
-    assert len(dco_bands.off_plates(0)) == 40
-    off = dco_bands.off_plates(16)
-    assert len(off) == 32 and "xip.xdco.xb3.s4" not in off and "xip.xdco.xb3.s0" in off
+def test_plate_names_of_both_views():
+    names = dco_bands.plate_names("xdco")
+    assert len(names) == 40 and names[:2] == ["xdco.xb0.s0", "xdco.xb0.s1"] and names[-1] == "xdco.xb7.s4"
+    assert dco_bands.plate_names("xdco", flat=True)[-1] == "xdco.xb7_s4"
+    assert dco_bands.PLATES[0] == "xip.xdco.xb0.s0"
+
+
+@pytest.mark.parametrize("flat", [False, True])
+def test_off_plates_follow_the_band_code(flat):
+    names = dco_bands.plate_names("xdco", flat)
+    joint = "_" if flat else "."
+    assert len(dco_bands.off_plates(31, names)) == 0
+    assert len(dco_bands.off_plates(0, names)) == 40
+    off = dco_bands.off_plates(16, names)
+    assert len(off) == 32 and f"xdco.xb3{joint}s4" not in off and f"xdco.xb3{joint}s0" in off
 
 
 # SETTLING
@@ -305,19 +320,97 @@ def test_labels_of_the_records():
         dco_bands.label(event("carry", 7, 8), 8)
 
 
-def test_short_plate_file_fails():
-    with pytest.raises(MeasurementError):
-        dco_bands.read_waves(CASES / "plates_short.txt")
+# RING VIEW AND WAVEFORM FILES
+
+@pytest.mark.parametrize("view", dco_bands.VIEWS)
+def test_view_known(view):
+    assert dco_bands.ring_view(f"Circuit: bands\ndco_view {view}\ndco_band 0 1 2\n") == view
 
 
-def test_plate_file_with_swapped_names_fails():
+@pytest.mark.parametrize("text", ["dco_band 0 1 2", "dco_view schematic\ndco_view schematic", "dco_view drawn",
+                                  "dco_view", "dco_view extracted schematic"])
+def test_missing_or_garbled_view_fails(text):
+    with pytest.raises(ValueError):
+        dco_bands.ring_view(text)
+
+
+def write_waves(path, names, columns, t):
+    rows = np.column_stack([t] + columns)
+    path.write_text(" ".join(["time"] + names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                                   for row in rows) + "\n")
+    return path
+
+
+def plate_file(path, view, t):
+    """Lanes at mid-rail and every plate at 0.1 V per bit, with plate xb2 s3 dipping to -0.25 V."""
+    names = dco_bands.plate_names("xdco", flat=view == "extracted")
+    plates = [np.full(t.size, 0.1 * int(name[-1])) for name in names]
+    plates[13] = np.where(t > 50e-12, -0.25, 0.3)
+    columns = [np.full(t.size, 0.9)] * 3 + plates
+    return write_waves(path, ["v(p0)", "v(div_clk)", "v(div_rstb)"] + [f"v({name})" for name in names], columns, t)
+
+
+@pytest.mark.parametrize("view", dco_bands.VIEWS)
+def test_plates_read_with_the_names_of_their_view(tmp_path, view):
+    t = np.arange(120) / 1e12
+    other = [name for name in dco_bands.VIEWS if name != view][0]
+    path = plate_file(tmp_path / "plates.txt", view, t)
+    times, lane, div, plates = dco_bands.read_waves(path, view)
+    assert np.array_equal(times, t) and np.all(lane == 0.9) and np.all(div == 0.9)
+    assert list(plates) == dco_bands.plate_names("xdco", flat=view == "extracted")
+    assert dco_bands.plate_levels(times, plates, 0, t[-1]) == pytest.approx((-0.25, 0.4))
     with pytest.raises(MeasurementError, match="expected"):
-        dco_bands.read_waves(CASES / "plates_swapped_names.txt")
+        dco_bands.read_waves(path, other)
+
+
+@pytest.mark.parametrize("view", dco_bands.VIEWS)
+@pytest.mark.parametrize("name, message", [("bands_plates_short.txt", "points"),
+                                           ("bands_plates_swapped.txt", "expected"),
+                                           ("bands_plates_mixed.txt", "expected")])
+def test_bad_plate_file_fails(view, name, message):
+    if view == "extracted" and name == "bands_plates_short.txt":
+        message = "expected"
+    with pytest.raises(MeasurementError, match=message):
+        dco_bands.read_waves(CASES / name, view)
 
 
 def test_missing_plate_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        dco_bands.read_waves(tmp_path / "plates.txt")
+        dco_bands.read_waves(tmp_path / "plates.txt", "extracted")
+    with pytest.raises(ValueError):
+        dco_bands.read_waves(CASES / "bands_plates_short.txt", "drawn")
+
+
+def junction_file(path, t):
+    """Every switch at -1 fA, with the mr switch of xb5 s2 forward at 40 nA from 60 ps."""
+    columns = [np.full(t.size, -1e-15) for _ in dco_bands.SWITCHES]
+    columns[dco_bands.SWITCHES.index("@m.xdco.xb5.xmr2.msky130_fd_pr__nfet_01v8[ibd]")] = np.where(t > 60e-12, 40e-9,
+                                                                                                  -1e-15)
+    return write_waves(path, dco_bands.SWITCHES, columns, t)
+
+
+def test_junctions_known(tmp_path):
+    t = np.arange(120) / 1e12
+    currents = dco_bands.read_junctions(junction_file(tmp_path / "junctions.txt", t), t)
+    assert list(currents) == dco_bands.SWITCHES
+    assert dco_bands.junction_peak(t, currents, 0, t[-1]) == pytest.approx(40e-9)
+    assert dco_bands.junction_peak(t, currents, 0, 50e-12) == pytest.approx(-1e-15)
+
+
+def test_junctions_on_other_time_points_fail(tmp_path):
+    t = np.arange(120) / 1e12
+    path = junction_file(tmp_path / "junctions.txt", t)
+    with pytest.raises(MeasurementError, match="time points"):
+        dco_bands.read_junctions(path, t * 1.01)
+    with pytest.raises(MeasurementError, match="time points"):
+        dco_bands.read_junctions(path, t[:-1])
+
+
+def test_bad_junction_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="expected"):
+        dco_bands.read_junctions(CASES / "bands_junctions_swapped.txt", np.arange(3) * 1e-11)
+    with pytest.raises(MeasurementError):
+        dco_bands.read_junctions(tmp_path / "junctions.txt", np.arange(120) * 1e-12)
 
 
 # BAND WALK IN THE DECK
@@ -331,7 +424,7 @@ def walk_deck(tmp_path, stop_band=None):
     text = DECK.read_text()
     control = text[text.index(".control"):text.index(".endc")]
     control = "\n".join(line for line in control.splitlines()
-                        if not line.startswith(("save", "wrdata", "+ ")))
+                        if not line.strip().startswith(("save", "wrdata", "+ ")))
     control = control.replace("$ROOT", str(DECK.parent.parent))
     lines = [f"vc_b{bit} c_band{bit} 0 dc 0" for bit in range(5)]
     lines += [f"vc_t{unit} c_ft{unit} 0 dc 0" for unit in range(15)]
@@ -383,10 +476,78 @@ def test_deck_fails_where_the_ring_stops(tmp_path):
         dco_bands.parse(done.stdout)
 
 
+# RING VIEW IN THE DECK
+
+STANDIN_SWITCH = """.model standin nmos level=1
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+msky130_fd_pr__nfet_01v8 d g s b standin w=1u l=0.15u
+.ends"""
+
+
+def standin_ring(flat):
+    """Eight band cells of five plates on one ring node, each plate with its two switches. The
+    flat form is named as an extraction: xb0_s0 for the plates, devices renumbered."""
+    if flat:
+        lines = [".subckt dco vss x b"]
+        for node in range(8):
+            for bit in range(5):
+                plate, number = f"xb{node}_s{bit}", 5 * node + bit
+                lines += [f"c{number} x {plate} 10f", f"m{2 * number} {plate} b vss vss standin w=1u l=0.15u",
+                          f"m{2 * number + 1} {plate} 0 x vss standin w=1u l=0.15u"]
+        return "\n".join(lines + [".ends"])
+    cell = [".subckt band vss x b"]
+    for bit in range(5):
+        cell += [f"c{bit} x s{bit} 10f", f"xms{bit} s{bit} b vss vss sky130_fd_pr__nfet_01v8",
+                 f"xmr{bit} s{bit} 0 x vss sky130_fd_pr__nfet_01v8"]
+    ring = [".subckt dco vss x b"] + [f"xb{node} vss x b band" for node in range(8)]
+    return "\n".join(cell + [".ends"] + ring + [".ends"])
+
+
+def view_deck(tmp_path, flat):
+    """The deck's probes, view switch and waveform writes around a stand-in dco whose ring node
+    swings from -0.3 to 2.1 V, as signoff gives it from the schematic or, with the plate probes
+    renamed, from the extraction."""
+    text = DECK.read_text().replace("\n+", " ")
+    control = text[text.index(".control"):text.index(".endc")]
+    start = control[:control.index("let poll")]
+    writes = control[control.index("wrdata plates.txt"):control.index("rusage all")]
+    control = start + "tran 10p 2n\n" + writes
+    if flat:
+        control = re.sub(r"(?<![\w.])(xdco\.)xb(\d)\.", r"\1xb\2_", control)
+    deck = tmp_path / "view.sp"
+    deck.write_text("\n".join(["view stand-in", STANDIN_SWITCH, standin_ring(flat), "xdco vss x b dco",
+                               "vx x 0 sin(0.9 1.2 1e9)", "vb b 0 0", "vss vss 0 0", "vdd vdd 0 1.8",
+                               "vp p0 0 0.9", "vd div_clk 0 0.9", "vr div_rstb 0 0", control, ".endc", ".end", ""]))
+    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_probes_the_ring_in_both_views(tmp_path):
+    levels = {}
+    for view in dco_bands.VIEWS:
+        folder = tmp_path / view
+        folder.mkdir()
+        done = view_deck(folder, flat=view == "extracted")
+        assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout[-2000:]
+        assert dco_bands.ring_view(done.stdout) == view
+        t, _, _, plates = dco_bands.read_waves(folder / "plates.txt", view)
+        levels[view] = dco_bands.plate_levels(t, plates, 0, 2e-9)
+        if view == "schematic":
+            currents = dco_bands.read_junctions(folder / "junctions.txt", t)
+            assert dco_bands.junction_peak(t, currents, 0, 2e-9) > 1e-9
+            assert dco_bands.junction_peak(t, currents, 0, 0.3e-9) < 1e-12
+        else:
+            assert not (folder / "junctions.txt").exists()
+    assert levels["schematic"][0] < -0.1
+    assert levels["extracted"] == pytest.approx(levels["schematic"], abs=1e-3)
+
+
 # BENCH TOP
 
 ROOT = Path(__file__).parent.parent
 IDLE = {"xbias", "xsamp", "cw_ref_in", "cw_refclk", "cw_early", "cw_vbn", "cw_bias_en"}
+# supplies, code sources, their kit buffers, lane loads and the divider's load copy
+APPARATUS = re.compile(r"v\w*|xl_\w+|cl\d+|xload")
 LOAD_COPIES = {"xmpd0": "xmp0", "xmnd0": "xmn0", "xmpd1": "xmp1", "xmnd1": "xmn1"}
 LOAD_NODES = {"div": "in", "div1": "mid", "div2": "out", "vdd": "vdd", "vss": "vss"}
 
@@ -401,11 +562,46 @@ def subckt_elements(text, name):
             if line.strip() and not line.lstrip().startswith(("*", "."))]
 
 
+def top_lines(text):
+    """Top-level element lines of a deck as (first line number, number of lines, joined text in
+    lower case with single spaces), outside every subcircuit and the control section."""
+    found, depth, control = [], 0, False
+    lines = text.splitlines()
+    for number, line in enumerate(lines[1:], 1):
+        first = line.split()[0].lower() if line.split() else ""
+        depth += (first == ".subckt") - (first == ".ends")
+        control = (control or first == ".control") and first != ".endc"
+        if first.startswith("+") and found and found[-1][0] + found[-1][1] == number:
+            found[-1] = (found[-1][0], found[-1][1] + 1, found[-1][2] + " " + line.strip()[1:])
+        elif first and first[0] not in "*.+" and depth == 0 and not control:
+            found.append((number, 1, line))
+    return [(number, count, " ".join(joined.lower().split())) for number, count, joined in found]
+
+
+def nodes(line):
+    words = [word for word in line.split() if "=" not in word]
+    return words[1:-1] if words[0].startswith("x") else words[1:3]
+
+
 def top_differences(analog_text, deck_text):
-    """Lines found in only one of the analog top, less its bias and sampler, and the bench's own top."""
+    """Lines found in only one of the analog top, less its bias and sampler, and the deck's top
+    level less its own apparatus, then apparatus lines that touch a node inside the analog top."""
     analog = [line for line in subckt_elements(analog_text, "riedge_analog") if line.split()[0] not in IDLE]
-    bench = [line for line in subckt_elements(deck_text, "riedge_ring_divider") if line.split()[0] != "xload"]
-    return sorted(set(analog) ^ set(bench)) + (["repeated line"] if len(set(bench)) != len(bench) else [])
+    ports = set(re.search(r"(?im)^\.subckt\s+riedge_analog\s+(.*(?:\n\+.*)*)", analog_text)[1]
+                .replace("\n+", " ").lower().split())
+    inside = {node for line in analog for node in nodes(line)} - ports
+    top = [line for _, _, line in top_lines(deck_text)]
+    bench = [line for line in top if not APPARATUS.fullmatch(line.split()[0])]
+    touching = [line for line in top if APPARATUS.fullmatch(line.split()[0]) and inside & set(nodes(line))]
+    repeated = ["repeated line"] if len(set(bench)) != len(bench) else []
+    return sorted(set(analog) ^ set(bench)) + repeated + touching
+
+
+def ring_instances(deck_text):
+    """Top-level instances of the dco as (line count, whether the first line ends with the cell name)."""
+    lines = deck_text.splitlines()
+    return [(count, lines[number].split()[-1].lower() == "dco")
+            for number, count, line in top_lines(deck_text) if line.startswith("x") and line.split()[-1] == "dco"]
 
 
 def device(line):
@@ -444,9 +640,90 @@ def test_a_dropped_instance_is_caught():
         "xdum4 vdd vss aux4 riedge_aux_dummy"]
 
 
+def ring_lines():
+    analog = subckt_elements((ROOT / "spice/riedge_analog.spice").read_text(), "riedge_analog")
+    return sorted(line for line in analog if line.split()[0] not in IDLE)
+
+
 def test_a_deck_without_its_top_fails():
-    with pytest.raises(ValueError, match="riedge_ring_divider"):
-        top_differences((ROOT / "spice/riedge_analog.spice").read_text(), "title\n.end\n")
+    assert top_differences((ROOT / "spice/riedge_analog.spice").read_text(), "title\n.end\n") == ring_lines()
+
+
+def test_the_ring_top_inside_a_subcircuit_is_caught():
+    deck = DECK.read_text()
+    first = deck.index("xdco ")
+    last = deck.index("cw_div div_clk vss 15f\n") + len("cw_div div_clk vss 15f\n")
+    wrapped = deck[:first] + ".subckt ring vdd vss\n" + deck[first:last] + ".ends ring\n" + deck[last:]
+    assert top_differences((ROOT / "spice/riedge_analog.spice").read_text(), wrapped) == ring_lines()
+    assert ring_instances(wrapped) == []
+
+
+def test_a_repeated_or_extra_element_is_caught():
+    analog = (ROOT / "spice/riedge_analog.spice").read_text()
+    deck = DECK.read_text()
+    repeated = deck.replace("xbuf5 vdd vss n5 p5 aux5 phase_buffer\n", "xbuf5 vdd vss n5 p5 aux5 phase_buffer\n" * 2)
+    assert top_differences(analog, repeated) == ["repeated line"]
+    assert top_differences(analog, deck.replace("cl3 p3 vss 50f\n", "cl3 p3 vss 50f\ncx n3 vss 1f\n")) == [
+        "cx n3 vss 1f"]
+
+
+def test_apparatus_on_a_ring_node_is_caught():
+    deck = DECK.read_text().replace("cl3 p3 vss 50f\n", "cl3 p3 vss 50f\ncl8 aux3 vss 5f\n")
+    assert top_differences((ROOT / "spice/riedge_analog.spice").read_text(), deck) == ["cl8 aux3 vss 5f"]
+
+
+# RING INSTANCE AND PROBES
+
+def test_ring_sits_at_the_top_on_one_line():
+    assert ring_instances(DECK.read_text()) == [(1, True)]
+
+
+def test_a_ring_instance_over_two_lines_is_caught():
+    deck = DECK.read_text().replace(" n6 n7 dco\n", " n6 n7\n+ dco\n")
+    assert ring_instances(deck) == [(2, False)]
+    assert top_differences((ROOT / "spice/riedge_analog.spice").read_text(), deck) == []
+
+
+def probe_faults(deck_text):
+    """Control lines that probe a node outside the top-level dco, or a device outside the
+    branches taken only where the dco is simulated from its schematic."""
+    control = deck_text[deck_text.index(".control"):deck_text.index(".endc")].replace("\n+", " ")
+    faults, blocks = [], []
+    for line in control.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "if":
+            blocks.append({"if $schematic ne 0": True, "if $schematic = 0": False}.get(" ".join(words), None))
+        elif words[0] in ("while", "repeat", "dowhile", "foreach"):
+            blocks.append(None)
+        elif words[0] == "else" and blocks and blocks[-1] is not None:
+            blocks[-1] = not blocks[-1]
+        elif words[0] == "end" and blocks:
+            blocks.pop()
+        if re.search(r"(?i)\bxip\.|(?<![\w.])x(?!dco\.)\w+\.\w", line) or "@" in line and True not in blocks:
+            faults.append(line.strip())
+    return faults
+
+
+def test_probes_reach_only_the_top_level_ring():
+    deck = DECK.read_text()
+    assert probe_faults(deck) == []
+    assert len(re.findall(r"v\(xdco\.xb\d\.s\d\)", deck)) == 40
+    assert len(set(re.findall(r"@m\.xdco\.xb\d\.xm[sr]\d\.msky130_fd_pr__nfet_01v8\[ibd\]", deck))) == 80
+
+
+def test_a_device_probe_outside_the_schematic_branch_is_caught():
+    deck = DECK.read_text().replace("save vdd p0 div_clk div_rstb\n",
+                                    "save vdd p0 div_clk div_rstb @m.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd]\n")
+    assert probe_faults(deck) == ["save vdd p0 div_clk div_rstb @m.xdco.xb0.xms0.msky130_fd_pr__nfet_01v8[ibd]"]
+    swapped = DECK.read_text().replace("if $schematic ne 0\n", "if $schematic = 0\n")
+    assert len(probe_faults(swapped)) == 1
+
+
+def test_a_probe_under_another_instance_is_caught():
+    deck = DECK.read_text().replace("v(xdco.xb3.s2)", "v(xip.xdco.xb3.s2)")
+    assert len(probe_faults(deck)) == 1
 
 
 def sampler_netlist():

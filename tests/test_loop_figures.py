@@ -454,12 +454,12 @@ def step_trace(zero_cycle, settle_cycle, cycles=60, step_cycle=10):
     (8, 8, 20, 30, 50.0),
     (8, 8, 30, 20, 100 / 3),
 ])
-def test_step_error_pct(bench_zero, model_zero, bench_settle, model_settle, expected):
+def test_step_crossing_error_pct(bench_zero, model_zero, bench_settle, model_settle, expected):
     band = 5e-12
     bench = step_trace(bench_zero, bench_settle)
     model = step_trace(model_zero, model_settle)
     times = T_REF * np.arange(bench.size)
-    pct, bench_response, model_response = figures.step_error_pct(
+    pct, bench_response, model_response = figures.step_crossing_error_pct(
         times, bench, T_REF * 10 - 1e-12, model, 10, T_REF, band)
     ratio_zero = model_response["zero_crossing"] / bench_response["zero_crossing"]
     ratio_settle = model_response["settling"] / bench_response["settling"]
@@ -467,10 +467,124 @@ def test_step_error_pct(bench_zero, model_zero, bench_settle, model_settle, expe
     assert pct == pytest.approx(expected, abs=4)
 
 
-def test_step_error_pct_failures():
+def test_step_crossing_error_pct_failures():
     bench = step_trace(8, 20)
     times = T_REF * np.arange(bench.size)
     with pytest.raises(MeasurementError):
-        figures.step_error_pct(times, bench, T_REF * 10 - 1e-12, np.zeros(60), 10, T_REF, 5e-12)
+        figures.step_crossing_error_pct(times, bench, T_REF * 10 - 1e-12, np.zeros(60), 10, T_REF, 5e-12)
     with pytest.raises(MeasurementError):
-        figures.step_error_pct(times, bench, T_REF * 10 - 1e-12, bench[:5], 10, T_REF, 5e-12)
+        figures.step_crossing_error_pct(times, bench, T_REF * 10 - 1e-12, bench[:5], 10, T_REF, 5e-12)
+
+
+# PHASE STEP IN FINE GEAR
+
+STEP_LSB = 12
+STEP_INDEX = 48
+LSB_PHASE = LSB_TT * T_REF
+
+
+def slewing_cycles(fraction, kp=1 / 8, ki=1 / 1024, step_lsb=STEP_LSB):
+    """Cycles in which fine gear slews back a fraction of the step: kp·n + ki·n²/2 LSB."""
+    recovered = fraction * step_lsb
+    return (-kp + np.sqrt(kp ** 2 + 2 * ki * recovered)) / ki
+
+
+def slewing_error(kp=1 / 8, ki=1 / 1024, step_lsb=STEP_LSB, cycles=200, step_index=STEP_INDEX, lock=OFFSET):
+    """Phase error a cycle of a loop at the lock phase that takes a reference step of step_lsb
+    fine LSB of phase at step_index and slews it back by the fine-gear law, without dither."""
+    n = np.arange(cycles) - step_index
+    recovered = np.clip(kp * n + ki * n ** 2 / 2, 0, step_lsb)
+    error = np.full(cycles, lock)
+    after = n >= 0
+    error[after] = lock - (step_lsb - recovered[after]) * LSB_PHASE
+    return error
+
+
+def test_centred_means():
+    centres, means = figures.centred_means(np.arange(20.0), 8)
+    assert centres[0] == 3.5 and centres.size == 13
+    np.testing.assert_allclose(means, centres)
+    with pytest.raises(MeasurementError):
+        figures.centred_means(np.arange(5.0), 8)
+    with pytest.raises(MeasurementError):
+        figures.centred_means([1.0, np.nan] * 8, 8)
+
+
+def test_recovery_cycles_of_the_slewing_law():
+    """41.3 and 68.2 cycles to 50% and 90% of 12 LSB at Kp 1/8 and Ki 1/1024."""
+    cycles = figures.recovery_cycles(slewing_error(), STEP_INDEX, STEP_LSB * LSB_PHASE)
+    assert cycles == pytest.approx([41.3, 68.2], abs=0.1)
+    assert cycles == pytest.approx([slewing_cycles(0.5), slewing_cycles(0.9)], abs=0.05)
+    doubled = figures.recovery_cycles(slewing_error(kp=1 / 4, ki=4 / 1024), STEP_INDEX, STEP_LSB * LSB_PHASE)
+    assert doubled == pytest.approx([c / 2 for c in cycles], abs=0.1)
+
+
+def test_recovery_cycles_of_a_step_the_other_way():
+    error = 2 * OFFSET - slewing_error()
+    cycles = figures.recovery_cycles(error, STEP_INDEX, -STEP_LSB * LSB_PHASE)
+    assert cycles == pytest.approx([41.3, 68.2], abs=0.1)
+
+
+@pytest.mark.parametrize("kp, ki, expected", [
+    (1.3 / 8, 1 / 1024, (slewing_cycles(0.5) / slewing_cycles(0.5, 1.3 / 8) - 1)),   # 50% rules, 23.3%
+    (0.7 / 8, 1 / 1024, (1 - slewing_cycles(0.5) / slewing_cycles(0.5, 0.7 / 8))),   # 50% rules, 21.9%
+    (1 / 8, 2 / 1024, (slewing_cycles(0.9) / slewing_cycles(0.9, ki=2 / 1024) - 1)),  # 90% rules, 15.4%
+    (1 / 8, 1 / 1024, 0.0),
+])
+def test_step_error_pct_takes_the_larger_rate_difference(kp, ki, expected):
+    bench = slewing_error()
+    model = slewing_error(kp, ki)
+    pct, cycles = figures.step_error_pct(bench, model, STEP_INDEX, STEP_LSB * LSB_PHASE)
+    assert pct == pytest.approx(100 * expected, abs=0.3)
+    rates = [abs(b / m - 1) for b, m in zip(cycles["bench_cycles"], cycles["model_cycles"])]
+    assert pct == pytest.approx(100 * max(rates))
+
+
+def test_rates_fail_a_model_30_percent_fast_that_times_would_pass():
+    """In time to 50% a model with Kp 1.3 times the bench's is 18.9% off, in rate 23.3%."""
+    bench = slewing_error()
+    model = slewing_error(kp=1.3 / 8)
+    pct, cycles = figures.step_error_pct(bench, model, STEP_INDEX, STEP_LSB * LSB_PHASE)
+    time_difference = 1 - cycles["model_cycles"][0] / cycles["bench_cycles"][0]
+    assert 100 * time_difference == pytest.approx(18.9, abs=0.3)
+    assert pct > 20
+
+
+def test_step_error_pct_fails_garbled_responses():
+    step = STEP_LSB * LSB_PHASE
+    bench = slewing_error()
+    with pytest.raises(MeasurementError, match="NaN"):
+        figures.step_error_pct(bench, np.where(np.arange(bench.size) == 90, np.nan, bench), STEP_INDEX, step)
+    with pytest.raises(MeasurementError, match="90%"):
+        figures.step_error_pct(bench, slewing_error()[:110], STEP_INDEX, step)
+    stalled = bench.copy()
+    stalled[STEP_INDEX:] = np.minimum(bench[STEP_INDEX:], OFFSET - 0.2 * step)
+    with pytest.raises(MeasurementError, match="90%"):
+        figures.step_error_pct(bench, stalled, STEP_INDEX, step)
+    with pytest.raises(MeasurementError, match="wrong way"):
+        figures.step_error_pct(bench, 2 * OFFSET - bench, STEP_INDEX, step)
+    with pytest.raises(MeasurementError, match="wrong way"):
+        figures.step_error_pct(bench, bench, STEP_INDEX, -step)
+    with pytest.raises(MeasurementError, match="few samples"):
+        figures.step_error_pct(bench[40:], bench[40:], STEP_INDEX - 40, step)
+    with pytest.raises(MeasurementError, match="zero"):
+        figures.step_error_pct(bench, bench, STEP_INDEX, 0.0)
+    with pytest.raises(MeasurementError):
+        figures.step_error_pct(bench, bench, "48x", step)
+    with pytest.raises(MeasurementError, match="not resolved"):
+        figures.step_error_pct(bench, slewing_error(kp=2.0), STEP_INDEX, step)
+
+
+def test_step_rms_fraction():
+    step = STEP_LSB * LSB_PHASE
+    bench = slewing_error()
+    assert figures.step_rms_fraction(bench, bench + 0.1 * step, STEP_INDEX, step) == pytest.approx(0.1)
+    assert figures.step_rms_fraction(bench + 0.1 * step, bench, STEP_INDEX, -step) == pytest.approx(0.1)
+    alternating = bench + 0.2 * step * (-1) ** np.arange(bench.size)
+    assert figures.step_rms_fraction(bench, alternating, STEP_INDEX, step) == pytest.approx(0.2)
+    with pytest.raises(MeasurementError):
+        figures.step_rms_fraction(bench, bench[:100], STEP_INDEX, step)
+    with pytest.raises(MeasurementError):
+        figures.step_rms_fraction(bench, np.where(np.arange(bench.size) == 60, np.nan, bench), STEP_INDEX, step)
+    with pytest.raises(MeasurementError):
+        figures.step_rms_fraction(bench, bench, STEP_INDEX, 0.0)

@@ -1,5 +1,6 @@
 """The loop bench's staged ngspice run: reference shifts, register-write files and failures."""
 
+import pathlib
 import shutil
 
 import numpy as np
@@ -92,16 +93,32 @@ def test_session_deck_fills_every_field(tmp_path):
 
 def test_wait_byte_covers_the_bias_and_the_presets():
     """The bias wait (two cycles a step) outlasts the bias's 87.8 ns start at ss_hot and the
-    six preset writes that follow CTRL; the ring wait stays at its default of 4."""
+    six preset writes that follow CTRL, and stays below the register default; the ring wait
+    is the register default."""
     presets = loop_bench.presets_for(8, 94.5)
     bias_cycles = 2 * (presets["wait"] & 0xF)
-    assert presets["wait"] >> 4 == 4
+    assert presets["wait"] >> 4 == loop_bench.register_default("RING_WAIT_DEFAULT") == 4
     assert bias_cycles * REF_PERIOD > 87.8e-9
+    assert presets["wait"] & 0xF < loop_bench.register_default("BIAS_WAIT_DEFAULT") == 8
     writes_after_ctrl = len([key for key in ("kp", "ki", "band", "frac", "fine", "gear") if key in presets])
     assert bias_cycles > writes_after_ctrl
     deck = loop_bench.session_deck({"header": "h", "netlist": "n", "kit_cells": "k", "vdd": VDD, "vvp": "v"},
                                    presets, 100e-9, 12.5e-12)
     assert '"+wait=69"' in deck
+
+
+def test_wait_byte_takes_the_ring_wait_of_the_register_block():
+    cases = pathlib.Path(__file__).parent / "cases"
+    assert loop_bench.register_default("RING_WAIT_DEFAULT", cases / "regs_wait_plain.sv") == 6
+    assert loop_bench.register_default("BIAS_WAIT_DEFAULT", cases / "regs_wait_plain.sv") == 3
+    assert loop_bench.wait_byte(cases / "regs_wait_plain.sv") == (6 << 4) | loop_bench.BIAS_WAIT_STEPS
+
+
+@pytest.mark.parametrize("name", ["regs_wait_missing.sv", "regs_wait_twice.sv", "regs_wait_hex.sv",
+                                  "regs_wait_wide.sv", "regs_wait_absent.sv"])
+def test_wait_byte_fails_on_a_garbled_register_block(name):
+    with pytest.raises(BenchError):
+        loop_bench.wait_byte(pathlib.Path(__file__).parent / "cases" / name)
 
 
 def trace_rows(codes, integral=128 << 20, dither=0):
@@ -139,6 +156,47 @@ def test_filter_state_fails_on_a_short_or_garbled_trace():
         loop_bench.filter_state(rows[:5], codes[:4], 2)
     with pytest.raises(BenchError, match="outside"):
         loop_bench.filter_state(rows, codes, 10)
+
+
+def gear_rows(cycles, left_at=None):
+    """Logic trace rows in fine gear, out of it from row left_at on."""
+    rows = trace_rows([128] * (cycles - 1))
+    if left_at is not None:
+        rows[left_at:, 5] = 0
+    return rows
+
+
+def test_held_fine_gear_passes_a_steady_response():
+    loop_bench.held_fine_gear(gear_rows(200), np.full(200, 9), 60, 156)
+    # the gear left after the response, and the band changed just before and just after it
+    loop_bench.held_fine_gear(gear_rows(200, left_at=158), np.full(200, 9), 60, 156)
+    bands = np.full(200, 9)
+    bands[:60], bands[157:] = 8, 10
+    loop_bench.held_fine_gear(gear_rows(200), bands, 60, 156)
+
+
+def test_held_fine_gear_fails_a_gear_change_or_a_hop_inside():
+    with pytest.raises(BenchError, match="fine gear at edge 156"):
+        loop_bench.held_fine_gear(gear_rows(200, left_at=157), np.full(200, 9), 60, 156)
+    with pytest.raises(BenchError, match="fine gear at edge 60"):
+        loop_bench.held_fine_gear(gear_rows(200, left_at=61), np.full(200, 9), 60, 156)
+    bands = np.full(200, 9)
+    bands[100:] = 10
+    with pytest.raises(BenchError, match="band changed from 9 at edge 100"):
+        loop_bench.held_fine_gear(gear_rows(200), bands, 60, 156)
+    bands = np.full(200, 9)
+    bands[60] = 8
+    with pytest.raises(BenchError, match="band changed"):
+        loop_bench.held_fine_gear(gear_rows(200), bands, 60, 156)
+
+
+def test_held_fine_gear_fails_a_short_or_garbled_trace():
+    with pytest.raises(BenchError, match="outside"):
+        loop_bench.held_fine_gear(gear_rows(150), np.full(200, 9), 60, 156)
+    with pytest.raises(BenchError, match="outside"):
+        loop_bench.held_fine_gear(gear_rows(200), np.full(150, 9), 60, 156)
+    with pytest.raises(BenchError, match="columns"):
+        loop_bench.held_fine_gear(gear_rows(200)[:, :5], np.full(200, 9), 60, 156)
 
 
 def test_kit_buffer_gets_junctions():

@@ -404,14 +404,33 @@ def test_sampler_threshold_known_answer():
     assert aperture == pytest.approx(5e-12)
 
 
-def test_sampler_mixed_decisions_widen_the_aperture():
-    offsets = np.arange(0, 200e-12, 5e-12)
-    decisions = (offsets < 92e-12).astype(int)
-    decisions[np.isclose(offsets, 100e-12, rtol=0, atol=1e-15)] = 1
-    decisions[np.isclose(offsets, 85e-12, rtol=0, atol=1e-15)] = 0
-    threshold, aperture = model_bench.sampler_threshold(offsets, decisions)
-    assert 85e-12 <= threshold <= 100e-12
-    assert aperture == pytest.approx(20e-12)
+def test_sampler_decision_out_of_order_fails():
+    # the fine sweep's last point, 9 ps past the threshold, decided early by a coarse step
+    offsets = np.arange(70e-12, 98e-12, 1e-12)
+    decisions = (offsets < 88.5e-12).astype(int)
+    decisions[-1] = 1
+    for order in (slice(None), slice(None, None, -1)):
+        with pytest.raises(BenchError, match="out of order"):
+            model_bench.sampler_threshold(offsets[order], decisions[order])
+    decisions[-1] = 0
+    decisions[np.isclose(offsets, 80e-12, rtol=0, atol=1e-15)] = 0
+    with pytest.raises(BenchError, match="out of order"):
+        model_bench.sampler_threshold(offsets, decisions)
+
+
+@pytest.mark.parametrize("offsets, decisions", [
+    (np.array([0.0, np.nan, 2e-12]), np.array([1, 1, 0])),
+    (np.array([0.0, 1e-12, 2e-12]), np.array([1, 2, 0])),
+    (np.array([0.0, 1e-12, 2e-12]), np.array([1, 0])),
+    (np.array([0.0]), np.array([1])),
+    (np.zeros((2, 2)), np.ones((2, 2), int)),
+])
+def test_garbled_sampler_sweep_fails(offsets, decisions):
+    with pytest.raises(BenchError):
+        model_bench.sampler_threshold(offsets, decisions)
+    fine = np.arange(0, 20e-12, 1e-12)
+    with pytest.raises(BenchError):
+        model_bench.fine_threshold(offsets, decisions, fine, (fine < 9.5e-12).astype(int))
 
 
 @pytest.mark.parametrize("decisions", [np.ones(40, int), np.zeros(40, int),
@@ -714,15 +733,112 @@ def test_drift_run_counts_slips_beyond_the_reach():
     assert result["slips"] > 0
 
 
-def test_sampler_aperture_takes_the_fine_step_of_a_mixed_sweep():
-    coarse = np.arange(0, 200e-12, 25e-12)
-    fine = np.arange(80e-12, 100e-12, 1e-12)
-    offsets = np.concatenate([coarse, fine])
-    decisions = (offsets < 89.5e-12).astype(int)
-    decisions[np.isclose(fine, 87e-12, rtol=0, atol=1e-15).nonzero()[0] + len(coarse)] = 0
-    threshold, aperture = model_bench.sampler_threshold(offsets, decisions)
-    assert aperture == pytest.approx(3e-12, abs=0.01e-12)
-    assert 87e-12 <= threshold <= 89e-12
+def synthetic_sweeps(threshold, delay=21e-12, wobble=0.0, order=slice(None)):
+    """Coarse and fine sweeps of a noiseless latch with a known threshold at the pins, where
+    the pins sit delay after the nominal offsets and the coarse pins wobble by up to wobble."""
+    coarse = model_bench.COARSE_OFFSETS + delay + wobble * np.sin(np.arange(len(model_bench.COARSE_OFFSETS)))
+    coarse_decisions = (coarse < threshold).astype(int)
+    centre, _ = model_bench.sampler_threshold(coarse, coarse_decisions)
+    fine = model_bench.fine_sweep(model_bench.COARSE_OFFSETS, coarse, centre) + delay
+    return coarse[order], coarse_decisions[order], fine[order], (fine < threshold).astype(int)[order]
+
+
+@pytest.mark.parametrize("threshold", [91.45e-12, 97.6e-12, 85.1e-12, 110e-12])
+@pytest.mark.parametrize("wobble", [0.0, 2e-12])
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_sampler_threshold_and_aperture_known_answer(threshold, wobble, order):
+    found, aperture = model_bench.fine_threshold(*synthetic_sweeps(threshold, wobble=wobble, order=order))
+    assert abs(found - threshold) <= model_bench.FINE_STEP / 2 + 1e-16
+    assert aperture == pytest.approx(model_bench.FINE_STEP, abs=1e-16)
+
+
+def recorded_sweep(name):
+    case = json.loads((ROOT / "tests/cases/sampler_sweeps_tt.json").read_text())[name]
+    return (np.array(case["coarse_ps"]) * 1e-12, np.array(case["coarse_decisions"]),
+            np.array(case["fine_ps"]) * 1e-12, np.array(case["fine_decisions"]))
+
+
+def test_recorded_tt_sweeps_at_5_and_50_ps():
+    # the tt sweeps of the model bench at a 5 ps and a 50 ps step
+    threshold, aperture = model_bench.fine_threshold(*recorded_sweep("step_5ps"))
+    assert threshold == pytest.approx(91.962e-12, abs=0.002e-12)
+    assert aperture == pytest.approx(1.001e-12, abs=0.002e-12)
+    with pytest.raises(BenchError, match="out of order"):
+        model_bench.fine_threshold(*recorded_sweep("step_50ps"))
+
+
+def test_fine_sweep_near_its_end_or_with_a_hole_fails():
+    coarse = np.arange(-400e-12, 601e-12, 25e-12)
+    decisions = (coarse < 91e-12).astype(int)
+    fine = np.arange(70e-12, 93e-12, 1e-12)
+    with pytest.raises(BenchError, match="points below"):
+        model_bench.fine_threshold(coarse, decisions, fine, (fine < 91e-12).astype(int))
+    fine = np.arange(75e-12, 106e-12, 1e-12)
+    holed = fine[(fine < 88.5e-12) | (fine > 91.5e-12)]
+    with pytest.raises(BenchError, match="bracketed"):
+        model_bench.fine_threshold(coarse, decisions, holed, (holed < 90e-12).astype(int))
+
+
+def latch_waves(constant, step, early_first=True, vdd=1.8):
+    """Reference edges and latch outputs of a two-point sweep: the first point decides early
+    and the second late, and their outputs part as exp(t / constant) from 200 ps after the
+    reference edge, sampled every step."""
+    time = np.arange(0.0, model_bench.sampler_stop([0, 0]), step)
+    ref = np.zeros_like(time)
+    o1, o2 = np.zeros_like(time), np.zeros_like(time)
+    for k, sign in enumerate((1, -1) if early_first else (-1, 1)):
+        edge = model_bench.SAMPLER_WAIT + k * model_bench.REF_PERIOD
+        ref = np.maximum(ref, np.clip((time - edge) / 150e-12, 0, 1) * vdd
+                         * (time < edge + model_bench.REF_PERIOD / 2))
+        after = (time >= edge) & (time < edge + model_bench.REF_PERIOD)
+        half = 1e-3 * np.exp(np.clip((time[after] - edge - 200e-12) / constant, None, 10))
+        o1[after] = np.clip(0.5 + sign * half, 0, vdd)
+        o2[after] = np.clip(0.5 - sign * half, 0, vdd)
+    return time, {"ref_in": ref, "xsamp.o1": o1, "xsamp.o2": o2}
+
+
+@pytest.mark.parametrize("early_first", [True, False])
+def test_regeneration_time_known_answer(early_first):
+    time, signals = latch_waves(20e-12, 0.5e-12, early_first)
+    offsets = np.array([90e-12, 91e-12]) if early_first else np.array([91e-12, 90e-12])
+    constant, points = model_bench.regeneration_time(time, signals, 1.8, offsets, np.array([1, 0]) if early_first
+                                                     else np.array([0, 1]))
+    assert constant == pytest.approx(20e-12, rel=0.02)
+    # 10 mV to 300 mV of parting is ln(30) time constants
+    assert points == pytest.approx(20e-12 * math.log(30) / 0.5e-12, abs=2)
+    model_bench.check_regeneration(constant, points, step=constant / 5)
+
+
+def test_regeneration_check_refuses_a_coarse_step():
+    with pytest.raises(BenchError, match="does not resolve"):
+        model_bench.check_regeneration(20e-12, 100, step=6e-12)
+    with pytest.raises(BenchError, match="does not resolve"):
+        model_bench.check_regeneration(20e-12, model_bench.REGENERATION_POINTS - 1, step=1e-12)
+    time, signals = latch_waves(20e-12, 20e-12)
+    constant, points = model_bench.regeneration_time(time, signals, 1.8, np.array([90e-12, 91e-12]),
+                                                     np.array([1, 0]))
+    with pytest.raises(BenchError, match="does not resolve"):
+        model_bench.check_regeneration(constant, points, step=1e-12)
+    with pytest.raises(BenchError):
+        model_bench.check_regeneration(-20e-12, 100)
+
+
+def test_latch_outputs_that_never_part_fail():
+    time, signals = latch_waves(20e-12, 1e-12)
+    signals["xsamp.o2"] = signals["xsamp.o1"]
+    with pytest.raises(BenchError, match="never part"):
+        model_bench.regeneration_time(time, signals, 1.8, np.array([90e-12, 91e-12]), np.array([1, 0]))
+    with pytest.raises(BenchError):
+        model_bench.regeneration_time(time, signals, 1.8, np.array([90e-12, 91e-12]), np.array([1, 1]))
+
+
+def test_sampler_deck_runs_at_the_sampler_step_and_probes_the_latch(tmp_path):
+    setup = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "kit_cells": tmp_path / "k.spice",
+             "vdd": 1.8}
+    text = model_bench.sampler_deck(setup, np.array([0.0, 10e-12]), "sweep.txt")
+    step = f"{model_bench.SAMPLER_STEP:.3e}"
+    assert f"tran {step} {model_bench.sampler_stop([0, 0]):.6e} 0 {step}" in text
+    assert "v(xsamp.o1) v(xsamp.o2)" in text
 
 
 def test_ramp_skips_a_leg_of_no_length():

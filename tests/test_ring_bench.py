@@ -222,41 +222,123 @@ print all
         assert float(value) == pytest.approx(1.8 * wanted[name[2:]]), name
 
 
-# SECOND BAND
+# BAND SEARCH
 
-def guessed_band(tmp_path, period, first=8):
-    deck = tmp_path / "guess.sp"
-    deck.write_text(f"""guess
+TARGET = 1 / 800e6
+
+
+def control_result(tmp_path, lines):
+    """Run control lines on an idle circuit and return the process and the band_code they leave."""
+    deck = tmp_path / "search.sp"
+    deck.write_text(f"""search
 v1 a 0 1
 r1 a 0 1k
 .control
-let period = {period:.6e}
-let band_first = {first}
-{ring_bench.second_band(1 / 800e6)}
+{lines}
 echo "band_at $&band_code"
 quit
 .endc
 .end
 """)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0 and "Error" not in done.stdout + done.stderr
-    found = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("band_at")]
-    assert len(found) == 1
-    return int(float(found[0]))
+    found = [int(float(line.split()[1])) for line in done.stdout.splitlines() if line.startswith("band_at")]
+    return done, found
+
+
+def nearest(tmp_path, first, second):
+    (band_a, period_a), (band_b, period_b) = first, second
+    return control_result(tmp_path, f"""let band_a = {band_a}
+let period_a = {period_a:.9e}
+let band_b = {band_b}
+let period_b = {period_b:.9e}
+{ring_bench.nearest_band(TARGET, ("band_a", "period_a"), ("band_b", "period_b"))}""")
+
+
+def affine(band, start=1.0e-9, per_band=0.065e-9):
+    return start + per_band * band
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-@pytest.mark.parametrize("period, band", [
-    (1.3266e-9, 7),      # band 8 at tt in the model bench's table, 800 MHz in band 7
-    (1.7661e-9, 2),      # ss_hot, band 2
-    (1.0016e-9, 15),     # ff_cold, band 15
-    (1.26e-9, 7),        # a guess of band 8 itself steps toward a slower band
-    (1.24e-9, 9),        # or toward a faster one
-    (10e-9, 0),          # far too slow: clipped to the fastest band
-    (0.3e-9, 31),        # far too fast: clipped to the slowest band
+@pytest.mark.parametrize("first, second, start, per_band, band", [
+    (8, 6, 1.0e-9, 0.065e-9, 4),       # 800 MHz at band 3.85, reached from a slower pair
+    (6, 8, 1.0e-9, 0.065e-9, 4),       # the same pair in the other order
+    (8, 10, 0.7e-9, 0.035e-9, 16),     # 800 MHz at band 15.7, from a faster pair
+    (10, 8, 0.7e-9, 0.035e-9, 16),
+    (5, 7, 1.0e-9, 0.04e-9, 6),        # 800 MHz at band 6.25, between the two
+    (8, 6, 1.3e-9, 0.065e-9, 0),       # every band too slow: clipped to the fastest
+    (8, 10, 0.5e-9, 0.015e-9, 31),     # every band too fast: clipped to the slowest
 ])
-def test_second_band_guess(tmp_path, period, band):
-    assert guessed_band(tmp_path, period) == band
+def test_nearest_band_known(tmp_path, first, second, start, per_band, band):
+    done, found = nearest(tmp_path, (first, affine(first, start, per_band)), (second, affine(second, start, per_band)))
+    assert done.returncode == 0 and "Error" not in done.stdout + done.stderr, done.stdout[-1500:]
+    assert found == [band]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("second", [
+    (6, affine(8)),               # no change across two codes
+    (6, affine(10)),              # the faster band timed slower
+    (6, affine(6) / 2),           # timed on a wrong edge: half a period
+    (10, 2 * affine(10)),         # or two periods
+    (8, affine(8)),               # the same band twice
+    (6, -affine(6)),              # no period at all
+])
+def test_garbled_band_probe_is_rejected(tmp_path, second):
+    done, found = nearest(tmp_path, (8, affine(8)), second)
+    assert done.returncode != 0 and found == []
+    with pytest.raises(ring_bench.BenchError, match="band step out of bounds"):
+        ring_bench.parse_log(done.stdout)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("first, period, band", [
+    (8, 1.3e-9, 6),      # slow: toward the faster bands
+    (8, 1.2e-9, 10),     # fast: toward the slower bands
+    (1, 1.3e-9, 3),      # the range ends below band 0, so away from the target
+    (30, 1.2e-9, 28),    # and above band 31
+])
+def test_step_band_goes_toward_the_target(tmp_path, first, period, band):
+    done, found = control_result(tmp_path, f"let band_first = {first}\nlet period_first = {period:.6e}\n"
+                                           f"{ring_bench.step_band(TARGET)}")
+    assert done.returncode == 0 and "Error" not in done.stdout + done.stderr
+    assert found == [band]
+
+
+def search_deck(tmp_path, start, per_band, per_fine):
+    """The whole search around a stand-in ring of period start + per_band*band + per_fine*fine,
+    with the lanes and ring nodes as delayed copies of lane 0."""
+    vdd = 1.8
+    band = " + ".join(f"{2 ** bit}*v(l_band{bit})" for bit in range(5))
+    fine = " + ".join([f"16*v(l_ft{unit})" for unit in range(15)] + [f"{2 ** bit}*v(l_fb{bit})" for bit in range(4)])
+    period = f"({start:.6e} + {per_band:.6e}*({band})/{vdd} + {per_fine:.6e}*({fine})/{vdd})"
+    sources = [f"vs_{name} l_{name} 0 0" for name in ring_bench.LOGIC_OUTPUTS if name[:2] in ("ba", "ft", "fb")]
+    lanes = [f"bp{k} p{k} 0 v = {vdd / 2} - {vdd / 2}*cos(6.283185307*(v(phase) - {k / 8}))" for k in range(8)]
+    nodes = [f"bn{k} n{k} 0 v = {vdd / 2} - {vdd / 2}*cos(6.283185307*(v(phase) - {k / 8} + 0.02))" for k in range(8)]
+    deck = tmp_path / "search.sp"
+    deck.write_text("\n".join(["search stand-in", *sources, f"bf 0 phase i = 1/{period}", "cphase phase 0 1",
+                               "rphase phase 0 1e15", ".ic v(phase)=0", ".subckt standin_nodes phase", *nodes,
+                               ".ends", "xip phase standin_nodes", *lanes, ".control",
+                               ring_bench.control(vdd, False, tmp_path / "lanes.txt"), ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return ring_bench.parse_log(done.stdout)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("start, probes, nearest_code", [
+    # 800 MHz at band 5.25 and fine 159.4: the step band 6 is passed and band 5 probed
+    (1.0e-9, [("start", 8, 128), ("step", 6, 128), ("band", 5, 128), ("fine", 5, 192)], (5, 159)),
+    # 800 MHz at band 6.2 and fine 153.7: the step band holds it, so no band is probed again
+    (0.9618e-9, [("start", 8, 128), ("step", 6, 128), ("fine", 6, 192)], (6, 154)),
+])
+def test_search_finds_the_known_code(tmp_path, start, probes, nearest_code):
+    found = search_deck(tmp_path, start, 0.04e-9, 0.08e-9 / 255)
+    assert [probe[:3] for probe in found["probes"]] == probes
+    assert found["windows"]["nearest"][:2] == nearest_code
+    band = nearest_code[0]
+    assert ring_bench.fine_lsb(found["probes"], band) == pytest.approx(
+        TARGET / (start + 0.04e-9 * band + 0.08e-9 * 128 / 255) * 0.08e-9 / 255 / (start + 0.04e-9 * band + 0.08e-9 * 192 / 255),
+        rel=0.02)
 
 
 # RING NODES

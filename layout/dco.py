@@ -1,0 +1,478 @@
+"""Draws the ring oscillator `dco` in Magic from the kit's own devices and writes
+build/layout/dco.gds. Run from the project root with the klayout Python."""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import klayout.db as kdb
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
+NODES = 8
+BITS = 5
+GRID = 0.005
+
+# DEVICES
+# One finger each, with its own tap ring, gate contact on top and metal on the ring's sides.
+# Parallel fingers of one schematic device are drawn as separate devices, which LVS adds.
+NFET, PFET, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
+TYPES = {
+    "foot": (NFET, 11.0, 0.15),         # footer, four fingers make 44 um
+    "inv_n": (NFET, 3.09, 0.15),        # main NMOS, two make 6.18 um
+    "lat_n": (NFET, 2.06, 0.15),        # latch NMOS, two make 4.12 um
+    "inv_p": (PFET, 6.195, 0.15),       # main PMOS, two make 12.39 um
+    "lat_p": (PFET, 4.13, 0.15),        # latch PMOS, two make 8.26 um
+    "min_n": (NFET, 0.42, 0.15),        # hold, ties and the enable inverter
+    "min_p": (PFET, 0.42, 0.15),
+    "sw0": (NFET, 1.6, 0.15),           # band ground switches, one finger a bit
+    "sw1": (NFET, 2.4, 0.15),
+    "sw2": (NFET, 4.0, 0.15),
+    "sw3": (NFET, 6.0, 0.15),
+    "sw4": (NFET, 8.0, 0.15),
+    "trim": (PFET, 0.42, 1.45),         # fine trim piece
+    "trim_u": (PFET, 0.42, 0.71),       # dither piece
+    "drv_bp": (PFET, 0.84, 0.15),       # band drivers
+    "drv_gp": (PFET, 2.0, 0.15),
+    "drv_tp": (PFET, 1.0, 0.15),
+    "drv_n2": (NFET, 2.0, 0.15),
+    "drv_nl": (NFET, 0.42, 1.0),
+}
+# bit b has 2**b units; bits 0 and 1 are drawn a little larger, as in the schematic
+MIM_SIDE = {0: 2.18, 1: 2.14, 2: 2.1, 3: 2.1, 4: 2.1}
+MIM_UNITS = {bit: 2 ** bit for bit in range(BITS)}
+
+# WIRING PITCHES
+TRACK = 0.6                              # metal2 tracks
+TRACK_W = 0.3
+SPINE = 0.7                              # metal3 spines
+SPINE_W = 0.34
+BUS_PITCH = 0.8
+RING_GAP = 0.5                           # between the ring sides of neighbours, which Magic keeps apart
+
+# FLOORPLAN
+SLICE_W = 22.0
+DEVICE_X = 0.5                           # first ring side in a slice
+SPINE_SLOT = {f"s{bit}": bit for bit in range(BITS)} | {"in": 5, "lat": 6}
+X_SPINE = 10.45                          # node spine, near the middle of its vias
+VSS_SPINE = 21.05
+VDD_SPINE = 21.7
+MIM_LEFT = 4.6                           # capm.11: 1.34 um from the nearest bit spine
+MIM_PITCH = 3.96                         # units of every bit on one pitch, under the metal5 stripes
+MIM_ROW = 3.7                            # capm.11: 1.34 um from a unit to the next row's metal3
+MIM_ROWS = [4, 4, 4, 4, 3, 3, 2, 1, 0]   # bit of each row, bottom up
+DRIVER_W = 48.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self):
+        self.lines = []
+        self.vias = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.lines.append(f"box {x1}um {y1}um {x2}um {y2}um; paint {layer}")
+
+    def via(self, kind, x, y):
+        self.vias.append((snap(x), snap(y)))
+        if kind == 1:
+            self.rect("metal1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            self.rect("metal2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+            self.rect("m2contact", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+        elif kind == 2:
+            self.rect("metal2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+            self.rect("metal3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+            self.rect("m3contact", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+        elif kind == 3:
+            self.rect("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            self.rect("metal4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+            self.rect("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        else:
+            self.rect("metal4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+            self.rect("metal5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+            self.rect("via4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+
+    def place(self, cell, name, x, y):
+        self.lines.append(f"getcell {cell} child 0 0 parent {snap(x)}um {snap(y)}um")
+        self.lines.append(f"identify {name}")
+
+    def label(self, name, layer, x, y, index):
+        x, y = snap(x), snap(y)
+        self.lines.append(f"box {x}um {y}um {x}um {y}um; label {name} c {layer}")
+        self.lines.append(f"port {name} make {index}")
+
+
+def run_magic(script, log):
+    path = BUILD / (log + ".tcl")
+    path.write_text(script + "\nquit -noprompt\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(path)],
+                            cwd=BUILD, capture_output=True, text=True, timeout=3000)
+    (BUILD / (log + ".log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"layout: magic exited {result.returncode}, see {BUILD / (log + '.log')}")
+    return result.stdout
+
+
+# DEVICE TYPES
+def generate_types():
+    """Each device type is generated once, checked against what was asked, and read back."""
+    lines = ["load dco_types", "box 0 0 0 0"]
+    asked = {}
+    for index, (name, (model, width, length)) in enumerate(TYPES.items()):
+        asked[name] = (width, length)
+        lines.append(f"box {index * 20}um 0 {index * 20}um 0")
+        lines.append(f"magic::gencell sky130::{model} {name} w {width} l {length} nf 1 "
+                     "topc 1 botc 0 viagl 100 viagr 100")
+    for bit, side in MIM_SIDE.items():
+        name = f"mim{bit}"
+        asked[name] = (side, side)
+        lines.append(f"box {(len(TYPES) + bit) * 20}um 0 {(len(TYPES) + bit) * 20}um 0")
+        lines.append(f"magic::gencell sky130::{MIM} {name} w {side} l {side} bconnect 0")
+    lines.append("foreach inst [cellname list childinst dco_types] {"
+                 " puts \"TYPE $inst [instance list celldef $inst] [cellname property "
+                 "[instance list celldef $inst] parameters]\" }")
+    lines += ["writeall force", "gds write dco_types.gds"]
+    output = run_magic("\n".join(lines), "types")
+
+    cells = {}
+    for line in output.splitlines():
+        if not line.startswith("TYPE "):
+            continue
+        words = line.split()
+        name, cell, params = words[1], words[2], words[3:]
+        values = dict(zip(params[0::2], params[1::2]))
+        width, length = float(values["w"]), float(values["l"])
+        # gencell clamps a MIM side below 2.00 um to 2.00 with only a message
+        if abs(width - asked[name][0]) > 1e-6 or abs(length - asked[name][1]) > 1e-6:
+            sys.exit(f"layout: gencell made {name} {width} x {length} um, not {asked[name][0]} x {asked[name][1]} um")
+        cells[name] = cell
+    if set(cells) != set(asked):
+        sys.exit(f"layout: gencell returned no device for {sorted(set(asked) - set(cells))}")
+    return cells, read_terminals(cells)
+
+
+def read_terminals(cells):
+    layout = kdb.Layout()
+    layout.read(str(BUILD / "dco_types.gds"))
+    met1, li = layout.layer(68, 20), layout.layer(67, 20)
+    terminals = {}
+    for name, cell_name in cells.items():
+        if name.startswith("mim"):
+            continue
+        cell = layout.cell(cell_name)
+        boxes = sorted((shape.dbbox() for shape in cell.shapes(met1).each()), key=lambda box: box.left)
+        ring = min(shape.dbbox().bottom for shape in cell.shapes(li).each())
+        sides = [boxes[0], boxes[-1]]
+        inner = boxes[1:-1]
+        gate = max(inner, key=lambda box: box.top)
+        strips = sorted((box for box in inner if box is not gate), key=lambda box: box.left)
+        if len(strips) != 2:
+            sys.exit(f"layout: {name} has {len(strips)} source and drain strips, not 2")
+        terminals[name] = {
+            "side": sides[1].center().x, "side_top": sides[1].top, "side_bottom": sides[1].bottom,
+            "ring": ring, "gate": gate, "strips": strips, "top": cell.dbbox().top,
+        }
+    return terminals
+
+
+# CHANNELS
+# Each channel holds, bottom up, the gate tracks of the row below and the source, drain
+# and bulk tracks of the row above. A name in capitals is a global net whose track runs
+# across the whole block. Other tracks are local to a slice or to the driver column, which
+# share slots, and run only as far as their vias.
+def band_names(prefix):
+    return [f"{prefix}{bit}" for bit in range(BITS)]
+
+
+def slots(slice_nets, driver_nets):
+    count = max(len(slice_nets), len(driver_nets))
+    return list(zip(slice_nets + [None] * (count - len(slice_nets)), driver_nets + [None] * (count - len(driver_nets))))
+
+
+CHANNELS = [
+    {"lower": [], "upper": ["VSS"] + slots(["foot", "x"], [])},
+    {"lower": ["EN", "ENB", "VSS"] + slots(["in", "lat"], []), "upper": ["VDD"] + slots(["x"], [])},
+    {"lower": slots(["in", "lat"], []), "upper": ["VDD"] + [f"F{index}" for index in range(0, 5)]},
+    {"lower": slots(["x"], []), "upper": ["VDD"] + [f"F{index}" for index in range(5, 10)]},
+    {"lower": slots(["x"], []), "upper": ["VDD"] + [f"F{index}" for index in range(10, 15)]},
+    {"lower": slots(["x"], []),
+     "upper": ["VDD", "VSS"] + [f"U{index}" for index in range(4)] + slots(["x"] + band_names("s"), [])},
+    {"lower": band_names("G") + slots(["x"], []), "upper": ["VSS"] + slots(["x"] + band_names("s"), [])},
+    {"lower": band_names("G") + band_names("T"), "upper": []},
+]
+
+# The driver column sits below the slices with channels of its own, all local
+DRIVER_CHANNELS = [
+    {"lower": [], "upper": slots(["VSS", "enb"] + band_names("bn") + band_names("gd"), [])},
+    {"lower": slots(["en"] + band_names("bi") + band_names("bn"), []),
+     "upper": slots(["VDD", "enb"] + band_names("bn") + band_names("gd") + band_names("ti"), [])},
+    {"lower": slots(["en"] + band_names("bi") + band_names("bn"), []),
+     "upper": slots(["VSS"] + band_names("gd") + band_names("dw") + band_names("ti"), [])},
+    {"lower": slots(band_names("gd") + band_names("bn") + band_names("bi"), []), "upper": []},
+]
+
+# ROWS of the slice, bottom up: (type, gate, left strip, right strip), with the row's bulk
+# rail first. The band switches and ties sit just below the bank to keep the plates short.
+SLICE_ROWS = [
+    ("VSS", [("foot", "EN", "VSS", "foot")] * 4 + [("inv_n", "in", "foot", "x")] * 2
+     + [("lat_n", "lat", "foot", "x")] * 2 + [("min_n", "hold", "VSS", "x")]),
+    ("VDD", [("inv_p", "in", "VDD", "x")] * 2 + [("lat_p", "lat", "VDD", "x")] * 2),
+    ("VDD", [("trim", "x", f"F{index}", f"F{index}") for index in range(0, 5)]),
+    ("VDD", [("trim", "x", f"F{index}", f"F{index}") for index in range(5, 10)]),
+    ("VDD", [("trim", "x", f"F{index}", f"F{index}") for index in range(10, 15)]),
+    ("VDD", [("trim_u", "x", "U3", "U3"), ("trim_u", "x", "dither", "dither")]
+     + [("min_p", f"G{bit}", "x", f"s{bit}") for bit in range(BITS)]),
+    ("VSS", [(f"sw{bit}", f"G{bit}", "VSS", f"s{bit}") for bit in range(BITS)]
+     + [("min_n", f"T{bit}", "x", f"s{bit}") for bit in range(BITS)]),
+]
+# dither piece of each node (fb3 and one of fb0 to fb2, or none), as in the schematic
+DITHER = ["U2", "U1", "U2", "U0", "U2", "U1", "U2", "VSS"]
+
+# DRIVER COLUMN: band drivers and the enable inverter
+DRIVER_ROWS = [
+    ("VSS", [("min_n", f"bi{bit}", "VSS", f"bn{bit}") for bit in range(BITS)]
+     + [("drv_nl", f"bn{bit}", "VSS", f"gd{bit}") for bit in range(BITS)] + [("min_n", "en", "VSS", "enb")]),
+    ("VDD", [("drv_bp", f"bi{bit}", "VDD", f"bn{bit}") for bit in range(BITS)]
+     + [("drv_gp", f"bn{bit}", "VDD", f"gd{bit}") for bit in range(BITS)]
+     + [("drv_tp", f"bi{bit}", "VDD", f"ti{bit}") for bit in range(BITS)] + [("min_p", "en", "VDD", "enb")]),
+    ("VSS", [("drv_n2", f"gd{bit}", f"gd{bit}", f"dw{bit}") for bit in range(BITS)]
+     + [("drv_n2", f"bn{bit}", f"dw{bit}", "VSS") for bit in range(BITS)]
+     + [("drv_nl", f"bi{bit}", "VSS", f"ti{bit}") for bit in range(BITS)]),
+]
+
+
+def track_index(channel, group, net, column):
+    """Position of net's track in a channel group, for a slice (0) or the driver column (1)."""
+    for index, entry in enumerate(channel[group]):
+        if entry == net or (isinstance(entry, tuple) and entry[column] == net):
+            return index
+    return None
+
+
+class Plan:
+    """Track heights and row heights of one channel system, bottom up from y."""
+
+    def __init__(self, terminals, channels, rows, y):
+        self.terminals, self.channels = terminals, channels
+        self.tracks, self.rows = [], []
+        for number, channel in enumerate(channels):
+            lower = [y + TRACK * index for index in range(len(channel["lower"]))]
+            y += TRACK * len(channel["lower"])
+            upper = [y + TRACK * index for index in range(len(channel["upper"]))]
+            y += TRACK * len(channel["upper"])
+            self.tracks.append({"lower": lower, "upper": upper})
+            if number == len(rows):
+                break
+            ring = y + 0.5
+            top = max(ring - terminals[kind]["ring"] + terminals[kind]["top"] for kind, *_ in rows[number][1])
+            self.rows.append(ring)
+            y = top + 0.6
+        self.top = y
+
+    def track_y(self, number, group, net, column=0):
+        index = track_index(self.channels[number], group, net, column)
+        if index is None:
+            raise KeyError(f"no track for {net} in channel {number} {group}")
+        return self.tracks[number][group][index]
+
+
+def draw_row(drawing, plan, number, row, x0, names, tag):
+    rail, devices = row
+    ring = plan.rows[number]
+    x = x0
+    for position, (kind, gate, left, right) in enumerate(devices):
+        terminal = plan.terminals[kind]
+        x += terminal["side"]
+        y = ring - terminal["ring"]
+        drawing.place(CELLS[kind], f"{tag}_{number}_{position}", x, y)
+
+        # gate up to the channel above
+        pad = terminal["gate"]
+        track = plan.track_y(number + 1, "lower", names.get(gate, gate))
+        drawing.rect("metal1", x - 0.115, y + pad.bottom, x + 0.115, track)
+        drawing.via(1, x, track)
+
+        # strips and ring sides down to the channel below
+        for strip, net in zip(terminal["strips"], (left, right)):
+            track = plan.track_y(number, "upper", names.get(net, net))
+            drawing.rect("metal1", x + strip.left, track, x + strip.right, y + strip.bottom + 0.2)
+            drawing.via(1, x + strip.center().x, track)
+        track = plan.track_y(number, "upper", rail)
+        for side in (-terminal["side"], terminal["side"]):
+            drawing.rect("metal1", x + side - 0.115, track, x + side + 0.115, y + terminal["side_bottom"] + 0.2)
+            drawing.via(1, x + side, track)
+        x += terminal["side"] + RING_GAP
+    return x
+
+
+def spine(drawing, x, low, high, vias):
+    drawing.rect("metal3", x - SPINE_W / 2, low - 0.17, x + SPINE_W / 2, high + 0.17)
+    for y in vias:
+        drawing.via(2, x, y)
+
+
+def local_tracks(drawing, plan, left, right):
+    """Local tracks of one column, each from its first via to its last."""
+    for number, channel in enumerate(plan.channels):
+        for group in ("lower", "upper"):
+            for index, entry in enumerate(channel[group]):
+                if isinstance(entry, tuple) and entry[0]:
+                    y = snap(plan.tracks[number][group][index])
+                    used = [x for x, via_y in drawing.vias if via_y == y and left <= x <= right]
+                    if used:
+                        drawing.rect("metal2", min(used) - 0.2, y - TRACK_W / 2, max(used) + 0.2, y + TRACK_W / 2)
+
+
+def crossings(plan, net):
+    """Every track height of net in a channel system, global tracks included."""
+    found = []
+    for number, channel in enumerate(plan.channels):
+        for group in ("lower", "upper"):
+            for index, entry in enumerate(channel[group]):
+                if entry == net or (isinstance(entry, tuple) and entry[0] == net):
+                    found.append(plan.tracks[number][group][index])
+    return found
+
+
+def draw_slice(drawing, plan, node):
+    x0 = DRIVER_W + node * SLICE_W
+    names = {"hold": "ENB" if node == 0 else "VSS", "dither": DITHER[node]}
+    for number, row in enumerate(SLICE_ROWS):
+        draw_row(drawing, plan, number, row, x0 + DEVICE_X, names, f"n{node}")
+
+    # node, inverter input and latch input cross the whole bus
+    sources = {"x": node, "in": (node + 3) % NODES, "lat": (node + 4) % NODES}
+    for net, source in sources.items():
+        x = x0 + (X_SPINE if net == "x" else 0.45 + SPINE * SPINE_SLOT[net])
+        vias = crossings(plan, net) + [plan.bus[2 * source + 1]]
+        high = plan.via3 if net == "x" else max(vias)
+        spine(drawing, x, plan.bus[0], high, vias)
+    for net, x in (("VSS", VSS_SPINE), ("VDD", VDD_SPINE)):
+        vias = crossings(plan, net) + (plan.bus[0::2] if net == "VSS" else [])
+        spine(drawing, x0 + x, min(vias), max(vias), vias)
+
+    # band bank, bit 4 nearest the switches
+    rows_of = {}
+    for row, bit in enumerate(MIM_ROWS):
+        rows_of.setdefault(bit, []).append(row)
+    top_row = plan.mim + MIM_ROW * (len(MIM_ROWS) - 1)
+    columns = [x0 + MIM_LEFT + 1.98 + MIM_PITCH * unit - 0.73 for unit in range(4)]
+    for row, bit in enumerate(MIM_ROWS):
+        y = plan.mim + MIM_ROW * row
+        units = MIM_UNITS[bit] if bit < 2 else 4
+        for unit in range(units):
+            drawing.place(CELLS[f"mim{bit}"], f"n{node}_c{bit}_{row}_{unit}", columns[unit] + 0.73, y)
+        spine_x = x0 + 0.45 + SPINE * bit
+        drawing.rect("metal3", spine_x - SPINE_W / 2, y - 0.3, x0 + MIM_LEFT + 0.5, y + 0.3)
+
+        # Each unit's bottom plate has a metal4 strip beside its top plate, and metal4 over
+        # the top plate is full of vias, so every top plate is lifted to metal5 just above it.
+        for plate in columns[:units]:
+            drawing.rect("metal4", plate - 0.59, y + 0.5, plate + 0.59, y + 2.5)
+            drawing.via(4, plate, y + 1.85)
+
+    # One metal5 stripe over each column of units and a bar below the bank join the top
+    # plates, so that every unit has the same wiring to its node and the bits stay binary.
+    for plate in columns:
+        drawing.rect("metal5", plate - 0.8, plan.via3 - 0.8, plate + 0.8, top_row + 2.65)
+    drawing.rect("metal5", columns[0] - 0.8, plan.via3 - 0.8, max(columns[-1], x0 + X_SPINE) + 0.8, plan.via3 + 0.8)
+
+    # node spine from metal3 to metal5 below the bank
+    drawing.via(3, x0 + X_SPINE, plan.via3)
+    drawing.rect("metal4", x0 + X_SPINE - 0.8, plan.via3 - 0.8, x0 + X_SPINE + 0.8, plan.via3 + 0.8)
+    drawing.via(4, x0 + X_SPINE, plan.via3)
+    for bit in range(BITS):
+        vias = crossings(plan, f"s{bit}")
+        top = plan.mim + MIM_ROW * max(rows_of[bit])
+        spine(drawing, x0 + 0.45 + SPINE * bit, min(vias), top, vias)
+    local_tracks(drawing, plan, x0, x0 + SLICE_W - 0.1)
+
+
+def draw_driver(drawing, driver, main):
+    for number, row in enumerate(DRIVER_ROWS):
+        draw_row(drawing, driver, number, row, 1.0, {}, "drv")
+    nets = [f"{kind}{bit}" for kind in ("bi", "bn", "gd", "ti") for bit in range(BITS)] + ["en", "enb", "VSS", "VDD"]
+    joined = {f"gd{bit}": f"G{bit}" for bit in range(BITS)} | {f"ti{bit}": f"T{bit}" for bit in range(BITS)}
+    joined |= {"en": "EN", "enb": "ENB", "VSS": "VSS", "VDD": "VDD"}
+    spines = {}
+    for index, net in enumerate(nets):
+        x = DRIVER_W - 1.5 - SPINE * index
+        vias = crossings(driver, net) + (crossings(main, joined[net]) if net in joined else [])
+        spine(drawing, x, min(vias), max(vias), vias)
+        spines[net] = (x, min(vias))
+    local_tracks(drawing, driver, 0.0, DRIVER_W - 0.1)
+    return spines
+
+
+def draw(cells, terminals):
+    global CELLS
+    CELLS = cells
+    main = Plan(terminals, CHANNELS, SLICE_ROWS, 0.8 + BUS_PITCH * 2 * NODES + 1.2)
+    main.bus = [0.8 + BUS_PITCH * index for index in range(2 * NODES + 1)]
+    main.via3 = main.tracks[-1]["lower"][-1] + 0.9
+    main.mim = main.via3 + 3.0
+    height = Plan(terminals, DRIVER_CHANNELS, DRIVER_ROWS, 0.0).top
+    driver = Plan(terminals, DRIVER_CHANNELS, DRIVER_ROWS, main.bus[-1] - height)
+
+    drawing = Drawing()
+    drawing.lines += ["load dco", "box 0 0 0 0"]
+    spines = draw_driver(drawing, driver, main)
+    for node in range(NODES):
+        draw_slice(drawing, main, node)
+
+    # global tracks and the bus
+    right = DRIVER_W + NODES * SLICE_W
+    for number, channel in enumerate(CHANNELS):
+        for group in ("lower", "upper"):
+            for index, entry in enumerate(channel[group]):
+                if isinstance(entry, str):
+                    y = main.tracks[number][group][index]
+                    drawing.rect("metal2", 0.0, y - TRACK_W / 2, right, y + TRACK_W / 2)
+    for y in main.bus:
+        drawing.rect("metal2", DRIVER_W, y - TRACK_W / 2, right, y + TRACK_W / 2)
+
+    # ports, in the schematic's order
+    ports = [
+        ("vdd", "metal3", DRIVER_W + VDD_SPINE, main.tracks[1]["upper"][0]),
+        ("vss", "metal3", DRIVER_W + VSS_SPINE, main.tracks[0]["upper"][0]),
+        ("en", "metal2", 0.3, main.track_y(1, "lower", "EN")),
+    ]
+    ports += [(f"band{bit}", "metal3", *spines[f"bi{bit}"]) for bit in range(BITS)]
+    ports += [(f"ft{index}", "metal2", 0.3, main.track_y(2 + index // 5, "upper", f"F{index}")) for index in range(15)]
+    ports += [(f"fb{index}", "metal2", 0.3, main.track_y(5, "upper", f"U{index}")) for index in range(4)]
+    ports += [(f"n{node}", "metal2", DRIVER_W + 0.3, main.bus[2 * node + 1]) for node in range(NODES)]
+    for index, (name, layer, x, y) in enumerate(ports, start=1):
+        drawing.label(name, layer, x, y, index)
+
+    drawing.lines += [
+        "select top cell", "drc style drc(full)", "drc check", "drc catchup",
+        "puts \"DRC_COUNT [drc list count total]\"",
+        "save dco", "gds write dco.gds",
+    ]
+    output = run_magic("\n".join(drawing.lines), "dco")
+    count = [line.split()[1] for line in output.splitlines() if line.startswith("DRC_COUNT")]
+    if not count:
+        sys.exit("layout: Magic printed no DRC count")
+    print(f"layout: dco written to {BUILD / 'dco.gds'}, {count[0]} Magic DRC errors")
+
+
+def main():
+    # a cell left from an earlier run would be loaded and drawn over
+    if BUILD.exists():
+        shutil.rmtree(BUILD)
+    BUILD.mkdir(parents=True)
+    cells, terminals = generate_types()
+    draw(cells, terminals)
+
+
+if __name__ == "__main__":
+    main()

@@ -151,6 +151,29 @@ and the settling run's lock transient and the transistor run at tt (`doc/lock_tr
 and `doc/transistor.png`, written by the `loop` bench), all from CI runs of the schematic.
 In the lock transient the dashed lines are the band of 3 LSB of phase.
 
+### Drawn oscillator
+
+The `dco` (ring, band bank with its ground switches, ties and gate drivers, and the fine
+trim) is drawn in Magic by `layout/dco.py` from the kit's own devices, and signed off in its
+own configuration, `signoff/riedge_dco.toml`, which CI runs beside `signoff/riedge.toml`.
+Eight identical slices, one a ring node, sit in a row on a shielded eight-track bus, so that
+every node has the same route and the same neighbours. The layout has zero DRC errors in
+Magic's full rules and in the kit's KLayout deck, matches its schematic in LVS, and is
+extracted for capacitance only. Its area is 41,533 µm² (figure `dco.area_um2`); the plot is
+`doc/dco_layout.png` (`make layout-plot`). The planted fault `band_unit_missing` (bit 1 of
+one node drawn with one MIM unit of two) fails LVS.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
+|---|---|---|---|---|---|---|
+| drawn_range_high (band 0, fine 0, with its phase buffers) | ≥ 800 MHz | 644.7 | 511.3 | 809.6 | extracted layout, `dco_top` | pending |
+| the same ring from its bare schematic | | 1431.5 | 1141.9 | 1780 | schematic, `dco_top --schematic` | |
+
+The drawn ring runs at 0.45 of its bare schematic, because the extraction puts about 160 fF
+of wiring on each node against about 120 fF of its own devices and loads (doc/notes.md). The
+layout key is therefore not yet in `signoff/riedge.toml`, whose benches still simulate the
+schematic with the estimated wires in `spice/riedge_analog.spice`, until the slices are folded
+around a shorter bus and the core, bank and trim are resized from the extracted gain.
+
 ### Loop bench
 
 A closed run of the whole transistor IP costs 15 to 29 CPU seconds a reference cycle, so the
@@ -302,7 +325,8 @@ previous landing's run of b0875df took 126.
 ## Tools
 
 The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus
-co-simulation library, xschem, Icarus Verilog, Yosys, GNU make, Python 3 with venv, and the
+co-simulation library, xschem, Magic, Icarus Verilog, Yosys, GNU make, Python 3 with venv,
+a Python with the klayout module (`$PYTHON_EXE`, for the layout script and its plot), and the
 SKY130 kit under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest, cocotb) come from
 PyPI into `build/venv`.
 
@@ -331,6 +355,9 @@ time-domain jitter of every fine gain from `model` runs at the three corners and
 it chooses. `make crossings` runs the ring's nominal run and the `model` bench at the four
 crossings of the corners, outside CI.
 
+`make layout` draws the `dco` into `build/layout/dco.gds` and `make layout-plot` writes
+`doc/dco_layout.png`.
+
 `make check` is the test command that CI runs.
 
 ## Layout of the project
@@ -338,10 +365,11 @@ crossings of the corners, outside CI.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf blocks (`dco`, `phase_buffer`, `divider`, `sampler`, `bias`) |
+| `layout/` | the drawn `dco` (`dco.py`, Magic in batch) and its plot (`plot.py`) |
 | `spice/riedge_analog.spice` | the analog top with its estimated wire loads (`cw_*`) |
 | `rtl/` | the logic |
 | `benches/` | ngspice decks, the behavioural blocks and the co-simulation wrapper |
 | `riedge/` | measurement code, the edge model (`model.py`), the noise estimate (`noise.py`), the cocotb harness and the bench drivers |
 | `tests/` | tests of the measurement and model code, the logic's Icarus testbenches (`tests/rtl`), test inputs (`tests/cases`) and the planted faults (`tests/faults`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`riedge.toml`, and `riedge_dco.toml` for the drawn ring), the locked limits and the pending list |
 | `doc/` | design notes, the review table and plots |

@@ -1780,3 +1780,146 @@ runs, model figures).
 - The settling run read `settle_trace.txt` twice; it now reads it once. A logic trace that
   does not line up with the settling run's waveform raised and voided the whole loop bench;
   it now voids only `step_error_pct`, with its note. Tests: `tests/test_loop_session.py`.
+
+## The oscillator drawn in Magic, first cut
+
+`layout/dco.py` draws the `dco` in Magic in batch. It generates each device type once with
+`magic::gencell` (one finger a device, its own tap ring, gate contact on top, metal on the
+ring's sides), stops when gencell returns other sizes than it asked for (a MIM side below
+2.00 µm is clamped with only a message), reads the terminals back with the klayout module and
+places every device and wire at its own coordinates. A schematic device of two fingers is
+drawn as two devices, which LVS adds. The layout is written to `build/layout/dco.gds`;
+`layout/plot.py` makes `doc/dco_layout.png`.
+
+- Floorplan: eight identical slices in a row, one a ring node, each with its half stage, its
+  fine trim, its band switches and ties, and its 31 MIM units in nine rows (bit 4 nearest the
+  switches). Every slice is drawn by the same code at its own offset, so every band unit and
+  trim piece of one bit is the same on every node. The band drivers and the enable inverter
+  sit in a column of their own to the left.
+- Node n_k is driven from n_{k+3} and latched against n_{k+4} in every slice, so the ring is
+  cyclic in k. The nodes meet on a bus of eight metal2 tracks, each between two grounded
+  shields and running the full width, and every slice's node, inverter-input and
+  latch-input spines cross the whole bus. Every node therefore has the same route length
+  and the same neighbours on the bus. The ends of the slice row are not dummied, so the
+  first and last slices see one neighbour slice only.
+- Each unit's bottom plate has a metal4 strip beside its top plate and the top plate's
+  metal4 is full of via3, so the top plates are lifted to metal5 just above each unit and
+  joined there. The bottom plates of a bit's row are one piece of metal3 that meets its
+  bit's metal3 spine in a staircase, so no spine crosses another.
+- Rules met on the way: Magic refuses partly overlapping tap rings of neighbouring devices
+  (0.5 µm between ring sides), capm.11 asks 1.34 µm from a unit to unrelated metal3 (rows
+  3.7 µm apart, spines 1.34 µm from the first unit), the KLayout deck's capm.2b keeps units on
+  separate plates 1.48 µm apart, and via4 may not sit over the top plate's via3.
+- Checks, run of this landing: zero DRC errors in Magic's full rules and in the kit's
+  KLayout deck, LVS match, capacitance-only extraction, 41,533 µm² (`signoff run
+  signoff/riedge_dco.toml`). The planted fault `band_unit_missing` (bit 1 of node 3 with
+  one unit of two) fails LVS.
+
+### Extracted range against the schematic
+
+`dco_top` (the drawn ring loaded by its eight phase buffers, the divider in reset and the
+seven auxiliary dummies, band 0 and fine 0, 10 ps uniform step):
+
+| Corner | Extracted, MHz | Bare schematic, MHz | Ratio | Schematic with the `cw_n*` estimates (`dco_bands`), MHz |
+|---|---|---|---|---|
+| tt | 644.7 | 1431.5 | 0.450 | 1263 |
+| ss_hot | 511.3 | 1141.9 | 0.448 | 1011 |
+| ff_cold | 809.6 | 1780 | 0.455 | 1567 |
+
+The drawn ring runs at 0.45 of its bare schematic, the bottom of the range the tool notes
+give, and `drawn_range_high` (at least 800 MHz) fails at tt and ss_hot. The extraction puts
+about 160 fF of wiring on each node (n0: 61 fF to ground, 31 fF to the supply, 39 fF to its
+own band plates, 11 fF to n1 and n7), against about 120 fF that the ring's own devices and
+loads present at band 0. The estimate in the analog top was 15 fF.
+
+Three floorplans were tried, each measured at ss_hot with the same bench:
+1. Stage rows at the bottom, the band switches between the stage rows and the bank, and the
+   driver column's tracks sharing the slices' channels: 447 MHz. The band plates' tracks and
+   spines ran 110 to 140 µm and carried 40 to 58 fF each, which loads the node through the
+   ties at band 0.
+2. The band switches and ties moved to just below the bank, and each local track cut to run
+   only from its first via to its last: 447 MHz (the plates fell to 22 to 47 fF, the node
+   to 199 fF).
+3. The driver column moved out of the slices' channels, which it had made 36 µm taller, and
+   the node spine moved from the slice's edge to the middle of its vias: 511 MHz, the node
+   at 161 fF.
+
+The next steps are to fold the slices into two mirrored rows around a bus of half the
+length, to bring the trim rows' node tracks together, and then to resize the core, bank and
+trim from the extracted gain, as the layout plan asks. The layout key stays out of
+`signoff/riedge.toml` until then, because every range row would fail on this ring, so
+`dco_bands`, `ring`, `model` and `loop` still run on the schematic with its estimates.
+
+## Band bench probes for the drawn ring, and the ring bench's band guess
+
+- The `dco` of `dco_bands` now sits at the deck's top level on one line, with the buffers,
+  divider, loads and wires beside it, because signoff maps a plate probe onto the extracted
+  ring only under such an instance (review T7). The switch junction currents cannot be
+  probed in the extraction, where the devices are renumbered, so the deck saves them only
+  when the dco is simulated from its schematic and writes them to `junctions.txt`. No row
+  uses the forward-current figures, which are printed only from the schematic.
+- At tt every figure and every waveform point matched the run of the previous deck
+  (schematic). The schematic run gave at most 0.21 nA of forward junction current in the
+  first 20 ns after the carry from band 16 to 15 (xb3.ms4), and 0.018 nA after the carry
+  from 15 to 16, with the lowest plates at −0.394 and −0.316 V.
+- The ring bench guessed its second band probe from constants fitted to an earlier run. It
+  now takes it from the run's own band step, measured two codes from the start band, and
+  rejects a pair whose step lies outside 1 to 20% of the period as a garbled probe. At tt the
+  search costs one more probe (47 CPU s against 45) and ends at the same code, band 7 and
+  fine 113 (schematic).
+
+### Band walk of the first cut
+
+`dco_bands` was run outside CI on the extracted ring (a copy of `signoff/riedge.toml` with the
+`dco` layout key and the deck without its `cw_n*` estimates, in `build/extracted_runs`). Its
+post stops on this ring, because no band reaches 800 MHz at tt and the ring at ss_hot is too
+slow for the deck's polling windows ("no edges at fine 0" at band 0), so only the walk's own
+lines were read:
+
+| Figure | tt, extracted | ff_cold, extracted | schematic with estimates |
+|---|---|---|---|
+| band 0 at fine 0, band 31 at fine 255 | 644.1, 296.1 MHz | 808.7, 406.6 MHz | 1263, 367.4 MHz (tt) |
+| fine span, least to most | 5.3 to 10.1% | 5.5 to 9.7% | about 15 to 18% |
+| band step, least to most | 0.17 to 6.4% | −0.16 to 6.4% | 2.07 to 5.83% (tt) |
+| worst step over its fine span | 0.84 | 0.84 | 0.38 (tt) |
+
+The trim's span falls by half because the node's total capacitance nearly doubles. The steps
+are also far less even than on the schematic: at tt, turning bit 0 on moves the ring by 3.25%
+from band 0, 1.30% from band 2, 0.77% from band 6 and 0.16% from band 30, so the effect of one
+bit depends on the others. A first guess was the metal5 bar that joined the top plates, which
+had the same length over a row of one, two or four units and so gave bit 0's one unit about
+2.8 fF of wiring to its node against 1.1 fF a unit for bit 4. The second cut joins the top
+plates with one metal5 stripe over each column of units instead, so that every unit sees the
+same wiring above it (x to plate per unit: 2.5, 1.8, 1.4, 1.2 and 1.1 fF for bits 0 to 4).
+The walk did not change (tt: steps 0.16 to 6.37%, worst step over span 0.83; ff_cold: −0.17 to
+6.31%, 0.84), so the top plates' wiring is not the cause. What is left differs bit by bit and
+is not per unit: the plates' own spines and tracks couple 7 to 8 fF to the neighbouring bit's
+plate and 4 to 10 fF to ground, and an off plate follows its node through minimum-size ties.
+The next cut separates the plate spines, shortens them, and measures each bit alone.
+
+## The sampler sweep at a step that resolves the latch (review T12)
+
+- The model bench's sampler sweeps ran at a 50 ps maximum step, and ngspice took 30 to
+  40 ps steps through the latch's decision, longer than twice the time constant with which
+  the latch outputs part (26 ps at tt, 35 ps at ss_hot, 19.8 ps at ff_cold). The trapezoidal
+  rule can flip a growing mode at such steps, and at tt a point 9 ps past the threshold was
+  called early, so the aperture read 9.48 ps and the threshold 93.81 ps.
+- Both sweeps now run at a uniform 4 ps step, a fifth of the shortest time constant. Each
+  corner fits its own regeneration time constant from the two points that bracket the
+  threshold and fails when the step is coarser than a quarter of it or fewer than 8 solver
+  steps fall in the fit. A decision out of order, or a fine sweep without three points on
+  each side of the threshold within 1.5 ps, fails the bench instead of widening the
+  aperture (`tests/test_model.py`, with the recorded tt sweeps of the 50 ps and 5 ps runs).
+- The threshold is now 91.96 ps at tt, 107.36 ps at ss_hot and 73.52 ps at ff_cold, with a
+  1 ps aperture at every corner, which is the fine sweep's resolution. A run at half the step
+  agreed within 0.05 ps at each corner (one-off runs outside CI). The sweeps cost about
+  140 CPU s a corner, up from 15 s, beside the ring runs.
+- The logic bench's parameter sets were written again by `make logic-fits` from the new
+  sampler fits. The earlier paragraphs of these notes that quote a 9.5 ps aperture at tt
+  describe the 50 ps sweep.
+- `hop_deviation` read 89.8 ps at tt at a 5 ps step and 49.9 ps at 4 ps, for an offset
+  change of 0.002 ps, so at tt it follows chance and this change does not mend it; at ss_hot
+  it read 79.2 ps. It stays listed.
+- A one-off ngspice run without the `.spiceinit` that `signoff sim` supplies
+  (`ngbehavior=hsa`) read the tt threshold 1 ps lower, so every check here went through
+  `signoff sim`.
