@@ -1925,3 +1925,12 @@ The next cut separates the plate spines, shortens them, and measures each bit al
 - A one-off ngspice run without the `.spiceinit` that `signoff sim` supplies
   (`ngbehavior=hsa`) read the tt threshold 1 ps lower, so every check here went through
   `signoff sim`.
+
+Settled runs of the landed cut at tt (the `dco_top` deck of the CI run of 5e63727 with the
+band lines tied and 60 ns runs, outside CI) read 642.4, 621.4, 590.5, 585.9 and 551.4 MHz
+at bands 0 to 4, steps of 3.27, 4.98, 0.78 and 5.90%, close to the walk's 3.25, 4.46, 1.30
+and 5.60%. So the uneven steps are the ring's and not the walk's windows. Bit 0 moves the ring
+by 3.27% with bit 1 off and by 0.78% with bit 1 on, which fits the 7.8 fF between the plates
+of bits 0 and 1: with bit 1 grounded, an off plate of bit 0 that follows its node already
+loads the node through that coupling. The plate spines and tracks of neighbouring bits must
+be kept apart or shielded by a grounded track in the next cut.
