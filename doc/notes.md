@@ -1934,3 +1934,13 @@ by 3.27% with bit 1 off and by 0.78% with bit 1 on, which fits the 7.8 fF betwee
 of bits 0 and 1: with bit 1 grounded, an off plate of bit 0 that follows its node already
 loads the node through that coupling. The plate spines and tracks of neighbouring bits must
 be kept apart or shielded by a grounded track in the next cut.
+
+A trial outside the repository (not landed) spread the plate spines to twice their pitch and
+put a grounded track between the plate tracks of neighbouring bits, with the slice 25.2 µm
+wide. The coupling between the plates of bits 0 and 1 fell from 7.8 to 3.8 fF, but the
+settled steps at tt stayed as uneven (1.76, 3.66, 0.70 and 5.27% from band 0 to 4, with band
+0 at 589.4 MHz from the longer bus), so that coupling is not the cause either. Still to
+check on the next cut: each off plate's swing against its node (the ties may be too weak
+to hold a plate that carries 10 to 20 fF of its own wiring), the band drivers' levels on the
+long global gate tracks, and the eight nodes' phase spacing at each band, in case the ring
+changes its mode between bands.
