@@ -68,6 +68,11 @@ MIM_ROWS = [4, 4, 4, 4, 3, 3, 2, 1, 0]   # bit of each row, bottom up
 DRIVER_W = 48.0
 
 
+def slot(name):
+    """Slice x of a metal3 spine in its slot."""
+    return 0.45 + SPINE * SPINE_SLOT[name]
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -352,7 +357,7 @@ def draw_slice(drawing, plan, node):
     # node, inverter input and latch input cross the whole bus
     sources = {"x": node, "in": (node + 3) % NODES, "lat": (node + 4) % NODES}
     for net, source in sources.items():
-        x = x0 + (X_SPINE if net == "x" else 0.45 + SPINE * SPINE_SLOT[net])
+        x = x0 + (X_SPINE if net == "x" else slot(net))
         vias = crossings(plan, net) + [plan.bus[2 * source + 1]]
         high = plan.via3 if net == "x" else max(vias)
         spine(drawing, x, plan.bus[0], high, vias)
@@ -371,7 +376,7 @@ def draw_slice(drawing, plan, node):
         units = MIM_UNITS[bit] if bit < 2 else 4
         for unit in range(units):
             drawing.place(CELLS[f"mim{bit}"], f"n{node}_c{bit}_{row}_{unit}", columns[unit] + 0.73, y)
-        spine_x = x0 + 0.45 + SPINE * bit
+        spine_x = x0 + slot(f"s{bit}")
         drawing.rect("metal3", spine_x - SPINE_W / 2, y - 0.3, x0 + MIM_LEFT + 0.5, y + 0.3)
 
         # Each unit's bottom plate has a metal4 strip beside its top plate, and metal4 over
@@ -393,7 +398,7 @@ def draw_slice(drawing, plan, node):
     for bit in range(BITS):
         vias = crossings(plan, f"s{bit}")
         top = plan.mim + MIM_ROW * max(rows_of[bit])
-        spine(drawing, x0 + 0.45 + SPINE * bit, min(vias), top, vias)
+        spine(drawing, x0 + slot(f"s{bit}"), min(vias), top, vias)
     local_tracks(drawing, plan, x0, x0 + SLICE_W - 0.1)
 
 

@@ -1048,41 +1048,15 @@ def decision_gains(writes, start, cycles, kp=KP_PULL_IN, ki=KI_PULL_IN):
 
 def model_pull_in(params, initial_error, state, gains, seed=1):
     """Phase error of the edge model at each reference edge from the logic's filter state at
-    the first, with the decision of edge k taken at gains[k] (Kp and Ki shifts).
-
-    This is the model's phase_step with a gain schedule and no step. The code in state is
-    applied up to the second edge, and the decision of edge k sets the code after edge k + 1."""
-    from riedge import model as edge_model
-
-    table, ratio, t_ref, _ = edge_model.check_phase_step(params)
+    the first, with the decision of edge k taken at gains[k] (Kp and Ki shifts)."""
+    from riedge.model import phase_step
     if state is None or len(state) != 3:
         raise BenchError("the pull-in needs the logic's code, integral and dither")
-    code, integral, dither = (int(value) for value in state)
-    if not (0 <= code <= 255 and 0 <= integral <= edge_model.TOP and 0 <= dither <= edge_model.FRACTION_MASK):
-        raise BenchError(f"filter state {state} is outside the filter's range")
-    if not np.isfinite(initial_error) or abs(initial_error) >= t_ref / 2:
-        raise BenchError("the initial error must lie within half a reference period")
-    rng = np.random.default_rng(seed)
-    ring = edge_model.EdgeModel(params["divider_delay_s"], params["sampler_offset_s"], params["sampler_aperture_s"],
-                                rng)
-    ring.ratio = ratio
-    ring.ring_running = True
-    loop = edge_model.LoopFilter()
-    loop.integral, loop.dither, loop.fine_code = integral, dither, code
-
-    frequency = table.frequency(0, code)
-    edge_model.start_divider(ring, frequency, initial_error, ratio, t_ref)
-
-    cycles = len(gains)
-    rising = [time for time, level in ring.advance(0.0, frequency) if level]
-    for k, (kp_shift, ki_shift) in enumerate(gains):
-        rising += [time for time, level in ring.advance((k + 1) * t_ref, table.frequency(0, code)) if level]
-        early = ring.decide(k * t_ref)
-        code = loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
-    rising = [time for time in rising if time > -t_ref / 2]
-    if len(rising) < cycles:
-        raise BenchError("the model's divider stopped before the last cycle")
-    return np.array(rising[:cycles]) - t_ref * np.arange(cycles)
+    try:
+        return np.asarray(phase_step(params, initial_error, 0.0, len(gains), len(gains), seed, state,
+                                     schedule=gains), dtype=float)
+    except ValueError as error_text:
+        raise BenchError(f"the edge model refused the pull-in: {error_text}") from None
 
 
 def start_sign(arguments, setup):

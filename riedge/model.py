@@ -428,9 +428,11 @@ def check_phase_step(params):
     }
 
 
-def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed, filter_state=None):
+def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed, filter_state=None, schedule=None):
     """Phase error (divider edge minus reference edge, s) at each reference cycle, in forced
     fine gear from the presets, with a reference phase step of step_s from step_cycle on.
+    A schedule gives the Kp and Ki shifts of each decision in turn (its last holds after it
+    ends) in place of the params' own gains.
 
     The filter is the bit-exact mirror of the RTL. It starts loaded with the presets, or from
     filter_state (the code applied in the first cycle, the raw integral and the dither
@@ -473,8 +475,12 @@ def phase_step(params, initial_error_s, step_s, step_cycle, cycles, seed, filter
         references.append(ref_edge(k + 1))
         rising += [time for time, level in model.advance(references[k + 1], table.frequency(band, code)) if level]
         early = model.decide(references[k])
-        code = loop.clock(early, kp_shift=gains["kp_shift"], ki_shift=gains["ki_shift"],
-                          mantissa=gains["mantissa"])
+        if schedule:
+            kp_shift, ki_shift = schedule[min(k, len(schedule) - 1)]
+            code = loop.clock(early, kp_shift=kp_shift, ki_shift=ki_shift)
+        else:
+            code = loop.clock(early, kp_shift=gains["kp_shift"], ki_shift=gains["ki_shift"],
+                              mantissa=gains["mantissa"])
         if len(rising) > cycles and k >= cycles:
             break
     rising = [time for time in rising if time > references[0] - t_ref / 2]
