@@ -486,7 +486,8 @@ rest on, and stay listed in ``signoff/pending`` under ``hop_deviation``, ``cross
      - serious
      - The layout script stops when gencell returns other sizes than it asked for, and
        the fault halves a low bit by its unit count.
-     - ``layout/dco.py`` compares every device's parameters with the request; fault
+     - ``layout/dco.py`` compares every device's parameters with the request, and
+       ``tests/test_layout.py`` asks a 1.5 µm unit and must see it stop; fault
        ``band_unit_missing`` (bit 1 of node 3 with one unit of two) fails LVS in
        ``signoff/riedge_dco.toml``.
    * - T10

@@ -35,7 +35,8 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 ## Results
 
 The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit 5e63727 with an empty HOME (2026-12-22). Figures come from schematics with
+clone of commit 89f9840 with an empty HOME (2026-12-22); the run of 5e63727 gave the same
+value in every row. Figures come from schematics with
 estimated wire loads, or from the model fitted to schematic block runs at the same corner.
 The oscillator is drawn, but its layout is judged only in its own configuration (below),
 and the benches of this table still simulate its schematic. A row marked pending is listed
@@ -252,7 +253,7 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-The bench in the clean-clone CI run of 5e63727 (schematic). The transistor run is the same
+The bench in the clean-clone CI run of 89f9840 (schematic), the same in every figure but its CPU as the run of 5e63727. The transistor run is the same
 in every figure as in the runs of 9da665e and f397b01; the settling run now carries a step of
 12 fine LSB. The judged waveforms were read cycle by cycle (phase error, `early`, fine code
 and lane 0 in `transistor.png`, `doc/transistor.png` at tt), and the settling run's step
@@ -280,7 +281,7 @@ response in `step_compare.txt` and `doc/lock_transient.png`.
 | `step_crossing_error_pct` (zero crossing and settling, as before) | 25.4 | 3.58 | 4.13 |
 | `step_rms_fraction`, `transistor_model_rms_ps` | 0.103, 2.87 ps | 0.053, 3.41 ps | 0.043, 3.49 ps |
 | wait after enable (cycles) | 5 | 7 | 5 |
-| CPU of the bench (s) | 926 | 874 | 898 |
+| CPU of the bench (s) | 765 | 744 | 773 |
 
 At every corner the loop turns within its reach, overshoots at Kp 1 by up to two steps,
 comes back at Kp 1/2 and 1/4, and holds its judged phase with both decisions in every ten
@@ -300,34 +301,32 @@ because the ring ran 0.045% faster and the dither ran another pattern (doc/notes
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5e63727 (empty HOME, 8 cores, nothing else running)
-ran the build with the layout, 684 pytest tests, eleven Icarus testbenches, then `signoff
-run` on `signoff/riedge.toml` and on `signoff/riedge_dco.toml`, in 27 minutes 58 seconds of
-wall time and 155 CPU minutes (153 user, 2 system). Both ended `SIGNOFF OPEN`: every failing
+`.ci/run` on a clean clone of commit 89f9840 (empty HOME, 8 cores, no other simulation running)
+ran the build with the layout, 685 pytest tests, eleven Icarus testbenches, then `signoff
+run` on `signoff/riedge.toml` and on `signoff/riedge_dco.toml`, in 22 minutes 28 seconds of
+wall time and 128 CPU minutes (126 user, 2 system). Both ended `SIGNOFF OPEN`: every failing
 item is listed in `signoff/pending`, and the planted faults `gear_quarters_ki`,
-`band_bits_swapped` and `band_unit_missing` were caught. The landing adds only this section,
-the results above and `signoff/pending` to 5e63727.
+`band_bits_swapped` and `band_unit_missing` were caught. The run of 5e63727 gave the same
+values in 27 minutes 58 seconds (155 CPU minutes) on a busier machine. The landing adds only
+this section, the results above, the notes and `signoff/pending` to 89f9840.
 
-| Bench | CPU a corner, run of 5e63727 | Plan's line | Time limit |
-|---|---|---|---|
-| `dco_bands` | 291, 313, 304 s | 5 min | 90 min |
-| `ring` | 21.6 s a sample on average, 35.8 s at most (63 runs) | 30 s | 10 min a run |
-| `model` | 768, 734, 998 s | 10 min | 60 min |
-| `loop` | 926, 874, 898 s | 30 min | 100 min |
-| `logic` | 135 s (no corners) | 5 min | 15 min |
-| `reset` | under a second (no corners) | 1 min | 1 min |
-| `dco_top` (drawn ring) | about 30 s (33 s of wall for the three corners at once) | 15 min for its configuration | 10 min |
+| Bench | CPU a corner, run of 89f9840 | run of 5e63727 | Plan's line | Time limit |
+|---|---|---|---|---|
+| `dco_bands` | 255, 281, 268 s | 291, 313, 304 s | 5 min | 90 min |
+| `ring` | 16.6 s a sample on average, 28.9 s at most (63 runs) | 21.6 s, 35.8 s | 30 s | 10 min a run |
+| `model` | 700, 661, 847 s | 768, 734, 998 s | 10 min | 60 min |
+| `loop` | 765, 744, 773 s | 926, 874, 898 s | 30 min | 100 min |
+| `logic` | 125 s (no corners) | 135 s | 5 min | 15 min |
+| `reset` | under a second (no corners) | under a second | 1 min | 1 min |
+| `dco_top` (drawn ring) | about 30 s (30 s of wall for the three corners at once) | 33 s of wall | 15 min for its configuration | 10 min |
 
 Every bench's CPU is under half of its time limit, so a loaded machine cannot change the
-verdict. Three benches are over their plan's line:
-- `model` is 22 to 66% over its 10 minutes. The settled code walk with the fine step and
-  dither records and the band-change run cost about 300 CPU s a corner, the six drift ramps
-  about 150 s, the sampler sweeps at a 4 ps step about 140 s and the time-domain jitter
-  about 45 s (doc/notes.md).
-- `dco_bands` is 4% over its 5 minutes at ss_hot, set by its three 12-cycle records and the
-  band walk.
-- `ring` samples took up to 35.8 s against the 30 s line.
-The whole run took 155 CPU minutes against the 210 allowed for what exists now.
+verdict. The `model` bench is 10 to 41% over its plan's line of 10 minutes: the settled code
+walk with the fine step and dither records and the band-change run cost about 300 CPU s a
+corner, the six drift ramps about 150 s, the sampler sweeps at a 4 ps step about 140 s and
+the time-domain jitter about 45 s (doc/notes.md). In the run of 5e63727 `dco_bands` (313 s)
+and `ring` (35.8 s) were also over their lines. The whole run took 128 CPU minutes against
+the 210 allowed for what exists now.
 
 ## Tools
 

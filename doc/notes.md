@@ -1820,7 +1820,7 @@ drawn as two devices, which LVS adds. The layout is written to `build/layout/dco
 `dco_top` (the drawn ring loaded by its eight phase buffers, the divider in reset and the
 seven auxiliary dummies, band 0 and fine 0, 10 ps uniform step), on the third floorplan
 below (runs outside CI); the landed cut, with its top plates joined by column stripes, read
-642.4, 509.6 and 806.7 MHz in the clean-clone CI run of 5e63727:
+642.4, 509.6 and 806.7 MHz in the clean-clone CI runs of 5e63727 and 89f9840:
 
 | Corner | Extracted, MHz | Bare schematic, MHz | Ratio | Schematic with the `cw_n*` estimates (`dco_bands`), MHz |
 |---|---|---|---|---|
