@@ -29,11 +29,9 @@ TYPES = {
     "lat_p": (PFET, 4.13, 0.15),        # latch PMOS, two make 8.26 um
     "min_n": (NFET, 0.42, 0.15),        # hold, ties and the enable inverter
     "min_p": (PFET, 0.42, 0.15),
-    "sw0": (NFET, 1.6, 0.15),           # band ground switches, one finger a bit
-    "sw1": (NFET, 2.4, 0.15),
-    "sw2": (NFET, 4.0, 0.15),
-    "sw3": (NFET, 6.0, 0.15),
-    "sw4": (NFET, 8.0, 0.15),
+    "sw8": (NFET, 0.8, 0.15),           # band ground switch fingers, under their own units
+    "sw75": (NFET, 0.75, 0.15),
+    "sw5": (NFET, 0.5, 0.15),
     "trim": (PFET, 0.42, 1.45),         # fine trim piece
     "trim_u": (PFET, 0.42, 0.71),       # dither piece
     "drv_bp": (PFET, 0.84, 0.15),       # band drivers
@@ -57,14 +55,31 @@ RING_GAP = 0.5                           # between the ring sides of neighbours,
 # FLOORPLAN
 SLICE_W = 22.0
 DEVICE_X = 0.5                           # first ring side in a slice
-SPINE_SLOT = {f"s{bit}": bit for bit in range(BITS)} | {"in": 5, "lat": 6}
+SPINE_SLOT = {"in": 5, "lat": 6}
 X_SPINE = 10.45                          # node spine, near the middle of its vias
 VSS_SPINE = 21.05
 VDD_SPINE = 21.7
-MIM_LEFT = 4.6                           # capm.11: 1.34 um from the nearest bit spine
+MIM_LEFT = 4.6                           # the tie pair sits left of the units
 MIM_PITCH = 3.96                         # units of every bit on one pitch, under the metal5 stripes
 MIM_ROW = 3.7                            # capm.11: 1.34 um from a unit to the next row's metal3
-MIM_ROWS = [4, 4, 4, 4, 3, 3, 2, 1, 0]   # bit of each row, bottom up
+# Each row of the bank carries its own ground switch fingers under its units, so a plate
+# net never leaves its rows and its wiring grows with its units. One tie pair a bit sits at
+# the left of the bit's lowest row. The fingers add up to the schematic's switch widths.
+BANK_ROWS = [  # bit, switch fingers, tie pair
+    (0, ["sw8"] * 2, True),
+    (1, ["sw8"] * 3, True),
+    (2, ["sw8"] * 5, True),
+    (3, ["sw75"] * 4, True),
+    (3, ["sw75"] * 4, False),
+    (4, ["sw5"] * 4, True),
+    (4, ["sw5"] * 4, False),
+    (4, ["sw5"] * 4, False),
+    (4, ["sw5"] * 4, False),
+]
+SWITCH_X = 5.2                           # first switch ring side, right of the tie pair
+TIE_X = (0.1, 2.6)                       # MRP and MR ring sides
+X_STACK = 2.4                            # tie sources up to the top plate on metal4
+JOIN_X = 4.25                            # metal3 joining the rows of one bit
 DRIVER_W = 48.0
 
 
@@ -209,10 +224,8 @@ CHANNELS = [
     {"lower": slots(["in", "lat"], []), "upper": ["VDD"] + [f"F{index}" for index in range(0, 5)]},
     {"lower": slots(["x"], []), "upper": ["VDD"] + [f"F{index}" for index in range(5, 10)]},
     {"lower": slots(["x"], []), "upper": ["VDD"] + [f"F{index}" for index in range(10, 15)]},
-    {"lower": slots(["x"], []),
-     "upper": ["VDD", "VSS"] + [f"U{index}" for index in range(4)] + slots(["x"] + band_names("s"), [])},
-    {"lower": band_names("G") + slots(["x"], []), "upper": ["VSS"] + slots(["x"] + band_names("s"), [])},
-    {"lower": band_names("G") + band_names("T"), "upper": []},
+    {"lower": slots(["x"], []), "upper": ["VDD", "VSS"] + [f"U{index}" for index in range(4)]},
+    {"lower": slots(["x"], []), "upper": []},
 ]
 
 # The driver column sits below the slices with channels of its own, all local
@@ -226,7 +239,7 @@ DRIVER_CHANNELS = [
 ]
 
 # ROWS of the slice, bottom up: (type, gate, left strip, right strip), with the row's bulk
-# rail first. The band switches and ties sit just below the bank to keep the plates short.
+# rail first. The band switches and ties are drawn with the bank.
 SLICE_ROWS = [
     ("VSS", [("foot", "EN", "VSS", "foot")] * 4 + [("inv_n", "in", "foot", "x")] * 2
      + [("lat_n", "lat", "foot", "x")] * 2 + [("min_n", "hold", "VSS", "x")]),
@@ -234,10 +247,7 @@ SLICE_ROWS = [
     ("VDD", [("trim", "x", f"F{index}", f"F{index}") for index in range(0, 5)]),
     ("VDD", [("trim", "x", f"F{index}", f"F{index}") for index in range(5, 10)]),
     ("VDD", [("trim", "x", f"F{index}", f"F{index}") for index in range(10, 15)]),
-    ("VDD", [("trim_u", "x", "U3", "U3"), ("trim_u", "x", "dither", "dither")]
-     + [("min_p", f"G{bit}", "x", f"s{bit}") for bit in range(BITS)]),
-    ("VSS", [(f"sw{bit}", f"G{bit}", "VSS", f"s{bit}") for bit in range(BITS)]
-     + [("min_n", f"T{bit}", "x", f"s{bit}") for bit in range(BITS)]),
+    ("VDD", [("trim_u", "x", "U3", "U3"), ("trim_u", "x", "dither", "dither")]),
 ]
 # dither piece of each node (fb3 and one of fb0 to fb2, or none), as in the schematic
 DITHER = ["U2", "U1", "U2", "U0", "U2", "U1", "U2", "VSS"]
@@ -361,29 +371,33 @@ def draw_slice(drawing, plan, node):
         vias = crossings(plan, net) + [plan.bus[2 * source + 1]]
         high = plan.via3 if net == "x" else max(vias)
         spine(drawing, x, plan.bus[0], high, vias)
+    bank = bank_rows(plan)
     for net, x in (("VSS", VSS_SPINE), ("VDD", VDD_SPINE)):
         vias = crossings(plan, net) + (plan.bus[0::2] if net == "VSS" else [])
+        vias += [row["vss"] if net == "VSS" else row["vdd"] for row in bank if net == "VSS" or row["tie"]]
         spine(drawing, x0 + x, min(vias), max(vias), vias)
 
-    # band bank, bit 4 nearest the switches
-    rows_of = {}
-    for row, bit in enumerate(MIM_ROWS):
-        rows_of.setdefault(bit, []).append(row)
-    top_row = plan.mim + MIM_ROW * (len(MIM_ROWS) - 1)
+    # BAND BANK
+    top_row = bank[-1]["y"]
     columns = [x0 + MIM_LEFT + 1.98 + MIM_PITCH * unit - 0.73 for unit in range(4)]
-    for row, bit in enumerate(MIM_ROWS):
-        y = plan.mim + MIM_ROW * row
+    for number, row in enumerate(bank):
+        bit, y = row["bit"], row["y"]
         units = MIM_UNITS[bit] if bit < 2 else 4
         for unit in range(units):
-            drawing.place(CELLS[f"mim{bit}"], f"n{node}_c{bit}_{row}_{unit}", columns[unit] + 0.73, y)
-        spine_x = x0 + slot(f"s{bit}")
-        drawing.rect("metal3", spine_x - SPINE_W / 2, y - 0.3, x0 + MIM_LEFT + 0.5, y + 0.3)
+            drawing.place(CELLS[f"mim{bit}"], f"n{node}_c{bit}_{number}_{unit}", columns[unit] + 0.73, y)
+        draw_bank_devices(drawing, row, x0, f"n{node}_b{number}")
 
         # Each unit's bottom plate has a metal4 strip beside its top plate, and metal4 over
         # the top plate is full of vias, so every top plate is lifted to metal5 just above it.
         for plate in columns[:units]:
             drawing.rect("metal4", plate - 0.59, y + 0.5, plate + 0.59, y + 2.5)
             drawing.via(4, plate, y + 1.85)
+
+    # rows of one bit joined at their left edge
+    for bit in range(BITS):
+        rows = [row["y"] for row in bank if row["bit"] == bit]
+        if len(rows) > 1:
+            drawing.rect("metal3", x0 + JOIN_X, min(rows) - 1.25, x0 + MIM_LEFT, max(rows) + 1.25)
 
     # One metal5 stripe over each column of units and a bar below the bank join the top
     # plates, so that every unit has the same wiring to its node and the bits stay binary.
@@ -395,11 +409,107 @@ def draw_slice(drawing, plan, node):
     drawing.via(3, x0 + X_SPINE, plan.via3)
     drawing.rect("metal4", x0 + X_SPINE - 0.8, plan.via3 - 0.8, x0 + X_SPINE + 0.8, plan.via3 + 0.8)
     drawing.via(4, x0 + X_SPINE, plan.via3)
-    for bit in range(BITS):
-        vias = crossings(plan, f"s{bit}")
-        top = plan.mim + MIM_ROW * max(rows_of[bit])
-        spine(drawing, x0 + slot(f"s{bit}"), min(vias), top, vias)
     local_tracks(drawing, plan, x0, x0 + SLICE_W - 0.1)
+
+
+def bank_rows(plan):
+    """Heights of each bank row: unit centre, ring bottom and its tracks."""
+    rows = []
+    for number, (bit, switches, tie) in enumerate(BANK_ROWS):
+        y = plan.mim + MIM_ROW * number
+        bottom = y - 1.24
+        rows.append({
+            "bit": bit, "switches": switches, "tie": tie, "y": y, "ring": bottom,
+            "vss": bottom - 0.25,          # switch sources and rings, and the tie sources in the margin
+            "plate": bottom + 0.77,        # within every device's strips, whose diffusion starts 0.56 above the ring
+            "vdd": y - 0.14,               # the PMOS tie's ring, out to the spine on its left
+            "G": y + 1.1, "T": y + 1.7,
+        })
+    return rows
+
+
+def bank_device(drawing, kind, name, x, row):
+    terminal = TERMINALS[kind]
+    y = row["ring"] - terminal["ring"]
+    if not all(y + strip.bottom + 0.16 <= row["plate"] <= y + strip.top - 0.16 for strip in terminal["strips"]):
+        sys.exit(f"layout: the plate bar misses the strips of {kind}")
+    drawing.place(CELLS[kind], name, x, y)
+    return terminal, y
+
+
+def gate_up(drawing, terminal, x, y, track):
+    pad = terminal["gate"]
+    drawing.rect("metal1", x - 0.115, y + pad.bottom, x + 0.115, track)
+    drawing.via(1, x, track)
+
+
+def strip_down(drawing, terminal, x, y, strip, track):
+    drawing.rect("metal1", x + strip.left, track, x + strip.right, y + strip.bottom + 0.2)
+    drawing.via(1, x + strip.center().x, track)
+
+
+def draw_bank_devices(drawing, row, x0, tag):
+    """Ground switch fingers under the row's units, and the bit's tie pair in the margin."""
+    plate_vias = []
+
+    # switches: source and ring to the row's VSS track, drain to the plate bar
+    x = x0 + SWITCH_X
+    for position, kind in enumerate(row["switches"]):
+        terminal = TERMINALS[kind]
+        x += terminal["side"]
+        _, y = bank_device(drawing, kind, f"{tag}_s{position}", x, row)
+        gate_up(drawing, terminal, x, y, row["G"])
+        left, right = terminal["strips"]
+        strip_down(drawing, terminal, x, y, left, row["vss"])
+        plate_vias.append(x + right.center().x)
+        for side in (-terminal["side"], terminal["side"]):
+            drawing.rect("metal1", x + side - 0.115, row["vss"], x + side + 0.115, y + terminal["side_bottom"] + 0.2)
+            drawing.via(1, x + side, row["vss"])
+        x += terminal["side"] + RING_GAP
+    drawing.rect("metal2", x0 + 4.2, row["vss"] - TRACK_W / 2, x0 + VSS_SPINE, row["vss"] + TRACK_W / 2)
+    drawing.via(2, x0 + VSS_SPINE, row["vss"])
+
+    if row["tie"]:
+        # MRP: gate G, plate on its left strip, node on its right, ring to VDD on the left
+        terminal = TERMINALS["min_p"]
+        x = x0 + TIE_X[0] + terminal["side"]
+        _, y = bank_device(drawing, "min_p", f"{tag}_tp", x, row)
+        gate_up(drawing, terminal, x, y, row["G"])
+        left, right = terminal["strips"]
+        plate_vias.append(x + left.center().x)
+        strip_down(drawing, terminal, x, y, right, row["vss"])
+        node_left = x + right.center().x
+        side = x - terminal["side"]
+        drawing.rect("metal1", x0 - 0.3, row["vdd"] - 0.115, side + 0.115, row["vdd"] + 0.115)
+        drawing.via(1, x0 + 0.1, row["vdd"])
+        drawing.rect("metal2", x0 - 0.44, row["vdd"] - 0.13, x0 + 0.26, row["vdd"] + 0.13)
+        drawing.via(2, x0 - 0.3, row["vdd"])
+
+        # MR: gate T, node on its left strip, plate on its right, ring to VSS
+        terminal = TERMINALS["min_n"]
+        x = x0 + TIE_X[1] + terminal["side"]
+        _, y = bank_device(drawing, "min_n", f"{tag}_tn", x, row)
+        gate_up(drawing, terminal, x, y, row["T"])
+        left, right = terminal["strips"]
+        strip_down(drawing, terminal, x, y, left, row["vss"])
+        node_right = x + left.center().x
+        plate_vias.append(x + right.center().x)
+        side = x + terminal["side"]
+        drawing.rect("metal1", side - 0.115, row["vss"], side + 0.115, y + terminal["side_bottom"] + 0.2)
+        drawing.via(1, side, row["vss"])
+
+        # tie sources up to the first unit's top plate
+        drawing.rect("metal2", node_left - 0.2, row["vss"] - TRACK_W / 2, node_right + 0.2, row["vss"] + TRACK_W / 2)
+        drawing.via(2, x0 + X_STACK, row["vss"])
+        drawing.rect("metal3", x0 + X_STACK - 0.2, row["vss"], x0 + X_STACK + 0.2, row["y"] - 0.68)
+        drawing.via(3, x0 + X_STACK, row["y"] - 0.68)
+        drawing.rect("metal4", x0 + X_STACK - 0.17, row["y"] - 0.85, x0 + MIM_LEFT + 0.5, row["y"] - 0.51)
+
+    # plate bar, up to the bottom plate beside the first unit's capacitor
+    for x in plate_vias:
+        drawing.via(1, x, row["plate"])
+    drawing.rect("metal2", min(plate_vias) - 0.16, row["plate"] - 0.13, max(plate_vias) + 0.16, row["plate"] + 0.13)
+    drawing.via(2, x0 + MIM_LEFT + 1.98 + 0.9, row["plate"])
 
 
 def draw_driver(drawing, driver, main):
@@ -412,6 +522,9 @@ def draw_driver(drawing, driver, main):
     for index, net in enumerate(nets):
         x = DRIVER_W - 1.5 - SPINE * index
         vias = crossings(driver, net) + (crossings(main, joined[net]) if net in joined else [])
+        if net[:2] in ("gd", "ti"):
+            bit, track = int(net[2:]), "G" if net.startswith("gd") else "T"
+            vias += [row[track] for row in bank_rows(main) if row["bit"] == bit and (track == "G" or row["tie"])]
         spine(drawing, x, min(vias), max(vias), vias)
         spines[net] = (x, min(vias))
     local_tracks(drawing, driver, 0.0, DRIVER_W - 0.1)
@@ -419,8 +532,8 @@ def draw_driver(drawing, driver, main):
 
 
 def draw(cells, terminals):
-    global CELLS
-    CELLS = cells
+    global CELLS, TERMINALS
+    CELLS, TERMINALS = cells, terminals
     main = Plan(terminals, CHANNELS, SLICE_ROWS, 0.8 + BUS_PITCH * 2 * NODES + 1.2)
     main.bus = [0.8 + BUS_PITCH * index for index in range(2 * NODES + 1)]
     main.via3 = main.tracks[-1]["lower"][-1] + 0.9
@@ -444,6 +557,15 @@ def draw(cells, terminals):
                     drawing.rect("metal2", 0.0, y - TRACK_W / 2, right, y + TRACK_W / 2)
     for y in main.bus:
         drawing.rect("metal2", DRIVER_W, y - TRACK_W / 2, right, y + TRACK_W / 2)
+
+    # bank gate tracks from the driver spines, and the first slice's left neighbour for its
+    # PMOS ties, as every other slice has in the VDD spine of the one before
+    driver_edge = DRIVER_W - 1.5 - SPINE * (4 * BITS + 4) - 0.5
+    for row in bank_rows(main):
+        for track in ("G", "T") if row["tie"] else ("G",):
+            drawing.rect("metal2", driver_edge, row[track] - TRACK_W / 2, right, row[track] + TRACK_W / 2)
+    vias = [main.track_y(5, "upper", "VDD")] + [row["vdd"] for row in bank_rows(main) if row["tie"]]
+    spine(drawing, DRIVER_W - 0.3, min(vias), max(vias), vias)
 
     # ports, in the schematic's order
     ports = [

@@ -1899,6 +1899,50 @@ is not per unit: the plates' own spines and tracks couple 7 to 8 fF to the neigh
 plate and 4 to 10 fF to ground, and an off plate follows its node through minimum-size ties.
 The next cut separates the plate spines, shortens them, and measures each bit alone.
 
+## Band switches under their own units (second cut)
+
+The uneven steps of the first cut came from the wiring of the off plates. An off plate is
+tied to its node, so all of its wiring to ground loads the node, and its coupling to a
+neighbouring bit's plate loads the node whenever that bit is on. In the first cut each
+plate net ran from its switch and ties below the bank up a metal3 spine beside the other
+bits' spines, and carried 8 to 11 fF to ground and 7 to 8 fF to the next bit's plate, about
+as much as bit 0's own capacitor (10.5 fF). Two trials on the extracted netlist of the first
+cut at tt (static 60 ns runs at bands 0 to 4, outside CI) showed it directly:
+
+| Plate wiring in the netlist | Bands 0 to 4, MHz | Steps, % |
+|---|---|---|
+| as extracted | 642.4, 621.4, 590.5, 585.9, 551.4 | 3.27, 4.98, 0.78, 5.90 |
+| halved | 681.1, 655.5, 624.6, 612.6, 583.0 | 3.75, 4.73, 1.91, 4.83 |
+| removed | 730.4, 699.4, 672.3, 645.9, 625.6 | 4.24, 3.88, 3.93, 3.15 |
+
+Moving the spines apart or shielding them only trades coupling for ground capacitance, so
+the second cut removes the spines. Each of the nine bank rows now carries its own ground
+switch fingers under its units (two of 0.8 µm for bit 0, three of 0.8 µm for bit 1, five of
+0.8 µm for bit 2, four of 0.75 µm in each bit 3 row and four of 0.5 µm in each bit 4 row,
+which add up to the schematic's switch widths), with the drains joined by a metal2 bar and
+lifted to the bottom plate beside the first unit. One tie pair a bit sits at the left of the
+bit's lowest row, its node side lifted to the first unit's top plate on metal4, and the rows
+of bits 3 and 4 are joined by a short piece of metal3 at their left edge. The gate tracks of
+each row run from the driver column across the slices under the bank. The schematic did not
+change.
+
+- Plate capacitance to ground and gate lines, node 0: 3.3, 4.8, 7.9, 12.9 and 23.9 fF for
+  bits 0 to 4 (1.5 to 3.3 fF a unit, most of it the bottom plate over the switches and the
+  gate track), and at most 0.9 fF between the plates of two bits.
+- Node 0 carries 148.5 fF of wiring (159.9 fF in the first cut), because the slice lost its
+  two rows of band switches and ties. The block is 35,383 µm² (41,533 µm²).
+- Static runs at tt (as above, outside CI): 635.3, 618.8, 599.3, 585.2 and 565.5 MHz at bands
+  0 to 4, 526.4 and 505.0 MHz at bands 7 and 8, 434.5 and 418.8 MHz at bands 15 and 16 and
+  320.4 MHz at band 31 (fine 0 throughout). The steps are 2.59, 3.16, 2.34, 3.36, 4.06 and
+  3.62%, against 0.16 to 6.4% in the first cut. Bit 0 still moves the ring by a little less
+  than half of bit 1, because its row carries the same tie pair and bar as a row of four.
+- `dco_top` (`signoff run signoff/riedge_dco.toml` on this script, outside CI) reads 635.3,
+  503.0 and 799.1 MHz at tt, ss_hot and ff_cold, so the range is no better. DRC is clean in
+  both decks, LVS matches, and `band_unit_missing` still fails LVS. Both planted band faults
+  were rewritten for the new script; the swap of bits 3 and 4 now moves the driver spines of
+  bits 3 and 4 to each other's rows, and its copy of the layout matches its swapped schematic
+  (`signoff extract`, outside CI).
+
 ## The sampler sweep at a step that resolves the latch (review T12)
 
 - The model bench's sampler sweeps ran at a 50 ps maximum step, and ngspice took 30 to
