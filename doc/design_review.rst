@@ -461,8 +461,10 @@ rest on, and stay listed in ``signoff/pending`` under ``hop_deviation``, ``cross
      - The bank and trim are resized from the drawn ring's extracted gain, and
        ``dco_bands`` is run again at the four crossings on the extracted ring.
      - Still open. The drawn ring runs at 0.45 of its bare schematic (``dco_top``, notes),
-       so the resize waits for the folded floorplan; listed under ``crossings``,
-       ``ring_layout`` and ``riedge_dco:spec:drawn_range_high``.
+       so the resize waits for a floorplan with far less wiring on each node; listed under
+       ``crossings``, ``ring_layout`` and ``riedge_dco:spec:drawn_range_high``. The second
+       cut draws each bank row's switches under its own units, which made the extracted band
+       steps even (2.3 to 4.1% at tt against 0.16 to 6.4%, static runs in the notes).
    * - T7
      - ``dco_bands`` probes the plates as ``xip.xdco.xbN.sK`` and the switch junctions by
        device, which the flat, renumbered extraction does not have.
@@ -478,8 +480,9 @@ rest on, and stay listed in ``signoff/pending`` under ``hop_deviation``, ``cross
      - The patch swaps the same gates in the schematic and in the layout script, and its
        build remakes both.
      - Fault ``band_bits_swapped`` in ``signoff/riedge.toml`` (caught by ``band_step`` on the
-       schematic in CI); the patched schematic and patched layout match in LVS. It is
-       caught on the drawn ring only once the layout key is in, which is still to come.
+       schematic in CI); the patched schematic and patched layout match in LVS, checked
+       again with ``signoff extract`` after the bank's switches moved under their units. It
+       is caught on the drawn ring only once the layout key is in, which is still to come.
    * - T9
      - ``magic::gencell`` clamps a MIM side below 2.00 µm to 2.00, so a half-size unit of
        bit 4 moves the bit by 0.58% and passes LVS's 1%.

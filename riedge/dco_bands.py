@@ -36,10 +36,6 @@ def plate_names(instance, flat=False):
     return [f"{instance}.xb{node}{joint}s{bit}" for node in range(NODES) for bit in range(BITS)]
 
 
-# the dco inside the analog top, as the model bench instantiates it
-PLATES = plate_names("xip.xdco")
-
-
 # RUN LOG
 
 def _number(line, word):

@@ -829,12 +829,26 @@ def ring_runs(setup, workdir):
             "step_response": step_response, "dither": dither}
 
 
+def plate_nodes(netlist):
+    """Band plates of the ring inside the analog top. An extracted dco is flat, so its plate
+    s0 of xb0 is the net xb0_s0, where the schematic has the instance xb0."""
+    body = re.search(r"^\.subckt\s+dco\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("no dco subcircuit in the cell netlist")
+    flat = re.search(r"\bxb0_s0\b", body.group(0)) is not None
+    nested = re.search(r"^xb0\s", body.group(0), re.M | re.I) is not None
+    if flat == nested:
+        raise BenchError("the dco subcircuit has neither or both of the plate forms xb0_s0 and xb0")
+    return dco_bands.plate_names("xip.xdco", flat=flat)
+
+
 def hop_runs(setup, workdir):
     """Every kind of band change both ways, with the plates' extremes over each record."""
     vdd, temp = setup["vdd"], setup["temp"]
     period = model.REF_PERIOD
     segments, records, (first, back), stop = hop_walk(vdd)
-    names = WAVES + dco_bands.PLATES
+    plates = plate_nodes(pathlib.Path(setup["netlist"]).read_text())
+    names = WAVES + plates
     run_deck(workdir / "ring_hops.sp", top_deck(setup, "ring at band changes", segments,
                                                 [(stop, False, temp, "ring_hops.txt")], initial=snapshot(vdd),
                                                 names=names))
@@ -847,7 +861,7 @@ def hop_runs(setup, workdir):
         transient[kind] = [float(value) for value in
                            cycle_errors(edges, start, TRANSIENT_CYCLES, TRANSIENT_SETTLED, period)]
         inside = (time >= start) & (time <= start + TRANSIENT_CYCLES * period)
-        levels = np.array([signals[name][inside] for name in dco_bands.PLATES])
+        levels = np.array([signals[name][inside] for name in plates])
         plates[kind] = (float(levels.min()), float(levels.max()))
         settled[after] = mean_frequency(edges, start + (TRANSIENT_CYCLES - TRANSIENT_SETTLED) * period,
                                         start + TRANSIENT_CYCLES * period)

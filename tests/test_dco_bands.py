@@ -228,7 +228,6 @@ def test_plate_names_of_both_views():
     names = dco_bands.plate_names("xdco")
     assert len(names) == 40 and names[:2] == ["xdco.xb0.s0", "xdco.xb0.s1"] and names[-1] == "xdco.xb7.s4"
     assert dco_bands.plate_names("xdco", flat=True)[-1] == "xdco.xb7_s4"
-    assert dco_bands.PLATES[0] == "xip.xdco.xb0.s0"
 
 
 @pytest.mark.parametrize("flat", [False, True])

@@ -346,3 +346,30 @@ def test_divider_high_count_across_a_band_change(slow_first):
                                           (2e-9, 105e-9), 8, "test")
     assert figures["high"] == 4
     assert figures["first"] == 3
+
+
+# PLATE PROBES OF EITHER VIEW
+SCHEMATIC_DCO = """.subckt dco vdd vss en n0
+xs0 vdd vss en n3 n7 n0 n4 dco_stage
+xb0 vdd vss n0 ground0 ground1 ground2 ground3 ground4 tie0 tie1 tie2 tie3 tie4 dco_band
+.ends
+"""
+EXTRACTED_DCO = """.subckt dco vdd vss en n0
+X1 n0 xb0_s4 sky130_fd_pr__cap_mim_m3_1 l=2.1 w=2.1
+C5 xb0_s0 vss 2.3f
+.ends
+"""
+
+
+def test_plate_nodes_follow_the_view_of_the_ring():
+    nested = model_bench.plate_nodes(SCHEMATIC_DCO)
+    flat = model_bench.plate_nodes(".subckt other a\nxb0_s0 a b c\n.ends\n" + EXTRACTED_DCO)
+    assert nested[0] == "xip.xdco.xb0.s0" and nested[-1] == "xip.xdco.xb7.s4" and len(nested) == 40
+    assert flat[0] == "xip.xdco.xb0_s0" and flat[-1] == "xip.xdco.xb7_s4"
+
+
+@pytest.mark.parametrize("netlist", ["", ".subckt dco a\nm1 a b c d nfet\n.ends\n",
+                                     SCHEMATIC_DCO.replace(".ends", "C1 xb0_s0 vss 1f\n.ends")])
+def test_plate_nodes_of_a_garbled_netlist_fail(netlist):
+    with pytest.raises(BenchError):
+        model_bench.plate_nodes(netlist)
