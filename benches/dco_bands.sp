@@ -190,9 +190,9 @@ cl7 p7 vss 50f
 * The carry into band bit 4 is recorded for 12 reference cycles each way (15 to 16 as the
 * walk reaches band 16, then 16 to 15 and back). Last, the ring is disabled for 3 ns and
 * enabled again at the band nearest 800 MHz and at band 31, with a record of 3 reference
-* cycles each. Every record is echoed as a dco_event line. The plates of the whole run go
-* to plates.txt, and the switch junction currents to junctions.txt where the ring is
-* simulated from its schematic.
+* cycles each, or at band 31 alone where no band holds 800 MHz. Every record is echoed as a
+* dco_event line. The plates of the whole run go to plates.txt, and the switch junction
+* currents to junctions.txt where the ring is simulated from its schematic.
 * Stops are set as "time gt", checked at every time point. A stop at "time =" is a
 * breakpoint, which cuts the next steps short, and one of them was passed over after the
 * fine lines were altered, so that the run went on to its end.
@@ -239,7 +239,6 @@ else
   save @m.xdco.xb7.xmr0.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr1.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr2.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr3.msky130_fd_pr__nfet_01v8[ibd] @m.xdco.xb7.xmr4.msky130_fd_pr__nfet_01v8[ibd]
 end
 
-let poll = 0.1e-9
 let settle_on = 0.3e-9
 let settle_band = 2e-9
 let long_record = 120e-9
@@ -259,16 +258,31 @@ stop when time gt $&t_record
 resume
 echo "dco_event enable 0 0 $&t_enable $&t_record"
 let t_start = time[length(time)-1]
-let t_probe = t_record - 5e-9
+* The probe window is the last 5 ns of the record, doubled until it holds three rises, so a
+* ring below 600 MHz is timed from the same record.
+let probe = 5e-9
 let t_a = -1
 let t_b = -1
-meas tran t_a when v(p0)=$&half rise=1 td=$&t_probe
-meas tran t_b when v(p0)=$&half rise=3 td=$&t_probe
-if t_a le 0 | t_b le t_a
-  echo "dco_band 0 no edges at fine 0"
-  quit 1
+while t_b le t_a
+  if probe gt long_record
+    echo "dco_band 0 no edges at fine 0"
+    quit 1
+  end
+  let t_probe = t_record - probe
+  let t_a = -1
+  let t_b = -1
+  meas tran t_a when v(p0)=$&half rise=1 td=$&t_probe
+  meas tran t_b when v(p0)=$&half rise=3 td=$&t_probe
+  let probe = 2*probe
 end
 let f_top = 2/(t_b - t_a)
+* A poll steps a tenth of the band-0 period, so that the 100 polls of a window span as many
+* lane cycles on a slow ring as on a fast one. It stays at 0.1 ns above 1 GHz, the step that
+* the schematic ring's figures were taken with at every corner.
+let poll = 0.1/f_top
+if poll lt 0.1e-9
+  let poll = 0.1e-9
+end
 let t_seven = t_start + 23/f_top
 let t_hold = 5/f_top
 let t_six = t_seven + t_hold + 21/f_top
@@ -504,7 +518,8 @@ end
 
 * ENABLE AGAIN AT THE BAND NEAREST 800 MHZ AND AT BAND 31
 * The band is chosen as the post script chooses it: the band that holds 800 MHz nearest the
-* middle of its fine range.
+* middle of its fine range. Where no band holds 800 MHz, its record is left out and the post
+* script voids the figures that need it.
 let target = 800e6
 let near = -1
 let near_gap = 1e12
@@ -519,14 +534,14 @@ while index lt 32
   end
   let index = index + 1
 end
-if near lt 0
-  echo "dco_bands no band holds 800 MHz"
-  let near = 0
-end
 let enable_bands = vector(2)
 let enable_bands[0] = near
 let enable_bands[1] = 31
 let step = 0
+if near lt 0
+  echo "dco_bands no band holds 800 MHz"
+  let step = 1
+end
 while step lt 2
   alter vc_dco dc = 0
   let band = enable_bands[step]

@@ -27,6 +27,7 @@ VIEWS = ("schematic", "extracted")
 SWITCHES = [f"@m.xdco.xb{node}.x{kind}{bit}.msky130_fd_pr__nfet_01v8[ibd]"
             for kind in ("ms", "mr") for node in range(NODES) for bit in range(BITS)]
 EVENT_KINDS = ("enable", "carry")
+NO_TARGET = "dco_bands no band holds 800 MHz"
 
 
 def plate_names(instance, flat=False):
@@ -115,6 +116,14 @@ def ring_view(text):
     if len(views) != 1:
         raise ValueError(f"expected one dco_view line, found {len(views)}")
     return views[0]
+
+
+def target_held(text):
+    """Whether the deck found a band that holds 800 MHz, and so recorded an enable there."""
+    lines = [line.strip() for line in text.splitlines() if line.split()[:1] == ["dco_bands"]]
+    if any(line != NO_TARGET for line in lines) or len(lines) > 1:
+        raise ValueError(f"garbled or repeated target line: {lines}")
+    return not lines
 
 
 # FINE STEP NEAR THE TARGET
@@ -238,7 +247,9 @@ def off_plates(band, names):
 def event_figures(event, t, lane, plates, level, lsb_hz, vdd, currents=None):
     """Plate extremes over the first 20 ns and the last 10 ns of an event's record, the mean
     level of the off plates over the last 10 ns (None with every bit on), the ring's
-    settling and, where currents are given, the peak junction current in both windows."""
+    settling and, where currents are given, the peak junction current in both windows. A
+    ring too slow or too irregular for the settling fit leaves its count None and the reason
+    in settle_failure, and the other figures stand."""
     start, stop = event["start"], event["stop"]
     windows = {"start": (start, min(start + START_WINDOW, stop)), "steady": (stop - STEADY_WINDOW, stop)}
     first = plate_levels(t, plates, *windows["start"])
@@ -249,11 +260,16 @@ def event_figures(event, t, lane, plates, level, lsb_hz, vdd, currents=None):
     last = (t >= stop - STEADY_WINDOW) & (t <= stop)
     edges = measure.crossings(t, lane, level, "rise")
     cycles = int(round((stop - start) / REFERENCE_PERIOD))
-    count, slopes = settle_cycles(edges, start, cycles, lsb_hz) if cycles >= JUDGED_CYCLES else (None, [])
+    count, slopes, settle_failure = None, [], None
+    if cycles >= JUDGED_CYCLES:
+        try:
+            count, slopes = settle_cycles(edges, start, cycles, lsb_hz)
+        except measure.MeasurementError as error:
+            settle_failure = str(error)
     held = off_plates(event["after"], list(plates))
     hold_v = float(np.mean([plates[name][last] for name in held])) if held else None
     return {"start": first, "steady": steady, "forward": forward, "hold_v": hold_v,
-            "settle_cycles": count, "slopes": slopes,
+            "settle_cycles": count, "slopes": slopes, "settle_failure": settle_failure,
             "excursion_v": max(excursion(first[0], first[1], vdd), excursion(steady[0], steady[1], vdd))}
 
 
@@ -276,21 +292,29 @@ def read_junctions(path, t):
 
 # REPORT
 
-def label(event, near_band):
-    """Name of an event's figures: band0, band800 and band31 for the enables, carry_up and
-    carry_down for the carry into band bit 4."""
-    if event["kind"] == "carry":
-        if (event["before"], event["after"]) == (15, 16):
-            return "carry_up"
-        if (event["before"], event["after"]) == (16, 15):
-            return "carry_down"
-    elif event["after"] == 0:
-        return "band0"
-    elif event["after"] == BANDS - 1:
-        return "band31"
-    elif event["after"] == near_band:
-        return "band800"
-    raise ValueError(f"unexpected event {event}")
+def labels(events, near_band):
+    """Names of the records' figures in the deck's order: band0, band800 and band31 for the
+    enables, which the deck makes in that order, and carry_up and carry_down for the carry
+    into band bit 4. A near_band of None means that no band holds 800 MHz, so the deck made
+    no band800 record. The band nearest 800 MHz can be band 0 or 31 itself."""
+    enables = [("band0", 0), ("band800", near_band), ("band31", BANDS - 1)]
+    if near_band is None:
+        del enables[1]
+    carries = {(15, 16): "carry_up", (16, 15): "carry_down"}
+    names = []
+    for event in events:
+        codes = (event["before"], event["after"])
+        if event["kind"] == "carry" and codes in carries:
+            names.append(carries[codes])
+        elif event["kind"] == "enable" and enables and codes == (enables[0][1],) * 2:
+            names.append(enables.pop(0)[0])
+        else:
+            raise ValueError(f"unexpected event {event}")
+    return names
+
+
+def failed(name, reason):
+    print(f"{name} = failed ({reason})")
 
 
 def main():
@@ -301,11 +325,21 @@ def main():
     figures = measure.band_figures(fine0, fine255)
     if not figures["monotonic"]:
         print(f"# band frequencies not monotonic at {figures['non_monotonic_bands']}")
-    lsb_pct, lsb_band = lsb_near(fine0, fine255)
-    labels = [label(event, lsb_band) for event in events]
+
+    # a ring that misses 800 MHz voids only the figures that need that band
+    lsb_pct, lsb_band, missed = None, None, None
+    try:
+        lsb_pct, lsb_band = lsb_near(fine0, fine255)
+    except measure.MeasurementError as error:
+        missed = str(error)
+    if target_held(log) != (missed is None):
+        raise ValueError(f"the deck and the printed band frequencies disagree on a band that holds "
+                         f"{TARGET_HZ / 1e6:.0f} MHz")
+    names = labels(events, lsb_band)
     wanted = ["band0", "carry_up", "carry_down", "band800", "band31"]
-    if sorted(labels) != sorted(wanted):
-        raise ValueError(f"expected records {wanted}, found {labels}")
+    recorded = [name for name in wanted if missed is None or name != "band800"]
+    if sorted(names) != sorted(recorded):
+        raise ValueError(f"expected records {recorded}, found {names}")
 
     view = ring_view(log)
     t, lane, div, plates = read_waves(folder / "plates.txt", view)
@@ -318,12 +352,14 @@ def main():
     wrong = wrong_ratios(counts)
     records = {name: event_figures(event, t, lane, plates, level,
                                    band_lsb_hz(fine0, fine255, event["after"]), vdd, currents)
-               for name, event in zip(labels, events)}
+               for name, event in zip(names, events)}
 
     for band in range(BANDS):
         print(f"band {band:2d}: {fine0[band] / 1e6:8.2f} MHz at fine 0, {fine255[band] / 1e6:8.2f} MHz at fine 255")
     judged = ["band0", "carry_up", "carry_down"]
     for name in judged:
+        if records[name]["settle_failure"]:
+            continue
         if records[name]["settle_cycles"] is None:
             raise ValueError(f"the {name} record is shorter than {JUDGED_CYCLES} reference cycles")
         slopes = " ".join(f"{slope:+.3f}" for slope in records[name]["slopes"])
@@ -334,14 +370,26 @@ def main():
     print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
     print(f"step_to_span_max = {figures['step_to_span_max']:.3f}")
     print(f"step_to_span_band = {figures['step_to_span_band']}")
-    print(f"lsb_800_pct = {lsb_pct:.4f}")
-    print(f"lsb_800_band = {lsb_band}")
+    if missed:
+        failed("lsb_800_pct", missed)
+        failed("lsb_800_band", missed)
+    else:
+        print(f"lsb_800_pct = {lsb_pct:.4f}")
+        print(f"lsb_800_band = {lsb_band}")
     for ratio in RATIOS:
         count, ratio_measured = counts[ratio]
         print(f"divider_count_r{ratio} = {count}")
         print(f"lane_cycles_per_div_r{ratio} = {ratio_measured:.3f}")
     print(f"divider_wrong_ratios = {len(wrong)}")
     for name in wanted:
+        if name not in records:
+            failed(f"hold_v_{name}", missed)
+            for suffix in ("", "_start"):
+                failed(f"plate_low_v_{name}{suffix}", missed)
+                failed(f"plate_high_v_{name}{suffix}", missed)
+                if currents is not None:
+                    failed(f"plate_forward_na_{name}{suffix}", missed)
+            continue
         record = records[name]
         if record["hold_v"] is not None:
             print(f"hold_v_{name} = {record['hold_v']:.3f}")
@@ -351,10 +399,19 @@ def main():
             print(f"plate_high_v_{name}{suffix} = {high:.3f}")
             if record["forward"] is not None:
                 print(f"plate_forward_na_{name}{suffix} = {record['forward'][window] * 1e9:.4g}")
-        if name in judged:
+        if name in judged and record["settle_failure"]:
+            failed(f"settle_cycles_{name}", record["settle_failure"])
+        elif name in judged:
             print(f"settle_cycles_{name} = {record['settle_cycles']}")
-    print(f"plate_excursion_v = {max(record['excursion_v'] for record in records.values()):.3f}")
-    print(f"settle_cycles_max = {max(records[name]['settle_cycles'] for name in judged)}")
+    if missed:
+        failed("plate_excursion_v", missed)
+    else:
+        print(f"plate_excursion_v = {max(record['excursion_v'] for record in records.values()):.3f}")
+    unsettled = [f"{name}: {records[name]['settle_failure']}" for name in judged if records[name]["settle_failure"]]
+    if unsettled:
+        failed("settle_cycles_max", "; ".join(unsettled))
+    else:
+        print(f"settle_cycles_max = {max(records[name]['settle_cycles'] for name in judged)}")
     print(f"cpu_s = {cpu_s:.0f}")
     return 0
 

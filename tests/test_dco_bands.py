@@ -305,18 +305,40 @@ def test_settle_needs_edges_and_a_long_record():
 
 # EVENTS
 
+def record(kind, before, after):
+    return {"kind": kind, "before": before, "after": after, "start": 0, "stop": 1}
+
+
+RECORDS = [record("enable", 0, 0), record("carry", 15, 16), record("carry", 16, 15), record("enable", 8, 8),
+           record("enable", 31, 31)]
+
+
 def test_labels_of_the_records():
-    def event(kind, before, after):
-        return {"kind": kind, "before": before, "after": after, "start": 0, "stop": 1}
-    assert dco_bands.label(event("enable", 0, 0), 8) == "band0"
-    assert dco_bands.label(event("enable", 8, 8), 8) == "band800"
-    assert dco_bands.label(event("enable", 31, 31), 8) == "band31"
-    assert dco_bands.label(event("carry", 15, 16), 8) == "carry_up"
-    assert dco_bands.label(event("carry", 16, 15), 8) == "carry_down"
+    assert dco_bands.labels(RECORDS, 8) == ["band0", "carry_up", "carry_down", "band800", "band31"]
     with pytest.raises(ValueError):
-        dco_bands.label(event("enable", 9, 9), 8)
+        dco_bands.labels(RECORDS[:3] + [record("enable", 9, 9)] + RECORDS[4:], 8)
     with pytest.raises(ValueError):
-        dco_bands.label(event("carry", 7, 8), 8)
+        dco_bands.labels(RECORDS[:1] + [record("carry", 7, 8)] + RECORDS[2:], 8)
+
+
+@pytest.mark.parametrize("near", [0, 31])
+def test_labels_where_the_band_nearest_800_mhz_is_an_end_band(near):
+    records = RECORDS[:3] + [record("enable", near, near), RECORDS[4]]
+    assert dco_bands.labels(records, near) == ["band0", "carry_up", "carry_down", "band800", "band31"]
+
+
+def test_labels_without_a_band_at_800_mhz():
+    assert dco_bands.labels(RECORDS[:3] + RECORDS[4:], None) == ["band0", "carry_up", "carry_down", "band31"]
+    with pytest.raises(ValueError):
+        dco_bands.labels(RECORDS, None)
+
+
+def test_target_line_read_or_refused():
+    assert dco_bands.target_held("dco_band 0 1 2\ndco_view extracted\n")
+    assert not dco_bands.target_held("dco_band 0 1 2\ndco_bands no band holds 800 MHz\n")
+    for text in ["dco_bands no band holds 900 MHz", "dco_bands", f"{dco_bands.NO_TARGET}\n{dco_bands.NO_TARGET}"]:
+        with pytest.raises(ValueError):
+            dco_bands.target_held(text)
 
 
 # RING VIEW AND WAVEFORM FILES
@@ -412,14 +434,141 @@ def test_bad_junction_file_fails(tmp_path):
         dco_bands.read_junctions(tmp_path / "junctions.txt", np.arange(120) * 1e-12)
 
 
+# FIGURES OF A RUN
+
+def run_waves(path, log, view, slow=None, step=50e-12):
+    """plates.txt for a run log: the lane at band 0's top frequency throughout, or at 250 MHz
+    over the record whose index is slow, a divider cycle of exactly 8, 7 and 6 lane cycles in
+    their windows, every plate at 0.1 V per bit and plate xb2 s3 dipping to -0.25 V in the
+    first 20 ns of the last record."""
+    fine0, _, schedule, events, _ = dco_bands.parse(log)
+    frequency = fine0[0]
+    t = np.arange(0, events[-1]["stop"] + 1e-9, step)
+    lane_frequency = np.full(t.size, frequency)
+    if slow is not None:
+        lane_frequency[(t >= events[slow]["start"]) & (t <= events[slow]["stop"])] = 250e6
+    lane = 0.9 - 0.9 * np.cos(2 * np.pi * np.cumsum(lane_frequency) * step)
+    div = np.zeros(t.size)
+    for ratio, (start, stop) in dco_bands.divider_windows(schedule).items():
+        first = (np.ceil(start * frequency) + 0.75) / frequency
+        inside = (t >= first) & (t < stop)
+        div[inside] = 1.8 * ((frequency * (t[inside] - first) / ratio) % 1 < 0.5)
+    names = dco_bands.plate_names("xdco", flat=view == "extracted")
+    plates = [np.full(t.size, 0.1 * int(name[-1])) for name in names]
+    last = events[-1]["start"]
+    plates[13] = np.where((t > last + 1e-9) & (t < last + 5e-9), -0.25, plates[13])
+    columns = [lane, div, np.zeros(t.size)] + plates
+    return write_waves(path, ["v(p0)", "v(div_clk)", "v(div_rstb)"] + [f"v({name})" for name in names], columns, t)
+
+
+# dco lines of the extracted ring's run at tt, whose band 0 tops out at 642 MHz
+DRAWN_LOG = CASES / "bands_log_drawn_tt.txt"
+# figures that need the band nearest 800 MHz
+NEAR_800 = {"lsb_800_pct", "lsb_800_band", "hold_v_band800", "plate_low_v_band800", "plate_high_v_band800",
+            "plate_low_v_band800_start", "plate_high_v_band800_start", "plate_excursion_v"}
+
+
+@pytest.fixture(scope="module")
+def drawn_waves(tmp_path_factory):
+    return run_waves(tmp_path_factory.mktemp("drawn") / "plates.txt", DRAWN_LOG.read_text(), "extracted")
+
+
+def run_post(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return dco_bands.main()
+
+
+def test_a_ring_below_800_mhz_voids_only_the_figures_that_need_it(tmp_path, monkeypatch, capsys, drawn_waves):
+    log = DRAWN_LOG.read_text()
+    (tmp_path / "run.log").write_text(log)
+    shutil.copy(drawn_waves, tmp_path / "plates.txt")
+    assert run_post(tmp_path, monkeypatch) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            assert name not in printed
+            printed[name] = value
+    assert {name for name, value in printed.items() if not re.fullmatch(r"-?[\d.]+", value)} == NEAR_800
+    assert all(printed[name] == "failed (no band reaches 800.0 MHz)" for name in NEAR_800)
+    numbers = {name: float(value) for name, value in printed.items() if name not in NEAR_800}
+    assert numbers["f_highest_mhz"] == pytest.approx(dco_bands.parse(log)[0][0] / 1e6, abs=0.01)
+    assert numbers["top_margin_pct"] < 0
+    assert numbers["divider_wrong_ratios"] == 0 and numbers["settle_cycles_max"] == 0
+    assert numbers["plate_low_v_band31_start"] == -0.25 and numbers["plate_low_v_band31"] == 0
+    for name in ("band0", "carry_up", "carry_down", "band31"):
+        assert numbers[f"plate_high_v_{name}_start"] == 0.4
+    assert {"f_lowest_mhz", "overlap_min_pct", "step_to_span_max", "settle_cycles_carry_down", "cpu_s"} <= set(numbers)
+
+
+# 250 MHz gives 10 lane edges in the 4 reference cycles of a settling fit, which needs 12
+def test_a_ring_too_slow_for_the_settling_fit_voids_only_its_settling(tmp_path, monkeypatch, capsys):
+    log = DRAWN_LOG.read_text()
+    (tmp_path / "run.log").write_text(log)
+    run_waves(tmp_path / "plates.txt", log, "extracted", slow=2)
+    assert run_post(tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    void = {name for name, value in printed.items() if value.startswith("failed")}
+    assert void == NEAR_800 | {"settle_cycles_carry_down", "settle_cycles_max"}
+    assert re.fullmatch(r"failed \(10 lane edges in reference cycles 0 to 3 after .* s\)",
+                        printed["settle_cycles_carry_down"])
+    assert printed["settle_cycles_max"].startswith("failed (carry_down: 10 lane edges")
+    assert printed["settle_cycles_band0"] == printed["settle_cycles_carry_up"] == "0"
+    assert printed["plate_low_v_carry_down_start"] == "0.000" and printed["divider_wrong_ratios"] == "0"
+
+
+@pytest.mark.parametrize("change, message", [("no target line", "disagree"), ("band800 record", "unexpected event"),
+                                             ("garbled target line", "garbled"), ("no plates", "cannot read")])
+def test_a_run_below_800_mhz_with_a_bad_input_fails(tmp_path, monkeypatch, drawn_waves, change, message):
+    log = DRAWN_LOG.read_text()
+    if change == "no target line":
+        log = log.replace(dco_bands.NO_TARGET, "")
+    elif change == "band800 record":
+        last = log.index("dco_event enable 31 31")
+        log = log[:last] + "dco_event enable 0 0 9.5e-07 9.8e-07\n" + log[last:]
+    elif change == "garbled target line":
+        log = log.replace(dco_bands.NO_TARGET, dco_bands.NO_TARGET.replace("800", "80"))
+    (tmp_path / "run.log").write_text(log)
+    if change != "no plates":
+        shutil.copy(drawn_waves, tmp_path / "plates.txt")
+    with pytest.raises((ValueError, MeasurementError), match=message):
+        run_post(tmp_path, monkeypatch)
+
+
+def test_a_ring_with_800_mhz_in_band_0_prints_every_figure(tmp_path, monkeypatch, capsys):
+    lines = []
+    for line in DRAWN_LOG.read_text().splitlines():
+        words = line.split()
+        if words[0] == "dco_band":
+            line = f"dco_band {words[1]} {1.25 * float(words[2]):.6E} {1.25 * float(words[3]):.6E}"
+        elif line == dco_bands.NO_TARGET:
+            continue
+        elif words[:4] == ["dco_event", "enable", "31", "31"]:
+            start = float(words[4])
+            lines.append(f"dco_event enable 0 0 {start:.6E} {start + 30e-9:.6E}")
+            line = f"dco_event enable 31 31 {start + 33e-9:.6E} {start + 63e-9:.6E}"
+        lines.append(line)
+    log = "\n".join(lines)
+    assert dco_bands.lsb_near(*dco_bands.parse(log)[:2])[1] == 0
+    (tmp_path / "run.log").write_text(log)
+    run_waves(tmp_path / "plates.txt", log, "extracted")
+    assert run_post(tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert NEAR_800 <= set(printed)
+    assert all(re.fullmatch(r"-?[\d.]+", value) for value in printed.values())
+    assert printed["lsb_800_band"] == "0" and printed["plate_low_v_band800"] == "0.000"
+    assert printed["plate_excursion_v"] == "0.250"
+
+
 # BAND WALK IN THE DECK
 
 DECK = Path(__file__).parent.parent / "benches" / "dco_bands.sp"
 
 
-def walk_deck(tmp_path, stop_band=None):
+def walk_deck(tmp_path, stop_band=None, top=1.3e9):
     """The deck's control script around a stand-in ring whose frequency follows the code lines:
-    F0 / (1 + 0.06 band + 0.25 fine/255). With stop_band, the stand-in stops at that band."""
+    top / (1 + 0.06 band + 0.25 fine/255). With stop_band, the stand-in stops at that band."""
     text = DECK.read_text()
     control = text[text.index(".control"):text.index(".endc")]
     control = "\n".join(line for line in control.splitlines()
@@ -431,7 +580,7 @@ def walk_deck(tmp_path, stop_band=None):
     lines += ["vc_r0 c_ratio0 0 dc 0", "vc_r1 c_ratio1 0 dc 1.8", "vc_rst c_div_rstb 0 dc 0", "vc_dco c_dco_en 0 dc 0"]
     band = " + ".join(f"{2 ** bit}*v(c_band{bit})" for bit in range(5))
     fine = " + ".join([f"16*v(c_ft{unit})" for unit in range(15)] + [f"{2 ** bit}*v(c_fb{bit})" for bit in range(4)])
-    frequency = f"1.3e9/(1 + 0.06*({band})/1.8 + 0.25*({fine})/1.8/255)"
+    frequency = f"{top:g}/(1 + 0.06*({band})/1.8 + 0.25*({fine})/1.8/255)"
     if stop_band is not None:
         frequency = f"({frequency})*(({band})/1.8 < {stop_band - 0.5})"
     deck = tmp_path / "walk.sp"
@@ -442,27 +591,47 @@ def walk_deck(tmp_path, stop_band=None):
     return deck
 
 
-def known_frequency(band, fine):
-    return 1.3e9 / (1 + 0.06 * band + 0.25 * fine / 255)
+def known_frequency(band, fine, top=1.3e9):
+    return top / (1 + 0.06 * band + 0.25 * fine / 255)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_deck_walks_every_band_with_known_frequencies(tmp_path):
-    done = subprocess.run(["ngspice", "-b", str(walk_deck(tmp_path))], capture_output=True, text=True, cwd=tmp_path)
+def walked(tmp_path, top):
+    """Runs the walk on the stand-in ring and checks every band's frequencies and the order of
+    the walk and its records. Returns the run log and its records."""
+    done = subprocess.run(["ngspice", "-b", str(walk_deck(tmp_path, top=top))], capture_output=True, text=True,
+                          cwd=tmp_path)
     assert done.returncode == 0, done.stdout[-2000:]
     fine0, fine255, schedule, events, cpu_s = dco_bands.parse(done.stdout)
     bands = np.arange(dco_bands.BANDS)
-    assert fine0 == pytest.approx(known_frequency(bands, 0), rel=2e-3)
-    assert fine255 == pytest.approx(known_frequency(bands, 255), rel=2e-3)
+    assert fine0 == pytest.approx(known_frequency(bands, 0, top), rel=2e-3)
+    assert fine255 == pytest.approx(known_frequency(bands, 255, top), rel=2e-3)
     order = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("dco_band ")]
     assert order == list(bands)
-    near = dco_bands.lsb_near(fine0, fine255)[1]
-    labels = [dco_bands.label(event, near) for event in events]
-    assert labels == ["band0", "carry_up", "carry_down", "band800", "band31"]
-    lengths = [event["stop"] - event["start"] for event in events]
-    assert lengths == pytest.approx([120e-9, 120e-9, 120e-9, 30e-9, 30e-9], rel=1e-3)
     assert schedule["t_start"] >= events[0]["stop"] and schedule["t_end"] <= events[1]["start"]
     assert all(later["start"] >= earlier["stop"] for earlier, later in zip(events, events[1:]))
+    return done.stdout, events
+
+
+# 1.3 GHz is near the schematic ring's band 0 at tt
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("top", [1.3e9, 2e9])
+def test_deck_walks_every_band_with_known_frequencies(tmp_path, top):
+    log, events = walked(tmp_path, top)
+    assert dco_bands.target_held(log)
+    near = dco_bands.lsb_near(*dco_bands.parse(log)[:2])[1]
+    assert dco_bands.labels(events, near) == ["band0", "carry_up", "carry_down", "band800", "band31"]
+    lengths = [event["stop"] - event["start"] for event in events]
+    assert lengths == pytest.approx([120e-9, 120e-9, 120e-9, 30e-9, 30e-9], rel=1e-3)
+
+
+# At 300 MHz the last 5 ns of the enable record hold at most two rises.
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_walks_a_slow_ring_without_a_band_at_800_mhz(tmp_path):
+    log, events = walked(tmp_path, 3e8)
+    assert not dco_bands.target_held(log)
+    assert dco_bands.labels(events, None) == ["band0", "carry_up", "carry_down", "band31"]
+    lengths = [event["stop"] - event["start"] for event in events]
+    assert lengths == pytest.approx([120e-9, 120e-9, 120e-9, 30e-9], rel=1e-3)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
@@ -508,7 +677,7 @@ def view_deck(tmp_path, flat):
     renamed, from the extraction."""
     text = DECK.read_text().replace("\n+", " ")
     control = text[text.index(".control"):text.index(".endc")]
-    start = control[:control.index("let poll")]
+    start = control[:control.index("let settle_on")]
     writes = control[control.index("wrdata plates.txt"):control.index("rusage all")]
     control = start + "tran 10p 2n\n" + writes
     if flat:

@@ -1943,6 +1943,82 @@ change.
   bits 3 and 4 to each other's rows, and its copy of the layout matches its swapped schematic
   (`signoff extract`, outside CI).
 
+### Band walk on the drawn ring
+
+`dco_bands` now runs to its end on a ring far slower than the schematic. The band-0 probe
+window doubles from 5 ns until it holds three rises, and each poll steps a tenth of the band-0
+period with a floor of 0.1 ns, so above 1 GHz every window is as before (the schematic's
+figures at tt came out the same to the printed digit). Where no band holds 800 MHz, the deck
+records no enable there, and the post prints the figures that need that band (`lsb_800_*`,
+the `band800` plate figures and `plate_excursion_v`) as failed with the reason, and every other
+figure. A record too slow for the settling fit (12 lane edges in 4 reference cycles) fails
+only its own settling figures. Records are named by their order, because the earlier naming
+stopped the post whenever band 0 itself held 800 MHz.
+
+The walk on the second cut (a copy of `signoff/riedge.toml` with the `dco` layout key and the
+deck without its `cw_n*` estimates, outside CI), with the schematic's tt run beside it:
+
+| Figure | tt | ss_hot | ff_cold | schematic, tt |
+|---|---|---|---|---|
+| `f_highest_mhz` (band 0, fine 0) | 634.74 | 502.79 | 798.05 | 1262.79 |
+| `f_lowest_mhz` (band 31, fine 255) | 303.07 | 218.99 | 417.48 | 367.40 |
+| `overlap_min_pct` | 52.11 | 57.49 | 52.22 | 66.22 |
+| `step_to_span_max` | 0.506 | 0.525 | 0.508 | 0.377 |
+| `divider_wrong_ratios` | 0 | 0 | 0 | 0 |
+| `settle_cycles_max` | 2 | failed (the 16 to 15 record runs near 290 MHz) | 8 | 1 |
+
+The first cut read 0.754 and 0.699 of the fine span at tt and ss_hot, so the even steps of
+the second cut nearly close `band_step`, but the trim's span is still the schematic's in fF
+on a node of twice the capacitance. The figures at 800 MHz and `plate_excursion_v` fail at
+every corner because no band reaches 800 MHz. The worst plate dip in the 20 ns after the
+carry from 16 to 15 was 0.27 to 0.29 V below ground at tt and ss_hot. The walk costs 685 to
+798 CPU s a corner on the drawn ring, against 255 to 281 s on the schematic in CI.
+
+### Where the node's capacitance sits, and what the range costs in power
+
+Band 0 at fine 0 is set by about 273 fF on each node at tt, of which the ring core's own
+drains and gates are about 76 fF. The rest was taken apart on the second cut (static runs at
+tt as above, and Magic extractions of copies with chosen vias left out, so that each piece of
+node 0's wiring is its own net, outside CI):
+
+| Piece of node 0 | Capacitance, fF | Of it to the rails, fF |
+|---|---|---|
+| bus track, shielded, the full 176 µm | 26.2 | 24.9 |
+| inverter-input and latch-input spines and gate tracks in slices 4 and 5 | about 26 | about 14 |
+| top plates, their metal5 stripes and the tie stacks | 49.8 | 12.0 (34.8 to its own plates, which follow it at band 0) |
+| node spine | 10.0 | 6.5 |
+| PMOS row | 9.6 | 8.9 |
+| NMOS row | 7.0 | 3.6 |
+| three trim rows | 18.9 | 16.2 |
+
+- The off plates' wiring to ground, 53 fF a node, loads the node through the ties at band 0.
+- The trim loads the node by about 15 fF at fine 0 (removing it raised band 0 from 635.3 to
+  671.0 MHz), and the phase buffer's first stage by about 24 fF (halving its gate area to
+  2 µm² in all raised band 0 to 664.3 MHz).
+- A trial with an empty track between every node track and the supply rail beside it, and
+  the bank's gate tracks moved clear of the bottom plates, gained 0.25% (636.8 MHz at tt,
+  the node's capacitance to the supply from 29.6 to 27.5 fF), so the node's coupling to the
+  rails comes from the devices' own strips and rings and from the bus, not from the
+  channels. It was not kept.
+
+The ring's supply current hardly moves with the band (6.13 mW at band 0 and 6.19 mW at band
+31, tt), so its power at 800 MHz grows with the core's drive and not with the wiring. Runs on
+the first cut's netlist with the plates' wiring removed and the core scaled by s (outside
+CI) gave the ring 6.1 times s mW at the band nearest 800 MHz at tt (7.4, 9.0,
+10.5 and 12.1 mW for s = 1.25, 1.5, 1.75 and 2), against about 2 mW for the buffers and the
+divider, so the 14 mW row allows s of about 1.9 at most. A drawn trial of s = 1.75 with the
+buffer's first stage halved (the second cut's script with the larger core devices, outside
+CI) reached 954.6, 767.6 and 1277.5 MHz at tt, ss_hot and ff_cold (`dco_top`), and the
+static deck drew 13.2 mW at band 7 (813.6 MHz, tt), 11.0 mW of it in the ring, so it misses
+800 MHz at ss_hot and leaves no margin on power. It was not kept.
+
+Band 0 grows as s over (76 s + C), where C is the fixed load (197 fF now), while the power
+grows as s. With s = 1.5, 800 MHz at ss_hot needs C near 143 fF and the 880 MHz aim near
+120 fF, so about 55 to 75 fF must leave each node before the core is resized. The pieces
+above point at the devices drawn one finger to a ring (the schematic's two-finger devices
+share their drains, the drawn ones do not), the bus, which folding around a half-length bus
+halves, the phase buffer's first stage, and the bank's per-unit load.
+
 ## The sampler sweep at a step that resolves the latch (review T12)
 
 - The model bench's sampler sweeps ran at a 50 ps maximum step, and ngspice took 30 to
