@@ -161,22 +161,28 @@ The `dco` (ring, band bank with its ground switches, ties and gate drivers, and 
 trim) is drawn in Magic by `layout/dco.py` from the kit's own devices, and signed off in its
 own configuration, `signoff/riedge_dco.toml`, which CI runs beside `signoff/riedge.toml`.
 Eight identical slices, one a ring node, sit in a row on a shielded eight-track bus, so that
-every node has the same route and the same neighbours. The layout has zero DRC errors in
-Magic's full rules and in the kit's KLayout deck, matches its schematic in LVS, and is
-extracted for capacitance only. Its area is 41,533 µm² (figure `dco.area_um2`); the plot is
-`doc/dco_layout.png` (`make layout-plot`). The planted fault `band_unit_missing` (bit 1 of
-one node drawn with one MIM unit of two) fails LVS.
+every node has the same route and the same neighbours. Each row of the band bank carries its
+own ground switch fingers under its units, so that a plate's wiring grows with its units and
+the band steps stay even. The layout has zero DRC errors in Magic's full rules and in the
+kit's KLayout deck, matches its schematic in LVS, and is extracted for capacitance only. Its
+area is 35,383 µm² (figure `dco.area_um2`); the plot is `doc/dco_layout.png` (`make
+layout-plot`). The planted fault `band_unit_missing` (bit 1 of one node drawn with one MIM
+unit of two) fails LVS.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
-| drawn_range_high (band 0, fine 0, with its phase buffers) | ≥ 800 MHz | 642.4 | 509.6 | 806.7 | extracted layout, `dco_top` | pending |
+| drawn_range_high (band 0, fine 0, with its phase buffers) | ≥ 800 MHz | 635.3 | 503.0 | 799.1 | extracted layout, `dco_top` | pending |
 | the same ring from its bare schematic (outside CI) | | 1431.5 | 1141.9 | 1780 | schematic, `signoff sim ... dco_top --schematic` | |
 
-The drawn ring runs at 0.45 of its bare schematic, because the extraction puts about 160 fF
-of wiring on each node against about 120 fF of its own devices and loads (doc/notes.md). The
-layout key is therefore not yet in `signoff/riedge.toml`, whose benches still simulate the
-schematic with the estimated wires in `spice/riedge_analog.spice`, until the slices are folded
-around a shorter bus and the core, bank and trim are resized from the extracted gain.
+The drawn ring runs at about 0.45 of its bare schematic. Each node carries about 273 fF at
+band 0, of which the ring core's own devices are 76 fF, the extracted wiring 148 fF and the
+off band plates' wiring, which the ties hang on the node, 53 fF (doc/notes.md). The ring's
+power grows with its core and not with its load, so a larger core alone reaches 800 MHz at
+ss_hot only near the 14 mW of the power row. The layout key is therefore not yet in
+`signoff/riedge.toml`, whose benches still simulate the schematic with the estimated wires in
+`spice/riedge_analog.spice`, until the node's load falls and the core, bank and trim are
+resized from the extracted gain. The band walk on the extracted ring (outside CI, notes)
+gives even steps, 0.506 to 0.525 of the fine span against the 0.5 of `band_step`.
 
 ### Loop bench
 

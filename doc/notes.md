@@ -2012,6 +2012,14 @@ CI) reached 954.6, 767.6 and 1277.5 MHz at tt, ss_hot and ff_cold (`dco_top`), a
 static deck drew 13.2 mW at band 7 (813.6 MHz, tt), 11.0 mW of it in the ring, so it misses
 800 MHz at ss_hot and leaves no margin on power. It was not kept.
 
+The same study scaled the trim and the bank at s = 2.5 (891.0 MHz at ss_hot at first). The
+trim's span at tt was 6.9% at band 0 and 4.0% at band 31 there, and five times the trim
+(m = 5) brought it to 24.4% and 16.2% but took band 0 at ss_hot down to 782.9 MHz, because
+an off trim piece still loads the node. The band walk above shows that the even steps need
+far less: `step_to_span_max` reads 0.506 to 0.525 with the trim as it is, so a trim of about
+1.1 to 1.2 times its span, or a piece with less capacitance when it is off, closes
+`band_step`. A 15% span is not what sizes the trim.
+
 Band 0 grows as s over (76 s + C), where C is the fixed load (197 fF now), while the power
 grows as s. With s = 1.5, 800 MHz at ss_hot needs C near 143 fF and the 880 MHz aim near
 120 fF, so about 55 to 75 fF must leave each node before the core is resized. The pieces
