@@ -81,6 +81,9 @@ TIE_X = (0.1, 2.6)                       # MRP and MR ring sides
 X_STACK = 2.4                            # tie sources up to the top plate on metal4
 JOIN_X = 4.25                            # metal3 joining the rows of one bit
 DRIVER_W = 48.0
+HALF = NODES // 2                        # slices above the bus; the rest are mirrored below it
+JOIN_PITCH = 0.7                         # spines right of the slices joining the halves' tracks
+FIELD_X = 1.2                            # first of them, clear of the last slice's PMOS tie spine
 
 
 def slot(name):
@@ -96,14 +99,25 @@ class Drawing:
     def __init__(self):
         self.lines = []
         self.vias = []
+        self.mirror = None               # height of the bus's middle while the lower half is drawn
+        self.turn = None                 # middle of a lower slice, which is turned by 180 degrees
+
+    def ty(self, y):
+        return y if self.mirror is None else 2 * self.mirror - y
+
+    def tx(self, x):
+        return x if self.turn is None else 2 * self.turn - x
 
     def rect(self, layer, x1, y1, x2, y2):
+        self.raw_rect(layer, self.tx(x1), self.ty(y1), self.tx(x2), self.ty(y2))
+
+    def raw_rect(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.lines.append(f"box {x1}um {y1}um {x2}um {y2}um; paint {layer}")
 
     def via(self, kind, x, y):
-        self.vias.append((snap(x), snap(y)))
+        self.vias.append((snap(self.tx(x)), snap(self.ty(y))))
         if kind == 1:
             self.rect("metal1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
             self.rect("metal2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
@@ -122,8 +136,13 @@ class Drawing:
             self.rect("via4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
 
     def place(self, cell, name, x, y):
-        self.lines.append(f"getcell {cell} child 0 0 parent {snap(x)}um {snap(y)}um")
+        self.lines.append(f"getcell {cell} child 0 0 parent {snap(self.tx(x))}um {snap(self.ty(y))}um")
         self.lines.append(f"identify {name}")
+        # every device cell is centred on its origin, so it flips in place
+        if self.mirror is not None:
+            self.lines.append("upsidedown")
+        if self.turn is not None:
+            self.lines.append("sideways")
 
     def label(self, name, layer, x, y, index):
         x, y = snap(x), snap(y)
@@ -341,10 +360,10 @@ def local_tracks(drawing, plan, left, right):
         for group in ("lower", "upper"):
             for index, entry in enumerate(channel[group]):
                 if isinstance(entry, tuple) and entry[0]:
-                    y = snap(plan.tracks[number][group][index])
+                    y = snap(drawing.ty(plan.tracks[number][group][index]))
                     used = [x for x, via_y in drawing.vias if via_y == y and left <= x <= right]
                     if used:
-                        drawing.rect("metal2", min(used) - 0.2, y - TRACK_W / 2, max(used) + 0.2, y + TRACK_W / 2)
+                        drawing.raw_rect("metal2", min(used) - 0.2, y - TRACK_W / 2, max(used) + 0.2, y + TRACK_W / 2)
 
 
 def crossings(plan, net):
@@ -358,8 +377,18 @@ def crossings(plan, net):
     return found
 
 
+def bus_track(node, mirrored):
+    """Index of node's bus track in the slice's own frame. Nodes 0 to 3 take tracks 1, 3, 5 and
+    7 from the bottom, nodes 4 to 7 the mirror places 15, 13, 11 and 9, so that the pair k and
+    k + 4 sits alike on either side of the bus's middle."""
+    track = 2 * node + 1 if node < HALF else 2 * NODES - 1 - 2 * (node - HALF)
+    return 2 * NODES - track if mirrored else track
+
+
 def draw_slice(drawing, plan, node):
-    x0 = DRIVER_W + node * SLICE_W
+    mirrored = node >= HALF
+    x0 = DRIVER_W + (node % HALF) * SLICE_W
+    drawing.turn = x0 + SLICE_W / 2 if mirrored else None
     names = {"hold": "ENB" if node == 0 else "VSS", "dither": DITHER[node]}
     for number, row in enumerate(SLICE_ROWS):
         draw_row(drawing, plan, number, row, x0 + DEVICE_X, names, f"n{node}")
@@ -368,7 +397,7 @@ def draw_slice(drawing, plan, node):
     sources = {"x": node, "in": (node + 3) % NODES, "lat": (node + 4) % NODES}
     for net, source in sources.items():
         x = x0 + (X_SPINE if net == "x" else slot(net))
-        vias = crossings(plan, net) + [plan.bus[2 * source + 1]]
+        vias = crossings(plan, net) + [plan.bus[bus_track(source, mirrored)]]
         high = plan.via3 if net == "x" else max(vias)
         spine(drawing, x, plan.bus[0], high, vias)
     bank = bank_rows(plan)
@@ -409,7 +438,11 @@ def draw_slice(drawing, plan, node):
     drawing.via(3, x0 + X_SPINE, plan.via3)
     drawing.rect("metal4", x0 + X_SPINE - 0.8, plan.via3 - 0.8, x0 + X_SPINE + 0.8, plan.via3 + 0.8)
     drawing.via(4, x0 + X_SPINE, plan.via3)
-    local_tracks(drawing, plan, x0, x0 + SLICE_W - 0.1)
+    if mirrored:
+        local_tracks(drawing, plan, x0 + 0.1, x0 + SLICE_W)
+    else:
+        local_tracks(drawing, plan, x0, x0 + SLICE_W - 0.1)
+    drawing.turn = None
 
 
 def bank_rows(plan):
@@ -524,11 +557,16 @@ def draw_driver(drawing, driver, main):
         vias = crossings(driver, net) + (crossings(main, joined[net]) if net in joined else [])
         if net[:2] in ("gd", "ti"):
             bit, track = int(net[2:]), "G" if net.startswith("gd") else "T"
-            vias += [row[track] for row in bank_rows(main) if row["bit"] == bit and (track == "G" or row["tie"])]
+            ys = [row[track] for row in bank_rows(main) if row["bit"] == bit and (track == "G" or row["tie"])]
+            middle = (main.bus[0] + main.bus[-1]) / 2
+            vias += ys + [2 * middle - y for y in ys]
         spine(drawing, x, min(vias), max(vias), vias)
         spines[net] = (x, min(vias))
     local_tracks(drawing, driver, 0.0, DRIVER_W - 0.1)
     return spines
+
+
+JOINED = ["EN", "ENB", "VDD"] + [f"F{index}" for index in range(15)] + [f"U{index}" for index in range(4)]
 
 
 def draw(cells, terminals):
@@ -544,28 +582,39 @@ def draw(cells, terminals):
     drawing = Drawing()
     drawing.lines += ["load dco", "box 0 0 0 0"]
     spines = draw_driver(drawing, driver, main)
-    for node in range(NODES):
-        draw_slice(drawing, main, node)
+    middle = (main.bus[0] + main.bus[-1]) / 2
+    right = DRIVER_W + HALF * SLICE_W
+    driver_edge = DRIVER_W - 1.5 - SPINE * (4 * BITS + 4) - 0.5
+    for half in (None, middle):
+        drawing.mirror = half
+        for node in range(NODES):
+            if (node >= HALF) == (half is not None):
+                draw_slice(drawing, main, node)
 
-    # global tracks and the bus
-    right = DRIVER_W + NODES * SLICE_W
-    for number, channel in enumerate(CHANNELS):
-        for group in ("lower", "upper"):
-            for index, entry in enumerate(channel[group]):
-                if isinstance(entry, str):
-                    y = main.tracks[number][group][index]
-                    drawing.rect("metal2", 0.0, y - TRACK_W / 2, right, y + TRACK_W / 2)
+        # global tracks; the lower half's start right of the driver column and join the upper
+        # half's on the right
+        for number, channel in enumerate(CHANNELS):
+            for group in ("lower", "upper"):
+                for index, entry in enumerate(channel[group]):
+                    if isinstance(entry, str):
+                        y = main.tracks[number][group][index]
+                        left = 0.0 if half is None else DRIVER_W - 0.2
+                        drawing.rect("metal2", left, y - TRACK_W / 2, right + FIELD_X + JOIN_PITCH * len(JOINED), y + TRACK_W / 2)
+
+        # bank gate tracks from the driver spines, and the first slice's left neighbour for its
+        # PMOS ties, as every other slice has in the VDD spine of the one before
+        for row in bank_rows(main):
+            for track in ("G", "T") if row["tie"] else ("G",):
+                drawing.rect("metal2", driver_edge, row[track] - TRACK_W / 2, right, row[track] + TRACK_W / 2)
+        vias = [main.track_y(5, "upper", "VDD")] + [row["vdd"] for row in bank_rows(main) if row["tie"]]
+        spine(drawing, DRIVER_W - 0.3 if half is None else right + 0.3, min(vias), max(vias), vias)
+    drawing.mirror = None
     for y in main.bus:
         drawing.rect("metal2", DRIVER_W, y - TRACK_W / 2, right, y + TRACK_W / 2)
-
-    # bank gate tracks from the driver spines, and the first slice's left neighbour for its
-    # PMOS ties, as every other slice has in the VDD spine of the one before
-    driver_edge = DRIVER_W - 1.5 - SPINE * (4 * BITS + 4) - 0.5
-    for row in bank_rows(main):
-        for track in ("G", "T") if row["tie"] else ("G",):
-            drawing.rect("metal2", driver_edge, row[track] - TRACK_W / 2, right, row[track] + TRACK_W / 2)
-    vias = [main.track_y(5, "upper", "VDD")] + [row["vdd"] for row in bank_rows(main) if row["tie"]]
-    spine(drawing, DRIVER_W - 0.3, min(vias), max(vias), vias)
+    for index, net in enumerate(JOINED):
+        vias = crossings(main, net)
+        vias += [2 * middle - y for y in vias]
+        spine(drawing, right + FIELD_X + JOIN_PITCH * index, min(vias), max(vias), vias)
 
     # ports, in the schematic's order
     ports = [
@@ -576,7 +625,7 @@ def draw(cells, terminals):
     ports += [(f"band{bit}", "metal3", *spines[f"bi{bit}"]) for bit in range(BITS)]
     ports += [(f"ft{index}", "metal2", 0.3, main.track_y(2 + index // 5, "upper", f"F{index}")) for index in range(15)]
     ports += [(f"fb{index}", "metal2", 0.3, main.track_y(5, "upper", f"U{index}")) for index in range(4)]
-    ports += [(f"n{node}", "metal2", DRIVER_W + 0.3, main.bus[2 * node + 1]) for node in range(NODES)]
+    ports += [(f"n{node}", "metal2", DRIVER_W + 0.3, main.bus[bus_track(node, False)]) for node in range(NODES)]
     for index, (name, layer, x, y) in enumerate(ports, start=1):
         drawing.label(name, layer, x, y, index)
 

@@ -160,22 +160,23 @@ In the lock transient the dashed lines are the band of 3 LSB of phase.
 The `dco` (ring, band bank with its ground switches, ties and gate drivers, and the fine
 trim) is drawn in Magic by `layout/dco.py` from the kit's own devices, and signed off in its
 own configuration, `signoff/riedge_dco.toml`, which CI runs beside `signoff/riedge.toml`.
-Eight identical slices, one a ring node, sit in a row on a shielded eight-track bus, so that
-every node has the same route and the same neighbours. Each row of the band bank carries its
+Eight identical slices, one a ring node, sit in two rows around a shielded eight-track bus,
+each lower slice turned by 180 degrees under its differential partner, so that every node
+has the same route and the same neighbours. Each row of the band bank carries its
 own ground switch fingers under its units, so that a plate's wiring grows with its units and
 the band steps stay even. The layout has zero DRC errors in Magic's full rules and in the
 kit's KLayout deck, matches its schematic in LVS, and is extracted for capacitance only. Its
-area is 35,383 µm² (figure `dco.area_um2`); the plot is `doc/dco_layout.png` (`make
+area is 31,278 µm² (figure `dco.area_um2`); the plot is `doc/dco_layout.png` (`make
 layout-plot`). The planted fault `band_unit_missing` (bit 1 of one node drawn with one MIM
 unit of two) fails LVS.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
-| drawn_range_high (band 0, fine 0, with its phase buffers) | ≥ 800 MHz | 635.3 | 503.0 | 799.1 | extracted layout, `dco_top` | pending |
+| drawn_range_high (band 0, fine 0, with its phase buffers) | ≥ 800 MHz | 661.4 | 523.3 | 832.4 | extracted layout, `dco_top` | pending |
 | the same ring from its bare schematic (outside CI) | | 1431.5 | 1141.9 | 1780 | schematic, `signoff sim ... dco_top --schematic` | |
 
-The drawn ring runs at about 0.45 of its bare schematic. Each node carries about 273 fF at
-band 0, of which the ring core's own devices are 76 fF, the extracted wiring 148 fF and the
+The drawn ring runs at about 0.46 of its bare schematic. Each node carries about 262 fF at
+band 0, of which the ring core's own devices are 76 fF, the extracted wiring 137 fF and the
 off band plates' wiring, which the ties hang on the node, 53 fF (doc/notes.md). The ring's
 power grows with its core and not with its load, so a larger core alone reaches 800 MHz at
 ss_hot only near the 14 mW of the power row. The layout key is therefore not yet in

@@ -1943,6 +1943,30 @@ change.
   bits 3 and 4 to each other's rows, and its copy of the layout matches its swapped schematic
   (`signoff extract`, outside CI).
 
+### Slices folded around a half-length bus (third cut)
+
+The bus track was the largest single piece of a node's wiring (26.2 fF over 176 µm). Nodes 0
+to 3 now sit above the bus and nodes 4 to 7 below it, each lower slice turned by 180 degrees
+under its partner, so that a differential pair shares one column and the bus is four slices
+long. A lower slice is the upper one turned, not mirrored, because its node, inverter-input
+and latch-input spines cross the whole bus and would otherwise lie on its partner's. Bus
+tracks are given in mirror pairs (nodes 0 to 3 on tracks 1, 3, 5 and 7 from the bottom,
+nodes 4 to 7 on tracks 15, 13, 11 and 9), so that every node's track lies between two
+grounded shields and is crossed by the same spines. The lower half's global tracks start at
+the driver column's edge and meet the upper half's in a field of spines right of the
+slices; the band drivers' spines reach down to the lower bank's gate tracks. The last lower
+slice's PMOS ties take VDD from a spine of their own, as the first upper slice's do.
+
+- Every node carries 136.7 to 136.8 fF of wiring (148.5 fF before), 44.4 to 45.1 fF of it
+  to ground, so the eight nodes stay alike within 0.7 fF. The block is 31,278 µm².
+- `dco_top`, `signoff run signoff/riedge_dco.toml` on this script (outside CI): 661.4,
+  523.3 and 832.4 MHz at tt, ss_hot and ff_cold, 4.1% above the second cut. DRC is clean in
+  both decks, LVS matches, `band_unit_missing` fails LVS, and the patched layout of
+  `band_bits_swapped` matches its patched schematic (`signoff extract`).
+- The fixed load C of the resize estimate below falls from about 197 to 185 fF, so about 42
+  to 65 fF are still to be removed before a core of 1.5 times reaches 800 to 880 MHz at
+  ss_hot.
+
 ### Band walk on the drawn ring
 
 `dco_bands` now runs to its end on a ring far slower than the schematic. The band-0 probe
@@ -2019,6 +2043,13 @@ an off trim piece still loads the node. The band walk above shows that the even 
 far less: `step_to_span_max` reads 0.506 to 0.525 with the trim as it is, so a trim of about
 1.1 to 1.2 times its span, or a piece with less capacitance when it is off, closes
 `band_step`. A 15% span is not what sizes the trim.
+
+The drawn core devices are single fingers, each with its own ring, so the node carries about
+10.3 µm² and 82 µm of drain edge against the schematic's 5.8 µm² and 49 µm, roughly 8 fF
+more. Drawing them as two fingers around one drain failed: at L = 0.15 µm the kit's
+generator forces the second finger's gate contact to the bottom, between the strips' ends,
+where the drain cannot leave the device in metal1 without touching it (LVS found every net
+shorted). Shared drains need a different device drawing.
 
 Band 0 grows as s over (76 s + C), where C is the fixed load (197 fF now), while the power
 grows as s. With s = 1.5, 800 MHz at ss_hot needs C near 143 fF and the 880 MHz aim near
