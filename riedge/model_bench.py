@@ -847,8 +847,8 @@ def hop_runs(setup, workdir):
     vdd, temp = setup["vdd"], setup["temp"]
     period = model.REF_PERIOD
     segments, records, (first, back), stop = hop_walk(vdd)
-    plates = plate_nodes(pathlib.Path(setup["netlist"]).read_text())
-    names = WAVES + plates
+    plate_probes = plate_nodes(pathlib.Path(setup["netlist"]).read_text())
+    names = WAVES + plate_probes
     run_deck(workdir / "ring_hops.sp", top_deck(setup, "ring at band changes", segments,
                                                 [(stop, False, temp, "ring_hops.txt")], initial=snapshot(vdd),
                                                 names=names))
@@ -861,7 +861,7 @@ def hop_runs(setup, workdir):
         transient[kind] = [float(value) for value in
                            cycle_errors(edges, start, TRANSIENT_CYCLES, TRANSIENT_SETTLED, period)]
         inside = (time >= start) & (time <= start + TRANSIENT_CYCLES * period)
-        levels = np.array([signals[name][inside] for name in plates])
+        levels = np.array([signals[name][inside] for name in plate_probes])
         plates[kind] = (float(levels.min()), float(levels.max()))
         settled[after] = mean_frequency(edges, start + (TRANSIENT_CYCLES - TRANSIENT_SETTLED) * period,
                                         start + TRANSIENT_CYCLES * period)

@@ -1943,6 +1943,15 @@ change.
   bits 3 and 4 to each other's rows, and its copy of the layout matches its swapped schematic
   (`signoff extract`, outside CI).
 
+### A plate list shadowed in the model bench
+
+The model bench's band-change runs took their plate probes from the cell netlist into a
+list named like the dictionary of plate extremes that the same function fills, so the
+list was replaced by an empty dictionary before use and every corner stopped with an empty
+reduction (clean-clone CI run of c16119b). The list has its own name now; the recorded
+`ring_hops.txt` of that run, read again through the function, gives the plate extremes of
+every kind of band change (−0.41 to 1.81 V at tt).
+
 ### Slices folded around a half-length bus (third cut)
 
 The bus track was the largest single piece of a node's wiring (26.2 fF over 176 µm). Nodes 0
