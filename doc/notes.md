@@ -1975,6 +1975,13 @@ slice's PMOS ties take VDD from a spine of their own, as the first upper slice's
 - The fixed load C of the resize estimate below falls from about 197 to 185 fF, so about 42
   to 65 fF are still to be removed before a core of 1.5 times reaches 800 to 880 MHz at
   ss_hot.
+- The band walk on this cut (the copy of `signoff/riedge.toml` with the layout key, as
+  below, outside CI after the CI run of da7b424) reads 308.9 to 660.8 MHz at tt, 222.8 to
+  523.1 MHz at ss_hot and 426.4 to 831.5 MHz at ff_cold, `band_overlap` 52.1, 57.5 and
+  52.8%, `band_step` 0.503 (band 15), 0.568 (band 8) and 0.501 (band 15), settling within 2,
+  2 and 1 reference cycles, and no wrong divider ratio. Only ff_cold holds 800 MHz (band 0,
+  LSB 0.0409%), where the plates reach 0.268 V outside the rails. `band_step` now misses by
+  the trim's span alone, worst at ss_hot at the first carry into bit 3.
 
 ### Band walk on the drawn ring
 
