@@ -319,6 +319,22 @@ class Plan:
         return self.tracks[number][group][index]
 
 
+def gate_up(drawing, terminal, x, y, track):
+    pad = terminal["gate"]
+    drawing.rect("metal1", x - 0.115, y + pad.bottom, x + 0.115, track)
+    drawing.via(1, x, track)
+
+
+def strip_down(drawing, terminal, x, y, strip, track):
+    drawing.rect("metal1", x + strip.left, track, x + strip.right, y + strip.bottom + 0.2)
+    drawing.via(1, x + strip.center().x, track)
+
+
+def side_down(drawing, terminal, x, y, side, track):
+    drawing.rect("metal1", x + side - 0.115, track, x + side + 0.115, y + terminal["side_bottom"] + 0.2)
+    drawing.via(1, x + side, track)
+
+
 def draw_row(drawing, plan, number, row, x0, names, tag):
     rail, devices = row
     ring = plan.rows[number]
@@ -329,21 +345,12 @@ def draw_row(drawing, plan, number, row, x0, names, tag):
         y = ring - terminal["ring"]
         drawing.place(CELLS[kind], f"{tag}_{number}_{position}", x, y)
 
-        # gate up to the channel above
-        pad = terminal["gate"]
-        track = plan.track_y(number + 1, "lower", names.get(gate, gate))
-        drawing.rect("metal1", x - 0.115, y + pad.bottom, x + 0.115, track)
-        drawing.via(1, x, track)
-
-        # strips and ring sides down to the channel below
+        # gate up to the channel above, strips and ring sides down to the channel below
+        gate_up(drawing, terminal, x, y, plan.track_y(number + 1, "lower", names.get(gate, gate)))
         for strip, net in zip(terminal["strips"], (left, right)):
-            track = plan.track_y(number, "upper", names.get(net, net))
-            drawing.rect("metal1", x + strip.left, track, x + strip.right, y + strip.bottom + 0.2)
-            drawing.via(1, x + strip.center().x, track)
-        track = plan.track_y(number, "upper", rail)
+            strip_down(drawing, terminal, x, y, strip, plan.track_y(number, "upper", names.get(net, net)))
         for side in (-terminal["side"], terminal["side"]):
-            drawing.rect("metal1", x + side - 0.115, track, x + side + 0.115, y + terminal["side_bottom"] + 0.2)
-            drawing.via(1, x + side, track)
+            side_down(drawing, terminal, x, y, side, plan.track_y(number, "upper", rail))
         x += terminal["side"] + RING_GAP
     return x
 
@@ -467,18 +474,7 @@ def bank_device(drawing, kind, name, x, row):
     if not all(y + strip.bottom + 0.16 <= row["plate"] <= y + strip.top - 0.16 for strip in terminal["strips"]):
         sys.exit(f"layout: the plate bar misses the strips of {kind}")
     drawing.place(CELLS[kind], name, x, y)
-    return terminal, y
-
-
-def gate_up(drawing, terminal, x, y, track):
-    pad = terminal["gate"]
-    drawing.rect("metal1", x - 0.115, y + pad.bottom, x + 0.115, track)
-    drawing.via(1, x, track)
-
-
-def strip_down(drawing, terminal, x, y, strip, track):
-    drawing.rect("metal1", x + strip.left, track, x + strip.right, y + strip.bottom + 0.2)
-    drawing.via(1, x + strip.center().x, track)
+    return y
 
 
 def draw_bank_devices(drawing, row, x0, tag):
@@ -490,14 +486,13 @@ def draw_bank_devices(drawing, row, x0, tag):
     for position, kind in enumerate(row["switches"]):
         terminal = TERMINALS[kind]
         x += terminal["side"]
-        _, y = bank_device(drawing, kind, f"{tag}_s{position}", x, row)
+        y = bank_device(drawing, kind, f"{tag}_s{position}", x, row)
         gate_up(drawing, terminal, x, y, row["G"])
         left, right = terminal["strips"]
         strip_down(drawing, terminal, x, y, left, row["vss"])
         plate_vias.append(x + right.center().x)
         for side in (-terminal["side"], terminal["side"]):
-            drawing.rect("metal1", x + side - 0.115, row["vss"], x + side + 0.115, y + terminal["side_bottom"] + 0.2)
-            drawing.via(1, x + side, row["vss"])
+            side_down(drawing, terminal, x, y, side, row["vss"])
         x += terminal["side"] + RING_GAP
     drawing.rect("metal2", x0 + 4.2, row["vss"] - TRACK_W / 2, x0 + VSS_SPINE, row["vss"] + TRACK_W / 2)
     drawing.via(2, x0 + VSS_SPINE, row["vss"])
@@ -506,7 +501,7 @@ def draw_bank_devices(drawing, row, x0, tag):
         # MRP: gate G, plate on its left strip, node on its right, ring to VDD on the left
         terminal = TERMINALS["min_p"]
         x = x0 + TIE_X[0] + terminal["side"]
-        _, y = bank_device(drawing, "min_p", f"{tag}_tp", x, row)
+        y = bank_device(drawing, "min_p", f"{tag}_tp", x, row)
         gate_up(drawing, terminal, x, y, row["G"])
         left, right = terminal["strips"]
         plate_vias.append(x + left.center().x)
@@ -521,15 +516,13 @@ def draw_bank_devices(drawing, row, x0, tag):
         # MR: gate T, node on its left strip, plate on its right, ring to VSS
         terminal = TERMINALS["min_n"]
         x = x0 + TIE_X[1] + terminal["side"]
-        _, y = bank_device(drawing, "min_n", f"{tag}_tn", x, row)
+        y = bank_device(drawing, "min_n", f"{tag}_tn", x, row)
         gate_up(drawing, terminal, x, y, row["T"])
         left, right = terminal["strips"]
         strip_down(drawing, terminal, x, y, left, row["vss"])
         node_right = x + left.center().x
         plate_vias.append(x + right.center().x)
-        side = x + terminal["side"]
-        drawing.rect("metal1", side - 0.115, row["vss"], side + 0.115, y + terminal["side_bottom"] + 0.2)
-        drawing.via(1, side, row["vss"])
+        side_down(drawing, terminal, x, y, terminal["side"], row["vss"])
 
         # tie sources up to the first unit's top plate
         drawing.rect("metal2", node_left - 0.2, row["vss"] - TRACK_W / 2, node_right + 0.2, row["vss"] + TRACK_W / 2)
@@ -558,8 +551,7 @@ def draw_driver(drawing, driver, main):
         if net[:2] in ("gd", "ti"):
             bit, track = int(net[2:]), "G" if net.startswith("gd") else "T"
             ys = [row[track] for row in bank_rows(main) if row["bit"] == bit and (track == "G" or row["tie"])]
-            middle = (main.bus[0] + main.bus[-1]) / 2
-            vias += ys + [2 * middle - y for y in ys]
+            vias += ys + [2 * main.middle - y for y in ys]
         spine(drawing, x, min(vias), max(vias), vias)
         spines[net] = (x, min(vias))
     local_tracks(drawing, driver, 0.0, DRIVER_W - 0.1)
@@ -574,6 +566,7 @@ def draw(cells, terminals):
     CELLS, TERMINALS = cells, terminals
     main = Plan(terminals, CHANNELS, SLICE_ROWS, 0.8 + BUS_PITCH * 2 * NODES + 1.2)
     main.bus = [0.8 + BUS_PITCH * index for index in range(2 * NODES + 1)]
+    main.middle = (main.bus[0] + main.bus[-1]) / 2
     main.via3 = main.tracks[-1]["lower"][-1] + 0.9
     main.mim = main.via3 + 3.0
     height = Plan(terminals, DRIVER_CHANNELS, DRIVER_ROWS, 0.0).top
@@ -582,7 +575,7 @@ def draw(cells, terminals):
     drawing = Drawing()
     drawing.lines += ["load dco", "box 0 0 0 0"]
     spines = draw_driver(drawing, driver, main)
-    middle = (main.bus[0] + main.bus[-1]) / 2
+    middle = main.middle
     right = DRIVER_W + HALF * SLICE_W
     driver_edge = DRIVER_W - 1.5 - SPINE * (4 * BITS + 4) - 0.5
     for half in (None, middle):

@@ -1943,6 +1943,14 @@ change.
   bits 3 and 4 to each other's rows, and its copy of the layout matches its swapped schematic
   (`signoff extract`, outside CI).
 
+### Review of the layout script
+
+The bank's devices had been wired by their own copies of the row's gate, strip and ring-side
+connections, and the bus's middle was worked out twice. The row and the bank now share one
+helper for each connection and the plan holds the middle once; the written GDS is identical
+(KLayout layout comparison), and both planted layout faults were rewritten against the new
+lines so that they apply without offset.
+
 ### A plate list shadowed in the model bench
 
 The model bench's band-change runs took their plate probes from the cell netlist into a
