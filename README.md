@@ -35,8 +35,8 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 ## Results
 
 The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit 89f9840 with an empty HOME (2026-12-22); the runs of 5e63727 and da7b424 gave
-the same value in every row. Figures come from schematics with
+clone of commit 89f9840 with an empty HOME (2026-12-22); the runs of 5e63727, da7b424 and fbba128
+gave the same value in every row. Figures come from schematics with
 estimated wire loads, or from the model fitted to schematic block runs at the same corner.
 The oscillator is drawn, but its layout is judged only in its own configuration (below),
 and the benches of this table still simulate its schematic. A row marked pending is listed
@@ -308,34 +308,34 @@ because the ring ran 0.045% faster and the dither ran another pattern (doc/notes
 
 ### CI
 
-`.ci/run` on a clean clone of commit da7b424 (empty HOME, 8 cores, no other simulation of this
+`.ci/run` on a clean clone of commit fbba128 (empty HOME, 8 cores, no other simulation of this
 project running) ran the build with the layout, 702 pytest tests, eleven Icarus testbenches,
-then `signoff run` on `signoff/riedge.toml` and on `signoff/riedge_dco.toml`, in 44 minutes
-7 seconds of wall time, and exited 0. Both ended `SIGNOFF OPEN`: every failing item is listed
+then `signoff run` on `signoff/riedge.toml` and on `signoff/riedge_dco.toml`, in 33 minutes
+56 seconds of wall time, and exited 0. Both ended `SIGNOFF OPEN`: every failing item is listed
 in `signoff/pending`, and the planted faults `gear_quarters_ki`, `band_bits_swapped` and
-`band_unit_missing` were caught. Every row of the table above read as in the run of
-89f9840. The benches' own CPU figures add up to about 250 CPU minutes, 1.7 to 2.4 times
-those of the same benches on 89f9840 (128 CPU minutes in all), although no schematic bench
-changed its work; the machine was slower for this run (below).
+`band_unit_missing` were caught. Every row of the table above read as in the runs of 89f9840
+and da7b424. The benches' own CPU figures, fault runs included, add up to 194 CPU minutes
+against the 210 allowed for what exists now; the build, tests and checks are not in that sum.
+The run of 89f9840 took 128 CPU minutes in all for the same benches. The run of da7b424, on a
+slower machine, summed about 250 CPU minutes; `dco_bands` at tt alone, rerun there on the idle
+machine, read 409 CPU s against 255 s on 89f9840.
 
-| Bench | CPU a corner, run of da7b424 | run of 89f9840 | Plan's line | Time limit |
+| Bench | CPU a corner, run of fbba128 | run of 89f9840 | Plan's line | Time limit |
 |---|---|---|---|---|
-| `dco_bands` | 495, 498, 512 s | 255, 281, 268 s | 5 min | 90 min |
-| `ring` | 39.5 s a sample on average, 65.9 s at most (63 runs) | 16.6 s, 28.9 s | 30 s | 10 min a run |
-| `model` | 1192, 1130, 1745 s | 700, 661, 847 s | 10 min | 60 min |
-| `loop` | 1580, 1499, 1587 s | 765, 744, 773 s | 30 min | 100 min |
-| `logic` | 208 s (no corners) | 125 s | 5 min | 15 min |
+| `dco_bands` | 518, 555, 533 s | 255, 281, 268 s | 5 min | 90 min |
+| `ring` | 25.2 s a sample on average, 35.9 s at most (63 runs) | 16.6 s, 28.9 s | 30 s | 10 min a run |
+| `model` | 1186, 1160, 1149 s | 700, 661, 847 s | 10 min | 60 min |
+| `loop` | 1219, 1187, 1225 s | 765, 744, 773 s | 30 min | 100 min |
+| `logic` | 135 s (no corners) | 125 s | 5 min | 15 min |
 | `reset` | under a second (no corners) | under a second | 1 min | 1 min |
-| `dco_top` (drawn ring) | about 30 s of wall for the three corners at once | about 30 s | 15 min for its configuration | 10 min |
+| `dco_top` (drawn ring) | 42 s of wall for the three corners at once | about 30 s | 15 min for its configuration | 10 min |
 
-Every bench's CPU is under half of its time limit, the `model` bench at ff_cold only just
-(29.1 of 30 minutes), so a loaded machine came close to changing the verdict there. `dco_bands` at tt alone,
-rerun on the idle machine after CI with the same deck, read 409 CPU s against 255 s on
-89f9840, so the machine itself ran slower for this run than for that one.
-The `model` bench is over its plan's line of 10 minutes in both runs: the settled code walk
-with the fine step and dither records and the band-change run cost about 300 CPU s a corner
-on 89f9840, the six drift ramps about 150 s, the sampler sweeps at a 4 ps step about 140 s and
-the time-domain jitter about 45 s (doc/notes.md).
+Every bench's CPU is under half of its time limit (the `model` bench at most 19.8 of 30
+minutes), so a loaded machine cannot change the verdict. `dco_bands` and `model` are over
+their plan's lines on this machine. In the run of 89f9840 the `model` bench's settled code
+walk with the fine step and dither records and the band-change run cost about 300 CPU s a
+corner, the six drift ramps about 150 s, the sampler sweeps at a 4 ps step about 140 s and the
+time-domain jitter about 45 s (doc/notes.md).
 
 ## Tools
 
