@@ -426,10 +426,10 @@ Review of the loop on transistors and of the layout plan
 --------------------------------------------------------
 
 The clean-clone CI run of 7f73368 was read cycle by cycle (T1 to T6), and the layout plan
-before any drawing (T7 to T11); T12 and T13 were found later in the same review. T2 to T5
-wait until the specification is built, because the drawn ring changes the transients they
-rest on, and stay listed in ``signoff/pending`` under ``hop_deviation``, ``crossings`` and
-``plate_margin``.
+before any drawing (T7 to T11); T12 and T13 were found later in the same review, and T14 in
+a reading of the datasheet against the README. T2 to T5 wait until the specification is
+built, because the drawn ring changes the transients they rest on, and stay listed in
+``signoff/pending`` under ``hop_deviation``, ``crossings`` and ``plate_margin``.
 
 .. list-table::
    :header-rows: 1
@@ -519,3 +519,9 @@ rest on, and stay listed in ``signoff/pending`` under ``hop_deviation``, ``cross
      - ``tests/test_model.py`` (known answers, out-of-order and garbled sweeps, the
        regeneration check); a run at half the step agreed within 0.05 ps at each corner
        (notes). Threshold 91.96, 107.36 and 73.52 ps with a 1 ps aperture.
+   * - T14
+     - The datasheet called the ring undrawn, mixed two CI runs' figures and omitted first
+       hops that slip.
+     - minor
+     - One clean-clone run for every figure, the extracted band-0 range, the slip stated.
+     - The datasheet and the README.

@@ -45,7 +45,7 @@ with its reason in `signoff/pending`.
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
 | range_low | ≤ 600 MHz | 367.4 | 260.7 | 517.0 | schematic, `dco_bands` |  |
-| range_high | ≥ 800 MHz | 1263 | 1011 | 1567 | schematic, `dco_bands` |  |
+| range_high | ≥ 800 MHz | 1263 | 1011 | 1567 | schematic, `dco_bands` | pending on the drawn ring (`drawn_range_high`) |
 | band_overlap | ≥ 10 % | 66.2 | 64.5 | 67.2 | schematic, `dco_bands` |  |
 | lock_tt | ≥ 1 | 1 |  |  | schematic, `loop` |  |
 | lock | ≥ 1 | 1 | 1 | 1 | schematic, `loop` |  |

@@ -9,9 +9,15 @@ fraction dithers the fine trim's LSB through a first-order sigma-delta accumulat
 band capacitor has its bottom plate tied to its own ring node, so the ring settles within two
 reference cycles of enable and of a band change.
 
-Every figure below names the run that made it and says whether it comes from the
-schematic (with estimated wire loads), the model or an extracted layout. Nothing is drawn
-yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are not built.
+Every figure below comes from the CI run on a clean clone of commit fbba128, unless it
+names another run, and says whether it comes from the schematic, the model or an extracted
+layout. The ring is drawn in Magic, passes DRC and LVS, and extracted with its phase buffers
+it reaches 661.4 MHz at tt, 523.3 MHz at ss_hot and 832.4 MHz at ff_cold at band 0 and
+fine 0 (`dco_top`). It therefore misses 800 MHz at tt and ss_hot, and at ss_hot it misses
+600 MHz as well, so no ratio can lock there. Both misses are listed under `drawn_range_high`
+in `signoff/pending`. Every other figure comes from the schematic with estimated wire loads,
+directly or through the model fitted to its block runs. The duty-cycle monitor and the
+logic's flow are not built.
 
 ## Analog top (`riedge_analog`)
 
@@ -93,8 +99,8 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 - Start-up waits. The sequencer waits for the bias and then for the ring before it
   releases the divider, for the times set in WAIT. The bias wait at reset covers the bias's
   start from discharged nodes at the worst corner, 87.8 ns (9 cycles) at ss_hot, and the ring
-  wait covers the ring's settling after enable, one cycle at each corner (`model` bench,
-  schematic block runs of 5367c6a). A bench or a system whose bias is already running may
+  wait covers the ring's settling after enable, one cycle at each corner (model fitted to
+  schematic block runs, `model`). A bench or a system whose bias is already running may
   shorten both waits through WAIT before it sets enable. The waits are taken when the
   sequencer leaves the off state and when a restart or loss of lock returns it to the ring
   wait, so a write during a wait changes nothing until the next start.
@@ -112,10 +118,12 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
   gains). Any other hop is a first hop: it uses the design step (72 LSB, or the written
   HOPSTEP, plus 16 LSB at 7|8 and 23|24 and 18 LSB at 15|16, where the binary bank carries),
   holds coarse gear for 640 cycles and runs the whole schedule (1088 cycles to fine gear),
-  and sets STATUS[6]. When a
-  whole window in fine gear then finds the integral back inside the middle, its change
-  since the hop is stored for that boundary, unless it differs from the design step by half
-  or more. A step is never taken from another boundary.
+  and sets STATUS[6]. Where a boundary's ordinary step lies far from the design step, as
+  near 104 LSB at ss, 1.71 V and −40 °C (model fitted to schematic runs at that crossing,
+  runs of 9f641f0 outside CI), a first hop can slip and lose lock, and the search then runs
+  again. When a whole window in fine gear after a first hop finds the integral back inside
+  the middle, its change since the hop is stored for that boundary, unless it differs from
+  the design step by half or more. A step is never taken from another boundary.
 - Request mode. With GEAR[5] set, a due hop raises `hop_req` and waits for `hop_grant` or
   a write of GEAR[6]. A grant that finds the integral back inside the middle drops the
   request without a hop. If no grant has come when the integral's integer part reaches 230
@@ -132,57 +140,59 @@ yet, so no figure is extracted. The duty-cycle monitor and the logic's flow are 
 
 ## Supply
 
-The ring sits on the raw supply. It moves 1.33 % of frequency for 1% of supply and
--0.033 %/°C at tt (`model` bench, schematic block runs of 5367c6a), so
-1 mV of supply is about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
+The ring sits on the raw supply. It moves 1.33% of frequency for 1% of supply and
+-0.033 %/°C at tt (model fitted to schematic block runs, `model`), so 1 mV of supply is
+about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
 tracked; a ripple tone of amplitude ΔV at a frequency f_m above it moves the lanes by about
-0.76 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a
+0.74 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a
 clean ring supply, with well under 0.1 mV rms of ripple above the loop bandwidth. The
 benches use clean supplies.
 
 ## Performance
 
-Figures at 800 MHz from the CI run on a clean clone of commit 9da665e. The README's results
-table gives every row at every corner.
+Figures at 800 MHz, from the run named above. The README's results table gives every row at
+every corner.
 
 | Quantity | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|
-| range, band 31 fine 255 to band 0 fine 0 | 367.4 to 1263 MHz | 260.7 to 1011 MHz | 517.0 to 1567 MHz | schematic, `dco_bands` |
+| range, band 31 fine 255 to band 0 fine 0, on the schematic; band 0 fine 0 on the drawn ring with its phase buffers | 367.4 to 1263 MHz; 661.4 MHz | 260.7 to 1011 MHz; 523.3 MHz | 517.0 to 1567 MHz; 832.4 MHz | schematic, `dco_bands`; extracted layout, `dco_top` |
 | worst band step over fine span | 0.377 | 0.394 | 0.374 | schematic, `dco_bands` |
-| settling after enable and a band change | 1 cycle | 1 cycle | within 2 cycles | schematic, `dco_bands` |
-| band and fine LSB near 800 MHz | 7, 0.059% | 2, 0.078% | 15, 0.046% | model fitted to schematic runs, `model` |
+| settling after enable and the carry into band bit 4, to 0.02 LSB a cycle | 1 cycle | 1 cycle | 8 cycles (the estimator's scatter; settled within 2 in the waveform) | schematic, `dco_bands` |
+| band and fine LSB near 800 MHz | 7, 0.0588% | 2, 0.0789% | 15, 0.0456% | model fitted to schematic runs, `model` |
 | cold lock held 2000 cycles, worst of ratios 6, 7, 8 and eight seeds | 20.02 µs | 20.02 µs | 20.02 µs | model, `model` |
 | false locks over the 24 starts | 0 | 0 | 0 | model, `model` |
 | random jitter, 10 kHz to 50 MHz, larger of the linear and time-domain estimates | 2.04 ps | 2.68 ps | 1.80 ps | model, `model` |
 | the same with the ring's noise raised 3 dB | 2.29 ps | 2.96 ps | 2.08 ps | model, `model` |
 | ring phase noise at 1 MHz (estimate) | -105.4 dBc/Hz | -103.9 dBc/Hz | -105.4 dBc/Hz | model, `model` |
 | fine-gear bandwidth at the defaults, linearised | 8.1 MHz | 8.6 MHz | 7.2 MHz | model, `model` |
-| band hop at a measured step, worst lane deviation | 95.2 ps | 82.2 ps | 29.9 ps | model, `model` |
-| first hop, worst lane deviation | 332.5 ps | 293.8 ps | 233.3 ps | model, `model` |
+| band hop at a measured step, worst lane deviation | 49.9 ps | 79.2 ps | 34.6 ps | model, `model` |
+| first hop, worst lane deviation | 213.5 ps | 295.6 ps | 237.1 ps | model, `model` |
 | slips in supply and temperature ramps at ratios 6, 7, 8 | 0 | 0 | 0 | model, `model` |
-| adjacent phase spacing, 3σ of the worst pair, 20 samples | 5.11 ps | 5.81 ps | 4.37 ps | schematic, `ring` |
+| adjacent phase spacing, 3σ of the worst pair, 20 samples | 5.16 ps | 5.78 ps | 4.52 ps | schematic, `ring` |
 | systematic spacing at fine 127 and 128 | 0.57 ps | 0.68 ps | 0.43 ps | schematic, `ring` nominal run |
-| sampler offset at the pins | 94 ps | 103 ps | 75 ps | schematic, `model` |
-| transistor loop: locked, `dj_pp_ps`, `spur_dbc`, `step_error_pct` | 1, 10.5 ps, -76.7 dBc, 43.1% | 1, 11.2 ps, -74.7 dBc, 16.8% | 1, 5.0 ps, -85.1 dBc, 27.7% | schematic, `loop` |
+| sampler offset at the pins | 92.0 ps | 107.4 ps | 73.5 ps | schematic, `model` |
+| transistor loop: locked, `dj_pp_ps`, `spur_dbc` | 1, 10.5 ps, -76.7 dBc | 1, 11.2 ps, -74.7 dBc | 1, 5.0 ps, -85.1 dBc | schematic, `loop` |
+| model against the settling run, larger difference in the cycles to 50% and 90% of a 12 LSB step (`model_agreement`) | 2.39% | 5.22% | 5.96% | model against `loop` |
 | power, eight lanes at 50 fF, logic excluded | 8.22 mW | 6.53 mW | 10.63 mW | schematic, `loop` transistor run |
 
-A band hop at a measured step moves the lanes by up to 95 ps, mostly from the ring's own
-transient in the first reference cycle after 15|16 or 16|15, so a PHY that cannot accept it
-during traffic should use request mode and grant hops in idle periods, with `hop_busy` for
-their end. A first hop moves the lanes by hundreds of picoseconds and sets STATUS[6].
+A band hop at a measured step moves the lanes by up to 79.2 ps (ss_hot), over the 50 ps of
+`hop_deviation`, mostly from the ring's own transient in the first reference cycle after
+15|16 or 16|15, so a PHY that cannot accept it during traffic should use request mode and
+grant hops in idle periods, with `hop_busy` for their end. A first hop moves the lanes by
+up to 295.6 ps and sets STATUS[6].
 
-The transistor loop locks at every corner. The model's step response agrees with the
-bench's behavioural settling run within 20% only at ss_hot, because both are noiseless
-bang-bang loops whose first zero crossing and settling time move with single decisions near
-the sampler's threshold (README, Loop bench). The duty-cycle monitor and the logic's flow
-are not built.
+The transistor loop locks at every corner on the schematic ring. The model agrees with the
+loop bench's settling run within 2.39 to 5.96%, measured as the larger difference in the
+cycles to 50% and 90% of a 12 LSB step, against the 20% of `model_agreement` (README, Loop
+bench).
 
 ## Plots
 
-- `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`, CI run).
+- `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`, CI run
+  of dd878c5).
 - `doc/lock_transient.png` and `doc/transistor.png`: the settling run of the `loop` bench at
   tt (behavioural ring and divider fitted to the transistor hold run) and its transistor
-  run, from the CI run above.
+  run, from the CI runs of 5e63727 and dd878c5.
 - `doc/phase_noise.png`: the ring's phase noise by source at tt at the default fine gains,
   an estimate from the impulse sensitivity function and device noise, with the time-domain
-  loop's lane spectrum (`model` bench at tt, run of 5367c6a, the same code as the CI run).
+  loop's lane spectrum (`model` bench at tt, run of 5367c6a).
