@@ -34,13 +34,14 @@ recover: the ring settles within two reference cycles of enable and of a band ch
 
 ## Results
 
-The table gives every row of the specification with the figures of `.ci/run` on a clean
-clone of commit 89f9840 with an empty HOME (2026-12-22); the runs of 5e63727, da7b424 and fbba128
-gave the same value in every row. Figures come from schematics with
+The table gives every row of the specification with the figures of `.ci/run` on a clean clone
+of commit 03fe22f with an empty HOME (2026-12-23). Every figure of this README and of the
+datasheet comes from that run unless it names another run or the design notes, and the runs
+of 89f9840 and fbba128 gave the same value in every row. Figures come from schematics with
 estimated wire loads, or from the model fitted to schematic block runs at the same corner.
-The oscillator is drawn, but its layout is judged only in its own configuration (below),
-and the benches of this table still simulate its schematic. A row marked pending is listed
-with its reason in `signoff/pending`.
+The oscillator is drawn, but its layout is judged only in its own configuration (below), and
+the benches of this table still simulate its schematic. A row marked pending is listed with
+its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and bench | Status |
 |---|---|---|---|---|---|---|
@@ -260,11 +261,10 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-The bench in the clean-clone CI run of 89f9840 (schematic), the same in every figure but its CPU as the run of 5e63727. The transistor run is the same
-in every figure as in the runs of 9da665e and f397b01; the settling run now carries a step of
-12 fine LSB. The judged waveforms were read cycle by cycle (phase error, `early`, fine code
-and lane 0 in `transistor.png`, `doc/transistor.png` at tt), and the settling run's step
-response in `step_compare.txt` and `doc/lock_transient.png`.
+The bench in the CI run of 03fe22f (schematic). The judged waveforms were read cycle by
+cycle (phase error, `early`, fine code and lane 0 in `transistor.png`, `doc/transistor.png`
+at tt), and the settling run's step response in `step_compare.txt` and
+`doc/lock_transient.png`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -288,7 +288,7 @@ response in `step_compare.txt` and `doc/lock_transient.png`.
 | `step_crossing_error_pct` (zero crossing and settling, as before) | 25.4 | 3.58 | 4.13 |
 | `step_rms_fraction`, `transistor_model_rms_ps` | 0.103, 2.87 ps | 0.053, 3.41 ps | 0.043, 3.49 ps |
 | wait after enable (cycles) | 5 | 7 | 5 |
-| CPU of the bench (s) | 765 | 744 | 773 |
+| CPU of the bench (s) | 720 | 710 | 741 |
 
 At every corner the loop turns within its reach, overshoots at Kp 1 by up to two steps,
 comes back at Kp 1/2 and 1/4, and holds its judged phase with both decisions in every ten
@@ -301,41 +301,39 @@ four models with Kp 30% high or low read 17.8 to 19.8%, under the 20% limit, bec
 lands at a random point of the fine gear's limit cycle; the notes list this weakness.
 
 A session at tt runs 79 reference cycles of the whole IP (787 ns), 14 of them before the
-ring's enable, against the plan's 45, but the bench costs 13 CPU minutes a corner against its
+ring's enable, against the plan's 45, but the bench costs 12 CPU minutes a corner against its
 line of 30. A convergence run of the whole bench at tt at T/201, outside CI (a run at T/200
 stopped on a time step too small), also locked, with `dj_pp_ps` 6.1 ps against 10.5 ps,
 because the ring ran 0.045% faster and the dither ran another pattern (doc/notes.md).
 
 ### CI
 
-`.ci/run` on a clean clone of commit fbba128 (empty HOME, 8 cores, no other simulation of this
+`.ci/run` on a clean clone of commit 03fe22f (empty HOME, 8 cores, no other simulation of this
 project running) ran the build with the layout, 702 pytest tests, eleven Icarus testbenches,
-then `signoff run` on `signoff/riedge.toml` and on `signoff/riedge_dco.toml`, in 33 minutes
-56 seconds of wall time, and exited 0. Both ended `SIGNOFF OPEN`: every failing item is listed
-in `signoff/pending`, and the planted faults `gear_quarters_ki`, `band_bits_swapped` and
-`band_unit_missing` were caught. Every row of the table above read as in the runs of 89f9840
-and da7b424. The benches' own CPU figures, fault runs included, add up to 194 CPU minutes
-against the 210 allowed for what exists now; the build, tests and checks are not in that sum.
-The run of 89f9840 took 128 CPU minutes in all for the same benches. The run of da7b424, on a
-slower machine, summed about 250 CPU minutes; `dco_bands` at tt alone, rerun there on the idle
-machine, read 409 CPU s against 255 s on 89f9840.
+then `signoff run` on `signoff/riedge.toml` and on `signoff/riedge_dco.toml`, in 21 minutes
+47 seconds of wall time and 124 CPU minutes, and exited 0. Both ended `SIGNOFF OPEN`: every
+failing item is listed in `signoff/pending`, and the planted faults `gear_quarters_ki`,
+`band_bits_swapped` and `band_unit_missing` were caught. The benches' own CPU figures, fault
+runs included, add up to 119 CPU minutes against the 210 allowed for what exists now. The run
+of fbba128 summed 194 CPU minutes for the same benches and figures, so a bench's CPU can
+vary with the host by a factor of two.
 
-| Bench | CPU a corner, run of fbba128 | run of 89f9840 | Plan's line | Time limit |
+| Bench | CPU a corner, run of 03fe22f | run of fbba128 | Plan's line | Time limit |
 |---|---|---|---|---|
-| `dco_bands` | 518, 555, 533 s | 255, 281, 268 s | 5 min | 90 min |
-| `ring` | 25.2 s a sample on average, 35.9 s at most (63 runs) | 16.6 s, 28.9 s | 30 s | 10 min a run |
-| `model` | 1186, 1160, 1149 s | 700, 661, 847 s | 10 min | 60 min |
-| `loop` | 1219, 1187, 1225 s | 765, 744, 773 s | 30 min | 100 min |
-| `logic` | 135 s (no corners) | 125 s | 5 min | 15 min |
-| `reset` | under a second (no corners) | under a second | 1 min | 1 min |
-| `dco_top` (drawn ring) | 42 s of wall for the three corners at once | about 30 s | 15 min for its configuration | 10 min |
+| `dco_bands` | 263, 276, 275 s | 518, 555, 533 s | 5 min | 90 min |
+| `ring` | 17.5 s a sample on average, 23.0 s at most (63 runs) | 25.2 s, 35.9 s | 30 s | 10 min a run |
+| `model` | 655, 630, 807 s | 1186, 1160, 1149 s | 10 min | 60 min |
+| `loop` | 720, 710, 741 s | 1219, 1187, 1225 s | 30 min | 100 min |
+| `logic` | 111 s (no corners) | 135 s | 5 min | 15 min |
+| `reset` | not printed by the bench; 0.04 s when run again in the clone after CI | under a second | 1 min | 1 min |
+| `dco_top` (drawn ring) | 35 s of wall for the three corners at once | 42 s | 15 min for its configuration | 10 min |
 
-Every bench's CPU is under half of its time limit (the `model` bench at most 19.8 of 30
-minutes), so a loaded machine cannot change the verdict. `dco_bands` and `model` are over
-their plan's lines on this machine. In the run of 89f9840 the `model` bench's settled code
-walk with the fine step and dither records and the band-change run cost about 300 CPU s a
-corner, the six drift ramps about 150 s, the sampler sweeps at a 4 ps step about 140 s and the
-time-domain jitter about 45 s (doc/notes.md).
+Every bench's CPU is under half of its time limit (the `model` bench at most 13.5 of 30
+minutes), so a loaded machine cannot change the verdict. Only `model` is over its plan's
+line in this run. In the run of 89f9840 the `model` bench's settled code walk with the fine
+step and dither records and the band-change run cost about 300 CPU s a corner, the six drift
+ramps about 150 s, the sampler sweeps at a 4 ps step about 140 s and the time-domain jitter
+about 45 s (doc/notes.md).
 
 ## Tools
 

@@ -9,15 +9,15 @@ fraction dithers the fine trim's LSB through a first-order sigma-delta accumulat
 band capacitor has its bottom plate tied to its own ring node, so the ring settles within two
 reference cycles of enable and of a band change.
 
-Every figure below comes from the CI run on a clean clone of commit fbba128, unless it
-names another run, and says whether it comes from the schematic, the model or an extracted
-layout. The ring is drawn in Magic, passes DRC and LVS, and extracted with its phase buffers
-it reaches 661.4 MHz at tt, 523.3 MHz at ss_hot and 832.4 MHz at ff_cold at band 0 and
-fine 0 (`dco_top`). It therefore misses 800 MHz at tt and ss_hot, and at ss_hot it misses
-600 MHz as well, so no ratio can lock there. Both misses are listed under `drawn_range_high`
-in `signoff/pending`. Every other figure comes from the schematic with estimated wire loads,
-directly or through the model fitted to its block runs. The duty-cycle monitor and the
-logic's flow are not built.
+Every figure below comes from the CI run on a clean clone of commit 03fe22f (2026-12-23), the
+run of the README's figures, unless it names another run or the design notes, and says
+whether it comes from the schematic, the model or an extracted layout. The ring is drawn in
+Magic, passes DRC and LVS, and extracted with its phase buffers it reaches 661.4 MHz at tt,
+523.3 MHz at ss_hot and 832.4 MHz at ff_cold at band 0 and fine 0 (`dco_top`). It therefore
+misses 800 MHz at tt and ss_hot, and at ss_hot it misses 600 MHz as well, so no ratio can
+lock there. Both misses are listed under `drawn_range_high` in `signoff/pending`. Every other
+figure comes from the schematic with estimated wire loads, directly or through the model
+fitted to its block runs. The duty-cycle monitor and the logic's flow are not built.
 
 ## Analog top (`riedge_analog`)
 
@@ -140,13 +140,12 @@ logic's flow are not built.
 
 ## Supply
 
-The ring sits on the raw supply. It moves 1.33% of frequency for 1% of supply and
--0.033 %/°C at tt (model fitted to schematic block runs, `model`), so 1 mV of supply is
-about 1.3 fine LSB. Supply ripple below the fine gear's bandwidth is
-tracked; a ripple tone of amplitude ΔV at a frequency f_m above it moves the lanes by about
-0.74 ΔV/(2π f_m) seconds per volt, 12 ps peak for 1 mV at 10 MHz. The jitter rows assume a
-clean ring supply, with well under 0.1 mV rms of ripple above the loop bandwidth. The
-benches use clean supplies.
+The ring sits on the raw supply. It moves 1.33% of frequency for 1% of supply and -0.033 %/°C
+at tt (model fitted to schematic block runs, `model`), so 1 mV of supply is about 1.3 fine
+LSB. Supply ripple below the fine gear's bandwidth is tracked; a ripple tone of amplitude ΔV
+at a frequency f_m above it moves the lanes by about 0.74 ΔV/(2π f_m) seconds per volt, 12 ps
+peak for 1 mV at 10 MHz. The jitter rows assume a clean ring supply, with well under 0.1 mV
+rms of ripple above the loop bandwidth. The benches use clean supplies.
 
 ## Performance
 
@@ -188,11 +187,13 @@ bench).
 
 ## Plots
 
-- `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`, CI run
-  of dd878c5).
+- `doc/tuning_curves.png`: the bands at fine 0 and 255 at every corner (`dco_bands`).
 - `doc/lock_transient.png` and `doc/transistor.png`: the settling run of the `loop` bench at
   tt (behavioural ring and divider fitted to the transistor hold run) and its transistor
-  run, from the CI runs of 5e63727 and dd878c5.
+  run.
 - `doc/phase_noise.png`: the ring's phase noise by source at tt at the default fine gains,
   an estimate from the impulse sensitivity function and device noise, with the time-domain
-  loop's lane spectrum (`model` bench at tt, run of 5367c6a).
+  loop's lane spectrum (`model` bench at tt).
+
+All four are written from the run named above (`python -m riedge.plots` and the `loop`
+bench) and are identical to those of earlier runs.
