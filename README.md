@@ -261,7 +261,7 @@ parts hold, and otherwise 0 dBc with a note. `power_mw` is taken over the judged
 frequency, a correction of the wrong sign and a preset 1.5 Kp off must fail, and a healthy
 loop started 15 ps from its lock phase must pass.
 
-The bench in the CI run of 03fe22f (schematic). The judged waveforms were read cycle by
+The bench in the CI run above (schematic). The judged waveforms were read cycle by
 cycle (phase error, `early`, fine code and lane 0 in `transistor.png`, `doc/transistor.png`
 at tt), and the settling run's step response in `step_compare.txt` and
 `doc/lock_transient.png`.

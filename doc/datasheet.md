@@ -181,9 +181,8 @@ grant hops in idle periods, with `hop_busy` for their end. A first hop moves the
 up to 295.6 ps and sets STATUS[6].
 
 The transistor loop locks at every corner on the schematic ring. The model agrees with the
-loop bench's settling run within 2.39 to 5.96%, measured as the larger difference in the
-cycles to 50% and 90% of a 12 LSB step, against the 20% of `model_agreement` (README, Loop
-bench).
+loop bench's settling run within 2.39 to 5.96% by the measure of the table, against the 20%
+of `model_agreement` (README, Loop bench).
 
 ## Plots
 
@@ -195,5 +194,5 @@ bench).
   an estimate from the impulse sensitivity function and device noise, with the time-domain
   loop's lane spectrum (`model` bench at tt).
 
-All four are written from the run named above (`python -m riedge.plots` and the `loop`
-bench) and are identical to those of earlier runs.
+All four are written from the run named above, by `python -m riedge.plots` and the `loop`
+bench.
